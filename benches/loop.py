@@ -1,0 +1,282 @@
+"""Shared steps of the loop benches: corner presets, deck assembly and the start in lock."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+F_REF = 156.25e6
+T_REF = 1 / F_REF
+FRAC_BITS = 24
+REF_EDGE = 100e-12          # 10-90 % edge of the reference source
+REF_IMPEDANCE = 50.0
+OUT_LOAD = 200e-15          # converter input, each side
+LOGIC_INPUT_LOAD = 5e-15    # one standard-cell input and its wire
+
+
+class BenchError(RuntimeError):
+    """A step of a loop bench could not produce its figure."""
+
+
+class Channel:
+    """Channel word of the accumulator: N = n_int + frac / 2**24."""
+
+    def __init__(self, ratio):
+        self.n_int = int(math.floor(ratio))
+        self.frac = int(round((ratio - self.n_int) * 2**FRAC_BITS))
+        self.ratio = self.n_int + self.frac / 2**FRAC_BITS
+        self.f_vco = self.ratio * F_REF
+        self.t_vco = 1 / self.f_vco
+
+    def accumulator(self, edges):
+        """Accumulator state, modulus and residue for reference edges 1..edges after reset."""
+        acc, out = 0, []
+        for _ in range(edges):
+            total = acc + self.frac
+            carry, acc = total >> FRAC_BITS, total & (2**FRAC_BITS - 1)
+            residue = (2**FRAC_BITS - acc) / 2**FRAC_BITS
+            out.append((self.n_int + carry, residue))
+        return out
+
+
+class Corner:
+    """The corner that signoff set for this run."""
+
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.dir = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def ngspice(deck, log):
+    """Run one deck in batch mode; any error in its log is a failed run."""
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True)
+    Path(log).write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    fatal = [line for line in text.splitlines()
+             if re.search(r"\berror\b|aborted|timestep too small|singular matrix", line, re.I)
+             and "warning" not in line.lower()]
+    if result.returncode != 0 or fatal:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): "
+                         + ("; ".join(fatal[:3]) or "see " + str(log)))
+    return text
+
+
+def read_figures(text, names):
+    """Values of `name = number` lines; each name must be there."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if not found:
+            raise BenchError(f"no value for {name}")
+        values[name] = float(found[-1])
+    return values
+
+
+# oscillator presets
+
+def oscillator_points(band, vtunes):
+    """Frequency and amplitude of the transistor oscillator at one band, from the oscillator bench."""
+    argv = [sys.executable, str(ROOT / "benches/osc.py"), "--band", str(band),
+            "--vtune", ",".join(f"{v:.4f}" for v in vtunes)]
+    result = subprocess.run(argv, capture_output=True, text=True, cwd=ROOT)
+    if result.returncode != 0:
+        raise BenchError(f"oscillator bench failed at band {band}: {result.stderr.strip()[-400:]}")
+    points = []
+    for line in result.stdout.splitlines():
+        match = re.match(r"point band=(\d+) vtune=([-0-9.eE]+) f_ghz=([-0-9.eE]+) amplitude_v=([-0-9.eE]+)", line)
+        if match:
+            points.append((float(match[2]), float(match[3]) * 1e9, float(match[4])))
+    if len(points) != len(vtunes):
+        raise BenchError(f"oscillator bench gave {len(points)} of {len(vtunes)} points at band {band}")
+    return points
+
+
+def search_band(f_target, vtune=0.6):
+    """Binary search from the top bank bit: keep a trial bit while the oscillator is still fast."""
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        (_, frequency, _), = oscillator_points(trial, [vtune])
+        if frequency > f_target:
+            band = trial
+    return band
+
+
+def tuning_fit(band, f_target, vtunes=(0.35, 0.5, 0.6, 0.7, 0.85)):
+    """Points of one band and the vtune that puts the oscillator on the channel."""
+    points = oscillator_points(band, list(vtunes))
+    for (v0, f0, _), (v1, f1, _) in zip(points, points[1:]):
+        if f1 <= f0:
+            raise BenchError(f"band {band}: frequency does not rise with vtune between {v0} and {v1} V")
+        if f0 <= f_target <= f1:
+            vtune = v0 + (f_target - f0) * (v1 - v0) / (f1 - f0)
+            return points, vtune
+    raise BenchError(f"band {band} does not reach {f_target / 1e9:.4f} GHz over vtune {vtunes[0]} to {vtunes[-1]} V")
+
+
+def presets(corner, channel):
+    """Band, lock vtune and the oscillator's points for the channel at this corner."""
+    band = search_band(channel.f_vco)
+    for candidate in (band, band + 1, band - 1):
+        if 0 <= candidate <= 31:
+            try:
+                points, vtune = tuning_fit(candidate, channel.f_vco)
+                return candidate, vtune, points
+            except BenchError as miss:
+                last = miss
+    raise last
+
+
+# DTC gain preset
+
+def dtc_lsb(corner, codes=(0, 512)):
+    """Delay per code of the transistor reference path, end to end over the codes a period uses."""
+    delays = []
+    for code in codes:
+        deck = corner.dir / f"dtc_code{code}.sp"
+        bits = "\n".join(f"vcode_{i} code_{i} 0 {corner.vdd if code >> i & 1 else 0}" for i in range(10))
+        deck.write_text(f"""DTC gain at two codes
+.include {corner.header}
+.include {corner.netlist}
+.include {STDCELLS}
+vdd vdd 0 {corner.vdd}
+vsrc ref_src 0 pulse(0 {corner.vdd} 1n {REF_EDGE / 0.8:.4g} {REF_EDGE / 0.8:.4g} {T_REF / 2 - REF_EDGE / 0.8:.4g} {T_REF:.6g})
+rsrc ref_src ref_in {REF_IMPEDANCE}
+xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
+{bits}
+{chr(10).join(f"xbuf_{i} code_{i}_a code_{i} vdd 0 sg13g2_buf_2" for i in range(10))}
+xdtc ref_clk {" ".join(f"code_{i}_a" for i in reversed(range(10)))} ref_d ib_dtc vdd 0 dtc
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
+xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
+* bias outputs that this bench does not use, loaded by their diodes
+{chr(10).join(f"xload_{n} ib_{n} ib_{n} 0 0 sg13_lv_nmos w=2u l=1u" for n in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon"))}
+.control
+set num_threads=1
+tran 2p {3 * T_REF + 1e-9:.6g}
+meas tran tref when v(ref_in)={corner.vdd / 2} rise=3
+meas tran tdtc when v(ref_d)={corner.vdd / 2} rise=3 from=tref
+print tdtc-tref
+let delay_ps = (tdtc-tref)*1e12
+echo "delay_ps = $&delay_ps"
+.endc
+.end
+""")
+        text = ngspice(deck, corner.dir / f"dtc_code{code}.log")
+        delays.append(read_figures(text, ["delay_ps"])["delay_ps"] * 1e-12)
+    lsb = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
+    if not lsb > 0:
+        raise BenchError(f"DTC delay does not rise with the code: {delays}")
+    return lsb, delays[0]
+
+
+# loop deck
+
+DIGITAL_INPUTS = (["bias_en"] + [f"band_{i}" for i in reversed(range(5))]
+                  + [f"code_{i}" for i in reversed(range(10))] + [f"mod_{i}" for i in reversed(range(6))]
+                  + ["trim_1", "trim_0", "gm_en", "cp_en", "cp_preset", "wsel"])
+LOGIC_OUTPUTS = ["ref_clk", "ref_clk_n", "sign", "early", "late", "vt_low", "vt_high"]
+PROBES = ["ref_in", "coil_p", "coil_n", "vtune", "sign", "xpll.ref_d", "xpll.hold", "xpll.vs_p", "xpll.vs_n",
+          "xpll.pulse", "xpll.div_out"] + [f"xpll.mod_{i}_a" for i in range(6)] + [f"xpll.code_{i}_a" for i in range(10)]
+
+
+def reference_pwl(edges, t_stop, vdd):
+    """Square wave through its rising edges; each falls half a period later."""
+    ramp = REF_EDGE / 0.8
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + T_REF / 2
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
+    points.append((t_stop, 0.0))
+    return " ".join(f"{t:.15g} {v:.6g}" for t, v in points)
+
+
+def level_pwl(events, vdd):
+    """A digital preset that changes at the given times: [(time, level), ...], 50 ps edges."""
+    points, state = [(0.0, events[0][1] * vdd)], events[0][1]
+    for time, level in events[1:]:
+        points += [(time, state * vdd), (time + 50e-12, level * vdd)]
+        state = level
+    return " ".join(f"{t:.15g} {v:.6g}" for t, v in points)
+
+
+def cosim_lines(channel, gain):
+    """The fractional accumulator in Icarus, clocked by the buffered reference."""
+    image = ROOT / "build/rtl/frac_acc_cosim.vvp"
+    if not image.exists():
+        raise BenchError(f"{image} is missing: run `make rtl` first")
+    digital = ["sat_d"] + [f"mod_{i}_d" for i in reversed(range(6))] + [f"code_{i}_d" for i in reversed(range(10))]
+    analog = ["sat"] + [f"mod_{i}" for i in reversed(range(6))] + [f"code_{i}" for i in reversed(range(10))]
+    return f"""
+* fractional accumulator
+aclock [ref_clk rst_n] [ref_clk_d rst_n_d] clock_bridge
+.model clock_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
+aaccumulator [ref_clk_d rst_n_d] [{" ".join(digital)}] accumulator
+* The output delay is a kit flip-flop's clock-to-output at typical.
+.model accumulator d_cosim simulation="ivlng" delay=300p
++ sim_args=["{image}" "+n_int={channel.n_int}" "+frac={channel.frac}" "+gain={gain}" "+en=1"]
+aout [{" ".join(digital)}] [{" ".join(analog)}] output_bridge
+.model output_bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
+csat sat 0 {LOGIC_INPUT_LOAD:.3g}
+"""
+
+
+def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop, gm_on, top,
+              extra_includes=(), step=4e-12, trim=2):
+    """One closed-loop run: the pll top, its coil and loads, presets, the logic and the probes."""
+    vdd = corner.vdd
+    levels = {f"band_{i}": band >> i & 1 for i in range(5)}
+    levels.update(bias_en=1, trim_1=trim >> 1 & 1, trim_0=trim & 1, cp_en=0, cp_preset=0, wsel=1)
+    presets = "\n".join(f"v{name} {name} 0 {level * vdd}" for name, level in levels.items())
+    includes = "\n".join(f".include {p}" for p in [corner.header, corner.netlist, STDCELLS, *extra_includes, top])
+    pll_ports = ("ref_in coil_p coil_n out_p out_n " + " ".join(DIGITAL_INPUTS) + " "
+                 + " ".join(LOGIC_OUTPUTS) + " vtune vdd vddd 0")
+    loads = "\n".join(f"cin_{n} {n} 0 {LOGIC_INPUT_LOAD:.3g}" for n in LOGIC_OUTPUTS)
+    probes = " ".join(f"v({p})" for p in PROBES)
+    path.write_text(f"""{title}
+{includes}
+
+* supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+
+* reference through its source impedance
+vref ref_src 0 pwl({reference_pwl(edges, t_stop, vdd)})
+rref ref_src ref_in {REF_IMPEDANCE}
+
+* synthesizer, coil and converter load
+xpll {pll_ports} pll
+xcoil coil_p coil_n 0 coil
+cout_p out_p 0 {OUT_LOAD:.3g}
+cout_n out_n 0 {OUT_LOAD:.3g}
+{loads}
+
+* preset codes and mode
+{presets}
+vgm_en gm_en 0 pwl({level_pwl([(0, 0), (gm_on, 1)], vdd)})
+vreset rst_src 0 pwl({level_pwl([(0, 0), (0.5e-9, 1)], vdd)})
+rreset rst_src rst_n 50
+{cosim_lines(channel, gain)}
+* start: tuning voltage preset and a small kick on the tank
+.ic v(vtune)={vtune:.5f} v(coil_p)={vdd / 2 + 0.01:.4f} v(coil_n)={vdd / 2 - 0.01:.4f}
+
+.control
+set num_threads=1
+save {probes} i(vdd) i(vddd)
+tran {step:.3g} {t_stop:.6g} 0 {step:.3g}
+write {path.with_suffix(".raw")} {probes} i(vdd) i(vddd)
+.endc
+.end
+""")
+    return path.with_suffix(".raw")

@@ -1,0 +1,75 @@
+Block interfaces
+================
+
+Every analog block is one subcircuit in ``blocks/``, named as its file, with
+its supplies last (``vdd vss``). Bus bits are separate nodes named
+``NAME_BIT`` (``band_4`` is the top bit of the band code). The top level
+``blocks/pll.spice`` wires the blocks and puts a kit standard-cell buffer
+(``sg13g2_buf_2`` on the digital supply ``vddd``) on every digital input,
+so each block sees real edges from a real source impedance.
+
+Bias currents
+-------------
+
+The bias block sources each current into an NMOS diode that sits in the
+receiving block, so a pin reads about 0.4 to 0.7 V and the receiving block
+chooses its own mirror ratio. Every output is 20 uA nominal.
+
+========== ================================ =================================
+pin        kind                             used by
+========== ================================ =================================
+ib_dtc     bandgap over rppd (V/R)          dtc
+ib_pulser  bandgap over rppd (V/R)          pulser (pulse width)
+ib_gm      constant-gm                      gm
+ib_vco     bandgap over rppd (V/R)          vco tail
+ib_outbuf  bandgap over rppd (V/R)          outbuf tails
+ib_mmd     bandgap over rppd (V/R)          mmd CML cells
+ib_cp      bandgap over rppd (V/R)          cp
+ib_vtmon   bandgap over rppd (V/R)          vtmon thresholds
+========== ================================ =================================
+
+Port order
+----------
+
+========== ==========================================================================
+block      ports
+========== ==========================================================================
+bias       en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd vss
+refbuf     ref_in ref_clk ref_clk_n vdd vss
+dtc        ref_clk code_9 .. code_0 ref_d ib vdd vss
+pulser     ref_d hold hold_b pulse pulse_b slk ib vdd vss
+sampler    tank_p tank_n hold hold_b vs_p vs_n vdd vss
+gm         vs_p vs_n pulse pulse_b en trim_1 trim_0 vtune ib vdd vss
+slicer     vs_p vs_n slk sign vdd vss
+lpf        vtune vss
+vtmon      vtune low high ib vdd vss
+vco        tank_p tank_n vtune band_4 .. band_0 ib vdd vss
+coil       tank_p tank_n vss
+outbuf     tank_p tank_n out_p out_n div_p div_n ib vdd vss
+mmd        div_p div_n mod_5 .. mod_0 div_out ib vdd vss
+pfd        ref_d div_out wsel up dn early late vdd vss
+cp         up dn en preset vtune ib vdd vss
+========== ==========================================================================
+
+Signs and timing
+----------------
+
+The oscillator frequency rises with ``vtune`` (Kvco > 0), and band code b
+adds b units of bank capacitance, so band 0 is the fastest.
+
+The sampling instant is the rising edge of ``hold``: the sampler tracks the
+tank while ``hold`` is low and holds once it rises. ``slk`` rises after
+``hold`` and clocks the slicer. ``pulse`` then rises for Tp = 0.8 ns, and
+``hold`` falls again after the pulse, well before the next reference edge.
+A sample taken after the rising zero crossing of ``tank_p - tank_n`` holds
+``vs_p > vs_n``, so the oscillator is early. The Gm then sinks charge from
+``vtune`` during the pulse, which slows the oscillator. ``sign`` is high
+when ``vs_p > vs_n``.
+
+The PFD raises ``up`` while ``ref_d`` leads ``div_out``, and the pump then
+sources current into ``vtune``. ``preset`` connects ``vtune`` to 0.6 V.
+
+The logic updates the DTC code and the modulus on the falling edge of the
+buffered reference, half a period before the rising edge that uses them.
+For reference edge k the modulus is the number of oscillator cycles from
+sample k - 1 to sample k.
