@@ -24,3 +24,9 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# behavioural divider of the settling run
+rtl: build/rtl/mmd_beh.vvp
+
+build/rtl/mmd_beh.vvp: benches/behavioural/mmd_beh.sv | build/rtl
+	iverilog -g2012 -Wall -s mmd_beh -o $@ $^

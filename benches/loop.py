@@ -65,7 +65,7 @@ def ngspice(deck, log):
     Path(log).write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
     fatal = [line for line in text.splitlines()
-             if re.search(r"\berror\b|aborted|timestep too small|singular matrix", line, re.I)
+             if re.search(r"\berror\b|fatal|aborted|timestep too small|singular matrix", line, re.I)
              and "warning" not in line.lower()]
     if result.returncode != 0 or fatal:
         raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): "
@@ -280,3 +280,142 @@ write {path.with_suffix(".raw")} {probes} i(vdd) i(vddd)
 .end
 """)
     return path.with_suffix(".raw")
+
+
+# behavioural oscillator and divider of the settling run
+
+BEHAVIOURAL = ROOT / "benches/behavioural"
+
+
+def behavioural_divider(corner, delay):
+    """The divider as an Icarus counter behind a comparator, with the transistor divider's delay."""
+    image = ROOT / "build/rtl/mmd_beh.vvp"
+    if not image.exists():
+        raise BenchError(f"{image} is missing: run `make rtl` first")
+    mods = " ".join(f"mod_{i}" for i in reversed(range(6)))
+    path = corner.dir / "mmd_beh.spice"
+    path.write_text(f"""* Behavioural divider, delay fitted to the transistor divider at this corner
+.subckt mmd_beh div_p div_n {mods} div_out ib vdd vss
+bsense sense vss v = 0.5 + 0.5*tanh(40*(v(div_p) - v(div_n)))
+amodulus [sense {mods}] [sense_d {" ".join(f"mod_{i}_d" for i in reversed(range(6)))}] input_bridge
+.model input_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+.model mod_bridge adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
+acounter [sense_d {" ".join(f"mod_{i}_d" for i in reversed(range(6)))}] [out_d] counter
+.model counter d_cosim simulation="ivlng" delay={delay:.4g} sim_args=["{image}"]
+aout [out_d] [div_out] output_bridge
+.model output_bridge dac_bridge(out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p)
+rib ib vss 30k
+.ends mmd_beh
+""")
+    return path
+
+
+def tank_calibration(corner, capacitances=(300e-15, 600e-15), imax=1.5e-3):
+    """Inductance, parasitic capacitance and loss of the coil at this corner, seen by the behavioural core."""
+    runs = []
+    for index, capacitance in enumerate(capacitances):
+        deck = corner.dir / f"tank_cal{index}.sp"
+        deck.write_text(f"""Behavioural tank at a fixed capacitance
+.include {corner.header}
+.include {corner.netlist}
+.include {BEHAVIOURAL / "vco_beh.spice"}
+vdd vdd 0 {corner.vdd}
+vtune vtune 0 0.6
+xcore tank_p tank_n vtune 0 0 0 0 0 ib vdd 0 vco_beh c0={capacitance:.4g} imax={imax:.4g}
+xcoil tank_p tank_n 0 coil
+.ic v(tank_p)={corner.vdd / 2 + 0.01} v(tank_n)={corner.vdd / 2 - 0.01}
+.control
+set num_threads=1
+tran 2p 12n 0 2p
+let vd = v(tank_p) - v(tank_n)
+meas tran t1 when vd=0 rise=20
+meas tran t2 when vd=0 rise=40
+meas tran peak max vd from=8n to=12n
+let f_hz = 20/(t2-t1)
+echo "f_hz = $&f_hz"
+echo "amplitude_v = $&peak"
+.endc
+.end
+""")
+        text = ngspice(deck, deck.with_suffix(".log"))
+        figures = read_figures(text, ["f_hz", "amplitude_v"])
+        runs.append((capacitance, figures["f_hz"], figures["amplitude_v"]))
+    (ca, fa, aa), (cb, fb, ab) = runs
+    xa, xb = 1 / (2 * math.pi * fa) ** 2, 1 / (2 * math.pi * fb) ** 2
+    inductance = (xb - xa) / (cb - ca)
+    parasitic = xa / inductance - ca
+    return inductance, parasitic, runs
+
+
+def fit_oscillator(corner, points):
+    """Tank capacitance polynomial about 0.6 V and the current limit that give the transistor points."""
+    import numpy
+
+    inductance, parasitic, runs = tank_calibration(corner)
+    vtunes = numpy.array([p[0] for p in points])
+    frequencies = numpy.array([p[1] for p in points])
+    amplitude = float(numpy.mean([p[2] for p in points]))
+    capacitance = 1 / ((2 * math.pi * frequencies) ** 2 * inductance) - parasitic
+    order = min(3, len(points) - 1)
+    coefficients = numpy.polyfit(vtunes - 0.6, capacitance, order)[::-1]
+    # limited current times the tank's parallel loss, which rises as f squared
+    (_, f_cal, a_cal), imax = runs[0], 1.5e-3
+    f_mid = float(numpy.interp(0.6, vtunes, frequencies))
+    fit = {f"c{i}": float(c) for i, c in enumerate(coefficients)}
+    fit["imax"] = imax * (amplitude / a_cal) * (f_cal / f_mid) ** 2
+    return fit, inductance, parasitic
+
+
+def settle_top(corner, fit):
+    """blocks/pll.spice with the oscillator core and divider swapped for their behavioural fits."""
+    text = (ROOT / "blocks/pll.spice").read_text()
+    params = " ".join(f"{k}={v:.6g}" for k, v in fit.items())
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xvco" and words[-1] == "vco":
+            line = " ".join(words[:-1] + ["vco_beh", params])
+        elif words and words[0].lower() == "xmmd" and words[-1] == "mmd":
+            line = " ".join(words[:-1] + ["mmd_beh"])
+        lines.append(line)
+    if sum("vco_beh" in l for l in lines) != 1 or sum(l.endswith("mmd_beh") for l in lines) != 1:
+        raise BenchError("blocks/pll.spice has no single xvco and xmmd instance to swap")
+    path = corner.dir / "pll_settle.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# start in lock and the figures of a run
+
+FIRST_EDGE = 2e-9           # first rising reference edge; the accumulator leaves reset at 0.5 ns
+READ_DELAY = 100e-12        # held sample read after the hold edge, before the Gm pulse
+
+
+def reference_edges(count, shift=0.0, step_at=None, step=0.0):
+    """Rising reference edges k = 0 .. count - 1, delayed by step from edge step_at on."""
+    return [FIRST_EDGE + k * T_REF + shift + (step if step_at is not None and k >= step_at else 0.0)
+            for k in range(count)]
+
+
+def sampling(raw, corner, channel, first, last):
+    """Sampling errors and counts of reference edges first .. last, against the accumulator's counts."""
+    from sspll import measure
+
+    time = raw.time
+    holds = measure.crossings(time, raw["xpll.hold"], corner.vdd / 2, "rising", minimum=last + 1)
+    edges = holds[first:last + 1]
+    expected = measure.expected_counts(channel.n_int, channel.frac, first + 1, last - first)
+    result = measure.sampling_errors(time, raw["coil_p"], raw["coil_n"], raw["xpll.vs_p"], raw["xpll.vs_n"],
+                                     edges, expected, READ_DELAY)
+    return result
+
+
+def alignment_shift(raw, corner, channel, edge):
+    """Shift of the reference that puts the effective sample of one edge on a rising tank crossing."""
+    from sspll import measure
+
+    result = sampling(raw, corner, channel, edge - 1, edge)
+    zeros = measure.crossings(raw.time, raw["coil_p"], 0.0, "rising", negative=raw["coil_n"], minimum=2)
+    instant = result.instants[-1]
+    error = instant - zeros[abs(zeros - instant).argmin()]
+    return -error

@@ -1,0 +1,71 @@
+Vtune monitor thresholds on a slow vtune ramp
+.include ../blocks/bias.spice
+.include ../blocks/vtmon.spice
+
+* supplies, the monitor on its own source for its current
+vsup vdd 0 dc {vdd}
+vsupm vddm 0 dc {vdd}
+xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
+
+* other bias outputs into their diode loads
+xldtc ib_dtc ib_dtc 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlpls ib_pulser ib_pulser 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlgm ib_gm ib_gm 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlob ib_outbuf ib_outbuf 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlmmd ib_mmd ib_mmd 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* vtune from a slow driver through its resistance, behind an ammeter for the leakage
+vramp vt_src 0 dc 0.6 pwl(0 0.2 2u 0.2 42u 1.0 44u 1.0 84u 0.2)
+rramp vt_src vt_drv 10k
+vmleak vt_drv vtune 0
+
+xmon vtune low high ib_vtmon vddm 0 vtmon
+
+* logic inputs of the sequencer, one kit inverter each
+xinvl lowin low vdd 0 sg13g2_inv_1
+xinvh highin high vdd 0 sg13g2_inv_1
+cwlow lowin 0 5f
+cwhigh highin 0 5f
+
+.control
+set num_threads=1
+option method=trap
+
+* leakage and supply with vtune held at 0.6 V
+op
+let leakage = abs(i(vmleak))*1e9
+let supply = -i(vsupm)*1e6
+echo "supply_ua = $&supply"
+echo "leakage_na = $&leakage"
+
+* thresholds, rising ramp to 43 us and falling ramp after 44 us
+tran 20n 84u
+let rising = time lt 43u
+let falling = time gt 44u
+let high_set = v(high) gt 0.6
+let low_set = v(low) gt 0.6
+let count = vector(4)
+let count[0] = mean(rising*high_set)
+let count[1] = mean(falling*high_set)
+let count[2] = mean(rising*low_set)
+let count[3] = mean(falling*low_set)
+if vecmin(count) > 0
+  let high_on = vecmin(v(vtune) + 10*(1 - rising*high_set))
+  let high_off = vecmin(v(vtune) + 10*(1 - falling*high_set))
+  let low_off = vecmax(v(vtune) - 10*(1 - rising*low_set))
+  let low_on = vecmax(v(vtune) - 10*(1 - falling*low_set))
+  let high_hysteresis = (high_on - high_off)*1e3
+  let low_hysteresis = (low_off - low_on)*1e3
+  let swing = vecmax(v(low)) - vecmin(v(low))
+  echo "low_threshold_v = $&low_on"
+  echo "high_threshold_v = $&high_on"
+  echo "low_hysteresis_mv = $&low_hysteresis"
+  echo "high_hysteresis_mv = $&high_hysteresis"
+  echo "low_swing_v = $&swing"
+else
+  echo "a comparator never switched, no threshold figure"
+end
+.endc
+.end

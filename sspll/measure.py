@@ -1,0 +1,281 @@
+"""Measurements on transient waveforms of the synthesizer."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+ACCUMULATOR_SIZE = 1 << 24
+
+
+class MeasureError(ValueError):
+    """A waveform or sequence that a measurement cannot use."""
+
+
+def _waveform(time, signal, name="signal"):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasureError(f"{name} has {signal.shape} points against {time.shape} of time")
+    if time.size < 2:
+        raise MeasureError(f"{name} has fewer than 2 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError(f"{name} or its time holds NaN or infinite values")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    return time, signal
+
+
+def _difference(time, positive, negative, name):
+    if negative is None:
+        return _waveform(time, positive, name)
+    time, positive = _waveform(time, positive, name)
+    _, negative = _waveform(time, negative, name + " (negative side)")
+    return time, positive - negative
+
+
+def _value_at(time, signal, instants, name):
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if not np.all(np.isfinite(instants)):
+        raise MeasureError(f"an instant for {name} is NaN")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError(f"an instant for {name} lies outside {time[0]:.4g} to {time[-1]:.4g} s")
+    return np.interp(instants, time, signal)
+
+
+def crossings(time, signal, level=0.0, edge="rising", negative=None, minimum=1):
+    """Times where signal (or signal - negative) crosses level, by linear interpolation."""
+    time, value = _difference(time, signal, negative, "signal")
+    if edge not in ("rising", "falling"):
+        raise MeasureError(f"edge must be 'rising' or 'falling', not {edge!r}")
+    before, after = value[:-1] - level, value[1:] - level
+    if edge == "rising":
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    fraction = before[index] / (before[index] - after[index])
+    found = time[index] + fraction * (time[index + 1] - time[index])
+    if found.size < minimum:
+        raise MeasureError(f"{found.size} {edge} crossings of {level:g}, {minimum} needed")
+    return found
+
+
+def frequency(time, signal, negative=None, level=0.0, start=None, stop=None):
+    """Mean frequency from the rising crossings between start and stop."""
+    edges = crossings(time, signal, level, "rising", negative, minimum=2)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} rising crossings in the window, 2 needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def expected_counts(n_int, frac, first_edge, edges):
+    """Oscillator cycles from sample k - 1 to sample k, from the accumulator's carry."""
+    if not 0 <= frac < ACCUMULATOR_SIZE:
+        raise MeasureError(f"fraction {frac} outside 0 to 2^24 - 1")
+    if edges < 1 or first_edge < 1:
+        raise MeasureError("first_edge and edges must be at least 1")
+    k = np.arange(first_edge, first_edge + edges, dtype=np.int64)
+    carry = (k * frac) // ACCUMULATOR_SIZE - ((k - 1) * frac) // ACCUMULATOR_SIZE
+    return int(n_int) + carry
+
+
+@dataclass
+class SamplingResult:
+    """Per sampling edge: effective instant, its error and the counts before it."""
+
+    instants: np.ndarray
+    errors: np.ndarray
+    counts: np.ndarray
+    expected: np.ndarray
+
+
+def sampling_errors(time, tank_p, tank_n, held_p, held_n, sample_times, expected, read_delay):
+    """Error of each effective sampling instant against the tank's rising zero crossing.
+
+    The held differential voltage is read read_delay after each sampling edge. The effective
+    instant is the tank crossing of that voltage nearest the edge. The crossing that it is held
+    against starts at the rising zero crossing nearest the first instant and then steps by the
+    expected count, so a slipped cycle shows as an error of a whole period.
+    """
+    time, tank = _difference(time, tank_p, tank_n, "tank")
+    _, held = _difference(time, held_p, held_n, "held sample")
+    sample_times = np.asarray(sample_times, dtype=float)
+    expected = np.asarray(expected)
+    if sample_times.ndim != 1 or sample_times.size < 2:
+        raise MeasureError("at least 2 sampling edges are needed")
+    if np.any(np.diff(sample_times) <= 0):
+        raise MeasureError("sampling edges are not in order")
+    if expected.shape != (sample_times.size - 1,):
+        raise MeasureError(f"{expected.size} expected counts for {sample_times.size - 1} intervals")
+    if read_delay <= 0:
+        raise MeasureError("read_delay must be positive")
+
+    # held voltages
+    held_values = _value_at(time, held, sample_times + read_delay, "the held sample")
+
+    # effective instants
+    instants = np.empty(sample_times.size)
+    for k, (edge, level) in enumerate(zip(sample_times, held_values)):
+        candidates = np.concatenate([
+            crossings(time, tank, level, "rising", minimum=0),
+            crossings(time, tank, level, "falling", minimum=0),
+        ])
+        if candidates.size == 0:
+            raise MeasureError(f"tank never reaches the held {level:.4g} V of edge {k}")
+        instants[k] = candidates[np.argmin(np.abs(candidates - edge))]
+
+    # zero crossings numbered by the expected count
+    zeros = crossings(time, tank, 0.0, "rising", minimum=2)
+    first = int(np.argmin(np.abs(zeros - instants[0])))
+    numbers = first + np.concatenate([[0], np.cumsum(expected)])
+    if numbers[-1] >= zeros.size:
+        raise MeasureError(f"tank has {zeros.size} rising crossings, crossing {numbers[-1]} needed")
+    errors = instants - zeros[numbers]
+
+    # counts between sampling edges
+    counts = np.array([
+        np.count_nonzero((zeros > sample_times[k - 1]) & (zeros <= sample_times[k]))
+        for k in range(1, sample_times.size)
+    ])
+    return SamplingResult(instants, errors, counts, expected)
+
+
+def largest_error(errors, last=None):
+    """Largest sampling-instant error in magnitude, over the last cycles if given."""
+    errors = np.asarray(errors, dtype=float)
+    if last is not None:
+        if last < 1 or last > errors.size:
+            raise MeasureError(f"last {last} cycles asked of {errors.size}")
+        errors = errors[-last:]
+    if errors.size == 0:
+        raise MeasureError("no errors")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("errors hold NaN")
+    return float(np.max(np.abs(errors)))
+
+
+def count_faults(counts, expected):
+    """Indices where the oscillator count differs from the expected sequence."""
+    counts = np.asarray(counts)
+    expected = np.asarray(expected)
+    if counts.size == 0 or counts.shape != expected.shape:
+        raise MeasureError(f"{counts.size} counts against {expected.size} expected")
+    return np.nonzero(counts != expected)[0]
+
+
+def gm_charges(time, vtune, pulse_starts, pulse_width):
+    """Step of vtune across each Gm pulse less its step over the window just before."""
+    time, vtune = _waveform(time, vtune, "vtune")
+    pulse_starts = np.atleast_1d(np.asarray(pulse_starts, dtype=float))
+    if pulse_starts.size == 0:
+        raise MeasureError("no pulse starts")
+    if not pulse_width > 0:
+        raise MeasureError("pulse_width must be positive")
+    before = _value_at(time, vtune, pulse_starts - pulse_width, "vtune")
+    start = _value_at(time, vtune, pulse_starts, "vtune")
+    end = _value_at(time, vtune, pulse_starts + pulse_width, "vtune")
+    return (end - start) - (start - before)
+
+
+def lock_faults(counts, expected, errors, charges):
+    """Cycles with a wrong count, or with Gm charge not opposite to the sampling error.
+
+    Kvco > 0, so a late sample (positive error) must pull vtune down. A cycle whose charge or
+    error is exactly zero has no correction of the right sign and counts as a fault.
+    """
+    counts, expected, errors, charges = (np.asarray(x) for x in (counts, expected, errors, charges))
+    size = counts.size
+    if size == 0 or not all(x.shape == (size,) for x in (expected, errors, charges)):
+        raise MeasureError("counts, expected, errors and charges must be equal and not empty")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("errors or charges hold NaN")
+    wrong_count = counts != expected
+    wrong_sign = np.sign(charges) * np.sign(errors) >= 0
+    return np.nonzero(wrong_count | wrong_sign)[0]
+
+
+def _blackman_harris(points):
+    n = np.arange(points)
+    phase = 2 * np.pi * n / points
+    return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+
+
+def spur_dbc(time, signal, offset, start, stop, negative=None, points=None, carrier=None):
+    """Larger sideband at carrier +- offset relative to the carrier, in dBc.
+
+    The waveform is resampled uniformly between start and stop and windowed by a four-term
+    Blackman-Harris window. Each tone's power is summed over the window's main lobe, so a tone
+    between bins reads the same as one on a bin.
+    """
+    time, value = _difference(time, signal, negative, "signal")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the record")
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    if points is None:
+        points = 1 << int(np.ceil(np.log2(max(inside, 64))))
+    if points < 64:
+        raise MeasureError("at least 64 points are needed")
+
+    # uniform resampling and window
+    uniform = np.linspace(start, stop, points, endpoint=False)
+    samples = np.interp(uniform, time, value)
+    samples = samples - samples.mean()
+    spectrum = np.abs(np.fft.rfft(samples * _blackman_harris(points))) ** 2
+    resolution = 1.0 / (stop - start)
+    lobe = 4
+
+    # carrier
+    if carrier is None:
+        carrier_bin = lobe + 1 + int(np.argmax(spectrum[lobe + 1:]))
+    else:
+        carrier_bin = int(round(carrier / resolution))
+    if carrier_bin <= lobe or carrier_bin + lobe >= spectrum.size:
+        raise MeasureError("carrier lies too near DC or the Nyquist frequency")
+    carrier_bin = carrier_bin - lobe + int(np.argmax(spectrum[carrier_bin - lobe:carrier_bin + lobe + 1]))
+
+    def power(center):
+        return spectrum[center - lobe:center + lobe + 1].sum()
+
+    # sidebands
+    if offset / resolution < 2 * lobe + 1:
+        raise MeasureError(f"offset {offset:.4g} Hz is within the window's main lobe at {resolution:.4g} Hz bins")
+    offset_bins = int(round(offset / resolution))
+    lower, upper = carrier_bin - offset_bins, carrier_bin + offset_bins
+    if lower - lobe < 1 or upper + lobe >= spectrum.size:
+        raise MeasureError("a sideband lies outside the spectrum")
+    carrier_power = power(carrier_bin)
+    if carrier_power <= 0:
+        raise MeasureError("no carrier")
+    sideband = max(power(lower), power(upper))
+    if sideband <= 0:
+        raise MeasureError("sideband power is zero, below any meaningful floor")
+    return 10 * np.log10(sideband / carrier_power)
+
+
+def _window_mean(time, value, start, stop, name):
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the record of {name}")
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate([[start], time[inside], [stop]])
+    window_value = np.concatenate([
+        np.interp([start], time, value), value[inside], np.interp([stop], time, value)])
+    return np.trapezoid(window_value, window_time) / (stop - start)
+
+
+def supply_power(time, current, voltage, start, stop):
+    """Mean power delivered by a supply, from the ngspice branch current of its source.
+
+    ngspice counts a source's current positive into its positive node, so a source that delivers
+    power shows a negative current. A delivered power that is not positive means the current
+    was taken with the other sign and raises.
+    """
+    time, current = _waveform(time, current, "supply current")
+    if not np.isfinite(voltage) or voltage <= 0:
+        raise MeasureError(f"supply voltage {voltage} is not positive")
+    delivered = -voltage * _window_mean(time, current, start, stop, "supply current")
+    if delivered <= 0:
+        raise MeasureError(f"supply absorbs {-delivered:.4g} W: check the sign of the current")
+    return delivered
