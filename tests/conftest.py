@@ -21,7 +21,7 @@ def made(tmp_path_factory):
     # one value of the fourth point made unreadable
     lines = (folder / "rc_ascii.raw").read_text().splitlines(keepends=True)
     start = next(i for i, line in enumerate(lines) if line.startswith("Values:"))
-    row = next(i for i in range(start, len(lines)) if lines[i].split("\t")[0] == "3")
+    row = next(i for i in range(start, len(lines)) if lines[i].split("\t")[0].strip() == "3")
     lines[row] = lines[row].replace("e-", "q-", 1)
     (folder / "garbled.raw").write_text("".join(lines))
     return folder
