@@ -25,8 +25,8 @@ check: test signoff
 clean:
 	rm -rf build
 
-# behavioural divider of the settling run
-rtl: build/rtl/mmd_beh.vvp
+# accumulator and behavioural divider of the settling run
+rtl: build/rtl/settle_logic.vvp
 
-build/rtl/mmd_beh.vvp: benches/behavioural/mmd_beh.sv | build/rtl
-	iverilog -g2012 -Wall -s mmd_beh -o $@ $^
+build/rtl/settle_logic.vvp: rtl/frac_acc.sv benches/frac_acc_cosim.sv benches/behavioural/mmd_beh.sv benches/behavioural/settle_logic.sv | build/rtl
+	iverilog -g2012 -Wall -s settle_logic -o $@ $^

@@ -23,32 +23,27 @@ def main():
     corner, channel = loop.Corner(), loop.Channel(RATIO)
 
     # presets at this corner
-    band, vtune, _ = loop.presets(corner, channel)
+    band, vtune, points = loop.presets(corner, channel)
     lsb, _ = loop.dtc_lsb(corner)
     gain = round(4 * channel.t_vco / lsb)
     top = loop.ROOT / "blocks/pll.spice"
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top)
 
-    # first pass: where the sample of the lock edge falls on the free oscillator
-    edges = loop.reference_edges(LOCK_EDGE + 1)
-    t_stop = edges[-1] + 1.5e-9
-    deck = corner.dir / "burst_align.sp"
-    raw = loop.loop_deck(corner, deck, title="Transistor burst, alignment pass", edges=edges, t_stop=t_stop,
-                         gm_on=2 * t_stop, **common)
-    loop.ngspice(deck, deck.with_suffix(".log"))
-    shift = loop.alignment_shift(read_raw(raw), corner, channel, LOCK_EDGE)
+    # start in lock on the free oscillator
+    vtune, shift = loop.start_in_lock(corner, "burst", common, points, LOCK_EDGE)
+    common["vtune"] = vtune
 
     # burst: in lock, the step, then the correction
     last = LOCK_EDGE + IN_LOCK + CORRECTION
     edges = loop.reference_edges(last + 1, shift, step_at=LOCK_EDGE + IN_LOCK, step=STEP)
-    t_stop = edges[-1] + 1.5e-9
+    t_stop = edges[-1] + 3e-9
     gm_on = edges[LOCK_EDGE] - 1e-9
     deck = corner.dir / "burst.sp"
     raw = loop.loop_deck(corner, deck, title="Transistor burst with a 10 ps reference step", edges=edges,
                          t_stop=t_stop, gm_on=gm_on, **common)
     loop.ngspice(deck, deck.with_suffix(".log"))
     data = read_raw(raw)
-    result = loop.sampling(data, corner, channel, LOCK_EDGE, last)
+    result = loop.sampling(data, corner, channel, edges, LOCK_EDGE, last)
 
     # the ten cycles after the step, each with the Gm pulse that follows its sample
     time = data.time
@@ -67,7 +62,7 @@ def main():
         "".join(f"{k + LOCK_EDGE} {e * 1e12:.3f} {q * 1e3:.4f}\n"
                 for k, (e, q) in enumerate(zip(result.errors, charges))))
     print(f"band = {band}")
-    print(f"vtune_preset_v = {vtune:.4f}")
+    print(f"vtune_preset_v = {common['vtune']:.4f}")
     print(f"dtc_gain = {gain}")
     print(f"pulse_ns = {width * 1e9:.3f}")
     print(f"step_error_ps = {result.errors[IN_LOCK] * 1e12:.3f}")

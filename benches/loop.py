@@ -155,6 +155,7 @@ vdd vdd 0 {corner.vdd}
 vsrc ref_src 0 pulse(0 {corner.vdd} 1n {REF_EDGE / 0.8:.4g} {REF_EDGE / 0.8:.4g} {T_REF / 2 - REF_EDGE / 0.8:.4g} {T_REF:.6g})
 rsrc ref_src ref_in {REF_IMPEDANCE}
 xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
+.ic v(xrefbuf.receive)=0
 {bits}
 {chr(10).join(f"xbuf_{i} code_{i}_a code_{i} vdd 0 sg13g2_buf_2" for i in range(10))}
 xdtc ref_clk {" ".join(f"code_{i}_a" for i in reversed(range(10)))} ref_d ib_dtc vdd 0 dtc
@@ -166,8 +167,7 @@ xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bi
 set num_threads=1
 tran 2p {3 * T_REF + 1e-9:.6g}
 meas tran tref when v(ref_in)={corner.vdd / 2} rise=3
-meas tran tdtc when v(ref_d)={corner.vdd / 2} rise=3 from=tref
-print tdtc-tref
+meas tran tdtc when v(ref_d)={corner.vdd / 2} rise=1 from=tref
 let delay_ps = (tdtc-tref)*1e12
 echo "delay_ps = $&delay_ps"
 .endc
@@ -198,7 +198,8 @@ def reference_pwl(edges, t_stop, vdd):
     for rise in edges:
         fall = rise + T_REF / 2
         points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
-    points.append((t_stop, 0.0))
+    points = [p for p in points if p[0] < t_stop]
+    points.append((t_stop, points[-1][1]))
     return " ".join(f"{t:.15g} {v:.6g}" for t, v in points)
 
 
@@ -211,18 +212,25 @@ def level_pwl(events, vdd):
     return " ".join(f"{t:.15g} {v:.6g}" for t, v in points)
 
 
-def cosim_lines(channel, gain):
-    """The fractional accumulator in Icarus, clocked by the buffered reference."""
-    image = ROOT / "build/rtl/frac_acc_cosim.vvp"
+def cosim_lines(channel, gain, divider=False):
+    """The fractional accumulator in Icarus, clocked by the buffered reference.
+
+    With divider, the same image also holds the behavioural divider of the settling run, fed by the
+    oscillator comparator on beh_clk and driving beh_div, because one ngspice process runs one Icarus.
+    """
+    image = ROOT / "build/rtl" / ("settle_logic.vvp" if divider else "frac_acc_cosim.vvp")
     if not image.exists():
         raise BenchError(f"{image} is missing: run `make rtl` first")
+    inputs = ["ref_clk", "rst_n"] + (["beh_clk"] if divider else [])
     digital = ["sat_d"] + [f"mod_{i}_d" for i in reversed(range(6))] + [f"code_{i}_d" for i in reversed(range(10))]
     analog = ["sat"] + [f"mod_{i}" for i in reversed(range(6))] + [f"code_{i}" for i in reversed(range(10))]
+    if divider:
+        digital, analog = digital + ["beh_div_d"], analog + ["beh_div"]
     return f"""
-* fractional accumulator
-aclock [ref_clk rst_n] [ref_clk_d rst_n_d] clock_bridge
+* fractional accumulator{" and behavioural divider" if divider else ""}
+aclock [{" ".join(inputs)}] [{" ".join(n + "_d" for n in inputs)}] clock_bridge
 .model clock_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
-aaccumulator [ref_clk_d rst_n_d] [{" ".join(digital)}] accumulator
+aaccumulator [{" ".join(n + "_d" for n in inputs)}] [{" ".join(digital)}] accumulator
 * The output delay is a kit flip-flop's clock-to-output at typical.
 .model accumulator d_cosim simulation="ivlng" delay=300p
 + sim_args=["{image}" "+n_int={channel.n_int}" "+frac={channel.frac}" "+gain={gain}" "+en=1"]
@@ -233,7 +241,7 @@ csat sat 0 {LOGIC_INPUT_LOAD:.3g}
 
 
 def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop, gm_on, top,
-              extra_includes=(), step=4e-12, trim=2):
+              extra_includes=(), step=4e-12, trim=2, behavioural=False):
     """One closed-loop run: the pll top, its coil and loads, presets, the logic and the probes."""
     vdd = corner.vdd
     levels = {f"band_{i}": band >> i & 1 for i in range(5)}
@@ -241,7 +249,7 @@ def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop,
     presets = "\n".join(f"v{name} {name} 0 {level * vdd}" for name, level in levels.items())
     includes = "\n".join(f".include {p}" for p in [corner.header, corner.netlist, STDCELLS, *extra_includes, top])
     pll_ports = ("ref_in coil_p coil_n out_p out_n " + " ".join(DIGITAL_INPUTS) + " "
-                 + " ".join(LOGIC_OUTPUTS) + " vtune vdd vddd 0")
+                 + " ".join(LOGIC_OUTPUTS) + " vtune" + (" beh_clk beh_div" if behavioural else "") + " vdd vddd 0")
     loads = "\n".join(f"cin_{n} {n} 0 {LOGIC_INPUT_LOAD:.3g}" for n in LOGIC_OUTPUTS)
     probes = " ".join(f"v({p})" for p in PROBES)
     path.write_text(f"""{title}
@@ -267,9 +275,10 @@ cout_n out_n 0 {OUT_LOAD:.3g}
 vgm_en gm_en 0 pwl({level_pwl([(0, 0), (gm_on, 1)], vdd)})
 vreset rst_src 0 pwl({level_pwl([(0, 0), (0.5e-9, 1)], vdd)})
 rreset rst_src rst_n 50
-{cosim_lines(channel, gain)}
-* start: tuning voltage preset and a small kick on the tank
-.ic v(vtune)={vtune:.5f} v(coil_p)={vdd / 2 + 0.01:.4f} v(coil_n)={vdd / 2 - 0.01:.4f}
+{cosim_lines(channel, gain, divider=behavioural)}
+* start: tuning voltage preset, a small kick on the tank, and the receiver's coupling
+* capacitor at the charge it holds on a running reference (its time constant is about 120 ns)
+.ic v(vtune)={vtune:.5f} v(coil_p)={vdd / 2 + 0.01:.4f} v(coil_n)={vdd / 2 - 0.01:.4f} v(xpll.xrefbuf.receive)=0
 
 .control
 set num_threads=1
@@ -287,31 +296,12 @@ write {path.with_suffix(".raw")} {probes} i(vdd) i(vddd)
 BEHAVIOURAL = ROOT / "benches/behavioural"
 
 
-def behavioural_divider(corner, delay):
-    """The divider as an Icarus counter behind a comparator, with the transistor divider's delay."""
-    image = ROOT / "build/rtl/mmd_beh.vvp"
-    if not image.exists():
-        raise BenchError(f"{image} is missing: run `make rtl` first")
-    mods = " ".join(f"mod_{i}" for i in reversed(range(6)))
-    path = corner.dir / "mmd_beh.spice"
-    path.write_text(f"""* Behavioural divider, delay fitted to the transistor divider at this corner
-.subckt mmd_beh div_p div_n {mods} div_out ib vdd vss
-bsense sense vss v = 0.5 + 0.5*tanh(40*(v(div_p) - v(div_n)))
-amodulus [sense {mods}] [sense_d {" ".join(f"mod_{i}_d" for i in reversed(range(6)))}] input_bridge
-.model input_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
-.model mod_bridge adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
-acounter [sense_d {" ".join(f"mod_{i}_d" for i in reversed(range(6)))}] [out_d] counter
-.model counter d_cosim simulation="ivlng" delay={delay:.4g} sim_args=["{image}"]
-aout [out_d] [div_out] output_bridge
-.model output_bridge dac_bridge(out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p)
-rib ib vss 30k
-.ends mmd_beh
-""")
-    return path
+def tank_calibration(corner, capacitances=(300e-15, 600e-15), imax=1.5e-3, step=4e-12):
+    """Inductance, parasitic capacitance and loss of the coil at this corner, seen by the behavioural core.
 
-
-def tank_calibration(corner, capacitances=(300e-15, 600e-15), imax=1.5e-3):
-    """Inductance, parasitic capacitance and loss of the coil at this corner, seen by the behavioural core."""
+    The step is the loop run's, because trapezoidal integration lowers an oscillator's frequency by
+    about (2 pi f h)^2 / 12, which at 50 points a cycle is 0.13 %, over ten loop bandwidths.
+    """
     runs = []
     for index, capacitance in enumerate(capacitances):
         deck = corner.dir / f"tank_cal{index}.sp"
@@ -326,7 +316,7 @@ xcoil tank_p tank_n 0 coil
 .ic v(tank_p)={corner.vdd / 2 + 0.01} v(tank_n)={corner.vdd / 2 - 0.01}
 .control
 set num_threads=1
-tran 2p 12n 0 2p
+tran {step:.3g} 12n 0 {step:.3g}
 let vd = v(tank_p) - v(tank_n)
 meas tran t1 when vd=0 rise=20
 meas tran t2 when vd=0 rise=40
@@ -347,11 +337,11 @@ echo "amplitude_v = $&peak"
     return inductance, parasitic, runs
 
 
-def fit_oscillator(corner, points):
+def fit_oscillator(corner, points, step=4e-12):
     """Tank capacitance polynomial about 0.6 V and the current limit that give the transistor points."""
     import numpy
 
-    inductance, parasitic, runs = tank_calibration(corner)
+    inductance, parasitic, runs = tank_calibration(corner, step=step)
     vtunes = numpy.array([p[0] for p in points])
     frequencies = numpy.array([p[1] for p in points])
     amplitude = float(numpy.mean([p[2] for p in points]))
@@ -367,18 +357,31 @@ def fit_oscillator(corner, points):
 
 
 def settle_top(corner, fit):
-    """blocks/pll.spice with the oscillator core and divider swapped for their behavioural fits."""
+    """blocks/pll.spice with the oscillator core and the divider swapped for their behavioural fits.
+
+    The behavioural divider counts in the accumulator's Icarus image, so the top level gains two
+    ports: beh_clk, the oscillator through a comparator on the divider tap, and beh_div, its output.
+    """
     text = (ROOT / "blocks/pll.spice").read_text()
     params = " ".join(f"{k}={v:.6g}" for k, v in fit.items())
-    lines = []
+    lines, swapped = [], 0
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].lower() == "xvco" and words[-1] == "vco":
+        if words[:2] == [".subckt", "pll"]:
+            if words[-3:] != ["vdd", "vddd", "vss"]:
+                raise BenchError("blocks/pll.spice: the pll ports must end with vdd vddd vss")
+            line = " ".join(words[:-3] + ["beh_clk", "beh_div"] + words[-3:])
+        elif words and words[0].lower() == "xvco" and words[-1] == "vco":
             line = " ".join(words[:-1] + ["vco_beh", params])
+            swapped += 1
         elif words and words[0].lower() == "xmmd" and words[-1] == "mmd":
-            line = " ".join(words[:-1] + ["mmd_beh"])
+            line = ("* behavioural divider: comparator on the tap, counter in the logic image\n"
+                    "bdivider_sense beh_clk vss v = {vdd}*(0.5 + 0.5*tanh(40*(v(div_p) - v(div_n))))\n"
+                    "rdivider_out beh_div div_out 100\n"
+                    "rdivider_ib ib_mmd vss 30k")
+            swapped += 1
         lines.append(line)
-    if sum("vco_beh" in l for l in lines) != 1 or sum(l.endswith("mmd_beh") for l in lines) != 1:
+    if swapped != 2:
         raise BenchError("blocks/pll.spice has no single xvco and xmmd instance to swap")
     path = corner.dir / "pll_settle.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -397,25 +400,72 @@ def reference_edges(count, shift=0.0, step_at=None, step=0.0):
             for k in range(count)]
 
 
-def sampling(raw, corner, channel, first, last):
+def sample_edges(raw, corner, edges):
+    """The rising hold edge that follows each reference edge, within one reference period."""
+    from sspll import measure
+
+    holds = measure.crossings(raw.time, raw["xpll.hold"], corner.vdd / 2, "rising", minimum=1)
+    found = []
+    for k, edge in enumerate(edges):
+        after = holds[(holds > edge) & (holds < edge + T_REF / 2)]
+        if after.size == 0:
+            raise BenchError(f"no sampling edge follows reference edge {k} at {edge * 1e9:.3f} ns")
+        found.append(after[0])
+    return found
+
+
+def sampling(raw, corner, channel, edges, first, last):
     """Sampling errors and counts of reference edges first .. last, against the accumulator's counts."""
     from sspll import measure
 
-    time = raw.time
-    holds = measure.crossings(time, raw["xpll.hold"], corner.vdd / 2, "rising", minimum=last + 1)
-    edges = holds[first:last + 1]
+    samples = sample_edges(raw, corner, edges[first:last + 1])
     expected = measure.expected_counts(channel.n_int, channel.frac, first + 1, last - first)
-    result = measure.sampling_errors(time, raw["coil_p"], raw["coil_n"], raw["xpll.vs_p"], raw["xpll.vs_n"],
-                                     edges, expected, READ_DELAY)
-    return result
+    return measure.sampling_errors(raw.time, raw["coil_p"], raw["coil_n"], raw["xpll.vs_p"], raw["xpll.vs_n"],
+                                   samples, expected, READ_DELAY)
 
 
-def alignment_shift(raw, corner, channel, edge):
+def free_frequency(raw, after):
+    """Mean frequency of the free oscillator over the run's last cycles."""
+    from sspll import measure
+
+    return measure.frequency(raw.time, raw["coil_p"], negative=raw["coil_n"], start=after)
+
+
+def kvco(points, vtune):
+    """Slope of the tuning curve at vtune, from the oscillator bench's points."""
+    for (v0, f0, _), (v1, f1, _) in zip(points, points[1:]):
+        if v0 <= vtune <= v1:
+            return (f1 - f0) / (v1 - v0)
+    raise BenchError(f"vtune {vtune:.3f} V lies outside the fitted points")
+
+
+def alignment_shift(raw, corner, channel, edges, edge):
     """Shift of the reference that puts the effective sample of one edge on a rising tank crossing."""
     from sspll import measure
 
-    result = sampling(raw, corner, channel, edge - 1, edge)
+    result = sampling(raw, corner, channel, edges, edge - 1, edge)
     zeros = measure.crossings(raw.time, raw["coil_p"], 0.0, "rising", negative=raw["coil_n"], minimum=2)
     instant = result.instants[-1]
     error = instant - zeros[abs(zeros - instant).argmin()]
     return -error
+
+
+def start_in_lock(corner, name, common, points, lock_edge, tolerance=0.3e6, tries=3):
+    """Trim vtune onto the channel on the free oscillator, then shift the reference so that the
+    sample of the lock edge falls on a rising crossing. The Gm stays off in these runs."""
+    from sspll.raw import read_raw
+
+    channel, vtune = common["channel"], common["vtune"]
+    edges = reference_edges(lock_edge + 1)
+    t_stop = edges[-1] + 3e-9
+    for attempt in range(tries):
+        deck = corner.dir / f"{name}_free{attempt}.sp"
+        raw = loop_deck(corner, deck, title=f"{name}: free oscillator at vtune {vtune:.4f} V", edges=edges,
+                        t_stop=t_stop, gm_on=2 * t_stop, **{**common, "vtune": vtune})
+        ngspice(deck, deck.with_suffix(".log"))
+        data = read_raw(raw)
+        error = free_frequency(data, after=6e-9) - channel.f_vco
+        if abs(error) <= tolerance:
+            return vtune, alignment_shift(data, corner, channel, edges, lock_edge)
+        vtune -= error / kvco(points, vtune)
+    raise BenchError(f"the free oscillator is still {error / 1e6:.2f} MHz off the channel after {tries} runs")

@@ -15,7 +15,7 @@ START_ERROR = 10e-12
 SETTLE_TIME = 0.6e-6
 WINDOW = 32                 # reference cycles at the end that the figure covers
 LOCK_EDGE = 2               # first sample in lock; the oscillator settles before it
-DIVIDER_DELAY = 300e-12
+STEP = 4e-12                # largest time step, about 50 points a cycle
 
 
 def main():
@@ -23,38 +23,32 @@ def main():
 
     # presets and fits at this corner
     band, vtune, points = loop.presets(corner, channel)
-    fit, inductance, parasitic = loop.fit_oscillator(corner, points)
+    fit, inductance, parasitic = loop.fit_oscillator(corner, points, step=STEP)
     lsb, _ = loop.dtc_lsb(corner)
     gain = round(4 * channel.t_vco / lsb)
     top = loop.settle_top(corner, fit)
-    divider = loop.behavioural_divider(corner, DIVIDER_DELAY)
-    includes = [loop.BEHAVIOURAL / "vco_beh.spice", divider]
-    common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top, extra_includes=includes)
+    common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top, behavioural=True, step=STEP,
+                  extra_includes=[loop.BEHAVIOURAL / "vco_beh.spice"])
 
-    # first pass: where the sample of the lock edge falls on the free oscillator
-    edges = loop.reference_edges(LOCK_EDGE + 1)
-    t_stop = edges[-1] + 1.5e-9
-    deck = corner.dir / "settle_align.sp"
-    raw = loop.loop_deck(corner, deck, title="Loop settling, alignment pass", edges=edges, t_stop=t_stop,
-                         gm_on=2 * t_stop, **common)
-    loop.ngspice(deck, deck.with_suffix(".log"))
-    shift = loop.alignment_shift(read_raw(raw), corner, channel, LOCK_EDGE)
+    # start in lock on the free oscillator
+    vtune, shift = loop.start_in_lock(corner, "settle", common, points, LOCK_EDGE)
+    common["vtune"] = vtune
 
     # settling run from the phase error
     cycles = LOCK_EDGE + int(SETTLE_TIME / loop.T_REF) + 1
     edges = loop.reference_edges(cycles, shift + START_ERROR)
-    t_stop = edges[-1] + 1.5e-9
+    t_stop = edges[-1] + 3e-9
     deck = corner.dir / "settle.sp"
     raw = loop.loop_deck(corner, deck, title="Loop settling from a 10 ps phase error", edges=edges,
                          t_stop=t_stop, gm_on=edges[LOCK_EDGE] - 1e-9, **common)
     loop.ngspice(deck, deck.with_suffix(".log"))
-    result = loop.sampling(read_raw(raw), corner, channel, LOCK_EDGE, cycles - 1)
+    result = loop.sampling(read_raw(raw), corner, channel, edges, LOCK_EDGE, cycles - 1)
 
     (corner.dir / "settle_errors.txt").write_text(
         "".join(f"{k + LOCK_EDGE} {count} {e * 1e12:.3f}\n"
                 for k, (count, e) in enumerate(zip([0, *result.counts], result.errors))))
     print(f"band = {band}")
-    print(f"vtune_preset_v = {vtune:.4f}")
+    print(f"vtune_preset_v = {common['vtune']:.4f}")
     print(f"dtc_gain = {gain}")
     print(f"start_error_ps = {result.errors[0] * 1e12:.3f}")
     print(f"count_faults = {measure.count_faults(result.counts, result.expected).size}")

@@ -18,8 +18,7 @@ xmpc vbg vg vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.6p as=1.6p pd=9.6u ps=9.6u
 
 * bandgap core
 xq1 na na vss vss npn13G2
-xq2 ne nb8 vss vss npn13G2 m=8
-vq2 ne nb8 0
+xq2 ne ne vss vss npn13G2 m=8 ; diode-connected, 1:8 with xq1
 xr1 nb ne vss rppd w=1u l=64u ; sets the PTAT share, ratio to R2 trimmed for flat vbg
 xr2a na vss vss rppd w=1u l=392u ; CTAT share, sets the 10 uA
 xr2b nb vss vss rppd w=1u l=392u
