@@ -58,3 +58,139 @@ Rounding against the clamp
    A truncated code could never reach the clamp, so the saturation flag could
    never fire. The code is rounded to nearest, and a gain of 4094 or 4095 at
    residue 1 is clamped to 1023 with the flag set.
+
+Oscillator and output buffer
+----------------------------
+
+Stack headroom
+   The first cross-coupled pairs (12 and 24 um) drew only 0.6 mA, because
+   two gate-source drops of about 0.5 V and the tail did not fit in 1.2 V.
+   The pairs were widened to 150 and 300 um and the tail to 600 um.
+
+Start from zero
+   With ``uic`` every bias node started at zero and nothing oscillated
+   within 8 ns. Each run now starts from the operating point.
+
+Uneven coupling charge from an initial condition
+   An ``.ic`` on the tank charged the varactor coupling capacitors unevenly,
+   and their 30 ns recovery pulled the frequency by about 0.3 % during the
+   measurement. The oscillator bench starts the tank with a short current
+   kick instead.
+
+Slow tail gate
+   The tail gate crept up by 14 mV after start-up with a 100 uA diode and a
+   600 fF filter. The diode now carries 200 uA and the filter is gone.
+
+Weak start-up margin
+   At the slow corner, -40 C and band 31, the first pairs started only down
+   to a coil Q of 6.5. The pairs were widened by 25 % and the fixed tank
+   capacitor removed, so the oscillator now starts down to Q = 5.5.
+
+Low Kvco at the fast corner
+   Kvco read 94.7 MHz/V at the fast corner and -40 C. The varactor segments
+   were made 12 % larger, giving 102 MHz/V.
+
+Overlap formula
+   The first overlap figure took the slower band's top minus the faster
+   band's bottom, which scored a missing band above 100 %. It now uses the
+   intersection of the two bands' ranges.
+
+Reference path
+--------------
+
+Delay that remembered the previous code
+   The first ramp ran from a PMOS source mirrored from the bias. Each ramp
+   kicked the source's gate by up to 36 mV, so the delay drifted by 20 ps
+   over three cycles. The ramp is now charged by a PMOS switch alone, and
+   the first-edge and settled delays agree within 0.001 ps.
+
+Bank multiplier ignored
+   ngspice ignored ``m`` on instances of the bank subcircuit once the
+   sign-off netlist placed its definition ahead of the DTC, so the range
+   read 2.5 ps. The count is now passed to each capacitor and switch inside
+   the bank subcircuit.
+
+Receiver start
+   At the operating point the self-biased receiver sits at its trip point,
+   and its 120 ns coupling time constant left the first edges offset. The
+   benches start the coupling capacitor at the charge it holds on a running
+   reference (``.ic v(xrefbuf.receive)=0``).
+
+Detector
+--------
+
+Slow PMOS-input slicer
+   At a 0.6 V common mode the PMOS input pair had too little overdrive and
+   took about 1 ns to decide. The slicer uses an NMOS-input StrongARM.
+
+Held sample too small and late
+   The first 4 and 8 um transmission gates held only 0.33 V of a 0.7 V tank
+   swing, late by a large share of the period. They are now 12 and 24 um.
+
+Slicer kickback during the Gm pulse
+   The slicer clock rose during the Gm pulse, and the StrongARM moved the
+   20 fF samples by up to 0.2 V while the Gm integrated them. The detector
+   gain read six times low with a 16 fC charge offset. The slicer is now
+   clocked after the pulse ends.
+
+Pulser without a DC state
+   The ramp was started from the slicer clock, which came from the hold
+   edge, and the ramp's trip ended the hold. This loop had no operating
+   point with the DTC output high, so the closed-loop decks failed at time
+   zero. Every pulser edge now runs forward from the DTC output.
+
+Gm mirror imbalance and slow settling
+   The Gm's diodes sat in weak inversion at 0.77 V while the outputs sat at
+   0.6 V, leaving 3 uA of static imbalance, and 0.4 to 1 um mirrors settled
+   in 200 to 400 ps. Strong-inversion diodes near 0.6 V with 0.26 um length
+   leave 0.02 uA and settle in about 0.25 ns.
+
+Steering gap
+   Both steering switches were open at the crossover and kicked the mirror
+   gates. The steering now closes the vtune switch before it opens the dump
+   switch.
+
+Frequency-locked loop
+---------------------
+
+First divider cell dividing by 4
+   With 180 uA tails and 1.7 kohm loads the gated master latch was too slow
+   at 5.3 GHz. 240 uA tails, 1.4 kohm loads and a clock common mode near
+   0.8 V fixed it.
+
+Divider cell stuck on its reference
+   A double-width reference transistor beat a weak high input of the OR
+   latch. The reference is now one input wide, fed from a half-current
+   replica of one latch.
+
+Pump leakage at 125 C
+   The PMOS drains on vtune leaked 1.03 nA from their n-well at the slow
+   corner. The PMOS half of the preset switch was removed (an NMOS alone
+   passes 0.6 V) and the up switch resized, giving 0.64 nA.
+
+Up current at the top of the range
+   At vtune 0.9 V and the slow corner a 4 um by 0.3 um up switch dropped
+   0.36 V and pushed the cascode into triode (74 uA). An 8 um by 0.13 um
+   switch gives 107 uA.
+
+Bias
+----
+
+Ideal source in the bandgap core
+   A 0 V source from a measurement was left between the collector and base
+   of the 8x transistor. It is now a plain diode connection.
+
+Loop benches
+------------
+
+Two Icarus runs in one ngspice process
+   A behavioural divider in its own d_cosim instance stopped the settling
+   run, because one ngspice process can run only one Icarus simulation. The
+   behavioural divider now counts inside the accumulator's Icarus image.
+
+Oscillator frequency against the time step
+   Trapezoidal integration lowers an oscillator's frequency by about
+   (2 pi f h)^2 / 12, 0.13 % at 50 points a cycle, which is ten loop
+   bandwidths at 4.8 GHz. The loop benches trim vtune on the free-running
+   oscillator at their own time step before they start in lock, and the
+   behavioural tank is calibrated at that step too.
