@@ -4,11 +4,20 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all rtl test signoff sim plots clean
+.PHONY: all setup main rtl test signoff sim check clean
 
 all: rtl
 
 include rtl/Makefile.inc
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(MAKE) rtl
+
+# the closed loop at typical: settling on the behavioural oscillator, burst on transistors
+main: rtl
+	$(SIGNOFF) sim signoff/sspll.toml settle --corner typical
+	$(SIGNOFF) sim signoff/sspll.toml burst --corner typical
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -30,8 +30,11 @@ def main():
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top)
 
     # start in lock on the free oscillator
-    vtune, shift = loop.start_in_lock(corner, "burst", common, points, LOCK_EDGE)
-    common["vtune"] = vtune
+    def retune(settings, error):
+        vtune = settings["vtune"]
+        return {**settings, "vtune": vtune - error / loop.kvco(points, vtune)}
+
+    common, shift = loop.start_in_lock(corner, "burst", common, retune, LOCK_EDGE)
 
     # burst: in lock, the step, then the correction
     last = LOCK_EDGE + IN_LOCK + CORRECTION

@@ -276,9 +276,14 @@ vgm_en gm_en 0 pwl({level_pwl([(0, 0), (gm_on, 1)], vdd)})
 vreset rst_src 0 pwl({level_pwl([(0, 0), (0.5e-9, 1)], vdd)})
 rreset rst_src rst_n 50
 {cosim_lines(channel, gain, divider=behavioural)}
-* start: tuning voltage preset, a small kick on the tank, and the receiver's coupling
-* capacitor at the charge it holds on a running reference (its time constant is about 120 ns)
-.ic v(vtune)={vtune:.5f} v(coil_p)={vdd / 2 + 0.01:.4f} v(coil_n)={vdd / 2 - 0.01:.4f} v(xpll.xrefbuf.receive)=0
+* start: tuning voltage preset and the receiver's coupling capacitor at the charge it holds on a
+* running reference (its time constant is about 120 ns)
+.ic v(vtune)={vtune:.5f} v(xpll.xrefbuf.receive)=0
+
+* start-up kick
+* A short current pulse starts the tank from its own operating point. An .ic on the tank would
+* charge the varactor coupling capacitors unevenly, and their 30 ns recovery pulls the frequency.
+ikick coil_n coil_p pulse(0 8m 10p 20p 20p 60p 1)
 
 .control
 set num_threads=1
@@ -450,22 +455,25 @@ def alignment_shift(raw, corner, channel, edges, edge):
     return -error
 
 
-def start_in_lock(corner, name, common, points, lock_edge, tolerance=0.3e6, tries=3):
-    """Trim vtune onto the channel on the free oscillator, then shift the reference so that the
-    sample of the lock edge falls on a rising crossing. The Gm stays off in these runs."""
+def start_in_lock(corner, name, common, retune, lock_edge, tolerance=0.3e6, tries=4):
+    """Trim the oscillator onto the channel while it runs free, then shift the reference so that the
+    sample of the lock edge falls on a rising crossing. The Gm stays off in these runs.
+
+    retune(common, error) returns the run settings that take a frequency error of error hertz out.
+    """
     from sspll.raw import read_raw
 
-    channel, vtune = common["channel"], common["vtune"]
+    channel = common["channel"]
     edges = reference_edges(lock_edge + 1)
     t_stop = edges[-1] + 3e-9
     for attempt in range(tries):
         deck = corner.dir / f"{name}_free{attempt}.sp"
-        raw = loop_deck(corner, deck, title=f"{name}: free oscillator at vtune {vtune:.4f} V", edges=edges,
-                        t_stop=t_stop, gm_on=2 * t_stop, **{**common, "vtune": vtune})
+        raw = loop_deck(corner, deck, title=f"{name}: free oscillator, trim {attempt}", edges=edges,
+                        t_stop=t_stop, gm_on=2 * t_stop, **common)
         ngspice(deck, deck.with_suffix(".log"))
         data = read_raw(raw)
         error = free_frequency(data, after=6e-9) - channel.f_vco
         if abs(error) <= tolerance:
-            return vtune, alignment_shift(data, corner, channel, edges, lock_edge)
-        vtune -= error / kvco(points, vtune)
+            return common, alignment_shift(data, corner, channel, edges, lock_edge)
+        common = retune(common, error)
     raise BenchError(f"the free oscillator is still {error / 1e6:.2f} MHz off the channel after {tries} runs")

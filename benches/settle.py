@@ -1,5 +1,6 @@
 """Settling of the loop from a 10 ps phase error, behavioural oscillator and divider fitted at the corner."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -15,7 +16,7 @@ START_ERROR = 10e-12
 SETTLE_TIME = 0.6e-6
 WINDOW = 32                 # reference cycles at the end that the figure covers
 LOCK_EDGE = 2               # first sample in lock; the oscillator settles before it
-STEP = 4e-12                # largest time step, about 50 points a cycle
+STEP = 6e-12                # largest time step, 35 points a cycle of the behavioural tank
 
 
 def main():
@@ -31,8 +32,15 @@ def main():
                   extra_includes=[loop.BEHAVIOURAL / "vco_beh.spice"])
 
     # start in lock on the free oscillator
-    vtune, shift = loop.start_in_lock(corner, "settle", common, points, LOCK_EDGE)
-    common["vtune"] = vtune
+    # The fit holds the oscillator bench's load estimates, which the loop replaces by the real
+    # sampler, buffer and wires, so the fixed tank capacitance is trimmed in the loop itself.
+    def retune(settings, error):
+        measured = channel.f_vco + error
+        total = 1 / ((2 * math.pi * measured) ** 2 * inductance)
+        fit["c0"] += total * ((measured / channel.f_vco) ** 2 - 1)
+        return {**settings, "top": loop.settle_top(corner, fit)}
+
+    common, shift = loop.start_in_lock(corner, "settle", common, retune, LOCK_EDGE)
 
     # settling run from the phase error
     cycles = LOCK_EDGE + int(SETTLE_TIME / loop.T_REF) + 1

@@ -27,9 +27,9 @@ xcv3p tank_p gate_3p cap_cmim w=20u l=20u
 xrg1p gate_1p vdd vss rhigh w=0.5u l=18u                                                      ; 50 kOhm, little tank loss
 xrg2p gate_2p vbias_2 vss rhigh w=0.5u l=18u
 xrg3p gate_3p vbias_3 vss rhigh w=0.5u l=18u
-xv1p vtune gate_1p vtune vss sg13_lv_nmos w=54u l=0.15u ng=54 rfmode=1 as=10.8p ad=10.8p ps=108u pd=108u ; largest segment, it turns at the top of the vtune window
-xv2p vtune gate_2p vtune vss sg13_lv_nmos w=50u l=0.15u ng=50 rfmode=1 as=10p ad=10p ps=100u pd=100u
-xv3p vtune gate_3p vtune vss sg13_lv_nmos w=40u l=0.15u ng=40 rfmode=1 as=8p ad=8p ps=80u pd=80u ; short channel for Q, 1 um fingers
+xv1p vtune gate_1p vtune vss sg13_lv_nmos w=54u l=0.15u ng=54 rfmode=0 as=10.8p ad=10.8p ps=108u pd=108u ; largest segment, it turns at the top of the vtune window
+xv2p vtune gate_2p vtune vss sg13_lv_nmos w=50u l=0.15u ng=50 rfmode=0 as=10p ad=10p ps=100u pd=100u
+xv3p vtune gate_3p vtune vss sg13_lv_nmos w=40u l=0.15u ng=40 rfmode=0 as=8p ad=8p ps=80u pd=80u ; short channel for Q, 1 um fingers; quasi-static model, since its 2.5 ps channel transit is small against the 208 ps period
 
 * varactor segments, tank_n side
 xcv1n tank_n gate_1n cap_cmim w=20u l=20u
@@ -38,9 +38,9 @@ xcv3n tank_n gate_3n cap_cmim w=20u l=20u
 xrg1n gate_1n vdd vss rhigh w=0.5u l=18u
 xrg2n gate_2n vbias_2 vss rhigh w=0.5u l=18u
 xrg3n gate_3n vbias_3 vss rhigh w=0.5u l=18u
-xv1n vtune gate_1n vtune vss sg13_lv_nmos w=54u l=0.15u ng=54 rfmode=1 as=10.8p ad=10.8p ps=108u pd=108u
-xv2n vtune gate_2n vtune vss sg13_lv_nmos w=50u l=0.15u ng=50 rfmode=1 as=10p ad=10p ps=100u pd=100u
-xv3n vtune gate_3n vtune vss sg13_lv_nmos w=40u l=0.15u ng=40 rfmode=1 as=8p ad=8p ps=80u pd=80u
+xv1n vtune gate_1n vtune vss sg13_lv_nmos w=54u l=0.15u ng=54 rfmode=0 as=10.8p ad=10.8p ps=108u pd=108u
+xv2n vtune gate_2n vtune vss sg13_lv_nmos w=50u l=0.15u ng=50 rfmode=0 as=10p ad=10p ps=100u pd=100u
+xv3n vtune gate_3n vtune vss sg13_lv_nmos w=40u l=0.15u ng=40 rfmode=0 as=8p ad=8p ps=80u pd=80u
 
 * bank bit 4
 xib4n off_4 band_4 vss vss sg13_lv_nmos w=1u l=0.13u as=0.2p ad=0.2p ps=2.4u pd=2.4u ; inverter drives only the plate bias
