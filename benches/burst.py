@@ -30,9 +30,19 @@ def main():
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top)
 
     # start in lock on the free oscillator
+    # The loop's tank carries more wiring than the oscillator bench's, so the offset between
+    # the two is measured here, and the band steps as the sequencer would once vtune leaves
+    # its window.
+    tuning = {"points": points}
+
     def retune(settings, error):
-        vtune = settings["vtune"]
-        return {**settings, "vtune": vtune - error / loop.kvco(points, vtune)}
+        vtune, band = settings["vtune"], settings["band"]
+        offset = channel.f_vco + error - loop.interpolate(tuning["points"], vtune)
+        vtune -= error / loop.kvco(tuning["points"], vtune)
+        if not loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
+            band += -1 if vtune > loop.VTUNE_WINDOW[1] else 1
+            tuning["points"], vtune = loop.tuning_fit(band, channel.f_vco - offset)
+        return {**settings, "vtune": vtune, "band": band}
 
     common, shift = loop.start_in_lock(corner, "burst", common, retune, LOCK_EDGE)
 
@@ -64,7 +74,7 @@ def main():
     (corner.dir / "burst_cycles.txt").write_text(
         "".join(f"{k + LOCK_EDGE} {e * 1e12:.3f} {q * 1e3:.4f}\n"
                 for k, (e, q) in enumerate(zip(result.errors, charges))))
-    print(f"band = {band}")
+    print(f"band = {common['band']}")
     print(f"vtune_preset_v = {common['vtune']:.4f}")
     print(f"dtc_gain = {gain}")
     print(f"pulse_ns = {width * 1e9:.3f}")

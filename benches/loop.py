@@ -66,7 +66,7 @@ def ngspice(deck, log):
     text = result.stdout + result.stderr
     fatal = [line for line in text.splitlines()
              if re.search(r"\berror\b|fatal|aborted|timestep too small|singular matrix", line, re.I)
-             and "warning" not in line.lower()]
+             and "warning" not in line.lower() and not line.startswith("Circuit:")]
     if result.returncode != 0 or fatal:
         raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): "
                          + ("; ".join(fatal[:3]) or "see " + str(log)))
@@ -114,7 +114,7 @@ def search_band(f_target, vtune=0.6):
     return band
 
 
-def tuning_fit(band, f_target, vtunes=(0.35, 0.5, 0.6, 0.7, 0.85)):
+def tuning_fit(band, f_target, vtunes=(0.3, 0.45, 0.6, 0.75, 0.9)):
     """Points of one band and the vtune that puts the oscillator on the channel."""
     points = oscillator_points(band, list(vtunes))
     for (v0, f0, _), (v1, f1, _) in zip(points, points[1:]):
@@ -436,6 +436,60 @@ def free_frequency(raw, after):
     return measure.frequency(raw.time, raw["coil_p"], negative=raw["coil_n"], start=after)
 
 
+VTUNE_WINDOW = (0.35, 0.85)   # vtmon's thresholds
+
+
+def interpolate(points, vtune):
+    """Frequency of the oscillator bench's points at vtune."""
+    for (v0, f0, _), (v1, f1, _) in zip(points, points[1:]):
+        if v0 <= vtune <= v1:
+            return f0 + (f1 - f0) * (vtune - v0) / (v1 - v0)
+    raise BenchError(f"vtune {vtune:.3f} V lies outside the fitted points")
+
+
+def kvco(points, vtune):
+    """Slope of the tuning curve at vtune, from the oscillator bench's points."""
+    for (v0, f0, _), (v1, f1, _) in zip(points, points[1:]):
+        if v0 <= vtune <= v1:
+            return (f1 - f0) / (v1 - v0)
+    raise BenchError(f"vtune {vtune:.3f} V lies outside the fitted points")
+
+
+def alignment_shift(raw, corner, channel, edges, edge, coarse=False):
+    """Shift of the reference that puts the sample of one edge on a rising tank crossing.
+
+    A sample far from the crossing holds a voltage near the tank's peak, where the effective instant
+    is ill-conditioned, so a coarse shift moves the hold edge itself onto the crossing first.
+    """
+    from sspll import measure
+
+    zeros = measure.crossings(raw.time, raw["coil_p"], 0.0, "rising", negative=raw["coil_n"], minimum=2)
+    if coarse:
+        hold = sample_edges(raw, corner, edges)[edge]
+        return zeros[abs(zeros - hold).argmin()] - hold
+    result = sampling(raw, corner, channel, edges, edge - 1, edge)
+    instant = result.instants[-1]
+    return -(instant - zeros[abs(zeros - instant).argmin()])
+
+
+def free_frequency(raw, after):
+    """Mean frequency of the free oscillator over the run's last cycles."""
+    from sspll import measure
+
+    return measure.frequency(raw.time, raw["coil_p"], negative=raw["coil_n"], start=after)
+
+
+VTUNE_WINDOW = (0.35, 0.85)   # vtmon's thresholds
+
+
+def interpolate(points, vtune):
+    """Frequency of the oscillator bench's points at vtune."""
+    for (v0, f0, _), (v1, f1, _) in zip(points, points[1:]):
+        if v0 <= vtune <= v1:
+            return f0 + (f1 - f0) * (vtune - v0) / (v1 - v0)
+    raise BenchError(f"vtune {vtune:.3f} V lies outside the fitted points")
+
+
 def kvco(points, vtune):
     """Slope of the tuning curve at vtune, from the oscillator bench's points."""
     for (v0, f0, _), (v1, f1, _) in zip(points, points[1:]):
@@ -464,16 +518,27 @@ def start_in_lock(corner, name, common, retune, lock_edge, tolerance=0.3e6, trie
     from sspll.raw import read_raw
 
     channel = common["channel"]
-    edges = reference_edges(lock_edge + 1)
-    t_stop = edges[-1] + 3e-9
-    for attempt in range(tries):
-        deck = corner.dir / f"{name}_free{attempt}.sp"
-        raw = loop_deck(corner, deck, title=f"{name}: free oscillator, trim {attempt}", edges=edges,
+    t_stop = FIRST_EDGE + lock_edge * T_REF + 3e-9
+
+    def free_run(label, shift):
+        edges = reference_edges(lock_edge + 1, shift)
+        deck = corner.dir / f"{name}_{label}.sp"
+        raw = loop_deck(corner, deck, title=f"{name}: free oscillator, {label}", edges=edges,
                         t_stop=t_stop, gm_on=2 * t_stop, **common)
         ngspice(deck, deck.with_suffix(".log"))
-        data = read_raw(raw)
+        return read_raw(raw), edges
+
+    # frequency
+    for attempt in range(tries):
+        data, edges = free_run(f"trim{attempt}", 0.0)
         error = free_frequency(data, after=6e-9) - channel.f_vco
         if abs(error) <= tolerance:
-            return common, alignment_shift(data, corner, channel, edges, lock_edge)
+            break
         common = retune(common, error)
-    raise BenchError(f"the free oscillator is still {error / 1e6:.2f} MHz off the channel after {tries} runs")
+    else:
+        raise BenchError(f"the free oscillator is still {error / 1e6:.2f} MHz off the channel after {tries} runs")
+
+    # phase, coarse from the hold edge, then fine from the held sample
+    shift = alignment_shift(data, corner, channel, edges, lock_edge, coarse=True)
+    data, edges = free_run("align", shift)
+    return common, shift + alignment_shift(data, corner, channel, edges, lock_edge)

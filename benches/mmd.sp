@@ -1,30 +1,34 @@
-Multi-modulus divider at 5.3 GHz, the typical band-0 top, moduli 29 to 32
+Multi-modulus divider at 5.3 GHz, the slow corner's fastest oscillator frequency, moduli 29 and 32
 .include ../blocks/mmd.spice
 
 .param fin=5.3e9
 .param tin={1/fin}
 .param edge=40p
-.param vcm={vdd-0.25}
-.param seg=26n
+.param swing=0.45
+.param vcm=0.9
+.param step=25n
 
 * CML tap of the output buffer, 100 ohm per side
-vinp srcp 0 pulse({vcm-0.15} {vcm+0.15} 0 {edge} {edge} {tin/2-edge} {tin})
-vinn srcn 0 pulse({vcm+0.15} {vcm-0.15} 0 {edge} {edge} {tin/2-edge} {tin})
+vinp srcp 0 pulse({vcm-swing/2} {vcm+swing/2} 0 {edge} {edge} {tin/2-edge} {tin})
+vinn srcn 0 pulse({vcm+swing/2} {vcm-swing/2} 0 {edge} {edge} {tin/2-edge} {tin})
 rinp srcp div_p 100
 rinn srcn div_n 100
+* wire load
+cwp div_p 0 5f
+cwn div_n 0 5f
 
 * bias current from the bandgap block
 vbias vdd_bias 0 {vdd}
 ibias vdd_bias ib 20u
 
-* modulus bits, 29 then 30, 31, 32, one segment of 26 ns each
+* modulus 29 (011101), then 32 (100000) from a reference falling edge at step
 vdig vddd 0 {vdd}
-vm5 m5 0 pwl(0 0 {3*seg} 0 {3*seg+50p} {vdd})
-vm4 m4 0 pwl(0 {vdd} {3*seg} {vdd} {3*seg+50p} 0)
-vm3 m3 0 pwl(0 {vdd} {3*seg} {vdd} {3*seg+50p} 0)
-vm2 m2 0 pwl(0 {vdd} {3*seg} {vdd} {3*seg+50p} 0)
-vm1 m1 0 pwl(0 0 {seg} 0 {seg+50p} {vdd} {3*seg} {vdd} {3*seg+50p} 0)
-vm0 m0 0 pwl(0 {vdd} {seg} {vdd} {seg+50p} 0 {2*seg} 0 {2*seg+50p} {vdd} {3*seg} {vdd} {3*seg+50p} 0)
+vm5 m5 0 pwl(0 0 {step} 0 {step+50p} {vdd})
+vm4 m4 0 pwl(0 {vdd} {step} {vdd} {step+50p} 0)
+vm3 m3 0 pwl(0 {vdd} {step} {vdd} {step+50p} 0)
+vm2 m2 0 pwl(0 {vdd} {step} {vdd} {step+50p} 0)
+vm1 m1 0 dc 0
+vm0 m0 0 pwl(0 {vdd} {step} {vdd} {step+50p} 0)
 xb5 mod_5 m5 vddd 0 sg13g2_buf_1
 xb4 mod_4 m4 vddd 0 sg13g2_buf_1
 xb3 mod_3 m3 vddd 0 sg13g2_buf_1
@@ -36,32 +40,41 @@ xb0 mod_0 m0 vddd 0 sg13g2_buf_1
 vmmd vdd_mmd 0 {vdd}
 xdut div_p div_n mod_5 mod_4 mod_3 mod_2 mod_1 mod_0 div_out ib vdd_mmd 0 mmd
 
-* PFD clock input and its wire, the next stage
-cload div_out 0 5f
+* PFD clock pin and its wire, the next stage
+xpfd pfd_q pfd_q_n div_out vddd vddd vddd 0 sg13g2_dfrbp_1
+* wire load
+cwo div_out 0 5f
 
 .control
 set num_threads=1
 option method=trap
-tran 3.77p 106n 0 3.77p
+* Start from zero state, because the dynamic nodes of the cells leave the operating point undefined.
+tran 3.77p 52n 0 3.77p uic
 let tin = 1/5.3e9
-meas tran a29 when v(div_out)=0.6 rise=1 td=9n
-meas tran b29 when v(div_out)=0.6 rise=3 td=9n
-meas tran a30 when v(div_out)=0.6 rise=1 td=35n
-meas tran b30 when v(div_out)=0.6 rise=3 td=35n
-meas tran a31 when v(div_out)=0.6 rise=1 td=61n
-meas tran b31 when v(div_out)=0.6 rise=3 td=61n
-meas tran a32 when v(div_out)=0.6 rise=1 td=87n
-meas tran b32 when v(div_out)=0.6 rise=3 td=87n
-meas tran imean avg i(vmmd) from=9n to=106n
-let r29 = (b29-a29)/2/tin
-let r30 = (b30-a30)/2/tin
-let r31 = (b31-a31)/2/tin
-let r32 = (b32-a32)/2/tin
-let ima = -imean*1000
-echo "ratio_29 = $&r29"
-echo "ratio_30 = $&r30"
-echo "ratio_31 = $&r31"
-echo "ratio_32 = $&r32"
-echo "supply_ma = $&ima"
+
+let a29 = 0
+let b29 = 0
+let a32 = 0
+let b32 = 0
+let imean = 0
+meas tran a29 when v(div_out)=0.6 rise=2 td=1n
+meas tran b29 when v(div_out)=0.6 rise=4 td=1n
+meas tran a32 when v(div_out)=0.6 rise=2 td=26n
+meas tran b32 when v(div_out)=0.6 rise=4 td=26n
+meas tran imean avg i(vmmd) from=1n to=52n
+
+* meas checks
+let good = (a29 gt 0) and (b29 gt a29) and (b29 lt 25n) and (a32 gt 26n) and (b32 gt a32) and (imean lt 0)
+if good
+  let r29 = (b29-a29)/2/tin
+  let r32 = (b32-a32)/2/tin
+  let ima = -imean*1000
+  echo "ratio_29 = $&r29"
+  echo "ratio_32 = $&r32"
+  echo "supply_ma = $&ima"
+else
+  echo "mmd bench: a measurement failed"
+  quit 1
+end
 .endc
 .end

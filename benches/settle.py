@@ -47,7 +47,7 @@ def main():
     edges = loop.reference_edges(cycles, shift + START_ERROR)
     t_stop = edges[-1] + 3e-9
     deck = corner.dir / "settle.sp"
-    raw = loop.loop_deck(corner, deck, title="Loop settling from a 10 ps phase error", edges=edges,
+    raw = loop.loop_deck(corner, deck, title="Loop settling from a 10 ps phase step", edges=edges,
                          t_stop=t_stop, gm_on=edges[LOCK_EDGE] - 1e-9, **common)
     loop.ngspice(deck, deck.with_suffix(".log"))
     result = loop.sampling(read_raw(raw), corner, channel, edges, LOCK_EDGE, cycles - 1)

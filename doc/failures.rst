@@ -95,6 +95,15 @@ Overlap formula
    band's bottom, which scored a missing band above 100 %. It now uses the
    intersection of the two bands' ranges.
 
+Varactor model too slow for the loop runs
+   The varactor segments first used the kit's RF transistor model
+   (``rfmode=1``), a non-quasi-static model whose internal charge nodes held
+   the loop runs at 1.5 ps time steps and 2.6 times the run time. A channel
+   transit of about 2.5 ps at 0.15 um is small against the 208 ps period, so
+   the quasi-static model serves, and the oscillator rows still hold at every
+   corner (Kvco at the lock point moved from 102 to 131 MHz/V to 136 to
+   150 MHz/V).
+
 Reference path
 --------------
 
