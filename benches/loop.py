@@ -33,16 +33,6 @@ class Channel:
         self.f_vco = self.ratio * F_REF
         self.t_vco = 1 / self.f_vco
 
-    def accumulator(self, edges):
-        """Accumulator state, modulus and residue for reference edges 1..edges after reset."""
-        acc, out = 0, []
-        for _ in range(edges):
-            total = acc + self.frac
-            carry, acc = total >> FRAC_BITS, total & (2**FRAC_BITS - 1)
-            residue = (2**FRAC_BITS - acc) / 2**FRAC_BITS
-            out.append((self.n_int + carry, residue))
-        return out
-
 
 class Corner:
     """The corner that signoff set for this run."""
