@@ -14,7 +14,7 @@ from sspll.raw import read_raw
 
 RATIO = 30.72
 STEP = 10e-12
-LOCK_EDGE = 2               # first sample in lock; the oscillator settles before it
+LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
 IN_LOCK = 2                 # cycles before the step
 CORRECTION = 10             # cycles after it
 

@@ -518,17 +518,24 @@ def start_in_lock(corner, name, common, retune, lock_edge, tolerance=0.3e6, trie
         ngspice(deck, deck.with_suffix(".log"))
         return read_raw(raw), edges
 
-    # frequency
+    # frequency trim with a coarse phase: the hold edge onto the crossing, which moves in
+    # proportion to its time from the kick when the frequency is trimmed
+    shift = 0.0
     for attempt in range(tries):
-        data, edges = free_run(f"trim{attempt}", 0.0)
-        error = free_frequency(data, after=6e-9) - channel.f_vco
-        if abs(error) <= tolerance:
+        data, edges = free_run(f"trim{attempt}", shift)
+        measured = free_frequency(data, after=6e-9)
+        error = measured - channel.f_vco
+        if attempt > 0 and abs(error) <= tolerance:
             break
-        common = retune(common, error)
+        hold = sample_edges(data, corner, edges)[lock_edge]
+        coarse = alignment_shift(data, corner, channel, edges, lock_edge, coarse=True)
+        if abs(error) > tolerance:
+            common = retune(common, error)
+            shift += (hold + coarse) * measured / channel.f_vco - hold
+        else:
+            shift += coarse
     else:
         raise BenchError(f"the free oscillator is still {error / 1e6:.2f} MHz off the channel after {tries} runs")
 
-    # phase, coarse from the hold edge, then fine from the held sample
-    shift = alignment_shift(data, corner, channel, edges, lock_edge, coarse=True)
-    data, edges = free_run("align", shift)
+    # fine phase from the held sample
     return common, shift + alignment_shift(data, corner, channel, edges, lock_edge)

@@ -15,7 +15,7 @@ RATIO = 30.72
 START_ERROR = 10e-12
 SETTLE_TIME = 0.6e-6
 WINDOW = 32                 # reference cycles at the end that the figure covers
-LOCK_EDGE = 2               # first sample in lock; the oscillator settles before it
+LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
 STEP = 6e-12                # largest time step, 35 points a cycle of the behavioural tank
 
 
