@@ -1,4 +1,4 @@
-Multi-modulus divider at 5.3 GHz, the slow corner's fastest oscillator frequency, moduli 29 and 32
+Multi-modulus divider at 5.3 GHz, above the slow corner's fastest oscillator frequency, moduli 29 and 32
 .include ../blocks/mmd.spice
 
 .param fin=5.3e9
