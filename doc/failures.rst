@@ -172,6 +172,26 @@ Divider cell stuck on its reference
    latch. The reference is now one input wide, fed from a half-current
    replica of one latch.
 
+Divider chain that never starts (open)
+   In the full divider the first CML cell's output swing collapses to
+   about 0.17 V, and the second cell, clocked by 0.1 V, never divides. The
+   OR latches compare one input against a reference, so they are driven by
+   half the swing, and a clock bias at the data common mode (0.86 V at the
+   slow corner) squeezes the tail and clock pairs to about 0.17 V each. A
+   lower clock bias and wider data pairs did not restore division. The fix,
+   fully differential latches with no stacked logic in the first cell, is
+   not done, so the divider does not divide yet.
+
+Single-phase first cell too slow (open)
+   A lean redesign with a self-biased input amplifier and five true
+   single-phase 2/3 cells (251 transistors) gives 29 and 32 at 5.3 GHz at
+   the fast corner and at 4.92 GHz at typical, but its first cell drops
+   input cycles at 5.3 GHz at typical and does not toggle at the slow
+   corner, where an inverter loaded by its like has a gain of about 1.3 at
+   5.3 GHz. Its dynamic nodes also leave the operating point undefined once
+   the modulus comes through kit buffers. It stays out of the design until a
+   CML first cell replaces its first stage.
+
 Pump leakage at 125 C
    The PMOS drains on vtune leaked 1.03 nA from their n-well at the slow
    corner. The PMOS half of the preset switch was removed (an NMOS alone
