@@ -31,7 +31,8 @@ that will carry it where that part is not built yet.
        needs on up to 49 % of cycles.
      - serious
      - mod[5:0] and a chain of five 2/3 cells (16 to 63).
-     - The mmd bench divides by 29 and 32 at the slow corner. A logic case at
+     - The mmd bench at 5.3 GHz at the slow corner (rows mmd_modulus_29 and
+       mmd_modulus_32), which the divider does not meet yet. A logic case at
        N = 31.488 comes with the logic bench.
    * - 3
      - A DTC sized at typical spans only 190 to 236 ps at the fast corner,
@@ -100,5 +101,5 @@ that will carry it where that part is not built yet.
      - A 1024-code INL sweep in every model run would take 26 minutes.
      - minor
      - About 128 codes including the segment boundaries.
-     - The dtc bench measures 128 codes with the boundaries and prints its
-       INL.
+     - The dtc bench measures about 80 codes, every binary carry among them,
+       and prints its INL over the whole range and over one period.
