@@ -18,6 +18,15 @@ REF_IMPEDANCE = 50.0
 OUT_LOAD = 200e-15          # converter input, each side
 LOGIC_INPUT_LOAD = 5e-15    # one standard-cell input and its wire
 
+# A guide for the operating point, not a forced value: with the bias enabled at time zero the
+# solver otherwise loses the bandgap among the other blocks at the slow corner.
+BIAS_NODESET = {"vbg": 0.60, "vg": 0.55, "vgb": 0.49, "vcas": 0.22, "na": 0.58, "nb": 0.58, "nm1": 0.48}
+
+
+def nodeset(instance):
+    """.nodeset line for the bias block under the given instance path."""
+    return ".nodeset " + " ".join(f"v({instance}.{node})={value}" for node, value in BIAS_NODESET.items())
+
 
 class BenchError(RuntimeError):
     """A step of a loop bench could not produce its figure."""
@@ -146,6 +155,7 @@ vsrc ref_src 0 pulse(0 {corner.vdd} 1n {REF_EDGE / 0.8:.4g} {REF_EDGE / 0.8:.4g}
 rsrc ref_src ref_in {REF_IMPEDANCE}
 xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
 .ic v(xrefbuf.receive)=0
+{nodeset("xbias")}
 {bits}
 {chr(10).join(f"xbuf_{i} code_{i}_a code_{i} vdd 0 sg13g2_buf_2" for i in range(10))}
 xdtc ref_clk {" ".join(f"code_{i}_a" for i in reversed(range(10)))} ref_d ib_dtc vdd 0 dtc
@@ -269,6 +279,7 @@ rreset rst_src rst_n 50
 * start: tuning voltage preset and the receiver's coupling capacitor at the charge it holds on a
 * running reference (its time constant is about 120 ns)
 .ic v(vtune)={vtune:.5f} v(xpll.xrefbuf.receive)=0
+{nodeset("xpll.xbias")}
 
 * start-up kick
 * A short current pulse starts the tank from its own operating point. An .ic on the tank would

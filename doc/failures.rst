@@ -217,6 +217,13 @@ Two Icarus runs in one ngspice process
    run, because one ngspice process can run only one Icarus simulation. The
    behavioural divider now counts inside the accumulator's Icarus image.
 
+Operating point lost at the slow corner
+   With the bias enabled at time zero, the operating point of the
+   reference path and of the whole loop failed to converge at the slow
+   corner, though the bias alone converged. The loop benches give the
+   solver a ``.nodeset`` on the bandgap's nodes, a guide that leaves the
+   solution to the circuit.
+
 Oscillator frequency against the time step
    Trapezoidal integration lowers an oscillator's frequency by about
    (2 pi f h)^2 / 12, 0.13 % at 50 points a cycle, which is ten loop
