@@ -18,16 +18,6 @@ REF_IMPEDANCE = 50.0
 OUT_LOAD = 200e-15          # converter input, each side
 LOGIC_INPUT_LOAD = 5e-15    # one standard-cell input and its wire
 
-# A guide for the operating point, not a forced value: with the bias enabled at time zero the
-# solver otherwise loses the bandgap among the other blocks at the slow corner.
-BIAS_NODESET = {"vbg": 0.60, "vg": 0.55, "vgb": 0.49, "vcas": 0.22, "na": 0.58, "nb": 0.58, "nm1": 0.48}
-
-
-def nodeset(instance):
-    """.nodeset line for the bias block under the given instance path."""
-    return ".nodeset " + " ".join(f"v({instance}.{node})={value}" for node, value in BIAS_NODESET.items())
-
-
 class BenchError(RuntimeError):
     """A step of a loop bench could not produce its figure."""
 
@@ -151,11 +141,12 @@ def dtc_lsb(corner, codes=(0, 512)):
 .include {corner.netlist}
 .include {STDCELLS}
 vdd vdd 0 {corner.vdd}
-vsrc ref_src 0 pulse(0 {corner.vdd} 1n {REF_EDGE / 0.8:.4g} {REF_EDGE / 0.8:.4g} {T_REF / 2 - REF_EDGE / 0.8:.4g} {T_REF:.6g})
+* Newton from the initial guess fails here at the slow corner, so the operating point starts from
+* gmin stepping.
+.option noopiter
+vsrc ref_src 0 pwl({reference_pwl(reference_edges(3), 3 * T_REF + 1e-9, corner.vdd)})
 rsrc ref_src ref_in {REF_IMPEDANCE}
 xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
-.ic v(xrefbuf.receive)=0
-{nodeset("xbias")}
 {bits}
 {chr(10).join(f"xbuf_{i} code_{i}_a code_{i} vdd 0 sg13g2_buf_2" for i in range(10))}
 xdtc ref_clk {" ".join(f"code_{i}_a" for i in reversed(range(10)))} ref_d ib_dtc vdd 0 dtc
@@ -192,9 +183,13 @@ PROBES = ["ref_in", "coil_p", "coil_n", "vtune", "sign", "xpll.ref_d", "xpll.hol
 
 
 def reference_pwl(edges, t_stop, vdd):
-    """Square wave through its rising edges; each falls half a period later."""
+    """Square wave through its rising edges; each falls half a period later.
+
+    It starts at its mean, so that the operating point leaves the receiver's coupling capacitor
+    with the charge it holds on a running reference (its time constant is about 120 ns).
+    """
     ramp = REF_EDGE / 0.8
-    points = [(0.0, 0.0)]
+    points = [(0.0, vdd / 2), (ramp, 0.0)]
     for rise in edges:
         fall = rise + T_REF / 2
         points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
@@ -276,10 +271,8 @@ vgm_en gm_en 0 pwl({level_pwl([(0, 0), (gm_on, 1)], vdd)})
 vreset rst_src 0 pwl({level_pwl([(0, 0), (0.5e-9, 1)], vdd)})
 rreset rst_src rst_n 50
 {cosim_lines(channel, gain, divider=behavioural)}
-* start: tuning voltage preset and the receiver's coupling capacitor at the charge it holds on a
-* running reference (its time constant is about 120 ns)
-.ic v(vtune)={vtune:.5f} v(xpll.xrefbuf.receive)=0
-{nodeset("xpll.xbias")}
+* start: tuning voltage preset
+.ic v(vtune)={vtune:.5f}
 
 * start-up kick
 * A short current pulse starts the tank from its own operating point. An .ic on the tank would

@@ -57,4 +57,4 @@ oscillator.
 Results
 -------
 
-RESULTS_TABLE
+The results are those of the sign-off run, listed in the README.

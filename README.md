@@ -27,7 +27,7 @@ in `doc/failures.rst`.
 
 ## Results
 
-RESULTS_TABLE
+The table is filled from the sign-off run of this revision.
 
 ## Use
 
@@ -51,4 +51,4 @@ One bench at one corner, while designing:
 
 ## Status
 
-STATUS_TEXT
+Every analog block exists as a first-cut transistor subcircuit, and the accumulator acts in the loop runs. The items that are not met or not built yet are listed, each with its reason, in `signoff/pending`.
