@@ -254,6 +254,10 @@ def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop,
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 
+* Newton from the initial guess fails on the whole loop at the slow corner, so the operating
+* point starts from gmin stepping.
+.option noopiter
+
 * reference through its source impedance
 vref ref_src 0 pwl({reference_pwl(edges, t_stop, vdd)})
 rref ref_src ref_in {REF_IMPEDANCE}
@@ -490,17 +494,6 @@ def kvco(points, vtune):
         if v0 <= vtune <= v1:
             return (f1 - f0) / (v1 - v0)
     raise BenchError(f"vtune {vtune:.3f} V lies outside the fitted points")
-
-
-def alignment_shift(raw, corner, channel, edges, edge):
-    """Shift of the reference that puts the effective sample of one edge on a rising tank crossing."""
-    from sspll import measure
-
-    result = sampling(raw, corner, channel, edges, edge - 1, edge)
-    zeros = measure.crossings(raw.time, raw["coil_p"], 0.0, "rising", negative=raw["coil_n"], minimum=2)
-    instant = result.instants[-1]
-    error = instant - zeros[abs(zeros - instant).argmin()]
-    return -error
 
 
 def start_in_lock(corner, name, common, retune, lock_edge, tolerance=0.3e6, tries=4):

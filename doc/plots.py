@@ -1,0 +1,56 @@
+"""Figures of the datasheet, drawn from the sign-off run's folders: `python3 doc/plots.py [RUN]`."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURES = ROOT / "doc/figures"
+
+
+def table(path, columns):
+    """Rows of a whitespace table written by a loop bench; each must have its columns."""
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows or any(len(row) != columns for row in rows):
+        raise SystemExit(f"{path}: expected rows of {columns} numbers")
+    return [[float(value) for value in row] for row in rows]
+
+
+def lock_transient(run):
+    rows = table(run / "spec/settle/typical/settle_errors.txt", 3)
+    cycles = [row[0] for row in rows]
+    errors = [row[2] for row in rows]
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(cycles, errors, ".-", markersize=3, linewidth=0.8)
+    axes.axhspan(-3, 3, color="0.9", label="settle_typical limit, last 32 cycles")
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("sampling-instant error (ps)")
+    axes.set_title("Settling from a 10 ps step, typical, behavioural oscillator (schematic)", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "lock_transient.png")
+
+
+def burst(run):
+    rows = table(run / "spec/burst/typical/burst_cycles.txt", 3)
+    cycles = [row[0] for row in rows]
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(cycles, [row[1] for row in rows], "o-", label="sampling-instant error (ps)")
+    axes.plot(cycles, [row[2] for row in rows], "s-", label="Gm step of vtune (mV)")
+    axes.axhline(0, color="0.5", linewidth=0.5)
+    axes.set_xlabel("reference cycle")
+    axes.set_title("Transistor burst with a 10 ps reference step, typical (schematic)", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "burst.png")
+
+
+if __name__ == "__main__":
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/sspll"
+    FIGURES.mkdir(exist_ok=True)
+    lock_transient(run)
+    burst(run)
