@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all setup main rtl test signoff sim check clean
+.PHONY: all setup main rtl test signoff sim check plots clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ sim: rtl
 	$(SIGNOFF) sim signoff/sspll.toml $(BENCH) --corner $(CORNER)
 
 check: test signoff
+
+# datasheet figures from the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots.py build/signoff/sspll
 
 clean:
 	rm -rf build

@@ -62,18 +62,18 @@ def main():
     time = data.time
     rises = measure.crossings(time, data["xpll.pulse"], corner.vdd / 2, "rising", minimum=2)
     falls = measure.crossings(time, data["xpll.pulse"], corner.vdd / 2, "falling", minimum=2)
-    pulses = numpy.array([rises[rises > t][0] for t in result.instants])
-    width = float(numpy.median([falls[falls > t][0] - t for t in pulses]))
-    charges = measure.gm_charges(time, data["vtune"], pulses, width)
     after = slice(IN_LOCK, IN_LOCK + CORRECTION)
     arriving = slice(IN_LOCK - 1, IN_LOCK - 1 + CORRECTION)
+    pulses = numpy.array([rises[rises > t][0] for t in result.instants[after]])
+    width = float(numpy.median([falls[falls > t][0] - t for t in pulses]))
+    charges = measure.gm_charges(time, data["vtune"], pulses, width)
     faults = measure.lock_faults(result.counts[arriving], result.expected[arriving],
-                                 result.errors[after], charges[after])
+                                 result.errors[after], charges)
     power = measure.supply_power(time, data["i(vdd)"], corner.vdd, gm_on, t_stop)
 
     (corner.dir / "burst_cycles.txt").write_text(
-        "".join(f"{k + LOCK_EDGE} {e * 1e12:.3f} {q * 1e3:.4f}\n"
-                for k, (e, q) in enumerate(zip(result.errors, charges))))
+        "".join(f"{k + LOCK_EDGE + IN_LOCK} {e * 1e12:.3f} {q * 1e3:.4f}\n"
+                for k, (e, q) in enumerate(zip(result.errors[after], charges))))
     print(f"band = {common['band']}")
     print(f"vtune_preset_v = {common['vtune']:.4f}")
     print(f"dtc_gain = {gain}")
