@@ -66,10 +66,10 @@ def main():
     arriving = slice(IN_LOCK - 1, IN_LOCK - 1 + CORRECTION)
     pulses = numpy.array([rises[rises > t][0] for t in result.instants[after]])
     width = float(numpy.median([falls[falls > t][0] - t for t in pulses]))
-    charges = measure.gm_charges(time, data["vtune"], pulses, width)
+    charges = measure.gm_charges(time, data["vtune"], pulses, width, average=channel.t_vco)
     faults = measure.lock_faults(result.counts[arriving], result.expected[arriving],
                                  result.errors[after], charges)
-    power = measure.supply_power(time, data["i(vdd)"], corner.vdd, gm_on, t_stop)
+    power = measure.supply_power(time, data["i(vdd)"], corner.vdd, gm_on, time[-1])
 
     (corner.dir / "burst_cycles.txt").write_text(
         "".join(f"{k + LOCK_EDGE + IN_LOCK} {e * 1e12:.3f} {q * 1e3:.4f}\n"

@@ -135,11 +135,10 @@ def sampling_errors(time, tank_p, tank_n, held_p, held_n, sample_times, expected
         raise MeasureError(f"tank has {zeros.size} rising crossings, crossing {numbers[-1]} needed")
     errors = instants - zeros[numbers]
 
-    # counts between sampling edges
-    counts = np.array([
-        np.count_nonzero((zeros > sample_times[k - 1]) & (zeros <= sample_times[k]))
-        for k in range(1, sample_times.size)
-    ])
+    # counts from the crossing nearest each effective instant, which does not depend on where the
+    # hold edge falls against a crossing
+    nearest = np.array([int(np.argmin(np.abs(zeros - instant))) for instant in instants])
+    counts = np.diff(nearest)
     return SamplingResult(instants, errors, counts, expected)
 
 
@@ -166,17 +165,32 @@ def count_faults(counts, expected):
     return np.nonzero(counts != expected)[0]
 
 
-def gm_charges(time, vtune, pulse_starts, pulse_width):
-    """Step of vtune across each Gm pulse less its step over the window just before."""
+def gm_charges(time, vtune, pulse_starts, pulse_width, average=0.0):
+    """Step of vtune across each Gm pulse less its step over the window just before.
+
+    With average, each vtune reading is its mean over that long a window, one oscillator period
+    to take out the tank's ripple that the varactors couple onto vtune.
+    """
     time, vtune = _waveform(time, vtune, "vtune")
     pulse_starts = np.atleast_1d(np.asarray(pulse_starts, dtype=float))
     if pulse_starts.size == 0:
         raise MeasureError("no pulse starts")
     if not pulse_width > 0:
         raise MeasureError("pulse_width must be positive")
-    before = _value_at(time, vtune, pulse_starts - pulse_width, "vtune")
-    start = _value_at(time, vtune, pulse_starts, "vtune")
-    end = _value_at(time, vtune, pulse_starts + pulse_width, "vtune")
+    if average < 0:
+        raise MeasureError("average must not be negative")
+
+    def reading(instants, side):
+        if average == 0:
+            return _value_at(time, vtune, instants, "vtune")
+        return np.array([_window_mean(time, vtune, *sorted((t, t + side * average)), "vtune") for t in instants])
+
+    # Averaged windows lie outside the pulse, so the step spans pulse_width + average, and so
+    # does the drift window before it.
+    span = pulse_width + average
+    before = reading(pulse_starts - span, -1)
+    start = reading(pulse_starts, -1)
+    end = reading(pulse_starts + pulse_width, +1)
     return (end - start) - (start - before)
 
 

@@ -131,6 +131,15 @@ def test_sampling_slip_shows_count_and_period():
     assert result.counts[1] == counts[1] + 1 and result.counts[2] == counts[2] - 1
 
 
+def test_counts_hold_when_the_hold_edge_passes_a_crossing():
+    # the hold edge lags the effective instant by 30 ps, so it falls on either side of a crossing
+    errors = np.array([-20e-12, -25e-12, -35e-12, -25e-12, -40e-12])
+    time, tank, held, edges, counts = sampled_tank(errors, aperture=-30e-12)
+    result = measure.sampling_errors(time, tank, 0 * tank, held, 0 * held, edges, counts, read_delay=0.3e-9)
+    assert result.errors == pytest.approx(errors, abs=0.05e-12)
+    assert len(measure.count_faults(result.counts, counts)) == 0
+
+
 def test_sampling_errors_refuse_short_count_list():
     errors = np.array([2e-12, -3e-12, 5e-12])
     time, tank, held, edges, counts = sampled_tank(errors)
@@ -165,6 +174,21 @@ def test_gm_charge_removes_drift():
     for start, charge in zip(starts, charges):
         vtune += charge * np.clip((time - start) / width, 0, 1)
     assert measure.gm_charges(time, vtune, starts, width) == pytest.approx(charges, abs=1e-5)
+
+
+def test_gm_charge_averages_out_the_tank_ripple():
+    width, period = 0.8e-9, 1 / 4.8e9
+    starts = np.array([10e-9, 16.4e-9, 22.8e-9])
+    charges = np.array([0.5e-3, -0.3e-3, 0.2e-3])
+    time = jittered_time(30e-9, 2e-12)
+    vtune = 0.6 + 1e-3 / width * time + 5e-3 * np.sin(2 * np.pi * 2 / period * time + 0.4)
+    for start, charge in zip(starts, charges):
+        vtune += charge * np.clip((time - start) / width, 0, 1)
+    assert measure.gm_charges(time, vtune, starts, width, average=period) == pytest.approx(charges, abs=2e-5)
+    # point readings take the ripple for charge
+    assert np.max(np.abs(measure.gm_charges(time, vtune, starts, width) - charges)) > 1e-3
+    with pytest.raises(MeasureError, match="negative"):
+        measure.gm_charges(time, vtune, starts, width, average=-period)
 
 
 def test_gm_charge_refuses_window_outside():
