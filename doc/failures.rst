@@ -230,3 +230,28 @@ Oscillator frequency against the time step
    bandwidths at 4.8 GHz. The loop benches trim vtune on the free-running
    oscillator at their own time step before they start in lock, and the
    behavioural tank is calibrated at that step too.
+
+Tank ripple read as Gm charge
+   The varactors couple the tank onto vtune, a ripple of several millivolts
+   at twice the oscillator frequency, and point readings of vtune turned it
+   into Gm charges of either sign. Each reading is now a mean over one
+   oscillator period, in windows that lie outside the pulse.
+
+Count taken from the hold edge
+   The hold edge lags the effective sampling instant by about 30 ps, so a
+   tank crossing fell between the two as the error passed -30 ps and a
+   cycle read one count short. The count is now the step between the
+   crossings nearest consecutive effective instants.
+
+Record shorter than the figure's window
+   At the slow corner the last Gm pulse ended after the run, and at
+   typical the supply window ran a rounding past the last time point, so
+   the burst's figures were lost. The charges are taken for the ten cycles
+   after the step alone, and the power window ends at the last point.
+
+Detector charge offset in the loop (open)
+   In the burst, the Gm still charges as though the sample were early when
+   the error has fallen to 0.4 ps at typical, and the loop heads for an
+   equilibrium some picoseconds off the crossing. The offset is about 1 ps
+   of phase. Balancing the steering switches' feedthrough and the slicer's
+   kick, or the offset compensation of the error sign, is the fix to try.

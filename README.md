@@ -27,7 +27,34 @@ in `doc/failures.rst`.
 
 ## Results
 
-The table is filled from the sign-off run of this revision.
+Every figure below comes from the schematic (no block is drawn yet) and was printed by the named bench
+of `signoff run signoff/sspll.toml` at the corners of the locked limits: typical (tt, 1.2 V, 27 C),
+slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The osc and dtc benches also run each
+corner at -40 and 125 C. Nothing here comes from a model, because the model is not built yet.
+
+| row | bench | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|---|
+| osc_low, lowest frequency (GHz) | osc | at most 4.68 | 4.249 / 4.229 | 4.230 / 4.204 | 4.261 / 4.252 | met |
+| osc_high, highest frequency (GHz) | osc | at least 4.92 | 5.152 / 5.130 | 5.277 / 5.242 | 5.036 / 5.028 | met |
+| band_overlap (%) | osc | at least 20 | 66.8 / 68.4 | 56.6 / 60.6 | 73.0 / 71.8 | met |
+| dtc_range (ps) | dtc | at least 236 | 446.2 / 471.5 | 719.9 / 724.5 | 281.2 / 302.9 | met |
+| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | SETTLE_TYP | | | SETTLE_TYP_STATUS |
+| settle_corners (ps) | settle | at most 3 | SETTLE_TYP | SETTLE_SLOW | SETTLE_FAST | SETTLE_CORNERS_STATUS |
+| lock_typical, lock faults in the burst | burst | 0 | 1 | | | unmet |
+| lock_corners, lock faults in the burst | burst | 0 | 1 | 2 | 0 | unmet |
+| power, analog supply in the burst (mW) | burst | at most 50 | 17.75 | | | met |
+| mmd_modulus_29 and mmd_modulus_32 | mmd | 29 and 32 | | no output | | unmet |
+
+Where two values are given, they are at -40 and 125 C. The DTC's INL over the codes of one oscillator
+period is 0.38 to 0.52 ps at every corner and temperature (dtc bench, `inl_period_ps`), and the
+oscillator's gain at the lock band is 129 to 152 MHz/V (osc bench, `kvco_mhz_per_v`). The burst
+draws 14.2 mW at slow and 21.4 mW at fast.
+
+The lock faults come from the detector's charge offset, which is worth about 1 ps of phase. In the
+cycle where the sampling error has fallen to 0.4 ps, the Gm charges as though the sample were early. The DTC gain is preset from two codes of the transistor DTC, and the sampling error
+drifts by several picoseconds over the ten cycles after the step, because the loop heads for the
+offset's equilibrium. The divider does not divide yet (see Design failures, Frequency-locked loop).
+
 
 ## Use
 
@@ -51,4 +78,9 @@ One bench at one corner, while designing:
 
 ## Status
 
-Every analog block exists as a first-cut transistor subcircuit, and the accumulator acts in the loop runs. The items that are not met or not built yet are listed, each with its reason, in `signoff/pending`.
+Every analog block exists as a first-cut transistor subcircuit, and the fractional accumulator acts
+in the loop runs through d_cosim. The settle run closes the loop with a behavioural oscillator and
+divider fitted at its corner. The burst run has every block on transistors, the divider included,
+although the divider does not divide yet. The logic beyond the accumulator, the Python model, the
+refspur and ripple benches and the layout are not built yet. Every item that is not met or not built
+is listed with its reason in `signoff/pending`, which CI prints.
