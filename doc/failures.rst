@@ -255,3 +255,12 @@ Detector charge offset in the loop (open)
    equilibrium some picoseconds off the crossing. The offset is about 1 ps
    of phase. Balancing the steering switches' feedthrough and the slicer's
    kick, or the offset compensation of the error sign, is the fix to try.
+
+Alignment from a sample far from the crossing (open)
+   The coarse alignment puts the hold edge on the tank crossing, which
+   leaves the effective instant about 25 ps early and the held sample near
+   -0.74 V. The sampler's aperture depends on the signal there, 22 to 26 ps
+   against 30 ps at the crossing, so the fine step is about 10 ps short.
+   At typical the settle run therefore starts about 0.4 ps from lock rather
+   than 10 ps. The coarse step should place the effective instant, not the
+   hold edge, on the crossing, or the fine step should repeat once.

@@ -38,8 +38,8 @@ corner at -40 and 125 C. Nothing here comes from a model, because the model is n
 | osc_high, highest frequency (GHz) | osc | at least 4.92 | 5.152 / 5.130 | 5.277 / 5.242 | 5.036 / 5.028 | met |
 | band_overlap (%) | osc | at least 20 | 66.8 / 68.4 | 56.6 / 60.6 | 73.0 / 71.8 | met |
 | dtc_range (ps) | dtc | at least 236 | 446.2 / 471.5 | 719.9 / 724.5 | 281.2 / 302.9 | met |
-| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | SETTLE_TYP | | | SETTLE_TYP_STATUS |
-| settle_corners (ps) | settle | at most 3 | SETTLE_TYP | SETTLE_SLOW | SETTLE_FAST | SETTLE_CORNERS_STATUS |
+| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 4.04 | | | unmet |
+| settle_corners (ps) | settle | at most 3 | 4.04 | 2.78 | SETTLE_FAST | unmet |
 | lock_typical, lock faults in the burst | burst | 0 | 1 | | | unmet |
 | lock_corners, lock faults in the burst | burst | 0 | 1 | 2 | 0 | unmet |
 | power, analog supply in the burst (mW) | burst | at most 50 | 17.75 | | | met |
@@ -53,7 +53,12 @@ draws 14.2 mW at slow and 21.4 mW at fast.
 The lock faults come from the detector's charge offset, which is worth about 1 ps of phase. In the
 cycle where the sampling error has fallen to 0.4 ps, the Gm charges as though the sample were early. The DTC gain is preset from two codes of the transistor DTC, and the sampling error
 drifts by several picoseconds over the ten cycles after the step, because the loop heads for the
-offset's equilibrium. The divider does not divide yet (see Design failures, Frequency-locked loop).
+offset's equilibrium. The settling error over the last 32 cycles is a sawtooth of about 4 ps peak to
+peak that follows the fractional residue, the signature of a DTC gain about 2 % off. The gain is
+preset from codes 0 and 512, and dtc_cal, which trims it, comes with the logic. The settle run was
+meant to start 10 ps from lock, but a bias of its alignment step started it within 1 ps (see
+Design failures, Loop benches). The divider does not divide yet (see Design failures,
+Frequency-locked loop).
 
 
 ## Use
