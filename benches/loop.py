@@ -470,32 +470,6 @@ def alignment_shift(raw, corner, channel, edges, edge, coarse=False):
     return -(instant - zeros[abs(zeros - instant).argmin()])
 
 
-def free_frequency(raw, after):
-    """Mean frequency of the free oscillator over the run's last cycles."""
-    from sspll import measure
-
-    return measure.frequency(raw.time, raw["coil_p"], negative=raw["coil_n"], start=after)
-
-
-VTUNE_WINDOW = (0.35, 0.85)   # vtmon's thresholds
-
-
-def interpolate(points, vtune):
-    """Frequency of the oscillator bench's points at vtune."""
-    for (v0, f0, _), (v1, f1, _) in zip(points, points[1:]):
-        if v0 <= vtune <= v1:
-            return f0 + (f1 - f0) * (vtune - v0) / (v1 - v0)
-    raise BenchError(f"vtune {vtune:.3f} V lies outside the fitted points")
-
-
-def kvco(points, vtune):
-    """Slope of the tuning curve at vtune, from the oscillator bench's points."""
-    for (v0, f0, _), (v1, f1, _) in zip(points, points[1:]):
-        if v0 <= vtune <= v1:
-            return (f1 - f0) / (v1 - v0)
-    raise BenchError(f"vtune {vtune:.3f} V lies outside the fitted points")
-
-
 def start_in_lock(corner, name, common, retune, lock_edge, tolerance=0.3e6, tries=4):
     """Trim the oscillator onto the channel while it runs free, then shift the reference so that the
     sample of the lock edge falls on a rising crossing. The Gm stays off in these runs.
