@@ -45,7 +45,10 @@ corner at -40 and 125 C. Nothing here comes from a model, because the model is n
 | power, analog supply in the burst (mW) | burst | at most 50 | 17.75 | | | met |
 | mmd_modulus_29 and mmd_modulus_32 | mmd | 29 and 32 | | no output | | unmet |
 
-Where two values are given, they are at -40 and 125 C. The DTC's INL over the codes of one oscillator
+Where two values are given, they are at -40 and 125 C. The burst figures were computed by the
+committed burst analysis from the raw files of the sign-off run of 2026-12-19, whose own analysis
+had lost them at typical and slow and misread the Gm charge; the other figures are as that run
+printed them. The DTC's INL over the codes of one oscillator
 period is 0.38 to 0.52 ps at every corner and temperature (dtc bench, `inl_period_ps`), and the
 oscillator's gain at the lock band is 129 to 152 MHz/V (osc bench, `kvco_mhz_per_v`). The burst
 draws 14.2 mW at slow and 21.4 mW at fast.
