@@ -39,7 +39,7 @@ corner at -40 and 125 C. Nothing here comes from a model, because the model is n
 | band_overlap (%) | osc | at least 20 | 66.8 / 68.4 | 56.6 / 60.6 | 73.0 / 71.8 | met |
 | dtc_range (ps) | dtc | at least 236 | 446.2 / 471.5 | 719.9 / 724.5 | 281.2 / 302.9 | met |
 | settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 4.04 | | | unmet |
-| settle_corners (ps) | settle | at most 3 | 4.04 | 2.78 | SETTLE_FAST | unmet |
+| settle_corners (ps) | settle | at most 3 | 4.04 | 2.78 | 44.2 | unmet |
 | lock_typical, lock faults in the burst | burst | 0 | 1 | | | unmet |
 | lock_corners, lock faults in the burst | burst | 0 | 1 | 2 | 0 | unmet |
 | power, analog supply in the burst (mW) | burst | at most 50 | 17.75 | | | met |
@@ -58,8 +58,9 @@ cycle where the sampling error has fallen to 0.4 ps, the Gm charges as though th
 drifts by several picoseconds over the ten cycles after the step, because the loop heads for the
 offset's equilibrium. The settling error over the last 32 cycles is a sawtooth of about 4 ps peak to
 peak that follows the fractional residue, the signature of a DTC gain about 2 % off. The gain is
-preset from codes 0 and 512, and dtc_cal, which trims it, comes with the logic. The settle run was
-meant to start 10 ps from lock, but a bias of its alignment step started it within 1 ps (see
+preset from codes 0 and 512, and dtc_cal, which trims it, comes with the logic. At the fast corner the
+run does start 10 ps from lock and the error is still 44 ps at the end, which is not understood
+yet. The typical settle run was meant to start 10 ps from lock, but a bias of its alignment step started it within 1 ps (see
 Design failures, Loop benches). The divider does not divide yet (see Design failures,
 Frequency-locked loop).
 
