@@ -29,7 +29,7 @@ def lock_transient(run):
     axes.axhspan(-3, 3, color="0.9", label="settle_typical limit, last 32 cycles")
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("sampling-instant error (ps)")
-    axes.set_title("Settling from a 10 ps step, typical, behavioural oscillator (schematic)", fontsize=9)
+    axes.set_title("Settle run at typical, behavioural oscillator and divider (schematic)", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(FIGURES / "lock_transient.png")

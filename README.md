@@ -65,6 +65,11 @@ Design failures, Loop benches). The divider does not divide yet (see Design fail
 Frequency-locked loop).
 
 
+![Sampling-instant error of the settle run at typical](doc/figures/lock_transient.png)
+
+The figure is drawn by `make plots` (doc/plots.py) from the settle run at typical of the sign-off run
+named above.
+
 ## Use
 
 Set up once, then run the main job, the typical settling and burst runs of the closed loop:
