@@ -128,6 +128,202 @@ def presets(corner, channel):
     raise last
 
 
+# free-running oscillator
+
+# Blocks of the pll top level that load the tank, kept in the free-running deck. The divider is
+# replaced by its input network below, because its 1200 transistors would cost more than the rest.
+FREE_KEEP = {"xbuf_bias_en", "xbuf_gm_en", "xbuf_trim_1", "xbuf_trim_0", "xbias", "xpulser", "xsampler", "xgm",
+             "xslicer", "xlpf", "xvco", "xoutbuf"} | {f"xbuf_band_{i}" for i in range(5)}
+FREE_WIRES = {"coil_p", "coil_n", "vtune", "ref_d", "vs_p", "vs_n", "hold", "hold_b", "pulse", "pulse_b",
+              "div_p", "div_n"}
+COUPLING_NODES = {
+    "vco": [f"xpll.xvco.gate_{s}{side}" for s in (1, 2, 3) for side in "pn"]
+           + [f"xpll.xvco.plate_{b}{side}" for b in range(5) for side in "pn"],
+    "outbuf": ["xpll.xoutbuf.gate_p", "xpll.xoutbuf.gate_n", "xpll.xoutbuf.gate_bias"],
+}
+
+DIVIDER_TAP_LOAD = [
+    "* divider tap load: the divider's input coupling into the gates of its first cell's six clock",
+    "* transistors a side, biased near the divider's clock bias",
+    "xcin_p div_p clk0_p cap_cmim w=9u l=9u",
+    "xcin_n div_n clk0_n cap_cmim w=9u l=9u",
+    "xrb0p clock_bias clk0_p vss rppd w=0.5u l=40u",
+    "xrb0n clock_bias clk0_n vss rppd w=0.5u l=40u",
+    "xclk0p vss clk0_p vss vss sg13_lv_nmos w=48u l=0.13u ng=12",
+    "xclk0n vss clk0_n vss vss sg13_lv_nmos w=48u l=0.13u ng=12",
+    "xrcb_top vdd clock_bias vss rhigh w=0.5u l=18u",
+    "xrcb_bottom clock_bias vss vss rhigh w=0.5u l=18u",
+    "xccb clock_bias vss cap_cmim w=10u l=10u",
+]
+
+
+class OscillatorState:
+    """Settled state of the free-running oscillator over the last window of its run."""
+
+    def __init__(self, frequency, amplitude, drift, nodes):
+        self.frequency = frequency
+        self.amplitude = amplitude
+        self.drift = drift
+        self.nodes = nodes
+
+    def __repr__(self):
+        return (f"OscillatorState(frequency={self.frequency / 1e9:.6f} GHz, amplitude={self.amplitude:.3f} V, "
+                f"drift={self.drift / 1e6:.3f} MHz, {len(self.nodes)} nodes)")
+
+
+def settled_state(time, tank_p, tank_n, nodes, stop, window):
+    """Frequency, amplitude and node means over the last window before stop, and the frequency's
+    change from the window before it."""
+    from sspll import measure
+
+    import numpy
+
+    if not 0 < 2 * window <= stop:
+        raise BenchError(f"two windows of {window * 1e9:.1f} ns do not fit in a run of {stop * 1e9:.1f} ns")
+    time = numpy.asarray(time, dtype=float)
+    if time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the run ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    start, middle = stop - window, stop - 2 * window
+    last = measure.frequency(time, tank_p, negative=tank_n, start=start, stop=stop)
+    before = measure.frequency(time, tank_p, negative=tank_n, start=middle, stop=start)
+    differential = numpy.asarray(tank_p, dtype=float) - numpy.asarray(tank_n, dtype=float)
+    inside = differential[(time >= start) & (time <= stop)]
+    means = {name: measure.window_mean(time, value, start, stop, name) for name, value in nodes.items()}
+    return OscillatorState(last, float(inside.max() - inside.min()) / 2, last - before, means)
+
+
+def coupling_ic(nodes):
+    """.ic lines that start the coupling capacitors at a settled state's means.
+
+    An .ic rather than a .nodeset, because these nodes sit behind capacitors: the operating point
+    would return them to their bias, while the run needs the charge that the oscillation leaves.
+    """
+    if not nodes:
+        return ""
+    return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(nodes.items())) + "\n"
+
+
+def free_top(corner, core="vco"):
+    """blocks/pll.spice cut down to the oscillator and the blocks that load its tank.
+
+    The subcircuit keeps the pll's ports and gains ref_d, which drives the pulser as the DTC does
+    in the loop. The filter's capacitors return to the lpf's vss pin, which the bench drives from
+    the tuning source.
+    """
+    lines, kept = [], set()
+    for line in (ROOT / "blocks/pll.spice").read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            lines.append(line)
+            continue
+        name = words[0].lower()
+        if words[:2] == [".subckt", "pll"]:
+            if words[-3:] != ["vdd", "vddd", "vss"]:
+                raise BenchError("blocks/pll.spice: the pll ports must end with vdd vddd vss")
+            line = " ".join([".subckt", "free_pll"] + words[2:-3] + ["ref_d", "tune_ref"] + words[-3:])
+        elif name.startswith(".ends"):
+            lines += DIVIDER_TAP_LOAD
+            line = ".ends free_pll"
+        elif name.startswith("x"):
+            if name not in FREE_KEEP:
+                continue
+            if name == "xlpf":
+                line = "xlpf vtune tune_ref lpf"
+            elif name == "xvco":
+                if words[-1] != "vco":
+                    raise BenchError("blocks/pll.spice: xvco is not a vco instance")
+                line = " ".join(words[:-1] + [core])
+            kept.add(name)
+        elif name.startswith("c") and not set(words[1:3]) <= FREE_WIRES | {"vss"}:
+            continue
+        lines.append(line)
+    if kept != FREE_KEEP:
+        raise BenchError(f"blocks/pll.spice has no {', '.join(sorted(FREE_KEEP - kept))}")
+    path = corner.dir / f"pll_free_{core.split()[0]}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def free_oscillator(corner, name, *, band, vtune, core="vco", includes=(), step=4e-12, stop=60e-9,
+                    window=20e-9, trim=2, start=None):
+    """The oscillator alone with the tank loads of the loop, free-running from the loop's kick.
+
+    start, a state's nodes, sets the coupling capacitors' charge at time zero, so that a second run
+    starts where the first settled.
+    """
+    from sspll.raw import read_raw
+
+    if stop < 50e-9 or window < 20e-9:
+        raise BenchError("the free-running oscillator needs at least 50 ns and a 20 ns window")
+    vdd = corner.vdd
+    top = free_top(corner, core)
+    model = core.split()[0]
+    watched = COUPLING_NODES["outbuf"] + COUPLING_NODES.get(model, [])
+
+    # ports: the pll's own order, the left-out inputs and outputs grounded
+    levels = {f"band_{i}": band >> i & 1 for i in range(5)}
+    levels.update(bias_en=1, gm_en=0, trim_1=trim >> 1 & 1, trim_0=trim & 1)
+    ports = []
+    for port in (ROOT / "blocks/pll.spice").read_text().split(".subckt pll", 1)[1].splitlines()[0].split()[:-3]:
+        if port in levels:
+            ports.append(port)
+        elif port in ("coil_p", "coil_n", "out_p", "out_n", "vtune", "sign"):
+            ports.append(port)
+        else:
+            ports.append("0")
+    presets = "\n".join(f"v{port} {port} 0 {level * vdd}" for port, level in levels.items())
+    edges = reference_edges(int((stop - FIRST_EDGE) / T_REF) + 1)
+    probes = " ".join(f"v({p})" for p in ["coil_p", "coil_n", "vtune", *watched])
+    raw = corner.dir / f"{name}.raw"
+    deck = corner.dir / f"{name}.sp"
+    deck.write_text(f"""Free-running oscillator with the tank loads of the loop
+{chr(10).join(f".include {p}" for p in [corner.header, corner.netlist, STDCELLS, *includes, top])}
+
+* supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+.option noopiter
+
+* reference edges into the pulser through a kit buffer, as the DTC output drives them
+vref ref_src 0 pwl({reference_pwl(edges, stop, vdd)})
+rref ref_src ref_in {REF_IMPEDANCE}
+xref_drive ref_d ref_in vdd 0 sg13g2_buf_4
+
+* oscillator and its loads, the Gm disabled
+xpll {" ".join(ports)} ref_d tune_ref vdd vddd 0 free_pll
+xcoil coil_p coil_n 0 coil
+cout_p out_p 0 {OUT_LOAD:.3g}
+cout_n out_n 0 {OUT_LOAD:.3g}
+csign sign 0 {LOGIC_INPUT_LOAD:.3g}
+
+* presets
+{presets}
+
+* vtune through the loop filter's own impedance from a source
+* The 10 MOhm path gives the operating point its DC value and leaves the filter unloaded within
+* the run (1 ms with C1).
+vtune_source tune_ref 0 {vtune:.5f}
+rtune_dc tune_ref vtune 10meg
+.ic v(vtune)={vtune:.5f}
+{coupling_ic(start)}
+* start-up kick, as in the loop deck
+ikick coil_n coil_p pulse(0 8m 10p 20p 20p 60p 1)
+
+.control
+set num_threads=1
+save {probes}
+tran {step:.3g} {stop:.6g} 0 {step:.3g}
+write {raw} {probes}
+rusage all
+.endc
+.end
+""")
+    ngspice(deck, deck.with_suffix(".log"))
+    data = read_raw(raw)
+    nodes = {node: data[node] for node in watched}
+    return settled_state(data.time, data["coil_p"], data["coil_n"], nodes, stop, window)
+
+
 # DTC gain preset
 
 def dtc_lsb(corner, codes=(0, 512)):

@@ -269,6 +269,12 @@ def spur_dbc(time, signal, offset, start, stop, negative=None, points=None, carr
     return 10 * np.log10(sideband / carrier_power)
 
 
+def window_mean(time, value, start, stop, name="signal"):
+    """Time average of a waveform between start and stop, by the trapezoid rule."""
+    time, value = _waveform(time, value, name)
+    return float(_window_mean(time, value, start, stop, name))
+
+
 def _window_mean(time, value, start, stop, name):
     if not start < stop or start < time[0] or stop > time[-1]:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the record of {name}")

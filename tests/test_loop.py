@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -78,3 +79,42 @@ def test_ngspice_run_and_its_failures(tmp_path):
                    ".control\nop\n.endc\n.end\n")
     with pytest.raises(loop.BenchError, match="ngspice failed on bad.sp"):
         loop.ngspice(bad, tmp_path / "bad.log")
+
+
+def chirp(stop=60e-9, points=60001, f0=4.8e9, slope=0.05e6 / 1e-9, amplitude=0.25):
+    time = numpy.linspace(0, stop, points)
+    phase = 2 * numpy.pi * (f0 * time + slope * time**2 / 2)
+    return time, 0.6 + amplitude * numpy.sin(phase), 0.6 - amplitude * numpy.sin(phase)
+
+
+def test_settled_state_windows_on_a_known_chirp():
+    # 0.05 MHz/ns: 4.8025 GHz mean over 40 to 60 ns, 4.8015 over 20 to 40 ns
+    time, tank_p, tank_n = chirp()
+    node = 1.2 - 0.02 * numpy.exp(-time / 30e-9)
+    state = loop.settled_state(time, tank_p, tank_n, {"xpll.xvco.gate_1p": node}, 60e-9, 20e-9)
+    assert state.frequency == pytest.approx(4.8025e9, abs=0.02e6)
+    assert state.drift == pytest.approx(1.0e6, abs=0.02e6)
+    assert state.amplitude == pytest.approx(0.5, rel=1e-3)
+    settled = 1.2 - 0.02 * 30 / 20 * (numpy.exp(-40 / 30) - numpy.exp(-60 / 30))
+    assert state.nodes["xpll.xvco.gate_1p"] == pytest.approx(settled, abs=1e-6)
+
+
+def test_settled_state_falling_frequency_and_swapped_sides():
+    time, tank_p, tank_n = chirp(slope=-0.05e6 / 1e-9)
+    state = loop.settled_state(time, tank_n, tank_p, {}, 60e-9, 20e-9)
+    assert state.drift == pytest.approx(-1.0e6, abs=0.02e6)
+    assert state.frequency == pytest.approx(4.7975e9, abs=0.02e6)
+
+
+def test_settled_state_needs_the_whole_run():
+    time, tank_p, tank_n = chirp(stop=50e-9, points=50001)
+    with pytest.raises(loop.BenchError, match="ends at 50.000 ns"):
+        loop.settled_state(time, tank_p, tank_n, {}, 60e-9, 20e-9)
+    with pytest.raises(loop.BenchError, match="do not fit"):
+        loop.settled_state(time, tank_p, tank_n, {}, 30e-9, 20e-9)
+
+
+def test_coupling_ic_lines():
+    assert loop.coupling_ic({}) == ""
+    text = loop.coupling_ic({"xpll.xvco.gate_1p": 1.18154, "xpll.xoutbuf.gate_p": 0.85})
+    assert text.splitlines() == [".ic v(xpll.xoutbuf.gate_p)=0.850000", ".ic v(xpll.xvco.gate_1p)=1.181540"]

@@ -259,3 +259,14 @@ def test_supply_power_refuses_wrong_sign_and_window():
         measure.supply_power(time, np.full(101, -1e-3), 1.2, 1e-9, 11e-9)
     with pytest.raises(MeasureError, match="NaN"):
         measure.supply_power(time, np.full(101, np.nan), 1.2, 1e-9, 9e-9)
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 10e-9, 101)
+    ramp = 0.1 * time / 1e-9
+    assert measure.window_mean(time, ramp, 2e-9, 6e-9) == pytest.approx(0.4)
+    assert measure.window_mean(time, ramp, 2.05e-9, 6.05e-9) == pytest.approx(0.405)
+    with pytest.raises(MeasureError, match="not inside"):
+        measure.window_mean(time, ramp, 8e-9, 12e-9)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.window_mean(time, np.where(time > 5e-9, np.nan, ramp), 2e-9, 6e-9)
