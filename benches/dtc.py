@@ -14,6 +14,10 @@ SETTLE_CYCLES = 2
 MAX_STEP_PS = 5
 OSCILLATOR_PERIOD_PS = 208.3
 
+# CPU time, time points and iterations of each run. A reset clears ngspice's counters, so they are
+# printed after every tran and not only once at the end.
+USAGE = "rusage trantime tranpoints traniter"
+
 
 def bench_codes():
     """Every sixteenth code, the binary carries on both sides, and the ends."""
@@ -95,6 +99,7 @@ def control(codes, vdd):
         else:
             lines.append(f"let stop = $end_0 + ($end_{FULL_SCALE} - $end_0) * {code / FULL_SCALE:.6f} + {EDGE_NS + 0.4}e-9")
             lines.append(f"tran 1p $&stop 0 {MAX_STEP_PS}p")
+        lines.append(USAGE)
         lines.append(f"meas tran delay_{code} trig v(ref_clk) val={half} rise=1 targ v(ref_d) val={half} rise=1")
         lines.append(f"echo \"result {code} $&delay_{code}\"")
         if code in ends:
@@ -113,6 +118,7 @@ def control(codes, vdd):
     lines.append("set period_stop = $&stop")
     lines.append("reset")
     lines.append(f"tran 1p $period_stop 0 {MAX_STEP_PS}p")
+    lines.append(USAGE)
     lines.append(f"meas tran delay_period trig v(ref_clk) val={half} rise=1 targ v(ref_d) val={half} rise=1")
     lines.append("echo \"period $period_code $&delay_period\"")
 
@@ -123,13 +129,14 @@ def control(codes, vdd):
     for code in (0, FULL_SCALE):
         lines += set_code(code)
         lines.append(f"tran 1p {start + PERIOD_NS:.3f}n 0 {MAX_STEP_PS}p")
+        lines.append(USAGE)
         lines.append(f"meas tran settled_{code} trig v(ref_clk) val={half} rise={SETTLE_CYCLES} "
                      f"targ v(ref_d) val={half} rise={SETTLE_CYCLES}")
         lines.append(f"meas tran low_{code} min v(ref_d) from={start + PERIOD_NS / 2 + 0.8:.3f}n to={start + PERIOD_NS:.3f}n")
         lines.append(f"meas tran high_{code} max v(ref_d) from={start + 1.0:.3f}n to={start + PERIOD_NS / 2:.3f}n")
         lines.append(f"meas tran supply_{code} avg i(vdd_dut) from={start:.3f}n to={start + PERIOD_NS:.3f}n")
         lines.append(f"echo \"settled {code} $&settled_{code} $&low_{code} $&high_{code} $&supply_{code}\"")
-    lines += [".endc", ".end"]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines)
 
 

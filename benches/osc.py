@@ -108,7 +108,7 @@ def control(points, folder, vdd):
         lines.append(f"tran {STEP} {STOP} 0 {STEP}")
         lines.append(f"wrdata {folder / f'point_{index}.txt'} v(tank_p)-v(tank_n) v(out_p) v(out_n) v(div_p) v(div_n) i(vsup)")
         lines.append("destroy all")
-    lines += ["", "quit", ".endc", ".end"]
+    lines += ["", "rusage all", "quit", ".endc", ".end"]
     return lines
 
 
@@ -183,7 +183,7 @@ def measure(path):
     }
 
 
-def simulate(points):
+def simulate(points, name):
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
     stdcell_path = Path(setting("PDK_ROOT"), STDCELLS)
@@ -191,9 +191,9 @@ def simulate(points):
         raise BenchError(f"{stdcell_path} is missing")
     for old in folder.glob("point_*.txt"):
         old.unlink()
-    deck = folder / "osc_run.sp"
+    deck = folder / f"{name}.sp"
     deck.write_text("\n".join(circuit(stdcell_path) + control(points, folder, vdd)) + "\n")
-    log = folder / "osc_run.log"
+    log = folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
@@ -221,7 +221,7 @@ def overlap(low, high):
 
 def coverage():
     sweep = [(band, vtune) for band in range(BANDS) for vtune in (VTUNE_LOW, VTUNE_HIGH)]
-    results = simulate(sweep)
+    results = simulate(sweep, "coverage")
     low = [results[2 * band]["f_ghz"] for band in range(BANDS)]
     high = [results[2 * band + 1]["f_ghz"] for band in range(BANDS)]
     for band in range(BANDS):
@@ -229,7 +229,7 @@ def coverage():
 
     centres = [(low[band] + high[band]) / 2 for band in range(BANDS)]
     lock_band = min(range(BANDS), key=lambda band: abs(centres[band] - LOCK_GHZ))
-    gain = simulate([(lock_band, KVCO_LOW), (lock_band, VTUNE_CENTRE), (lock_band, KVCO_HIGH)])
+    gain = simulate([(lock_band, KVCO_LOW), (lock_band, VTUNE_CENTRE), (lock_band, KVCO_HIGH)], "gain")
     kvco = (gain[2]["f_ghz"] - gain[0]["f_ghz"]) * 1e3 / (KVCO_HIGH - KVCO_LOW)
     lock = gain[1]
 
@@ -246,7 +246,7 @@ def coverage():
 
 
 def points(band, vtunes):
-    results = simulate([(band, vtune) for vtune in vtunes])
+    results = simulate([(band, vtune) for vtune in vtunes], "points")
     for vtune, result in zip(vtunes, results):
         print(f"point band={band} vtune={vtune} f_ghz={result['f_ghz']:.4f} amplitude_v={result['amplitude_v']:.3f}")
 
