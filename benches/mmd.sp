@@ -50,6 +50,8 @@ set num_threads=1
 option method=trap
 * Start from zero state, because the dynamic nodes of the cells leave the operating point undefined.
 tran 3.77p 52n 0 3.77p uic
+* Print the usage here, because the checks below quit on a failed measurement.
+rusage all
 let tin = 1/5.3e9
 
 let a29 = 0

@@ -1,0 +1,91 @@
+Verification
+============
+
+Every row of the specification is judged by ``signoff run signoff/sspll.toml``,
+which CI runs through ``make check`` after the unit tests. Each bench is a plain
+ngspice deck or a command script in ``benches/``. One run covers one corner, or
+one corner at one temperature end where the row asks for both, in a single
+ngspice process with ``set num_threads=1``. Rows of the same bench at the same
+point share their run.
+
+CI must land within 120 minutes on a machine of two cores, so the whole sign-off,
+planted faults and mismatch samples included, must stay under 200 CPU minutes.
+``.ci/run`` prints the wall time, the CPU minutes of every process it started
+(user plus system), and the ngspice time of each bench read from its logs.
+
+Pricing a bench
+---------------
+
+The CPU time of a transient run is close to the product of the transistor count,
+the time points, the Newton iterations a point (about 2.7) and the time of one
+PSP device evaluation in the kit's models (about 11 us). A 450-transistor loop at
+50 points per 4.8 GHz cycle therefore costs about 13 ms a point. The kit's
+resistors and MIM capacitors are not counted, and their share is carried by the
+evaluation time.
+
+Every deck prints ngspice's ``rusage`` when its transients are done, which gives
+the analysis time, the time points and the iterations. The dtc bench prints them
+after every transient, because ``reset`` clears the counters. The estimate was
+checked against that accounting on the schematic at typical, from
+``signoff sim signoff/sspll.toml BENCH --corner typical``:
+
+======= ======= =========== =========== ========== ========= ============== ===========
+bench   temp    transistors time points iterations analysis  evaluation     estimate
+                                        a point    (s)       (us)           (s)
+======= ======= =========== =========== ========== ========= ============== ===========
+osc     -40 C   64          43 307      3.26       116.4     12.9           82
+osc     125 C   64          43 300      3.13       103.1     11.9           82
+dtc     -40 C   115         40 365      2.30       128.8     12.0           138
+dtc     125 C   115         41 312      2.31       132.1     12.0           141
+mmd     27 C    715         17 107      2.87       461.1     13.2           363
+======= ======= =========== =========== ========== ========= ============== ===========
+
+The evaluation time agrees within 20 %. The oscillator takes 3.1 to 3.3 iterations
+a point, so its estimate is about 25 % low. Note that the analysis time is not the
+whole run. Each process loads the kit in about 1 s, and the dtc bench rebuilds its
+circuit with ``reset`` for each of its 80 codes, at 0.35 s a reset (measured on
+the deck with 30 resets and no analysis). Its run therefore takes about 180 CPU
+seconds for 130 s of transient analysis. Setting the code sources with ``alter``
+in place of ``alterparam`` and ``reset`` could save about a sixth of that.
+
+The mmd bench takes 464 CPU seconds a run, over the 5 minutes that the
+architecture's Verification section allows it. Its 715 transistors (657 of them in
+the divider) cost 27 ms a point, and its 52 ns at a step of 3.77 ps (50 points a
+cycle at 5.3 GHz) give 17 100 points. The run at typical ends without an output
+edge, because the divider does not divide yet, but its transient runs to the end,
+so the price holds.
+
+Cost of the sign-off
+--------------------
+
+The CPU seconds a run are those of ``/usr/bin/time`` around the same
+``signoff sim`` at typical (user plus system, the bench's own Python and signoff
+included), divided by its runs. The other corners are priced at the typical
+figure. The osc and dtc rows hold at both temperature ends at each of the three
+corners, so they take six runs. The planted fault ``tests/faults/bank_bit_weight.patch``
+fails ``band_overlap``, which is rerun in a patched copy at every corner and
+temperature end. The rows of the mmd bench run at every corner (``divider_counts``),
+and the modulus rows at slow share the slow run. No row of these benches has
+mismatch samples.
+
+=============== =========== ================ ===== =============== ===============
+bench           transistors time points      runs  CPU s a run     CPU min in the
+                            a run                  (typical)       sign-off
+=============== =========== ================ ===== =============== ===============
+osc             64          43 300           6     113             11.3
+osc, fault      64          43 300           6     113             11.3
+dtc             115         40 400 to 41 300 6     179             17.9
+mmd             715         17 100           3     464             23.2
+settle          being       being            3     being           180 to 210
+                re-measured re-measured            re-measured
+burst           being       being            3     being           105 to 135
+                re-measured re-measured            re-measured
+total                                                              349 to 409
+=============== =========== ================ ===== =============== ===============
+
+The settle and burst figures are those of the first landing's sign-off run, about
+60 to 70 and 35 to 45 CPU minutes a corner, and both benches are being reworked.
+The osc, dtc and mmd benches take about 64 CPU minutes, which leaves about
+136 of the 200 for settle, burst and the benches not built yet (model,
+refspur with its five samples, ripple, logic and flow). The settle and burst runs
+as they stood break the budget by themselves.
