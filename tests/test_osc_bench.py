@@ -66,3 +66,10 @@ def test_short_row_fails(tmp_path):
     table.write_text("time v\n" + "1e-12 0 0 0 0 0 0\n" * 200 + "2e-12 0 0\n")
     with pytest.raises(osc.BenchError):
         osc.read_table(table)
+
+
+def test_deck_prints_usage_after_the_last_point(tmp_path):
+    lines = osc.control([(0, 0.25), (31, 0.95)], tmp_path, 1.2)
+    last_run = max(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines.count("rusage all") == 1
+    assert last_run < lines.index("rusage all") < lines.index("quit")
