@@ -23,9 +23,9 @@ PSP device evaluation in the kit's models (about 11 us). A 450-transistor loop a
 resistors and MIM capacitors are not counted, and their share is carried by the
 evaluation time.
 
-Every deck prints ngspice's ``rusage`` when its transients are done, which gives
-the analysis time, the time points and the iterations. The dtc bench prints them
-after every transient, because ``reset`` clears the counters. The estimate was
+The osc, dtc and mmd decks print ngspice's ``rusage`` when their transients are
+done, which gives the analysis time, the time points and the iterations. The dtc
+bench prints them after every transient, because ``reset`` clears the counters. The estimate was
 checked against that accounting on the schematic at typical, from
 ``signoff sim signoff/sspll.toml BENCH --corner typical``:
 
@@ -53,7 +53,8 @@ architecture's Verification section allows it. Its 715 transistors (657 of them 
 the divider) cost 27 ms a point, and its 52 ns at a step of 3.77 ps (50 points a
 cycle at 5.3 GHz) give 17 100 points. The run at typical ends without an output
 edge, because the divider does not divide yet, but its transient runs to the end,
-so the price holds.
+so the price holds. The mixed sequence of every modulus that ``divider_counts``
+needs is longer than these 52 ns, so it will cost more.
 
 Cost of the sign-off
 --------------------
