@@ -130,19 +130,38 @@ def presets(corner, channel):
 
 # free-running oscillator
 
-# Blocks of the pll top level that load the tank, kept in the free-running deck. The divider is
-# replaced by its input network below, because its 1200 transistors would cost more than the rest.
-FREE_KEEP = {"xbuf_bias_en", "xbuf_gm_en", "xbuf_trim_1", "xbuf_trim_0", "xbias", "xpulser", "xsampler", "xgm",
-             "xslicer", "xlpf", "xvco", "xoutbuf"} | {f"xbuf_band_{i}" for i in range(5)}
-FREE_WIRES = {"coil_p", "coil_n", "vtune", "ref_d", "vs_p", "vs_n", "hold", "hold_b", "pulse", "pulse_b",
-              "div_p", "div_n"}
+# Blocks of the pll top level kept in the free-running deck: the oscillator, its buffer and the
+# sampler, which load the tank, and the bias. The divider gives way to its input network and the
+# pulser to its hold drivers, because together with the Gm and slicer they would triple the cost.
+FREE_KEEP = {"xbuf_bias_en", "xbias", "xsampler", "xlpf", "xvco", "xoutbuf"} | {f"xbuf_band_{i}" for i in range(5)}
+FREE_WIRES = {"coil_p", "coil_n", "vtune", "vs_p", "vs_n", "hold", "hold_b", "div_p", "div_n"}
+HOLD_WIDTH = 1.3e-9         # hold high in the loop at typical, from the sample edge to the release
+ONSET = (2e-9, 6e-9)        # window just after the kick's oscillation has built up
 COUPLING_NODES = {
     "vco": [f"xpll.xvco.gate_{s}{side}" for s in (1, 2, 3) for side in "pn"]
            + [f"xpll.xvco.plate_{b}{side}" for b in range(5) for side in "pn"],
     "outbuf": ["xpll.xoutbuf.gate_p", "xpll.xoutbuf.gate_n", "xpll.xoutbuf.gate_bias"],
 }
 
-DIVIDER_TAP_LOAD = [
+FREE_LOADS = [
+    "* hold drivers of the pulser, from a gate edge at each reference edge",
+    "xgate gate gate_in vdd vss sg13g2_buf_2",
+    "xh1 gate_b gate vdd vss sg13g2_inv_4",
+    "xh2 hold gate_b vdd vss sg13g2_inv_8",
+    "xtgn gate vdd gate_t vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+    "xtgp gate vss gate_t vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u",
+    "xhb hold_b gate_t vdd vss sg13g2_inv_8",
+    "xkp hold hold_b vdd vss sg13g2_inv_1",
+    "xkn hold_b hold vdd vss sg13g2_inv_1",
+    "cwgate gate vss 2f",
+    "",
+    "* Gm and slicer gates on the held nodes, as the sampler's dummy copies them",
+    "xcvs_p vs_p vss cap_cmim w=2.5u l=2.5u",
+    "xcvs_n vs_n vss cap_cmim w=2.5u l=2.5u",
+    "",
+    "* bias outputs of the blocks left out, loaded by their diodes",
+    *(f"xload_{n} ib_{n} ib_{n} vss vss sg13_lv_nmos w=2u l=1u" for n in ("dtc", "pulser", "gm", "mmd", "cp", "vtmon")),
+    "",
     "* divider tap load: the divider's input coupling into the gates of its first cell's six clock",
     "* transistors a side, biased near the divider's clock bias",
     "xcin_p div_p clk0_p cap_cmim w=9u l=9u",
@@ -160,11 +179,14 @@ DIVIDER_TAP_LOAD = [
 class OscillatorState:
     """Settled state of the free-running oscillator over the last window of its run."""
 
-    def __init__(self, frequency, amplitude, drift, nodes):
+    def __init__(self, frequency, amplitude, drift, nodes, data=None, initial=None, onset=None):
         self.frequency = frequency
         self.amplitude = amplitude
         self.drift = drift
         self.nodes = nodes
+        self.data = data
+        self.initial = initial
+        self.onset = onset
 
     def __repr__(self):
         return (f"OscillatorState(frequency={self.frequency / 1e9:.6f} GHz, amplitude={self.amplitude:.3f} V, "
@@ -183,6 +205,7 @@ def settled_state(time, tank_p, tank_n, nodes, stop, window):
     time = numpy.asarray(time, dtype=float)
     if time[-1] < stop * (1 - 1e-9):
         raise BenchError(f"the run ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    stop = min(stop, float(time[-1]))
     start, middle = stop - window, stop - 2 * window
     last = measure.frequency(time, tank_p, negative=tank_n, start=start, stop=stop)
     before = measure.frequency(time, tank_p, negative=tank_n, start=middle, stop=start)
@@ -190,6 +213,20 @@ def settled_state(time, tank_p, tank_n, nodes, stop, window):
     inside = differential[(time >= start) & (time <= stop)]
     means = {name: measure.window_mean(time, value, start, stop, name) for name, value in nodes.items()}
     return OscillatorState(last, float(inside.max() - inside.min()) / 2, last - before, means)
+
+
+def coupling_start(bias, state):
+    """Coupling node voltages at time zero that put their means on their bias once the tank swings.
+
+    The varactors' and bank plates' charge shifts as the oscillation builds, so each mean steps
+    away from its start within the first nanosecond and then relaxes to its bias over 30 to
+    50 ns. Started at its settled mean, a node steps away again, so each start is moved by the
+    step that this run left, which is linear in the start.
+    """
+    missing = set(bias) - set(state.initial or {}) | set(bias) - set(state.onset or {})
+    if missing:
+        raise BenchError(f"no start or onset value for {', '.join(sorted(missing))}")
+    return {node: state.initial[node] + bias[node] - state.onset[node] for node in bias}
 
 
 def coupling_ic(nodes):
@@ -206,9 +243,8 @@ def coupling_ic(nodes):
 def free_top(corner, core="vco"):
     """blocks/pll.spice cut down to the oscillator and the blocks that load its tank.
 
-    The subcircuit keeps the pll's ports and gains ref_d, which drives the pulser as the DTC does
-    in the loop. The filter's capacitors return to the lpf's vss pin, which the bench drives from
-    the tuning source.
+    The subcircuit keeps the pll's ports and gains gate_in, the pulser's sample gate, and tune_ref,
+    the lpf's vss pin, to which the filter's capacitors return.
     """
     lines, kept = [], set()
     for line in (ROOT / "blocks/pll.spice").read_text().splitlines():
@@ -220,9 +256,9 @@ def free_top(corner, core="vco"):
         if words[:2] == [".subckt", "pll"]:
             if words[-3:] != ["vdd", "vddd", "vss"]:
                 raise BenchError("blocks/pll.spice: the pll ports must end with vdd vddd vss")
-            line = " ".join([".subckt", "free_pll"] + words[2:-3] + ["ref_d", "tune_ref"] + words[-3:])
+            line = " ".join([".subckt", "free_pll"] + words[2:-3] + ["gate_in", "tune_ref"] + words[-3:])
         elif name.startswith(".ends"):
-            lines += DIVIDER_TAP_LOAD
+            lines += FREE_LOADS
             line = ".ends free_pll"
         elif name.startswith("x"):
             if name not in FREE_KEEP:
@@ -245,12 +281,14 @@ def free_top(corner, core="vco"):
 
 
 def free_oscillator(corner, name, *, band, vtune, core="vco", includes=(), step=4e-12, stop=60e-9,
-                    window=20e-9, trim=2, start=None):
+                    window=20e-9, start=None):
     """The oscillator alone with the tank loads of the loop, free-running from the loop's kick.
 
-    start, a state's nodes, sets the coupling capacitors' charge at time zero, so that a second run
-    starts where the first settled.
+    start, node voltages at time zero (see coupling_start), sets the coupling capacitors' charge.
+    The returned state keeps the run's data, its nodes' values at time zero and their means just
+    after the oscillation has built up.
     """
+    from sspll import measure
     from sspll.raw import read_raw
 
     if stop < 50e-9 or window < 20e-9:
@@ -260,19 +298,15 @@ def free_oscillator(corner, name, *, band, vtune, core="vco", includes=(), step=
     model = core.split()[0]
     watched = COUPLING_NODES["outbuf"] + COUPLING_NODES.get(model, [])
 
-    # ports: the pll's own order, the left-out inputs and outputs grounded
+    # ports in the pll's own order, the left-out ones grounded
     levels = {f"band_{i}": band >> i & 1 for i in range(5)}
-    levels.update(bias_en=1, gm_en=0, trim_1=trim >> 1 & 1, trim_0=trim & 1)
-    ports = []
-    for port in (ROOT / "blocks/pll.spice").read_text().split(".subckt pll", 1)[1].splitlines()[0].split()[:-3]:
-        if port in levels:
-            ports.append(port)
-        elif port in ("coil_p", "coil_n", "out_p", "out_n", "vtune", "sign"):
-            ports.append(port)
-        else:
-            ports.append("0")
+    levels["bias_en"] = 1
+    header = (ROOT / "blocks/pll.spice").read_text().split(".subckt pll", 1)[1].splitlines()[0].split()
+    ports = [p if p in levels or p in ("coil_p", "coil_n", "out_p", "out_n", "vtune") else "0" for p in header[:-3]]
     presets = "\n".join(f"v{port} {port} 0 {level * vdd}" for port, level in levels.items())
-    edges = reference_edges(int((stop - FIRST_EDGE) / T_REF) + 1)
+    events = [(0.0, 0)]
+    for edge in reference_edges(int((stop - FIRST_EDGE) / T_REF) + 1):
+        events += [(edge, 1), (edge + HOLD_WIDTH, 0)]
     probes = " ".join(f"v({p})" for p in ["coil_p", "coil_n", "vtune", *watched])
     raw = corner.dir / f"{name}.raw"
     deck = corner.dir / f"{name}.sp"
@@ -284,17 +318,12 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 .option noopiter
 
-* reference edges into the pulser through a kit buffer, as the DTC output drives them
-vref ref_src 0 pwl({reference_pwl(edges, stop, vdd)})
-rref ref_src ref_in {REF_IMPEDANCE}
-xref_drive ref_d ref_in vdd 0 sg13g2_buf_4
-
-* oscillator and its loads, the Gm disabled
-xpll {" ".join(ports)} ref_d tune_ref vdd vddd 0 free_pll
+* oscillator and its loads, the sample gate raised at each reference edge
+xpll {" ".join(ports)} gate_in tune_ref vdd vddd 0 free_pll
 xcoil coil_p coil_n 0 coil
 cout_p out_p 0 {OUT_LOAD:.3g}
 cout_n out_n 0 {OUT_LOAD:.3g}
-csign sign 0 {LOGIC_INPUT_LOAD:.3g}
+vgate gate_in 0 pwl({level_pwl(events, vdd)})
 
 * presets
 {presets}
@@ -320,9 +349,12 @@ rusage all
 """)
     ngspice(deck, deck.with_suffix(".log"))
     data = read_raw(raw)
-    nodes = {node: data[node] for node in watched}
-    return settled_state(data.time, data["coil_p"], data["coil_n"], nodes, stop, window)
-
+    state = settled_state(data.time, data["coil_p"], data["coil_n"], {node: data[node] for node in watched},
+                          stop, window)
+    state.data = data
+    state.initial = {node: float(data[node][0]) for node in watched}
+    state.onset = {node: measure.window_mean(data.time, data[node], *ONSET, node) for node in watched}
+    return state
 
 # DTC gain preset
 

@@ -118,3 +118,16 @@ def test_coupling_ic_lines():
     assert loop.coupling_ic({}) == ""
     text = loop.coupling_ic({"xpll.xvco.gate_1p": 1.18154, "xpll.xoutbuf.gate_p": 0.85})
     assert text.splitlines() == [".ic v(xpll.xoutbuf.gate_p)=0.850000", ".ic v(xpll.xvco.gate_1p)=1.181540"]
+
+
+def test_coupling_start_moves_each_node_by_its_onset_step():
+    # a node biased at 1.2 V that stepped 60 mV down at the onset must start 60 mV above its last start
+    first = loop.OscillatorState(4.8e9, 1.0, 0.0, {}, initial={"gate": 1.2, "plate": 0.0},
+                                 onset={"gate": 1.14, "plate": 0.01})
+    assert loop.coupling_start({"gate": 1.2, "plate": 0.0}, first) == pytest.approx({"gate": 1.26, "plate": -0.01})
+    second = loop.OscillatorState(4.8e9, 1.0, 0.0, {}, initial={"gate": 1.26, "plate": -0.01},
+                                  onset={"gate": 1.195, "plate": -0.002})
+    assert loop.coupling_start({"gate": 1.2, "plate": 0.0}, second) == pytest.approx({"gate": 1.265, "plate": -0.008})
+    with pytest.raises(loop.BenchError, match="no start or onset value for plate"):
+        loop.coupling_start({"gate": 1.2, "plate": 0.0},
+                            loop.OscillatorState(4.8e9, 1.0, 0.0, {}, initial={"gate": 1.2}, onset={"gate": 1.1}))
