@@ -19,6 +19,26 @@ main: rtl
 	$(SIGNOFF) sim signoff/sspll.toml settle --corner typical
 	$(SIGNOFF) sim signoff/sspll.toml burst --corner typical
 
+# settling and burst at the ends and the middle of the range, typical, figures in build/channels/results.txt
+CHANNELS = 4.68:29.952 4.80:30.72 4.92:31.488
+
+.PHONY: channels
+channels: rtl
+	mkdir -p build/channels
+	rm -f build/channels/results.txt
+	for channel in $(CHANNELS); do \
+		ghz=$${channel%%:*}; ratio=$${channel##*:}; \
+		SSPLL_RATIO=$$ratio $(SIGNOFF) sim signoff/sspll.toml settle burst --corner typical \
+			--out build/channels/$$ghz > build/channels/$$ghz.log 2>&1; \
+		for bench in settle burst; do \
+			echo "$$ghz GHz, N = $$ratio, $$bench:" >> build/channels/results.txt; \
+			sed -n 's/^\([a-z_]*\) = \(.*\)$$/  \1 = \2/p' build/channels/$$ghz/spec/$$bench/typical/command.log \
+				>> build/channels/results.txt || echo "  no figures" >> build/channels/results.txt; \
+		done; \
+		grep '^row ' build/channels/$$ghz.log >> build/channels/results.txt || true; \
+	done
+	cat build/channels/results.txt
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 

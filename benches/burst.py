@@ -20,7 +20,7 @@ CORRECTION = 10             # cycles after it
 
 
 def main():
-    corner, channel = loop.Corner(), loop.Channel(RATIO)
+    corner, channel = loop.Corner(), loop.Channel(loop.channel_ratio(sys.argv[1:], RATIO))
 
     # presets at this corner
     band, vtune, points = loop.presets(corner, channel)

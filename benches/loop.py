@@ -358,6 +358,159 @@ rusage all
 
 # DTC gain preset
 
+DTC_BITS = 10
+# Dense up to the shortest period (slow corner, about 300 codes) and sparser up to the longest
+# (fast corner at 4.68 GHz, about 780), in an order that keeps the code apart from the slow drift
+# of the bias and the receiver over the run.
+DTC_CODES = (160, 0, 800, 240, 480, 80, 640, 320, 40, 560, 200, 720, 120, 400, 280)
+DTC_SETTLE_EDGES = 2        # the first edge after the operating point is about 4 ps late
+
+
+def dtc_deck(corner, path, codes, step):
+    """Reference path on transistors, one code an edge, loaded as in the loop.
+
+    Each code reaches the DTC through the kit buffers 300 ps after the falling reference edge, as
+    the logic sets it, and the DTC drives the pulser, the PFD's clock flip-flop and the wire.
+    """
+    vdd = corner.vdd
+    sequence = [codes[0]] * DTC_SETTLE_EDGES + list(codes)
+    edges = reference_edges(len(sequence))
+    t_stop = edges[-1] + T_REF / 2
+    sources = []
+    for bit in range(DTC_BITS):
+        events = [(0.0, sequence[0] >> bit & 1)]
+        events += [(edge - T_REF / 2 + 300e-12, code >> bit & 1) for edge, code in zip(edges[1:], sequence[1:])]
+        sources.append(f"vcode_{bit} code_{bit} 0 pwl({level_pwl(events, vdd)})")
+        sources.append(f"xbuf_{bit} code_{bit}_a code_{bit} vdd 0 sg13g2_buf_2")
+    probes = "v(ref_in) v(ref_clk) v(ref_d) v(hold)"
+    path.write_text(f"""DTC delay against code over one oscillator period
+.include {corner.header}
+.include {corner.netlist}
+.include {STDCELLS}
+vdd vdd 0 {vdd}
+* Newton from the initial guess fails here at the slow corner, so the operating point starts from
+* gmin stepping.
+.option noopiter
+
+* reference through its source impedance
+vsrc ref_src 0 pwl({reference_pwl(edges, t_stop, vdd)})
+rsrc ref_src ref_in {REF_IMPEDANCE}
+xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
+cw_ref_clk ref_clk 0 5f
+cin_ref_clk ref_clk 0 {LOGIC_INPUT_LOAD:.3g}
+cin_ref_clk_n ref_clk_n 0 {LOGIC_INPUT_LOAD:.3g}
+
+* codes
+{chr(10).join(sources)}
+
+* DTC and its loads
+xdtc ref_clk {" ".join(f"code_{bit}_a" for bit in reversed(range(DTC_BITS)))} ref_d ib_dtc vdd 0 dtc
+cw_ref_d ref_d 0 5f
+xpfd_clock up up_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
+cw_hold hold 0 3f
+cw_hold_b hold_b 0 3f
+cw_pulse pulse 0 2f
+cw_pulse_b pulse_b 0 2f
+vtank tank 0 {vdd / 2}
+xsampler tank tank hold hold_b vs_p vs_n vdd 0 sampler
+cw_vs_p vs_p 0 2f
+cw_vs_n vs_n 0 2f
+
+* bias, its unused outputs loaded by diodes
+xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
+{chr(10).join(f"xload_{n} ib_{n} ib_{n} 0 0 sg13_lv_nmos w=2u l=1u" for n in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon"))}
+
+.control
+set num_threads=1
+save {probes}
+tran 1p {t_stop:.6g} 0 {step:.3g}
+write {path.with_suffix(".raw")} {probes}
+rusage all
+.endc
+.end
+""")
+    return edges, sequence
+
+
+def dtc_delays(raw, vdd, edges):
+    """Delay from each buffered reference edge to the hold edge that follows it."""
+    from sspll import measure
+
+    clocks = measure.crossings(raw.time, raw["ref_clk"], vdd / 2, "rising", minimum=len(edges))
+    holds = measure.crossings(raw.time, raw["hold"], vdd / 2, "rising", minimum=1)
+    delays = []
+    for k, edge in enumerate(edges):
+        clock = clocks[(clocks > edge - 1e-9) & (clocks < edge + T_REF / 2)]
+        if clock.size != 1:
+            raise BenchError(f"{clock.size} buffered reference edges near reference edge {k}")
+        hold = holds[(holds > clock[0]) & (holds < clock[0] + T_REF / 2)]
+        if hold.size == 0:
+            raise BenchError(f"no hold edge follows reference edge {k}")
+        delays.append(hold[0] - clock[0])
+    return delays
+
+
+def period_slope(codes, delays, t_vco, iterations=4):
+    """Least-squares delay per code over the codes of one oscillator period, and that span in codes.
+
+    The codes stand in for the residues of the loop, which fill the period evenly, so each code
+    is weighted by the share of the period nearest to it. A term in the edge number takes out
+    the slow drift of the reference path over the run.
+    """
+    import numpy
+
+    codes = numpy.asarray(codes, dtype=float)
+    delays = numpy.asarray(delays, dtype=float)
+    if codes.shape != delays.shape or codes.size < 4:
+        raise BenchError(f"{delays.size} delays for {codes.size} codes, at least 4 of each needed")
+    if not numpy.all(numpy.isfinite(delays)):
+        raise BenchError("a DTC delay is not a number")
+    index = numpy.arange(codes.size, dtype=float)
+    low, high = codes.argmin(), codes.argmax()
+    slope = (delays[high] - delays[low]) / (codes[high] - codes[low])
+    for _ in range(iterations):
+        if not slope > 0:
+            raise BenchError(f"DTC delay does not rise with the code ({slope * 1e15:.1f} fs a code)")
+        span = t_vco / slope
+        if span > codes.max():
+            raise BenchError(f"one oscillator period needs {span:.0f} codes, above the highest measured")
+        inside = numpy.nonzero(codes <= span)[0]
+        if inside.size < 4:
+            raise BenchError(f"{inside.size} measured codes within the period of {span:.0f} codes")
+        inside = inside[numpy.argsort(codes[inside])]
+        sorted_codes = codes[inside]
+        bounds = numpy.concatenate([[sorted_codes[0]], (sorted_codes[1:] + sorted_codes[:-1]) / 2, [span]])
+        weights = numpy.sqrt(numpy.diff(bounds))
+        design = numpy.column_stack([numpy.ones(inside.size), sorted_codes, index[inside]])
+        solution = numpy.linalg.lstsq(design * weights[:, None], delays[inside] * weights, rcond=None)[0]
+        slope = solution[1]
+    return slope, t_vco / slope
+
+
+def dtc_gain(corner, channel, step):
+    """Gain register value that dtc_cal reaches at this corner, and the delay per code it stands for.
+
+    dtc_cal moves the gain until the slicer's error sign no longer correlates with the change of
+    the residue, so it takes out the part of the error that is linear in the residue. Across the
+    codes of one period that part is the least-squares line of the DTC's transfer, whose INL there
+    is 0.4 to 0.5 ps. The deck runs at the loop's own step, because the transfer that the loop
+    sees moves by about 0.5 % between steps of 10 and 20 ps. The register carries two fraction
+    bits, and the code is residue times gain over 4.
+    """
+    from sspll.raw import read_raw
+
+    deck = corner.dir / "dtc_gain.sp"
+    edges, sequence = dtc_deck(corner, deck, DTC_CODES, step)
+    text = ngspice(deck, deck.with_suffix(".log"))
+    delays = dtc_delays(read_raw(deck.with_suffix(".raw")), corner.vdd, edges)[DTC_SETTLE_EDGES:]
+    slope, span = period_slope(sequence[DTC_SETTLE_EDGES:], delays, channel.t_vco)
+    gain = round(4 * channel.t_vco / slope)
+    if not 0 < gain < 1 << 12:
+        raise BenchError(f"DTC gain {gain} does not fit the 12-bit register")
+    return gain, slope, text
+
+
 def dtc_lsb(corner, codes=(0, 512)):
     """Delay per code of the transistor reference path, end to end over the codes a period uses."""
     delays = []
@@ -516,6 +669,7 @@ set num_threads=1
 save {probes} i(vdd) i(vddd)
 tran {step:.3g} {t_stop:.6g} 0 {step:.3g}
 write {path.with_suffix(".raw")} {probes} i(vdd) i(vddd)
+rusage all
 .endc
 .end
 """)
@@ -587,6 +741,15 @@ def fit_oscillator(corner, points, step=4e-12):
     return fit, inductance, parasitic
 
 
+def divider_input():
+    """The divider's input network on the buffer tap, as the free-running deck loads it, so that the
+    trimmed tank sees the same tap load in the loop."""
+    for index, line in enumerate(FREE_LOADS):
+        if line.startswith("* divider tap load"):
+            return FREE_LOADS[index:]
+    raise BenchError("the free-running loads hold no divider tap load")
+
+
 def settle_top(corner, fit):
     """blocks/pll.spice with the oscillator core and the divider swapped for their behavioural fits.
 
@@ -609,7 +772,7 @@ def settle_top(corner, fit):
             line = ("* behavioural divider: comparator on the tap, counter in the logic image\n"
                     "bdivider_sense beh_clk vss v = {vdd}*(0.5 + 0.5*tanh(40*(v(div_p) - v(div_n))))\n"
                     "rdivider_out beh_div div_out 100\n"
-                    "rdivider_ib ib_mmd vss 30k")
+                    "rdivider_ib ib_mmd vss 30k\n" + "\n".join(divider_input()))
             swapped += 1
         lines.append(line)
     if swapped != 2:
@@ -618,6 +781,32 @@ def settle_top(corner, fit):
     path.write_text("\n".join(lines) + "\n")
     return path
 
+
+
+# channel of a loop run
+
+RATIO_RANGE = (29.952, 31.488)      # 4.68 to 4.92 GHz
+RATIO_VARIABLE = "SSPLL_RATIO"
+
+
+def channel_ratio(argv=(), default=30.72):
+    """Division ratio from a --ratio argument, else from SSPLL_RATIO, else the default."""
+    argv = list(argv)
+    text = os.environ.get(RATIO_VARIABLE) or None
+    if "--ratio" in argv:
+        index = argv.index("--ratio")
+        if index + 1 >= len(argv):
+            raise BenchError("--ratio needs a value")
+        text = argv[index + 1]
+    if text is None:
+        return default
+    try:
+        ratio = float(text)
+    except ValueError:
+        raise BenchError(f"the ratio {text!r} is not a number") from None
+    if not RATIO_RANGE[0] - 1e-9 <= ratio <= RATIO_RANGE[1] + 1e-9:
+        raise BenchError(f"the ratio {ratio} lies outside {RATIO_RANGE[0]} to {RATIO_RANGE[1]}")
+    return ratio
 
 # start in lock and the figures of a run
 

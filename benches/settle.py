@@ -1,66 +1,266 @@
 """Settling of the loop from a 10 ps phase error, behavioural oscillator and divider fitted at the corner."""
 
 import math
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy
+
 import loop
 from sspll import measure
 from sspll.raw import read_raw
 
-RATIO = 30.72
 START_ERROR = 10e-12
-SETTLE_TIME = 0.6e-6
+LONGEST = 0.6e-6
 WINDOW = 32                 # reference cycles at the end that the figure covers
 LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
-STEP = 6e-12                # largest time step, 35 points a cycle of the behavioural tank
+STEP = 8e-12                # largest time step, 26 points a cycle at 4.8 GHz
+FREE_STOP = 50e-9
+FREE_WINDOW = 20e-9
+TRIM_TOLERANCE = 0.2e6
+TRIM_TRIES = 4
+
+# loop filter and detector of the design
+R1, C1, C2 = 2.1e3, 100e-12, 6e-12
+GM = 96e-6
+# The run ends when the transient left is under a tenth of the start error, a third of the limit,
+# so that the figure measures the lock and not the step.
+SETTLED = 1e-12
+
+
+# loop model for the run's length
+
+def step_response(charge_per_second, kvco, f_vco, cycles, start=START_ERROR, substeps=64):
+    """Sampling error of each reference cycle after a phase step, from a sampled model of the loop.
+
+    Each sample puts charge_per_second times its error on C2 as one pulse. Between samples C2
+    shares its charge with C1 through R1, and the oscillator's frequency follows vtune by kvco,
+    which moves the error by the frequency offset over f_vco. The integration is exact enough at
+    64 substeps, because R1 C2 is about two reference periods.
+    """
+    if not (charge_per_second > 0 and kvco > 0 and f_vco > 0 and cycles >= 1):
+        raise ValueError("the loop model needs a positive detector gain, Kvco, frequency and length")
+    dt = loop.T_REF / substeps
+    integral = tune = 0.0
+    error = start
+    errors = numpy.empty(cycles)
+    for k in range(cycles):
+        errors[k] = error
+        tune -= charge_per_second * error / C2
+        for _ in range(substeps):
+            current = (tune - integral) / R1
+            tune -= current / C2 * dt
+            integral += current / C1 * dt
+            error += kvco * tune / f_vco * dt
+    return errors
+
+
+def settled_cycle(errors, bound=SETTLED):
+    """First cycle from which every later error stays within bound, or the record's length if none."""
+    errors = numpy.abs(numpy.asarray(errors, dtype=float))
+    outside = numpy.nonzero(errors > bound)[0]
+    if outside.size == 0:
+        return 0
+    return int(outside[-1]) + 1
+
+
+def run_cycles(charge_per_second, kvco, f_vco):
+    """Reference cycles from the lock edge to the end: the model's settling, then the window."""
+    longest = int(LONGEST / loop.T_REF)
+    model = step_response(charge_per_second, kvco, f_vco, 4 * longest)
+    settled = settled_cycle(model)
+    return min(settled + WINDOW, longest), settled
+
+
+# free-running trim of the behavioural tank
+
+def core_line(fit):
+    return "vco_beh " + " ".join(f"{key}={value:.6g}" for key, value in fit.items())
+
+
+def next_capacitance(runs, f_target, inductance):
+    """Fixed tank capacitance for the next run from the runs so far, [(c0, frequency), ...].
+
+    After one run the LC relation takes the error out. After two, the secant through the last two
+    in 1/f^2, which is linear in the capacitance, also takes out the error of the inductance.
+    """
+    if not runs or any(f <= 0 for _, f in runs):
+        raise ValueError("the trim needs at least one run with a positive frequency")
+    if len(runs) == 1:
+        (c0, frequency), = runs
+        return c0 + ((f_target / frequency) ** -2 - 1) / ((2 * math.pi * frequency) ** 2 * inductance)
+    (ca, fa), (cb, fb) = runs[-2:]
+    xa, xb, x = fa ** -2, fb ** -2, f_target ** -2
+    if xa == xb:
+        raise ValueError("two trim runs at the same frequency give no slope")
+    return ca + (x - xa) * (cb - ca) / (xb - xa)
+
+
+def trim_tank(corner, channel, fit, inductance, band, vtune):
+    """Fixed tank capacitance that puts the behavioural oscillator on the channel, with its loop loads."""
+    fit, runs = dict(fit), []
+    for attempt in range(TRIM_TRIES):
+        state = loop.free_oscillator(corner, f"settle_free{attempt}", band=band, vtune=vtune, core=core_line(fit),
+                                     includes=[loop.BEHAVIOURAL / "vco_beh.spice"], step=STEP, stop=FREE_STOP,
+                                     window=FREE_WINDOW)
+        error = state.frequency - channel.f_vco
+        if abs(error) <= TRIM_TOLERANCE:
+            return fit, state, attempt + 1
+        runs.append((fit["c0"], state.frequency))
+        fit["c0"] = next_capacitance(runs, channel.f_vco, inductance)
+    raise loop.BenchError(f"the free oscillator is still {error / 1e6:.3f} MHz off the channel after "
+                          f"{TRIM_TRIES} runs")
+
+
+def start_file(corner, nodes):
+    """Initial conditions of the loop deck: the settled node means of the free run."""
+    path = corner.dir / "settle_start.spice"
+    path.write_text("* settled means of the free-running oscillator\n" + loop.coupling_ic(nodes))
+    return path
+
+
+# phase alignment
+
+def held_phase(time, tank, held, hold):
+    """Effective instant of one sample, against the rising tank crossing nearest it, and its held
+    voltage as a share of the tank's amplitude."""
+    candidates = numpy.concatenate([measure.crossings(time, tank, held, "rising", minimum=0),
+                                    measure.crossings(time, tank, held, "falling", minimum=0)])
+    if candidates.size == 0:
+        raise loop.BenchError(f"the tank never reaches the held {held:.4f} V")
+    instant = candidates[numpy.argmin(numpy.abs(candidates - hold))]
+    zeros = measure.crossings(time, tank, 0.0, "rising", minimum=1)
+    return instant - zeros[numpy.argmin(numpy.abs(zeros - instant))]
+
+
+def alignment(probes, t_vco, target=START_ERROR):
+    """Shift of the reference that puts the lock edge's sample target after a rising crossing.
+
+    probes holds (offset, phase, share) of samples taken with their edges moved by offset. The
+    held voltage fixes the effective instant well only near a crossing, so the probe with the
+    smallest share of the amplitude is used.
+    """
+    if not probes:
+        raise loop.BenchError("no alignment probes")
+    offset, phase, _ = min(probes, key=lambda probe: abs(probe[2]))
+    error = (phase - offset + t_vco / 2) % t_vco - t_vco / 2
+    return target - error
+
+
+def probe_run(corner, common, step, label, edges):
+    """The loop deck with the Gm off up to just after the last edge: held phases and Gm pulse width."""
+    t_stop = edges[-1] + 3e-9
+    deck = corner.dir / f"settle_{label}.sp"
+    raw = loop.loop_deck(corner, deck, title=f"settle: free oscillator, {label}", edges=edges, t_stop=t_stop,
+                         gm_on=2 * t_stop, step=step, **common)
+    loop.ngspice(deck, deck.with_suffix(".log"))
+    data = read_raw(raw)
+    time, tank = data.time, data["coil_p"] - data["coil_n"]
+    holds = loop.sample_edges(data, corner, edges)
+    held = numpy.interp(numpy.array(holds) + loop.READ_DELAY, time, data["xpll.vs_p"] - data["xpll.vs_n"])
+    recent = tank[time > holds[LOCK_EDGE] - 2e-9]
+    amplitude = (recent.max() - recent.min()) / 2
+    phases = [(held_phase(time, tank, held[k], holds[k]), held[k] / amplitude) for k in range(LOCK_EDGE, len(edges))]
+    rises = measure.crossings(time, data["xpll.pulse"], corner.vdd / 2, "rising", minimum=1)
+    falls = measure.crossings(time, data["xpll.pulse"], corner.vdd / 2, "falling", minimum=1)
+    widths = [falls[falls > rise][0] - rise for rise in rises if numpy.any(falls > rise)]
+    if not widths:
+        raise loop.BenchError(f"no whole Gm pulse in the {label} run")
+    return phases, float(numpy.median(widths))
+
+
+def align(corner, common, step):
+    """Shift of the reference for the start error, from two runs of the loop deck with the Gm off.
+
+    The first samples the lock edge and the next one a quarter period later, so that one of them
+    lies near a crossing. The second starts as the settling run will, because each sample kicks
+    the tank by a few picoseconds that depend on its phase, and its lock-edge sample lies near
+    the crossing, where it fixes the instant well.
+    """
+    t_vco = common["channel"].t_vco
+    probe = t_vco / 4
+    edges = loop.reference_edges(LOCK_EDGE + 2, step_at=LOCK_EDGE + 1, step=probe)
+    phases, pulse = probe_run(corner, common, step, "probe", edges)
+    shift = alignment([(0.0, *phases[0]), (probe, *phases[1])], t_vco)
+    phases, _ = probe_run(corner, common, step, "align", loop.reference_edges(LOCK_EDGE + 1, shift))
+    return shift + alignment([(0.0, *phases[0])], t_vco), pulse
+
+
+# figures
+
+def tune_change(time, vtune, start, stop):
+    """Change of vtune from start to stop, each a mean over the reference period before it."""
+    before = measure.window_mean(time, vtune, start - loop.T_REF, start, "vtune")
+    after = measure.window_mean(time, vtune, stop - loop.T_REF, stop, "vtune")
+    return after - before
+
+
+def run_statistics(text):
+    """Time points and iterations that ngspice's rusage printed."""
+    return loop.read_figures(text.replace("(seconds) ", ""), ["Transient timepoints", "Transient iterations",
+                                                              "Total analysis time"])
 
 
 def main():
-    corner, channel = loop.Corner(), loop.Channel(RATIO)
+    corner, channel = loop.Corner(), loop.Channel(loop.channel_ratio(sys.argv[1:]))
 
     # presets and fits at this corner
     band, vtune, points = loop.presets(corner, channel)
-    fit, inductance, parasitic = loop.fit_oscillator(corner, points, step=STEP)
-    lsb, _ = loop.dtc_lsb(corner)
-    gain = round(4 * channel.t_vco / lsb)
+    fit, inductance, _ = loop.fit_oscillator(corner, points, step=STEP)
+    gain, lsb, _ = loop.dtc_gain(corner, channel, STEP)
+    kvco = loop.kvco(points, vtune)
+
+    # the behavioural tank trimmed alone, then the loop deck started from its settled nodes
+    fit, state, trims = trim_tank(corner, channel, fit, inductance, band, vtune)
     top = loop.settle_top(corner, fit)
-    common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top, behavioural=True, step=STEP,
-                  extra_includes=[loop.BEHAVIOURAL / "vco_beh.spice"])
+    common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top, behavioural=True,
+                  extra_includes=[loop.BEHAVIOURAL / "vco_beh.spice", start_file(corner, state.nodes)])
+    shift, pulse = align(corner, common, STEP)
 
-    # start in lock on the free oscillator
-    # The fit holds the oscillator bench's load estimates, which the loop replaces by the real
-    # sampler, buffer and wires, so the fixed tank capacitance is trimmed in the loop itself.
-    def retune(settings, error):
-        measured = channel.f_vco + error
-        total = 1 / ((2 * math.pi * measured) ** 2 * inductance)
-        fit["c0"] += total * ((measured / channel.f_vco) ** 2 - 1)
-        return {**settings, "top": loop.settle_top(corner, fit)}
-
-    common, shift = loop.start_in_lock(corner, "settle", common, retune, LOCK_EDGE)
+    # length from the loop model, with the detector charge of the measured amplitude and pulse
+    charge_per_second = GM * pulse * state.amplitude * 2 * math.pi * channel.f_vco
+    cycles, settled = run_cycles(charge_per_second, kvco, channel.f_vco)
 
     # settling run from the phase error
-    cycles = LOCK_EDGE + int(SETTLE_TIME / loop.T_REF) + 1
-    edges = loop.reference_edges(cycles, shift + START_ERROR)
-    t_stop = edges[-1] + 3e-9
+    last = LOCK_EDGE + cycles
+    edges = loop.reference_edges(last + 1, shift)
     deck = corner.dir / "settle.sp"
     raw = loop.loop_deck(corner, deck, title="Loop settling from a 10 ps phase step", edges=edges,
-                         t_stop=t_stop, gm_on=edges[LOCK_EDGE] - 1e-9, **common)
-    loop.ngspice(deck, deck.with_suffix(".log"))
-    result = loop.sampling(read_raw(raw), corner, channel, edges, LOCK_EDGE, cycles - 1)
+                         t_stop=edges[-1] + 3e-9, gm_on=edges[LOCK_EDGE] - 1e-9, step=STEP, **common)
+    statistics = run_statistics(loop.ngspice(deck, deck.with_suffix(".log")))
+    data = read_raw(raw)
+    result = loop.sampling(data, corner, channel, edges, LOCK_EDGE, last)
+    drift = tune_change(data.time, data["vtune"], edges[last - WINDOW + 1], edges[last])
 
     (corner.dir / "settle_errors.txt").write_text(
         "".join(f"{k + LOCK_EDGE} {count} {e * 1e12:.3f}\n"
                 for k, (count, e) in enumerate(zip([0, *result.counts], result.errors))))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ratio = {channel.ratio:.6f}")
     print(f"band = {band}")
-    print(f"vtune_preset_v = {common['vtune']:.4f}")
+    print(f"vtune_preset_v = {vtune:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"dtc_gain = {gain}")
+    print(f"dtc_lsb_fs = {lsb * 1e15:.2f}")
+    print(f"start_frequency_error_mhz = {(state.frequency - channel.f_vco) / 1e6:.4f}")
+    print(f"free_drift_mhz = {state.drift / 1e6:.4f}")
+    print(f"trim_runs = {trims}")
+    print(f"amplitude_v = {state.amplitude:.3f}")
+    print(f"pulse_ns = {pulse * 1e9:.3f}")
+    print(f"model_settled_cycles = {settled}")
+    print(f"run_cycles = {cycles}")
+    print(f"main_timepoints = {statistics['Transient timepoints']:.0f}")
+    print(f"main_iterations = {statistics['Transient iterations']:.0f}")
+    print(f"main_analysis_s = {statistics['Total analysis time']:.1f}")
     print(f"start_error_ps = {result.errors[0] * 1e12:.3f}")
     print(f"count_faults = {measure.count_faults(result.counts, result.expected).size}")
+    print(f"vtune_drift_mv = {drift * 1e3:.3f}")
     print(f"lock_error_ps = {measure.largest_error(result.errors, last=WINDOW) * 1e12:.3f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

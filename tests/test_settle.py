@@ -1,0 +1,225 @@
+"""Settle bench: DTC gain fit, loop model for the run's length, alignment and figures."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+import settle  # noqa: E402
+
+T_VCO = 1 / 4.8e9
+CODES = list(loop.DTC_CODES)
+
+
+# DTC slope over one period
+
+def test_linear_transfer_gives_its_slope_through_drift_and_order():
+    lsb = 0.44e-12
+    index = numpy.arange(len(CODES))
+    delays = 1.5e-9 + lsb * numpy.array(CODES) + 0.05e-12 * index
+    slope, span = loop.period_slope(CODES, delays, T_VCO)
+    assert slope == pytest.approx(lsb, rel=1e-9)
+    assert span == pytest.approx(T_VCO / lsb, rel=1e-9)
+
+
+def test_bowed_transfer_gives_the_least_squares_line_of_the_period():
+    # Against a dense even fit over the same span, the weighted fit of the sparse codes must
+    # agree to 0.2 %, while the end-point slope of codes 0 and 512 is off by about 3 %.
+    lsb, bow = 0.44e-12, -2e-16
+
+    def transfer(code):
+        return 1.5e-9 + lsb * code + bow * code ** 2
+
+    slope, span = loop.period_slope(CODES, [transfer(c) for c in CODES], T_VCO)
+    dense = numpy.linspace(0, span, 2001)
+    reference = numpy.polyfit(dense, transfer(dense), 1)[0]
+    assert slope == pytest.approx(reference, rel=2e-3)
+    ends = (transfer(512) - transfer(0)) / 512
+    assert abs(ends / reference - 1) > 0.02
+
+
+def test_slope_of_reversed_sequence_is_the_same():
+    delays = [1.5e-9 + 0.3e-12 * c + 1e-17 * c ** 2 for c in CODES]
+    forward = loop.period_slope(CODES, delays, T_VCO)[0]
+    backward = loop.period_slope(CODES[::-1], delays[::-1], T_VCO)[0]
+    assert backward == pytest.approx(forward, rel=2e-3)
+
+
+def test_slope_fails_on_bad_transfers():
+    with pytest.raises(loop.BenchError, match="does not rise"):
+        loop.period_slope(CODES, [1e-9 - 0.4e-12 * c for c in CODES], T_VCO)
+    with pytest.raises(loop.BenchError, match="above the highest"):
+        loop.period_slope(CODES, [1e-9 + 0.2e-12 * c for c in CODES], T_VCO)
+    with pytest.raises(loop.BenchError, match="not a number"):
+        loop.period_slope(CODES, [float("nan")] * len(CODES), T_VCO)
+    with pytest.raises(loop.BenchError, match="at least 4"):
+        loop.period_slope([0, 100, 200], [1e-9, 1.04e-9, 1.08e-9], T_VCO)
+
+
+class Waves:
+    def __init__(self, time, **signals):
+        self.time = time
+        self.signals = signals
+
+    def __getitem__(self, name):
+        return self.signals[name]
+
+
+def square(time, rises, width, vdd=1.2):
+    high = numpy.zeros_like(time)
+    for rise in rises:
+        high[(time >= rise) & (time < rise + width)] = vdd
+    return high
+
+
+def test_delays_from_buffered_edge_to_hold():
+    time = numpy.arange(0, 16e-9, 1e-12)
+    edges = loop.reference_edges(2)
+    clocks = [e + 0.23e-9 for e in edges]
+    holds = [clocks[0] + 1.8e-9, clocks[1] + 2.0e-9]
+    waves = Waves(time, ref_clk=square(time, clocks, 3e-9), hold=square(time, holds, 1e-9))
+    delays = loop.dtc_delays(waves, 1.2, edges)
+    assert delays == pytest.approx([1.8e-9, 2.0e-9], abs=2e-12)
+    waves = Waves(time, ref_clk=square(time, clocks, 3e-9), hold=square(time, holds[:1], 1e-9))
+    with pytest.raises(loop.BenchError, match="hold edge follows reference edge 1"):
+        loop.dtc_delays(waves, 1.2, edges)
+
+
+# loop model
+
+def test_first_cycle_of_the_model_against_the_filter_step():
+    charge, kvco = 1.9e-3, 140e6
+    errors = settle.step_response(charge, kvco, 4.8e9, 2)
+    q = charge * settle.START_ERROR
+    total = settle.C1 + settle.C2
+    tau = settle.R1 * settle.C1 * settle.C2 / total
+    area = q / settle.C2 * (settle.C2 / total * loop.T_REF
+                            + settle.C1 / total * tau * (1 - math.exp(-loop.T_REF / tau)))
+    assert errors[1] - errors[0] == pytest.approx(-kvco * area / 4.8e9, rel=0.01)
+
+
+def test_model_is_linear_and_corrects_both_signs():
+    up = settle.step_response(1.9e-3, 140e6, 4.8e9, 40)
+    down = settle.step_response(1.9e-3, 140e6, 4.8e9, 40, start=-2 * settle.START_ERROR)
+    assert down == pytest.approx(-2 * up, rel=1e-9)
+    assert abs(up[10]) < 0.5 * settle.START_ERROR
+
+
+def test_model_rejects_a_missing_gain():
+    with pytest.raises(ValueError, match="positive"):
+        settle.step_response(0.0, 140e6, 4.8e9, 10)
+
+
+def test_settled_cycle():
+    errors = numpy.array([10, 5, -2.5, 0.5, -1.5, 0.9, 0.2, -0.1]) * 1e-12
+    assert settle.settled_cycle(errors) == 5
+    assert settle.settled_cycle(errors, bound=2e-12) == 3
+    assert settle.settled_cycle(numpy.zeros(4)) == 0
+    assert settle.settled_cycle(numpy.array([0.1, 2.0]) * 1e-12) == 2
+
+
+def test_run_length_adds_the_window_and_stops_at_the_longest():
+    cycles, settled = settle.run_cycles(1.9e-3, 140e6, 4.8e9)
+    assert cycles == settled + settle.WINDOW
+    slow, _ = settle.run_cycles(0.2e-3, 20e6, 4.8e9)
+    assert slow == int(settle.LONGEST / loop.T_REF)
+
+
+# alignment
+
+def tank_wave(time, amplitude=0.8, frequency=4.8e9):
+    return amplitude * numpy.sin(2 * math.pi * frequency * time)
+
+
+def test_held_phase_near_a_rising_and_a_falling_crossing():
+    time = numpy.arange(0, 3e-9, 0.5e-12)
+    tank = tank_wave(time)
+    rising = 10 * T_VCO
+    for offset in (7e-12, -12e-12):
+        instant = rising + offset
+        held = 0.8 * math.sin(2 * math.pi * 4.8e9 * instant)
+        assert settle.held_phase(time, tank, held, instant + 30e-12) == pytest.approx(offset, abs=0.05e-12)
+    falling = rising + T_VCO / 2 + 5e-12
+    held = 0.8 * math.sin(2 * math.pi * 4.8e9 * falling)
+    phase = settle.held_phase(time, tank, held, falling + 30e-12)
+    assert phase == pytest.approx(5e-12 - T_VCO / 2, abs=0.05e-12)
+
+
+def test_held_phase_fails_beyond_the_amplitude():
+    time = numpy.arange(0, 1e-9, 1e-12)
+    with pytest.raises(loop.BenchError, match="never reaches"):
+        settle.held_phase(time, tank_wave(time), 0.9, 0.5e-9)
+
+
+def test_alignment_uses_the_probe_nearest_a_crossing_in_either_order():
+    near = (T_VCO / 4, T_VCO / 4 + 3e-12, 0.1)
+    far = (0.0, 70e-12, 0.9)
+    for probes in ([near, far], [far, near]):
+        assert settle.alignment(probes, T_VCO) == pytest.approx(settle.START_ERROR - 3e-12)
+    # an error past half a period wraps onto the next crossing
+    assert settle.alignment([(0.0, 0.6 * T_VCO, 0.2)], T_VCO) == pytest.approx(settle.START_ERROR + 0.4 * T_VCO)
+    with pytest.raises(loop.BenchError, match="no alignment probes"):
+        settle.alignment([], T_VCO)
+
+
+# figures
+
+def test_tune_change_over_ripple():
+    time = numpy.arange(0, 400e-9, 10e-12)
+    vtune = 0.6 + 1e3 * time + 2e-3 * numpy.sin(2 * math.pi * 9.6e9 * time)
+    change = settle.tune_change(time, vtune, 100e-9, 300e-9)
+    assert change == pytest.approx(0.2e-3, rel=0.02)
+    with pytest.raises(Exception, match="not inside"):
+        settle.tune_change(time, vtune, 2e-9, 300e-9)
+
+
+def test_run_statistics_and_a_missing_line():
+    text = ("Total analysis time (seconds) = 812.5\nTransient timepoints = 70123\n"
+            "Transient iterations = 190000\nTransient iterations for the last time point = 0\n")
+    figures = settle.run_statistics(text)
+    assert figures == {"Transient timepoints": 70123, "Transient iterations": 190000, "Total analysis time": 812.5}
+    with pytest.raises(loop.BenchError, match="Transient timepoints"):
+        settle.run_statistics("Total analysis time (seconds) = 1\n")
+
+
+def test_channel_from_argument_environment_or_default(monkeypatch):
+    monkeypatch.delenv(loop.RATIO_VARIABLE, raising=False)
+    assert loop.channel_ratio([]) == 30.72
+    monkeypatch.setenv(loop.RATIO_VARIABLE, "29.952")
+    assert loop.channel_ratio([]) == 29.952
+    assert loop.channel_ratio(["--ratio", "31.488"]) == 31.488
+    with pytest.raises(loop.BenchError, match="not a number"):
+        loop.channel_ratio(["--ratio", "4.8GHz"])
+    with pytest.raises(loop.BenchError, match="outside"):
+        loop.channel_ratio(["--ratio", "32.5"])
+    with pytest.raises(loop.BenchError, match="needs a value"):
+        loop.channel_ratio(["--ratio"])
+
+
+# trim of the behavioural tank
+
+def test_trim_lands_on_the_channel_of_an_lc_tank():
+    inductance, parasitic, target = 1.1e-9, 0.3e-12, 4.8e9
+
+    def frequency(c0, scale=1.0):
+        return 1 / (2 * math.pi * math.sqrt(scale * inductance * (c0 + parasitic)))
+
+    first = settle.next_capacitance([(0.9e-12, frequency(0.9e-12))], target, inductance)
+    assert frequency(first) == pytest.approx(target, rel=1e-9)
+    # with a 3 % error in the inductance, the secant of two runs still lands
+    runs = [(c, frequency(c, 1.03)) for c in (0.9e-12, 0.8e-12)]
+    assert frequency(settle.next_capacitance(runs, target, inductance), 1.03) == pytest.approx(target, rel=1e-9)
+    assert settle.next_capacitance(runs[::-1], target, inductance) == pytest.approx(
+        settle.next_capacitance(runs, target, inductance), rel=1e-9)
+
+
+def test_trim_fails_without_runs():
+    with pytest.raises(ValueError, match="at least one run"):
+        settle.next_capacitance([], 4.8e9, 1.1e-9)
+    with pytest.raises(ValueError, match="no slope"):
+        settle.next_capacitance([(1e-12, 4.7e9), (0.9e-12, 4.7e9)], 4.8e9, 1.1e-9)
