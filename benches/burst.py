@@ -1,5 +1,7 @@
-"""Twelve reference cycles on transistors alone, started in lock, with a 10 ps step of the reference edge."""
+"""Twelve reference cycles on transistors alone, started in lock at the loop's equilibrium, with a 10 ps
+step of the reference edge."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -17,70 +19,218 @@ STEP = 10e-12
 LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
 IN_LOCK = 2                 # cycles before the step
 CORRECTION = 10             # cycles after it
+TIME_STEP = 4e-12
+TAIL = 2e-9                 # after the last edge: its sample, Gm pulse and the averaging window
+TRIM_TOLERANCE = 0.1e6
+TRIM_RUNS = 3
+DRIFT_PERIODS = 2           # whole reference periods at each end of the burst for the drift
+# Sampling errors that the equilibrium run sets, in this order, so that the Gm's charges alternate
+# in sign and vtune stays near its start.
+PROBES = (0.0, 4e-12, -4e-12, 8e-12, -8e-12)
+
+
+def period_frequency(data, start, periods):
+    """Frequency over whole reference periods from start, so the sampler's load step each period
+    averages out."""
+    return measure.phase_frequency(data.time, data["coil_p"], start, start + periods * loop.T_REF,
+                                   negative=data["coil_n"])
+
+
+def last_frequency(data, periods=3):
+    return period_frequency(data, data.time[-1] - 0.5e-9 - periods * loop.T_REF, periods)
+
+
+def trim(corner, channel, band, vtune, points, t_stop):
+    """vtune that puts the free oscillator on the channel, and the start at which it has settled.
+
+    The first run starts from the operating point, and the later ones start the coupling nodes
+    so that they sit on their bias from the kick on. The first run's frequency is still moving,
+    so the second run usually leaves a few megahertz for the third.
+    """
+    state = loop.free_oscillator(corner, "burst_free0", band=band, vtune=vtune, step=TIME_STEP)
+    bias = dict(state.initial)
+    frequency = state.frequency
+    for run in range(1, TRIM_RUNS + 1):
+        vtune += (channel.f_vco - frequency) / loop.kvco(points, vtune)
+        start = loop.coupling_start(bias, state)
+        state = loop.free_oscillator(corner, f"burst_free{run}", band=band, vtune=vtune, step=TIME_STEP,
+                                     stop=t_stop, start=start)
+        frequency = last_frequency(state.data)
+        if abs(frequency - channel.f_vco) <= TRIM_TOLERANCE:
+            return vtune, start, state, frequency
+    raise loop.BenchError(f"the free oscillator is still {(frequency - channel.f_vco) / 1e6:.3f} MHz off "
+                          f"the channel after {TRIM_RUNS} trim runs")
+
+
+def rising_zeros(data):
+    return measure.crossings(data.time, data["coil_p"], 0.0, "rising", negative=data["coil_n"], minimum=2)
+
+
+def hold_edges(data, vdd, after):
+    holds = measure.crossings(data.time, data["xpll.hold"], vdd / 2, "rising", minimum=1)
+    found = []
+    for edge in after:
+        following = holds[(holds > edge) & (holds < edge + loop.T_REF / 2)]
+        if following.size == 0:
+            raise loop.BenchError(f"no sampling edge follows the reference edge at {edge * 1e9:.3f} ns")
+        found.append(following[0])
+    return numpy.array(found)
+
+
+def instants(data, holds):
+    return measure.effective_instants(data.time, data["coil_p"], data["coil_n"], data["xpll.vs_p"],
+                                      data["xpll.vs_n"], holds, loop.READ_DELAY)
+
+
+def detector_timing(corner, band, vtune, start):
+    """Delay from the reference source to ref_d and from ref_d to the effective sampling instant,
+    and the tank's rising crossings, on the free oscillator with the detector on transistors."""
+    edges = loop.reference_edges(LOCK_EDGE + 1)
+    data, _ = loop.free_run(corner, "burst_timing", band=band, vtune=vtune, stop=edges[-1] + 3e-9,
+                            step=TIME_STEP, start=start, edges=edges)
+    vdd = corner.vdd
+    source = measure.crossings(data.time, data["ref_in"], vdd / 2, "rising", minimum=LOCK_EDGE + 1)[LOCK_EDGE]
+    driven = measure.crossings(data.time, data["ref_d"], vdd / 2, "rising", minimum=LOCK_EDGE + 1)[LOCK_EDGE]
+    instant = instants(data, hold_edges(data, vdd, [edges[LOCK_EDGE]]))[0]
+    return driven - source, instant - driven, rising_zeros(data)
+
+
+def nearest(zeros, frequency, time):
+    """Rising tank crossing nearest time, counted on from the last one seen at the frequency."""
+    if time <= zeros[-1]:
+        return zeros[numpy.argmin(numpy.abs(zeros - time))]
+    return zeros[-1] + round((time - zeros[-1]) * frequency) / frequency
+
+
+def equilibrium_run(corner, band, vtune, start, frequency, buffer_delay, aperture, zeros):
+    """Gm charge against sampling error on the free oscillator, the detector on transistors.
+
+    The run is the timing run up to the lock edge, and then, with the Gm enabled, its edges are
+    placed so that the samples fall at the PROBES errors from the crossings that the timing run
+    and the free frequency predict. Each cycle's own error and charge are measured.
+    """
+    edges = loop.reference_edges(LOCK_EDGE + 1)
+    for k, offset in enumerate(PROBES):
+        nominal = loop.FIRST_EDGE + (LOCK_EDGE + 1 + k) * loop.T_REF
+        crossing = nearest(zeros, frequency, nominal + buffer_delay + aperture)
+        edges.append(crossing + offset - aperture - buffer_delay)
+    gm_on = edges[LOCK_EDGE + 1] - 1e-9
+    data, _ = loop.free_run(corner, "burst_equilibrium", band=band, vtune=vtune, stop=edges[-1] + TAIL,
+                            step=TIME_STEP, start=start, edges=edges, gm_on=gm_on)
+    holds = hold_edges(data, corner.vdd, edges[LOCK_EDGE + 1:])
+    found = instants(data, holds)
+    crossings = rising_zeros(data)
+    errors = numpy.array([t - crossings[numpy.argmin(numpy.abs(crossings - t))] for t in found])
+    charges, width = gm_pulse_charges(data, corner.vdd, found, 1 / frequency)
+    e0, slope = measure.equilibrium(errors, charges)
+    (corner.dir / "burst_equilibrium.txt").write_text(
+        "".join(f"{e * 1e12:.3f} {q * 1e3:.4f}\n" for e, q in zip(errors, charges)))
+    return e0, slope, errors
+
+
+def gm_pulse_charges(data, vdd, after, t_vco):
+    """vtune step of the Gm pulse that follows each sampling instant, averaged over one tank period."""
+    rises = measure.crossings(data.time, data["xpll.pulse"], vdd / 2, "rising", minimum=1)
+    falls = measure.crossings(data.time, data["xpll.pulse"], vdd / 2, "falling", minimum=1)
+    pulses = []
+    for k, instant in enumerate(after):
+        following = rises[(rises > instant) & (rises < instant + loop.T_REF / 2)]
+        if following.size == 0:
+            raise loop.BenchError(f"no Gm pulse follows sample {k} at {instant * 1e9:.3f} ns")
+        pulses.append(following[0])
+    width = float(numpy.median([falls[falls > t][0] - t for t in pulses]))
+    return measure.gm_charges(data.time, data["vtune"], pulses, width, average=t_vco), width
+
+
+def dtc_code(channel, gain, edge):
+    """Code that the accumulator sets for reference edge k: residue times gain over 4, rounded."""
+    if edge == 0:
+        code = (gain + 2) >> 2
+    else:
+        residue = (1 << loop.FRAC_BITS) - (edge * channel.frac) % (1 << loop.FRAC_BITS)
+        code = (residue * gain + (1 << 25)) >> 26
+    return min(code, 1023)
 
 
 def main():
-    corner, channel = loop.Corner(), loop.Channel(loop.channel_ratio(sys.argv[1:], RATIO))
+    corner, channel = loop.Corner(), loop.Channel(RATIO)
 
     # presets at this corner
     band, vtune, points = loop.presets(corner, channel)
-    lsb, _ = loop.dtc_lsb(corner)
+    lsb, delay_0 = loop.dtc_lsb(corner)
     gain = round(4 * channel.t_vco / lsb)
-    top = loop.ROOT / "blocks/pll.spice"
-    common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top)
+    last = LOCK_EDGE + IN_LOCK + CORRECTION
+    t_stop = loop.reference_edges(last + 1, step_at=LOCK_EDGE + IN_LOCK, step=STEP)[-1] + TAIL
 
-    # start in lock on the free oscillator
-    # The loop's tank carries more wiring than the oscillator bench's, so the offset between
-    # the two is measured here, and the band steps as the sequencer would once vtune leaves
-    # its window.
-    tuning = {"points": points}
+    # free oscillator: trim, start and drift over the burst's length
+    vtune, start, free, f_free = trim(corner, channel, band, vtune, points, t_stop)
+    first = period_frequency(free.data, loop.reference_edges(LOCK_EDGE + 1)[-1], DRIFT_PERIODS)
+    drift = period_frequency(free.data, t_stop - 0.5e-9 - DRIFT_PERIODS * loop.T_REF, DRIFT_PERIODS) - first
 
-    def retune(settings, error):
-        vtune, band = settings["vtune"], settings["band"]
-        offset = channel.f_vco + error - loop.interpolate(tuning["points"], vtune)
-        vtune -= error / loop.kvco(tuning["points"], vtune)
-        if not loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
-            band += -1 if vtune > loop.VTUNE_WINDOW[1] else 1
-            tuning["points"], vtune = loop.tuning_fit(band, channel.f_vco - offset)
-        return {**settings, "vtune": vtune, "band": band}
+    # equilibrium of the detector at this corner
+    buffer_delay, aperture, zeros = detector_timing(corner, band, vtune, start)
+    e0, slope, probe_errors = equilibrium_run(corner, band, vtune, start, f_free, buffer_delay, aperture, zeros)
 
-    common, shift = loop.start_in_lock(corner, "burst", common, retune, LOCK_EDGE)
+    # burst edges: the lock edge's sample at e0
+    # The loop's reference reaches ref_d through the receiver and the DTC at the accumulator's
+    # code, the delay that the DTC bench measured.
+    delay = delay_0 + lsb * dtc_code(channel, gain, LOCK_EDGE)
+    nominal = loop.reference_edges(LOCK_EDGE + 1)[-1] + delay + aperture
+    shift = nearest(zeros, f_free, nominal) + e0 - nominal
 
     # burst: in lock, the step, then the correction
-    last = LOCK_EDGE + IN_LOCK + CORRECTION
     edges = loop.reference_edges(last + 1, shift, step_at=LOCK_EDGE + IN_LOCK, step=STEP)
-    t_stop = edges[-1] + 3e-9
+    t_stop = edges[-1] + TAIL
     gm_on = edges[LOCK_EDGE] - 1e-9
     deck = corner.dir / "burst.sp"
     raw = loop.loop_deck(corner, deck, title="Transistor burst with a 10 ps reference step", edges=edges,
-                         t_stop=t_stop, gm_on=gm_on, **common)
-    loop.ngspice(deck, deck.with_suffix(".log"))
+                         t_stop=t_stop, gm_on=gm_on, channel=channel, band=band, vtune=vtune, gain=gain,
+                         top=loop.ROOT / "blocks/pll.spice", step=TIME_STEP, start=start)
+    text = loop.ngspice(deck, deck.with_suffix(".log"))
+    usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
     data = read_raw(raw)
     result = loop.sampling(data, corner, channel, edges, LOCK_EDGE, last)
 
+    # the loop's own start frequency against the free run's over the same window before the Gm
+    window = (4e-9, gm_on - 0.2e-9)
+    start_error = (measure.phase_frequency(data.time, data["coil_p"], *window, negative=data["coil_n"])
+                   - measure.phase_frequency(free.data.time, free.data["coil_p"], *window,
+                                             negative=free.data["coil_n"])
+                   + f_free - channel.f_vco)
+
     # the ten cycles after the step, each with the Gm pulse that follows its sample
-    time = data.time
-    rises = measure.crossings(time, data["xpll.pulse"], corner.vdd / 2, "rising", minimum=2)
-    falls = measure.crossings(time, data["xpll.pulse"], corner.vdd / 2, "falling", minimum=2)
     after = slice(IN_LOCK, IN_LOCK + CORRECTION)
     arriving = slice(IN_LOCK - 1, IN_LOCK - 1 + CORRECTION)
-    pulses = numpy.array([rises[rises > t][0] for t in result.instants[after]])
-    width = float(numpy.median([falls[falls > t][0] - t for t in pulses]))
-    charges = measure.gm_charges(time, data["vtune"], pulses, width, average=channel.t_vco)
-    faults = measure.lock_faults(result.counts[arriving], result.expected[arriving],
-                                 result.errors[after], charges)
-    power = measure.supply_power(time, data["i(vdd)"], corner.vdd, gm_on, time[-1])
+    charges, width = gm_pulse_charges(data, corner.vdd, result.instants[after], channel.t_vco)
+    faults = measure.lock_faults(result.counts[arriving], result.expected[arriving], result.errors[after], charges,
+                                 offset=e0)
+    analog = measure.supply_power(data.time, data["i(vdd)"], corner.vdd, gm_on, data.time[-1])
+    logic = measure.supply_power(data.time, data["i(vddd)"], corner.vdd, gm_on, data.time[-1])
+    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     (corner.dir / "burst_cycles.txt").write_text(
-        "".join(f"{k + LOCK_EDGE + IN_LOCK} {e * 1e12:.3f} {q * 1e3:.4f}\n"
-                for k, (e, q) in enumerate(zip(result.errors[after], charges))))
-    print(f"band = {common['band']}")
-    print(f"vtune_preset_v = {common['vtune']:.4f}")
+        "".join(f"{k + LOCK_EDGE} {e * 1e12:.3f} {(e - e0) * 1e12:.3f}\n" for k, e in enumerate(result.errors))
+        + "".join(f"charge {k + LOCK_EDGE + IN_LOCK} {q * 1e3:.4f}\n" for k, q in enumerate(charges)))
+    print(f"band = {band}")
+    print(f"vtune_preset_v = {vtune:.4f}")
     print(f"dtc_gain = {gain}")
+    print(f"free_mhz = {f_free / 1e6:.3f}")
+    print(f"drift_mhz = {drift / 1e6:.3f}")
+    print(f"start_error_mhz = {start_error / 1e6:.3f}")
+    print(f"e0_ps = {e0 * 1e12:.3f}")
+    print(f"gm_slope_mv_per_ps = {slope * 1e-9:.4f}")
+    print(f"probe_span_ps = {probe_errors.min() * 1e12:.2f} to {probe_errors.max() * 1e12:.2f}")
+    print(f"start_error_ps = {(result.errors[0] - e0) * 1e12:.3f}")
+    print(f"step_error_ps = {(result.errors[IN_LOCK] - e0) * 1e12:.3f}")
+    print(f"end_error_ps = {(result.errors[-1] - e0) * 1e12:.3f}")
     print(f"pulse_ns = {width * 1e9:.3f}")
-    print(f"step_error_ps = {result.errors[IN_LOCK] * 1e12:.3f}")
     print(f"lock_faults = {faults.size}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"analog_mw = {analog * 1e3:.3f}")
+    print(f"logic_mw = {logic * 1e3:.3f}")
+    print(f"power_mw = {(analog + logic) * 1e3:.3f}")
+    print(f"main_points = {usage['Transient timepoints']:.0f}")
+    print(f"main_equations = {usage['Circuit Equations']:.0f}")
+    print(f"cpu_s = {usage_children.ru_utime + usage_children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -135,6 +135,10 @@ def presets(corner, channel):
 # pulser to its hold drivers, because together with the Gm and slicer they would triple the cost.
 FREE_KEEP = {"xbuf_bias_en", "xbias", "xsampler", "xlpf", "xvco", "xoutbuf"} | {f"xbuf_band_{i}" for i in range(5)}
 FREE_WIRES = {"coil_p", "coil_n", "vtune", "vs_p", "vs_n", "hold", "hold_b", "div_p", "div_n"}
+# with the detector on transistors, driven from ref_d
+DETECTOR_KEEP = {"xpulser", "xgm", "xslicer", "xbuf_gm_en", "xbuf_trim_1", "xbuf_trim_0"}
+DETECTOR_WIRES = {"ref_d", "pulse", "pulse_b"}
+DETECTOR_PROBES = ["ref_in", "ref_d", "xpll.pulse"]
 HOLD_WIDTH = 1.3e-9         # hold high in the loop at typical, from the sample edge to the release
 ONSET = (2e-9, 6e-9)        # window just after the kick's oscillation has built up
 COUPLING_NODES = {
@@ -143,7 +147,7 @@ COUPLING_NODES = {
     "outbuf": ["xpll.xoutbuf.gate_p", "xpll.xoutbuf.gate_n", "xpll.xoutbuf.gate_bias"],
 }
 
-FREE_LOADS = [
+HOLD_DRIVERS = [
     "* hold drivers of the pulser, from a gate edge at each reference edge",
     "xgate gate gate_in vdd vss sg13g2_buf_2",
     "xh1 gate_b gate vdd vss sg13g2_inv_4",
@@ -158,9 +162,13 @@ FREE_LOADS = [
     "* Gm and slicer gates on the held nodes, as the sampler's dummy copies them",
     "xcvs_p vs_p vss cap_cmim w=2.5u l=2.5u",
     "xcvs_n vs_n vss cap_cmim w=2.5u l=2.5u",
+    "xload_pulser ib_pulser ib_pulser vss vss sg13_lv_nmos w=2u l=1u",
+    "xload_gm ib_gm ib_gm vss vss sg13_lv_nmos w=2u l=1u",
     "",
+]
+FREE_LOADS = [
     "* bias outputs of the blocks left out, loaded by their diodes",
-    *(f"xload_{n} ib_{n} ib_{n} vss vss sg13_lv_nmos w=2u l=1u" for n in ("dtc", "pulser", "gm", "mmd", "cp", "vtmon")),
+    *(f"xload_{n} ib_{n} ib_{n} vss vss sg13_lv_nmos w=2u l=1u" for n in ("dtc", "mmd", "cp", "vtmon")),
     "",
     "* divider tap load: the divider's input coupling into the gates of its first cell's six clock",
     "* transistors a side, biased near the divider's clock bias",
@@ -240,12 +248,15 @@ def coupling_ic(nodes):
     return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(nodes.items())) + "\n"
 
 
-def free_top(corner, core="vco"):
+def free_top(corner, core="vco", detector=False):
     """blocks/pll.spice cut down to the oscillator and the blocks that load its tank.
 
-    The subcircuit keeps the pll's ports and gains gate_in, the pulser's sample gate, and tune_ref,
-    the lpf's vss pin, to which the filter's capacitors return.
+    The subcircuit keeps the pll's ports and gains tune_ref, the lpf's vss pin, to which the
+    filter's capacitors return, and the input of the sample edge: gate_in, the hold drivers'
+    gate, or with the detector ref_d, the pulser's input.
     """
+    keep = FREE_KEEP | (DETECTOR_KEEP if detector else set())
+    wires = FREE_WIRES | (DETECTOR_WIRES if detector else set())
     lines, kept = [], set()
     for line in (ROOT / "blocks/pll.spice").read_text().splitlines():
         words = line.split()
@@ -256,12 +267,13 @@ def free_top(corner, core="vco"):
         if words[:2] == [".subckt", "pll"]:
             if words[-3:] != ["vdd", "vddd", "vss"]:
                 raise BenchError("blocks/pll.spice: the pll ports must end with vdd vddd vss")
-            line = " ".join([".subckt", "free_pll"] + words[2:-3] + ["gate_in", "tune_ref"] + words[-3:])
+            line = " ".join([".subckt", "free_pll"] + words[2:-3] + ["ref_d" if detector else "gate_in", "tune_ref"]
+                            + words[-3:])
         elif name.startswith(".ends"):
-            lines += FREE_LOADS
+            lines += FREE_LOADS + ([] if detector else HOLD_DRIVERS)
             line = ".ends free_pll"
         elif name.startswith("x"):
-            if name not in FREE_KEEP:
+            if name not in keep:
                 continue
             if name == "xlpf":
                 line = "xlpf vtune tune_ref lpf"
@@ -270,44 +282,55 @@ def free_top(corner, core="vco"):
                     raise BenchError("blocks/pll.spice: xvco is not a vco instance")
                 line = " ".join(words[:-1] + [core])
             kept.add(name)
-        elif name.startswith("c") and not set(words[1:3]) <= FREE_WIRES | {"vss"}:
+        elif name.startswith("c") and not set(words[1:3]) <= wires | {"vss"}:
             continue
         lines.append(line)
-    if kept != FREE_KEEP:
-        raise BenchError(f"blocks/pll.spice has no {', '.join(sorted(FREE_KEEP - kept))}")
-    path = corner.dir / f"pll_free_{core.split()[0]}.spice"
+    if kept != keep:
+        raise BenchError(f"blocks/pll.spice has no {', '.join(sorted(keep - kept))}")
+    path = corner.dir / f"pll_free_{core.split()[0]}{'_detector' if detector else ''}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def free_oscillator(corner, name, *, band, vtune, core="vco", includes=(), step=4e-12, stop=60e-9,
-                    window=20e-9, start=None):
-    """The oscillator alone with the tank loads of the loop, free-running from the loop's kick.
+def free_run(corner, name, *, band, vtune, stop, core="vco", includes=(), step=4e-12, start=None, edges=None,
+             gm_on=None, trim=2):
+    """One run of the oscillator alone with the tank loads of the loop, kicked as the loop deck is.
 
     start, node voltages at time zero (see coupling_start), sets the coupling capacitors' charge.
-    The returned state keeps the run's data, its nodes' values at time zero and their means just
-    after the oscillation has built up.
+    With edges, the run holds the detector on transistors (pulser, Gm and slicer), its reference
+    edges at those times into the pulser through a kit buffer as the DTC drives it, and the Gm
+    enabled from gm_on. Returns the run's data and the coupling nodes it probed.
     """
-    from sspll import measure
     from sspll.raw import read_raw
 
-    if stop < 50e-9 or window < 20e-9:
-        raise BenchError("the free-running oscillator needs at least 50 ns and a 20 ns window")
     vdd = corner.vdd
-    top = free_top(corner, core)
+    detector = edges is not None
+    top = free_top(corner, core, detector)
     model = core.split()[0]
     watched = COUPLING_NODES["outbuf"] + COUPLING_NODES.get(model, [])
 
     # ports in the pll's own order, the left-out ones grounded
     levels = {f"band_{i}": band >> i & 1 for i in range(5)}
     levels["bias_en"] = 1
+    if detector:
+        levels.update(trim_1=trim >> 1 & 1, trim_0=trim & 1)
     header = (ROOT / "blocks/pll.spice").read_text().split(".subckt pll", 1)[1].splitlines()[0].split()
-    ports = [p if p in levels or p in ("coil_p", "coil_n", "out_p", "out_n", "vtune") else "0" for p in header[:-3]]
+    outputs = ("coil_p", "coil_n", "out_p", "out_n", "vtune") + (("gm_en", "sign") if detector else ())
+    ports = [p if p in levels or p in outputs else "0" for p in header[:-3]]
     presets = "\n".join(f"v{port} {port} 0 {level * vdd}" for port, level in levels.items())
-    events = [(0.0, 0)]
-    for edge in reference_edges(int((stop - FIRST_EDGE) / T_REF) + 1):
-        events += [(edge, 1), (edge + HOLD_WIDTH, 0)]
-    probes = " ".join(f"v({p})" for p in ["coil_p", "coil_n", "vtune", *watched])
+    if detector:
+        sample = f"""vref ref_src 0 pwl({reference_pwl(edges, stop, vdd)})
+rref ref_src ref_in {REF_IMPEDANCE}
+xref_drive ref_d ref_in vdd 0 sg13g2_buf_4
+vgm_en gm_en 0 pwl({level_pwl([(0, 0), (gm_on if gm_on is not None else 2 * stop, 1)], vdd)})
+csign sign 0 {LOGIC_INPUT_LOAD:.3g}"""
+    else:
+        events = [(0.0, 0)]
+        for edge in reference_edges(int((stop - FIRST_EDGE) / T_REF) + 1):
+            events += [(edge, 1), (edge + HOLD_WIDTH, 0)]
+        sample = f"vgate gate_in 0 pwl({level_pwl(events, vdd)})"
+    probes = " ".join(f"v({p})" for p in ["coil_p", "coil_n", "vtune", "xpll.hold", "xpll.vs_p", "xpll.vs_n", *watched,
+                                          *(DETECTOR_PROBES if detector else [])])
     raw = corner.dir / f"{name}.raw"
     deck = corner.dir / f"{name}.sp"
     deck.write_text(f"""Free-running oscillator with the tank loads of the loop
@@ -318,12 +341,12 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 .option noopiter
 
-* oscillator and its loads, the sample gate raised at each reference edge
-xpll {" ".join(ports)} gate_in tune_ref vdd vddd 0 free_pll
+* oscillator and its loads, the sample edge at each reference edge
+xpll {" ".join(ports)} {"ref_d" if detector else "gate_in"} tune_ref vdd vddd 0 free_pll
 xcoil coil_p coil_n 0 coil
 cout_p out_p 0 {OUT_LOAD:.3g}
 cout_n out_n 0 {OUT_LOAD:.3g}
-vgate gate_in 0 pwl({level_pwl(events, vdd)})
+{sample}
 
 * presets
 {presets}
@@ -348,7 +371,22 @@ rusage all
 .end
 """)
     ngspice(deck, deck.with_suffix(".log"))
-    data = read_raw(raw)
+    return read_raw(raw), watched
+
+
+def free_oscillator(corner, name, *, band, vtune, core="vco", includes=(), step=4e-12, stop=60e-9,
+                    window=20e-9, start=None):
+    """Settled state of the oscillator alone with the tank loads of the loop (see free_run).
+
+    The returned state keeps the run's data, its nodes' values at time zero and their means just
+    after the oscillation has built up.
+    """
+    from sspll import measure
+
+    if stop < 50e-9 or window < 20e-9:
+        raise BenchError("the free-running oscillator needs at least 50 ns and a 20 ns window")
+    data, watched = free_run(corner, name, band=band, vtune=vtune, stop=stop, core=core, includes=includes,
+                             step=step, start=start)
     state = settled_state(data.time, data["coil_p"], data["coil_n"], {node: data[node] for node in watched},
                           stop, window)
     state.data = data
@@ -617,7 +655,7 @@ csat sat 0 {LOGIC_INPUT_LOAD:.3g}
 
 
 def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop, gm_on, top,
-              extra_includes=(), step=4e-12, trim=2, behavioural=False):
+              extra_includes=(), step=4e-12, trim=2, behavioural=False, start=None):
     """One closed-loop run: the pll top, its coil and loads, presets, the logic and the probes."""
     vdd = corner.vdd
     levels = {f"band_{i}": band >> i & 1 for i in range(5)}
@@ -656,9 +694,9 @@ vgm_en gm_en 0 pwl({level_pwl([(0, 0), (gm_on, 1)], vdd)})
 vreset rst_src 0 pwl({level_pwl([(0, 0), (0.5e-9, 1)], vdd)})
 rreset rst_src rst_n 50
 {cosim_lines(channel, gain, divider=behavioural)}
-* start: tuning voltage preset
+* start: tuning voltage preset and the coupling nodes where the free oscillator left them
 .ic v(vtune)={vtune:.5f}
-
+{coupling_ic(start)}
 * start-up kick
 * A short current pulse starts the tank from its own operating point. An .ic on the tank would
 * charge the varactor coupling capacitors unevenly, and their 30 ns recovery pulls the frequency.

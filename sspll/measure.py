@@ -71,6 +71,22 @@ def frequency(time, signal, negative=None, level=0.0, start=None, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def phase_frequency(time, signal, start, stop, negative=None, level=0.0):
+    """Mean frequency between start and stop from the cycle count interpolated at both ends.
+
+    Unlike a count between crossings, this takes the whole window, so a frequency that moves
+    within each reference period averages out over a window of whole periods.
+    """
+    edges = crossings(time, signal, level, "rising", negative, minimum=2)
+    if not start < stop:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is empty")
+    if start < edges[0] or stop > edges[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the crossings "
+                           f"{edges[0]:.4g} to {edges[-1]:.4g} s")
+    cycles = np.interp([start, stop], edges, np.arange(edges.size, dtype=float))
+    return float((cycles[1] - cycles[0]) / (stop - start))
+
+
 def expected_counts(n_int, frac, first_edge, edges):
     """Oscillator cycles from sample k - 1 to sample k, from the accumulator's carry."""
     if not 0 <= frac < ACCUMULATOR_SIZE:
@@ -80,6 +96,32 @@ def expected_counts(n_int, frac, first_edge, edges):
     k = np.arange(first_edge, first_edge + edges, dtype=np.int64)
     carry = (k * frac) // ACCUMULATOR_SIZE - ((k - 1) * frac) // ACCUMULATOR_SIZE
     return int(n_int) + carry
+
+
+def _instants(time, tank, held, sample_times, read_delay):
+    held_values = _value_at(time, held, sample_times + read_delay, "the held sample")
+    instants = np.empty(sample_times.size)
+    for k, (edge, level) in enumerate(zip(sample_times, held_values)):
+        candidates = np.concatenate([
+            crossings(time, tank, level, "rising", minimum=0),
+            crossings(time, tank, level, "falling", minimum=0),
+        ])
+        if candidates.size == 0:
+            raise MeasureError(f"tank never reaches the held {level:.4g} V of edge {k}")
+        instants[k] = candidates[np.argmin(np.abs(candidates - edge))]
+    return instants
+
+
+def effective_instants(time, tank_p, tank_n, held_p, held_n, sample_times, read_delay):
+    """Tank crossing of the voltage held read_delay after each sampling edge, nearest that edge."""
+    time, tank = _difference(time, tank_p, tank_n, "tank")
+    _, held = _difference(time, held_p, held_n, "held sample")
+    sample_times = np.atleast_1d(np.asarray(sample_times, dtype=float))
+    if sample_times.size == 0:
+        raise MeasureError("no sampling edges")
+    if read_delay <= 0:
+        raise MeasureError("read_delay must be positive")
+    return _instants(time, tank, held, sample_times, read_delay)
 
 
 @dataclass
@@ -113,19 +155,7 @@ def sampling_errors(time, tank_p, tank_n, held_p, held_n, sample_times, expected
     if read_delay <= 0:
         raise MeasureError("read_delay must be positive")
 
-    # held voltages
-    held_values = _value_at(time, held, sample_times + read_delay, "the held sample")
-
-    # effective instants
-    instants = np.empty(sample_times.size)
-    for k, (edge, level) in enumerate(zip(sample_times, held_values)):
-        candidates = np.concatenate([
-            crossings(time, tank, level, "rising", minimum=0),
-            crossings(time, tank, level, "falling", minimum=0),
-        ])
-        if candidates.size == 0:
-            raise MeasureError(f"tank never reaches the held {level:.4g} V of edge {k}")
-        instants[k] = candidates[np.argmin(np.abs(candidates - edge))]
+    instants = _instants(time, tank, held, sample_times, read_delay)
 
     # zero crossings numbered by the expected count
     zeros = crossings(time, tank, 0.0, "rising", minimum=2)
@@ -194,20 +224,40 @@ def gm_charges(time, vtune, pulse_starts, pulse_width, average=0.0):
     return (end - start) - (start - before)
 
 
-def lock_faults(counts, expected, errors, charges):
-    """Cycles with a wrong count, or with Gm charge not opposite to the sampling error.
+def equilibrium(errors, charges):
+    """Sampling error at which the Gm's charge is zero, and the charge per second of error.
 
-    Kvco > 0, so a late sample (positive error) must pull vtune down. A cycle whose charge or
-    error is exactly zero has no correction of the right sign and counts as a fault.
+    A straight line through the (error, charge) pairs, which must hold charges of both signs
+    and fall with the error (a late sample pulls vtune down).
+    """
+    errors, charges = (np.asarray(x, dtype=float) for x in (errors, charges))
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 3:
+        raise MeasureError(f"{errors.size} errors against {charges.size} charges, at least 3 pairs needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("errors or charges hold NaN")
+    if not (charges.min() < 0 < charges.max()):
+        raise MeasureError("the charges do not change sign, so the errors do not bracket the equilibrium")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if not slope < 0:
+        raise MeasureError(f"the charge rises with the error ({slope:.4g} per second)")
+    return float(-intercept / slope), float(slope)
+
+
+def lock_faults(counts, expected, errors, charges, offset=0.0):
+    """Cycles with a wrong count, or with Gm charge not opposite to the sampling error from offset.
+
+    offset is the loop's equilibrium e0. Kvco > 0, so a sample late of it (positive error) must
+    pull vtune down. A cycle whose charge or error from offset is exactly zero has no correction
+    of the right sign and counts as a fault.
     """
     counts, expected, errors, charges = (np.asarray(x) for x in (counts, expected, errors, charges))
     size = counts.size
     if size == 0 or not all(x.shape == (size,) for x in (expected, errors, charges)):
         raise MeasureError("counts, expected, errors and charges must be equal and not empty")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
-        raise MeasureError("errors or charges hold NaN")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges)) and np.isfinite(offset)):
+        raise MeasureError("errors, charges or the offset hold NaN")
     wrong_count = counts != expected
-    wrong_sign = np.sign(charges) * np.sign(errors) >= 0
+    wrong_sign = np.sign(charges) * np.sign(errors - offset) >= 0
     return np.nonzero(wrong_count | wrong_sign)[0]
 
 

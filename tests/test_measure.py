@@ -270,3 +270,84 @@ def test_window_mean_of_a_ramp():
         measure.window_mean(time, ramp, 8e-9, 12e-9)
     with pytest.raises(MeasureError, match="NaN"):
         measure.window_mean(time, np.where(time > 5e-9, np.nan, ramp), 2e-9, 6e-9)
+
+
+def test_phase_frequency_over_whole_periods_of_a_modulation():
+    # 4.8 GHz whose frequency steps up by 2 MHz for a fifth of each 6.4 ns period
+    time = np.arange(0, 40e-9, 1e-12)
+    period = 6.4e-9
+    boost = np.where((time % period) < period / 5, 2e6, 0.0)
+    phase = 2 * np.pi * np.cumsum(4.8e9 + boost) * 1e-12
+    tank = np.sin(phase)
+    mean = 4.8e9 + 2e6 / 5
+    assert measure.phase_frequency(time, tank, 3.2e-9, 3.2e-9 + 4 * period) == pytest.approx(mean, abs=2e3)
+    assert measure.phase_frequency(time, tank, period, 1.2 * period) == pytest.approx(4.802e9, abs=0.2e6)
+    with pytest.raises(MeasureError, match="not inside"):
+        measure.phase_frequency(time, tank, 1e-9, 41e-9)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.phase_frequency(time, tank, 5e-9, 5e-9)
+
+
+# equilibrium and faults against it
+
+GM_SLOPE = -2e-3 / 10e-12       # 2 mV of vtune step for 10 ps
+
+
+@pytest.mark.parametrize("e0", [0.8e-12, -0.6e-12])
+def test_equilibrium_of_a_known_charge_line(e0):
+    errors = np.array([-6e-12, -3e-12, 0.0, 3e-12, 6e-12])
+    charges = GM_SLOPE * (errors - e0)
+    found, slope = measure.equilibrium(errors, charges)
+    assert found == pytest.approx(e0, abs=1e-15)
+    assert slope == pytest.approx(GM_SLOPE)
+    # unequal pairs in either order
+    order = [3, 0, 4, 1, 2]
+    assert measure.equilibrium(errors[order], charges[order])[0] == pytest.approx(e0, abs=1e-15)
+    assert measure.equilibrium(errors[::-1], charges[::-1])[0] == pytest.approx(e0, abs=1e-15)
+
+
+def test_equilibrium_refuses_one_sided_rising_or_short_input():
+    errors = np.array([2e-12, 4e-12, 6e-12])
+    with pytest.raises(MeasureError, match="do not change sign"):
+        measure.equilibrium(errors, GM_SLOPE * errors)
+    with pytest.raises(MeasureError, match="rises with the error"):
+        measure.equilibrium(errors - 4e-12, -GM_SLOPE * (errors - 4e-12))
+    # a missing Gm pulse leaves one charge short
+    with pytest.raises(MeasureError, match="3 errors against 2 charges"):
+        measure.equilibrium(errors, GM_SLOPE * errors[:2])
+
+
+@pytest.mark.parametrize("e0, faults", [(0.8e-12, [2]), (-0.8e-12, [3])])
+def test_lock_faults_from_the_equilibrium(e0, faults):
+    # The charges follow the line through e0, except cycle 2 (at 0.4 ps) that a crossing-based
+    # judge calls wrong for e0 = 0.8 ps and cycle 3 (at -0.4 ps) for e0 = -0.8 ps.
+    expected = np.full(5, 31)
+    errors = np.array([10e-12, 5e-12, 0.4e-12, -0.4e-12, -5e-12])
+    charges = GM_SLOPE * (errors - e0)
+    assert list(measure.lock_faults(expected, expected, errors, charges, offset=e0)) == []
+    assert list(measure.lock_faults(expected, expected, errors, charges)) == faults
+    # a charge of the wrong sign at the equilibrium's side is a fault against it
+    wrong = charges.copy()
+    wrong[1] = -wrong[1]
+    assert list(measure.lock_faults(expected, expected, errors, wrong, offset=e0)) == [1]
+    assert list(measure.lock_faults(expected, expected, errors[::-1], wrong[::-1], offset=e0)) == [3]
+
+
+def test_lock_faults_refuse_a_missing_pulse():
+    expected = np.full(5, 31)
+    errors = np.linspace(10e-12, 2e-12, 5)
+    with pytest.raises(MeasureError, match="must be equal"):
+        measure.lock_faults(expected, expected, errors, GM_SLOPE * errors[:4], offset=0.5e-12)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.lock_faults(expected, expected, errors, GM_SLOPE * errors, offset=np.nan)
+
+
+def test_effective_instant_of_a_held_level():
+    # tank 0.5 sin(2 pi f t); a sample held at 0.25 V was taken 1/12 period after a rising crossing
+    time = np.arange(0, 2e-9, 0.5e-12)
+    tank = 0.5 * np.sin(2 * np.pi * F_VCO * time)
+    held = np.where(time > 3.1 * T_VCO, 0.25, 0.0)
+    found = measure.effective_instants(time, tank, 0 * tank, held, 0 * held, [3.1 * T_VCO], 20e-12)
+    assert found[0] == pytest.approx(3 * T_VCO + T_VCO / 12, abs=0.05e-12)
+    with pytest.raises(MeasureError, match="no sampling edges"):
+        measure.effective_instants(time, tank, 0 * tank, held, 0 * held, [], 20e-12)
