@@ -103,3 +103,183 @@ that will carry it where that part is not built yet.
      - About 128 codes including the segment boundaries.
      - The dtc bench measures about 80 codes, every binary carry among them,
        and prints its INL over the whole range and over one period.
+
+Review of the first transistor landing
+--------------------------------------
+
+The first landing was read again as a designer would read it (netlists,
+decks, logs and the waveforms of its sign-off run), with a few short runs
+of single blocks at typical, and the plan was read a second time by
+reviewers who had no part in it. The findings below changed the plan. The
+ones marked as coming with a part are not covered yet, and their rows are
+on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - The divider never divides. The first CML cell compares single-ended
+       OR inputs against a reference, and at the slow corner its stack
+       leaves about 0.17 V each for tail and clock pair, so the swing
+       collapses and the second cell is clocked by about 0.12 V.
+     - serious
+     - No gated logic at the full rate: two CML divide-by-2 stages, a phase
+       selector retimed by a CML latch and kit counters (N = 4P + S).
+     - divider_counts at every corner.
+   * - 13
+     - The DTC ramp is charged from VDD through a switch, so its delay moves
+       by 2.4 to 2.8 ps/mV. 10 mV of 50 MHz ripple gives about -41 dBc at
+       the output, and a 10 mV shift is a 1.6 % gain error.
+     - serious
+     - A constant-slope DTC with a cascoded source and a threshold that does
+       not follow VDD.
+     - Comes with the new DTC (dtc bench sensitivity, ripple_reference).
+   * - 14
+     - The DTC's full scale spreads from 281 to 720 ps over corners, so one
+       reset gain is up to 62 % off, and near-integer channels need about
+       29 us of calibration.
+     - serious
+     - Servo the ramp current to the reference period and compute the gain
+       from N.
+     - Comes with the new DTC and the logic (cold_start from reset at every
+       corner).
+   * - 15
+     - The burst judged the Gm charge against the tank crossing, but the
+       Gm's static output puts the loop's equilibrium e0 0.2 to 1 ps off it,
+       so a correct cycle between 0 and e0 counted as a fault.
+     - serious
+     - Find e0 at the corner, start the burst there and judge each sign
+       against the error from e0.
+     - lock_typical and lock_corners (the burst prints e0_ps).
+   * - 16
+     - The loop benches trimmed the free oscillator 6 to 11 ns after the
+       kick, while coupling nodes with 5 to 120 ns time constants still
+       settled, so the settle run could start MHz off.
+     - serious
+     - Trim on the oscillator alone over the last 20 ns of at least 50 ns,
+       print the start frequency error, and run the range ends.
+     - settle_typical, settle_corners, and the recorded ``make channels``
+       runs at 4.68, 4.80 and 4.92 GHz.
+   * - 17
+     - The varactor biases are taps of VDD, about -100 to -150 MHz/V of
+       pushing against 30 MHz/V.
+     - serious
+     - Bias them from the bandgap.
+     - Comes with the oscillator's supply repair (pushing figure,
+       ripple_spur).
+   * - 18
+     - A self-biased receiver's threshold follows VDD, so a 0.4 V sine
+       reference moves by about 25 ps for 10 mV of ripple.
+     - serious
+     - A receiver that compares the input with its own low-passed copy on a
+       bandgap-referenced tail.
+     - Comes with the new receiver (ripple_reference).
+   * - 19
+     - The slicer decides against its own threshold while the loop settles
+       at e0, so near integer ratios the sign is constant and dtc_cal stops
+       near 2.3 % gain error.
+     - serious
+     - A slicer offset trim and an offset loop that nulls the slicer before
+       dtc_cal runs.
+     - Comes with the logic (logic bench case with a 1 ps offset,
+       frac_spur).
+   * - 20
+     - In tracking the PFD sees the divider delay drift by 0.5 to 0.7 T over
+       temperature, so a lock near the window's edge is declared lost.
+     - serious
+     - Release the divider again after hand-over and on drift, and declare
+       loss of lock only on a jump.
+     - Comes with the logic (0.7 T ramp case).
+   * - 21
+     - The sign-off used 275 CPU minutes, about 140 minutes on two cores,
+       before the model, refspur, ripple, logic and layout were added.
+     - serious
+     - The whole sign-off under 200 CPU minutes, each bench priced from its
+       devices and time points, trims on the oscillator alone.
+     - The cost table of the verification document, and the CPU minutes that
+       CI prints.
+   * - 22
+     - An extended-range chain alternating 31 and 32 brings back a fifth
+       cell whose state depends on the earlier moduli, so a cycle can end
+       16 periods early.
+     - serious
+     - The divider of finding 12 has no range switch.
+     - divider_counts, with runs of alternating 31 and 32.
+   * - 23
+     - dtc_cal weighted by (r - 1/2) raises a gain that is already too high
+       at 4688 MHz, and drives the gain to its end at N = 30.
+     - serious
+     - Correlate the error sign with the change of the residue, which is
+       zero at an integer ratio.
+     - Comes with the logic (cases at 4687 and 4688 MHz and N = 30).
+   * - 24
+     - A single reset gain on a slow part slips a cycle at each residue wrap
+       at 4688 MHz and returns to the FLL.
+     - serious
+     - The DTC servo of finding 14.
+     - Comes with the new DTC and the model (cold_start).
+   * - 25
+     - The search kept the slowest band still faster than the channel, so
+       locks sat on one side of the window and cooling tripped vtmon.
+     - serious
+     - Keep the nearer band, accept only inside 0.45 to 0.75 V and track
+       inside 0.25 to 0.95 V.
+     - Comes with the model (temperature_hold).
+   * - 26
+     - With 120 uA the FLL has a damping of 0.23 and needs about 11 us from
+       15 periods off, longer than its time-out.
+     - serious
+     - Release the divider on a DTC edge, blank vtmon, about 0.5 mA of pump
+       current and a longer time-out.
+     - Comes with the logic (case starting 15 periods off) and the model.
+   * - 27
+     - One count of the 2 us decision is 15 MHz, so the nearer-band choice
+       can tie or invert.
+     - minor
+     - A final 4 us count and the faster band on a tie.
+     - Comes with the logic (case 2 MHz from a band edge).
+   * - 28
+     - A selector command from a kit flip-flop lands 2 to 3 input periods
+       late at 4.92 GHz.
+     - minor
+     - Retime it by a CML latch on the four phases.
+     - divider_counts at fast.
+   * - 29
+     - Temperature drift and pushing together use 0.199 V of the 0.20 V gap
+       between the accept and tracking thresholds.
+     - minor
+     - Remove the pushing (finding 17), and a finer bank unit if still
+       short.
+     - Comes with the model (temperature_hold).
+   * - 30
+     - The needed DTC gain changes by 5 % across the range, and a reset gain
+       leaves 21 to 26 ps a cycle at slow or fast.
+     - minor
+     - Compute the gain from N, and preset the settle run with the gain
+       that dtc_cal reaches.
+     - settle_typical and settle_corners (the settle bench presets the
+       gain from the DTC's slope over one period).
+   * - 31
+     - Smaller points: the power row read the analog supply only, the held
+       node carries 40 to 50 fF, the DTC trip is slow, the dtc bench loaded
+       the DTC with an estimate, and the divider bench started from uic.
+     - minor
+     - Count the logic supply, show the real held-node load in refspur, a
+       fast trip, real loads and an operating point.
+     - power (analog and logic supply), and the refspur and new DTC benches
+       when they come.
+   * - 32
+     - The burst did not start in lock: the varactor coupling nodes were
+       still settling and moved the oscillator from 4800.86 to
+       4797.22 MHz over 80 ns, so its error ran from +11 to -14 ps.
+     - serious
+     - Start from the averages that the oscillator alone settles to, and
+       print the free-running drift over the burst's length.
+     - lock_typical and lock_corners (the burst prints drift_mhz, under
+       0.1 MHz).
