@@ -22,11 +22,13 @@ CORRECTION = 10             # cycles after it
 TIME_STEP = 4e-12
 TAIL = 2e-9                 # after the last edge: its sample, Gm pulse and the averaging window
 TRIM_TOLERANCE = 0.1e6
-TRIM_RUNS = 3
+TIMING_RUNS = 3
 DRIFT_PERIODS = 2           # whole reference periods at each end of the burst for the drift
 # Sampling errors that the equilibrium run sets, in this order, so that the Gm's charges alternate
 # in sign and vtune stays near its start.
 PROBES = (0.0, 4e-12, -4e-12, 8e-12, -8e-12)
+# Track only: edge 0's hold has ended and the lock edge's has not begun.
+EARLY = (4e-9, loop.FIRST_EDGE + LOCK_EDGE * loop.T_REF - 0.1e-9)
 
 
 def period_frequency(data, start, periods):
@@ -40,26 +42,23 @@ def last_frequency(data, periods=3):
     return period_frequency(data, data.time[-1] - 0.5e-9 - periods * loop.T_REF, periods)
 
 
-def trim(corner, channel, band, vtune, points, t_stop):
-    """vtune that puts the free oscillator on the channel, and the start at which it has settled.
+def early_frequency(data):
+    return measure.phase_frequency(data.time, data["coil_p"], *EARLY, negative=data["coil_n"])
 
-    The first run starts from the operating point, and the later ones start the coupling nodes
-    so that they sit on their bias from the kick on. The first run's frequency is still moving,
-    so the second run usually leaves a few megahertz for the third.
+
+def free_trim(corner, channel, band, vtune, points, t_stop):
+    """vtune near the channel on the free oscillator, the start at which it has settled, and its
+    run over the burst's length.
+
+    The first run starts from the operating point and gives each coupling node's step at the
+    onset, and the second starts the nodes so that they sit on their bias from the kick on.
     """
-    state = loop.free_oscillator(corner, "burst_free0", band=band, vtune=vtune, step=TIME_STEP)
-    bias = dict(state.initial)
-    frequency = state.frequency
-    for run in range(1, TRIM_RUNS + 1):
-        vtune += (channel.f_vco - frequency) / loop.kvco(points, vtune)
-        start = loop.coupling_start(bias, state)
-        state = loop.free_oscillator(corner, f"burst_free{run}", band=band, vtune=vtune, step=TIME_STEP,
-                                     stop=t_stop, start=start)
-        frequency = last_frequency(state.data)
-        if abs(frequency - channel.f_vco) <= TRIM_TOLERANCE:
-            return vtune, start, state, frequency
-    raise loop.BenchError(f"the free oscillator is still {(frequency - channel.f_vco) / 1e6:.3f} MHz off "
-                          f"the channel after {TRIM_RUNS} trim runs")
+    first = loop.free_oscillator(corner, "burst_free0", band=band, vtune=vtune, step=TIME_STEP)
+    start = loop.coupling_start(first.initial, first)
+    vtune += (channel.f_vco - first.frequency) / loop.kvco(points, vtune)
+    free = loop.free_oscillator(corner, "burst_free1", band=band, vtune=vtune, step=TIME_STEP, stop=t_stop,
+                                start=start)
+    return vtune, start, free
 
 
 def rising_zeros(data):
@@ -82,17 +81,57 @@ def instants(data, holds):
                                       data["xpll.vs_n"], holds, loop.READ_DELAY)
 
 
-def detector_timing(corner, band, vtune, start):
-    """Delay from the reference source to ref_d and from ref_d to the effective sampling instant,
-    and the tank's rising crossings, on the free oscillator with the detector on transistors."""
-    edges = loop.reference_edges(LOCK_EDGE + 1)
-    data, _ = loop.free_run(corner, "burst_timing", band=band, vtune=vtune, stop=edges[-1] + 3e-9,
-                            step=TIME_STEP, start=start, edges=edges)
-    vdd = corner.vdd
-    source = measure.crossings(data.time, data["ref_in"], vdd / 2, "rising", minimum=LOCK_EDGE + 1)[LOCK_EDGE]
-    driven = measure.crossings(data.time, data["ref_d"], vdd / 2, "rising", minimum=LOCK_EDGE + 1)[LOCK_EDGE]
-    instant = instants(data, hold_edges(data, vdd, [edges[LOCK_EDGE]]))[0]
-    return driven - source, instant - driven, rising_zeros(data)
+class Timing:
+    """The lock edge's sample on the free oscillator with the detector on transistors."""
+
+    def __init__(self, data, edges, vdd):
+        self.data, self.edges = data, edges
+        source = measure.crossings(data.time, data["ref_in"], vdd / 2, "rising", minimum=LOCK_EDGE + 1)[LOCK_EDGE]
+        driven = measure.crossings(data.time, data["ref_d"], vdd / 2, "rising", minimum=LOCK_EDGE + 1)[LOCK_EDGE]
+        self.instant = instants(data, hold_edges(data, vdd, [edges[LOCK_EDGE]]))[0]
+        self.zeros = rising_zeros(data)
+        self.buffer_delay = driven - source
+        self.aperture = self.instant - driven
+        self.crossing = self.zeros[numpy.argmin(numpy.abs(self.zeros - self.instant))]
+        self.early = early_frequency(data)
+
+
+def timing_run(corner, name, band, vtune, start, lock_edge):
+    """The run up to the lock edge's sample, the Gm enabled 1 ns before it as in the burst."""
+    edges = loop.reference_edges(LOCK_EDGE) + [lock_edge]
+    data, _ = loop.free_run(corner, name, band=band, vtune=vtune, stop=lock_edge + 3e-9, step=TIME_STEP,
+                            start=start, edges=edges, gm_on=lock_edge - 1e-9)
+    return Timing(data, edges, corner.vdd)
+
+
+def detector_trim(corner, channel, band, vtune, start, free, points):
+    """vtune that puts the oscillator on the channel with the detector's own tank load, and the
+    timing run there with the lock edge's sample on a rising crossing.
+
+    The free oscillator's loads stand in for the detector's, which shift the tank by a few
+    megahertz, so the short timing runs measure that shift on the early window, where both decks
+    only track, and the settled frequency is the free run's plus the shift. The first timing run
+    samples wherever the nominal edge falls, and each later one moves the edge by what the
+    previous one saw, because the aperture found far from the crossing is off by up to 10 ps.
+    """
+    free_early = early_frequency(free.data)
+    settled = last_frequency(free.data)
+    timing = timing_run(corner, "burst_timing0", band, vtune, start, loop.reference_edges(LOCK_EDGE + 1)[-1])
+    for run in range(1, TIMING_RUNS + 2):
+        frequency = settled + timing.early - free_early
+        error = frequency - channel.f_vco
+        if run > 1 and abs(error) <= TRIM_TOLERANCE and abs(timing.instant - timing.crossing) < 2e-12:
+            return vtune, timing, frequency
+        if run > TIMING_RUNS:
+            break
+        vtune -= error / loop.kvco(points, vtune)
+        # the kick starts both runs alike, so crossings scale with the period
+        crossing = timing.crossing * frequency / channel.f_vco if abs(error) > TRIM_TOLERANCE else timing.crossing
+        edge = crossing - timing.aperture - timing.buffer_delay
+        timing = timing_run(corner, f"burst_timing{run}", band, vtune, start, edge)
+    raise loop.BenchError(f"the oscillator with the detector is {error / 1e6:.3f} MHz off the channel, or its "
+                          f"lock sample {(timing.instant - timing.crossing) * 1e12:.2f} ps off a crossing, "
+                          f"after {TIMING_RUNS} timing runs")
 
 
 def nearest(zeros, frequency, time):
@@ -102,29 +141,32 @@ def nearest(zeros, frequency, time):
     return zeros[-1] + round((time - zeros[-1]) * frequency) / frequency
 
 
-def equilibrium_run(corner, band, vtune, start, frequency, buffer_delay, aperture, zeros):
+def equilibrium_run(corner, band, vtune, start, frequency, timing):
     """Gm charge against sampling error on the free oscillator, the detector on transistors.
 
-    The run is the timing run up to the lock edge, and then, with the Gm enabled, its edges are
-    placed so that the samples fall at the PROBES errors from the crossings that the timing run
-    and the free frequency predict. Each cycle's own error and charge are measured.
+    The run is the last timing run up to the lock edge, and then its edges are placed so that
+    the samples fall at the PROBES errors from the crossings that the timing run and the settled
+    frequency predict. Each cycle's own error and charge are measured, and the line through the
+    two pairs each side of the charge's sign change gives e0.
     """
-    edges = loop.reference_edges(LOCK_EDGE + 1)
+    edges = list(timing.edges)
+    last = timing.zeros[timing.zeros < timing.instant + 1e-9][-1]
     for k, offset in enumerate(PROBES):
-        nominal = loop.FIRST_EDGE + (LOCK_EDGE + 1 + k) * loop.T_REF
-        crossing = nearest(zeros, frequency, nominal + buffer_delay + aperture)
-        edges.append(crossing + offset - aperture - buffer_delay)
-    gm_on = edges[LOCK_EDGE + 1] - 1e-9
+        nominal = timing.edges[LOCK_EDGE] + (1 + k) * loop.T_REF + timing.buffer_delay + timing.aperture
+        crossing = last + round((nominal - last) * frequency) / frequency
+        edges.append(crossing + offset - timing.aperture - timing.buffer_delay)
     data, _ = loop.free_run(corner, "burst_equilibrium", band=band, vtune=vtune, stop=edges[-1] + TAIL,
-                            step=TIME_STEP, start=start, edges=edges, gm_on=gm_on)
-    holds = hold_edges(data, corner.vdd, edges[LOCK_EDGE + 1:])
-    found = instants(data, holds)
+                            step=TIME_STEP, start=start, edges=edges, gm_on=edges[LOCK_EDGE] - 1e-9)
+    found = instants(data, hold_edges(data, corner.vdd, edges[LOCK_EDGE:]))
     crossings = rising_zeros(data)
     errors = numpy.array([t - crossings[numpy.argmin(numpy.abs(crossings - t))] for t in found])
-    charges, width = gm_pulse_charges(data, corner.vdd, found, 1 / frequency)
-    e0, slope = measure.equilibrium(errors, charges)
+    charges, _ = gm_pulse_charges(data, corner.vdd, found, 1 / frequency)
     (corner.dir / "burst_equilibrium.txt").write_text(
         "".join(f"{e * 1e12:.3f} {q * 1e3:.4f}\n" for e, q in zip(errors, charges)))
+    order = numpy.argsort(errors)
+    late, early = order[charges[order] < 0], order[charges[order] > 0]
+    chosen = numpy.concatenate([early[-2:], late[:2]])
+    e0, slope = measure.equilibrium(errors[chosen], charges[chosen])
     return e0, slope, errors
 
 
@@ -163,20 +205,20 @@ def main():
     t_stop = loop.reference_edges(last + 1, step_at=LOCK_EDGE + IN_LOCK, step=STEP)[-1] + TAIL
 
     # free oscillator: trim, start and drift over the burst's length
-    vtune, start, free, f_free = trim(corner, channel, band, vtune, points, t_stop)
+    vtune, start, free = free_trim(corner, channel, band, vtune, points, t_stop)
     first = period_frequency(free.data, loop.reference_edges(LOCK_EDGE + 1)[-1], DRIFT_PERIODS)
     drift = period_frequency(free.data, t_stop - 0.5e-9 - DRIFT_PERIODS * loop.T_REF, DRIFT_PERIODS) - first
 
-    # equilibrium of the detector at this corner
-    buffer_delay, aperture, zeros = detector_timing(corner, band, vtune, start)
-    e0, slope, probe_errors = equilibrium_run(corner, band, vtune, start, f_free, buffer_delay, aperture, zeros)
+    # detector's tank load, lock sample and equilibrium at this corner
+    vtune, timing, f_free = detector_trim(corner, channel, band, vtune, start, free, points)
+    e0, slope, probe_errors = equilibrium_run(corner, band, vtune, start, f_free, timing)
 
     # burst edges: the lock edge's sample at e0
     # The loop's reference reaches ref_d through the receiver and the DTC at the accumulator's
     # code, the delay that the DTC bench measured.
     delay = delay_0 + lsb * dtc_code(channel, gain, LOCK_EDGE)
-    nominal = loop.reference_edges(LOCK_EDGE + 1)[-1] + delay + aperture
-    shift = nearest(zeros, f_free, nominal) + e0 - nominal
+    nominal = loop.reference_edges(LOCK_EDGE + 1)[-1] + delay + timing.aperture
+    shift = timing.crossing + e0 - nominal
 
     # burst: in lock, the step, then the correction
     edges = loop.reference_edges(last + 1, shift, step_at=LOCK_EDGE + IN_LOCK, step=STEP)
@@ -191,12 +233,8 @@ def main():
     data = read_raw(raw)
     result = loop.sampling(data, corner, channel, edges, LOCK_EDGE, last)
 
-    # the loop's own start frequency against the free run's over the same window before the Gm
-    window = (4e-9, gm_on - 0.2e-9)
-    start_error = (measure.phase_frequency(data.time, data["coil_p"], *window, negative=data["coil_n"])
-                   - measure.phase_frequency(free.data.time, free.data["coil_p"], *window,
-                                             negative=free.data["coil_n"])
-                   + f_free - channel.f_vco)
+    # the loop's own start frequency against the timing run's over the same window
+    start_error = early_frequency(data) - timing.early + f_free - channel.f_vco
 
     # the ten cycles after the step, each with the Gm pulse that follows its sample
     after = slice(IN_LOCK, IN_LOCK + CORRECTION)

@@ -328,7 +328,7 @@ csign sign 0 {LOGIC_INPUT_LOAD:.3g}"""
         events = [(0.0, 0)]
         for edge in reference_edges(int((stop - FIRST_EDGE) / T_REF) + 1):
             events += [(edge, 1), (edge + HOLD_WIDTH, 0)]
-        sample = f"vgate gate_in 0 pwl({level_pwl(events, vdd)})"
+        sample = f"vgate gate_src 0 pwl({level_pwl(events, vdd)})\nrgate gate_src gate_in {REF_IMPEDANCE}"
     probes = " ".join(f"v({p})" for p in ["coil_p", "coil_n", "vtune", "xpll.hold", "xpll.vs_p", "xpll.vs_n", *watched,
                                           *(DETECTOR_PROBES if detector else [])])
     raw = corner.dir / f"{name}.raw"
