@@ -22,11 +22,14 @@ CORRECTION = 10             # cycles after it
 TIME_STEP = 4e-12
 TAIL = 2e-9                 # after the last edge: its sample, Gm pulse and the averaging window
 TRIM_TOLERANCE = 0.1e6
-TIMING_RUNS = 3
+TIMING_RUNS = 4
+EARLIEST_EDGE = 0.3e-9      # after the reference source's ramp from its mean
+HOLD_LAG = 30e-12           # hold edge after the crossing whose voltage the sampler holds, at typical
 DRIFT_PERIODS = 2           # whole reference periods at each end of the burst for the drift
-# Sampling errors that the equilibrium run sets, in this order, so that the Gm's charges alternate
-# in sign and vtune stays near its start.
-PROBES = (0.0, 4e-12, -4e-12, 8e-12, -8e-12)
+# Sampling errors that the equilibrium run sets, in this order. The late ones come first, because
+# the Gm's net charge at the crossing pushes vtune up and each later sample lands about 2 ps
+# earlier than placed (slow corner), and e0 lies late of the crossing at typical and slow.
+PROBES = (4e-12, 8e-12, 12e-12, 16e-12, 0.0, -6e-12)
 # Track only: edge 0's hold has ended and the lock edge's has not begun.
 EARLY = (4e-9, loop.FIRST_EDGE + LOCK_EDGE * loop.T_REF - 0.1e-9)
 
@@ -88,7 +91,9 @@ class Timing:
         self.data, self.edges = data, edges
         source = measure.crossings(data.time, data["ref_in"], vdd / 2, "rising", minimum=LOCK_EDGE + 1)[LOCK_EDGE]
         driven = measure.crossings(data.time, data["ref_d"], vdd / 2, "rising", minimum=LOCK_EDGE + 1)[LOCK_EDGE]
-        self.instant = instants(data, hold_edges(data, vdd, [edges[LOCK_EDGE]]))[0]
+        self.hold = hold_edges(data, vdd, [edges[LOCK_EDGE]])[0]
+        self.instant = instants(data, [self.hold])[0]
+        self.held = float(numpy.interp(self.hold + loop.READ_DELAY, data.time, data["xpll.vs_p"] - data["xpll.vs_n"]))
         self.zeros = rising_zeros(data)
         self.buffer_delay = driven - source
         self.aperture = self.instant - driven
@@ -111,8 +116,12 @@ def detector_trim(corner, channel, band, vtune, start, free, points):
     The free oscillator's loads stand in for the detector's, which shift the tank by a few
     megahertz, so the short timing runs measure that shift on the early window, where both decks
     only track, and the settled frequency is the free run's plus the shift. The first timing run
-    samples wherever the nominal edge falls, and each later one moves the edge by what the
-    previous one saw, because the aperture found far from the crossing is off by up to 10 ps.
+    samples wherever the nominal edge falls. The second puts the hold edge HOLD_LAG after a rising
+    crossing, and the later ones move the edge by the secant of the held voltage against the
+    edge, towards zero. The effective instant is no guide away from the crossing: the sampler's
+    track bandwidth lags and shrinks the held voltage (at the slow corner the held minimum comes
+    with the hold edge 16 ps before the crossing), so near a peak the nearest crossing of the
+    held level can lie on the wrong side.
     """
     free_early = early_frequency(free.data)
     settled = last_frequency(free.data)
@@ -125,9 +134,17 @@ def detector_trim(corner, channel, band, vtune, start, free, points):
         if run > TIMING_RUNS:
             break
         vtune -= error / loop.kvco(points, vtune)
-        # the kick starts both runs alike, so crossings scale with the period
-        crossing = timing.crossing * frequency / channel.f_vco if abs(error) > TRIM_TOLERANCE else timing.crossing
-        edge = crossing - timing.aperture - timing.buffer_delay
+        edge = timing.edges[LOCK_EDGE]
+        if run == 1:
+            # the kick starts both runs alike, so crossings scale with the period
+            crossing = timing.zeros[numpy.argmin(numpy.abs(timing.zeros - (timing.hold - HOLD_LAG)))]
+            edge += crossing * frequency / channel.f_vco + HOLD_LAG - timing.hold
+        else:
+            slope = (timing.held - previous.held) / (edge - previous.edges[LOCK_EDGE])
+            if not slope > 0:
+                raise loop.BenchError(f"the held voltage does not rise with the lock edge ({slope * 1e-12:.4f} V/ps)")
+            edge -= float(numpy.clip(timing.held / slope, -HOLD_LAG, HOLD_LAG))
+        previous = timing
         timing = timing_run(corner, f"burst_timing{run}", band, vtune, start, edge)
     raise loop.BenchError(f"the oscillator with the detector is {error / 1e6:.3f} MHz off the channel, or its "
                           f"lock sample {(timing.instant - timing.crossing) * 1e12:.2f} ps off a crossing, "
@@ -202,7 +219,9 @@ def main():
     lsb, delay_0 = loop.dtc_lsb(corner)
     gain = round(4 * channel.t_vco / lsb)
     last = LOCK_EDGE + IN_LOCK + CORRECTION
-    t_stop = loop.reference_edges(last + 1, step_at=LOCK_EDGE + IN_LOCK, step=STEP)[-1] + TAIL
+    # the last sample follows its edge by the reference path's delay at up to one period's code
+    reach = delay_0 + channel.t_vco + 0.5e-9
+    t_stop = loop.reference_edges(last + 1, step_at=LOCK_EDGE + IN_LOCK, step=STEP)[-1] + reach + TAIL
 
     # free oscillator: trim, start and drift over the burst's length
     vtune, start, free = free_trim(corner, channel, band, vtune, points, t_stop)
@@ -219,15 +238,38 @@ def main():
     delay = delay_0 + lsb * dtc_code(channel, gain, LOCK_EDGE)
     nominal = loop.reference_edges(LOCK_EDGE + 1)[-1] + delay + timing.aperture
     shift = timing.crossing + e0 - nominal
+    # The loop's samples then fall where the timing run's did, with the same kicks on the tank.
+    # An edge 0 before the reference source's first ramp is moved on by whole tank periods.
+    while loop.FIRST_EDGE + shift < EARLIEST_EDGE:
+        shift += 1 / f_free
+
+    # lock edge on the loop itself, the burst's own start up to the lock sample
+    # The loop's receiver, DTC and pulser put its hold edge some 40 ps from where the DTC bench and
+    # the timing run predict (typical), so one short run of the loop measures it. Its hold edge is
+    # then moved to the crossing plus the hold lag that the timing run saw, which does not rest on
+    # a held sample far from the crossing.
+    common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=loop.ROOT / "blocks/pll.spice",
+                  step=TIME_STEP, start=start)
+    edges = loop.reference_edges(LOCK_EDGE + 1, shift)
+    deck = corner.dir / "burst_align.sp"
+    raw = loop.loop_deck(corner, deck, title="Transistor loop up to the lock sample", edges=edges,
+                         t_stop=edges[-1] + reach + 0.5e-9, gm_on=edges[LOCK_EDGE] - 1e-9, **common)
+    loop.ngspice(deck, deck.with_suffix(".log"))
+    align = read_raw(raw)
+    hold = hold_edges(align, corner.vdd, [edges[LOCK_EDGE]])[0]
+    zeros = rising_zeros(align)
+    lag = timing.hold - timing.crossing
+    shift += zeros[numpy.argmin(numpy.abs(zeros - (hold - lag)))] + lag + e0 - hold
+    if loop.FIRST_EDGE + shift < EARLIEST_EDGE:
+        shift += 1 / f_free
 
     # burst: in lock, the step, then the correction
     edges = loop.reference_edges(last + 1, shift, step_at=LOCK_EDGE + IN_LOCK, step=STEP)
-    t_stop = edges[-1] + TAIL
+    t_stop = edges[-1] + reach + TAIL
     gm_on = edges[LOCK_EDGE] - 1e-9
     deck = corner.dir / "burst.sp"
     raw = loop.loop_deck(corner, deck, title="Transistor burst with a 10 ps reference step", edges=edges,
-                         t_stop=t_stop, gm_on=gm_on, channel=channel, band=band, vtune=vtune, gain=gain,
-                         top=loop.ROOT / "blocks/pll.spice", step=TIME_STEP, start=start)
+                         t_stop=t_stop, gm_on=gm_on, **common)
     text = loop.ngspice(deck, deck.with_suffix(".log"))
     usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
     data = read_raw(raw)
