@@ -2,6 +2,7 @@
 step of the reference edge."""
 
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -214,6 +215,12 @@ def dtc_code(channel, gain, edge):
 def main():
     corner, channel = loop.Corner(), loop.Channel(RATIO)
 
+    # The top level is copied with the netlist that signoff made at the start, so that every deck
+    # of the run sees the same blocks.
+    top = corner.dir / "pll_top.spice"
+    shutil.copyfile(loop.ROOT / "blocks/pll.spice", top)
+    loop.PLL_TOP = top
+
     # presets at this corner
     band, vtune, points = loop.presets(corner, channel)
     lsb, delay_0 = loop.dtc_lsb(corner)
@@ -248,7 +255,7 @@ def main():
     # the timing run predict (typical), so one short run of the loop measures it. Its hold edge is
     # then moved to the crossing plus the hold lag that the timing run saw, which does not rest on
     # a held sample far from the crossing.
-    common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=loop.ROOT / "blocks/pll.spice",
+    common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top,
                   step=TIME_STEP, start=start)
     edges = loop.reference_edges(LOCK_EDGE + 1, shift)
     deck = corner.dir / "burst_align.sp"

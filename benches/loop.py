@@ -130,6 +130,9 @@ def presets(corner, channel):
 
 # free-running oscillator
 
+# The top level that the free-running decks cut down; a bench may point it at its own copy.
+PLL_TOP = ROOT / "blocks/pll.spice"
+
 # Blocks of the pll top level kept in the free-running deck: the oscillator, its buffer and the
 # sampler, which load the tank, and the bias. The divider gives way to its input network and the
 # pulser to its hold drivers, because together with the Gm and slicer they would triple the cost.
@@ -258,7 +261,7 @@ def free_top(corner, core="vco", detector=False):
     keep = FREE_KEEP | (DETECTOR_KEEP if detector else set())
     wires = FREE_WIRES | (DETECTOR_WIRES if detector else set())
     lines, kept = [], set()
-    for line in (ROOT / "blocks/pll.spice").read_text().splitlines():
+    for line in PLL_TOP.read_text().splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             lines.append(line)
@@ -314,7 +317,7 @@ def free_run(corner, name, *, band, vtune, stop, core="vco", includes=(), step=4
     levels["bias_en"] = 1
     if detector:
         levels.update(trim_1=trim >> 1 & 1, trim_0=trim & 1)
-    header = (ROOT / "blocks/pll.spice").read_text().split(".subckt pll", 1)[1].splitlines()[0].split()
+    header = PLL_TOP.read_text().split(".subckt pll", 1)[1].splitlines()[0].split()
     outputs = ("coil_p", "coil_n", "out_p", "out_n", "vtune") + (("gm_en", "sign") if detector else ())
     ports = [p if p in levels or p in outputs else "0" for p in header[:-3]]
     presets = "\n".join(f"v{port} {port} 0 {level * vdd}" for port, level in levels.items())

@@ -249,6 +249,63 @@ Record shorter than the figure's window
    the burst's figures were lost. The charges are taken for the ten cycles
    after the step alone, and the power window ends at the last point.
 
+Coupling nodes started at their settled means
+   The oscillator alone, started from its operating point, ran from 4796.4
+   down to 4790.9 MHz over 80 ns (typical, vtune 0.55 V). Started again with
+   its varactor, bank plate and buffer coupling nodes at the means of its
+   last 20 ns, it drifted just as far. Each of these nodes steps by about
+   60 mV within the first nanosecond, as the charge of the nonlinear
+   capacitance moves with the swing, and then relaxes to its bias over 30
+   to 50 ns, so a node started at its settled mean steps away again. Each
+   node now starts at its bias plus the step that the run from the
+   operating point showed between 2 and 6 ns, and the oscillator then stays
+   within 0.6 MHz over the 87 ns of the burst.
+
+Time step stall on the hold drivers' gate
+   The oscillator-alone run stopped with a time step too small at 48.15 ns,
+   at the end of a 50 ps fall of the ideal source on the hold drivers' gate.
+   Trapezoidal integration with xmu = 0.45 ran through but raised the
+   frequency by 36 MHz, which the loop deck would not share. The gate
+   source now drives through 50 ohm.
+
+Estimated detector load on the tank
+   With the pulser replaced by its hold drivers and the Gm and slicer gates
+   by the copy that the sampler's dummy carries, the oscillator alone ran
+   2.6 MHz slower than with the detector on transistors (typical, vtune
+   0.627 V). The trim now adds that shift, measured by short runs with the
+   detector on transistors over a window in which both decks only track.
+
+Equilibrium probes placed from the effective instant
+   The first equilibrium run aimed its samples at -8 to 8 ps from the
+   crossing, and they landed at 11.8 to 14.5 ps with charge of one sign.
+   The lock sample that set the placement sat 14 ps late, where the held
+   voltage follows the hold edge at about a fifth of the tank's slope, and
+   the placement used the trim run's frequency, 2.6 MHz below the
+   detector's, which moved each later sample by 3.3 ps. At the slow corner
+   the effective instant did not follow the edge at all near the trough:
+   hold edges from 45 ps before to 4 ps after the crossing all read -13 to
+   -22 ps, because the sampler's track bandwidth delays and shrinks the
+   held voltage. The timing runs now move the lock edge by the secant of the
+   held voltage towards zero, the probes are placed at the detector's own
+   frequency, and the late probes come first, because the net charge at the
+   crossing speeds the oscillator up.
+
+Lock sample predicted from the DTC bench
+   With its edges set from the DTC bench's delay at the code and the timing
+   run's aperture and crossings, the burst's lock sample landed 72 ps late
+   of e0 (typical). In the loop the receiver and DTC took 24 ps longer at
+   the second reference edge than the bench found at the third, and the
+   pulser's hold came 17 ps later after the DTC's slower edge. The held
+   sample so far from the crossing made up the rest. The burst now measures
+   its hold edge on an 11 ns run of the loop itself and moves it to the
+   crossing plus the hold lag of the timing run.
+
+Record end before the last sample
+   The burst stopped 2 ns after its last reference edge, but in the loop
+   the sample follows its edge by the receiver, DTC and pulser delay, about
+   1.9 ns at typical, so the last held sample lay past the run. The run now
+   ends 2.5 ns after the reference path's delay at the largest code.
+
 Detector charge offset in the loop (open)
    In the burst, the Gm still charges as though the sample were early when
    the error has fallen to 0.4 ps at typical, and the loop heads for an
