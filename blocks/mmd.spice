@@ -1,140 +1,172 @@
-* Extended-range multi-modulus divider, 16 to 63, CML front cells and CMOS back cells
+* Multi-modulus divider, 29 to 32: CML divide-by-4, quadrature phase selector, kit counter (N = 4P + S)
 
-* CML latch with a differential data pair
-.subckt mmd_latch d_p d_n track hold q_p q_n nb vdd vss wt=10u wc=3u wd=1.5u lr=11.7u
-xtail tail nb vss vss sg13_lv_nmos w={wt} l=0.5u ng=2 ad={wt*0.17u} as={wt*0.17u} pd={wt+0.68u} ps={wt+0.68u} ; tail mirror, long for output resistance
-xct   st track tail vss sg13_lv_nmos w={wc} l=0.13u ng=2 ad={wc*0.17u} as={wc*0.17u} pd={wc+0.68u} ps={wc+0.68u}
-xch   sh hold tail vss sg13_lv_nmos w={wc} l=0.13u ng=2 ad={wc*0.17u} as={wc*0.17u} pd={wc+0.68u} ps={wc+0.68u}
+* CML latch, transparent while clk_p is high
+.subckt mmd_latch d_p d_n clk_p clk_n q_p q_n top nb vss wt=12u wc=8u wd=4u lr=10.8u
+xtail tail nb vss vss sg13_lv_nmos w={wt} l=0.5u ng=2 ad={wt*0.17u} as={wt*0.17u} pd={wt+0.68u} ps={wt+0.68u} ; mirror of the 20 uA diode, long for output resistance
+xct   st clk_p tail vss sg13_lv_nmos w={wc} l=0.13u ng=2 ad={wc*0.17u} as={wc*0.17u} pd={wc+0.68u} ps={wc+0.68u} ; steers the whole tail at a 0.3 V clock swing
+xch   sh clk_n tail vss sg13_lv_nmos w={wc} l=0.13u ng=2 ad={wc*0.17u} as={wc*0.17u} pd={wc+0.68u} ps={wc+0.68u}
+xd1   q_n d_p st vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u} ; gain about 2 at the tail current
+xd2   q_p d_n st vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xh1   q_n q_p sh vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xh2   q_p q_n sh vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xrp   top q_p vss rppd w=1u l={lr} ; swing about 0.34 V at the tail current
+xrn   top q_n vss rppd w=1u l={lr}
+* wire load
+cwp q_p vss 2f
+cwn q_n vss 2f
+.ends
+
+* CML latch that rst forces to q_p high
+.subckt mmd_latch_set d_p d_n clk_p clk_n q_p q_n top nb rst vss wt=12u wc=8u wd=4u lr=10.8u
+xtail tail nb vss vss sg13_lv_nmos w={wt} l=0.5u ng=2 ad={wt*0.17u} as={wt*0.17u} pd={wt+0.68u} ps={wt+0.68u}
+xct   st clk_p tail vss sg13_lv_nmos w={wc} l=0.13u ng=2 ad={wc*0.17u} as={wc*0.17u} pd={wc+0.68u} ps={wc+0.68u}
+xch   sh clk_n tail vss sg13_lv_nmos w={wc} l=0.13u ng=2 ad={wc*0.17u} as={wc*0.17u} pd={wc+0.68u} ps={wc+0.68u}
 xd1   q_n d_p st vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
 xd2   q_p d_n st vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
 xh1   q_n q_p sh vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
 xh2   q_p q_n sh vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
-xrp   vdd q_p vss rppd w=1u l={lr} ; swing 0.3 V at the tail current, tracks the V/R bias
-xrn   vdd q_n vss rppd w=1u l={lr}
+xset  q_n rst tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; a full-swing gate takes the tail from either clock side
+xrp   top q_p vss rppd w=1u l={lr}
+xrn   top q_n vss rppd w=1u l={lr}
 * wire load
-cwp q_p vss 3f
-cwn q_n vss 3f
+cwp q_p vss 2f
+cwn q_n vss 2f
 .ends
 
-* CML latch whose data input is the OR of single-ended inputs against a mid-swing reference
-.subckt mmd_latch_or a b c ref track hold q_p q_n nb vdd vss wt=10u wc=3u wd=1.5u lr=11.7u
+* CML 2:1 multiplexer, out = b while s_p is high
+.subckt mmd_mux a_p a_n b_p b_n s_p s_n out_p out_n top nb vss wt=12u ws=8u wd=4u lr=10.8u
 xtail tail nb vss vss sg13_lv_nmos w={wt} l=0.5u ng=2 ad={wt*0.17u} as={wt*0.17u} pd={wt+0.68u} ps={wt+0.68u}
-xct   st track tail vss sg13_lv_nmos w={wc} l=0.13u ng=2 ad={wc*0.17u} as={wc*0.17u} pd={wc+0.68u} ps={wc+0.68u}
-xch   sh hold tail vss sg13_lv_nmos w={wc} l=0.13u ng=2 ad={wc*0.17u} as={wc*0.17u} pd={wc+0.68u} ps={wc+0.68u}
-xa    q_n a st vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
-xb    q_n b st vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
-xc    q_n c st vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
-xr    q_p ref st vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u} ; as wide as one input, so a high input wins by its full half swing
-xh1   q_n q_p sh vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
-xh2   q_p q_n sh vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
-xrp   vdd q_p vss rppd w=1u l={lr}
-xrn   vdd q_n vss rppd w=1u l={lr}
+xsa   sa s_n tail vss sg13_lv_nmos w={ws} l=0.13u ng=2 ad={ws*0.17u} as={ws*0.17u} pd={ws+0.68u} ps={ws+0.68u}
+xsb   sb s_p tail vss sg13_lv_nmos w={ws} l=0.13u ng=2 ad={ws*0.17u} as={ws*0.17u} pd={ws+0.68u} ps={ws+0.68u}
+xa1   out_n a_p sa vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xa2   out_p a_n sa vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xb1   out_n b_p sb vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xb2   out_p b_n sb vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xrp   top out_p vss rppd w=1u l={lr}
+xrn   top out_n vss rppd w=1u l={lr}
 * wire load
-cwp q_p vss 3f
-cwn q_n vss 3f
+cwp out_p vss 2f
+cwn out_n vss 2f
 .ends
 
-* CML 2/3 cell: prescaler flip-flops a and b, end-of-cycle flip-flop m
-.subckt mmd_cml_cell clk_p clk_n mod_bar p_bar qa_p qa_n qm_p qm_n ref nb vdd vss wt=10u wc=3u wd=1.5u lr=11.7u
-xma qa_p qb_p vss ref clk_n clk_p ma_p ma_n nb vdd vss mmd_latch_or wt={wt} wc={wc} wd={wd} lr={lr}
-xsa ma_n ma_p clk_p clk_n qa_p qa_n nb vdd vss mmd_latch wt={wt} wc={wc} wd={wd} lr={lr}
-xmb qa_n qm_n p_bar ref clk_n clk_p mb_p mb_n nb vdd vss mmd_latch_or wt={wt} wc={wc} wd={wd} lr={lr}
-xsb mb_n mb_p clk_p clk_n qb_p qb_n nb vdd vss mmd_latch wt={wt} wc={wc} wd={wd} lr={lr}
-xmm qa_p qb_p mod_bar ref clk_n clk_p mm_p mm_n nb vdd vss mmd_latch_or wt={wt} wc={wc} wd={wd} lr={lr}
-xsm mm_n mm_p clk_p clk_n qm_p qm_n nb vdd vss mmd_latch wt={wt} wc={wc} wd={wd} lr={lr}
+* CML buffer
+.subckt mmd_buf in_p in_n out_p out_n top nb vss wt=12u wd=4u lr=10.8u
+xtail tail nb vss vss sg13_lv_nmos w={wt} l=0.5u ng=2 ad={wt*0.17u} as={wt*0.17u} pd={wt+0.68u} ps={wt+0.68u}
+xi1   out_n in_p tail vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xi2   out_p in_n tail vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xrp   top out_p vss rppd w=1u l={lr}
+xrn   top out_n vss rppd w=1u l={lr}
+* wire load
+cwp out_p vss 2f
+cwn out_n vss 2f
 .ends
 
-* CMOS 2/3 cell from kit cells
-.subckt mmd_cmos_cell clk mod p qa qm qm_n da vdd vss
-xna da qa qb vdd vss sg13g2_nor2_1
-xfa qa qa_n clk da vdd vdd vss sg13g2_dfrbp_1
-xgb db qa qm p vdd vss sg13g2_and3_1
-xfb qb qb_n clk db vdd vdd vss sg13g2_dfrbp_1
-xgm dm mod da vdd vss sg13g2_and2_1
-xfm qm qm_n clk dm vdd vdd vss sg13g2_dfrbp_1
+* level shift of about 0.25 V, bypassed for the signal
+* The capacitor holds a constant I R, so the shift carries no memory of the signal's past.
+.subckt mmd_shift in_p in_n out_p out_n nb vss lr=22u wc=6u wt=2u
+xrp   in_p out_p vss rppd w=0.5u l={lr} ; 11 kohm
+xrn   in_n out_n vss rppd w=0.5u l={lr}
+xcp   in_p out_p cap_cmim w={wc} l={wc} ; several times the clock-pair gates
+xcn   in_n out_n cap_cmim w={wc} l={wc}
+xtp   out_p nb vss vss sg13_lv_nmos w={wt} l=0.5u ng=2 ad={wt*0.17u} as={wt*0.17u} pd={wt+0.68u} ps={wt+0.68u} ; 20 uA
+xtn   out_n nb vss vss sg13_lv_nmos w={wt} l=0.5u ng=2 ad={wt*0.17u} as={wt*0.17u} pd={wt+0.68u} ps={wt+0.68u}
 .ends
 
-.subckt mmd div_p div_n mod_5 mod_4 mod_3 mod_2 mod_1 mod_0 div_out ib vdd vss
+.subckt mmd div_p div_n mod_5 mod_4 mod_3 mod_2 mod_1 mod_0 rst div_out ib vdd vss
 
 * bias
-xdiode ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 20 uA reference diode
-xmref  iref ib vss vss sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpref  iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdiode ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 20 uA reference, every tail mirrors it at 10 uA per um
 xcdec  ib vss cap_cmim w=10u l=10u ; holds the mirror gate against tail kick-back
+xmref  iref ib vss vss sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 20 uA for the clock bias
+xpref  iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half the density of its 10 uA mirror
+* The input clock pairs sit one clock-pair Vgs plus 0.22 V up, so their tails keep about 0.2 V.
+xpcb   vcb iref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA
+xrcb   vcb vcbd vss rppd w=1u l=85u ; 22 kohm
+xncb   vcbd vcbd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clock-pair current density
+xccb   vcb vss cap_cmim w=10u l=10u ; filters the bias against the input coupling
 
-* clock bias: one clock-pair Vgs plus 0.22 V, so the tails keep about 0.2 V
-xpcb   vcb_r iref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA
-xrcb   vcb_r vcb_d vss rppd w=1u l=85u ; 22 kohm, 0.22 V at 10 uA
-xncb   vcb_d vcb_d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clock-pair current density
-xccb   vcb_r vss cap_cmim w=10u l=10u
+* input coupling from the buffer tap
+xcin_p div_p clk_p cap_cmim w=9u l=9u ; 120 fF, four times the clock-pair gates
+xcin_n div_n clk_n cap_cmim w=9u l=9u
+xrin_p vcb clk_p vss rppd w=0.5u l=40u ; 20 kohm, 2.4 ns with the coupling
+xrin_n vcb clk_n vss rppd w=0.5u l=40u
 
-* first cell: 240 uA tails, the least that divides by 3 at 5.3 GHz at the slow corner
-xcin_p div_p clk0_p cap_cmim w=9u l=9u ; 120 fF coupling, the clock pair needs a lower common mode
-xcin_n div_n clk0_n cap_cmim w=9u l=9u
-xrb0p  vcb_r clk0_p vss rppd w=0.5u l=40u
-xrb0n  vcb_r clk0_n vss rppd w=0.5u l=40u
-xc0 clk0_p clk0_n qm1_n p0_n qa0_p qa0_n qm0_p qm0_n ref0 nb0 vdd vss mmd_cml_cell wt=24u wc=8u wd=3u lr=5.5u
-xmirror0 nb0 nb0 vss vss sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpn0   nb0 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 20 uA, tails 12x
-* The OR inputs are judged against half the swing, so the reference is a half-current replica of one latch,
-* its tail at the same drain voltage as a clocked tail. A fixed reference 30 mV off stops the cell at the slow corner.
-xrr0   vdd ref0 vss rppd w=1u l=6.6u ; 0.6 of the swing, so a weak high still wins
-xrc0   ref0 vcb_r rt0 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrt0   rt0 nb0 vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xcr0   ref0 vss cap_cmim w=15u l=15u
+* first divide-by-2 at the input rate, 240 uA tails for the slow corner
+xd1m s1_n s1_p clk_p clk_n m1_p m1_n vdd ib rst vss mmd_latch_set wt=24u wc=8u wd=4u lr=5.5u ; 1.4 kohm loads for 5.3 GHz
+xd1s m1_p m1_n clk_n clk_p s1_p s1_n vdd ib vss mmd_latch wt=24u wc=8u wd=4u lr=5.5u
+xl1  m1_p m1_n c2_p c2_n ib vss mmd_shift ; clock common mode 0.63 to 0.79 V over the corners
+
+* second divide-by-2: four phases one input period apart (i, q, -i, -q)
+xd2m q_n q_p c2_p c2_n i_p i_n vdd ib rst vss mmd_latch_set ; 120 uA, 2.8 kohm: 1.3 GHz needs no more
+xd2s i_n i_p c2_n c2_p q_n q_p vdd ib rst vss mmd_latch_set
+
+* polarity of the deselected side
+* After each step the side just left is inverted, so it presents the phase after next.
+xpi pq_n pq_p xl_p xl_n pi_p pi_n vdd ib rst vss mmd_latch_set
+xpq pi_n pi_p xl_n xl_p pq_n pq_p vdd ib rst vss mmd_latch_set
+xlpi pi_p pi_n pil_p pil_n ib vss mmd_shift wc=5u ; 40 fF against 10 fF of select gates
+xlpq pq_p pq_n pql_p pql_n ib vss mmd_shift wc=5u
+xsi i_p i_n i_n i_p pil_p pil_n si_p si_n vdd ib vss mmd_mux ; i or -i
+xsq q_p q_n q_n q_p pql_p pql_n sq_p sq_n vdd ib vss mmd_mux ; q or -q
+
+* phase selector and the next phase
+* The selector sees both phases one gate later than the next-phase mux does, which places the
+* select change inside the input period in which the two phases agree.
+xbi si_p si_n sib_p sib_n vdd ib vss mmd_buf wt=6u lr=21.6u ; 60 uA for about 0.3 input periods of delay
+xbq sq_p sq_n sqb_p sqb_n vdd ib vss mmd_buf wt=6u lr=21.6u
+xmo sib_p sib_n sqb_p sqb_n xl_p xl_n o_p o_n vdd ib vss mmd_mux
+xmn sq_p sq_n si_p si_n xl_p xl_n n_p n_n vdd ib vss mmd_mux wt=24u lr=5.4u ; fast, it starts the step
+xlo o_p o_n ol_p ol_n ib vss mmd_shift
+xln n_p n_n nl_p nl_n ib vss mmd_shift wc=8u ; 100 fF against two latch clocks
+
+* step command
+* After reset the selector stands on q, whose first rise follows the release by one input period.
+* The request is taken while the output is low and moved to the select on the next phase's
+* rising edge, which starts the input period in which both phases are high.
+xa   t t_n ol_n ol_p a_p a_n vdd ib rst vss mmd_latch_set wt=6u wc=4u wd=2u lr=21.6u ; 60 uA, it has a whole selector period
+xxm  a_p a_n nl_n nl_p xm_p xm_n vdd ib vss mmd_latch wt=24u wc=8u wd=4u lr=5.4u ; 240 uA, the step must land within one input period
+xxs  xm_p xm_n nl_p nl_n x_p x_n vdd ib rst vss mmd_latch_set wt=24u wc=8u wd=4u lr=5.4u
+xlx  x_p x_n xl_p xl_n ib vss mmd_shift wc=10u ; 150 fF against two selects and two latch clocks
+
+* output to CMOS
+xct  tc ib vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=2.72p pd=17.36u ps=17.36u ; 160 uA, the kit clock must land within 1.5 input periods at the slow corner
+xc1  cm ol_p tc vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; steers the tail at the 0.25 V swing
+xc2  co ol_n tc vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpm  cm cm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; short mirror for speed, its offset is of no concern
+xpo  co cm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xic1 co_n co vdd vss sg13g2_inv_1 ; gain for the first, shorter pulse after reset
+xic2 clk co_n vdd vss sg13g2_inv_2 ; four flip-flop clocks
+
+* counter: states 1 to 7 for P = 7, 0 to 7 for P = 8, the load at state 7
+* After reset the count starts in state 0, which stands for state 1 when P = 7 and is left for state 2.
+xir  rst_b rst vdd vss sg13g2_inv_1
+xl0  lo mod_5 k1 k2 vdd vss sg13g2_nand3b_1
+xz   z k2 k1 mod_5 vdd vss sg13g2_nor3_1
+xn0  e0 k0 lo z vdd vss sg13g2_a21oi_1
+xf0  k0 k0_n clk e0 rst_b vdd vss sg13g2_dfrbp_1
+xg1  d1 k1 k0 vdd vss sg13g2_xor2_1
+xs1  e1 d1 z vdd vss sg13g2_or2_1
+xf1  k1 k1_n clk e1 rst_b vdd vss sg13g2_dfrbp_1
+xc12 c12 k1 k0 vdd vss sg13g2_nand2_1
+xg2  d2 k2 c12 vdd vss sg13g2_xnor2_1
+xf2  k2 k2_n clk d2 rst_b vdd vss sg13g2_dfrbp_1
+
+* swallow request: mod_0 in state 1, mod_1 in states 2 and 3
+xw   w_n k1 mod_1 k1_n mod_0 vdd vss sg13g2_a22oi_1
+xen  en k2 w_n vdd vss sg13g2_nor2_1
+xgt  dt t en vdd vss sg13g2_xnor2_1
+* The toggle samples a buffer later, because its request comes through two gates after the count.
+xct2 clk_t clk vdd vss sg13g2_buf_1
+xft  t_n t clk_t dt rst_b vdd vss sg13g2_dfrbp_1
+
+* output, rising at the load
+xo   div_out k2_n vdd vss sg13g2_buf_2 ; PFD clock pin and its wire
+
 * wire load
-cw0a qa0_p vss 4f
-cw0b qa0_n vss 4f
-
-* second cell: 120 uA tails for 2.65 GHz
-xc1p qa0_p clk1_p cap_cmim w=7u l=7u ; 75 fF coupling
-xc1n qa0_n clk1_n cap_cmim w=7u l=7u
-xrb1p  vcb_r clk1_p vss rppd w=0.5u l=40u
-xrb1n  vcb_r clk1_n vss rppd w=0.5u l=40u
-xc1 clk1_p clk1_n qm2_n p1_n qa1_p qa1_n qm1_p qm1_n ref1 nb1 vdd vss mmd_cml_cell wt=12u wc=4u wd=3u lr=9.75u
-xmirror1 nb1 nb1 vss vss sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpn1   nb1 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrr1   vdd ref1 vss rppd w=1u l=11.7u
-xrc1   ref1 vcb_r rt1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrt1   rt1 nb1 vss vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xcr1   ref1 vss cap_cmim w=15u l=15u
-
-* CML to CMOS: AC-coupled self-biased inverter
-xcc  qa1_p conv_in cap_cmim w=7u l=7u
-xnc  conv_out conv_in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpc  conv_out conv_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrfb conv_in conv_out vss rhigh w=0.5u l=20u ; about 50 kohm sets the trip point bias
-xic1 clk2_n conv_out vdd vss sg13g2_inv_2
-xic2 clk2 clk2_n vdd vss sg13g2_inv_2
-* wire load
-cwc clk2 vss 5f
-
-* CMOS cells
-xc2 clk2 qm3 p2 qa2 qm2 qm2_n da2 vdd vss mmd_cmos_cell
-xc3 qa2 mod3 p3 qa3 qm3 qm3_n da3 vdd vss mmd_cmos_cell
-
-* last cell frozen in its first state while mod_5 is low, so the chain is four cells long
-xor4 or4 qa4 qb4 vdd vss sg13g2_or2_1
-xna4 da4 p5 or4 vdd vss sg13g2_nand2_1
-xfa4 qa4 qa4_n qa3 da4 vdd vdd vss sg13g2_dfrbp_1
-xgb4 db4 qa4 p4 p5 vdd vss sg13g2_and3_1
-xfb4 qb4 qb4_n qa3 db4 vdd vdd vss sg13g2_dfrbp_1
-xbm3 mod3 qa4 vdd vss sg13g2_buf_1
-
-* modulus register
-* The bits are captured as cell 3 enters its last state, eight input periods before the
-* rising edge of div_out, and set the count from that edge to the next.
-xcap load da3 vdd vss sg13g2_buf_4
-xr5 p5 p5_n load mod_5 vdd vdd vss sg13g2_dfrbp_1
-xr4 p4 p4_n load mod_4 vdd vdd vss sg13g2_dfrbp_1
-xr3 p3 p3_n load mod_3 vdd vdd vss sg13g2_dfrbp_1
-xr2 p2 p2_n load mod_2 vdd vdd vss sg13g2_dfrbp_1
-xr1 p1 p1_n load mod_1 vdd vdd vss sg13g2_dfrbp_1
-xr0 p0 p0_n load mod_0 vdd vdd vss sg13g2_dfrbp_1
-
-* output
-xo1 div_out qm3 vdd vss sg13g2_buf_2
-* wire load
-cwo div_out vss 10f
-cwl load vss 15f
+cwo  o_p vss 3f
+cwon o_n vss 3f
+cwck clk vss 8f
+cwt  t vss 3f
+cwtn t_n vss 3f
+cwd  div_out vss 10f
 .ends

@@ -53,7 +53,8 @@ xvco coil_p coil_n vtune band_4_a band_3_a band_2_a band_1_a band_0_a ib_vco vdd
 xoutbuf coil_p coil_n out_p out_n div_p div_n ib_outbuf vdd vss outbuf
 
 * frequency-locked loop
-xmmd div_p div_n mod_5_a mod_4_a mod_3_a mod_2_a mod_1_a mod_0_a div_out ib_mmd vdd vss mmd
+xtie_mmd_rst mmd_rst vddd vss sg13g2_tielo
+xmmd div_p div_n mod_5_a mod_4_a mod_3_a mod_2_a mod_1_a mod_0_a mmd_rst div_out ib_mmd vdd vss mmd
 xpfd ref_d div_out wsel_a up dn early late vdd vss pfd
 xcp up dn cp_en_a cp_preset_a vtune ib_cp vdd vss cp
 

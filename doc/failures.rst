@@ -172,25 +172,94 @@ Divider cell stuck on its reference
    latch. The reference is now one input wide, fed from a half-current
    replica of one latch.
 
-Divider chain that never starts (open)
+Divider chain that never starts (replaced)
    In the full divider the first CML cell's output swing collapses to
    about 0.17 V, and the second cell, clocked by 0.1 V, never divides. The
    OR latches compare one input against a reference, so they are driven by
    half the swing, and a clock bias at the data common mode (0.86 V at the
    slow corner) squeezes the tail and clock pairs to about 0.17 V each. A
-   lower clock bias and wider data pairs did not restore division. The fix,
-   fully differential latches with no stacked logic in the first cell, is
-   not done, so the divider does not divide yet.
+   lower clock bias and wider data pairs did not restore division. The
+   chain was replaced by the phase-switching divider below, which has no
+   gated logic at the input rate.
 
-Single-phase first cell too slow (open)
+Single-phase first cell too slow (replaced)
    A lean redesign with a self-biased input amplifier and five true
    single-phase 2/3 cells (251 transistors) gives 29 and 32 at 5.3 GHz at
    the fast corner and at 4.92 GHz at typical, but its first cell drops
    input cycles at 5.3 GHz at typical and does not toggle at the slow
    corner, where an inverter loaded by its like has a gain of about 1.3 at
    5.3 GHz. Its dynamic nodes also leave the operating point undefined once
-   the modulus comes through kit buffers. It stays out of the design until a
-   CML first cell replaces its first stage.
+   the modulus comes through kit buffers. It was dropped for the
+   phase-switching divider below.
+
+Counter net on a divider node
+   The first run of the phase-switching divider never divided at the
+   input. The inverted output of a counter flip-flop had the name of the
+   first divide-by-2's slave output, so a kit cell drove a CML node. The
+   counter nets were renamed.
+
+No headroom under the second divide-by-2
+   A load resistor shared by both outputs cannot take a CML stage's outputs
+   below the source of the pair that drives them, and a source follower came
+   out at 0.3 to 0.5 V at the slow corner. Either way the clock pairs of the
+   second divide-by-2 left its tails with almost no voltage, and it stopped
+   dividing at the slow corner. Every clock and select pair is now driven
+   through a fixed drop of 20 uA in 11 kohm, bypassed by a MIM capacitor,
+   which sets a common mode of 0.63 to 0.79 V over the corners.
+
+Step after its window
+   At 5.3 GHz the select changed about 1.15 input periods after the next
+   phase rose, past the one input period in which both phases are high, so
+   the selector output lost part of a pulse. The level shift on the select
+   loaded the retiming latch with 96 fF, and the selector saw its phases no
+   later than the next-phase multiplexer did. The retiming latch now runs at
+   240 uA with a small set device, and the selector takes its phases one
+   buffer later than the next-phase multiplexer.
+
+Slow polarity latches
+   With 40 uA and 8.3 kohm loads the latches that invert the deselected side
+   switched 1.7 to 1.9 input periods after a step. The glitch this left on
+   the next-phase clock let a new request through at the wrong time, and
+   single selector periods came out 4.6 and 5.4 input periods long. The
+   latches now run at 120 uA, and each level shift has a capacitor several
+   times its load.
+
+Late request at the slow corner
+   The swallow request reached the retiming latch 3.1 to 3.6 input periods
+   after the selector output rose, near the end of the latch's open window,
+   and a period of 30 in the bench sequence counted 29 at the slow corner.
+   The CMOS converter, a 60 uA differential stage, took 1.5 input periods
+   by itself. It now runs at 160 uA with a second inverter, and the request
+   arrives about 2.6 input periods after the selector edge.
+
+Toggle flip-flop missing its setup time
+   At the slow corner the swallow request passed a multiplexer and a NOR
+   gate after the count, and the toggle flip-flop's input settled 20 ps
+   before the clock, so a constant modulus of 30 counted 29. The
+   multiplexer became an a22oi cell, and the toggle samples one kit buffer
+   after the counter does.
+
+First count after reset
+   Starting the counter in state 0 gave a first period of eight selector
+   periods for every modulus and took the mod_0 request twice. State 0 now
+   stands for state 1 when P = 7, and the count moves on to state 2. The
+   selector started on phase i, whose first rise comes about three input
+   periods after the release, and now starts on q, about one input period
+   after it.
+
+First period too long (open)
+   The first output period after the release of rst is 1.6 input periods
+   longer than its modulus at the typical corner and 2.5 at the slow corner
+   (mmd bench, schematic), where one input period is allowed, so
+   divider_counts reads 1 at both. Every later period is exact at all three
+   corners. The lag is the path from the release through both dividers, the
+   selector, the converter and a kit flip-flop. It moves by about one input
+   period with the phase of the release and by another between the corners,
+   while the counter and the selector's starting phase can move the first
+   edge only in steps of four and of one input period. Three starting states
+   were tried: state 0 on phase i (about eight input periods late), state 0
+   with the skip to state 2 on phase i (three late) and the same on phase q
+   (1.6 and 2.5 late).
 
 Pump leakage at 125 C
    The PMOS drains on vtune leaked 1.03 nA from their n-well at the slow
