@@ -248,10 +248,10 @@ First count after reset
    after it.
 
 First period too long (open)
-   The first output period after the release of rst is 1.6 input periods
-   longer than its modulus at the typical corner and 2.5 at the slow corner
-   (mmd bench, schematic), where one input period is allowed, so
-   divider_counts reads 1 at both. Every later period is exact at all three
+   The first output period after the release of rst is 1.1, 1.6 and 2.5
+   input periods longer than its modulus at the fast, typical and slow
+   corners (mmd bench, schematic), where one input period is allowed, so
+   divider_counts reads 1 at each. Every later period is exact at all three
    corners. The lag is the path from the release through both dividers, the
    selector, the converter and a kit flip-flop. It moves by about one input
    period with the phase of the release and by another between the corners,
@@ -259,7 +259,7 @@ First period too long (open)
    edge only in steps of four and of one input period. Three starting states
    were tried: state 0 on phase i (about eight input periods late), state 0
    with the skip to state 2 on phase i (three late) and the same on phase q
-   (1.6 and 2.5 late).
+   (1.1 to 2.5 late).
 
 Pump leakage at 125 C
    The PMOS drains on vtune leaked 1.03 nA from their n-well at the slow
