@@ -214,8 +214,12 @@ def test_trim_lands_on_the_channel_of_an_lc_tank():
     # with a 3 % error in the inductance, the secant of two runs still lands
     runs = [(c, frequency(c, 1.03)) for c in (0.9e-12, 0.8e-12)]
     assert frequency(settle.next_capacitance(runs, target, inductance), 1.03) == pytest.approx(target, rel=1e-9)
-    assert settle.next_capacitance(runs[::-1], target, inductance) == pytest.approx(
-        settle.next_capacitance(runs, target, inductance), rel=1e-9)
+    assert frequency(settle.next_capacitance(runs[::-1], target, inductance), 1.03) == pytest.approx(
+        target, rel=1e-9)
+    # a third run near the channel keeps the slope of the first two
+    runs.append((0.7e-12, frequency(0.7e-12, 1.03) + 0.4e6))
+    landed = frequency(settle.next_capacitance(runs, target, inductance), 1.03)
+    assert landed == pytest.approx(target - 0.4e6, abs=0.1e6)
 
 
 def test_trim_fails_without_runs():
