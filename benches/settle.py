@@ -18,7 +18,11 @@ START_ERROR = 10e-12
 LONGEST = 0.6e-6
 WINDOW = 32                 # reference cycles at the end that the figure covers
 LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
-STEP = 8e-12                # largest time step, 26 points a cycle at 4.8 GHz
+# Trapezoidal integration lags the tank by (2 pi f h)^2 / 12, 1 ps a tank cycle at 8 ps, and
+# the steps that each switching event cuts change that lag from one reference cycle to the next
+# by several picoseconds. At 8 ps this pulled the free oscillator onto plateaus and held the loop
+# at a phase of its own, so the step is 4 ps (52 points a cycle), where the drift is smooth.
+STEP = 4e-12
 # The window holds whole reference periods, because the sampler loads the tank differently in
 # track and in hold, and a window that ends part way through a period read up to 1 MHz off.
 FREE_WINDOW = 4 * loop.T_REF

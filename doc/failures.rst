@@ -390,3 +390,53 @@ Alignment from a sample far from the crossing (open)
    At typical the settle run therefore starts about 0.4 ps from lock rather
    than 10 ps. The coarse step should place the effective instant, not the
    hold edge, on the crossing, or the fine step should repeat once.
+
+DTC gain preset from two codes
+   The settle run preset the gain from the delays to ref_d at codes 0 and
+   512, and its error over the last 32 cycles was a sawtooth of about
+   4 ps peak to peak that followed the residue. Three effects each moved
+   the slope that the loop sees by 0.3 to 0.8 %: the bow of the transfer
+   over one period, the pulser, whose hold edge follows ref_d by about
+   1.7 ps more at code 465 than at code 0, and the time step (the slope
+   moved by 0.5 % between steps of 10 and 20 ps). The preset is now the
+   weighted least-squares slope of the hold edge over the codes of one
+   period, from one deck of 15 codes at the loop's own step, with a term
+   for the reference path's slow drift of about 0.08 ps an edge. At
+   typical it gives a gain of 1838 against 1849 from the end points.
+
+Free oscillator read over part of a reference period
+   The trim's frequency over the last 20 ns swung by up to 1 MHz from one
+   capacitance to the next, and 10 ns windows by 1.5 MHz, because the
+   sampler loads the tank differently in track and in hold and 20 ns is
+   3.1 reference periods. The window is now four whole periods (25.6 ns)
+   of a 60 ns run.
+
+Alignment from a sample near the peak
+   In a short loop run at typical (schematic), the lock-edge sample of the
+   alignment run held 1.03 V of a 1.10 V amplitude. Its neighbour a
+   quarter period later, nearer the crossing, set the shift, and the run
+   then started 18.2 ps from lock instead of 10 ps. The alignment is now
+   repeated once from the shifted start, where the lock-edge sample lies
+   near the crossing. At a step of 8 ps the settle run at typical still
+   started 18.3 ps from lock, because moving the reference by 4.4 ps moved
+   the first sample by 9.2 ps (next entry).
+
+Time step too coarse for the tank's phase (open)
+   With the largest step raised from 6 to 8 ps to save time, the settle
+   run at typical (schematic, behavioural oscillator) never pulled in. Its
+   error stayed between 9 and 30 ps for all 58 cycles while vtune fell by
+   15 mV, and lock_error_ps read 30.5 ps. At fast the error slid from
+   -10 ps to -56 ps, the end of the detector's characteristic near a
+   quarter period, and stayed there with the held sample at -1.23 V, so
+   the analysis stopped at edge 28. The same two runs of the loop deck
+   with the Gm off showed the cause. At 8 ps the tank's phase against the
+   reference jumped by 2 to 5 ps from one reference cycle to the next and
+   both runs drifted to the same phase (hold edge 45 ps after the
+   crossing), while at 4 ps the drift was smooth (15 ps a cycle, from the
+   trim made at 8 ps). Trapezoidal integration lags the tank by
+   (2 pi f h)^2 / 12, about 1 ps a tank cycle at 8 ps, and the steps cut
+   by each switching event change that lag, by an amount that depends on
+   the sample's phase. The same effect held the free oscillator at
+   4801.7 to 4801.8 MHz at typical and at fast while its capacitance moved
+   by 0.6 fF, worth 1.1 MHz. The step is now 4 ps, which roughly doubles
+   the run's cost.
