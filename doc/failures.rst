@@ -243,23 +243,23 @@ First count after reset
    Starting the counter in state 0 gave a first period of eight selector
    periods for every modulus and took the mod_0 request twice. State 0 now
    stands for state 1 when P = 7, and the count moves on to state 2. The
-   selector started on phase i, whose first rise comes about three input
-   periods after the release, and now starts on q, about one input period
-   after it.
+   selector then started on phase i, whose first rise came about three
+   input periods after the release, and starting it on q brought that to
+   about one. It now starts on i with its output held low for one kit
+   buffer after the release, so its first rise follows the release at once.
 
-First period too long (open)
-   The first output period after the release of rst is 1.1, 1.6 and 2.5
-   input periods longer than its modulus at the fast, typical and slow
-   corners (mmd bench, schematic), where one input period is allowed, so
-   divider_counts reads 1 at each. Every later period is exact at all three
+First period too long at the slow corner (open)
+   The first output period after the release of rst is 1.5 input periods
+   longer than its modulus at the slow corner (mmd bench, schematic), where
+   one is allowed, so divider_counts reads 1 there. It is 0.6 long at
+   typical and 0.1 at fast, and every later period is exact at all three
    corners. The lag is the path from the release through both dividers, the
-   selector, the converter and a kit flip-flop. It moves by about one input
-   period with the phase of the release and by another between the corners,
-   while the counter and the selector's starting phase can move the first
-   edge only in steps of four and of one input period. Three starting states
-   were tried: state 0 on phase i (about eight input periods late), state 0
-   with the skip to state 2 on phase i (three late) and the same on phase q
-   (1.1 to 2.5 late).
+   selector, the converter and a kit flip-flop, about one input period
+   longer at the slow corner, while the counter and the selector's starting
+   state move the first edge only in steps of four and of one input period.
+   Three starting states were tried: phase i (about three input periods
+   late at typical), phase q (1.1, 1.6 and 2.5 late at fast, typical and
+   slow) and phase i with the output held low (0.1, 0.6 and 1.5 late).
 
 Pump leakage at 125 C
    The PMOS drains on vtune leaked 1.03 nA from their n-well at the slow
