@@ -49,6 +49,23 @@ cwp out_p vss 2f
 cwn out_n vss 2f
 .ends
 
+* CML 2:1 multiplexer that clr forces to out_p low
+.subckt mmd_mux_clear a_p a_n b_p b_n s_p s_n out_p out_n top nb clr vss wt=12u ws=8u wd=4u lr=10.8u
+xtail tail nb vss vss sg13_lv_nmos w={wt} l=0.5u ng=2 ad={wt*0.17u} as={wt*0.17u} pd={wt+0.68u} ps={wt+0.68u}
+xsa   sa s_n tail vss sg13_lv_nmos w={ws} l=0.13u ng=2 ad={ws*0.17u} as={ws*0.17u} pd={ws+0.68u} ps={ws+0.68u}
+xsb   sb s_p tail vss sg13_lv_nmos w={ws} l=0.13u ng=2 ad={ws*0.17u} as={ws*0.17u} pd={ws+0.68u} ps={ws+0.68u}
+xa1   out_n a_p sa vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xa2   out_p a_n sa vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xb1   out_n b_p sb vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xb2   out_p b_n sb vss sg13_lv_nmos w={wd} l=0.13u ng=1 ad={wd*0.34u} as={wd*0.34u} pd={2*wd+0.68u} ps={2*wd+0.68u}
+xclr  out_p clr tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; takes the tail from either select side
+xrp   top out_p vss rppd w=1u l={lr}
+xrn   top out_n vss rppd w=1u l={lr}
+* wire load
+cwp out_p vss 2f
+cwn out_n vss 2f
+.ends
+
 * CML buffer
 .subckt mmd_buf in_p in_n out_p out_n top nb vss wt=12u wd=4u lr=10.8u
 xtail tail nb vss vss sg13_lv_nmos w={wt} l=0.5u ng=2 ad={wt*0.17u} as={wt*0.17u} pd={wt+0.68u} ps={wt+0.68u}
@@ -102,7 +119,7 @@ xd2s i_n i_p c2_n c2_p q_n q_p vdd ib rst vss mmd_latch_set
 
 * polarity of the deselected side
 * After each step the side just left is inverted, so it presents the phase after next.
-xpi pq_n pq_p xl_p xl_n pi_p pi_n vdd ib rst vss mmd_latch_set
+xpi pq_p pq_n xl_p xl_n pi_n pi_p vdd ib rst vss mmd_latch_set
 xpq pi_n pi_p xl_n xl_p pq_n pq_p vdd ib rst vss mmd_latch_set
 xlpi pi_p pi_n pil_p pil_n ib vss mmd_shift wc=5u ; 40 fF against 10 fF of select gates
 xlpq pq_p pq_n pql_p pql_n ib vss mmd_shift wc=5u
@@ -114,18 +131,20 @@ xsq q_p q_n q_n q_p pql_p pql_n sq_p sq_n vdd ib vss mmd_mux ; q or -q
 * select change inside the input period in which the two phases agree.
 xbi si_p si_n sib_p sib_n vdd ib vss mmd_buf wt=6u lr=21.6u ; 60 uA for about 0.3 input periods of delay
 xbq sq_p sq_n sqb_p sqb_n vdd ib vss mmd_buf wt=6u lr=21.6u
-xmo sib_p sib_n sqb_p sqb_n xl_p xl_n o_p o_n vdd ib vss mmd_mux
+xmo sib_p sib_n sqb_p sqb_n xl_p xl_n o_p o_n vdd ib rst_late vss mmd_mux_clear
+* The output is held low a buffer longer than the rest, so its first rise, on phase i, follows the
+* release at once and comes after the counter's reset has let go.
+xrl  rst_late rst vdd vss sg13g2_buf_1
 xmn sq_p sq_n si_p si_n xl_p xl_n n_p n_n vdd ib vss mmd_mux wt=24u lr=5.4u ; fast, it starts the step
 xlo o_p o_n ol_p ol_n ib vss mmd_shift
 xln n_p n_n nl_p nl_n ib vss mmd_shift wc=8u ; 100 fF against two latch clocks
 
 * step command
-* After reset the selector stands on q, whose first rise follows the release by one input period.
 * The request is taken while the output is low and moved to the select on the next phase's
 * rising edge, which starts the input period in which both phases are high.
-xa   t t_n ol_n ol_p a_p a_n vdd ib rst vss mmd_latch_set wt=6u wc=4u wd=2u lr=21.6u ; 60 uA, it has a whole selector period
+xa   t_n t ol_n ol_p a_n a_p vdd ib rst vss mmd_latch_set wt=6u wc=4u wd=2u lr=21.6u ; 60 uA, it has a whole selector period
 xxm  a_p a_n nl_n nl_p xm_p xm_n vdd ib vss mmd_latch wt=24u wc=8u wd=4u lr=5.4u ; 240 uA, the step must land within one input period
-xxs  xm_p xm_n nl_p nl_n x_p x_n vdd ib rst vss mmd_latch_set wt=24u wc=8u wd=4u lr=5.4u
+xxs  xm_n xm_p nl_p nl_n x_n x_p vdd ib rst vss mmd_latch_set wt=24u wc=8u wd=4u lr=5.4u
 xlx  x_p x_n xl_p xl_n ib vss mmd_shift wc=10u ; 150 fF against two selects and two latch clocks
 
 * output to CMOS
@@ -154,10 +173,10 @@ xf2  k2 k2_n clk d2 rst_b vdd vss sg13g2_dfrbp_1
 * swallow request: mod_0 in state 1, mod_1 in states 2 and 3
 xw   w_n k1 mod_1 k1_n mod_0 vdd vss sg13g2_a22oi_1
 xen  en k2 w_n vdd vss sg13g2_nor2_1
-xgt  dt t en vdd vss sg13g2_xnor2_1
+xgt  dt t en vdd vss sg13g2_xor2_1
 * The toggle samples a buffer later, because its request comes through two gates after the count.
 xct2 clk_t clk vdd vss sg13g2_buf_1
-xft  t_n t clk_t dt rst_b vdd vss sg13g2_dfrbp_1
+xft  t t_n clk_t dt rst_b vdd vss sg13g2_dfrbp_1
 
 * output, rising at the load
 xo   div_out k2_n vdd vss sg13g2_buf_2 ; PFD clock pin and its wire
