@@ -21,7 +21,9 @@ TANK_SOURCE_OHM = 200
 REFERENCE_PERIOD = 6.4e-9
 RELEASE = 2.05e-9
 EDGE = 50e-12
-POINTS_PER_PERIOD = 50
+# 30 points an input period give every period within 0.01 of an input period of a run at 50,
+# at two thirds of its cost.
+POINTS_PER_PERIOD = 30
 TAIL = 3e-9
 FIRST_TOLERANCE = 1.0
 
