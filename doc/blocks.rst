@@ -46,7 +46,7 @@ vtmon      vtune low high ib vdd vss
 vco        tank_p tank_n vtune band_4 .. band_0 ib vdd vss
 coil       tank_p tank_n vss
 outbuf     tank_p tank_n out_p out_n div_p div_n ib vdd vss
-mmd        div_p div_n mod_5 .. mod_0 div_out ib vdd vss
+mmd        div_p div_n mod_5 .. mod_0 rst div_out ib vdd vss
 pfd        ref_d div_out wsel up dn early late vdd vss
 cp         up dn en preset vtune ib vdd vss
 ========== ==========================================================================
@@ -70,6 +70,13 @@ when ``vs_p > vs_n``.
 
 The PFD raises ``up`` while ``ref_d`` leads ``div_out``, and the pump then
 sources current into ``vtune``. ``preset`` connects ``vtune`` to 0.6 V.
+
+The divider counts N = 4P + S input cycles (P is 7 or 8 from ``mod_5``, S
+from ``mod_1`` and ``mod_0``), so only the moduli 29 to 32 are defined. It
+takes the modulus bits at the start of its cycle, before the logic changes
+them. While ``rst`` is high the divider is held, and its first output edge
+comes one modulus after ``rst`` falls. Until the sequencer drives it, the
+top level holds ``rst`` low with a kit tie cell.
 
 The logic updates the DTC code and the modulus on the falling edge of the
 buffered reference, half a period before the rising edge that uses them.
