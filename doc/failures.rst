@@ -411,14 +411,51 @@ Record end before the last sample
    1.9 ns at typical, so the last held sample lay past the run. The run now
    ends 2.5 ns after the reference path's delay at the largest code.
 
+Wrong sign at the equilibrium
+   The burst at typical counted one fault. Its eighth cycle lay 2.36 ps late
+   of the crossing with a charge of -0.019 mV, early of the bench's e0 of
+   4.27 ps and 0.17 ps early of the nearest-pair e0 of 2.53 ps, while the
+   burst's own charges change sign between 2.36 and 1.30 ps. The cycle lies
+   inside the uncertainty of e0, about 0.5 ps with these probes.
+
+Loop slower than the detector deck (open)
+   At the slow corner the loop ran 1.13 MHz below the trimmed deck of the
+   oscillator and detector, so after the step its error ran from 4.0 ps
+   down to -20.0 ps from e0 over the ten cycles, every charge of the right
+   sign. The divider's input and the reference path load the tank more than
+   the free deck's estimate of them. The loop's own alignment run can give
+   vtune its last correction.
+
+Free-running drift over the burst (open)
+   Started at bias plus onset step, the free oscillator still moved by
+   -0.37 MHz at typical and 0.28 MHz at slow between the first and the last
+   two reference periods of the burst's length, above the 0.1 MHz that the
+   plan allows. A second correction of the start, from the second run's own
+   onset step, is the next step.
+
+Cost of the burst
+   The bench took 2148 CPU seconds at typical and 2019 at slow, against
+   about 900. Its main run alone, 23733 time points of a deck of 4367
+   equations (1061 transistors in the pll), takes about 30 minutes, and the
+   free-running, timing, equilibrium and alignment runs add about 8.
+
 Detector charge offset in the loop (open)
    In the burst, the Gm still charges as though the sample were early when
    the error has fallen to 0.4 ps at typical, and the loop heads for an
-   equilibrium some picoseconds off the crossing. The offset is about 1 ps
-   of phase. Balancing the steering switches' feedthrough and the slicer's
-   kick, or the offset compensation of the error sign, is the fix to try.
+   equilibrium some picoseconds off the crossing. On the free oscillator
+   with the detector on transistors, the Gm's net charge changes sign
+   between sampling errors of -0.27 and 4.73 ps at typical and between 2.19
+   and 3.31 ps at the slow corner, later than the 0.2 to 1 ps of the plan.
+   The characteristic is kinked, about 0.24 mV of vtune step per picosecond
+   on the early side and 0.03 mV on the late side at typical, so the late
+   correction is weak. The burst now judges each sign against e0, but the
+   line through two pairs each side of the sign change that gives e0
+   (4.27 ps at typical, 2.95 ps at slow) is pulled late by the kink, and the
+   nearest pair alone gives 2.53 and 2.82 ps. The offset and the weak late
+   side stay to be fixed in the detector, and the probes should be denser
+   near the sign change.
 
-Alignment from a sample far from the crossing (open)
+Alignment from a sample far from the crossing (fixed in the burst)
    The coarse alignment puts the hold edge on the tank crossing, which
    leaves the effective instant about 25 ps early and the held sample near
    -0.74 V. The sampler's aperture depends on the signal there, 22 to 26 ps
@@ -426,6 +463,13 @@ Alignment from a sample far from the crossing (open)
    At typical the settle run therefore starts about 0.4 ps from lock rather
    than 10 ps. The coarse step should place the effective instant, not the
    hold edge, on the crossing, or the fine step should repeat once.
+   The burst no longer aligns from the held sample. Its timing runs move
+   the lock edge by the secant of the held voltage until the sample lies
+   within 2 ps of a crossing (0.27 ps at typical, 0.13 ps at slow), and an
+   11 ns run of the loop itself then puts the hold edge at the timing
+   run's hold lag (14.2 and 23.7 ps) plus e0. The burst's lock sample
+   started 1.14 ps from e0 at typical and -1.30 ps at slow. The settle run
+   is covered by the note on a sample near the peak.
 
 DTC gain preset from two codes
    The settle run preset the gain from the delays to ref_d at codes 0 and
