@@ -436,8 +436,9 @@ Free-running drift over the burst (open)
 Cost of the burst
    The bench took 2148 CPU seconds at typical and 2019 at slow, against
    about 900. Its main run alone, 23733 time points of a deck of 4367
-   equations (1061 transistors in the pll), takes about 30 minutes, and the
-   free-running, timing, equilibrium and alignment runs add about 8.
+   equations (1061 transistors in the pll), took 1291 s of analysis at
+   typical, and the free-running, timing, equilibrium, alignment and DTC
+   runs add about 850 s.
 
 Detector charge offset in the loop (open)
    In the burst, the Gm still charges as though the sample were early when
