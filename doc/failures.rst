@@ -509,7 +509,8 @@ Time step too coarse for the tank's phase (open)
    15 mV, and lock_error_ps read 30.5 ps. At fast the error slid from
    -10 ps to -56 ps, the end of the detector's characteristic near a
    quarter period, and stayed there with the held sample at -1.23 V, so
-   the analysis stopped at edge 28. The same two runs of the loop deck
+   the analysis stopped at edge 28. At slow the run started 35.5 ps from
+   lock and slipped a cycle (227 ps). The same two runs of the loop deck
    with the Gm off showed the cause. At 8 ps the tank's phase against the
    reference jumped by 2 to 5 ps from one reference cycle to the next and
    both runs drifted to the same phase (hold edge 45 ps after the
@@ -519,5 +520,17 @@ Time step too coarse for the tank's phase (open)
    by each switching event change that lag, by an amount that depends on
    the sample's phase. The same effect held the free oscillator at
    4801.7 to 4801.8 MHz at typical and at fast while its capacitance moved
-   by 0.6 fF, worth 1.1 MHz. The step is now 4 ps, which roughly doubles
-   the run's cost.
+   by 0.6 fF, worth 1.1 MHz. At 4 ps the trim at typical moved as the
+   capacitance did and ended 0.33 MHz from the channel after three runs.
+   The step is now 4 ps, which roughly doubles the run's cost.
+
+Start frequency in the loop off the free trim (open)
+   A loop run of 16 edges at 4 ps at typical (schematic) corrected
+   smoothly from 8.2 ps, then settled near -11 ps with vtune rising by
+   0.3 mV a cycle. Its first cycles drifted by about -3.7 ps a cycle, so
+   the oscillator in the loop ran some 2.5 MHz below the channel, where
+   the free trim read -0.33 MHz. The free deck loads the held nodes with
+   an estimate of the Gm and slicer gates and drives the hold from its own
+   drivers, while the loop has the pulser, Gm and slicer on transistors.
+   Trimming with the detector on transistors in the free deck is the fix
+   to try.
