@@ -440,6 +440,16 @@ Cost of the burst
    typical, and the free-running, timing, equilibrium, alignment and DTC
    runs add about 850 s.
 
+Band chosen on the oscillator bench (open)
+   At the fast corner the oscillator bench's band 7 and vtune of 0.58 V put
+   the free oscillator with the loop's loads at 4729 MHz. The trim moved
+   vtune to 1.02 V, where it reached only 4786 MHz, outside the tuning
+   points, and the bench stopped. The oscillator bench integrates with
+   xmu = 0.45, which reads 36 MHz above the loop's trapezoidal step at
+   typical, and its loads are estimates. The band should be chosen on the
+   free oscillator, one step faster when its first run is off by more than
+   half a band.
+
 Detector charge offset in the loop (open)
    In the burst, the Gm still charges as though the sample were early when
    the error has fallen to 0.4 ps at typical, and the loop heads for an
