@@ -271,42 +271,6 @@ Up current at the top of the range
    0.36 V and pushed the cascode into triode (74 uA). An 8 um by 0.13 um
    switch gives 107 uA.
 
-Kit flip-flops in the PFD
-   The PFD built from four sg13g2_dfrbp_1 flip-flops, four multiplexers
-   and eight buffers had 228 transistors, about a third of the settle
-   deck, and each of them is evaluated at every time point of the
-   4.8 GHz runs. It is now made of its own dynamic flip-flops with
-   keepers, inverter chains with rppd sections and a transmission-gate
-   select, 86 transistors and four resistors. In the pfd_cp bench
-   (schematic) the pump currents are unchanged at every corner, the
-   reset delay is 479, 648 and 357 ps at typical, slow and fast (515,
-   719 and 377 ps before), and the bench takes 79 s of CPU time instead
-   of 163 s.
-
-Lock windows wider at the slow corner (open)
-   Both PFDs make their windows from gate delays, so the windows follow
-   the corner. Sweeps of the lag from 40 to 240 ps in 10 ps steps
-   (schematic) give the smallest lag that sets a flag.
-
-   ===========  =========  =========  =========
-   window, ps   typical    slow       fast
-   ===========  =========  =========  =========
-   short, new   90         120        70
-   short, kit   90         130, 140   70
-   long, new    190, 200   over 240   150
-   long, kit    190, 200   over 240   150
-   ===========  =========  =========  =========
-
-   Where two values are given, late and early differ. The pfd_cp bench
-   expects the short window between 60 and 100 ps and the long one
-   between 130 and 200 ps, so both PFDs sit on those limits rather than
-   on 0.4 T and 0.75 T, and at slow both windows are too wide. At slow
-   the kit-cell PFD's short window straddles the bench's 130 ps lag
-   (late set, early not), and the new one sets both. An RC section
-   alone does not hold the windows, because the kit's rppd and MIM
-   corners each move by 10 %. A delay set by a bias current is the fix
-   to try.
-
 Bias
 ----
 
