@@ -722,64 +722,43 @@ rusage all
 BEHAVIOURAL = ROOT / "benches/behavioural"
 
 
-def tank_calibration(corner, capacitances=(300e-15, 600e-15), imax=1.5e-3, step=4e-12):
-    """Inductance, parasitic capacitance and loss of the coil at this corner, seen by the behavioural core.
-
-    The step is the loop run's, because trapezoidal integration lowers an oscillator's frequency by
-    about (2 pi f h)^2 / 12, which at 50 points a cycle is 0.13 %, over ten loop bandwidths.
-    """
-    runs = []
-    for index, capacitance in enumerate(capacitances):
-        deck = corner.dir / f"tank_cal{index}.sp"
-        deck.write_text(f"""Behavioural tank at a fixed capacitance
-.include {corner.header}
-.include {corner.netlist}
-.include {BEHAVIOURAL / "vco_beh.spice"}
-vdd vdd 0 {corner.vdd}
-vtune vtune 0 0.6
-xcore tank_p tank_n vtune 0 0 0 0 0 ib vdd 0 vco_beh c0={capacitance:.4g} imax={imax:.4g}
-xcoil tank_p tank_n 0 coil
-.ic v(tank_p)={corner.vdd / 2 + 0.01} v(tank_n)={corner.vdd / 2 - 0.01}
-.control
-set num_threads=1
-tran {step:.3g} 12n 0 {step:.3g}
-let vd = v(tank_p) - v(tank_n)
-meas tran t1 when vd=0 rise=20
-meas tran t2 when vd=0 rise=40
-meas tran peak max vd from=8n to=12n
-let f_hz = 20/(t2-t1)
-echo "f_hz = $&f_hz"
-echo "amplitude_v = $&peak"
-.endc
-.end
-""")
-        text = ngspice(deck, deck.with_suffix(".log"))
-        figures = read_figures(text, ["f_hz", "amplitude_v"])
-        runs.append((capacitance, figures["f_hz"], figures["amplitude_v"]))
-    (ca, fa, aa), (cb, fb, ab) = runs
-    xa, xb = 1 / (2 * math.pi * fa) ** 2, 1 / (2 * math.pi * fb) ** 2
-    inductance = (xb - xa) / (cb - ca)
-    parasitic = xa / inductance - ca
-    return inductance, parasitic, runs
-
-
-def fit_oscillator(corner, points, step=4e-12):
-    """Tank capacitance polynomial about 0.6 V and the current limit that give the transistor points."""
+def oscillator_fit(runs, f_channel):
+    """Phase-domain fit of the transistor oscillator from free runs [(vtune, frequency, amplitude,
+    common mode), ...]: frequency against vtune about 0.6 V, and the tank's mean amplitude and
+    common mode, with fc the channel's frequency."""
     import numpy
 
-    inductance, parasitic, runs = tank_calibration(corner, step=step)
-    vtunes = numpy.array([p[0] for p in points])
-    frequencies = numpy.array([p[1] for p in points])
-    amplitude = float(numpy.mean([p[2] for p in points]))
-    capacitance = 1 / ((2 * math.pi * frequencies) ** 2 * inductance) - parasitic
-    order = min(3, len(points) - 1)
-    coefficients = numpy.polyfit(vtunes - 0.6, capacitance, order)[::-1]
-    # limited current times the tank's parallel loss, which rises as f squared
-    (_, f_cal, a_cal), imax = runs[0], 1.5e-3
-    f_mid = float(numpy.interp(0.6, vtunes, frequencies))
-    fit = {f"c{i}": float(c) for i, c in enumerate(coefficients)}
-    fit["imax"] = imax * (amplitude / a_cal) * (f_cal / f_mid) ** 2
-    return fit, inductance, parasitic
+    if len(runs) < 2:
+        raise BenchError("the oscillator fit needs free runs at two vtunes at least")
+    vtunes, frequencies, amplitudes, commons = (numpy.array(column, dtype=float) for column in zip(*runs))
+    if not numpy.all(numpy.isfinite(frequencies)) or numpy.any(frequencies <= 0):
+        raise BenchError(f"free-running frequencies are not all positive: {frequencies}")
+    if numpy.any(numpy.diff(frequencies[numpy.argsort(vtunes)]) <= 0):
+        raise BenchError("the free-running frequency does not rise with vtune")
+    coefficients = numpy.polyfit(vtunes - 0.6, frequencies, min(2, len(runs) - 1))[::-1]
+    fit = {"fc": f_channel, "f0": 0.0, "f1": 0.0, "f2": 0.0}
+    fit.update({f"f{i}": float(c) for i, c in enumerate(coefficients)})
+    fit["amplitude"] = float(amplitudes.mean())
+    fit["common"] = float(commons.mean())
+    return fit
+
+
+def fitted_frequency(fit, vtune):
+    offset = vtune - 0.6
+    return fit["f0"] + fit["f1"] * offset + fit["f2"] * offset ** 2
+
+
+def fitted_vtune(fit, f_target, low, high):
+    """vtune inside low .. high at which the fitted oscillator runs at f_target."""
+    if not fitted_frequency(fit, low) <= f_target <= fitted_frequency(fit, high):
+        raise BenchError(f"the fitted oscillator does not reach {f_target / 1e9:.6f} GHz between {low} and {high} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if fitted_frequency(fit, middle) < f_target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def divider_input():
@@ -807,11 +786,13 @@ def settle_top(corner, fit):
                 raise BenchError("blocks/pll.spice: the pll ports must end with vdd vddd vss")
             line = " ".join(words[:-3] + ["beh_clk", "beh_div"] + words[-3:])
         elif words and words[0].lower() == "xvco" and words[-1] == "vco":
-            line = " ".join(words[:-1] + ["vco_beh", params])
+            line = " ".join(words[:-1] + ["vco_phase", params])
             swapped += 1
         elif words and words[0].lower() == "xmmd" and words[-1] == "mmd":
             line = ("* behavioural divider: comparator on the tap, counter in the logic image\n"
-                    "bdivider_sense beh_clk vss v = {vdd}*(0.5 + 0.5*tanh(40*(v(div_p) - v(div_n))))\n"
+                    "* A gain of 10 per volt keeps the edges some 10 ps wide, which the time step\n"
+                    "* follows cheaply, and leaves each edge at the tap's crossing.\n"
+                    "bdivider_sense beh_clk vss v = {vdd}*(0.5 + 0.5*tanh(10*(v(div_p) - v(div_n))))\n"
                     "rdivider_out beh_div div_out 100\n"
                     "rdivider_ib ib_mmd vss 30k\n" + "\n".join(divider_input()))
             swapped += 1

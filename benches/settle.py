@@ -18,17 +18,18 @@ START_ERROR = 10e-12
 LONGEST = 0.6e-6
 WINDOW = 32                 # reference cycles at the end that the figure covers
 LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
-# Trapezoidal integration lags the tank by (2 pi f h)^2 / 12, 1 ps a tank cycle at 8 ps, and
-# the steps that each switching event cuts change that lag from one reference cycle to the next
-# by several picoseconds. At 8 ps this pulled the free oscillator onto plateaus and held the loop
-# at a phase of its own, so the step is 4 ps (52 points a cycle), where the drift is smooth.
-STEP = 4e-12
+# The behavioural oscillator integrates its phase, so its frequency holds at any step, and the
+# loop runs at 8 ps. The transistor oscillator that it is fitted to runs at 4 ps, because
+# trapezoidal integration lags an LC tank by (2 pi f h)^2 / 12 and the steps cut by each
+# switching event change that lag from cycle to cycle.
+STEP = 8e-12
+FREE_STEP = 4e-12
 # The window holds whole reference periods, because the sampler loads the tank differently in
 # track and in hold, and a window that ends part way through a period read up to 1 MHz off.
 FREE_WINDOW = 4 * loop.T_REF
 FREE_STOP = 60e-9
-TRIM_TOLERANCE = 0.5e6
-TRIM_TRIES = 4
+FIT_SPAN = 0.04             # vtune on either side of the channel's for the oscillator fit
+BAND_TRIES = 4
 
 # loop filter and detector of the design
 R1, C1, C2 = 2.1e3, 100e-12, 6e-12
@@ -82,59 +83,49 @@ def run_cycles(charge_per_second, kvco, f_vco):
     return min(settled + WINDOW, longest), settled
 
 
-# free-running trim of the behavioural tank
+# oscillator fit
 
-def core_line(fit):
-    return "vco_beh " + " ".join(f"{key}={value:.6g}" for key, value in fit.items())
+def free_point(corner, label, band, vtune):
+    """One run of the transistor oscillator alone with the loop's tank loads:
+    (vtune, frequency, amplitude, common mode) and its state."""
+    state = loop.free_oscillator(corner, f"settle_free_{label}", band=band, vtune=vtune, step=FREE_STEP,
+                                 stop=FREE_STOP, window=FREE_WINDOW)
+    common = measure.window_mean(state.data.time, (state.data["coil_p"] + state.data["coil_n"]) / 2,
+                                 FREE_STOP - FREE_WINDOW, FREE_STOP, "tank common mode")
+    return (vtune, state.frequency, state.amplitude, common), state
 
 
-def next_capacitance(runs, f_target, inductance):
-    """Fixed tank capacitance for the next run from the runs so far, [(c0, frequency), ...].
+def free_runs(corner, channel, band, vtune, kvco):
+    """Band and the transistor oscillator's points about the channel, on the loop's tank loads.
 
-    After one run the LC relation takes the error out. After more, the slope of 1/f^2, which is
-    linear in the capacitance, comes from the first and the last run, which lie furthest apart,
-    so that it also takes out the error of the inductance and is not thrown by the half a
-    megahertz that a 20 ns window reads from the sampler's kicks.
+    The oscillator bench's loads differ from the loop's, by 20 to 70 MHz over the corners, so the
+    band steps here as the sequencer would once vtune leaves its window, and the fit's two points
+    lie either side of the vtune that the first run of the band asks for.
     """
-    if not runs or any(f <= 0 for _, f in runs):
-        raise ValueError("the trim needs at least one run with a positive frequency")
-    c_last, f_last = runs[-1]
-    if len(runs) == 1:
-        return c_last + ((f_target / f_last) ** -2 - 1) / ((2 * math.pi * f_last) ** 2 * inductance)
-    (c_first, f_first) = runs[0]
-    if c_first == c_last or f_first == f_last:
-        raise ValueError("the first and last trim runs give no slope")
-    slope = (f_last ** -2 - f_first ** -2) / (c_last - c_first)
-    return c_last + (f_target ** -2 - f_last ** -2) / slope
-
-
-def trim_tank(corner, channel, fit, inductance, band, vtune):
-    """Fixed tank capacitance that puts the behavioural oscillator on the channel, with its loop loads.
-
-    The sampler's kicks at the reference rate pull the free oscillator onto rational ratios near
-    the channel, over a megahertz or more, so its frequency can stand still while the capacitance
-    moves. The trim stops within the tolerance or after its tries, and keeps the run nearest to the
-    channel, whose error is printed.
-    """
-    fit, runs, best = dict(fit), [], None
-    for attempt in range(TRIM_TRIES):
-        state = loop.free_oscillator(corner, f"settle_free{attempt}", band=band, vtune=vtune, core=core_line(fit),
-                                     includes=[loop.BEHAVIOURAL / "vco_beh.spice"], step=STEP, stop=FREE_STOP,
-                                     window=FREE_WINDOW)
-        error = state.frequency - channel.f_vco
-        if best is None or abs(error) < abs(best[1].frequency - channel.f_vco):
-            best = (dict(fit), state, attempt + 1)
-        if abs(error) <= TRIM_TOLERANCE:
+    for attempt in range(BAND_TRIES):
+        point, _ = free_point(corner, f"band{band}", band, vtune)
+        target = vtune + (channel.f_vco - point[1]) / kvco
+        if loop.VTUNE_WINDOW[0] <= target <= loop.VTUNE_WINDOW[1]:
             break
-        runs.append((fit["c0"], state.frequency))
-        fit["c0"] = next_capacitance(runs, channel.f_vco, inductance)
-    return best
+        band += -1 if target > loop.VTUNE_WINDOW[1] else 1
+        if not 0 <= band <= 31:
+            raise loop.BenchError("no band of the free oscillator reaches the channel")
+    else:
+        raise loop.BenchError(f"the free oscillator is off the channel after {BAND_TRIES} bands")
+    runs, states = [], []
+    for label, tune in (("low", target - FIT_SPAN), ("high", target + FIT_SPAN)):
+        run, state = free_point(corner, label, band, tune)
+        runs.append(run)
+        states.append(state)
+    return band, runs, states[0]
 
 
 def start_file(corner, nodes):
-    """Initial conditions of the loop deck: the settled node means of the free run."""
+    """Initial conditions of the loop deck: the buffer's coupling nodes at the free run's means.
+    The transistor core's own nodes are left out, because the behavioural core has none."""
+    kept = {node: value for node, value in nodes.items() if node in loop.COUPLING_NODES["outbuf"]}
     path = corner.dir / "settle_start.spice"
-    path.write_text("* settled means of the free-running oscillator\n" + loop.coupling_ic(nodes))
+    path.write_text("* settled means of the free-running oscillator\n" + loop.coupling_ic(kept))
     return path
 
 
@@ -224,16 +215,19 @@ def main():
     corner, channel = loop.Corner(), loop.Channel(loop.channel_ratio(sys.argv[1:]))
 
     # presets and fits at this corner
-    band, vtune, points = loop.presets(corner, channel)
-    fit, inductance, _ = loop.fit_oscillator(corner, points, step=STEP)
+    band, preset, points = loop.presets(corner, channel)
     gain, lsb, _ = loop.dtc_gain(corner, channel, STEP)
-    kvco = loop.kvco(points, vtune)
+    band, runs, state = free_runs(corner, channel, band, preset, loop.kvco(points, preset))
+    fit = loop.oscillator_fit(runs, channel.f_vco)
+    low, high = runs[0][0] - FIT_SPAN, runs[-1][0] + FIT_SPAN
+    vtune = loop.fitted_vtune(fit, channel.f_vco, low, high)
+    kvco = fit["f1"] + 2 * fit["f2"] * (vtune - 0.6)
+    fit_error = max(abs(loop.fitted_frequency(fit, tune) - frequency) for tune, frequency, _, _ in runs)
 
-    # the behavioural tank trimmed alone, then the loop deck started from its settled nodes
-    fit, state, trims = trim_tank(corner, channel, fit, inductance, band, vtune)
+    # the loop deck, started from the buffer's settled nodes
     top = loop.settle_top(corner, fit)
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top, behavioural=True,
-                  extra_includes=[loop.BEHAVIOURAL / "vco_beh.spice", start_file(corner, state.nodes)])
+                  extra_includes=[loop.BEHAVIOURAL / "vco_phase.spice", start_file(corner, state.nodes)])
     shift, pulse = align(corner, common, STEP)
 
     # length from the loop model, with the detector charge of the measured amplitude and pulse
@@ -261,9 +255,9 @@ def main():
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"dtc_gain = {gain}")
     print(f"dtc_lsb_fs = {lsb * 1e15:.2f}")
-    print(f"start_frequency_error_mhz = {(state.frequency - channel.f_vco) / 1e6:.4f}")
+    print(f"start_frequency_error_mhz = {(loop.fitted_frequency(fit, vtune) - channel.f_vco) / 1e6:.4f}")
+    print(f"fit_error_mhz = {fit_error / 1e6:.4f}")
     print(f"free_drift_mhz = {state.drift / 1e6:.4f}")
-    print(f"trim_runs = {trims}")
     print(f"amplitude_v = {state.amplitude:.3f}")
     print(f"pulse_ns = {pulse * 1e9:.3f}")
     print(f"model_settled_cycles = {settled}")

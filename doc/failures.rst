@@ -261,6 +261,15 @@ First period too long at the slow corner (open)
    late at typical), phase q (1.1, 1.6 and 2.5 late at fast, typical and
    slow) and phase i with the output held low (0.1, 0.6 and 1.5 late).
 
+Dynamic flip-flops in the PFD
+   A PFD of 86 transistors, with its own single-phase flip-flops in place
+   of the kit's, matched the kit PFD on the pump bench at all three corners
+   and cut the loop decks by about a fifth. In the whole loop, though, its
+   dynamic nodes left the operating point undefined, and gmin and source
+   stepping both failed at typical (schematic, settle deck). The kit
+   flip-flop PFD is back. A smaller PFD needs static storage or an
+   operating point that the loop decks set.
+
 Pump leakage at 125 C
    The PMOS drains on vtune leaked 1.03 nA from their n-well at the slow
    corner. The PMOS half of the preset switch was removed (an NMOS alone
@@ -497,6 +506,20 @@ Time step too coarse for the tank's phase (open)
    by 0.6 fF, worth 1.1 MHz. At 4 ps the trim at typical moved as the
    capacitance did and ended 0.33 MHz from the channel after three runs.
    The step is now 4 ps, which roughly doubles the run's cost.
+
+Phase-domain oscillator for the settle run
+   Neither step served the LC behavioural tank: 8 ps gave the phase jumps
+   above, and 4 ps cost about 90 CPU minutes a corner. The settle run now
+   uses a behavioural oscillator that integrates its phase from the fitted
+   frequency and drives the tank nodes with the sine of that phase, so it
+   has no integration lag at any step and the loop runs at 8 ps. It is fitted
+   at each corner to two runs of the transistor oscillator alone with the
+   loop's tank loads, either side of the vtune that the channel needs. Those
+   runs differ from the oscillator bench by 20 MHz at typical, -16 MHz at
+   slow and 72 MHz at fast (schematic), so the band steps there first, as
+   the sequencer would. The core's phase node sits in a 1 S hold at the
+   operating point, because a node held only by a large resistor left
+   gmin stepping without a solution.
 
 Start frequency in the loop off the free trim (open)
    A loop run of 16 edges at 4 ps at typical (schematic) corrected

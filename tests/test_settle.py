@@ -203,27 +203,26 @@ def test_channel_from_argument_environment_or_default(monkeypatch):
 
 # trim of the behavioural tank
 
-def test_trim_lands_on_the_channel_of_an_lc_tank():
-    inductance, parasitic, target = 1.1e-9, 0.3e-12, 4.8e9
-
-    def frequency(c0, scale=1.0):
-        return 1 / (2 * math.pi * math.sqrt(scale * inductance * (c0 + parasitic)))
-
-    first = settle.next_capacitance([(0.9e-12, frequency(0.9e-12))], target, inductance)
-    assert frequency(first) == pytest.approx(target, rel=1e-9)
-    # with a 3 % error in the inductance, the secant of two runs still lands
-    runs = [(c, frequency(c, 1.03)) for c in (0.9e-12, 0.8e-12)]
-    assert frequency(settle.next_capacitance(runs, target, inductance), 1.03) == pytest.approx(target, rel=1e-9)
-    assert frequency(settle.next_capacitance(runs[::-1], target, inductance), 1.03) == pytest.approx(
-        target, rel=1e-9)
-    # a third run near the channel keeps the slope of the first two
-    runs.append((0.7e-12, frequency(0.7e-12, 1.03) + 0.4e6))
-    landed = frequency(settle.next_capacitance(runs, target, inductance), 1.03)
-    assert landed == pytest.approx(target - 0.4e6, abs=0.1e6)
+def test_oscillator_fit_recovers_a_known_tuning_curve():
+    curve = lambda v: 4.8e9 + 130e6 * (v - 0.6) + 40e6 * (v - 0.6) ** 2
+    runs = [(v, curve(v), 1.1 - 0.1 * k, 0.55 + 0.01 * k) for k, v in enumerate((0.42, 0.48, 0.54))]
+    fit = loop.oscillator_fit(runs, 4.8e9)
+    assert fit["f1"] == pytest.approx(130e6, rel=1e-6)
+    assert fit["f2"] == pytest.approx(40e6, rel=1e-6)
+    assert fit["amplitude"] == pytest.approx(1.0)
+    assert fit["common"] == pytest.approx(0.56)
+    tune = loop.fitted_vtune(fit, curve(0.5), 0.42, 0.54)
+    assert tune == pytest.approx(0.5, abs=1e-9)
+    assert loop.fitted_vtune(loop.oscillator_fit(runs[::-1], 4.8e9), curve(0.5), 0.42, 0.54) == pytest.approx(0.5)
 
 
-def test_trim_fails_without_runs():
-    with pytest.raises(ValueError, match="at least one run"):
-        settle.next_capacitance([], 4.8e9, 1.1e-9)
-    with pytest.raises(ValueError, match="no slope"):
-        settle.next_capacitance([(1e-12, 4.7e9), (0.9e-12, 4.7e9)], 4.8e9, 1.1e-9)
+def test_oscillator_fit_fails_on_bad_runs():
+    with pytest.raises(loop.BenchError, match="two vtunes"):
+        loop.oscillator_fit([(0.5, 4.8e9, 1.0, 0.6)], 4.8e9)
+    with pytest.raises(loop.BenchError, match="does not rise"):
+        loop.oscillator_fit([(0.4, 4.81e9, 1.0, 0.6), (0.5, 4.80e9, 1.0, 0.6)], 4.8e9)
+    with pytest.raises(loop.BenchError, match="not all positive"):
+        loop.oscillator_fit([(0.4, float("nan"), 1.0, 0.6), (0.5, 4.80e9, 1.0, 0.6)], 4.8e9)
+    fit = loop.oscillator_fit([(0.4, 4.79e9, 1.0, 0.6), (0.5, 4.80e9, 1.0, 0.6)], 4.8e9)
+    with pytest.raises(loop.BenchError, match="does not reach"):
+        loop.fitted_vtune(fit, 4.9e9, 0.4, 0.5)
