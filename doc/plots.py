@@ -36,11 +36,16 @@ def lock_transient(run):
 
 
 def burst(run):
-    rows = table(run / "spec/burst/typical/burst_cycles.txt", 3)
-    cycles = [row[0] for row in rows]
+    """Errors from the crossing and from e0, and the Gm's vtune step, of the burst's cycles."""
+    lines = [line.split() for line in (run / "spec/burst/typical/burst_cycles.txt").read_text().splitlines()
+             if line.strip()]
+    errors = [[float(value) for value in line] for line in lines if line[0] != "charge"]
+    charges = [[float(value) for value in line[1:]] for line in lines if line[0] == "charge"]
+    if not errors or not charges or any(len(row) != 3 for row in errors) or any(len(row) != 2 for row in charges):
+        raise SystemExit("burst_cycles.txt: expected rows of cycle and two errors, and charge rows of cycle and step")
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(cycles, [row[1] for row in rows], "o-", label="sampling-instant error (ps)")
-    axes.plot(cycles, [row[2] for row in rows], "s-", label="Gm step of vtune (mV)")
+    axes.plot([row[0] for row in errors], [row[2] for row in errors], "o-", label="error from e0 (ps)")
+    axes.plot([row[0] for row in charges], [row[1] for row in charges], "s-", label="Gm step of vtune (mV)")
     axes.axhline(0, color="0.5", linewidth=0.5)
     axes.set_xlabel("reference cycle")
     axes.set_title("Transistor burst with a 10 ps reference step, typical (schematic)", fontsize=9)

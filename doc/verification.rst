@@ -37,7 +37,7 @@ osc     -40 C   64          43 307      3.26       116.4     12.9           82
 osc     125 C   64          43 300      3.13       103.1     11.9           82
 dtc     -40 C   115         40 365      2.30       128.8     12.0           138
 dtc     125 C   115         41 312      2.31       132.1     12.0           141
-mmd     27 C    715         17 107      2.87       461.1     13.2           363
+mmd     27 C    715         17 107      2.87       461.1     13.2           363 (former divider)
 ======= ======= =========== =========== ========== ========= ============== ===========
 
 The evaluation time agrees within 20 %. The oscillator takes 3.1 to 3.3 iterations
@@ -48,13 +48,11 @@ the deck with 30 resets and no analysis). Its run therefore takes about 180 CPU
 seconds for 130 s of transient analysis. Setting the code sources with ``alter``
 in place of ``alterparam`` and ``reset`` could save about a sixth of that.
 
-The mmd bench takes 464 CPU seconds a run, over the 5 minutes that the
-architecture's Verification section allows it. Its 715 transistors (657 of them in
-the divider) cost 27 ms a point, and its 52 ns at a step of 3.77 ps (50 points a
-cycle at 5.3 GHz) give 17 100 points. The run at typical ends without an output
-edge, because the divider does not divide yet, but its transient runs to the end,
-so the price holds. The mixed sequence of every modulus that ``divider_counts``
-needs is longer than these 52 ns, so it will cost more.
+The mmd bench drives the divider (414 devices, 226 of them in its kit counter) from
+the output buffer's tap at 5.3 GHz through a mixed sequence of 16 moduli. At 30 points
+an input period it counts every period as a run at 50 points does, within 0.01 of an
+input period, and takes 330 to 370 CPU seconds a corner (26 000 points took about
+500 s at 50 points).
 
 Cost of the sign-off
 --------------------
@@ -76,17 +74,24 @@ bench           transistors time points      runs  CPU s a run     CPU min in th
 osc             64          43 300           6     113             11.3
 osc, fault      64          43 300           6     113             11.3
 dtc             115         40 400 to 41 300 6     179             17.9
-mmd             715         17 100           3     464             23.2
-settle          being       being            3     being           180 to 210
-                re-measured re-measured            re-measured
-burst           being       being            3     being           105 to 135
-                re-measured re-measured            re-measured
-total                                                              349 to 409
+mmd             414         15 700           3     342             17.2
+settle          684         54 100 to 65 400 3     3 037           about 143
+burst           1 061       23 700           3     2 204           about 108
+total                                                              about 307
 =============== =========== ================ ===== =============== ===============
 
-The settle and burst figures are those of the first landing's sign-off run, about
-60 to 70 and 35 to 45 CPU minutes a corner, and both benches are being reworked.
-The osc, dtc and mmd benches take about 64 CPU minutes, which leaves about
-136 of the 200 for settle, burst and the benches not built yet (model,
-refspur with its five samples, ripple, logic and flow). The settle and burst runs
-as they stood break the budget by themselves.
+The settle and burst figures are the CPU seconds that each bench printed (``cpu_s``,
+user plus system of its ngspice runs) in the clean-clone CI run of 2026-12-19. The
+burst at fast stops in its trim after a few minutes, before its main run, and is
+counted at the typical figure, which it will cost once the trim reaches the channel. The settle run took 3 037 CPU seconds at typical and
+2 461 at slow, and its fast run, the longest at 0.49 us, is counted at the typical
+figure.
+
+The sign-off does not fit its budget. Most of the burst's cost is its main run of
+23 700 points on the whole transistor loop (4 384 equations, about 54 ms a point), and
+the settle run's is its main run of 0.4 to 0.5 us at an 8 ps step, some 60 000 points
+at about 35 ms. The PFD alone is 228 of the settle deck's transistors, and a smaller
+PFD of dynamic flip-flops left the loop without an operating point (see the design
+failures). The repairs to try next are a static PFD with fewer devices, the settle
+run's length from a model that has been checked against the run, and a burst whose
+free-running and alignment runs share one deck.

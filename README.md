@@ -22,15 +22,17 @@ frequency-locked helper loop (divider, PFD, charge pump) acquires the channel an
 Every analog block is a hand-written SPICE subcircuit on the kit's devices in `blocks/`, and
 `blocks/pll.spice` wires them. The fractional accumulator is SystemVerilog in `rtl/`, co-simulated
 with ngspice through d_cosim and Icarus. The design and its interfaces are described in
-`doc/blocks.rst`, the review of the plan in `doc/design_review.rst` and the failures met on the way
-in `doc/failures.rst`.
+`doc/blocks.rst`, the review of the plan in `doc/design_review.rst`, the failures met on the way
+in `doc/failures.rst`, and the benches and their CPU cost in `doc/verification.rst`.
 
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and was printed by the named bench
-of `signoff run signoff/sspll.toml` at the corners of the locked limits: typical (tt, 1.2 V, 27 C),
-slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The osc and dtc benches also run each
-corner at -40 and 125 C. Nothing here comes from a model, because the model is not built yet.
+of `signoff run signoff/sspll.toml` in the clean-clone CI run of 2026-12-19 (commit c516f1c), at the
+corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff,
+1.26 V, -40 C). The osc and dtc benches also run each corner at -40 and 125 C, and where two values
+are given they are at those two ends. Nothing here comes from a model, because the model is not built
+yet.
 
 | row | bench | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -38,37 +40,40 @@ corner at -40 and 125 C. Nothing here comes from a model, because the model is n
 | osc_high, highest frequency (GHz) | osc | at least 4.92 | 5.152 / 5.130 | 5.277 / 5.242 | 5.036 / 5.028 | met |
 | band_overlap (%) | osc | at least 20 | 66.8 / 68.4 | 56.6 / 60.6 | 73.0 / 71.8 | met |
 | dtc_range (ps) | dtc | at least 236 | 446.2 / 471.5 | 719.9 / 724.5 | 281.2 / 302.9 | met |
-| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 4.04 | | | unmet |
-| settle_corners (ps) | settle | at most 3 | 4.04 | 2.78 | 44.2 | unmet |
+| divider_counts, wrong output periods | mmd | 0 | 0 | 1 | 0 | unmet |
+| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.37 | | | met |
+| settle_corners (ps) | settle | at most 3 | 1.37 | 11.97 | still running | unmet |
 | lock_typical, lock faults in the burst | burst | 0 | 1 | | | unmet |
-| lock_corners, lock faults in the burst | burst | 0 | 1 | 2 | 0 | unmet |
-| power, analog supply in the burst (mW) | burst | at most 50 | 17.75 | | | met |
-| mmd_modulus_29 and mmd_modulus_32 | mmd | 29 and 32 | | no output | | unmet |
+| lock_corners, lock faults in the burst | burst | 0 | 1 | 0 | no figure | unmet |
+| power, analog and logic supply in the burst (mW) | burst | at most 50 | 17.66 | | | met |
 
-Where two values are given, they are at -40 and 125 C. The burst figures were computed by the
-committed burst analysis from the raw files of the sign-off run of 2026-12-19, whose own analysis
-had lost them at typical and slow and misread the Gm charge; the other figures are as that run
-printed them. The DTC's INL over the codes of one oscillator
-period is 0.38 to 0.52 ps at every corner and temperature (dtc bench, `inl_period_ps`), and the
-oscillator's gain at the lock band is 129 to 152 MHz/V (osc bench, `kvco_mhz_per_v`). The burst
-draws 14.2 mW at slow and 21.4 mW at fast.
+The DTC's INL over the codes of one oscillator period is 0.38 to 0.52 ps at every corner and
+temperature (dtc bench, `inl_period_ps`), and the oscillator's gain at the lock band is 129 to
+152 MHz/V (osc bench, `kvco_mhz_per_v`). The divider draws 4.0 mW at typical, 3.2 mW at slow and
+4.6 mW at fast. Its one wrong period at the slow corner is the first after the release of its
+reset, 1.5 input periods longer than its modulus; every later period of the mixed sequence of 29 to
+32 is exact at every corner.
 
-The lock faults come from the detector's charge offset, which is worth about 1 ps of phase. In the
-cycle where the sampling error has fallen to 0.4 ps, the Gm charges as though the sample were early. The DTC gain is preset from two codes of the transistor DTC, and the sampling error
-drifts by several picoseconds over the ten cycles after the step, because the loop heads for the
-offset's equilibrium. The settling error over the last 32 cycles is a sawtooth of about 4 ps peak to
-peak that follows the fractional residue, the signature of a DTC gain about 2 % off. The gain is
-preset from codes 0 and 512, and dtc_cal, which trims it, comes with the logic. At the fast corner the
-run does start 10 ps from lock and the error is still 44 ps at the end, which is not understood
-yet. The typical settle run was meant to start 10 ps from lock, but a bias of its alignment step started it within 1 ps (see
-Design failures, Loop benches). The divider does not divide yet (see Design failures,
-Frequency-locked loop).
+The settle run starts 9.9 ps from lock at typical and settles to within 1.4 ps of the crossing in
+about 30 cycles, with a residual offset near 0.8 ps from the detector. At slow it starts 14.9 ps
+early, crosses zero after 18 cycles and then drifts late to 12 ps, where the late side of the
+detector characteristic is too weak to hold it. The fast run, the longest at 0.49 us, had not finished when this README was written.
 
+In the burst at typical, one cycle of the ten after the step charges with the wrong sign. It lies
+2.36 ps late of the crossing, inside the roughly 0.5 ps uncertainty of the equilibrium e0, which the
+bench puts at 4.27 ps. The detector's charge against the sampling error is kinked, about eight times
+steeper on the early side than on the late one, so the correction of a late sample is weak. At slow
+the burst counts no fault, but its loop runs 1.13 MHz below the trimmed oscillator-alone deck and the
+error runs to -20 ps. At fast the bench stops in its trim, because the band that the oscillator bench
+chooses runs 71 MHz low on the loop's tank loads. The free-running drift over the burst is -0.37 MHz
+at typical and 0.28 MHz at slow, against the 0.1 MHz of the plan. The burst draws 14.4 mW at slow.
 
 ![Sampling-instant error of the settle run at typical](doc/figures/lock_transient.png)
 
-The figure is drawn by `make plots` (doc/plots.py) from the settle run at typical of the sign-off run
-named above.
+![Error from e0 and Gm step in the transistor burst at typical](doc/figures/burst.png)
+
+Both figures are drawn by `make plots` (doc/plots.py) from the settle and burst runs at typical of the
+CI run named above.
 
 ## Use
 
@@ -84,17 +89,27 @@ The tests, which CI runs, are the measurement code's unit tests followed by the 
 The sign-off uses `signoff`, a tool that this project needs and does not contain (it must be on
 `PATH`, with ngspice 45, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`). A run is signed
 off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the
-pending list in `signoff/pending`, which CI prints.
+pending list in `signoff/pending`, which CI prints together with the wall time and the CPU minutes
+that the run used.
 
 One bench at one corner, while designing:
 
     make sim BENCH=osc CORNER=slow
 
+The settle and burst runs at 4.68, 4.80 and 4.92 GHz at typical are a longer sweep outside CI:
+
+    make channels
+
+Its figures go to `build/channels/results.txt`. It has not been run yet.
+
 ## Status
 
-Every analog block exists as a first-cut transistor subcircuit, and the fractional accumulator acts
-in the loop runs through d_cosim. The settle run closes the loop with a behavioural oscillator and
-divider fitted at its corner. The burst run has every block on transistors, the divider included,
-although the divider does not divide yet. The logic beyond the accumulator, the Python model, the
-refspur and ripple benches and the layout are not built yet. Every item that is not met or not built
-is listed with its reason in `signoff/pending`, which CI prints.
+Every analog block exists as a transistor subcircuit, and the fractional accumulator acts in the loop
+runs through d_cosim. The divider is a CML phase-switching divider (N = 4P + S) that counts every
+modulus of 29 to 32 in any order. The settle run closes the loop with a phase-domain behavioural
+oscillator and the behavioural divider, fitted at its corner to the transistor oscillator on the
+loop's own tank loads. The burst run has every block on transistors and starts from a settled
+oscillator at the detector's equilibrium. The logic beyond the accumulator, the Python model, the
+refspur and ripple benches and the layout are not built yet. The sign-off takes more than its budget
+of 200 CPU minutes. Every item that is not met or not built is listed with its reason in
+`signoff/pending`, which CI prints.
