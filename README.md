@@ -28,7 +28,7 @@ in `doc/failures.rst`, and the benches and their CPU cost in `doc/verification.r
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and was printed by the named bench
-of `signoff run signoff/sspll.toml` in the clean-clone CI run of 2026-12-19 (commit c516f1c), at the
+of `signoff run signoff/sspll.toml` in the clean-clone CI run of 2026-12-19 (commit c516f1c, SIGNOFF OPEN, 84 minutes and 307 CPU minutes on 8 cores), at the
 corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff,
 1.26 V, -40 C). The osc and dtc benches also run each corner at -40 and 125 C, and where two values
 are given they are at those two ends. Nothing here comes from a model, because the model is not built
@@ -42,7 +42,7 @@ yet.
 | dtc_range (ps) | dtc | at least 236 | 446.2 / 471.5 | 719.9 / 724.5 | 281.2 / 302.9 | met |
 | divider_counts, wrong output periods | mmd | 0 | 0 | 1 | 0 | unmet |
 | settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.37 | | | met |
-| settle_corners (ps) | settle | at most 3 | 1.37 | 11.97 | still running | unmet |
+| settle_corners (ps) | settle | at most 3 | 1.37 | 11.97 | 1.40 | unmet |
 | lock_typical, lock faults in the burst | burst | 0 | 1 | | | unmet |
 | lock_corners, lock faults in the burst | burst | 0 | 1 | 0 | no figure | unmet |
 | power, analog and logic supply in the burst (mW) | burst | at most 50 | 17.66 | | | met |
@@ -57,7 +57,7 @@ reset, 1.5 input periods longer than its modulus; every later period of the mixe
 The settle run starts 9.9 ps from lock at typical and settles to within 1.4 ps of the crossing in
 about 30 cycles, with a residual offset near 0.8 ps from the detector. At slow it starts 14.9 ps
 early, crosses zero after 18 cycles and then drifts late to 12 ps, where the late side of the
-detector characteristic is too weak to hold it. The fast run, the longest at 0.49 us, had not finished when this README was written.
+detector characteristic is too weak to hold it. At fast it starts 7.2 ps from lock and ends within 1.4 ps.
 
 In the burst at typical, one cycle of the ten after the step charges with the wrong sign. It lies
 2.36 ps late of the crossing, inside the roughly 0.5 ps uncertainty of the equilibrium e0, which the
