@@ -75,15 +75,16 @@ osc             64          43 300           6     113             11.3
 osc, fault      64          43 300           6     113             11.3
 dtc             115         40 400 to 41 300 6     179             17.9
 mmd             414         15 700           3     342             17.2
-settle          684         54 100 to 65 400 3     3 037           162
-burst           1 061       23 700           3     2 204           about 108
+settle          684         54 100 to 65 400 3     3 037           166
+burst           1 061       23 700           3     2 204           71
 total                                                              307
 =============== =========== ================ ===== =============== ===============
 
 The settle and burst figures are the CPU seconds that each bench printed (``cpu_s``,
 user plus system of its ngspice runs) in the clean-clone CI run of 2026-12-19. The
-burst at fast stops in its trim after a few minutes, before its main run, and is
-counted at the typical figure, which it will cost once the trim reaches the channel. The settle run took 3 037 CPU seconds at typical and
+burst at fast stops in its trim after a few minutes, before its main run, so its
+sign-off figure (ngspice's own time over all its runs, as .ci/run prints it) will grow
+by about 35 CPU minutes once the trim reaches the channel. The settle run took 3 037 CPU seconds at typical and
 2 461 at slow and 4 245 at fast, the longest at 0.49 us. The whole run took 307 CPU
 minutes and 84 minutes on 8 cores.
 
