@@ -11,17 +11,18 @@ FULL_SCALE = (1 << BITS) - 1
 PERIOD_NS = 6.4
 EDGE_NS = 0.3
 SETTLE_CYCLES = 2
-MAX_STEP_PS = 5
+MAX_STEP_PS = 10
 OSCILLATOR_PERIOD_PS = 208.3
 
-# CPU time, time points and iterations of each run. A reset clears ngspice's counters, so they are
-# printed after every tran and not only once at the end.
+CODE_SPACING = 32
+
+# running totals of CPU time, time points and iterations after every tran
 USAGE = "rusage trantime tranpoints traniter"
 
 
-def bench_codes():
-    """Every sixteenth code, the binary carries on both sides, and the ends."""
-    codes = set(range(0, FULL_SCALE + 1, 16))
+def bench_codes(spacing=CODE_SPACING):
+    """Every spacing-th code, the binary carries on both sides, and the ends."""
+    codes = set(range(0, FULL_SCALE + 1, spacing))
     for bit in range(BITS + 1):
         codes.update({(1 << bit) - 1, min(1 << bit, FULL_SCALE)})
     codes.add(FULL_SCALE)
@@ -72,15 +73,13 @@ def reference_edges(vdd):
 def code_sources():
     lines = []
     for bit in range(BITS):
-        lines.append(f".param bit_{bit}=0")
-        lines.append(f"vcode_{bit} code_source_{bit} 0 {{vdd*bit_{bit}}}")
+        lines.append(f"vcode_{bit} code_source_{bit} 0 dc 0")
         lines.append(f"xbuffer_{bit} code_{bit} code_source_{bit} vdd_bench 0 sg13g2_buf_1")
     return "\n".join(lines)
 
 
-def set_code(code):
-    lines = [f"alterparam bit_{bit}={(code >> bit) & 1}" for bit in range(BITS)]
-    return lines + ["reset"]
+def set_code(code, vdd):
+    return [f"alter vcode_{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(BITS)]
 
 
 def control(codes, vdd):
@@ -93,7 +92,7 @@ def control(codes, vdd):
     # Each run stops just after ref_d crosses, at a time interpolated from the two end codes.
     ends = [0, FULL_SCALE]
     for code in ends + [code for code in codes if code not in ends]:
-        lines += set_code(code)
+        lines += set_code(code, vdd)
         if code in ends:
             lines.append(f"tran 1p {EDGE_NS + PERIOD_NS / 2:.3f}n 0 {MAX_STEP_PS}p")
         else:
@@ -111,12 +110,11 @@ def control(codes, vdd):
     lines.append(f"let lsb = ($end_{FULL_SCALE} - $end_0) / {FULL_SCALE}")
     lines.append(f"let period_code = min(floor({OSCILLATOR_PERIOD_PS}e-12 / lsb + 0.5), {FULL_SCALE})")
     for bit in range(BITS):
-        lines.append(f"let bit = floor(period_code / {1 << bit}) % 2")
-        lines.append(f"alterparam bit_{bit} = $&bit")
+        lines.append(f"let level = {vdd} * (floor(period_code / {1 << bit}) % 2)")
+        lines.append(f"alter vcode_{bit} dc = $&level")
     lines.append(f"let stop = $end_0 + period_code * lsb + {EDGE_NS + 0.4}e-9")
     lines.append("set period_code = $&period_code")
     lines.append("set period_stop = $&stop")
-    lines.append("reset")
     lines.append(f"tran 1p $period_stop 0 {MAX_STEP_PS}p")
     lines.append(USAGE)
     lines.append(f"meas tran delay_period trig v(ref_clk) val={half} rise=1 targ v(ref_d) val={half} rise=1")
@@ -127,7 +125,7 @@ def control(codes, vdd):
     # settled one, and give the supply current over the last cycle.
     start = EDGE_NS + (SETTLE_CYCLES - 1) * PERIOD_NS
     for code in (0, FULL_SCALE):
-        lines += set_code(code)
+        lines += set_code(code, vdd)
         lines.append(f"tran 1p {start + PERIOD_NS:.3f}n 0 {MAX_STEP_PS}p")
         lines.append(USAGE)
         lines.append(f"meas tran settled_{code} trig v(ref_clk) val={half} rise={SETTLE_CYCLES} "

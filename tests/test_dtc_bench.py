@@ -126,6 +126,26 @@ def test_falling_transfer_or_missing_end_fails():
 
 # deck
 
+def test_codes_hold_both_sides_of_every_carry():
+    codes = dtc.bench_codes()
+    for bit in range(1, dtc.BITS):
+        assert (1 << bit) - 1 in codes and 1 << bit in codes
+    assert codes[0] == 0 and codes[-1] == FULL
+    assert all(code in codes for code in range(0, FULL, dtc.CODE_SPACING))
+    assert len(codes) < len(dtc.bench_codes(16))
+
+
+def test_code_sources_are_altered_without_reset():
+    lines = dtc.set_code(5, 1.2)
+    assert lines[0] == "alter vcode_0 dc=1.2"
+    assert lines[1] == "alter vcode_1 dc=0.0"
+    assert lines[2] == "alter vcode_2 dc=1.2"
+    assert all(line.endswith("dc=0.0") for line in lines[3:])
+    deck = dtc.control(dtc.bench_codes(), 1.2)
+    assert "reset" not in deck.split()
+    assert "alterparam" not in deck
+
+
 def test_every_run_prints_its_usage():
     lines = dtc.control(dtc.bench_codes(), 1.2).split("\n")
     runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
