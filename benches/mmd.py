@@ -19,16 +19,18 @@ INPUT_PERIOD = 1 / INPUT_HZ
 TANK_PEAK_V = 0.8
 TANK_SOURCE_OHM = 200
 REFERENCE_PERIOD = 6.4e-9
-RELEASE = 2.05e-9
+# The release lies at the same input phase as the former 2.05 ns, five input periods earlier.
+RELEASE = 2.05e-9 - 5 * INPUT_PERIOD
 EDGE = 50e-12
 # 30 points an input period give every period within 0.01 of an input period of a run at 50,
 # at two thirds of its cost.
 POINTS_PER_PERIOD = 30
-TAIL = 3e-9
+TAIL = 1.2e-9
 FIRST_TOLERANCE = 1.0
 
-# Moduli in the order the divider counts them, with 31 and 32 alternating in the middle.
-SEQUENCE = [30, 29, 32, 31, 32, 31, 32, 31, 29, 32, 30, 31, 31, 32, 32, 29]
+# Moduli in the order the divider counts them. After the first, every modulus of 29 to 32 is
+# counted, and 31 and 32 follow each other in all four orders.
+SEQUENCE = [30, 29, 32, 32, 31, 31, 32, 30]
 
 
 class BenchError(RuntimeError):

@@ -110,3 +110,16 @@ def test_log_without_figures_fails():
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(mmd.BenchError):
         mmd.read_edges(tmp_path / "absent.raw", 1.2)
+
+
+def test_bench_sequence_counts_every_modulus_and_each_order_of_31_and_32():
+    later = mmd.SEQUENCE[1:]
+    assert set(later) == {29, 30, 31, 32}
+    pairs = set(zip(mmd.SEQUENCE, mmd.SEQUENCE[1:]))
+    assert {(31, 32), (32, 31), (31, 31), (32, 32)} <= pairs
+
+
+def test_release_keeps_its_input_phase():
+    periods = mmd.RELEASE / mmd.INPUT_PERIOD
+    assert periods > 4
+    assert (2.05e-9 - mmd.RELEASE) / mmd.INPUT_PERIOD == pytest.approx(round((2.05e-9 - mmd.RELEASE) / mmd.INPUT_PERIOD))
