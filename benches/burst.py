@@ -1,6 +1,7 @@
 """Twelve reference cycles on transistors alone, started in lock at the loop's equilibrium, with a 10 ps
 step of the reference edge."""
 
+import math
 import resource
 import shutil
 import sys
@@ -19,50 +20,114 @@ RATIO = 30.72
 STEP = 10e-12
 LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
 IN_LOCK = 2                 # cycles before the step
-CORRECTION = 10             # cycles after it
+CORRECTION = 10             # cycles after it, the last one's sample and Gm pulse ending the run
 TIME_STEP = 4e-12
-TAIL = 2e-9                 # after the last edge: its sample, Gm pulse and the averaging window
 TRIM_TOLERANCE = 0.1e6
-TIMING_RUNS = 4
+TIMING_RUNS = 3
 EARLIEST_EDGE = 0.3e-9      # after the reference source's ramp from its mean
-HOLD_LAG = 30e-12           # hold edge after the crossing whose voltage the sampler holds, at typical
-DRIFT_PERIODS = 2           # whole reference periods at each end of the burst for the drift
+HOLD_LAG = 20e-12           # hold edge after the crossing whose voltage the sampler holds, 14 to 24 ps
+TAIL = 2e-9                 # after the last probe edge: its sample, Gm pulse and the averaging window
+END_MARGIN = 0.3e-9         # after the last Gm pulse and its averaging window
 # Sampling errors that the equilibrium run sets, in this order. The late ones come first, because
 # the Gm's net charge at the crossing pushes vtune up and each later sample lands about 2 ps
 # earlier than placed (slow corner), and e0 lies late of the crossing at typical and slow.
 PROBES = (4e-12, 8e-12, 12e-12, 16e-12, 0.0, -6e-12)
 # Track only: edge 0's hold has ended and the lock edge's has not begun.
 EARLY = (4e-9, loop.FIRST_EDGE + LOCK_EDGE * loop.T_REF - 0.1e-9)
-
-
-def period_frequency(data, start, periods):
-    """Frequency over whole reference periods from start, so the sampler's load step each period
-    averages out."""
-    return measure.phase_frequency(data.time, data["coil_p"], start, start + periods * loop.T_REF,
-                                   negative=data["coil_n"])
-
-
-def last_frequency(data, periods=3):
-    return period_frequency(data, data.time[-1] - 0.5e-9 - periods * loop.T_REF, periods)
+# free runs of the start: the early window's frequency, the onset alone, or the frequency over the
+# lock edge's period, which places the drift run's samples
+SHORT_STOP = EARLY[1] + 0.5e-9
+ONSET_STOP = loop.ONSET[1] + 0.2e-9
+PERIOD = (loop.FIRST_EDGE + LOCK_EDGE * loop.T_REF, loop.FIRST_EDGE + (LOCK_EDGE + 1) * loop.T_REF)
+GUIDE_STOP = PERIOD[1] + 0.3e-9
 
 
 def early_frequency(data):
     return measure.phase_frequency(data.time, data["coil_p"], *EARLY, negative=data["coil_n"])
 
 
-def free_trim(corner, channel, band, vtune, points, t_stop):
-    """vtune near the channel on the free oscillator, the start at which it has settled, and its
-    run over the burst's length.
+def short_run(corner, name, band, vtune, stop, start=None):
+    data, watched = loop.free_run(corner, name, band=band, vtune=vtune, stop=stop, step=TIME_STEP, start=start)
+    window = PERIOD if stop >= PERIOD[1] else EARLY if stop >= EARLY[1] else loop.ONSET
+    return loop.onset_state(data, watched, window)
 
-    The first run starts from the operating point and gives each coupling node's step at the
-    onset, and the second starts the nodes so that they sit on their bias from the kick on.
+
+def free_start(corner, channel, band, vtune, slope):
+    """Band, start and vtune of the free oscillator near the channel on the loop's tank loads, and
+    the last start run, which places the drift run's samples.
+
+    Each band is tried by one short run from the operating point. Two more at the vtune that the
+    band needs, the first from the operating point and the second from the onset step that it
+    showed, give each coupling node's onset against its start, and the secant through them puts
+    the onset on the bias. A third from there measures the frequency that the drift run will
+    have, to about 0.1 MHz, and gives the start one more step along the same gain. The onset
+    hardly depends on vtune (within 1 mV for 35 mV at the fast corner), so the start serves every
+    later run.
     """
-    first = loop.free_oscillator(corner, "burst_free0", band=band, vtune=vtune, step=TIME_STEP)
-    start = loop.coupling_start(first.initial, first)
-    vtune += (channel.f_vco - first.frequency) / loop.kvco(points, vtune)
-    free = loop.free_oscillator(corner, "burst_free1", band=band, vtune=vtune, step=TIME_STEP, stop=t_stop,
-                                start=start)
-    return vtune, start, free
+    def frequency_at(trial):
+        state = short_run(corner, f"burst_band{trial}", trial, vtune, SHORT_STOP)
+        return state.frequency, state
+
+    band, tuned, _ = loop.free_band(channel, band, vtune, slope, frequency_at)
+    first = short_run(corner, "burst_onset0", band, tuned, ONSET_STOP)
+    second = short_run(corner, "burst_onset1", band, tuned, ONSET_STOP, start=loop.coupling_start(first.initial, first))
+    nodes, gains = loop.coupling_secant(first.initial, first, second)
+    guide = short_run(corner, "burst_onset2", band, tuned, GUIDE_STOP, start=nodes)
+    nodes = {node: value + (first.initial[node] - guide.onset[node]) / gains[node] for node, value in nodes.items()}
+    return band, nodes, tuned, guide
+
+
+def drift_gates(guide, count, vdd):
+    """Hold drivers' gate edges that put every sample of the free run at one tank phase, as the DTC
+    does in the loop: each edge on the first crossing after its reference edge of a tank at the
+    guide run's frequency, the lock edge's hold HOLD_LAG after a rising crossing of the guide.
+
+    The sampler's dummy releases near a peak, where its held charge follows the phase, so a
+    phase that walks by 2 ps a period moves the frequency by about 0.5 MHz over the burst (fast
+    corner). The guide's frequency keeps the walk small.
+    """
+    data, frequency = guide.data, guide.frequency
+    lock_edge = loop.reference_edges(LOCK_EDGE + 1)[-1]
+    delay = hold_edges(data, vdd, [lock_edge])[0] - lock_edge
+    zeros = rising_zeros(data)
+    base = zeros[zeros + HOLD_LAG - delay >= lock_edge][0] + HOLD_LAG - delay
+    return [base + math.ceil((edge - base) * frequency - 1e-6) / frequency for edge in loop.reference_edges(count)]
+
+
+def period_frequencies(time, tank_p, tank_n, starts):
+    """Frequency over each interval between consecutive starts, and the interval's middle."""
+    starts = numpy.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size < 3:
+        raise loop.BenchError(f"{starts.size} period starts, at least 3 needed")
+    if numpy.any(numpy.diff(starts) <= 0):
+        raise loop.BenchError("the period starts are not in order")
+    frequencies = numpy.array([measure.phase_frequency(time, tank_p, a, b, negative=tank_n)
+                               for a, b in zip(starts, starts[1:])])
+    return (starts[1:] + starts[:-1]) / 2, frequencies
+
+
+def free_drift(time, tank_p, tank_n, starts):
+    """Change of frequency from the first period to the last along the least-squares line through
+    every period's own frequency, and the mean frequency.
+
+    Each period holds one sample at the same tank phase, so the sampler's kick is alike in all
+    of them and the line follows only the oscillator's own drift.
+    """
+    middles, frequencies = period_frequencies(time, tank_p, tank_n, starts)
+    slope = numpy.polyfit(middles - middles[0], frequencies, 1)[0]
+    return float(slope * (middles[-1] - middles[0])), float(frequencies.mean())
+
+
+class Drift:
+    """The free oscillator over the burst's length, every sample at the lock's tank phase."""
+
+    def __init__(self, corner, band, vtune, start, guide, count, t_stop):
+        gates = drift_gates(guide, count, corner.vdd)
+        self.data, _ = loop.free_run(corner, "burst_drift", band=band, vtune=vtune, stop=t_stop, step=TIME_STEP,
+                                     start=start, gates=gates)
+        holds = hold_edges(self.data, corner.vdd, gates[LOCK_EDGE:])
+        self.drift, self.frequency = free_drift(self.data.time, self.data["coil_p"], self.data["coil_n"], holds)
+        self.early = early_frequency(self.data)
 
 
 def rising_zeros(data):
@@ -93,13 +158,20 @@ class Timing:
         source = measure.crossings(data.time, data["ref_in"], vdd / 2, "rising", minimum=LOCK_EDGE + 1)[LOCK_EDGE]
         driven = measure.crossings(data.time, data["ref_d"], vdd / 2, "rising", minimum=LOCK_EDGE + 1)[LOCK_EDGE]
         self.hold = hold_edges(data, vdd, [edges[LOCK_EDGE]])[0]
-        self.instant = instants(data, [self.hold])[0]
+        # A sample held beyond the tank's swing near a peak has no effective instant.
+        try:
+            self.instant = instants(data, [self.hold])[0]
+        except measure.MeasureError:
+            self.instant = numpy.nan
         self.held = float(numpy.interp(self.hold + loop.READ_DELAY, data.time, data["xpll.vs_p"] - data["xpll.vs_n"]))
         self.zeros = rising_zeros(data)
         self.buffer_delay = driven - source
         self.aperture = self.instant - driven
-        self.crossing = self.zeros[numpy.argmin(numpy.abs(self.zeros - self.instant))]
+        nearest_to = self.instant if numpy.isfinite(self.instant) else self.hold - HOLD_LAG
+        self.crossing = self.zeros[numpy.argmin(numpy.abs(self.zeros - nearest_to))]
         self.early = early_frequency(data)
+        tank = (data["coil_p"] - data["coil_n"])[(data.time > EARLY[0]) & (data.time < EARLY[1])]
+        self.amplitude = float(tank.max() - tank.min()) / 2
 
 
 def timing_run(corner, name, band, vtune, start, lock_edge):
@@ -110,7 +182,7 @@ def timing_run(corner, name, band, vtune, start, lock_edge):
     return Timing(data, edges, corner.vdd)
 
 
-def detector_trim(corner, channel, band, vtune, start, free, points):
+def detector_trim(corner, channel, band, vtune, start, free, slope):
     """vtune that puts the oscillator on the channel with the detector's own tank load, and the
     timing run there with the lock edge's sample on a rising crossing.
 
@@ -118,33 +190,34 @@ def detector_trim(corner, channel, band, vtune, start, free, points):
     megahertz, so the short timing runs measure that shift on the early window, where both decks
     only track, and the settled frequency is the free run's plus the shift. The first timing run
     samples wherever the nominal edge falls. The second puts the hold edge HOLD_LAG after a rising
-    crossing, and the later ones move the edge by the secant of the held voltage against the
-    edge, towards zero. The effective instant is no guide away from the crossing: the sampler's
-    track bandwidth lags and shrinks the held voltage (at the slow corner the held minimum comes
-    with the hold edge 16 ps before the crossing), so near a peak the nearest crossing of the
-    held level can lie on the wrong side.
+    crossing. The later ones move the edge by the effective instant's error once the held voltage
+    is under half the tank's amplitude, and otherwise by the secant of the held voltage
+    against the edge, towards zero. The effective instant is no guide away from the crossing: the
+    sampler's track bandwidth lags and shrinks the held voltage (at the slow corner the held
+    minimum comes with the hold edge 16 ps before the crossing), so near a peak the nearest
+    crossing of the held level can lie on the wrong side.
     """
-    free_early = early_frequency(free.data)
-    settled = last_frequency(free.data)
     timing = timing_run(corner, "burst_timing0", band, vtune, start, loop.reference_edges(LOCK_EDGE + 1)[-1])
     for run in range(1, TIMING_RUNS + 2):
-        frequency = settled + timing.early - free_early
+        frequency = free.frequency + timing.early - free.early
         error = frequency - channel.f_vco
         if run > 1 and abs(error) <= TRIM_TOLERANCE and abs(timing.instant - timing.crossing) < 2e-12:
             return vtune, timing, frequency
         if run > TIMING_RUNS:
             break
-        vtune -= error / loop.kvco(points, vtune)
+        vtune -= error / slope
         edge = timing.edges[LOCK_EDGE]
         if run == 1:
             # the kick starts both runs alike, so crossings scale with the period
             crossing = timing.zeros[numpy.argmin(numpy.abs(timing.zeros - (timing.hold - HOLD_LAG)))]
             edge += crossing * frequency / channel.f_vco + HOLD_LAG - timing.hold
+        elif abs(timing.held) < timing.amplitude / 2:
+            edge -= float(numpy.clip(timing.instant - timing.crossing, -HOLD_LAG, HOLD_LAG))
         else:
-            slope = (timing.held - previous.held) / (edge - previous.edges[LOCK_EDGE])
-            if not slope > 0:
-                raise loop.BenchError(f"the held voltage does not rise with the lock edge ({slope * 1e-12:.4f} V/ps)")
-            edge -= float(numpy.clip(timing.held / slope, -HOLD_LAG, HOLD_LAG))
+            slope_held = (timing.held - previous.held) / (edge - previous.edges[LOCK_EDGE])
+            if not slope_held > 0:
+                raise loop.BenchError(f"the held voltage does not rise with the lock edge ({slope_held * 1e-12:.4f} V/ps)")
+            edge -= float(numpy.clip(timing.held / slope_held, -HOLD_LAG, HOLD_LAG))
         previous = timing
         timing = timing_run(corner, f"burst_timing{run}", band, vtune, start, edge)
     raise loop.BenchError(f"the oscillator with the detector is {error / 1e6:.3f} MHz off the channel, or its "
@@ -178,14 +251,14 @@ def equilibrium_run(corner, band, vtune, start, frequency, timing):
     found = instants(data, hold_edges(data, corner.vdd, edges[LOCK_EDGE:]))
     crossings = rising_zeros(data)
     errors = numpy.array([t - crossings[numpy.argmin(numpy.abs(crossings - t))] for t in found])
-    charges, _ = gm_pulse_charges(data, corner.vdd, found, 1 / frequency)
+    charges, width = gm_pulse_charges(data, corner.vdd, found, 1 / frequency)
     (corner.dir / "burst_equilibrium.txt").write_text(
         "".join(f"{e * 1e12:.3f} {q * 1e3:.4f}\n" for e, q in zip(errors, charges)))
     order = numpy.argsort(errors)
     late, early = order[charges[order] < 0], order[charges[order] > 0]
     chosen = numpy.concatenate([early[-2:], late[:2]])
     e0, slope = measure.equilibrium(errors[chosen], charges[chosen])
-    return e0, slope, errors
+    return e0, slope, errors, width
 
 
 def gm_pulse_charges(data, vdd, after, t_vco):
@@ -223,21 +296,21 @@ def main():
 
     # presets at this corner
     band, vtune, points = loop.presets(corner, channel)
-    lsb, delay_0 = loop.dtc_lsb(corner)
+    slope = loop.kvco(points, vtune)
+    lsb, delay_0 = loop.reference_lsb(corner, TIME_STEP)
     gain = round(4 * channel.t_vco / lsb)
-    last = LOCK_EDGE + IN_LOCK + CORRECTION
+    last = LOCK_EDGE + IN_LOCK + CORRECTION - 1
     # the last sample follows its edge by the reference path's delay at up to one period's code
     reach = delay_0 + channel.t_vco + 0.5e-9
     t_stop = loop.reference_edges(last + 1, step_at=LOCK_EDGE + IN_LOCK, step=STEP)[-1] + reach + TAIL
 
-    # free oscillator: trim, start and drift over the burst's length
-    vtune, start, free = free_trim(corner, channel, band, vtune, points, t_stop)
-    first = period_frequency(free.data, loop.reference_edges(LOCK_EDGE + 1)[-1], DRIFT_PERIODS)
-    drift = period_frequency(free.data, t_stop - 0.5e-9 - DRIFT_PERIODS * loop.T_REF, DRIFT_PERIODS) - first
+    # free oscillator: band, start and drift over the burst's length
+    band, start, vtune, guide = free_start(corner, channel, band, vtune, slope)
+    free = Drift(corner, band, vtune, start, guide, last + 1, t_stop)
 
     # detector's tank load, lock sample and equilibrium at this corner
-    vtune, timing, f_free = detector_trim(corner, channel, band, vtune, start, free, points)
-    e0, slope, probe_errors = equilibrium_run(corner, band, vtune, start, f_free, timing)
+    vtune, timing, f_free = detector_trim(corner, channel, band, vtune, start, free, slope)
+    e0, gm_slope, probe_errors, width = equilibrium_run(corner, band, vtune, start, f_free, timing)
 
     # burst edges: the lock edge's sample at e0
     # The loop's reference reaches ref_d through the receiver and the DTC at the accumulator's
@@ -258,21 +331,25 @@ def main():
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top,
                   step=TIME_STEP, start=start)
     edges = loop.reference_edges(LOCK_EDGE + 1, shift)
+    # the run ends once the predicted hold edge has passed by 40 ps and a few tank periods
+    predicted = edges[-1] + delay + timing.hold - (timing.instant - timing.aperture)
     deck = corner.dir / "burst_align.sp"
     raw = loop.loop_deck(corner, deck, title="Transistor loop up to the lock sample", edges=edges,
-                         t_stop=edges[-1] + reach + 0.5e-9, gm_on=edges[LOCK_EDGE] - 1e-9, **common)
+                         t_stop=predicted + 0.3e-9, gm_on=edges[LOCK_EDGE] - 1e-9, **common)
     loop.ngspice(deck, deck.with_suffix(".log"))
     align = read_raw(raw)
     hold = hold_edges(align, corner.vdd, [edges[LOCK_EDGE]])[0]
+    hold_delay = hold - edges[LOCK_EDGE] - lsb * dtc_code(channel, gain, LOCK_EDGE)
     zeros = rising_zeros(align)
     lag = timing.hold - timing.crossing
     shift += zeros[numpy.argmin(numpy.abs(zeros - (hold - lag)))] + lag + e0 - hold
     if loop.FIRST_EDGE + shift < EARLIEST_EDGE:
         shift += 1 / f_free
 
-    # burst: in lock, the step, then the correction
+    # burst: in lock, the step, then the correction, up to the end of the last Gm pulse's window
     edges = loop.reference_edges(last + 1, shift, step_at=LOCK_EDGE + IN_LOCK, step=STEP)
-    t_stop = edges[-1] + reach + TAIL
+    t_stop = (edges[-1] + hold_delay + lsb * dtc_code(channel, gain, last) + width + channel.t_vco
+              + END_MARGIN)
     gm_on = edges[LOCK_EDGE] - 1e-9
     deck = corner.dir / "burst.sp"
     raw = loop.loop_deck(corner, deck, title="Transistor burst with a 10 ps reference step", edges=edges,
@@ -302,10 +379,10 @@ def main():
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"dtc_gain = {gain}")
     print(f"free_mhz = {f_free / 1e6:.3f}")
-    print(f"drift_mhz = {drift / 1e6:.3f}")
+    print(f"drift_mhz = {free.drift / 1e6:.3f}")
     print(f"start_error_mhz = {start_error / 1e6:.3f}")
     print(f"e0_ps = {e0 * 1e12:.3f}")
-    print(f"gm_slope_mv_per_ps = {slope * 1e-9:.4f}")
+    print(f"gm_slope_mv_per_ps = {gm_slope * 1e-9:.4f}")
     print(f"probe_span_ps = {probe_errors.min() * 1e12:.2f} to {probe_errors.max() * 1e12:.2f}")
     print(f"start_error_ps = {(result.errors[0] - e0) * 1e12:.3f}")
     print(f"step_error_ps = {(result.errors[IN_LOCK] - e0) * 1e12:.3f}")

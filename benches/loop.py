@@ -128,6 +128,25 @@ def presets(corner, channel):
     raise last
 
 
+def free_band(channel, band, vtune, slope, frequency_at, tries=4):
+    """Band at which the free oscillator reaches the channel inside the vtune window, the vtune it
+    needs there, and the run that showed it.
+
+    frequency_at(band) runs the oscillator alone on the loop's tank loads at vtune and returns its
+    frequency and the run. The oscillator bench's loads differ from the loop's, by 20 to 70 MHz
+    over the corners, so the band steps here as the sequencer would once vtune leaves its window.
+    """
+    for _ in range(tries):
+        frequency, run = frequency_at(band)
+        target = vtune + (channel.f_vco - frequency) / slope
+        if VTUNE_WINDOW[0] <= target <= VTUNE_WINDOW[1]:
+            return band, target, run
+        band += -1 if target > VTUNE_WINDOW[1] else 1
+        if not 0 <= band <= 31:
+            raise BenchError("no band of the free oscillator reaches the channel")
+    raise BenchError(f"the free oscillator is off the channel after {tries} bands")
+
+
 # free-running oscillator
 
 # The top level that the free-running decks cut down; a bench may point it at its own copy.
@@ -240,6 +259,30 @@ def coupling_start(bias, state):
     return {node: state.initial[node] + bias[node] - state.onset[node] for node in bias}
 
 
+def coupling_secant(bias, first, second, slow=(0.7, 1.5)):
+    """Starts that put each slow coupling node's onset mean on its bias, from two runs that started
+    it at different voltages, and each node's onset gain (onset change per volt of start).
+
+    The varactor gates' onset step grows with their start, so the one correction of
+    coupling_start leaves a few millivolts, which then relax over 30 to 50 ns. A node whose gain
+    lies outside slow has mostly relaxed within the onset window, and keeps that correction
+    with a gain of 1.
+    """
+    missing = set(bias) - (set(first.initial or {}) & set(first.onset or {})
+                           & set(second.initial or {}) & set(second.onset or {}))
+    if missing:
+        raise BenchError(f"no start or onset value for {', '.join(sorted(missing))}")
+    start, gains = {}, {}
+    for node in bias:
+        moved = second.initial[node] - first.initial[node]
+        gain = (second.onset[node] - first.onset[node]) / moved if abs(moved) > 1e-4 else 0.0
+        if not slow[0] <= gain <= slow[1]:
+            gain = 1.0
+        start[node] = second.initial[node] + (bias[node] - second.onset[node]) / gain
+        gains[node] = gain
+    return start, gains
+
+
 def coupling_ic(nodes):
     """.ic lines that start the coupling capacitors at a settled state's means.
 
@@ -296,13 +339,14 @@ def free_top(corner, core="vco", detector=False):
 
 
 def free_run(corner, name, *, band, vtune, stop, core="vco", includes=(), step=4e-12, start=None, edges=None,
-             gm_on=None, trim=2):
+             gm_on=None, trim=2, gates=None):
     """One run of the oscillator alone with the tank loads of the loop, kicked as the loop deck is.
 
     start, node voltages at time zero (see coupling_start), sets the coupling capacitors' charge.
     With edges, the run holds the detector on transistors (pulser, Gm and slicer), its reference
     edges at those times into the pulser through a kit buffer as the DTC drives it, and the Gm
-    enabled from gm_on. Returns the run's data and the coupling nodes it probed.
+    enabled from gm_on. Without them, the hold drivers' gate rises at each time of gates, by
+    default the reference edges. Returns the run's data and the coupling nodes it probed.
     """
     from sspll.raw import read_raw
 
@@ -328,8 +372,10 @@ xref_drive ref_d ref_in vdd 0 sg13g2_buf_4
 vgm_en gm_en 0 pwl({level_pwl([(0, 0), (gm_on if gm_on is not None else 2 * stop, 1)], vdd)})
 csign sign 0 {LOGIC_INPUT_LOAD:.3g}"""
     else:
+        if gates is None:
+            gates = reference_edges(int((stop - FIRST_EDGE) / T_REF) + 1)
         events = [(0.0, 0)]
-        for edge in reference_edges(int((stop - FIRST_EDGE) / T_REF) + 1):
+        for edge in gates:
             events += [(edge, 1), (edge + HOLD_WIDTH, 0)]
         sample = f"vgate gate_src 0 pwl({level_pwl(events, vdd)})\nrgate gate_src gate_in {REF_IMPEDANCE}"
     probes = " ".join(f"v({p})" for p in ["coil_p", "coil_n", "vtune", "xpll.hold", "xpll.vs_p", "xpll.vs_n", *watched,
@@ -375,6 +421,23 @@ rusage all
 """)
     ngspice(deck, deck.with_suffix(".log"))
     return read_raw(raw), watched
+
+
+def onset_state(data, watched, window):
+    """Frequency of one free run over window, and its coupling nodes at time zero and over the onset."""
+    from sspll import measure
+
+    frequency = measure.phase_frequency(data.time, data["coil_p"], *window, negative=data["coil_n"])
+    state = OscillatorState(frequency, 0.0, 0.0, {}, data=data)
+    state.initial = {node: float(data[node][0]) for node in watched}
+    # The coupling nodes carry the tank's swing, so the onset means span whole tank cycles. The
+    # 19.2 cycles of the onset window itself read up to 4 mV off, opposite on the two sides.
+    zeros = measure.crossings(data.time, data["coil_p"], 0.0, "rising", negative=data["coil_n"], minimum=2)
+    cycles = zeros[(zeros >= ONSET[0]) & (zeros <= ONSET[1])]
+    if cycles.size < 2:
+        raise BenchError(f"{cycles.size} rising tank crossings in the onset window, 2 needed")
+    state.onset = {node: measure.window_mean(data.time, data[node], cycles[0], cycles[-1], node) for node in watched}
+    return state
 
 
 def free_oscillator(corner, name, *, band, vtune, core="vco", includes=(), step=4e-12, stop=60e-9,
@@ -593,6 +656,56 @@ echo "delay_ps = $&delay_ps"
         raise BenchError(f"DTC delay does not rise with the code: {delays}")
     return lsb, delays[0]
 
+
+def reference_lsb(corner, step, codes=(0, 512)):
+    """dtc_lsb in one deck at the loop's own time step, each code a transient of its own."""
+    vdd = corner.vdd
+    t_stop = 3 * T_REF + 1e-9
+    runs = []
+    for code in codes:
+        runs += [f"alter vcode_{i} dc={vdd if code >> i & 1 else 0}" for i in range(DTC_BITS)]
+        runs += [f"tran {step:.3g} {t_stop:.6g} 0 {step:.3g}",
+                 f"meas tran tref when v(ref_in)={vdd / 2} rise=3",
+                 f"meas tran tdtc when v(ref_d)={vdd / 2} rise=1 from=tref",
+                 f"let delay_{code}_ps = (tdtc-tref)*1e12",
+                 f"echo \"delay_{code}_ps = $&delay_{code}_ps\"",
+                 # A failed meas keeps the last value, so the run's plot goes before the next.
+                 "destroy all"]
+    deck = corner.dir / "reference_lsb.sp"
+    deck.write_text(f"""DTC gain at two codes
+.include {corner.header}
+.include {corner.netlist}
+.include {STDCELLS}
+vdd vdd 0 {vdd}
+* Newton from the initial guess fails here at the slow corner, so the operating point starts from
+* gmin stepping.
+.option noopiter
+vsrc ref_src 0 pwl({reference_pwl(reference_edges(3), t_stop, vdd)})
+rsrc ref_src ref_in {REF_IMPEDANCE}
+xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
+{chr(10).join(f"vcode_{i} code_{i} 0 0" for i in range(DTC_BITS))}
+{chr(10).join(f"xbuf_{i} code_{i}_a code_{i} vdd 0 sg13g2_buf_2" for i in range(DTC_BITS))}
+xdtc ref_clk {" ".join(f"code_{i}_a" for i in reversed(range(DTC_BITS)))} ref_d ib_dtc vdd 0 dtc
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
+xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
+* bias outputs that this bench does not use, loaded by their diodes
+{chr(10).join(f"xload_{n} ib_{n} ib_{n} 0 0 sg13_lv_nmos w=2u l=1u" for n in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon"))}
+.control
+set num_threads=1
+{chr(10).join(runs)}
+rusage all
+.endc
+.end
+""")
+    text = ngspice(deck, deck.with_suffix(".log"))
+    figures = read_figures(text, [f"delay_{code}_ps" for code in codes])
+    delays = [figures[f"delay_{code}_ps"] * 1e-12 for code in codes]
+    if not all(0 < delay < T_REF / 2 for delay in delays):
+        raise BenchError(f"reference path delays {delays} lie outside 0 to half a reference period")
+    lsb = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
+    if not lsb > 0:
+        raise BenchError(f"DTC delay does not rise with the code: {delays}")
+    return lsb, delays[0]
 
 # loop deck
 

@@ -131,3 +131,104 @@ def test_coupling_start_moves_each_node_by_its_onset_step():
     with pytest.raises(loop.BenchError, match="no start or onset value for plate"):
         loop.coupling_start({"gate": 1.2, "plate": 0.0},
                             loop.OscillatorState(4.8e9, 1.0, 0.0, {}, initial={"gate": 1.2}, onset={"gate": 1.1}))
+
+
+# band and start of the free oscillator
+
+def test_free_band_steps_towards_the_channel():
+    # 30 MHz a band, faster at lower bands, 150 MHz/V: band 7 runs 71 MHz low at 0.58 V
+    channel = loop.Channel(30.72)
+    runs = []
+
+    def frequency_at(band):
+        runs.append(band)
+        return channel.f_vco - 71e6 + (7 - band) * 30e6, f"run{band}"
+
+    band, target, run = loop.free_band(channel, 7, 0.58, 150e6, frequency_at)
+    assert runs == [7, 6, 5]
+    assert (band, run) == (5, "run5")
+    assert target == pytest.approx(0.58 + 11e6 / 150e6)
+
+
+def test_free_band_steps_up_when_fast_and_stops_at_the_tries():
+    channel = loop.Channel(30.72)
+    band, target, _ = loop.free_band(channel, 9, 0.6, 150e6,
+                                     lambda band: (channel.f_vco + 60e6 - (band - 9) * 30e6, None))
+    assert band == 10 and target == pytest.approx(0.6 - 30e6 / 150e6)
+    with pytest.raises(loop.BenchError, match="after 2 bands"):
+        loop.free_band(channel, 9, 0.6, 150e6, lambda band: (channel.f_vco + 1e9, None), tries=2)
+    with pytest.raises(loop.BenchError, match="no band"):
+        loop.free_band(channel, 31, 0.6, 150e6, lambda band: (channel.f_vco + 1e9, None))
+
+
+def onset(initial, steps):
+    return loop.OscillatorState(4.8e9, 1.0, 0.0, {}, initial=initial,
+                                onset={node: initial[node] + steps[node] for node in initial})
+
+
+def test_coupling_secant_puts_a_growing_step_on_the_bias():
+    # the gate's step grows by 0.15 of its start, so the onset moves by 0.85 of it; the plate has
+    # relaxed within the onset window and keeps the plain correction
+    bias = {"gate": 1.2, "plate": 0.0}
+    first = onset(bias, {"gate": -0.058, "plate": -0.011})
+    second = onset({"gate": 1.258, "plate": 0.011}, {"gate": -0.058 - 0.15 * 0.058, "plate": -0.020})
+    start, gains = loop.coupling_secant(bias, first, second)
+    assert gains == pytest.approx({"gate": 0.85, "plate": 1.0})
+    # the start whose onset lands on the bias: 1.2 + 0.058 / 0.85
+    assert start["gate"] == pytest.approx(1.2 + 0.058 / 0.85, abs=1e-9)
+    assert start["plate"] == pytest.approx(0.011 + 0.009, abs=1e-9)
+    with pytest.raises(loop.BenchError, match="no start or onset value for plate"):
+        loop.coupling_secant(bias, first, onset({"gate": 1.258}, {"gate": -0.06}))
+
+
+class Record(dict):
+    def __init__(self, time, **signals):
+        super().__init__(signals)
+        self.time = time
+
+
+def test_drift_gates_hold_one_tank_phase_after_each_edge():
+    import burst
+
+    # tank at 4.7987 GHz, its rising crossings at 30 ps plus whole periods; hold 50 ps after each gate
+    frequency, delay = 4.7987e9, 50e-12
+    time = numpy.arange(0, 16e-9, 1e-12)
+    tank = numpy.sin(2 * numpy.pi * frequency * (time - 30e-12))
+    hold = numpy.zeros_like(time)
+    for edge in loop.reference_edges(3):
+        hold[(time >= edge + delay) & (time < edge + delay + 1.3e-9)] = 1.2
+    guide = loop.OscillatorState(frequency, 1.0, 0.0, {}, data=Record(time, coil_p=tank / 2, coil_n=-tank / 2,
+                                                                       **{"xpll.hold": hold}))
+    gates = numpy.array(burst.drift_gates(guide, 13, 1.2))
+    edges = numpy.array(loop.reference_edges(13))
+    assert numpy.all(gates >= edges) and numpy.all(gates < edges + 1 / frequency)
+    phases = ((gates + delay - 30e-12) * frequency) % 1
+    assert numpy.allclose(phases, burst.HOLD_LAG * frequency, atol=3e-3)
+
+
+def test_free_drift_of_a_known_chirp_in_both_directions():
+    import burst
+
+    starts = loop.reference_edges(13)
+    for slope in (0.01e6 / 1e-9, -0.01e6 / 1e-9):
+        time, tank_p, tank_n = chirp(stop=90e-9, points=400001, slope=slope)
+        drift, mean = burst.free_drift(time, tank_p, tank_n, starts)
+        span = (starts[-1] + starts[-2]) / 2 - (starts[1] + starts[0]) / 2
+        assert drift == pytest.approx(slope * span, rel=0.01)
+        middle = (starts[0] + starts[-1]) / 2
+        assert mean == pytest.approx(4.8e9 + slope * middle, abs=0.01e6)
+    # a mean offset alone is no drift, and the tank's sides may be swapped
+    time, tank_p, tank_n = chirp(stop=90e-9, points=400001, slope=0.0)
+    assert burst.free_drift(time, tank_n, tank_p, starts)[0] == pytest.approx(0.0, abs=1e3)
+
+
+def test_free_drift_needs_ordered_periods_inside_the_run():
+    import burst
+
+    time, tank_p, tank_n = chirp(stop=90e-9, points=400001)
+    with pytest.raises(loop.BenchError, match="at least 3"):
+        burst.free_drift(time, tank_p, tank_n, [10e-9, 20e-9])
+    with pytest.raises(loop.BenchError, match="not in order"):
+        burst.free_drift(time, tank_p, tank_n, [10e-9, 30e-9, 20e-9])
+    with pytest.raises(burst.measure.MeasureError, match="not inside"):
+        burst.free_drift(time, tank_p, tank_n, [10e-9, 50e-9, 95e-9])
