@@ -19,7 +19,8 @@ INPUT_PERIOD = 1 / INPUT_HZ
 TANK_PEAK_V = 0.8
 TANK_SOURCE_OHM = 200
 REFERENCE_PERIOD = 6.4e-9
-# The release lies at the same input phase as the former 2.05 ns, five input periods earlier.
+# rst falls about six input periods in, as a high half of the divider's input clock ends at the slow
+# corner. The first period depends on this phase (see the design failures).
 RELEASE = 2.05e-9 - 5 * INPUT_PERIOD
 EDGE = 50e-12
 # 30 points an input period give every period within 0.01 of an input period of a run at 50,

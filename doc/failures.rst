@@ -104,6 +104,15 @@ Varactor model too slow for the loop runs
    corner (Kvco at the lock point moved from 102 to 131 MHz/V to 136 to
    150 MHz/V).
 
+Shorter measurement window
+   To cut the oscillator bench's cost, its frequencies were read over 1.0 to
+   2.0 ns in place of 1.25 to 2.5 ns. At 125 C (typical, schematic) every
+   band stayed within 0.04 % and the overlap within 0.1 %, but at -40 C the
+   tank was still settling: fmin moved by -0.11 %, the overlap from 66.78 to
+   67.32 % and Kvco from 149.2 to 144.9 MHz/V. Every shorter window tried
+   (ending at 2.25 or 2.3 ns) moved the -40 C overlap by 0.4 % or more, so
+   the bench keeps its window.
+
 Reference path
 --------------
 
@@ -158,6 +167,27 @@ Steering gap
    Both steering switches were open at the crossover and kicked the mirror
    gates. The steering now closes the vtune switch before it opens the dump
    switch.
+
+Detector at the tank's own common mode
+   The detector bench drove its tank at a 0.6 V common mode, but the
+   transistor tank sits at 0.455 V, and the held samples near its crossing
+   at about 0.37 V once the switches' charge is in. There the NMOS pair of
+   the Gm left its tails in triode (sources at 20 to 40 mV). In the burst's
+   equilibrium run at typical (schematic) a +168 mV sample gave -0.8 fC and
+   a -164 mV one +8.1 fC, so the detector characteristic was kinked
+   eightfold at its zero and the one lock fault at typical sat inside the
+   uncertainty of e0. The NMOS slicer decided wrongly at 3 mV below 0.45 V.
+   Both now have PMOS input pairs, which hold 95 uS from 0.25 to 0.55 V, and
+   the bench drives its tank at 0.455 V. On that bench the charge is now
+   linear within 10 % over plus and minus 6 ps, with a 1.5 fC offset at
+   typical.
+
+Gm pulse during the Gm's recovery
+   The Gm pulse began 2 ps after the hold edge, while the Gm was still
+   recovering from the tank's full swing in track, and lost about a fifth
+   of its charge. Two 40 fF loads on the pulser's start chain now hold the
+   pulse off for 0.33 ns at typical (0.5 ns at slow), and the hold lasts
+   1.58 ns.
 
 Frequency-locked loop
 ---------------------
@@ -260,6 +290,59 @@ First period too long at the slow corner (open)
    Three starting states were tried: phase i (about three input periods
    late at typical), phase q (1.1, 1.6 and 2.5 late at fast, typical and
    slow) and phase i with the output held low (0.1, 0.6 and 1.5 late).
+
+First period against the release phase (open)
+   The bench releases rst as a high half of the divider's input ends at the
+   slow corner, where the first divide-by-2 only just starts, and the first
+   rise of phase i then comes about one input period late. Runs of three
+   moduli (30, 29, 32) with the release moved later by fractions of an input
+   period gave these first periods less their modulus (schematic, three
+   moduli per run):
+
+   ======== ======= ======= ======= ======= ======= =======
+   corner   -0.1    0       0.1     0.25    0.5     0.75
+   ======== ======= ======= ======= ======= ======= =======
+   slow     +1.62   +1.52   +0.42   +0.27   -0.95   +3.77
+   typical          +0.60           -0.65   -0.90   -1.15
+   fast             +0.09           -1.16   -1.41   -1.66
+   ======== ======= ======= ======= ======= ======= =======
+
+   Away from that phase the first output edge keeps one place on the input
+   grid, so the first period is up to 1.4 input periods short at typical and
+   1.9 at fast. At slow two counts also go wrong. At 0.5 the toggle
+   flip-flop's input settled 0.8 input periods before its clock, its output
+   came 1.1 input periods later than usual, and the next toggle missed its
+   setup time, so the first period lost a swallow. At 0.75 the first low
+   pulse of the selector output was 1.05 input periods wide, and the
+   converter merged it into its neighbours, so a counted edge was lost.
+
+   The spread over the corners comes from the output path. From a rising
+   edge of the selector output to div_out takes 3.10 input periods at slow,
+   2.21 at typical and 1.68 at fast (the converter 1.29, 0.94 and 0.76, the
+   counter flip-flop 1.58, 1.11 and 0.82). The first period already spans
+   one input period over the release phase, so it can stay within one
+   input period of its modulus at every corner only if this path spreads by
+   less than one input period. These changes were tried and dropped (slow
+   corner unless named, three moduli):
+
+   - A set device four times wider in the first divide-by-2, which holds it
+     at full swing through reset. The heavier rst net moved the start to the
+     next input half, and the first period read 2.45 long.
+   - A PMOS across the outputs of each second divide-by-2 latch during
+     reset, to start them near their running swing. The second divide-by-2
+     then decayed to almost no swing, and the first period read 38.56.
+   - The second divide-by-2 at the first one's 240 uA and 1.4 kohm. It no
+     longer divided cleanly, and no output edge came.
+   - The selector started on -q, one input period ahead of i. At the bench's
+     phase the first period read 30.52, 29.60 and 29.09 at slow, typical and
+     fast, but a quarter of an input period later the counter stepped from
+     state 4 to state 7 (20.34), and half a period later it read 33.02.
+
+   The fix needs an output path that spreads by less than one input period,
+   for example div_out gated from the converted selector output by a flag set
+   one selector period ahead instead of taken from a counter flip-flop, a
+   first selector pulse of full width, and more setup time at the toggle
+   flip-flop. The bench should then release rst at several phases.
 
 Dynamic flip-flops in the PFD
    A PFD of 86 transistors, with its own single-phase flip-flops in place
@@ -413,15 +496,17 @@ Cost of the burst
    typical, and the free-running, timing, equilibrium, alignment and DTC
    runs add about 850 s.
 
-Band chosen on the oscillator bench (open)
+Band chosen on the oscillator bench (fixed in the burst)
    At the fast corner the oscillator bench's band 7 and vtune of 0.58 V put
    the free oscillator with the loop's loads at 4729 MHz. The trim moved
    vtune to 1.02 V, where it reached only 4786 MHz, outside the tuning
    points, and the bench stopped. The oscillator bench integrates with
    xmu = 0.45, which reads 36 MHz above the loop's trapezoidal step at
-   typical, and its loads are estimates. The band should be chosen on the
-   free oscillator, one step faster when its first run is off by more than
-   half a band.
+   typical, and its loads are estimates. The burst now steps the band on
+   short runs of the free oscillator with the loop's loads until the vtune
+   it needs lies inside the tracking window, as the settle run does. At
+   the fast corner bands 7, 6 and 5 ran at 4730.8, 4753.4 and 4778.1 MHz
+   at 0.579 V (schematic, commit 2fa32cf), and band 5 was kept.
 
 Detector charge offset in the loop (open)
    In the burst, the Gm still charges as though the sample were early when
