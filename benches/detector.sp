@@ -17,7 +17,7 @@ Sub-sampling detector, gain, timing and sign over the phase error
 * The inductor resonates the 1 pF with the 115 fF of sampler, dummy and wiring, so the sine sits at 4.8 GHz.
 * The drive is 16 % above 0.4 V over 180 ohm because the sampler switches take that much of the
 * tank's swing, and the oscillator's own amplitude is 0.8 V differential with them in place.
-vcm vcm 0 0.6
+vcm vcm 0 0.455 ; common mode of the transistor tank
 itp vcm tank_p sin(0 {itank} {ftank} 0 0 {phase})
 itn vcm tank_n sin(0 {itank} {ftank} 0 0 {phase+180})
 rtp tank_p vcm 180

@@ -161,7 +161,7 @@ FREE_WIRES = {"coil_p", "coil_n", "vtune", "vs_p", "vs_n", "hold", "hold_b", "di
 DETECTOR_KEEP = {"xpulser", "xgm", "xslicer", "xbuf_gm_en", "xbuf_trim_1", "xbuf_trim_0"}
 DETECTOR_WIRES = {"ref_d", "pulse", "pulse_b"}
 DETECTOR_PROBES = ["ref_in", "ref_d", "xpll.pulse"]
-HOLD_WIDTH = 1.3e-9         # hold high in the loop at typical, from the sample edge to the release
+HOLD_WIDTH = 1.58e-9        # hold high in the loop at typical, from the sample edge to the release
 ONSET = (2e-9, 6e-9)        # window just after the kick's oscillation has built up
 COUPLING_NODES = {
     "vco": [f"xpll.xvco.gate_{s}{side}" for s in (1, 2, 3) for side in "pn"]

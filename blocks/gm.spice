@@ -1,47 +1,47 @@
-* Degenerated transconductor with steered output and a dump node held at vtune
+* Degenerated PMOS-input transconductor with steered output and a dump node held at vtune
 .subckt gm vs_p vs_n pulse pulse_b en trim_1 trim_0 vtune ib vdd vss
 
 * bias
 xbd ib ib vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; diode of the constant-gm current
-xtp src_p ib vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; tail, 20 uA a side
-xtn src_n ib vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+xbt tail_g ib vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; 20 uA into the tail diode
+xtd tail_g tail_g vdd vdd sg13_lv_pmos w={tail_w} l=1u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.0u
+xtp src_p tail_g vdd vdd sg13_lv_pmos w={tail_w} l=1u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.0u ; tail, 20 uA a side
+xtn src_n tail_g vdd vdd sg13_lv_pmos w={tail_w} l=1u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.0u
+.param tail_w=16u
 xbo ota_n ib vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA tail of the NMOS follower amplifier
 xbp pb ib vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbpd pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * input pair
-* The split tails with the resistor between the sources set gm near 2/R, so the bias and the
-* resistor corner move gm and the pulse width in opposite directions.
-xm1 d_p vs_p src_p vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; small gate load on the sample, Vgs 0.4 V leaves the tail 0.2 V
-xm2 d_n vs_n src_n vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+* The held samples sit near 0.37 V, the tank's common mode at its crossing less the switches'
+* charge, so the pair is PMOS. The split tails with the resistor between the sources set gm near 2/R.
+xm1 d_p vs_p src_p vdd sg13_lv_pmos w={pair_w} l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+xm2 d_n vs_n src_n vdd sg13_lv_pmos w={pair_w} l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 xrdeg src_p src_n vss rppd w=0.5u l={rdeg_length} ; 96 uS at trim 10 with the pair's own 1/gm in series
-.param rdeg_length=21.5u
+.param pair_w=4u rdeg_length=19u
 
 * loads
-* Diodes and mirrors run in strong inversion with the diode near 0.6 V, so the mirror outputs match
-* their diodes at mid vtune and settle within the 0.25 ns between sample and pulse.
-xl_p d_p d_p vdd vdd sg13_lv_pmos w={punit} l=0.26u m=20 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 20 units of 1 uA
-xl_n d_n d_n vdd vdd sg13_lv_pmos w={punit} l=0.26u m=20 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-.param punit=0.26u
+xl_p d_p d_p vss vss sg13_lv_nmos w={nunit} l={nlength} m=20 ad=0.1p as=0.1p pd=1.3u ps=1.3u ; 20 units of 1 uA
+xl_n d_n d_n vss vss sg13_lv_nmos w={nunit} l={nlength} m=20 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+.param nunit=0.3u nlength=0.5u
 
 * output mirrors, 14 units plus 3 for trim_0 and 6 for trim_1
-xo_p mir_p d_p vdd vdd sg13_lv_pmos w={punit} l=0.26u m=14 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xo_p0 t0_p d_p vdd vdd sg13_lv_pmos w={punit} l=0.26u m=3 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xo_p1 t1_p d_p vdd vdd sg13_lv_pmos w={punit} l=0.26u m=6 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xs_p0 t0_p trim_0_b mir_p vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xs_p1 t1_p trim_1_b mir_p vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xo_n p_out d_n vdd vdd sg13_lv_pmos w={punit} l=0.26u m=14 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xo_n0 t0_n d_n vdd vdd sg13_lv_pmos w={punit} l=0.26u m=3 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xo_n1 t1_n d_n vdd vdd sg13_lv_pmos w={punit} l=0.26u m=6 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xs_n0 t0_n trim_0_b p_out vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xs_n1 t1_n trim_1_b p_out vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xti0 trim_0_b trim_0 vdd vss sg13g2_inv_1
-xti1 trim_1_b trim_1 vdd vss sg13g2_inv_1
+* The trim units are switched in their sources, which sit near ground at every vtune.
+xo_p mir_p d_p vss vss sg13_lv_nmos w={nunit} l={nlength} m=14 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xo_p0 mir_p d_p t0_p vss sg13_lv_nmos w={nunit} l={nlength} m=3 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xo_p1 mir_p d_p t1_p vss sg13_lv_nmos w={nunit} l={nlength} m=6 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xs_p0 t0_p trim_0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xs_p1 t1_p trim_1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xo_n n_out d_n vss vss sg13_lv_nmos w={nunit} l={nlength} m=14 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xo_n0 n_out d_n t0_n vss sg13_lv_nmos w={nunit} l={nlength} m=3 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xo_n1 n_out d_n t1_n vss sg13_lv_nmos w={nunit} l={nlength} m=6 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xs_n0 t0_n trim_0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xs_n1 t1_n trim_1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* sink mirror, the vs_p branch sinks from the output
-xmd mir_p mir_p vss vss sg13_lv_nmos w={nunit} l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; diode near 0.6 V like the PMOS diodes
-xmo n_out mir_p vss vss sg13_lv_nmos w={nunit} l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-.param nunit=0.4u
+* source mirror, the vs_p branch sources into the output
+xmd mir_p mir_p vdd vdd sg13_lv_pmos w={punit} l=0.26u ng=2 ad=0.9p as=1.8p pd=5.9u ps=11.8u ; diode near 0.6 V, so the output matches it at mid vtune
+xmo p_out mir_p vdd vdd sg13_lv_pmos w={punit} l=0.26u ng=2 ad=0.9p as=1.8p pd=5.9u ps=11.8u
+.param punit=5.2u
 
 * steering control
 * pulse_b leads pulse by one inverter, so each output sees its vtune switch close before its dump

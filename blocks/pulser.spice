@@ -16,6 +16,8 @@ xd2 start_2 start_1 vdd vss sg13g2_inv_1
 xd3 start_3 start_2 vdd vss sg13g2_inv_1
 xd4 start_b start_3 vdd vss sg13g2_inv_1
 xd5 start start_b vdd vss sg13g2_inv_1
+xcs1 start_1 vss cap_cmim w=5u l=5u ; 40 fF each on two inner nodes hold the pulse off until the Gm has settled on the held sample
+xcs3 start_3 vss cap_cmim w=5u l=5u
 
 * ramp steering and reset
 * The ramp charges for as long as ref_d is high and rests at vdd, so it needs no latch.
