@@ -58,15 +58,16 @@ The oscillator frequency rises with ``vtune`` (Kvco > 0), and band code b
 adds b units of bank capacitance, so band 0 is the fastest.
 
 The sampling instant is the rising edge of ``hold``: the sampler tracks the
-tank while ``hold`` is low and holds once it rises. ``pulse`` then rises for
-Tp = 0.8 ns. ``slk`` rises after the pulse has ended and clocks the slicer,
+tank while ``hold`` is low and holds once it rises. ``pulse`` rises about 0.33 ns later, once the Gm has
+settled on the held sample, and lasts Tp = 0.8 ns. ``slk`` rises after the pulse has ended and clocks the slicer,
 because the StrongARM's kickback would otherwise move the 20 fF samples
 while the Gm integrates them. ``hold`` falls after ``slk``, well before the
 next reference edge.
 A sample taken after the rising zero crossing of ``tank_p - tank_n`` holds
 ``vs_p > vs_n``, so the oscillator is early. The Gm then sinks charge from
 ``vtune`` during the pulse, which slows the oscillator. ``sign`` is high
-when ``vs_p > vs_n``.
+when ``vs_p > vs_n``. The held samples sit near 0.37 V, so the Gm and the
+slicer take them on PMOS pairs.
 
 The PFD raises ``up`` while ``ref_d`` leads ``div_out``, and the pump then
 sources current into ``vtune``. ``preset`` connects ``vtune`` to 0.6 V.
