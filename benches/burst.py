@@ -26,7 +26,7 @@ TRIM_TOLERANCE = 0.1e6
 TIMING_RUNS = 3
 EARLIEST_EDGE = 0.3e-9      # after the reference source's ramp from its mean
 HOLD_LAG = 20e-12           # hold edge after the crossing whose voltage the sampler holds, 14 to 24 ps
-TAIL = 2e-9                 # after the last probe edge: its sample, Gm pulse and the averaging window
+TAIL = 2.5e-9               # after the last probe edge: its sample, Gm pulse and the averaging window
 END_MARGIN = 0.3e-9         # after the last Gm pulse and its averaging window
 # Sampling errors that the equilibrium run sets, in this order. The late ones come first, because
 # the Gm's net charge at the crossing pushes vtune up and each later sample lands about 2 ps
@@ -34,12 +34,9 @@ END_MARGIN = 0.3e-9         # after the last Gm pulse and its averaging window
 PROBES = (4e-12, 8e-12, 12e-12, 16e-12, 0.0, -6e-12)
 # Track only: edge 0's hold has ended and the lock edge's has not begun.
 EARLY = (4e-9, loop.FIRST_EDGE + LOCK_EDGE * loop.T_REF - 0.1e-9)
-# free runs of the start: the early window's frequency, the onset alone, or the frequency over the
-# lock edge's period, which places the drift run's samples
+# free runs of the start: the early window's frequency with the lock edge's hold, or the onset alone
 SHORT_STOP = EARLY[1] + 0.5e-9
 ONSET_STOP = loop.ONSET[1] + 0.2e-9
-PERIOD = (loop.FIRST_EDGE + LOCK_EDGE * loop.T_REF, loop.FIRST_EDGE + (LOCK_EDGE + 1) * loop.T_REF)
-GUIDE_STOP = PERIOD[1] + 0.3e-9
 
 
 def early_frequency(data):
@@ -48,21 +45,20 @@ def early_frequency(data):
 
 def short_run(corner, name, band, vtune, stop, start=None):
     data, watched = loop.free_run(corner, name, band=band, vtune=vtune, stop=stop, step=TIME_STEP, start=start)
-    window = PERIOD if stop >= PERIOD[1] else EARLY if stop >= EARLY[1] else loop.ONSET
-    return loop.onset_state(data, watched, window)
+    return loop.onset_state(data, watched, EARLY if stop >= EARLY[1] else loop.ONSET)
 
 
 def free_start(corner, channel, band, vtune, slope):
     """Band, start and vtune of the free oscillator near the channel on the loop's tank loads, and
-    the last start run, which places the drift run's samples.
+    the guide run, which places the drift run's samples.
 
     Each band is tried by one short run from the operating point. Two more at the vtune that the
     band needs, the first from the operating point and the second from the onset step that it
     showed, give each coupling node's onset against its start, and the secant through them puts
-    the onset on the bias. A third from there measures the frequency that the drift run will
-    have, to about 0.1 MHz, and gives the start one more step along the same gain. The onset
-    hardly depends on vtune (within 1 mV for 35 mV at the fast corner), so the start serves every
-    later run.
+    the onset on the bias. The onset hardly depends on vtune (within 1 mV for 35 mV at the fast
+    corner), so the start serves every later run. The guide run starts there, samples at the
+    lock's tank phase, measures the frequency of one reference period for the drift run and
+    gives the start one more step along the same gain.
     """
     def frequency_at(trial):
         state = short_run(corner, f"burst_band{trial}", trial, vtune, SHORT_STOP)
@@ -70,28 +66,45 @@ def free_start(corner, channel, band, vtune, slope):
 
     band, tuned, _ = loop.free_band(channel, band, vtune, slope, frequency_at)
     first = short_run(corner, "burst_onset0", band, tuned, ONSET_STOP)
-    second = short_run(corner, "burst_onset1", band, tuned, ONSET_STOP, start=loop.coupling_start(first.initial, first))
+    second = short_run(corner, "burst_onset1", band, tuned, SHORT_STOP, start=loop.coupling_start(first.initial, first))
     nodes, gains = loop.coupling_secant(first.initial, first, second)
-    guide = short_run(corner, "burst_onset2", band, tuned, GUIDE_STOP, start=nodes)
-    nodes = {node: value + (first.initial[node] - guide.onset[node]) / gains[node] for node, value in nodes.items()}
+    guide = Guide(corner, band, tuned, nodes, second)
+    nodes = {node: value + (first.initial[node] - guide.state.onset[node]) / gains[node]
+             for node, value in nodes.items()}
     return band, nodes, tuned, guide
 
 
-def drift_gates(guide, count, vdd):
-    """Hold drivers' gate edges that put every sample of the free run at one tank phase, as the DTC
-    does in the loop: each edge on the first crossing after its reference edge of a tank at the
-    guide run's frequency, the lock edge's hold HOLD_LAG after a rising crossing of the guide.
-
-    The sampler's dummy releases near a peak, where its held charge follows the phase, so a
-    phase that walks by 2 ps a period moves the frequency by about 0.5 MHz over the burst (fast
-    corner). The guide's frequency keeps the walk small.
+def drift_gates(data, frequency, gate, count, vdd):
+    """Hold drivers' gate edges that put every sample of a free run at one tank phase, as the DTC
+    does in the loop: each edge on the first crossing after its reference edge of a tank at
+    frequency, the lock edge's hold HOLD_LAG after a rising crossing of data, a free run whose
+    lock edge's gate rose at gate.
     """
-    data, frequency = guide.data, guide.frequency
     lock_edge = loop.reference_edges(LOCK_EDGE + 1)[-1]
-    delay = hold_edges(data, vdd, [lock_edge])[0] - lock_edge
+    delay = hold_edges(data, vdd, [gate])[0] - gate
     zeros = rising_zeros(data)
     base = zeros[zeros + HOLD_LAG - delay >= lock_edge][0] + HOLD_LAG - delay
     return [base + math.ceil((edge - base) * frequency - 1e-6) / frequency for edge in loop.reference_edges(count)]
+
+
+class Guide:
+    """A free run over the lock edge's reference period, sampled at the lock's tank phase.
+
+    The sampler's dummy releases near a peak, where its held charge follows the phase, so the
+    frequency over a period moves with the sample's phase, by 0.03 to 0.05 MHz a picosecond near
+    the crossing, and the nominal edges of the start runs are no guide. The gates come from the
+    early window of the second start run.
+    """
+
+    def __init__(self, corner, band, vtune, start, second):
+        lock_edge = loop.reference_edges(LOCK_EDGE + 1)[-1]
+        self.gates = drift_gates(second.data, second.frequency, lock_edge, LOCK_EDGE + 2, corner.vdd)
+        data, watched = loop.free_run(corner, "burst_guide", band=band, vtune=vtune, stop=self.gates[-1] + 0.5e-9,
+                                      step=TIME_STEP, start=start, gates=self.gates)
+        self.state = loop.onset_state(data, watched, loop.ONSET)
+        holds = hold_edges(data, corner.vdd, self.gates[LOCK_EDGE:])
+        self.frequency = measure.phase_frequency(data.time, data["coil_p"], *holds, negative=data["coil_n"])
+        self.data = data
 
 
 def period_frequencies(time, tank_p, tank_n, starts):
@@ -122,7 +135,7 @@ class Drift:
     """The free oscillator over the burst's length, every sample at the lock's tank phase."""
 
     def __init__(self, corner, band, vtune, start, guide, count, t_stop):
-        gates = drift_gates(guide, count, corner.vdd)
+        gates = drift_gates(guide.data, guide.frequency, guide.gates[LOCK_EDGE], count, corner.vdd)
         self.data, _ = loop.free_run(corner, "burst_drift", band=band, vtune=vtune, stop=t_stop, step=TIME_STEP,
                                      start=start, gates=gates)
         holds = hold_edges(self.data, corner.vdd, gates[LOCK_EDGE:])
@@ -248,17 +261,18 @@ def equilibrium_run(corner, band, vtune, start, frequency, timing):
         edges.append(crossing + offset - timing.aperture - timing.buffer_delay)
     data, _ = loop.free_run(corner, "burst_equilibrium", band=band, vtune=vtune, stop=edges[-1] + TAIL,
                             step=TIME_STEP, start=start, edges=edges, gm_on=edges[LOCK_EDGE] - 1e-9)
-    found = instants(data, hold_edges(data, corner.vdd, edges[LOCK_EDGE:]))
+    holds = hold_edges(data, corner.vdd, edges[LOCK_EDGE:])
+    found = instants(data, holds)
     crossings = rising_zeros(data)
     errors = numpy.array([t - crossings[numpy.argmin(numpy.abs(crossings - t))] for t in found])
-    charges, width = gm_pulse_charges(data, corner.vdd, found, 1 / frequency)
+    charges, _ = gm_pulse_charges(data, corner.vdd, found, 1 / frequency)
     (corner.dir / "burst_equilibrium.txt").write_text(
         "".join(f"{e * 1e12:.3f} {q * 1e3:.4f}\n" for e, q in zip(errors, charges)))
     order = numpy.argsort(errors)
     late, early = order[charges[order] < 0], order[charges[order] > 0]
     chosen = numpy.concatenate([early[-2:], late[:2]])
     e0, slope = measure.equilibrium(errors[chosen], charges[chosen])
-    return e0, slope, errors, width
+    return e0, slope, errors, pulse_end(data, corner.vdd, holds)
 
 
 def gm_pulse_charges(data, vdd, after, t_vco):
@@ -273,6 +287,19 @@ def gm_pulse_charges(data, vdd, after, t_vco):
         pulses.append(following[0])
     width = float(numpy.median([falls[falls > t][0] - t for t in pulses]))
     return measure.gm_charges(data.time, data["vtune"], pulses, width, average=t_vco), width
+
+
+def pulse_end(data, vdd, holds):
+    """Time from the hold edge to the end of the Gm pulse that follows it, the median over holds."""
+    rises = measure.crossings(data.time, data["xpll.pulse"], vdd / 2, "rising", minimum=1)
+    falls = measure.crossings(data.time, data["xpll.pulse"], vdd / 2, "falling", minimum=1)
+    ends = []
+    for hold in holds:
+        rise = rises[(rises > hold - 0.1e-9) & (rises < hold + loop.T_REF / 2)]
+        if rise.size == 0 or not numpy.any(falls > rise[0]):
+            raise loop.BenchError(f"no whole Gm pulse follows the hold edge at {hold * 1e9:.3f} ns")
+        ends.append(falls[falls > rise[0]][0] - hold)
+    return float(numpy.median(ends))
 
 
 def dtc_code(channel, gain, edge):
@@ -310,7 +337,7 @@ def main():
 
     # detector's tank load, lock sample and equilibrium at this corner
     vtune, timing, f_free = detector_trim(corner, channel, band, vtune, start, free, slope)
-    e0, gm_slope, probe_errors, width = equilibrium_run(corner, band, vtune, start, f_free, timing)
+    e0, gm_slope, probe_errors, pulse_after_hold = equilibrium_run(corner, band, vtune, start, f_free, timing)
 
     # burst edges: the lock edge's sample at e0
     # The loop's reference reaches ref_d through the receiver and the DTC at the accumulator's
@@ -348,7 +375,7 @@ def main():
 
     # burst: in lock, the step, then the correction, up to the end of the last Gm pulse's window
     edges = loop.reference_edges(last + 1, shift, step_at=LOCK_EDGE + IN_LOCK, step=STEP)
-    t_stop = (edges[-1] + hold_delay + lsb * dtc_code(channel, gain, last) + width + channel.t_vco
+    t_stop = (edges[-1] + hold_delay + lsb * dtc_code(channel, gain, last) + pulse_after_hold + channel.t_vco
               + END_MARGIN)
     gm_on = edges[LOCK_EDGE] - 1e-9
     deck = corner.dir / "burst.sp"

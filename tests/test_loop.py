@@ -197,9 +197,8 @@ def test_drift_gates_hold_one_tank_phase_after_each_edge():
     hold = numpy.zeros_like(time)
     for edge in loop.reference_edges(3):
         hold[(time >= edge + delay) & (time < edge + delay + 1.3e-9)] = 1.2
-    guide = loop.OscillatorState(frequency, 1.0, 0.0, {}, data=Record(time, coil_p=tank / 2, coil_n=-tank / 2,
-                                                                       **{"xpll.hold": hold}))
-    gates = numpy.array(burst.drift_gates(guide, 13, 1.2))
+    data = Record(time, coil_p=tank / 2, coil_n=-tank / 2, **{"xpll.hold": hold})
+    gates = numpy.array(burst.drift_gates(data, frequency, loop.reference_edges(2)[1], 13, 1.2))
     edges = numpy.array(loop.reference_edges(13))
     assert numpy.all(gates >= edges) and numpy.all(gates < edges + 1 / frequency)
     phases = ((gates + delay - 30e-12) * frequency) % 1
@@ -232,3 +231,18 @@ def test_free_drift_needs_ordered_periods_inside_the_run():
         burst.free_drift(time, tank_p, tank_n, [10e-9, 30e-9, 20e-9])
     with pytest.raises(burst.measure.MeasureError, match="not inside"):
         burst.free_drift(time, tank_p, tank_n, [10e-9, 50e-9, 95e-9])
+
+
+def test_pulse_end_after_each_hold():
+    import burst
+
+    time = numpy.arange(0, 20e-9, 1e-12)
+    pulse = numpy.zeros_like(time)
+    holds = [3e-9, 9.4e-9]
+    for hold, width in zip(holds, (0.9e-9, 1.1e-9)):
+        pulse[(time >= hold + 0.33e-9) & (time < hold + 0.33e-9 + width)] = 1.2
+    data = Record(time, **{"xpll.pulse": pulse})
+    # the median of 1.23 and 1.43 ns
+    assert burst.pulse_end(data, 1.2, holds) == pytest.approx(1.33e-9, abs=2e-12)
+    with pytest.raises(loop.BenchError, match="no whole Gm pulse"):
+        burst.pulse_end(data, 1.2, holds + [19.5e-9])
