@@ -30,8 +30,9 @@ TAIL = 1.2e-9
 FIRST_TOLERANCE = 1.0
 
 # Moduli in the order the divider counts them. After the first, every modulus of 29 to 32 is
-# counted, and 31 and 32 follow each other in all four orders.
-SEQUENCE = [30, 29, 32, 32, 31, 31, 32, 30]
+# counted, and 31 and 32 follow each other as they do at ratios from 31 to 31.5, where 32 never
+# repeats.
+SEQUENCE = [30, 29, 32, 31, 31, 32, 30]
 
 
 class BenchError(RuntimeError):
