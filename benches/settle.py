@@ -18,17 +18,23 @@ START_ERROR = 10e-12
 LONGEST = 0.6e-6
 WINDOW = 32                 # reference cycles at the end that the figure covers
 LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
-# The behavioural oscillator integrates its phase, so its frequency holds at any step, and the
-# loop runs at 8 ps. The transistor oscillator that it is fitted to runs at 4 ps, because
-# trapezoidal integration lags an LC tank by (2 pi f h)^2 / 12 and the steps cut by each
-# switching event change that lag from cycle to cycle.
-STEP = 8e-12
+# The behavioural oscillator integrates its phase, so its frequency holds at any step. The loop
+# runs at 12 ps, because at 16 ps the hold edge wandered by 0.9 ps from cycle to cycle against a
+# run at 8 ps, and at 12 ps by 0.3 ps. The transistor oscillator that it is fitted to runs at
+# 4 ps, because trapezoidal integration lags an LC tank by (2 pi f h)^2 / 12 and the steps cut by
+# each switching event change that lag from cycle to cycle.
+STEP = 12e-12
 FREE_STEP = 4e-12
 # The window holds whole reference periods, because the sampler loads the tank differently in
 # track and in hold, and a window that ends part way through a period read up to 1 MHz off.
+# The run holds two windows, the second for the drift.
 FREE_WINDOW = 4 * loop.T_REF
-FREE_STOP = 60e-9
-FIT_SPAN = 0.04             # vtune on either side of the channel's for the oscillator fit
+FREE_STOP = 52e-9
+CONTROL_START = ".control\n"
+CONTROL_LINE = "set num_threads=1\n"
+TRTOL = 7
+FIT_SPAN = 0.04             # least and most vtune between the channel's and the second fit point
+MIRROR_SPAN = 0.2
 BAND_TRIES = 4
 
 # loop filter and detector of the design
@@ -95,16 +101,23 @@ def free_point(corner, label, band, vtune):
     return (vtune, state.frequency, state.amplitude, common), state
 
 
+def mirrored_vtune(vtune, target, low=FIT_SPAN, high=MIRROR_SPAN):
+    """vtune of the second fit point: the band run's mirrored about the channel's, so that the
+    chord's slope is the tuning curve's at the channel, between low and high from it."""
+    side = 1.0 if target >= vtune else -1.0
+    return target + side * min(max(abs(target - vtune), low), high)
+
+
 def free_runs(corner, channel, band, vtune, kvco):
     """Band and the transistor oscillator's points about the channel, on the loop's tank loads.
 
     The oscillator bench's loads differ from the loop's, by 20 to 70 MHz over the corners, so the
-    band steps here as the sequencer would once vtune leaves its window, and the fit's two points
-    lie either side of the vtune that the first run of the band asks for.
+    band steps here as the sequencer would once vtune leaves its window. The last band run is
+    one fit point, and the other lies on the far side of the vtune that it asks for.
     """
     for attempt in range(BAND_TRIES):
-        point, _ = free_point(corner, f"band{band}", band, vtune)
-        target = vtune + (channel.f_vco - point[1]) / kvco
+        first, first_state = free_point(corner, f"band{band}", band, vtune)
+        target = vtune + (channel.f_vco - first[1]) / kvco
         if loop.VTUNE_WINDOW[0] <= target <= loop.VTUNE_WINDOW[1]:
             break
         band += -1 if target > loop.VTUNE_WINDOW[1] else 1
@@ -112,21 +125,38 @@ def free_runs(corner, channel, band, vtune, kvco):
             raise loop.BenchError("no band of the free oscillator reaches the channel")
     else:
         raise loop.BenchError(f"the free oscillator is off the channel after {BAND_TRIES} bands")
-    runs, states = [], []
-    for label, tune in (("low", target - FIT_SPAN), ("high", target + FIT_SPAN)):
-        run, state = free_point(corner, label, band, tune)
-        runs.append(run)
-        states.append(state)
-    return band, runs, states[0]
+    second, second_state = free_point(corner, "fit", band, mirrored_vtune(vtune, target))
+    return band, [first, second], [first_state, second_state]
 
 
-def start_file(corner, nodes):
-    """Initial conditions of the loop deck: the buffer's coupling nodes at the free run's means.
+def start_file(corner, states):
+    """Initial conditions of the loop deck: the buffer's coupling nodes at the mean of the free runs.
     The transistor core's own nodes are left out, because the behavioural core has none."""
-    kept = {node: value for node, value in nodes.items() if node in loop.COUPLING_NODES["outbuf"]}
+    kept = {node: sum(state.nodes[node] for state in states) / len(states)
+            for node in loop.COUPLING_NODES["outbuf"] if all(node in state.nodes for state in states)}
+    if len(kept) != len(loop.COUPLING_NODES["outbuf"]):
+        raise loop.BenchError("a free run lacks a coupling node of the buffer")
     path = corner.dir / "settle_start.spice"
     path.write_text("* settled means of the free-running oscillator\n" + loop.coupling_ic(kept))
     return path
+
+
+def settle_deck(corner, path, **settings):
+    """The loop deck, with the truncation tolerance of the transistor-only decks and KLU.
+
+    ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, here only the logic and
+    its bridges. Set it back, because at 1 the transistors cut the step below its maximum on a
+    third of the points at typical and on more than half at fast. KLU gives the same points as
+    Sparse 1.3 on this deck in about 15 % less time.
+    """
+    raw = loop.loop_deck(corner, path, **settings)
+    text = path.read_text()
+    for line in (CONTROL_LINE, CONTROL_START):
+        if text.count(line) != 1:
+            raise loop.BenchError(f"{path.name} has no single {line.strip()!r} line")
+    text = text.replace(CONTROL_START, ".option klu\n" + CONTROL_START)
+    path.write_text(text.replace(CONTROL_LINE, CONTROL_LINE + f"set xtrtol={TRTOL}\n"))
+    return raw
 
 
 # phase alignment
@@ -161,8 +191,8 @@ def probe_run(corner, common, step, label, edges):
     """The loop deck with the Gm off up to just after the last edge: held phases and Gm pulse width."""
     t_stop = edges[-1] + 3e-9
     deck = corner.dir / f"settle_{label}.sp"
-    raw = loop.loop_deck(corner, deck, title=f"settle: free oscillator, {label}", edges=edges, t_stop=t_stop,
-                         gm_on=2 * t_stop, step=step, **common)
+    raw = settle_deck(corner, deck, title=f"settle: free oscillator, {label}", edges=edges, t_stop=t_stop,
+                      gm_on=2 * t_stop, step=step, **common)
     loop.ngspice(deck, deck.with_suffix(".log"))
     data = read_raw(raw)
     time, tank = data.time, data["coil_p"] - data["coil_n"]
@@ -217,9 +247,9 @@ def main():
     # presets and fits at this corner
     band, preset, points = loop.presets(corner, channel)
     gain, lsb, _ = loop.dtc_gain(corner, channel, STEP)
-    band, runs, state = free_runs(corner, channel, band, preset, loop.kvco(points, preset))
+    band, runs, states = free_runs(corner, channel, band, preset, loop.kvco(points, preset))
     fit = loop.oscillator_fit(runs, channel.f_vco)
-    low, high = runs[0][0] - FIT_SPAN, runs[-1][0] + FIT_SPAN
+    low, high = min(run[0] for run in runs) - FIT_SPAN, max(run[0] for run in runs) + FIT_SPAN
     vtune = loop.fitted_vtune(fit, channel.f_vco, low, high)
     kvco = fit["f1"] + 2 * fit["f2"] * (vtune - 0.6)
     fit_error = max(abs(loop.fitted_frequency(fit, tune) - frequency) for tune, frequency, _, _ in runs)
@@ -227,19 +257,19 @@ def main():
     # the loop deck, started from the buffer's settled nodes
     top = loop.settle_top(corner, fit)
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top, behavioural=True,
-                  extra_includes=[loop.BEHAVIOURAL / "vco_phase.spice", start_file(corner, state.nodes)])
+                  extra_includes=[loop.BEHAVIOURAL / "vco_phase.spice", start_file(corner, states)])
     shift, pulse = align(corner, common, STEP)
 
     # length from the loop model, with the detector charge of the measured amplitude and pulse
-    charge_per_second = GM * pulse * state.amplitude * 2 * math.pi * channel.f_vco
+    charge_per_second = GM * pulse * fit["amplitude"] * 2 * math.pi * channel.f_vco
     cycles, settled = run_cycles(charge_per_second, kvco, channel.f_vco)
 
     # settling run from the phase error
     last = LOCK_EDGE + cycles
     edges = loop.reference_edges(last + 1, shift)
     deck = corner.dir / "settle.sp"
-    raw = loop.loop_deck(corner, deck, title="Loop settling from a 10 ps phase step", edges=edges,
-                         t_stop=edges[-1] + 3e-9, gm_on=edges[LOCK_EDGE] - 1e-9, step=STEP, **common)
+    raw = settle_deck(corner, deck, title="Loop settling from a 10 ps phase step", edges=edges,
+                      t_stop=edges[-1] + 3e-9, gm_on=edges[LOCK_EDGE] - 1e-9, step=STEP, **common)
     statistics = run_statistics(loop.ngspice(deck, deck.with_suffix(".log")))
     data = read_raw(raw)
     result = loop.sampling(data, corner, channel, edges, LOCK_EDGE, last)
@@ -257,8 +287,8 @@ def main():
     print(f"dtc_lsb_fs = {lsb * 1e15:.2f}")
     print(f"start_frequency_error_mhz = {(loop.fitted_frequency(fit, vtune) - channel.f_vco) / 1e6:.4f}")
     print(f"fit_error_mhz = {fit_error / 1e6:.4f}")
-    print(f"free_drift_mhz = {state.drift / 1e6:.4f}")
-    print(f"amplitude_v = {state.amplitude:.3f}")
+    print(f"free_drift_mhz = {max((state.drift for state in states), key=abs) / 1e6:.4f}")
+    print(f"amplitude_v = {fit['amplitude']:.3f}")
     print(f"pulse_ns = {pulse * 1e9:.3f}")
     print(f"model_settled_cycles = {settled}")
     print(f"run_cycles = {cycles}")

@@ -226,3 +226,58 @@ def test_oscillator_fit_fails_on_bad_runs():
     fit = loop.oscillator_fit([(0.4, 4.79e9, 1.0, 0.6), (0.5, 4.80e9, 1.0, 0.6)], 4.8e9)
     with pytest.raises(loop.BenchError, match="does not reach"):
         loop.fitted_vtune(fit, 4.9e9, 0.4, 0.5)
+
+
+def test_second_fit_point_mirrors_the_band_run_about_the_channel():
+    assert settle.mirrored_vtune(0.475, 0.604) == pytest.approx(0.733)
+    assert settle.mirrored_vtune(0.583, 0.488) == pytest.approx(0.393)
+    # at least FIT_SPAN from the channel, and at most MIRROR_SPAN
+    assert settle.mirrored_vtune(0.60, 0.61) == pytest.approx(0.61 + settle.FIT_SPAN)
+    assert settle.mirrored_vtune(0.61, 0.60) == pytest.approx(0.60 - settle.FIT_SPAN)
+    assert settle.mirrored_vtune(0.30, 0.80) == pytest.approx(0.80 + settle.MIRROR_SPAN)
+
+
+def test_mirrored_points_give_the_local_slope_of_a_bowed_curve():
+    curve = lambda v: 4.8e9 + 150e6 * (v - 0.6) - 200e6 * (v - 0.6) ** 2
+    band_run, target = 0.45, 0.57
+    second = settle.mirrored_vtune(band_run, target)
+    fit = loop.oscillator_fit([(band_run, curve(band_run), 1.0, 0.5), (second, curve(second), 1.0, 0.5)], 4.8e9)
+    assert fit["f1"] == pytest.approx(150e6 - 400e6 * (target - 0.6), rel=1e-9)
+
+
+class State:
+    def __init__(self, nodes):
+        self.nodes = nodes
+
+
+class Folder:
+    def __init__(self, path):
+        self.dir = path
+
+
+def test_start_file_holds_the_mean_of_the_free_runs(tmp_path):
+    nodes = loop.COUPLING_NODES["outbuf"]
+    first = State({node: 0.5 + 0.1 * k for k, node in enumerate(nodes)} | {"xpll.xvco.gate_1p": 0.3})
+    second = State({node: 0.7 + 0.1 * k for k, node in enumerate(nodes)})
+    text = settle.start_file(Folder(tmp_path), [first, second]).read_text()
+    for k, node in enumerate(nodes):
+        assert f".ic v({node})={0.6 + 0.1 * k:.6f}" in text
+    assert "xvco" not in text
+    with pytest.raises(loop.BenchError, match="lacks a coupling node"):
+        settle.start_file(Folder(tmp_path), [first, State({nodes[0]: 0.5})])
+
+
+def test_settle_deck_sets_the_truncation_tolerance_once(tmp_path, monkeypatch):
+    def fake_deck(corner, path, **settings):
+        path.write_text(settings["text"])
+        return path.with_suffix(".raw")
+
+    monkeypatch.setattr(loop, "loop_deck", fake_deck)
+    deck = tmp_path / "loop.sp"
+    raw = settle.settle_deck(None, deck, text="x\n.control\nset num_threads=1\ntran 8p 1n\n.endc\n")
+    assert raw == tmp_path / "loop.raw"
+    assert deck.read_text() == "x\n.option klu\n.control\nset num_threads=1\nset xtrtol=7\ntran 8p 1n\n.endc\n"
+    with pytest.raises(loop.BenchError, match="no single 'set num_threads=1'"):
+        settle.settle_deck(None, deck, text="x\n.control\ntran 8p 1n\n.endc\n")
+    with pytest.raises(loop.BenchError, match="no single '.control'"):
+        settle.settle_deck(None, deck, text="x\nset num_threads=1\ntran 8p 1n\n")
