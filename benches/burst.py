@@ -356,7 +356,7 @@ def main():
     # then moved to the crossing plus the hold lag that the timing run saw, which does not rest on
     # a held sample far from the crossing.
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top,
-                  step=TIME_STEP, start=start)
+                  step=TIME_STEP, start=start, transistor_tolerance=True)
     edges = loop.reference_edges(LOCK_EDGE + 1, shift)
     # the run ends once the predicted hold edge has passed by 40 ps and a few tank periods
     predicted = edges[-1] + delay + timing.hold - (timing.instant - timing.aperture)

@@ -771,9 +771,17 @@ csat sat 0 {LOGIC_INPUT_LOAD:.3g}
 
 
 def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop, gm_on, top,
-              extra_includes=(), step=4e-12, trim=2, behavioural=False, start=None):
-    """One closed-loop run: the pll top, its coil and loads, presets, the logic and the probes."""
+              extra_includes=(), step=4e-12, trim=2, behavioural=False, start=None, transistor_tolerance=False):
+    """One closed-loop run: the pll top, its coil and loads, presets, the logic and the probes.
+
+    ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, here only the logic and its
+    bridges, and the transistors then cut the step below its maximum on many points. With
+    transistor_tolerance the deck sets it back to the 7 of the transistor-only decks and solves
+    with KLU.
+    """
     vdd = corner.vdd
+    solver = ".option klu\n" if transistor_tolerance else ""
+    tolerance = "set xtrtol=7\n" if transistor_tolerance else ""
     levels = {f"band_{i}": band >> i & 1 for i in range(5)}
     levels.update(bias_en=1, trim_1=trim >> 1 & 1, trim_0=trim & 1, cp_en=0, cp_preset=0, wsel=1)
     presets = "\n".join(f"v{name} {name} 0 {level * vdd}" for name, level in levels.items())
@@ -792,7 +800,7 @@ vddd vddd 0 {vdd}
 * Newton from the initial guess fails on the whole loop at the slow corner, so the operating
 * point starts from gmin stepping.
 .option noopiter
-
+{solver}
 * reference through its source impedance
 vref ref_src 0 pwl({reference_pwl(edges, t_stop, vdd)})
 rref ref_src ref_in {REF_IMPEDANCE}
@@ -820,7 +828,7 @@ ikick coil_n coil_p pulse(0 8m 10p 20p 20p 60p 1)
 
 .control
 set num_threads=1
-save {probes} i(vdd) i(vddd)
+{tolerance}save {probes} i(vdd) i(vddd)
 tran {step:.3g} {t_stop:.6g} 0 {step:.3g}
 write {path.with_suffix(".raw")} {probes} i(vdd) i(vddd)
 rusage all
