@@ -90,10 +90,10 @@ def drift_gates(data, frequency, gate, count, vdd):
 class Guide:
     """A free run over the lock edge's reference period, sampled at the lock's tank phase.
 
-    The sampler's dummy releases near a peak, where its held charge follows the phase, so the
-    frequency over a period moves with the sample's phase, by 0.03 to 0.05 MHz a picosecond near
-    the crossing, and the nominal edges of the start runs are no guide. The gates come from the
-    early window of the second start run.
+    The sampler reconnects to the tank when the hold ends, 7.6 tank cycles after the sample, and
+    the charge it then shares moves the tank's phase, so the frequency over a period follows the
+    sample's phase, by about 0.1 MHz a picosecond near the crossing (fast corner, 1.58 ns hold).
+    The gates come from the early window of the second start run.
     """
 
     def __init__(self, corner, band, vtune, start, second):
@@ -102,8 +102,8 @@ class Guide:
         data, watched = loop.free_run(corner, "burst_guide", band=band, vtune=vtune, stop=self.gates[-1] + 0.5e-9,
                                       step=TIME_STEP, start=start, gates=self.gates)
         self.state = loop.onset_state(data, watched, loop.ONSET)
-        holds = hold_edges(data, corner.vdd, self.gates[LOCK_EDGE:])
-        self.frequency = measure.phase_frequency(data.time, data["coil_p"], *holds, negative=data["coil_n"])
+        self.holds = hold_edges(data, corner.vdd, self.gates[LOCK_EDGE:])
+        self.frequency = measure.phase_frequency(data.time, data["coil_p"], *self.holds, negative=data["coil_n"])
         self.data = data
 
 
@@ -121,25 +121,30 @@ def period_frequencies(time, tank_p, tank_n, starts):
 
 def free_drift(time, tank_p, tank_n, starts):
     """Change of frequency from the first period to the last along the least-squares line through
-    every period's own frequency, and the mean frequency.
-
-    Each period holds one sample at the same tank phase, so the sampler's kick is alike in all
-    of them and the line follows only the oscillator's own drift.
-    """
+    every period's own frequency, and the mean frequency."""
     middles, frequencies = period_frequencies(time, tank_p, tank_n, starts)
     slope = numpy.polyfit(middles - middles[0], frequencies, 1)[0]
     return float(slope * (middles[-1] - middles[0])), float(frequencies.mean())
 
 
 class Drift:
-    """The free oscillator over the burst's length, every sample at the lock's tank phase."""
+    """The free oscillator over the burst's length with the sampler tracking, its drift over the
+    reference periods from the lock edge on, and its frequency in lock.
+
+    A free run that samples at fixed times cannot hold the lock's phase: the sampler's pull on
+    the phase (see Guide) grows any walk by about a sixth a period, and a walk of 0.2 ps a period
+    at the lock edge became 2 ps by the end and read -1.25 MHz (fast corner). The sampler
+    therefore tracks throughout, and the frequency in lock is the mean over the burst plus the
+    guide's sampled period less the same period here, both from one start.
+    """
 
     def __init__(self, corner, band, vtune, start, guide, count, t_stop):
-        gates = drift_gates(guide.data, guide.frequency, guide.gates[LOCK_EDGE], count, corner.vdd)
         self.data, _ = loop.free_run(corner, "burst_drift", band=band, vtune=vtune, stop=t_stop, step=TIME_STEP,
-                                     start=start, gates=gates)
-        holds = hold_edges(self.data, corner.vdd, gates[LOCK_EDGE:])
-        self.drift, self.frequency = free_drift(self.data.time, self.data["coil_p"], self.data["coil_n"], holds)
+                                     start=start, gates=[2 * t_stop])
+        time, tank_p, tank_n = self.data.time, self.data["coil_p"], self.data["coil_n"]
+        self.drift, mean = free_drift(time, tank_p, tank_n, loop.reference_edges(count)[LOCK_EDGE:])
+        tracking = measure.phase_frequency(time, tank_p, *guide.holds, negative=tank_n)
+        self.frequency = mean + guide.frequency - tracking
         self.early = early_frequency(self.data)
 
 
