@@ -3,8 +3,9 @@ PFD and charge pump on a 100 pF load: reset delay, pump currents, off leakage, w
 .include ../blocks/cp.spice
 
 * reference and divider edges, cycles of 6.4 ns with the offsets of the flag table
-vref ref_src 0 pwl(0.000n 0 5.000n 0 5.040n {vdd} 8.000n {vdd} 8.040n 0 11.400n 0 11.440n {vdd} 14.400n {vdd} 14.440n 0 17.800n 0 17.840n {vdd} 20.800n {vdd} 20.840n 0 24.200n 0 24.240n {vdd} 27.200n {vdd} 27.240n 0 30.600n 0 30.640n {vdd} 33.600n {vdd} 33.640n 0 37.000n 0 37.040n {vdd} 40.000n {vdd} 40.040n 0 43.400n 0 43.440n {vdd} 46.400n {vdd} 46.440n 0 49.800n 0 49.840n {vdd} 52.800n {vdd} 52.840n 0 56.200n 0 56.240n {vdd} 59.200n {vdd} 59.240n 0 62.600n 0 62.640n {vdd} 65.600n {vdd} 65.640n 0 69.000n 0 69.040n {vdd} 72.000n {vdd} 72.040n 0 75.400n 0 75.440n {vdd} 78.400n {vdd} 78.440n 0 81.800n 0 81.840n {vdd} 84.800n {vdd} 84.840n 0 88.200n 0 88.240n {vdd} 91.200n {vdd} 91.240n 0 94.600n 0 94.640n {vdd} 97.600n {vdd} 97.640n 0 101.000n 0 101.040n {vdd} 104.000n {vdd} 104.040n 0 107.400n 0 107.440n {vdd} 110.400n {vdd} 110.440n 0 120.000n 0 120.040n {vdd} 123.000n {vdd} 123.040n 0 251.000n 0 251.040n {vdd} 254.000n {vdd} 254.040n 0)
-vdiv div_src 0 pwl(0.000n 0 5.060n 0 5.100n {vdd} 8.060n {vdd} 8.100n 0 11.500n 0 11.540n {vdd} 14.500n {vdd} 14.540n 0 17.930n 0 17.970n {vdd} 20.930n {vdd} 20.970n 0 24.400n 0 24.440n {vdd} 27.400n {vdd} 27.440n 0 30.540n 0 30.580n {vdd} 33.540n {vdd} 33.580n 0 36.900n 0 36.940n {vdd} 39.900n {vdd} 39.940n 0 43.270n 0 43.310n {vdd} 46.270n {vdd} 46.310n 0 49.600n 0 49.640n {vdd} 52.600n {vdd} 52.640n 0 56.260n 0 56.300n {vdd} 59.260n {vdd} 59.300n 0 62.700n 0 62.740n {vdd} 65.700n {vdd} 65.740n 0 69.130n 0 69.170n {vdd} 72.130n {vdd} 72.170n 0 75.600n 0 75.640n {vdd} 78.600n {vdd} 78.640n 0 81.740n 0 81.780n {vdd} 84.740n {vdd} 84.780n 0 88.100n 0 88.140n {vdd} 91.100n {vdd} 91.140n 0 94.470n 0 94.510n {vdd} 97.470n {vdd} 97.510n 0 100.800n 0 100.840n {vdd} 103.800n {vdd} 103.840n 0 107.400n 0 107.440n {vdd} 110.400n {vdd} 110.440n 0 181.000n 0 181.040n {vdd} 184.000n {vdd} 184.040n 0 190.000n 0 190.040n {vdd} 193.000n {vdd} 193.040n 0)
+* The aligned pair at 1 ns clears whatever state the flip-flops take at the operating point.
+vref ref_src 0 pwl(0.000n 0 1.000n 0 1.040n {vdd} 3.000n {vdd} 3.040n 0 5.000n 0 5.040n {vdd} 8.000n {vdd} 8.040n 0 11.400n 0 11.440n {vdd} 14.400n {vdd} 14.440n 0 17.800n 0 17.840n {vdd} 20.800n {vdd} 20.840n 0 24.200n 0 24.240n {vdd} 27.200n {vdd} 27.240n 0 30.600n 0 30.640n {vdd} 33.600n {vdd} 33.640n 0 37.000n 0 37.040n {vdd} 40.000n {vdd} 40.040n 0 43.400n 0 43.440n {vdd} 46.400n {vdd} 46.440n 0 49.800n 0 49.840n {vdd} 52.800n {vdd} 52.840n 0 56.200n 0 56.240n {vdd} 59.200n {vdd} 59.240n 0 62.600n 0 62.640n {vdd} 65.600n {vdd} 65.640n 0 69.000n 0 69.040n {vdd} 72.000n {vdd} 72.040n 0 75.400n 0 75.440n {vdd} 78.400n {vdd} 78.440n 0 81.800n 0 81.840n {vdd} 84.800n {vdd} 84.840n 0 88.200n 0 88.240n {vdd} 91.200n {vdd} 91.240n 0 94.600n 0 94.640n {vdd} 97.600n {vdd} 97.640n 0 101.000n 0 101.040n {vdd} 104.000n {vdd} 104.040n 0 107.400n 0 107.440n {vdd} 110.400n {vdd} 110.440n 0 120.000n 0 120.040n {vdd} 123.000n {vdd} 123.040n 0 251.000n 0 251.040n {vdd} 254.000n {vdd} 254.040n 0)
+vdiv div_src 0 pwl(0.000n 0 1.000n 0 1.040n {vdd} 3.000n {vdd} 3.040n 0 5.060n 0 5.100n {vdd} 8.060n {vdd} 8.100n 0 11.500n 0 11.540n {vdd} 14.500n {vdd} 14.540n 0 17.930n 0 17.970n {vdd} 20.930n {vdd} 20.970n 0 24.400n 0 24.440n {vdd} 27.400n {vdd} 27.440n 0 30.540n 0 30.580n {vdd} 33.540n {vdd} 33.580n 0 36.900n 0 36.940n {vdd} 39.900n {vdd} 39.940n 0 43.270n 0 43.310n {vdd} 46.270n {vdd} 46.310n 0 49.600n 0 49.640n {vdd} 52.600n {vdd} 52.640n 0 56.260n 0 56.300n {vdd} 59.260n {vdd} 59.300n 0 62.700n 0 62.740n {vdd} 65.700n {vdd} 65.740n 0 69.130n 0 69.170n {vdd} 72.130n {vdd} 72.170n 0 75.600n 0 75.640n {vdd} 78.600n {vdd} 78.640n 0 81.740n 0 81.780n {vdd} 84.740n {vdd} 84.780n 0 88.100n 0 88.140n {vdd} 91.100n {vdd} 91.140n 0 94.470n 0 94.510n {vdd} 97.470n {vdd} 97.510n 0 100.800n 0 100.840n {vdd} 103.800n {vdd} 103.840n 0 107.400n 0 107.440n {vdd} 110.400n {vdd} 110.440n 0 181.000n 0 181.040n {vdd} 184.000n {vdd} 184.040n 0 190.000n 0 190.040n {vdd} 193.000n {vdd} 193.040n 0)
 vsel wsel_src 0 pwl(0 0 55.000n 0 55.040n {vdd})
 ven en_src 0 pwl(0 {vdd} 255.000n {vdd} 255.040n 0)
 vpre preset_src 0 pwl(0 0 320.000n 0 320.040n {vdd})
@@ -140,5 +141,6 @@ echo "early_lead200_wsel1 = $&f15b"
 meas tran isup avg i(vsup) from=5n to=107n
 let isma = -1000 * isup
 echo "supply_ma = $&isma"
+rusage all
 .endc
 .end
