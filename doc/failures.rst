@@ -353,6 +353,61 @@ Dynamic flip-flops in the PFD
    flip-flop PFD is back. A smaller PFD needs static storage or an
    operating point that the loop decks set.
 
+Flag latch behind its input
+   The first static PFD made its windows from inverters of 0.24 to 0.5 um
+   length, whose edges took 150 to 200 ps, and fed the flag latch through
+   the select gate and the master gate in series. At the clock edge the
+   master node was still half-way, the master hold pulled it back, and no
+   flag was set below a lag of 240 ps at typical (window sweep,
+   schematic). The short tap is now the first inverter after the output,
+   so the short window is the latch's own setup time as in the kit PFD,
+   and the long tap is one slow stage and a fast inverter further on.
+
+Slave reading the master node
+   A slave gate that read the master node itself shared the slave node's
+   charge with it as it opened, and flipped a master that had just
+   captured. The slave now reads the master inverter, and the flag is the
+   slave node, driven by that inverter or by the slave hold at every
+   instant.
+
+Static PFD in the loop
+   The PFD is now static CMOS of 98 transistors: two arm latches with
+   their output gates, a reset gate on the ends of the window chains, and
+   two master-slave flag latches with clocked holds. On the pump bench
+   (schematic) its pump currents, mismatch and off leakage equal the kit
+   PFD's at all three corners, and its reset delay is 425, 582 and 309 ps
+   at typical, slow and fast (515, 719 and 377 ps for the kit PFD). The
+   bench takes 80, 85 and 81 CPU seconds against 165, 149 and 179, on the
+   same 18530 time points. With only ``op`` in place of the transient, the
+   settle decks of the CI run of commit c516f1c converge by dynamic gmin
+   stepping at every corner, as does the burst deck at typical. The same
+   settle deck with the kit PFD at typical converges only after dynamic
+   and true gmin stepping have failed twice and source stepping once. The
+   first 20 ns of the settle run at typical take 97 CPU seconds against
+   119 with the kit PFD, on 2968 and 2964 time points.
+
+Short window at the slow corner (open)
+   The pump bench's flag table agrees with the kit PFD's at every corner
+   but one entry. At the slow corner the kit PFD's short window lies on the
+   bench's 130 ps lag, late set and early not, while the static PFD's lies
+   near 139 ps on both sides, so late_lag130_wsel0 reads 0 where the kit
+   PFD reads 1. Sweeps of the lag in 10 ps steps, and in 2 ps steps near the
+   static PFD's edges and the kit PFD's short one at slow, give the
+   smallest lag that sets a flag (schematic).
+
+   ==============  ==========  ==========  ==========
+   window, ps      typical     slow        fast
+   ==============  ==========  ==========  ==========
+   short, kit      90          130, 132    70
+   short, static   96          140         68
+   long, kit       190, 200    over 260    150
+   long, static    194, 192    over 260    140
+   ==============  ==========  ==========  ==========
+
+   Where two values are given, late and early differ. A symmetric PFD
+   cannot set late and not early at one lag, so matching that entry would
+   take a window placed on the lag by chance.
+
 Pump leakage at 125 C
    The PMOS drains on vtune leaked 1.03 nA from their n-well at the slow
    corner. The PMOS half of the preset switch was removed (an NMOS alone
