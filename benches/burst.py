@@ -43,6 +43,23 @@ def early_frequency(data):
     return measure.phase_frequency(data.time, data["coil_p"], *EARLY, negative=data["coil_n"])
 
 
+class Start:
+    """Coupling node voltages at time zero that leave the free oscillator settled from the kick on,
+    and the step of vtune at the onset.
+
+    The varactors' charge under the swing steps vtune by 1 to 2 mV within the first nanosecond,
+    and C2 then shares it with C1 through R1 over some 10 ns, which pulled the fast corner's
+    frequency down by 0.1 MHz over the burst. The filter's own node therefore starts at vtune
+    plus that step, so the two meet at the onset.
+    """
+
+    def __init__(self, nodes, tune_step):
+        self.nodes, self.tune_step = nodes, tune_step
+
+    def at(self, vtune):
+        return {**self.nodes, "xpll.xlpf.nzero": vtune + self.tune_step}
+
+
 def short_run(corner, name, band, vtune, stop, start=None):
     data, watched = loop.free_run(corner, name, band=band, vtune=vtune, stop=stop, step=TIME_STEP, start=start)
     return loop.onset_state(data, watched, EARLY if stop >= EARLY[1] else loop.ONSET)
@@ -68,10 +85,11 @@ def free_start(corner, channel, band, vtune, slope):
     first = short_run(corner, "burst_onset0", band, tuned, ONSET_STOP)
     second = short_run(corner, "burst_onset1", band, tuned, SHORT_STOP, start=loop.coupling_start(first.initial, first))
     nodes, gains = loop.coupling_secant(first.initial, first, second)
-    guide = Guide(corner, band, tuned, nodes, second)
+    start = Start(nodes, first.tune_step)
+    guide = Guide(corner, band, tuned, start, second)
     nodes = {node: value + (first.initial[node] - guide.state.onset[node]) / gains[node]
              for node, value in nodes.items()}
-    return band, nodes, tuned, guide
+    return band, Start(nodes, first.tune_step), tuned, guide
 
 
 def drift_gates(data, frequency, gate, count, vdd):
@@ -100,7 +118,7 @@ class Guide:
         lock_edge = loop.reference_edges(LOCK_EDGE + 1)[-1]
         self.gates = drift_gates(second.data, second.frequency, lock_edge, LOCK_EDGE + 2, corner.vdd)
         data, watched = loop.free_run(corner, "burst_guide", band=band, vtune=vtune, stop=self.gates[-1] + 0.5e-9,
-                                      step=TIME_STEP, start=start, gates=self.gates)
+                                      step=TIME_STEP, start=start.at(vtune), gates=self.gates)
         self.state = loop.onset_state(data, watched, loop.ONSET)
         self.holds = hold_edges(data, corner.vdd, self.gates[LOCK_EDGE:])
         self.frequency = measure.phase_frequency(data.time, data["coil_p"], *self.holds, negative=data["coil_n"])
@@ -140,7 +158,7 @@ class Drift:
 
     def __init__(self, corner, band, vtune, start, guide, count, t_stop):
         self.data, _ = loop.free_run(corner, "burst_drift", band=band, vtune=vtune, stop=t_stop, step=TIME_STEP,
-                                     start=start, gates=[2 * t_stop])
+                                     start=start.at(vtune), gates=[2 * t_stop])
         time, tank_p, tank_n = self.data.time, self.data["coil_p"], self.data["coil_n"]
         self.drift, mean = free_drift(time, tank_p, tank_n, loop.reference_edges(count)[LOCK_EDGE:])
         tracking = measure.phase_frequency(time, tank_p, *guide.holds, negative=tank_n)
@@ -196,7 +214,7 @@ def timing_run(corner, name, band, vtune, start, lock_edge):
     """The run up to the lock edge's sample, the Gm enabled 1 ns before it as in the burst."""
     edges = loop.reference_edges(LOCK_EDGE) + [lock_edge]
     data, _ = loop.free_run(corner, name, band=band, vtune=vtune, stop=lock_edge + 3e-9, step=TIME_STEP,
-                            start=start, edges=edges, gm_on=lock_edge - 1e-9)
+                            start=start.at(vtune), edges=edges, gm_on=lock_edge - 1e-9)
     return Timing(data, edges, corner.vdd)
 
 
@@ -265,7 +283,7 @@ def equilibrium_run(corner, band, vtune, start, frequency, timing):
         crossing = last + round((nominal - last) * frequency) / frequency
         edges.append(crossing + offset - timing.aperture - timing.buffer_delay)
     data, _ = loop.free_run(corner, "burst_equilibrium", band=band, vtune=vtune, stop=edges[-1] + TAIL,
-                            step=TIME_STEP, start=start, edges=edges, gm_on=edges[LOCK_EDGE] - 1e-9)
+                            step=TIME_STEP, start=start.at(vtune), edges=edges, gm_on=edges[LOCK_EDGE] - 1e-9)
     holds = hold_edges(data, corner.vdd, edges[LOCK_EDGE:])
     found = instants(data, holds)
     crossings = rising_zeros(data)
@@ -361,7 +379,7 @@ def main():
     # then moved to the crossing plus the hold lag that the timing run saw, which does not rest on
     # a held sample far from the crossing.
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top,
-                  step=TIME_STEP, start=start, transistor_tolerance=True)
+                  step=TIME_STEP, start=start.at(vtune), transistor_tolerance=True)
     edges = loop.reference_edges(LOCK_EDGE + 1, shift)
     # the run ends once the predicted hold edge has passed by 40 ps and a few tank periods
     predicted = edges[-1] + delay + timing.hold - (timing.instant - timing.aperture)

@@ -437,6 +437,7 @@ def onset_state(data, watched, window):
     if cycles.size < 2:
         raise BenchError(f"{cycles.size} rising tank crossings in the onset window, 2 needed")
     state.onset = {node: measure.window_mean(data.time, data[node], cycles[0], cycles[-1], node) for node in watched}
+    state.tune_step = measure.window_mean(data.time, data["vtune"], cycles[0], cycles[-1], "vtune") - data["vtune"][0]
     return state
 
 

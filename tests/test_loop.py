@@ -246,3 +246,29 @@ def test_pulse_end_after_each_hold():
     assert burst.pulse_end(data, 1.2, holds) == pytest.approx(1.33e-9, abs=2e-12)
     with pytest.raises(loop.BenchError, match="no whole Gm pulse"):
         burst.pulse_end(data, 1.2, holds + [19.5e-9])
+
+
+def test_onset_state_means_span_whole_tank_cycles():
+    # a gate that carries 0.5 V of the tank's swing on a 30 mV step, and vtune 1.5 mV up from 1 ns
+    frequency = 4.8e9
+    time = numpy.arange(0, 8e-9, 1e-12)
+    tank = numpy.sin(2 * numpy.pi * frequency * time + 0.3)
+    gate = 1.2 - 0.03 * (time > 1e-9) + 0.5 * tank
+    vtune = 0.6 + 0.0015 * (time > 1e-9)
+    data = Record(time, coil_p=tank / 2, coil_n=-tank / 2, vtune=vtune, gate=gate)
+    state = loop.onset_state(data, ["gate"], (4e-9, 7.5e-9))
+    assert state.initial["gate"] == pytest.approx(1.2 + 0.5 * numpy.sin(0.3))
+    assert state.onset["gate"] == pytest.approx(1.17, abs=0.2e-3)
+    assert state.tune_step == pytest.approx(0.0015, abs=1e-6)
+    assert state.frequency == pytest.approx(frequency, rel=1e-4)
+    flat = Record(time, coil_p=0 * time + 0.1, coil_n=0 * time, vtune=vtune, gate=gate)
+    with pytest.raises(Exception, match="crossings"):
+        loop.onset_state(flat, ["gate"], (4e-9, 7.5e-9))
+
+
+def test_start_puts_the_filter_node_on_vtune_plus_its_step():
+    import burst
+
+    start = burst.Start({"xpll.xvco.gate_1p": 1.239}, 0.0017)
+    assert start.at(0.6) == pytest.approx({"xpll.xvco.gate_1p": 1.239, "xpll.xlpf.nzero": 0.6017})
+    assert start.at(0.75)["xpll.xlpf.nzero"] == pytest.approx(0.7517)
