@@ -83,3 +83,32 @@ The logic updates the DTC code and the modulus on the falling edge of the
 buffered reference, half a period before the rising edge that uses them.
 For reference edge k the modulus is the number of oscillator cycles from
 sample k - 1 to sample k.
+
+Rules for the sequencer and calibration
+---------------------------------------
+
+The sequencer, the lock detector and ``dtc_cal`` are not written yet. The
+design review (findings 23 to 27) fixes the rules they must follow, and each
+comes with a logic bench case:
+
+========================================  ==========================================
+rule                                      case
+========================================  ==========================================
+``dtc_cal`` correlates the slicer sign     channels at 4687 and 4688 MHz, and N = 30
+with the change of the residue since the
+previous edge, which is zero at an
+integer ratio
+the DTC gain starts from a full-scale      cold start from the reset gain at every
+measurement made while the band search     corner
+leaves the DTC idle
+the band search keeps the band nearest     a channel 2 MHz from a band edge
+the channel, with a final 4 us count and
+the faster band on a tie
+a lock is accepted only with vtune         lock at 125 C held while the die cools
+inside 0.45 to 0.75 V, and tracking
+holds inside 0.25 to 0.95 V
+the divider is released on a DTC edge,     FLL start 15 periods off
+``vtmon`` is ignored until the FLL's
+ring has decayed, and the time-out lies
+above the FLL's settling and lock count
+========================================  ==========================================
