@@ -671,3 +671,56 @@ Start frequency in the loop off the free trim (open)
    drivers, while the loop has the pulser, Gm and slicer on transistors.
    Trimming with the detector on transistors in the free deck is the fix
    to try.
+
+Cost of the settle run
+   In the clean-clone run of commit c516f1c (schematic) the settle bench
+   took 3037 CPU seconds at typical and 4245 at fast, against 1500. Its
+   main run made 65350 time points at typical and 90397 at fast, where an
+   8 ps step asks for about 800 a reference period, or 54400 and 60000.
+   ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE
+   device, here the logic and its bridges, and the transistors then held
+   the step below its maximum on 31 % of the points at typical and on 57 %
+   at fast, whose sharper edges cut it more often.
+
+   Twelve reference cycles of the same typical deck, from the same start,
+   took these Newton iterations at about 10 ms each. The hold edge's
+   wander is the spread over the twelve cycles of its delay against the
+   run at 8 ps and trtol 1.
+
+   ====== ===== ========== =========== ============ ===========
+   step   trtol points     iterations  first error  wander
+   ====== ===== ========== =========== ============ ===========
+   8 ps   1     11996      45294       9.90 ps      (reference)
+   8 ps   7     10431      39173       9.98 ps      0.17 ps
+   10 ps  7     8382       33005       10.53 ps     0.27 ps
+   12 ps  1     13669      52868       10.26 ps     0.33 ps
+   12 ps  7     7034       28894       11.21 ps     0.33 ps
+   16 ps  7     6267       26829       12.75 ps     0.92 ps
+   ====== ===== ========== =========== ============ ===========
+
+   At trtol 1 a 12 ps step rejected 3572 points and cost more than 8 ps.
+   The first errors differ by the delay of the reference path to the hold
+   edge, which grew by 1.3 ps at 12 ps and trtol 7, and which the bench's
+   alignment at its own step takes out. KLU gave the same points,
+   iterations and errors as Sparse 1.3 in 15 % less time. The loop decks
+   now run at 12 ps with trtol 7 and KLU, the DTC gain deck at 12 ps, the
+   fit takes the band run as one of its two points, and the free runs last
+   52 ns. On the blocks of c516f1c, before KLU and the shorter free runs,
+   the bench took 1998 CPU seconds at typical (39318 main points) and read
+   a lock_error_ps of 1.498 against 1.369 at 8 ps, and at fast 2345 s
+   (43000 points) and 1.298 against 1.401. The run's length is still the
+   loop model's. The error at typical still reached 1.5 to 1.8 ps at
+   cycle 31, and at fast the tail of the filter's zero held it near
+   -0.8 ps around cycle 30, so a window that began earlier would read the
+   settling.
+
+Start error off 10 ps at the slow and fast corners (open)
+   The settle run started -14.2 ps from the crossing at slow and 6.6 ps at
+   fast instead of 10 ps (schematic, commit c7c79d5), as in the clean-clone
+   run. At slow the alignment run's lock sample read -20.9 ps with its hold
+   edge 20.3 ps before the crossing, and the 30.9 ps shift that this asked
+   for moved the read instant by only 6.7 ps, because near the trough the
+   held voltage follows the hold edge at about a fifth of the tank's slope.
+   At fast the sample read 19.4 ps at 0.54 of the amplitude and the shift
+   moved it by 12.8 ps instead of 9.4 ps. A secant step from the alignment
+   run, with one more short run, should bring both within a picosecond.
