@@ -722,5 +722,8 @@ Start error off 10 ps at the slow and fast corners (open)
    for moved the read instant by only 6.7 ps, because near the trough the
    held voltage follows the hold edge at about a fifth of the tank's slope.
    At fast the sample read 19.4 ps at 0.54 of the amplitude and the shift
-   moved it by 12.8 ps instead of 9.4 ps. A secant step from the alignment
-   run, with one more short run, should bring both within a picosecond.
+   moved it by 12.8 ps instead of 9.4 ps. A secant step does not serve at
+   slow, where the two runs read -15.8 and -20.9 ps for edges 26 ps apart,
+   so the read instant there moved against the edge. The burst's method,
+   the hold edge placed at a lag measured near the crossing, is the fix to
+   try.
