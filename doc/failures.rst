@@ -529,6 +529,22 @@ Wrong sign at the equilibrium
    burst's own charges change sign between 2.36 and 1.30 ps. The cycle lies
    inside the uncertainty of e0, about 0.5 ps with these probes.
 
+   With the detector on PMOS inputs (commit e2763fc) the typical burst
+   counted none, and the fast one counted one. Its seventh cycle lay
+   0.72 ps late of the crossing with a charge of +0.098 mV, 0.28 ps late
+   of the bench's e0 of 0.44 ps, while the burst's own charges change sign
+   between 0.72 and -5.05 ps. It again lies inside the uncertainty of e0.
+
+DTC gain of the burst from two codes (open)
+   In the bursts at typical and fast (commit e2763fc) the sampling error
+   stepped by -4.5 to -5.8 ps at each wrap of the residue, at cycles 4, 8
+   and 11, where the code falls by 0.72 of a period. The DTC in the loop
+   therefore delays about 3 % more a code than the slope between codes 0
+   and 512 that sets the burst's gain (1870 at typical, 3070 at fast). The
+   settle run's gain, the weighted least-squares slope over the codes of
+   one period that dtc_cal reaches, should take out most of it, and would
+   add a deck of about 200 CPU seconds to the burst.
+
 Loop slower than the detector deck (open)
    At the slow corner the loop ran 1.13 MHz below the trimmed deck of the
    oscillator and detector, so after the step its error ran from 4.0 ps
@@ -537,12 +553,55 @@ Loop slower than the detector deck (open)
    the free deck's estimate of them. The loop's own alignment run can give
    vtune its last correction.
 
-Free-running drift over the burst (open)
+Free-running drift over the burst
    Started at bias plus onset step, the free oscillator still moved by
    -0.37 MHz at typical and 0.28 MHz at slow between the first and the last
-   two reference periods of the burst's length, above the 0.1 MHz that the
-   plan allows. A second correction of the start, from the second run's own
-   onset step, is the next step.
+   two reference periods of the burst's length (CI run of commit c516f1c,
+   schematic), above the 0.1 MHz that the plan allows. Three causes made up
+   the figure. The free run sampled at the nominal reference edges, so the
+   tank phase of each sample moved on by 0.72 of a cycle a period, and the
+   frequency over each period moved with it by 0.2 to 0.4 MHz rms, which
+   two periods at each end do not average out. The least-squares trend
+   through every period was -0.34 MHz at typical and 0.01 MHz at slow. The
+   onset means were taken over 4 ns, which is 19.2 tank cycles, while the
+   coupling nodes carry the tank's swing, so each read up to 5 mV off, in
+   opposite directions on the two sides. At the fast corner the varactor
+   gates of one side therefore started 9 mV low and relaxed over the whole
+   burst. Last, the onset step grows with the start, since the gates' onset
+   moves by only 0.89 to 0.93 of their start, so the single correction
+   left 4 to 5 mV.
+
+   The onset means now span whole tank cycles, and a secant through two
+   short runs and one more step along its gain set the start. The coupling
+   nodes then stay within 0.4 mV of their bias over the burst (fast and
+   typical, schematic). A drift run that sampled every period at the
+   lock's tank phase, as the DTC does in the loop, still read 0.67 MHz at
+   typical, because its gates assumed a frequency 1 MHz off and its samples
+   walked by 15 ps (next entry). With its gates at the run's own frequency
+   the walk was 4 ps and the drift 0.12 MHz. With the pulser's hold of
+   1.58 ns (commit ade8a24) a walk of 0.2 ps a period grew to 2 ps and read
+   -1.25 MHz at the fast corner, so the drift run now keeps the sampler
+   tracking, and the figure is the least-squares line through the
+   reference periods from the lock edge to the last. That read -0.136 MHz
+   at fast, because the varactors' charge steps vtune by 1.7 mV at the
+   onset and C2 then shares the step with C1 through R1 over some 10 ns.
+   The filter's own node now starts at vtune plus that step, and the drift
+   was -0.060 MHz at fast and -0.053 MHz at typical (schematic, commit
+   e2763fc).
+
+Sampler pull on the tank's phase (open)
+   The sampler reconnects to the tank when its hold ends, and the charge
+   it then shares moves the tank's phase by an amount that depends on the
+   phase of the sample. Over a reference period the free oscillator's
+   frequency rose by 0.03 to 0.05 MHz for each picosecond that the sample
+   lay later against the crossing with a hold of 1.3 ns (typical and fast),
+   and by about 0.13 MHz with the hold of 1.58 ns (fast), which ends 7.6
+   tank cycles after the sample, near a falling crossing. A late sample so
+   speeds the tank up and lies later still, which the Gm must overcome
+   (0.175 mV of vtune a picosecond at typical, about 0.025 MHz a picosecond
+   each cycle). The reconnection should fall where the shared charge does
+   not move the phase, near a peak, or the held node should be reset
+   before it.
 
 Cost of the burst
    The bench took 2148 CPU seconds at typical and 2019 at slow, against
@@ -550,6 +609,27 @@ Cost of the burst
    equations (1061 transistors in the pll), took 1291 s of analysis at
    typical, and the free-running, timing, equilibrium, alignment and DTC
    runs add about 850 s.
+
+   ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and the
+   main run cut its step on 1024 points. The loop decks now set it back and
+   solve with KLU, and the run ends after the tenth correction's Gm pulse
+   (80.9 ns against 87.9 ns at typical). With the static PFD (3925
+   equations) the main run took 20457 points, none rejected, and 1010 s of
+   analysis at typical and 999 s at fast (commit e2763fc). The DTC gain
+   comes from one deck at the loop's own step, 88 s against about 200 s at
+   2 ps for delays within 0.2 ps of them. The band and start runs last 6 to
+   15 ns, and the alignment run ends 0.3 ns after the predicted hold edge.
+   The bench took 1724 CPU seconds at typical and 1738 at fast, about 710 s
+   of them in the 13 to 15 runs before the main run.
+
+Lock sample beyond the tank's swing
+   At the fast corner the first timing run's nominal edge held -1.08 V,
+   more than the tank's swing, so the sample had no effective instant and
+   the bench stopped. That instant is now left undefined, the next run
+   puts the hold edge 20 ps after a crossing, and the later ones step the
+   edge by the effective instant's error once the held voltage is under
+   half the tank's amplitude. Three timing runs served at typical and at
+   fast, where four did before at typical.
 
 Band chosen on the oscillator bench (fixed in the burst)
    At the fast corner the oscillator bench's band 7 and vtune of 0.58 V put
