@@ -19,9 +19,12 @@ INPUT_PERIOD = 1 / INPUT_HZ
 TANK_PEAK_V = 0.8
 TANK_SOURCE_OHM = 200
 REFERENCE_PERIOD = 6.4e-9
-# rst falls about six input periods in, as a high half of the divider's input clock ends at the slow
-# corner. The first period depends on this phase (see the design failures).
+# rst falls first about six input periods in, as a high half of the divider's input clock ends at
+# the slow corner. After each run of moduli it is asserted again and falls a quarter and then half
+# an input period later in the input's phase, because the first period depends on this phase (see
+# the design failures).
 RELEASE = 2.05e-9 - 5 * INPUT_PERIOD
+HOLD = 0.6e-9
 EDGE = 50e-12
 # 30 points an input period give every period within 0.01 of an input period of a run at 50,
 # at two thirds of its cost.
@@ -29,10 +32,14 @@ POINTS_PER_PERIOD = 30
 TAIL = 1.2e-9
 FIRST_TOLERANCE = 1.0
 
-# Moduli in the order the divider counts them. After the first, every modulus of 29 to 32 is
-# counted, and 31 and 32 follow each other as they do at ratios from 31 to 31.5, where 32 never
-# repeats.
-SEQUENCE = [30, 29, 32, 31, 31, 32, 30]
+# Release phase in input periods and the moduli counted after it. Past the first of each run,
+# every modulus of 29 to 32 is counted, and 31 and 32 follow each other as they do at ratios from
+# 31 to 31.5, where 32 never repeats.
+SEGMENTS = [
+    (0.0, [30, 29]),
+    (0.25, [32, 31, 31, 32]),
+    (0.5, [29, 30]),
+]
 
 
 class BenchError(RuntimeError):
@@ -105,7 +112,82 @@ def count_errors(edges, release, sequence, period=INPUT_PERIOD, first_tolerance=
     return int(errors), counts
 
 
-def circuit(vdd, changes):
+def schedule(segments, first_release=RELEASE, period=INPUT_PERIOD, hold=HOLD, tail=TAIL):
+    """(assert, release, sequence) of each run, assert None for the first, whose rst starts high.
+
+    Each later rst is asserted tail after the last expected edge of the run before and held for
+    at least hold, and it falls at its own phase of the input after the first release.
+    """
+    if not segments:
+        raise MeasureError("no release is scheduled")
+    runs = []
+    start = None
+    for index, (phase, sequence) in enumerate(segments):
+        if not sequence:
+            raise MeasureError(f"run {index} has no moduli")
+        if not 0 <= phase < 1:
+            raise MeasureError(f"release phase {phase} is not within one input period")
+        if index == 0:
+            release = first_release + phase * period
+        else:
+            periods = np.ceil((start + hold - first_release) / period - phase)
+            release = first_release + (periods + phase) * period
+        runs.append((start, release, list(sequence)))
+        start = expected_edges(release, sequence, period)[-1] + tail
+    return runs, start
+
+
+def run_changes(runs, delay=REFERENCE_PERIOD / 2, period=INPUT_PERIOD):
+    """(time, modulus) pairs of every run, its first modulus set as its rst is asserted."""
+    changes = []
+    for start, release, sequence in runs:
+        own = modulus_changes(release, sequence, period, delay)
+        if start is not None:
+            own[0] = (start, sequence[0])
+        changes.extend(own)
+    return changes
+
+
+def reset_source(runs, vdd, edge=EDGE):
+    """PWL of rst: high from the start, falling at each release and rising at each assert."""
+    points = [f"0 {vdd}"]
+    for start, release, _ in runs:
+        if start is not None:
+            points += [f"{start:.7e} 0", f"{start + edge:.7e} {vdd}"]
+        points += [f"{release:.7e} {vdd}", f"{release + edge:.7e} 0"]
+    return f"vrst rst_source 0 pwl({' '.join(points)})"
+
+
+def count_runs(edges, releases, asserts, segments, period=INPUT_PERIOD):
+    """Wrong periods over all runs and each run's periods, its edges taken between its release and
+    the next assert of rst."""
+    releases = np.asarray(releases, dtype=float)
+    asserts = np.asarray(asserts, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if releases.size != len(segments):
+        raise MeasureError(f"rst falls {releases.size} times, {len(segments)} expected")
+    if asserts.size != len(segments) - 1:
+        raise MeasureError(f"rst rises {asserts.size} times, {len(segments) - 1} expected")
+    if not np.all(np.isfinite(releases)) or not np.all(np.isfinite(asserts)):
+        raise MeasureError("a release or assert time is not a number")
+    if not np.all(releases[:-1] < asserts) or not np.all(asserts < releases[1:]):
+        raise MeasureError("rst does not alternate between release and assert")
+    if edges.size and not np.all(np.diff(edges) > 0):
+        raise MeasureError("output edges are not in time order")
+    ends = np.append(asserts, np.inf)
+    total = 0
+    periods = []
+    for release, end, (_, sequence) in zip(releases, ends, segments):
+        own = edges[(edges > release) & (edges < end)]
+        if own.size == 0:
+            raise MeasureError(f"no output edge after the release at {release:.4g} s")
+        errors, counts = count_errors(own, release, sequence, period)
+        total += errors
+        periods.append(counts)
+    return total, periods
+
+
+def circuit(vdd, changes, runs):
     amplitude = TANK_PEAK_V / 2
     common = vdd / 2
     lines = [
@@ -132,7 +214,7 @@ def circuit(vdd, changes):
         "",
         "* modulus bits and reset through kit buffers",
         *bit_sources(changes, vdd),
-        f"vrst rst_source 0 pwl(0 {vdd} {RELEASE:.5e} {vdd} {RELEASE + EDGE:.5e} 0)",
+        reset_source(runs, vdd),
         "xrst rst rst_source vdd_logic 0 sg13g2_buf_2",
         "",
         "* divider, the PFD clock pin and its wire",
@@ -161,9 +243,9 @@ def control(stop, folder):
     ])
 
 
-def write_deck(folder, vdd):
-    changes = modulus_changes(RELEASE, SEQUENCE)
-    stop = expected_edges(RELEASE, SEQUENCE)[-1] + TAIL
+def write_deck(folder, vdd, segments=SEGMENTS):
+    runs, stop = schedule(segments)
+    changes = run_changes(runs)
     stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     deck = folder / "mmd.sp"
     deck.write_text("\n".join([
@@ -171,7 +253,7 @@ def write_deck(folder, vdd):
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {stdcells}",
-        circuit(vdd, changes),
+        circuit(vdd, changes, runs),
         control(stop, folder),
     ]) + "\n")
     return deck
@@ -197,7 +279,7 @@ def read_log(log):
 
 
 def read_edges(path, vdd):
-    """Rising output edges and the release time from the run's raw file."""
+    """Rising output edges and the falling and rising times of rst from the run's raw file."""
     try:
         data = read_raw(path)
         time = data.time
@@ -206,10 +288,9 @@ def read_edges(path, vdd):
     except (RawFileError, KeyError) as error:
         raise BenchError(f"raw file: {error}") from error
     releases = crossings(time, reset, vdd / 2, "falling")
-    if releases.size != 1:
-        raise BenchError(f"rst falls {releases.size} times, once expected")
+    asserts = crossings(time, reset, vdd / 2, "rising", minimum=0)
     edges = crossings(time, output, vdd / 2, "rising", minimum=0)
-    return edges, float(releases[0])
+    return edges, releases, asserts
 
 
 def main():
@@ -224,8 +305,8 @@ def main():
         return 1
     try:
         supply, cpu, points = read_log(log)
-        edges, release = read_edges(folder / "mmd.raw", vdd)
-        errors, counts = count_errors(edges, release, SEQUENCE)
+        edges, releases, asserts = read_edges(folder / "mmd.raw", vdd)
+        errors, periods = count_runs(edges, releases, asserts, SEGMENTS)
     except (BenchError, MeasureError) as error:
         print(f"mmd bench: {error}", file=sys.stderr)
         return 1
@@ -233,7 +314,9 @@ def main():
         print(f"mmd bench: the divider draws no current ({supply:.4g} A)", file=sys.stderr)
         return 1
 
-    print("output periods in input periods: " + " ".join(f"{count:.2f}" for count in counts))
+    for (phase, _), counts in zip(SEGMENTS, periods):
+        print(f"output periods in input periods, release phase {phase:.2f}: "
+              + " ".join(f"{count:.2f}" for count in counts))
     print(f"count_errors = {errors}")
     print(f"power_mw = {-supply * vdd * 1e3:.3f}")
     print(f"supply_ma = {-supply * 1e3:.3f}")

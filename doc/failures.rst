@@ -344,6 +344,60 @@ First period against the release phase (open)
    first selector pulse of full width, and more setup time at the toggle
    flip-flop. The bench should then release rst at several phases.
 
+First period at three release phases (open)
+   The divider bench now asserts rst again after each run of moduli and
+   releases it a quarter and half an input period later in the input's
+   phase, with a first period of 30, 32 and 29. With the divider of commit
+   99a7dfe (mmd bench, schematic) the first period less its modulus reads
+   +0.60, -0.66 and -0.91 at typical, +1.52, +0.28 and +0.05 at slow and
+   +0.09, -1.17 and -1.42 at fast, so divider_counts is 0, 1 and 2. Every
+   later period is exact. The bench takes 170 to 212 CPU seconds a corner
+   on 8413 time points, against 140 to 152 for the single release.
+
+   A divider that starts every stage on the input grid was built and not
+   kept. Both latches of the first divide-by-2 were set into one consistent
+   state, so that its first edge follows the first input edge after the
+   release, and the second divide-by-2 and the selector were set so that
+   the selector starts on a phase that is high in reset, whose first counted
+   rise is an ordinary one. div_out came from a CML gate on the inverted
+   selector output with its own converter, opened by two latches on the
+   next phase that hold the counter's state 6. Short runs of the bench's
+   deck with a first period of 30 at each phase (schematic) showed three
+   effects:
+
+   - The level shifts pass only two thirds of a step at once, because their
+     54 fF capacitor works against about 25 fF of clock gates. After a long
+     reset the rest came back over about 0.6 ns, the first pulses of the
+     second divide-by-2 and of the converter came out short, and the
+     converter dropped the first selector pulse. Capacitors of 14 um by
+     14 um on the first divider's shift and on the selector output's shift
+     removed this.
+   - A set device lifts its latch's tail node by about 0.4 V, and after the
+     release the node takes about 0.3 input periods to come down, so the
+     first transition of the second divide-by-2 lagged by 0.15 to 0.3 input
+     periods. Where that transition was the first counted rise, the
+     counter's first clock period was 3.1 to 3.7 input periods long at slow,
+     and the counter skipped a state or the toggle missed a swallow. The
+     first divide-by-2 was therefore released one kit buffer after the rest.
+     A 10 kohm RC delay in place of the buffer made the release soft, and
+     the first period then read 32.12 for 30 at slow.
+   - With every stage on the grid the first period spans exactly one input
+     period over the release phase, and the corner moves that span by the
+     delay from an input edge to div_out. In the last variant (465 devices,
+     3.9 mW at slow and 5.7 mW at fast) it read +0.78, +0.52 and +0.26 at
+     slow and -0.73, -1.02 and -0.28 at fast at the three phases, a shift of
+     about 1.1 input periods between the two corners. The selector output to
+     div_out alone took 1.43 input periods at slow and 0.91 at fast, and the
+     rest lies in the CML chain and the release buffer. A kit clock gate on
+     the counter clock, enabled by state 7, had taken the counter flip-flop
+     off the edge path before, but its converter and gate still took 1.64
+     input periods at typical and 2.31 at slow.
+
+   The first period can lie within one input period at every corner and
+   phase only if the delay from an input edge to div_out spreads by well
+   under one input period, which needs a faster CML to CMOS converter than
+   the mirror-loaded stage or a first edge timed without the kit cells.
+
 Dynamic flip-flops in the PFD
    A PFD of 86 transistors, with its own single-phase flip-flops in place
    of the kit's, matched the kit PFD on the pump bench at all three corners
