@@ -381,12 +381,20 @@ First period at three release phases (open)
      first divide-by-2 was therefore released one kit buffer after the rest.
      A 10 kohm RC delay in place of the buffer made the release soft, and
      the first period then read 32.12 for 30 at slow.
+     A set device of the second divide-by-2 returned through the clock side
+     that is on during reset leaves the tail where it is, and the buffer
+     could go. The first divide-by-2 still needs its set on the tail,
+     because its input runs during reset, and a release just before its
+     input clock fell then left a runt on its output that the second
+     divide-by-2 took as an edge (31.83 for 30 at slow, half an input
+     period after the bench's first phase). With div_out gated from the
+     next phase instead, this variant read -0.02, -0.30 and -0.56 at fast.
    - With every stage on the grid the first period spans exactly one input
      period over the release phase, and the corner moves that span by the
-     delay from an input edge to div_out. In the last variant (465 devices,
-     3.9 mW at slow and 5.7 mW at fast) it read +0.78, +0.52 and +0.26 at
-     slow and -0.73, -1.02 and -0.28 at fast at the three phases, a shift of
-     about 1.1 input periods between the two corners. The selector output to
+     delay from an input edge to div_out. In the variant with the buffer
+     (465 devices, 3.9 mW at slow and 5.7 mW at fast) it read +0.78, +0.52
+     and +0.26 at slow and -0.73, -1.02 and -0.28 at fast at the three
+     phases, a shift of about 1.1 input periods between the two corners. The selector output to
      div_out alone took 1.43 input periods at slow and 0.91 at fast, and the
      rest lies in the CML chain and the release buffer. A kit clock gate on
      the counter clock, enabled by state 7, had taken the counter flip-flop
