@@ -394,9 +394,10 @@ First period at three release phases (open)
      delay from an input edge to div_out. In the variant with the buffer
      (465 devices, 3.9 mW at slow and 5.7 mW at fast) it read +0.78, +0.52
      and +0.26 at slow and -0.73, -1.02 and -0.28 at fast at the three
-     phases, a shift of about 1.1 input periods between the two corners. The selector output to
-     div_out alone took 1.43 input periods at slow and 0.91 at fast, and the
-     rest lies in the CML chain and the release buffer. A kit clock gate on
+     phases, a shift of about 1.1 input periods between the two corners.
+     The selector output to div_out alone took 1.43 input periods at slow
+     and 0.91 at fast, and the rest lies in the CML chain and the release
+     buffer. A kit clock gate on
      the counter clock, enabled by state 7, had taken the counter flip-flop
      off the edge path before, but its converter and gate still took 1.64
      input periods at typical and 2.31 at slow.
