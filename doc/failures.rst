@@ -592,8 +592,8 @@ Wrong sign at the equilibrium
    burst's own charges change sign between 2.36 and 1.30 ps. The cycle lies
    inside the uncertainty of e0, about 0.5 ps with these probes.
 
-   With the detector on PMOS inputs (commit e2763fc) the typical burst
-   counted none, and the fast one counted one. Its seventh cycle lay
+   With the detector on PMOS inputs (commit e2763fc) the typical and slow
+   bursts counted none, and the fast one counted one. Its seventh cycle lay
    0.72 ps late of the crossing with a charge of +0.098 mV, 0.28 ps late
    of the bench's e0 of 0.44 ps, while the burst's own charges change sign
    between 0.72 and -5.05 ps. It again lies inside the uncertainty of e0.
@@ -649,8 +649,8 @@ Free-running drift over the burst
    at fast, because the varactors' charge steps vtune by 1.7 mV at the
    onset and C2 then shares the step with C1 through R1 over some 10 ns.
    The filter's own node now starts at vtune plus that step, and the drift
-   was -0.060 MHz at fast and -0.053 MHz at typical (schematic, commit
-   e2763fc).
+   was -0.060 MHz at fast, -0.053 MHz at typical and -0.014 MHz at slow
+   (schematic, commit e2763fc).
 
 Sampler pull on the tank's phase (open)
    The sampler reconnects to the tank when its hold ends, and the charge
@@ -682,8 +682,17 @@ Cost of the burst
    comes from one deck at the loop's own step, 88 s against about 200 s at
    2 ps for delays within 0.2 ps of them. The band and start runs last 6 to
    15 ns, and the alignment run ends 0.3 ns after the predicted hold edge.
-   The bench took 1724 CPU seconds at typical and 1738 at fast, about 710 s
-   of them in the 13 to 15 runs before the main run.
+   The bench took 1724 CPU seconds at typical, 1738 at fast and 1841 at
+   slow, about 710 to 810 s of them in the 13 to 15 runs before the main
+   run.
+
+   At a 5 ps step every run took 16 to 20 % fewer points, the main run
+   16411 points and 864 s, and the bench 1526 CPU seconds at typical. Its
+   figures moved little: e0 0.694 against 0.758 ps, the drift -0.048
+   against -0.053 MHz, the error of each cycle by at most 0.6 ps, each
+   charge by at most 0.2 mV, no lock fault and 17.70 mW at both steps
+   (typical, schematic, commit e2763fc). The fast and slow corners were
+   not run at 5 ps, so the bench stays at 4 ps.
 
 Lock sample beyond the tank's swing
    At the fast corner the first timing run's nominal edge held -1.08 V,
@@ -692,7 +701,7 @@ Lock sample beyond the tank's swing
    puts the hold edge 20 ps after a crossing, and the later ones step the
    edge by the effective instant's error once the held voltage is under
    half the tank's amplitude. Three timing runs served at typical and at
-   fast, where four did before at typical.
+   fast and four at slow, where four did before at typical.
 
 Band chosen on the oscillator bench (fixed in the burst)
    At the fast corner the oscillator bench's band 7 and vtune of 0.58 V put
