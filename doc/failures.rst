@@ -860,7 +860,11 @@ Cost of the settle run
    52 ns. On the blocks of c516f1c, before KLU and the shorter free runs,
    the bench took 1998 CPU seconds at typical (39318 main points) and read
    a lock_error_ps of 1.498 against 1.369 at 8 ps, and at fast 2345 s
-   (43000 points) and 1.298 against 1.401. The run's length is still the
+   (43000 points) and 1.298 against 1.401. On the blocks of commit e2763fc
+   (static PFD of 98 transistors) the bench as it now stands took 1680 CPU
+   seconds at typical (38936 main points, 157847 iterations) and read
+   1.178 ps, against 0.999 ps and 2713 s from the bench at 8 ps on the same
+   blocks. The run's length is still the
    loop model's. The error at typical still reached 1.5 to 1.8 ps at
    cycle 31, and at fast the tail of the filter's zero held it near
    -0.8 ps around cycle 30, so a window that began earlier would read the
