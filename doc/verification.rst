@@ -41,58 +41,67 @@ mmd     27 C    715         17 107      2.87       461.1     13.2           363 
 ======= ======= =========== =========== ========== ========= ============== ===========
 
 The evaluation time agrees within 20 %. The oscillator takes 3.1 to 3.3 iterations
-a point, so its estimate is about 25 % low. Note that the analysis time is not the
-whole run. Each process loads the kit in about 1 s, and the dtc bench rebuilds its
-circuit with ``reset`` for each of its 80 codes, at 0.35 s a reset (measured on
-the deck with 30 resets and no analysis). Its run therefore takes about 180 CPU
-seconds for 130 s of transient analysis. Setting the code sources with ``alter``
-in place of ``alterparam`` and ``reset`` could save about a sixth of that.
+a point, so its estimate is about 25 % low. Each process loads the kit in about 1 s.
 
-The mmd bench drives the divider (414 devices, 226 of them in its kit counter) from
-the output buffer's tap at 5.3 GHz through a mixed sequence of 16 moduli. At 30 points
-an input period it counts every period as a run at 50 points does, within 0.01 of an
-input period, and takes 330 to 370 CPU seconds a corner (26 000 points took about
-500 s at 50 points).
+The dtc bench sets its code sources with ``alter`` in one circuit, with no
+``reset``, at a largest step of 10 ps. It steps through 47 codes, every 32nd code
+and both sides of every carry between the DTC's segments. The INL of the earlier
+78-code runs came out the same when read again at every 16th, 32nd or 64th code,
+so the plan's 128 codes are not run.
+
+The mmd bench drives the divider (414 devices, 226 of them in its kit counter)
+from the output buffer's tap at 5.3 GHz, at 30 points an input period, which counts
+every period within 0.01 of an input period of a run at 50 points. It releases the
+divider's reset three times, a quarter input period apart, and each release is
+followed by its own moduli, so that every one of 29 to 32 and every order of 31 and
+32 is counted (8 413 points).
+
+When a deck holds XSPICE devices, as every loop deck does for the accumulator's
+d_cosim, ngspice lowers trtol from 7 to 1. That held the step below its maximum on a
+third to a half of the loop runs' points. The settle and burst decks set trtol back
+to 7 (``set xtrtol=7``) and use KLU, which gave the same points and errors at about
+15 % less CPU. The settle run's largest step is 12 ps. Its first sampling error
+moved by 1.3 ps against an 8 ps run, a shift of the hold edge that its alignment run
+takes out, and lock_error_ps by less than 0.2 ps. The burst runs at 5 ps, which at
+typical moved every cycle's error by less than 0.6 ps against 4 ps and counted the
+same faults at every corner.
 
 Cost of the sign-off
 --------------------
 
-The CPU seconds a run are those of ``/usr/bin/time`` around the same
-``signoff sim`` at typical (user plus system, the bench's own Python and signoff
-included), divided by its runs. The other corners are priced at the typical
-figure. The osc and dtc rows hold at both temperature ends at each of the three
-corners, so they take six runs. The planted fault ``tests/faults/bank_bit_weight.patch``
-fails ``band_overlap``, which is rerun in a patched copy at every corner and
-temperature end. The rows of the mmd bench run at every corner (``divider_counts``),
-and the modulus rows at slow share the slow run. No row of these benches has
-mismatch samples.
+The figures below are from the clean-clone CI run of commit 7e0a2b9 on 8 cores
+(schematic, SIGNOFF OPEN), which took 39 minutes 45 seconds and 191.7 CPU minutes,
+user plus system of every process that ``.ci/run`` started. The ngspice time of a
+bench is the sum of the last ``Total elapsed time`` of each of its logs, as
+``.ci/run`` prints it, and the CPU seconds of the settle and burst runs are those
+that each bench printed (``cpu_s``, its ngspice runs). The osc and dtc rows hold at
+both temperature ends at each of the three corners, so they take six runs. The
+planted fault ``tests/faults/bank_bit_weight.patch`` fails ``band_overlap`` and is
+rerun in a patched copy. No row of these benches has mismatch samples.
 
-=============== =========== ================ ===== =============== ===============
-bench           transistors time points      runs  CPU s a run     CPU min in the
-                            a run                  (typical)       sign-off
-=============== =========== ================ ===== =============== ===============
-osc             64          43 300           6     113             11.3
-osc, fault      64          43 300           6     113             11.3
-dtc             115         40 400 to 41 300 6     179             17.9
-mmd             414         15 700           3     342             17.2
-settle          684         54 100 to 65 400 3     3 037           166
-burst           1 061       23 700           3     2 204           71
-total                                                              307
-=============== =========== ================ ===== =============== ===============
+=============== =========== ================== ===== ================= ==========
+bench           transistors time points         runs  CPU s a run       CPU min
+                            (main run)                (ngspice)         in CI
+=============== =========== ================== ===== ================= ==========
+osc             64          41 400             6     133 to 151        14.1
+dtc             115         about 14 700       6     74 to 95          8.2
+mmd             414         8 413              3     180 to 200        9.5
+settle          554         35 000 to 43 600   3     1 401 to 1 876    81.4
+burst           931         16 300 to 16 700   3     1 332 to 1 378    68.2
+fault, tests,                                                          10.2
+Python
+total                                                                  191.7
+=============== =========== ================== ===== ================= ==========
 
-The settle and burst figures are the CPU seconds that each bench printed (``cpu_s``,
-user plus system of its ngspice runs) in the clean-clone CI run of 2026-12-19. The
-burst at fast stops in its trim after a few minutes, before its main run, so its
-sign-off figure (ngspice's own time over all its runs, as .ci/run prints it) will grow
-by about 35 CPU minutes once the trim reaches the channel. The settle run took 3 037 CPU seconds at typical and
-2 461 at slow and 4 245 at fast, the longest at 0.49 us. The whole run took 307 CPU
-minutes and 84 minutes on 8 cores.
+The settle run took 1 551 CPU seconds at typical, 1 401 at slow and 1 876 at fast,
+where it runs 77 cycles because the model's settling takes longer there. Its main
+run is 1 050 to 1 380 s of analysis at 30 to 32 ms a point, and its fits, DTC gain,
+probe and alignment runs take the rest. The burst took 1 372, 1 332 and 1 378 CPU
+seconds at typical, slow and fast, about 1 000 s of it the main run of 3 925
+equations and the rest its band, onset, drift, timing, equilibrium and alignment
+runs. On two cores the sign-off would take about 96 minutes of its 120.
 
-The sign-off does not fit its budget. Most of the burst's cost is its main run of
-23 700 points on the whole transistor loop (4 384 equations, about 54 ms a point), and
-the settle run's is its main run of 0.4 to 0.5 us at an 8 ps step, some 60 000 points
-at about 35 ms. The PFD alone is 228 of the settle deck's transistors, and a smaller
-PFD of dynamic flip-flops left the loop without an operating point (see the design
-failures). The repairs to try next are a static PFD with fewer devices, the settle
-run's length from a model that has been checked against the run, and a burst whose
-free-running and alignment runs share one deck.
+The budget has 8 minutes left for the model, the refspur and ripple benches, the
+logic bench and the flow, which are not built yet. The static PFD of 98
+transistors (228 in the kit flip-flop PFD) and trtol set back to 7 in the loop
+decks gave most of the saving against the 307 CPU minutes of the run before.
