@@ -111,20 +111,14 @@ def mirrored_vtune(vtune, target, low=FIT_SPAN, high=MIRROR_SPAN):
 def free_runs(corner, channel, band, vtune, kvco):
     """Band and the transistor oscillator's points about the channel, on the loop's tank loads.
 
-    The oscillator bench's loads differ from the loop's, by 20 to 70 MHz over the corners, so the
-    band steps here as the sequencer would once vtune leaves its window. The last band run is
-    one fit point, and the other lies on the far side of the vtune that it asks for.
+    The last band run is one fit point, and the other lies on the far side of the vtune that it
+    asks for.
     """
-    for attempt in range(BAND_TRIES):
-        first, first_state = free_point(corner, f"band{band}", band, vtune)
-        target = vtune + (channel.f_vco - first[1]) / kvco
-        if loop.VTUNE_WINDOW[0] <= target <= loop.VTUNE_WINDOW[1]:
-            break
-        band += -1 if target > loop.VTUNE_WINDOW[1] else 1
-        if not 0 <= band <= 31:
-            raise loop.BenchError("no band of the free oscillator reaches the channel")
-    else:
-        raise loop.BenchError(f"the free oscillator is off the channel after {BAND_TRIES} bands")
+    def frequency_at(trial):
+        point = free_point(corner, f"band{trial}", trial, vtune)
+        return point[0][1], point
+
+    band, target, (first, first_state) = loop.free_band(channel, band, vtune, kvco, frequency_at, tries=BAND_TRIES)
     second, second_state = free_point(corner, "fit", band, mirrored_vtune(vtune, target))
     return band, [first, second], [first_state, second_state]
 

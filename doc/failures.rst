@@ -139,7 +139,10 @@ Detector
 
 Slow PMOS-input slicer
    At a 0.6 V common mode the PMOS input pair had too little overdrive and
-   took about 1 ns to decide. The slicer uses an NMOS-input StrongARM.
+   took about 1 ns to decide, so the slicer was given an NMOS-input
+   StrongARM. The 0.6 V was the detector bench's own tank common mode, not
+   the oscillator's, and the slicer is PMOS-input again (see the detector at
+   the tank's own common mode below).
 
 Held sample too small and late
    The first 4 and 8 um transmission gates held only 0.33 V of a 0.7 V tank
@@ -176,11 +179,12 @@ Detector at the tank's own common mode
    equilibrium run at typical (schematic) a +168 mV sample gave -0.8 fC and
    a -164 mV one +8.1 fC, so the detector characteristic was kinked
    eightfold at its zero and the one lock fault at typical sat inside the
-   uncertainty of e0. The NMOS slicer decided wrongly at 3 mV below 0.45 V.
-   Both now have PMOS input pairs, which hold 95 uS from 0.25 to 0.55 V, and
-   the bench drives its tank at 0.455 V. On that bench the charge is now
-   linear within 10 % over plus and minus 6 ps, with a 1.5 fC offset at
-   typical.
+   uncertainty of e0 (CI run of commit c516f1c). On a static bench the NMOS
+   slicer decided wrongly at 3 mV below 0.45 V. Both now have PMOS input
+   pairs, which hold 95 uS from 0.25 to 0.55 V in a DC sweep of the Gm at
+   typical, and the detector bench drives its tank at 0.455 V. On that bench,
+   run by hand at typical on commit ade8a24, the charge is linear within
+   10 % over plus and minus 6 ps, with a 1.5 fC offset. All schematic.
 
 Gm pulse during the Gm's recovery
    The Gm pulse began 2 ps after the hold edge, while the Gm was still
@@ -490,6 +494,13 @@ Ideal source in the bandgap core
 
 Loop benches
 ------------
+
+Burst stopped short of its last Gm window
+   Once the Gm pulse was held off 0.33 ns after the hold edge, the burst run
+   at typical (schematic, commit ade8a24) ended before the averaging window
+   of its last Gm pulse and stopped with the window outside the record of
+   vtune. The run now ends from the pulse start after the hold edge that
+   the equilibrium run measures, not from the pulse width alone.
 
 Two Icarus runs in one ngspice process
    A behavioural divider in its own d_cosim instance stopped the settling

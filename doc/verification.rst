@@ -61,10 +61,13 @@ d_cosim, ngspice lowers trtol from 7 to 1. That held the step below its maximum 
 third to a half of the loop runs' points. The settle and burst decks set trtol back
 to 7 (``set xtrtol=7``) and use KLU, which gave the same points and errors at about
 15 % less CPU. The settle run's largest step is 12 ps. Its first sampling error
-moved by 1.3 ps against an 8 ps run, a shift of the hold edge that its alignment run
-takes out, and lock_error_ps by less than 0.2 ps. The burst runs at 5 ps, which at
-typical moved every cycle's error by less than 0.6 ps against 4 ps and counted the
-same faults at every corner.
+moved by 1.3 ps against an 8 ps run over 12 cycles of the CI run's typical deck of
+commit c516f1c, a shift of the hold edge that its alignment run takes out, and
+lock_error_ps by 0.18 ps in whole settle runs at typical on commit e2763fc. The burst
+runs at 5 ps. In runs at typical on commit e2763fc it moved every cycle's error by
+less than 0.6 ps against 4 ps, and in runs at slow and fast on commit 9492a0c it
+counted the same faults as at 4 ps. All of these are schematic runs through
+``signoff sim``.
 
 Cost of the sign-off
 --------------------

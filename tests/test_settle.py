@@ -281,3 +281,30 @@ def test_settle_deck_sets_the_truncation_tolerance_once(tmp_path, monkeypatch):
         settle.settle_deck(None, deck, text="x\n.control\ntran 8p 1n\n.endc\n")
     with pytest.raises(loop.BenchError, match="no single '.control'"):
         settle.settle_deck(None, deck, text="x\nset num_threads=1\ntran 8p 1n\n")
+
+
+def test_free_runs_step_the_band_until_vtune_is_inside_the_window(monkeypatch):
+    # band 9 runs 100 MHz slow at 0.6 V, so vtune would need 1.27 V; band 8 is 20 MHz slow
+    channel = loop.Channel(30.72)
+    frequencies = {9: channel.f_vco - 100e6, 8: channel.f_vco - 20e6}
+    calls = []
+
+    def fake_point(corner, label, band, vtune):
+        calls.append((label, band, round(vtune, 4)))
+        frequency = frequencies[band] if label.startswith("band") else channel.f_vco
+        return (vtune, frequency, 1.0, 0.45), f"state {label}"
+
+    monkeypatch.setattr(settle, "free_point", fake_point)
+    band, points, states = settle.free_runs(None, channel, 9, 0.6, 150e6)
+    assert band == 8
+    assert [call[:2] for call in calls] == [("band9", 9), ("band8", 8), ("fit", 8)]
+    assert points[0][1] == pytest.approx(channel.f_vco - 20e6)
+    assert states == ["state band8", "state fit"]
+
+
+def test_free_runs_fail_when_no_band_reaches_the_channel(monkeypatch):
+    channel = loop.Channel(30.72)
+    monkeypatch.setattr(settle, "free_point",
+                        lambda corner, label, band, vtune: ((vtune, channel.f_vco - 500e6, 1.0, 0.45), None))
+    with pytest.raises(loop.BenchError, match="after 4 bands"):
+        settle.free_runs(None, channel, 9, 0.6, 150e6)
