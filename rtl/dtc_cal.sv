@@ -1,0 +1,119 @@
+// DTC gain calibration by sign-error LMS on the residue change
+//
+// On every enabled falling edge the gain accumulator moves by the residue change d = r(k) - r(k-1),
+// negated when the slicer reports a late sample, and shifted down by the current gear. The updates
+// of each 512-edge block are summed, and every fourth reversal of that sum's sign slows the gear by
+// one step. A block is longer than the slowest residue wrap of the 1 MHz raster (312 edges), so
+// each block holds the large update of at least one wrap. A gain that reaches the minimum or
+// maximum register sets failed and holds from then on.
+`timescale 1ns / 1ps
+
+module dtc_cal #(
+    parameter int ResetGain = 3192,
+    parameter int Frac = 10,
+    parameter int ShiftFast = 12,
+    parameter int ShiftSlow = 18,
+    parameter int GearBlock = 512,
+    parameter int GearAlternations = 4
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        load,
+    input  logic [11:0] load_gain,
+    input  logic [11:0] gain_min,
+    input  logic [11:0] gain_max,
+    input  logic [24:0] residue_now,
+    input  logic [24:0] residue_before,
+    input  logic        sign,
+    output logic [11:0] gain,
+    output logic [4:0]  shift,
+    output logic        failed
+);
+
+    localparam int AccBits = 12 + Frac;
+
+    logic [AccBits-1:0] gacc;
+    logic signed [23:0] trend;
+    logic [8:0]         block_count;
+    logic               trend_seen;
+    logic               trend_negative;
+    logic [2:0]         alternations;
+
+    // update
+    logic signed [25:0]      change;
+    logic signed [25:0]      update;
+    logic signed [AccBits+1:0] total;
+    logic signed [AccBits+1:0] low;
+    logic signed [AccBits+1:0] high;
+    logic                    clamp_low;
+    logic                    clamp_high;
+
+    assign change     = $signed({1'b0, residue_now}) - $signed({1'b0, residue_before});
+    assign update     = (sign ? -change : change) >>> shift;
+    assign total      = $signed({2'b00, gacc}) + (AccBits+2)'(update);
+    assign low        = $signed({2'b00, gain_min, Frac'(0)});
+    assign high       = $signed({2'b00, gain_max, Frac'(0)});
+    assign clamp_low  = total <= low;
+    assign clamp_high = total >= high;
+
+    // block trend
+    logic signed [23:0] trend_next;
+    logic               block_end;
+    logic               reversal;
+
+    assign trend_next = trend + 24'(update);
+    assign block_end  = block_count == 9'(GearBlock - 1);
+    assign reversal   = trend_next != 0 && trend_seen && (trend_next < 0) != trend_negative;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gacc           <= {12'(ResetGain), Frac'(0)};
+            shift          <= 5'(ShiftFast);
+            failed         <= 1'b0;
+            trend          <= '0;
+            block_count    <= '0;
+            trend_seen     <= 1'b0;
+            trend_negative <= 1'b0;
+            alternations   <= '0;
+        end else if (load) begin
+            gacc           <= {load_gain, Frac'(0)};
+            shift          <= 5'(ShiftFast);
+            failed         <= 1'b0;
+            trend          <= '0;
+            block_count    <= '0;
+            trend_seen     <= 1'b0;
+            trend_negative <= 1'b0;
+            alternations   <= '0;
+        end else if (enable && !failed) begin
+            if (clamp_low || clamp_high) begin
+                gacc   <= clamp_low ? {gain_min, Frac'(0)} : {gain_max, Frac'(0)};
+                failed <= 1'b1;
+            end else begin
+                gacc <= total[AccBits-1:0];
+                if (block_end) begin
+                    trend       <= '0;
+                    block_count <= '0;
+                    if (trend_next != 0) begin
+                        trend_seen     <= 1'b1;
+                        trend_negative <= trend_next < 0;
+                    end
+                    if (reversal) begin
+                        if (alternations == 3'(GearAlternations - 1)) begin
+                            alternations <= '0;
+                            if (shift < 5'(ShiftSlow)) shift <= shift + 5'd1;
+                        end else begin
+                            alternations <= alternations + 3'd1;
+                        end
+                    end
+                end else begin
+                    trend       <= trend_next;
+                    block_count <= block_count + 9'd1;
+                end
+            end
+        end
+    end
+
+    assign gain = gacc[AccBits-1:Frac];
+
+endmodule
