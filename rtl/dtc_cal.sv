@@ -42,6 +42,8 @@ module dtc_cal #(
 
     // update
     logic signed [25:0]      change;
+    logic signed [25:0]      step;
+    logic        [25:0]      magnitude;
     logic signed [25:0]      update;
     logic signed [AccBits+1:0] total;
     logic signed [AccBits+1:0] low;
@@ -50,7 +52,12 @@ module dtc_cal #(
     logic                    clamp_high;
 
     assign change     = $signed({1'b0, residue_now}) - $signed({1'b0, residue_before});
-    assign update     = (sign ? -change : change) >>> shift;
+    // The magnitude is shifted and the sign put back, so a small update truncates to zero from
+    // either side. An arithmetic shift gave -1 for every small negative step and 0 for a positive
+    // one, and the gain crept down on near-integer channels.
+    assign step       = sign ? -change : change;
+    assign magnitude  = step[25] ? 26'(-step) : 26'(step);
+    assign update     = step[25] ? -$signed(magnitude >> shift) : $signed(magnitude >> shift);
     assign total      = $signed({2'b00, gacc}) + (AccBits+2)'(update);
     assign low        = $signed({2'b00, gain_min, Frac'(0)});
     assign high       = $signed({2'b00, gain_max, Frac'(0)});

@@ -72,7 +72,8 @@ class DtcCal:
 
         # update and clamp
         change = residue_now - residue_before
-        update = (-change if sign else change) >> self.shift
+        step = -change if sign else change
+        update = (abs(step) >> self.shift) * (1 if step >= 0 else -1)
         total = self.gacc + update
         low, high = self.gain_min << FRAC, self.gain_max << FRAC
         if total <= low or total >= high:

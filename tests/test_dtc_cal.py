@@ -102,10 +102,20 @@ def test_one_update_each_sign():
     assert model.step(ONE // 2, ONE, 0) == 3190
 
 
-def test_negative_update_rounds_down():
+def test_small_updates_truncate_to_zero_both_ways():
     model = DtcCal(gain=3192)
     model.step(ONE, ONE - 1, 1)
-    assert model.gacc == (3192 << dtc_cal.FRAC) - 1
+    model.step(ONE - 1, ONE, 1)
+    assert model.gacc == 3192 << dtc_cal.FRAC
+
+
+def test_update_is_symmetric_in_sign():
+    size = 3 << dtc_cal.SHIFT_FAST
+    up, down = DtcCal(gain=3192), DtcCal(gain=3192)
+    up.step(ONE, ONE - size, 0)
+    down.step(ONE, ONE - size, 1)
+    start = 3192 << dtc_cal.FRAC
+    assert (up.gacc - start, down.gacc - start) == (3, -3)
 
 
 def test_integer_channel_holds_gain():
