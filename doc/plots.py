@@ -54,8 +54,36 @@ def burst(run):
     figure.savefig(FIGURES / "burst.png")
 
 
+def phase_noise(run):
+    """Output phase noise of each source at the model's worst jitter channel, typical."""
+    path = run / "spec/model/typical/model_noise.txt"
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# offset_hz "):
+        raise SystemExit(f"{path}: no header of source names")
+    names = lines[0][2:].split(",")[0].split()[1:]
+    channel = lines[0].split(" at ")[-1]
+    rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+    if not rows or any(len(row) != len(names) + 1 for row in rows):
+        raise SystemExit(f"{path}: expected rows of the offset and {len(names)} levels")
+    offsets = [row[0] for row in rows]
+    figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
+    for index, name in enumerate(names):
+        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 0.9}
+        axes.semilogx(offsets, [row[index + 1] for row in rows], label=name.replace("_", " "), **style)
+    axes.set_xlabel("offset from the carrier (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_ylim(bottom=-180)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_title(f"Output phase noise by source at {channel}, typical (model estimate from the schematic)",
+                   fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "phase_noise.png")
+
+
 if __name__ == "__main__":
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/sspll"
     FIGURES.mkdir(exist_ok=True)
     lock_transient(run)
     burst(run)
+    phase_noise(run)

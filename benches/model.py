@@ -1,0 +1,941 @@
+#!/usr/bin/env python3
+"""Block measurements at one corner, the parameter file they make, and the model's figures."""
+
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES.parent))
+
+import loop  # noqa: E402
+import osc  # noqa: E402
+from sspll import measure, model  # noqa: E402
+from sspll.dtc_cal import G0_RESET, gain_from_n  # noqa: E402
+from sspll.raw import read_raw  # noqa: E402
+
+ROOT = BENCHES.parent
+TEMPERATURES = (-40.0, 125.0)
+LOCK_HZ = 4.8e9
+
+# oscillator tuning
+SCOUT_VTUNE = 0.6
+TUNING_VTUNES = (0.15, 0.33, 0.51, 0.69, 0.87, 1.05)
+BAND_MARGIN = 2
+CHANNEL_SPAN_HZ = (4.68e9, 4.92e9)
+
+# impulse sensitivity
+KICK_CHARGE = 40e-15
+KICK_START = 3.0e-9
+KICK_SPACING = 1.4123e-9    # not a whole number of periods, so the kicks land across the cycle
+KICKS = 20
+KICK_BEFORE = 0.6e-9
+KICK_AFTER = (0.9e-9, 1.38e-9)
+ISF_STEP = 4e-12
+BIAS_POINTS = 12
+NOISE_FLICKER_HZ = (1e4, 1e5)
+
+# DTC: both sides of the carries into bits 7 to 9, full scale, and code 0 again last for the drift
+DTC_CODES = (0, 512, 128, 640, 256, 768, 384, 896, 127, 511, 255, 767, 1023, 0)
+DTC_STEP = 20e-12
+
+# detector
+TANK_HZ = 30 * loop.F_REF
+TANK_RESISTANCE = 180.0
+TANK_CAPACITANCE = 1e-12
+TANK_LOAD = 115e-15
+SAMPLER_SHARE = 1.16        # the switches take this much of the tank's swing
+DETECTOR_ERRORS = (0.0, -45e-12, -5e-12, 5e-12, 45e-12)
+DETECTOR_STEP = 8e-12
+DETECTOR_VTUNE = 0.6
+HOLD_LAG = 20e-12           # hold edge after the crossing whose level it holds
+ANCHOR_TOLERANCE = 5e-12
+GM_TRIM = 2
+
+# divider
+DIVIDER_MODULUS = 30
+DIVIDER_RELEASE = 0.5e-9
+DIVIDER_POINTS = 30
+DIVIDER_SOURCE_OHM = 200
+DIVIDER_TANK_PEAK = 0.8
+
+# raster channels of the cold start
+COLD_START_MHZ = (4680, 4687, 4688, 4844, 4920)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def header_at(corner, temp):
+    """The corner's header with the temperature replaced."""
+    text = corner.header.read_text()
+    lines = re.findall(r"^\.temp\s+\S+\s*$", text, re.M)
+    if len(lines) != 1:
+        raise BenchError(f"{corner.header} holds {len(lines)} .temp lines, 1 expected")
+    path = corner.dir / f"header_{temp:+.0f}.spice"
+    path.write_text(re.sub(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.M))
+    return path
+
+
+def includes(corner, header=None):
+    return "\n".join(f".include {p}" for p in [header or corner.header, corner.netlist, loop.STDCELLS])
+
+
+def run(deck, text):
+    deck.write_text(text)
+    log = loop.ngspice(deck, deck.with_suffix(".log"))
+    return log
+
+
+def cpu_seconds(log):
+    # the figure is a running total, so the last one counts
+    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
+    return float(found[-1]) if found else 0.0
+
+
+# oscillator tuning at both temperature ends
+
+def tuning_points(corner, temp, points, name):
+    """Frequency and amplitude at (band, vtune) points from the oscillator bench's own deck."""
+    saved = os.environ["SIGNOFF_HEADER"]
+    os.environ["SIGNOFF_HEADER"] = str(header_at(corner, temp))
+    try:
+        results = osc.simulate(points, name)
+    except osc.BenchError as error:
+        raise BenchError(f"oscillator at {temp:g} C: {error}") from None
+    finally:
+        os.environ["SIGNOFF_HEADER"] = saved
+    return [(r["f_ghz"] * 1e9, r["amplitude_v"]) for r in results]
+
+
+def band_of(frequency, f_fast, f_slow):
+    """Band at which 1/f^2, linear in the bank's capacitance, reaches frequency."""
+    return (frequency**-2 - f_fast**-2) / (f_slow**-2 - f_fast**-2) * 31
+
+
+def oscillator_table(corner, temperatures=TEMPERATURES):
+    """Tuning table over vtune and the bands around the channels, at -40 and 125 C.
+
+    Bands 0 and 31 are measured at 0.6 V only, and take the vtune shape of the nearest
+    measured band in 1/f^2, because the varactor's share of the capacitance is the same in
+    every band.
+    """
+    scouts = {temp: tuning_points(corner, temp, [(0, SCOUT_VTUNE), (31, SCOUT_VTUNE)], f"scout_{temp:+.0f}")
+              for temp in temperatures}
+    fastest = [band_of(CHANNEL_SPAN_HZ[1], scouts[t][0][0], scouts[t][1][0]) for t in temperatures]
+    slowest = [band_of(CHANNEL_SPAN_HZ[0], scouts[t][0][0], scouts[t][1][0]) for t in temperatures]
+    low = int(np.clip(math.floor(min(fastest)) - BAND_MARGIN, 0, 31))
+    high = int(np.clip(math.ceil(max(slowest)) + BAND_MARGIN, 0, 31))
+    measured = sorted({low, (low + high) // 2, high})
+    grid = [(band, vtune) for band in measured for vtune in TUNING_VTUNES]
+    bands = sorted(set([0, 31] + measured))
+    table = np.empty((len(temperatures), len(bands), len(TUNING_VTUNES)))
+    amplitude = {}
+    for t, temp in enumerate(temperatures):
+        results = tuning_points(corner, temp, grid, f"tuning_{temp:+.0f}")
+        rows = {band: np.array([results[i * len(TUNING_VTUNES) + j][0] for j in range(len(TUNING_VTUNES))])
+                for i, band in enumerate(measured)}
+        amplitude[temp] = float(np.mean([a for _, a in results]))
+        for band, row in rows.items():
+            if np.any(np.diff(row) <= 0):
+                raise BenchError(f"band {band} at {temp:g} C does not tune up with vtune: {row / 1e6}")
+        for end, scout in ((0, scouts[temp][0][0]), (31, scouts[temp][1][0])):
+            if end in rows:
+                continue
+            nearest = measured[0] if end == 0 else measured[-1]
+            inverse = rows[nearest] ** -2.0
+            at_scout = np.interp(SCOUT_VTUNE, TUNING_VTUNES, inverse)
+            rows[end] = (scout**-2.0 + inverse - at_scout) ** -0.5
+        for b, band in enumerate(bands):
+            table[t, b] = rows[band]
+    return bands, measured, table, amplitude, scouts
+
+
+# impulse sensitivity and the cycle's noise
+
+def kick_pwl(starts, charge):
+    # 5 ps edges and 15 ps flat, so each kick carries its charge within 20 ps
+    current = charge / 20e-12
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + 5e-12, current), (start + 20e-12, current), (start + 25e-12, 0.0)]
+    return " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
+
+
+def impulse_sensitivity(corner, band, vtune):
+    """Phase step per kicked charge at each kick's place in the cycle, and the tank's amplitude and
+    common mode before the kicks."""
+    vdd = corner.vdd
+    stdcell_path = loop.STDCELLS
+    starts = [KICK_START + k * KICK_SPACING for k in range(KICKS)]
+    stop = starts[-1] + KICK_AFTER[1] + 0.05e-9
+    lines = osc.circuit(stdcell_path)
+    lines += ["* kicks of equal charge into tank_p", f"ikicks tank_n tank_p pwl({kick_pwl(starts, KICK_CHARGE)})", ""]
+    raw = corner.dir / "isf.raw"
+    bits = "\n".join(f"alter vbit_{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5))
+    control = f""".control
+set num_threads=1
+option method=trap xmu=0.45 noinit
+{bits}
+alter vtune_source dc={vtune:.5f}
+save v(tank_p) v(tank_n)
+tran {ISF_STEP} {stop:.6e} 0 {ISF_STEP}
+write {raw} v(tank_p) v(tank_n)
+rusage all
+.endc
+.end
+"""
+    deck = corner.dir / "isf.sp"
+    log = run(deck, "\n".join(lines) + "\n" + control)
+    data = read_raw(raw)
+    time, tank_p, tank_n = data.time, data["tank_p"], data["tank_n"]
+    zeros = measure.crossings(time, tank_p, 0.0, "rising", negative=tank_n, minimum=10)
+    phases, sensitivity = [], []
+    for start in starts:
+        centre = start + 12.5e-12
+        before = zeros[(zeros > start - KICK_BEFORE) & (zeros < start - 10e-12)]
+        after = zeros[(zeros > start + KICK_AFTER[0]) & (zeros < start + KICK_AFTER[1])]
+        if before.size < 2 or after.size < 1:
+            raise BenchError(f"too few tank crossings about the kick at {start * 1e9:.3f} ns")
+        index = np.arange(before.size)
+        period, intercept = np.polyfit(index, before, 1)
+        cycles = np.round((after - intercept) / period)
+        shift = float(np.mean(after - (intercept + cycles * period)))
+        phases.append(2 * math.pi * ((centre - before[-1]) / period % 1.0))
+        sensitivity.append(-2 * math.pi * shift / period / KICK_CHARGE)
+    window = (time > starts[0] - KICK_BEFORE) & (time < starts[0])
+    differential = (tank_p - tank_n)[window]
+    common = float(np.mean(((tank_p + tank_n) / 2)[window]))
+    amplitude = float(differential.max() - differential.min()) / 2
+    return np.array(phases), np.array(sensitivity), amplitude, common, cpu_seconds(log), float(period)
+
+
+def fourier_fit(phases, values, harmonics=1):
+    """Least-squares Fourier series through samples over the cycle."""
+    columns = [np.ones_like(phases)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * phases), np.sin(n * phases)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
+
+    def evaluate(x):
+        x = np.asarray(x, dtype=float)
+        total = np.full_like(x, coefficients[0])
+        for n in range(1, harmonics + 1):
+            total += coefficients[2 * n - 1] * np.cos(n * x) + coefficients[2 * n] * np.sin(n * x)
+        return total
+    return evaluate
+
+
+def cycle_noise(corner, band, vtune, amplitude, common, f_osc):
+    """Differential noise current into the tank at BIAS_POINTS instants of the cycle, with the tank
+    nodes held there: white at the oscillation frequency, and the flicker at 10 and 100 kHz."""
+    vdd = corner.vdd
+    lines = [line for line in osc.circuit(loop.STDCELLS) if not line.startswith("ikick")]
+    lines += ["", "* tank held at one instant of the cycle", "vhold_p tank_p 0 dc 0 ac 1", "vhold_n tank_n 0 dc 0",
+              "* half the difference of the currents into the two sides, as a voltage",
+              "hnoise noise_out 0 poly(2) vhold_p vhold_n 0 0.5 -0.5", ""]
+    bits = "\n".join(f"alter vbit_{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5))
+    steps = []
+    for j in range(BIAS_POINTS):
+        x = 2 * math.pi * j / BIAS_POINTS
+        difference = amplitude * math.sin(x)
+        steps.append(f"alter vhold_p dc={common + difference / 2:.6f}")
+        steps.append(f"alter vhold_n dc={common - difference / 2:.6f}")
+        for tag, f in (("white", f_osc), ("low", NOISE_FLICKER_HZ[0]), ("high", NOISE_FLICKER_HZ[1])):
+            steps.append(f"noise v(noise_out) vhold_p lin 1 {f:.6e} {f:.6e}")
+            steps.append("let density = mean(onoise_spectrum)")
+            steps.append(f"echo \"noise_{tag}_{j} = $&density\"")
+    control = f""".control
+set num_threads=1
+{bits}
+alter vtune_source dc={vtune:.5f}
+{chr(10).join(steps)}
+.endc
+.end
+"""
+    deck = corner.dir / "cycle_noise.sp"
+    log = run(deck, "\n".join(lines) + "\n" + control)
+    names = [f"noise_{tag}_{j}" for j in range(BIAS_POINTS) for tag in ("white", "low", "high")]
+    values = loop.read_figures(log, names)
+    phases = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+    white = np.array([values[f"noise_white_{j}"] ** 2 for j in range(BIAS_POINTS)])
+    low = np.array([values[f"noise_low_{j}"] ** 2 for j in range(BIAS_POINTS)])
+    high = np.array([values[f"noise_high_{j}"] ** 2 for j in range(BIAS_POINTS)])
+    # flicker at 10 kHz from two points of a 1/f slope on a white floor
+    flicker = np.maximum((low - high) / 0.9, 0.0)
+    return phases, white, flicker
+
+
+def oscillator_noise(isf_phases, isf, bias_phases, white, flicker, offsets):
+    """Phase noise (dBc/Hz) from the impulse sensitivity and the cycle's noise currents:
+    white noise weighted by Gamma squared, flicker by the mean of Gamma times its amplitude."""
+    # The tank's sensitivity is close to one sinusoid, and a first harmonic fit keeps the kicks'
+    # scatter (drift of the extrapolated phase, about a quarter of the peak) out of it.
+    gamma = fourier_fit(isf_phases, isf)(bias_phases)
+    white_term = float(np.mean(gamma**2 * white))
+    flicker_term = float(np.mean(gamma * np.sqrt(flicker))) ** 2
+    omega = 2 * math.pi * np.asarray(offsets, dtype=float)
+    density = (white_term + flicker_term * NOISE_FLICKER_HZ[0] / np.asarray(offsets)) / (2 * omega**2)
+    return 10 * np.log10(density), white_term, flicker_term
+
+
+# DTC transfer and the receiver's edge
+
+def dtc_transfer(corner):
+    """Hold-edge delay after the buffered reference edge at each code, and the receiver's first-stage
+    slope at its crossing."""
+    deck = corner.dir / "dtc_transfer.sp"
+    edges, sequence = loop.dtc_deck(corner, deck, DTC_CODES, DTC_STEP)
+    text = deck.read_text()
+    probes = "v(ref_in) v(ref_clk) v(ref_d) v(hold)"
+    if text.count(probes) != 2:
+        raise BenchError("the DTC deck does not save its probes where expected")
+    text = text.replace(probes, probes + " v(xrefbuf.stage_1)")
+    log = run(deck, text)
+    data = read_raw(deck.with_suffix(".raw"))
+    delays = np.array(loop.dtc_delays(data, corner.vdd, edges)[loop.DTC_SETTLE_EDGES:])
+    codes = np.array(sequence[loop.DTC_SETTLE_EDGES:])
+
+    # drift over the run from code 0 at both ends, taken out linearly in the edge number
+    index = np.arange(codes.size)
+    zeros = np.nonzero(codes == 0)[0]
+    drift = (delays[zeros[-1]] - delays[zeros[0]]) / (zeros[-1] - zeros[0])
+    corrected = delays - drift * index
+    order = np.unique(codes)
+    table = np.array([corrected[codes == c].mean() for c in order])
+    if not table[-1] > table[0]:
+        raise BenchError(f"DTC delay does not rise over the codes: {table * 1e12}")
+
+    # receiver slope at its first stage, on the reference edges after the settling ones
+    stage = data["xrefbuf.stage_1"]
+    derivative = np.gradient(stage, data.time)
+    falls = measure.crossings(data.time, stage, corner.vdd / 2, "falling", minimum=3)
+    slope = float(np.median(np.abs(np.interp(falls[2:], data.time, derivative))))
+    return order, table, drift, slope, cpu_seconds(log)
+
+
+# detector
+
+def bias_currents(corner, common):
+    """Currents of every bias output into its own diode load, from the bias block's operating point,
+    and the pump, receiver, sampler and Gm noise, the pump's currents and the filter's admittance."""
+    vdd = corner.vdd
+    outputs = ("dtc", "pulser", "gm", "vco", "outbuf", "mmd", "cp", "vtmon")
+    loads = "\n".join(f"vsense_{n} ib_{n} ib_{n}_load 0\nxload_{n} ib_{n}_load ib_{n}_load 0 0 sg13_lv_nmos w=2u l=1u"
+                      for n in outputs if n not in ("gm", "cp"))
+    text = f"""Bias, pump, filter and detector noise at their operating points
+{includes(corner)}
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+.option noopiter
+
+* bias, the blocks' diode loads behind sense sources
+xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
+{loads}
+
+* pump into a held vtune, inputs through kit buffers
+vup up_src 0 0
+vdn dn_src 0 0
+ven en_src 0 {vdd}
+vpre pre_src 0 0
+xbup up up_src vddd 0 sg13g2_buf_2
+xbdn dn dn_src vddd 0 sg13g2_buf_2
+xben en en_src vddd 0 sg13g2_buf_2
+xbpre pre pre_src vddd 0 sg13g2_buf_2
+vsense_cp ib_cp ib_cp_pump 0
+xcp up dn en pre pump ib_cp_pump vdd 0 cp
+vpump pump 0 0.6
+
+* receiver at its self-biased trip point, its source at the reference's mean
+vref ref_src 0 dc {vdd / 2} ac 1
+rref ref_src ref_in {loop.REF_IMPEDANCE}
+xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
+cref_clk ref_clk 0 10f
+cref_clk_n ref_clk_n 0 {loop.LOGIC_INPUT_LOAD:.3g}
+
+* sampler tracking a held tank, the Gm in its pulse on the held samples, the slicer's load
+vtank tank 0 dc {common:.5f} ac 1
+xsampler tank tank hold hold_b vs_p vs_n vdd 0 sampler
+vhold hold_src 0 0
+vhold_b hold_b_src 0 {vdd}
+xbhold hold hold_src vdd 0 sg13g2_buf_2
+xbhold_b hold_b hold_b_src vdd 0 sg13g2_buf_2
+vsense_gm ib_gm ib_gm_detector 0
+vpulse pulse 0 {vdd}
+vpulse_b pulse_b 0 0
+vgm_en gm_en 0 {vdd}
+vtrim_1 trim_1 0 {vdd if GM_TRIM >> 1 & 1 else 0}
+vtrim_0 trim_0 0 {vdd if GM_TRIM & 1 else 0}
+xgm vs_p vs_n pulse pulse_b gm_en trim_1 trim_0 gm_out ib_gm_detector vdd 0 gm
+vgm_out gm_out 0 {DETECTOR_VTUNE}
+hgm gm_noise 0 vgm_out 1
+xslicer vs_p vs_n slk sign vdd 0 slicer
+vslk slk 0 0
+
+* loop filter alone
+vfilter filter 0 dc 0.6 ac 1
+xlpf filter 0 lpf
+
+.control
+set num_threads=1
+op
+{chr(10).join(f'let current = i(vsense_{n})' + chr(10) + f'echo "bias_{n} = $&current"' for n in outputs)}
+alter vup dc={vdd}
+op
+let current = i(vpump)
+echo "pump_up = $&current"
+alter vup dc=0
+alter vdn dc={vdd}
+op
+let current = -i(vpump)
+echo "pump_down = $&current"
+alter vdn dc=0
+alter ven dc=0
+op
+let current = i(vpump)
+echo "pump_off = $&current"
+noise v(xrefbuf.stage_1) vref dec 10 1e3 2e10
+let total = onoise_total
+echo "receiver_vrms = $&total"
+noise v(xrefbuf.stage_1) vref lin 1 1e4 1e4
+let density = mean(onoise_spectrum)
+echo "receiver_low = $&density"
+noise v(xrefbuf.stage_1) vref lin 1 1e7 1e7
+let density = mean(onoise_spectrum)
+echo "receiver_high = $&density"
+noise v(vs_p,vs_n) vtank dec 10 1e3 1e12
+let total = onoise_total
+echo "sampler_vrms = $&total"
+noise v(gm_noise) vtank lin 1 1e8 1e8
+let density = mean(onoise_spectrum)
+echo "gm_density = $&density"
+ac lin 1 1e3 1e3
+let admittance = -i(vfilter)
+let real_part = real(admittance)
+let imaginary_part = imag(admittance)
+echo "filter_low_re = $&real_part"
+echo "filter_low_im = $&imaginary_part"
+ac lin 1 1e8 1e8
+let admittance = -i(vfilter)
+let real_part = real(admittance)
+let imaginary_part = imag(admittance)
+echo "filter_high_re = $&real_part"
+echo "filter_high_im = $&imaginary_part"
+.endc
+.end
+"""
+    deck = corner.dir / "operating_points.sp"
+    log = run(deck, text)
+    names = ([f"bias_{n}" for n in outputs] + ["pump_up", "pump_down", "pump_off", "receiver_vrms", "receiver_low",
+             "receiver_high", "sampler_vrms", "gm_density", "filter_low_re", "filter_low_im", "filter_high_re",
+             "filter_high_im"])
+    return loop.read_figures(log, names)
+
+
+def filter_admittance(f, r1, c1, c2):
+    s = 2j * math.pi * f
+    return s * c2 + s * c1 / (1 + s * r1 * c1)
+
+
+def filter_values(figures):
+    """R1, C1 and C2 from the filter's admittance at 1 kHz and 100 MHz, by Newton's method on the
+    imaginary part at 1 kHz and both parts at 100 MHz."""
+    low = complex(figures["filter_low_re"], figures["filter_low_im"])
+    high = complex(figures["filter_high_re"], figures["filter_high_im"])
+    target = np.array([low.imag, high.real, high.imag])
+    if not np.all(target > 0):
+        raise BenchError(f"the filter's admittance is not that of an RC network: {low}, {high}")
+    c2 = high.imag / (2 * math.pi * 1e8)
+    x = np.log([1 / high.real, low.imag / (2 * math.pi * 1e3) - c2, c2])
+
+    def residual(x):
+        r1, c1, c2 = np.exp(x)
+        y_low, y_high = filter_admittance(1e3, r1, c1, c2), filter_admittance(1e8, r1, c1, c2)
+        return np.array([y_low.imag, y_high.real, y_high.imag]) / target - 1
+
+    for _ in range(30):
+        base = residual(x)
+        jacobian = np.column_stack([(residual(x + 1e-6 * np.eye(3)[i]) - base) / 1e-6 for i in range(3)])
+        x = x - np.linalg.solve(jacobian, base)
+    if np.max(np.abs(residual(x))) > 1e-6:
+        raise BenchError("the filter's admittance does not fit R1 in series with C1, C2 across")
+    return tuple(float(v) for v in np.exp(x))
+
+
+def detector_deck(corner, path, edges, stop, tank, currents):
+    vdd = corner.vdd
+    amplitude, common = tank
+    inductance = 1 / ((2 * math.pi * TANK_HZ) ** 2 * (TANK_CAPACITANCE + TANK_LOAD))
+    drive = amplitude / 2 / TANK_RESISTANCE * SAMPLER_SHARE
+    probes = "v(tank_p) v(tank_n) v(vs_p) v(vs_n) v(hold) v(pulse) v(sign) v(ref_d) i(vq)"
+    path.write_text(f"""Detector charge against the sampling error
+{includes(corner)}
+vdd vdd 0 {vdd}
+.option noopiter
+
+* tank estimate, Norton form of the loaded tank at its own resonance, amplitude and common mode
+* from this corner's oscillator
+vcm vcm 0 {common:.5f}
+itp vcm tank_p sin(0 {drive:.6e} {TANK_HZ:.6e} 0 0 0)
+itn vcm tank_n sin(0 {drive:.6e} {TANK_HZ:.6e} 0 0 180)
+rtp tank_p vcm {TANK_RESISTANCE}
+rtn tank_n vcm {TANK_RESISTANCE}
+ctp tank_p 0 {TANK_CAPACITANCE}
+ctn tank_n 0 {TANK_CAPACITANCE}
+ltp tank_p vcm {inductance:.6e}
+ltn tank_n vcm {inductance:.6e}
+cwtp tank_p 0 15f ; wire load
+cwtn tank_n 0 15f ; wire load
+
+* DTC output estimate, a kit buffer from the reference edges
+vref ref_src 0 pwl({loop.reference_pwl(edges, stop, vdd)})
+rref ref_src ref_in {loop.REF_IMPEDANCE}
+xdrive ref_d ref_in vdd 0 sg13g2_buf_4
+cwref ref_d 0 5f ; wire load
+cpfd ref_d 0 3f ; PFD clock input estimate
+
+* bias currents of this corner's bias block, from its operating point
+ipulser 0 ib_pulser {currents['bias_pulser']:.6e}
+igm 0 ib_gm {currents['bias_gm']:.6e}
+cwib_p ib_pulser 0 100f ; wire load
+cwib_g ib_gm 0 100f ; wire load
+
+* detector
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
+xsampler tank_p tank_n hold hold_b vs_p vs_n vdd 0 sampler
+xgm vs_p vs_n pulse pulse_b en trim_1 trim_0 vtune_gm ib_gm vdd 0 gm
+xslicer vs_p vs_n slk sign vdd 0 slicer
+cwvsp vs_p 0 2f ; wire load
+cwvsn vs_n 0 2f ; wire load
+cwh hold 0 3f ; wire load
+cwhb hold_b 0 3f ; wire load
+csign sign 0 5f ; logic input and wire estimate
+ven en_src 0 {vdd}
+xben en en_src vdd 0 sg13g2_buf_2
+vt1 trim_1_src 0 {vdd if GM_TRIM >> 1 & 1 else 0}
+xbt1 trim_1 trim_1_src vdd 0 sg13g2_buf_2
+vt0 trim_0_src 0 {vdd if GM_TRIM & 1 else 0}
+xbt0 trim_0 trim_0_src vdd 0 sg13g2_buf_2
+
+* filter estimate, C2 with R1 to the C1 voltage
+vq vtune_gm vtune 0
+cfilt vtune 0 6p
+rfilt vtune c1 2.1k
+vc1 c1 0 {DETECTOR_VTUNE}
+
+.control
+set num_threads=1
+option method=trap
+save {probes}
+tran {DETECTOR_STEP} {stop:.6e} 0 {DETECTOR_STEP}
+write {path.with_suffix('.raw')} {probes}
+rusage all
+.endc
+.end
+""")
+    return path.with_suffix(".raw")
+
+
+def detector_cycles(data, vdd, edges):
+    """Per edge: sampling error against the nearest rising tank crossing, net Gm charge over the
+    reference period from 1 ns before the hold edge, slicer decision, pulse delay and width."""
+    holds = []
+    rises = measure.crossings(data.time, data["hold"], vdd / 2, "rising", minimum=len(edges))
+    for edge in edges:
+        after = rises[(rises > edge) & (rises < edge + loop.T_REF / 2)]
+        if after.size == 0:
+            raise BenchError(f"no hold edge after the reference edge at {edge * 1e9:.3f} ns")
+        holds.append(after[0])
+    holds = np.array(holds)
+    instants = measure.effective_instants(data.time, data["tank_p"], data["tank_n"], data["vs_p"], data["vs_n"],
+                                          holds, loop.READ_DELAY)
+    zeros = measure.crossings(data.time, data["tank_p"], 0.0, "rising", negative=data["tank_n"], minimum=2)
+    errors = np.array([t - zeros[np.argmin(np.abs(zeros - t))] for t in instants])
+    current = data["i(vq)"]
+    charges, signs = [], []
+    for hold in holds:
+        window = (data.time >= hold - 1e-9) & (data.time <= hold - 1e-9 + loop.T_REF)
+        if data.time[-1] < hold - 1e-9 + loop.T_REF:
+            raise BenchError("the detector run ends before the last cycle's window")
+        charges.append(float(np.trapezoid(current[window], data.time[window])))
+        signs.append(float(np.interp(hold + 5e-9, data.time, data["sign"])) > vdd / 2)
+    pulse_rises = measure.crossings(data.time, data["pulse"], vdd / 2, "rising", minimum=len(edges))
+    pulse_falls = measure.crossings(data.time, data["pulse"], vdd / 2, "falling", minimum=len(edges))
+    first = pulse_rises[pulse_rises > holds[0]][0]
+    width = pulse_falls[pulse_falls > first][0] - first
+    return errors, np.array(charges), np.array(signs), first - holds[0], width
+
+
+def detector(corner, tank, currents):
+    """Charge curve against the error from e0, e0 itself and the slicer's threshold."""
+    # The nominal edge's hold goes first HOLD_LAG after a rising crossing, where the held level is
+    # small and its crossing unique, and a second run then reads the effective instant there.
+    offset, cost = 0.0, 0.0
+    for attempt in range(2):
+        edges = [loop.reference_edges(1)[0] - offset]
+        deck = corner.dir / f"detector_align{attempt}.sp"
+        raw = detector_deck(corner, deck, edges, edges[0] + 2.5e-9, tank, currents)
+        cost += cpu_seconds(loop.ngspice(deck, deck.with_suffix(".log")))
+        data = read_raw(raw)
+        hold = measure.crossings(data.time, data["hold"], corner.vdd / 2, "rising", minimum=1)[0]
+        zeros = measure.crossings(data.time, data["tank_p"], 0.0, "rising", negative=data["tank_n"], minimum=2)
+        if attempt == 0:
+            offset += hold - (zeros[np.argmin(np.abs(zeros - (hold - HOLD_LAG)))] + HOLD_LAG)
+        else:
+            instant = measure.effective_instants(data.time, data["tank_p"], data["tank_n"], data["vs_p"],
+                                                 data["vs_n"], [hold], loop.READ_DELAY)[0]
+            offset += instant - zeros[np.argmin(np.abs(zeros - instant))]
+
+    # each later edge moved to its own error
+    nominal = loop.reference_edges(len(DETECTOR_ERRORS))
+    edges = [edge + error - offset for edge, error in zip(nominal, DETECTOR_ERRORS)]
+    stop = edges[-1] + loop.T_REF + 1e-9
+    deck = corner.dir / "detector.sp"
+    raw = detector_deck(corner, deck, edges, stop, tank, currents)
+    log = loop.ngspice(deck, deck.with_suffix(".log"))
+    cost += cpu_seconds(log)
+    measured, charges, signs, pulse_delay, width = detector_cycles(read_raw(raw), corner.vdd, edges)
+
+    # The tank runs at exactly 30 reference periods, so an edge moved by x samples x later. A held
+    # level near a peak has no unique crossing, so the edges near the crossing anchor the rest. Their
+    # effective instants move by 0.7 to 1.5 times the edge over the corners, because the held level
+    # carries the sampler's tracking error, so they agree with the edges only within a few ps.
+    planned = np.array(DETECTOR_ERRORS)
+    near = np.abs(planned) < 10e-12
+    errors = planned + np.mean(measured[near] - planned[near])
+    if np.max(np.abs(measured[near] - errors[near])) > ANCHOR_TOLERANCE:
+        raise BenchError(f"the sampling errors near the crossing ({measured[near] * 1e12} ps) do not follow "
+                         f"the edges ({errors[near] * 1e12} ps)")
+
+    # e0 and slope from the two inner edges, the curve's compression from the outer two
+    order = np.argsort(errors[1:]) + 1
+    errors, charges, signs = errors[order], charges[order], signs[order]
+    inner = np.argsort(np.abs(errors))[:2]
+    (e_a, q_a), (e_b, q_b) = sorted(zip(errors[inner], charges[inner]))
+    if not (q_a > 0 > q_b):
+        raise BenchError(f"the inner charges {q_a:.3g} and {q_b:.3g} C do not bracket the equilibrium")
+    slope = (q_a - q_b) / (e_b - e_a)
+    e0 = e_a + q_a / slope
+    omega = 2 * math.pi * TANK_HZ
+    outer = (charges[0] - charges[-1]) / 2
+    reach = (math.sin(omega * (e0 - errors[0])) + math.sin(omega * (errors[-1] - e0))) / 2
+    linear = slope / omega * reach
+    saturation = compression(outer, linear, slope / omega)
+    grid = np.linspace(-0.25, 0.25, 41) / TANK_HZ
+    curve = -saturation * np.tanh(slope / omega / saturation * np.sin(omega * grid))
+
+    late = errors[signs] - e0
+    early = errors[~signs] - e0
+    if late.size == 0 or early.size == 0 or early.max() >= late.min():
+        raise BenchError(f"the slicer's decisions do not split the errors at one threshold: {signs}")
+    threshold = (early.max() + late.min()) / 2
+    measured = [[float(e - e0), float(q)] for e, q in zip(errors, charges)]
+    return dict(e0=e0, slope=slope, grid=grid, curve=curve, saturation=saturation, threshold=threshold,
+                bracket=(float(early.max()), float(late.min())), measured=measured, pulse_delay=pulse_delay,
+                width=width, cost=cost)
+
+
+def compression(outer, linear, gain):
+    """Saturation charge Q_s that makes Q_s tanh(x / Q_s) of the linear outer charge match the
+    measured one; a Gm that is not compressed gets a Q_s far above its charges."""
+    if outer <= 0:
+        raise BenchError("the outer detector charges do not fall with the error")
+    if outer >= linear * 0.999:
+        return 1e3 * linear
+    low, high = outer, 1e3 * linear
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        if middle * math.tanh(linear / middle) < outer:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+# divider
+
+def divider_delay(corner, f_in=LOCK_HZ):
+    """Time from the end of the first count to div_out's rising edge, the count taken from the last
+    input edge before rst falls at the divider, as the logic bench's plant counts it. It is
+    negative where the first count after the release ends early."""
+    vdd = corner.vdd
+    period = 1 / f_in
+    stop = DIVIDER_RELEASE + (DIVIDER_MODULUS + 6) * period
+    step = period / DIVIDER_POINTS
+    bits = "\n".join(f"vmod_{bit} mod_src_{bit} 0 {vdd if DIVIDER_MODULUS >> bit & 1 else 0}\n"
+                     f"xmod_{bit} mod_{bit} mod_src_{bit} vdd 0 sg13g2_buf_2" for bit in range(6))
+    amplitude = DIVIDER_TANK_PEAK / 2
+    text = f"""Divider delay after its release, driven from the buffer tap
+{includes(corner)}
+vdd vdd 0 {vdd}
+.option noopiter
+
+* tank signal through its source impedance
+vtank_p tank_src_p 0 sin({vdd / 2} {amplitude} {f_in:.6e} 0 0 0)
+vtank_n tank_src_n 0 sin({vdd / 2} {-amplitude} {f_in:.6e} 0 0 0)
+rtank_p tank_src_p tank_p {DIVIDER_SOURCE_OHM}
+rtank_n tank_src_n tank_n {DIVIDER_SOURCE_OHM}
+ctank_p tank_p 0 15f
+ctank_n tank_n 0 15f
+
+* output buffer with its converter load
+ibuffer vdd ib_buffer 20u
+xbuffer tank_p tank_n out_p out_n div_p div_n ib_buffer vdd 0 outbuf
+cout_p out_p 0 200f
+cout_n out_n 0 200f
+cwire_p div_p 0 5f
+cwire_n div_n 0 5f
+
+* modulus and reset through kit buffers
+{bits}
+vrst rst_src 0 pwl(0 {vdd} {DIVIDER_RELEASE:.6e} {vdd} {DIVIDER_RELEASE + 50e-12:.6e} 0)
+xrst rst rst_src vdd 0 sg13g2_buf_2
+
+* divider and the PFD clock pin
+immd vdd ib_mmd 20u
+xdut div_p div_n mod_5 mod_4 mod_3 mod_2 mod_1 mod_0 rst div_out ib_mmd vdd 0 mmd
+xpfd pfd_q pfd_q_n div_out vdd vdd vdd 0 sg13g2_dfrbp_1
+cwire_out div_out 0 5f
+
+.control
+set num_threads=1
+option method=trap
+save v(div_out) v(rst) v(div_p) v(div_n)
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+write {corner.dir / 'divider.raw'} v(div_out) v(rst) v(div_p) v(div_n)
+rusage all
+.endc
+.end
+"""
+    deck = corner.dir / "divider.sp"
+    log = run(deck, text)
+    data = read_raw(corner.dir / "divider.raw")
+    release = measure.crossings(data.time, data["rst"], vdd / 2, "falling", minimum=1)[0]
+    inputs = measure.crossings(data.time, data["div_p"], 0.0, "rising", negative=data["div_n"], minimum=2)
+    before = inputs[inputs < release]
+    if before.size == 0:
+        raise BenchError("no divider input edge before the release")
+    outputs = measure.crossings(data.time, data["div_out"], vdd / 2, "rising", minimum=1)
+    outputs = outputs[outputs > release]
+    if outputs.size == 0:
+        raise BenchError("div_out never rises after the release")
+    return float(outputs[0] - before[-1] - DIVIDER_MODULUS * period), cpu_seconds(log)
+
+
+# parameter file and figures
+
+def lock_guess(bands, table, temps, temp):
+    """Band nearest 4.8 GHz at 0.6 V at temp, from the table's 1/f^2 in band and temperature."""
+    planes = table ** -2.0
+    if len(temps) == 1:
+        plane = planes[0]
+    else:
+        weight = (temp - temps[0]) / (temps[1] - temps[0])
+        plane = (1 - weight) * planes[0] + weight * planes[1]
+    at_centre = np.array([np.interp(SCOUT_VTUNE, TUNING_VTUNES, row) for row in plane])
+    return int(round(float(np.interp(LOCK_HZ ** -2.0, at_centre, bands))))
+
+
+SOURCES = {"reference": "reference", "refbuf and DTC": "refbuf_dtc", "sampler kT/C": "sampler", "Gm": "gm",
+           "filter R1": "filter_r1", "oscillator": "oscillator", "fractional spurs": "fractional_spurs"}
+NOISE_OFFSETS = np.logspace(3, 8, 11)
+PLOT_OFFSETS = np.logspace(4, 8, 81)
+# dtc_cal runs for 100 us after hand-over. Its gain keeps creeping on near-integer channels (the
+# arithmetic shift of a small negative update is -1, of a positive one 0), so a longer run moves it.
+CAL_CYCLES = 15625
+
+
+def measure_blocks(corner, sample):
+    """Every block at this corner, as the parameter file's contents. A mismatch sample, which only
+    the fractional spur row reads, tunes the oscillator at the corner's own temperature and leaves
+    the divider out."""
+    temperatures = (corner.temp,) if sample else TEMPERATURES
+    bands, measured, table, amplitudes, scouts = oscillator_table(corner, temperatures)
+    band = lock_guess(bands, table, temperatures, corner.temp)
+    isf_phases, isf, amplitude, common, _, period = impulse_sensitivity(corner, band, SCOUT_VTUNE)
+    bias_phases, white, flicker = cycle_noise(corner, band, SCOUT_VTUNE, amplitude, common, 1 / period)
+    phase_noise, _, _ = oscillator_noise(isf_phases, isf, bias_phases, white, flicker, NOISE_OFFSETS)
+
+    points = bias_currents(corner, common)
+    r1, c1, c2 = filter_values(points)
+    codes, delays, drift, receiver_slope, _ = dtc_transfer(corner)
+    found = detector(corner, (amplitude, common), points)
+    divider = divider_delay(corner)[0] if not sample else None
+
+    # receiver timing noise: its first stage's noise over that stage's edge rate
+    sigma = points["receiver_vrms"] / receiver_slope
+    white_timing = 2 * sigma**2 / loop.F_REF
+    flicker_density = max(points["receiver_low"] ** 2 - points["receiver_high"] ** 2, 0.0) / receiver_slope**2
+    corner_hz = flicker_density * NOISE_FLICKER_HZ[0] / white_timing
+
+    pump = (points["pump_up"] + points["pump_down"]) / 2
+    if not (points["pump_up"] > 0 and points["pump_down"] > 0):
+        raise BenchError(f"the pump sources {points['pump_up']:.3g} A and sinks {points['pump_down']:.3g} A")
+    data = {
+        "generated": f"by benches/model.py from block simulations of the schematic at the {corner.name} corner; "
+                     "regenerate with make params",
+        "corner": corner.name,
+        "f_ref_hz": loop.F_REF,
+        "temp_c": corner.temp,
+        "oscillator": {
+            "temperature_c": list(temperatures),
+            "band": bands,
+            "vtune_v": list(TUNING_VTUNES),
+            "frequency_hz": table.tolist(),
+            "amplitude_v": amplitude,
+            "measured_bands": measured,
+            "scout_hz": {f"{t:g}": [scouts[t][0][0], scouts[t][1][0]] for t in temperatures},
+        },
+        "dtc": {"code": codes.tolist(), "delay_s": delays.tolist(), "drift_s_per_edge": drift},
+        "detector": {
+            "error_s": found["grid"].tolist(),
+            "charge_c": found["curve"].tolist(),
+            "e0_s": found["e0"],
+            "slicer_offset_s": found["threshold"],
+            "slicer_bracket_s": list(found["bracket"]),
+            "pulse_delay_s": found["pulse_delay"],
+            "saturation_c": found["saturation"],
+            "measured": found["measured"],
+        },
+        "divider_delay_s": divider,
+        "pump": {"current_a": pump, "up_a": points["pump_up"], "down_a": points["pump_down"],
+                 "off_a": points["pump_off"], "preset_v": 0.6},
+        "filter": {"r1_ohm": r1, "c1_f": c1, "c2_f": c2},
+        "vtmon": {"accept_v": [0.45, 0.75], "tracking_v": [0.25, 0.95]},
+        "noise": {
+            "oscillator_offset_hz": NOISE_OFFSETS.tolist(),
+            "oscillator_dbc_hz": phase_noise.tolist(),
+            "isf_phase_rad": isf_phases.tolist(),
+            "isf_rad_per_c": isf.tolist(),
+            "reference_path_white_s2_hz": white_timing,
+            "reference_path_flicker_corner_hz": corner_hz,
+            "sampler_kt_c_v2": points["sampler_vrms"] ** 2,
+            "gm_current_a2_hz": points["gm_density"] ** 2,
+            "gm_pulse_s": found["width"],
+        },
+        "bias_a": {name[5:]: value for name, value in points.items() if name.startswith("bias_")},
+    }
+    if divider is None:
+        data["divider_measured"] = False
+    return data
+
+
+def figures(params, sample, noise_path=None):
+    """The model's figures over every raster channel, printed as name = value."""
+    rows = []
+    for channel in model.CHANNELS_MHZ:
+        f = channel * 1e6
+        band, vtune, kvco = model.lock_point(params, f, params.temp_c)
+        _, bandwidth, margin, args = model.loop_figures(params, f, kvco)
+        best = model.least_squares_gain(params, f)
+        n_int, frac = model.channel_word(f, params.f_ref)
+        start = gain_from_n(G0_RESET, n_int, frac)
+        gain, failed = model.calibrated_gain(params, f, kvco, start, CAL_CYCLES)
+        frequency, phase = model.spur_lines(params, f, gain, args)
+        spur = float(model.spur_dbc(phase.max()))
+        fitted = float(model.spur_dbc(model.spur_lines(params, f, best, args)[1].max()))
+        rows.append(dict(channel=int(channel), band=band, vtune=vtune, kvco=kvco, bandwidth=bandwidth, margin=margin,
+                         best=best, gain=gain, failed=failed, spur=spur, fitted=fitted, lines=(frequency, phase)))
+
+    print(f"bandwidth_min_mhz = {min(r['bandwidth'] for r in rows) / 1e6:.3f}")
+    print(f"bandwidth_max_mhz = {max(r['bandwidth'] for r in rows) / 1e6:.3f}")
+    print(f"phase_margin_deg = {min(r['margin'] for r in rows):.2f}")
+    worst_spur = max(rows, key=lambda r: r["spur"])
+    print(f"frac_spur_dbc = {worst_spur['spur']:.2f}")
+    print(f"frac_spur_channel_mhz = {worst_spur['channel']}")
+    print(f"frac_spur_fitted_gain_dbc = {max(r['fitted'] for r in rows):.2f}")
+    print(f"dtc_cal_failures = {sum(r['failed'] for r in rows)}")
+    print(f"dtc_gain_error_pct = {max(abs(r['gain'] - r['best']) / r['best'] for r in rows) * 100:.3f}")
+    print(f"dtc_fitted_gain_min = {min(r['best'] for r in rows)}")
+    print(f"dtc_fitted_gain_max = {max(r['best'] for r in rows)}")
+    print(f"kvco_min_mhz_per_v = {min(r['kvco'] for r in rows) / 1e6:.1f}")
+    print(f"kvco_max_mhz_per_v = {max(r['kvco'] for r in rows) / 1e6:.1f}")
+    print(f"charge_slope_fc_per_ps = {params.charge_slope() * 1e3:.4f}")
+    print(f"e0_ps = {params.e0 * 1e12:.3f}")
+    if sample:
+        return None
+
+    budgets = [(r, model.jitter_budget(params, r["channel"] * 1e6, r["kvco"], *r["lines"])) for r in rows]
+    worst, budget = max(budgets, key=lambda item: item[1]["total"])
+    print(f"jitter_ps = {budget['total'] * 1e12:.4f}")
+    print(f"jitter_channel_mhz = {worst['channel']}")
+    for name, label in SOURCES.items():
+        print(f"noise_{label}_fs = {budget[name] * 1e15:.2f}")
+        print(f"noise_{label}_pct = {100 * budget[name] ** 2 / budget['total'] ** 2:.2f}")
+
+    margin, channel, lock_temp, band, vtune = model.hold_margin(params)
+    print(f"hold_margin_mv = {margin * 1e3:.2f}")
+    print(f"hold_channel_mhz = {channel}")
+    print(f"hold_lock_temp_c = {lock_temp:g}")
+
+    if noise_path is not None:
+        f_vco = worst["channel"] * 1e6
+        sources = model.noise_sources(params, PLOT_OFFSETS, f_vco, worst["kvco"])
+        names = list(sources)
+        total = sum(sources.values())
+        with open(noise_path, "w") as handle:
+            handle.write("# offset_hz " + " ".join(SOURCES[n] for n in names) + " total, dBc/Hz at "
+                         f"{worst['channel']} MHz\n")
+            for i, f in enumerate(PLOT_OFFSETS):
+                values = [10 * math.log10(sources[n][i] / 2) for n in names] + [10 * math.log10(total[i] / 2)]
+                handle.write(f"{f:.6e} " + " ".join(f"{v:.3f}" for v in values) + "\n")
+    return worst
+
+
+def cold_start(params_path):
+    """Worst cold start of the logic bench over its channels, and with one band retry."""
+    import logic
+
+    times = [logic.cold_start_us(str(params_path), mhz, False) for mhz in COLD_START_MHZ]
+    times.append(logic.cold_start_us(str(params_path), 4844, True))
+    return max(times)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write-params", metavar="PATH", help="also write the parameter file here")
+    options = parser.parse_args(argv)
+    corner = loop.Corner()
+    sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+    data = measure_blocks(corner, sample)
+    path = corner.dir / "params.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    if options.write_params:
+        shutil.copyfile(path, options.write_params)
+    params = model.load_params(path)
+    figures(params, sample, corner.dir / "model_noise.txt")
+
+    logs = sorted(corner.dir.glob("*.log"))
+    analysis = sum(cpu_seconds(log.read_text(errors="replace")) for log in logs if log.name != "command.log")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_analysis_s = {analysis:.1f}")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    if sample:
+        return 0
+
+    # the logic bench's cold start comes last, so every other figure is out if it cannot be made
+    try:
+        print(f"cold_start_us = {cold_start(path):.3f}")
+    except Exception as error:  # noqa: BLE001, any failure of another bench's code is a missing figure
+        print(f"model: no cold start figure: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, loop.BenchError, measure.MeasureError, osc.BenchError, ValueError, KeyError) as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        sys.exit(1)

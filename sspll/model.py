@@ -1,0 +1,652 @@
+"""Behavioural model of the sub-sampling loop, built on block measurements at one corner."""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+# parameter file
+
+def _array(section, key, where, ndim=1):
+    if key not in section:
+        raise ValueError(f"{where}: missing key {key}")
+    try:
+        value = np.asarray(section[key], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{where}: {key} is not numeric") from error
+    if value.ndim != ndim or value.size == 0 or not np.all(np.isfinite(value)):
+        raise ValueError(f"{where}: {key} must be a finite {ndim}-d array")
+    return value
+
+
+def _number(section, key, where, positive=False):
+    value = _array({key: [section.get(key)]} if key in section else {}, key, where)[0]
+    if positive and value <= 0:
+        raise ValueError(f"{where}: {key} must be positive")
+    return float(value)
+
+
+def _section(data, key, where):
+    section = data.get(key)
+    if not isinstance(section, dict):
+        raise ValueError(f"{where}: missing section {key}")
+    return section
+
+
+def _rising(axis, key, where):
+    if axis.size > 1 and np.any(np.diff(axis) <= 0):
+        raise ValueError(f"{where}: {key} must be strictly rising")
+
+
+def _pair(section, key, where):
+    value = _array(section, key, where)
+    if value.size != 2 or value[0] >= value[1]:
+        raise ValueError(f"{where}: {key} must be (low, high)")
+    return float(value[0]), float(value[1])
+
+
+def _monotone_slopes(x, y):
+    # Fritsch-Carlson slopes, so a measured tuning curve never overshoots
+    h = np.diff(x)
+    delta = np.diff(y) / h
+    slopes = np.zeros_like(y)
+    if y.size == 2:
+        slopes[:] = delta[0]
+        return slopes
+    for i in range(1, y.size - 1):
+        if delta[i - 1] * delta[i] > 0:
+            w1 = 2 * h[i] + h[i - 1]
+            w2 = h[i] + 2 * h[i - 1]
+            slopes[i] = (w1 + w2) / (w1 / delta[i - 1] + w2 / delta[i])
+    slopes[0] = delta[0]
+    slopes[-1] = delta[-1]
+    return slopes
+
+
+def _hermite(x, y, slopes, point):
+    point = min(max(point, x[0]), x[-1])
+    i = int(np.clip(np.searchsorted(x, point) - 1, 0, x.size - 2))
+    h = x[i + 1] - x[i]
+    t = (point - x[i]) / h
+    return ((2 * t**3 - 3 * t**2 + 1) * y[i] + (t**3 - 2 * t**2 + t) * h * slopes[i]
+            + (-2 * t**3 + 3 * t**2) * y[i + 1] + (t**3 - t**2) * h * slopes[i + 1])
+
+
+class Params:
+    """Block figures of one corner, read from a parameter file."""
+
+    def __init__(self, data, where="parameters"):
+        if not isinstance(data, dict):
+            raise ValueError(f"{where}: not a JSON object")
+        corner = data.get("corner")
+        if not isinstance(corner, str) or not corner:
+            raise ValueError(f"{where}: missing corner")
+        self.corner = corner
+        self.f_ref = _number(data, "f_ref_hz", where, positive=True)
+        self.temp_c = _number(data, "temp_c", where)
+
+        # oscillator tuning table
+        osc = _section(data, "oscillator", where)
+        self.osc_temperature = _array(osc, "temperature_c", where)
+        self.osc_band = _array(osc, "band", where)
+        self.osc_vtune = _array(osc, "vtune_v", where)
+        for key, axis in (("temperature_c", self.osc_temperature), ("band", self.osc_band),
+                          ("vtune_v", self.osc_vtune)):
+            _rising(axis, key, where)
+        if self.osc_band.size < 2 or self.osc_vtune.size < 2:
+            raise ValueError(f"{where}: the tuning table needs two bands and two vtune points")
+        frequency = _array(osc, "frequency_hz", where, ndim=3)
+        shape = (self.osc_temperature.size, self.osc_band.size, self.osc_vtune.size)
+        if frequency.shape != shape or np.any(frequency <= 0):
+            raise ValueError(f"{where}: frequency_hz must be positive with shape {shape}")
+        self.osc_frequency = frequency
+        self.amplitude = _number(osc, "amplitude_v", where, positive=True)
+
+        # 1/f^2 is linear in bank capacitance, so bands are interpolated in it
+        self._inverse_square = 1.0 / frequency**2
+        self._vtune_slopes = np.array([[_monotone_slopes(self.osc_vtune, row) for row in plane]
+                                       for plane in self._inverse_square])
+
+        dtc = _section(data, "dtc", where)
+        self.dtc_code = _array(dtc, "code", where)
+        self.dtc_delay_table = _array(dtc, "delay_s", where)
+        _rising(self.dtc_code, "code", where)
+        if self.dtc_code.size != self.dtc_delay_table.size or self.dtc_code.size < 2:
+            raise ValueError(f"{where}: dtc code and delay_s differ in length")
+
+        detector = _section(data, "detector", where)
+        self.detector_error = _array(detector, "error_s", where)
+        self.detector_charge_table = _array(detector, "charge_c", where)
+        _rising(self.detector_error, "error_s", where)
+        if self.detector_error.size != self.detector_charge_table.size or self.detector_error.size < 3:
+            raise ValueError(f"{where}: detector error_s and charge_c differ in length")
+        self.e0 = _number(detector, "e0_s", where)
+        self.slicer_offset = _number(detector, "slicer_offset_s", where)
+        self.pulse_delay = _number(detector, "pulse_delay_s", where, positive=True)
+
+        # a mismatch sample's file leaves the divider out, and nothing may then read its delay
+        if data.get("divider_delay_s", 0) is None and data.get("divider_measured") is False:
+            self.divider_delay = None
+        else:
+            self.divider_delay = _number(data, "divider_delay_s", where)
+        pump = _section(data, "pump", where)
+        self.pump_current = _number(pump, "current_a", where, positive=True)
+        self.pump_preset = _number(pump, "preset_v", where, positive=True)
+        lpf = _section(data, "filter", where)
+        self.filter_r1 = _number(lpf, "r1_ohm", where, positive=True)
+        self.filter_c1 = _number(lpf, "c1_f", where, positive=True)
+        self.filter_c2 = _number(lpf, "c2_f", where, positive=True)
+        vtmon = _section(data, "vtmon", where)
+        self.vtmon_accept = _pair(vtmon, "accept_v", where)
+        self.vtmon_tracking = _pair(vtmon, "tracking_v", where)
+
+        noise = _section(data, "noise", where)
+        self.noise_offset = _array(noise, "oscillator_offset_hz", where)
+        self.noise_oscillator_dbc = _array(noise, "oscillator_dbc_hz", where)
+        _rising(self.noise_offset, "oscillator_offset_hz", where)
+        if self.noise_offset.size != self.noise_oscillator_dbc.size or np.any(self.noise_offset <= 0):
+            raise ValueError(f"{where}: oscillator noise table is garbled")
+        self.noise_reference_path = _number(noise, "reference_path_white_s2_hz", where)
+        self.noise_reference_corner = _number(noise, "reference_path_flicker_corner_hz", where)
+        self.noise_sampler = _number(noise, "sampler_kt_c_v2", where)
+        self.noise_gm = _number(noise, "gm_current_a2_hz", where)
+        self.gm_pulse = _number(noise, "gm_pulse_s", where, positive=True)
+        self.temperature_k = 300.15
+
+    # tuning
+
+    def oscillator_frequency(self, band, vtune, temp_c):
+        """Oscillator frequency in Hz from the simulated tuning table."""
+        temperatures = self.osc_temperature
+        per_temperature = []
+        for t in range(temperatures.size):
+            at_bands = np.array([_hermite(self.osc_vtune, self._inverse_square[t, b],
+                                          self._vtune_slopes[t, b], float(vtune))
+                                 for b in range(self.osc_band.size)])
+            per_temperature.append(_linear(self.osc_band, at_bands, float(band)))
+        if temperatures.size == 1:
+            inverse_square = per_temperature[0]
+        else:
+            inverse_square = _linear(temperatures, np.array(per_temperature), float(temp_c))
+        return 1.0 / math.sqrt(inverse_square)
+
+    def kvco(self, band, vtune, temp_c, step=5e-3):
+        """Oscillator gain in Hz/V, central difference inside the table."""
+        low = max(vtune - step, self.osc_vtune[0])
+        high = min(vtune + step, self.osc_vtune[-1])
+        return ((self.oscillator_frequency(band, high, temp_c)
+                 - self.oscillator_frequency(band, low, temp_c)) / (high - low))
+
+    # detector and DTC
+
+    def dtc_delay(self, code):
+        """DTC delay in s at a code, INL included."""
+        return float(np.interp(code, self.dtc_code, self.dtc_delay_table))
+
+    def detector_charge(self, error):
+        """Charge into vtune per reference cycle for a sampling error against e0 (s)."""
+        return float(np.interp(error, self.detector_error, self.detector_charge_table))
+
+    def charge_slope(self, span=4e-12):
+        """Small-signal charge per second of sampling error about e0, C/s (a positive number)."""
+        return -(self.detector_charge(span) - self.detector_charge(-span)) / (2 * span)
+
+
+def _linear(axis, values, point):
+    # straight line beyond the ends, because band and temperature trends are smooth
+    if axis.size == 1:
+        return float(values[0])
+    i = int(np.clip(np.searchsorted(axis, point) - 1, 0, axis.size - 2))
+    t = (point - axis[i]) / (axis[i + 1] - axis[i])
+    return float(values[i] + t * (values[i + 1] - values[i]))
+
+
+def load_params(path):
+    """Parameters of one corner; ValueError on a missing or garbled file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from error
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from error
+    return Params(data, str(path))
+
+
+# loop equations
+
+def detector_gain(charge_slope, f_ref, f_vco):
+    """Detector gain in A per radian of oscillator phase from its charge per second of error."""
+    return charge_slope * f_ref / (2 * math.pi * f_vco)
+
+
+def filter_impedance(f, r1, c1, c2):
+    """Impedance of R1 in series with C1, C2 across both, at f (Hz)."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+
+
+def zero_order_hold(f, f_ref):
+    """Hold of one reference period; its phase is the half period of sampling delay."""
+    x = 2j * math.pi * np.asarray(f, dtype=float) / f_ref
+    return (1 - np.exp(-x)) / x
+
+
+def open_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay):
+    """Loop gain of the sub-sampling loop in oscillator phase.
+
+    detector_gain is in A/rad, kvco in Hz/V, and delay is the time from the sampling instant to
+    the centre of the Gm pulse, on top of the hold's half period.
+    """
+    f = np.asarray(f, dtype=float)
+    s = 2j * math.pi * f
+    return (detector_gain * filter_impedance(f, r1, c1, c2) * 2 * math.pi * kvco / s
+            * zero_order_hold(f, f_ref) * np.exp(-s * delay))
+
+
+def closed_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay):
+    """Output timing against the sampling instant (low pass)."""
+    loop = open_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay)
+    return loop / (1 + loop)
+
+
+def error_transfer(f, detector_gain, kvco, r1, c1, c2, f_ref, delay):
+    """Output phase against a disturbance inside the loop at the oscillator (high pass)."""
+    return 1 / (1 + open_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay))
+
+
+def _bisect(function, low, high, iterations=60):
+    # geometric bisection, both ends bracket a sign change of function
+    f_low = function(low)
+    for _ in range(iterations):
+        middle = math.sqrt(low * high)
+        if (function(middle) > 0) == (f_low > 0):
+            low, f_low = middle, function(middle)
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def crossover(detector_gain, kvco, r1, c1, c2, f_ref, delay, low=1e3, high=None):
+    """Frequency where the open-loop gain falls through 1."""
+    high = high or f_ref / 2
+    gain = lambda f: abs(open_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay)) - 1
+    if gain(low) <= 0 or gain(high) >= 0:
+        raise ValueError("the open-loop gain does not cross 1 between "
+                         f"{low:.3g} and {high:.3g} Hz")
+    return _bisect(gain, low, high)
+
+
+def phase_margin(detector_gain, kvco, r1, c1, c2, f_ref, delay):
+    """Phase margin in degrees at the crossover."""
+    fc = crossover(detector_gain, kvco, r1, c1, c2, f_ref, delay)
+    loop = open_loop(fc, detector_gain, kvco, r1, c1, c2, f_ref, delay)
+    return 180.0 + math.degrees(np.angle(loop))
+
+
+def bandwidth(detector_gain, kvco, r1, c1, c2, f_ref, delay, low=1e3):
+    """-3 dB frequency of the closed loop, past any peaking."""
+    grid = np.logspace(math.log10(low), math.log10(f_ref / 2), 600)
+    magnitude = np.abs(closed_loop(grid, detector_gain, kvco, r1, c1, c2, f_ref, delay))
+    below = np.nonzero(magnitude >= 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[-1] + 1 >= grid.size:
+        raise ValueError("the closed loop has no -3 dB point below half the reference")
+    i = below[-1]
+    level = lambda f: abs(closed_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay)) - 1 / math.sqrt(2)
+    return _bisect(level, grid[i], grid[i + 1])
+
+
+# channels and the band search
+
+CHANNELS_MHZ = np.arange(4680, 4921)
+SEARCH_BITS = 5
+FINAL_COUNT_CYCLES = 625        # 4 us of reference cycles
+SEARCH_VTUNE = 0.6
+HOLD_TEMPERATURES = (-40.0, 125.0)
+TUNE_RETRIES = 2
+
+
+def search_band(params, f_target, temp_c):
+    """Band that the sequencer's search keeps at vtune 0.6 V.
+
+    A trial bit stays while the oscillator is still faster than the channel. The last band and
+    its slower neighbour are then counted over 4 us, and the nearer count wins, the faster band
+    on a tie.
+    """
+    band = 0
+    for bit in reversed(range(SEARCH_BITS)):
+        trial = band | 1 << bit
+        if params.oscillator_frequency(trial, SEARCH_VTUNE, temp_c) > f_target:
+            band = trial
+    ratio = f_target / params.f_ref
+    target = FINAL_COUNT_CYCLES
+    best, best_distance = band, None
+    for candidate in (band, band + 1):
+        if candidate > 2**SEARCH_BITS - 1:
+            continue
+        f = params.oscillator_frequency(candidate, SEARCH_VTUNE, temp_c)
+        count = math.floor(f / ratio * FINAL_COUNT_CYCLES / params.f_ref)
+        distance = abs(count - target)
+        if best_distance is None or distance < best_distance:
+            best, best_distance = candidate, distance
+    return best
+
+
+def extended_frequency(params, band, vtune, temp_c):
+    """Tuning beyond the measured vtune span, straight on with the end slope."""
+    low, high = params.osc_vtune[0], params.osc_vtune[-1]
+    if low <= vtune <= high:
+        return params.oscillator_frequency(band, vtune, temp_c)
+    end = low if vtune < low else high
+    step = 0.01 if vtune > high else -0.01
+    slope = (params.oscillator_frequency(band, end, temp_c)
+             - params.oscillator_frequency(band, end - step, temp_c)) / step
+    return params.oscillator_frequency(band, end, temp_c) + slope * (vtune - end)
+
+
+def tuning_voltage(params, band, f_target, temp_c, low=-0.6, high=1.8):
+    """vtune at which a band runs at f_target."""
+    function = lambda v: extended_frequency(params, band, v, temp_c) - f_target
+    if function(low) > 0 or function(high) < 0:
+        raise ValueError(f"band {band} does not reach {f_target / 1e6:.1f} MHz")
+    for _ in range(50):
+        middle = (low + high) / 2
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def lock_point(params, f_target, temp_c):
+    """Band, vtune and Kvco after the search and any band retry that vtmon's accept window asks for."""
+    band = search_band(params, f_target, temp_c)
+    low, high = params.vtmon_accept
+    for _ in range(TUNE_RETRIES + 1):
+        vtune = tuning_voltage(params, band, f_target, temp_c)
+        if vtune > high and band > 0:
+            band -= 1
+        elif vtune < low and band < 2**SEARCH_BITS - 1:
+            band += 1
+        else:
+            break
+    vtune = tuning_voltage(params, band, f_target, temp_c)
+    return band, vtune, params.kvco(band, vtune, temp_c)
+
+
+def loop_figures(params, f_vco, kvco):
+    """Detector gain, bandwidth and phase margin at one lock point."""
+    gain = detector_gain(params.charge_slope(), params.f_ref, f_vco)
+    args = (gain, kvco, params.filter_r1, params.filter_c1, params.filter_c2, params.f_ref,
+            params.pulse_delay + params.gm_pulse / 2)
+    return gain, bandwidth(*args), phase_margin(*args), args
+
+
+def hold_margin(params, channels_mhz=CHANNELS_MHZ):
+    """Smallest distance (V) from vtune to the tracking thresholds after a lock at one end of the
+    temperature range has drifted to the other, and the channel and lock temperature that set it."""
+    low, high = params.vtmon_tracking
+    worst = None
+    for channel in channels_mhz:
+        f = channel * 1e6
+        for lock_temp, other in (HOLD_TEMPERATURES, HOLD_TEMPERATURES[::-1]):
+            band, _, _ = lock_point(params, f, lock_temp)
+            vtune = tuning_voltage(params, band, f, other)
+            margin = min(vtune - low, high - vtune)
+            if worst is None or margin < worst[0]:
+                worst = (margin, int(channel), lock_temp, band, vtune)
+    return worst
+
+
+# sampled loop in the time domain
+
+SUBSTEPS = 128
+
+
+class SampledLoop:
+    """The loop stepped one reference period at a time.
+
+    Each sample's charge enters C2 as a current over the Gm pulse, C2 shares it with C1 through
+    R1, and the oscillator's timing moves by kvco times the vtune change over f_vco. The state is
+    (vtune, C1 voltage, advance), all as changes from the lock point, where a positive advance
+    (a fast oscillator) makes the next sample late of its crossing.
+    """
+
+    def __init__(self, params, f_vco, kvco, substeps=SUBSTEPS):
+        self.params, self.f_vco, self.kvco = params, f_vco, kvco
+        self.dt = 1.0 / params.f_ref / substeps
+        start, stop = params.pulse_delay, params.pulse_delay + params.gm_pulse
+        self.pulse = [max(0.0, min(stop, (k + 1) * self.dt) - max(start, k * self.dt)) / self.dt
+                      for k in range(substeps)]
+        if stop >= 1.0 / params.f_ref:
+            raise ValueError("the Gm pulse does not fit in one reference period")
+
+        # one-period maps of the linear loop, for long runs
+        self.a = np.column_stack([self.period(state, 0.0) for state in np.eye(3)])
+        self.b = self.period(np.zeros(3), 1.0)
+
+    def period(self, state, charge):
+        """State one reference period after a sample that delivers charge (C)."""
+        p = self.params
+        tune, integral, timing = (float(x) for x in state)
+        current = charge / p.gm_pulse
+        for share in self.pulse:
+            flow = (tune - integral) / p.filter_r1
+            tune += (current * share - flow) / p.filter_c2 * self.dt
+            integral += flow / p.filter_c1 * self.dt
+            timing += self.kvco * tune / self.f_vco * self.dt
+        return np.array([tune, integral, timing])
+
+
+def step_response(params, step_s, cycles, f_vco=4.8e9, temp_c=None):
+    """Sampling error against e0 of each reference cycle after a step of the reference edge, from
+    lock. A later reference edge samples late, so the first error is +step_s, and the detector's
+    own curve (not its slope) sets the charge."""
+    if cycles < 1:
+        raise ValueError("the step response needs at least one cycle")
+    temp_c = params.temp_c if temp_c is None else temp_c
+    _, _, kvco = lock_point(params, f_vco, temp_c)
+    loop = SampledLoop(params, f_vco, kvco)
+    state = np.zeros(3)
+    errors = np.empty(cycles)
+    for k in range(cycles):
+        errors[k] = step_s + state[2]
+        state = loop.period(state, params.detector_charge(errors[k]))
+    return errors
+
+
+# fractional residue and the DTC
+
+RESIDUE_BITS = 24
+CODE_TOP = 1023
+
+
+def channel_word(f_vco, f_ref):
+    """Integer part and 24-bit fraction of the ratio."""
+    ratio = f_vco / f_ref
+    n_int = int(math.floor(ratio))
+    frac = int(round((ratio - n_int) * 2**RESIDUE_BITS))
+    if frac == 2**RESIDUE_BITS:
+        n_int, frac = n_int + 1, 0
+    return n_int, frac
+
+
+def residues(frac, cycles):
+    """Residue r = 2^24 - acc of reference edges 1 .. cycles."""
+    k = np.arange(1, cycles + 1, dtype=np.int64)
+    return (1 << RESIDUE_BITS) - (k * frac) % (1 << RESIDUE_BITS)
+
+
+def dtc_codes(residue, gain):
+    """Accumulator's code: (r * gain + 2^25) >> 26, clamped."""
+    return np.minimum((np.asarray(residue, dtype=np.int64) * int(gain) + (1 << 25)) >> 26, CODE_TOP)
+
+
+def dtc_error(params, residue, gain, f_vco):
+    """Delay of the DTC less the residue's share of the oscillator period, mean removed (s)."""
+    delay = np.interp(dtc_codes(residue, gain), params.dtc_code, params.dtc_delay_table)
+    error = delay - np.asarray(residue, dtype=float) / 2**RESIDUE_BITS / f_vco
+    return error - error.mean()
+
+
+def least_squares_gain(params, f_vco, points=4096):
+    """Gain register value whose line fits the DTC transfer over one period of residues best."""
+    gain = 4.0 / f_vco / ((params.dtc_delay_table[-1] - params.dtc_delay_table[0])
+                          / (params.dtc_code[-1] - params.dtc_code[0]))
+    residue = np.linspace(1, 2**RESIDUE_BITS, points)
+    for _ in range(4):
+        codes = np.minimum(residue * gain / 4 / 2**RESIDUE_BITS, CODE_TOP)
+        delay = np.interp(codes, params.dtc_code, params.dtc_delay_table)
+        slope = np.polyfit(codes, delay, 1)[0]
+        gain = 4.0 / f_vco / slope
+    return int(round(gain))
+
+
+def sample_jitter(params, f_vco):
+    """Random timing of one sample (s rms): the reference path's white jitter and the kT/C noise."""
+    reference = params.noise_reference_path * params.f_ref / 2
+    sampler = params.noise_sampler / (params.amplitude * 2 * math.pi * f_vco) ** 2
+    return math.sqrt(reference + sampler)
+
+
+def calibrated_gain(params, f_vco, kvco, start_gain, cycles=6000, seed=1):
+    """Gain that dtc_cal reaches on the linear sampled loop, and whether it failed.
+
+    The slicer decides against e0, because the offset loop nulls it before dtc_cal runs. Each
+    decision carries the sample's random jitter: without it the sign pattern of a near-integer
+    channel is fixed, and sign-error LMS walks off the gain that the noisy circuit settles at.
+    """
+    from sspll.dtc_cal import DtcCal
+
+    n_int, frac = channel_word(f_vco, params.f_ref)
+    loop = SampledLoop(params, f_vco, kvco)
+    slope = params.charge_slope()
+    a = loop.a.tolist()
+    b = (-slope * loop.b).tolist()
+    codes = np.arange(CODE_TOP + 1)
+    delay = (np.interp(codes, params.dtc_code, params.dtc_delay_table) - params.dtc_delay_table[0]).tolist()
+    residue = residues(frac, cycles + 1).tolist()
+    period = 1.0 / f_vco
+    noise = (np.random.default_rng(seed).standard_normal(cycles + 1) * sample_jitter(params, f_vco)).tolist()
+    cal = DtcCal(int(start_gain))
+    tune = integral = timing = 0.0
+    for k in range(1, cycles + 1):
+        r = residue[k]
+        code = min((r * cal.gain + (1 << 25)) >> 26, CODE_TOP)
+        error = delay[code] - r / 2**RESIDUE_BITS * period + timing
+        cal.step(r, residue[k - 1], 1 if error + noise[k] > 0 else 0)
+        tune, integral, timing = (a[i][0] * tune + a[i][1] * integral + a[i][2] * timing + b[i] * error
+                                  for i in range(3))
+        if cal.failed:
+            break
+    return cal.gain, cal.failed
+
+
+SPUR_RECORD = 2500       # four of the 625-cycle periods that a 1 MHz raster repeats in
+
+
+def spur_lines(params, f_vco, gain, loop_args, record=SPUR_RECORD):
+    """Output phase lines of the DTC error: frequencies (Hz) and peak phase (rad)."""
+    _, frac = channel_word(f_vco, params.f_ref)
+    error = dtc_error(params, residues(frac, record), gain, f_vco)
+    spectrum = np.fft.rfft(error) / record
+    bins = np.arange(1, record // 2)
+    frequency = bins * params.f_ref / record
+    amplitude = 2 * np.abs(spectrum[bins])
+    phase = 2 * math.pi * f_vco * amplitude * np.abs(closed_loop(frequency, *loop_args))
+    return frequency, phase
+
+
+def spur_dbc(phase_peak):
+    """Level of each sideband of a phase modulation of small peak phase (rad)."""
+    return 20 * np.log10(np.maximum(np.asarray(phase_peak, dtype=float), 1e-30) / 2)
+
+
+# noise budget
+
+JITTER_BAND = (1e4, 100e6)
+REFERENCE_DBC_HZ = -135.0       # crystal reference at 10 kHz
+REFERENCE_FLOOR_DBC_HZ = -160.0
+REFERENCE_CORNER_HZ = 1e4
+
+
+def reference_phase_noise(f):
+    """Single-sideband phase noise of the reference (dBc/Hz), falling 20 dB a decade to its floor."""
+    f = np.asarray(f, dtype=float)
+    density = 10 ** (REFERENCE_DBC_HZ / 10) * (REFERENCE_CORNER_HZ / f) ** 2 + 10 ** (REFERENCE_FLOOR_DBC_HZ / 10)
+    return 10 * np.log10(density)
+
+
+def oscillator_phase_noise(params, f):
+    """Free-running oscillator's phase noise (dBc/Hz), straight lines between the table's points on
+    log axes, and on beyond its ends with the end slopes."""
+    x = np.log10(params.noise_offset)
+    y = params.noise_oscillator_dbc
+    f = np.log10(np.asarray(f, dtype=float))
+    inside = np.interp(f, x, y)
+    if x.size > 1:
+        low_slope = (y[1] - y[0]) / (x[1] - x[0])
+        high_slope = (y[-1] - y[-2]) / (x[-1] - x[-2])
+        inside = np.where(f < x[0], y[0] + low_slope * (f - x[0]), inside)
+        inside = np.where(f > x[-1], y[-1] + high_slope * (f - x[-1]), inside)
+    return inside
+
+
+def noise_sources(params, f, f_vco, kvco):
+    """Output phase noise of each source: {name: one-sided S_phi(f) in rad^2/Hz}."""
+    f = np.asarray(f, dtype=float)
+    _, _, _, args = loop_figures(params, f_vco, kvco)
+    low = np.abs(closed_loop(f, *args)) ** 2
+    high = np.abs(error_transfer(f, *args)) ** 2
+    omega = 2 * math.pi * f_vco
+    ratio = f_vco / params.f_ref
+    white = lambda sigma: 2 * sigma**2 / params.f_ref
+    sources = {}
+
+    sources["reference"] = ratio**2 * 2 * 10 ** (reference_phase_noise(f) / 10) * low
+
+    reference_path = params.noise_reference_path * (1 + params.noise_reference_corner / f)
+    sources["refbuf and DTC"] = omega**2 * reference_path * low
+
+    sampler = math.sqrt(params.noise_sampler) / (params.amplitude * omega)
+    sources["sampler kT/C"] = omega**2 * white(sampler) * low
+
+    gm = math.sqrt(params.noise_gm * params.gm_pulse / 2) / params.charge_slope()
+    sources["Gm"] = omega**2 * white(gm) * low
+
+    s = 2j * math.pi * f
+    r1, c1, c2 = params.filter_r1, params.filter_c1, params.filter_c2
+    divider = (1 / (s * c2)) / (1 / (s * c2) + r1 + 1 / (s * c1))
+    kelvin = params.temp_c + 273.15
+    sources["filter R1"] = 4 * BOLTZMANN * kelvin * r1 * np.abs(divider) ** 2 * (kvco / f) ** 2 * high
+
+    sources["oscillator"] = 2 * 10 ** (oscillator_phase_noise(params, f) / 10) * high
+    return sources
+
+
+def integrate(f, density):
+    """Integral over f of a density, trapezoids on the given grid."""
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    return float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(f)))
+
+
+def jitter_budget(params, f_vco, kvco, spur_frequency=(), spur_phase=(), points=400):
+    """rms jitter (s) of each source over 10 kHz to 100 MHz, the fractional spurs as one more, and
+    the total. Every figure is an estimate from simulated sensitivities and device noise."""
+    f = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), points)
+    omega = 2 * math.pi * f_vco
+    budget = {name: math.sqrt(integrate(f, density)) / omega
+              for name, density in noise_sources(params, f, f_vco, kvco).items()}
+    spur_frequency = np.asarray(spur_frequency, dtype=float)
+    spur_phase = np.asarray(spur_phase, dtype=float)
+    inside = (spur_frequency >= JITTER_BAND[0]) & (spur_frequency <= JITTER_BAND[1])
+    budget["fractional spurs"] = math.sqrt(float(np.sum(spur_phase[inside] ** 2) / 2)) / omega
+    budget["total"] = math.sqrt(sum(value**2 for value in budget.values()))
+    return budget
