@@ -894,3 +894,46 @@ Start error off 10 ps at the slow and fast corners (open)
    so the read instant there moved against the edge. The burst's method,
    the hold edge placed at a lag measured near the crossing, is the fix to
    try.
+
+Logic
+-----
+
+Modulus one edge late
+   The divider takes its modulus as each count starts, but ``frac_acc``
+   presents the modulus for edge k only at the falling edge after edge
+   k - 1, one edge late. In the first closed runs of the logic bench the
+   PFD flagged every modulus change, and the FLL never counted 512 clean
+   cycles on a fractional channel. ``pll_ctrl`` now drives the modulus from
+   the carry of the next addition. ``frac_acc`` keeps its own output for the
+   loop decks, which judge the tank count and not the divider.
+
+Stale PFD state at the FLL's start
+   After a divider release the PFD still held the up state left by
+   reference edges during the hold. A first divider edge just ahead of a
+   reference edge paired the PFD a period apart, and the pump railed vtune
+   at 4688 MHz (logic bench, example parameters). The pump now waits five
+   edges after the release, and a late flag at +-0.75 T on the third and
+   fourth edges releases the divider again.
+
+Re-release that cannot re-centre
+   A divider release in tracking lands the divider edge at the divider's
+   own delay, so releasing it again on drift cannot bring it back to the
+   reference edge. The first lock detector released it every 28 cycles and
+   took each landing for a cycle slip. The detector now sorts the edge into
+   five zones from both PFD windows and compares the zone before and after
+   each release.
+
+Gear shift on sign noise
+   With 64-edge trend blocks the gear of ``dtc_cal`` slowed on the sign
+   noise between residue wraps, and left the gain 1.07 % off after 12 000
+   cycles at 4687 and 4688 MHz. Blocks are now 512 edges, longer than the
+   slowest wrap (312).
+
+Gain creeping down on near-integer channels
+   ``dtc_cal`` shifted its update arithmetically, which gives -1 for every
+   small negative step and 0 for a small positive one. On near-integer
+   channels most steps are small, and in the model the gain went from 3277
+   to 2836 in two million cycles at 4687 MHz, and 1.7 % off in 100 us at
+   4844 MHz at the fast corner. The magnitude is now shifted and the sign
+   put back, in the RTL and its Python copy together, so a small step
+   truncates to zero from either side.
