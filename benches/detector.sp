@@ -60,7 +60,7 @@ vdd_k vdd_k 0 {vdd}
 xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_p 0 pulser
 xsampler tank_ps tank_ns hold hold_b vs_p vs_n vdd_s 0 sampler
 xgm vs_p vs_n pulse pulse_b en trim_1 trim_0 vtune_gm ib_gm vdd_g 0 gm
-xslicer vs_p vs_n slk sign vdd_k 0 slicer
+xslicer vs_p vs_n slk 0 0 0 0 0 0 sign vdd_k 0 slicer
 eds vs_diff 0 vs_p vs_n 1 ; probe
 cwvsp vs_p 0 2f ; wire load
 cwvsn vs_n 0 2f ; wire load

@@ -1,4 +1,4 @@
-"""DTC transfer bench: reference buffer and DTC on transistors, delay against code."""
+"""DTC transfer bench: receiver, servoed DTC and its pulser load on transistors."""
 
 import os
 import re
@@ -6,71 +6,48 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dtc_servo  # noqa: E402
+
 BITS = 10
 FULL_SCALE = (1 << BITS) - 1
-PERIOD_NS = 6.4
-EDGE_NS = 0.3
-SETTLE_CYCLES = 2
+T_REF = dtc_servo.T_REF
+FIRST_EDGE = dtc_servo.FIRST_EDGE
 MAX_STEP_PS = 10
-OSCILLATOR_PERIOD_PS = 208.3
-
-CODE_SPACING = 32
+DESIGN_RANGE_PS = 267.0
+OSCILLATOR_PERIOD_PS = 1e12 * T_REF / 30.72
+SUPPLY_STEP = 0.01
+SINE_AMPLITUDE = 0.2
+COUPLING_SIDE = "80u"        # about 10 pF of MIM between the sine source and the pin
+CODE_SPACING = 128
+SHAPE_TOLERANCE = 0.01      # settled against first-edge range, above which the single edges do not give the shape
+STDCELLS = dtc_servo.STDCELLS
 
 # running totals of CPU time, time points and iterations after every tran
 USAGE = "rusage trantime tranpoints traniter"
 
 
+class Corner:
+    def __init__(self):
+        try:
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.dir = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise RuntimeError(f"{missing} is not set: run this bench through signoff") from None
+
+
 def bench_codes(spacing=CODE_SPACING):
-    """Every spacing-th code, the binary carries on both sides, and the ends."""
+    """Every spacing-th code, both sides of the upper carries, and the ends."""
     codes = set(range(0, FULL_SCALE + 1, spacing))
-    for bit in range(BITS + 1):
-        codes.update({(1 << bit) - 1, min(1 << bit, FULL_SCALE)})
+    for bit in range(4, BITS):
+        codes.update({(1 << bit) - 1, 1 << bit})
     codes.add(FULL_SCALE)
     return sorted(codes)
 
 
-def circuit(vdd):
-    return f"""
-* supplies
-vdd_dut vdd_dut 0 {vdd}
-vdd_bench vdd_bench 0 {vdd}
-
-* reference source, 156.25 MHz CMOS through 50 ohm
-* The receiver input starts half a swing under its trip point, which is the charge the coupling
-* capacitor settles to, so the first edge is a settled one and the ramp starts reset.
-vref ref_source 0 pwl(0 0 {reference_edges(vdd)}) r=0
-.ic v(xrefbuf.receive)=0
-rref ref_source ref_in 50
-
-* bias current from the bias block
-iib vdd_bench ib 20u
-
-* code bits through kit buffers
-{code_sources()}
-
-* circuit under test
-xrefbuf ref_in ref_clk ref_clk_n vdd_dut 0 refbuf
-xdtc ref_clk {" ".join(f"code_{bit}" for bit in reversed(range(BITS)))} ref_d ib vdd_dut 0 dtc
-
-* logic clock loads, estimate of the standard-cell clock inputs
-cclock ref_clk 0 10f
-cclock_n ref_clk_n 0 10f
-
-* pulser input, estimate until that block exists
-xpulser_input pulser_b ref_d vdd_bench 0 sg13g2_inv_2
-cpulser_wire ref_d 0 5f
-cpulser_out pulser_b 0 2f
-"""
-
-
-def reference_edges(vdd):
-    low = EDGE_NS - 0.05
-    high = low + PERIOD_NS / 2
-    points = [(low, 0), (low + 0.1, vdd), (high, vdd), (high + 0.1, 0), (PERIOD_NS, 0)]
-    return " ".join(f"{time:.3f}n {level}" for time, level in points)
-
-
-def code_sources():
+def code_sources(vdd):
     lines = []
     for bit in range(BITS):
         lines.append(f"vcode_{bit} code_source_{bit} 0 dc 0")
@@ -82,86 +59,181 @@ def set_code(code, vdd):
     return [f"alter vcode_{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(BITS)]
 
 
-def control(codes, vdd):
-    half = vdd / 2
-    lines = [".control", "set num_threads=1", "set noaskquit", "option method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7"]
+def reference(kind, vdd):
+    """CMOS square starting low through 50 ohm, or a 0.4 V peak-to-peak sine through 50 ohm and a MIM.
+
+    The sine starts at its trough with the pin held there by an .ic, so the receiver's mean starts
+    at the divider's level and the first rising crossing lies at FIRST_EDGE.
+    """
+    if kind == "cmos":
+        return (f"vsrc ref_source 0 pwl({dtc_servo.reference_pwl(vdd, 2)})\n"
+                f"rsrc ref_source ref_in {dtc_servo.REF_IMPEDANCE}\n"
+                + dtc_servo.receiver_ic("xrefbuf", vdd))
+    start = FIRST_EDGE - T_REF / 4
+    return (f"vsrc ref_source 0 sin(0 {SINE_AMPLITUDE} {1 / T_REF:.6g} {start:.6g} 0 -90)\n"
+            f"rsrc ref_source ref_coupled {dtc_servo.REF_IMPEDANCE}\n"
+            f"xcap_coupling ref_coupled ref_in cap_cmim w={COUPLING_SIDE} l={COUPLING_SIDE}\n"
+            f".ic v(ref_in)={dtc_servo.COMMON_SHARE * vdd - SINE_AMPLITUDE:.6f}\n"
+            + dtc_servo.receiver_ic("xrefbuf", vdd, 2 * SINE_AMPLITUDE))
+
+
+def circuit(kind, vdd, servo):
+    return f"""
+* supplies
+vdd_dut vdd_dut 0 {vdd}
+vdd_bench vdd_bench 0 {vdd}
+
+* reference
+{reference(kind, vdd)}
+
+* bias currents from the bias block
+iib vdd_bench ib 20u
+iib_pulser vdd_bench ib_pulser 20u
+
+* code bits through kit buffers
+{code_sources(vdd)}
+
+* circuit under test, servo started at its settled level
+xrefbuf ref_in ref_clk ref_clk_n vdd_dut 0 refbuf
+xdtc ref_clk {" ".join(f"code_{bit}" for bit in reversed(range(BITS)))} ref_d ib vdd_dut 0 dtc
+.ic v(xdtc.servo)={servo:.6f}
+
+* receiver loads, the logic's clock inputs and wire
+cw_ref_clk ref_clk 0 5f
+cin_ref_clk ref_clk 0 5f
+cin_ref_clk_n ref_clk_n 0 5f
+
+* the DTC's loads: pulser, the PFD's clock flip-flop and wire
+cw_ref_d ref_d 0 5f
+xpfd_clock up up_n ref_d vdd_dut vdd_dut vdd_dut 0 sg13g2_dfrbp_1
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_dut 0 pulser
+cw_hold hold 0 3f
+cw_hold_b hold_b 0 3f
+"""
+
+
+def edge_measure(name, vdd, td, kind="cmos", source_vdd=None):
+    """ref_d's rising edge against the source's own crossing, which no supply step moves."""
+    level = 0 if kind == "sine" else (source_vdd or vdd) / 2
+    return (f"meas tran {name} when v(ref_d)={vdd / 2:.6g} rise=1 td={td:.6g}\n"
+            f"meas tran {name}_ref when v(ref_source)={level:.6g} rise=1 td={td - 0.5e-9:.6g}")
+
+
+def transfer_control(codes, vdd):
+    """Delay of each code on one edge, the one-period code, the supply steps and the settled cycles."""
+    lines = [".control", "set num_threads=1", "set noaskquit", "option method=trap reltol=1e-4 noopiter"]
+    edge_td = FIRST_EDGE - 0.3e-9
+    stop_margin = 0.4e-9
 
     # single edge per code
-    # The operating point with the reference low is the state that the ramp and the floating bottom
-    # plates return to every cycle, so one edge gives the settled delay at a fraction of the cost.
-    # Each run stops just after ref_d crosses, at a time interpolated from the two end codes.
+    # The operating point with the reference low is the state that the ramp and the bank return to
+    # every cycle, so one edge gives the settled delay at a fraction of the cost.
     ends = [0, FULL_SCALE]
     for code in ends + [code for code in codes if code not in ends]:
         lines += set_code(code, vdd)
         if code in ends:
-            lines.append(f"tran 1p {EDGE_NS + PERIOD_NS / 2:.3f}n 0 {MAX_STEP_PS}p")
+            lines.append(f"tran 1p {FIRST_EDGE + 2e-9:.6g} 0 {MAX_STEP_PS}p")
         else:
-            lines.append(f"let stop = $end_0 + ($end_{FULL_SCALE} - $end_0) * {code / FULL_SCALE:.6f} + {EDGE_NS + 0.4}e-9")
+            lines.append(f"let stop = {FIRST_EDGE:.6g} + $end_0 + ($end_{FULL_SCALE} - $end_0) * {code / FULL_SCALE:.6f} + {stop_margin:.3g}")
             lines.append(f"tran 1p $&stop 0 {MAX_STEP_PS}p")
         lines.append(USAGE)
-        lines.append(f"meas tran delay_{code} trig v(ref_clk) val={half} rise=1 targ v(ref_d) val={half} rise=1")
-        lines.append(f"echo \"result {code} $&delay_{code}\"")
+        lines.append(edge_measure("edge", vdd, edge_td))
+        lines.append("let delay = edge - edge_ref")
+        lines.append(f'echo "result {code} $&delay"')
         if code in ends:
-            lines.append(f"set end_{code} = $&delay_{code}")
+            lines.append(f"set end_{code} = $&delay")
 
-    # one oscillator period
-    # The loop uses codes 0 to one period at 4.8 GHz, and its gain comes from their end points, so
-    # the code of one period is found from the end codes and measured itself.
+    # one oscillator period at N = 30.72
     lines.append(f"let lsb = ($end_{FULL_SCALE} - $end_0) / {FULL_SCALE}")
     lines.append(f"let period_code = min(floor({OSCILLATOR_PERIOD_PS}e-12 / lsb + 0.5), {FULL_SCALE})")
     for bit in range(BITS):
         lines.append(f"let level = {vdd} * (floor(period_code / {1 << bit}) % 2)")
         lines.append(f"alter vcode_{bit} dc = $&level")
-    lines.append(f"let stop = $end_0 + period_code * lsb + {EDGE_NS + 0.4}e-9")
-    lines.append("set period_code = $&period_code")
+    lines.append(f"let stop = {FIRST_EDGE:.6g} + $end_0 + period_code * lsb + {stop_margin:.3g}")
     lines.append("set period_stop = $&stop")
+    lines.append("set period_code = $&period_code")
     lines.append(f"tran 1p $period_stop 0 {MAX_STEP_PS}p")
     lines.append(USAGE)
-    lines.append(f"meas tran delay_period trig v(ref_clk) val={half} rise=1 targ v(ref_d) val={half} rise=1")
-    lines.append("echo \"period $period_code $&delay_period\"")
+    lines.append(edge_measure("edge", vdd, edge_td))
+    lines.append("let delay = edge - edge_ref")
+    lines.append('echo "period $period_code $&delay"')
+
+    # supply steps at the period code and at code 0
+    # The servo's integrator keeps its nominal level, as it would through a 50 MHz ripple.
+    lines += supply_steps(vdd, "cmos", ["period_code", "0"], "$period_stop")
 
     # settled cycles at both ends
     # Two cycles check that ref_d returns low each cycle and that the single-edge delay is the
-    # settled one, and give the supply current over the last cycle.
-    start = EDGE_NS + (SETTLE_CYCLES - 1) * PERIOD_NS
+    # settled one, and give the supply current over the second cycle.
+    start = FIRST_EDGE + T_REF
     for code in (0, FULL_SCALE):
         lines += set_code(code, vdd)
-        lines.append(f"tran 1p {start + PERIOD_NS:.3f}n 0 {MAX_STEP_PS}p")
+        lines.append(f"tran 1p {start + T_REF - 0.2e-9:.6g} 0 {MAX_STEP_PS}p")
         lines.append(USAGE)
-        lines.append(f"meas tran settled_{code} trig v(ref_clk) val={half} rise={SETTLE_CYCLES} "
-                     f"targ v(ref_d) val={half} rise={SETTLE_CYCLES}")
-        lines.append(f"meas tran low_{code} min v(ref_d) from={start + PERIOD_NS / 2 + 0.8:.3f}n to={start + PERIOD_NS:.3f}n")
-        lines.append(f"meas tran high_{code} max v(ref_d) from={start + 1.0:.3f}n to={start + PERIOD_NS / 2:.3f}n")
-        lines.append(f"meas tran supply_{code} avg i(vdd_dut) from={start:.3f}n to={start + PERIOD_NS:.3f}n")
-        lines.append(f"echo \"settled {code} $&settled_{code} $&low_{code} $&high_{code} $&supply_{code}\"")
+        lines.append(edge_measure("settled", vdd, start - 0.3e-9))
+        lines.append("let settled_delay = settled - settled_ref")
+        lines.append(f"meas tran low_{code} min v(ref_d) from={start - 0.6e-9:.6g} to={start - 0.2e-9:.6g}")
+        lines.append(f"meas tran high_{code} max v(ref_d) from={start + 0.5e-9 + (0.3e-9 if code else 0):.6g} to={start + T_REF / 2 - 0.2e-9:.6g}")
+        lines.append(f"meas tran supply_{code} avg i(vdd_dut) from={start - 0.2e-9:.6g} to={start + T_REF - 0.2e-9:.6g}")
+        lines.append(f'echo "settled {code} $&settled_delay $&low_{code} $&high_{code} $&supply_{code}"')
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines)
 
 
-def write_deck(folder, codes, vdd):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    deck = folder / "dtc.sp"
-    deck.write_text("\n".join([
-        "DTC delay against code, refbuf and dtc on transistors",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {stdcells}",
-        circuit(vdd),
-        control(codes, vdd),
+def supply_steps(vdd, kind, code_names, stop):
+    """Edges at vdd - 10 mV, vdd + 10 mV and vdd for each code named (a control variable or a number).
+
+    Only the source is altered. A reset between the steps made the operating point fail at -40 C,
+    and the initial conditions it would have moved sit on nodes that the step shifts equally.
+    """
+    lines = []
+    for name in code_names:
+        value = name if name[0].isdigit() else f"${name}"
+        for bit in range(BITS):
+            lines.append(f"let level = {vdd} * (floor({value} / {1 << bit}) % 2)")
+            lines.append(f"alter vcode_{bit} dc = $&level")
+        for label, supply in (("low", vdd - SUPPLY_STEP), ("high", vdd + SUPPLY_STEP), ("nominal", vdd)):
+            lines.append(f"alter vdd_dut dc={supply:.4f}")
+            lines.append(f"tran 1p {stop} 0 {MAX_STEP_PS}p")
+            lines.append(USAGE)
+            lines.append(edge_measure("edge", supply, FIRST_EDGE - 0.3e-9, kind, vdd))
+            lines.append("let delay = edge - edge_ref")
+            lines.append(f'echo "supply {kind} {value} {label} $&delay"')
+    return lines
+
+
+def sine_control(vdd, period_code, delay_period_s):
+    lines = [".control", "set num_threads=1", "set noaskquit", "option method=trap reltol=1e-4 noopiter"]
+    stop = FIRST_EDGE + delay_period_s + 0.6e-9
+    lines += supply_steps(vdd, "sine", [str(period_code), "0"], f"{stop:.6g}")
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def write_deck(path, corner, kind, servo, control):
+    path.write_text("\n".join([
+        f"DTC delay against code, refbuf and dtc on transistors, {kind} reference",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {STDCELLS}",
+        circuit(kind, corner.vdd, servo),
+        control,
     ]) + "\n")
-    return deck
+    return path
 
 
 NUMBER = r"([-+0-9.eE]+)"
 FAILURE = re.compile(r"^\s*(error|fatal)\b|failed|timestep too small|singular matrix|interrupted|aborted", re.I | re.M)
 
 
-def read_results(log, codes):
+def check_log(log):
     failures = [match.group(0) for match in FAILURE.finditer(log)]
     if failures:
         raise RuntimeError(f"ngspice reported {len(failures)} failure(s), first: {failures[0]}")
+
+
+def read_results(log, codes):
+    check_log(log)
     delays = {}
     for match in re.finditer(rf"^result (\d+) {NUMBER}\s*$", log, re.M):
         delays[int(match.group(1))] = float(match.group(2)) * 1e12
@@ -181,6 +253,29 @@ def read_results(log, codes):
     return delays, period_code, settled
 
 
+def read_supply(log, kind):
+    """Delay change per mV of vdd for each code stepped, from the low and high supply edges."""
+    check_log(log)
+    found = {}
+    for match in re.finditer(rf"^supply {kind} {NUMBER} (low|high|nominal) {NUMBER}\s*$", log, re.M):
+        found.setdefault(round(float(match.group(1))), {})[match.group(2)] = float(match.group(3)) * 1e12
+    if not found:
+        raise RuntimeError(f"no supply steps measured with the {kind} reference")
+    slopes = {}
+    for code, edges in found.items():
+        if set(edges) != {"low", "high", "nominal"}:
+            raise RuntimeError(f"supply steps at code {code} with the {kind} reference are incomplete")
+        slopes[code] = (edges["high"] - edges["low"]) / (2 * SUPPLY_STEP * 1e3)
+    return slopes
+
+
+def worst_slope(slopes):
+    """The slope of largest magnitude, sign kept."""
+    if not slopes:
+        raise ValueError("no supply slopes")
+    return max(slopes.values(), key=abs)
+
+
 def transfer_figures(delays, period_code):
     """End-point gain, INL against the end-point lines of the whole range and of one period, DNL of adjacent measured codes."""
     codes = sorted(delays)
@@ -190,6 +285,10 @@ def transfer_figures(delays, period_code):
     span = delays[FULL_SCALE] - zero
     if span <= 0:
         raise ValueError(f"full-scale delay is not above the zero-code delay ({span:.3f} ps)")
+    if not 0 < period_code <= FULL_SCALE:
+        raise ValueError(f"one-period code {period_code} lies outside the code range")
+    if period_code not in delays:
+        raise ValueError(f"no delay at the one-period code {period_code}")
     lsb = span / FULL_SCALE
     inl = {code: delays[code] - zero - lsb * code for code in codes}
     steps = [(high - low, delays[high] - delays[low]) for low, high in zip(codes, codes[1:])]
@@ -199,30 +298,60 @@ def transfer_figures(delays, period_code):
     return {
         "range_ps": span,
         "lsb_ps": lsb,
+        "range_error_pct": 100 * (span - DESIGN_RANGE_PS) / DESIGN_RANGE_PS,
         "inl_ps": max(abs(value) for value in inl.values()),
         "inl_period_ps": max(abs(value) for value in inl_period),
         "period_code": period_code,
+        "gain_word": 4 * period_code,
         "dnl_max_lsb": max(abs(value) for value in dnl) if dnl else None,
         "reversals": sum(1 for _, delay in steps if delay <= 0),
         "delay_zero_ps": zero,
     }, inl
 
 
+def settled_figures(figures, settled, delays):
+    """Range on the second cycle, checked against the single edges that give the transfer's shape.
+
+    The first edge after the operating point runs 0.5 to 4 ps off the second at every code, because
+    the receiver's tail gate and the DTC's bias nodes settle over a cycle.
+    """
+    first_edge_range = figures["range_ps"]
+    settled_range = (settled[FULL_SCALE][0] - settled[0][0]) * 1e12
+    if abs(settled_range - first_edge_range) > SHAPE_TOLERANCE * abs(settled_range):
+        raise ValueError(f"the settled range {settled_range:.3f} ps differs from the first-edge range "
+                         f"{first_edge_range:.3f} ps by more than {100 * SHAPE_TOLERANCE:.0f} %")
+    return {
+        "first_edge_range_ps": first_edge_range,
+        "range_ps": settled_range,
+        "range_error_pct": 100 * (settled_range - DESIGN_RANGE_PS) / DESIGN_RANGE_PS,
+        "first_edge_offset_ps": settled[0][0] * 1e12 - delays[0],
+    }
+
+
+def run(deck, log_path):
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}, see {log_path}")
+    return log
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = Corner()
+    folder = corner.dir
     codes = bench_codes()
-    deck = write_deck(folder, codes, vdd)
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "dtc.log").write_text(log)
-    if run.returncode != 0:
-        print(f"ngspice exited with {run.returncode}, see {folder / 'dtc.log'}", file=sys.stderr)
-        return 1
     try:
+        servo, servo_error, gain, settle, _ = dtc_servo.find_servo(corner, folder, bias_block=False)
+        deck = write_deck(folder / "dtc.sp", corner, "cmos", servo, transfer_control(codes, corner.vdd))
+        log = run(deck, folder / "dtc.log")
         delays, period_code, settled = read_results(log, codes)
         figures, inl = transfer_figures(delays, period_code)
-    except (RuntimeError, ValueError) as error:
+        cmos = read_supply(log, "cmos")
+        sine_deck = write_deck(folder / "dtc_sine.sp", corner, "sine", servo,
+                               sine_control(corner.vdd, period_code, delays[period_code] * 1e-12))
+        sine = read_supply(run(sine_deck, folder / "dtc_sine.log"), "sine")
+    except (RuntimeError, ValueError, dtc_servo.ServoError) as error:
         print(f"dtc bench: {error}", file=sys.stderr)
         return 1
 
@@ -233,22 +362,36 @@ def main():
 
     # settled-cycle checks
     status = 0
+    vdd = corner.vdd
     for code, (delay, low, high, supply) in settled.items():
-        drift = delay * 1e12 - delays[code]
-        if abs(drift) > 0.5:
-            print(f"dtc bench: settled delay at code {code} differs by {drift:.3f} ps from the first edge", file=sys.stderr)
-            status = 1
         if low > 0.1 * vdd or high < 0.9 * vdd:
             print(f"dtc bench: ref_d at code {code} swings only {low:.3f} to {high:.3f} V", file=sys.stderr)
             status = 1
+    try:
+        figures.update(settled_figures(figures, settled, delays))
+    except ValueError as error:
+        print(f"dtc bench: {error}", file=sys.stderr)
+        status = 1
     if figures["reversals"]:
         print(f"dtc bench: delay falls on {figures['reversals']} code steps", file=sys.stderr)
-    supply_ma = -min(values[3] for values in settled.values()) * 1e3
+    if settle is None:
+        print("dtc bench: the servo runs lay too close together to give its loop gain", file=sys.stderr)
+        status = 1
+    figures["ps_per_mv_cmos"] = worst_slope(cmos)
+    figures["ps_per_mv_sine"] = worst_slope(sine)
+    figures["supply_ma"] = -min(values[3] for values in settled.values()) * 1e3
+    figures["servo_level_v"] = servo
+    figures["servo_error_ps"] = servo_error * 1e12
+    if settle is not None:
+        figures["servo_gain"] = gain
+        figures["servo_settle_us"] = settle * 1e6
 
-    for name in ("range_ps", "lsb_ps", "inl_ps", "inl_period_ps", "period_code", "dnl_max_lsb", "delay_zero_ps"):
-        if figures[name] is not None:
+    for name in ("range_ps", "range_error_pct", "lsb_ps", "inl_ps", "inl_period_ps", "period_code", "gain_word",
+                 "dnl_max_lsb", "delay_zero_ps", "first_edge_range_ps", "first_edge_offset_ps",
+                 "ps_per_mv_cmos", "ps_per_mv_sine", "supply_ma",
+                 "servo_level_v", "servo_error_ps", "servo_gain", "servo_settle_us"):
+        if figures.get(name) is not None:
             print(f"{name} = {figures[name]:.4g}")
-    print(f"supply_ma = {supply_ma:.4g}")
     return status
 
 

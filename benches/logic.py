@@ -27,6 +27,10 @@ class BenchError(RuntimeError):
     """The bench could not run a case."""
 
 
+class NotReached(BenchError):
+    """A cold start that ran to its cycle limit without settling within 1 ppm."""
+
+
 def params_path():
     """The generated typical parameters, or the hand-written example until they exist."""
     return GENERATED if GENERATED.exists() else EXAMPLE
@@ -100,7 +104,7 @@ def cold_start_us(params_path, channel_mhz, retry=False, folder=None):
         raise BenchError(f"cold start at {channel_mhz} MHz crashed (see {folder / 'sim.log'})")
     entry = json.loads(result.read_text())
     if not entry["reached"]:
-        raise BenchError(f"cold start at {channel_mhz} MHz not within 1 ppm in "
+        raise NotReached(f"cold start at {channel_mhz} MHz not within 1 ppm in "
                          f"{COLD_START_CYCLE_LIMIT * 1e6:.0f} us ({entry['summary']})")
     if retry and entry.get("search_band") == entry["band"]:
         raise BenchError(f"cold start at {channel_mhz} MHz: the forced band retry did not happen")

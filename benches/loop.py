@@ -158,7 +158,8 @@ PLL_TOP = ROOT / "blocks/pll.spice"
 FREE_KEEP = {"xbuf_bias_en", "xbias", "xsampler", "xlpf", "xvco", "xoutbuf"} | {f"xbuf_band_{i}" for i in range(5)}
 FREE_WIRES = {"coil_p", "coil_n", "vtune", "vs_p", "vs_n", "hold", "hold_b", "div_p", "div_n"}
 # with the detector on transistors, driven from ref_d
-DETECTOR_KEEP = {"xpulser", "xgm", "xslicer", "xbuf_gm_en", "xbuf_trim_1", "xbuf_trim_0"}
+DETECTOR_KEEP = ({"xpulser", "xgm", "xslicer", "xbuf_gm_en", "xbuf_trim_1", "xbuf_trim_0"}
+                 | {f"xbuf_slicer_trim_{i}" for i in range(6)})
 DETECTOR_WIRES = {"ref_d", "pulse", "pulse_b"}
 DETECTOR_PROBES = ["ref_in", "ref_d", "xpll.pulse"]
 HOLD_WIDTH = 1.58e-9        # hold high in the loop at typical, from the sample edge to the release
@@ -510,6 +511,7 @@ cin_ref_clk_n ref_clk_n 0 {LOGIC_INPUT_LOAD:.3g}
 
 * DTC and its loads
 xdtc ref_clk {" ".join(f"code_{bit}_a" for bit in reversed(range(DTC_BITS)))} ref_d ib_dtc vdd 0 dtc
+{reference_start(corner, "xdtc", "xrefbuf")}
 cw_ref_d ref_d 0 5f
 xpfd_clock up up_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
 xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
@@ -536,6 +538,21 @@ rusage all
 .end
 """)
     return edges, sequence
+
+
+def reference_start(corner, dtc="xpll.xdtc", refbuf="xpll.xrefbuf"):
+    """.ic lines that start the DTC's slope servo at its settled level and the receiver at a
+    running reference's mean.
+
+    The servo integrates onto a bare capacitor, which an operating point would leave anywhere, so its
+    level is found once for the corner by short runs of the reference path (benches/dtc_servo.py).
+    """
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dtc_servo
+
+    if getattr(corner, "servo_level", None) is None:
+        corner.servo_level = dtc_servo.find_servo(corner, corner.dir, True)[0]
+    return "\n".join([f".ic v({dtc}.servo)={corner.servo_level:.6f}", dtc_servo.receiver_ic(refbuf, corner.vdd)])
 
 
 def dtc_delays(raw, vdd, edges):
@@ -636,6 +653,7 @@ xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
 {bits}
 {chr(10).join(f"xbuf_{i} code_{i}_a code_{i} vdd 0 sg13g2_buf_2" for i in range(10))}
 xdtc ref_clk {" ".join(f"code_{i}_a" for i in reversed(range(10)))} ref_d ib_dtc vdd 0 dtc
+{reference_start(corner, "xdtc", "xrefbuf")}
 xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
 xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
 * bias outputs that this bench does not use, loaded by their diodes
@@ -687,6 +705,7 @@ xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
 {chr(10).join(f"vcode_{i} code_{i} 0 0" for i in range(DTC_BITS))}
 {chr(10).join(f"xbuf_{i} code_{i}_a code_{i} vdd 0 sg13g2_buf_2" for i in range(DTC_BITS))}
 xdtc ref_clk {" ".join(f"code_{i}_a" for i in reversed(range(DTC_BITS)))} ref_d ib_dtc vdd 0 dtc
+{reference_start(corner, "xdtc", "xrefbuf")}
 xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
 xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
 * bias outputs that this bench does not use, loaded by their diodes
@@ -712,7 +731,8 @@ rusage all
 
 DIGITAL_INPUTS = (["bias_en"] + [f"band_{i}" for i in reversed(range(5))]
                   + [f"code_{i}" for i in reversed(range(10))] + [f"mod_{i}" for i in reversed(range(6))]
-                  + ["trim_1", "trim_0", "gm_en", "cp_en", "cp_preset", "wsel"])
+                  + ["trim_1", "trim_0", "gm_en", "cp_en", "cp_preset", "wsel", "vt_mode"]
+                  + [f"slicer_trim_{i}" for i in reversed(range(6))])
 LOGIC_OUTPUTS = ["ref_clk", "ref_clk_n", "sign", "early", "late", "vt_low", "vt_high"]
 PROBES = ["ref_in", "coil_p", "coil_n", "vtune", "sign", "xpll.ref_d", "xpll.hold", "xpll.vs_p", "xpll.vs_n",
           "xpll.pulse", "xpll.div_out"] + [f"xpll.mod_{i}_a" for i in range(6)] + [f"xpll.code_{i}_a" for i in range(10)]
@@ -721,11 +741,11 @@ PROBES = ["ref_in", "coil_p", "coil_n", "vtune", "sign", "xpll.ref_d", "xpll.hol
 def reference_pwl(edges, t_stop, vdd):
     """Square wave through its rising edges; each falls half a period later.
 
-    It starts at its mean, so that the operating point leaves the receiver's coupling capacitor
-    with the charge it holds on a running reference (its time constant is about 120 ns).
+    It starts low, and the receiver's coupled node and mean start where a running reference leaves
+    them (reference_start).
     """
     ramp = REF_EDGE / 0.8
-    points = [(0.0, vdd / 2), (ramp, 0.0)]
+    points = [(0.0, 0.0)]
     for rise in edges:
         fall = rise + T_REF / 2
         points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
@@ -784,7 +804,8 @@ def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop,
     solver = ".option klu\n" if transistor_tolerance else ""
     tolerance = "set xtrtol=7\n" if transistor_tolerance else ""
     levels = {f"band_{i}": band >> i & 1 for i in range(5)}
-    levels.update(bias_en=1, trim_1=trim >> 1 & 1, trim_0=trim & 1, cp_en=0, cp_preset=0, wsel=1)
+    levels.update(bias_en=1, trim_1=trim >> 1 & 1, trim_0=trim & 1, cp_en=0, cp_preset=0, wsel=1, vt_mode=1)
+    levels.update({f"slicer_trim_{i}": 0 for i in range(6)})
     presets = "\n".join(f"v{name} {name} 0 {level * vdd}" for name, level in levels.items())
     includes = "\n".join(f".include {p}" for p in [corner.header, corner.netlist, STDCELLS, *extra_includes, top])
     pll_ports = ("ref_in coil_p coil_n out_p out_n " + " ".join(DIGITAL_INPUTS) + " "
@@ -822,6 +843,7 @@ rreset rst_src rst_n 50
 * start: tuning voltage preset and the coupling nodes where the free oscillator left them
 .ic v(vtune)={vtune:.5f}
 {coupling_ic(start)}
+{reference_start(corner)}
 * start-up kick
 * A short current pulse starts the tank from its own operating point. An .ic on the tank would
 * charge the varactor coupling capacitors unevenly, and their 30 ns recovery pulls the frequency.

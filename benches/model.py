@@ -379,7 +379,7 @@ vtrim_0 trim_0 0 {vdd if GM_TRIM & 1 else 0}
 xgm vs_p vs_n pulse pulse_b gm_en trim_1 trim_0 gm_out ib_gm_detector vdd 0 gm
 vgm_out gm_out 0 {DETECTOR_VTUNE}
 hgm gm_noise 0 vgm_out 1
-xslicer vs_p vs_n slk sign vdd 0 slicer
+xslicer vs_p vs_n slk 0 0 0 0 0 0 sign vdd 0 slicer
 vslk slk 0 0
 
 * loop filter alone
@@ -514,7 +514,7 @@ cwib_g ib_gm 0 100f ; wire load
 xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
 xsampler tank_p tank_n hold hold_b vs_p vs_n vdd 0 sampler
 xgm vs_p vs_n pulse pulse_b en trim_1 trim_0 vtune_gm ib_gm vdd 0 gm
-xslicer vs_p vs_n slk sign vdd 0 slicer
+xslicer vs_p vs_n slk 0 0 0 0 0 0 sign vdd 0 slicer
 cwvsp vs_p 0 2f ; wire load
 cwvsn vs_n 0 2f ; wire load
 cwh hold 0 3f ; wire load
@@ -893,11 +893,21 @@ def figures(params, sample, noise_path=None):
 
 
 def cold_start(params_path):
-    """Worst cold start of the logic bench over its channels, and with one band retry."""
+    """Worst cold start of the logic bench over its channels, and with one band retry.
+
+    A channel that is still outside 1 ppm at the end of its run counts as the run's length, a lower
+    bound that fails the row, and is named. A crash of the bench still raises.
+    """
     import logic
 
-    times = [logic.cold_start_us(str(params_path), mhz, False) for mhz in COLD_START_MHZ]
-    times.append(logic.cold_start_us(str(params_path), 4844, True))
+    times = []
+    for mhz, retry in [(mhz, False) for mhz in COLD_START_MHZ] + [(4844, True)]:
+        try:
+            times.append(logic.cold_start_us(str(params_path), mhz, retry))
+        except logic.NotReached as error:
+            print(f"cold start: {error}; counted as the run's {logic.COLD_START_CYCLE_LIMIT * 1e6:.0f} us")
+            print(f"cold_start_unreached_mhz = {mhz}")
+            times.append(logic.COLD_START_CYCLE_LIMIT * 1e6)
     return max(times)
 
 

@@ -1,5 +1,5 @@
 * Synthesizer top level: analog blocks and the digital input buffers
-.subckt pll ref_in coil_p coil_n out_p out_n bias_en band_4 band_3 band_2 band_1 band_0 code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 mod_5 mod_4 mod_3 mod_2 mod_1 mod_0 trim_1 trim_0 gm_en cp_en cp_preset wsel ref_clk ref_clk_n sign early late vt_low vt_high vtune vdd vddd vss
+.subckt pll ref_in coil_p coil_n out_p out_n bias_en band_4 band_3 band_2 band_1 band_0 code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 mod_5 mod_4 mod_3 mod_2 mod_1 mod_0 trim_1 trim_0 gm_en cp_en cp_preset wsel vt_mode slicer_trim_5 slicer_trim_4 slicer_trim_3 slicer_trim_2 slicer_trim_1 slicer_trim_0 ref_clk ref_clk_n sign early late vt_low vt_high vtune vdd vddd vss
 
 * digital inputs through kit buffers on the logic supply
 xbuf_bias_en bias_en_a bias_en vddd vss sg13g2_buf_2
@@ -30,6 +30,13 @@ xbuf_gm_en gm_en_a gm_en vddd vss sg13g2_buf_2
 xbuf_cp_en cp_en_a cp_en vddd vss sg13g2_buf_2
 xbuf_cp_preset cp_preset_a cp_preset vddd vss sg13g2_buf_2
 xbuf_wsel wsel_a wsel vddd vss sg13g2_buf_2
+xbuf_vt_mode vt_mode_a vt_mode vddd vss sg13g2_buf_2
+xbuf_slicer_trim_5 slicer_trim_5_a slicer_trim_5 vddd vss sg13g2_buf_2
+xbuf_slicer_trim_4 slicer_trim_4_a slicer_trim_4 vddd vss sg13g2_buf_2
+xbuf_slicer_trim_3 slicer_trim_3_a slicer_trim_3 vddd vss sg13g2_buf_2
+xbuf_slicer_trim_2 slicer_trim_2_a slicer_trim_2 vddd vss sg13g2_buf_2
+xbuf_slicer_trim_1 slicer_trim_1_a slicer_trim_1 vddd vss sg13g2_buf_2
+xbuf_slicer_trim_0 slicer_trim_0_a slicer_trim_0 vddd vss sg13g2_buf_2
 
 * bias
 xbias bias_en_a ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd vss bias
@@ -42,11 +49,11 @@ xdtc ref_clk code_9_a code_8_a code_7_a code_6_a code_5_a code_4_a code_3_a code
 xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd vss pulser
 xsampler coil_p coil_n hold hold_b vs_p vs_n vdd vss sampler
 xgm vs_p vs_n pulse pulse_b gm_en_a trim_1_a trim_0_a vtune ib_gm vdd vss gm
-xslicer vs_p vs_n slk sign vdd vss slicer
+xslicer vs_p vs_n slk slicer_trim_5_a slicer_trim_4_a slicer_trim_3_a slicer_trim_2_a slicer_trim_1_a slicer_trim_0_a sign vdd vss slicer
 
 * filter and monitor
 xlpf vtune vss lpf
-xvtmon vtune vt_low vt_high ib_vtmon vdd vss vtmon
+xvtmon vtune vt_mode_a vt_low vt_high ib_vtmon vdd vss vtmon
 
 * oscillator and buffer
 xvco coil_p coil_n vtune band_4_a band_3_a band_2_a band_1_a band_0_a ib_vco vdd vss vco

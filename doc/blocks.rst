@@ -40,9 +40,9 @@ dtc        ref_clk code_9 .. code_0 ref_d ib vdd vss
 pulser     ref_d hold hold_b pulse pulse_b slk ib vdd vss
 sampler    tank_p tank_n hold hold_b vs_p vs_n vdd vss
 gm         vs_p vs_n pulse pulse_b en trim_1 trim_0 vtune ib vdd vss
-slicer     vs_p vs_n slk sign vdd vss
+slicer     vs_p vs_n slk trim_5 .. trim_0 sign vdd vss
 lpf        vtune vss
-vtmon      vtune low high ib vdd vss
+vtmon      vtune mode low high ib vdd vss
 vco        tank_p tank_n vtune band_4 .. band_0 ib vdd vss
 coil       tank_p tank_n vss
 outbuf     tank_p tank_n out_p out_n div_p div_n ib vdd vss
@@ -60,7 +60,7 @@ adds b units of bank capacitance, so band 0 is the fastest.
 The sampling instant is the rising edge of ``hold``: the sampler tracks the
 tank while ``hold`` is low and holds once it rises. ``pulse`` rises about 0.33 ns later, once the Gm has
 settled on the held sample, and lasts Tp = 0.8 ns. ``slk`` rises after the pulse has ended and clocks the slicer,
-because the StrongARM's kickback would otherwise move the 20 fF samples
+because the slicer's kickback would otherwise move the 20 fF samples
 while the Gm integrates them. ``hold`` falls after ``slk``, well before the
 next reference edge.
 A sample taken after the rising zero crossing of ``tank_p - tank_n`` holds
@@ -69,8 +69,21 @@ A sample taken after the rising zero crossing of ``tank_p - tank_n`` holds
 when ``vs_p > vs_n``. The held samples sit near 0.37 V, so the Gm and the
 slicer take them on PMOS pairs.
 
+The slicer is a double-tail comparator. Its PMOS pair integrates onto two
+nodes that open the feet of a precharged latch, and an SR latch behind two
+inverters holds the sign for the cycle. The offset trim (two's complement,
+``trim_5`` the sign bit) moves the gates of a half-size PMOS pair beside
+the inputs through a resistor DAC, so nothing new loads the held nodes. A
+positive code raises the threshold on ``vs_p - vs_n``, about 1.6 to 2.2 mV
+a code near zero and -49 to +56 mV over the codes at typical (slicer bench,
+schematic).
+
+``vtmon`` compares ``vtune`` with 0.45 and 0.75 V while ``mode`` is low
+(acceptance) and with 0.25 and 0.95 V while it is high (tracking).
+
 The PFD raises ``up`` while ``ref_d`` leads ``div_out``, and the pump then
-sources current into ``vtune``. ``preset`` connects ``vtune`` to 0.6 V.
+sources current into ``vtune`` (about 0.5 mA each way). ``preset``
+connects ``vtune`` to about mid-rail (0.58 to 0.64 V over the corners).
 
 The divider counts N = 4P + S input cycles (P is 7 or 8 from ``mod_5``, S
 from ``mod_1`` and ``mod_0``), so only the moduli 29 to 32 are defined. It
@@ -81,15 +94,27 @@ top level holds ``rst`` low with a kit tie cell.
 
 The logic updates the DTC code and the modulus on the falling edge of the
 buffered reference, half a period before the rising edge that uses them.
-For reference edge k the modulus is the number of oscillator cycles from
-sample k - 1 to sample k.
+Because the divider takes the modulus as its count starts, ``pll_ctrl``
+drives the modulus from the carry of the next addition. ``frac_acc`` alone,
+as the loop decks co-simulate it, presents each modulus one edge later,
+which those decks do not see because they judge the tank count.
+
+The DTC's ramp current is servoed to the reference period. A replica ramp
+is restarted after each rising reference edge and must trip exactly at the
+falling edge, and an early-late detector pumps the shared control gate of
+both ramp sources. The one-period code is then nearly a constant share of
+T_ref, and the logic computes the gain from the channel word. The servo
+integrates onto a bare capacitor, so every deck that holds the DTC starts
+it at the level that ``benches/dtc_servo.py`` finds for the corner, and
+starts its reference low.
 
 Rules for the sequencer and calibration
 ---------------------------------------
 
-The sequencer, the lock detector and ``dtc_cal`` are not written yet. The
-design review (findings 23 to 27) fixes the rules they must follow, and each
-comes with a logic bench case:
+The design review (findings 23 to 27) fixes the rules that the sequencer,
+the lock detector and ``dtc_cal`` follow (the control logic document
+describes them), and
+each comes with a logic bench case:
 
 ========================================  ==========================================
 rule                                      case
@@ -98,9 +123,9 @@ rule                                      case
 with the change of the residue since the
 previous edge, which is zero at an
 integer ratio
-the DTC gain starts from a full-scale      cold start from the reset gain at every
-measurement made while the band search     corner
-leaves the DTC idle
+the DTC gain starts from the channel       cold start from the reset gain at every
+word, because the servo holds the          corner
+one-period code nearly constant
 the band search keeps the band nearest     a channel 2 MHz from a band edge
 the channel, with a final 4 us count and
 the faster band on a tie

@@ -119,8 +119,9 @@ Reference path
 Delay that remembered the previous code
    The first ramp ran from a PMOS source mirrored from the bias. Each ramp
    kicked the source's gate by up to 36 mV, so the delay drifted by 20 ps
-   over three cycles. The ramp is now charged by a PMOS switch alone, and
-   the first-edge and settled delays agree within 0.001 ps.
+   over three cycles. The ramp was then charged by a PMOS switch alone,
+   which moved by 2.4 to 2.8 ps per mV of VDD and spread 281 to 720 ps in
+   full scale over the corners. The servoed DTC below replaced it.
 
 Bank multiplier ignored
    ngspice ignored ``m`` on instances of the bank subcircuit once the
@@ -132,7 +133,53 @@ Receiver start
    At the operating point the self-biased receiver sits at its trip point,
    and its 120 ns coupling time constant left the first edges offset. The
    benches start the coupling capacitor at the charge it holds on a running
-   reference (``.ic v(xrefbuf.receive)=0``).
+   reference (``.ic v(xrefbuf.receive)=0``). The receiver that compares
+   its input with its own mean replaced it (see below).
+
+Ramp source switched at its cascode gate
+   Pulling the gate of the 2 mA cascoded ramp source on and off each cycle
+   dumped its gate charge into the cascode bias, which rose from 0.37 to
+   0.63 V. The source now runs all the time and is steered into the ramp or
+   into two NMOS dumps.
+
+Steering gate squeezed the source
+   With a small transmission gate and one slow dump, the steering node rose
+   to 1.1 V after the trip and the shared control gate moved by 20 mV. A
+   16-unit gate, 32 um dumps and steering taken from the comparator's sense
+   node keep the source in saturation.
+
+Receiver reference latched at zero current
+   With the tail gates and 0.5 pF on the loop node of the Vgs-over-R
+   reference, the first edges kicked it into its zero-current state and the
+   tail fell to about 40 uA. The tails now hang on a diode copy that
+   carries the capacitor.
+
+Operating point with the receiver balanced
+   With the reference at its mean at time zero, the servo deck's operating
+   point failed at -40 C for servo levels above 0.72 V. Every deck that
+   holds the receiver now starts its reference low, with ``.ic`` lines for
+   the receiver's coupled node and mean.
+
+Bias resistor on the bank's bottom plates
+   A 270 kOhm rhigh on each bottom plate cut the low bits' steps, with DNL
+   up to 8 LSB at the carries. It was removed.
+
+Full scale against the receiver's duty cycle (open)
+   The servo takes the buffered reference's high phase as half a period.
+   The receiver's mirror stage falls slower than it rises, which stretches
+   the high phase by 22 to 182 ps over the corners and temperature ends,
+   and the main and replica comparators lag differently, so the full scale
+   spreads from 251.3 to 274.7 ps against 267 ps (+-4.4 % where the plan
+   asks for +-2 %, dtc bench at the three corners and both temperature
+   ends). A replica pair restarted by rising edges only, or a symmetric
+   conversion in the receiver, is the next step.
+
+Supply sensitivity of the timing logic (open)
+   With the servo held, the reference path moves by 0.51 to 1.67 ps per mV
+   of VDD with a CMOS reference and 0.76 to 1.82 ps per mV with the 0.4 V
+   sine, where the plan asks for 0.5. The gate stages in the start path and
+   the comparator's output stages get faster as VDD rises, worst at the
+   slow corner. Fewer gates in the timing path are the next step.
 
 Detector
 --------
@@ -143,6 +190,31 @@ Slow PMOS-input slicer
    StrongARM. The 0.6 V was the detector bench's own tank common mode, not
    the oscillator's, and the slicer is PMOS-input again (see the detector at
    the tank's own common mode below).
+
+Slicer that never decided
+   The PMOS-input StrongARM stacked tail, input, latch PMOS and latch NMOS,
+   and with thresholds near 0.45 V its outputs hung near 0.5 V for the
+   whole 1 ns of ``slk``, following the input linearly within +-40 mV
+   (ramp bench of the slicer alone, typical). Nothing read the sign yet, so
+   no row showed it. The slicer is now a double-tail comparator, whose
+   integrating nodes open the feet of a precharged latch, with no more than
+   two devices under each latch PMOS.
+
+Slicer hysteresis from its SR latch
+   The NAND latch on the latch outputs loaded them differently with each
+   stored sign, and the threshold moved by about 5 mV with the previous
+   decision (up and down ramps at typical), 7.5 to 10 mV once the trim was
+   added. Each output now drives one inverter in front of a NOR latch, and
+   the two ramps give the same threshold within the ramp's 0.4 mV steps.
+
+Offset trims that saturated or kicked
+   Trim capacitors on the integrating nodes would have needed 0.05 fF
+   steps (27 mV per fF). Switched capacitors on the latch feet saturated
+   near +-20 mV whatever their size, because the loaded foot slows the
+   decision itself, and widened the undecided band at the slow corner to
+   14 mV. Long PMOS sources from the tail kicked the integrating nodes to
+   -0.7 V with their channel charge at every ``slk`` edge. The trim now
+   moves the gates of a half-size pair beside the inputs.
 
 Held sample too small and late
    The first 4 and 8 um transmission gates held only 0.33 V of a 0.7 V tank
@@ -474,6 +546,39 @@ Short window at the slow corner (open)
    Where two values are given, late and early differ. A symmetric PFD
    cannot set late and not early at one lag, so matching that entry would
    take a window placed on the lag by chance.
+
+Well leakage of the wider up switch
+   At 0.5 mA the up switch must be 24 to 32 um wide to keep the source
+   cascode in saturation at vtune 0.75 V and the slow corner. With its well
+   on vdd a 32 um switch put 2.7 nA into vtune at 0.25 V (slow, DC sweep).
+   In the kit model this leakage comes from the drain edge, about 0.1 nA
+   per um and volt of reverse bias at 125 C, so neither a smaller drain, a
+   longer channel nor a thick-oxide switch helped. The 24 um switch now sits
+   in its own n-well, held about 0.32 V above vtune by a PMOS follower, and
+   the pump bench reads 0.79 nA at slow.
+
+Slow well follower
+   With 0.6 uA in the well follower, the well lagged each vtune step of the
+   pump bench by tens of ns, and the charge it coupled into vtune read as
+   6.4 nA of off leakage at typical. The follower now runs at 2.5 uA and the
+   bench ramps vtune over 1 ns, and typical reads 0.026 nA.
+
+Gaps at the switch edges
+   The aligned edge pair of the pump bench left -40, -61 and -19 fC at
+   typical, slow and fast, so the FLL would settle with the divider edge up
+   to 122 ps late, outside the lock window of 0.4 T_vco. In each leg one
+   edge of a pulse turned both switches off for a moment while the node
+   under them charged. The up switch now takes its gate one inverter later,
+   so both gaps fall at the start of a pulse, leaving +16, +17 and +24 fC
+   (31, 34 and 48 ps with the divider leading).
+
+Preset at the slow corner
+   With 4 kOhm legs and a 4 um by 0.5 um pass device, the filter preset
+   from 0.95 and 0.25 V still stood at 0.568 and 0.561 V after 4 us at
+   slow, because the NMOS pass device has little overdrive near mid-rail at
+   1.14 V. The legs are now 2 kOhm and the pass device 12 um by 0.13 um,
+   and the filter settles from 0 V to within 10 mV in 1.24, 1.65 and
+   0.94 us at typical, slow and fast.
 
 Pump leakage at 125 C
    The PMOS drains on vtune leaked 1.03 nA from their n-well at the slow
@@ -937,3 +1042,31 @@ Gain creeping down on near-integer channels
    4844 MHz at the fast corner. The magnitude is now shifted and the sign
    put back, in the RTL and its Python copy together, so a small step
    truncates to zero from either side.
+
+Reference spur
+--------------
+
+Trim read with the samples off the crossing
+   The refspur bench's first trim runs held their samples 14 to 16 ps
+   early and read the oscillator about 2 MHz slower than in lock, so the
+   run held 10 to 13 ps late. The trim now reads a whole period between
+   samples placed within 2 ps of the crossing. A 4 to 16 ps offset remains,
+   because the Gm is off in the trims (open); 3 ps more of it moved the
+   spur by about 0.1 dB at typical.
+
+Effective instant on the falling side
+   Once the hold edge lags its crossing by a quarter period, the nearest
+   crossing of the held level that the loop benches' instant search finds
+   lies on the falling side, and at slow it read 90 ps while the loop was
+   locked at 14 ps. The refspur bench judges lock on the held voltage.
+
+Lock point outside the monitor's window
+   One mismatch sample trimmed to 0.99 V on band 9. The trim is now redone
+   with the band stepped, and band 8 at 0.74 V gave the same -40.0 dBc.
+
+Sampler kicks above the reference spur limit (open)
+   Almost all of the reference spur is the sampler and dummy kicks on the
+   tank, a phase step of about 26 mrad at the hold edge and 15 mrad at its
+   release (typical, folded by reference period), with the vtune ripple at
+   the reference 22 to 32 dB below. The fast corner and two of five
+   mismatch samples read -40.0 to -41.3 dBc against -42 dBc.

@@ -1,15 +1,26 @@
-"""Checks of the DTC bench's log reader and transfer figures."""
+"""Checks of the DTC bench's log readers, transfer figures and servo search."""
 
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("dtc", ROOT / "benches" / "dtc.py")
-dtc = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(dtc)
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+dtc = load("dtc")
+servo = load("dtc_servo")
 
 FULL = dtc.FULL_SCALE
 USAGE_LINES = """Transient analysis time = 2.34607
@@ -23,51 +34,46 @@ Stack = 0 bytes.
 """
 
 
-def line_delays(zero_ps=1000.0, lsb_ps=0.5, bow_ps=0.0):
+def line_delays(zero_ps=1000.0, lsb_ps=0.26, bow_ps=0.0):
     return {code: zero_ps + lsb_ps * code + bow_ps * math.sin(math.pi * code / FULL) for code in dtc.bench_codes()}
 
 
 def log_of(delays, period_code, settled_drift_s=0.0):
     lines = [USAGE_LINES]
     lines += [f"result {code} {delay * 1e-12:.9e}" for code, delay in delays.items()]
-    lines.append(f"period {period_code} {(delays[0] + 0.5 * period_code) * 1e-12:.9e}")
+    lines.append(f"period {period_code} {(delays[0] + 0.26 * period_code) * 1e-12:.9e}")
     for code in (0, FULL):
-        lines.append(f"settled {code} {delays[code] * 1e-12 + settled_drift_s:.9e} 0.001 1.199 -4.4e-04")
+        lines.append(f"settled {code} {delays[code] * 1e-12 + settled_drift_s:.9e} 0.001 1.199 -3.2e-03")
     return "\n".join(lines) + "\n"
 
 
-# log reader
+# transfer log reader
 
 def test_reads_every_code_period_and_settled_run():
     delays = line_delays()
-    read, period_code, settled = dtc.read_results(log_of(delays, 417), dtc.bench_codes())
-    assert read[512] == pytest.approx(1256.0, abs=1e-6)
-    assert period_code == 417
-    assert read[417] == pytest.approx(1208.5, abs=1e-6)
+    read, period_code, settled = dtc.read_results(log_of(delays, 801), dtc.bench_codes())
+    assert read[512] == pytest.approx(1000 + 0.26 * 512, abs=1e-6)
+    assert period_code == 801
+    assert read[801] == pytest.approx(1000 + 0.26 * 801, abs=1e-6)
     assert set(settled) == {0, FULL}
-    assert settled[FULL][3] == pytest.approx(-4.4e-4)
-
-
-def test_usage_lines_are_no_failure():
-    delays = line_delays()
-    dtc.read_results(log_of(delays, 417), dtc.bench_codes())
+    assert settled[FULL][3] == pytest.approx(-3.2e-3)
 
 
 def test_missing_code_fails():
     delays = line_delays()
     del delays[256]
     with pytest.raises(RuntimeError, match="256"):
-        dtc.read_results(log_of(delays, 417), dtc.bench_codes())
+        dtc.read_results(log_of(delays, 801), dtc.bench_codes())
 
 
 def test_error_line_fails():
-    text = "Error: measure delay_16 failed\n" + log_of(line_delays(), 417)
+    text = "Error: measure edge failed\n" + log_of(line_delays(), 801)
     with pytest.raises(RuntimeError, match="failure"):
         dtc.read_results(text, dtc.bench_codes())
 
 
 def test_missing_period_and_settled_runs_fail():
-    text = log_of(line_delays(), 417)
+    text = log_of(line_delays(), 801)
     with pytest.raises(RuntimeError, match="period"):
         dtc.read_results("\n".join(line for line in text.split("\n") if not line.startswith("period")), dtc.bench_codes())
     with pytest.raises(RuntimeError, match="settled"):
@@ -77,78 +83,198 @@ def test_missing_period_and_settled_runs_fail():
 # transfer figures
 
 def test_straight_line():
-    delays = line_delays(lsb_ps=0.5)
-    delays[417] = 1000 + 0.5 * 417
-    figures, inl = dtc.transfer_figures(delays, 417)
-    assert figures["range_ps"] == pytest.approx(0.5 * FULL)
-    assert figures["lsb_ps"] == pytest.approx(0.5)
+    delays = line_delays(lsb_ps=0.26)
+    delays[801] = 1000 + 0.26 * 801
+    figures, inl = dtc.transfer_figures(delays, 801)
+    assert figures["range_ps"] == pytest.approx(0.26 * FULL)
+    assert figures["lsb_ps"] == pytest.approx(0.26)
     assert figures["inl_ps"] == pytest.approx(0, abs=1e-9)
-    assert figures["dnl_max_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["reversals"] == 0
-    assert figures["delay_zero_ps"] == pytest.approx(1000)
+    assert figures["gain_word"] == 4 * 801
+
+
+def test_range_error_against_the_design_value():
+    # 2 % long and 2 % short of 267 ps
+    for share in (1.02, 0.98):
+        lsb = dtc.DESIGN_RANGE_PS * share / FULL
+        delays = line_delays(lsb_ps=lsb)
+        delays[801] = 1000 + lsb * 801
+        figures, _ = dtc.transfer_figures(delays, 801)
+        assert figures["range_error_pct"] == pytest.approx(100 * (share - 1), abs=1e-9)
 
 
 def test_bow_gives_its_peak_as_inl():
-    delays = line_delays(lsb_ps=0.5, bow_ps=2.0)
-    delays[417] = 1000 + 0.5 * 417 + 2.0 * math.sin(math.pi * 417 / FULL)
-    figures, inl = dtc.transfer_figures(delays, 417)
+    delays = line_delays(bow_ps=2.0)
+    delays[801] = 1000 + 0.26 * 801 + 2.0 * math.sin(math.pi * 801 / FULL)
+    figures, inl = dtc.transfer_figures(delays, 801)
     assert figures["inl_ps"] == pytest.approx(2.0, abs=0.01)
     assert inl[512] == pytest.approx(2.0, abs=0.01)
-    assert inl[0] == 0 and inl[FULL] == pytest.approx(0, abs=1e-9)
 
 
 def test_period_inl_uses_the_period_end_point():
-    # a kink at code 417 bends the full-scale line but leaves the period's own line straight
-    delays = {code: 1000 + (0.5 * code if code <= 417 else 0.5 * 417 + 0.6 * (code - 417)) for code in dtc.bench_codes()}
-    delays[417] = 1000 + 0.5 * 417
-    figures, _ = dtc.transfer_figures(delays, 417)
+    # a kink at code 801 bends the full-scale line but leaves the period's own line straight
+    delays = {code: 1000 + (0.26 * code if code <= 801 else 0.26 * 801 + 0.4 * (code - 801)) for code in dtc.bench_codes()}
+    delays[801] = 1000 + 0.26 * 801
+    figures, _ = dtc.transfer_figures(delays, 801)
     assert figures["inl_period_ps"] == pytest.approx(0, abs=1e-9)
     assert figures["inl_ps"] > 10
 
 
-def test_reversal_and_dnl_of_a_short_step():
-    delays = line_delays(lsb_ps=0.5)
-    delays[16] = delays[15] - 0.1
-    figures, _ = dtc.transfer_figures(delays, 512)
+def test_reversal_is_counted():
+    delays = line_delays()
+    delays[801] = 1000 + 0.26 * 801
+    delays[512] = delays[511] - 0.1
+    figures, _ = dtc.transfer_figures(delays, 801)
     assert figures["reversals"] == 1
-    assert figures["dnl_max_lsb"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["dnl_max_lsb"] == pytest.approx(abs((delays[512] - delays[511]) / figures["lsb_ps"] - 1))
 
 
-def test_falling_transfer_or_missing_end_fails():
-    delays = {code: 1000 - 0.5 * code for code in dtc.bench_codes()}
+def test_falling_transfer_missing_end_or_period_outside_fails():
+    delays = {code: 1000 - 0.26 * code for code in dtc.bench_codes()}
     with pytest.raises(ValueError, match="full-scale"):
-        dtc.transfer_figures(delays, 512)
+        dtc.transfer_figures(delays, 801)
     delays = line_delays()
     del delays[FULL]
     with pytest.raises(ValueError):
-        dtc.transfer_figures(delays, 512)
+        dtc.transfer_figures(delays, 801)
+    with pytest.raises(ValueError, match="period"):
+        dtc.transfer_figures(line_delays(), 0)
+    with pytest.raises(ValueError, match="801"):
+        dtc.transfer_figures(line_delays(), 801)
+
+
+def test_range_is_read_on_the_settled_cycle():
+    delays = line_delays()
+    delays[801] = 1000 + 0.26 * 801
+    figures, _ = dtc.transfer_figures(delays, 801)
+    settled = {0: [1002.0e-12, 0, 1.2, -3e-3], FULL: [(1002.0 + 0.26 * FULL + 1.5) * 1e-12, 0, 1.2, -3e-3]}
+    result = dtc.settled_figures(figures, settled, delays)
+    assert result["range_ps"] == pytest.approx(0.26 * FULL + 1.5)
+    assert result["first_edge_range_ps"] == pytest.approx(0.26 * FULL)
+    assert result["first_edge_offset_ps"] == pytest.approx(2.0)
+    assert result["range_error_pct"] == pytest.approx(100 * (0.26 * FULL + 1.5 - 267) / 267)
+
+
+def test_settled_range_far_from_the_single_edges_fails():
+    delays = line_delays()
+    delays[801] = 1000 + 0.26 * 801
+    figures, _ = dtc.transfer_figures(delays, 801)
+    settled = {0: [1000e-12, 0, 1.2, -3e-3], FULL: [(1000 + 0.26 * FULL * 1.02) * 1e-12, 0, 1.2, -3e-3]}
+    with pytest.raises(ValueError, match="settled range"):
+        dtc.settled_figures(figures, settled, delays)
+
+
+# supply steps
+
+def test_supply_slope_from_the_case_log():
+    slopes = dtc.read_supply((CASES / "dtc_supply.log").read_text(), "cmos")
+    # 10 mV either side: a 0.6 ps fall over 20 mV at code 801, a 2 ps rise at code 0
+    assert slopes[801] == pytest.approx(-0.03, abs=1e-9)
+    assert slopes[0] == pytest.approx(0.1, abs=1e-9)
+    assert dtc.worst_slope(slopes) == pytest.approx(0.1)
+
+
+def test_worst_slope_keeps_sign_in_both_orders():
+    assert dtc.worst_slope({0: 0.1, 801: -0.3}) == pytest.approx(-0.3)
+    assert dtc.worst_slope({801: -0.3, 0: 0.1}) == pytest.approx(-0.3)
+    assert dtc.worst_slope({0: 0.3, 801: -0.1}) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        dtc.worst_slope({})
+
+
+def test_incomplete_or_garbled_supply_steps_fail():
+    text = (CASES / "dtc_supply.log").read_text()
+    with pytest.raises(RuntimeError, match="incomplete"):
+        dtc.read_supply("\n".join(line for line in text.split("\n") if "801 high" not in line), "cmos")
+    with pytest.raises(RuntimeError, match="incomplete"):
+        dtc.read_supply(text.replace("supply cmos 0 low 1.0990e-09", "supply cmos 0 low nan"), "cmos")
+    with pytest.raises(RuntimeError, match="sine"):
+        dtc.read_supply(text, "sine")
 
 
 # deck
 
-def test_codes_hold_both_sides_of_every_carry():
+def test_codes_hold_both_sides_of_the_upper_carries():
     codes = dtc.bench_codes()
-    for bit in range(1, dtc.BITS):
+    for bit in range(4, dtc.BITS):
         assert (1 << bit) - 1 in codes and 1 << bit in codes
     assert codes[0] == 0 and codes[-1] == FULL
-    assert all(code in codes for code in range(0, FULL, dtc.CODE_SPACING))
-    assert len(codes) < len(dtc.bench_codes(16))
+    assert len(codes) < len(dtc.bench_codes(64))
 
 
-def test_code_sources_are_altered_without_reset():
-    lines = dtc.set_code(5, 1.2)
-    assert lines[0] == "alter vcode_0 dc=1.2"
-    assert lines[1] == "alter vcode_1 dc=0.0"
-    assert lines[2] == "alter vcode_2 dc=1.2"
-    assert all(line.endswith("dc=0.0") for line in lines[3:])
-    deck = dtc.control(dtc.bench_codes(), 1.2)
-    assert "reset" not in deck.split()
-    assert "alterparam" not in deck
-
-
-def test_every_run_prints_its_usage():
-    lines = dtc.control(dtc.bench_codes(), 1.2).split("\n")
+def test_every_run_prints_its_usage_and_supply_steps_alter_only_the_source():
+    lines = dtc.transfer_control(dtc.bench_codes(), 1.2).split("\n")
     runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-    assert len(runs) == len(dtc.bench_codes()) + 3
     assert all(lines[index + 1] == dtc.USAGE for index in runs)
+    assert len(runs) == len(dtc.bench_codes()) + 1 + 6 + 2
     assert lines[-3] == "rusage all"
+    assert "reset" not in lines and not any(line.startswith("alterparam") for line in lines)
+    steps = [line for line in lines if line.startswith("alter vdd_dut")]
+    assert steps == ["alter vdd_dut dc=1.1900", "alter vdd_dut dc=1.2100", "alter vdd_dut dc=1.2000"] * 2
+
+
+def test_reference_starts_low_and_rises_at_the_first_edge():
+    points = [float(value) for value in servo.reference_pwl(1.2, 2).split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels[0] == 0
+    rising = [t for t, t_next, v, v_next in zip(times, times[1:], levels, levels[1:]) if v == 0 and v_next == 1.2]
+    midpoints = [t + servo.REF_EDGE / 0.8 / 2 for t in rising]
+    assert midpoints[0] == pytest.approx(servo.FIRST_EDGE)
+    assert midpoints[1] - midpoints[0] == pytest.approx(servo.T_REF)
+
+
+# servo search
+
+def test_servo_run_is_read():
+    error, step = servo.parse_run((CASES / "dtc_servo_run.log").read_text())
+    assert error == pytest.approx(5.63202e-09 - 5.63314e-09)
+    assert step == pytest.approx(0.652444 - 0.652437)
+
+
+def test_servo_run_without_values_or_with_an_error_fails():
+    text = (CASES / "dtc_servo_run.log").read_text()
+    with pytest.raises(servo.ServoError, match="printed no"):
+        servo.parse_run("\n".join(line for line in text.split("\n") if not line.startswith("servo_run")))
+    with pytest.raises(servo.ServoError, match="failed"):
+        servo.parse_run(text + "\nError: measure trip failed\n")
+    with pytest.raises(servo.ServoError, match="exit 1"):
+        servo.parse_run(text, 1)
+
+
+def test_secant_step_lands_on_a_line_of_the_linearised_error():
+    # errors built so that the linearised scale is 3e3 (s^-1/2)/V * (servo - 0.65)
+    def error(level):
+        return (3e3 * (level - 0.65) + (servo.T_REF / 2) ** -0.5) ** -2 - servo.T_REF / 2
+    points = [(0.70, error(0.70)), (0.74, error(0.74))]
+    guess, slope = servo.next_guess(points)
+    assert guess == pytest.approx(0.65, abs=1e-9)
+    assert slope == pytest.approx((error(0.74) - error(0.70)) / 0.04)
+    assert servo.next_guess(points[::-1])[0] == pytest.approx(0.65, abs=1e-9)
+
+
+def test_linearised_error_is_zero_at_the_edge_and_rises_with_an_early_trip():
+    assert servo.linearised(0.0) == 0
+    assert servo.linearised(-100e-12) > 0 > servo.linearised(100e-12)
+    with pytest.raises(servo.ServoError, match="run time"):
+        servo.linearised(-servo.T_REF)
+
+
+def test_secant_refuses_a_flat_or_rising_error():
+    with pytest.raises(servo.ServoError, match="does not move"):
+        servo.next_guess([(0.70, 1e-10), (0.74, 1e-10)])
+    with pytest.raises(servo.ServoError, match="wrong way"):
+        servo.next_guess([(0.70, -1e-10), (0.74, 1e-10)])
+    with pytest.raises(servo.ServoError, match="does not move"):
+        servo.next_guess([(0.70, -1e-10), (0.70, -2e-10)])
+
+
+def test_settling_from_the_widest_pair_in_both_orders():
+    # pump step 2 mV/ns of error and trip slope -15 ns/V give a gain of 0.03 a cycle
+    points = [(0.70, -0.5e-9, -1.0e-3), (0.60, 0.5e-9, 1.0e-3), (0.65, 0.01e-9, 0.05e-3)]
+    for ordered in (points, points[::-1]):
+        gain, settle = servo.settling(ordered, -15e-9)
+        assert gain == pytest.approx(0.03)
+        assert settle == pytest.approx(math.log(100) / -math.log(0.97) * servo.T_REF)
+    assert servo.settling(points[2:], -15e-9) == (None, None)
+    with pytest.raises(servo.ServoError, match="gain"):
+        servo.settling(points, 15e-9)

@@ -1,0 +1,194 @@
+"""Settled state of the DTC's slope servo, for decks that start from an operating point."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+T_REF = 6.4e-9
+FIRST_EDGE = 1.6e-9
+REF_EDGE = 100e-12
+REF_IMPEDANCE = 50.0
+BITS = 10
+START = (0.70, 0.74)
+TOLERANCE = 1e-12            # replica trip against the falling edge, 0.03 % of the half period
+MAX_RUNS = 7
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+NUMBER = r"([-+0-9.eE]+)"
+
+
+class ServoError(RuntimeError):
+    pass
+
+
+def reference_pwl(vdd, cycles):
+    """Square reference rising at FIRST_EDGE + k T_REF, low at the operating point."""
+    ramp = REF_EDGE / 0.8
+    points = [(0.0, 0.0)]
+    for k in range(cycles + 1):
+        rise = FIRST_EDGE + k * T_REF
+        fall = rise + T_REF / 2
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+
+
+COMMON_SHARE = 95 / 158      # the receiver's divider, 100 kohm under 67 kohm
+
+
+def receiver_ic(instance, vdd, swing=None):
+    """The receiver's coupled node and mean start where a running reference leaves them.
+
+    The coupling capacitor then holds the square's mean against the divider level, so the first edge
+    is a settled one and the operating point sees the input clearly below the mean. Started at the
+    mean, the comparator sits balanced and the operating point of the logic behind it can fail.
+    """
+    common = COMMON_SHARE * vdd
+    half = (swing if swing is not None else vdd) / 2
+    return f".ic v({instance}.receive)={common - half:.6f} v({instance}.mean)={common:.6f}"
+
+
+def deck_text(corner, servo, bias_block, code=0):
+    """Reference path as the loop has it, with the servo's integrator started at `servo`."""
+    vdd = corner.vdd
+    codes = "\n".join(f"vcode_{bit} code_{bit} 0 {vdd * (code >> bit & 1)}" for bit in range(BITS))
+    if bias_block:
+        bias = ("xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias\n"
+                + "\n".join(f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u"
+                            for name in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon")))
+    else:
+        bias = "iib_dtc vdd ib_dtc 20u\niib_pulser vdd ib_pulser 20u"
+    stop = FIRST_EDGE + T_REF + 0.3e-9
+    return f"""DTC servo start point
+.include {corner.header}
+.include {corner.netlist}
+.include {STDCELLS}
+vdd vdd 0 {vdd}
+.ic v(xdtc.servo)={servo:.6f}
+{receiver_ic("xrefbuf", vdd)}
+.option noopiter
+
+* reference through its source impedance
+vsrc ref_src 0 pwl({reference_pwl(vdd, 3)})
+rsrc ref_src ref_in {REF_IMPEDANCE}
+xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
+cw_ref_clk ref_clk 0 5f
+cin_ref_clk ref_clk 0 5f
+cin_ref_clk_n ref_clk_n 0 5f
+
+* DTC at a fixed code and its loads
+{codes}
+xdtc ref_clk {" ".join(f"code_{bit}" for bit in reversed(range(BITS)))} ref_d ib_dtc vdd 0 dtc
+cw_ref_d ref_d 0 5f
+xpfd_clock up up_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
+cw_hold hold 0 3f
+cw_hold_b hold_b 0 3f
+{bias}
+
+.control
+set num_threads=1
+option method=trap reltol=1e-4
+tran 2p {stop:.6g} 0 10p
+meas tran trip when v(xdtc.trip)={vdd / 2} rise=1 td={FIRST_EDGE + 1e-9:.6g}
+meas tran edge when v(xdtc.phase)={vdd / 2} fall=1 td={FIRST_EDGE + 1e-9:.6g}
+meas tran before find v(xdtc.servo) at={FIRST_EDGE - 0.2e-9:.6g}
+meas tran after find v(xdtc.servo) at={FIRST_EDGE + T_REF - 0.2e-9:.6g}
+echo "servo_run $&trip $&edge $&before $&after"
+rusage all
+.endc
+.end
+"""
+
+
+def run_point(corner, folder, servo, bias_block, index):
+    deck = Path(folder) / f"servo_{index}.sp"
+    deck.write_text(deck_text(corner, servo, bias_block))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(log)
+    return parse_run(log, result.returncode)
+
+
+def parse_run(log, returncode=0):
+    """(trip minus edge in s, servo change over the first cycle in V) from one run's log."""
+    failed = [line for line in log.splitlines()
+              if re.search(r"\berror\b|fatal|aborted|timestep too small|singular matrix|failed", line, re.I)]
+    if returncode != 0 or failed:
+        raise ServoError(f"servo run failed (exit {returncode}): " + "; ".join(failed[:3]))
+    match = re.search(rf"^servo_run {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$", log, re.M)
+    if not match:
+        raise ServoError("servo run printed no trip, edge and servo values")
+    trip, edge, before, after = (float(value) for value in match.groups())
+    return trip - edge, after - before
+
+
+def linearised(error):
+    """The replica's trip error mapped onto a scale that is close to straight in the servo voltage.
+
+    The run time goes with the inverse of the ramp current, which goes with the square of the
+    control device's overdrive, so the inverse square root of the run time is nearly linear.
+    """
+    run = T_REF / 2 + error
+    if run <= 0:
+        raise ServoError(f"replica trip error {error * 1e12:.1f} ps leaves no run time")
+    return run ** -0.5 - (T_REF / 2) ** -0.5
+
+
+def next_guess(points):
+    """Secant through the last two points of (servo, error) on the linearised scale.
+
+    Returns the next servo level and the slope of the error itself, which falls as the servo rises.
+    """
+    (s0, e0), (s1, e1) = points[-2], points[-1]
+    y0, y1 = linearised(e0), linearised(e1)
+    if y1 == y0 or s1 == s0:
+        raise ServoError(f"the replica trip does not move between servo {s0:.4f} and {s1:.4f} V")
+    slope = (e1 - e0) / (s1 - s0)
+    if slope >= 0:
+        raise ServoError(f"the replica trip moves the wrong way with the servo ({slope:.3g} s/V)")
+    return s1 - y1 * (s1 - s0) / (y1 - y0), slope
+
+
+def settling(points, slope):
+    """Per-cycle loop gain and the time that a 10 % current error takes to fall to 0.1 %.
+
+    The integrator's step per cycle against the trip error comes from the two runs farthest apart
+    in error, so a small step's numerical noise does not set the gain.
+    """
+    ordered = sorted(points, key=lambda point: point[1])
+    (e_low, d_low), (e_high, d_high) = ordered[0][1:], ordered[-1][1:]
+    if e_high - e_low < 50e-12:
+        return None, None
+    pump = (d_high - d_low) / (e_high - e_low)
+    gain = -pump * slope
+    if not 0 < gain < 1:
+        raise ServoError(f"servo loop gain {gain:.3g} a cycle lies outside 0 to 1")
+    cycles = math.log(100) / -math.log(1 - gain)
+    return gain, cycles * T_REF
+
+
+def find_servo(corner, folder, bias_block=True):
+    points = []
+    for index, servo in enumerate(START):
+        error, step = run_point(corner, folder, servo, bias_block, index)
+        points.append((servo, error, step))
+    slope = None
+    for index in range(len(START), MAX_RUNS):
+        servo, slope = next_guess([(s, e) for s, e, _ in points])
+        error, step = run_point(corner, folder, servo, bias_block, index)
+        points.append((servo, error, step))
+        if abs(error) < TOLERANCE:
+            gain, settle = settling(points, slope)
+            return servo, error, gain, settle, points
+    raise ServoError(f"no servo level within {TOLERANCE * 1e12:.1f} ps of the edge after {MAX_RUNS} runs: {points}")
+
+
+def servo_start(corner, folder, dtc="xpll.xdtc", refbuf="xpll.xrefbuf", bias_block=True):
+    """.ic lines that start the DTC's servo integrator at its settled level and the receiver's mean.
+
+    corner needs vdd, header and netlist (the loop's Corner serves); folder takes the decks. The deck
+    that adds them must start its reference low.
+    """
+    servo, *_ = find_servo(corner, folder, bias_block)
+    return [f".ic v({dtc}.servo)={servo:.6f}", receiver_ic(refbuf, corner.vdd)]
