@@ -1,5 +1,5 @@
-"""Twelve reference cycles on transistors alone, started in lock at the loop's equilibrium, with a 10 ps
-step of the reference edge."""
+"""Eleven reference cycles on transistors alone, started in lock at the loop's equilibrium, with a 10 ps
+step of the reference edge after the first."""
 
 import math
 import resource
@@ -19,15 +19,19 @@ from sspll.raw import read_raw
 RATIO = 30.72
 STEP = 10e-12
 LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
-IN_LOCK = 2                 # cycles before the step
+IN_LOCK = 1                 # cycles before the step
 CORRECTION = 10             # cycles after it, the last one's sample and Gm pulse ending the run
 TIME_STEP = 5e-12             # 42 points a tank period; at typical 4 ps gave errors within 0.6 ps and the same faults
+# The DTC deck runs at the settle run's step. At the fast corner its slope came within 0.05 % of a
+# deck at 4.9 ps (gain 3024 against 3022), and a deck at 5 ps stopped on a time step too small.
+DTC_STEP = 12e-12
 TRIM_TOLERANCE = 0.1e6
 TIMING_RUNS = 3
 EARLIEST_EDGE = 0.3e-9      # after the reference source's ramp from its mean
 HOLD_LAG = 20e-12           # hold edge after the crossing whose voltage the sampler holds, 14 to 24 ps
 TAIL = 2.5e-9               # after the last probe edge: its sample, Gm pulse and the averaging window
 END_MARGIN = 0.3e-9         # after the last Gm pulse and its averaging window
+HELD_NEAR = 0.7             # share of the amplitude within which a held sample fixes its instant
 # Sampling errors that the equilibrium run sets, in this order. The late ones come first, because
 # the Gm's net charge at the crossing pushes vtune up and each later sample lands about 2 ps
 # earlier than placed (slow corner), and e0 lies late of the crossing at typical and slow.
@@ -210,6 +214,29 @@ class Timing:
         self.amplitude = float(tank.max() - tank.min()) / 2
 
 
+def lock_instant(data, hold, near):
+    """Effective instant of the sample held at hold, or None when its held voltage lies beyond near
+    times the tank's amplitude, where the instant is ill-conditioned."""
+    tank = data["coil_p"] - data["coil_n"]
+    recent = tank[(data.time > hold - 2e-9) & (data.time < hold)]
+    if recent.size < 2:
+        raise loop.BenchError(f"no tank record before the hold edge at {hold * 1e9:.3f} ns")
+    held = float(numpy.interp(hold + loop.READ_DELAY, data.time, data["xpll.vs_p"] - data["xpll.vs_n"]))
+    if abs(held) >= near * (recent.max() - recent.min()) / 2:
+        return None
+    return float(instants(data, [hold])[0])
+
+
+def lock_phase(data, hold, near=HELD_NEAR):
+    """The lock sample's instant against the rising tank crossing nearest it, or None away from a
+    crossing (see lock_instant)."""
+    instant = lock_instant(data, hold, near)
+    if instant is None:
+        return None
+    zeros = rising_zeros(data)
+    return float(instant - zeros[numpy.argmin(numpy.abs(zeros - instant))])
+
+
 def timing_run(corner, name, band, vtune, start, lock_edge):
     """The run up to the lock edge's sample, the Gm enabled 1 ns before it as in the burst."""
     edges = loop.reference_edges(LOCK_EDGE) + [lock_edge]
@@ -268,13 +295,14 @@ def nearest(zeros, frequency, time):
     return zeros[-1] + round((time - zeros[-1]) * frequency) / frequency
 
 
-def equilibrium_run(corner, band, vtune, start, frequency, timing):
+def equilibrium_run(corner, band, vtune, start, frequency, timing, with_charges=False):
     """Gm charge against sampling error on the free oscillator, the detector on transistors.
 
     The run is the last timing run up to the lock edge, and then its edges are placed so that
     the samples fall at the PROBES errors from the crossings that the timing run and the settled
-    frequency predict. Each cycle's own error and charge are measured, and the line through the
-    two pairs each side of the charge's sign change gives e0.
+    frequency predict. Each cycle's own error and charge are measured. e0 lies where the charge
+    changes sign between the two probes that bracket it, and the line through the two pairs each
+    side gives the slope. with_charges adds each probe's charge to the result.
     """
     edges = list(timing.edges)
     last = timing.zeros[timing.zeros < timing.instant + 1e-9][-1]
@@ -294,8 +322,35 @@ def equilibrium_run(corner, band, vtune, start, frequency, timing):
     order = numpy.argsort(errors)
     late, early = order[charges[order] < 0], order[charges[order] > 0]
     chosen = numpy.concatenate([early[-2:], late[:2]])
-    e0, slope = measure.equilibrium(errors[chosen], charges[chosen])
+    _, slope = measure.equilibrium(errors[chosen], charges[chosen])
+    e0 = sign_change(errors, charges)
+    if with_charges:
+        return e0, slope, errors, pulse_end(data, corner.vdd, holds), charges
     return e0, slope, errors, pulse_end(data, corner.vdd, holds)
+
+
+def sign_change(errors, charges):
+    """Sampling error where the Gm's charge changes sign, interpolated between the latest probe that
+    pulls vtune up and the earliest that pulls it down.
+
+    The characteristic is kinked at its zero, so a line through two pairs each side lands off
+    it. At the fast corner such a line gave 0.285 ps while a probe at 0.406 ps still pulled vtune
+    up, and a correct cycle between the two counted as a fault.
+    """
+    errors, charges = (numpy.asarray(x, dtype=float) for x in (errors, charges))
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise loop.BenchError(f"{errors.size} probe errors against {charges.size} charges, at least 2 pairs needed")
+    if not (numpy.all(numpy.isfinite(errors)) and numpy.all(numpy.isfinite(charges))):
+        raise loop.BenchError("a probe error or charge is not a number")
+    up, down = numpy.nonzero(charges > 0)[0], numpy.nonzero(charges < 0)[0]
+    if up.size == 0 or down.size == 0:
+        raise loop.BenchError("the probes' charges do not change sign, so they do not bracket e0")
+    early, late = up[numpy.argmax(errors[up])], down[numpy.argmin(errors[down])]
+    if not errors[early] < errors[late]:
+        raise loop.BenchError(f"a probe at {errors[late] * 1e12:.2f} ps pulls vtune down and one at "
+                              f"{errors[early] * 1e12:.2f} ps pulls it up, so the charge changes sign more than once")
+    share = charges[early] / (charges[early] - charges[late])
+    return float(errors[early] + share * (errors[late] - errors[early]))
 
 
 def gm_pulse_charges(data, vdd, after, t_vco):
@@ -335,6 +390,58 @@ def dtc_code(channel, gain, edge):
     return min(code, 1023)
 
 
+class LoopFigures:
+    """The figures that the model's sampled loop reads, from this bench's own runs at the corner.
+
+    The equilibrium run gives the detector's curve as vtune steps across the Gm pulse. The charge
+    is C2 times that step, because R1 C2 (12.6 ns) leaves nearly all of it on C2 over the pulse
+    and its averaging window of about 1 ns. The pulse delay runs from the hold edge to the start of
+    the pulse, as in the model's own parameters.
+    """
+
+    def __init__(self, errors, steps, e0, pulse_delay, pulse_width):
+        errors, steps = numpy.asarray(errors, dtype=float), numpy.asarray(steps, dtype=float)
+        if errors.ndim != 1 or errors.shape != steps.shape or errors.size < 2:
+            raise loop.BenchError(f"{errors.size} probe errors against {steps.size} charges, at least 2 pairs needed")
+        if not (numpy.all(numpy.isfinite(errors)) and numpy.all(numpy.isfinite(steps))):
+            raise loop.BenchError("a probe error or charge is not a number")
+        order = numpy.argsort(errors)
+        self.detector_error = errors[order] - e0
+        self.detector_charge_table = loop.FILTER[2] * steps[order]
+        self.f_ref = loop.F_REF
+        self.pulse_delay, self.gm_pulse = pulse_delay, pulse_width
+        self.filter_r1, self.filter_c1, self.filter_c2 = loop.FILTER
+
+    def detector_charge(self, error):
+        return float(numpy.interp(error, self.detector_error, self.detector_charge_table))
+
+
+def model_errors(figures, kvco, f_vco, start, frequency_error, cycles, step_at, step=STEP):
+    """Sampling error against e0 of each cycle in the model's sampled loop, from the transistors'
+    start error and frequency error, with the reference stepped from cycle step_at on."""
+    from sspll import model
+
+    sampled = model.SampledLoop(figures, f_vco, kvco)
+    drift = frequency_error / f_vco * loop.T_REF
+    state = numpy.array([0.0, 0.0, start])
+    errors = numpy.empty(cycles)
+    for k in range(cycles):
+        errors[k] = state[2] + (step if k >= step_at else 0.0)
+        state = sampled.period(state, figures.detector_charge(errors[k]))
+        state[2] += drift
+    return errors
+
+
+def model_error_pct(measured, modelled, step=STEP):
+    """Largest difference of two error sequences as a share of the step, in percent."""
+    measured, modelled = numpy.asarray(measured, dtype=float), numpy.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape or measured.size == 0:
+        raise loop.BenchError(f"{measured.size} measured errors against {modelled.size} modelled")
+    if not (numpy.all(numpy.isfinite(measured)) and numpy.all(numpy.isfinite(modelled))):
+        raise loop.BenchError("an error of the comparison is not a number")
+    return float(100 * numpy.max(numpy.abs(measured - modelled)) / abs(step))
+
+
 def main():
     corner, channel = loop.Corner(), loop.Channel(RATIO)
 
@@ -347,8 +454,10 @@ def main():
     # presets at this corner
     band, vtune, points = loop.presets(corner, channel)
     slope = loop.kvco(points, vtune)
-    lsb, delay_0 = loop.reference_lsb(corner, TIME_STEP)
-    gain = round(4 * channel.t_vco / lsb)
+    # The gain is the one that dtc_cal reaches, the DTC's least-squares slope over one period. The
+    # slope between codes 0 and 512 was about 3 % off it, and the error stepped by 3.5 to 5.8 ps
+    # at each wrap of the residue.
+    gain, lsb, delay_0, _ = loop.dtc_transfer(corner, channel, DTC_STEP)
     last = LOCK_EDGE + IN_LOCK + CORRECTION - 1
     # the last sample follows its edge by the reference path's delay at up to one period's code
     reach = delay_0 + channel.t_vco + 0.5e-9
@@ -360,7 +469,8 @@ def main():
 
     # detector's tank load, lock sample and equilibrium at this corner
     vtune, timing, f_free = detector_trim(corner, channel, band, vtune, start, free, slope)
-    e0, gm_slope, probe_errors, pulse_after_hold = equilibrium_run(corner, band, vtune, start, f_free, timing)
+    e0, gm_slope, probe_errors, pulse_after_hold, probe_charges = equilibrium_run(
+        corner, band, vtune, start, f_free, timing, with_charges=True)
 
     # burst edges: the lock edge's sample at e0
     # The loop's reference reaches ref_d through the receiver and the DTC at the accumulator's
@@ -380,19 +490,35 @@ def main():
     # a held sample far from the crossing.
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top,
                   step=TIME_STEP, start=start.at(vtune), transistor_tolerance=True)
-    edges = loop.reference_edges(LOCK_EDGE + 1, shift)
-    # the run ends once the predicted hold edge has passed by 40 ps and a few tank periods
-    predicted = edges[-1] + delay + timing.hold - (timing.instant - timing.aperture)
-    deck = corner.dir / "burst_align.sp"
-    raw = loop.loop_deck(corner, deck, title="Transistor loop up to the lock sample", edges=edges,
-                         t_stop=predicted + 0.3e-9, gm_on=edges[LOCK_EDGE] - 1e-9, **common)
-    loop.ngspice(deck, deck.with_suffix(".log"))
-    align = read_raw(raw)
-    hold = hold_edges(align, corner.vdd, [edges[LOCK_EDGE]])[0]
+
+    def align_run(label, shift):
+        edges = loop.reference_edges(LOCK_EDGE + 1, shift)
+        # the run ends once the predicted hold edge has passed by 40 ps and a few tank periods
+        predicted = edges[-1] + delay + timing.hold - (timing.instant - timing.aperture)
+        deck = corner.dir / f"{label}.sp"
+        raw = loop.loop_deck(corner, deck, title="Transistor loop up to the lock sample", edges=edges,
+                             t_stop=predicted + 0.3e-9, gm_on=edges[LOCK_EDGE] - 1e-9, **common)
+        loop.ngspice(deck, deck.with_suffix(".log"))
+        align = read_raw(raw)
+        return align, edges, hold_edges(align, corner.vdd, [edges[LOCK_EDGE]])[0]
+
+    align, edges, hold = align_run("burst_align", shift)
     hold_delay = hold - edges[LOCK_EDGE] - lsb * dtc_code(channel, gain, LOCK_EDGE)
     zeros = rising_zeros(align)
     lag = timing.hold - timing.crossing
     shift += zeros[numpy.argmin(numpy.abs(zeros - (hold - lag)))] + lag + e0 - hold
+    if loop.FIRST_EDGE + shift < EARLIEST_EDGE:
+        shift += 1 / f_free
+
+    # The loop's sampler lags its hold edge by more than the timing run's (23 against 14 ps at
+    # typical), and the burst then started 4.3 ps early of e0. A second run from the new start
+    # holds its lock sample near the crossing, where its own instant gives the last correction.
+    # The lag also moves with the held level (14.5 ps at -0.14 of the amplitude), so a secant
+    # through the two runs overshot.
+    align, edges, hold = align_run("burst_align1", shift)
+    phase = lock_phase(align, hold)
+    if phase is not None:
+        shift += e0 - phase
     if loop.FIRST_EDGE + shift < EARLIEST_EDGE:
         shift += 1 / f_free
 
@@ -418,6 +544,20 @@ def main():
     charges, width = gm_pulse_charges(data, corner.vdd, result.instants[after], channel.t_vco)
     faults = measure.lock_faults(result.counts[arriving], result.expected[arriving], result.errors[after], charges,
                                  offset=e0)
+    # the model's sampled loop on this corner's detector curve, Kvco and filter, from the same start
+    # Kvco is the oscillator bench's slope at the preset band, held inside its tuning points.
+    # A comparison that can't be made leaves model_error_pct out, so that its row fails while the
+    # lock figures still print.
+    kvco = loop.kvco(points, min(max(vtune, points[0][0]), points[-1][0]))
+    try:
+        figures = LoopFigures(probe_errors, probe_charges, e0, pulse_after_hold - width, width)
+        modelled = model_errors(figures, kvco, channel.f_vco, result.errors[0] - e0, start_error,
+                                IN_LOCK + CORRECTION, IN_LOCK)
+        model_error = model_error_pct(result.errors[after] - e0, modelled[after])
+    except (ImportError, AttributeError, ValueError, loop.BenchError) as failure:
+        print(f"burst: no model comparison: {failure}", file=sys.stderr)
+        modelled, model_error = [], None
+
     analog = measure.supply_power(data.time, data["i(vdd)"], corner.vdd, gm_on, data.time[-1])
     logic = measure.supply_power(data.time, data["i(vddd)"], corner.vdd, gm_on, data.time[-1])
     usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -425,6 +565,9 @@ def main():
     (corner.dir / "burst_cycles.txt").write_text(
         "".join(f"{k + LOCK_EDGE} {e * 1e12:.3f} {(e - e0) * 1e12:.3f}\n" for k, e in enumerate(result.errors))
         + "".join(f"charge {k + LOCK_EDGE + IN_LOCK} {q * 1e3:.4f}\n" for k, q in enumerate(charges)))
+    (corner.dir / "burst_model.txt").write_text(
+        "".join(f"{k + LOCK_EDGE} {(e - e0) * 1e12:.3f} {m * 1e12:.3f}\n"
+                for k, (e, m) in enumerate(zip(result.errors, modelled))))
     print(f"band = {band}")
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"dtc_gain = {gain}")
@@ -439,6 +582,9 @@ def main():
     print(f"end_error_ps = {(result.errors[-1] - e0) * 1e12:.3f}")
     print(f"pulse_ns = {width * 1e9:.3f}")
     print(f"lock_faults = {faults.size}")
+    print(f"model_kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    if model_error is not None:
+        print(f"model_error_pct = {model_error:.2f}")
     print(f"analog_mw = {analog * 1e3:.3f}")
     print(f"logic_mw = {logic * 1e3:.3f}")
     print(f"power_mw = {(analog + logic) * 1e3:.3f}")

@@ -17,6 +17,7 @@ REF_EDGE = 100e-12          # 10-90 % edge of the reference source
 REF_IMPEDANCE = 50.0
 OUT_LOAD = 200e-15          # converter input, each side
 LOGIC_INPUT_LOAD = 5e-15    # one standard-cell input and its wire
+FILTER = (2.1e3, 100e-12, 6e-12)   # R1, C1 and C2 of the loop filter
 
 class BenchError(RuntimeError):
     """A step of a loop bench could not produce its figure."""
@@ -603,17 +604,41 @@ def dtc_gain(corner, channel, step):
     sees moves by about 0.5 % between steps of 10 and 20 ps. The register carries two fraction
     bits, and the code is residue times gain over 4.
     """
+    gain, slope, _, text = dtc_transfer(corner, channel, step)
+    return gain, slope, text
+
+
+def dtc_transfer(corner, channel, step):
+    """dtc_gain, and the delay from the reference input to ref_d at code 0 from the same deck."""
     from sspll.raw import read_raw
 
     deck = corner.dir / "dtc_gain.sp"
     edges, sequence = dtc_deck(corner, deck, DTC_CODES, step)
     text = ngspice(deck, deck.with_suffix(".log"))
-    delays = dtc_delays(read_raw(deck.with_suffix(".raw")), corner.vdd, edges)[DTC_SETTLE_EDGES:]
+    raw = read_raw(deck.with_suffix(".raw"))
+    delays = dtc_delays(raw, corner.vdd, edges)[DTC_SETTLE_EDGES:]
     slope, span = period_slope(sequence[DTC_SETTLE_EDGES:], delays, channel.t_vco)
     gain = round(4 * channel.t_vco / slope)
     if not 0 < gain < 1 << 12:
         raise BenchError(f"DTC gain {gain} does not fit the 12-bit register")
-    return gain, slope, text
+    if 0 not in sequence[DTC_SETTLE_EDGES:]:
+        raise BenchError("the DTC deck holds no edge at code 0")
+    return gain, slope, input_delay(raw, corner.vdd, edges[sequence.index(0, DTC_SETTLE_EDGES)]), text
+
+
+def input_delay(raw, vdd, edge):
+    """Delay from the reference input's rising edge near edge to the ref_d edge that follows it."""
+    from sspll import measure
+
+    inputs = measure.crossings(raw.time, raw["ref_in"], vdd / 2, "rising", minimum=1)
+    outputs = measure.crossings(raw.time, raw["ref_d"], vdd / 2, "rising", minimum=1)
+    source = inputs[(inputs > edge - T_REF / 4) & (inputs < edge + T_REF / 4)]
+    if source.size != 1:
+        raise BenchError(f"{source.size} reference input edges near {edge * 1e9:.3f} ns")
+    driven = outputs[(outputs > source[0]) & (outputs < source[0] + T_REF / 2)]
+    if driven.size == 0:
+        raise BenchError(f"no ref_d edge follows the reference edge at {edge * 1e9:.3f} ns")
+    return float(driven[0] - source[0])
 
 
 def dtc_lsb(corner, codes=(0, 512)):

@@ -30,19 +30,36 @@ FREE_STEP = 4e-12
 # The run holds two windows, the second for the drift.
 FREE_WINDOW = 4 * loop.T_REF
 FREE_STOP = 52e-9
+# The band steps on runs that end after the lock edge's reference edge and are read while the
+# sampler only tracks. They start from the operating point and read a few megahertz above the long
+# runs (some 40 mV of vtune), which serves to choose the band, at a sixth of the cost.
+BAND_WINDOW = (4e-9, loop.FIRST_EDGE + loop.T_REF - 0.1e-9)
+BAND_STOP = BAND_WINDOW[1] + 0.5e-9
 CONTROL_START = ".control\n"
 CONTROL_LINE = "set num_threads=1\n"
 TRTOL = 7
 FIT_SPAN = 0.04             # least and most vtune between the channel's and the second fit point
 MIRROR_SPAN = 0.2
 BAND_TRIES = 4
+# The hold edge follows the instant that it holds by 12 ps at fast, 17.5 at typical and 27 to 29
+# at slow in this deck, and the held voltage gives the instant within 45 degrees of a crossing.
+HOLD_LAG = 20e-12
+NEAR_CROSSING = 0.7
+ALIGN_RUNS = 3
+ALIGN_TOLERANCE = 1e-12
+FOLLOW = (0.3, 2.0)         # bounds on the instant's move per picosecond of edge
 
 # loop filter and detector of the design
-R1, C1, C2 = 2.1e3, 100e-12, 6e-12
+R1, C1, C2 = loop.FILTER
 GM = 96e-6
-# The run ends when the transient left is under a tenth of the start error, a third of the limit,
-# so that the figure measures the lock and not the step.
-SETTLED = 1e-12
+# The model's error stays within two thirds of the limit from the end of the fast part of the
+# step, and the window begins at twice that cycle. The transistor loop lagged the model by up to
+# four cycles (3.44 ps at cycle 9 at slow, where the model read 1.0 ps), and the filter zero's
+# slow undershoot (1.5 to 2.1 ps) then lies inside the window. A bound of 1 ps waited out that
+# undershoot for some 30 more cycles, and the figure read only the quiet tail (1.18 ps at
+# typical, against 2.11 ps with the undershoot).
+SETTLED = 2e-12
+MODEL_LAG = 2
 
 
 # loop model for the run's length
@@ -82,11 +99,12 @@ def settled_cycle(errors, bound=SETTLED):
 
 
 def run_cycles(charge_per_second, kvco, f_vco):
-    """Reference cycles from the lock edge to the end: the model's settling, then the window."""
+    """Reference cycles from the lock edge to the end, twice the model's settling and then the
+    window, and the model's settling."""
     longest = int(LONGEST / loop.T_REF)
     model = step_response(charge_per_second, kvco, f_vco, 4 * longest)
     settled = settled_cycle(model)
-    return min(settled + WINDOW, longest), settled
+    return min(MODEL_LAG * settled + WINDOW, longest), settled
 
 
 # oscillator fit
@@ -108,17 +126,22 @@ def mirrored_vtune(vtune, target, low=FIT_SPAN, high=MIRROR_SPAN):
     return target + side * min(max(abs(target - vtune), low), high)
 
 
+def band_frequency(corner, band, vtune):
+    """Frequency of the transistor oscillator alone over the track-only window of a short run."""
+    data, _ = loop.free_run(corner, f"settle_band{band}", band=band, vtune=vtune, stop=BAND_STOP, step=FREE_STEP)
+    return measure.phase_frequency(data.time, data["coil_p"], *BAND_WINDOW, negative=data["coil_n"])
+
+
 def free_runs(corner, channel, band, vtune, kvco):
     """Band and the transistor oscillator's points about the channel, on the loop's tank loads.
 
-    The last band run is one fit point, and the other lies on the far side of the vtune that it
-    asks for.
+    The band steps on short runs, and two long runs at the band that they chose are the fit
+    points, the second on the far side of the vtune that the first asks for.
     """
-    def frequency_at(trial):
-        point = free_point(corner, f"band{trial}", trial, vtune)
-        return point[0][1], point
-
-    band, target, (first, first_state) = loop.free_band(channel, band, vtune, kvco, frequency_at, tries=BAND_TRIES)
+    band, _, _ = loop.free_band(channel, band, vtune, kvco, lambda trial: (band_frequency(corner, trial, vtune), None),
+                                tries=BAND_TRIES)
+    first, first_state = free_point(corner, f"band{band}", band, vtune)
+    target = vtune + (channel.f_vco - first[1]) / kvco
     second, second_state = free_point(corner, "fit", band, mirrored_vtune(vtune, target))
     return band, [first, second], [first_state, second_state]
 
@@ -156,8 +179,7 @@ def settle_deck(corner, path, **settings):
 # phase alignment
 
 def held_phase(time, tank, held, hold):
-    """Effective instant of one sample, against the rising tank crossing nearest it, and its held
-    voltage as a share of the tank's amplitude."""
+    """Effective instant of one sample against the rising tank crossing nearest it."""
     candidates = numpy.concatenate([measure.crossings(time, tank, held, "rising", minimum=0),
                                     measure.crossings(time, tank, held, "falling", minimum=0)])
     if candidates.size == 0:
@@ -167,22 +189,27 @@ def held_phase(time, tank, held, hold):
     return instant - zeros[numpy.argmin(numpy.abs(zeros - instant))]
 
 
-def alignment(probes, t_vco, target=START_ERROR):
-    """Shift of the reference that puts the lock edge's sample target after a rising crossing.
-
-    probes holds (offset, phase, share) of samples taken with their edges moved by offset. The
-    held voltage fixes the effective instant well only near a crossing, so the probe with the
-    smallest share of the amplitude is used.
-    """
-    if not probes:
-        raise loop.BenchError("no alignment probes")
-    offset, phase, _ = min(probes, key=lambda probe: abs(probe[2]))
-    error = (phase - offset + t_vco / 2) % t_vco - t_vco / 2
-    return target - error
+def hold_lag_shift(hold, zeros, lag=HOLD_LAG, target=START_ERROR):
+    """Shift of the reference that puts the hold edge lag plus target after the rising crossing
+    nearest to where that would need the least move."""
+    zeros = numpy.asarray(zeros, dtype=float)
+    if zeros.size == 0:
+        raise loop.BenchError("no rising tank crossing for the alignment")
+    crossing = zeros[numpy.argmin(numpy.abs(zeros - (hold - lag - target)))]
+    return crossing + lag + target - hold
 
 
-def probe_run(corner, common, step, label, edges):
-    """The loop deck with the Gm off up to just after the last edge: held phases and Gm pulse width."""
+class Sample:
+    """The lock edge's hold edge, its held voltage as a share of the amplitude, the tank's rising
+    crossings and, near a crossing, the sample's phase against it."""
+
+    def __init__(self, hold, share, zeros, phase=None):
+        self.hold, self.share, self.zeros, self.phase = hold, share, numpy.asarray(zeros, dtype=float), phase
+
+
+def probe_run(corner, common, step, label, shift):
+    """The loop deck with the Gm off up to just after the lock edge: its sample and the Gm pulse width."""
+    edges = loop.reference_edges(LOCK_EDGE + 1, shift)
     t_stop = edges[-1] + 3e-9
     deck = corner.dir / f"settle_{label}.sp"
     raw = settle_deck(corner, deck, title=f"settle: free oscillator, {label}", edges=edges, t_stop=t_stop,
@@ -190,34 +217,50 @@ def probe_run(corner, common, step, label, edges):
     loop.ngspice(deck, deck.with_suffix(".log"))
     data = read_raw(raw)
     time, tank = data.time, data["coil_p"] - data["coil_n"]
-    holds = loop.sample_edges(data, corner, edges)
-    held = numpy.interp(numpy.array(holds) + loop.READ_DELAY, time, data["xpll.vs_p"] - data["xpll.vs_n"])
-    recent = tank[time > holds[LOCK_EDGE] - 2e-9]
-    amplitude = (recent.max() - recent.min()) / 2
-    phases = [(held_phase(time, tank, held[k], holds[k]), held[k] / amplitude) for k in range(LOCK_EDGE, len(edges))]
+    hold = loop.sample_edges(data, corner, edges)[LOCK_EDGE]
+    held = float(numpy.interp(hold + loop.READ_DELAY, time, data["xpll.vs_p"] - data["xpll.vs_n"]))
+    recent = tank[time > hold - 2e-9]
+    share = held / ((recent.max() - recent.min()) / 2)
+    phase = held_phase(time, tank, held, hold) if abs(share) < NEAR_CROSSING else None
+    zeros = measure.crossings(time, tank, 0.0, "rising", minimum=1)
     rises = measure.crossings(time, data["xpll.pulse"], corner.vdd / 2, "rising", minimum=1)
     falls = measure.crossings(time, data["xpll.pulse"], corner.vdd / 2, "falling", minimum=1)
     widths = [falls[falls > rise][0] - rise for rise in rises if numpy.any(falls > rise)]
     if not widths:
         raise loop.BenchError(f"no whole Gm pulse in the {label} run")
-    return phases, float(numpy.median(widths))
+    return Sample(hold, share, zeros, phase), float(numpy.median(widths))
 
 
-def align(corner, common, step):
-    """Shift of the reference for the start error, from two runs of the loop deck with the Gm off.
+def align(corner, common, step, runs=ALIGN_RUNS, tolerance=ALIGN_TOLERANCE):
+    """Shift of the reference for the start error, from short runs of the loop deck with the Gm off.
 
-    The first samples the lock edge and the next one a quarter period later, so that one of them
-    lies near a crossing. The second starts as the settling run will, because each sample kicks
-    the tank by a few picoseconds that depend on its phase, and its lock-edge sample lies near
-    the crossing, where it fixes the instant well.
+    The held voltage fixes the sampling instant only near a crossing. Near a trough it follows
+    the hold edge at about a fifth of the tank's slope, and at the slow corner even against it,
+    so a secant through it misses. The first run therefore only places the hold edge at the
+    sampler's lag plus the start error after a crossing. Each later run starts as the settling
+    run will, because each sample kicks the tank by a few picoseconds that depend on its phase,
+    and corrects by its own sample's error. From the second of them on the correction is divided
+    by the instant's move per picosecond of edge between the last two, which was 0.67 at the slow
+    corner.
     """
-    t_vco = common["channel"].t_vco
-    probe = t_vco / 4
-    edges = loop.reference_edges(LOCK_EDGE + 2, step_at=LOCK_EDGE + 1, step=probe)
-    phases, pulse = probe_run(corner, common, step, "probe", edges)
-    shift = alignment([(0.0, *phases[0]), (probe, *phases[1])], t_vco)
-    phases, _ = probe_run(corner, common, step, "align", loop.reference_edges(LOCK_EDGE + 1, shift))
-    return shift + alignment([(0.0, *phases[0])], t_vco), pulse
+    sample, pulse = probe_run(corner, common, step, "probe", 0.0)
+    shift = hold_lag_shift(sample.hold, sample.zeros)
+    previous = None
+    for run in range(runs):
+        sample, _ = probe_run(corner, common, step, f"align{run}", shift)
+        if sample.phase is None:
+            raise loop.BenchError(f"the lock sample holds {sample.share:.2f} of the amplitude after the "
+                                  f"hold-lag step, too far from a crossing to align on")
+        error = START_ERROR - sample.phase
+        gain = 1.0
+        if previous is not None and abs(shift - previous[0]) > 0.1e-12:
+            gain = float(numpy.clip((sample.phase - previous[1]) / (shift - previous[0]), *FOLLOW))
+        previous = (shift, sample.phase)
+        shift += error / gain
+        # a correction within the tolerance is taken without a run to check it
+        if abs(error) <= tolerance:
+            break
+    return shift, pulse
 
 
 # figures

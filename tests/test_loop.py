@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import burst  # noqa: E402
 import loop  # noqa: E402
 
 POINTS = [(0.3, 4.70e9, 0.9), (0.45, 4.73e9, 0.9), (0.6, 4.77e9, 0.9), (0.75, 4.80e9, 0.9)]
@@ -272,3 +273,111 @@ def test_start_puts_the_filter_node_on_vtune_plus_its_step():
     start = burst.Start({"xpll.xvco.gate_1p": 1.239}, 0.0017)
     assert start.at(0.6) == pytest.approx({"xpll.xvco.gate_1p": 1.239, "xpll.xlpf.nzero": 0.6017})
     assert start.at(0.75)["xpll.xlpf.nzero"] == pytest.approx(0.7517)
+
+
+# model comparison of the burst
+
+def probe_figures(slope=-0.3e-3 / 1e-12, e0=0.7e-12):
+    errors = numpy.array([4, 8, 12, 16, 0, -6]) * 1e-12
+    return burst.LoopFigures(errors, slope * (errors - e0), e0, 0.33e-9, 0.84e-9)
+
+
+def test_loop_figures_hold_the_detector_curve_against_e0_as_charge():
+    figures = probe_figures()
+    assert figures.detector_charge(0.0) == pytest.approx(0.0, abs=1e-20)
+    # 0.3 mV of vtune a picosecond on C2 of 6 pF, a late sample pulling vtune down
+    assert figures.detector_charge(5e-12) == pytest.approx(-5 * 0.3e-3 * 6e-12, rel=1e-9)
+    assert figures.detector_charge(-5e-12) == pytest.approx(5 * 0.3e-3 * 6e-12, rel=1e-9)
+    with pytest.raises(loop.BenchError, match="at least 2 pairs"):
+        burst.LoopFigures([1e-12], [0.0], 0.0, 0.33e-9, 0.84e-9)
+    with pytest.raises(loop.BenchError, match="not a number"):
+        burst.LoopFigures([1e-12, float("nan")], [0.0, 1e-3], 0.0, 0.33e-9, 0.84e-9)
+
+
+def test_model_without_a_detector_holds_the_step_and_the_drift():
+    figures = probe_figures(slope=0.0)
+    errors = burst.model_errors(figures, 150e6, 4.8e9, 0.5e-12, 0.1e6, 6, 2)
+    drift = 0.1e6 / 4.8e9 * loop.T_REF
+    expected = 0.5e-12 + drift * numpy.arange(6) + numpy.where(numpy.arange(6) >= 2, burst.STEP, 0.0)
+    assert errors == pytest.approx(expected, abs=1e-18)
+
+
+def test_model_corrects_a_late_and_an_early_step():
+    errors = numpy.array([-16, -8, 0, 8, 16]) * 1e-12
+    figures = burst.LoopFigures(errors, -0.3e-3 / 1e-12 * errors, 0.0, 0.33e-9, 0.84e-9)
+    late = burst.model_errors(figures, 150e6, 4.8e9, 0.0, 0.0, 12, 1)
+    early = burst.model_errors(figures, 150e6, 4.8e9, 0.0, 0.0, 12, 1, step=-burst.STEP)
+    assert late[1] == pytest.approx(burst.STEP)
+    assert numpy.all(numpy.diff(late[1:6]) < 0)
+    assert late[-1] < 0.5 * burst.STEP
+    assert early[1:] == pytest.approx(-late[1:], rel=1e-6)
+
+
+def test_model_error_share_of_the_step_in_both_orders():
+    measured = numpy.array([10, 8, 5, 3]) * 1e-12
+    modelled = numpy.array([10, 7, 6.5, 3]) * 1e-12
+    assert burst.model_error_pct(measured, modelled) == pytest.approx(15.0)
+    assert burst.model_error_pct(modelled, measured) == pytest.approx(15.0)
+    with pytest.raises(loop.BenchError, match="against"):
+        burst.model_error_pct(measured, modelled[:3])
+    with pytest.raises(loop.BenchError, match="not a number"):
+        burst.model_error_pct(measured, numpy.array([10, 7, numpy.nan, 3]) * 1e-12)
+
+
+def test_sign_change_between_the_bracketing_probes_in_any_order():
+    # the fast corner's probes: a line through two pairs each side gave 0.285 ps
+    errors = numpy.array([0.406, 2.509, 6.075, 8.738, 10.317, -10.202, -20.203]) * 1e-12
+    charges = numpy.array([0.2447, -0.7426, -2.3199, -3.3120, -3.7529, 3.6661, 4.0937]) * 1e-3
+    expected = (0.406 + 2.103 * 0.2447 / (0.2447 + 0.7426)) * 1e-12
+    assert burst.sign_change(errors, charges) == pytest.approx(expected, rel=1e-9)
+    order = numpy.arange(errors.size)[::-1]
+    assert burst.sign_change(errors[order], charges[order]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_sign_change_fails_without_one_clean_bracket():
+    errors = numpy.array([-4, 0, 4, 8]) * 1e-12
+    with pytest.raises(loop.BenchError, match="do not change sign"):
+        burst.sign_change(errors, numpy.array([1, 2, 3, 4]) * 1e-3)
+    with pytest.raises(loop.BenchError, match="more than once"):
+        burst.sign_change(errors, numpy.array([1, -1, 1, -2]) * 1e-3)
+    with pytest.raises(loop.BenchError, match="at least 2 pairs"):
+        burst.sign_change(errors[:1], numpy.array([1e-3]))
+    with pytest.raises(loop.BenchError, match="not a number"):
+        burst.sign_change(errors, numpy.array([1, numpy.nan, -1, -2]) * 1e-3)
+
+
+class Record:
+    def __init__(self, time, **signals):
+        self.time, self.signals = time, signals
+
+    def __getitem__(self, name):
+        return self.signals[name]
+
+
+def test_lock_instant_near_a_crossing_and_none_near_a_peak():
+    frequency, amplitude = 4.8e9, 0.5
+    time = numpy.arange(0, 12e-9, 0.5e-12)
+    tank = amplitude * numpy.sin(2 * numpy.pi * frequency * time)
+    zero = 40 / frequency
+    for offset in (6e-12, -9e-12):
+        instant = zero + offset
+        held = numpy.full_like(time, amplitude * numpy.sin(2 * numpy.pi * frequency * instant))
+        data = Record(time, coil_p=tank / 2, coil_n=-tank / 2, **{"xpll.vs_p": held / 2, "xpll.vs_n": -held / 2})
+        assert burst.lock_instant(data, instant + 20e-12, 0.7) == pytest.approx(instant, abs=0.05e-12)
+    peak = zero + 0.25 / frequency
+    held = numpy.full_like(time, 0.95 * amplitude)
+    data = Record(time, coil_p=tank / 2, coil_n=-tank / 2, **{"xpll.vs_p": held / 2, "xpll.vs_n": -held / 2})
+    assert burst.lock_instant(data, peak + 20e-12, 0.7) is None
+    with pytest.raises(loop.BenchError, match="no tank record"):
+        burst.lock_instant(data, 0.5e-12, 0.7)
+
+
+def test_lock_phase_against_the_nearest_rising_crossing():
+    frequency, amplitude = 4.8e9, 0.5
+    time = numpy.arange(0, 12e-9, 0.5e-12)
+    tank = amplitude * numpy.sin(2 * numpy.pi * frequency * time)
+    for offset in (4e-12, -7e-12):
+        instant = 40 / frequency + offset
+        held = numpy.full_like(time, amplitude * numpy.sin(2 * numpy.pi * frequency * instant))
+        data = Record(time, coil_p=tank / 2, coil_n=-tank / 2, **{"xpll.vs_p": held / 2, "xpll.vs_n": -held / 2})
+        assert burst.lock_phase(data, instant + 20e-12) == pytest.approx(offset, abs=0.05e-12)

@@ -90,6 +90,21 @@ def test_delays_from_buffered_edge_to_hold():
         loop.dtc_delays(waves, 1.2, edges)
 
 
+def test_input_delay_from_the_reference_input_to_ref_d():
+    time = numpy.arange(0, 16e-9, 1e-12)
+    edges = loop.reference_edges(2)
+    inputs = [e + 0.01e-9 for e in edges]
+    driven = [inputs[0] + 1.62e-9, inputs[1] + 1.71e-9]
+    waves = Waves(time, ref_in=square(time, inputs, 3e-9), ref_d=square(time, driven, 1e-9))
+    assert loop.input_delay(waves, 1.2, edges[1]) == pytest.approx(1.71e-9, abs=2e-12)
+    assert loop.input_delay(waves, 1.2, edges[0]) == pytest.approx(1.62e-9, abs=2e-12)
+    waves = Waves(time, ref_in=square(time, inputs, 3e-9), ref_d=square(time, driven[:1], 1e-9))
+    with pytest.raises(loop.BenchError, match="no ref_d edge"):
+        loop.input_delay(waves, 1.2, edges[1])
+    with pytest.raises(loop.BenchError, match="0 reference input edges"):
+        loop.input_delay(waves, 1.2, edges[1] + loop.T_REF / 2)
+
+
 # loop model
 
 def test_first_cycle_of_the_model_against_the_filter_step():
@@ -117,15 +132,16 @@ def test_model_rejects_a_missing_gain():
 
 def test_settled_cycle():
     errors = numpy.array([10, 5, -2.5, 0.5, -1.5, 0.9, 0.2, -0.1]) * 1e-12
-    assert settle.settled_cycle(errors) == 5
-    assert settle.settled_cycle(errors, bound=2e-12) == 3
+    assert settle.settled_cycle(errors) == 3
+    assert settle.settled_cycle(errors, bound=1e-12) == 5
     assert settle.settled_cycle(numpy.zeros(4)) == 0
-    assert settle.settled_cycle(numpy.array([0.1, 2.0]) * 1e-12) == 2
+    assert settle.settled_cycle(numpy.array([0.1, 2.5]) * 1e-12) == 2
 
 
 def test_run_length_adds_the_window_and_stops_at_the_longest():
     cycles, settled = settle.run_cycles(1.9e-3, 140e6, 4.8e9)
-    assert cycles == settled + settle.WINDOW
+    assert cycles == 2 * settled + settle.WINDOW
+    assert 5 <= settled <= 15
     slow, _ = settle.run_cycles(0.2e-3, 20e6, 4.8e9)
     assert slow == int(settle.LONGEST / loop.T_REF)
 
@@ -156,15 +172,67 @@ def test_held_phase_fails_beyond_the_amplitude():
         settle.held_phase(time, tank_wave(time), 0.9, 0.5e-9)
 
 
-def test_alignment_uses_the_probe_nearest_a_crossing_in_either_order():
-    near = (T_VCO / 4, T_VCO / 4 + 3e-12, 0.1)
-    far = (0.0, 70e-12, 0.9)
-    for probes in ([near, far], [far, near]):
-        assert settle.alignment(probes, T_VCO) == pytest.approx(settle.START_ERROR - 3e-12)
-    # an error past half a period wraps onto the next crossing
-    assert settle.alignment([(0.0, 0.6 * T_VCO, 0.2)], T_VCO) == pytest.approx(settle.START_ERROR + 0.4 * T_VCO)
-    with pytest.raises(loop.BenchError, match="no alignment probes"):
-        settle.alignment([], T_VCO)
+def test_hold_lag_step_lands_the_hold_on_lag_and_target_after_the_nearest_crossing():
+    zeros = 1e-9 + T_VCO * numpy.arange(40)
+    for hold in (zeros[20] + 5e-12, zeros[20] + 0.45 * T_VCO, zeros[20] + 0.55 * T_VCO, zeros[20] - 0.3 * T_VCO):
+        shift = settle.hold_lag_shift(hold, zeros)
+        moved = hold + shift
+        after = moved - settle.HOLD_LAG - settle.START_ERROR
+        assert numpy.min(numpy.abs(zeros - after)) == pytest.approx(0.0, abs=1e-18)
+        assert abs(shift) <= T_VCO / 2 + 1e-15
+    # a longer lag moves the edge later by the difference
+    hold = zeros[10] + 40e-12
+    assert settle.hold_lag_shift(hold, zeros, lag=24e-12) - settle.hold_lag_shift(hold, zeros, lag=14e-12) \
+        == pytest.approx(10e-12, abs=1e-18)
+    with pytest.raises(loop.BenchError, match="no rising tank crossing"):
+        settle.hold_lag_shift(hold, [])
+
+
+class Tank:
+    """probe_run stand-in: rising crossings every period and a sampler whose hold edge follows the
+    instant that it holds by lag at zero shift, the instant moving by follow per second of edge."""
+
+    def __init__(self, hold_at, lag, follow=1.0):
+        self.hold_at, self.lag, self.follow, self.labels = hold_at, lag, follow, []
+        self.zeros = 20e-9 + T_VCO * numpy.arange(-10, 10)
+
+    def phase(self, shift):
+        instant = self.hold_at - self.lag + self.follow * shift
+        return instant - self.zeros[numpy.argmin(numpy.abs(self.zeros - instant))]
+
+    def __call__(self, corner, common, step, label, shift):
+        self.labels.append(label)
+        phase = self.phase(shift)
+        share = math.sin(2 * math.pi * phase / T_VCO)
+        return settle.Sample(self.hold_at + shift, share, self.zeros,
+                             phase if abs(share) < settle.NEAR_CROSSING else None), 0.84e-9
+
+
+def test_align_lands_the_start_error_for_a_lag_either_side_of_the_guess(monkeypatch):
+    for hold_at, lag in ((20e-9 + 37e-12, 27e-12), (20e-9 - 61e-12, 12e-12), (20e-9 + 0.5 * T_VCO, 20e-12)):
+        tank = Tank(hold_at, lag)
+        monkeypatch.setattr(settle, "probe_run", tank)
+        shift, pulse = settle.align(None, {}, 12e-12)
+        assert tank.phase(shift) == pytest.approx(settle.START_ERROR, abs=1e-15)
+        assert pulse == pytest.approx(0.84e-9)
+        # a guess that is right needs no second correction
+        assert tank.labels == (["probe", "align0"] if lag == settle.HOLD_LAG else ["probe", "align0", "align1"])
+
+
+def test_align_follows_an_instant_that_moves_less_or_more_than_the_edge(monkeypatch):
+    for follow, lag in ((0.67, 28e-12), (1.36, 12e-12)):
+        tank = Tank(20e-9 + 0.3 * T_VCO, lag, follow)
+        monkeypatch.setattr(settle, "probe_run", tank)
+        shift, _ = settle.align(None, {}, 12e-12)
+        assert tank.phase(shift) == pytest.approx(settle.START_ERROR, abs=1e-15)
+        assert tank.labels[:3] == ["probe", "align0", "align1"]
+
+
+def test_align_fails_when_the_sample_lies_far_from_a_crossing(monkeypatch):
+    # a lag 70 ps off the guess leaves the sample near a peak after the hold-lag step
+    monkeypatch.setattr(settle, "probe_run", Tank(20e-9, settle.HOLD_LAG + 70e-12))
+    with pytest.raises(loop.BenchError, match="too far from a crossing"):
+        settle.align(None, {}, 12e-12)
 
 
 # figures
@@ -283,28 +351,34 @@ def test_settle_deck_sets_the_truncation_tolerance_once(tmp_path, monkeypatch):
         settle.settle_deck(None, deck, text="x\nset num_threads=1\ntran 8p 1n\n")
 
 
-def test_free_runs_step_the_band_until_vtune_is_inside_the_window(monkeypatch):
+def test_free_runs_step_the_band_on_short_runs_and_fit_at_the_last(monkeypatch):
     # band 9 runs 100 MHz slow at 0.6 V, so vtune would need 1.27 V; band 8 is 20 MHz slow
     channel = loop.Channel(30.72)
     frequencies = {9: channel.f_vco - 100e6, 8: channel.f_vco - 20e6}
     calls = []
+
+    def fake_band(corner, band, vtune):
+        calls.append(("short", band))
+        return frequencies[band] + 3e6
 
     def fake_point(corner, label, band, vtune):
         calls.append((label, band, round(vtune, 4)))
         frequency = frequencies[band] if label.startswith("band") else channel.f_vco
         return (vtune, frequency, 1.0, 0.45), f"state {label}"
 
+    monkeypatch.setattr(settle, "band_frequency", fake_band)
     monkeypatch.setattr(settle, "free_point", fake_point)
     band, points, states = settle.free_runs(None, channel, 9, 0.6, 150e6)
     assert band == 8
-    assert [call[:2] for call in calls] == [("band9", 9), ("band8", 8), ("fit", 8)]
+    assert [call[:2] for call in calls] == [("short", 9), ("short", 8), ("band8", 8), ("fit", 8)]
+    # the second point mirrors the long run's vtune for the channel, not the short run's
+    assert calls[-1][2] == pytest.approx(settle.mirrored_vtune(0.6, 0.6 + 20e6 / 150e6), abs=1e-4)
     assert points[0][1] == pytest.approx(channel.f_vco - 20e6)
     assert states == ["state band8", "state fit"]
 
 
 def test_free_runs_fail_when_no_band_reaches_the_channel(monkeypatch):
     channel = loop.Channel(30.72)
-    monkeypatch.setattr(settle, "free_point",
-                        lambda corner, label, band, vtune: ((vtune, channel.f_vco - 500e6, 1.0, 0.45), None))
+    monkeypatch.setattr(settle, "band_frequency", lambda corner, band, vtune: channel.f_vco - 500e6)
     with pytest.raises(loop.BenchError, match="after 4 bands"):
         settle.free_runs(None, channel, 9, 0.6, 150e6)
