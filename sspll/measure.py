@@ -349,3 +349,93 @@ def supply_power(time, current, voltage, start, stop):
     if delivered <= 0:
         raise MeasureError(f"supply absorbs {-delivered:.4g} W: check the sign of the current")
     return delivered
+
+
+@dataclass
+class PhaseModulation:
+    """Phase modulation of an oscillator at harmonics of a modulating frequency."""
+
+    harmonics: np.ndarray       # k
+    amplitudes: np.ndarray      # peak phase deviation at k * f_mod, rad
+    phases: np.ndarray          # of the deviation's cosine at t = 0, rad
+    period: float               # mean oscillator period over the window, s
+    crossings: int              # rising crossings used
+
+    def sideband_dbc(self):
+        """Each harmonic's sideband relative to the carrier, narrowband (20 log10 of half the deviation)."""
+        with np.errstate(divide="ignore"):
+            return 20 * np.log10(self.amplitudes / 2)
+
+    def largest(self):
+        """The harmonic with the largest sideband and that sideband in dBc."""
+        index = int(np.argmax(self.amplitudes))
+        return int(self.harmonics[index]), float(self.sideband_dbc()[index])
+
+
+def phase_modulation(time, signal, f_mod, start, stop, harmonics=1, negative=None, known=None):
+    """Phase modulation at k * f_mod, k = 1 .. harmonics, from the rising zero crossings.
+
+    The crossing times between start and stop are fitted by least squares with a straight line
+    (the mean period) plus a cosine and sine at each harmonic, so the window must hold whole
+    periods of f_mod for the harmonics to stay apart from the line. known(t), a phase deviation in
+    rad already accounted for, is taken out of the crossings before the fit.
+    """
+    if not (np.isfinite(f_mod) and f_mod > 0):
+        raise MeasureError(f"modulating frequency {f_mod} is not positive")
+    if harmonics < 1:
+        raise MeasureError("at least one harmonic is needed")
+    edges = crossings(time, signal, 0.0, "rising", negative, minimum=2)
+    if not start < stop or start < edges[0] or stop > edges[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the crossings "
+                           f"{edges[0]:.4g} to {edges[-1]:.4g} s")
+    periods = (stop - start) * f_mod
+    if periods < 2 - 1e-6:
+        raise MeasureError(f"the window holds {periods:.2f} periods of {f_mod:.4g} Hz, 2 needed")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    cycles = np.arange(edges.size, dtype=float)
+    mean_period = (edges[-1] - edges[0]) / (edges.size - 1)
+
+    # the crossings that every oscillator cycle needs
+    if np.any(np.diff(edges) > 1.5 * mean_period):
+        raise MeasureError("a rising crossing is missing from the window")
+    if edges.size < 4 * harmonics * periods:
+        raise MeasureError(f"{edges.size} crossings are too few for {harmonics} harmonics over {periods:.1f} periods")
+    if known is not None:
+        edges = edges + np.asarray(known(edges), dtype=float) * mean_period / (2 * np.pi)
+
+    # line plus harmonics
+    order = np.arange(1, harmonics + 1)
+    angle = 2 * np.pi * f_mod * np.outer(edges, order)
+    design = np.column_stack([np.ones_like(cycles), cycles, np.cos(angle), np.sin(angle)])
+    solution = np.linalg.lstsq(design, edges, rcond=None)[0]
+    period = solution[1]
+    cosine, sine = solution[2:2 + harmonics], solution[2 + harmonics:]
+
+    # A crossing that comes late by tau is a phase lag of 2 pi tau / T.
+    deviation = -2 * np.pi * (cosine - 1j * sine) / period
+    return PhaseModulation(order, np.abs(deviation), np.angle(deviation), float(period), int(edges.size))
+
+
+def tone(time, signal, frequency, start, stop, points_per_period=64):
+    """Peak amplitude and cosine phase of one tone in a waveform, with a straight line taken out.
+
+    The waveform is resampled uniformly over whole periods between start and stop and fitted by
+    least squares, so a ripple at other harmonics of the window averages out.
+    """
+    time, value = _waveform(time, signal)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"tone frequency {frequency} is not positive")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the record")
+    periods = (stop - start) * frequency
+    if periods < 1 - 1e-6:
+        raise MeasureError(f"the window holds {periods:.2f} periods of {frequency:.4g} Hz, 1 needed")
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    count = max(int(np.ceil(periods * points_per_period)), inside)
+    uniform = start + (stop - start) * (np.arange(count) + 0.5) / count
+    samples = np.interp(uniform, time, value)
+    angle = 2 * np.pi * frequency * uniform
+    design = np.column_stack([np.ones(count), uniform - start, np.cos(angle), np.sin(angle)])
+    solution = np.linalg.lstsq(design, samples, rcond=None)[0]
+    amplitude = complex(solution[2], -solution[3])
+    return float(abs(amplitude)), float(np.angle(amplitude))

@@ -1,0 +1,357 @@
+"""Reference spur of the locked loop, read from the transistor oscillator's own phase."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy
+
+import burst
+import loop
+from sspll import measure
+from sspll.raw import read_raw
+
+RATIO = 30.72
+LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
+CYCLES = 24                 # reference cycles in lock
+SKIPPED = 6                 # cycles left to the loop's own settling before the spur is read
+TIME_STEP = 8e-12
+TRIM_TOLERANCE = 0.3e6      # about 4 ps of static error through the proportional path
+TRIM_RUNS = 5
+BAND_TRIES = 2
+SAMPLE_TOLERANCE = 2e-12    # lock sample from its crossing in the last trim run
+HOLD_LAG = 15e-12           # hold edge after the instant that it holds, 14 to 17 ps in the loop at typical
+CODE_DELAY = 300e-12        # the logic's clock-to-output after the falling reference edge
+
+# Blocks of the pll top level that the spur does not see: the divider, PFD and pump of the FLL,
+# which is off in tracking, and the vtune monitor, with the kit cells that drive them.
+LEFT_OUT = {"xmmd", "xpfd", "xcp", "xvtmon", "xtie_mmd_rst", "xbuf_cp_en", "xbuf_cp_preset", "xbuf_wsel"} \
+    | {f"xbuf_mod_{i}" for i in range(6)}
+PORTS = (["ref_in", "coil_p", "coil_n", "out_p", "out_n", "bias_en"] + [f"band_{i}" for i in reversed(range(5))]
+         + [f"code_{i}" for i in reversed(range(loop.DTC_BITS))]
+         + ["trim_1", "trim_0", "gm_en", "ref_clk", "ref_clk_n", "sign", "vtune", "vdd", "vddd", "vss"])
+# The pump's off leakage (under 1 nA) and the monitor's 1 um gates on vtune are left out, against
+# the filter's 106 pF.
+STAGE_LOADS = [
+    "* next stages of the blocks left out",
+    "cpfd_clock ref_d vss 2f ; PFD clock gates on ref_d, estimated",
+    *(f"xload_{n} ib_{n} ib_{n} vss vss sg13_lv_nmos w=2u l=1u" for n in ("mmd", "cp", "vtmon")),
+    "",
+]
+PROBES = ["ref_in", "coil_p", "coil_n", "vtune", "sign", "xpll.ref_d", "xpll.hold", "xpll.vs_p", "xpll.vs_n",
+          "xpll.pulse"]
+
+
+def spur_top(corner):
+    """blocks/pll.spice without the FLL and the monitor, its tank loaded by the divider's input."""
+    lines, dropped = [], set()
+    for line in loop.PLL_TOP.read_text().splitlines():
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if words[:2] == [".subckt", "pll"]:
+            line = " ".join([".subckt", "spur_pll"] + PORTS)
+        elif name.startswith(".ends"):
+            lines += STAGE_LOADS + loop.divider_input()
+            line = ".ends spur_pll"
+        elif name in LEFT_OUT:
+            dropped.add(name)
+            continue
+        elif name == "cw_div_out":
+            continue
+        lines.append(line)
+    if dropped != LEFT_OUT:
+        raise loop.BenchError(f"blocks/pll.spice has no {', '.join(sorted(LEFT_OUT - dropped))}")
+    path = corner.dir / "pll_spur.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def code_sources(channel, gain, edges, vdd):
+    """Code bits as the accumulator sets them, each after the falling edge before its reference edge."""
+    codes = [burst.dtc_code(channel, gain, k) for k in range(len(edges))]
+    sources = []
+    for bit in range(loop.DTC_BITS):
+        events = [(0.0, codes[0] >> bit & 1)]
+        events += [(edge - loop.T_REF / 2 + CODE_DELAY, code >> bit & 1) for edge, code in zip(edges[1:], codes[1:])]
+        sources.append(f"vcode_{bit} code_{bit} 0 pwl({loop.level_pwl(events, vdd)})")
+    return "\n".join(sources), codes
+
+
+def spur_deck(corner, name, *, top, channel, band, vtune, gain, edges, t_stop, gm_on, start, step):
+    """The loop in tracking with the FLL off: reference through 50 ohm, codes at the logic's
+    timing, and the coupling nodes and filter at the start that the free oscillator gives."""
+    vdd = corner.vdd
+    levels = {f"band_{i}": band >> i & 1 for i in range(5)}
+    levels.update(bias_en=1, trim_1=1, trim_0=0)
+    presets = "\n".join(f"v{port} {port} 0 {level * vdd}" for port, level in levels.items())
+    codes, _ = code_sources(channel, gain, edges, vdd)
+    ports = " ".join(p if p != "vss" else "0" for p in PORTS)
+    probes = " ".join(f"v({p})" for p in PROBES)
+    deck = corner.dir / f"{name}.sp"
+    raw = deck.with_suffix(".raw")
+    includes = "\n".join(f".include {p}" for p in [corner.header, corner.netlist, loop.STDCELLS, top])
+    deck.write_text(f"""Reference spur of the locked loop
+{includes}
+
+* supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+
+* The loop decks' operating point starts from gmin stepping, because Newton from the initial
+* guess fails at the slow corner.
+.option noopiter
+.option klu
+
+* reference through its source impedance
+vref ref_src 0 pwl({loop.reference_pwl(edges, t_stop, vdd)})
+rref ref_src ref_in {loop.REF_IMPEDANCE}
+
+* synthesizer, coil and converter load
+xpll {ports} spur_pll
+xcoil coil_p coil_n 0 coil
+cout_p out_p 0 {loop.OUT_LOAD:.3g}
+cout_n out_n 0 {loop.OUT_LOAD:.3g}
+cin_ref_clk ref_clk 0 {loop.LOGIC_INPUT_LOAD:.3g}
+cin_ref_clk_n ref_clk_n 0 {loop.LOGIC_INPUT_LOAD:.3g}
+cin_sign sign 0 {loop.LOGIC_INPUT_LOAD:.3g}
+
+* presets and the Gm enable
+{presets}
+vgm_en gm_en 0 pwl({loop.level_pwl([(0, 0), (gm_on, 1)], vdd)})
+
+* DTC codes
+{codes}
+
+* start in lock
+.ic v(vtune)={vtune:.5f}
+{loop.coupling_ic(start)}
+* start-up kick, as in the loop decks
+ikick coil_n coil_p pulse(0 8m 10p 20p 20p 60p 1)
+
+.control
+set num_threads=1
+save {probes}
+tran {step:.3g} {t_stop:.6g} 0 {step:.3g}
+write {raw} {probes}
+rusage all
+.endc
+.end
+""")
+    text = loop.ngspice(deck, deck.with_suffix(".log"))
+    return read_raw(raw), text
+
+
+def lock_sample(data, corner, edges):
+    """Hold edges of edges 0 and the lock edge, and the lock sample's effective instant less its
+    nearest rising crossing, or None where the held voltage lies beyond the tank's swing."""
+    holds = loop.sample_edges(data, corner, edges)
+    zeros = measure.crossings(data.time, data["coil_p"], 0.0, "rising", negative=data["coil_n"], minimum=2)
+    try:
+        instant = measure.effective_instants(data.time, data["coil_p"], data["coil_n"], data["xpll.vs_p"],
+                                             data["xpll.vs_n"], holds[LOCK_EDGE:], loop.READ_DELAY)[0]
+    except measure.MeasureError:
+        return holds, None, None
+    crossing = zeros[numpy.argmin(numpy.abs(zeros - instant))]
+    return holds, instant, crossing
+
+
+def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
+    """vtune and reference shift that put the oscillator of the spur deck on the channel with the
+    lock edge's sample on a rising crossing. The Gm stays off in these runs.
+
+    A short run of the oscillator alone from its operating point gives the coupling nodes' start
+    and a first vtune. The frequency is then read over the reference period from edge 0's sample
+    to the lock sample, because the sampler's charge at reconnection moves the tank's phase by
+    about 0.1 MHz a picosecond of sampling phase, and the trim only holds once both samples lie
+    near the crossing. Each later run moves vtune along the secant of the last two, because the
+    oscillator bench's Kvco is taken on other loads, and that secant is returned with the band,
+    vtune, start, shift, last frequency error and the number of runs. offset is the vtune that the
+    spur deck needed beyond the free oscillator's estimate in an earlier trim, so that the band
+    steps on it.
+    """
+    vtune = common.pop("vtune")
+
+    def onset_at(band):
+        data, watched = loop.free_run(corner, f"refspur_onset{band}", band=band, vtune=vtune,
+                                      stop=burst.SHORT_STOP, step=step)
+        state = loop.onset_state(data, watched, burst.EARLY)
+        return state.frequency - offset * slope, state
+
+    # The trapezoidal lag of the tank at the loop's own step moves vtune by up to 0.1 V from the
+    # oscillator bench's, so the band steps here as the sequencer would.
+    common["band"], vtune, onset = loop.free_band(channel, common["band"], vtune, slope, onset_at)
+    estimate = vtune - offset
+    start = burst.Start(loop.coupling_start(onset.initial, onset), onset.tune_step)
+    history = []
+    for attempt in range(TRIM_RUNS):
+        edges = loop.reference_edges(LOCK_EDGE + 1, shift)
+        t_stop = edges[-1] + reach
+        data, _ = spur_deck(corner, f"refspur_trim{attempt}", vtune=vtune, edges=edges, t_stop=t_stop,
+                            gm_on=2 * t_stop, start=start.at(vtune), step=step, **common)
+        holds, instant, crossing = lock_sample(data, corner, edges)
+        measured = measure.phase_frequency(data.time, data["coil_p"], holds[0], holds[LOCK_EDGE],
+                                           negative=data["coil_n"])
+        error = measured - channel.f_vco
+        placed = instant is not None and abs(instant - crossing) < SAMPLE_TOLERANCE
+        if placed and abs(error) <= TRIM_TOLERANCE:
+            return (common["band"], vtune, start, shift + crossing - instant, error, attempt + 1, slope,
+                    vtune - estimate)
+        history.append((vtune, measured))
+        if len(history) > 1:
+            (v0, f0), (v1, f1) = history[-2:]
+            secant = (f1 - f0) / (v1 - v0) if abs(v1 - v0) > 1e-4 else 0.0
+            if slope / 3 < secant < 3 * slope:
+                slope = secant
+        target = measured
+        if abs(error) > TRIM_TOLERANCE:
+            vtune -= error / slope
+            target = channel.f_vco
+        # A sample near a peak gives no instant, so the hold edge goes onto the crossing first.
+        # The kick starts every run alike, so the crossings move in proportion to their time from it.
+        if instant is None or abs(instant - crossing) > HOLD_LAG:
+            instant = holds[LOCK_EDGE] - HOLD_LAG
+            zeros = measure.crossings(data.time, data["coil_p"], 0.0, "rising", negative=data["coil_n"])
+            crossing = zeros[numpy.argmin(numpy.abs(zeros - instant))]
+        shift += crossing * measured / target - instant
+    raise loop.BenchError(f"the oscillator is {error / 1e6:.2f} MHz off the channel, or its lock sample off the "
+                          f"crossing, after {TRIM_RUNS} runs")
+
+
+def harmonics_in_tank(channel, coil_q):
+    """Harmonics of the reference inside the tank's bandwidth f / Q, at least the first."""
+    return max(1, int(channel.f_vco / coil_q // loop.F_REF))
+
+
+def spur_figures(data, corner, channel, edges, window, slope):
+    """Lock check, sampling errors, vtune ripple and the tank's phase modulation over the window."""
+    # lock over every cycle
+    # The held voltage judges the lock, because the effective instant is the nearest crossing of the
+    # held level, which jumps to the falling side once the hold edge lags the crossing by a
+    # quarter period (about 52 ps after 24 ps of hold lag at the slow corner).
+    result = loop.sampling(data, corner, channel, edges, LOCK_EDGE, LOCK_EDGE + CYCLES - 1)
+    holds = numpy.asarray(loop.sample_edges(data, corner, edges[LOCK_EDGE:LOCK_EDGE + CYCLES]))
+    tank = (data["coil_p"] - data["coil_n"])[(data.time >= window[0]) & (data.time <= window[1])]
+    amplitude = (tank.max() - tank.min()) / 2
+    held = numpy.interp(holds + loop.READ_DELAY, data.time, data["xpll.vs_p"] - data["xpll.vs_n"])
+    errors = numpy.arcsin(numpy.clip(held / amplitude, -1, 1)) / (2 * numpy.pi * channel.f_vco)
+    slips = measure.count_faults(result.counts, result.expected)
+    if slips.size or numpy.max(numpy.abs(held)) > amplitude * numpy.sin(numpy.pi / 4):
+        raise loop.BenchError(f"the loop left lock: {slips.size} wrong counts, held samples "
+                              f"{held.min():.3f} to {held.max():.3f} V of a {amplitude:.3f} V swing")
+    settled = errors[SKIPPED:]
+
+    # vtune ripple at the reference and the tank's phase modulation
+    ripple, ripple_phase = measure.tone(data.time, data["vtune"], loop.F_REF, *window)
+    deviation = slope * ripple / loop.F_REF
+    tuned = lambda t: deviation * numpy.sin(2 * numpy.pi * loop.F_REF * t + ripple_phase)
+    harmonics = harmonics_in_tank(channel, float(corner_parameter("COIL_Q")))
+    total = measure.phase_modulation(data.time, data["coil_p"], loop.F_REF, *window, harmonics=harmonics,
+                                     negative=data["coil_n"])
+    kicks = measure.phase_modulation(data.time, data["coil_p"], loop.F_REF, *window, harmonics=harmonics,
+                                     negative=data["coil_n"], known=tuned)
+    harmonic, spur = total.largest()
+    return dict(errors=errors, settled=settled, total=total, kicks=kicks, ripple=ripple, deviation=deviation,
+                harmonic=harmonic, spur=spur)
+
+
+def time_step(argv):
+    """The run's largest step, from a --step argument (in seconds) or the bench's own."""
+    if "--step" not in argv:
+        return TIME_STEP
+    index = argv.index("--step")
+    if index + 1 >= len(argv):
+        raise loop.BenchError("--step needs a value")
+    step = float(argv[index + 1])
+    if not 1e-12 <= step <= 12e-12:
+        raise loop.BenchError(f"a step of {step:g} s lies outside 1 to 12 ps")
+    return step
+
+
+def main():
+    corner, channel = loop.Corner(), loop.Channel(RATIO)
+    step = time_step(sys.argv[1:])
+    top_copy = corner.dir / "pll_top.spice"
+    top_copy.write_text(loop.PLL_TOP.read_text())
+    loop.PLL_TOP = top_copy
+    top = spur_top(corner)
+
+    # presets: band, Kvco and DTC gain at this corner
+    band, vtune, points = loop.presets(corner, channel)
+    slope = loop.kvco(points, vtune)
+    lsb, delay_0 = loop.reference_lsb(corner, step)
+    gain = round(4 * channel.t_vco / lsb)
+    # the lock sample follows its edge by the reference path at up to one period's code and the pulser
+    reach = delay_0 + channel.t_vco + 1.5e-9
+
+    # free oscillator on the channel, lock sample on a crossing
+    # The spur deck runs some megahertz off the free oscillator with estimated detector loads, so a
+    # trim that ends outside vtmon's window is made again with the band stepped on that offset.
+    common = dict(top=top, channel=channel, band=band, vtune=vtune, gain=gain)
+    offset = 0.0
+    for _ in range(BAND_TRIES):
+        band, vtune, start, shift, trim_error, trim_runs, kvco, offset = trim(
+            corner, channel, {**common, "band": band}, slope, step, reach, offset)
+        if loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
+            break
+    else:
+        raise loop.BenchError(f"the spur deck needs vtune {vtune:.3f} V, outside {loop.VTUNE_WINDOW}, "
+                              f"after {BAND_TRIES} trims")
+    slope = kvco
+
+    # the loop in lock
+    edges = loop.reference_edges(LOCK_EDGE + CYCLES + 1, shift)
+    window = edges[LOCK_EDGE + SKIPPED], edges[LOCK_EDGE + CYCLES]
+    t_stop = window[1] + 0.2e-9
+    common.update(band=band, vtune=vtune)
+    data, text = spur_deck(corner, "refspur", edges=edges[:LOCK_EDGE + CYCLES], t_stop=t_stop,
+                           gm_on=edges[LOCK_EDGE] - 1e-9, start=start.at(vtune), step=step, **common)
+    usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
+
+    found = spur_figures(data, corner, channel, edges, window, slope)
+    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    errors, settled, total, kicks = found["errors"], found["settled"], found["total"], found["kicks"]
+    ripple, deviation, harmonic, spur = found["ripple"], found["deviation"], found["harmonic"], found["spur"]
+    (corner.dir / "refspur_cycles.txt").write_text(
+        "".join(f"{k + LOCK_EDGE} {e * 1e12:.3f}\n" for k, e in enumerate(errors)))
+    print(f"band = {band}")
+    print(f"vtune_lock_v = {vtune:.4f}")
+    print(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
+    print(f"dtc_gain = {gain}")
+    print(f"trim_error_mhz = {trim_error / 1e6:.3f}")
+    print(f"trim_runs = {trim_runs}")
+    print(f"start_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"settled_error_ps = {settled.mean() * 1e12:.3f}")
+    print(f"error_spread_ps = {(settled.max() - settled.min()) * 1e12:.3f}")
+    vtune_start = measure.window_mean(data.time, data["vtune"], window[0], window[0] + loop.T_REF, "vtune")
+    vtune_end = measure.window_mean(data.time, data["vtune"], window[1] - loop.T_REF, window[1], "vtune")
+    print(f"vtune_drift_mv = {(vtune_end - vtune_start) * 1e3:.3f}")
+    for k, dbc in zip(total.harmonics, total.sideband_dbc()):
+        print(f"spur_h{k}_dbc = {dbc:.2f}")
+    print(f"spur_harmonic = {harmonic}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"kick_dbc = {kicks.sideband_dbc()[harmonic - 1]:.2f}")
+    print(f"ripple_mv = {ripple * 1e3:.4f}")
+    print(f"ripple_dbc = {20 * numpy.log10(deviation / 2):.2f}")
+    print(f"main_points = {usage['Transient timepoints']:.0f}")
+    print(f"main_equations = {usage['Circuit Equations']:.0f}")
+    print(f"cpu_s = {usage_children.ru_utime + usage_children.ru_stime:.1f}")
+
+
+def corner_parameter(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise loop.BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+    return value
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (loop.BenchError, measure.MeasureError, ValueError, KeyError, IndexError) as failure:
+        print(f"refspur: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,205 @@
+"""Reference spur read from the zero crossings of a phase-modulated tank."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sspll import measure
+from sspll.measure import MeasureError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+import refspur  # noqa: E402
+
+F_VCO = 4.8e9
+F_REF = 156.25e6
+START = 10e-9
+STOP = START + 16 / F_REF
+
+
+def jittered_time(stop, step, seed=3):
+    """Uneven time points, as a simulator writes them."""
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.5, int(stop / step * 1.2) + 10)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def tank(deviation, stop=130e-9, drift=0.0):
+    """Differential tank voltage whose phase carries deviation(t) in rad and a slow drift."""
+    time = jittered_time(stop, 4e-12)
+    phase = 2 * np.pi * F_VCO * time + deviation(time) + drift * (time / stop) ** 2
+    return time, 0.8 * np.sin(phase)
+
+
+def spur(time, signal, harmonics=2, known=None):
+    result = measure.phase_modulation(time, signal, F_REF, START, STOP, harmonics=harmonics, known=known)
+    return result.largest()
+
+
+# known answers
+
+def test_sinusoidal_modulation_gives_its_sideband():
+    beta = 0.02
+    time, signal = tank(lambda t: beta * np.cos(2 * np.pi * F_REF * t + 1.1))
+    harmonic, dbc = spur(time, signal)
+    assert harmonic == 1
+    assert dbc == pytest.approx(20 * math.log10(beta / 2), abs=0.5)
+
+
+def test_twice_the_deviation_is_six_db_more():
+    low = spur(*tank(lambda t: 0.005 * np.sin(2 * np.pi * F_REF * t)))[1]
+    high = spur(*tank(lambda t: 0.010 * np.sin(2 * np.pi * F_REF * t)))[1]
+    assert high - low == pytest.approx(6.02, abs=0.1)
+
+
+def test_slow_drift_stays_out_of_the_sideband():
+    beta = 0.004
+    time, signal = tank(lambda t: beta * np.cos(2 * np.pi * F_REF * t), drift=1.0)
+    assert spur(time, signal)[1] == pytest.approx(20 * math.log10(beta / 2), abs=0.5)
+
+
+def test_unmodulated_tank_reads_far_below():
+    time, signal = tank(lambda t: 0.0 * t)
+    assert spur(time, signal)[1] < -90
+
+
+@pytest.mark.parametrize("first, second, largest", [(0.004, 0.010, 2), (0.010, 0.004, 1)])
+def test_largest_harmonic_in_either_order(first, second, largest):
+    time, signal = tank(lambda t: first * np.cos(2 * np.pi * F_REF * t) + second * np.cos(4 * np.pi * F_REF * t))
+    harmonic, dbc = spur(time, signal)
+    assert harmonic == largest
+    assert dbc == pytest.approx(20 * math.log10(max(first, second) / 2), abs=0.5)
+
+
+def test_sign_of_the_deviation():
+    ahead = lambda t: 0.01 * np.cos(2 * np.pi * F_REF * t + 0.7)
+    result = measure.phase_modulation(*tank(ahead), F_REF, START, STOP)
+    assert result.phases[0] == pytest.approx(0.7, abs=0.02)
+    behind = measure.phase_modulation(*tank(lambda t: -ahead(t)), F_REF, START, STOP)
+    assert abs(abs(behind.phases[0] - 0.7) - math.pi) < 0.02
+
+
+def test_known_share_is_taken_out():
+    kick = lambda t: 0.004 * np.cos(2 * np.pi * F_REF * t)
+    ripple = lambda t: 0.006 * np.sin(2 * np.pi * F_REF * t)
+    time, signal = tank(lambda t: kick(t) + ripple(t))
+    assert spur(time, signal)[1] == pytest.approx(20 * math.log10(math.hypot(0.004, 0.006) / 2), abs=0.3)
+    assert spur(time, signal, known=ripple)[1] == pytest.approx(20 * math.log10(0.002), abs=0.3)
+
+
+def test_mean_period():
+    time, signal = tank(lambda t: 0.01 * np.cos(2 * np.pi * F_REF * t))
+    result = measure.phase_modulation(time, signal, F_REF, START, STOP)
+    assert result.period == pytest.approx(1 / F_VCO, rel=1e-6)
+
+
+# ripple tone
+
+def test_tone_amplitude_beside_a_carrier_ripple_and_a_ramp():
+    time = jittered_time(130e-9, 4e-12)
+    vtune = 0.55 + 2e-3 * np.cos(2 * np.pi * F_REF * time - 0.4) + 4e-3 * np.sin(4 * np.pi * F_VCO * time) + 1e3 * time
+    amplitude, phase = measure.tone(time, vtune, F_REF, START, STOP)
+    assert amplitude == pytest.approx(2e-3, rel=0.02)
+    assert phase == pytest.approx(-0.4, abs=0.02)
+    doubled, _ = measure.tone(time, 2 * (vtune - 0.55), F_REF, START, STOP)
+    assert doubled == pytest.approx(4e-3, rel=0.02)
+
+
+# records it cannot use
+
+def test_record_shorter_than_the_window_fails():
+    time, signal = tank(lambda t: 0.01 * np.cos(2 * np.pi * F_REF * t), stop=60e-9)
+    with pytest.raises(MeasureError, match="not inside"):
+        measure.phase_modulation(time, signal, F_REF, START, STOP)
+
+
+def test_window_under_two_periods_fails():
+    time, signal = tank(lambda t: 0.01 * np.cos(2 * np.pi * F_REF * t))
+    with pytest.raises(MeasureError, match="periods"):
+        measure.phase_modulation(time, signal, F_REF, START, START + 1.5 / F_REF)
+
+
+def test_missing_cycles_fail():
+    time, signal = tank(lambda t: 0.0 * t)
+    signal = np.where((time > 40e-9) & (time < 41e-9), 0.5, signal)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.phase_modulation(time, signal, F_REF, START, STOP)
+
+
+def test_flat_or_empty_signal_fails():
+    time = jittered_time(130e-9, 4e-12)
+    with pytest.raises(MeasureError):
+        measure.phase_modulation(time, np.zeros_like(time), F_REF, START, STOP)
+    with pytest.raises(MeasureError):
+        measure.phase_modulation([], [], F_REF, START, STOP)
+
+
+def test_garbled_values_fail():
+    time, signal = tank(lambda t: 0.0 * t)
+    signal[100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.phase_modulation(time, signal, F_REF, START, STOP)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.tone(time, signal, F_REF, START, STOP)
+
+
+def test_bad_frequency_or_harmonics_fail():
+    time, signal = tank(lambda t: 0.0 * t)
+    with pytest.raises(MeasureError):
+        measure.phase_modulation(time, signal, 0.0, START, STOP)
+    with pytest.raises(MeasureError):
+        measure.phase_modulation(time, signal, F_REF, START, STOP, harmonics=0)
+    with pytest.raises(MeasureError):
+        measure.tone(time, signal, F_REF, STOP, START)
+
+
+# bench helpers
+
+class Folder:
+    def __init__(self, path):
+        self.dir = path
+
+
+def test_spur_top_drops_the_fll_and_keeps_the_detector(tmp_path):
+    text = refspur.spur_top(Folder(tmp_path)).read_text()
+    instances = {line.split()[0] for line in text.splitlines() if line.startswith("x")}
+    assert {"xvco", "xoutbuf", "xsampler", "xgm", "xslicer", "xpulser", "xdtc", "xrefbuf", "xbias", "xlpf"} <= instances
+    assert not instances & {"xmmd", "xpfd", "xcp", "xvtmon"}
+    assert "xcin_p div_p clk0_p" in text
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == refspur.PORTS
+
+
+def test_top_without_a_block_fails(tmp_path, monkeypatch):
+    top = tmp_path / "pll.spice"
+    top.write_text("\n".join(line for line in loop.PLL_TOP.read_text().splitlines() if not line.startswith("xcp ")))
+    monkeypatch.setattr(loop, "PLL_TOP", top)
+    with pytest.raises(loop.BenchError, match="xcp"):
+        refspur.spur_top(Folder(tmp_path))
+
+
+def test_harmonics_inside_the_tank_bandwidth():
+    channel = loop.Channel(30.72)
+    assert refspur.harmonics_in_tank(channel, 11) == 2
+    assert refspur.harmonics_in_tank(channel, 10) == 3
+    assert refspur.harmonics_in_tank(channel, 40) == 1
+
+
+def test_codes_follow_the_accumulator_after_each_falling_edge():
+    channel = loop.Channel(30.72)
+    edges = loop.reference_edges(4)
+    text, codes = refspur.code_sources(channel, 1870, edges, 1.2)
+    assert codes[0] == (1870 + 2) >> 2
+    assert codes[1] == round(0.28 * 1870 / 4)
+    bit_0 = next(line for line in text.splitlines() if line.startswith("vcode_0 "))
+    values = [float(x) for x in bit_0[bit_0.index("(") + 1:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    changes = [times[i] for i in range(len(times) - 1) if levels[i] != levels[i + 1]]
+    expected = [edge - loop.T_REF / 2 + refspur.CODE_DELAY for edge, before, after
+                in zip(edges[1:], codes, codes[1:]) if (before ^ after) & 1]
+    assert changes == pytest.approx(expected, abs=1e-15)
