@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all setup main rtl test signoff sim check plots clean
+.PHONY: all setup main rtl test signoff sim check plots clean params logic
 
 all: rtl
 
@@ -38,6 +38,18 @@ channels: rtl
 		grep '^row ' build/channels/$$ghz.log >> build/channels/results.txt || true; \
 	done
 	cat build/channels/results.txt
+
+# parameter files of the model from block simulations at each corner (schematic)
+# The bench writes its parameter file before its figures, so a failed figure still leaves it.
+params: rtl
+	for corner in typical slow fast; do \
+		$(SIGNOFF) sim signoff/sspll.toml model --corner $$corner --samples 0 --out build/params/$$corner; \
+		cp build/params/$$corner/spec/model/$$corner/params.json sspll/params/$$corner.json || exit 1; \
+	done
+
+# logic bench alone, about a CPU minute
+logic: rtl
+	$(PYTHON) benches/logic.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

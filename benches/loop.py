@@ -466,10 +466,10 @@ def free_oscillator(corner, name, *, band, vtune, core="vco", includes=(), step=
 # DTC gain preset
 
 DTC_BITS = 10
-# Dense up to the shortest period (slow corner, about 300 codes) and sparser up to the longest
-# (fast corner at 4.68 GHz, about 780), in an order that keeps the code apart from the slow drift
-# of the bias and the receiver over the run.
-DTC_CODES = (160, 0, 800, 240, 480, 80, 640, 320, 40, 560, 200, 720, 120, 400, 280)
+# The servo holds one period at 780 to 870 codes over the corners and the range, so the codes run
+# up to 960, in an order that keeps the code apart from the slow drift of the bias and the receiver
+# over the run.
+DTC_CODES = (160, 0, 880, 240, 480, 80, 640, 320, 960, 560, 200, 720, 120, 400, 800, 40)
 DTC_SETTLE_EDGES = 2        # the first edge after the operating point is about 4 ps late
 
 

@@ -57,8 +57,9 @@ that will carry it where that part is not built yet.
        a run long enough to settle takes 45 to 85 minutes a corner.
      - serious
      - Two runs at every corner: a settle run with the behavioural
-       oscillator and divider fitted at that corner, and a burst of twelve
-       reference cycles on transistors alone.
+       oscillator and divider fitted at that corner, and a burst of eleven
+       reference cycles on transistors alone (one in lock, then the step
+       and ten cycles of correction).
      - The settle and burst benches at every corner (settle_typical,
        settle_corners, lock_typical, lock_corners, power).
    * - 6
@@ -66,37 +67,37 @@ that will carry it where that part is not built yet.
      - serious
      - FLL time-out, one-sided PFD count and vtmon flags step the band and
        close the FLL again. A channel write restarts the band search.
-     - Comes with the sequencer and its logic bench cases. The vtmon block
-       that raises the flags is built and runs in the loop benches.
+     - Logic bench cases vtune_rail (retries, then the flag) and
+       channel_write (4.70 to 4.90 GHz while locked).
    * - 7
      - One count of a 2 us band decision is 15 MHz against a 30 MHz band
        step, and a band misread by one was never retried.
      - serious
      - The retry of finding 6, and bands that overlap by about 40 %.
-     - The band_overlap row of the osc bench. The misread case comes with the
-       logic bench and the model.
+     - The band_overlap row of the osc bench, the logic bench case
+       band_misread, and the model's cold start with one forced band retry.
    * - 8
      - The reference spur budget left out the sampler's charge kick, which
        alone gave -42.6 dBc with 80 fF per side.
      - serious
      - Cs = 20 fF per side, and a refspur bench driven by the transistor
        oscillator and its tank.
-     - The sampler is built with 20 fF per side and a dummy. The refspur
-       bench and the ref_spur row are not built yet.
+     - ref_spur, the refspur bench on the transistor oscillator with five
+       mismatch samples.
    * - 9
      - The FLL rings with a 3 us period, and a 64-cycle lock count let
        starts hand over with up to 780 ppm left.
      - minor
      - Acquisition window of +-0.4 T with a 512-cycle count, tracking window
        of +-0.75 T.
-     - The PFD carries both windows. The count and the cold-start cases come
-       with the lock detector and the model.
+     - The logic bench's cold start cases and fll_15_periods, and the
+       model's cold start.
    * - 10
      - The jitter budget carried fractional spurs as 100 fs, where a -37 dBc
        pair is 0.65 ps rms.
      - minor
      - Budget 0.65 ps for spurs.
-     - Comes with the model's jitter row.
+     - jitter (the model prints the fractional spurs as their own share).
    * - 11
      - A 1024-code INL sweep in every model run would take 26 minutes.
      - minor
@@ -139,7 +140,8 @@ on the pending list.
      - serious
      - A constant-slope DTC with a cascoded source and a threshold that does
        not follow VDD.
-     - Comes with the new DTC (dtc bench sensitivity, ripple_reference).
+     - The dtc bench's ps per mV with a CMOS and a sine reference. The ripple
+       bench and ripple_reference are not built yet.
    * - 14
      - The DTC's full scale spreads from 281 to 720 ps over corners, so one
        reset gain is up to 62 % off, and near-integer channels need about
@@ -147,8 +149,8 @@ on the pending list.
      - serious
      - Servo the ramp current to the reference period and compute the gain
        from N.
-     - Comes with the new DTC and the logic (cold_start from reset at every
-       corner).
+     - The dtc bench's full-scale spread, and cold_start from the logic's
+       reset values at every corner.
    * - 15
      - The burst judged the Gm charge against the tank crossing, but the
        Gm's static output puts the loop's equilibrium e0 0.2 to 1 ps off it,
@@ -179,7 +181,8 @@ on the pending list.
      - serious
      - A receiver that compares the input with its own low-passed copy on a
        bandgap-referenced tail.
-     - Comes with the new receiver (ripple_reference).
+     - The dtc bench's ps per mV with the 0.4 V sine. The ripple bench is not
+       built yet.
    * - 19
      - The slicer decides against its own threshold while the loop settles
        at e0, so near integer ratios the sign is constant and dtc_cal stops
@@ -187,15 +190,15 @@ on the pending list.
      - serious
      - A slicer offset trim and an offset loop that nulls the slicer before
        dtc_cal runs.
-     - Comes with the logic (logic bench case with a 1 ps offset,
-       frac_spur).
+     - Logic bench case detector_offset, frac_spur, and the slicer's trim
+       bench.
    * - 20
      - In tracking the PFD sees the divider delay drift by 0.5 to 0.7 T over
        temperature, so a lock near the window's edge is declared lost.
      - serious
      - Release the divider again after hand-over and on drift, and declare
        loss of lock only on a jump.
-     - Comes with the logic (0.7 T ramp case).
+     - Logic bench case divider_drift (0.7 T ramp while locked).
    * - 21
      - The sign-off used 275 CPU minutes, about 140 minutes on two cores,
        before the model, refspur, ripple, logic and layout were added.
@@ -217,33 +220,34 @@ on the pending list.
      - serious
      - Correlate the error sign with the change of the residue, which is
        zero at an integer ratio.
-     - Comes with the logic (cases at 4687 and 4688 MHz and N = 30).
+     - Logic bench cases dtc_cal_4687, dtc_cal_4688 and dtc_cal_integer, and
+       the bit-exact test of dtc_cal against its Python copy.
    * - 24
      - A single reset gain on a slow part slips a cycle at each residue wrap
        at 4688 MHz and returns to the FLL.
      - serious
      - The DTC servo of finding 14.
-     - Comes with the new DTC and the model (cold_start).
+     - cold_start from the logic's reset values at every corner.
    * - 25
      - The search kept the slowest band still faster than the channel, so
        locks sat on one side of the window and cooling tripped vtmon.
      - serious
      - Keep the nearer band, accept only inside 0.45 to 0.75 V and track
        inside 0.25 to 0.95 V.
-     - Comes with the model (temperature_hold).
+     - temperature_hold, and the logic bench case temperature_drift.
    * - 26
      - With 120 uA the FLL has a damping of 0.23 and needs about 11 us from
        15 periods off, longer than its time-out.
      - serious
      - Release the divider on a DTC edge, blank vtmon, about 0.5 mA of pump
        current and a longer time-out.
-     - Comes with the logic (case starting 15 periods off) and the model.
+     - Logic bench case fll_15_periods, and the model's cold start.
    * - 27
      - One count of the 2 us decision is 15 MHz, so the nearer-band choice
        can tie or invert.
      - minor
      - A final 4 us count and the faster band on a tie.
-     - Comes with the logic (case 2 MHz from a band edge).
+     - Logic bench case band_edge.
    * - 28
      - A selector command from a kit flip-flop lands 2 to 3 input periods
        late at 4.92 GHz.
@@ -256,7 +260,7 @@ on the pending list.
      - minor
      - Remove the pushing (finding 17), and a finer bank unit if still
        short.
-     - Comes with the model (temperature_hold).
+     - temperature_hold, and the logic bench case temperature_drift.
    * - 30
      - The needed DTC gain changes by 5 % across the range, and a reset gain
        leaves 21 to 26 ps a cycle at slow or fast.

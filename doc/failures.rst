@@ -714,16 +714,6 @@ Wrong sign at the equilibrium
    of the bench's e0 of 0.44 ps, while the burst's own charges change sign
    between 0.72 and -5.05 ps. It again lies inside the uncertainty of e0.
 
-DTC gain of the burst from two codes (open)
-   In the bursts at typical and fast (commit e2763fc) the sampling error
-   stepped by -4.5 to -5.8 ps at each wrap of the residue, at cycles 4, 8
-   and 11, where the code falls by 0.72 of a period. The DTC in the loop
-   therefore delays about 3 % more a code than the slope between codes 0
-   and 512 that sets the burst's gain (1870 at typical, 3070 at fast). The
-   settle run's gain, the weighted least-squares slope over the codes of
-   one period that dtc_cal reaches, should take out most of it, and would
-   add a deck of about 200 CPU seconds to the burst.
-
 Loop slower than the detector deck (open)
    At the slow corner the loop ran 1.13 MHz below the trimmed deck of the
    oscillator and detector, so after the step its error ran from 4.0 ps
@@ -940,65 +930,136 @@ Start frequency in the loop off the free trim (open)
    Trimming with the detector on transistors in the free deck is the fix
    to try.
 
-Cost of the settle run
-   In the clean-clone run of commit c516f1c (schematic) the settle bench
-   took 3037 CPU seconds at typical and 4245 at fast, against 1500. Its
-   main run made 65350 time points at typical and 90397 at fast, where an
-   8 ps step asks for about 800 a reference period, or 54400 and 60000.
-   ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE
-   device, here the logic and its bridges, and the transistors then held
-   the step below its maximum on 31 % of the points at typical and on 57 %
-   at fast, whose sharper edges cut it more often.
-
-   Twelve reference cycles of the same typical deck, from the same start,
-   took these Newton iterations at about 10 ms each. The hold edge's
-   wander is the spread over the twelve cycles of its delay against the
-   run at 8 ps and trtol 1.
-
-   ====== ===== ========== =========== ============ ===========
-   step   trtol points     iterations  first error  wander
-   ====== ===== ========== =========== ============ ===========
-   8 ps   1     11996      45294       9.90 ps      (reference)
-   8 ps   7     10431      39173       9.98 ps      0.17 ps
-   10 ps  7     8382       33005       10.53 ps     0.27 ps
-   12 ps  1     13669      52868       10.26 ps     0.33 ps
-   12 ps  7     7034       28894       11.21 ps     0.33 ps
-   16 ps  7     6267       26829       12.75 ps     0.92 ps
-   ====== ===== ========== =========== ============ ===========
-
-   At trtol 1 a 12 ps step rejected 3572 points and cost more than 8 ps.
-   The first errors differ by the delay of the reference path to the hold
-   edge, which grew by 1.3 ps at 12 ps and trtol 7, and which the bench's
-   alignment at its own step takes out. KLU gave the same points,
-   iterations and errors as Sparse 1.3 in 15 % less time. The loop decks
-   now run at 12 ps with trtol 7 and KLU, the DTC gain deck at 12 ps, the
-   fit takes the band run as one of its two points, and the free runs last
-   52 ns. On the blocks of c516f1c, before KLU and the shorter free runs,
-   the bench took 1998 CPU seconds at typical (39318 main points) and read
-   a lock_error_ps of 1.498 against 1.369 at 8 ps, and at fast 2345 s
-   (43000 points) and 1.298 against 1.401. On the blocks of commit e2763fc
-   (static PFD of 98 transistors) the bench as it now stands took 1680 CPU
-   seconds at typical (38936 main points, 157847 iterations) and read
-   1.178 ps, against 0.999 ps and 2713 s from the bench at 8 ps on the same
-   blocks. The run's length is still the
-   loop model's. The error at typical still reached 1.5 to 1.8 ps at
-   cycle 31, and at fast the tail of the filter's zero held it near
-   -0.8 ps around cycle 30, so a window that began earlier would read the
-   settling.
-
-Start error off 10 ps at the slow and fast corners (open)
+Start error off 10 ps at the slow and fast corners (fixed in the settle run)
    The settle run started -14.2 ps from the crossing at slow and 6.6 ps at
-   fast instead of 10 ps (schematic, commit c7c79d5), as in the clean-clone
-   run. At slow the alignment run's lock sample read -20.9 ps with its hold
-   edge 20.3 ps before the crossing, and the 30.9 ps shift that this asked
-   for moved the read instant by only 6.7 ps, because near the trough the
-   held voltage follows the hold edge at about a fifth of the tank's slope.
-   At fast the sample read 19.4 ps at 0.54 of the amplitude and the shift
-   moved it by 12.8 ps instead of 9.4 ps. A secant step does not serve at
-   slow, where the two runs read -15.8 and -20.9 ps for edges 26 ps apart,
-   so the read instant there moved against the edge. The burst's method,
-   the hold edge placed at a lag measured near the crossing, is the fix to
-   try.
+   fast instead of 10 ps (schematic, commit c7c79d5). Near a trough the held
+   voltage follows the hold edge at about a fifth of the tank's slope, and at
+   slow even against it, so a secant through the held voltage missed. The
+   alignment now places the hold edge 20 ps plus the start error after a
+   rising crossing and then corrects from the lock sample of short runs that
+   start as the settling run does. From the second of them on, the
+   correction is divided by the instant's move per picosecond of edge between
+   the last two runs. In this deck the hold edge follows its instant by 12 to
+   14 ps at fast, 17.5 ps at typical and 27 to 30 ps at slow, and the
+   instant moved 0.67 ps (slow) and 1.3 to 1.6 ps (fast) for each picosecond
+   of edge. The runs started 10.07, 10.00 and 9.98 ps from the crossing at
+   typical, slow and fast (schematic, blocks of commit 4355e57).
+
+DTC gain of the burst from two codes (fixed)
+   In the bursts at typical and fast (commit e2763fc) the sampling error
+   stepped by -4.5 to -5.8 ps at each wrap of the residue, because the DTC
+   in the loop delays about 3 % more a code than the slope between codes 0
+   and 512 that set the burst's gain (1870 at typical, 3070 at fast). The
+   burst now takes the settle run's gain, the weighted least-squares slope
+   over the codes of one period (1839 at typical, 1169 at slow, 3024 at
+   fast). The error after the step then falls by 1.3 to 3.3 ps a cycle at
+   fast with no step at the wraps (schematic, blocks of commit 4355e57).
+
+DTC deck at the burst's step
+   At the fast corner the DTC deck stopped at a 5 ps step with a time step
+   too small at 21.14 ns, where the ramp of a reference edge begins, with
+   Sparse and with KLU alike, and it ran through at 4.9 ps. Its slope at
+   4.9 ps came within 0.05 % of the deck at 12 ps (gain 3022 against 3024,
+   code-0 delay 997.2 against 998.1 ps, schematic), so the burst's DTC deck
+   runs at the settle run's 12 ps.
+
+Settle window read from the model alone
+   With the window placed right after the model's error had come within
+   2 ps (cycle 7), the settle run at slow ended after 39 cycles and read
+   3.44 ps at cycle 9, still on the fast part of the step (schematic, blocks
+   of commit 4355e57). The transistor loop lagged the model by about four
+   cycles there, because the model's detector charge (Gm times pulse width
+   times tank amplitude) is higher than the loop's. The window now begins at
+   twice the model's settling cycle.
+
+Burst start off e0 after the hold-lag step
+   With the gain from the period slope, the bursts started 4.29 ps early of
+   e0 at typical and 5.39 ps early at slow, against 0.55 and 1.30 ps before.
+   The loop's sampler lags its hold edge by 23.1 ps at typical and 35.9 ps
+   at slow when the sample holds about 0.45 of the amplitude, against the
+   14.2 and 23.7 ps of the timing runs, so the hold-lag step from the timing
+   run lands some 9 to 12 ps off. A second short run of the loop from the
+   corrected start now takes the last correction from its own lock sample,
+   and the bursts started 1.16, -1.42 and 0.31 ps from e0 at typical, slow
+   and fast. The lag falls to 14.5 ps at -0.14 of the amplitude, so a secant
+   through the two runs overshot to 2.36 ps at typical and was not kept.
+
+e0 between the bracketing probes
+   The line through the two probe pairs each side of the charge's sign
+   change put e0 at 0.285 ps at the fast corner, while the probe at
+   0.406 ps still pulled vtune up by 0.245 mV, and the burst's fifth cycle
+   at 0.529 ps with +0.164 mV counted as a fault. e0 is now interpolated
+   between the latest probe that pulls vtune up and the earliest that pulls
+   it down (0.927 ps there), so it never contradicts a probe. The line still
+   gives the slope.
+
+Loop's own equilibrium later than the detector deck's (open)
+   After the step the error crosses e0 smoothly now, and at typical one
+   cycle lands within half a picosecond of it in every run. With a single
+   alignment run the sixth cycle lay 0.786 ps from the crossing with
+   +0.094 mV of vtune, while the detector deck's probe at 0.728 ps pulled
+   vtune down by 0.190 mV, and it counted as a fault against either e0
+   (0.274 ps between the bracketing probes, 0.694 ps from the line). With the
+   secant start the seventh cycle lay 0.440 ps late of e0 with +0.104 mV, a
+   fault again. In the runs that are kept the seventh cycle lies 0.000 ps
+   early of e0 with +0.269 mV, so lock_typical holds by less than the
+   uncertainty of e0. The loop's equilibrium lies later than the deck's by
+   up to 0.5 ps, because the deck loads the tank and the held nodes unlike
+   the loop (the divider's input, the reference path, the slicer's kick). e0
+   should be measured on the loop itself, or the deck's loads brought closer
+   to the loop's.
+
+Model against the burst (open)
+   The burst now runs the model's sampled loop on its own figures: the
+   detector curve of the equilibrium run (C2 times each probe's vtune
+   step), the Gm pulse's delay and width, the filter's design values and
+   the oscillator bench's Kvco at the preset band. From the burst's own
+   start error and start frequency, the largest difference after the step
+   is 66 % of the step at typical, 63 % at slow and 123 % at fast. After the
+   step the transistor loop's error falls by 1 to 2 ps a cycle more than its
+   charges explain, as if the oscillator ran 1 to 1.5 MHz below the channel,
+   while its start frequency reads only 0.2 to 0.5 MHz low over the
+   track-only window before the lock edge. This is the loop running slower
+   than the detector deck (above), and the start must take it out before the
+   comparison can hold 20 %.
+
+Cost of the loop benches on the development machine
+   The settle and burst benches unchanged (commit 64a66ba) took 761.5 and
+   691.2 CPU seconds at typical through signoff sim on the development
+   machine, with some ten simulations sharing its eight cores, against 1551
+   and 1372 s in the clean-clone CI run of commit 7e0a2b9, and they gave the
+   CI run's figures to the last digit. The settle deck cost 15.9 ms a point
+   there, which is the estimate for 554 transistors at its 4.05 iterations a
+   point, so the 30 ms a point of the CI run came from that machine's load
+   and not from the deck. With the accumulator and the divider replaced by
+   fixed sources, 40 ns of the typical deck took 3.72 iterations a point,
+   so about 0.3 iterations a point come from the XSPICE events, mostly the
+   behavioural divider's clock bridge at twice the oscillator frequency.
+   The CPU figures of the two benches below come from that machine.
+
+Cost of the settle run (run length)
+   The main run lasted the model's settling to 1 ps plus the 32-cycle
+   window, 69 cycles at typical and 77 at fast, because the filter zero's
+   slow undershoot (1.5 to 1.9 ps in the model) stays above 1 ps for some 30
+   cycles. The window now begins at twice the model's settling to 2 ps, so
+   the run lasts 48 cycles at typical, 46 at slow and 52 at fast, and the
+   undershoot lies in or just before the window. On the record of the
+   unchanged bench at typical, whose first 48 cycles a shorter run repeats
+   exactly, the figure moves from 1.178 ps (cycles 39 to 70) to 2.113 ps
+   (cycles 17 to 48). The band now steps on 8.8 ns runs read over the
+   track-only window, and only the kept band and the second fit point run
+   for 52 ns, which saved two long runs at fast. The bench took 509.8,
+   508.7 and 611.2 CPU seconds at typical, slow and fast, against 761.5 s
+   for the unchanged bench at typical on the same machine, and its main run
+   made 111 070 iterations at typical against 157 850.
+
+Cost of the burst (DTC deck, cycles before the step, alignment)
+   The burst now runs one cycle in lock before the step instead of two, so
+   the main run ends after eleven reference cycles (15 035 to 15 358 points
+   against 16 411). The DTC deck at 12 ps takes 34 to 38 s against 33 s for
+   the two-code deck, and the second alignment run about 45 s. The bench
+   took 617.5, 596.8 and 631.4 CPU seconds at typical, slow and fast,
+   against 691.2 s for the unchanged bench at typical on the same machine.
 
 Logic
 -----
@@ -1070,3 +1131,23 @@ Sampler kicks above the reference spur limit (open)
    release (typical, folded by reference period), with the vtune ripple at
    the reference 22 to 32 dB below. The fast corner and two of five
    mismatch samples read -40.0 to -41.3 dBc against -42 dBc.
+
+Settle run at fast with the servoed DTC (open)
+   With the servoed DTC the settle run at fast (schematic, signoff sim of
+   the integration tree) settled onto a sawtooth of about 3 ps that rises
+   over each wrap of the residue, and its last 32 cycles read 4.71 ps,
+   against 1.44 ps with the earlier DTC. The loop's DTC acts as if about
+   1.7 % off the gain that the settle run measured on its DTC deck, and the
+   model's spur at fast with the fitted gain (-28.9 dBc) points the same
+   way. The servo starts at the level found on its own deck and has a loop
+   gain of only 0.02 to 0.06 a cycle, so a start off the loop's own
+   equilibrium would still drift over the run. Typical and slow read 1.67
+   and 0.96 ps.
+
+Cold start against the servoed DTC's spread (open)
+   The gain from the channel word assumes a 267 ps full scale, and the
+   servoed DTC spreads +-4.4 %, so the reset gain is 2 to 4 % off. On
+   near-integer channels the residue ramps slowly, a gain error of that
+   size leaves several ppm until dtc_cal converges, and the model's cold
+   start stays outside 1 ppm at the end of its 60 us run at 4687, 4688 and
+   4844 MHz at typical and slow, and on every channel at fast.

@@ -66,8 +66,14 @@ commit c516f1c, a shift of the hold edge that its alignment run takes out, and
 lock_error_ps by 0.18 ps in whole settle runs at typical on commit e2763fc. The burst
 runs at 5 ps. In runs at typical on commit e2763fc it moved every cycle's error by
 less than 0.6 ps against 4 ps, and in runs at slow and fast on commit 9492a0c it
-counted the same faults as at 4 ps. All of these are schematic runs through
-``signoff sim``.
+counted the same faults as at 4 ps. Both benches take the DTC gain from one deck at
+12 ps, whose slope at the fast corner lay within 0.05 % of a deck at 4.9 ps. All of
+these are schematic runs through ``signoff sim``.
+
+The settle run lasts twice the loop model's settling to 2 ps and then the 32 cycles
+of the window, 46 to 52 cycles over the corners. Its cost is close to the estimate
+(15 to 17 ms a point for 554 transistors at 4.0 iterations a point), and about 0.3
+of those iterations come from the XSPICE events of the behavioural divider's clock.
 
 Cost of the sign-off
 --------------------
