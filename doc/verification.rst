@@ -75,42 +75,98 @@ of the window, 46 to 52 cycles over the corners. Its cost is close to the estima
 (15 to 17 ms a point for 554 transistors at 4.0 iterations a point), and about 0.3
 of those iterations come from the XSPICE events of the behavioural divider's clock.
 
+Model bench
+-----------
+
+The model bench measures the blocks at its corner and writes the model's
+parameter file before it prints a figure: the oscillator's tuning at five
+bands and six vtune points at -40 and 125 C, the detector's charge against
+the sampling error and its equilibrium e0, the DTC transfer at 14 codes,
+the divider's delay, the pump's currents, the filter from the kit's devices,
+and the noise sources at their operating points (.noise, and a transient of
+small charge kicks for the oscillator's impulse sensitivity). The Python
+model (``sspll/model.py``) then gives the bandwidth and phase margin over
+every channel of the 1 MHz raster with the sampling delay, the jitter
+estimate at the worst fractional channel, the fractional spur of every
+channel with the simulated DTC transfer and the gain that the bit-exact copy
+of ``dtc_cal`` reaches in 100 us, and the hold margin after a lock made at
+one temperature end. The cold start runs the RTL in Icarus around the plant
+on that parameter file, at 4680, 4687, 4688, 4844 and 4920 MHz and at
+4844 MHz with one forced band retry. A channel still outside 1 ppm at the
+end of its 60 us run counts as 60 us, a lower bound that fails the row.
+``make params`` regenerates the committed parameter files of the three
+corners, which the logic bench reads at typical.
+
+Logic bench
+-----------
+
+The logic bench runs ``pll_ctrl`` in Icarus through cocotb and closes its
+loops around a phase-domain plant of the analog side (``sspll/plant.py``),
+stepped once a reference period with the logic's outputs held. The plant
+integrates the oscillator phase from the model's tuning, charges R1, C1 and
+C2 with the Gm charge of each sample and with the pump current while the
+tri-state PFD is up or down, and delays the reference edge by the corner's
+DTC transfer. The divider takes its modulus as each count starts and is
+released on a DTC edge. The sampling instant carries 150 fs rms of
+reference-path jitter and the slicer 0.17 ps rms of noise, both seeded,
+because a noiseless slicer gives the offset loop nothing to average. Each of
+the 17 cases passes or fails on its own, and a failed case is counted in
+``failures`` rather than stopping the bench. The cold start ends at the
+first 256-cycle average within 1 ppm of the channel that stays there. The
+reset test holds ``rst_n`` low with every input driven and counts the
+output bits that are x or z during and after the synchroniser's cycles.
+
+Reference spur
+--------------
+
+The refspur bench runs the loop in tracking on transistors for 24 reference
+cycles at N = 30.72, with the FLL and the vtune monitor left out and their
+loads estimated, and the DTC's servo started at its level for the corner.
+It trims the spur deck onto the channel over the period between its first
+two samples, with the lock sample within 2 ps of a crossing. The spur is
+read from the rising zero crossings over the last 18 cycles. A least-squares
+fit of a line and of each harmonic of the reference within f/Q gives the
+peak deviation beta, and the sideband is 20 log10(beta/2). The vtune tone at
+the reference, converted through Kvco, is printed as its own share. The
+largest step is 8 ps, because steps of 4, 5 and 8 ps gave figures within
+0.16 dB at typical (schematic, blocks before the servoed DTC). Signoff runs
+the bench at slow and fast and for five mismatch samples at typical.
+
 Cost of the sign-off
 --------------------
 
-The figures below are from the clean-clone CI run of commit 7e0a2b9 on 8 cores
-(schematic, SIGNOFF OPEN), which took 39 minutes 45 seconds and 191.7 CPU minutes,
-user plus system of every process that ``.ci/run`` started. The ngspice time of a
-bench is the sum of the last ``Total elapsed time`` of each of its logs, as
-``.ci/run`` prints it, and the CPU seconds of the settle and burst runs are those
-that each bench printed (``cpu_s``, its ngspice runs). The osc and dtc rows hold at
-both temperature ends at each of the three corners, so they take six runs. The
-planted fault ``tests/faults/bank_bit_weight.patch`` fails ``band_overlap`` and is
-rerun in a patched copy. No row of these benches has mismatch samples.
+The figures below are from the clean-clone CI run of commit 8659a77 on 8 cores
+(schematic), which took 23 minutes 9 seconds and 137.0 CPU minutes, user plus
+system of every process that ``.ci/run`` started. The ngspice time of a bench is
+the sum of the last ``Total elapsed time`` of each of its logs, as ``.ci/run``
+prints it, and the rest of the 137.0 minutes went to the planted faults' reruns,
+the logic bench, the unit tests and Python. The CPU seconds a run are those that each command bench printed
+(``cpu_s``, its ngspice and Icarus runs) where it prints them. The osc and dtc rows
+hold at both temperature ends at each of the three corners, so they take six runs.
+The refspur and model benches run five mismatch samples at typical for their rows
+with samples, and the model bench runs again at every corner under the planted
+loop-filter fault, as the osc bench does under the planted bank fault.
 
-=============== =========== ================== ===== ================= ==========
-bench           transistors time points         runs  CPU s a run       CPU min
-                            (main run)                (ngspice)         in CI
-=============== =========== ================== ===== ================= ==========
-osc             64          41 400             6     133 to 151        14.1
-dtc             115         about 14 700       6     74 to 95          8.2
-mmd             414         8 413              3     180 to 200        9.5
-settle          554         35 000 to 43 600   3     1 401 to 1 876    81.4
-burst           931         16 300 to 16 700   3     1 332 to 1 378    68.2
-fault, tests,                                                          10.2
-Python
-total                                                                  191.7
-=============== =========== ================== ===== ================= ==========
+=============== =========== ================== ======== ================= ==========
+bench           transistors time points         runs     CPU s a run       ngspice
+                            (main run)                                     min in CI
+=============== =========== ================== ======== ================= ==========
+osc             64          41 400             6        about 44          4.4
+dtc             about 120   about 15 000       6        about 92          9.2
+mmd             414         8 413              3        59 to 68          3.1
+settle          about 600   27 400 to 29 800   3        562 to 662        29.8
+burst           about 980   15 000 to 15 400   3        631 to 652        32.1
+refspur         about 400   about 21 000       5        284 to 321        24.4
+model           blocks      10 short decks     3 + 5    95 to 127         13.4
+logic           (RTL)       144 700 cycles     1        61 (Icarus)
+faults, logic,                                                            20.6
+tests, Python
+total                                                                     137.0
+=============== =========== ================== ======== ================= ==========
 
-The settle run took 1 551 CPU seconds at typical, 1 401 at slow and 1 876 at fast,
-where it runs 77 cycles because the model's settling takes longer there. Its main
-run is 1 050 to 1 380 s of analysis at 30 to 32 ms a point, and its fits, DTC gain,
-probe and alignment runs take the rest. The burst took 1 372, 1 332 and 1 378 CPU
-seconds at typical, slow and fast, about 1 000 s of it the main run of 3 925
-equations and the rest its band, onset, drift, timing, equilibrium and alignment
-runs. On two cores the sign-off would take about 96 minutes of its 120.
-
-The budget has 8 minutes left for the model, the refspur and ripple benches, the
-logic bench and the flow, which are not built yet. The static PFD of 98
-transistors (228 in the kit flip-flop PFD) and trtol set back to 7 in the loop
-decks gave most of the saving against the 307 CPU minutes of the run before.
+The CPU seconds of a run depend on the machine's load. The loop benches of commit
+64a66ba took 761.5 (settle) and 691.2 (burst) CPU seconds at typical on the
+development machine, against 1 551 and 1 372 s in the CI run of commit 7e0a2b9,
+with the same figures to the last digit. On two cores the sign-off would take
+about 70 minutes of its 120 at this run's rate, and it leaves about 60 of the 200
+CPU minutes for the ripple benches and the flow.

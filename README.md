@@ -20,62 +20,78 @@ frequency-locked helper loop (divider, PFD, charge pump) acquires the channel an
 ```
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices in `blocks/`, and
-`blocks/pll.spice` wires them. The fractional accumulator is SystemVerilog in `rtl/`, co-simulated
-with ngspice through d_cosim and Icarus. The design and its interfaces are described in
-`doc/blocks.rst`, the review of the plan in `doc/design_review.rst`, the failures met on the way
-in `doc/failures.rst`, and the benches and their CPU cost in `doc/verification.rst`.
+`blocks/pll.spice` wires them. The control logic (`pll_ctrl`: sequencer, lock detector, registers,
+fractional accumulator, gain from the channel word, slicer offset loop and `dtc_cal`) is
+SystemVerilog in `rtl/`; the loop decks co-simulate its accumulator with ngspice through d_cosim and
+Icarus. `sspll/model.py` is the behavioural model of the loop, built on block measurements at each
+corner, and `sspll/plant.py` the phase-domain plant around which the logic bench closes the RTL's
+loops. The design and its interfaces are described in `doc/blocks.rst` and `doc/logic.rst`, the
+review of the plan in `doc/design_review.rst`, the failures met on the way in `doc/failures.rst`,
+and the benches and their CPU cost in `doc/verification.rst`.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was printed by the named bench
-of `signoff run signoff/sspll.toml` in the clean-clone CI run of 2026-12-19 (commit 7e0a2b9, SIGNOFF OPEN,
-40 minutes and 191.7 CPU minutes on 8 cores), at the corners of the locked limits: typical (tt, 1.2 V,
-27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The osc and dtc benches also run each
-corner at -40 and 125 C, and where two values are given they are at those two ends. Nothing here comes
-from a model, because the model is not built yet.
+The figures below were printed by the named bench of `signoff run signoff/sspll.toml` in the
+clean-clone CI run of 2026-12-19 of commit 8659a77 (23 minutes and 137.0 CPU minutes on 8 cores),
+at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast
+(ff, 1.26 V, -40 C). That run ended SIGNOFF FAIL only because the pending list still held the
+ref_spur row, which the run met; the row is now removed. Bench figures come from the schematic (no
+block is drawn yet). The model rows come from the Python model on block simulations of the
+schematic at that corner, and jitter is an estimate. The osc and dtc benches also run each corner at
+-40 and 125 C, and where two values are given they are at those two ends. The refspur and frac_spur
+rows take five mismatch samples at typical, and their worst sample is given.
 
 | row | bench | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|---|
 | osc_low, lowest frequency (GHz) | osc | at most 4.68 | 4.249 / 4.229 | 4.230 / 4.204 | 4.261 / 4.252 | met |
 | osc_high, highest frequency (GHz) | osc | at least 4.92 | 5.152 / 5.130 | 5.277 / 5.242 | 5.036 / 5.028 | met |
 | band_overlap (%) | osc | at least 20 | 66.8 / 68.4 | 56.6 / 60.6 | 73.0 / 71.8 | met |
-| dtc_range (ps) | dtc | at least 236 | 446.3 / 471.6 | 719.9 / 724.5 | 281.3 / 302.9 | met |
+| dtc_range (ps) | dtc | at least 236 | 260.3 / 256.6 | 264.9 / 251.3 | 263.1 / 274.7 | met |
 | divider_counts, wrong output periods | mmd | 0 | 0 | 1 | 2 | unmet |
-| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.18 | | | met |
-| settle_corners (ps) | settle | at most 3 | 1.18 | 3.71 | 1.39 | unmet |
+| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.67 | | | met |
+| settle_corners (ps) | settle | at most 3 | 1.67 | 0.96 | 4.71 | unmet |
 | lock_typical, lock faults in the burst | burst | 0 | 0 | | | met |
-| lock_corners, lock faults in the burst | burst | 0 | 0 | 0 | 1 | unmet |
-| power, analog and logic supply in the burst (mW) | burst | at most 50 | 17.70 | | | met |
+| lock_corners, lock faults in the burst | burst | 0 | 0 | 0 | 0 | met |
+| power, analog and logic supply in the burst (mW) | burst | at most 50 | 21.79 | | | met |
+| model_agreement, burst against the model (%) | burst | at most 20 | 77.9 | 113.4 | 344.4 | unmet |
+| ref_spur (dBc), worst of five samples | refspur | at most -42 | -43.96 | | | met |
+| bandwidth_low (MHz) | model | at least 2.5 | 5.32 | 4.17 | 4.97 | met |
+| bandwidth_high (MHz) | model | at most 6 | 6.41 | 6.27 | 5.82 | unmet |
+| phase_margin (deg) | model | at least 45 | 57.6 | 56.5 | 58.3 | met |
+| jitter, estimate (ps rms) | model | at most 2 | 3.37 | 3.20 | 3.18 | unmet |
+| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -27.0 | -29.6 | -24.7 | unmet |
+| cold_start (us) | model | at most 40 | 60, not reached | 60, not reached | 60, not reached | unmet |
+| temperature_hold, hold margin (mV) | model | at least 0 | 75.0 | -434.8 | 159.6 | unmet |
+| logic_bench, failed cases | logic | 0 | 1 | | | unmet |
+| logic_reset, unknown output bits | logic | 0 | 0 | | | met |
+| ripple_spur, ripple_reference, flow rows | | | not built | | | open |
 
-The DTC's INL over the codes of one oscillator period is 0.38 to 0.53 ps at every corner and
-temperature (dtc bench, `inl_period_ps`), and the oscillator's gain at the lock band is 129 to
-152 MHz/V (osc bench, `kvco_mhz_per_v`). The divider draws 4.0 mW at typical, 3.2 mW at slow and
-4.5 mW at fast. Its bench releases the divider's reset three times, a quarter input period apart.
-Every period after the first is exact at every corner, in a sequence that counts each of 29 to 32
-and every order of 31 and 32. The wrong periods at slow and fast are first periods after a release,
-off by 1.52 and by -1.17 and -1.42 input periods, because the delay from an input edge to the
-divider's output spreads by about 1.4 input periods over the corners.
+The servoed DTC holds its full scale within -5.9 to +2.9 % of 267 ps over the corners and
+temperature ends (the plan asks for +-2 %), its INL over one period is 0.35 to 0.39 ps, and the
+reference path moves by 0.51 to 1.67 ps per mV of VDD with a CMOS reference and 0.76 to 1.82 ps
+per mV with the 0.4 V sine (the plan asks for 0.5). A cold start counted as 60 us did not reach
+1 ppm by the end of its 60 us run on the near-integer channels, because the reset gain is 2 to 4 %
+off the servoed DTC's one-period code; 4680, 4800 and 4920 MHz lock in 30.9 to 33.9 us at typical
+in the logic bench. Of the 17 logic cases only cycle_slip fails. The divider draws 4.0 mW at
+typical, 3.2 mW at slow and 4.5 mW at fast, and every period after the first is exact at every
+corner. The wrong periods at slow and fast are first periods after a release of its reset.
 
-The settle run starts 10.2 ps from lock at typical and ends within 1.2 ps of the crossing. At slow
-its alignment misses and it starts 15.6 ps early, overshoots to 3.5 to 4.2 ps late and decays
-slowly on the filter's zero, so its last 32 cycles reach 3.71 ps. At fast it starts 6.4 ps from
-lock and ends within 1.4 ps.
-
-The burst starts from an oscillator whose free-running drift over the burst stays within 0.05 MHz
-at every corner, at the detector's equilibrium e0, which lies 0.69, 0.82 and 0.29 ps late of the
-crossing at typical, slow and fast. The detector gives 0.34, 0.28 and 0.36 mV of vtune a ps of
-error, about alike on both sides of e0. At typical and slow every cycle after the step corrects
-with the right sign. At fast one cycle, 0.30 ps late of e0, still charges upwards, inside the
-uncertainty of e0. The burst presets its DTC gain from two codes, about 3 % off the loop's own
-slope, so the error steps by 3.5 to 5.8 ps at each wrap of the residue. It draws 14.5 mW at slow
-and 21.3 mW at fast.
+The settle run starts 9.8 to 10.0 ps from lock at every corner. At fast it settles onto a sawtooth
+of about 3 ps over each residue wrap, as if the loop's DTC ran about 1.7 % off the gain measured on
+its deck. The burst starts within 0.8 ps of the detector's equilibrium e0, which lies 0.22, 0.83
+and 0.92 ps late of the crossing at typical, slow and fast, from an oscillator whose free-running
+drift over the burst stays within 0.04 MHz, and every cycle after the step corrects with the right
+sign. It draws 18.5 mW at slow and 25.4 mW at fast. The reason for every unmet row is in
+`signoff/pending`.
 
 ![Sampling-instant error of the settle run at typical](doc/figures/lock_transient.png)
 
 ![Error from e0 and Gm step in the transistor burst at typical](doc/figures/burst.png)
 
-Both figures are drawn by `make plots` (doc/plots.py) from the settle and burst runs at typical of the
-CI run named above.
+![Output phase noise by source at typical, model estimate](doc/figures/phase_noise.png)
+
+The figures are drawn by `make plots` (doc/plots.py) from the settle, burst and model runs at typical
+of the CI run named above.
 
 ## Use
 
@@ -98,6 +114,15 @@ One bench at one corner, while designing:
 
     make sim BENCH=osc CORNER=slow
 
+The logic bench alone, and the model's parameter files of the three corners from fresh block
+simulations (the logic bench reads the typical one):
+
+    make logic
+    make params
+
+The datasheet figures are drawn from the last sign-off run by `make plots`, which needs matplotlib
+(not installed by `make setup`).
+
 The settle and burst runs at 4.68, 4.80 and 4.92 GHz at typical are a longer sweep outside CI:
 
     make channels
@@ -106,12 +131,13 @@ Its figures go to `build/channels/results.txt`. It has not been run yet.
 
 ## Status
 
-Every analog block exists as a transistor subcircuit, and the fractional accumulator acts in the loop
-runs through d_cosim. The divider is a CML phase-switching divider (N = 4P + S) that counts every
-modulus of 29 to 32 in any order. The settle run closes the loop with a phase-domain behavioural
-oscillator and the behavioural divider, fitted at its corner to the transistor oscillator on the
-loop's own tank loads. The burst run has every block on transistors and starts from a settled
-oscillator at the detector's equilibrium. The logic beyond the accumulator, the Python model, the
-refspur and ripple benches and the layout are not built yet. The sign-off takes 192 of its 200 CPU
-minutes. Every item that is not met or not built is listed with its reason in
+Every analog block exists as a transistor subcircuit. The DTC's ramp current is servoed to the
+reference period, the receiver compares its input with its own mean, the pump sources and sinks
+about 0.5 mA, the slicer is a double-tail comparator with a 6-bit offset trim, and vtmon switches its
+thresholds between acceptance and tracking. The settle run closes the loop with a phase-domain
+behavioural oscillator and the behavioural divider, fitted at its corner to the transistor
+oscillator on the loop's own tank loads, and the burst run has every block on transistors. The
+logic, its cocotb bench and reset test, the model and the refspur bench are built; in the loop decks
+the accumulator still stands for the logic. The ripple benches, the OpenROAD flow of the logic and
+the layout are not built yet. Every item that is not met or not built is listed with its reason in
 `signoff/pending`, which CI prints.
