@@ -192,8 +192,10 @@ DTC gain
 --------
 
 The gain is 12 bits with two fraction bits (gain / 4 is the code of one
-oscillator period). At reset it is 3192, the one-period gain at N0 = 30.72
-for a 267 ps full scale. A write of the channel or of G0 starts
+oscillator period). At reset it is 3304, the one-period gain at N0 = 30.72
+that the servoed DTC gives at typical (codes 819 and 833 at -40 and 125 C on
+the dtc bench, a full scale near 258 ps), because a reset gain a few percent
+off leaves several ppm on near-integer channels until dtc_cal converges. A write of the channel or of G0 starts
 ``gain_from_n``, which evaluates G0 (2 - N / N0) for N = n_int + F / 2^24 by
 shift and add on one adder, and loads the result into dtc_cal 28 cycles
 later. The arithmetic, with N in 24 fraction bits, is
@@ -270,8 +272,8 @@ address field            bits   reset      access meaning
 0x05    slip             1      0          rw1c   a cycle slip ended a lock
 0x05    code_saturated   2      0          rw1c   the DTC code clamped while locked
 0x06    band             4:0    16         r      current band
-0x07    gain             11:0   3192       r      DTC gain in use
-0x08    g0               11:0   3192       rw     one-period gain at N0, a write reloads the gain
+0x07    gain             11:0   3304       r      DTC gain in use
+0x08    g0               11:0   3304       rw     one-period gain at N0, a write reloads the gain
 0x09    gain_min         11:0   2400       rw     dtc_cal lower clamp
 0x0a    gain_max         11:0   4000       rw     dtc_cal upper clamp
 0x0b    cal_failed       0      0          r      the gain reached a clamp and froze

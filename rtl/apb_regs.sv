@@ -103,7 +103,7 @@ module apb_regs (
             n_int         <= 6'd30;
             frac          <= 24'hb851ec;
             channel_write <= 1'b0;
-            g0            <= 12'd3192;
+            g0            <= 12'd3304;
             g0_write      <= 1'b0;
             gain_min      <= 12'd2400;
             gain_max      <= 12'd4000;

@@ -9,7 +9,7 @@
 `timescale 1ns / 1ps
 
 module dtc_cal #(
-    parameter int ResetGain = 3192,
+    parameter int ResetGain = 3304,
     parameter int Frac = 10,
     parameter int ShiftFast = 12,
     parameter int ShiftSlow = 18,

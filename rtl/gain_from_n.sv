@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 
 module gain_from_n #(
-    parameter int ResetGain = 3192
+    parameter int ResetGain = 3304
 ) (
     input  logic        clk,
     input  logic        rst_n,

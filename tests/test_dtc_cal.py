@@ -210,7 +210,7 @@ def test_rtl_missing_vectors_fail(cal_bench, tmp_path):
 @pytest.mark.parametrize("seed, ratio, true_gain, geared", [(1, 0.72, 3100, True), (2, 0.0032, 3300, False),
                                                             (3, 0.488, 3192, True), (4, 0.952, 2900, True)])
 def test_rtl_matches_model_closed_loop(cal_bench, tmp_path, seed, ratio, true_gain, geared):
-    rows = closed_loop_rows(seed, round(ratio * ONE), true_gain, 8000)
+    rows = closed_loop_rows(seed, round(ratio * ONE), true_gain, 8000, start_gain=3192)
     expected = model_run(rows)
     assert run_cal(cal_bench, tmp_path, rows) == expected
     assert (expected[-1][1] > dtc_cal.SHIFT_FAST) == geared
@@ -258,7 +258,7 @@ def test_rtl_gain_from_n_matches_model(gain_bench, tmp_path):
     result = subprocess.run(["vvp", "-n", str(gain_bench), f"+vectors={vectors}"], capture_output=True,
                             text=True, timeout=60, check=True)
     lines = result.stdout.splitlines()
-    assert lines[0] == "reset 3192"
+    assert lines[0] == f"reset {dtc_cal.G0_RESET}"
     gains = [int(line.split()[1]) for line in lines if line.startswith("gain ")]
     assert all(line.split()[3] == "28" for line in lines if line.startswith("gain "))
     assert gains == [gain_from_n(*channel) for channel in channels]

@@ -253,7 +253,7 @@ def test_offset_loop_nulls_the_slicer(image, tmp_path, offset):
 def test_channel_write_reloads_the_gain(image, tmp_path):
     writes, n_int, frac = channel_writes(4680.0, 320)
     _, reads, end = run(image, tmp_path, 1000, apb=writes + [(900, 0, 7, 0)], channel=4680.0)
-    assert reads[-1][3] == gain_from_n(3192, n_int, frac) == 3272
+    assert reads[-1][3] == gain_from_n(3304, n_int, frac) == 3387
 
 
 # modulus timing
@@ -276,7 +276,7 @@ def test_modulus_leads_the_code_by_one_edge(image, tmp_path, mhz):
 
 # registers
 
-RESET_VALUES = {0: 15, 1: 30, 2: 0x51ec, 3: 0xb8, 5: 0, 6: 16, 7: 3192, 8: 3192, 9: 2400, 10: 4000,
+RESET_VALUES = {0: 15, 1: 30, 2: 0x51ec, 3: 0xb8, 5: 0, 6: 16, 7: 3304, 8: 3304, 9: 2400, 10: 4000,
                 12: 0xaaaa, 13: 0xaaaa, 14: 0xaaaa, 15: 0xaaaa, 16: 266, 17: 1250, 18: 0}
 
 
