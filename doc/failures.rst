@@ -1145,9 +1145,14 @@ Settle run at fast with the servoed DTC (open)
    and 0.96 ps.
 
 Cold start against the servoed DTC's spread (open)
-   The gain from the channel word assumes a 267 ps full scale, and the
-   servoed DTC spreads +-4.4 %, so the reset gain is 2 to 4 % off. On
-   near-integer channels the residue ramps slowly, a gain error of that
-   size leaves several ppm until dtc_cal converges, and the model's cold
-   start stays outside 1 ppm at the end of its 60 us run at 4687, 4688 and
-   4844 MHz at typical and slow, and on every channel at fast.
+   The gain from the channel word first assumed a 267 ps full scale (reset
+   G0 of 3192), while the servoed DTC gives 256.6 to 260.3 ps at typical, so
+   the reset gain was about 3 % off. On near-integer channels the residue
+   ramps slowly, a gain error of that size leaves several ppm until dtc_cal
+   converges, and the model's cold start stayed outside 1 ppm at the end of
+   its 60 us run at 4687, 4688 and 4844 MHz (CI run of commit 8659a77). The
+   reset G0 is now 3304, the servoed DTC's one-period gain at typical, and
+   the typical cold start takes 37.1 us. The one-period code still spreads
+   -6 to +2 % about it over the corners and temperature ends, and at slow
+   the near-integer channels and at fast every channel stay outside 1 ppm
+   (model, development runs).
