@@ -135,38 +135,43 @@ the bench at slow and fast and for five mismatch samples at typical.
 Cost of the sign-off
 --------------------
 
-The figures below are from the clean-clone CI run of commit 8659a77 on 8 cores
-(schematic), which took 23 minutes 9 seconds and 137.0 CPU minutes, user plus
-system of every process that ``.ci/run`` started. The ngspice time of a bench is
-the sum of the last ``Total elapsed time`` of each of its logs, as ``.ci/run``
-prints it, and the rest of the 137.0 minutes went to the planted faults' reruns,
-the logic bench, the unit tests and Python. The CPU seconds a run are those that each command bench printed
-(``cpu_s``, its ngspice and Icarus runs) where it prints them. The osc and dtc rows
-hold at both temperature ends at each of the three corners, so they take six runs.
-The refspur and model benches run five mismatch samples at typical for their rows
-with samples, and the model bench runs again at every corner under the planted
-loop-filter fault, as the osc bench does under the planted bank fault.
+The figures below are from the clean-clone CI run of commit 2ded7b7 on 8 cores
+(schematic, SIGNOFF OPEN), which took 31 minutes 40 seconds and 194.9 CPU
+minutes, user plus system of every process that ``.ci/run`` started. The ngspice
+time of a bench is the sum of the last ``Total elapsed time`` of each of its logs,
+as ``.ci/run`` prints it, and the rest of the 194.9 minutes went to the planted
+faults' reruns, the logic bench, the unit tests and Python. The CPU seconds a run
+are those that each command bench printed (``cpu_s``, its ngspice and Icarus
+runs). The osc and dtc rows hold at both temperature ends at each of the three
+corners, so they take six runs. The refspur and model benches run five mismatch
+samples at typical for their rows with samples, and the model bench runs again at
+every corner under the planted loop-filter fault, as the osc bench does under the
+planted bank fault.
 
 =============== =========== ================== ======== ================= ==========
 bench           transistors time points         runs     CPU s a run       ngspice
                             (main run)                                     min in CI
 =============== =========== ================== ======== ================= ==========
-osc             64          41 400             6        about 44          4.4
-dtc             about 120   about 15 000       6        about 92          9.2
-mmd             414         8 413              3        59 to 68          3.1
-settle          about 600   27 400 to 29 800   3        562 to 662        29.8
-burst           about 980   15 000 to 15 400   3        631 to 652        32.1
-refspur         about 400   about 21 000       5        284 to 321        24.4
-model           blocks      10 short decks     3 + 5    95 to 127         13.4
-logic           (RTL)       144 700 cycles     1        61 (Icarus)
-faults, logic,                                                            20.6
+osc             64          41 400             6        about 55          5.5
+dtc             about 120   about 15 000       6        about 145         14.5
+mmd             414         8 413              3        about 84          4.2
+settle          about 600   27 400 to 29 800   3        809 to 906        41.9
+burst           about 980   15 000 to 15 400   3        880 to 955        45.9
+refspur         about 400   about 21 000       5        402 to 450        35.1
+model           blocks      10 short decks     3 + 5    153 to 198        22.3
+logic           (RTL)       144 700 cycles     1        83 (Icarus)
+faults, logic,                                                            25.5
 tests, Python
-total                                                                     137.0
+total                                                                     194.9
 =============== =========== ================== ======== ================= ==========
 
-The CPU seconds of a run depend on the machine's load. The loop benches of commit
-64a66ba took 761.5 (settle) and 691.2 (burst) CPU seconds at typical on the
-development machine, against 1 551 and 1 372 s in the CI run of commit 7e0a2b9,
-with the same figures to the last digit. On two cores the sign-off would take
-about 70 minutes of its 120 at this run's rate, and it leaves about 60 of the 200
-CPU minutes for the ripple benches and the flow.
+The CPU seconds of a run depend on the machine's load and state. The CI run of
+commit 8659a77, whose benches differ from these only in the reset gain of the
+logic, took 137.0 CPU minutes on the same machine an hour earlier, with every
+figure of the loop, spur and block benches equal to the last digit (settle 562 to
+662 s a run, burst 631 to 652 s). The loop benches of commit 64a66ba took 761.5
+(settle) and 691.2 (burst) CPU seconds at typical on the development machine,
+against 1 551 and 1 372 s in the CI run of commit 7e0a2b9. At this run's rate the
+sign-off fits the 200 CPU minutes with only 5 to spare, so the ripple benches and
+the flow need a cheaper settle, burst or refspur run first. On two cores it would
+take about 100 minutes of its 120.

@@ -32,14 +32,13 @@ and the benches and their CPU cost in `doc/verification.rst`.
 ## Results
 
 The figures below were printed by the named bench of `signoff run signoff/sspll.toml` in the
-clean-clone CI run of 2026-12-19 of commit 8659a77 (23 minutes and 137.0 CPU minutes on 8 cores),
-at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast
-(ff, 1.26 V, -40 C). That run ended SIGNOFF FAIL only because the pending list still held the
-ref_spur row, which the run met; the row is now removed. Bench figures come from the schematic (no
-block is drawn yet). The model rows come from the Python model on block simulations of the
-schematic at that corner, and jitter is an estimate. The osc and dtc benches also run each corner at
--40 and 125 C, and where two values are given they are at those two ends. The refspur and frac_spur
-rows take five mismatch samples at typical, and their worst sample is given.
+clean-clone CI run of 2026-12-20 of commit 2ded7b7 (SIGNOFF OPEN, 31 minutes 40 seconds and 194.9 CPU
+minutes on 8 cores), at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss,
+1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). Bench figures come from the schematic (no block is
+drawn yet). The model rows come from the Python model on block simulations of the schematic at that
+corner, and jitter is an estimate. The osc and dtc benches also run each corner at -40 and 125 C,
+and where two values are given they are at those two ends. The refspur and frac_spur rows take five
+mismatch samples at typical, and their worst sample is given.
 
 | row | bench | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -58,9 +57,9 @@ rows take five mismatch samples at typical, and their worst sample is given.
 | bandwidth_low (MHz) | model | at least 2.5 | 5.32 | 4.17 | 4.97 | met |
 | bandwidth_high (MHz) | model | at most 6 | 6.41 | 6.27 | 5.82 | unmet |
 | phase_margin (deg) | model | at least 45 | 57.6 | 56.5 | 58.3 | met |
-| jitter, estimate (ps rms) | model | at most 2 | 3.37 | 3.20 | 3.18 | unmet |
-| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -27.0 | -29.6 | -24.7 | unmet |
-| cold_start (us) | model | at most 40 | 60, not reached | 60, not reached | 60, not reached | unmet |
+| jitter, estimate (ps rms) | model | at most 2 | 3.13 | 2.79 | 3.19 | unmet |
+| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -27.0 | -35.7 | -24.8 | unmet |
+| cold_start (us) | model | at most 40 | 37.1 | 60, not reached | 60, not reached | unmet |
 | temperature_hold, hold margin (mV) | model | at least 0 | 75.0 | -434.8 | 159.6 | unmet |
 | logic_bench, failed cases | logic | 0 | 1 | | | unmet |
 | logic_reset, unknown output bits | logic | 0 | 0 | | | met |
@@ -69,10 +68,13 @@ rows take five mismatch samples at typical, and their worst sample is given.
 The servoed DTC holds its full scale within -5.9 to +2.9 % of 267 ps over the corners and
 temperature ends (the plan asks for +-2 %), its INL over one period is 0.35 to 0.39 ps, and the
 reference path moves by 0.51 to 1.67 ps per mV of VDD with a CMOS reference and 0.76 to 1.82 ps
-per mV with the 0.4 V sine (the plan asks for 0.5). A cold start counted as 60 us did not reach
-1 ppm by the end of its 60 us run on the near-integer channels, because the reset gain is 2 to 4 %
-off the servoed DTC's one-period code; 4680, 4800 and 4920 MHz lock in 30.9 to 33.9 us at typical
-in the logic bench. Of the 17 logic cases only cycle_slip fails. The divider draws 4.0 mW at
+per mV with the 0.4 V sine (the plan asks for 0.5). The reset gain is the servoed DTC's one-period
+gain at typical, and the typical cold start takes 37.1 us over its worst channel. A cold start
+counted as 60 us did not reach 1 ppm by the end of its 60 us run, on the near-integer channels at
+slow and on every channel at fast, where the one-period code lies 2 to 6 % off the reset gain. The
+typical nominal fractional spur is -41.4 dBc, and mismatch sample 3 reads -27.0 dBc. In the logic
+bench at typical, the cold starts at 4680, 4800 and 4920 MHz take 29.0 to 29.4 us, and of its 17
+cases only cycle_slip fails. The divider draws 4.0 mW at
 typical, 3.2 mW at slow and 4.5 mW at fast, and every period after the first is exact at every
 corner. The wrong periods at slow and fast are first periods after a release of its reset.
 
@@ -91,7 +93,7 @@ sign. It draws 18.5 mW at slow and 25.4 mW at fast. The reason for every unmet r
 ![Output phase noise by source at typical, model estimate](doc/figures/phase_noise.png)
 
 The figures are drawn by `make plots` (doc/plots.py) from the settle, burst and model runs at typical
-of the CI run named above.
+of the CI run named above (commit 2ded7b7).
 
 ## Use
 
