@@ -1104,6 +1104,15 @@ Gain creeping down on near-integer channels
    put back, in the RTL and its Python copy together, so a small step
    truncates to zero from either side.
 
+Cycle slip not reported (open)
+   On the generated typical parameters, whose divider delay is -90 ps, the
+   logic bench's cycle_slip case never saw LOCK fall after the oscillator's
+   phase jumped by one period (CI run of commit 2ded7b7). On the
+   hand-written example parameters, with a delay of +150 ps, the slip was
+   caught after 35 cycles. The five-zone test in the lock detector has to be
+   checked against an edge that sits near the +-0.4 T boundary after each
+   release.
+
 Reference spur
 --------------
 
@@ -1132,6 +1141,11 @@ Sampler kicks above the reference spur limit (open)
    the reference 22 to 32 dB below. The fast corner and two of five
    mismatch samples read -40.0 to -41.3 dBc against -42 dBc.
 
+DTC deck short of one period
+   With the servoed DTC one period at N = 30.72 needs 778 to 846 codes, and
+   the settle and burst runs at typical stopped at once because their DTC
+   deck measured codes only up to 800. The deck's codes now run up to 960.
+
 Settle run at fast with the servoed DTC (open)
    With the servoed DTC the settle run at fast (schematic, signoff sim of
    the integration tree) settled onto a sawtooth of about 3 ps that rises
@@ -1156,3 +1170,28 @@ Cold start against the servoed DTC's spread (open)
    -6 to +2 % about it over the corners and temperature ends, and at slow
    the near-integer channels and at fast every channel stay outside 1 ppm
    (model, development runs).
+
+Model
+-----
+
+Receiver noise read at the earlier receiver's node (open)
+   The jitter budget reads the receiver's noise by .noise at its first
+   inverter with the input at its mean, as the self-biased receiver had it.
+   The receiver that compares its input with its own mean sits balanced
+   there, away from that inverter's trip point, and the refbuf and DTC share
+   came out near 3 ps of the 3.13 ps at typical (CI run of commit 2ded7b7,
+   model). The noise must be taken at the comparator's own output with its
+   slope, before the jitter row means anything.
+
+Loop bandwidth above 6 MHz (open)
+   Kvco at the lock points reaches 180 MHz/V at typical and 189 MHz/V at
+   slow, where the plan counted on 100 to 150 MHz/V, and with 2.13 and
+   1.78 fC/ps of detector charge the model's bandwidth reaches 6.41 and
+   6.27 MHz (CI run of commit 2ded7b7). The per-band Gm trim table or a
+   flatter varactor has to take it down.
+
+Temperature hold at the slow corner (open)
+   Locked at -40 C at 4685 MHz in band 16 at 0.674 V, the oscillator at
+   125 C and 1.14 V reaches only 4676 MHz in that band, because its tuning
+   flattens above about 0.7 V, so the hold margin is -435 mV (model on the
+   oscillator's simulated tuning, CI run of commit 2ded7b7).
