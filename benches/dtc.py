@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dtc_servo  # noqa: E402
+import loop  # noqa: E402
 
 BITS = 10
 FULL_SCALE = (1 << BITS) - 1
@@ -25,17 +26,6 @@ STDCELLS = dtc_servo.STDCELLS
 
 # running totals of CPU time, time points and iterations after every tran
 USAGE = "rusage trantime tranpoints traniter"
-
-
-class Corner:
-    def __init__(self):
-        try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.dir = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise RuntimeError(f"{missing} is not set: run this bench through signoff") from None
 
 
 def bench_codes(spacing=CODE_SPACING):
@@ -338,7 +328,7 @@ def run(deck, log_path):
 
 
 def main():
-    corner = Corner()
+    corner = loop.Corner()
     folder = corner.dir
     codes = bench_codes()
     try:

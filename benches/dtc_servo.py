@@ -6,10 +6,10 @@ import re
 import subprocess
 from pathlib import Path
 
-T_REF = 6.4e-9
+import loop
+from loop import REF_IMPEDANCE, T_REF
+
 FIRST_EDGE = 1.6e-9
-REF_EDGE = 100e-12
-REF_IMPEDANCE = 50.0
 BITS = 10
 START = (0.70, 0.74)
 TOLERANCE = 1e-12            # replica trip against the falling edge, 0.03 % of the half period
@@ -24,13 +24,8 @@ class ServoError(RuntimeError):
 
 def reference_pwl(vdd, cycles):
     """Square reference rising at FIRST_EDGE + k T_REF, low at the operating point."""
-    ramp = REF_EDGE / 0.8
-    points = [(0.0, 0.0)]
-    for k in range(cycles + 1):
-        rise = FIRST_EDGE + k * T_REF
-        fall = rise + T_REF / 2
-        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
-    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+    edges = [FIRST_EDGE + k * T_REF for k in range(cycles + 1)]
+    return loop.reference_pwl(edges, edges[-1] + T_REF, vdd)
 
 
 COMMON_SHARE = 95 / 158      # the receiver's divider, 100 kohm under 67 kohm
@@ -182,13 +177,3 @@ def find_servo(corner, folder, bias_block=True):
             gain, settle = settling(points, slope)
             return servo, error, gain, settle, points
     raise ServoError(f"no servo level within {TOLERANCE * 1e12:.1f} ps of the edge after {MAX_RUNS} runs: {points}")
-
-
-def servo_start(corner, folder, dtc="xpll.xdtc", refbuf="xpll.xrefbuf", bias_block=True):
-    """.ic lines that start the DTC's servo integrator at its settled level and the receiver's mean.
-
-    corner needs vdd, header and netlist (the loop's Corner serves); folder takes the decks. The deck
-    that adds them must start its reference low.
-    """
-    servo, *_ = find_servo(corner, folder, bias_block)
-    return [f".ic v({dtc}.servo)={servo:.6f}", receiver_ic(refbuf, corner.vdd)]

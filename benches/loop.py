@@ -658,51 +658,9 @@ def input_delay(raw, vdd, edge):
     return float(driven[0] - source[0])
 
 
-def dtc_lsb(corner, codes=(0, 512)):
-    """Delay per code of the transistor reference path, end to end over the codes a period uses."""
-    delays = []
-    for code in codes:
-        deck = corner.dir / f"dtc_code{code}.sp"
-        bits = "\n".join(f"vcode_{i} code_{i} 0 {corner.vdd if code >> i & 1 else 0}" for i in range(10))
-        deck.write_text(f"""DTC gain at two codes
-.include {corner.header}
-.include {corner.netlist}
-.include {STDCELLS}
-vdd vdd 0 {corner.vdd}
-* Newton from the initial guess fails here at the slow corner, so the operating point starts from
-* gmin stepping.
-.option noopiter
-vsrc ref_src 0 pwl({reference_pwl(reference_edges(3), 3 * T_REF + 1e-9, corner.vdd)})
-rsrc ref_src ref_in {REF_IMPEDANCE}
-xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
-{bits}
-{chr(10).join(f"xbuf_{i} code_{i}_a code_{i} vdd 0 sg13g2_buf_2" for i in range(10))}
-xdtc ref_clk {" ".join(f"code_{i}_a" for i in reversed(range(10)))} ref_d ib_dtc vdd 0 dtc
-{reference_start(corner, "xdtc", "xrefbuf")}
-xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
-xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
-* bias outputs that this bench does not use, loaded by their diodes
-{chr(10).join(f"xload_{n} ib_{n} ib_{n} 0 0 sg13_lv_nmos w=2u l=1u" for n in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon"))}
-.control
-set num_threads=1
-tran 2p {3 * T_REF + 1e-9:.6g}
-meas tran tref when v(ref_in)={corner.vdd / 2} rise=3
-meas tran tdtc when v(ref_d)={corner.vdd / 2} rise=1 from=tref
-let delay_ps = (tdtc-tref)*1e12
-echo "delay_ps = $&delay_ps"
-.endc
-.end
-""")
-        text = ngspice(deck, corner.dir / f"dtc_code{code}.log")
-        delays.append(read_figures(text, ["delay_ps"])["delay_ps"] * 1e-12)
-    lsb = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
-    if not lsb > 0:
-        raise BenchError(f"DTC delay does not rise with the code: {delays}")
-    return lsb, delays[0]
-
-
 def reference_lsb(corner, step, codes=(0, 512)):
-    """dtc_lsb in one deck at the loop's own time step, each code a transient of its own."""
+    """Delay per code of the transistor reference path, end to end between two codes, in one deck at
+    the loop's own time step, each code a transient of its own."""
     vdd = corner.vdd
     t_stop = 3 * T_REF + 1e-9
     runs = []

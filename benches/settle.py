@@ -35,9 +35,6 @@ FREE_STOP = 52e-9
 # runs (some 40 mV of vtune), which serves to choose the band, at a sixth of the cost.
 BAND_WINDOW = (4e-9, loop.FIRST_EDGE + loop.T_REF - 0.1e-9)
 BAND_STOP = BAND_WINDOW[1] + 0.5e-9
-CONTROL_START = ".control\n"
-CONTROL_LINE = "set num_threads=1\n"
-TRTOL = 7
 FIT_SPAN = 0.04             # least and most vtune between the channel's and the second fit point
 MIRROR_SPAN = 0.2
 BAND_TRIES = 4
@@ -159,21 +156,13 @@ def start_file(corner, states):
 
 
 def settle_deck(corner, path, **settings):
-    """The loop deck, with the truncation tolerance of the transistor-only decks and KLU.
+    """The loop deck with the truncation tolerance of the transistor-only decks and KLU.
 
-    ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, here only the logic and
-    its bridges. Set it back, because at 1 the transistors cut the step below its maximum on a
-    third of the points at typical and on more than half at fast. KLU gives the same points as
-    Sparse 1.3 on this deck in about 15 % less time.
+    At the trtol of 1 that ngspice takes with XSPICE devices, the transistors cut the step below its
+    maximum on a third of the points at typical and on more than half at fast. KLU gives the same
+    points as Sparse 1.3 on this deck in about 15 % less time.
     """
-    raw = loop.loop_deck(corner, path, **settings)
-    text = path.read_text()
-    for line in (CONTROL_LINE, CONTROL_START):
-        if text.count(line) != 1:
-            raise loop.BenchError(f"{path.name} has no single {line.strip()!r} line")
-    text = text.replace(CONTROL_START, ".option klu\n" + CONTROL_START)
-    path.write_text(text.replace(CONTROL_LINE, CONTROL_LINE + f"set xtrtol={TRTOL}\n"))
-    return raw
+    return loop.loop_deck(corner, path, transistor_tolerance=True, **settings)
 
 
 # phase alignment

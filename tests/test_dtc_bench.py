@@ -218,7 +218,7 @@ def test_reference_starts_low_and_rises_at_the_first_edge():
     times, levels = points[0::2], points[1::2]
     assert levels[0] == 0
     rising = [t for t, t_next, v, v_next in zip(times, times[1:], levels, levels[1:]) if v == 0 and v_next == 1.2]
-    midpoints = [t + servo.REF_EDGE / 0.8 / 2 for t in rising]
+    midpoints = [t + servo.loop.REF_EDGE / 0.8 / 2 for t in rising]
     assert midpoints[0] == pytest.approx(servo.FIRST_EDGE)
     assert midpoints[1] - midpoints[0] == pytest.approx(servo.T_REF)
 

@@ -335,20 +335,16 @@ def test_start_file_holds_the_mean_of_the_free_runs(tmp_path):
         settle.start_file(Folder(tmp_path), [first, State({nodes[0]: 0.5})])
 
 
-def test_settle_deck_sets_the_truncation_tolerance_once(tmp_path, monkeypatch):
+def test_settle_deck_asks_for_the_transistor_tolerance(tmp_path, monkeypatch):
+    asked = {}
+
     def fake_deck(corner, path, **settings):
-        path.write_text(settings["text"])
+        asked.update(settings)
         return path.with_suffix(".raw")
 
     monkeypatch.setattr(loop, "loop_deck", fake_deck)
-    deck = tmp_path / "loop.sp"
-    raw = settle.settle_deck(None, deck, text="x\n.control\nset num_threads=1\ntran 8p 1n\n.endc\n")
-    assert raw == tmp_path / "loop.raw"
-    assert deck.read_text() == "x\n.option klu\n.control\nset num_threads=1\nset xtrtol=7\ntran 8p 1n\n.endc\n"
-    with pytest.raises(loop.BenchError, match="no single 'set num_threads=1'"):
-        settle.settle_deck(None, deck, text="x\n.control\ntran 8p 1n\n.endc\n")
-    with pytest.raises(loop.BenchError, match="no single '.control'"):
-        settle.settle_deck(None, deck, text="x\nset num_threads=1\ntran 8p 1n\n")
+    assert settle.settle_deck(None, tmp_path / "loop.sp", step=12e-12) == tmp_path / "loop.raw"
+    assert asked == {"transistor_tolerance": True, "step": 12e-12}
 
 
 def test_free_runs_step_the_band_on_short_runs_and_fit_at_the_last(monkeypatch):
