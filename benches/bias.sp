@@ -9,7 +9,7 @@ ven en_src 0 dc {vdd} pwl(0 0 1u {vdd} 5u {vdd} 5.0001u 0 8u 0 8.0001u {vdd})
 ren en_src en 1k
 cen en 0 5f
 
-xbias en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
+xbias en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias
 
 * receiving diodes, one per block, behind zero-volt ammeters
 vmdtc ib_dtc ld_dtc 0
@@ -26,6 +26,7 @@ vmmmd ib_mmd ld_mmd 0
 xlmmd ld_mmd ld_mmd 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vmcp ib_cp ld_cp 0
 xlcp ld_cp ld_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlrr ib_refreg ib_refreg 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vmvtm ib_vtmon ld_vtm 0
 xlvtm ld_vtm ld_vtm 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

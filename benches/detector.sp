@@ -57,7 +57,7 @@ vdd_g vdd_g 0 {vdd}
 vdd_k vdd_k 0 {vdd}
 
 * detector
-xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_p 0 pulser
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_p vdd_p 0 pulser
 xsampler tank_ps tank_ns hold hold_b vs_p vs_n vdd_s 0 sampler
 xgm vs_p vs_n pulse pulse_b en trim_1 trim_0 vtune_gm ib_gm vdd_g 0 gm
 xslicer vs_p vs_n slk 0 0 0 0 0 0 sign vdd_k 0 slicer

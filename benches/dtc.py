@@ -79,13 +79,15 @@ vdd_bench vdd_bench 0 {vdd}
 * bias currents from the bias block
 iib vdd_bench ib 20u
 iib_pulser vdd_bench ib_pulser 20u
+iib_refreg vdd_bench ib_refreg 20u
 
 * code bits through kit buffers
 {code_sources(vdd)}
 
 * circuit under test, servo started at its settled level
-xrefbuf ref_in ref_clk ref_clk_n vdd_dut 0 refbuf
-xdtc ref_clk {" ".join(f"code_{bit}" for bit in reversed(range(BITS)))} ref_d ib vdd_dut 0 dtc
+xrefreg ib_refreg vdd_ref vdd_dut 0 refreg
+xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd_dut 0 refbuf
+xdtc ref_clk {" ".join(f"code_{bit}" for bit in reversed(range(BITS)))} ref_d ib vdd_ref vdd_dut 0 dtc
 .ic v(xdtc.servo)={servo:.6f}
 
 * receiver loads, the logic's clock inputs and wire
@@ -96,7 +98,7 @@ cin_ref_clk_n ref_clk_n 0 5f
 * the DTC's loads: pulser, the PFD's clock flip-flop and wire
 cw_ref_d ref_d 0 5f
 xpfd_clock up up_n ref_d vdd_dut vdd_dut vdd_dut 0 sg13g2_dfrbp_1
-xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_dut 0 pulser
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd_dut 0 pulser
 cw_hold hold 0 3f
 cw_hold_b hold_b 0 3f
 """

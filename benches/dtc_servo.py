@@ -48,11 +48,11 @@ def deck_text(corner, servo, bias_block, code=0):
     vdd = corner.vdd
     codes = "\n".join(f"vcode_{bit} code_{bit} 0 {vdd * (code >> bit & 1)}" for bit in range(BITS))
     if bias_block:
-        bias = ("xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias\n"
+        bias = ("xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias\n"
                 + "\n".join(f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u"
                             for name in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon")))
     else:
-        bias = "iib_dtc vdd ib_dtc 20u\niib_pulser vdd ib_pulser 20u"
+        bias = "iib_dtc vdd ib_dtc 20u\niib_pulser vdd ib_pulser 20u\niib_refreg vdd ib_refreg 20u"
     stop = FIRST_EDGE + T_REF + 0.3e-9
     return f"""DTC servo start point
 .include {corner.header}
@@ -66,17 +66,18 @@ vdd vdd 0 {vdd}
 * reference through its source impedance
 vsrc ref_src 0 pwl({reference_pwl(vdd, 3)})
 rsrc ref_src ref_in {REF_IMPEDANCE}
-xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
+xrefreg ib_refreg vdd_ref vdd 0 refreg
+xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd 0 refbuf
 cw_ref_clk ref_clk 0 5f
 cin_ref_clk ref_clk 0 5f
 cin_ref_clk_n ref_clk_n 0 5f
 
 * DTC at a fixed code and its loads
 {codes}
-xdtc ref_clk {" ".join(f"code_{bit}" for bit in reversed(range(BITS)))} ref_d ib_dtc vdd 0 dtc
+xdtc ref_clk {" ".join(f"code_{bit}" for bit in reversed(range(BITS)))} ref_d ib_dtc vdd_ref vdd 0 dtc
 cw_ref_d ref_d 0 5f
 xpfd_clock up up_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
-xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd 0 pulser
 cw_hold hold 0 3f
 cw_hold_b hold_b 0 3f
 {bias}

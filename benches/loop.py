@@ -156,7 +156,7 @@ PLL_TOP = ROOT / "blocks/pll.spice"
 # Blocks of the pll top level kept in the free-running deck: the oscillator, its buffer and the
 # sampler, which load the tank, and the bias. The divider gives way to its input network and the
 # pulser to its hold drivers, because together with the Gm and slicer they would triple the cost.
-FREE_KEEP = {"xbuf_bias_en", "xbias", "xsampler", "xlpf", "xvco", "xoutbuf"} | {f"xbuf_band_{i}" for i in range(5)}
+FREE_KEEP = {"xbuf_bias_en", "xbias", "xrefreg", "xsampler", "xlpf", "xvco", "xoutbuf"} | {f"xbuf_band_{i}" for i in range(5)}
 FREE_WIRES = {"coil_p", "coil_n", "vtune", "vs_p", "vs_n", "hold", "hold_b", "div_p", "div_n"}
 # with the detector on transistors, driven from ref_d
 DETECTOR_KEEP = ({"xpulser", "xgm", "xslicer", "xbuf_gm_en", "xbuf_trim_1", "xbuf_trim_0"}
@@ -502,7 +502,8 @@ vdd vdd 0 {vdd}
 * reference through its source impedance
 vsrc ref_src 0 pwl({reference_pwl(edges, t_stop, vdd)})
 rsrc ref_src ref_in {REF_IMPEDANCE}
-xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
+xrefreg ib_refreg vdd_ref vdd 0 refreg
+xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd 0 refbuf
 cw_ref_clk ref_clk 0 5f
 cin_ref_clk ref_clk 0 {LOGIC_INPUT_LOAD:.3g}
 cin_ref_clk_n ref_clk_n 0 {LOGIC_INPUT_LOAD:.3g}
@@ -511,11 +512,11 @@ cin_ref_clk_n ref_clk_n 0 {LOGIC_INPUT_LOAD:.3g}
 {chr(10).join(sources)}
 
 * DTC and its loads
-xdtc ref_clk {" ".join(f"code_{bit}_a" for bit in reversed(range(DTC_BITS)))} ref_d ib_dtc vdd 0 dtc
+xdtc ref_clk {" ".join(f"code_{bit}_a" for bit in reversed(range(DTC_BITS)))} ref_d ib_dtc vdd_ref vdd 0 dtc
 {reference_start(corner, "xdtc", "xrefbuf")}
 cw_ref_d ref_d 0 5f
 xpfd_clock up up_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
-xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd 0 pulser
 cw_hold hold 0 3f
 cw_hold_b hold_b 0 3f
 cw_pulse pulse 0 2f
@@ -526,7 +527,7 @@ cw_vs_p vs_p 0 2f
 cw_vs_n vs_n 0 2f
 
 * bias, its unused outputs loaded by diodes
-xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
+xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias
 {chr(10).join(f"xload_{n} ib_{n} ib_{n} 0 0 sg13_lv_nmos w=2u l=1u" for n in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon"))}
 
 .control
@@ -684,13 +685,14 @@ vdd vdd 0 {vdd}
 .option noopiter
 vsrc ref_src 0 pwl({reference_pwl(reference_edges(3), t_stop, vdd)})
 rsrc ref_src ref_in {REF_IMPEDANCE}
-xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
+xrefreg ib_refreg vdd_ref vdd 0 refreg
+xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd 0 refbuf
 {chr(10).join(f"vcode_{i} code_{i} 0 0" for i in range(DTC_BITS))}
 {chr(10).join(f"xbuf_{i} code_{i}_a code_{i} vdd 0 sg13g2_buf_2" for i in range(DTC_BITS))}
-xdtc ref_clk {" ".join(f"code_{i}_a" for i in reversed(range(DTC_BITS)))} ref_d ib_dtc vdd 0 dtc
+xdtc ref_clk {" ".join(f"code_{i}_a" for i in reversed(range(DTC_BITS)))} ref_d ib_dtc vdd_ref vdd 0 dtc
 {reference_start(corner, "xdtc", "xrefbuf")}
-xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
-xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd 0 pulser
+xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias
 * bias outputs that this bench does not use, loaded by their diodes
 {chr(10).join(f"xload_{n} ib_{n} ib_{n} 0 0 sg13_lv_nmos w=2u l=1u" for n in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon"))}
 .control

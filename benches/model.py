@@ -330,9 +330,9 @@ def bias_currents(corner, common):
     """Currents of every bias output into its own diode load, from the bias block's operating point,
     and the pump, receiver, sampler and Gm noise, the pump's currents and the filter's admittance."""
     vdd = corner.vdd
-    outputs = ("dtc", "pulser", "gm", "vco", "outbuf", "mmd", "cp", "vtmon")
+    outputs = ("dtc", "pulser", "gm", "vco", "outbuf", "mmd", "cp", "vtmon", "refreg")
     loads = "\n".join(f"vsense_{n} ib_{n} ib_{n}_load 0\nxload_{n} ib_{n}_load ib_{n}_load 0 0 sg13_lv_nmos w=2u l=1u"
-                      for n in outputs if n not in ("gm", "cp"))
+                      for n in outputs if n not in ("gm", "cp", "refreg"))
     text = f"""Bias, pump, filter and detector noise at their operating points
 {includes(corner)}
 vdd vdd 0 {vdd}
@@ -340,7 +340,7 @@ vddd vddd 0 {vdd}
 .option noopiter
 
 * bias, the blocks' diode loads behind sense sources
-xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
+xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias
 {loads}
 
 * pump into a held vtune, inputs through kit buffers
@@ -359,7 +359,9 @@ vpump pump 0 0.6
 * receiver at its self-biased trip point, its source at the reference's mean
 vref ref_src 0 dc {vdd / 2} ac 1
 rref ref_src ref_in {loop.REF_IMPEDANCE}
-xrefbuf ref_in ref_clk ref_clk_n vdd 0 refbuf
+vsense_refreg ib_refreg ib_refreg_load 0
+xrefreg ib_refreg_load vdd_ref vdd 0 refreg
+xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd 0 refbuf
 cref_clk ref_clk 0 10f
 cref_clk_n ref_clk_n 0 {loop.LOGIC_INPUT_LOAD:.3g}
 
@@ -508,10 +510,13 @@ cpfd ref_d 0 3f ; PFD clock input estimate
 ipulser 0 ib_pulser {currents['bias_pulser']:.6e}
 igm 0 ib_gm {currents['bias_gm']:.6e}
 cwib_p ib_pulser 0 100f ; wire load
+irefreg 0 ib_refreg {currents['bias_refreg']:.6e}
+cwib_r ib_refreg 0 100f ; wire load
+xrefreg ib_refreg vdd_ref vdd 0 refreg
 cwib_g ib_gm 0 100f ; wire load
 
 * detector
-xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd 0 pulser
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd 0 pulser
 xsampler tank_p tank_n hold hold_b vs_p vs_n vdd 0 sampler
 xgm vs_p vs_n pulse pulse_b en trim_1 trim_0 vtune_gm ib_gm vdd 0 gm
 xslicer vs_p vs_n slk 0 0 0 0 0 0 sign vdd 0 slicer

@@ -5,7 +5,7 @@ Vtune monitor thresholds on slow vtune ramps, accept mode then tracking mode
 * supplies, the monitor on its own source for its current
 vsup vdd 0 dc {vdd}
 vsupm vddm 0 dc {vdd}
-xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd 0 bias
+xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias
 
 * other bias outputs into their diode loads
 xldtc ib_dtc ib_dtc 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -15,6 +15,7 @@ xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u p
 xlob ib_outbuf ib_outbuf 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xlmmd ib_mmd ib_mmd 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlrr ib_refreg ib_refreg 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * vtune from a slow driver through its resistance, behind an ammeter for the leakage
 vramp vt_src 0 dc 0.6 pwl(0 0.2 2u 0.2 42u 1.0 44u 1.0 84u 0.2 86u 0.1 126u 1.1 128u 1.1 168u 0.1)

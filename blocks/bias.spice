@@ -1,5 +1,5 @@
 * Bandgap-referenced and constant-gm bias currents
-.subckt bias en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd vss
+.subckt bias en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd vss
 
 * enable inverter
 xmenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -77,6 +77,8 @@ xmocp ncp vg vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ad=3.2p as=3.2p pd=19.2u ps=19
 xmccp ib_cp vcas ncp vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=9.6u ps=9.6u
 xmovtm nvtm vg vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ad=3.2p as=3.2p pd=19.2u ps=19.2u
 xmcvtm ib_vtmon vcas nvtm vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=9.6u ps=9.6u
+xmorr nrr vg vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ad=3.2p as=3.2p pd=19.2u ps=19.2u
+xmcrr ib_refreg vcas nrr vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=9.6u ps=9.6u
 xmogm ngm vgb vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ad=3.2p as=3.2p pd=19.2u ps=19.2u
 xmcgm ib_gm vcas ngm vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=9.6u ps=9.6u
 
@@ -94,4 +96,5 @@ cwob ib_outbuf vss 100f
 cwmmd ib_mmd vss 100f
 cwcp ib_cp vss 100f
 cwvtm ib_vtmon vss 100f
+cwrr ib_refreg vss 100f
 .ends bias

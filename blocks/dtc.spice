@@ -1,5 +1,5 @@
 * Constant-slope DTC with a servoed ramp current and a binary MIM load, 10 bits
-.subckt dtc ref_clk code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 ref_d ib vdd vss
+.subckt dtc ref_clk code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 ref_d ib vdd_ref vdd vss
 
 * bias
 xmn_diode ib ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 20 uA at about 0.57 V

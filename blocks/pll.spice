@@ -39,14 +39,15 @@ xbuf_slicer_trim_1 slicer_trim_1_a slicer_trim_1 vddd vss sg13g2_buf_2
 xbuf_slicer_trim_0 slicer_trim_0_a slicer_trim_0 vddd vss sg13g2_buf_2
 
 * bias
-xbias bias_en_a ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd vss bias
+xbias bias_en_a ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd vss bias
 
-* reference path
-xrefbuf ref_in ref_clk ref_clk_n vdd vss refbuf
-xdtc ref_clk code_9_a code_8_a code_7_a code_6_a code_5_a code_4_a code_3_a code_2_a code_1_a code_0_a ref_d ib_dtc vdd vss dtc
+* reference path on its quiet rail
+xrefreg ib_refreg vdd_ref vdd vss refreg
+xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd vss refbuf
+xdtc ref_clk code_9_a code_8_a code_7_a code_6_a code_5_a code_4_a code_3_a code_2_a code_1_a code_0_a ref_d ib_dtc vdd_ref vdd vss dtc
 
 * sub-sampling detector
-xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd vss pulser
+xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd vss pulser
 xsampler coil_p coil_n hold hold_b vs_p vs_n vdd vss sampler
 xgm vs_p vs_n pulse pulse_b gm_en_a trim_1_a trim_0_a vtune ib_gm vdd vss gm
 xslicer vs_p vs_n slk slicer_trim_5_a slicer_trim_4_a slicer_trim_3_a slicer_trim_2_a slicer_trim_1_a slicer_trim_0_a sign vdd vss slicer

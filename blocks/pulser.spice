@@ -1,5 +1,5 @@
 * Sample edge, slicer clock and bias-timed Gm pulse
-.subckt pulser ref_d hold hold_b pulse pulse_b slk ib vdd vss
+.subckt pulser ref_d hold hold_b pulse pulse_b slk ib vdd_ref vdd vss
 
 * ramp current
 xbd ib ib vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; diode of the V/R bias

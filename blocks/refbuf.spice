@@ -1,5 +1,5 @@
 * Reference receiver that compares its input with its own mean, and the clock drivers
-.subckt refbuf ref_in ref_clk ref_clk_n vdd vss
+.subckt refbuf ref_in ref_clk ref_clk_n vdd_ref vdd vss
 
 * input coupling, bias and mean
 * The pin is coupled onto a divider level near 0.6 vdd, where the NMOS pair keeps its tail in
