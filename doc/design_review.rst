@@ -287,3 +287,203 @@ on the pending list.
        print the free-running drift over the burst's length.
      - lock_typical and lock_corners (the burst prints drift_mhz, under
        0.1 MHz).
+
+Review of the logic, model and corners landing
+----------------------------------------------
+
+The landing that added the logic, the model, the refspur bench and every
+corner was read as a designer would read it (netlists, decks, parameter
+files and logs), with short runs of single blocks at one corner at a time
+and a synthesis of the logic mapped to the kit's slow library and timed by
+OpenSTA. A second reading of the changed plan by a reviewer who had no part
+in it gave findings 51 to 55. The rows that a finding names stay on the
+pending list until they are met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 33
+     - The DTC servo timed its replica over the reference's high phase, so
+       a 45/55 % source moved the full scale by about ±10 %.
+     - serious
+     - Time the replica over whole periods, rising edge to rising edge.
+     - The dtc bench at 40, 50 and 60 % duty (full_scale_error_pct,
+       gain_error_pct).
+   * - 34
+     - The servo's early and late pulses came from kit AND and NOR gates
+       into 0.5 µm switches, which swallow pulses of a few tens of
+       picoseconds, a dead zone of about ±1.8 % of gain.
+     - serious
+     - A reset-delay detector with an equal minimum pulse on both sides.
+     - The dtc bench closes the servo from +10 % and -10 % and prints
+       where it stops (servo_stop_high_pct, servo_stop_low_pct).
+   * - 35
+     - The replica's reset left 15 to 36 mV on it, about 3 % of gain that
+       moves with corner and temperature.
+     - serious
+     - A reset that empties the replica at every corner.
+     - The dtc bench's full-scale spread over corners and temperature
+       ends.
+   * - 36
+     - Every deck started the servo at its first cycle's level, from which
+       it climbed 0.5 mV an edge for seven edges and moved the delay by
+       about 10 ps (the settle sawtooth at fast, model_agreement 344 %,
+       the model's bowed DTC table).
+     - serious
+     - Start every deck at the level that 10 to 15 cycles at its own step
+       reach, print the drift per edge and fail a run above 0.05 mV an
+       edge, and fail a DTC table whose two code-0 edges differ by more
+       than 0.5 ps.
+     - servo_drift_mv printed by the dtc, settle, burst, refspur and model
+       benches; settle_corners, model_agreement, frac_spur.
+   * - 37
+     - The reference path's CMOS stages sat on raw VDD, so the sampling
+       instant moved by 1.1 to 1.2 ps/mV against a budget of 0.5.
+     - serious
+     - The receiver's stages, the DTC's start and output stages and the
+       pulser's sample path on a regulated rail (refreg) with local
+       decoupling, measured at the hold edge.
+     - The dtc bench's ps_per_mv_cmos and ps_per_mv_sine at hold, and
+       ripple_reference when the ripple bench comes.
+   * - 38
+     - The jitter estimate read the receiver's noise at its first inverter,
+       which sits at its own trip point at full gain (about 3 ps of the
+       3.13 ps), and left out the DTC ramp, its comparator and the pulser.
+     - serious
+     - Each stage's input-referred noise over its own slope, the ramp
+       current's noise over the ramp, the comparator's noise over the
+       ramp's slope and the pulser's sample path, each printed.
+     - jitter, with every source printed by the model bench and drawn in
+       the phase-noise figure.
+   * - 39
+     - The bandwidth formula carried a zero-order hold that the 0.85 ns Gm
+       pulse does not have (6.41 MHz against 5.91 MHz from the sampled
+       loop at 4900 MHz), and the detector's gain per radian came out 5 %
+       low at 4.92 GHz.
+     - serious
+     - Bandwidth and margin from the sampled loop's one-period map, the
+       detector slope scaled by f_vco over the tank's measurement
+       frequency.
+     - bandwidth_low, bandwidth_high, phase_margin, and a unit test against
+       a continuous second-order loop.
+   * - 40
+     - The loop gain was centred high (10.8 to 11.3 µA/rad, Kvco 122 to
+       189 MHz/V), not spread.
+     - serious
+     - Lower the detector's gain by design, keeping the Gm trim for the
+       corners.
+     - bandwidth_low and bandwidth_high at every corner.
+   * - 41
+     - At slow no band held every channel from -40 to 125 °C (hold margin
+       -435 mV), and the varactor gates sat on taps of VDD.
+     - serious
+     - Varactor biases from the bandgap and a tuning that holds the lock
+       on each side separately.
+     - temperature_hold at every corner; comes with the oscillator's
+       temperature work.
+   * - 42
+     - After a divider release in tracking the PFD paired each DTC edge
+       with the divider edge a period later, so a slip was never reported.
+     - serious
+     - Hold the PFD in reset with the divider and let it go after the
+       releasing DTC edge.
+     - The logic bench's cycle_slip cases in both directions at three
+       corners' parameters; comes with the divider release.
+   * - 43
+     - The divider's reset was tied low in the top level and released
+       asynchronously in the block, so its first period was off at some
+       phases.
+     - serious
+     - Release retimed by a kit flip-flop on the DTC edge and a two-latch
+       synchroniser on the divider's input clock.
+     - divider_counts at eight release phases; comes with the divider
+       release.
+   * - 44
+     - The logic missed 156.25 MHz at slow by 2.8 to 8 ns.
+     - serious
+     - Register the flags on the falling edge and split the arithmetic
+       over edges.
+     - flow_setup; comes with the flow.
+   * - 45
+     - The slicer's threshold stood 1.5, 3.7 and 3.7 ps from e0, which
+       needs 31, 78 and 80 steps of a 31-step trim.
+     - serious
+     - Bisect the threshold to 0.2 ps, and make the slicer and the Gm agree
+       by design within the trim's range.
+     - The model bench's slicer threshold against e0 at every corner, and
+       the logic bench at three corners' parameters.
+   * - 46
+     - Outputs of the logic were decoded from the state register and could
+       glitch.
+     - serious
+     - Register every output.
+     - logic_reset and logic_bench; comes with the logic's timing work.
+   * - 47
+     - pll_ctrl was not in the loop decks.
+     - minor
+     - Co-simulate pll_ctrl, started in tracking.
+     - The settle and burst decks; comes with the logic's timing work.
+   * - 48
+     - The burst's e0 came from a deck with stand-ins for the reference
+       path, and its power did not count pll_ctrl.
+     - serious
+     - e0 on the loop deck itself, and a stated estimate of the logic's
+       power until the flow reports it.
+     - lock_typical, lock_corners, power.
+   * - 49
+     - model_agreement counted a disturbance common to both sides against
+       the model.
+     - serious
+     - A second burst from the same start without the step, and the model
+       compared with the difference.
+     - model_agreement.
+   * - 50
+     - The PFD's windows were bare gate delays, 0.33 to 0.67 T_vco against
+       ±0.4 T.
+     - serious
+     - Windows from a delay that tracks the oscillator period or the bias.
+     - The pfd_cp bench's window widths at every corner; comes with the
+       divider release.
+   * - 51
+     - Re-releasing the divider on every drift past ±0.4 T never settles,
+       because a release moves the edge only by whole periods.
+     - serious
+     - One release after hand-over with a one-period step if needed, and
+       in tracking one count of mod ∓ 1 when the edge passes ±0.75 T.
+     - The logic bench's divider-delay ramp in both directions; comes with
+       the divider release.
+   * - 52
+     - On 4687 and 4688 MHz a DTC gain error ε leaves ε·F/N of frequency
+       between the wraps (1 % is 1.07 ppm), and the band search takes
+       18 µs, not 14.
+     - serious
+     - Reset gain within ±0.5 % at every corner, temperature end, supply
+       end and duty; cold start budget 27 µs, 35 µs with one retry.
+     - The dtc bench's gain_error_pct, and cold_start at every corner.
+   * - 53
+     - The temperature-hold rule summed over the whole window, so a band
+       that flattens above 0.7 V passed while a lock at 0.70 V could not
+       follow the drift.
+     - serious
+     - The rule on each side separately, from the highest and lowest lock
+       points the search can leave.
+     - temperature_hold; comes with the oscillator's temperature work.
+   * - 54
+     - The verification table's caps added to about 240 CPU minutes with
+       the new checks.
+     - serious
+     - Price every item and cut the loop benches until the whole is at
+       most 200.
+     - The cost table in the verification document, and the CPU minutes
+       that CI prints.
+   * - 55
+     - The centre of the loop at ×0.85 rested on arithmetic.
+     - minor
+     - Show the centre in the bandwidth rows at every corner.
+     - bandwidth_low and bandwidth_high.
