@@ -13,7 +13,7 @@ xbp pb ib vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68
 xbpd pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * input pair
-* The held samples sit near 0.37 V, the tank's common mode at its crossing less the switches'
+* The held samples sit near 0.45 V in lock, the tank's common mode at its crossing less the switches'
 * charge, so the pair is PMOS. The split tails with the resistor between the sources set gm near 2/R.
 xm1 d_p vs_p src_p vdd sg13_lv_pmos w={pair_w} l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 xm2 d_n vs_n src_n vdd sg13_lv_pmos w={pair_w} l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u

@@ -5,7 +5,7 @@
 xck slk_b slk vdd vss sg13g2_inv_2
 
 * integrating stage
-* The held samples sit near 0.37 V, where an NMOS pair barely conducts, so the pair is PMOS.
+* The held samples sit near 0.45 V in lock, where an NMOS pair barely conducts, so the pair is PMOS.
 xtail tail slk_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=7.0u
 xinp di_p vs_p tail vdd sg13_lv_pmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1.6 um2 for about 4 mV sigma, narrow for less kickback onto the 20 fF samples
 xinn di_n vs_n tail vdd sg13_lv_pmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
