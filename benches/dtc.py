@@ -1,5 +1,6 @@
 """DTC transfer bench: receiver, servoed DTC and its pulser load on transistors."""
 
+import math
 import os
 import re
 import subprocess
@@ -23,6 +24,15 @@ COUPLING_SIDE = "80u"        # about 10 pF of MIM between the sine source and th
 CODE_SPACING = 128
 SHAPE_TOLERANCE = 0.01      # settled against first-edge range, above which the single edges do not give the shape
 STDCELLS = dtc_servo.STDCELLS
+RUN = dtc_servo.RUN
+RESET_GAIN = 3304           # G0 of the logic, four times the one-period code at typical
+DUTIES = (0.4, 0.5, 0.6)
+ZERO_EDGES = 4              # settled edges at code 0, both phases of the period select twice
+ZERO_SPREAD_PS = 0.5        # code-0 edges of one table that differ by more fail it
+CLOSE_OFF = 0.10            # gain error that each close starts from
+CLOSE_RUNS = 6
+CLOSE_STEP = 40e-12
+ZERO_RAW = "dtc_zero.raw"
 
 # running totals of CPU time, time points and iterations after every tran
 USAGE = "rusage trantime tranpoints traniter"
@@ -49,32 +59,34 @@ def set_code(code, vdd):
     return [f"alter vcode_{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(BITS)]
 
 
-def reference(kind, vdd):
+def reference(kind, vdd, state, duty=0.5):
     """CMOS square starting low through 50 ohm, or a 0.4 V peak-to-peak sine through 50 ohm and a MIM.
 
-    The sine starts at its trough with the pin held there by an .ic, so the receiver's mean starts
-    at the divider's level and the first rising crossing lies at FIRST_EDGE.
+    The square's receiver starts where the settling run left it. The sine starts at its trough with
+    the pin held there by an .ic, so the receiver's mean starts at the divider's level and the first
+    rising crossing lies at FIRST_EDGE.
     """
+    servo = dtc_servo.state_ic("xdtc", "xrefbuf", state, vdd).split("\n")
     if kind == "cmos":
-        return (f"vsrc ref_source 0 pwl({dtc_servo.reference_pwl(vdd, 2)})\n"
-                f"rsrc ref_source ref_in {dtc_servo.REF_IMPEDANCE}\n"
-                + dtc_servo.receiver_ic("xrefbuf", vdd))
+        return (f"vsrc ref_source 0 pwl({dtc_servo.reference_pwl(vdd, 4, duty)})\n"
+                f"rsrc ref_source ref_in {dtc_servo.REF_IMPEDANCE}\n" + "\n".join(servo))
     start = FIRST_EDGE - T_REF / 4
     return (f"vsrc ref_source 0 sin(0 {SINE_AMPLITUDE} {1 / T_REF:.6g} {start:.6g} 0 -90)\n"
             f"rsrc ref_source ref_coupled {dtc_servo.REF_IMPEDANCE}\n"
             f"xcap_coupling ref_coupled ref_in cap_cmim w={COUPLING_SIDE} l={COUPLING_SIDE}\n"
             f".ic v(ref_in)={dtc_servo.COMMON_SHARE * vdd - SINE_AMPLITUDE:.6f}\n"
+            + "\n".join(servo[:2]) + "\n"
             + dtc_servo.receiver_ic("xrefbuf", vdd, 2 * SINE_AMPLITUDE))
 
 
-def circuit(kind, vdd, servo):
+def circuit(kind, vdd, state, duty=0.5):
     return f"""
 * supplies
 vdd_dut vdd_dut 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 
 * reference
-{reference(kind, vdd)}
+{reference(kind, vdd, state, duty)}
 
 * bias currents from the bias block
 iib vdd_bench ib 20u
@@ -84,11 +96,10 @@ iib_refreg vdd_bench ib_refreg 20u
 * code bits through kit buffers
 {code_sources(vdd)}
 
-* circuit under test, servo started at its settled level
+* circuit under test, servo and receiver started where the settling run left them
 xrefreg ib_refreg vdd_ref vdd_dut 0 refreg
 xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd_dut 0 refbuf
 xdtc ref_clk {" ".join(f"code_{bit}" for bit in reversed(range(BITS)))} ref_d ib vdd_ref vdd_dut 0 dtc
-.ic v(xdtc.servo)={servo:.6f}
 
 * receiver loads, the logic's clock inputs and wire
 cw_ref_clk ref_clk 0 5f
@@ -105,9 +116,9 @@ cw_hold_b hold_b 0 3f
 
 
 def edge_measure(name, vdd, td, kind="cmos", source_vdd=None):
-    """ref_d's rising edge against the source's own crossing, which no supply step moves."""
+    """The hold edge that the sampler sees against the source's own crossing, which no supply step moves."""
     level = 0 if kind == "sine" else (source_vdd or vdd) / 2
-    return (f"meas tran {name} when v(ref_d)={vdd / 2:.6g} rise=1 td={td:.6g}\n"
+    return (f"meas tran {name} when v(hold)={vdd / 2:.6g} rise=1 td={td:.6g}\n"
             f"meas tran {name}_ref when v(ref_source)={level:.6g} rise=1 td={td - 0.5e-9:.6g}")
 
 
@@ -155,19 +166,28 @@ def transfer_control(codes, vdd):
     lines += supply_steps(vdd, "cmos", ["period_code", "0"], "$period_stop")
 
     # settled cycles at both ends
-    # Two cycles check that ref_d returns low each cycle and that the single-edge delay is the
-    # settled one, and give the supply current over the second cycle.
-    start = FIRST_EDGE + T_REF
-    for code in (0, FULL_SCALE):
+    # Running cycles check that the single-edge delay is the settled one, that both phases of the
+    # period select give one delay, that ref_d returns low each cycle and that the servo stays
+    # still, and give the supply current over the second cycle.
+    for code, count in ((0, ZERO_EDGES), (FULL_SCALE, 2)):
         lines += set_code(code, vdd)
-        lines.append(f"tran 1p {start + T_REF - 0.2e-9:.6g} 0 {MAX_STEP_PS}p")
+        lines.append(f"tran 1p {FIRST_EDGE + (count - 1) * T_REF + T_REF / 2:.6g} 0 {MAX_STEP_PS}p")
         lines.append(USAGE)
-        lines.append(edge_measure("settled", vdd, start - 0.3e-9))
-        lines.append("let settled_delay = settled - settled_ref")
+        if code == 0:
+            lines.append(f"write {ZERO_RAW} v(xdtc.servo)")
+        for edge in range(1, count):
+            start = FIRST_EDGE + edge * T_REF
+            lines.append(edge_measure("settled", vdd, start - 0.3e-9))
+            lines.append("let settled_delay = settled - settled_ref")
+            lines.append(f'echo "edge {code} {edge} $&settled_delay"')
+        start = FIRST_EDGE + T_REF
         lines.append(f"meas tran low_{code} min v(ref_d) from={start - 0.6e-9:.6g} to={start - 0.2e-9:.6g}")
         lines.append(f"meas tran high_{code} max v(ref_d) from={start + 0.5e-9 + (0.3e-9 if code else 0):.6g} to={start + T_REF / 2 - 0.2e-9:.6g}")
         lines.append(f"meas tran supply_{code} avg i(vdd_dut) from={start - 0.2e-9:.6g} to={start + T_REF - 0.2e-9:.6g}")
-        lines.append(f'echo "settled {code} $&settled_delay $&low_{code} $&high_{code} $&supply_{code}"')
+        lines.append(f'echo "settled {code} $&low_{code} $&high_{code} $&supply_{code}"')
+
+    # replica trip at the supply steps
+    lines += trip_runs(vdd, 0.5, (vdd - SUPPLY_STEP, vdd + SUPPLY_STEP, vdd))
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -194,6 +214,28 @@ def supply_steps(vdd, kind, code_names, stop):
     return lines
 
 
+def trip_runs(vdd, duty, supplies):
+    """The replica's trip against the edge that ends its run, with the servo held, at each supply."""
+    lines = []
+    stop = FIRST_EDGE + 1.5 * RUN
+    for supply in supplies:
+        lines.append(f"alter vdd_dut dc={supply:.4f}")
+        lines.append(f"tran 1p {stop:.6g} 0 {MAX_STEP_PS}p")
+        lines.append(USAGE)
+        lines.append(f"meas tran trip when v(xdtc.trip)={supply / 2:.6g} rise=1 td={FIRST_EDGE + 1e-9:.6g}")
+        lines.append(f"meas tran end when v(xdtc.period_end)={supply / 2:.6g} rise=1 td={FIRST_EDGE + 1e-9:.6g}")
+        lines.append("let trip_error = trip - end")
+        lines.append(f'echo "trip {100 * duty:.0f} {1e3 * (supply - vdd):+.0f} $&trip_error"')
+    return lines
+
+
+def duty_control(vdd, duty):
+    lines = [".control", "set num_threads=1", "set noaskquit", "option method=trap reltol=1e-4 noopiter"]
+    lines += trip_runs(vdd, duty, (vdd,))
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines)
+
+
 def sine_control(vdd, period_code, delay_period_s):
     lines = [".control", "set num_threads=1", "set noaskquit", "option method=trap reltol=1e-4 noopiter"]
     stop = FIRST_EDGE + delay_period_s + 0.6e-9
@@ -202,13 +244,13 @@ def sine_control(vdd, period_code, delay_period_s):
     return "\n".join(lines)
 
 
-def write_deck(path, corner, kind, servo, control):
+def write_deck(path, corner, kind, state, control, duty=0.5):
     path.write_text("\n".join([
         f"DTC delay against code, refbuf and dtc on transistors, {kind} reference",
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {STDCELLS}",
-        circuit(kind, corner.vdd, servo),
+        circuit(kind, corner.vdd, state, duty),
         control,
     ]) + "\n")
     return path
@@ -225,24 +267,56 @@ def check_log(log):
 
 
 def read_results(log, codes):
+    """Single-edge delays, the one-period code, the settled edges and the settled cycles' levels."""
     check_log(log)
     delays = {}
     for match in re.finditer(rf"^result (\d+) {NUMBER}\s*$", log, re.M):
-        delays[int(match.group(1))] = float(match.group(2)) * 1e12
+        delays[int(match.group(1))] = finite(match.group(2), f"delay at code {match.group(1)}") * 1e12
     missing = [code for code in codes if code not in delays]
     if missing:
         raise RuntimeError(f"no delay measured at codes {missing[:8]}")
     period = re.search(rf"^period {NUMBER} {NUMBER}\s*$", log, re.M)
     if not period:
         raise RuntimeError("no delay measured at the code of one oscillator period")
-    period_code = round(float(period.group(1)))
-    delays[period_code] = float(period.group(2)) * 1e12
+    period_code = round(finite(period.group(1), "one-period code"))
+    delays[period_code] = finite(period.group(2), "one-period delay") * 1e12
+    edges = {}
+    for match in re.finditer(rf"^edge (\d+) (\d+) {NUMBER}\s*$", log, re.M):
+        edges.setdefault(int(match.group(1)), {})[int(match.group(2))] = finite(match.group(3), "settled delay") * 1e12
+    if set(edges.get(0, {})) != set(range(1, ZERO_EDGES)) or set(edges.get(FULL_SCALE, {})) != {1}:
+        raise RuntimeError("settled edges at the end codes are missing")
     settled = {}
-    for match in re.finditer(rf"^settled (\d+) {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$", log, re.M):
-        settled[int(match.group(1))] = [float(value) for value in match.groups()[1:]]
+    for match in re.finditer(rf"^settled (\d+) {NUMBER} {NUMBER} {NUMBER}\s*$", log, re.M):
+        settled[int(match.group(1))] = [finite(value, "settled level") for value in match.groups()[1:]]
     if set(settled) != {0, FULL_SCALE}:
         raise RuntimeError("settled runs at the end codes are missing")
-    return delays, period_code, settled
+    return delays, period_code, edges, settled
+
+
+def finite(text, name):
+    value = float(text)
+    if not math.isfinite(value):
+        raise RuntimeError(f"the {name} is not a number")
+    return value
+
+
+def read_trips(log):
+    """Replica trip error in s against the edge that ends its run, by duty in % and supply offset in mV."""
+    check_log(log)
+    trips = {}
+    for match in re.finditer(rf"^trip (\d+) ([-+]\d+) {NUMBER}\s*$", log, re.M):
+        trips[(int(match.group(1)), int(match.group(2)))] = finite(match.group(3), "replica trip error")
+    if not trips:
+        raise RuntimeError("no replica trip measured")
+    return trips
+
+
+def zero_spread(edges):
+    """Largest difference between the settled code-0 edges, in ps."""
+    values = list(edges[0].values())
+    if len(values) < 2:
+        raise ValueError("fewer than two settled code-0 edges")
+    return max(values) - min(values)
 
 
 def read_supply(log, kind):
@@ -301,14 +375,14 @@ def transfer_figures(delays, period_code):
     }, inl
 
 
-def settled_figures(figures, settled, delays):
+def settled_figures(figures, edges, delays):
     """Range on the second cycle, checked against the single edges that give the transfer's shape.
 
     The first edge after the operating point runs 0.5 to 4 ps off the second at every code, because
     the receiver's tail gate and the DTC's bias nodes settle over a cycle.
     """
     first_edge_range = figures["range_ps"]
-    settled_range = (settled[FULL_SCALE][0] - settled[0][0]) * 1e12
+    settled_range = edges[FULL_SCALE][1] - edges[0][1]
     if abs(settled_range - first_edge_range) > SHAPE_TOLERANCE * abs(settled_range):
         raise ValueError(f"the settled range {settled_range:.3f} ps differs from the first-edge range "
                          f"{first_edge_range:.3f} ps by more than {100 * SHAPE_TOLERANCE:.0f} %")
@@ -316,8 +390,110 @@ def settled_figures(figures, settled, delays):
         "first_edge_range_ps": first_edge_range,
         "range_ps": settled_range,
         "range_error_pct": 100 * (settled_range - DESIGN_RANGE_PS) / DESIGN_RANGE_PS,
-        "first_edge_offset_ps": settled[0][0] * 1e12 - delays[0],
+        "first_edge_offset_ps": edges[0][1] - delays[0],
     }
+
+
+def spread_figures(range_ps, period_lsb_ps, trips, supply_lsb):
+    """Full scale against its design value and the one-period code against the reset gain, over
+    duty and supply, with the servo settled at each.
+
+    Held at its level, the servo sees a replica trip that moves by the trip error's shift, and it
+    then moves the ramp current, and so the full scale, by that shift's share of the run. A duty and
+    a supply offset add their shifts. supply_lsb maps each supply offset in mV to the delay per code
+    at the held level against the nominal one.
+    """
+    nominal = trips.get((50, 0))
+    if nominal is None:
+        raise ValueError("no replica trip at 50 % duty and the nominal supply")
+    duties = sorted({duty for duty, offset in trips if offset == 0})
+    offsets = sorted({offset for duty, offset in trips if duty == 50})
+    if set(duties) != {round(100 * duty) for duty in DUTIES} or set(offsets) != {-10, 0, 10}:
+        raise ValueError(f"replica trips at duties {duties} and supply offsets {offsets} do not cover the bench's")
+    if set(supply_lsb) != set(offsets):
+        raise ValueError("the held delay per code is missing at a supply offset")
+    errors, gains = {}, {}
+    for duty in duties:
+        for offset in offsets:
+            shift = trips[(duty, 0)] + trips[(50, offset)] - 2 * nominal
+            scale = supply_lsb[offset] * (1 - shift / RUN)
+            errors[(duty, offset)] = 100 * (range_ps * scale / DESIGN_RANGE_PS - 1)
+            gains[(duty, offset)] = 100 * (4 * OSCILLATOR_PERIOD_PS / (period_lsb_ps * scale) / RESET_GAIN - 1)
+    return {"full_scale_error_pct": worst_signed(errors.values()), "gain_error_pct": worst_signed(gains.values())}, errors
+
+
+def worst_signed(values):
+    values = list(values)
+    if not values:
+        raise ValueError("no values to take the worst of")
+    return max(values, key=abs)
+
+
+def held_lsb(log, period_code):
+    """Delay per code over one period at each supply offset with the servo held, against nominal."""
+    check_log(log)
+    found = {}
+    for match in re.finditer(rf"^supply cmos {NUMBER} (low|high|nominal) {NUMBER}\s*$", log, re.M):
+        found.setdefault(round(float(match.group(1))), {})[match.group(2)] = finite(match.group(3), "supply-step delay")
+    if set(found) != {0, period_code} or any(set(edges) != {"low", "high", "nominal"} for edges in found.values()):
+        raise RuntimeError("supply steps at code 0 and at the one-period code are incomplete")
+    lsb = {label: found[period_code][label] - found[0][label] for label in ("low", "high", "nominal")}
+    if not lsb["nominal"] > 0:
+        raise RuntimeError("the one-period code's delay is not above code 0's at the nominal supply")
+    return {-10: lsb["low"] / lsb["nominal"], 10: lsb["high"] / lsb["nominal"], 0: 1.0}
+
+
+# servo closes
+
+def close_start(points, off):
+    """The servo level at which the DTC's gain is off by the share off, from the search's last two runs.
+
+    On the linearised scale the trip error is straight in the servo level, and a gain off by a
+    share lengthens the replica's run by that share.
+    """
+    (s0, e0, _), (s1, e1, _) = points[-2], points[-1]
+    y0, y1 = dtc_servo.linearised(e0), dtc_servo.linearised(e1)
+    if y1 == y0:
+        raise ValueError("the search's last two runs give no slope to start the closes from")
+    target = dtc_servo.linearised(RUN * off)
+    return s1 + (target - y1) * (s1 - s0) / (y1 - y0)
+
+
+def close_deck(corner, path, servo, raw):
+    cycles = 2 * CLOSE_RUNS
+    path.write_text(dtc_servo.reference_path(corner, servo, False, cycles) + f"""
+.control
+set num_threads=1
+option method=trap reltol=1e-4
+save v(xdtc.servo)
+tran 1p {FIRST_EDGE + cycles * T_REF:.6g} 0 {CLOSE_STEP:.3g}
+write {raw} v(xdtc.servo)
+rusage all
+.endc
+.end
+""")
+    return [FIRST_EDGE + 2 * k * T_REF for k in range(CLOSE_RUNS + 1)]
+
+
+def close_stop(time, servo, starts, settled, slope):
+    """Gain error in % of the settled level where the servo stands before the last run's start.
+
+    slope is the trip error's change in s per V of the servo at the settled level, and a trip error
+    is that share of the run in gain.
+    """
+    import numpy
+
+    time = numpy.asarray(time, dtype=float)
+    servo = numpy.asarray(servo, dtype=float)
+    if time.size < 2 or time.shape != servo.shape or not numpy.all(numpy.isfinite(servo)):
+        raise ValueError("the close's servo waveform is missing or not a number")
+    instant = starts[-1] - dtc_servo.SAMPLE_LEAD
+    if not time[0] <= instant <= time[-1]:
+        raise ValueError(f"the close's waveform ends before {instant * 1e9:.3f} ns")
+    if not slope < 0:
+        raise ValueError(f"the trip error rises with the servo level ({slope:.3g} s/V)")
+    level = float(numpy.interp(instant, time, servo))
+    return 100 * slope * (level - settled) / RUN
 
 
 def run(deck, log_path):
@@ -330,18 +506,48 @@ def run(deck, log_path):
 
 
 def main():
+    from sspll.raw import read_raw
+
     corner = loop.Corner()
     folder = corner.dir
+    vdd = corner.vdd
     codes = bench_codes()
     try:
-        servo, servo_error, gain, settle, _ = dtc_servo.find_servo(corner, folder, bias_block=False)
-        deck = write_deck(folder / "dtc.sp", corner, "cmos", servo, transfer_control(codes, corner.vdd))
+        # servo level, settled start and closes
+        servo, servo_error, gain, settle, points = dtc_servo.find_servo(corner, folder, bias_block=False)
+        corner.servo_levels = {False: (servo, servo_error, gain, settle, points)}
+        state = dtc_servo.settled_levels(corner, MAX_STEP_PS * 1e-12, bias_block=False)
+        slope = dtc_servo.next_guess([(level, error) for level, error, _ in points])[1]
+        stops = {}
+        for name, off in (("high", CLOSE_OFF), ("low", -CLOSE_OFF)):
+            deck = folder / f"dtc_close_{name}.sp"
+            starts = close_deck(corner, deck, close_start(points, off), f"dtc_close_{name}.raw")
+            run(deck, deck.with_suffix(".log"))
+            close = read_raw(deck.with_suffix(".raw"))
+            stops[name] = close_stop(close.time, close["xdtc.servo"], starts, servo, slope)
+
+        # transfer, supply steps and trips at 50 % duty
+        deck = write_deck(folder / "dtc.sp", corner, "cmos", state, transfer_control(codes, vdd))
         log = run(deck, folder / "dtc.log")
-        delays, period_code, settled = read_results(log, codes)
+        delays, period_code, edges, settled = read_results(log, codes)
         figures, inl = transfer_figures(delays, period_code)
         cmos = read_supply(log, "cmos")
-        sine_deck = write_deck(folder / "dtc_sine.sp", corner, "sine", servo,
-                               sine_control(corner.vdd, period_code, delays[period_code] * 1e-12))
+        supply_lsb = held_lsb(log, period_code)
+        trips = read_trips(log)
+        zero = read_raw(folder / ZERO_RAW)
+        drift = dtc_servo.servo_drift(zero.time, zero["xdtc.servo"],
+                                      [FIRST_EDGE + k * T_REF for k in range(ZERO_EDGES)])
+
+        # trips at the other duties
+        for duty in DUTIES:
+            if duty != 0.5:
+                name = f"dtc_duty_{round(100 * duty)}"
+                deck = write_deck(folder / f"{name}.sp", corner, "cmos", state, duty_control(vdd, duty), duty)
+                trips.update(read_trips(run(deck, folder / f"{name}.log")))
+
+        # sine reference
+        sine_deck = write_deck(folder / "dtc_sine.sp", corner, "sine", state,
+                               sine_control(vdd, period_code, delays[period_code] * 1e-12))
         sine = read_supply(run(sine_deck, folder / "dtc_sine.log"), "sine")
     except (RuntimeError, ValueError, dtc_servo.ServoError) as error:
         print(f"dtc bench: {error}", file=sys.stderr)
@@ -354,15 +560,24 @@ def main():
 
     # settled-cycle checks
     status = 0
-    vdd = corner.vdd
-    for code, (delay, low, high, supply) in settled.items():
+    for code, (low, high, supply) in settled.items():
         if low > 0.1 * vdd or high < 0.9 * vdd:
             print(f"dtc bench: ref_d at code {code} swings only {low:.3f} to {high:.3f} V", file=sys.stderr)
             status = 1
     try:
-        figures.update(settled_figures(figures, settled, delays))
-    except ValueError as error:
+        figures.update(settled_figures(figures, edges, delays))
+        period_lsb = (delays[period_code] - delays[0]) / period_code * figures["range_ps"] / figures["first_edge_range_ps"]
+        spread, _ = spread_figures(figures["range_ps"], period_lsb, trips, supply_lsb)
+        figures.update(spread)
+        figures["period_gain"] = 4 * OSCILLATOR_PERIOD_PS / period_lsb
+        figures["zero_spread_ps"] = zero_spread(edges)
+        figures["servo_drift_mv"] = drift * 1e3
+        dtc_servo.check_drift(drift)
+    except (ValueError, dtc_servo.ServoError) as error:
         print(f"dtc bench: {error}", file=sys.stderr)
+        status = 1
+    if figures.get("zero_spread_ps", 0) > ZERO_SPREAD_PS:
+        print(f"dtc bench: the settled code-0 edges differ by {figures['zero_spread_ps']:.3f} ps", file=sys.stderr)
         status = 1
     if figures["reversals"]:
         print(f"dtc bench: delay falls on {figures['reversals']} code steps", file=sys.stderr)
@@ -371,17 +586,23 @@ def main():
         status = 1
     figures["ps_per_mv_cmos"] = worst_slope(cmos)
     figures["ps_per_mv_sine"] = worst_slope(sine)
-    figures["supply_ma"] = -min(values[3] for values in settled.values()) * 1e3
+    figures["supply_ma"] = -min(values[2] for values in settled.values()) * 1e3
     figures["servo_level_v"] = servo
     figures["servo_error_ps"] = servo_error * 1e12
+    figures["servo_stop_high_pct"] = stops["high"]
+    figures["servo_stop_low_pct"] = stops["low"]
+    for (duty, offset), error in sorted(trips.items()):
+        figures[f"trip_{duty}_{offset + 10}"] = error * 1e12
     if settle is not None:
         figures["servo_gain"] = gain
         figures["servo_settle_us"] = settle * 1e6
 
-    for name in ("range_ps", "range_error_pct", "lsb_ps", "inl_ps", "inl_period_ps", "period_code", "gain_word",
-                 "dnl_max_lsb", "delay_zero_ps", "first_edge_range_ps", "first_edge_offset_ps",
+    for name in ("range_ps", "range_error_pct", "full_scale_error_pct", "gain_error_pct", "period_gain",
+                 "lsb_ps", "inl_ps", "inl_period_ps", "period_code", "gain_word",
+                 "dnl_max_lsb", "delay_zero_ps", "first_edge_range_ps", "first_edge_offset_ps", "zero_spread_ps",
                  "ps_per_mv_cmos", "ps_per_mv_sine", "supply_ma",
-                 "servo_level_v", "servo_error_ps", "servo_gain", "servo_settle_us"):
+                 "servo_level_v", "servo_error_ps", "servo_gain", "servo_settle_us", "servo_drift_mv",
+                 "servo_stop_high_pct", "servo_stop_low_pct"):
         if figures.get(name) is not None:
             print(f"{name} = {figures[name]:.4g}")
     return status

@@ -11,9 +11,11 @@ from loop import REF_IMPEDANCE, T_REF
 
 FIRST_EDGE = 1.6e-9
 BITS = 10
-START = (0.70, 0.74)
-TOLERANCE = 1e-12            # replica trip against the falling edge, 0.03 % of the half period
-MAX_RUNS = 7
+START = (0.62, 0.70)
+RUN = T_REF                 # the replica's run, rising edge to rising edge
+UPDATE = 2 * T_REF          # one run every second period
+STEP_TOLERANCE = 0.02e-3     # integrator step of one run at the settled level, 0.01 mV an edge
+MAX_RUNS = 8
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NUMBER = r"([-+0-9.eE]+)"
 
@@ -22,10 +24,17 @@ class ServoError(RuntimeError):
     pass
 
 
-def reference_pwl(vdd, cycles):
-    """Square reference rising at FIRST_EDGE + k T_REF, low at the operating point."""
-    edges = [FIRST_EDGE + k * T_REF for k in range(cycles + 1)]
-    return loop.reference_pwl(edges, edges[-1] + T_REF, vdd)
+def reference_pwl(vdd, cycles, duty=0.5):
+    """Square reference rising at FIRST_EDGE + k T_REF and high for duty of the period, low at the
+    operating point, with the loop's source edges."""
+    ramp = loop.REF_EDGE / 0.8
+    points = [(0.0, 0.0)]
+    for k in range(cycles + 1):
+        rise = FIRST_EDGE + k * T_REF
+        fall = rise + duty * T_REF
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
+    points.append((FIRST_EDGE + (cycles + 1) * T_REF, 0.0))
+    return " ".join(f"{t:.15g} {v:.6g}" for t, v in points)
 
 
 COMMON_SHARE = 95 / 158      # the receiver's divider, 100 kohm under 67 kohm
@@ -43,7 +52,17 @@ def receiver_ic(instance, vdd, swing=None):
     return f".ic v({instance}.receive)={common - half:.6f} v({instance}.mean)={common:.6f}"
 
 
-def reference_path(corner, servo, bias_block, cycles, code=0):
+def logic_ic(dtc, vdd):
+    """The servo's flip-flops start with the replica in reset and both pump pulses off.
+
+    The operating point leaves the state of the period select open, so the nodes that hold it are
+    set: the slave of the run flip-flop, whose clock is low, and the master of the window
+    flip-flop, whose clock is high. The phase detector's reset is held through the operating point.
+    """
+    return f".ic v({dtc}.xrun.net5)=0 v({dtc}.xwindow.net6)={vdd:.4g} v({dtc}.xwindow.net5)=0 v({dtc}.pfd_reset_b)=0"
+
+
+def reference_path(corner, servo, bias_block, cycles, code=0, duty=0.5):
     """Reference path as the loop has it, with the servo's integrator started at `servo`."""
     vdd = corner.vdd
     codes = "\n".join(f"vcode_{bit} code_{bit} 0 {vdd * (code >> bit & 1)}" for bit in range(BITS))
@@ -59,11 +78,12 @@ def reference_path(corner, servo, bias_block, cycles, code=0):
 .include {STDCELLS}
 vdd vdd 0 {vdd}
 .ic v(xdtc.servo)={servo:.6f}
+{logic_ic("xdtc", vdd)}
 {receiver_ic("xrefbuf", vdd)}
 .option noopiter
 
 * reference through its source impedance
-vsrc ref_src 0 pwl({reference_pwl(vdd, cycles)})
+vsrc ref_src 0 pwl({reference_pwl(vdd, cycles, duty)})
 rsrc ref_src ref_in {REF_IMPEDANCE}
 xrefreg ib_refreg vdd_ref vdd 0 refreg
 xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd 0 refbuf
@@ -84,18 +104,18 @@ cw_hold_b hold_b 0 3f
 
 
 def deck_text(corner, servo, bias_block, code=0):
-    """One cycle of the reference path, with the replica's trip against its edge and the servo's step."""
+    """One run of the replica, with its trip against the edge that ends it and the servo's step."""
     vdd = corner.vdd
-    stop = FIRST_EDGE + T_REF + 0.3e-9
+    stop = FIRST_EDGE + 1.5 * RUN
     return reference_path(corner, servo, bias_block, 3, code) + f"""
 .control
 set num_threads=1
 option method=trap reltol=1e-4
 tran 2p {stop:.6g} 0 10p
 meas tran trip when v(xdtc.trip)={vdd / 2} rise=1 td={FIRST_EDGE + 1e-9:.6g}
-meas tran edge when v(xdtc.phase)={vdd / 2} fall=1 td={FIRST_EDGE + 1e-9:.6g}
+meas tran edge when v(xdtc.period_end)={vdd / 2} rise=1 td={FIRST_EDGE + 1e-9:.6g}
 meas tran before find v(xdtc.servo) at={FIRST_EDGE - 0.2e-9:.6g}
-meas tran after find v(xdtc.servo) at={FIRST_EDGE + T_REF - 0.2e-9:.6g}
+meas tran after find v(xdtc.servo) at={stop - 0.2e-9:.6g}
 echo "servo_run $&trip $&edge $&before $&after"
 rusage all
 .endc
@@ -131,10 +151,10 @@ def linearised(error):
     The run time goes with the inverse of the ramp current, which goes with the square of the
     control device's overdrive, so the inverse square root of the run time is nearly linear.
     """
-    run = T_REF / 2 + error
+    run = RUN + error
     if run <= 0:
         raise ServoError(f"replica trip error {error * 1e12:.1f} ps leaves no run time")
-    return run ** -0.5 - (T_REF / 2) ** -0.5
+    return run ** -0.5 - RUN ** -0.5
 
 
 def next_guess(points):
@@ -153,9 +173,9 @@ def next_guess(points):
 
 
 def settling(points, slope):
-    """Per-cycle loop gain and the time that a 10 % current error takes to fall to 0.1 %.
+    """Loop gain of one run and the time that a 10 % current error takes to fall to 0.1 %.
 
-    The integrator's step per cycle against the trip error comes from the two runs farthest apart
+    The integrator's step per run against the trip error comes from the two runs farthest apart
     in error, so a small step's numerical noise does not set the gain.
     """
     ordered = sorted(points, key=lambda point: point[1])
@@ -165,25 +185,48 @@ def settling(points, slope):
     pump = (d_high - d_low) / (e_high - e_low)
     gain = -pump * slope
     if not 0 < gain < 1:
-        raise ServoError(f"servo loop gain {gain:.3g} a cycle lies outside 0 to 1")
-    cycles = math.log(100) / -math.log(1 - gain)
-    return gain, cycles * T_REF
+        raise ServoError(f"servo loop gain {gain:.3g} a run lies outside 0 to 1")
+    runs = math.log(100) / -math.log(1 - gain)
+    return gain, runs * UPDATE
+
+
+def pump_offset(points):
+    """Trip error at which the integrator's step is zero, from the latest run.
+
+    Both pump pulses last the phase detector's reset path, so a mismatch of the two currents
+    leaves a step at zero error, and the servo settles where the error makes up for it. The step
+    per second of error comes from the two runs farthest apart in error.
+    """
+    ordered = sorted(points, key=lambda point: point[1])
+    (e_low, d_low), (e_high, d_high) = ordered[0][1:], ordered[-1][1:]
+    if e_high - e_low <= 0:
+        raise ServoError("the servo runs give no spread of trip error to find the pump's step")
+    pump = (d_high - d_low) / (e_high - e_low)
+    if not pump > 0:
+        raise ServoError(f"the integrator steps the wrong way with the trip error ({pump:.3g} V/s)")
+    _, error, step = points[-1]
+    return error - step / pump
 
 
 def find_servo(corner, folder, bias_block=True):
+    """The servo level at which one run leaves the integrator where it started.
+
+    Returns the level, the trip error there, the loop gain of a run, the time to settle a 10 %
+    error and every run as (servo, error, step).
+    """
     points = []
     for index, servo in enumerate(START):
         error, step = run_point(corner, folder, servo, bias_block, index)
         points.append((servo, error, step))
-    slope = None
     for index in range(len(START), MAX_RUNS):
-        servo, slope = next_guess([(s, e) for s, e, _ in points])
+        offset = pump_offset(points)
+        servo, slope = next_guess([(s, e - offset) for s, e, _ in points])
         error, step = run_point(corner, folder, servo, bias_block, index)
         points.append((servo, error, step))
-        if abs(error) < TOLERANCE:
+        if abs(step) < STEP_TOLERANCE:
             gain, settle = settling(points, slope)
             return servo, error, gain, settle, points
-    raise ServoError(f"no servo level within {TOLERANCE * 1e12:.1f} ps of the edge after {MAX_RUNS} runs: {points}")
+    raise ServoError(f"no servo level within {STEP_TOLERANCE * 1e3:.2f} mV of a still run after {MAX_RUNS} runs: {points}")
 
 
 # settled start
@@ -195,24 +238,25 @@ DRIFT_LIMIT = 0.05e-3        # volts an edge
 STATE_NODES = ("servo", "receive", "mean")
 
 
-def state_ic(dtc, refbuf, state):
-    """.ic lines of the servo node and the receiver's coupled node and mean."""
-    return (f".ic v({dtc}.servo)={state['servo']:.6f}\n"
+def state_ic(dtc, refbuf, state, vdd):
+    """.ic lines of the servo node, its flip-flops and the receiver's coupled node and mean."""
+    return (f".ic v({dtc}.servo)={state['servo']:.6f}\n{logic_ic(dtc, vdd)}\n"
             f".ic v({refbuf}.receive)={state['receive']:.6f} v({refbuf}.mean)={state['mean']:.6f}")
 
 
-def equilibrium(corner):
-    """The servo level whose replica trips at its edge, found once for the corner."""
-    if getattr(corner, "servo_level", None) is None:
-        corner.servo_level = find_servo(corner, corner.dir, True)[0]
-    return corner.servo_level
+def equilibrium(corner, bias_block=True):
+    """The servo level that one run leaves still, found once for the corner."""
+    levels = corner.__dict__.setdefault("servo_levels", {})
+    if bias_block not in levels:
+        levels[bias_block] = find_servo(corner, corner.dir, bias_block)
+    return levels[bias_block][0]
 
 
-def settle_deck(corner, path, servo, step, cycles=SETTLE_CYCLES):
+def settle_deck(corner, path, servo, step, cycles=SETTLE_CYCLES, bias_block=True):
     """The reference path run over cycles reference periods at the deck's time step."""
     edges = [FIRST_EDGE + k * T_REF for k in range(cycles + 1)]
     probes = "v(xdtc.servo) v(xrefbuf.receive) v(xrefbuf.mean)"
-    path.write_text(reference_path(corner, servo, True, cycles + 1) + f"""
+    path.write_text(reference_path(corner, servo, bias_block, cycles + 1) + f"""
 .control
 set num_threads=1
 option method=trap reltol=1e-4
@@ -226,13 +270,13 @@ rusage all
     return edges
 
 
-def run_settle(corner, step, cycles=SETTLE_CYCLES):
+def run_settle(corner, step, cycles=SETTLE_CYCLES, bias_block=True):
     """Servo node and receiver state DECK_LEAD before the last edge of a run from the equilibrium."""
     from sspll.raw import read_raw
 
     folder = Path(corner.dir)
-    deck = folder / f"servo_settle_{round(step * 1e15)}fs.sp"
-    edges = settle_deck(corner, deck, equilibrium(corner), step, cycles)
+    deck = folder / f"servo_settle_{round(step * 1e15)}fs{'' if bias_block else '_sources'}.sp"
+    edges = settle_deck(corner, deck, equilibrium(corner, bias_block), step, cycles, bias_block)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     deck.with_suffix(".log").write_text(log)
@@ -270,10 +314,15 @@ def settled_start(corner, step, dtc="xpll.xdtc", refbuf="xpll.xrefbuf"):
     for several edges, so every deck starts from a run of its own step. The run is made once per
     step on the corner object.
     """
+    return state_ic(dtc, refbuf, settled_levels(corner, step), corner.vdd)
+
+
+def settled_levels(corner, step, bias_block=True):
+    """settled_start's node levels, with the bias block or with ideal bias currents."""
     starts = corner.__dict__.setdefault("settled_starts", {})
-    if step not in starts:
-        starts[step] = run_settle(corner, step)
-    return state_ic(dtc, refbuf, starts[step])
+    if (step, bias_block) not in starts:
+        starts[(step, bias_block)] = run_settle(corner, step, bias_block=bias_block)
+    return starts[(step, bias_block)]
 
 
 def servo_drift(time, servo, edges):

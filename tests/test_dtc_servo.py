@@ -98,18 +98,22 @@ def test_state_is_read_at_its_instant():
 def test_start_names_the_instances_and_is_run_once_per_step(monkeypatch):
     calls = []
 
-    def run(corner, step, cycles=servo.SETTLE_CYCLES):
+    def run(corner, step, cycles=servo.SETTLE_CYCLES, bias_block=True):
         calls.append(step)
         return {"servo": 0.6 + step * 1e9, "receive": 0.41, "mean": 0.72}
 
     class Corner:
-        pass
+        vdd = 1.2
 
     monkeypatch.setattr(servo, "run_settle", run)
     corner = Corner()
     text = servo.settled_start(corner, 10e-12)
-    assert text == ".ic v(xpll.xdtc.servo)=0.610000\n.ic v(xpll.xrefbuf.receive)=0.410000 v(xpll.xrefbuf.mean)=0.720000"
-    assert servo.settled_start(corner, 10e-12, "xdtc", "xrefbuf").startswith(".ic v(xdtc.servo)=0.610000\n.ic v(xrefbuf.receive)")
+    assert text.split("\n") == [".ic v(xpll.xdtc.servo)=0.610000",
+                                 ".ic v(xpll.xdtc.xrun.net5)=0 v(xpll.xdtc.xwindow.net6)=1.2 v(xpll.xdtc.xwindow.net5)=0"
+                                 " v(xpll.xdtc.pfd_reset_b)=0",
+                                 ".ic v(xpll.xrefbuf.receive)=0.410000 v(xpll.xrefbuf.mean)=0.720000"]
+    local = servo.settled_start(corner, 10e-12, "xdtc", "xrefbuf").split("\n")
+    assert local[0] == ".ic v(xdtc.servo)=0.610000" and local[2].startswith(".ic v(xrefbuf.receive)")
     assert servo.settled_start(corner, 4e-12, "xdtc", "xrefbuf").startswith(".ic v(xdtc.servo)=0.604000")
     assert calls == [10e-12, 4e-12]
     assert servo.settled_start(Corner(), 10e-12) and calls == [10e-12, 4e-12, 10e-12]
