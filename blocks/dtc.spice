@@ -9,6 +9,9 @@ xcap_cascode cascode_bias vdd cap_cmim w=26u l=26u ; cascode gate rides on vdd
 xmn_load_sink load_bias ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 20 uA
 xmp_load_bias load_bias load_bias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcap_load load_bias vdd cap_cmim w=18u l=18u ; 0.5 pF
+xmn_replica_load_sink replica_load_bias ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; the replica comparator's own copy, so its trip does not kick the ramp comparator's load
+xmp_replica_load_bias replica_load_bias replica_load_bias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcap_replica_load replica_load_bias vdd cap_cmim w=18u l=18u ; 0.5 pF
 
 * start edge
 * The ramp starts when one inverter from ref_clk releases the reset and the first dump, because
@@ -103,7 +106,7 @@ xmn_replica_select replica_clear run_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad
 cwire_replica replica vss 5f ; wire load
 cwire_clear replica_clear vss 2f ; wire load
 .param replica_side=16.1u
-xcompare_replica replica trip replica_sense load_bias vdd_ref vdd vss dtc_comparator
+xcompare_replica replica trip replica_sense replica_load_bias vdd_ref vdd vss dtc_comparator
 cwire_trip trip vss 5f ; wire load, as ref_d's
 
 * period select
