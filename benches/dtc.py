@@ -1,7 +1,6 @@
 """DTC transfer bench: receiver, servoed DTC and its pulser load on transistors."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -76,7 +75,7 @@ def reference(kind, vdd, state, duty=0.5):
             f"rsrc ref_source ref_coupled {dtc_servo.REF_IMPEDANCE}\n"
             f"xcap_coupling ref_coupled ref_in cap_cmim w={COUPLING_SIDE} l={COUPLING_SIDE}\n"
             f".ic v(ref_in)={dtc_servo.COMMON_SHARE * vdd - SINE_AMPLITUDE:.6f}\n"
-            + "\n".join(servo[:2]) + "\n"
+            + "\n".join(servo[:-1]) + "\n"
             + dtc_servo.receiver_ic("xrefbuf", vdd, 2 * SINE_AMPLITUDE))
 
 
@@ -525,7 +524,7 @@ def main():
             starts = close_deck(corner, deck, close_start(points, off), f"dtc_close_{name}.raw")
             run(deck, deck.with_suffix(".log"))
             close = read_raw(deck.with_suffix(".raw"))
-            stops[name] = close_stop(close.time, close["xdtc.servo"], starts, servo, slope)
+            stops[name] = close_stop(close.time, close["xdtc.servo"], starts, state["servo"], slope)
 
         # transfer, supply steps and trips at 50 % duty
         deck = write_deck(folder / "dtc.sp", corner, "cmos", state, transfer_control(codes, vdd))

@@ -235,13 +235,22 @@ SETTLE_CYCLES = 12
 SAMPLE_LEAD = 1e-9           # the servo is read this long before a rising edge, clear of its pump
 DECK_LEAD = loop.FIRST_EDGE  # the decks start this long before their first rising edge
 DRIFT_LIMIT = 0.05e-3        # volts an edge
-STATE_NODES = ("servo", "receive", "mean")
+BIAS_NODES = ("cascode_bias", "load_bias", "replica_load_bias", "park")
+STATE_NODES = ("servo", "receive", "mean") + BIAS_NODES
 
 
 def state_ic(dtc, refbuf, state, vdd):
-    """.ic lines of the servo node, its flip-flops and the receiver's coupled node and mean."""
+    """.ic lines of the servo node, its flip-flops, the DTC's slow bias nodes and the receiver's
+    coupled node and mean.
+
+    The ramps kick the cascode and load gates and the pump the parking node every cycle, and each
+    recovers over several nanoseconds, so a deck started at their operating point ran its first
+    replica 40 ps late and its code-0 delay settled by 12 ps over three edges.
+    """
+    bias = " ".join(f"v({dtc}.{node})={state[node]:.6f}" for node in BIAS_NODES if node in state)
     return (f".ic v({dtc}.servo)={state['servo']:.6f}\n{logic_ic(dtc, vdd)}\n"
-            f".ic v({refbuf}.receive)={state['receive']:.6f} v({refbuf}.mean)={state['mean']:.6f}")
+            + (f".ic {bias}\n" if bias else "")
+            + f".ic v({refbuf}.receive)={state['receive']:.6f} v({refbuf}.mean)={state['mean']:.6f}")
 
 
 def equilibrium(corner, bias_block=True):
@@ -255,7 +264,7 @@ def equilibrium(corner, bias_block=True):
 def settle_deck(corner, path, servo, step, cycles=SETTLE_CYCLES, bias_block=True):
     """The reference path run over cycles reference periods at the deck's time step."""
     edges = [FIRST_EDGE + k * T_REF for k in range(cycles + 1)]
-    probes = "v(xdtc.servo) v(xrefbuf.receive) v(xrefbuf.mean)"
+    probes = " ".join(f"v(xrefbuf.{node})" if node in ("receive", "mean") else f"v(xdtc.{node})" for node in STATE_NODES)
     path.write_text(reference_path(corner, servo, bias_block, cycles + 1) + f"""
 .control
 set num_threads=1
@@ -285,7 +294,7 @@ def run_settle(corner, step, cycles=SETTLE_CYCLES, bias_block=True):
     if result.returncode != 0 or failed:
         raise ServoError(f"servo settling run failed (exit {result.returncode}): " + "; ".join(failed[:3]))
     raw = read_raw(deck.with_suffix(".raw"))
-    return settled_state(raw.time, {node: raw[f"xdtc.{node}" if node == "servo" else f"xrefbuf.{node}"]
+    return settled_state(raw.time, {node: raw[f"xrefbuf.{node}" if node in ("receive", "mean") else f"xdtc.{node}"]
                                     for node in STATE_NODES}, edges[-1] - DECK_LEAD)
 
 

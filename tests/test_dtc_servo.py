@@ -84,12 +84,13 @@ def test_drift_limit_in_both_signs():
 def test_state_is_read_at_its_instant():
     time = numpy.linspace(0, 10e-9, 101)
     waves = {"servo": 0.6 + 0.01 * time / 1e-9, "receive": numpy.full(101, 0.1), "mean": 0.7 - 0.001 * time / 1e-9}
+    waves.update({node: numpy.full(101, 0.3) for node in servo.BIAS_NODES})
     state = servo.settled_state(time, waves, 5e-9)
-    assert state == pytest.approx({"servo": 0.65, "receive": 0.1, "mean": 0.695})
+    assert state == pytest.approx({"servo": 0.65, "receive": 0.1, "mean": 0.695, **{node: 0.3 for node in servo.BIAS_NODES}})
     with pytest.raises(servo.ServoError, match="reach"):
         servo.settled_state(time, waves, 11e-9)
     with pytest.raises(servo.ServoError, match="mean"):
-        servo.settled_state(time, {"servo": waves["servo"], "receive": waves["receive"]}, 5e-9)
+        servo.settled_state(time, {node: wave for node, wave in waves.items() if node != "mean"}, 5e-9)
     waves["receive"] = numpy.full(101, numpy.nan)
     with pytest.raises(servo.ServoError, match="receive"):
         servo.settled_state(time, waves, 5e-9)
@@ -100,7 +101,8 @@ def test_start_names_the_instances_and_is_run_once_per_step(monkeypatch):
 
     def run(corner, step, cycles=servo.SETTLE_CYCLES, bias_block=True):
         calls.append(step)
-        return {"servo": 0.6 + step * 1e9, "receive": 0.41, "mean": 0.72}
+        return {"servo": 0.6 + step * 1e9, "receive": 0.41, "mean": 0.72,
+                "cascode_bias": 0.25, "load_bias": 0.55, "replica_load_bias": 0.56, "park": 0.61}
 
     class Corner:
         vdd = 1.2
@@ -111,9 +113,11 @@ def test_start_names_the_instances_and_is_run_once_per_step(monkeypatch):
     assert text.split("\n") == [".ic v(xpll.xdtc.servo)=0.610000",
                                  ".ic v(xpll.xdtc.xrun.net5)=0 v(xpll.xdtc.xwindow.net6)=1.2 v(xpll.xdtc.xwindow.net5)=0"
                                  " v(xpll.xdtc.pfd_reset_b)=0",
+                                 ".ic v(xpll.xdtc.cascode_bias)=0.250000 v(xpll.xdtc.load_bias)=0.550000"
+                                 " v(xpll.xdtc.replica_load_bias)=0.560000 v(xpll.xdtc.park)=0.610000",
                                  ".ic v(xpll.xrefbuf.receive)=0.410000 v(xpll.xrefbuf.mean)=0.720000"]
     local = servo.settled_start(corner, 10e-12, "xdtc", "xrefbuf").split("\n")
-    assert local[0] == ".ic v(xdtc.servo)=0.610000" and local[2].startswith(".ic v(xrefbuf.receive)")
+    assert local[0] == ".ic v(xdtc.servo)=0.610000" and local[3].startswith(".ic v(xrefbuf.receive)")
     assert servo.settled_start(corner, 4e-12, "xdtc", "xrefbuf").startswith(".ic v(xdtc.servo)=0.604000")
     assert calls == [10e-12, 4e-12]
     assert servo.settled_start(Corner(), 10e-12) and calls == [10e-12, 4e-12, 10e-12]
@@ -132,5 +136,5 @@ def test_settling_deck_runs_at_the_deck_step_and_saves_the_state(tmp_path):
     assert edges[-1] - edges[0] == pytest.approx(servo.SETTLE_CYCLES * T_REF)
     assert f"tran 1p {edges[-1]:.6g} 0 1.2e-11" in text
     assert ".ic v(xdtc.servo)=0.650000" in text
-    assert "save v(xdtc.servo) v(xrefbuf.receive) v(xrefbuf.mean)" in text
+    assert "save v(xdtc.servo) v(xrefbuf.receive) v(xrefbuf.mean) v(xdtc.cascode_bias)" in text
     assert "rusage all" in text
