@@ -11,7 +11,7 @@ from loop import REF_IMPEDANCE, T_REF
 
 FIRST_EDGE = 1.6e-9
 BITS = 10
-START = (0.62, 0.70)
+START = (0.66, 0.72)
 RUN = T_REF                 # the replica's run, rising edge to rising edge
 UPDATE = 2 * T_REF          # one run every second period
 STEP_TOLERANCE = 0.02e-3     # integrator step of one run at the settled level, 0.01 mV an edge
