@@ -33,6 +33,7 @@ CLOSE_OFF = 0.10            # gain error that each close starts from
 CLOSE_RUNS = 6
 CLOSE_STEP = 40e-12
 ZERO_RAW = "dtc_zero.raw"
+END_WINDOW = 3e-9          # source edge to hold at full scale, 1.9 ns at typical and more at slow
 
 # running totals of CPU time, time points and iterations after every tran
 USAGE = "rusage trantime tranpoints traniter"
@@ -135,7 +136,7 @@ def transfer_control(codes, vdd):
     for code in ends + [code for code in codes if code not in ends]:
         lines += set_code(code, vdd)
         if code in ends:
-            lines.append(f"tran 1p {FIRST_EDGE + 2e-9:.6g} 0 {MAX_STEP_PS}p")
+            lines.append(f"tran 1p {FIRST_EDGE + END_WINDOW:.6g} 0 {MAX_STEP_PS}p")
         else:
             lines.append(f"let stop = {FIRST_EDGE:.6g} + $end_0 + ($end_{FULL_SCALE} - $end_0) * {code / FULL_SCALE:.6f} + {stop_margin:.3g}")
             lines.append(f"tran 1p $&stop 0 {MAX_STEP_PS}p")
