@@ -156,7 +156,7 @@ xmn_follow_out park park follow_tail vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as
 xmp_follow_mirror follow_mirror follow_mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_follow_out park follow_mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 cwire_pump pump_up vss 2f ; wire load
-xcap_servo servo vss cap_cmim w=25.5u l=25.5u ; 1 pF, a loop gain of 0.35 to 0.5 a run
+xcap_servo servo vss cap_cmim w=25.5u l=25.5u ; 1 pF, a loop gain of 0.35 (slow) to 0.7 (typical, -40 C) a run
 .ends dtc
 
 * Current comparator: the ramp trips it where its NMOS sinks more than the fixed load current
