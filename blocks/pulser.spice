@@ -10,7 +10,7 @@ xps src pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.36p as=1.36p pd=9.36u ps=
 * pulse start
 * The whole chain runs forward from ref_d, so every node has one DC state with ref_d high or low.
 * A ramp started from hold would close a loop through the ramp that has no DC solution.
-xrb ref_b ref_d vdd vss sg13g2_inv_2
+xrb ref_b ref_d vdd_ref vss sg13g2_inv_2 ; on the quiet rail, the first stage of the sample edge
 xd1 start_1 ref_b vdd vss sg13g2_inv_1
 xd2 start_2 start_1 vdd vss sg13g2_inv_1
 xd3 start_3 start_2 vdd vss sg13g2_inv_1
@@ -55,14 +55,14 @@ xr4 release release_3 vdd vss sg13g2_inv_1
 xcr release_2 vss cap_cmim w=3.6u l=3.6u ; 20 fF stretches the release without more stages
 
 * sample edge
-xg gate ref_b release vdd vss sg13g2_nor2_2
-xh1 gate_b gate vdd vss sg13g2_inv_4
-xh2 hold gate_b vdd vss sg13g2_inv_8
-xtgn gate vdd gate_t vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; always on, matches the first inverter delay
-xtgp gate vss gate_t vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xhb hold_b gate_t vdd vss sg13g2_inv_8
-xkp hold hold_b vdd vss sg13g2_inv_1
-xkn hold_b hold vdd vss sg13g2_inv_1
+xg gate ref_b release vdd_ref vss sg13g2_nor2_2
+xh1 gate_b gate vdd_ref vss sg13g2_inv_4
+xh2 hold gate_b vdd_ref vss sg13g2_inv_8
+xtgn gate vdd_ref gate_t vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; always on, matches the first inverter delay
+xtgp gate vss gate_t vdd_ref sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xhb hold_b gate_t vdd_ref vss sg13g2_inv_8
+xkp hold hold_b vdd_ref vss sg13g2_inv_1
+xkn hold_b hold vdd_ref vss sg13g2_inv_1
 
 * wire load
 cwramp ramp vss 1f

@@ -47,14 +47,16 @@ xmp_mirror_out second mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=
 cwire_second second vss 2f ; wire load
 
 * clock drivers
+* On the quiet rail, so their delay and threshold do not follow vdd. The second stage swings from
+* near ground to vdd, and its rising edge reaches the rail's threshold on its tail current.
 xmn_stage1 stage_1 second vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; light load on the slow second-stage edge
-xmp_stage1 stage_1 second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_stage1 stage_1 second vdd_ref vdd_ref sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn_stage2 stage_2 stage_1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmp_stage2 stage_2 stage_1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_stage2 stage_2 stage_1 vdd_ref vdd_ref sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn_clk ref_clk stage_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u ; 30 ps rise into the DTC and 10 fF of clock tree
-xmp_clk ref_clk stage_1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=1.52p pd=10.8u ps=10.8u
+xmp_clk ref_clk stage_1 vdd_ref vdd_ref sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=1.52p pd=10.8u ps=10.8u
 xmn_clk_n ref_clk_n stage_2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
-xmp_clk_n ref_clk_n stage_2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=1.52p pd=10.8u ps=10.8u
+xmp_clk_n ref_clk_n stage_2 vdd_ref vdd_ref sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=1.52p pd=10.8u ps=10.8u
 cwire_1 stage_1 vss 2f ; wire load
 cwire_2 stage_2 vss 2f ; wire load
 cwire_clk ref_clk vss 5f ; wire load
