@@ -15,7 +15,7 @@ import loop  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-BLOCKS = ("refreg", "refbuf", "dtc", "pulser", "sampler")
+BLOCKS = ("bias", "refreg", "refbuf", "dtc", "pulser", "sampler")
 BITS = 10
 CODE = 512
 T_REF = dtc_servo.T_REF
@@ -27,9 +27,9 @@ STATIC_EDGE = 3
 SINE_AMPLITUDE = 0.2
 COUPLING_SIDE = "80u"
 SAMPLER_COMMON = 0.6
-RAIL = 1.0                  # the rail's design level; ref_clk and hold are timed at half of it
+RAIL = 0.9                  # the rail's design level; ref_clk and hold are timed at half of it
 MAX_STEP_PS = 10
-LOAD_STEP = (0.2e-3, 2.2e-3)
+LOAD_STEP = 0.5e-3
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
     f"osdi {OSDI / name}.osdi\n" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))
@@ -94,6 +94,18 @@ def signoff_corner():
 
 # decks
 
+BIAS_LOADS = ("dtc", "pulser", "gm", "vco", "outbuf", "mmd", "cp", "vtmon")
+
+
+def bias_block(supply, enable):
+    """The bias block on the supply under test; only ib_refreg is used, the others go to diodes."""
+    outputs = " ".join(f"ib_{name}_unused" if name in ("dtc", "pulser") else f"ib_{name}" for name in BIAS_LOADS)
+    loads = "\n".join(f"xload_{name} {net} {net} 0 0 sg13_lv_nmos w=2u l=1u"
+                      for name in BIAS_LOADS
+                      for net in [f"ib_{name}_unused" if name in ("dtc", "pulser") else f"ib_{name}"])
+    return f"xbias {enable} {outputs} ib_refreg {supply} 0 bias\n{loads}\ncw_ib_refreg ib_refreg 0 100f"
+
+
 def includes(corner):
     return f".include {corner.header}\n.include {corner.netlist}\n.include {dtc_servo.STDCELLS}\n"
 
@@ -130,14 +142,14 @@ vdd_bench vdd_bench 0 {vdd}
 * reference
 {reference(kind, vdd, cycles)}
 
-* bias currents from the bias block
+* bias currents: the DTC's and the pulser's as in the DTC bench, the rail's from the bias block
 iib vdd_bench ib 20u
 iib_pulser vdd_bench ib_pulser 20u
-iib_refreg vdd_bench ib_refreg 20u
-cw_ib_refreg ib_refreg 0 100f
+{bias_block("vdd_dut", "vdd_bench")}
 
 * reference path, servo started at its settled level
-xrefreg ib_refreg vdd_regulated vdd_dut 0 refreg
+vregulator vdd_dut vdd_regulator 0
+xrefreg ib_refreg vdd_regulated vdd_regulator 0 refreg
 vrail vdd_regulated vdd_ref 0
 xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd_dut 0 refbuf
 {codes}
@@ -207,7 +219,8 @@ def path_deck(corner, kind, servo, tag, supply, edges):
     lines += [f"meas tran rail_{tag} avg v(vdd_ref) from={stop - T_REF:.6g} to={stop:.6g}",
               f"meas tran supply_{tag} avg i(vdd_dut) from={stop - T_REF:.6g} to={stop:.6g}",
               f"meas tran load_{tag} avg i(vrail) from={stop - T_REF:.6g} to={stop:.6g}",
-              f'echo "rail {tag} $&rail_{tag} $&supply_{tag} $&load_{tag}"',
+              f"meas tran regulator_{tag} avg i(vregulator) from={stop - T_REF:.6g} to={stop:.6g}",
+              f'echo "rail {tag} $&rail_{tag} $&supply_{tag} $&load_{tag} $&regulator_{tag}"',
               "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -216,15 +229,14 @@ def regulator_deck(corner, load_ma):
     """The regulator alone on a resistor that draws the path's mean current, plus the load step."""
     vdd = corner.vdd
     load_ohm = 1.0 / (load_ma * 1e-3)
-    low, high = LOAD_STEP
-    return f"""Quiet rail regulator, line, ripple rejection, load step and power-up
+    return f"""Quiet rail regulator, line, ripple rejection and load step
 {includes(corner)}
 vdd_dut vdd_dut 0 dc {vdd:.4f} ac 1
-iib vdd_dut ib_refreg 20u
-cw_ib_refreg ib_refreg 0 100f
+vdd_bench vdd_bench 0 {vdd:.4f}
+{bias_block("vdd_dut", "vdd_bench")}
 xrefreg ib_refreg vdd_ref vdd_dut 0 refreg
 rload vdd_ref 0 {load_ohm:.1f}
-iload vdd_ref 0 dc 0 pulse(0 {high - low:.4g} 20n 100p 100p 30n 1)
+iload vdd_ref 0 dc 0 pulse(0 {LOAD_STEP:.4g} 100n 100p 100p 200n 1)
 
 .control
 set num_threads=1
@@ -244,37 +256,38 @@ meas ac rejection find vdb(vdd_ref) at={RIPPLE_HZ:.6g}
 meas ac rejection_dc find vdb(vdd_ref) at=1e3
 meas ac peak max vdb(vdd_ref)
 echo "rejection $&rejection $&rejection_dc $&peak"
-alter iload dc={low:.4g}
-tran 10p 80n 0 20p
-meas tran before avg v(vdd_ref) from=15n to=20n
-meas tran dip min v(vdd_ref) from=20n to=30n
-meas tran loaded avg v(vdd_ref) from=45n to=50n
-meas tran settle_high when v(vdd_ref)=loaded cross=last from=20n to=50n
-meas tran overshoot max v(vdd_ref) from=50n to=60n
-meas tran unloaded avg v(vdd_ref) from=75n to=80n
-echo "step $&before $&dip $&loaded $&overshoot $&unloaded"
+tran 0.1n 500n 0 0.5n
+meas tran before avg v(vdd_ref) from=80n to=100n
+meas tran dip min v(vdd_ref) from=100n to=150n
+meas tran loaded avg v(vdd_ref) from=280n to=300n
+meas tran overshoot max v(vdd_ref) from=300n to=350n
+meas tran unloaded avg v(vdd_ref) from=480n to=500n
+meas tran late_high max v(vdd_ref) from=200n to=300n
+meas tran late_low min v(vdd_ref) from=200n to=300n
+echo "step $&before $&dip $&loaded $&overshoot $&unloaded $&late_high $&late_low"
 .endc
 .end
 """
 
 
 def power_up_deck(corner, load_ma):
-    """Rail from a supply ramp of 1 us, the way the chip powers up, not from a solved state."""
+    """Rail from a supply ramp of 1 us with the bias block, the way the chip powers up."""
     vdd = corner.vdd
     return f"""Quiet rail power-up
 {includes(corner)}
 vdd_dut vdd_dut 0 pwl(0 0 1u {vdd:.4f})
-iib vdd_dut ib_refreg pwl(0 0 1u 20u)
+{bias_block("vdd_dut", "vdd_dut")}
 xrefreg ib_refreg vdd_ref vdd_dut 0 refreg
 rload vdd_ref 0 {1.0 / (load_ma * 1e-3):.1f}
 .control
 set num_threads=1
 set noaskquit
 option method=trap reltol=1e-4
-tran 1n 2u uic
-meas tran final avg v(vdd_ref) from=1.8u to=2u
-meas tran peak max v(vdd_ref) from=0 to=2u
-echo "power_up $&final $&peak"
+tran 1n 4u 0 5n uic
+meas tran final avg v(vdd_ref) from=3.8u to=4u
+meas tran peak max v(vdd_ref) from=0 to=4u
+meas tran settled when v(vdd_ref)=final cross=1
+echo "power_up $&final $&peak $&settled"
 .endc
 .end
 """
@@ -381,17 +394,15 @@ def solve3(matrix, right):
     return [m[i][3] / m[i][i] for i in range(3)]
 
 
-def regulator_figures(log, load_ma):
+def regulator_figures(log):
     rail, supply, gate = read_line(log, "operating", 3)
-    load_ohm = 1.0 / (load_ma * 1e-3)
     low = read_line(log, "line_low", 1)[0]
     high = read_line(log, "line_high", 1)[0]
     rejection, rejection_dc, peak = read_line(log, "rejection", 3)
-    before, dip, loaded, overshoot, unloaded = read_line(log, "step", 5)
+    before, dip, loaded, overshoot, unloaded, late_high, late_low = read_line(log, "step", 7)
     return {
         "rail_v": rail,
         "gate_v": gate,
-        "own_ma": (-supply - rail / load_ohm - 20e-6) * 1e3,
         "line_mv_per_mv": (high - low) / (2 * SUPPLY_STEP),
         "rejection_50mhz_db": rejection,
         "rejection_dc_db": rejection_dc,
@@ -401,6 +412,7 @@ def regulator_figures(log, load_ma):
         "step_drop_mv": (before - loaded) * 1e3,
         "step_overshoot_mv": (overshoot - loaded) * 1e3,
         "step_return_mv": (unloaded - before) * 1e3,
+        "step_ringing_mv": (late_high - late_low) * 1e3,
     }
 
 
@@ -432,10 +444,12 @@ def main(argv=None):
             edges = list(range(1, RIPPLE_EDGES + 1))
             quiet = run(folder / f"path_{kind}.sp", path_deck(corner, kind, servo, "quiet", supply_line(vdd), edges))
             if kind == "cmos":
-                rail, supply, load = read_line(quiet, "rail quiet", 3)
+                rail, supply, load, regulator = read_line(quiet, "rail quiet", 4)
                 figures["rail_loaded_v"] = rail
                 figures["path_supply_ma"] = -supply * 1e3
                 figures["rail_load_ma"] = load * 1e3
+                figures["refreg_supply_ma"] = regulator * 1e3
+                figures["refreg_own_ma"] = (regulator - load) * 1e3
             quiet_edges = read_edges(quiet, "quiet")
             steps = {}
             for label, level in (("low", vdd - SUPPLY_STEP), ("high", vdd + SUPPLY_STEP)):
@@ -456,8 +470,8 @@ def main(argv=None):
             }
 
         load_ma = figures["rail_load_ma"]
-        regulator = regulator_figures(run(folder / "regulator.sp", regulator_deck(corner, load_ma)), load_ma)
-        final, peak = read_line(run(folder / "power_up.sp", power_up_deck(corner, load_ma)), "power_up", 2)
+        regulator = regulator_figures(run(folder / "regulator.sp", regulator_deck(corner, load_ma)))
+        final, peak, settled = read_line(run(folder / "power_up.sp", power_up_deck(corner, load_ma)), "power_up", 3)
     except (BenchError, dtc_servo.ServoError, loop.BenchError) as error:
         print(f"refreg bench: {error}", file=sys.stderr)
         return 1
@@ -465,6 +479,7 @@ def main(argv=None):
     figures.update(regulator)
     figures["power_up_rail_v"] = final
     figures["power_up_peak_v"] = peak
+    figures["power_up_settled_us"] = settled * 1e6
     figures["servo_level_v"] = servo
     for kind, sets in results.items():
         for name, value in sets["delay"].items():

@@ -10,14 +10,14 @@ xps src pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.36p as=1.36p pd=9.36u ps=
 * pulse start
 * The whole chain runs forward from ref_d, so every node has one DC state with ref_d high or low.
 * A ramp started from hold would close a loop through the ramp that has no DC solution.
-xrb ref_b ref_d vdd_ref vss sg13g2_inv_2 ; on the quiet rail, the first stage of the sample edge
+xrb ref_b ref_d vdd vss sg13g2_inv_2
 xd1 start_1 ref_b vdd vss sg13g2_inv_1
 xd2 start_2 start_1 vdd vss sg13g2_inv_1
 xd3 start_3 start_2 vdd vss sg13g2_inv_1
 xd4 start_b start_3 vdd vss sg13g2_inv_1
 xd5 start start_b vdd vss sg13g2_inv_1
-xcs1 start_1 vss cap_cmim w=5u l=5u ; 40 fF each on two inner nodes hold the pulse off until the Gm has settled on the held sample
-xcs3 start_3 vss cap_cmim w=5u l=5u
+xcs1 start_1 vss cap_cmim w=5.6u l=5.6u ; 48 fF each on two inner nodes hold the pulse off until the Gm has settled on the held sample
+xcs3 start_3 vss cap_cmim w=5.6u l=5.6u
 
 * ramp steering and reset
 * The ramp charges for as long as ref_d is high and rests at vdd, so it needs no latch.
@@ -48,14 +48,14 @@ xk6 slk slk_m vdd vss sg13g2_inv_4
 
 * hold release
 * The slicer gets about 0.35 ns to resolve before the sampler tracks again.
-xr1 release_1 slk vdd vss sg13g2_inv_1
-xr2 release_2 release_1 vdd vss sg13g2_inv_1
-xr3 release_3 release_2 vdd vss sg13g2_inv_1
-xr4 release release_3 vdd vss sg13g2_inv_1
-xcr release_2 vss cap_cmim w=3.6u l=3.6u ; 20 fF stretches the release without more stages
+xr1 release_b slk vdd vss sg13g2_inv_1
 
 * sample edge
-xg gate ref_b release vdd_ref vss sg13g2_nor2_2
+* From ref_d to hold on the quiet rail, so the sampling instant does not follow vdd. A NAND of ref_d
+* and the inverted release, then an inverter, is the NOR of ref_b and release with its series
+* devices on the rising edge's pull-down, which stays fast at the rail's level.
+xsample sample_b ref_d release_b vdd_ref vss sg13g2_nand2_2
+xgate gate sample_b vdd_ref vss sg13g2_inv_2
 xh1 gate_b gate vdd_ref vss sg13g2_inv_4
 xh2 hold gate_b vdd_ref vss sg13g2_inv_8
 xtgn gate vdd_ref gate_t vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; always on, matches the first inverter delay

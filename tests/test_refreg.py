@@ -49,12 +49,12 @@ def test_missing_run_and_line_fail():
     with pytest.raises(refreg.BenchError, match="no step line"):
         refreg.read_line(log, "step", 5)
     with pytest.raises(refreg.BenchError, match="no rail quiet line"):
-        refreg.read_line("rail quiet 0.99 garbled\n", "rail quiet", 3)
+        refreg.read_line("rail quiet 0.99 garbled\n", "rail quiet", 4)
 
 
 def test_rail_and_pulser_timing():
     log = (CASES / "refreg_path.log").read_text()
-    assert refreg.read_line(log, "rail quiet", 3) == pytest.approx([0.9987, -0.00138612, 6.95929e-4])
+    assert refreg.read_line(log, "rail quiet", 4) == pytest.approx([0.9987, -0.00138612, 6.95929e-4, 8.1234e-4])
     timing = refreg.pulser_timing(log, "quiet")
     assert timing["hold_width_ps"] == pytest.approx(1580.0, abs=0.01)
     assert timing["pulse_start_ps"] == pytest.approx(300.0, abs=0.01)
