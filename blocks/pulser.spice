@@ -47,8 +47,9 @@ xk5 slk_m slk_4 vdd vss sg13g2_inv_2
 xk6 slk slk_m vdd vss sg13g2_inv_4
 
 * hold release
-* The slicer gets about 0.35 ns to resolve before the sampler tracks again.
-xr1 release_b slk vdd vss sg13g2_inv_1
+* The slicer gets about 0.35 ns to resolve before the sampler tracks again. The inverter runs on
+* the rail, because a gate held at vdd in the NAND's series stack sets its pull-down strength.
+xr1 release_b slk vdd_ref vss sg13g2_inv_1
 
 * sample edge
 * From ref_d to hold on the quiet rail, so the sampling instant does not follow vdd. A NAND of ref_d

@@ -39,16 +39,17 @@ cwire_first_p first_p vss 2f ; wire load
 cwire_first_n first_n vss 2f ; wire load
 
 * second stage
+* Its mirror runs on the rail, so the edge that the clock drivers see swings to the rail's level and
+* slews on the tail current alone.
 xmn_tail_2 tail_2 tail_bias vss vss sg13_lv_nmos w=10u l=1u ng=5 ad=1.9p as=1.9p pd=13.8u ps=13.8u ; 100 uA
 xmn_second_p mirror first_p tail_2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
 xmn_second_n second first_n tail_2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
-xmp_mirror mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
-xmp_mirror_out second mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
+xmp_mirror mirror mirror vdd_ref vdd_ref sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
+xmp_mirror_out second mirror vdd_ref vdd_ref sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
 cwire_second second vss 2f ; wire load
 
 * clock drivers
-* On the quiet rail, so their delay and threshold do not follow vdd. The second stage swings from
-* near ground to vdd, and its rising edge reaches the rail's threshold on its tail current.
+* On the quiet rail, so their delay and threshold do not follow vdd.
 xmn_stage1 stage_1 second vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; light load on the slow second-stage edge
 xmp_stage1 stage_1 second vdd_ref vdd_ref sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn_stage2 stage_2 stage_1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
