@@ -26,7 +26,9 @@ RIPPLE_EDGES = 9            # edges 3 to 9 carry the fit, after the receiver's f
 STATIC_EDGE = 3
 SINE_AMPLITUDE = 0.2
 COUPLING_SIDE = "80u"
-SAMPLER_COMMON = 0.6
+# Near the held samples' 0.37 V. At exactly 0.37 V the operating point at typical failed to converge
+# through gmin and source stepping.
+SAMPLER_COMMON = 0.4
 RAIL = 0.9                  # the rail's design level; ref_clk and hold are timed at half of it
 MAX_STEP_PS = 10
 LOAD_STEP = 0.5e-3
@@ -178,15 +180,16 @@ cw_slk slk 0 5f
 
 
 def edge_lines(tag, kind, vdd, edges):
-    """Per rising edge: the source's crossing, ref_clk, ref_d and hold, each at a fixed level."""
+    """Per rising edge: the source's crossing, ref_clk, ref_d, hold's rise and hold_b's fall, each at a fixed level."""
     source_level = 0 if kind == "sine" else vdd / 2
     lines = []
     for edge in edges:
         td = FIRST_EDGE + (edge - 1) * T_REF - 0.5e-9
-        for name, node, level in (("source", "ref_source", source_level), ("clk", "ref_clk", RAIL / 2),
-                                  ("d", "ref_d", vdd / 2), ("hold", "hold", RAIL / 2)):
-            lines.append(f"meas tran {name}_{edge} when v({node})={level:.6g} rise=1 td={td:.6g}")
-        lines.append(f'echo "edge {tag} {edge} $&source_{edge} $&clk_{edge} $&d_{edge} $&hold_{edge}"')
+        for name, node, level, direction in (("source", "ref_source", source_level, "rise"),
+                                             ("clk", "ref_clk", RAIL / 2, "rise"), ("d", "ref_d", vdd / 2, "rise"),
+                                             ("hold", "hold", RAIL / 2, "rise"), ("hold_b", "hold_b", vdd / 2, "fall")):
+            lines.append(f"meas tran {name}_{edge} when v({node})={level:.6g} {direction}=1 td={td:.6g}")
+        lines.append(f'echo "edge {tag} {edge} $&source_{edge} $&clk_{edge} $&d_{edge} $&hold_{edge} $&hold_b_{edge}"')
     return lines
 
 
@@ -302,16 +305,16 @@ def check_log(log):
 
 
 def read_edges(log, tag):
-    """{edge: (source, clk, d, hold)} in seconds for one run."""
+    """{edge: (source, clk, d, hold, hold_b)} in seconds for one run."""
     check_log(log)
     found = {}
-    for match in re.finditer(rf"^edge {tag} (\d+) {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$", log, re.M):
+    for match in re.finditer(rf"^edge {tag} (\d+)" + rf" {NUMBER}" * 5 + r"\s*$", log, re.M):
         found[int(match.group(1))] = tuple(float(value) for value in match.groups()[1:])
     if not found:
         raise BenchError(f"no edges measured in run {tag}")
     for edge, times in found.items():
-        source, clk, d, hold = times
-        if not source < clk < d < hold:
+        source, clk, d, hold, hold_b = times
+        if not source < clk < d < min(hold, hold_b):
             raise BenchError(f"edge {edge} of run {tag} is out of order: {times}")
     return found
 
@@ -341,10 +344,11 @@ def pulser_timing(log, tag):
 
 
 def stage_delays(times):
-    """Receiver, DTC and pulser shares and the whole path, in ps."""
-    source, clk, d, hold = times
+    """Receiver, DTC and pulser shares and the whole path to hold and to hold_b, in ps."""
+    source, clk, d, hold, hold_b = times
     return {"refbuf": (clk - source) * 1e12, "dtc": (d - clk) * 1e12,
-            "pulser": (hold - d) * 1e12, "path": (hold - source) * 1e12}
+            "pulser": (hold - d) * 1e12, "path": (hold - source) * 1e12,
+            "pulser_hold_b": (hold_b - d) * 1e12, "path_hold_b": (hold_b - source) * 1e12}
 
 
 def static_slopes(low, high):
@@ -365,7 +369,7 @@ def ripple_slopes(quiet, ripple, phase_deg):
         raise BenchError(f"only {len(edges)} edges to fit the ripple response")
     phases = [2 * math.pi * RIPPLE_HZ * ripple[edge][0] + math.radians(phase_deg) for edge in edges]
     slopes = {}
-    for name in ("refbuf", "dtc", "pulser", "path"):
+    for name in ("refbuf", "dtc", "pulser", "path", "pulser_hold_b", "path_hold_b"):
         shifts = [stage_delays(ripple[edge])[name] - stage_delays(quiet[edge])[name] for edge in edges]
         slopes[name] = sine_amplitude(phases, shifts) / (SUPPLY_STEP * 1e3)
     return slopes
@@ -430,13 +434,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="a corner of the locked limits, when not run by the sign-off")
     parser.add_argument("--out", default="build/refreg", help="run folder for --corner")
+    parser.add_argument("--servo", type=float, help="start the DTC's servo here instead of searching its level")
     args = parser.parse_args(argv)
     try:
         corner = Corner(args.corner, Path(args.out) / args.corner) if args.corner else signoff_corner()
         folder = corner.dir
         vdd = corner.vdd
 
-        servo = dtc_servo.find_servo(corner, folder, bias_block=False)[0]
+        servo = args.servo if args.servo is not None else dtc_servo.find_servo(corner, folder, bias_block=False)[0]
 
         figures = {}
         results = {}

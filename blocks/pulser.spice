@@ -56,14 +56,17 @@ xr1 release_b slk vdd_ref vss sg13g2_inv_1
 * and the inverted release, then an inverter, is the NOR of ref_b and release with its series
 * devices on the rising edge's pull-down, which stays fast at the rail's level.
 xsample sample_b ref_d release_b vdd_ref vss sg13g2_nand2_2
-xgate gate sample_b vdd_ref vss sg13g2_inv_2
+xgate gate sample_b vdd_ref vss sg13g2_inv_4 ; drives both final stages
 xh1 gate_b gate vdd_ref vss sg13g2_inv_4
 xh2 hold gate_b vdd_ref vss sg13g2_inv_8
-xtgn gate vdd_ref gate_t vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; always on, matches the first inverter delay
-xtgp gate vss gate_t vdd_ref sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xhb hold_b gate_t vdd_ref vss sg13g2_inv_8
-xkp hold hold_b vdd_ref vss sg13g2_inv_1
-xkn hold_b hold vdd_ref vss sg13g2_inv_1
+
+* hold_b driver
+* The held samples sit near 0.37 V, where the NMOS switches carry the track: at the rail's level
+* their gates give 1.4 kohm against 140 ohm at vdd, so hold_b swings to vdd. It falls one stage
+* after gate and leads hold by about that stage, which the nearly-off PMOS switches do not see.
+* No keeper ties hold to hold_b, because the one on hold_b fought the whole of its fall with a
+* strength that follows vdd.
+xhb hold_b gate vdd vss sg13g2_inv_8
 
 * wire load
 cwramp ramp vss 1f

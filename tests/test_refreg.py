@@ -16,8 +16,8 @@ refreg = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(refreg)
 
 
-def times(source, clk, d, hold):
-    return (source * 1e-12, clk * 1e-12, d * 1e-12, hold * 1e-12)
+def times(source, clk, d, hold, hold_b):
+    return (source * 1e-12, clk * 1e-12, d * 1e-12, hold * 1e-12, hold_b * 1e-12)
 
 
 # log readers
@@ -30,6 +30,8 @@ def test_edges_read_from_the_log():
     assert delays["dtc"] == pytest.approx(813.7, abs=0.01)
     assert delays["pulser"] == pytest.approx(299.5, abs=0.01)
     assert delays["path"] == pytest.approx(1356.0, abs=0.01)
+    assert delays["pulser_hold_b"] == pytest.approx(349.5, abs=0.01)
+    assert delays["path_hold_b"] == pytest.approx(1406.0, abs=0.01)
 
 
 def test_failed_measurement_fails_the_run():
@@ -71,13 +73,14 @@ def test_pulser_timing_out_of_order_fails():
 # supply figures
 
 def test_static_slopes_keep_sign_and_scale():
-    low = times(0, 250, 1060, 1360)
-    high = times(0, 248, 1061, 1357)
+    low = times(0, 250, 1060, 1360, 1400)
+    high = times(0, 248, 1061, 1357, 1399)
     slopes = refreg.static_slopes(low, high)
     assert slopes["refbuf"] == pytest.approx(-0.1)
     assert slopes["dtc"] == pytest.approx(0.15)
     assert slopes["pulser"] == pytest.approx(-0.2)
     assert slopes["path"] == pytest.approx(-0.15)
+    assert slopes["pulser_hold_b"] == pytest.approx(-0.1)
     reversed_slopes = refreg.static_slopes(high, low)
     assert reversed_slopes["path"] == pytest.approx(0.15)
 
@@ -88,18 +91,20 @@ def test_ripple_fit_recovers_the_amplitude():
     for edge in range(3, 10):
         start = edge * refreg.T_REF
         phase = 2 * math.pi * refreg.RIPPLE_HZ * start
-        quiet[edge] = (start, start + 250e-12, start + 1060e-12, start + 1360e-12)
+        quiet[edge] = (start, start + 250e-12, start + 1060e-12, start + 1360e-12, start + 1400e-12)
         path_shift = 3e-12 * math.sin(phase + 0.7) + 0.4e-12
-        ripple[edge] = (start, start + 250e-12, start + 1060e-12 + path_shift, start + 1360e-12 + path_shift)
+        ripple[edge] = (start, start + 250e-12, start + 1060e-12 + path_shift, start + 1360e-12 + path_shift,
+                        start + 1400e-12 + 2 * path_shift)
     slopes = refreg.ripple_slopes(quiet, ripple, 0.0)
     assert slopes["path"] == pytest.approx(0.3, rel=1e-6)
     assert slopes["dtc"] == pytest.approx(0.3, rel=1e-6)
     assert slopes["refbuf"] == pytest.approx(0.0, abs=1e-9)
+    assert slopes["path_hold_b"] == pytest.approx(0.6, rel=1e-6)
     assert period > 0
 
 
 def test_ripple_fit_needs_enough_edges():
-    edge = (0.0, 250e-12, 1060e-12, 1360e-12)
+    edge = (0.0, 250e-12, 1060e-12, 1360e-12, 1400e-12)
     with pytest.raises(refreg.BenchError, match="edges"):
         refreg.ripple_slopes({3: edge, 4: edge}, {3: edge, 4: edge}, 0.0)
 
