@@ -32,6 +32,7 @@ SAMPLER_COMMON = 0.4
 RAIL = 0.9                  # the rail's design level; ref_clk and hold are timed at half of it
 MAX_STEP_PS = 10
 LOAD_STEP = 0.5e-3
+POWER_UP_STOP = 12e-6
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
     f"osdi {OSDI / name}.osdi\n" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))
@@ -263,7 +264,7 @@ tran 0.1n 500n 0 0.5n
 meas tran before avg v(vdd_ref) from=80n to=100n
 meas tran dip min v(vdd_ref) from=100n to=150n
 meas tran loaded avg v(vdd_ref) from=280n to=300n
-meas tran overshoot max v(vdd_ref) from=300n to=350n
+meas tran overshoot max v(vdd_ref) from=300n to=480n
 meas tran unloaded avg v(vdd_ref) from=480n to=500n
 meas tran late_high max v(vdd_ref) from=200n to=300n
 meas tran late_low min v(vdd_ref) from=200n to=300n
@@ -274,7 +275,10 @@ echo "step $&before $&dip $&loaded $&overshoot $&unloaded $&late_high $&late_low
 
 
 def power_up_deck(corner, load_ma):
-    """Rail from a supply ramp of 1 us with the bias block, the way the chip powers up."""
+    """Rail from a supply ramp of 1 us with the bias block, the way the chip powers up.
+
+    The settling time is where the rail first reaches 99 % of its final level.
+    """
     vdd = corner.vdd
     return f"""Quiet rail power-up
 {includes(corner)}
@@ -286,10 +290,11 @@ rload vdd_ref 0 {1.0 / (load_ma * 1e-3):.1f}
 set num_threads=1
 set noaskquit
 option method=trap reltol=1e-4
-tran 1n 4u 0 5n uic
-meas tran final avg v(vdd_ref) from=3.8u to=4u
-meas tran peak max v(vdd_ref) from=0 to=4u
-meas tran settled when v(vdd_ref)=final cross=1
+tran 2n {POWER_UP_STOP:.6g} 0 10n uic
+meas tran final avg v(vdd_ref) from={POWER_UP_STOP - 0.5e-6:.6g} to={POWER_UP_STOP:.6g}
+meas tran peak max v(vdd_ref) from=0 to={POWER_UP_STOP:.6g}
+let target = 0.99 * final
+meas tran settled when v(vdd_ref)=$&target cross=1
 echo "power_up $&final $&peak $&settled"
 .endc
 .end
@@ -414,7 +419,7 @@ def regulator_figures(log):
         "ripple_50mhz_mv": 10.0 * 10 ** (rejection / 20),
         "step_dip_mv": (before - dip) * 1e3,
         "step_drop_mv": (before - loaded) * 1e3,
-        "step_overshoot_mv": (overshoot - loaded) * 1e3,
+        "step_overshoot_mv": (overshoot - unloaded) * 1e3,
         "step_return_mv": (unloaded - before) * 1e3,
         "step_ringing_mv": (late_high - late_low) * 1e3,
     }

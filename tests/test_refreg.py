@@ -131,3 +131,20 @@ def test_corner_header_carries_the_model_sections(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(refreg.BenchError, match="no corner"):
         refreg.Corner("nokit", tmp_path)
+
+
+def test_regulator_figures():
+    figures = refreg.regulator_figures((CASES / "refreg_regulator.log").read_text())
+    assert figures["rail_v"] == pytest.approx(0.888127)
+    assert figures["line_mv_per_mv"] == pytest.approx(0.0565)
+    assert figures["ripple_50mhz_mv"] == pytest.approx(10 * 10 ** (-31.7409 / 20))
+    assert figures["step_dip_mv"] == pytest.approx(173.905)
+    assert figures["step_drop_mv"] == pytest.approx(187.367)
+    assert figures["step_overshoot_mv"] == pytest.approx(-0.079)
+    assert figures["step_ringing_mv"] == pytest.approx(1.46)
+
+
+def test_regulator_log_without_step_fails():
+    log = (CASES / "refreg_regulator.log").read_text().replace("step ", "stop ")
+    with pytest.raises(refreg.BenchError, match="no step line"):
+        refreg.regulator_figures(log)
