@@ -56,9 +56,9 @@ xr1 release_b slk vdd_ref vss sg13g2_inv_1
 * and the inverted release, then an inverter, is the NOR of ref_b and release with its series
 * devices on the rising edge's pull-down, which stays fast at the rail's level.
 xsample sample_b ref_d release_b vdd_ref vss sg13g2_nand2_2
-xgate gate sample_b vdd_ref vss sg13g2_inv_4 ; drives both final stages
-xh1 gate_b gate vdd_ref vss sg13g2_inv_4
-xh2 hold gate_b vdd_ref vss sg13g2_inv_8
+xgate gate sample_b vdd_ref vss sg13g2_inv_8 ; drives both final stages
+xh1 gate_b gate vdd_ref vss sg13g2_inv_8
+xh2 hold gate_b vdd_ref vss sg13g2_inv_16 ; twice the size that vdd needed, so the edge at the rail's level is as sharp
 
 * hold_b driver
 * The held samples sit near 0.37 V, where the NMOS switches carry the track: at the rail's level
@@ -66,7 +66,7 @@ xh2 hold gate_b vdd_ref vss sg13g2_inv_8
 * after gate and leads hold by about that stage, which the nearly-off PMOS switches do not see.
 * No keeper ties hold to hold_b, because the one on hold_b fought the whole of its fall with a
 * strength that follows vdd.
-xhb hold_b gate vdd vss sg13g2_inv_8
+xhb hold_b gate vdd vss sg13g2_inv_16 ; its gate swings only to the rail, so twice the size that vdd needed
 
 * wire load
 cwramp ramp vss 1f
