@@ -76,7 +76,7 @@ def phase_noise(run):
     axes.grid(True, which="both", linewidth=0.3)
     axes.set_title(f"Output phase noise by source at {channel}, typical (model estimate from the schematic)",
                    fontsize=8)
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=6, ncol=3)
     figure.tight_layout()
     figure.savefig(FIGURES / "phase_noise.png")
 

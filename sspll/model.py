@@ -69,7 +69,7 @@ def _monotone_slopes(x, y):
 
 def _hermite(x, y, slopes, point):
     point = min(max(point, x[0]), x[-1])
-    i = int(np.clip(np.searchsorted(x, point) - 1, 0, x.size - 2))
+    i = min(max(int(np.searchsorted(x, point)) - 1, 0), x.size - 2)
     h = x[i + 1] - x[i]
     t = (point - x[i]) / h
     return ((2 * t**3 - 3 * t**2 + 1) * y[i] + (t**3 - 2 * t**2 + t) * h * slopes[i]
@@ -224,7 +224,7 @@ def _linear(axis, values, point):
     # straight line beyond the ends, because band and temperature trends are smooth
     if axis.size == 1:
         return float(values[0])
-    i = int(np.clip(np.searchsorted(axis, point) - 1, 0, axis.size - 2))
+    i = min(max(int(np.searchsorted(axis, point)) - 1, 0), axis.size - 2)
     t = (point - axis[i]) / (axis[i + 1] - axis[i])
     return float(values[i] + t * (values[i + 1] - values[i]))
 
@@ -256,13 +256,15 @@ def filter_impedance(f, r1, c1, c2):
     return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
 
 
-def _bisect(function, low, high, iterations=60):
-    # geometric bisection, both ends bracket a sign change of function
+def _bisect(function, low, high, iterations=40):
+    # geometric bisection, both ends bracket a sign change of function; 40 halvings of five decades
+    # leave 1e-11 of the frequency
     f_low = function(low)
     for _ in range(iterations):
         middle = math.sqrt(low * high)
-        if (function(middle) > 0) == (f_low > 0):
-            low, f_low = middle, function(middle)
+        f_middle = function(middle)
+        if (f_middle > 0) == (f_low > 0):
+            low, f_low = middle, f_middle
         else:
             high = middle
     return math.sqrt(low * high)
@@ -640,17 +642,17 @@ REFERENCE_KINDS = ("cmos", "sine")
 FLICKER_HZ = 1e4
 
 
-def noise_sources(params, f, f_vco, kvco, kind="cmos"):
+def noise_sources(params, f, f_vco, kvco, kind="cmos", response=None):
     """Output phase noise of each source: {name: one-sided S_phi(f) in rad^2/Hz}.
 
     Each stage of the reference path times one edge a reference period, so its white variance
     sigma^2 is a timing density 2 sigma^2 / f_ref up to half the reference, and its flicker a density
     falling as 1/f. Both reach the output through the sampled loop's low pass, and kind picks the
-    reference that the receiver sees.
+    reference that the receiver sees. response is the lock point's LoopResponse, if it is at hand.
     """
     f = np.asarray(f, dtype=float)
     slope = params.charge_slope(f_vco)
-    response = LoopResponse(SampledLoop(params, f_vco, kvco), slope)
+    response = response or LoopResponse(SampledLoop(params, f_vco, kvco), slope)
     low = np.abs(response.closed(f)) ** 2
     high = np.abs(response.error(f)) ** 2
     omega = 2 * math.pi * f_vco
@@ -686,13 +688,13 @@ def integrate(f, density):
     return float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(f)))
 
 
-def jitter_budget(params, f_vco, kvco, spur_frequency=(), spur_phase=(), kind="cmos", points=400):
+def jitter_budget(params, f_vco, kvco, spur_frequency=(), spur_phase=(), kind="cmos", response=None, points=400):
     """rms jitter (s) of each source over 10 kHz to 100 MHz, the fractional spurs as one more, and
     the total. Every figure is an estimate from simulated sensitivities and device noise."""
     f = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), points)
     omega = 2 * math.pi * f_vco
     budget = {name: math.sqrt(integrate(f, density)) / omega
-              for name, density in noise_sources(params, f, f_vco, kvco, kind).items()}
+              for name, density in noise_sources(params, f, f_vco, kvco, kind, response).items()}
     spur_frequency = np.asarray(spur_frequency, dtype=float)
     spur_phase = np.asarray(spur_phase, dtype=float)
     inside = (spur_frequency >= JITTER_BAND[0]) & (spur_frequency <= JITTER_BAND[1])

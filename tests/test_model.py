@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 EXAMPLE = ROOT / "tests/cases/params_example.json"
 GARBLED = ROOT / "tests/cases/model_garbled.json"
 NOISE = ROOT / "tests/cases/model_noise.json"
-STAGE_LOG = ROOT / "tests/cases/model_stage_noise.log"
+STAGE_RAW = ROOT / "tests/cases/model_stage_noise.raw"
 
 
 def example():
@@ -460,22 +460,40 @@ def test_sine_reference_costs_more_jitter_and_the_worse_one_counts():
 
 # the bench's stage noise, DTC table and slicer bisection
 
-def test_stage_noise_log_splits_own_and_rail():
+def test_stage_spectrum_splits_own_and_rail():
     module = bench()
-    sections = module.noise_sections(STAGE_LOG.read_text())
-    own, rail = sections["high"]
-    assert own == pytest.approx(3e-4**2, rel=1e-9) and rail == pytest.approx(4e-4**2, rel=1e-9)
-    own, rail = sections["spot 10000"]
-    assert own == pytest.approx(1e-14 - 64e-16, rel=1e-9) and rail == pytest.approx(64e-16, rel=1e-9)
+    sections = module.noise_sections(module.Spectrum(STAGE_RAW.read_text(), STAGE_RAW))
+    # 4e-16 V^2/Hz of the stage's own devices and 1e-16 of the rail, flat
+    band = 1e11 - module.loop.F_REF / 2
+    assert sections["high"] == (pytest.approx(4e-16 * band, rel=1e-9), pytest.approx(1e-16 * band, rel=1e-9))
+    for spot in ("spot 10000", "spot 10000000"):
+        assert sections[spot] == (pytest.approx(4e-16, rel=1e-9), pytest.approx(1e-16, rel=1e-9))
 
 
-def test_stage_noise_log_that_does_not_add_up_or_is_cut_fails():
+def test_stage_spectrum_that_does_not_add_up_or_is_cut_fails():
     module = bench()
-    text = STAGE_LOG.read_text()
+    text = STAGE_RAW.read_text()
+    lines = text.splitlines()
+    garbled = "\n".join(lines[:-1] + ["\t3.000000000000000e-08"]) + "\n"
     with pytest.raises(module.BenchError, match="add up"):
-        module.noise_sections(text.replace("onoise_total = 5.000000e-04", "onoise_total = 9.000000e-04"))
-    with pytest.raises(module.BenchError, match="spot 10000000"):
-        module.noise_sections(text[:text.index("section spot 10000000")])
+        module.noise_sections(module.Spectrum(garbled, "garbled"))
+    with pytest.raises(module.BenchError, match="values for"):
+        module.Spectrum("\n".join(lines[:-3]) + "\n", "cut")
+    with pytest.raises(module.BenchError, match="not an ASCII raw"):
+        module.Spectrum(text.replace("Values:", "Binary:"), "binary")
+    with pytest.raises(module.BenchError, match="no vector"):
+        module.noise_sections(module.Spectrum(text.replace("onoise_spectrum", "onoise_sum"), "renamed"))
+
+
+def test_band_power_of_a_power_law():
+    module = bench()
+    f = np.logspace(4, 11, 71)
+    assert module.band_power(f, 1e-16 * np.ones_like(f), 1e8, 1e10) == pytest.approx(1e-16 * (1e10 - 1e8), rel=1e-9)
+    # 1/f integrates to its density times the decades in e-folds
+    assert module.band_power(f, 1e-12 / f, 1e5, 1e7) == pytest.approx(1e-12 * math.log(100), rel=1e-9)
+    assert module.band_power(f, np.zeros_like(f), 1e5, 1e7) == 0.0
+    with pytest.raises(module.BenchError, match="does not span"):
+        module.band_power(f, 1e-16 * np.ones_like(f), 1e3, 1e7)
 
 
 def test_device_totals_leave_out_the_parts():
@@ -571,3 +589,43 @@ def test_slicer_bracket_closes_on_the_threshold_in_both_orders():
         module.slicer_bracket(errors, np.ones(3, bool), (-5e-12, 5e-12))
     with pytest.raises(module.BenchError, match="no threshold"):
         module.slicer_bracket(errors, np.ones(4, bool), (-math.inf, math.inf))
+
+
+def synthetic_path(module, rail=0.0):
+    codes = np.array([0, 512, 128, 1023, 0])
+    table_codes = np.array([0, 128, 512, 1023])
+    transfer = dict(codes=table_codes, table=table_codes * 0.25e-12, edge_codes=codes,
+                    slopes={stage.node_out: np.full(codes.size, 1e10) for stage in module.REFERENCE_STAGES})
+    transfer["slopes"]["xdtc.ramp"] = np.full(codes.size, 2e9)
+    noise = {}
+    for stage in module.REFERENCE_STAGES:
+        sections = {"high": (1e-6, rail), "spot 10000": (0.0, 0.0), "spot 10000000": (0.0, 0.0)}
+        if stage.kind == "ramp":
+            sections = {"high": (0.0, 0.0), "spot 10000": (1e-22, 0.0), "spot 10000000": (1e-22, 0.0)}
+        noise[stage.name] = {"sections": sections, "trip": 0.5, "current": 1e-3}
+    sine = {stage.node_out: np.full(codes.size, 2.5e9) for stage in module.REFERENCE_STAGES if stage.group == "receiver"}
+    return transfer, noise, sine
+
+
+def test_reference_path_noise_adds_stages_in_power_and_the_rail_in_amplitude():
+    module = bench()
+    transfer, noise, sine = synthetic_path(module, rail=1e-8)
+    groups, rows = module.reference_path_noise(transfer, noise, sine)
+    count = {group: sum(stage.group == group for stage in module.REFERENCE_STAGES) for group in module.NOISE_GROUPS}
+    assert groups["cmos"]["receiver"][0] == pytest.approx(count["receiver"] * 1e-6 / 1e20, rel=1e-9)
+    # the sine's four times slower edges give sixteen times the variance
+    assert groups["sine"]["receiver"][0] == pytest.approx(16 * groups["cmos"]["receiver"][0], rel=1e-9)
+    assert groups["cmos"]["pulser"][0] == pytest.approx(count["pulser"] * 1e-6 / 1e20, rel=1e-9)
+    # the ramp runs 0.5 V at 2 V/ns, 250 ps, on 1 mA
+    assert groups["cmos"]["dtc_ramp"][0] == pytest.approx(1e-22 * 250e-12 / 2 / 1e-6, rel=1e-9)
+    stages = len(module.REFERENCE_STAGES) - 1
+    assert groups["cmos"]["quiet_rail"][0] == pytest.approx((stages * math.sqrt(1e-8) / 1e10) ** 2, rel=1e-9)
+    assert len(rows) == 2 * len(module.REFERENCE_STAGES)
+
+
+def test_reference_path_noise_needs_codes_inside_a_period():
+    module = bench()
+    transfer, noise, sine = synthetic_path(module)
+    transfer["table"] = transfer["codes"] * 1e-12
+    with pytest.raises(module.BenchError, match="within one period"):
+        module.reference_path_noise(transfer, noise, sine)
