@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 EXAMPLE = ROOT / "tests/cases/params_example.json"
 GARBLED = ROOT / "tests/cases/model_garbled.json"
 NOISE = ROOT / "tests/cases/model_noise.json"
-STAGE_RAW = ROOT / "tests/cases/model_stage_noise.raw"
+STAGE_RAW = ROOT / "tests/cases/model_stage_spectrum.txt"
 
 
 def example():
