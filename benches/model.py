@@ -561,7 +561,7 @@ def noise_control(stage, vdd, level, guess, raw):
     if stage.kind == "balanced":
         source, output = "vsrc", f"v({stage.node_out[0]},{stage.node_out[1]})"
         lines += ["op", *(f"let stage_level = v({node})" + chr(10) + f'echo "op {node} = $&stage_level"'
-                          for node in stage.node_out)]
+                          for node in stage.node_out), 'echo "section nodes"', "print all", 'echo "section end"']
     else:
         source = "vforce"
         probe = f"v({stage.node_out})"
@@ -588,11 +588,18 @@ def noise_control(stage, vdd, level, guess, raw):
     return lines + ["rusage all"]
 
 
-def noise_deck(corner, stage, index, level, inputs, guess):
-    """Deck of one stage at its crossing; inputs holds the DC levels of a pair's inputs."""
+def noise_deck(corner, stage, index, level, inputs, guess, nodes=None):
+    """Deck of one stage at its crossing; inputs holds the DC levels of a pair's inputs, and nodes
+    the first deck's operating point, which starts the later ones."""
     deck = corner.dir / f"stage_noise_{index}.sp"
     text = path_circuit(corner, deck)
     extra = ["* stage held at its crossing for its noise"]
+    if nodes:
+        # From the first deck's solution Newton converges in a few hundred iterations, where gmin
+        # and source stepping from nothing took thousands, 20 s a deck.
+        held = set(stage.held) | set(stage.node_in if isinstance(stage.node_in, tuple) else (stage.node_in,))
+        text = text.replace(".option noopiter\n", "* started from the first deck's operating point\n")
+        extra += [f".nodeset v({node})={value:.9g}" for node, value in nodes.items() if node not in held]
     if stage.kind == "pair":
         extra += [f"vforce {stage.node_in[0]} 0 dc {inputs[stage.node_in[0]]:.6f} ac 1",
                   f"vpair {stage.node_in[1]} 0 dc {inputs[stage.node_in[1]]:.6f}"]
@@ -684,12 +691,16 @@ def noise_sections(data):
 
 def stage_noise(corner, levels):
     """Each stage's own and rail noise at its crossing: {stage name: figures}."""
-    results, inputs = {}, {}
+    results, inputs, nodes = {}, {}, None
+    if REFERENCE_STAGES[0].kind != "balanced":
+        raise BenchError("the first stage must stand at its crossing by itself, to give the later decks their start")
     for index, stage in enumerate(REFERENCE_STAGES):
         level = 0.0 if isinstance(stage.node_out, tuple) else levels[stage.node_out]
         guess = inputs.get(stage.node_in[1]) if stage.kind == "pair" else levels.get(stage.node_in, corner.vdd / 2)
-        deck = noise_deck(corner, stage, index, level, inputs, guess)
+        deck = noise_deck(corner, stage, index, level, inputs, guess, nodes)
         log = loop.ngspice(deck, deck.with_suffix(".log"))
+        if nodes is None:
+            nodes = operating_point(log)
         spectrum = Spectrum(deck.with_suffix(".raw").read_text(), deck.with_suffix(".raw"))
         figures = {"sections": noise_sections(spectrum), "cost": cpu_seconds(log)}
         if stage.kind == "balanced":
@@ -703,6 +714,17 @@ def stage_noise(corner, levels):
                 raise BenchError("the DTC's ramp current at half its trip is not positive")
         results[stage.name] = figures
     return results
+
+
+def operating_point(log):
+    """Node voltages that a deck printed between its nodes and end markers."""
+    if "section nodes" not in log or "section end" not in log:
+        raise BenchError("the first stage deck printed no operating point")
+    block = log.split("section nodes", 1)[1].split("section end", 1)[0]
+    nodes = {name: float(value) for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)$", block, re.M | re.I)}
+    if len(nodes) < 10:
+        raise BenchError(f"the first stage deck printed {len(nodes)} node voltages")
+    return nodes
 
 
 def timing_variance(own, slope):
@@ -1358,6 +1380,9 @@ def main(argv=None):
     sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
     data = measure_blocks(corner, sample)
+    for row in data["noise"]["reference_stages"]:
+        name = row["stage"].lower().replace(" ", "_")
+        print(f"stage_{name}_{row['kind']}_fs = {row['white_fs']:.2f}")
     path = corner.dir / "params.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     if options.write_params:

@@ -629,3 +629,15 @@ def test_reference_path_noise_needs_codes_inside_a_period():
     transfer["table"] = transfer["codes"] * 1e-12
     with pytest.raises(module.BenchError, match="within one period"):
         module.reference_path_noise(transfer, noise, sine)
+
+
+def test_operating_point_of_the_first_deck():
+    module = bench()
+    names = "\n".join(f"xrefbuf.node_{k} = {0.1 * k:.6e}" for k in range(12))
+    log = f"op xrefbuf.first_p = 0.797\nsection nodes\n{names}\nvdd#branch = -1.0e-03\nsection end\n"
+    nodes = module.operating_point(log)
+    assert nodes["xrefbuf.node_3"] == pytest.approx(0.3) and len(nodes) == 12
+    with pytest.raises(module.BenchError, match="no operating point"):
+        module.operating_point(log.replace("section end", ""))
+    with pytest.raises(module.BenchError, match="2 node voltages"):
+        module.operating_point("section nodes\na = 1\nb = 2\nsection end\n")
