@@ -512,10 +512,11 @@ def reference_path_noise(transfer, noise, sine):
         high, low, floor = sections["high"], sections[f"spot {SPOT_HZ[0]:.0f}"], sections[f"spot {SPOT_HZ[1]:.0f}"]
         for kind in model.REFERENCE_KINDS:
             if stage.kind == "ramp":
-                ramp = transfer["slopes"]["xdtc.ramp"][inside]
-                duration = noise["DTC comparator"]["trip"] / ramp
+                durations = noise["DTC comparator"]["trip"] / transfer["slopes"]["xdtc.ramp"][inside]
                 current = noise[stage.name]["current"]
-                pieces = [ramp_variance(low[share], floor[share], current, duration) for share in (0, 1)]
+                frequency = sections["spectrum"][0]
+                pieces = [np.array([ramp_variance(frequency, sections["spectrum"][1 + share], current, duration)
+                                    for duration in durations]).T for share in (0, 1)]
             else:
                 slopes = (sine if kind == "sine" and stage.group == "receiver" else transfer["slopes"])[stage.node_out]
                 slopes = slopes[inside] if slopes.size == inside.size else slopes
@@ -679,7 +680,8 @@ def noise_sections(data):
     rail = sum((v for name, v in squares.items() if re.search(rf"(^|\.){RAIL_INSTANCE}\.", name)),
                np.zeros_like(total))
     own = total - rail
-    result = {"high": tuple(band_power(frequency, part, *HIGH_BAND) for part in (own, rail))}
+    result = {"high": tuple(band_power(frequency, part, *HIGH_BAND) for part in (own, rail)),
+              "spectrum": (frequency, own, rail)}
     for spot in SPOT_HZ:
         if not frequency[0] <= spot <= frequency[-1]:
             raise BenchError(f"the stage's noise spectrum does not reach {spot:.3g} Hz")
@@ -737,12 +739,22 @@ def timing_variance(own, slope):
     return white, flicker
 
 
-def ramp_variance(density_low, density_floor, current, duration):
-    """Timing of a ramp whose current carries noise, over the ramp's duration: the white current
-    integrated over the ramp, and its flicker as a slow error of the current."""
-    white = density_floor * duration / (2 * current**2)
-    flicker = max(density_low - density_floor, 0.0) * (duration / current) ** 2
-    return white, flicker
+def ramp_variance(frequency, density, current, duration, points=4000):
+    """Timing of a ramp whose current carries noise of the given spectrum (A^2/Hz), over the ramp's
+    duration: the edge moves by the noise charge of the ramp over its current, whose spectrum is the
+    current's weighted by the ramp's window sinc^2(pi f T). The band above half the reference and the
+    floor below it are white, and the rise at 10 kHz its flicker."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    scale = (duration / current) ** 2
+    if not np.any(density > 0):
+        return 0.0, 0.0
+    log_density = np.log(np.maximum(density, 1e-300))
+    at = lambda f: np.exp(np.interp(np.log(f), np.log(frequency), log_density))
+    grid = np.logspace(math.log10(HIGH_BAND[0]), math.log10(HIGH_BAND[1]), points)
+    window = np.sinc(grid * duration) ** 2
+    high = float(np.sum(np.diff(grid) * (at(grid) * window)[1:] + np.diff(grid) * (at(grid) * window)[:-1]) / 2)
+    low, floor = float(at(SPOT_HZ[0])), float(at(SPOT_HZ[1]))
+    return scale * (high + floor * loop.F_REF / 2), scale * max(low - floor, 0.0)
 
 
 # detector

@@ -515,11 +515,18 @@ def test_timing_variance_of_a_stage():
 
 def test_ramp_variance_of_a_white_current():
     module = bench()
-    white, flicker = module.ramp_variance(1e-22, 1e-22, 1e-3, 200e-12)
-    # sigma_q^2 = S_I / 2 * T over I^2
-    assert white == pytest.approx(1e-22 / 2 * 200e-12 / 1e-6)
+    f = np.logspace(4, 11, 71)
+    white, flicker = module.ramp_variance(f, np.full_like(f, 1e-22), 1e-3, 200e-12)
+    # sigma_q^2 = S_I / 2 * T over I^2, less the window's tail beyond 100 GHz
+    assert white == pytest.approx(1e-22 / 2 * 200e-12 / 1e-6, rel=0.05)
+    assert white < 1e-22 / 2 * 200e-12 / 1e-6
     assert flicker == 0
-    assert module.ramp_variance(5e-22, 1e-22, 1e-3, 200e-12)[1] == pytest.approx(4e-22 * (200e-9) ** 2)
+    # a current noise that ends at 100 MHz moves the whole ramp, T^2 S_I B over I^2
+    narrow = np.where(f < 1e8, 1e-22, 1e-40)
+    assert module.ramp_variance(f, narrow, 1e-3, 200e-12)[0] == pytest.approx(
+        (200e-12 / 1e-3) ** 2 * 1e-22 * 1e8, rel=0.1)
+    flicker = module.ramp_variance(f, 1e-22 * (1 + 1e5 / f), 1e-3, 200e-12)[1]
+    assert flicker == pytest.approx((200e-12 / 1e-3) ** 2 * 1e-22 * (10 - 0.01), rel=0.01)
 
 
 class Waves:
@@ -601,7 +608,9 @@ def synthetic_path(module, rail=0.0):
     for stage in module.REFERENCE_STAGES:
         sections = {"high": (1e-6, rail), "spot 10000": (0.0, 0.0), "spot 10000000": (0.0, 0.0)}
         if stage.kind == "ramp":
-            sections = {"high": (0.0, 0.0), "spot 10000": (1e-22, 0.0), "spot 10000000": (1e-22, 0.0)}
+            f = np.logspace(4, 11, 71)
+            sections = {"high": (0.0, 0.0), "spot 10000": (1e-22, 0.0), "spot 10000000": (1e-22, 0.0),
+                        "spectrum": (f, np.full_like(f, 1e-22), np.zeros_like(f))}
         noise[stage.name] = {"sections": sections, "trip": 0.5, "current": 1e-3}
     sine = {stage.node_out: np.full(codes.size, 2.5e9) for stage in module.REFERENCE_STAGES if stage.group == "receiver"}
     return transfer, noise, sine
@@ -617,7 +626,7 @@ def test_reference_path_noise_adds_stages_in_power_and_the_rail_in_amplitude():
     assert groups["sine"]["receiver"][0] == pytest.approx(16 * groups["cmos"]["receiver"][0], rel=1e-9)
     assert groups["cmos"]["pulser"][0] == pytest.approx(count["pulser"] * 1e-6 / 1e20, rel=1e-9)
     # the ramp runs 0.5 V at 2 V/ns, 250 ps, on 1 mA
-    assert groups["cmos"]["dtc_ramp"][0] == pytest.approx(1e-22 * 250e-12 / 2 / 1e-6, rel=1e-9)
+    assert groups["cmos"]["dtc_ramp"][0] == pytest.approx(1e-22 * 250e-12 / 2 / 1e-6, rel=0.05)
     stages = len(module.REFERENCE_STAGES) - 1
     assert groups["cmos"]["quiet_rail"][0] == pytest.approx((stages * math.sqrt(1e-8) / 1e10) ** 2, rel=1e-9)
     assert len(rows) == 2 * len(module.REFERENCE_STAGES)
