@@ -96,8 +96,9 @@ that puts its output at its crossing, and its own output noise there is read
 over its output's slope at the crossing in the DTC transfer run, averaged
 over the codes of one period. The receiver's pair stands at its crossing by
 its own mean and is read with its input network. The ramp's current noise
-is integrated over the ramp's duration, and the quiet rail's share of every
-stage, which ngspice lists by device, adds in amplitude over the stages. A
+moves the trip by its charge over the ramp, so its spectrum is weighted by
+the ramp's window, and the quiet rail's share of every stage, which ngspice
+lists by device, adds in amplitude over the stages. A
 short run with the 0.4 V peak-to-peak sine gives the receiver's slopes for
 the sine reference. The model prints the jitter with either reference and
 takes the worse as ``jitter_ps``.
