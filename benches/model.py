@@ -78,6 +78,7 @@ HIGH_BAND = (loop.F_REF / 2, 1e11)
 SPOT_HZ = (1e4, 1e7)        # flicker, and the floor below half the reference
 NOISE_SWEEP = (1e4, 1e11)
 SEARCH = ((0.3, 0.02), (0.02, 0.001))      # half span and step of the two sweeps that find a trip
+PAIR_SEARCH = ((0.03, 0.002), (0.002, 0.0001))    # a pair crosses within millivolts of balance
 
 # oscillator tuning
 SCOUT_VTUNE = 0.6
@@ -566,7 +567,7 @@ def noise_control(stage, vdd, level, guess, raw):
     else:
         source = "vforce"
         probe = f"v({stage.node_out})"
-        spans = ((0.4, 0.025),) + SEARCH[1:] if stage.kind == "ramp" else SEARCH
+        spans = {"ramp": ((0.4, 0.025),) + SEARCH[1:], "pair": PAIR_SEARCH}.get(stage.kind, SEARCH)
         centre = vdd / 2 if stage.kind == "ramp" else guess
         lines += [f"let stage_centre = {centre:.6f}"]
         for attempt, (half, step) in enumerate(spans):
