@@ -613,11 +613,11 @@ def main():
     usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     (corner.dir / "burst_cycles.txt").write_text(
-        "".join(f"{k + LOCK_EDGE} {e * 1e12:.3f} {(e - e0) * 1e12:.3f} {(e - r) * 1e12:.3f}\n"
-                for k, (e, r) in enumerate(zip(result.errors, reference.errors)))
+        "".join(f"{k + LOCK_EDGE} {e * 1e12:.3f} {(e - e0) * 1e12:.3f}\n" for k, e in enumerate(result.errors))
         + "".join(f"charge {k + LOCK_EDGE + IN_LOCK} {q * 1e3:.4f}\n" for k, q in enumerate(charges)))
     (corner.dir / "burst_model.txt").write_text(
-        "".join(f"{k + LOCK_EDGE} {r * 1e12:.3f} {m * 1e12:.3f}\n" for k, (r, m) in enumerate(zip(response, modelled))))
+        "".join(f"{k + LOCK_EDGE} {(r - e0) * 1e12:.3f} {s * 1e12:.3f} {m * 1e12:.3f}\n"
+                for k, (r, s, m) in enumerate(zip(reference.errors, response, modelled))))
     print(f"band = {band}")
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"dtc_gain = {gain}")

@@ -557,13 +557,16 @@ def reference_start(corner, step, dtc="xpll.xdtc", refbuf="xpll.xrefbuf"):
 
 
 class ServoDrift:
-    """Worst drift of the DTC's servo over the measured edges of a bench's runs, in volts an edge.
+    """Worst drift of the DTC's servo over the measured edges of a bench's runs, in volts an edge,
+    and the spread of the DTC table's edges at code 0.
 
-    A drift needs three edges, so the short alignment runs up to the lock sample give none.
+    A drift needs three edges, so the short alignment runs up to the lock sample give none. Both
+    are judged once the bench has printed its figures, so that a failed run still shows them.
     """
 
     def __init__(self):
         self.runs = {}
+        self.zero_spread = None
 
     def add(self, label, time, servo, edges):
         sys.path.insert(0, str(ROOT / "benches"))
@@ -584,7 +587,8 @@ class ServoDrift:
         return max(self.runs.values(), key=abs)
 
     def check(self):
-        """Print servo_drift_mv, then fail the run if the worst drift is over the servo's limit."""
+        """Print servo_drift_mv and the table's spread at code 0, then fail the run if the worst
+        drift is over the servo's limit or the spread over ZERO_CODE_SPREAD."""
         sys.path.insert(0, str(ROOT / "benches"))
         import dtc_servo
 
@@ -592,11 +596,17 @@ class ServoDrift:
         label = max(self.runs, key=lambda name: abs(self.runs[name]))
         print(f"servo_drift_mv = {worst * 1e3:.4f}")
         print(f"servo_drift_run = {label}")
+        if self.zero_spread is None:
+            raise BenchError("no DTC table gave its spread at code 0")
+        print(f"dtc_zero_spread_ps = {self.zero_spread * 1e12:.3f}")
         try:
             dtc_servo.check_drift(worst)
         except Exception as failure:
             raise BenchError(f"the DTC's servo drifts {worst * 1e3:.4f} mV an edge in the {label} run: {failure}") \
                 from None
+        if self.zero_spread > ZERO_CODE_SPREAD:
+            raise BenchError(f"the DTC table's edges at code 0 differ by {self.zero_spread * 1e12:.2f} ps, more than "
+                             f"{ZERO_CODE_SPREAD * 1e12:.1f} ps: the reference path drifted over the DTC deck")
 
 
 def dtc_delays(raw, vdd, edges):
@@ -654,9 +664,8 @@ def period_slope(codes, delays, t_vco, iterations=4):
     return slope, t_vco / slope
 
 
-def zero_code_spread(codes, delays, limit=ZERO_CODE_SPREAD):
-    """Largest difference between the delays of the edges at code 0, which must be two at least and
-    lie within limit of each other."""
+def zero_code_spread(codes, delays):
+    """Largest difference between the delays of the edges at code 0, of which there must be two."""
     import numpy
 
     codes, delays = numpy.asarray(codes), numpy.asarray(delays, dtype=float)
@@ -667,11 +676,7 @@ def zero_code_spread(codes, delays, limit=ZERO_CODE_SPREAD):
         raise BenchError(f"{zeros.size} edges at code 0, 2 needed")
     if not numpy.all(numpy.isfinite(zeros)):
         raise BenchError("a delay at code 0 is not a number")
-    spread = float(zeros.max() - zeros.min())
-    if spread > limit:
-        raise BenchError(f"the edges at code 0 differ by {spread * 1e12:.2f} ps, more than "
-                         f"{limit * 1e12:.1f} ps: the reference path drifted over the DTC deck")
-    return spread
+    return float(zeros.max() - zeros.min())
 
 
 def dtc_gain(corner, channel, step, drift=None):
@@ -697,9 +702,13 @@ def dtc_transfer(corner, channel, step, drift=None):
     text = ngspice(deck, deck.with_suffix(".log"))
     raw = read_raw(deck.with_suffix(".raw"))
     delays = dtc_delays(raw, corner.vdd, edges)[DTC_SETTLE_EDGES:]
-    zero_code_spread(sequence[DTC_SETTLE_EDGES:], delays)
+    spread = zero_code_spread(sequence[DTC_SETTLE_EDGES:], delays)
     if drift is not None:
         drift.add("dtc_gain", raw.time, raw[DTC_SERVO], edges[DTC_SETTLE_EDGES:])
+        drift.zero_spread = spread
+    elif spread > ZERO_CODE_SPREAD:
+        raise BenchError(f"the edges at code 0 differ by {spread * 1e12:.2f} ps, more than "
+                         f"{ZERO_CODE_SPREAD * 1e12:.1f} ps: the reference path drifted over the DTC deck")
     slope, span = period_slope(sequence[DTC_SETTLE_EDGES:], delays, channel.t_vco)
     gain = round(4 * channel.t_vco / slope)
     if not 0 < gain < 1 << 12:

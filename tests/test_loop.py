@@ -391,9 +391,7 @@ def test_zero_code_spread_of_the_dtc_table():
     assert loop.zero_code_spread(codes[::-1], [1.0003e-9, 1.2e-9, 1.1e-9, 1.0e-9]) == pytest.approx(0.3e-12)
 
 
-def test_zero_code_spread_fails_on_a_drift_one_edge_or_garbled_delays():
-    with pytest.raises(loop.BenchError, match="differ by 0.70 ps"):
-        loop.zero_code_spread([0, 160, 0], [1.0e-9, 1.1e-9, 1.0007e-9])
+def test_zero_code_spread_fails_on_one_edge_or_garbled_delays():
     with pytest.raises(loop.BenchError, match="1 edges at code 0"):
         loop.zero_code_spread([0, 160, 880], [1.0e-9, 1.1e-9, 1.2e-9])
     with pytest.raises(loop.BenchError, match="not a number"):
@@ -420,8 +418,10 @@ def test_servo_drift_reports_the_worst_run_in_either_order(capsys):
         for k, per_edge in enumerate(order):
             assert drift.add(f"run{k}", *servo_ramp(per_edge)) == pytest.approx(per_edge, rel=1e-6)
         assert drift.worst() == pytest.approx(-0.03e-3, rel=1e-6)
+        drift.zero_spread = 0.3e-12
         drift.check()
-        assert "servo_drift_mv = -0.0300" in capsys.readouterr().out
+        out = capsys.readouterr().out
+        assert "servo_drift_mv = -0.0300" in out and "dtc_zero_spread_ps = 0.300" in out
 
 
 def test_servo_drift_over_the_limit_or_with_no_run_fails(capsys):
@@ -429,6 +429,12 @@ def test_servo_drift_over_the_limit_or_with_no_run_fails(capsys):
     with pytest.raises(loop.BenchError, match="no run"):
         drift.check()
     drift.add("quiet", *servo_ramp(0.01e-3))
+    with pytest.raises(loop.BenchError, match="no DTC table"):
+        drift.check()
+    drift.zero_spread = 0.7e-12
+    with pytest.raises(loop.BenchError, match="differ by 0.70 ps"):
+        drift.check()
+    drift.zero_spread = 0.3e-12
     drift.add("climbing", *servo_ramp(0.5e-3))
     with pytest.raises(loop.BenchError, match="0.5000 mV an edge in the climbing run"):
         drift.check()
