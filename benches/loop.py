@@ -471,7 +471,10 @@ DTC_BITS = 10
 # over the run. These 10 codes gave the slope of the 17 that ran from 0 to 960 within 0.02 % at
 # typical and fast.
 DTC_CODES = (0, 880, 320, 560, 80, 640, 240, 720, 400, 0)
-DTC_SETTLE_EDGES = 2        # the first edge after the operating point is about 4 ps late
+# The reference path's delay still moves over the first edges after the settled servo start
+# (3.0 and 0.6 ps at fast, 0.6 and 0.3 ps at typical, then about 0.05 ps an edge at typical), so
+# four edges at the first code go unmeasured.
+DTC_SETTLE_EDGES = 4
 # Two edges at code 0 show whether the reference path held still over the run.
 ZERO_CODE_SPREAD = 0.5e-12
 DTC_SERVO = "xdtc.servo"
