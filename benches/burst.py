@@ -640,7 +640,7 @@ def main():
     print(f"logic_mw = {logic * 1e3:.3f}")
     print(f"logic_cells = {controller.cells}")
     print(f"logic_power_mw = {controller.power * 1e3:.3f}")
-    print(f"logic_power_basis = estimate")
+    print("logic_power_mw: an estimate from yosys's cell count and the kit library's energies")
     print(f"power_mw = {(analog + logic + controller.power) * 1e3:.3f}")
     print(f"main_points = {usage['Transient timepoints']:.0f}")
     print(f"main_equations = {usage['Circuit Equations']:.0f}")

@@ -599,7 +599,7 @@ class ServoDrift:
         worst = self.worst()
         label = max(self.runs, key=lambda name: abs(self.runs[name]))
         print(f"servo_drift_mv = {worst * 1e3:.4f}")
-        print(f"servo_drift_run = {label}")
+        print(f"servo drift: worst in the {label} run")
         if self.zero_spread is None:
             raise BenchError("no DTC table gave its spread at code 0")
         print(f"dtc_zero_spread_ps = {self.zero_spread * 1e12:.3f}")
