@@ -576,6 +576,8 @@ class ServoDrift:
         sys.path.insert(0, str(ROOT / "benches"))
         import dtc_servo
 
+        # The servo is read SAMPLE_LEAD before each edge, so an edge that early in the run has no reading.
+        edges = [edge for edge in edges if time[0] + dtc_servo.SAMPLE_LEAD <= edge <= time[-1]]
         try:
             drift = float(dtc_servo.servo_drift(time, servo, edges))
         except dtc_servo.ServoError as failure:

@@ -443,6 +443,8 @@ def test_servo_drift_over_the_limit_or_with_no_run_fails(capsys):
     servo[500:1500] = float("nan")
     with pytest.raises(loop.BenchError, match="no servo drift from the garbled run"):
         drift.add("garbled", time, servo, edges)
+    early = [0.7e-9] + edges
+    assert drift.add("early", time, servo_ramp(0.02e-3)[1], early) == pytest.approx(0.02e-3, rel=1e-6)
     with pytest.raises(loop.BenchError, match="no servo drift from the short run"):
         drift.add("short", *servo_ramp(0.0)[:2], edges[:2])
 
