@@ -471,9 +471,9 @@ DTC_BITS = 10
 # over the run. These 10 codes gave the slope of the 17 that ran from 0 to 960 within 0.02 % at
 # typical and fast.
 DTC_CODES = (0, 880, 320, 560, 80, 640, 240, 720, 400, 0)
-# The reference path's delay still moves over the first edges after the settled servo start
-# (3.0 and 0.6 ps at fast, 0.6 and 0.3 ps at typical, then about 0.05 ps an edge at typical), so
-# four edges at the first code go unmeasured.
+# The reference path's delay still moves over the first edges after the settled servo start, by
+# 3.0 and 0.6 ps at fast and 0.6 and 0.35 ps at typical, so four edges at the first code go
+# unmeasured.
 DTC_SETTLE_EDGES = 4
 # Two edges at code 0 show whether the reference path held still over the run.
 ZERO_CODE_SPREAD = 0.5e-12
@@ -612,7 +612,7 @@ class ServoDrift:
                 from None
         if self.zero_spread > ZERO_CODE_SPREAD:
             raise BenchError(f"the DTC table's edges at code 0 differ by {self.zero_spread * 1e12:.2f} ps, more than "
-                             f"{ZERO_CODE_SPREAD * 1e12:.1f} ps: the reference path drifted over the DTC deck")
+                             f"{ZERO_CODE_SPREAD * 1e12:.1f} ps: the reference path moved over the DTC deck")
 
 
 def dtc_delays(raw, vdd, edges):
@@ -714,7 +714,7 @@ def dtc_transfer(corner, channel, step, drift=None):
         drift.zero_spread = spread
     elif spread > ZERO_CODE_SPREAD:
         raise BenchError(f"the edges at code 0 differ by {spread * 1e12:.2f} ps, more than "
-                         f"{ZERO_CODE_SPREAD * 1e12:.1f} ps: the reference path drifted over the DTC deck")
+                         f"{ZERO_CODE_SPREAD * 1e12:.1f} ps: the reference path moved over the DTC deck")
     slope, span = period_slope(sequence[DTC_SETTLE_EDGES:], delays, channel.t_vco)
     gain = round(4 * channel.t_vco / slope)
     if not 0 < gain < 1 << 12:
