@@ -186,6 +186,45 @@ the bench's step, as in the settle and burst runs. The slope between codes 0
 and 512 that it replaced lay about 3 % off. Signoff runs the bench at every
 corner and for five mismatch samples at typical.
 
+Cost of the loop benches
+------------------------
+
+The blocks of the reference path and the detector have grown since the sign-off
+run below. The whole pll now holds 2 085 transistors, among them the divider's
+625, the pulser's 323 and the DTC's 289, and every loop deck prices at about
+45 ms (settle) to 60 ms (burst) a point. The runs below are schematic runs
+through ``signoff sim`` on this machine, loaded by other runs to a load of 5 to
+13 on its 8 cores. Each deck's seconds are its ngspice ``Total elapsed time``,
+and ``cpu_s`` is the bench's own count of its children's CPU time.
+
+=============================== =========== =========== =========== ==================
+deck                            transistors time points runs        seconds
+=============================== =========== =========== =========== ==================
+servo level search              764         about 1 000 5           80 to 95
+servo start, 12 cycles at 12 ps 764         7 721       1           110 to 124
+servo start, 12 cycles at 5 ps  764         15 838      1           170 to 233
+DTC gain, 14 edges at 12 ps     852         7 603       1           137
+DTC gain, 19 edges at 12 ps     852         10 353      1           174 to 182
+settle free points, 52 ns       205         13 301      2           86 to 98
+settle alignment                1 433       about 1 000 2 to 4      43 to 53
+settle run, 52 cycles (fast)    1 433       29 676      1           1 133
+settle run, 48 cycles (typical) 1 433       27 389      1           1 195
+burst free runs                 205         1 273 to    6           about 190
+                                            15 399
+burst timing runs               782         about 2 320 3           32 to 42
+burst alignment                 2 085       1 873       1           112
+burst equilibrium, 7 samples    2 085       10 120      1           539
+=============================== =========== =========== =========== ==================
+
+The settle run cost 1 925.5 CPU seconds and 32.7 minutes of wall time at fast
+(commit 94c8fdf), and 1 720.5 s and 36.9 minutes at typical (commit bf67d99),
+two thirds of it in the main run. The servo's start costs 190 to 330 s a step
+and a corner, and the burst needs two steps, 12 ps for its DTC deck and 5 ps
+for the loop. The burst's equilibrium, stepped and unstepped runs together
+hold about 40 000 points of the whole loop, some 40 minutes a corner, so the
+three loop benches come to about 1.5 CPU hours a corner, against the 75
+minutes that they were to take over every corner and the spur's samples.
+
 Cost of the sign-off
 --------------------
 
