@@ -71,9 +71,10 @@ counted the same faults as at 4 ps. Both benches take the DTC gain from one deck
 these are schematic runs through ``signoff sim``.
 
 The settle run lasts twice the loop model's settling to 2 ps and then the 32 cycles
-of the window, 46 to 52 cycles over the corners. Its cost is close to the estimate
-(15 to 17 ms a point for 554 transistors at 4.0 iterations a point), and about 0.3
-of those iterations come from the XSPICE events of the behavioural divider's clock.
+of the window, 48 cycles at typical and 52 at fast. Its deck now holds 1 433
+transistors and takes 4.1 iterations a point, of which about 0.3 come from the
+XSPICE events of the behavioural divider's clock, and it cost 38 to 44 ms a point,
+7 us an evaluation, against the 11 us of the estimate.
 
 Settle and burst runs
 ---------------------
