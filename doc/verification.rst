@@ -214,15 +214,17 @@ burst free runs                 205         1 273 to    6           about 190
                                             15 399
 burst timing runs               782         about 2 320 3           32 to 42
 burst alignment                 2 085       1 873       1           112
-burst equilibrium, 7 samples    2 085       10 120      1           539
+burst equilibrium, 7 samples    2 085       10 120      1           539 to 631
+burst, stepped or unstepped     2 085       15 099      2           862 each
 =============================== =========== =========== =========== ==================
 
 The settle run cost 1 925.5 CPU seconds and 32.7 minutes of wall time at fast
 (commit 94c8fdf), and 1 720.5 s and 36.9 minutes at typical (commit bf67d99),
 two thirds of it in the main run. The servo's start costs 190 to 330 s a step
 and a corner, and the burst needs two steps, 12 ps for its DTC deck and 5 ps
-for the loop. The burst's equilibrium, stepped and unstepped runs together
-hold about 40 000 points of the whole loop, some 40 minutes a corner, so the
+for the loop. The burst at typical (commit 9aeb790) cost 3 227.1 CPU seconds and 57 minutes
+of wall time, its equilibrium, stepped and unstepped runs 40 000 points of the
+whole loop and some 40 minutes between them, so the
 three loop benches come to about 1.5 CPU hours a corner, against the 75
 minutes that they were to take over every corner and the spur's samples.
 
