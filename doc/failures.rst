@@ -181,6 +181,67 @@ Supply sensitivity of the timing logic (open)
    the comparator's output stages get faster as VDD rises, worst at the
    slow corner. Fewer gates in the timing path are the next step.
 
+Whole-period servo, first build (open)
+   A servo that times a replica of twice the capacitance from one rising
+   edge to the next, on every second period, through a reset-delay detector
+   of kit flip-flops and a steered pump, took the duty cycle out of the
+   gain: with the servo held, 40 to 60 % duty moved the replica's trip by 3
+   to 7 ps, at most 0.1 % of gain (dtc bench at typical, commit dd8b52c).
+   Its one-period gain still moved from 3147 at -40 C to 3240 at 125 C at
+   typical, 2.9 % where the reset gain must hold within +-0.5 %, and a
+   static 10 mV on VDD moved the trip by 26 ps. After the operating point
+   the code-0 delay moved 7 to 12 ps over three edges, so its two code-0
+   edges differed by 1.97 to 4.9 ps, and at fast and -40 C the servo's gain
+   per run reached 1.15 and its closes did not converge. The bench cost
+   about 30 CPU minutes a corner. It is not in the product yet (dtc bench
+   runs of commits 53ba1ed and c9c1b27, schematic).
+
+Replica emptied at its own falling edge
+   In that build the period select first toggled on the falling edge, and
+   the reset stack stayed on for a flip-flop delay after start_b rose, so
+   the replica fell from 0.45 to 0.09 V at typical. The select now toggles
+   on the rising edge and the end edge is timed from its window.
+
+Pump offset of the servo
+   Pump currents switched at their drains left the 5 um sources in triode
+   while off, and their channel charge moved the servo by -3.9 mV a run at
+   zero error. Steering each current to a parking node held at the servo's
+   level by a follower, with its switches driven make before break, brought
+   it to +0.02 mV a run at slow and -0.09 mV at typical.
+
+Replica halted at its trip
+   At fast and -40 C a replica stopped at its trip rested a few tens of mV
+   above the threshold, its comparator fell back and clocked the detector a
+   second time (-15 mV a run at zero error). The replica now ramps on until
+   its reset.
+
+Delay that remembers the previous code (open)
+   In the loop benches' DTC deck at typical, the two edges at code 0, one
+   at the start of the table and one at its end, differ by 1.40 to 1.42 ps
+   with the servo flat to 0.0001 mV an edge, while at fast they agree
+   within 0.004 ps (settle and burst runs of commit bf67d99). The code-0
+   edges first move by 0.58 and 0.35 ps and then hold within 0.05 ps, so the
+   delay seems to depend on the codes before it rather than on time. The
+   bank's floating bottom plates are the first suspect.
+
+Quiet rail, first build (open)
+   A regulator from the bandgap current (20 uA into 23.5 kOhm, a filtered
+   0.46 V reference, an amplifier of diode-loaded nodes and a PMOS pass
+   device of 24 diode copies with 40 pF of MIM) gives a 0.88 to 0.90 V rail,
+   0.05 to 0.08 mV per mV of VDD and -31 dB at 50 MHz over the corners, with
+   a monotonic load step (reference path bench, commit af7ea6c). Its load
+   regulation is 380 to 470 Ohm, and with the receiver's clock drivers and
+   the pulser's sample path on it the path to hold still moved -0.56 ps/mV
+   at typical and -1.12 at slow, most of it the DTC on VDD, and the receiver
+   with the sine reference reached -0.47 ps/mV at slow and +0.42 at fast
+   against its 0.3 share after three attempts. It is not in the product
+   yet. On the way, an amplifier supplied from the rail itself collapsed the
+   rail on a 2 mA step, a mirror-loaded amplifier on VDD driving the pass
+   device rejected only 19 dB, a 1.0 V rail left the pass device 0.14 V at
+   slow, a NOR sample edge on the rail slowed ref_d to hold from 302 to
+   548 ps, and hold_b on the rail raised the NMOS switches' track
+   resistance from 140 Ohm to 1.4 kOhm.
+
 Detector
 --------
 
@@ -264,6 +325,41 @@ Gm pulse during the Gm's recovery
    of its charge. Two 40 fF loads on the pulser's start chain now hold the
    pulse off for 0.33 ns at typical (0.5 ns at slow), and the hold lasts
    1.58 ns.
+
+Dummy reset without effect
+   Shorting the sampler's dummy through the track phase left the hold-edge
+   kick at about 24 mrad (refspur trim deck at typical). The kicks come from
+   the switches' own channel and overlap charge, so the switches were cut
+   from 12/24 um to 4/8 um and the hold capacitors from 20 to 10 fF. The
+   kicks fell to 13.2 mrad at the hold edge and 4.1 mrad at the release,
+   about -53 dBc from the kicks alone, but the refspur bench still reads
+   -44.0 dBc at typical and -44.5 at fast (runs of commit 2629b1a), because
+   the loop wanders 4 to 20 ps within the bench's window after the Gm turns
+   on (open).
+
+Gm offset from the mirror drains
+   The p-side NMOS mirror's drain sat 0.1 to 0.18 V above the output, which
+   made the Gm source 0.6 to 2.3 uA at zero input. The output side of the
+   PMOS source mirror is now 8 % narrower than its diode.
+
+Slicer far from the Gm's equilibrium
+   The slicer's code-0 threshold sat about 30 mV from the Gm's zero-charge
+   input, 18 codes of its trim at typical. Its trim gates now rest near
+   0.45 V with trim_n 30 mV above trim_p, which leaves about 5 mV (3 codes)
+   at typical and 9 mV (6 codes) at fast (slicer bench, commit 562d34b).
+
+Slicer slow at the slow corner (open)
+   At the 0.45 V held level the slicer leaves 7 code-0 cycles and 168 trim
+   cycles unresolved at 0.95 ns at slow, against 2 and 36 at 0.37 V. It
+   still decides the right way, with 0.28 mV of hysteresis, but needs a
+   faster latch.
+
+Gm transconductance over the corners (open)
+   With 17 of 20 output units the Gm gives 83.1 uS at typical, 67.7 uS at
+   slow and 102.1 uS at fast (+-10 mV held input, 0.8 ns pulse, vtune at
+   0.6 V). No single trim holds 77 to 115 uS at every corner, because the
+   slow-to-fast spread is about 1.5, so the drawn Gm's row will hold only
+   with the trim set per corner.
 
 Frequency-locked loop
 ---------------------
@@ -1061,6 +1157,17 @@ Cost of the burst (DTC deck, cycles before the step, alignment)
    took 617.5, 596.8 and 631.4 CPU seconds at typical, slow and fast,
    against 691.2 s for the unchanged bench at typical on the same machine.
 
+Loop benches on the settled servo start (open)
+   Started at the servo's settled level and fitted on a DTC table with code
+   0 at both ends, the settle run at fast reads 1.585 ps where it read
+   4.71 ps with the sawtooth, and the burst at typical, with e0 taken on its
+   own deck (0.889 ps) and the step's response taken as the stepped run less
+   an unstepped one, reads 10.35 % against the model with no lock fault
+   (settle run of commit 94c8fdf, burst run of commit 9aeb790). Every
+   typical run fails its code-0 check (1.4 ps, see the reference path), and
+   the three loop benches cost about 1.5 CPU hours a corner on the grown
+   decks, so they are not in the sign-off yet.
+
 Logic
 -----
 
@@ -1195,3 +1302,18 @@ Temperature hold at the slow corner (open)
    125 C and 1.14 V reaches only 4676 MHz in that band, because its tuning
    flattens above about 0.7 V, so the hold margin is -435 mV (model on the
    oscillator's simulated tuning, CI run of commit 2ded7b7).
+
+Sampled-loop bandwidth and jitter by stage (open)
+   With the bandwidth and phase margin taken from the sampled loop's
+   one-period map and the detector's slope scaled to each channel, and the
+   reference path's noise read stage by stage at each crossing, the model
+   gave 0.59 ps of jitter with a CMOS reference and 0.93 ps with the sine
+   at typical, frac_spur -49.3 dBc at typical and -47.7 dBc at fast, and
+   bandwidth 4.95 to 6.21 MHz on the detector before its gain was lowered
+   (development runs of commit d1f492b, model). The bench then failed its
+   code-0 check at typical (1.118 ps) and took 16 minutes at fast, past its
+   10-minute time-out, so it is not in the sign-off yet. On the way, the
+   ramp current's noise counted as white gave 874 fs an edge, 399 fs once
+   weighted by the ramp's window, and a +-0.3 V search of the receiver's
+   second stage lost the bias block's operating point at slow.
+
