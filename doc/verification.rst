@@ -175,3 +175,41 @@ against 1 551 and 1 372 s in the CI run of commit 7e0a2b9. At this run's rate th
 sign-off fits the 200 CPU minutes with only 5 to spare, so the ripple benches and
 the flow need a cheaper settle, burst or refspur run first. On two cores it would
 take about 100 minutes of its 120.
+
+Checks still to come
+--------------------
+
+The sign-off must hold the checks below as well, within the same 200 CPU
+minutes. The first column is the estimate from the plan's pricing, and the
+second what development runs of the parts built so far have measured
+(schematic, through ``signoff sim`` on a machine loaded by other runs to 5
+to 13 on its 8 cores, so up to about twice an idle machine's time).
+
+=============================================== ============ ==================================
+check                                           estimate     measured so far
+                                                (CPU min)
+=============================================== ============ ==================================
+DRC, LVS and extraction of sampler, Gm, pulser  12
+OpenROAD flow of pll_ctrl and OpenSTA            10
+ripple benches, oscillator and reference path   24
+pfd_cp and vtmon benches at every corner        6
+logic bench on three corners' parameters        3
+two more planted faults                         5
+dtc bench at three duties and both servo starts 12           about 30 a corner with the
+                                                             whole-period servo (commit
+                                                             dd8b52c)
+mmd bench at eight release phases               (with dtc)
+refspur at typical nominal (ref_spur_corners)   7            18 wall minutes at typical
+                                                             (commit 5fac01c)
+second, unstepped burst                         up to 46     57 wall minutes for both bursts
+                                                             at typical (commit 9aeb790)
+settled servo start in every deck               (with above) 3 to 6 a step and a corner
+model bench with jitter by stage                (with above) 13.8 a corner at fast (commit
+                                                             d1f492b)
+=============================================== ============ ==================================
+
+With these the loop benches alone came to about 1.5 CPU hours a corner, so
+the settled start, the unstepped burst and the stage-by-stage noise cannot
+join the sign-off until the loop decks are cheaper: a settled start shared
+by every run of a bench, shorter preparation runs, and a larger step where
+a figure is shown not to move.
