@@ -10,10 +10,10 @@ vck slk_src 0 pulse(0 {vdd} 3n 40p 40p 0.96n 6.4n)
 xck slk slk_src vddd 0 sg13g2_buf_2
 
 * windows of the trimmed codes
-* Each window is centred on the typical trim of 1.55 mV a code above the 16 mV rest and is wide enough for the
+* Each window is centred on the typical trim of 1.6 mV a code and is wide enough for the
 * corners. A threshold outside its window prints no figure.
-.param step_mv=1.55 rest_mv=16
-.param hi_down=26m lo_down=6m
+.param step_mv=1.6 rest_mv=3.7
+.param hi_down=8m lo_down=-12m
 .param c1=-32 c2=-16 c3=-1 c4=0 c5=1 c6=15 c7=31
 .param lo1={(rest_mv + step_mv*c1 - 5 - 0.25*abs(c1))*1m} hi1={(rest_mv + step_mv*c1 + 5 + 0.25*abs(c1))*1m}
 .param lo2={(rest_mv + step_mv*c2 - 5 - 0.25*abs(c2))*1m} hi2={(rest_mv + step_mv*c2 + 5 + 0.25*abs(c2))*1m}
@@ -23,7 +23,7 @@ xck slk slk_src vddd 0 sg13g2_buf_2
 .param lo6={(rest_mv + step_mv*c6 - 5 - 0.25*abs(c6))*1m} hi6={(rest_mv + step_mv*c6 + 5 + 0.25*abs(c6))*1m}
 .param lo7={(rest_mv + step_mv*c7 - 5 - 0.25*abs(c7))*1m} hi7={(rest_mv + step_mv*c7 + 5 + 0.25*abs(c7))*1m}
 
-* held samples at 0.45 V, each through 2 kohm onto 20 fF
+* held samples at 0.37 V, each through 2 kohm onto 20 fF
 * Code 0 first sees -40 to +40 mV over 64 cycles. Each trimmed code then gets 34 cycles, two at
 * -80 mV while the trim gates settle and 32 on a rising ramp across its window. The decision has
 * a few mV of hysteresis, so every window must start from low decisions. A last falling ramp at
@@ -37,8 +37,8 @@ vd dif 0 pwl(0 -0.04 409.6n 0.04
 + 1497.7n -0.08 1510.3n -0.08 1510.4n {lo6} 1715.2n {hi6}
 + 1715.3n -0.08 1727.9n -0.08 1728n {lo7} 1932.8n {hi7}
 + 1932.9n 0.08 1945.5n 0.08 1945.6n {hi_down} 2150.4n {lo_down})
-ecm_p src_p 0 value={0.45 + v(dif)/2}
-ecm_n src_n 0 value={0.45 - v(dif)/2}
+ecm_p src_p 0 value={0.37 + v(dif)/2}
+ecm_n src_n 0 value={0.37 - v(dif)/2}
 rp src_p vs_p 2k
 rn src_n vs_n 2k
 cp vs_p 0 20f

@@ -13,11 +13,11 @@ xbp pb ib vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68
 xbpd pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * input pair
-* The held samples sit near 0.45 V in lock, the tank's common mode at its crossing less the switches'
+* The held samples sit near 0.37 V, the tank's common mode at its crossing less the switches'
 * charge, so the pair is PMOS. The split tails with the resistor between the sources set gm near 2/R.
 xm1 d_p vs_p src_p vdd sg13_lv_pmos w={pair_w} l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 xm2 d_n vs_n src_n vdd sg13_lv_pmos w={pair_w} l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
-xrdeg src_p src_n vss rppd w=0.5u l={rdeg_length} ; 99 uS from the pair at the loads, with the pair's own 1/gm in series
+xrdeg src_p src_n vss rppd w=0.5u l={rdeg_length} ; 96 uS at trim 10 with the pair's own 1/gm in series
 .param pair_w=4u rdeg_length=19u
 
 * loads
@@ -25,27 +25,23 @@ xl_p d_p d_p vss vss sg13_lv_nmos w={nunit} l={nlength} m=20 ad=0.1p as=0.1p pd=
 xl_n d_n d_n vss vss sg13_lv_nmos w={nunit} l={nlength} m=20 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 .param nunit=0.3u nlength=0.5u
 
-* output mirrors, 12 units plus 3 for trim_0 and 5 for trim_1
-* 17 of the loads' 20 units at trim 10 set 83 uS, which centres the loop near 4 MHz at the measured
-* Kvco. The trim units are switched in their sources, which sit near ground at every vtune.
-xo_p mir_p d_p vss vss sg13_lv_nmos w={nunit} l={nlength} m=12 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+* output mirrors, 14 units plus 3 for trim_0 and 6 for trim_1
+* The trim units are switched in their sources, which sit near ground at every vtune.
+xo_p mir_p d_p vss vss sg13_lv_nmos w={nunit} l={nlength} m=14 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 xo_p0 mir_p d_p t0_p vss sg13_lv_nmos w={nunit} l={nlength} m=3 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-xo_p1 mir_p d_p t1_p vss sg13_lv_nmos w={nunit} l={nlength} m=5 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xo_p1 mir_p d_p t1_p vss sg13_lv_nmos w={nunit} l={nlength} m=6 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 xs_p0 t0_p trim_0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xs_p1 t1_p trim_1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xo_n n_out d_n vss vss sg13_lv_nmos w={nunit} l={nlength} m=12 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xo_n n_out d_n vss vss sg13_lv_nmos w={nunit} l={nlength} m=14 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 xo_n0 n_out d_n t0_n vss sg13_lv_nmos w={nunit} l={nlength} m=3 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-xo_n1 n_out d_n t1_n vss sg13_lv_nmos w={nunit} l={nlength} m=5 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xo_n1 n_out d_n t1_n vss sg13_lv_nmos w={nunit} l={nlength} m=6 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 xs_n0 t0_n trim_0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xs_n1 t1_n trim_1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * source mirror, the vs_p branch sources into the output
-* The NMOS mirror under the diode has its drain at mir_p, 0.1 to 0.18 V above n_out over the corners,
-* so it carries 3 to 12 % more than the n side. The output is 8 % narrower than the diode to take
-* that out at mid vtune, which moves the Gm's zero-charge input from 14 to 24 mV down to -4 to 9 mV.
 xmd mir_p mir_p vdd vdd sg13_lv_pmos w={punit} l=0.26u ng=2 ad=0.9p as=1.8p pd=5.9u ps=11.8u ; diode near 0.6 V, so the output matches it at mid vtune
-xmo p_out mir_p vdd vdd sg13_lv_pmos w={punit_out} l=0.26u ng=2 ad=0.9p as=1.8p pd=5.9u ps=11.8u
-.param punit=5.2u punit_out=4.8u
+xmo p_out mir_p vdd vdd sg13_lv_pmos w={punit} l=0.26u ng=2 ad=0.9p as=1.8p pd=5.9u ps=11.8u
+.param punit=5.2u
 
 * steering control
 * pulse_b leads pulse by one inverter, so each output sees its vtune switch close before its dump

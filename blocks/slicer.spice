@@ -5,7 +5,7 @@
 xck slk_b slk vdd vss sg13g2_inv_2
 
 * integrating stage
-* The held samples sit near 0.45 V in lock, where an NMOS pair barely conducts, so the pair is PMOS.
+* The held samples sit near 0.37 V, where an NMOS pair barely conducts, so the pair is PMOS.
 xtail tail slk_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=7.0u
 xinp di_p vs_p tail vdd sg13_lv_pmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1.6 um2 for about 4 mV sigma, narrow for less kickback onto the 20 fF samples
 xinn di_n vs_n tail vdd sg13_lv_pmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -19,17 +19,15 @@ xtp di_p trim_p tail vdd sg13_lv_pmos w=1u l=0.8u ng=1 ad=0.34p as=0.34p pd=2.68
 xtn di_n trim_n tail vdd sg13_lv_pmos w=1u l=0.8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * trim gate bias and DAC
-* The gates rest near 0.45 V through 18 kohm, like the held samples in lock, with trim_n 30 mV
-* above trim_p. That puts the code-0 threshold about 15 mV up, near the Gm's zero-charge input in
-* the detector, so the offset loop starts near the middle of its range. Bits 4 to 0 raise trim_n by
-* 3.4 mV an LSB through an R-2R ladder and a 1/11 divider, and bit 5 raises trim_p by 32 LSB, so the
-* two's complement code c sets trim_n - trim_p to 30 mV + c x 3.4 mV.
-xrhn vdd trim_n vss rhigh w=0.5u l=13.93u ; 45.4 kohm, 0.465 V with the low side and the ladder
-xrln trim_n vss vss rhigh w=0.5u l=10.31u ; 33.6 kohm
-xrhp vdd trim_p vss rhigh w=0.5u l=14.91u ; 48.6 kohm, 0.435 V with the same 17.6 kohm source as trim_n
-xrlp trim_p vss vss rhigh w=0.5u l=9.85u ; 32.1 kohm
+* Both gates rest at 0.31 vdd (0.37 V) through 18 kohm, like the held samples. Bits 4 to 0 raise
+* trim_n by 3.4 mV an LSB through an R-2R ladder and a 1/11 divider, and bit 5 raises trim_p by
+* 32 LSB, so the two's complement code c sets trim_n - trim_p to c x 3.4 mV.
+xrhn vdd trim_n vss rhigh w=0.5u l=17.94u ; 58.4 kohm
+xrln trim_n vss vss rhigh w=0.5u l=9.15u ; 30 kohm
+xrhp vdd trim_p vss rhigh w=0.5u l=17.94u
+xrlp trim_p vss vss rhigh w=0.5u l=9.15u
 xra ladder_4 trim_n vss rhigh w=0.5u l=48.7u ; 158 kohm, with the ladder's 40 kohm a 1/11 share of trim_n
-xr5 trim_5 trim_p vss rhigh w=0.5u l=67.96u ; 220 kohm, a tenth less share than the ladder's on trim_n, because the trim device on the lower gate carries more current
+xr5 trim_5 trim_p vss rhigh w=0.5u l=61.05u ; 198 kohm, the same share on trim_p
 xb4 trim_4 ladder_4 vss rhigh w=0.5u l=24.6u ; 2R = 80 kohm
 xb3 trim_3 ladder_3 vss rhigh w=0.5u l=24.6u
 xb2 trim_2 ladder_2 vss rhigh w=0.5u l=24.6u
