@@ -60,26 +60,23 @@ adds b units of bank capacitance, so band 0 is the fastest.
 The sampling instant is the rising edge of ``hold``: the sampler tracks the
 tank while ``hold`` is low and holds once it rises. ``pulse`` rises about 0.33 ns later, once the Gm has
 settled on the held sample, and lasts Tp = 0.8 ns. ``slk`` rises after the pulse has ended and clocks the slicer,
-because the slicer's kickback would otherwise move the 10 fF samples
+because the slicer's kickback would otherwise move the 20 fF samples
 while the Gm integrates them. ``hold`` falls after ``slk``, well before the
 next reference edge.
 A sample taken after the rising zero crossing of ``tank_p - tank_n`` holds
 ``vs_p > vs_n``, so the oscillator is early. The Gm then sinks charge from
 ``vtune`` during the pulse, which slows the oscillator. ``sign`` is high
-when ``vs_p > vs_n``. In lock the held samples sit near 0.45 V, so the Gm and
-the slicer take them on PMOS pairs.
+when ``vs_p > vs_n``. The held samples sit near 0.37 V, so the Gm and the
+slicer take them on PMOS pairs.
 
 The slicer is a double-tail comparator. Its PMOS pair integrates onto two
 nodes that open the feet of a precharged latch, and an SR latch behind two
 inverters holds the sign for the cycle. The offset trim (two's complement,
 ``trim_5`` the sign bit) moves the gates of a half-size PMOS pair beside
 the inputs through a resistor DAC, so nothing new loads the held nodes. A
-positive code raises the threshold on ``vs_p - vs_n``, by about -47 to
-+45 mV about the code-0 threshold at typical. The trim gates rest near
-0.45 V with ``trim_n`` 30 mV above ``trim_p``, which puts the code-0
-threshold at about 14 mV, near the Gm's zero-charge input, so the offset
-loop needs only a few codes to reach the loop's equilibrium (slicer bench
-at typical, slow and fast, schematic).
+positive code raises the threshold on ``vs_p - vs_n``, about 1.6 to 2.2 mV
+a code near zero and -49 to +56 mV over the codes at typical (slicer bench,
+schematic).
 
 ``vtmon`` compares ``vtune`` with 0.45 and 0.75 V while ``mode`` is low
 (acceptance) and with 0.25 and 0.95 V while it is high (tracking).
