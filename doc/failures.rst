@@ -326,40 +326,29 @@ Gm pulse during the Gm's recovery
    pulse off for 0.33 ns at typical (0.5 ns at slow), and the hold lasts
    1.58 ns.
 
-Dummy reset without effect
+Smaller sampler switches and a lower detector gain (open)
    Shorting the sampler's dummy through the track phase left the hold-edge
-   kick at about 24 mrad (refspur trim deck at typical). The kicks come from
-   the switches' own channel and overlap charge, so the switches were cut
-   from 12/24 um to 4/8 um and the hold capacitors from 20 to 10 fF. The
-   kicks fell to 13.2 mrad at the hold edge and 4.1 mrad at the release,
-   about -53 dBc from the kicks alone, but the refspur bench still reads
-   -44.0 dBc at typical and -44.5 at fast (runs of commit 2629b1a), because
-   the loop wanders 4 to 20 ps within the bench's window after the Gm turns
-   on (open).
-
-Gm offset from the mirror drains
-   The p-side NMOS mirror's drain sat 0.1 to 0.18 V above the output, which
-   made the Gm source 0.6 to 2.3 uA at zero input. The output side of the
-   PMOS source mirror is now 8 % narrower than its diode.
-
-Slicer far from the Gm's equilibrium
-   The slicer's code-0 threshold sat about 30 mV from the Gm's zero-charge
-   input, 18 codes of its trim at typical. Its trim gates now rest near
-   0.45 V with trim_n 30 mV above trim_p, which leaves about 5 mV (3 codes)
-   at typical and 9 mV (6 codes) at fast (slicer bench, commit 562d34b).
-
-Slicer slow at the slow corner (open)
-   At the 0.45 V held level the slicer leaves 7 code-0 cycles and 168 trim
-   cycles unresolved at 0.95 ns at slow, against 2 and 36 at 0.37 V. It
-   still decides the right way, with 0.28 mV of hysteresis, but needs a
-   faster latch.
-
-Gm transconductance over the corners (open)
-   With 17 of 20 output units the Gm gives 83.1 uS at typical, 67.7 uS at
-   slow and 102.1 uS at fast (+-10 mV held input, 0.8 ns pulse, vtune at
-   0.6 V). No single trim holds 77 to 115 uS at every corner, because the
-   slow-to-fast spread is about 1.5, so the drawn Gm's row will hold only
-   with the trim set per corner.
+   kick at about 24 mrad (refspur trim deck at typical), because the kicks
+   come from the switches' own channel and overlap charge. With the
+   switches cut from 12/24 um to 4/8 um and the hold capacitors from 20 to
+   10 fF, the kicks fell to 13.2 mrad at the hold edge and 4.1 mrad at the
+   release, about -53 dBc from the kicks alone. The Gm's output mirrors at
+   17 of 20 units, its source mirror's output 8 % narrower against the
+   mirror drains' offset, and the slicer's trim gates resting near 0.45 V
+   with trim_n 30 mV above trim_p went with it, which lowered the
+   detector's charge slope to 0.78 of its value (1.66 fC/ps at typical) and
+   put the slicer's code-0 threshold within 3 to 6 trim codes of e0. In the
+   clean-clone sign-off run of commit 3f58eb4 the model's bandwidth came to
+   4.14 to 4.91 MHz at typical and 4.37 to 5.11 MHz at fast, but the
+   refspur bench read -43.99 dBc at typical, -44.90 dBc at fast and
+   -41.99 dBc on the fourth mismatch sample at typical, because the loop
+   wanders 4 to 20 ps from the crossing within the bench's window once the
+   Gm turns on, and the model at slow found no pair of detector charges that
+   brackets e0 (schematic). The detector stays as it was. With those
+   switches the slicer also left 7 code-0 cycles and 168 trim cycles
+   unresolved at 0.95 ns at slow, and the Gm gave 67.7 uS at slow and
+   102.1 uS at fast, a spread of about 1.5 that no single trim setting
+   holds within 77 to 115 uS.
 
 Frequency-locked loop
 ---------------------
