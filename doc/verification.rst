@@ -176,6 +176,16 @@ sign-off fits the 200 CPU minutes with only 5 to spare, so the ripple benches an
 the flow need a cheaper settle, burst or refspur run first. On two cores it would
 take about 100 minutes of its 120.
 
+The clean-clone CI run of commit 7af3909 on a second machine of the same kind,
+whose benches differ from those above only in the quiet rail's wiring, took 63
+minutes 9 seconds and 398.0 CPU minutes on 8 cores. Its ngspice time by bench,
+as ``.ci/run`` printed it, was 6 443 s for refspur (8 runs), 4 784 s for burst,
+4 695 s for settle, 2 044 s for model (8 runs), 1 446 s for dtc, 734 s for osc
+and 500 s for mmd. The figures came out equal to the run above, or within
+0.05 ps for settle, so that machine runs about twice as slow, and on it the
+sign-off is twice its budget of 200 CPU minutes. Cutting the loop benches comes
+before any new check.
+
 Checks still to come
 --------------------
 
