@@ -295,38 +295,44 @@ def nearest(zeros, frequency, time):
     return zeros[-1] + round((time - zeros[-1]) * frequency) / frequency
 
 
-def equilibrium_run(corner, band, vtune, start, frequency, timing, with_charges=False):
-    """Gm charge against sampling error on the free oscillator, the detector on transistors.
+class Equilibrium:
+    """Gm charge against sampling error on the burst's own deck, and the lock sample's phase.
 
-    The run is the last timing run up to the lock edge, and then its edges are placed so that
-    the samples fall at the PROBES errors from the crossings that the timing run and the settled
-    frequency predict. Each cycle's own error and charge are measured. e0 lies where the charge
-    changes sign between the two probes that bracket it, and the line through the two pairs each
-    side gives the slope. with_charges adds each probe's charge to the result.
+    The run is the burst up to the lock edge, and its later edges are placed so that the samples
+    fall at the PROBES errors from the crossings that the alignment run and the settled frequency
+    predict, each edge moved back by the DTC's delay at the accumulator's code. Each cycle's own
+    error and charge are measured, so the placement only has to bracket e0. e0 lies where the
+    charge changes sign between the two probes that bracket it, and the line through the two pairs
+    each side gives the slope.
     """
-    edges = list(timing.edges)
-    last = timing.zeros[timing.zeros < timing.instant + 1e-9][-1]
-    for k, offset in enumerate(PROBES):
-        nominal = timing.edges[LOCK_EDGE] + (1 + k) * loop.T_REF + timing.buffer_delay + timing.aperture
-        crossing = last + round((nominal - last) * frequency) / frequency
-        edges.append(crossing + offset - timing.aperture - timing.buffer_delay)
-    data, _ = loop.free_run(corner, "burst_equilibrium", band=band, vtune=vtune, stop=edges[-1] + TAIL,
-                            step=TIME_STEP, start=start.at(vtune), edges=edges, gm_on=edges[LOCK_EDGE] - 1e-9)
-    holds = hold_edges(data, corner.vdd, edges[LOCK_EDGE:])
-    found = instants(data, holds)
-    crossings = rising_zeros(data)
-    errors = numpy.array([t - crossings[numpy.argmin(numpy.abs(crossings - t))] for t in found])
-    charges, _ = gm_pulse_charges(data, corner.vdd, found, 1 / frequency)
-    (corner.dir / "burst_equilibrium.txt").write_text(
-        "".join(f"{e * 1e12:.3f} {q * 1e3:.4f}\n" for e, q in zip(errors, charges)))
-    order = numpy.argsort(errors)
-    late, early = order[charges[order] < 0], order[charges[order] > 0]
-    chosen = numpy.concatenate([early[-2:], late[:2]])
-    _, slope = measure.equilibrium(errors[chosen], charges[chosen])
-    e0 = sign_change(errors, charges)
-    if with_charges:
-        return e0, slope, errors, pulse_end(data, corner.vdd, holds), charges
-    return e0, slope, errors, pulse_end(data, corner.vdd, holds)
+
+    def __init__(self, data, edges, vdd, frequency):
+        holds = hold_edges(data, vdd, edges[LOCK_EDGE:])
+        found = instants(data, holds)
+        crossings = rising_zeros(data)
+        self.errors = numpy.array([t - crossings[numpy.argmin(numpy.abs(crossings - t))] for t in found])
+        self.charges, _ = gm_pulse_charges(data, vdd, found, 1 / frequency)
+        order = numpy.argsort(self.errors)
+        late, early = order[self.charges[order] < 0], order[self.charges[order] > 0]
+        chosen = numpy.concatenate([early[-2:], late[:2]])
+        _, self.slope = measure.equilibrium(self.errors[chosen], self.charges[chosen])
+        self.e0 = sign_change(self.errors, self.charges)
+        self.pulse_after_hold = pulse_end(data, vdd, holds)
+        self.lock_phase = lock_phase(data, holds[0])
+
+
+def probe_edges(edges, zeros, frequency, hold_delay, lag, code_delay):
+    """Reference edges after the lock edge that put each sample at one of the PROBES errors.
+
+    code_delay(k) is the DTC's delay at the code of edge k over its delay at code 0, and the
+    sample lies lag before the hold edge, hold_delay plus code_delay(k) after its reference edge.
+    """
+    edges = list(edges)
+    for k, offset in enumerate(PROBES, start=len(edges)):
+        nominal = edges[LOCK_EDGE] + (k - LOCK_EDGE) * loop.T_REF + hold_delay + code_delay(k) - lag
+        crossing = nearest(zeros, frequency, nominal)
+        edges.append(crossing + offset + lag - hold_delay - code_delay(k))
+    return edges
 
 
 def sign_change(errors, charges):
@@ -442,6 +448,32 @@ def model_error_pct(measured, modelled, step=STEP):
     return float(100 * numpy.max(numpy.abs(measured - modelled)) / abs(step))
 
 
+# pll_ctrl's power until the flow reports it
+# Energies a reference cycle from the kit's typical library (1.20 V, 25 C, least input slew): a
+# flip-flop's clock pin takes 0.031 pJ (sg13g2_dfrbp_1), its 2.8 fF pin and 2 fF of clock wire
+# 0.007 pJ, and its output switches a quarter of the cycles at 0.082 pJ (0.077 pJ inside and
+# 7 fF of load). A gate's output switches a quarter of the cycles at 0.008 pJ, 0.003 pJ inside
+# (NAND2 0.002, XOR2 0.005, MUX2 0.009 pJ, weighted by yosys's mix) and 7 fF of load.
+SYNTHESIS_LOG = loop.ROOT / "build/rtl/pll_ctrl_synth.log"
+FLOP_ENERGY = 0.058e-12
+GATE_ENERGY = 0.002e-12
+
+
+class ControllerPower:
+    def __init__(self, cells, power):
+        self.cells, self.power = cells, power
+
+
+def controller_power(log=SYNTHESIS_LOG):
+    """Estimated supply power of pll_ctrl at the reference rate, from yosys's cell count of its
+    synthesis (make rtl) and the per-cell energies above."""
+    if not Path(log).exists():
+        raise loop.BenchError(f"{log} is missing: run `make rtl` first")
+    cells = measure.synthesis_cells(Path(log).read_text())
+    power = measure.logic_power(cells, FLOP_ENERGY, GATE_ENERGY, loop.F_REF)
+    return ControllerPower(sum(cells.values()), power)
+
+
 def main():
     corner, channel = loop.Corner(), loop.Channel(RATIO)
 
@@ -457,7 +489,8 @@ def main():
     # The gain is the one that dtc_cal reaches, the DTC's least-squares slope over one period. The
     # slope between codes 0 and 512 was about 3 % off it, and the error stepped by 3.5 to 5.8 ps
     # at each wrap of the residue.
-    gain, lsb, delay_0, _ = loop.dtc_transfer(corner, channel, DTC_STEP)
+    servo = loop.ServoDrift()
+    gain, lsb, delay_0, _ = loop.dtc_transfer(corner, channel, DTC_STEP, servo)
     last = LOCK_EDGE + IN_LOCK + CORRECTION - 1
     # the last sample follows its edge by the reference path's delay at up to one period's code
     reach = delay_0 + channel.t_vco + 0.5e-9
@@ -467,73 +500,82 @@ def main():
     band, start, vtune, guide = free_start(corner, channel, band, vtune, slope)
     free = Drift(corner, band, vtune, start, guide, last + 1, t_stop)
 
-    # detector's tank load, lock sample and equilibrium at this corner
+    # detector's tank load and lock sample at this corner
     vtune, timing, f_free = detector_trim(corner, channel, band, vtune, start, free, slope)
-    e0, gm_slope, probe_errors, pulse_after_hold, probe_charges = equilibrium_run(
-        corner, band, vtune, start, f_free, timing, with_charges=True)
 
-    # burst edges: the lock edge's sample at e0
+    # first edges: the lock edge's sample on a rising crossing
     # The loop's reference reaches ref_d through the receiver and the DTC at the accumulator's
     # code, the delay that the DTC bench measured.
-    delay = delay_0 + lsb * dtc_code(channel, gain, LOCK_EDGE)
-    nominal = loop.reference_edges(LOCK_EDGE + 1)[-1] + delay + timing.aperture
-    shift = timing.crossing + e0 - nominal
+    code_delay = lambda k: lsb * dtc_code(channel, gain, k)
+    nominal = loop.reference_edges(LOCK_EDGE + 1)[-1] + delay_0 + code_delay(LOCK_EDGE) + timing.aperture
+    shift = timing.crossing - nominal
     # The loop's samples then fall where the timing run's did, with the same kicks on the tank.
     # An edge 0 before the reference source's first ramp is moved on by whole tank periods.
     while loop.FIRST_EDGE + shift < EARLIEST_EDGE:
         shift += 1 / f_free
 
-    # lock edge on the loop itself, the burst's own start up to the lock sample
+    # lock edge on the loop itself, the burst's own deck up to the lock sample
     # The loop's receiver, DTC and pulser put its hold edge some 40 ps from where the DTC bench and
     # the timing run predict (typical), so one short run of the loop measures it. Its hold edge is
     # then moved to the crossing plus the hold lag that the timing run saw, which does not rest on
     # a held sample far from the crossing.
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top,
                   step=TIME_STEP, start=start.at(vtune), transistor_tolerance=True)
-
-    def align_run(label, shift):
-        edges = loop.reference_edges(LOCK_EDGE + 1, shift)
-        # the run ends once the predicted hold edge has passed by 40 ps and a few tank periods
-        predicted = edges[-1] + delay + timing.hold - (timing.instant - timing.aperture)
+    def loop_run(label, title, edges, t_stop, drift=True):
         deck = corner.dir / f"{label}.sp"
-        raw = loop.loop_deck(corner, deck, title="Transistor loop up to the lock sample", edges=edges,
-                             t_stop=predicted + 0.3e-9, gm_on=edges[LOCK_EDGE] - 1e-9, **common)
-        loop.ngspice(deck, deck.with_suffix(".log"))
-        align = read_raw(raw)
-        return align, edges, hold_edges(align, corner.vdd, [edges[LOCK_EDGE]])[0]
+        raw = loop.loop_deck(corner, deck, title=title, edges=edges, t_stop=t_stop,
+                             gm_on=edges[LOCK_EDGE] - 1e-9, **common)
+        text = loop.ngspice(deck, deck.with_suffix(".log"))
+        data = read_raw(raw)
+        if drift:
+            servo.add(label, data.time, data[loop.SERVO], [edge for edge in edges if edge < t_stop])
+        return data, text
 
-    align, edges, hold = align_run("burst_align", shift)
-    hold_delay = hold - edges[LOCK_EDGE] - lsb * dtc_code(channel, gain, LOCK_EDGE)
+    edges = loop.reference_edges(LOCK_EDGE + 1, shift)
+    predicted = edges[-1] + delay_0 + code_delay(LOCK_EDGE) + timing.hold - timing.instant + timing.aperture
+    align, _ = loop_run("burst_align", "Transistor loop up to the lock sample", edges, predicted + 0.3e-9,
+                        drift=False)
+    hold = hold_edges(align, corner.vdd, [edges[LOCK_EDGE]])[0]
+    hold_delay = hold - edges[LOCK_EDGE] - code_delay(LOCK_EDGE)
     zeros = rising_zeros(align)
-    lag = timing.hold - timing.crossing
-    shift += zeros[numpy.argmin(numpy.abs(zeros - (hold - lag)))] + lag + e0 - hold
-    if loop.FIRST_EDGE + shift < EARLIEST_EDGE:
-        shift += 1 / f_free
-
     # The loop's sampler lags its hold edge by more than the timing run's (23 against 14 ps at
-    # typical), and the burst then started 4.3 ps early of e0. A second run from the new start
-    # holds its lock sample near the crossing, where its own instant gives the last correction.
-    # The lag also moves with the held level (14.5 ps at -0.14 of the amplitude), so a secant
-    # through the two runs overshot.
-    align, edges, hold = align_run("burst_align1", shift)
-    phase = lock_phase(align, hold)
-    if phase is not None:
-        shift += e0 - phase
+    # typical), so the loop's own lag serves once its sample lies near a crossing.
+    lag = timing.hold - timing.crossing
+    instant = lock_instant(align, hold, HELD_NEAR)
+    if instant is not None:
+        lag = hold - instant
+    shift += zeros[numpy.argmin(numpy.abs(zeros - (hold - lag)))] + lag - hold
     if loop.FIRST_EDGE + shift < EARLIEST_EDGE:
         shift += 1 / f_free
 
-    # burst: in lock, the step, then the correction, up to the end of the last Gm pulse's window
-    edges = loop.reference_edges(last + 1, shift, step_at=LOCK_EDGE + IN_LOCK, step=STEP)
-    t_stop = (edges[-1] + hold_delay + lsb * dtc_code(channel, gain, last) + pulse_after_hold + channel.t_vco
+    # equilibrium on the burst's own deck: the lock sample, then the probes
+    # The tank's crossings do not move with the reference until its first sample.
+    edges = loop.reference_edges(LOCK_EDGE + 1, shift)
+    edges = probe_edges(edges, zeros, f_free, hold_delay, lag, code_delay)
+    data, _ = loop_run("burst_equilibrium", "Transistor loop: detector charge against sampling error", edges,
+                       edges[-1] + hold_delay + code_delay(len(edges) - 1) + TAIL)
+    equilibrium = Equilibrium(data, edges, corner.vdd, f_free)
+    e0 = equilibrium.e0
+    (corner.dir / "burst_equilibrium.txt").write_text(
+        "".join(f"{e * 1e12:.3f} {q * 1e3:.4f}\n" for e, q in zip(equilibrium.errors, equilibrium.charges)))
+    if equilibrium.lock_phase is None:
+        raise loop.BenchError("the lock sample of the equilibrium run lies too far from a crossing to place e0")
+    shift += e0 - equilibrium.lock_phase
+    if loop.FIRST_EDGE + shift < EARLIEST_EDGE:
+        shift += 1 / f_free
+
+    # burst with the step and without it, from the same start, up to the end of the last Gm
+    # pulse's window
+    stepped = loop.reference_edges(last + 1, shift, step_at=LOCK_EDGE + IN_LOCK, step=STEP)
+    unstepped = loop.reference_edges(last + 1, shift)
+    t_stop = (stepped[-1] + hold_delay + code_delay(last) + equilibrium.pulse_after_hold + channel.t_vco
               + END_MARGIN)
-    gm_on = edges[LOCK_EDGE] - 1e-9
-    deck = corner.dir / "burst.sp"
-    raw = loop.loop_deck(corner, deck, title="Transistor burst with a 10 ps reference step", edges=edges,
-                         t_stop=t_stop, gm_on=gm_on, **common)
-    text = loop.ngspice(deck, deck.with_suffix(".log"))
+    gm_on = stepped[LOCK_EDGE] - 1e-9
+    data, text = loop_run("burst", "Transistor burst with a 10 ps reference step", stepped, t_stop)
     usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
-    data = read_raw(raw)
-    result = loop.sampling(data, corner, channel, edges, LOCK_EDGE, last)
+    result = loop.sampling(data, corner, channel, stepped, LOCK_EDGE, last)
+    quiet, _ = loop_run("burst_unstepped", "Transistor burst without the step", unstepped, t_stop - STEP)
+    reference = loop.sampling(quiet, corner, channel, unstepped, LOCK_EDGE, last)
 
     # the loop's own start frequency against the timing run's over the same window
     start_error = early_frequency(data) - timing.early + f_free - channel.f_vco
@@ -544,30 +586,38 @@ def main():
     charges, width = gm_pulse_charges(data, corner.vdd, result.instants[after], channel.t_vco)
     faults = measure.lock_faults(result.counts[arriving], result.expected[arriving], result.errors[after], charges,
                                  offset=e0)
+
     # the model's sampled loop on this corner's detector curve, Kvco and filter, from the same start
-    # Kvco is the oscillator bench's slope at the preset band, held inside its tuning points.
-    # A comparison that can't be made leaves model_error_pct out, so that its row fails while the
-    # lock figures still print.
+    # Both sides compare the step's response alone, the stepped run less the unstepped one cycle by
+    # cycle, so that a disturbance common to both runs is not counted against the model. Kvco is
+    # the oscillator bench's slope at the preset band, held inside its tuning points. A comparison
+    # that can't be made leaves model_error_pct out, so that its row fails while the lock figures
+    # still print.
     kvco = loop.kvco(points, min(max(vtune, points[0][0]), points[-1][0]))
+    response = measure.step_response(result.errors, reference.errors)
     try:
-        figures = LoopFigures(probe_errors, probe_charges, e0, pulse_after_hold - width, width)
-        modelled = model_errors(figures, kvco, channel.f_vco, result.errors[0] - e0, start_error,
-                                IN_LOCK + CORRECTION, IN_LOCK)
-        model_error = model_error_pct(result.errors[after] - e0, modelled[after])
+        figures = LoopFigures(equilibrium.errors, equilibrium.charges, e0,
+                              equilibrium.pulse_after_hold - width, width)
+        start_at = reference.errors[0] - e0
+        modelled = (model_errors(figures, kvco, channel.f_vco, start_at, start_error, IN_LOCK + CORRECTION, IN_LOCK)
+                    - model_errors(figures, kvco, channel.f_vco, start_at, start_error, IN_LOCK + CORRECTION, IN_LOCK,
+                                   step=0.0))
+        model_error = model_error_pct(response[after], modelled[after])
     except (ImportError, AttributeError, ValueError, loop.BenchError) as failure:
         print(f"burst: no model comparison: {failure}", file=sys.stderr)
         modelled, model_error = [], None
 
     analog = measure.supply_power(data.time, data["i(vdd)"], corner.vdd, gm_on, data.time[-1])
     logic = measure.supply_power(data.time, data["i(vddd)"], corner.vdd, gm_on, data.time[-1])
+    controller = controller_power()
     usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     (corner.dir / "burst_cycles.txt").write_text(
         "".join(f"{k + LOCK_EDGE} {e * 1e12:.3f} {(e - e0) * 1e12:.3f}\n" for k, e in enumerate(result.errors))
         + "".join(f"charge {k + LOCK_EDGE + IN_LOCK} {q * 1e3:.4f}\n" for k, q in enumerate(charges)))
     (corner.dir / "burst_model.txt").write_text(
-        "".join(f"{k + LOCK_EDGE} {(e - e0) * 1e12:.3f} {m * 1e12:.3f}\n"
-                for k, (e, m) in enumerate(zip(result.errors, modelled))))
+        "".join(f"{k + LOCK_EDGE} {(r - e0) * 1e12:.3f} {s * 1e12:.3f} {m * 1e12:.3f}\n"
+                for k, (r, s, m) in enumerate(zip(reference.errors, response, modelled))))
     print(f"band = {band}")
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"dtc_gain = {gain}")
@@ -575,11 +625,12 @@ def main():
     print(f"drift_mhz = {free.drift / 1e6:.3f}")
     print(f"start_error_mhz = {start_error / 1e6:.3f}")
     print(f"e0_ps = {e0 * 1e12:.3f}")
-    print(f"gm_slope_mv_per_ps = {gm_slope * 1e-9:.4f}")
-    print(f"probe_span_ps = {probe_errors.min() * 1e12:.2f} to {probe_errors.max() * 1e12:.2f}")
+    print(f"gm_slope_mv_per_ps = {equilibrium.slope * 1e-9:.4f}")
+    print(f"probe_span_ps = {equilibrium.errors.min() * 1e12:.2f} to {equilibrium.errors.max() * 1e12:.2f}")
     print(f"start_error_ps = {(result.errors[0] - e0) * 1e12:.3f}")
     print(f"step_error_ps = {(result.errors[IN_LOCK] - e0) * 1e12:.3f}")
     print(f"end_error_ps = {(result.errors[-1] - e0) * 1e12:.3f}")
+    print(f"unstepped_span_ps = {(reference.errors.max() - reference.errors.min()) * 1e12:.3f}")
     print(f"pulse_ns = {width * 1e9:.3f}")
     print(f"lock_faults = {faults.size}")
     print(f"model_kvco_mhz_per_v = {kvco / 1e6:.1f}")
@@ -587,10 +638,14 @@ def main():
         print(f"model_error_pct = {model_error:.2f}")
     print(f"analog_mw = {analog * 1e3:.3f}")
     print(f"logic_mw = {logic * 1e3:.3f}")
-    print(f"power_mw = {(analog + logic) * 1e3:.3f}")
+    print(f"logic_cells = {controller.cells}")
+    print(f"logic_power_mw = {controller.power * 1e3:.3f}")
+    print("logic_power_mw: an estimate from yosys's cell count and the kit library's energies")
+    print(f"power_mw = {(analog + logic + controller.power) * 1e3:.3f}")
     print(f"main_points = {usage['Transient timepoints']:.0f}")
     print(f"main_equations = {usage['Circuit Equations']:.0f}")
     print(f"cpu_s = {usage_children.ru_utime + usage_children.ru_stime:.1f}")
+    servo.check()
 
 
 if __name__ == "__main__":

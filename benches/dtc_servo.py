@@ -43,7 +43,7 @@ def receiver_ic(instance, vdd, swing=None):
     return f".ic v({instance}.receive)={common - half:.6f} v({instance}.mean)={common:.6f}"
 
 
-def deck_text(corner, servo, bias_block, code=0):
+def reference_path(corner, servo, bias_block, cycles, code=0):
     """Reference path as the loop has it, with the servo's integrator started at `servo`."""
     vdd = corner.vdd
     codes = "\n".join(f"vcode_{bit} code_{bit} 0 {vdd * (code >> bit & 1)}" for bit in range(BITS))
@@ -53,7 +53,6 @@ def deck_text(corner, servo, bias_block, code=0):
                             for name in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon")))
     else:
         bias = "iib_dtc vdd ib_dtc 20u\niib_pulser vdd ib_pulser 20u\niib_refreg vdd ib_refreg 20u"
-    stop = FIRST_EDGE + T_REF + 0.3e-9
     return f"""DTC servo start point
 .include {corner.header}
 .include {corner.netlist}
@@ -64,7 +63,7 @@ vdd vdd 0 {vdd}
 .option noopiter
 
 * reference through its source impedance
-vsrc ref_src 0 pwl({reference_pwl(vdd, 3)})
+vsrc ref_src 0 pwl({reference_pwl(vdd, cycles)})
 rsrc ref_src ref_in {REF_IMPEDANCE}
 xrefreg ib_refreg vdd_ref vdd 0 refreg
 xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd 0 refbuf
@@ -81,7 +80,14 @@ xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd 0 pulser
 cw_hold hold 0 3f
 cw_hold_b hold_b 0 3f
 {bias}
+"""
 
+
+def deck_text(corner, servo, bias_block, code=0):
+    """One cycle of the reference path, with the replica's trip against its edge and the servo's step."""
+    vdd = corner.vdd
+    stop = FIRST_EDGE + T_REF + 0.3e-9
+    return reference_path(corner, servo, bias_block, 3, code) + f"""
 .control
 set num_threads=1
 option method=trap reltol=1e-4
@@ -178,3 +184,124 @@ def find_servo(corner, folder, bias_block=True):
             gain, settle = settling(points, slope)
             return servo, error, gain, settle, points
     raise ServoError(f"no servo level within {TOLERANCE * 1e12:.1f} ps of the edge after {MAX_RUNS} runs: {points}")
+
+
+# settled start
+
+SETTLE_CYCLES = 12
+SAMPLE_LEAD = 1e-9           # the servo is read this long before a rising edge, clear of its pump
+DECK_LEAD = loop.FIRST_EDGE  # the decks start this long before their first rising edge
+DRIFT_LIMIT = 0.05e-3        # volts an edge
+STATE_NODES = ("servo", "receive", "mean")
+
+
+def state_ic(dtc, refbuf, state):
+    """.ic lines of the servo node and the receiver's coupled node and mean."""
+    return (f".ic v({dtc}.servo)={state['servo']:.6f}\n"
+            f".ic v({refbuf}.receive)={state['receive']:.6f} v({refbuf}.mean)={state['mean']:.6f}")
+
+
+def equilibrium(corner):
+    """The servo level whose replica trips at its edge, found once for the corner."""
+    if getattr(corner, "servo_level", None) is None:
+        corner.servo_level = find_servo(corner, corner.dir, True)[0]
+    return corner.servo_level
+
+
+def settle_deck(corner, path, servo, step, cycles=SETTLE_CYCLES):
+    """The reference path run over cycles reference periods at the deck's time step."""
+    edges = [FIRST_EDGE + k * T_REF for k in range(cycles + 1)]
+    probes = "v(xdtc.servo) v(xrefbuf.receive) v(xrefbuf.mean)"
+    path.write_text(reference_path(corner, servo, True, cycles + 1) + f"""
+.control
+set num_threads=1
+option method=trap reltol=1e-4
+save {probes}
+tran 1p {edges[-1]:.6g} 0 {step:.3g}
+write {path.with_suffix(".raw")} {probes}
+rusage all
+.endc
+.end
+""")
+    return edges
+
+
+def run_settle(corner, step, cycles=SETTLE_CYCLES):
+    """Servo node and receiver state DECK_LEAD before the last edge of a run from the equilibrium."""
+    from sspll.raw import read_raw
+
+    folder = Path(corner.dir)
+    deck = folder / f"servo_settle_{round(step * 1e15)}fs.sp"
+    edges = settle_deck(corner, deck, equilibrium(corner), step, cycles)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if re.search(r"\berror\b|fatal|aborted|timestep too small|singular matrix", line, re.I)]
+    if result.returncode != 0 or failed:
+        raise ServoError(f"servo settling run failed (exit {result.returncode}): " + "; ".join(failed[:3]))
+    raw = read_raw(deck.with_suffix(".raw"))
+    return settled_state(raw.time, {node: raw[f"xdtc.{node}" if node == "servo" else f"xrefbuf.{node}"]
+                                    for node in STATE_NODES}, edges[-1] - DECK_LEAD)
+
+
+def settled_state(time, waves, instant):
+    """Each node's value at instant, from its waveform."""
+    import numpy
+
+    time = numpy.asarray(time, dtype=float)
+    if time.size < 2 or not time[0] <= instant <= time[-1]:
+        raise ServoError(f"the settling run does not reach {instant * 1e9:.3f} ns")
+    state = {}
+    for node in STATE_NODES:
+        if node not in waves:
+            raise ServoError(f"the settling run holds no {node} waveform")
+        value = float(numpy.interp(instant, time, numpy.asarray(waves[node], dtype=float)))
+        if not math.isfinite(value):
+            raise ServoError(f"the settling run's {node} is not a number at {instant * 1e9:.3f} ns")
+        state[node] = value
+    return state
+
+
+def settled_start(corner, step, dtc="xpll.xdtc", refbuf="xpll.xrefbuf"):
+    """.ic lines of the servo and the receiver where 12 reference cycles at the deck's step leave them.
+
+    An integrator started at the level of the first cycle after the operating point keeps climbing
+    for several edges, so every deck starts from a run of its own step. The run is made once per
+    step on the corner object.
+    """
+    starts = corner.__dict__.setdefault("settled_starts", {})
+    if step not in starts:
+        starts[step] = run_settle(corner, step)
+    return state_ic(dtc, refbuf, starts[step])
+
+
+def servo_drift(time, servo, edges):
+    """Least-squares slope in volts an edge of the servo node read SAMPLE_LEAD before each edge."""
+    import numpy
+
+    time = numpy.asarray(time, dtype=float)
+    servo = numpy.asarray(servo, dtype=float)
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise ServoError(f"the servo drift needs at least 3 edges, not {edges.size}")
+    if time.ndim != 1 or time.shape != servo.shape or time.size < 2:
+        raise ServoError(f"servo waveform of {servo.shape} points against {time.shape} of time")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(servo)) and numpy.all(numpy.isfinite(edges))):
+        raise ServoError("the servo waveform or its edges hold values that are not numbers")
+    if numpy.any(numpy.diff(time) < 0):
+        raise ServoError("the servo waveform's time is not monotonic")
+    instants = edges - SAMPLE_LEAD
+    if instants.min() < time[0] or edges.max() > time[-1]:
+        raise ServoError(f"an edge lies outside the servo waveform ({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    levels = numpy.interp(instants, time, servo)
+    return float(numpy.polyfit(numpy.arange(edges.size, dtype=float), levels, 1)[0])
+
+
+def check_drift(drift):
+    """The drift in volts an edge, which fails above DRIFT_LIMIT in magnitude."""
+    if not math.isfinite(drift):
+        raise ServoError("the servo drift is not a number")
+    if abs(drift) > DRIFT_LIMIT:
+        raise ServoError(f"the servo drifts {drift * 1e3:.3f} mV an edge, above {DRIFT_LIMIT * 1e3:.2f} mV")
+    return drift

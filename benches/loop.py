@@ -467,10 +467,17 @@ def free_oscillator(corner, name, *, band, vtune, core="vco", includes=(), step=
 
 DTC_BITS = 10
 # The servo holds one period at 780 to 870 codes over the corners and the range, so the codes run
-# up to 960, in an order that keeps the code apart from the slow drift of the bias and the receiver
-# over the run.
-DTC_CODES = (160, 0, 880, 240, 480, 80, 640, 320, 960, 560, 200, 720, 120, 400, 800, 40)
-DTC_SETTLE_EDGES = 2        # the first edge after the operating point is about 4 ps late
+# up to 880, in an order that keeps the code apart from the slow drift of the bias and the receiver
+# over the run. These 10 codes gave the slope of the 17 that ran from 0 to 960 within 0.02 % at
+# typical and fast.
+DTC_CODES = (0, 880, 320, 560, 80, 640, 240, 720, 400, 0)
+# The reference path's delay still moves over the first edges after the settled servo start, by
+# 3.0 and 0.6 ps at fast and 0.6 and 0.35 ps at typical, so four edges at the first code go
+# unmeasured.
+DTC_SETTLE_EDGES = 4
+# Two edges at code 0 show whether the reference path held still over the run.
+ZERO_CODE_SPREAD = 0.5e-12
+DTC_SERVO = "xdtc.servo"
 
 
 def dtc_deck(corner, path, codes, step):
@@ -479,6 +486,8 @@ def dtc_deck(corner, path, codes, step):
     Each code reaches the DTC through the kit buffers 300 ps after the falling reference edge, as
     the logic sets it, and the DTC drives the pulser, the PFD's clock flip-flop and the wire.
     """
+    if list(codes).count(0) < 2:
+        raise BenchError("the DTC deck needs code 0 at two edges to show its drift")
     vdd = corner.vdd
     sequence = [codes[0]] * DTC_SETTLE_EDGES + list(codes)
     edges = reference_edges(len(sequence))
@@ -489,7 +498,7 @@ def dtc_deck(corner, path, codes, step):
         events += [(edge - T_REF / 2 + 300e-12, code >> bit & 1) for edge, code in zip(edges[1:], sequence[1:])]
         sources.append(f"vcode_{bit} code_{bit} 0 pwl({level_pwl(events, vdd)})")
         sources.append(f"xbuf_{bit} code_{bit}_a code_{bit} vdd 0 sg13g2_buf_2")
-    probes = "v(ref_in) v(ref_clk) v(ref_d) v(hold)"
+    probes = f"v(ref_in) v(ref_clk) v(ref_d) v(hold) v({DTC_SERVO})"
     path.write_text(f"""DTC delay against code over one oscillator period
 .include {corner.header}
 .include {corner.netlist}
@@ -513,7 +522,7 @@ cin_ref_clk_n ref_clk_n 0 {LOGIC_INPUT_LOAD:.3g}
 
 * DTC and its loads
 xdtc ref_clk {" ".join(f"code_{bit}_a" for bit in reversed(range(DTC_BITS)))} ref_d ib_dtc vdd_ref vdd 0 dtc
-{reference_start(corner, "xdtc", "xrefbuf")}
+{reference_start(corner, step, "xdtc", "xrefbuf")}
 cw_ref_d ref_d 0 5f
 xpfd_clock up up_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
 xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd 0 pulser
@@ -542,19 +551,68 @@ rusage all
     return edges, sequence
 
 
-def reference_start(corner, dtc="xpll.xdtc", refbuf="xpll.xrefbuf"):
-    """.ic lines that start the DTC's slope servo at its settled level and the receiver at a
-    running reference's mean.
-
-    The servo integrates onto a bare capacitor, which an operating point would leave anywhere, so its
-    level is found once for the corner by short runs of the reference path (benches/dtc_servo.py).
-    """
+def reference_start(corner, step, dtc="xpll.xdtc", refbuf="xpll.xrefbuf"):
+    """.ic lines that start the DTC's slope servo and the receiver where 12 reference cycles at the
+    deck's largest step leave them (benches/dtc_servo.py), found once a step for the corner."""
     sys.path.insert(0, str(ROOT / "benches"))
     import dtc_servo
 
-    if getattr(corner, "servo_level", None) is None:
-        corner.servo_level = dtc_servo.find_servo(corner, corner.dir, True)[0]
-    return "\n".join([f".ic v({dtc}.servo)={corner.servo_level:.6f}", dtc_servo.receiver_ic(refbuf, corner.vdd)])
+    return dtc_servo.settled_start(corner, step, dtc=dtc, refbuf=refbuf)
+
+
+class ServoDrift:
+    """Worst drift of the DTC's servo over the measured edges of a bench's runs, in volts an edge,
+    and the spread of the DTC table's edges at code 0.
+
+    A drift needs three edges, so the short alignment runs up to the lock sample give none. Both
+    are judged once the bench has printed its figures, so that a failed run still shows them.
+    """
+
+    def __init__(self):
+        self.runs = {}
+        self.zero_spread = None
+
+    def add(self, label, time, servo, edges):
+        sys.path.insert(0, str(ROOT / "benches"))
+        import dtc_servo
+
+        # The servo is read SAMPLE_LEAD before each edge, so an edge that early in the run has no reading.
+        edges = [edge for edge in edges if time[0] + dtc_servo.SAMPLE_LEAD <= edge <= time[-1]]
+        try:
+            drift = float(dtc_servo.servo_drift(time, servo, edges))
+        except dtc_servo.ServoError as failure:
+            raise BenchError(f"no servo drift from the {label} run: {failure}") from None
+        if not math.isfinite(drift):
+            raise BenchError(f"the servo drift of the {label} run is not a number")
+        self.runs[label] = drift
+        return drift
+
+    def worst(self):
+        if not self.runs:
+            raise BenchError("no run gave a servo drift")
+        return max(self.runs.values(), key=abs)
+
+    def check(self):
+        """Print servo_drift_mv and the table's spread at code 0, then fail the run if the worst
+        drift is over the servo's limit or the spread over ZERO_CODE_SPREAD."""
+        sys.path.insert(0, str(ROOT / "benches"))
+        import dtc_servo
+
+        worst = self.worst()
+        label = max(self.runs, key=lambda name: abs(self.runs[name]))
+        print(f"servo_drift_mv = {worst * 1e3:.4f}")
+        print(f"servo drift: worst in the {label} run")
+        if self.zero_spread is None:
+            raise BenchError("no DTC table gave its spread at code 0")
+        print(f"dtc_zero_spread_ps = {self.zero_spread * 1e12:.3f}")
+        try:
+            dtc_servo.check_drift(worst)
+        except Exception as failure:
+            raise BenchError(f"the DTC's servo drifts {worst * 1e3:.4f} mV an edge in the {label} run: {failure}") \
+                from None
+        if self.zero_spread > ZERO_CODE_SPREAD:
+            raise BenchError(f"the DTC table's edges at code 0 differ by {self.zero_spread * 1e12:.2f} ps, more than "
+                             f"{ZERO_CODE_SPREAD * 1e12:.1f} ps: the reference path moved over the DTC deck")
 
 
 def dtc_delays(raw, vdd, edges):
@@ -612,7 +670,22 @@ def period_slope(codes, delays, t_vco, iterations=4):
     return slope, t_vco / slope
 
 
-def dtc_gain(corner, channel, step):
+def zero_code_spread(codes, delays):
+    """Largest difference between the delays of the edges at code 0, of which there must be two."""
+    import numpy
+
+    codes, delays = numpy.asarray(codes), numpy.asarray(delays, dtype=float)
+    if codes.shape != delays.shape:
+        raise BenchError(f"{delays.size} delays for {codes.size} codes")
+    zeros = delays[codes == 0]
+    if zeros.size < 2:
+        raise BenchError(f"{zeros.size} edges at code 0, 2 needed")
+    if not numpy.all(numpy.isfinite(zeros)):
+        raise BenchError("a delay at code 0 is not a number")
+    return float(zeros.max() - zeros.min())
+
+
+def dtc_gain(corner, channel, step, drift=None):
     """Gain register value that dtc_cal reaches at this corner, and the delay per code it stands for.
 
     dtc_cal moves the gain until the slicer's error sign no longer correlates with the change of
@@ -622,11 +695,11 @@ def dtc_gain(corner, channel, step):
     sees moves by about 0.5 % between steps of 10 and 20 ps. The register carries two fraction
     bits, and the code is residue times gain over 4.
     """
-    gain, slope, _, text = dtc_transfer(corner, channel, step)
+    gain, slope, _, text = dtc_transfer(corner, channel, step, drift)
     return gain, slope, text
 
 
-def dtc_transfer(corner, channel, step):
+def dtc_transfer(corner, channel, step, drift=None):
     """dtc_gain, and the delay from the reference input to ref_d at code 0 from the same deck."""
     from sspll.raw import read_raw
 
@@ -635,6 +708,13 @@ def dtc_transfer(corner, channel, step):
     text = ngspice(deck, deck.with_suffix(".log"))
     raw = read_raw(deck.with_suffix(".raw"))
     delays = dtc_delays(raw, corner.vdd, edges)[DTC_SETTLE_EDGES:]
+    spread = zero_code_spread(sequence[DTC_SETTLE_EDGES:], delays)
+    if drift is not None:
+        drift.add("dtc_gain", raw.time, raw[DTC_SERVO], edges[DTC_SETTLE_EDGES:])
+        drift.zero_spread = spread
+    elif spread > ZERO_CODE_SPREAD:
+        raise BenchError(f"the edges at code 0 differ by {spread * 1e12:.2f} ps, more than "
+                         f"{ZERO_CODE_SPREAD * 1e12:.1f} ps: the reference path moved over the DTC deck")
     slope, span = period_slope(sequence[DTC_SETTLE_EDGES:], delays, channel.t_vco)
     gain = round(4 * channel.t_vco / slope)
     if not 0 < gain < 1 << 12:
@@ -659,59 +739,6 @@ def input_delay(raw, vdd, edge):
     return float(driven[0] - source[0])
 
 
-def reference_lsb(corner, step, codes=(0, 512)):
-    """Delay per code of the transistor reference path, end to end between two codes, in one deck at
-    the loop's own time step, each code a transient of its own."""
-    vdd = corner.vdd
-    t_stop = 3 * T_REF + 1e-9
-    runs = []
-    for code in codes:
-        runs += [f"alter vcode_{i} dc={vdd if code >> i & 1 else 0}" for i in range(DTC_BITS)]
-        runs += [f"tran {step:.3g} {t_stop:.6g} 0 {step:.3g}",
-                 f"meas tran tref when v(ref_in)={vdd / 2} rise=3",
-                 f"meas tran tdtc when v(ref_d)={vdd / 2} rise=1 from=tref",
-                 f"let delay_{code}_ps = (tdtc-tref)*1e12",
-                 f"echo \"delay_{code}_ps = $&delay_{code}_ps\"",
-                 # A failed meas keeps the last value, so the run's plot goes before the next.
-                 "destroy all"]
-    deck = corner.dir / "reference_lsb.sp"
-    deck.write_text(f"""DTC gain at two codes
-.include {corner.header}
-.include {corner.netlist}
-.include {STDCELLS}
-vdd vdd 0 {vdd}
-* Newton from the initial guess fails here at the slow corner, so the operating point starts from
-* gmin stepping.
-.option noopiter
-vsrc ref_src 0 pwl({reference_pwl(reference_edges(3), t_stop, vdd)})
-rsrc ref_src ref_in {REF_IMPEDANCE}
-xrefreg ib_refreg vdd_ref vdd 0 refreg
-xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd 0 refbuf
-{chr(10).join(f"vcode_{i} code_{i} 0 0" for i in range(DTC_BITS))}
-{chr(10).join(f"xbuf_{i} code_{i}_a code_{i} vdd 0 sg13g2_buf_2" for i in range(DTC_BITS))}
-xdtc ref_clk {" ".join(f"code_{i}_a" for i in reversed(range(DTC_BITS)))} ref_d ib_dtc vdd_ref vdd 0 dtc
-{reference_start(corner, "xdtc", "xrefbuf")}
-xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd 0 pulser
-xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias
-* bias outputs that this bench does not use, loaded by their diodes
-{chr(10).join(f"xload_{n} ib_{n} ib_{n} 0 0 sg13_lv_nmos w=2u l=1u" for n in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon"))}
-.control
-set num_threads=1
-{chr(10).join(runs)}
-rusage all
-.endc
-.end
-""")
-    text = ngspice(deck, deck.with_suffix(".log"))
-    figures = read_figures(text, [f"delay_{code}_ps" for code in codes])
-    delays = [figures[f"delay_{code}_ps"] * 1e-12 for code in codes]
-    if not all(0 < delay < T_REF / 2 for delay in delays):
-        raise BenchError(f"reference path delays {delays} lie outside 0 to half a reference period")
-    lsb = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
-    if not lsb > 0:
-        raise BenchError(f"DTC delay does not rise with the code: {delays}")
-    return lsb, delays[0]
-
 # loop deck
 
 DIGITAL_INPUTS = (["bias_en"] + [f"band_{i}" for i in reversed(range(5))]
@@ -719,8 +746,8 @@ DIGITAL_INPUTS = (["bias_en"] + [f"band_{i}" for i in reversed(range(5))]
                   + ["trim_1", "trim_0", "gm_en", "cp_en", "cp_preset", "wsel", "vt_mode"]
                   + [f"slicer_trim_{i}" for i in reversed(range(6))])
 LOGIC_OUTPUTS = ["ref_clk", "ref_clk_n", "sign", "early", "late", "vt_low", "vt_high"]
-PROBES = ["ref_in", "coil_p", "coil_n", "vtune", "sign", "xpll.ref_d", "xpll.hold", "xpll.vs_p", "xpll.vs_n",
-          "xpll.pulse", "xpll.div_out"] + [f"xpll.mod_{i}_a" for i in range(6)] + [f"xpll.code_{i}_a" for i in range(10)]
+SERVO = "xpll.xdtc.servo"
+PROBES = ["ref_in", "coil_p", "coil_n", "vtune", "xpll.ref_d", "xpll.hold", "xpll.vs_p", "xpll.vs_n", "xpll.pulse", SERVO]
 
 
 def reference_pwl(edges, t_stop, vdd):
@@ -828,7 +855,7 @@ rreset rst_src rst_n 50
 * start: tuning voltage preset and the coupling nodes where the free oscillator left them
 .ic v(vtune)={vtune:.5f}
 {coupling_ic(start)}
-{reference_start(corner)}
+{reference_start(corner, step)}
 * start-up kick
 * A short current pulse starts the tank from its own operating point. An .ic on the tank would
 * charge the varactor coupling capacitors unevenly, and their 30 ns recovery pulls the frequency.

@@ -44,8 +44,7 @@ STAGE_LOADS = [
     *(f"xload_{n} ib_{n} ib_{n} vss vss sg13_lv_nmos w=2u l=1u" for n in ("mmd", "cp", "vtmon")),
     "",
 ]
-PROBES = ["ref_in", "coil_p", "coil_n", "vtune", "sign", "xpll.ref_d", "xpll.hold", "xpll.vs_p", "xpll.vs_n",
-          "xpll.pulse"]
+PROBES = ["coil_p", "coil_n", "vtune", "xpll.hold", "xpll.vs_p", "xpll.vs_n", loop.SERVO]
 
 
 def spur_top(corner):
@@ -83,7 +82,7 @@ def code_sources(channel, gain, edges, vdd):
     return "\n".join(sources), codes
 
 
-def spur_deck(corner, name, *, top, channel, band, vtune, gain, edges, t_stop, gm_on, start, step):
+def spur_deck(corner, name, *, top, channel, band, vtune, gain, edges, t_stop, gm_on, start, step, servo=None):
     """The loop in tracking with the FLL off: reference through 50 ohm, codes at the logic's
     timing, and the coupling nodes and filter at the start that the free oscillator gives."""
     vdd = corner.vdd
@@ -132,7 +131,7 @@ vgm_en gm_en 0 pwl({loop.level_pwl([(0, 0), (gm_on, 1)], vdd)})
 * start in lock
 .ic v(vtune)={vtune:.5f}
 {loop.coupling_ic(start)}
-{loop.reference_start(corner)}
+{loop.reference_start(corner, step)}
 * start-up kick, as in the loop decks
 ikick coil_n coil_p pulse(0 8m 10p 20p 20p 60p 1)
 
@@ -146,7 +145,10 @@ rusage all
 .end
 """)
     text = loop.ngspice(deck, deck.with_suffix(".log"))
-    return read_raw(raw), text
+    data = read_raw(raw)
+    if servo is not None:
+        servo.add(name, data.time, data[loop.SERVO], [edge for edge in edges if edge < t_stop])
+    return data, text
 
 
 def lock_sample(data, corner, edges):
@@ -286,8 +288,8 @@ def main():
     # presets: band, Kvco and DTC gain at this corner
     band, vtune, points = loop.presets(corner, channel)
     slope = loop.kvco(points, vtune)
-    lsb, delay_0 = loop.reference_lsb(corner, step)
-    gain = round(4 * channel.t_vco / lsb)
+    servo = loop.ServoDrift()
+    gain, _, delay_0, _ = loop.dtc_transfer(corner, channel, step, servo)
     # the lock sample follows its edge by the reference path at up to one period's code and the pulser
     reach = delay_0 + channel.t_vco + 1.5e-9
 
@@ -312,7 +314,7 @@ def main():
     t_stop = window[1] + 0.2e-9
     common.update(band=band, vtune=vtune)
     data, text = spur_deck(corner, "refspur", edges=edges[:LOCK_EDGE + CYCLES], t_stop=t_stop,
-                           gm_on=edges[LOCK_EDGE] - 1e-9, start=start.at(vtune), step=step, **common)
+                           gm_on=edges[LOCK_EDGE] - 1e-9, start=start.at(vtune), step=step, servo=servo, **common)
     usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
 
     found = spur_figures(data, corner, channel, edges, window, slope)
@@ -344,6 +346,7 @@ def main():
     print(f"main_points = {usage['Transient timepoints']:.0f}")
     print(f"main_equations = {usage['Circuit Equations']:.0f}")
     print(f"cpu_s = {usage_children.ru_utime + usage_children.ru_stime:.1f}")
+    servo.check()
 
 
 def corner_parameter(name):

@@ -272,7 +272,8 @@ def main():
 
     # presets and fits at this corner
     band, preset, points = loop.presets(corner, channel)
-    gain, lsb, _ = loop.dtc_gain(corner, channel, STEP)
+    servo = loop.ServoDrift()
+    gain, lsb, _ = loop.dtc_gain(corner, channel, STEP, servo)
     band, runs, states = free_runs(corner, channel, band, preset, loop.kvco(points, preset))
     fit = loop.oscillator_fit(runs, channel.f_vco)
     low, high = min(run[0] for run in runs) - FIT_SPAN, max(run[0] for run in runs) + FIT_SPAN
@@ -298,6 +299,7 @@ def main():
                       t_stop=edges[-1] + 3e-9, gm_on=edges[LOCK_EDGE] - 1e-9, step=STEP, **common)
     statistics = run_statistics(loop.ngspice(deck, deck.with_suffix(".log")))
     data = read_raw(raw)
+    servo.add("settle", data.time, data[loop.SERVO], edges)
     result = loop.sampling(data, corner, channel, edges, LOCK_EDGE, last)
     drift = tune_change(data.time, data["vtune"], edges[last - WINDOW + 1], edges[last])
 
@@ -326,6 +328,7 @@ def main():
     print(f"vtune_drift_mv = {drift * 1e3:.3f}")
     print(f"lock_error_ps = {measure.largest_error(result.errors, last=WINDOW) * 1e12:.3f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    servo.check()
 
 
 if __name__ == "__main__":

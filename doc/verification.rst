@@ -71,9 +71,61 @@ counted the same faults as at 4 ps. Both benches take the DTC gain from one deck
 these are schematic runs through ``signoff sim``.
 
 The settle run lasts twice the loop model's settling to 2 ps and then the 32 cycles
-of the window, 46 to 52 cycles over the corners. Its cost is close to the estimate
-(15 to 17 ms a point for 554 transistors at 4.0 iterations a point), and about 0.3
-of those iterations come from the XSPICE events of the behavioural divider's clock.
+of the window, 48 cycles at typical and 52 at fast. Its deck now holds 1 433
+transistors and takes 4.1 iterations a point, of which about 0.3 come from the
+XSPICE events of the behavioural divider's clock, and it cost 38 to 44 ms a point,
+7 us an evaluation, against the 11 us of the estimate.
+
+Settle and burst runs
+---------------------
+
+Every loop deck starts the DTC's servo and the receiver's coupled node and mean
+where 12 reference cycles of the reference path at that deck's own largest step
+leave them, found once a step for the corner (``benches/dtc_servo.py``). Each deck
+saves the servo node, and each bench prints ``servo_drift_mv``, the largest
+least-squares drift of the servo, read 1 ns before each edge, over the runs that
+measure three edges or more. A drift above 0.05 mV an edge fails the run. The
+short alignment runs end at the lock sample and give no drift. The DTC deck
+that gives the loop's gain holds code 0 at its first and last measured edges,
+and a table whose two edges at code 0 differ by more than 0.5 ps
+(``dtc_zero_spread_ps``) fails its run. Both are judged after the bench has
+printed its figures, so a failed run still shows them. The table has 10 codes
+up to 880. Its slope came within 0.02 % of the 17 codes up to 960 that it
+replaced, at typical and at fast.
+
+The burst finds its equilibrium e0 on its own deck, with the receiver, DTC,
+pulser and divider on transistors. One run up to the lock sample gives the
+hold edge's delay and the sampler's lag in the loop. The equilibrium run then
+repeats that start with the hold edge on a crossing and continues with six
+probe cycles at -6 to 16 ps from the predicted crossings, each edge moved back
+by the DTC's delay at the accumulator's code. Each probe's own error and Gm
+charge are measured, e0 lies where the charge changes sign, and the lock
+sample's phase in the same run places the start at e0. The stepped and the
+unstepped burst both start from that one preparation. ``model_error_pct``
+compares the step's response alone, the stepped run's error less the
+unstepped run's cycle by cycle, with the model's sampled loop run from the
+same start with the step and without it. A disturbance common to both runs,
+such as the start's frequency error, then counts against neither side.
+
+``power_mw`` is the burst's analog and logic supplies from the Gm's enable to
+the end, plus ``logic_power_mw``, an estimate for ``pll_ctrl`` until the flow
+reports its power. The estimate takes the cell count of yosys's generic
+synthesis (``make rtl``) and the energies below, from the kit's typical
+library at 1.20 V and 25 C with the least input slew, at 156.25 MHz.
+
+============= ============= =================================================================
+cell          energy a      basis
+              cycle (pJ)
+============= ============= =================================================================
+flip-flop     0.058         clock pin 0.031 (sg13g2_dfrbp_1), its 2.8 fF and 2 fF of clock
+                            wire 0.007, output switching a quarter of the cycles at 0.082
+gate          0.002         output switching a quarter of the cycles at 0.008, of which
+                            0.003 inside the cell and 0.005 in 7 fF of load
+============= ============= =================================================================
+
+Its 582 flip-flops and 5 331 gates give 6.94 mW. The generic gates are simpler
+than the kit's cells that they would map to, so the count, and the estimate,
+lie on the high side.
 
 Model bench
 -----------
@@ -121,7 +173,7 @@ Reference spur
 
 The refspur bench runs the loop in tracking on transistors for 24 reference
 cycles at N = 30.72, with the FLL and the vtune monitor left out and their
-loads estimated, and the DTC's servo started at its level for the corner.
+loads estimated, and the DTC's servo started as in the settle and burst runs.
 It trims the spur deck onto the channel over the period between its first
 two samples, with the lock sample within 2 ps of a crossing. The spur is
 read from the rising zero crossings over the last 18 cycles. A least-squares
@@ -129,8 +181,52 @@ fit of a line and of each harmonic of the reference within f/Q gives the
 peak deviation beta, and the sideband is 20 log10(beta/2). The vtune tone at
 the reference, converted through Kvco, is printed as its own share. The
 largest step is 8 ps, because steps of 4, 5 and 8 ps gave figures within
-0.16 dB at typical (schematic, blocks before the servoed DTC). Signoff runs
-the bench at slow and fast and for five mismatch samples at typical.
+0.16 dB at typical (schematic, blocks before the servoed DTC). The DTC gain is
+the loop's own, the least-squares slope over one period from the DTC deck at
+the bench's step, as in the settle and burst runs. The slope between codes 0
+and 512 that it replaced lay about 3 % off. Signoff runs the bench at every
+corner and for five mismatch samples at typical.
+
+Cost of the loop benches
+------------------------
+
+The blocks of the reference path and the detector have grown since the sign-off
+run below. The whole pll now holds 2 085 transistors, among them the divider's
+625, the pulser's 323 and the DTC's 289, and every loop deck prices at about
+45 ms (settle) to 60 ms (burst) a point. The runs below are schematic runs
+through ``signoff sim`` on this machine, loaded by other runs to a load of 5 to
+13 on its 8 cores. Each deck's seconds are its ngspice ``Total elapsed time``,
+and ``cpu_s`` is the bench's own count of its children's CPU time.
+
+=============================== =========== =========== =========== ==================
+deck                            transistors time points runs        seconds
+=============================== =========== =========== =========== ==================
+servo level search              764         about 1 000 5           80 to 95
+servo start, 12 cycles at 12 ps 764         7 721       1           110 to 124
+servo start, 12 cycles at 5 ps  764         15 838      1           170 to 233
+DTC gain, 14 edges at 12 ps     852         7 603       1           137
+DTC gain, 19 edges at 12 ps     852         10 353      1           174 to 182
+settle free points, 52 ns       205         13 301      2           86 to 98
+settle alignment                1 433       about 1 000 2 to 4      43 to 53
+settle run, 52 cycles (fast)    1 433       29 676      1           1 133
+settle run, 48 cycles (typical) 1 433       27 389      1           1 195
+burst free runs                 205         1 273 to    6           about 190
+                                            15 399
+burst timing runs               782         about 2 320 3           32 to 42
+burst alignment                 2 085       1 873       1           112
+burst equilibrium, 7 samples    2 085       10 120      1           539 to 631
+burst, stepped or unstepped     2 085       15 099      2           862 each
+=============================== =========== =========== =========== ==================
+
+The settle run cost 1 925.5 CPU seconds and 32.7 minutes of wall time at fast
+(commit 94c8fdf), and 1 720.5 s and 36.9 minutes at typical (commit bf67d99),
+two thirds of it in the main run. The servo's start costs 190 to 330 s a step
+and a corner, and the burst needs two steps, 12 ps for its DTC deck and 5 ps
+for the loop. The burst at typical (commit 9aeb790) cost 3 227.1 CPU seconds and 57 minutes
+of wall time, its equilibrium, stepped and unstepped runs 40 000 points of the
+whole loop and some 40 minutes between them, so the
+three loop benches come to about 1.5 CPU hours a corner, against the 75
+minutes that they were to take over every corner and the spur's samples.
 
 Cost of the sign-off
 --------------------

@@ -439,3 +439,47 @@ def tone(time, signal, frequency, start, stop, points_per_period=64):
     solution = np.linalg.lstsq(design, samples, rcond=None)[0]
     amplitude = complex(solution[2], -solution[3])
     return float(abs(amplitude)), float(np.angle(amplitude))
+
+
+def step_response(stepped, unstepped):
+    """Response to a step alone: each cycle's error of the stepped run less the unstepped run's."""
+    stepped, unstepped = (np.asarray(x, dtype=float) for x in (stepped, unstepped))
+    if stepped.ndim != 1 or stepped.shape != unstepped.shape or stepped.size == 0:
+        raise MeasureError(f"{stepped.size} errors with the step against {unstepped.size} without it")
+    if not (np.all(np.isfinite(stepped)) and np.all(np.isfinite(unstepped))):
+        raise MeasureError("an error of the stepped or unstepped run is not a number")
+    return stepped - unstepped
+
+
+def synthesis_cells(text):
+    """Cell counts by type from the last statistics block of a yosys log.
+
+    The types must add up to the block's cell total, so a block cut short or garbled fails.
+    """
+    import re
+
+    blocks = re.split(r"^=== \S+ ===\s*$", text, flags=re.M)
+    if len(blocks) < 2:
+        raise MeasureError("the synthesis log holds no statistics block")
+    block = blocks[-1]
+    total = re.search(r"^\s*(\d+)\s+cells\s*$", block, re.M)
+    if not total:
+        raise MeasureError("the synthesis statistics give no cell total")
+    cells = {name: int(count) for count, name in re.findall(r"^\s*(\d+)\s+(\$\w+)\s*$", block, re.M)}
+    if not cells or sum(cells.values()) != int(total[1]):
+        raise MeasureError(f"the cell types add up to {sum(cells.values())}, not the {total[1]} cells of the total")
+    return cells
+
+
+def logic_power(cells, flop_energy, gate_energy, clock):
+    """Supply power of synthesized logic: each flip-flop and each gate takes its energy once a
+    clock cycle."""
+    if not cells:
+        raise MeasureError("no cells")
+    if not (flop_energy > 0 and gate_energy > 0 and clock > 0):
+        raise MeasureError("the energies and the clock must be positive")
+    if any(count < 0 for count in cells.values()):
+        raise MeasureError("a cell count is negative")
+    flops = sum(count for name, count in cells.items() if "DFF" in name.upper() or "LATCH" in name.upper())
+    gates = sum(cells.values()) - flops
+    return (flops * flop_energy + gates * gate_energy) * clock

@@ -381,3 +381,98 @@ def test_lock_phase_against_the_nearest_rising_crossing():
         held = numpy.full_like(time, amplitude * numpy.sin(2 * numpy.pi * frequency * instant))
         data = Record(time, coil_p=tank / 2, coil_n=-tank / 2, **{"xpll.vs_p": held / 2, "xpll.vs_n": -held / 2})
         assert burst.lock_phase(data, instant + 20e-12) == pytest.approx(offset, abs=0.05e-12)
+
+
+# reference path's drift and the servo
+
+def test_zero_code_spread_of_the_dtc_table():
+    codes = [0, 160, 880, 0]
+    assert loop.zero_code_spread(codes, [1.0e-9, 1.1e-9, 1.2e-9, 1.0003e-9]) == pytest.approx(0.3e-12)
+    assert loop.zero_code_spread(codes[::-1], [1.0003e-9, 1.2e-9, 1.1e-9, 1.0e-9]) == pytest.approx(0.3e-12)
+
+
+def test_zero_code_spread_fails_on_one_edge_or_garbled_delays():
+    with pytest.raises(loop.BenchError, match="1 edges at code 0"):
+        loop.zero_code_spread([0, 160, 880], [1.0e-9, 1.1e-9, 1.2e-9])
+    with pytest.raises(loop.BenchError, match="not a number"):
+        loop.zero_code_spread([0, 160, 0], [1.0e-9, 1.1e-9, float("nan")])
+    with pytest.raises(loop.BenchError, match="2 delays for 3 codes"):
+        loop.zero_code_spread([0, 160, 0], [1.0e-9, 1.1e-9])
+
+
+def test_dtc_deck_needs_code_0_at_two_edges(tmp_path):
+    assert loop.DTC_CODES.count(0) == 2
+    with pytest.raises(loop.BenchError, match="code 0 at two edges"):
+        loop.dtc_deck(None, tmp_path / "dtc.sp", (0, 160, 880), 12e-12)
+
+
+def servo_ramp(per_edge):
+    edges = loop.reference_edges(6)
+    time = numpy.linspace(0, edges[-1] + 1e-9, 2001)
+    return time, 0.7 + per_edge * (time - edges[0]) / loop.T_REF, edges
+
+
+def test_servo_drift_reports_the_worst_run_in_either_order(capsys):
+    for order in ((0.01e-3, -0.03e-3), (-0.03e-3, 0.01e-3)):
+        drift = loop.ServoDrift()
+        for k, per_edge in enumerate(order):
+            assert drift.add(f"run{k}", *servo_ramp(per_edge)) == pytest.approx(per_edge, rel=1e-6)
+        assert drift.worst() == pytest.approx(-0.03e-3, rel=1e-6)
+        drift.zero_spread = 0.3e-12
+        drift.check()
+        out = capsys.readouterr().out
+        assert "servo_drift_mv = -0.0300" in out and "dtc_zero_spread_ps = 0.300" in out
+
+
+def test_servo_drift_over_the_limit_or_with_no_run_fails(capsys):
+    drift = loop.ServoDrift()
+    with pytest.raises(loop.BenchError, match="no run"):
+        drift.check()
+    drift.add("quiet", *servo_ramp(0.01e-3))
+    with pytest.raises(loop.BenchError, match="no DTC table"):
+        drift.check()
+    drift.zero_spread = 0.7e-12
+    with pytest.raises(loop.BenchError, match="differ by 0.70 ps"):
+        drift.check()
+    drift.zero_spread = 0.3e-12
+    drift.add("climbing", *servo_ramp(0.5e-3))
+    with pytest.raises(loop.BenchError, match="0.5000 mV an edge in the climbing run"):
+        drift.check()
+    assert "servo_drift_mv = 0.5000" in capsys.readouterr().out
+    time, servo, edges = servo_ramp(0.0)
+    servo[500:1500] = float("nan")
+    with pytest.raises(loop.BenchError, match="no servo drift from the garbled run"):
+        drift.add("garbled", time, servo, edges)
+    early = [0.7e-9] + edges
+    assert drift.add("early", time, servo_ramp(0.02e-3)[1], early) == pytest.approx(0.02e-3, rel=1e-6)
+    with pytest.raises(loop.BenchError, match="no servo drift from the short run"):
+        drift.add("short", *servo_ramp(0.0)[:2], edges[:2])
+
+
+# burst's equilibrium on its own deck and the controller's power
+
+def test_probe_edges_put_each_sample_at_its_probe_error():
+    frequency = 4.8e9
+    zeros = 3e-9 + numpy.arange(40) / frequency
+    hold_delay, lag = 0.9e-9, 20e-12
+    code_delay = lambda k: 1e-12 * (37 * k % 200)
+    edges = loop.reference_edges(2, 13e-12)
+    placed = burst.probe_edges(edges, zeros, frequency, hold_delay, lag, code_delay)
+    assert placed[:2] == edges and len(placed) == 2 + len(burst.PROBES)
+    for k, offset in enumerate(burst.PROBES, start=2):
+        instant = placed[k] + hold_delay + code_delay(k) - lag
+        phase = (instant - zeros[0]) * frequency
+        assert (phase - round(phase)) / frequency == pytest.approx(offset, abs=1e-15)
+        assert abs(placed[k] - edges[1] - (k - 1) * loop.T_REF) < 1 / frequency
+
+
+def test_controller_power_from_the_synthesis_log(tmp_path):
+    log = Path(__file__).resolve().parent / "cases/loop_synthesis.log"
+    controller = burst.controller_power(log)
+    assert controller.cells == 5913
+    assert controller.power == pytest.approx((582 * burst.FLOP_ENERGY + 5331 * burst.GATE_ENERGY) * loop.F_REF)
+    with pytest.raises(loop.BenchError, match="make rtl"):
+        burst.controller_power(tmp_path / "missing.log")
+    (tmp_path / "cut.log").write_text(log.read_text().split("$_MUX_")[0])
+    with pytest.raises(burst.measure.MeasureError):
+        burst.controller_power(tmp_path / "cut.log")

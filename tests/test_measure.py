@@ -1,6 +1,7 @@
 """Waveform measurements on signals of known answer."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -351,3 +352,56 @@ def test_effective_instant_of_a_held_level():
     assert found[0] == pytest.approx(3 * T_VCO + T_VCO / 12, abs=0.05e-12)
     with pytest.raises(MeasureError, match="no sampling edges"):
         measure.effective_instants(time, tank, 0 * tank, held, 0 * held, [], 20e-12)
+
+
+# step response and the controller's power
+
+def test_step_response_is_the_stepped_run_less_the_unstepped():
+    stepped = np.array([0.2, 10.4, 7.1, 4.0]) * 1e-12
+    unstepped = np.array([0.2, 0.5, 0.9, 1.0]) * 1e-12
+    assert measure.step_response(stepped, unstepped) == pytest.approx(np.array([0.0, 9.9, 6.2, 3.0]) * 1e-12)
+    assert measure.step_response(unstepped, stepped) == pytest.approx(np.array([0.0, -9.9, -6.2, -3.0]) * 1e-12)
+
+
+def test_step_response_of_unequal_or_garbled_runs_fails():
+    with pytest.raises(MeasureError, match="without it"):
+        measure.step_response([1e-12, 2e-12], [1e-12])
+    with pytest.raises(MeasureError, match="without it"):
+        measure.step_response([], [])
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.step_response([1e-12, np.nan], [1e-12, 2e-12])
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_synthesis_cells_are_read_from_the_last_statistics_block():
+    text = (CASES / "loop_synthesis.log").read_text()
+    cells = measure.synthesis_cells("=== old ===\n 3 cells\n 3 $_AND_\n" + text)
+    assert sum(cells.values()) == 5913
+    assert cells["$_DFFE_NN0P_"] == 315 and cells["$_NAND_"] == 1925
+
+
+def test_synthesis_cells_of_a_cut_or_garbled_log_fail():
+    text = (CASES / "loop_synthesis.log").read_text()
+    with pytest.raises(MeasureError, match="no statistics"):
+        measure.synthesis_cells("End of script.\n")
+    with pytest.raises(MeasureError, match="add up"):
+        measure.synthesis_cells(text.replace("     1925   $_NAND_\n", ""))
+    with pytest.raises(MeasureError, match="no cell total"):
+        measure.synthesis_cells(text.replace("5913 cells", "5913 cels"))
+
+
+def test_logic_power_counts_flops_and_gates_at_their_own_energy():
+    cells = {"$_DFF_NN0_": 10, "$_DFFE_PN0P_": 30, "$_NAND_": 200, "$_XOR_": 100}
+    assert measure.logic_power(cells, 50e-15, 2e-15, 100e6) == pytest.approx((40 * 50e-15 + 300 * 2e-15) * 100e6)
+    assert measure.logic_power(cells, 2e-15, 50e-15, 100e6) == pytest.approx((40 * 2e-15 + 300 * 50e-15) * 100e6)
+
+
+def test_logic_power_of_no_cells_or_a_bad_figure_fails():
+    with pytest.raises(MeasureError, match="no cells"):
+        measure.logic_power({}, 50e-15, 2e-15, 100e6)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.logic_power({"$_NAND_": 1}, 50e-15, 0.0, 100e6)
+    with pytest.raises(MeasureError, match="negative"):
+        measure.logic_power({"$_NAND_": -1}, 50e-15, 2e-15, 100e6)
