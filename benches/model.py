@@ -17,8 +17,10 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES.parent))
 
+import dtc_servo  # noqa: E402
 import loop  # noqa: E402
 import osc  # noqa: E402
+import settle  # noqa: E402
 from sspll import measure, model  # noqa: E402
 from sspll.dtc_cal import G0_RESET, gain_from_n  # noqa: E402
 from sspll.raw import read_raw  # noqa: E402
@@ -26,6 +28,57 @@ from sspll.raw import read_raw  # noqa: E402
 ROOT = BENCHES.parent
 TEMPERATURES = (-40.0, 125.0)
 LOCK_HZ = 4.8e9
+
+
+class Stage:
+    """One timing stage of the reference path: its source group, the instance it sits in, the node
+    held at its crossing and the one that carries its edge, and how it is read."""
+
+    def __init__(self, name, group, instance, node_in, node_out, kind, held=()):
+        self.name, self.group, self.instance = name, group, instance
+        self.node_in, self.node_out, self.kind, self.held = node_in, node_out, kind, dict(held)
+
+
+# The reference held low keeps the DTC's ramp in reset, because a ramp charged to its trip and
+# steered off floats, and the operating point then takes thousands of gmin steps. A level of None is
+# the supply.
+RAMP_RESET = {"ref_clk": 0.0}
+
+# The kinds: "balanced" stands at its crossing by its own DC loop and is driven from the pin,
+# "held" has its input node held at the level that puts its output at its crossing, "pair" holds
+# both inputs and moves the first, and "ramp" reads the ramp's current with the ramp held halfway
+# up to the comparator's trip.
+REFERENCE_STAGES = (
+    Stage("receiver pair", "receiver", "xrefbuf", "ref_in", ("xrefbuf.first_p", "xrefbuf.first_n"), "balanced",
+          held=RAMP_RESET),
+    Stage("receiver second stage", "receiver", "xrefbuf", ("xrefbuf.first_p", "xrefbuf.first_n"), "xrefbuf.second",
+          "pair", held=RAMP_RESET),
+    Stage("receiver inverter", "receiver", "xrefbuf", "xrefbuf.second", "xrefbuf.stage_1", "held", held=RAMP_RESET),
+    Stage("receiver clock driver", "receiver", "xrefbuf", "xrefbuf.stage_1", "ref_clk", "held",
+          held={"xdtc.start_b": None}),
+    Stage("DTC start", "dtc_start", "xdtc", "ref_clk", "xdtc.start_b", "held"),
+    Stage("DTC ramp current", "dtc_ramp", "xdtc", "xdtc.ramp", "xdtc.sense", "ramp"),
+    Stage("DTC comparator", "dtc_comparator", "xdtc", "xdtc.ramp", "xdtc.sense", "held", held=RAMP_RESET),
+    Stage("DTC comparator first inverter", "dtc_comparator", "xdtc", "xdtc.sense", "xdtc.xcompare.tripped", "held",
+          held=RAMP_RESET),
+    Stage("DTC comparator second inverter", "dtc_comparator", "xdtc", "xdtc.xcompare.tripped",
+          "xdtc.xcompare.tripped_b", "held", held=RAMP_RESET),
+    Stage("DTC output", "dtc_comparator", "xdtc", "xdtc.xcompare.tripped_b", "ref_d", "held", held=RAMP_RESET),
+    Stage("pulser input", "pulser", "xpulser", "ref_d", "xpulser.ref_b", "held", held=RAMP_RESET),
+    Stage("pulser sample gate", "pulser", "xpulser", "xpulser.ref_b", "xpulser.gate", "held",
+          held={**RAMP_RESET, "xpulser.release": 0.0}),
+    Stage("pulser gate driver", "pulser", "xpulser", "xpulser.gate", "xpulser.gate_b", "held", held=RAMP_RESET),
+    Stage("pulser hold driver", "pulser", "xpulser", "xpulser.gate_b", "hold", "held", held=RAMP_RESET),
+)
+RAIL_INSTANCE = "xrefreg"
+NOISE_GROUPS = ("receiver", "dtc_start", "dtc_ramp", "dtc_comparator", "pulser", "quiet_rail")
+SINE_PEAK = 0.2             # the port's 0.4 V peak-to-peak sine
+RAMP_SHARE = 0.5            # ramp held at half the comparator's trip for its current
+HIGH_BAND = (loop.F_REF / 2, 1e11)
+SPOT_HZ = (1e4, 1e7)        # flicker, and the floor below half the reference
+NOISE_SWEEP = (1e4, 1e11)
+SEARCH = ((0.3, 0.02), (0.02, 0.001))      # half span and step of the two sweeps that find a trip
+PAIR_SEARCH = ((0.03, 0.002), (0.002, 0.0001))    # a pair crosses within millivolts of balance
 
 # oscillator tuning
 SCOUT_VTUNE = 0.6
@@ -46,7 +99,9 @@ NOISE_FLICKER_HZ = (1e4, 1e5)
 
 # DTC: both sides of the carries into bits 7 to 9, full scale, and code 0 again last for the drift
 DTC_CODES = (0, 512, 128, 640, 256, 768, 384, 896, 127, 511, 255, 767, 1023, 0)
-DTC_STEP = 20e-12
+DTC_STEP = settle.STEP      # the loop decks' own step, because the transfer moves with the step
+DTC_ZERO_AGREEMENT = 0.5e-12
+SINE_CODES = (384, 384)
 
 # detector
 TANK_HZ = 30 * loop.F_REF
@@ -60,6 +115,9 @@ DETECTOR_VTUNE = 0.6
 HOLD_LAG = 20e-12           # hold edge after the crossing whose level it holds
 ANCHOR_TOLERANCE = 5e-12
 GM_TRIM = 2
+SLICER_RESOLUTION = 0.2e-12
+SLICER_POINTS = 7           # a run of seven edges takes the bracket down eightfold
+SLICER_RUNS = 3
 
 # divider
 DIVIDER_MODULUS = 30
@@ -289,46 +347,422 @@ def oscillator_noise(isf_phases, isf, bias_phases, white, flicker, offsets):
     return 10 * np.log10(density), white_term, flicker_term
 
 
-# DTC transfer and the receiver's edge
+# DTC transfer and the stages' edges
 
-def dtc_transfer(corner):
-    """Hold-edge delay after the buffered reference edge at each code, and the receiver's first-stage
-    slope at its crossing."""
-    deck = corner.dir / "dtc_transfer.sp"
-    edges, sequence = loop.dtc_deck(corner, deck, DTC_CODES, DTC_STEP)
-    text = deck.read_text()
+def stage_nodes():
+    nodes = []
+    for stage in REFERENCE_STAGES:
+        for node in (stage.node_out if isinstance(stage.node_out, tuple) else (stage.node_out,)):
+            if node not in nodes:
+                nodes.append(node)
+    return nodes
+
+
+def probed(text, nodes):
+    """The DTC deck with the stages' outputs and the ramp saved and written too."""
     probes = "v(ref_in) v(ref_clk) v(ref_d) v(hold)"
     if text.count(probes) != 2:
         raise BenchError("the DTC deck does not save its probes where expected")
-    text = text.replace(probes, probes + " v(xrefbuf.stage_1)")
-    log = run(deck, text)
+    extra = " ".join(f"v({node})" for node in nodes + ["xdtc.ramp", "xdtc.servo"] if f"v({node})" not in probes)
+    return text.replace(probes, probes + " " + extra)
+
+
+def edge_slopes(data, vdd, edges, nodes, levels=None):
+    """Each node's crossing level (the middle of its swing) and its slope (V/s) at its first crossing
+    after each reference edge and before the hold edge that the edge makes."""
+    time = data.time
+    inputs = measure.crossings(time, data["ref_in"], vdd / 2, "rising", minimum=len(edges))
+    holds = measure.crossings(time, data["hold"], vdd / 2, "rising", minimum=len(edges))
+    windows = []
+    for edge in edges:
+        start = inputs[np.argmin(np.abs(inputs - edge))]
+        after = holds[holds > start]
+        if after.size == 0:
+            raise BenchError(f"no hold edge after the reference edge at {edge * 1e9:.3f} ns")
+        windows.append((start - 0.2e-9, after[0] + 20e-12))
+    levels = dict(levels or {})
+    slopes = {}
+    for node in nodes:
+        pair = node if isinstance(node, tuple) else None
+        wave = data[pair[0]] - data[pair[1]] if pair else data[node]
+        if node not in levels:
+            inside = (time >= windows[0][0]) & (time <= windows[-1][1])
+            levels[node] = 0.0 if pair else float(wave[inside].max() + wave[inside].min()) / 2
+        derivative = np.gradient(wave, time)
+        found = []
+        for k, (start, stop) in enumerate(windows):
+            cross = np.nonzero(np.diff(np.sign(wave - levels[node])) != 0)[0]
+            cross = cross[(time[cross] >= start) & (time[cross] <= stop)]
+            if cross.size == 0:
+                raise BenchError(f"{node} does not cross {levels[node]:.3f} V after reference edge {k}")
+            i = cross[0]
+            found.append(abs(float(np.interp(levels[node], sorted(wave[i:i + 2]),
+                                             derivative[i:i + 2] if wave[i] < wave[i + 1] else derivative[i:i + 2][::-1]))))
+        slopes[node] = np.array(found)
+        if not np.all(slopes[node] > 0):
+            raise BenchError(f"{node} has a flat crossing")
+    return levels, slopes
+
+
+def settled_deck(corner, deck, codes):
+    """loop's DTC deck at DTC_STEP, started where a run of that step leaves the servo and receiver."""
+    edges, sequence = loop.dtc_deck(corner, deck, codes, DTC_STEP)
+    start = dtc_servo.settled_start(corner, DTC_STEP, "xdtc", "xrefbuf")
+    text, count = re.subn(r"^\.ic v\(xdtc\.servo\)=\S+\n\.ic v\(xrefbuf\.receive\)=.*$", start, deck.read_text(),
+                          flags=re.M)
+    if count != 1:
+        raise BenchError("the DTC deck's start is not where the settled start expects it")
+    deck.write_text(text)
+    return edges, sequence
+
+
+def servo_level(corner):
+    """The settled start's servo level, for the decks that hold the servo at DC."""
+    found = re.findall(r"v\(xdtc\.servo\)=(\S+)", dtc_servo.settled_start(corner, DTC_STEP, "xdtc", "xrefbuf"))
+    if len(found) != 1:
+        raise BenchError("the settled start gives no servo level")
+    return float(found[0])
+
+
+def dtc_transfer(corner):
+    """Hold-edge delay after the buffered reference edge at each code, the drift over the run, the
+    servo's drift per edge, and the stages' crossing levels and slopes on the measured edges."""
+    deck = corner.dir / "dtc_transfer.sp"
+    edges, sequence = settled_deck(corner, deck, DTC_CODES)
+    nodes = stage_nodes()
+    log = run(deck, probed(deck.read_text(), nodes))
     data = read_raw(deck.with_suffix(".raw"))
     delays = np.array(loop.dtc_delays(data, corner.vdd, edges)[loop.DTC_SETTLE_EDGES:])
     codes = np.array(sequence[loop.DTC_SETTLE_EDGES:])
+    measured = edges[loop.DTC_SETTLE_EDGES:]
+    servo = dtc_servo.servo_drift(data.time, data["xdtc.servo"], measured)
+    print(f"dtc_servo_drift_mv_per_edge = {servo * 1e3:.4f}")
+    print(f"dtc_code0_change_ps = {(delays[-1] - delays[0]) * 1e12:.3f}")
+    dtc_servo.check_drift(servo)
+    table, drift, order = dtc_table(codes, delays)
 
-    # drift over the run from code 0 at both ends, taken out linearly in the edge number
-    index = np.arange(codes.size)
+    outputs = list(dict.fromkeys(stage.node_out for stage in REFERENCE_STAGES)) + ["xdtc.ramp"]
+    levels, slopes = edge_slopes(data, corner.vdd, measured, outputs)
+    return dict(codes=order, table=table, drift=drift, servo_drift=servo, levels=levels, slopes=slopes,
+                edge_codes=codes, cost=cpu_seconds(log))
+
+
+def dtc_table(codes, delays, agreement=DTC_ZERO_AGREEMENT):
+    """Mean delay at each code with the drift over the run taken out linearly in the edge number,
+    from the code-0 edges at both ends; the two must agree within agreement."""
+    codes, delays = np.asarray(codes), np.asarray(delays, dtype=float)
+    if codes.shape != delays.shape or not np.all(np.isfinite(delays)):
+        raise BenchError(f"{delays.size} DTC delays for {codes.size} codes")
     zeros = np.nonzero(codes == 0)[0]
-    drift = (delays[zeros[-1]] - delays[zeros[0]]) / (zeros[-1] - zeros[0])
-    corrected = delays - drift * index
+    if zeros.size < 2 or zeros[0] != 0 or zeros[-1] != codes.size - 1:
+        raise BenchError("the DTC run does not begin and end at code 0")
+    change = delays[zeros[-1]] - delays[zeros[0]]
+    if abs(change) > agreement:
+        raise BenchError(f"the DTC's code-0 edges differ by {change * 1e12:.2f} ps over the run, more than "
+                         f"{agreement * 1e12:.1f} ps: the servo has not settled")
+    drift = change / (zeros[-1] - zeros[0])
+    corrected = delays - drift * np.arange(codes.size)
     order = np.unique(codes)
     table = np.array([corrected[codes == c].mean() for c in order])
     if not table[-1] > table[0]:
         raise BenchError(f"DTC delay does not rise over the codes: {table * 1e12}")
+    return table, drift, order
 
-    # receiver slope at its first stage, on the reference edges after the settling ones
-    stage = data["xrefbuf.stage_1"]
-    derivative = np.gradient(stage, data.time)
-    falls = measure.crossings(data.time, stage, corner.vdd / 2, "falling", minimum=3)
-    slope = float(np.median(np.abs(np.interp(falls[2:], data.time, derivative))))
-    return order, table, drift, slope, cpu_seconds(log)
+
+def sine_slopes(corner, levels):
+    """Slopes of the receiver's stages with the 0.4 V peak-to-peak sine through the source impedance."""
+    deck = corner.dir / "sine_edges.sp"
+    edges, _ = loop.dtc_deck(corner, deck, SINE_CODES, DTC_STEP)
+    text = re.sub(r"^\.ic v\(xdtc\.servo\)=\S+$", f".ic v(xdtc.servo)={servo_level(corner):.6f}", deck.read_text(),
+                  flags=re.M)
+    phase = -360.0 * (loop.F_REF * edges[0] % 1.0)
+    sine = f"vsrc ref_src 0 sin({corner.vdd / 2:.4f} {SINE_PEAK} {loop.F_REF:.6e} 0 0 {phase:.4f})"
+    text, count = re.subn(r"^vsrc ref_src 0 pwl\(.*\)$", sine, text, flags=re.M)
+    square = dtc_servo.receiver_ic("xrefbuf", corner.vdd)
+    if count != 1 or square not in text:
+        raise BenchError("the DTC deck's reference source is not where the sine run expects it")
+    text = text.replace(square, dtc_servo.receiver_ic("xrefbuf", corner.vdd, 2 * SINE_PEAK))
+    receiver = [stage for stage in REFERENCE_STAGES if stage.group == "receiver"]
+    nodes = [stage.node_out for stage in receiver]
+    log = run(deck, probed(text, stage_nodes()))
+    data = read_raw(deck.with_suffix(".raw"))
+    measured = edges[loop.DTC_SETTLE_EDGES:]
+    _, slopes = edge_slopes(data, corner.vdd, measured, nodes, levels)
+    return slopes, cpu_seconds(log)
+
+
+def reference_path_noise(transfer, noise, sine):
+    """Timing variance of each source group with the CMOS and the sine reference, and the rows of
+    each stage, from the stages' noise at their crossings and their slopes on the measured edges.
+
+    Each stage's own noise at its output, with its input held at its crossing, is read over its
+    output's slope at the crossing in the transient (for a stage of gain g, the same as its input
+    noise over its input's slope). A stage's figures are averaged over the measured codes inside one
+    period. The rail's share of every stage adds in amplitude, because one rail moves all of them.
+    """
+    codes = transfer["edge_codes"]
+    delays_above = np.interp(codes, transfer["codes"], transfer["table"] - transfer["table"][0])
+    inside = delays_above <= 1 / CHANNEL_SPAN_HZ[0]
+    if np.count_nonzero(inside) < 4:
+        raise BenchError("fewer than four measured DTC edges lie within one period")
+    groups = {kind: {group: [0.0, 0.0] for group in NOISE_GROUPS} for kind in model.REFERENCE_KINDS}
+    rail = {kind: [0.0, 0.0] for kind in model.REFERENCE_KINDS}
+    rows = []
+    for stage in REFERENCE_STAGES:
+        sections = noise[stage.name]["sections"]
+        high, low, floor = sections["high"], sections[f"spot {SPOT_HZ[0]:.0f}"], sections[f"spot {SPOT_HZ[1]:.0f}"]
+        for kind in model.REFERENCE_KINDS:
+            if stage.kind == "ramp":
+                durations = noise["DTC comparator"]["trip"] / transfer["slopes"]["xdtc.ramp"][inside]
+                current = noise[stage.name]["current"]
+                frequency = sections["spectrum"][0]
+                pieces = [np.array([ramp_variance(frequency, sections["spectrum"][1 + share], current, duration)
+                                    for duration in durations]).T for share in (0, 1)]
+            else:
+                slopes = (sine if kind == "sine" and stage.group == "receiver" else transfer["slopes"])[stage.node_out]
+                slopes = slopes[inside] if slopes.size == inside.size else slopes
+                pieces = [timing_variance((high[share], (low[share], floor[share])), slopes) for share in (0, 1)]
+            (own_white, own_flicker), (rail_white, rail_flicker) = [(float(np.mean(w)), float(np.mean(f)))
+                                                                     for w, f in pieces]
+            groups[kind][stage.group][0] += own_white
+            groups[kind][stage.group][1] += own_flicker
+            rail[kind][0] += math.sqrt(rail_white)
+            rail[kind][1] += math.sqrt(rail_flicker)
+            rows.append(dict(stage=stage.name, kind=kind, white_fs=math.sqrt(own_white) * 1e15,
+                             rail_fs=math.sqrt(rail_white) * 1e15))
+    for kind in model.REFERENCE_KINDS:
+        groups[kind]["quiet_rail"] = [rail[kind][0] ** 2, rail[kind][1] ** 2]
+    return groups, rows
+
+
+# reference path noise by stage
+
+def path_circuit(corner, deck):
+    """The DTC deck's circuit at DC: the reference at its mean, code 0, the servo held at its level.
+
+    The servo integrates onto a bare capacitor, which an operating point leaves anywhere, so it is
+    held at the settled start's level.
+    """
+    loop.dtc_deck(corner, deck, (0, 0, 0, 0), DTC_STEP)
+    text = deck.read_text()
+    level = servo_level(corner)
+    text = re.sub(r"^vsrc ref_src 0 pwl\(.*\)$", f"vsrc ref_src 0 dc {corner.vdd / 2:.4f} ac 1", text, flags=re.M)
+    text = re.sub(r"^(vcode_\d+ code_\d+ 0) pwl\(.*\)$", r"\1 0", text, flags=re.M)
+    text = re.sub(r"^\.ic v\(xdtc\.servo\)=\S+$", f"vservo xdtc.servo 0 {level:.6f}", text, flags=re.M)
+    text = re.sub(r"^\.ic .*\n", "", text, flags=re.M)
+    text = text[:text.index(".control")]
+    if text.count("vservo") != 1 or "pwl(" in text:
+        raise BenchError("the DTC deck's sources are not where the noise decks expect them")
+    return text
+
+
+def noise_control(stage, vdd, level, guess, raw):
+    """Control lines that put the stage at its crossing and write its noise spectrum, each device's
+    share included, to raw. guess is the input level that the search spans."""
+    lines = ["set num_threads=1"]
+    if stage.kind == "balanced":
+        source, output = "vsrc", f"v({stage.node_out[0]},{stage.node_out[1]})"
+        lines += ["op", *(f"let stage_level = v({node})" + chr(10) + f'echo "op {node} = $&stage_level"'
+                          for node in stage.node_out), 'echo "section nodes"', "print all", 'echo "section end"']
+    else:
+        source = "vforce"
+        probe = f"v({stage.node_out})"
+        spans = {"ramp": ((0.4, 0.025),) + SEARCH[1:], "pair": PAIR_SEARCH}.get(stage.kind, SEARCH)
+        centre = vdd / 2 if stage.kind == "ramp" else guess
+        lines += [f"let stage_centre = {centre:.6f}"]
+        for attempt, (half, step) in enumerate(spans):
+            name = "stage_coarse" if attempt == 0 else "stage_trip"
+            lines += [f"let stage_low = stage_centre - {half}", f"let stage_high = stage_centre + {half}",
+                      f"dc vforce $&stage_low $&stage_high {step}", f"let stage_probe = {probe}",
+                      f"meas dc {name} when stage_probe={level:.6f} cross=1", f'echo "{name} = $&{name}"',
+                      f"let stage_centre = {name}"]
+        if stage.kind == "ramp":
+            lines += [f"let stage_hold = stage_trip * {RAMP_SHARE}", "alter vforce $&stage_hold", "op",
+                      "let stage_current = abs(i(vforce))", 'echo "stage_current = $&stage_current"']
+            output = "v(ramp_current)"
+        else:
+            lines += ["alter vforce $&stage_trip"]
+            output = probe
+    # the analysis leaves its integrated plot current, and its spectrum, with a vector for each
+    # device, just before it
+    lines += [f"noise {output} {source} dec 10 {NOISE_SWEEP[0]:.6e} {NOISE_SWEEP[1]:.6e} 1", "setplot previous",
+              "set filetype=ascii", f"write {raw}"]
+    return lines + ["rusage all"]
+
+
+def noise_deck(corner, stage, index, level, inputs, guess, nodes=None):
+    """Deck of one stage at its crossing; inputs holds the DC levels of a pair's inputs, and nodes
+    the first deck's operating point, which starts the later ones."""
+    deck = corner.dir / f"stage_noise_{index}.sp"
+    text = path_circuit(corner, deck)
+    extra = ["* stage held at its crossing for its noise"]
+    if nodes:
+        # From the first deck's solution Newton converges in a few hundred iterations, where gmin
+        # and source stepping from nothing took thousands, 20 s a deck.
+        held = set(stage.held) | set(stage.node_in if isinstance(stage.node_in, tuple) else (stage.node_in,))
+        text = text.replace(".option noopiter\n", "* started from the first deck's operating point\n")
+        extra += [f".nodeset v({node})={value:.9g}" for node, value in nodes.items() if node not in held]
+    if stage.kind == "pair":
+        extra += [f"vforce {stage.node_in[0]} 0 dc {inputs[stage.node_in[0]]:.6f} ac 1",
+                  f"vpair {stage.node_in[1]} 0 dc {inputs[stage.node_in[1]]:.6f}"]
+    elif stage.kind != "balanced":
+        extra += [f"vforce {stage.node_in} 0 dc {corner.vdd / 2:.4f} ac 1"]
+    if stage.kind == "ramp":
+        extra += ["hramp ramp_current 0 vforce 1"]
+    extra += [f"vheld_{k} {node} 0 dc {corner.vdd if value is None else value:.4f}"
+              for k, (node, value) in enumerate(stage.held.items())]
+    control = noise_control(stage, corner.vdd, level, guess, deck.with_suffix(".raw"))
+    deck.write_text(text + "\n".join(extra) + "\n\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    return deck
+
+
+def device_totals(values):
+    """Device totals among a noise plot's vectors, without the parts that ngspice also lists under a
+    device's name and a suffix."""
+    names = set(values)
+    totals = {}
+    for name, value in values.items():
+        parts = [i for i, c in enumerate(name) if c == "_" and name[:i] in names]
+        if not parts:
+            totals[name] = value
+    return totals
+
+
+def band_power(f, density, low, high):
+    """Integral of a density over low to high, as a power law between the points."""
+    f, density = np.asarray(f, dtype=float), np.asarray(density, dtype=float)
+    if f[0] > low or f[-1] < high:
+        raise BenchError(f"the noise spectrum ({f[0]:.3g} to {f[-1]:.3g} Hz) does not span {low:.3g} to {high:.3g} Hz")
+    if not np.any(density > 0):
+        return 0.0
+    grid = np.unique(np.concatenate([[low, high], f[(f > low) & (f < high)]]))
+    values = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(density, 1e-300))))
+    total = 0.0
+    for (f0, f1), (s0, s1) in zip(zip(grid[:-1], grid[1:]), zip(values[:-1], values[1:])):
+        slope = math.log(s1 / s0) / math.log(f1 / f0)
+        total += (s0 * f0 * ((f1 / f0) ** (slope + 1) - 1) / (slope + 1) if abs(slope + 1) > 1e-9
+                  else s0 * f0 * math.log(f1 / f0))
+    return total
+
+
+class Spectrum:
+    """Vectors of an ASCII raw file of one real plot, by name."""
+
+    def __init__(self, text, where):
+        head, marker, body = text.partition("\nValues:\n")
+        counts = [re.search(rf"^No\. {key}: (\d+)$", head, re.M) for key in ("Variables", "Points")]
+        if not marker or None in counts or "Flags: real" not in head:
+            raise BenchError(f"{where}: not an ASCII raw file of a real plot")
+        variables, points = (int(count.group(1)) for count in counts)
+        self.names = re.findall(r"^\t\d+\t(.+?)\t[^\t]*$", head.partition("\nVariables:\n")[2], re.M)
+        numbers = re.findall(r"[-+]?\d\.\d+e[-+]\d+", body)
+        if len(self.names) != variables or len(numbers) != variables * points:
+            raise BenchError(f"{where}: {len(numbers)} values for {variables} vectors of {points} points")
+        self.values = np.array(numbers, dtype=float).reshape(points, variables)
+
+    def __getitem__(self, name):
+        if name not in self.names:
+            raise BenchError(f"no vector {name} in the noise spectrum")
+        return self.values[:, self.names.index(name)]
+
+
+def noise_sections(data):
+    """Own and rail shares of a stage's noise from its spectrum: the power (V^2) above half the
+    reference and the densities (V^2/Hz) at the spot frequencies."""
+    frequency = np.asarray(data["frequency"], dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise BenchError("the stage's noise spectrum has no rising frequency axis")
+    names = [name for name in data.names if name.lower().startswith("onoise_") and name.lower() != "onoise_spectrum"]
+    devices = device_totals({name[7:]: name for name in names})
+    total = np.asarray(data["onoise_spectrum"], dtype=float) ** 2
+    squares = {device: np.asarray(data[name], dtype=float) ** 2 for device, name in devices.items()}
+    if not squares or not np.allclose(sum(squares.values()), total, rtol=0.01, atol=1e-40):
+        raise BenchError("the devices' noise spectra do not add up to the stage's total")
+    rail = sum((v for name, v in squares.items() if re.search(rf"(^|\.){RAIL_INSTANCE}\.", name)),
+               np.zeros_like(total))
+    own = total - rail
+    result = {"high": tuple(band_power(frequency, part, *HIGH_BAND) for part in (own, rail)),
+              "spectrum": (frequency, own, rail)}
+    for spot in SPOT_HZ:
+        if not frequency[0] <= spot <= frequency[-1]:
+            raise BenchError(f"the stage's noise spectrum does not reach {spot:.3g} Hz")
+        result[f"spot {spot:.0f}"] = tuple(float(np.exp(np.interp(math.log(spot), np.log(frequency),
+                                                                  np.log(np.maximum(part, 1e-300)))))
+                                           if np.any(part > 0) else 0.0 for part in (own, rail))
+    return result
+
+
+def stage_noise(corner, levels):
+    """Each stage's own and rail noise at its crossing: {stage name: figures}."""
+    results, inputs, nodes = {}, {}, None
+    if REFERENCE_STAGES[0].kind != "balanced":
+        raise BenchError("the first stage must stand at its crossing by itself, to give the later decks their start")
+    for index, stage in enumerate(REFERENCE_STAGES):
+        level = 0.0 if isinstance(stage.node_out, tuple) else levels[stage.node_out]
+        guess = inputs.get(stage.node_in[1]) if stage.kind == "pair" else levels.get(stage.node_in, corner.vdd / 2)
+        deck = noise_deck(corner, stage, index, level, inputs, guess, nodes)
+        log = loop.ngspice(deck, deck.with_suffix(".log"))
+        if nodes is None:
+            nodes = operating_point(log)
+        spectrum = Spectrum(deck.with_suffix(".raw").read_text(), deck.with_suffix(".raw"))
+        figures = {"sections": noise_sections(spectrum), "cost": cpu_seconds(log)}
+        if stage.kind == "balanced":
+            values = loop.read_figures(log, [f"op {node}" for node in stage.node_out])
+            inputs.update({node: values[f"op {node}"] for node in stage.node_out})
+        else:
+            figures["trip"] = loop.read_figures(log, ["stage_trip"])["stage_trip"]
+        if stage.kind == "ramp":
+            figures["current"] = loop.read_figures(log, ["stage_current"])["stage_current"]
+            if not figures["current"] > 0:
+                raise BenchError("the DTC's ramp current at half its trip is not positive")
+        results[stage.name] = figures
+    return results
+
+
+def operating_point(log):
+    """Node voltages that a deck printed between its nodes and end markers."""
+    if "section nodes" not in log or "section end" not in log:
+        raise BenchError("the first stage deck printed no operating point")
+    block = log.split("section nodes", 1)[1].split("section end", 1)[0]
+    nodes = {name: float(value) for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)$", block, re.M | re.I)}
+    if len(nodes) < 10:
+        raise BenchError(f"the first stage deck printed {len(nodes)} node voltages")
+    return nodes
+
+
+def timing_variance(own, slope):
+    """White variance (s^2) and flicker density at 10 kHz (s^2/Hz) of an edge from a stage's noise
+    at its output: the band above half the reference, the floor below it, and the rise at 10 kHz."""
+    high, spots = own
+    low, floor = spots
+    white = (high + floor * loop.F_REF / 2) / slope**2
+    flicker = max(low - floor, 0.0) / slope**2
+    return white, flicker
+
+
+def ramp_variance(frequency, density, current, duration, points=4000):
+    """Timing of a ramp whose current carries noise of the given spectrum (A^2/Hz), over the ramp's
+    duration: the edge moves by the noise charge of the ramp over its current, whose spectrum is the
+    current's weighted by the ramp's window sinc^2(pi f T). The band above half the reference and the
+    floor below it are white, and the rise at 10 kHz its flicker."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    scale = (duration / current) ** 2
+    if not np.any(density > 0):
+        return 0.0, 0.0
+    log_density = np.log(np.maximum(density, 1e-300))
+    at = lambda f: np.exp(np.interp(np.log(f), np.log(frequency), log_density))
+    grid = np.logspace(math.log10(HIGH_BAND[0]), math.log10(HIGH_BAND[1]), points)
+    window = np.sinc(grid * duration) ** 2
+    high = float(np.sum(np.diff(grid) * (at(grid) * window)[1:] + np.diff(grid) * (at(grid) * window)[:-1]) / 2)
+    low, floor = float(at(SPOT_HZ[0])), float(at(SPOT_HZ[1]))
+    return scale * (high + floor * loop.F_REF / 2), scale * max(low - floor, 0.0)
 
 
 # detector
 
 def bias_currents(corner, common):
     """Currents of every bias output into its own diode load, from the bias block's operating point,
-    and the pump, receiver, sampler and Gm noise, the pump's currents and the filter's admittance."""
+    and the sampler and Gm noise, the pump's currents and the filter's admittance."""
     vdd = corner.vdd
     outputs = ("dtc", "pulser", "gm", "vco", "outbuf", "mmd", "cp", "vtmon", "refreg")
     loads = "\n".join(f"vsense_{n} ib_{n} ib_{n}_load 0\nxload_{n} ib_{n}_load ib_{n}_load 0 0 sg13_lv_nmos w=2u l=1u"
@@ -356,14 +790,9 @@ vsense_cp ib_cp ib_cp_pump 0
 xcp up dn en pre pump ib_cp_pump vdd 0 cp
 vpump pump 0 0.6
 
-* receiver at its self-biased trip point, its source at the reference's mean
-vref ref_src 0 dc {vdd / 2} ac 1
-rref ref_src ref_in {loop.REF_IMPEDANCE}
+* quiet rail as the bias output's load
 vsense_refreg ib_refreg ib_refreg_load 0
 xrefreg ib_refreg_load vdd_ref vdd 0 refreg
-xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd 0 refbuf
-cref_clk ref_clk 0 10f
-cref_clk_n ref_clk_n 0 {loop.LOGIC_INPUT_LOAD:.3g}
 
 * sampler tracking a held tank, the Gm in its pulse on the held samples, the slicer's load
 vtank tank 0 dc {common:.5f} ac 1
@@ -406,15 +835,6 @@ alter ven dc=0
 op
 let current = i(vpump)
 echo "pump_off = $&current"
-noise v(xrefbuf.stage_1) vref dec 10 1e3 2e10
-let total = onoise_total
-echo "receiver_vrms = $&total"
-noise v(xrefbuf.stage_1) vref lin 1 1e4 1e4
-let density = mean(onoise_spectrum)
-echo "receiver_low = $&density"
-noise v(xrefbuf.stage_1) vref lin 1 1e7 1e7
-let density = mean(onoise_spectrum)
-echo "receiver_high = $&density"
 noise v(vs_p,vs_n) vtank dec 10 1e3 1e12
 let total = onoise_total
 echo "sampler_vrms = $&total"
@@ -438,8 +858,7 @@ echo "filter_high_im = $&imaginary_part"
 """
     deck = corner.dir / "operating_points.sp"
     log = run(deck, text)
-    names = ([f"bias_{n}" for n in outputs] + ["pump_up", "pump_down", "pump_off", "receiver_vrms", "receiver_low",
-             "receiver_high", "sampler_vrms", "gm_density", "filter_low_re", "filter_low_im", "filter_high_re",
+    names = ([f"bias_{n}" for n in outputs] + ["pump_up", "pump_down", "pump_off", "sampler_vrms", "gm_density", "filter_low_re", "filter_low_im", "filter_high_re",
              "filter_high_im"])
     return loop.read_figures(log, names)
 
@@ -617,7 +1036,8 @@ def detector(corner, tank, currents):
     # carries the sampler's tracking error, so they agree with the edges only within a few ps.
     planned = np.array(DETECTOR_ERRORS)
     near = np.abs(planned) < 10e-12
-    errors = planned + np.mean(measured[near] - planned[near])
+    shift = np.mean(measured[near] - planned[near])
+    errors = planned + shift
     if np.max(np.abs(measured[near] - errors[near])) > ANCHOR_TOLERANCE:
         raise BenchError(f"the sampling errors near the crossing ({measured[near] * 1e12} ps) do not follow "
                          f"the edges ({errors[near] * 1e12} ps)")
@@ -639,15 +1059,41 @@ def detector(corner, tank, currents):
     grid = np.linspace(-0.25, 0.25, 41) / TANK_HZ
     curve = -saturation * np.tanh(slope / omega / saturation * np.sin(omega * grid))
 
-    late = errors[signs] - e0
-    early = errors[~signs] - e0
-    if late.size == 0 or early.size == 0 or early.max() >= late.min():
-        raise BenchError(f"the slicer's decisions do not split the errors at one threshold: {signs}")
-    threshold = (early.max() + late.min()) / 2
+    # slicer threshold, bisected from the bracket of this run's decisions
+    bracket = slicer_bracket(errors - e0, signs, (-math.inf, math.inf))
+    runs = 0
+    while bracket[1] - bracket[0] > SLICER_RESOLUTION:
+        if runs == SLICER_RUNS:
+            raise BenchError(f"the slicer's threshold is still {bracket} after {runs} runs")
+        points = bracket[0] + (bracket[1] - bracket[0]) * np.arange(1, SLICER_POINTS + 1) / (SLICER_POINTS + 1)
+        planned = np.concatenate([[np.mean(bracket)], points]) + e0 - shift
+        edges = [edge + error - offset for edge, error in zip(loop.reference_edges(planned.size), planned)]
+        deck = corner.dir / f"slicer_{runs}.sp"
+        raw = detector_deck(corner, deck, edges, edges[-1] + loop.T_REF + 1e-9, tank, currents)
+        cost += cpu_seconds(loop.ngspice(deck, deck.with_suffix(".log")))
+        decisions = detector_cycles(read_raw(raw), corner.vdd, edges)[2]
+        bracket = slicer_bracket(points, decisions[1:], bracket)
+        runs += 1
     measured = [[float(e - e0), float(q)] for e, q in zip(errors, charges)]
-    return dict(e0=e0, slope=slope, grid=grid, curve=curve, saturation=saturation, threshold=threshold,
-                bracket=(float(early.max()), float(late.min())), measured=measured, pulse_delay=pulse_delay,
-                width=width, cost=cost)
+    return dict(e0=e0, slope=slope, grid=grid, curve=curve, saturation=saturation, threshold=float(np.mean(bracket)),
+                bracket=bracket, slicer_runs=runs, measured=measured, pulse_delay=pulse_delay, width=width,
+                cost=cost)
+
+
+def slicer_bracket(errors, late, bracket):
+    """Tightest (early, late) pair of errors about the slicer's threshold, inside bracket; the
+    decisions must split the errors at one threshold."""
+    errors, late = np.asarray(errors, dtype=float), np.asarray(late, dtype=bool)
+    if errors.shape != late.shape or errors.size == 0:
+        raise BenchError(f"{late.size} slicer decisions for {errors.size} errors")
+    early_side, late_side = errors[~late], errors[late]
+    if early_side.size and late_side.size and early_side.max() >= late_side.min():
+        raise BenchError(f"the slicer's decisions do not split the errors at one threshold: {late}")
+    low = max([bracket[0]] + early_side.tolist())
+    high = min([bracket[1]] + late_side.tolist())
+    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
+        raise BenchError(f"the slicer's decisions leave no threshold between {low} and {high}")
+    return float(low), float(high)
 
 
 def compression(outer, linear, gain):
@@ -751,8 +1197,8 @@ def lock_guess(bands, table, temps, temp):
     return int(round(float(np.interp(LOCK_HZ ** -2.0, at_centre, bands))))
 
 
-SOURCES = {"reference": "reference", "refbuf and DTC": "refbuf_dtc", "sampler kT/C": "sampler", "Gm": "gm",
-           "filter R1": "filter_r1", "oscillator": "oscillator", "fractional spurs": "fractional_spurs"}
+SOURCE_LABELS = {"sampler kT/C": "sampler", "Gm": "gm", "filter R1": "filter_r1",
+                 "fractional spurs": "fractional_spurs"}
 NOISE_OFFSETS = np.logspace(3, 8, 11)
 PLOT_OFFSETS = np.logspace(4, 8, 81)
 # dtc_cal runs for 100 us after hand-over. Its gain keeps creeping on near-integer channels (the
@@ -773,15 +1219,12 @@ def measure_blocks(corner, sample):
 
     points = bias_currents(corner, common)
     r1, c1, c2 = filter_values(points)
-    codes, delays, drift, receiver_slope, _ = dtc_transfer(corner)
+    transfer = dtc_transfer(corner)
+    noise = stage_noise(corner, transfer["levels"])
+    sine, _ = sine_slopes(corner, transfer["levels"])
+    groups, stage_rows = reference_path_noise(transfer, noise, sine)
     found = detector(corner, (amplitude, common), points)
     divider = divider_delay(corner)[0] if not sample else None
-
-    # receiver timing noise: its first stage's noise over that stage's edge rate
-    sigma = points["receiver_vrms"] / receiver_slope
-    white_timing = 2 * sigma**2 / loop.F_REF
-    flicker_density = max(points["receiver_low"] ** 2 - points["receiver_high"] ** 2, 0.0) / receiver_slope**2
-    corner_hz = flicker_density * NOISE_FLICKER_HZ[0] / white_timing
 
     pump = (points["pump_up"] + points["pump_down"]) / 2
     if not (points["pump_up"] > 0 and points["pump_down"] > 0):
@@ -801,13 +1244,16 @@ def measure_blocks(corner, sample):
             "measured_bands": measured,
             "scout_hz": {f"{t:g}": [scouts[t][0][0], scouts[t][1][0]] for t in temperatures},
         },
-        "dtc": {"code": codes.tolist(), "delay_s": delays.tolist(), "drift_s_per_edge": drift},
+        "dtc": {"code": transfer["codes"].tolist(), "delay_s": transfer["table"].tolist(),
+                "drift_s_per_edge": transfer["drift"], "step_s": DTC_STEP},
         "detector": {
             "error_s": found["grid"].tolist(),
             "charge_c": found["curve"].tolist(),
             "e0_s": found["e0"],
             "slicer_offset_s": found["threshold"],
             "slicer_bracket_s": list(found["bracket"]),
+            "slicer_runs": found["slicer_runs"],
+            "tank_hz": TANK_HZ,
             "pulse_delay_s": found["pulse_delay"],
             "saturation_c": found["saturation"],
             "measured": found["measured"],
@@ -822,8 +1268,8 @@ def measure_blocks(corner, sample):
             "oscillator_dbc_hz": phase_noise.tolist(),
             "isf_phase_rad": isf_phases.tolist(),
             "isf_rad_per_c": isf.tolist(),
-            "reference_path_white_s2_hz": white_timing,
-            "reference_path_flicker_corner_hz": corner_hz,
+            "reference_path": groups,
+            "reference_stages": stage_rows,
             "sampler_kt_c_v2": points["sampler_vrms"] ** 2,
             "gm_current_a2_hz": points["gm_density"] ** 2,
             "gm_pulse_s": found["width"],
@@ -841,16 +1287,17 @@ def figures(params, sample, noise_path=None):
     for channel in model.CHANNELS_MHZ:
         f = channel * 1e6
         band, vtune, kvco = model.lock_point(params, f, params.temp_c)
-        _, bandwidth, margin, args = model.loop_figures(params, f, kvco)
+        _, bandwidth, margin, response = model.loop_figures(params, f, kvco)
         best = model.least_squares_gain(params, f)
         n_int, frac = model.channel_word(f, params.f_ref)
         start = gain_from_n(G0_RESET, n_int, frac)
         gain, failed = model.calibrated_gain(params, f, kvco, start, CAL_CYCLES)
-        frequency, phase = model.spur_lines(params, f, gain, args)
+        frequency, phase = model.spur_lines(params, f, gain, response)
         spur = float(model.spur_dbc(phase.max()))
-        fitted = float(model.spur_dbc(model.spur_lines(params, f, best, args)[1].max()))
+        fitted = float(model.spur_dbc(model.spur_lines(params, f, best, response)[1].max()))
         rows.append(dict(channel=int(channel), band=band, vtune=vtune, kvco=kvco, bandwidth=bandwidth, margin=margin,
-                         best=best, gain=gain, failed=failed, spur=spur, fitted=fitted, lines=(frequency, phase)))
+                         best=best, gain=gain, failed=failed, spur=spur, fitted=fitted, lines=(frequency, phase),
+                         response=response))
 
     print(f"bandwidth_min_mhz = {min(r['bandwidth'] for r in rows) / 1e6:.3f}")
     print(f"bandwidth_max_mhz = {max(r['bandwidth'] for r in rows) / 1e6:.3f}")
@@ -870,13 +1317,25 @@ def figures(params, sample, noise_path=None):
     if sample:
         return None
 
-    budgets = [(r, model.jitter_budget(params, r["channel"] * 1e6, r["kvco"], *r["lines"])) for r in rows]
-    worst, budget = max(budgets, key=lambda item: item[1]["total"])
+    # the port takes either reference, so the worse one counts
+    worst = {}
+    for kind in model.REFERENCE_KINDS:
+        budgets = [(r, model.jitter_budget(params, r["channel"] * 1e6, r["kvco"], *r["lines"], kind=kind,
+                                           response=r["response"])) for r in rows]
+        worst[kind] = max(budgets, key=lambda item: item[1]["total"])
+        print(f"jitter_{kind}_ps = {worst[kind][1]['total'] * 1e12:.4f}")
+        print(f"jitter_{kind}_channel_mhz = {worst[kind][0]['channel']}")
+    kind = worse(worst)
+    row, budget = worst[kind]
     print(f"jitter_ps = {budget['total'] * 1e12:.4f}")
-    print(f"jitter_channel_mhz = {worst['channel']}")
-    for name, label in SOURCES.items():
-        print(f"noise_{label}_fs = {budget[name] * 1e15:.2f}")
-        print(f"noise_{label}_pct = {100 * budget[name] ** 2 / budget['total'] ** 2:.2f}")
+    print(f"jitter_channel_mhz = {row['channel']}")
+    for name in budget:
+        if name != "total":
+            print(f"noise_{label(name)}_fs = {budget[name] * 1e15:.2f}")
+            print(f"noise_{label(name)}_pct = {100 * budget[name] ** 2 / budget['total'] ** 2:.2f}")
+    for other in model.REFERENCE_KINDS:
+        for name in params.reference_path(other):
+            print(f"noise_{label(name)}_{other}_fs = {worst[other][1][name] * 1e15:.2f}")
 
     margin, channel, lock_temp, band, vtune = model.hold_margin(params)
     print(f"hold_margin_mv = {margin * 1e3:.2f}")
@@ -884,17 +1343,27 @@ def figures(params, sample, noise_path=None):
     print(f"hold_lock_temp_c = {lock_temp:g}")
 
     if noise_path is not None:
-        f_vco = worst["channel"] * 1e6
-        sources = model.noise_sources(params, PLOT_OFFSETS, f_vco, worst["kvco"])
+        f_vco = row["channel"] * 1e6
+        sources = model.noise_sources(params, PLOT_OFFSETS, f_vco, row["kvco"], kind, row["response"])
         names = list(sources)
         total = sum(sources.values())
         with open(noise_path, "w") as handle:
-            handle.write("# offset_hz " + " ".join(SOURCES[n] for n in names) + " total, dBc/Hz at "
-                         f"{worst['channel']} MHz\n")
+            handle.write("# offset_hz " + " ".join(label(n) for n in names) + " total, dBc/Hz at "
+                         f"{row['channel']} MHz with the {kind} reference\n")
             for i, f in enumerate(PLOT_OFFSETS):
                 values = [10 * math.log10(sources[n][i] / 2) for n in names] + [10 * math.log10(total[i] / 2)]
                 handle.write(f"{f:.6e} " + " ".join(f"{v:.3f}" for v in values) + "\n")
-    return worst
+    return row
+
+
+def worse(worst):
+    """Reference kind of the larger total jitter among {kind: (row, budget)}."""
+    return max(worst, key=lambda kind: worst[kind][1]["total"])
+
+
+def label(name):
+    """Figure name of a noise source."""
+    return SOURCE_LABELS.get(name, name)
 
 
 def cold_start(params_path):
@@ -924,6 +1393,9 @@ def main(argv=None):
     sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
     data = measure_blocks(corner, sample)
+    for row in data["noise"]["reference_stages"]:
+        name = row["stage"].lower().replace(" ", "_")
+        print(f"stage_{name}_{row['kind']}_fs = {row['white_fs']:.2f}")
     path = corner.dir / "params.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     if options.write_params:
@@ -934,8 +1406,10 @@ def main(argv=None):
     logs = sorted(corner.dir.glob("*.log"))
     analysis = sum(cpu_seconds(log.read_text(errors="replace")) for log in logs if log.name != "command.log")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"ngspice_analysis_s = {analysis:.1f}")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"python_s = {own.ru_utime + own.ru_stime:.1f}")
     if sample:
         return 0
 
@@ -951,6 +1425,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, loop.BenchError, measure.MeasureError, osc.BenchError, ValueError, KeyError) as failure:
+    except (BenchError, loop.BenchError, dtc_servo.ServoError, measure.MeasureError, osc.BenchError, ValueError,
+            KeyError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -67,16 +67,17 @@ def phase_noise(run):
         raise SystemExit(f"{path}: expected rows of the offset and {len(names)} levels")
     offsets = [row[0] for row in rows]
     figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
+    colours = plt.get_cmap("tab20").colors
     for index, name in enumerate(names):
-        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 0.9}
+        style = ({"color": "black", "linewidth": 1.6} if name == "total"
+                 else {"color": colours[index % len(colours)], "linewidth": 0.9})
         axes.semilogx(offsets, [row[index + 1] for row in rows], label=name.replace("_", " "), **style)
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_ylim(bottom=-180)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.set_title(f"Output phase noise by source at {channel}, typical (model estimate from the schematic)",
-                   fontsize=8)
-    axes.legend(fontsize=7, ncol=2)
+    axes.set_title(f"Phase noise by source at {channel}, typical\n(model estimate from the schematic)", fontsize=8)
+    axes.legend(fontsize=6, ncol=3)
     figure.tight_layout()
     figure.savefig(FIGURES / "phase_noise.png")
 

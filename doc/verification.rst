@@ -133,21 +133,41 @@ Model bench
 The model bench measures the blocks at its corner and writes the model's
 parameter file before it prints a figure: the oscillator's tuning at five
 bands and six vtune points at -40 and 125 C, the detector's charge against
-the sampling error and its equilibrium e0, the DTC transfer at 14 codes,
-the divider's delay, the pump's currents, the filter from the kit's devices,
-and the noise sources at their operating points (.noise, and a transient of
-small charge kicks for the oscillator's impulse sensitivity). The Python
-model (``sspll/model.py``) then gives the bandwidth and phase margin over
-every channel of the 1 MHz raster with the sampling delay, the jitter
-estimate at the worst fractional channel, the fractional spur of every
-channel with the simulated DTC transfer and the gain that the bit-exact copy
-of ``dtc_cal`` reaches in 100 us, and the hold margin after a lock made at
-one temperature end. The cold start runs the RTL in Icarus around the plant
-on that parameter file, at 4680, 4687, 4688, 4844 and 4920 MHz and at
-4844 MHz with one forced band retry. A channel still outside 1 ppm at the
-end of its 60 us run counts as 60 us, a lower bound that fails the row.
-``make params`` regenerates the committed parameter files of the three
-corners, which the logic bench reads at typical.
+the sampling error and its equilibrium e0, the DTC transfer at 14 codes at
+the loop decks' 12 ps step, the divider's delay, the pump's currents, the
+filter from the kit's devices, and the noise sources at their operating
+points (.noise, and a transient of small charge kicks for the oscillator's
+impulse sensitivity). A DTC run whose two code-0 edges differ by more than
+0.5 ps fails, because its servo has not settled. The slicer's threshold is
+bisected against e0 to 0.2 ps, seven edges a run, in two runs from the
+detector run's 10 ps bracket.
+
+The reference path's jitter is taken stage by stage. Each stage of the
+table at the top of ``benches/model.py`` has its input held at the level
+that puts its output at its crossing, and its own output noise there is read
+over its output's slope at the crossing in the DTC transfer run, averaged
+over the codes of one period. The receiver's pair stands at its crossing by
+its own mean and is read with its input network. The ramp's current noise
+moves the trip by its charge over the ramp, so its spectrum is weighted by
+the ramp's window, and the quiet rail's share of every stage, which ngspice
+lists by device, adds in amplitude over the stages. A
+short run with the 0.4 V peak-to-peak sine gives the receiver's slopes for
+the sine reference. The model prints the jitter with either reference and
+takes the worse as ``jitter_ps``.
+
+The Python model (``sspll/model.py``) gives the bandwidth and phase margin
+over every channel of the 1 MHz raster from the sampled loop's one-period
+map, with the detector's charge slope scaled from the 4.6875 GHz tank that
+it was measured on to each channel. It gives the jitter estimate at the
+worst fractional channel, the fractional spur of every channel with the
+simulated DTC transfer and the gain that the bit-exact copy of ``dtc_cal``
+reaches in 100 us, and the hold margin after a lock made at one temperature
+end. The cold start runs the RTL in Icarus around the plant on that
+parameter file, at 4680, 4687, 4688, 4844 and 4920 MHz and at 4844 MHz with
+one forced band retry. A channel still outside 1 ppm at the end of its 60 us
+run counts as 60 us, a lower bound that fails the row. ``make params``
+regenerates the committed parameter files of the three corners, which the
+logic bench reads at typical.
 
 Logic bench
 -----------

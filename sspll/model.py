@@ -69,7 +69,7 @@ def _monotone_slopes(x, y):
 
 def _hermite(x, y, slopes, point):
     point = min(max(point, x[0]), x[-1])
-    i = int(np.clip(np.searchsorted(x, point) - 1, 0, x.size - 2))
+    i = min(max(int(np.searchsorted(x, point)) - 1, 0), x.size - 2)
     h = x[i + 1] - x[i]
     t = (point - x[i]) / h
     return ((2 * t**3 - 3 * t**2 + 1) * y[i] + (t**3 - 2 * t**2 + t) * h * slopes[i]
@@ -127,6 +127,9 @@ class Params:
         self.e0 = _number(detector, "e0_s", where)
         self.slicer_offset = _number(detector, "slicer_offset_s", where)
         self.pulse_delay = _number(detector, "pulse_delay_s", where, positive=True)
+        # files from before the key was written were all measured on the 30-period tank
+        self.tank_hz = (_number(detector, "tank_hz", where, positive=True) if "tank_hz" in detector
+                        else 30 * self.f_ref)
 
         # a mismatch sample's file leaves the divider out, and nothing may then read its delay
         if data.get("divider_delay_s", 0) is None and data.get("divider_measured") is False:
@@ -150,8 +153,7 @@ class Params:
         _rising(self.noise_offset, "oscillator_offset_hz", where)
         if self.noise_offset.size != self.noise_oscillator_dbc.size or np.any(self.noise_offset <= 0):
             raise ValueError(f"{where}: oscillator noise table is garbled")
-        self.noise_reference_path = _number(noise, "reference_path_white_s2_hz", where)
-        self.noise_reference_corner = _number(noise, "reference_path_flicker_corner_hz", where)
+        self._noise, self._where = noise, where
         self.noise_sampler = _number(noise, "sampler_kt_c_v2", where)
         self.noise_gm = _number(noise, "gm_current_a2_hz", where)
         self.gm_pulse = _number(noise, "gm_pulse_s", where, positive=True)
@@ -187,20 +189,42 @@ class Params:
         """DTC delay in s at a code, INL included."""
         return float(np.interp(code, self.dtc_code, self.dtc_delay_table))
 
-    def detector_charge(self, error):
-        """Charge into vtune per reference cycle for a sampling error against e0 (s)."""
-        return float(np.interp(error, self.detector_error, self.detector_charge_table))
+    def detector_charge(self, error, f_vco=None):
+        """Charge into vtune per reference cycle for a sampling error against e0 (s).
 
-    def charge_slope(self, span=4e-12):
-        """Small-signal charge per second of sampling error about e0, C/s (a positive number)."""
-        return -(self.detector_charge(span) - self.detector_charge(-span)) / (2 * span)
+        The curve was measured on a tank at tank_hz. At another oscillator frequency the held level
+        is the same function of phase, so the error is scaled to the tank's phase.
+        """
+        scale = 1.0 if f_vco is None else f_vco / self.tank_hz
+        return float(np.interp(error * scale, self.detector_error, self.detector_charge_table))
+
+    def charge_slope(self, f_vco=None, span=4e-12):
+        """Small-signal charge per second of sampling error about e0, C/s (a positive number), at the
+        tank it was measured on or at f_vco."""
+        slope = -(self.detector_charge(span) - self.detector_charge(-span)) / (2 * span)
+        return slope if f_vco is None else slope * f_vco / self.tank_hz
+
+    def reference_path(self, kind):
+        """Timing noise of the reference path's sources with the CMOS or the sine reference:
+        {source: (white variance of one edge in s^2, flicker density at 10 kHz in s^2/Hz)}."""
+        where = f"{self._where}: noise reference_path"
+        sources = _section(_section(self._noise, "reference_path", self._where), kind, where)
+        if not sources:
+            raise ValueError(f"{where}: {kind} holds no source")
+        figures = {}
+        for name, value in sources.items():
+            pair = _array({name: value}, name, f"{where} {kind}")
+            if pair.size != 2 or np.any(pair < 0):
+                raise ValueError(f"{where} {kind}: {name} must be (white_s2, flicker_s2_hz), both at least 0")
+            figures[name] = (float(pair[0]), float(pair[1]))
+        return figures
 
 
 def _linear(axis, values, point):
     # straight line beyond the ends, because band and temperature trends are smooth
     if axis.size == 1:
         return float(values[0])
-    i = int(np.clip(np.searchsorted(axis, point) - 1, 0, axis.size - 2))
+    i = min(max(int(np.searchsorted(axis, point)) - 1, 0), axis.size - 2)
     t = (point - axis[i]) / (axis[i + 1] - axis[i])
     return float(values[i] + t * (values[i + 1] - values[i]))
 
@@ -232,74 +256,45 @@ def filter_impedance(f, r1, c1, c2):
     return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
 
 
-def zero_order_hold(f, f_ref):
-    """Hold of one reference period; its phase is the half period of sampling delay."""
-    x = 2j * math.pi * np.asarray(f, dtype=float) / f_ref
-    return (1 - np.exp(-x)) / x
-
-
-def open_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay):
-    """Loop gain of the sub-sampling loop in oscillator phase.
-
-    detector_gain is in A/rad, kvco in Hz/V, and delay is the time from the sampling instant to
-    the centre of the Gm pulse, on top of the hold's half period.
-    """
-    f = np.asarray(f, dtype=float)
-    s = 2j * math.pi * f
-    return (detector_gain * filter_impedance(f, r1, c1, c2) * 2 * math.pi * kvco / s
-            * zero_order_hold(f, f_ref) * np.exp(-s * delay))
-
-
-def closed_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay):
-    """Output timing against the sampling instant (low pass)."""
-    loop = open_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay)
-    return loop / (1 + loop)
-
-
-def error_transfer(f, detector_gain, kvco, r1, c1, c2, f_ref, delay):
-    """Output phase against a disturbance inside the loop at the oscillator (high pass)."""
-    return 1 / (1 + open_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay))
-
-
-def _bisect(function, low, high, iterations=60):
-    # geometric bisection, both ends bracket a sign change of function
+def _bisect(function, low, high, iterations=40):
+    # geometric bisection, both ends bracket a sign change of function; 40 halvings of five decades
+    # leave 1e-11 of the frequency
     f_low = function(low)
     for _ in range(iterations):
         middle = math.sqrt(low * high)
-        if (function(middle) > 0) == (f_low > 0):
-            low, f_low = middle, function(middle)
+        f_middle = function(middle)
+        if (f_middle > 0) == (f_low > 0):
+            low, f_low = middle, f_middle
         else:
             high = middle
     return math.sqrt(low * high)
 
 
-def crossover(detector_gain, kvco, r1, c1, c2, f_ref, delay, low=1e3, high=None):
-    """Frequency where the open-loop gain falls through 1."""
-    high = high or f_ref / 2
-    gain = lambda f: abs(open_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay)) - 1
+def crossover(loop_gain, low, high):
+    """Frequency where the magnitude of loop_gain(f) falls through 1 between low and high."""
+    gain = lambda f: abs(loop_gain(f)) - 1
     if gain(low) <= 0 or gain(high) >= 0:
-        raise ValueError("the open-loop gain does not cross 1 between "
-                         f"{low:.3g} and {high:.3g} Hz")
+        raise ValueError(f"the open-loop gain does not cross 1 between {low:.3g} and {high:.3g} Hz")
     return _bisect(gain, low, high)
 
 
-def phase_margin(detector_gain, kvco, r1, c1, c2, f_ref, delay):
-    """Phase margin in degrees at the crossover."""
-    fc = crossover(detector_gain, kvco, r1, c1, c2, f_ref, delay)
-    loop = open_loop(fc, detector_gain, kvco, r1, c1, c2, f_ref, delay)
-    return 180.0 + math.degrees(np.angle(loop))
+def phase_margin(loop_gain, low, high):
+    """Phase margin in degrees at the crossover of loop_gain(f)."""
+    fc = crossover(loop_gain, low, high)
+    angle = math.degrees(np.angle(loop_gain(fc)))
+    # below -180 degrees the angle wraps to positive values
+    return 180.0 + (angle - 360 if angle > 0 else angle)
 
 
-def bandwidth(detector_gain, kvco, r1, c1, c2, f_ref, delay, low=1e3):
-    """-3 dB frequency of the closed loop, past any peaking."""
-    grid = np.logspace(math.log10(low), math.log10(f_ref / 2), 600)
-    magnitude = np.abs(closed_loop(grid, detector_gain, kvco, r1, c1, c2, f_ref, delay))
-    below = np.nonzero(magnitude >= 1 / math.sqrt(2))[0]
+def bandwidth(loop_gain, low, high, points=600):
+    """-3 dB frequency of loop_gain / (1 + loop_gain), past any peaking."""
+    closed = lambda f: np.abs(loop_gain(f) / (1 + loop_gain(f)))
+    grid = np.logspace(math.log10(low), math.log10(high), points)
+    below = np.nonzero(closed(grid) >= 1 / math.sqrt(2))[0]
     if below.size == 0 or below[-1] + 1 >= grid.size:
-        raise ValueError("the closed loop has no -3 dB point below half the reference")
+        raise ValueError(f"the closed loop has no -3 dB point between {low:.3g} and {high:.3g} Hz")
     i = below[-1]
-    level = lambda f: abs(closed_loop(f, detector_gain, kvco, r1, c1, c2, f_ref, delay)) - 1 / math.sqrt(2)
-    return _bisect(level, grid[i], grid[i + 1])
+    return _bisect(lambda f: closed(f) - 1 / math.sqrt(2), grid[i], grid[i + 1])
 
 
 # channels and the band search
@@ -381,11 +376,10 @@ def lock_point(params, f_target, temp_c):
 
 
 def loop_figures(params, f_vco, kvco):
-    """Detector gain, bandwidth and phase margin at one lock point."""
-    gain = detector_gain(params.charge_slope(), params.f_ref, f_vco)
-    args = (gain, kvco, params.filter_r1, params.filter_c1, params.filter_c2, params.f_ref,
-            params.pulse_delay + params.gm_pulse / 2)
-    return gain, bandwidth(*args), phase_margin(*args), args
+    """Detector gain (A/rad), bandwidth, phase margin and the sampled loop at one lock point."""
+    slope = params.charge_slope(f_vco)
+    response = LoopResponse(SampledLoop(params, f_vco, kvco), slope)
+    return detector_gain(slope, params.f_ref, f_vco), response.bandwidth(), response.phase_margin(), response
 
 
 def hold_margin(params, channels_mhz=CHANNELS_MHZ):
@@ -426,6 +420,10 @@ class SampledLoop:
                       for k in range(substeps)]
         if stop >= 1.0 / params.f_ref:
             raise ValueError("the Gm pulse does not fit in one reference period")
+        # the substeps are explicit, and diverge on a filter pole shorter than two of them
+        if self.dt > 0.5 * params.filter_r1 * params.filter_c2:
+            raise ValueError(f"a substep of {self.dt:.3g} s is too long for R1 C2 of "
+                             f"{params.filter_r1 * params.filter_c2:.3g} s")
 
         # one-period maps of the linear loop, for long runs
         self.a = np.column_stack([self.period(state, 0.0) for state in np.eye(3)])
@@ -444,6 +442,48 @@ class SampledLoop:
         return np.array([tune, integral, timing])
 
 
+class LoopResponse:
+    """Frequency response of the sampled loop from its one-period map.
+
+    With the state x after each sample, x' = A x + b q and the charge q = -slope e of the error
+    e = reference + timing, the loop gain is L(z) = slope c (zI - A)^-1 b at z = exp(j 2 pi f / f_ref),
+    where c takes the timing. The responses repeat every f_ref, so above half the reference they are
+    the images of the band below it.
+    """
+
+    def __init__(self, loop, slope):
+        if not slope > 0:
+            raise ValueError(f"the detector's charge slope {slope:.3g} C/s is not positive")
+        self.a, self.b, self.slope, self.f_ref = loop.a, loop.b, slope, 1.0 / (loop.dt * len(loop.pulse))
+
+    def open(self, f):
+        scalar = np.ndim(f) == 0
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        z = np.exp(2j * math.pi * f / self.f_ref)
+        system = z[:, None, None] * np.eye(3) - self.a[None, :, :]
+        state = np.linalg.solve(system, np.broadcast_to(self.b, (f.size, 3))[..., None])[..., 0]
+        gain = self.slope * state[:, 2]
+        return complex(gain[0]) if scalar else gain
+
+    def closed(self, f):
+        """Output timing against the reference's timing (low pass)."""
+        loop = self.open(f)
+        return loop / (1 + loop)
+
+    def error(self, f):
+        """Output phase against a disturbance at the oscillator (high pass)."""
+        return 1 / (1 + self.open(f))
+
+    def crossover(self, low=1e3):
+        return crossover(self.open, low, self.f_ref / 2)
+
+    def phase_margin(self, low=1e3):
+        return phase_margin(self.open, low, self.f_ref / 2)
+
+    def bandwidth(self, low=1e3):
+        return bandwidth(self.open, low, self.f_ref / 2)
+
+
 def step_response(params, step_s, cycles, f_vco=4.8e9, temp_c=None):
     """Sampling error against e0 of each reference cycle after a step of the reference edge, from
     lock. A later reference edge samples late, so the first error is +step_s, and the detector's
@@ -457,7 +497,7 @@ def step_response(params, step_s, cycles, f_vco=4.8e9, temp_c=None):
     errors = np.empty(cycles)
     for k in range(cycles):
         errors[k] = step_s + state[2]
-        state = loop.period(state, params.detector_charge(errors[k]))
+        state = loop.period(state, params.detector_charge(errors[k], f_vco))
     return errors
 
 
@@ -508,9 +548,9 @@ def least_squares_gain(params, f_vco, points=4096):
     return int(round(gain))
 
 
-def sample_jitter(params, f_vco):
+def sample_jitter(params, f_vco, kind="cmos"):
     """Random timing of one sample (s rms): the reference path's white jitter and the kT/C noise."""
-    reference = params.noise_reference_path * params.f_ref / 2
+    reference = sum(white for white, _ in params.reference_path(kind).values())
     sampler = params.noise_sampler / (params.amplitude * 2 * math.pi * f_vco) ** 2
     return math.sqrt(reference + sampler)
 
@@ -526,7 +566,7 @@ def calibrated_gain(params, f_vco, kvco, start_gain, cycles=6000, seed=1):
 
     n_int, frac = channel_word(f_vco, params.f_ref)
     loop = SampledLoop(params, f_vco, kvco)
-    slope = params.charge_slope()
+    slope = params.charge_slope(f_vco)
     a = loop.a.tolist()
     b = (-slope * loop.b).tolist()
     codes = np.arange(CODE_TOP + 1)
@@ -551,7 +591,7 @@ def calibrated_gain(params, f_vco, kvco, start_gain, cycles=6000, seed=1):
 SPUR_RECORD = 2500       # four of the 625-cycle periods that a 1 MHz raster repeats in
 
 
-def spur_lines(params, f_vco, gain, loop_args, record=SPUR_RECORD):
+def spur_lines(params, f_vco, gain, response, record=SPUR_RECORD):
     """Output phase lines of the DTC error: frequencies (Hz) and peak phase (rad)."""
     _, frac = channel_word(f_vco, params.f_ref)
     error = dtc_error(params, residues(frac, record), gain, f_vco)
@@ -559,7 +599,7 @@ def spur_lines(params, f_vco, gain, loop_args, record=SPUR_RECORD):
     bins = np.arange(1, record // 2)
     frequency = bins * params.f_ref / record
     amplitude = 2 * np.abs(spectrum[bins])
-    phase = 2 * math.pi * f_vco * amplitude * np.abs(closed_loop(frequency, *loop_args))
+    phase = 2 * math.pi * f_vco * amplitude * np.abs(response.closed(frequency))
     return frequency, phase
 
 
@@ -598,12 +638,23 @@ def oscillator_phase_noise(params, f):
     return inside
 
 
-def noise_sources(params, f, f_vco, kvco):
-    """Output phase noise of each source: {name: one-sided S_phi(f) in rad^2/Hz}."""
+REFERENCE_KINDS = ("cmos", "sine")
+FLICKER_HZ = 1e4
+
+
+def noise_sources(params, f, f_vco, kvco, kind="cmos", response=None):
+    """Output phase noise of each source: {name: one-sided S_phi(f) in rad^2/Hz}.
+
+    Each stage of the reference path times one edge a reference period, so its white variance
+    sigma^2 is a timing density 2 sigma^2 / f_ref up to half the reference, and its flicker a density
+    falling as 1/f. Both reach the output through the sampled loop's low pass, and kind picks the
+    reference that the receiver sees. response is the lock point's LoopResponse, if it is at hand.
+    """
     f = np.asarray(f, dtype=float)
-    _, _, _, args = loop_figures(params, f_vco, kvco)
-    low = np.abs(closed_loop(f, *args)) ** 2
-    high = np.abs(error_transfer(f, *args)) ** 2
+    slope = params.charge_slope(f_vco)
+    response = response or LoopResponse(SampledLoop(params, f_vco, kvco), slope)
+    low = np.abs(response.closed(f)) ** 2
+    high = np.abs(response.error(f)) ** 2
     omega = 2 * math.pi * f_vco
     ratio = f_vco / params.f_ref
     white = lambda sigma: 2 * sigma**2 / params.f_ref
@@ -611,13 +662,13 @@ def noise_sources(params, f, f_vco, kvco):
 
     sources["reference"] = ratio**2 * 2 * 10 ** (reference_phase_noise(f) / 10) * low
 
-    reference_path = params.noise_reference_path * (1 + params.noise_reference_corner / f)
-    sources["refbuf and DTC"] = omega**2 * reference_path * low
+    for name, (variance, flicker) in params.reference_path(kind).items():
+        sources[name] = omega**2 * (2 * variance / params.f_ref + flicker * FLICKER_HZ / f) * low
 
     sampler = math.sqrt(params.noise_sampler) / (params.amplitude * omega)
     sources["sampler kT/C"] = omega**2 * white(sampler) * low
 
-    gm = math.sqrt(params.noise_gm * params.gm_pulse / 2) / params.charge_slope()
+    gm = math.sqrt(params.noise_gm * params.gm_pulse / 2) / slope
     sources["Gm"] = omega**2 * white(gm) * low
 
     s = 2j * math.pi * f
@@ -637,13 +688,13 @@ def integrate(f, density):
     return float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(f)))
 
 
-def jitter_budget(params, f_vco, kvco, spur_frequency=(), spur_phase=(), points=400):
+def jitter_budget(params, f_vco, kvco, spur_frequency=(), spur_phase=(), kind="cmos", response=None, points=400):
     """rms jitter (s) of each source over 10 kHz to 100 MHz, the fractional spurs as one more, and
     the total. Every figure is an estimate from simulated sensitivities and device noise."""
     f = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), points)
     omega = 2 * math.pi * f_vco
     budget = {name: math.sqrt(integrate(f, density)) / omega
-              for name, density in noise_sources(params, f, f_vco, kvco).items()}
+              for name, density in noise_sources(params, f, f_vco, kvco, kind, response).items()}
     spur_frequency = np.asarray(spur_frequency, dtype=float)
     spur_phase = np.asarray(spur_phase, dtype=float)
     inside = (spur_frequency >= JITTER_BAND[0]) & (spur_frequency <= JITTER_BAND[1])

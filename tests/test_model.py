@@ -12,10 +12,15 @@ from sspll import model
 ROOT = Path(__file__).resolve().parent.parent
 EXAMPLE = ROOT / "tests/cases/params_example.json"
 GARBLED = ROOT / "tests/cases/model_garbled.json"
+NOISE = ROOT / "tests/cases/model_noise.json"
+STAGE_RAW = ROOT / "tests/cases/model_stage_spectrum.txt"
 
 
 def example():
-    return json.loads(EXAMPLE.read_text())
+    """The example parameters with the reference path's noise by source."""
+    data = json.loads(EXAMPLE.read_text())
+    data["noise"]["reference_path"] = json.loads(NOISE.read_text())
+    return data
 
 
 def bench():
@@ -76,35 +81,92 @@ def test_incomplete_parameters_fail(tmp_path, change):
 def second_order(kd=10e-6, kvco=150e6, r1=2e3, c1=100e-12):
     omega_n = math.sqrt(kd * 2 * math.pi * kvco / c1)
     zeta = omega_n * r1 * c1 / 2
-    return omega_n, zeta, dict(detector_gain=kd, kvco=kvco, r1=r1, c1=c1, c2=1e-20, f_ref=1e15, delay=0.0)
+    return omega_n, zeta, r1 * c1
+
+
+def continuous(kd=10e-6, kvco=150e6, r1=2e3, c1=100e-12, delay=0.0):
+    def gain(f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        return kd * (1 + s * r1 * c1) / (s * c1) * 2 * math.pi * kvco / s * np.exp(-s * delay)
+    return gain
+
+
+def closed_forms(omega_n, zeta, tau):
+    bandwidth = omega_n * math.sqrt(1 + 2 * zeta**2 + math.sqrt((1 + 2 * zeta**2) ** 2 + 1)) / (2 * math.pi)
+    omega_c = math.sqrt(omega_n**4 * tau**2 / 2 + math.sqrt(omega_n**8 * tau**4 / 4 + omega_n**4))
+    return bandwidth, omega_c / (2 * math.pi), math.degrees(math.atan(omega_c * tau))
 
 
 def test_bandwidth_of_a_second_order_loop():
-    omega_n, zeta, args = second_order()
-    closed_form = omega_n * math.sqrt(1 + 2 * zeta**2 + math.sqrt((1 + 2 * zeta**2) ** 2 + 1)) / (2 * math.pi)
-    assert model.bandwidth(**args) == pytest.approx(closed_form, rel=2e-3)
+    bandwidth, _, _ = closed_forms(*second_order())
+    assert model.bandwidth(continuous(), 1e3, 1e9) == pytest.approx(bandwidth, rel=2e-3)
 
 
 def test_phase_margin_of_a_second_order_loop():
-    omega_n, zeta, args = second_order()
-    tau = args["r1"] * args["c1"]
-    omega_c = math.sqrt(omega_n**4 * tau**2 / 2 + math.sqrt(omega_n**8 * tau**4 / 4 + omega_n**4))
-    assert model.crossover(**args) == pytest.approx(omega_c / (2 * math.pi), rel=1e-4)
-    assert model.phase_margin(**args) == pytest.approx(math.degrees(math.atan(omega_c * tau)), abs=0.05)
+    _, crossover, margin = closed_forms(*second_order())
+    assert model.crossover(continuous(), 1e3, 1e9) == pytest.approx(crossover, rel=1e-4)
+    assert model.phase_margin(continuous(), 1e3, 1e9) == pytest.approx(margin, abs=0.05)
 
 
 def test_delay_takes_phase_margin_at_the_crossover():
-    _, _, args = second_order()
-    fc = model.crossover(**args)
-    delayed = dict(args, delay=5e-9)
-    assert model.phase_margin(**delayed) == pytest.approx(model.phase_margin(**args) - 360 * fc * 5e-9, abs=0.01)
+    fc = model.crossover(continuous(), 1e3, 1e9)
+    delayed = model.phase_margin(continuous(delay=5e-9), 1e3, 1e9)
+    assert delayed == pytest.approx(model.phase_margin(continuous(), 1e3, 1e9) - 360 * fc * 5e-9, abs=0.01)
 
 
-def test_hold_carries_half_a_reference_period():
-    f = 1e6
-    hold = model.zero_order_hold(f, 156.25e6)
-    assert abs(hold) == pytest.approx(1, abs=1e-3)
-    assert -np.angle(hold) == pytest.approx(2 * math.pi * f / 156.25e6 / 2, rel=1e-6)
+def test_a_loop_without_a_crossing_fails():
+    with pytest.raises(ValueError, match="does not cross"):
+        model.crossover(continuous(kd=1e-15), 1e3, 1e6)
+    with pytest.raises(ValueError, match="no -3 dB point"):
+        model.bandwidth(continuous(kd=1e-15), 1e3, 1e6)
+
+
+class SlowLoop:
+    """Figures of a loop whose bandwidth sits far below the reference, C2 a thousandth of C1."""
+    f_ref = 156.25e6
+    filter_r1, filter_c1, filter_c2 = 2e3, 1e-9, 1e-12
+    pulse_delay, gm_pulse = 1e-9, 0.85e-9
+
+
+def test_sampled_loop_is_the_second_order_loop_far_below_the_reference():
+    # charge slope Q (C/s) of a timing error is a detector gain Q f_ref / omega_vco per radian
+    f_vco, kvco, slope = 4.8e9, 20e6, 0.4e-3
+    kd = model.detector_gain(slope, SlowLoop.f_ref, f_vco)
+    response = model.LoopResponse(model.SampledLoop(SlowLoop, f_vco, kvco), slope)
+    omega_n, zeta, tau = second_order(kd, kvco, SlowLoop.filter_r1, SlowLoop.filter_c1 + SlowLoop.filter_c2)
+    bandwidth, crossover, margin = closed_forms(omega_n, zeta, tau)
+    assert bandwidth < SlowLoop.f_ref / 500
+    assert response.bandwidth() == pytest.approx(bandwidth, rel=0.01)
+    assert response.crossover() == pytest.approx(crossover, rel=0.01)
+    assert response.phase_margin() == pytest.approx(margin, abs=0.5)
+    # twice the charge slope, twice the loop gain
+    double = model.LoopResponse(model.SampledLoop(SlowLoop, f_vco, kvco), 2 * slope)
+    assert double.open(1e5) == pytest.approx(2 * response.open(1e5), rel=1e-9)
+
+
+def test_sampled_loop_low_and_high_pass_add_up():
+    response = model.LoopResponse(model.SampledLoop(SlowLoop, 4.8e9, 20e6), 0.4e-3)
+    f = np.logspace(3, 7.8, 50)
+    np.testing.assert_allclose(response.closed(f) + response.error(f), 1.0, atol=1e-9)
+    assert abs(response.closed(1e3)) == pytest.approx(1, abs=1e-3)
+    assert abs(response.error(1e3)) < 1e-3
+
+
+def test_sampled_loop_needs_a_positive_slope():
+    with pytest.raises(ValueError, match="not positive"):
+        model.LoopResponse(model.SampledLoop(SlowLoop, 4.8e9, 20e6), -0.4e-3)
+
+
+def test_charge_slope_scales_with_the_oscillator_over_the_tank():
+    data = example()
+    data["detector"]["tank_hz"] = 4.6875e9
+    p = model.Params(data)
+    assert p.charge_slope(4.92e9) == pytest.approx(p.charge_slope() * 4.92 / 4.6875, rel=1e-12)
+    assert p.detector_charge(5e-12, 4.6875e9) == p.detector_charge(5e-12)
+    assert p.detector_charge(5e-12 * 4.6875 / 4.92, 4.92e9) == pytest.approx(p.detector_charge(5e-12), rel=1e-12)
+    data["detector"]["tank_hz"] = "fast"
+    with pytest.raises(ValueError, match="tank_hz"):
+        model.Params(data)
 
 
 def test_filter_impedance_limits():
@@ -118,7 +180,7 @@ def test_example_loop_near_its_design():
     p = model.load_params(EXAMPLE)
     band, vtune, kvco = model.lock_point(p, 4.8e9, 27)
     gain, bandwidth, margin, _ = model.loop_figures(p, 4.8e9, kvco)
-    assert gain == pytest.approx(9.4e-6, rel=0.05)
+    assert gain == pytest.approx(9.4e-6 * 4.8 / 4.6875, rel=0.05)
     assert 3e6 < bandwidth < 5e6
     assert 50 < margin < 65
 
@@ -211,12 +273,12 @@ def test_sine_inl_gives_its_spur(tmp_path):
     f = 4.688e9
     p = loaded(tmp_path, linear_dtc(example(), f, inl=1e-12))
     _, _, kvco = model.lock_point(p, f, 27)
-    _, _, _, args = model.loop_figures(p, f, kvco)
-    frequency, phase = model.spur_lines(p, f, 3200, args)
+    _, _, _, response = model.loop_figures(p, f, kvco)
+    frequency, phase = model.spur_lines(p, f, 3200, response)
     # residue wraps once in 312.5 cycles, so the INL sine lands at 0.5 MHz
     worst = np.argmax(phase)
     assert frequency[worst] == pytest.approx(0.5e6)
-    expected = 20 * math.log10(math.pi * f * 1e-12 * abs(model.closed_loop(0.5e6, *args)))
+    expected = 20 * math.log10(math.pi * f * 1e-12 * abs(response.closed(0.5e6)))
     assert model.spur_dbc(phase[worst]) == pytest.approx(expected, abs=0.3)
 
 
@@ -224,13 +286,13 @@ def test_gain_error_is_a_sawtooth_spur(tmp_path):
     f = 4.688e9
     p = loaded(tmp_path, linear_dtc(example(), f))
     _, _, kvco = model.lock_point(p, f, 27)
-    _, _, _, args = model.loop_figures(p, f, kvco)
-    right = model.spur_dbc(model.spur_lines(p, f, 3200, args)[1].max())
-    one = model.spur_dbc(model.spur_lines(p, f, 3232, args)[1].max())
-    two = model.spur_dbc(model.spur_lines(p, f, 3264, args)[1].max())
+    _, _, _, response = model.loop_figures(p, f, kvco)
+    right = model.spur_dbc(model.spur_lines(p, f, 3200, response)[1].max())
+    one = model.spur_dbc(model.spur_lines(p, f, 3232, response)[1].max())
+    two = model.spur_dbc(model.spur_lines(p, f, 3264, response)[1].max())
     assert right < -60
     # a sawtooth of 1 % of the period, fundamental 2/pi of its peak-to-peak in peak
-    fundamental = 20 * math.log10(2 * math.pi * f * 0.01 / f / math.pi * abs(model.closed_loop(0.5e6, *args)) / 2)
+    fundamental = 20 * math.log10(2 * math.pi * f * 0.01 / f / math.pi * abs(response.closed(0.5e6)) / 2)
     assert one == pytest.approx(fundamental, abs=0.5)
     assert two - one == pytest.approx(6.0, abs=0.3)
 
@@ -259,7 +321,7 @@ def test_flat_density_integrates_to_its_area():
 
 
 def test_spur_pair_jitter():
-    p = model.load_params(EXAMPLE)
+    p = model.Params(example())
     _, _, kvco = model.lock_point(p, 4.8e9, 27)
     budget = model.jitter_budget(p, 4.8e9, kvco, [1e6, 200e6], [0.02, 0.5])
     # the line outside 10 kHz to 100 MHz is left out
@@ -272,9 +334,11 @@ def test_white_phase_noise_integrates_to_its_jitter(tmp_path):
     # a flat -120 dBc/Hz oscillator far above the loop's reach, every other source silenced
     data = example()
     data["noise"].update(oscillator_offset_hz=[1e3, 1e9], oscillator_dbc_hz=[-120.0, -120.0],
-                         reference_path_white_s2_hz=0.0, sampler_kt_c_v2=0.0, gm_current_a2_hz=0.0)
+                         sampler_kt_c_v2=0.0, gm_current_a2_hz=0.0)
+    data["noise"]["reference_path"]["cmos"] = {"receiver": [0.0, 0.0]}
     data["detector"]["charge_c"] = [q * 1e-6 for q in data["detector"]["charge_c"]]
-    data["filter"]["r1_ohm"] = 1e-3
+    # R1's noise goes with its temperature
+    data["temp_c"] = -273.15
     p = loaded(tmp_path, data)
     _, _, kvco = model.lock_point(p, 4.8e9, 27)
     f = np.logspace(4, 8, 2000)
@@ -354,3 +418,235 @@ def test_header_needs_one_temperature_line(tmp_path):
     Corner.header.write_text("* typical\n.lib models tt\n")
     with pytest.raises(module.BenchError):
         module.header_at(Corner, -40)
+
+
+# reference path noise and the worse reference
+
+def test_reference_path_reads_both_kinds_and_refuses_garbled_ones():
+    p = model.Params(example())
+    assert p.reference_path("cmos")["receiver"] == (4.0e-26, 1.0e-33)
+    assert p.reference_path("sine")["receiver"] == (1.6e-25, 4.0e-33)
+    for change in (lambda n: n.pop("sine"), lambda n: n["cmos"].update(receiver=[1e-26]),
+                   lambda n: n["cmos"].update(receiver=[-1e-26, 0.0]), lambda n: n["cmos"].update(receiver="low"),
+                   lambda n: n.update(cmos={})):
+        data = example()
+        change(data["noise"]["reference_path"])
+        with pytest.raises(ValueError):
+            model.Params(data).reference_path("sine" if "sine" not in data["noise"]["reference_path"] else "cmos")
+
+
+def test_white_stage_noise_reaches_the_output_through_the_low_pass():
+    data = example()
+    data["noise"]["reference_path"]["cmos"] = {"receiver": [1e-26, 0.0]}
+    p = model.Params(data)
+    _, _, kvco = model.lock_point(p, 4.8e9, 27)
+    f = np.logspace(3, 4.5, 20)
+    density = model.noise_sources(p, f, 4.8e9, kvco)["receiver"]
+    # far inside the loop the output follows the edge's timing, 2 sigma^2 / f_ref
+    np.testing.assert_allclose(density / (2 * math.pi * 4.8e9) ** 2, 2e-26 / p.f_ref, rtol=0.01)
+
+
+def test_sine_reference_costs_more_jitter_and_the_worse_one_counts():
+    p = model.Params(example())
+    _, _, kvco = model.lock_point(p, 4.8e9, 27)
+    cmos = model.jitter_budget(p, 4.8e9, kvco, kind="cmos")
+    sine = model.jitter_budget(p, 4.8e9, kvco, kind="sine")
+    assert sine["receiver"] == pytest.approx(2 * cmos["receiver"], rel=0.05)
+    assert sine["dtc_ramp"] == pytest.approx(cmos["dtc_ramp"], rel=1e-9)
+    module = bench()
+    assert module.worse({"cmos": (None, cmos), "sine": (None, sine)}) == "sine"
+    assert module.worse({"sine": (None, cmos), "cmos": (None, sine)}) == "cmos"
+
+
+# the bench's stage noise, DTC table and slicer bisection
+
+def test_stage_spectrum_splits_own_and_rail():
+    module = bench()
+    sections = module.noise_sections(module.Spectrum(STAGE_RAW.read_text(), STAGE_RAW))
+    # 4e-16 V^2/Hz of the stage's own devices and 1e-16 of the rail, flat
+    band = 1e11 - module.loop.F_REF / 2
+    assert sections["high"] == (pytest.approx(4e-16 * band, rel=1e-9), pytest.approx(1e-16 * band, rel=1e-9))
+    for spot in ("spot 10000", "spot 10000000"):
+        assert sections[spot] == (pytest.approx(4e-16, rel=1e-9), pytest.approx(1e-16, rel=1e-9))
+
+
+def test_stage_spectrum_that_does_not_add_up_or_is_cut_fails():
+    module = bench()
+    text = STAGE_RAW.read_text()
+    lines = text.splitlines()
+    garbled = "\n".join(lines[:-1] + ["\t3.000000000000000e-08"]) + "\n"
+    with pytest.raises(module.BenchError, match="add up"):
+        module.noise_sections(module.Spectrum(garbled, "garbled"))
+    with pytest.raises(module.BenchError, match="values for"):
+        module.Spectrum("\n".join(lines[:-3]) + "\n", "cut")
+    with pytest.raises(module.BenchError, match="not an ASCII raw"):
+        module.Spectrum(text.replace("Values:", "Binary:"), "binary")
+    with pytest.raises(module.BenchError, match="no vector"):
+        module.noise_sections(module.Spectrum(text.replace("onoise_spectrum", "onoise_sum"), "renamed"))
+
+
+def test_band_power_of_a_power_law():
+    module = bench()
+    f = np.logspace(4, 11, 71)
+    assert module.band_power(f, 1e-16 * np.ones_like(f), 1e8, 1e10) == pytest.approx(1e-16 * (1e10 - 1e8), rel=1e-9)
+    # 1/f integrates to its density times the decades in e-folds
+    assert module.band_power(f, 1e-12 / f, 1e5, 1e7) == pytest.approx(1e-12 * math.log(100), rel=1e-9)
+    assert module.band_power(f, np.zeros_like(f), 1e5, 1e7) == 0.0
+    with pytest.raises(module.BenchError, match="does not span"):
+        module.band_power(f, 1e-16 * np.ones_like(f), 1e3, 1e7)
+
+
+def test_device_totals_leave_out_the_parts():
+    module = bench()
+    totals = module.device_totals({"rref": 1.0, "rref_thermal": 0.9, "rref_1overf": 0.1, "n.x.m_a.n": 2.0,
+                                   "n.x.m_a.n_idid": 1.5, "r_top": 3.0})
+    assert totals == {"rref": 1.0, "n.x.m_a.n": 2.0, "r_top": 3.0}
+
+
+def test_timing_variance_of_a_stage():
+    module = bench()
+    slope = 10e-3 / 1e-12
+    white, flicker = module.timing_variance((1e-6, (4e-14, 1e-16)), slope)
+    assert white == pytest.approx((1e-6 + 1e-16 * module.loop.F_REF / 2) / slope**2)
+    assert flicker == pytest.approx((4e-14 - 1e-16) / slope**2)
+    # a faster edge, less jitter
+    assert module.timing_variance((1e-6, (4e-14, 1e-16)), 2 * slope)[0] == pytest.approx(white / 4)
+
+
+def test_ramp_variance_of_a_white_current():
+    module = bench()
+    f = np.logspace(4, 11, 71)
+    white, flicker = module.ramp_variance(f, np.full_like(f, 1e-22), 1e-3, 200e-12)
+    # sigma_q^2 = S_I / 2 * T over I^2, less the window's tail beyond 100 GHz
+    assert white == pytest.approx(1e-22 / 2 * 200e-12 / 1e-6, rel=0.05)
+    assert white < 1e-22 / 2 * 200e-12 / 1e-6
+    assert flicker == 0
+    # a current noise that ends at 100 MHz moves the whole ramp, T^2 S_I B over I^2
+    narrow = np.where(f < 1e8, 1e-22, 1e-40)
+    assert module.ramp_variance(f, narrow, 1e-3, 200e-12)[0] == pytest.approx(
+        (200e-12 / 1e-3) ** 2 * 1e-22 * 1e8, rel=0.1)
+    flicker = module.ramp_variance(f, 1e-22 * (1 + 1e5 / f), 1e-3, 200e-12)[1]
+    assert flicker == pytest.approx((200e-12 / 1e-3) ** 2 * 1e-22 * (10 - 0.01), rel=0.01)
+
+
+class Waves:
+    def __init__(self, time, **waves):
+        self.time, self.waves = time, waves
+
+    def __getitem__(self, name):
+        return self.waves[name]
+
+
+def ramp_waves(rise=2e-3 / 1e-12):
+    time = np.arange(0, 20e-9, 1e-12)
+    edges = [2e-9, 8.4e-9]
+    ref_in = np.where(((time - 2e-9) % 6.4e-9) < 3.2e-9, 1.2, 0.0) * (time > 1.9e-9)
+    hold = np.zeros_like(time)
+    node = np.zeros_like(time)
+    for edge in edges:
+        hold[(time > edge + 0.6e-9) & (time < edge + 2e-9)] = 1.2
+        window = (time > edge) & (time < edge + 0.5e-9)
+        node[window] = np.minimum((time[window] - edge) * rise, 1.0)
+    return Waves(time, ref_in=ref_in, hold=hold, ramp=node), edges
+
+
+def test_edge_slopes_of_a_known_ramp():
+    module = bench()
+    data, edges = ramp_waves()
+    levels, slopes = module.edge_slopes(data, 1.2, edges, ["ramp"])
+    assert levels["ramp"] == pytest.approx(0.5, abs=2e-3)
+    np.testing.assert_allclose(slopes["ramp"], 2e9, rtol=1e-6)
+    levels, slopes = module.edge_slopes(data, 1.2, edges, ["ramp"], {"ramp": 0.2})
+    np.testing.assert_allclose(slopes["ramp"], 2e9, rtol=1e-6)
+    with pytest.raises(module.BenchError, match="does not cross"):
+        module.edge_slopes(data, 1.2, edges, ["ramp"], {"ramp": 1.1})
+
+
+def test_dtc_table_takes_out_the_drift_and_checks_code_0():
+    module = bench()
+    codes = [0, 512, 256, 1023, 0]
+    drift = 0.1e-12
+    delays = [100e-12 + c * 0.25e-12 + k * drift for k, c in enumerate(codes)]
+    table, found, order = module.dtc_table(codes, delays)
+    assert found == pytest.approx(drift)
+    np.testing.assert_allclose(table, 100e-12 + order * 0.25e-12, rtol=1e-12)
+    assert order.tolist() == [0, 256, 512, 1023]
+    with pytest.raises(module.BenchError, match="code-0 edges differ by 0.60 ps"):
+        module.dtc_table(codes, [d + (0.6e-12 if k == 4 else 0) - k * drift for k, d in enumerate(delays)])
+    with pytest.raises(module.BenchError, match="code-0 edges differ by -0.60 ps"):
+        module.dtc_table(codes, [d - (0.6e-12 if k == 4 else 0) - k * drift for k, d in enumerate(delays)])
+    with pytest.raises(module.BenchError):
+        module.dtc_table(codes, delays[:-1])
+    with pytest.raises(module.BenchError, match="begin and end"):
+        module.dtc_table([512, 0, 0], [1e-10, 1e-10, 1e-10])
+
+
+def test_slicer_bracket_closes_on_the_threshold_in_both_orders():
+    module = bench()
+    errors = np.array([-3e-12, -1e-12, 1e-12, 3e-12])
+    assert module.slicer_bracket(errors, errors > 0.5e-12, (-5e-12, 5e-12)) == (pytest.approx(-1e-12), pytest.approx(1e-12))
+    assert module.slicer_bracket(errors[::-1], errors[::-1] > -2e-12, (-5e-12, 5e-12)) == (
+        pytest.approx(-3e-12), pytest.approx(-1e-12))
+    # every decision on one side keeps that end of the bracket
+    assert module.slicer_bracket(errors, np.ones(4, bool), (-5e-12, 5e-12)) == (pytest.approx(-5e-12),
+                                                                                pytest.approx(-3e-12))
+    with pytest.raises(module.BenchError, match="one threshold"):
+        module.slicer_bracket(errors, np.array([True, False, True, True]), (-5e-12, 5e-12))
+    with pytest.raises(module.BenchError):
+        module.slicer_bracket(errors, np.ones(3, bool), (-5e-12, 5e-12))
+    with pytest.raises(module.BenchError, match="no threshold"):
+        module.slicer_bracket(errors, np.ones(4, bool), (-math.inf, math.inf))
+
+
+def synthetic_path(module, rail=0.0):
+    codes = np.array([0, 512, 128, 1023, 0])
+    table_codes = np.array([0, 128, 512, 1023])
+    transfer = dict(codes=table_codes, table=table_codes * 0.25e-12, edge_codes=codes,
+                    slopes={stage.node_out: np.full(codes.size, 1e10) for stage in module.REFERENCE_STAGES})
+    transfer["slopes"]["xdtc.ramp"] = np.full(codes.size, 2e9)
+    noise = {}
+    for stage in module.REFERENCE_STAGES:
+        sections = {"high": (1e-6, rail), "spot 10000": (0.0, 0.0), "spot 10000000": (0.0, 0.0)}
+        if stage.kind == "ramp":
+            f = np.logspace(4, 11, 71)
+            sections = {"high": (0.0, 0.0), "spot 10000": (1e-22, 0.0), "spot 10000000": (1e-22, 0.0),
+                        "spectrum": (f, np.full_like(f, 1e-22), np.zeros_like(f))}
+        noise[stage.name] = {"sections": sections, "trip": 0.5, "current": 1e-3}
+    sine = {stage.node_out: np.full(codes.size, 2.5e9) for stage in module.REFERENCE_STAGES if stage.group == "receiver"}
+    return transfer, noise, sine
+
+
+def test_reference_path_noise_adds_stages_in_power_and_the_rail_in_amplitude():
+    module = bench()
+    transfer, noise, sine = synthetic_path(module, rail=1e-8)
+    groups, rows = module.reference_path_noise(transfer, noise, sine)
+    count = {group: sum(stage.group == group for stage in module.REFERENCE_STAGES) for group in module.NOISE_GROUPS}
+    assert groups["cmos"]["receiver"][0] == pytest.approx(count["receiver"] * 1e-6 / 1e20, rel=1e-9)
+    # the sine's four times slower edges give sixteen times the variance
+    assert groups["sine"]["receiver"][0] == pytest.approx(16 * groups["cmos"]["receiver"][0], rel=1e-9)
+    assert groups["cmos"]["pulser"][0] == pytest.approx(count["pulser"] * 1e-6 / 1e20, rel=1e-9)
+    # the ramp runs 0.5 V at 2 V/ns, 250 ps, on 1 mA
+    assert groups["cmos"]["dtc_ramp"][0] == pytest.approx(1e-22 * 250e-12 / 2 / 1e-6, rel=0.05)
+    stages = len(module.REFERENCE_STAGES) - 1
+    assert groups["cmos"]["quiet_rail"][0] == pytest.approx((stages * math.sqrt(1e-8) / 1e10) ** 2, rel=1e-9)
+    assert len(rows) == 2 * len(module.REFERENCE_STAGES)
+
+
+def test_reference_path_noise_needs_codes_inside_a_period():
+    module = bench()
+    transfer, noise, sine = synthetic_path(module)
+    transfer["table"] = transfer["codes"] * 1e-12
+    with pytest.raises(module.BenchError, match="within one period"):
+        module.reference_path_noise(transfer, noise, sine)
+
+
+def test_operating_point_of_the_first_deck():
+    module = bench()
+    names = "\n".join(f"xrefbuf.node_{k} = {0.1 * k:.6e}" for k in range(12))
+    log = f"op xrefbuf.first_p = 0.797\nsection nodes\n{names}\nvdd#branch = -1.0e-03\nsection end\n"
+    nodes = module.operating_point(log)
+    assert nodes["xrefbuf.node_3"] == pytest.approx(0.3) and len(nodes) == 12
+    with pytest.raises(module.BenchError, match="no operating point"):
+        module.operating_point(log.replace("section end", ""))
+    with pytest.raises(module.BenchError, match="2 node voltages"):
+        module.operating_point("section nodes\na = 1\nb = 2\nsection end\n")
