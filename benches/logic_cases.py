@@ -773,8 +773,8 @@ async def dtc_short(dut, figures):
 # registers
 
 RESET_VALUES = {CONTROL: 0x000f, CHANNEL_INT: 30, FRAC_LOW: 0x51ec, FRAC_HIGH: 0x00b8, FLAGS: 0,
-                GAIN: 3304, G0: 3304, GAIN_MIN: 2400, GAIN_MAX: 4000, GM_TRIM[0]: 0xaaaa,
-                GM_TRIM[1]: 0xaaaa, GM_TRIM[2]: 0xaaaa, GM_TRIM[3]: 0xaaaa, BLANKING: 266,
+                GAIN: 3304, G0: 3304, GAIN_MIN: 2400, GAIN_MAX: 4000, GM_TRIM[0]: 0x5555,
+                GM_TRIM[1]: 0x5555, GM_TRIM[2]: 0x5555, GM_TRIM[3]: 0x5555, BLANKING: 266,
                 TIMEOUT: 1250, SLICER_TRIM: 0}
 
 

@@ -341,7 +341,7 @@ def free_top(corner, core="vco", detector=False):
 
 
 def free_run(corner, name, *, band, vtune, stop, core="vco", includes=(), step=4e-12, start=None, edges=None,
-             gm_on=None, trim=2, gates=None):
+             gm_on=None, trim=1, gates=None):
     """One run of the oscillator alone with the tank loads of the loop, kicked as the loop deck is.
 
     start, node voltages at time zero (see coupling_start), sets the coupling capacitors' charge.
@@ -804,7 +804,7 @@ csat sat 0 {LOGIC_INPUT_LOAD:.3g}
 
 
 def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop, gm_on, top,
-              extra_includes=(), step=4e-12, trim=2, behavioural=False, start=None, transistor_tolerance=False):
+              extra_includes=(), step=4e-12, trim=1, behavioural=False, start=None, transistor_tolerance=False):
     """One closed-loop run: the pll top, its coil and loads, presets, the logic and the probes.
 
     ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, here only the logic and its

@@ -87,7 +87,7 @@ def spur_deck(corner, name, *, top, channel, band, vtune, gain, edges, t_stop, g
     timing, and the coupling nodes and filter at the start that the free oscillator gives."""
     vdd = corner.vdd
     levels = {f"band_{i}": band >> i & 1 for i in range(5)}
-    levels.update(bias_en=1, trim_1=1, trim_0=0)
+    levels.update(bias_en=1, trim_1=0, trim_0=1)
     levels.update({f"slicer_trim_{i}": 0 for i in range(6)})
     presets = "\n".join(f"v{port} {port} 0 {level * vdd}" for port, level in levels.items())
     codes, _ = code_sources(channel, gain, edges, vdd)

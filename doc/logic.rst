@@ -279,17 +279,19 @@ address field            bits   reset      access meaning
 0x0b    cal_failed       0      0          r      the gain reached a clamp and froze
 0x0b    cal_running      1      0          r      dtc_cal is updating
 0x0b    shift            6:2    12         r      dtc_cal gear
-0x0c    gm_trim          15:0   0xaaaa     rw     bands 0 to 7, two bits each from bit 0
-0x0d    gm_trim          15:0   0xaaaa     rw     bands 8 to 15
-0x0e    gm_trim          15:0   0xaaaa     rw     bands 16 to 23
-0x0f    gm_trim          15:0   0xaaaa     rw     bands 24 to 31
+0x0c    gm_trim          15:0   0x5555     rw     bands 0 to 7, two bits each from bit 0
+0x0d    gm_trim          15:0   0x5555     rw     bands 8 to 15
+0x0e    gm_trim          15:0   0x5555     rw     bands 16 to 23
+0x0f    gm_trim          15:0   0x5555     rw     bands 24 to 31
 0x10    blanking         11:0   266        rw     vtmon blanking after the FLL closes, cycles
 0x11    timeout          11:0   1250       rw     FLL time-out, cycles
 0x12    slicer_trim      5:0    0          r      slicer offset trim
 ======= ================ ====== ========== ====== ===========================================
 
-The reset channel is N = 30.72 (4800 MHz). The reset Gm trim is 2 on every
-band, the trim at which the Gm is sized for 96 uS.
+The reset channel is N = 30.72 (4800 MHz). The reset Gm trim is 1 on every
+band, 17 of the Gm's 23 output units. At trim 2, where the Gm is sized for
+96 uS, the oscillator's gain at the lock points (180 to 189 MHz/V) put the
+loop's bandwidth above 6 MHz, so the reset trim takes 0.85 of that charge.
 
 Verification
 ------------

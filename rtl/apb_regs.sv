@@ -107,7 +107,7 @@ module apb_regs (
             g0_write      <= 1'b0;
             gain_min      <= 12'd2400;
             gain_max      <= 12'd4000;
-            gm_table      <= {32{2'b10}};
+            gm_table      <= {32{2'b01}};
             blanking      <= 12'd266;
             timeout       <= 12'd1250;
             flags         <= '0;

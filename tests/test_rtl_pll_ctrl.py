@@ -277,7 +277,7 @@ def test_modulus_leads_the_code_by_one_edge(image, tmp_path, mhz):
 # registers
 
 RESET_VALUES = {0: 15, 1: 30, 2: 0x51ec, 3: 0xb8, 5: 0, 6: 16, 7: 3304, 8: 3304, 9: 2400, 10: 4000,
-                12: 0xaaaa, 13: 0xaaaa, 14: 0xaaaa, 15: 0xaaaa, 16: 266, 17: 1250, 18: 0}
+                12: 0x5555, 13: 0x5555, 14: 0x5555, 15: 0x5555, 16: 266, 17: 1250, 18: 0}
 
 
 def test_register_reset_values(image, tmp_path):
