@@ -3,12 +3,20 @@
 
 * bias
 xmn_diode ib ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 20 uA at about 0.57 V
-xmn_cascode_sink cascode_bias ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 20 uA
-xmp_cascode_bias cascode_bias cascode_bias vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u ; weak diode puts the cascode gate near 0.25 V, leaving room for the steering gate
+* Eight diodes, because with one the gate kept the kicks of earlier ramps, whose length follows
+* the code, and the code-0 delay moved by 0.2 ps after other codes.
+xmn_cascode_sink cascode_bias ib vss vss sg13_lv_nmos w=2u l=2u ng=1 m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 160 uA
+xmp_cascode_bias cascode_bias cascode_bias vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 m=8 ad=0.2p as=0.2p pd=1.88u ps=1.88u ; weak diodes put the cascode gate near 0.25 V, leaving room for the steering gate
 xcap_cascode cascode_bias vdd cap_cmim w=26u l=26u ; cascode gate rides on vdd
-xmn_load_sink load_bias ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 20 uA
-xmp_load_bias load_bias load_bias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Each comparator has its own load gate on eight diodes. A gate shared with the main comparator
+* moved the replica's trip by up to 9 ps with the code, and a single diode kept the kicks of the
+* main comparator's sense node for several cycles.
+xmn_load_sink load_bias ib vss vss sg13_lv_nmos w=2u l=2u ng=1 m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 160 uA
+xmp_load_bias load_bias load_bias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcap_load load_bias vdd cap_cmim w=18u l=18u ; 0.5 pF
+xmn_replica_load_sink replica_load_bias ib vss vss sg13_lv_nmos w=2u l=2u ng=1 m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_replica_load_bias replica_load_bias replica_load_bias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcap_replica_load replica_load_bias vdd cap_cmim w=18u l=18u
 
 * start edge
 * The ramp starts when one inverter from ref_clk releases the reset and the first dump, because
@@ -54,17 +62,18 @@ xcap_fixed ramp vss cap_cmim w=22.4u l=22.4u ; 0.75 pF evens the slope over the 
 
 * capacitor bank
 * Every unit is a MIM over a second MIM that the switch shorts, which halves the step and the
-* ramp current that the range needs.
-xbit_0 ramp bank_0 gate_0 vss dtc_unit count=1
-xbit_1 ramp bank_1 gate_1 vss dtc_unit count=2
-xbit_2 ramp bank_2 gate_2 vss dtc_unit count=4
-xbit_3 ramp bank_3 gate_3 vss dtc_unit count=8
-xbit_4 ramp bank_4 gate_4 vss dtc_unit count=16
-xbit_5 ramp bank_5 gate_5 vss dtc_unit count=32
-xbit_6 ramp bank_6 gate_6 vss dtc_unit count=64
-xbit_7 ramp bank_7 gate_7 vss dtc_unit count=128
-xbit_8 ramp bank_8 gate_8 vss dtc_unit count=256
-xbit_9 ramp bank_9 gate_9 vss dtc_unit count=512
+* ramp current that the range needs. The bottom plates are cleared with the ramp reset, so every
+* ramp starts from the same charge whatever the previous codes.
+xbit_0 ramp bank_0 gate_0 start_b vss dtc_unit count=1
+xbit_1 ramp bank_1 gate_1 start_b vss dtc_unit count=2
+xbit_2 ramp bank_2 gate_2 start_b vss dtc_unit count=4
+xbit_3 ramp bank_3 gate_3 start_b vss dtc_unit count=8
+xbit_4 ramp bank_4 gate_4 start_b vss dtc_unit count=16
+xbit_5 ramp bank_5 gate_5 start_b vss dtc_unit count=32
+xbit_6 ramp bank_6 gate_6 start_b vss dtc_unit count=64
+xbit_7 ramp bank_7 gate_7 start_b vss dtc_unit count=128
+xbit_8 ramp bank_8 gate_8 start_b vss dtc_unit count=256
+xbit_9 ramp bank_9 gate_9 start_b vss dtc_unit count=512
 
 * code drivers
 xdrive_0 code_0 gate_0 vdd vss dtc_driver scale=1
@@ -93,7 +102,7 @@ xcap_replica replica vss cap_cmim w={replica_side} l={replica_side}
 xmn_replica_reset replica replica_reset vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
 cwire_replica replica vss 5f ; wire load
 .param replica_side=11.1u
-xcompare_replica replica trip replica_sense load_bias vdd vss dtc_comparator
+xcompare_replica replica trip replica_sense replica_load_bias vdd vss dtc_comparator
 cwire_trip trip vss 5f ; wire load, as the pulser input on ref_d
 
 * replica timing
@@ -151,10 +160,11 @@ cwire_tripped_b tripped_b vss 1f ; wire load
 * Bank bit of half-step units, the count passed to every device
 * ngspice ignores m on an instance of a subcircuit that is defined ahead of its caller, as the
 * sign-off netlist orders them.
-.subckt dtc_unit ramp bank gate vss count=1
+.subckt dtc_unit ramp bank gate clear vss count=1
 xcap ramp bank cap_cmim w=1.14u l=1.14u m={count} ; 2.1 fF, the smallest MIM
 xcap_bottom bank vss cap_cmim w=1.14u l=1.14u m={count}
 xmn_switch bank gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m={count} ad=0.34p as=0.34p pd=2.68u ps=2.68u ; RC near 4 ps per unit
+xmn_clear bank clear vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={max(1, count/8)} ad=0.05p as=0.05p pd=0.98u ps=0.98u ; a plate switched off while the ramp still falls keeps down to -0.28 V, which its switch leaks back over many cycles
 cwire_bank bank vss {0.2f*count} ; wire load
 .ends dtc_unit
 

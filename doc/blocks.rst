@@ -108,6 +108,13 @@ integrates onto a bare capacitor, so every deck that holds the DTC starts
 it at the level that ``benches/dtc_servo.py`` finds for the corner, and
 starts its reference low.
 
+The delay must depend on the present code alone. The bank's bottom plates
+are therefore cleared with the ramp reset, the replica comparator has a load
+gate of its own, and the cascode and load gates sit on diodes stiff enough
+to forget the previous ramp within a cycle. In the loop benches' DTC deck
+the two edges at code 0, before and after eight other codes, then agree
+within 0.11 ps at typical and fast (settle runs, schematic).
+
 Rules for the sequencer and calibration
 ---------------------------------------
 

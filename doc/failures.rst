@@ -215,14 +215,33 @@ Replica halted at its trip
    second time (-15 mV a run at zero error). The replica now ramps on until
    its reset.
 
-Delay that remembers the previous code (open)
+Bank and bias gates that remembered the codes
    In the loop benches' DTC deck at typical, the two edges at code 0, one
-   at the start of the table and one at its end, differ by 1.40 to 1.42 ps
-   with the servo flat to 0.0001 mV an edge, while at fast they agree
-   within 0.004 ps (settle and burst runs of commit bf67d99). The code-0
-   edges first move by 0.58 and 0.35 ps and then hold within 0.05 ps, so the
-   delay seems to depend on the codes before it rather than on time. The
-   bank's floating bottom plates are the first suspect.
+   at the start of the table and one at its end, differed by 1.40 to 1.42 ps
+   with the servo flat to 0.0001 mV an edge (settle and burst runs of commit
+   bf67d99, 1.416 ps in the settle run of commit 3987c75). Probed in that
+   deck, every bottom plate of a bit that had just been switched off rested
+   at -80 to -280 mV before the next edge. The code changes 300 ps after the
+   falling edge, while the reset is still emptying the ramp, so the plate
+   kept minus half of what was left on the ramp, and its switch leaked it
+   back over many cycles. A clear switch on every bottom plate, closed with
+   the ramp reset, held the plates within 5 mV and left 0.35 ps. With the
+   cascode gate or the comparators' load gate held by an ideal source on
+   top of that, the spread fell to 0.15 and 0.26 ps. The cascode gate sat on
+   one weak diode, and each ramp, whose length follows the code, kicked it
+   by a different amount. Eight such diodes brought typical to 0.12 ps, but
+   fast then read 1.85 ps. There the servo rests at the edge of its dead
+   zone (late pulses of up to about 20 ps pump nothing, one of 30 ps pumps
+   0.3 mV), and through the load gate that both comparators shared the main
+   comparator moved the replica's trip by up to 9 ps with the code, so the
+   first long code pumped the servo once. The replica comparator now has
+   its own load gate, and each load gate has eight diodes, which hold the
+   replica's trip within 2.4 ps over the table at fast. The extra bias
+   costs 440 uA. The spread is now 0.105 ps at typical and 0.077 ps at fast
+   at the settle deck's 12 ps step (settle runs), and 0.086 and 0.029 ps
+   in the same deck run by hand at 4.9 ps, all schematic, on commit 3987c75
+   with this change. At 5 ps that deck stops on a time step too small at
+   21.1 ns at both corners.
 
 Quiet rail, first build (open)
    A regulator from the bandgap current (20 uA into 23.5 kOhm, a filtered
