@@ -117,7 +117,9 @@ xdelay_6 delay_6 delay_5 vdd vss sg13g2_inv_1
 xcap_delay_2 delay_2 vss cap_cmim w=3.6u l=3.6u ; 20 fF each, long enough a reset to empty the replica
 xcap_delay_4 delay_4 vss cap_cmim w=3.6u l=3.6u
 xreset replica_reset start delay_5 vdd vss sg13g2_and2_1
-xphase phase delay_6 vdd vdd vss sg13g2_and2_1
+* Phase also rises with start, because at slow the reset drops trip about 80 ps before delay_6
+* rises, and the late gate then pumped up at every rising edge.
+xphase phase delay_6 start vdd vss sg13g2_or2_1
 xmask_1 mask_1 delay_6 vdd vss sg13g2_inv_1
 xmask_2 mask_2 mask_1 vdd vss sg13g2_inv_1
 xcap_mask_1 mask_1 vss cap_cmim w=5u l=5u ; 40 fF each holds the early window shut while the replica comparator recovers

@@ -111,9 +111,11 @@ starts its reference low.
 The delay must depend on the present code alone. The bank's bottom plates
 are therefore cleared with the ramp reset, the replica comparator has a load
 gate of its own, and the cascode and load gates sit on diodes stiff enough
-to forget the previous ramp within a cycle. In the loop benches' DTC deck
-the two edges at code 0, before and after eight other codes, then agree
-within 0.11 ps at typical and fast (settle runs, schematic).
+to forget the previous ramp within a cycle. The detector's phase is held
+high from the rising edge, so the replica's reset never reads as a late
+trip. In the loop benches' DTC deck the two edges at code 0, before and
+after eight other codes, then agree within 0.15 ps at typical and fast and
+0.26 ps at slow (settle runs, schematic).
 
 Rules for the sequencer and calibration
 ---------------------------------------

@@ -243,6 +243,29 @@ Bank and bias gates that remembered the codes
    with this change. At 5 ps that deck stops on a time step too small at
    21.1 ns at both corners.
 
+Late pulse at every rising edge
+   At slow the loop benches' DTC deck read 1.355 ps between its code-0
+   edges before the change above and 0.719 ps after it, with the servo
+   climbing 0.005 and 0.019 mV an edge (the same deck at slow, 12 ps, run by
+   hand and in a settle run). In every cycle after the first, the replica's
+   reset dropped trip about 80 ps before phase rose, so the late gate, a NOR
+   of the two, gave a 47 ps pulse at every rising edge. The first cycle after
+   the operating point, from which the servo search takes its level, starts
+   the replica from the supply and has no such pulse, so the settling run
+   started 5 mV short of where the pulses balance, and near its level the
+   servo pumps too little to get there in a few cycles. Moving the start by
+   the running cycle's trip error on the search's slope still left
+   0.41 ps, because the pulse was not a trip error. Taking start into the
+   late gate as a third input removed the pulse (0.284 ps at slow), but the
+   three-input NOR swallowed late pulses up to a trip error of 3 % of full
+   scale (dtc bench at typical and -40 C). Phase is now the OR of delay_6 and
+   start, which is high over the reset, and the deck reads 0.152 ps at
+   typical, 0.259 ps at slow and 0.130 ps at fast with the servo within
+   0.015 mV over the table (settle runs, schematic). In the three-input
+   build, an ideal source on the main comparator's load gate left 0.175 ps
+   and one on the cascode gate 0.240 ps, so most of what is left at slow
+   comes from those two gates.
+
 Quiet rail, first build (open)
    A regulator from the bandgap current (20 uA into 23.5 kOhm, a filtered
    0.46 V reference, an amplifier of diode-loaded nodes and a PMOS pass
