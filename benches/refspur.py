@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy
+from numpy.polynomial import legendre
 
 import burst
 import loop
@@ -17,8 +18,10 @@ from sspll.raw import read_raw
 
 RATIO = 30.72
 LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
-CYCLES = 24                 # reference cycles in lock
-SKIPPED = 6                 # cycles left to the loop's own settling before the spur is read
+CYCLES = 10                 # reference cycles in lock
+SKIPPED = 2                 # cycles before the window
+GM_LEAD = 1e-9              # Gm enable ahead of edge 0, in the trims and in the loop run
+SETTLING_ORDER = 3          # highest Legendre order of the slow phase fitted beside the harmonics
 TIME_STEP = 8e-12
 TRIM_TOLERANCE = 0.3e6      # about 4 ps of static error through the proportional path
 TRIM_RUNS = 5
@@ -86,6 +89,8 @@ def spur_deck(corner, name, *, top, channel, band, vtune, gain, edges, t_stop, g
     """The loop in tracking with the FLL off: reference through 50 ohm, codes at the logic's
     timing, and the coupling nodes and filter at the start that the free oscillator gives."""
     vdd = corner.vdd
+    if not 0 < gm_on:
+        raise loop.BenchError(f"the Gm enable at {gm_on * 1e9:.3f} ns lies before the run")
     levels = {f"band_{i}": band >> i & 1 for i in range(5)}
     levels.update(bias_en=1, trim_1=0, trim_0=1)
     levels.update({f"slicer_trim_{i}": 0 for i in range(6)})
@@ -167,7 +172,13 @@ def lock_sample(data, corner, edges):
 
 def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
     """vtune and reference shift that put the oscillator of the spur deck on the channel with the
-    lock edge's sample on a rising crossing. The Gm stays off in these runs.
+    lock edge's sample on a rising crossing.
+
+    The Gm is enabled before edge 0, as in the loop run. Enabling it moves the tank by about
+    0.5 MHz at fast even with the sample on the crossing, and a trim made with it off started the
+    loop that far from its own equilibrium, so the loop was still settling over the window. A
+    trim that ends with vtune outside vtmon's window returns after that run, so that the band
+    steps at once.
 
     A short run of the oscillator alone from its operating point gives the coupling nodes' start
     and a first vtune. The frequency is then read over the reference period from edge 0's sample
@@ -197,7 +208,7 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
         edges = loop.reference_edges(LOCK_EDGE + 1, shift)
         t_stop = edges[-1] + reach
         data, _ = spur_deck(corner, f"refspur_trim{attempt}", vtune=vtune, edges=edges, t_stop=t_stop,
-                            gm_on=2 * t_stop, start=start.at(vtune), step=step, **common)
+                            gm_on=edges[0] - GM_LEAD, start=start.at(vtune), step=step, **common)
         holds, instant, crossing = lock_sample(data, corner, edges)
         measured = measure.phase_frequency(data.time, data["coil_p"], holds[0], holds[LOCK_EDGE],
                                            negative=data["coil_n"])
@@ -216,6 +227,8 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
         if abs(error) > TRIM_TOLERANCE:
             vtune -= error / slope
             target = channel.f_vco
+        if not loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
+            return common["band"], vtune, start, shift, error, attempt + 1, slope, vtune - estimate
         # A sample near a peak gives no instant, so the hold edge goes onto the crossing first.
         # The kick starts every run alike, so the crossings move in proportion to their time from it.
         if instant is None or abs(instant - crossing) > HOLD_LAG:
@@ -225,6 +238,59 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
         shift += crossing * measured / target - instant
     raise loop.BenchError(f"the oscillator is {error / 1e6:.2f} MHz off the channel, or its lock sample off the "
                           f"crossing, after {TRIM_RUNS} runs")
+
+
+def locked_modulation(time, signal, f_mod, start, stop, harmonics=1, negative=None, known=None,
+                      order=SETTLING_ORDER):
+    """Phase modulation at k * f_mod from the rising zero crossings, fitted beside the loop's own
+    slow settling, and that settling's excursion over the window in seconds.
+
+    The crossing times are fitted by least squares with a line, Legendre terms of order 2 to order
+    in the window's time and a cosine and sine at each harmonic. The Legendre terms take up a
+    settling phase whose time constant is not far below the window, which would otherwise leak
+    into the first harmonic. They cannot take up a tone, because the window holds whole periods
+    of f_mod and the fit is joint. known(t), a phase deviation in rad already accounted for, is
+    taken out of the crossings before the fit.
+    """
+    if not (numpy.isfinite(f_mod) and f_mod > 0):
+        raise measure.MeasureError(f"modulating frequency {f_mod} is not positive")
+    if harmonics < 1:
+        raise measure.MeasureError("at least one harmonic is needed")
+    if order < 1:
+        raise measure.MeasureError("the slow phase needs at least the line")
+    edges = measure.crossings(time, signal, 0.0, "rising", negative, minimum=2)
+    if not start < stop or start < edges[0] or stop > edges[-1]:
+        raise measure.MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the crossings "
+                                   f"{edges[0]:.4g} to {edges[-1]:.4g} s")
+    periods = (stop - start) * f_mod
+    if periods < 2 - 1e-6:
+        raise measure.MeasureError(f"the window holds {periods:.2f} periods of {f_mod:.4g} Hz, 2 needed")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    cycles = numpy.arange(edges.size, dtype=float)
+    mean_period = (edges[-1] - edges[0]) / (edges.size - 1)
+    if numpy.any(numpy.diff(edges) > 1.5 * mean_period):
+        raise measure.MeasureError("a rising crossing is missing from the window")
+    if edges.size < 4 * (harmonics + order) * periods:
+        raise measure.MeasureError(f"{edges.size} crossings are too few for {harmonics} harmonics and the "
+                                   f"slow phase over {periods:.1f} periods")
+    if known is not None:
+        edges = edges + numpy.asarray(known(edges), dtype=float) * mean_period / (2 * numpy.pi)
+
+    # line, slow phase and harmonics
+    slow = legendre.legvander(2 * (edges - start) / (stop - start) - 1, order)[:, 2:]
+    angle = 2 * numpy.pi * f_mod * numpy.outer(edges, numpy.arange(1, harmonics + 1))
+    design = numpy.column_stack([numpy.ones_like(cycles), cycles, slow, numpy.cos(angle), numpy.sin(angle)])
+    solution = numpy.linalg.lstsq(design, edges, rcond=None)[0]
+    period = solution[1]
+    settling = slow @ solution[2:order + 1]
+    cosine = solution[order + 1:order + 1 + harmonics]
+    sine = solution[order + 1 + harmonics:]
+
+    # A crossing that comes late by tau is a phase lag of 2 pi tau / T.
+    deviation = -2 * numpy.pi * (cosine - 1j * sine) / period
+    found = measure.PhaseModulation(numpy.arange(1, harmonics + 1), numpy.abs(deviation), numpy.angle(deviation),
+                                    float(period), int(edges.size))
+    return found, float(settling.max() - settling.min()) if settling.size else 0.0
 
 
 def harmonics_in_tank(channel, coil_q):
@@ -255,13 +321,13 @@ def spur_figures(data, corner, channel, edges, window, slope):
     deviation = slope * ripple / loop.F_REF
     tuned = lambda t: deviation * numpy.sin(2 * numpy.pi * loop.F_REF * t + ripple_phase)
     harmonics = harmonics_in_tank(channel, float(corner_parameter("COIL_Q")))
-    total = measure.phase_modulation(data.time, data["coil_p"], loop.F_REF, *window, harmonics=harmonics,
-                                     negative=data["coil_n"])
-    kicks = measure.phase_modulation(data.time, data["coil_p"], loop.F_REF, *window, harmonics=harmonics,
-                                     negative=data["coil_n"], known=tuned)
+    total, settling = locked_modulation(data.time, data["coil_p"], loop.F_REF, *window, harmonics=harmonics,
+                                        negative=data["coil_n"])
+    kicks, _ = locked_modulation(data.time, data["coil_p"], loop.F_REF, *window, harmonics=harmonics,
+                                 negative=data["coil_n"], known=tuned)
     harmonic, spur = total.largest()
     return dict(errors=errors, settled=settled, total=total, kicks=kicks, ripple=ripple, deviation=deviation,
-                harmonic=harmonic, spur=spur)
+                harmonic=harmonic, spur=spur, settling=settling)
 
 
 def time_step(argv):
@@ -314,7 +380,7 @@ def main():
     t_stop = window[1] + 0.2e-9
     common.update(band=band, vtune=vtune)
     data, text = spur_deck(corner, "refspur", edges=edges[:LOCK_EDGE + CYCLES], t_stop=t_stop,
-                           gm_on=edges[LOCK_EDGE] - 1e-9, start=start.at(vtune), step=step, servo=servo, **common)
+                           gm_on=edges[0] - GM_LEAD, start=start.at(vtune), step=step, servo=servo, **common)
     usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
 
     found = spur_figures(data, corner, channel, edges, window, slope)
@@ -336,6 +402,7 @@ def main():
     vtune_start = measure.window_mean(data.time, data["vtune"], window[0], window[0] + loop.T_REF, "vtune")
     vtune_end = measure.window_mean(data.time, data["vtune"], window[1] - loop.T_REF, window[1], "vtune")
     print(f"vtune_drift_mv = {(vtune_end - vtune_start) * 1e3:.3f}")
+    print(f"settling_ps = {found['settling'] * 1e12:.3f}")
     for k, dbc in zip(total.harmonics, total.sideband_dbc()):
         print(f"spur_h{k}_dbc = {dbc:.2f}")
     print(f"spur_harmonic = {harmonic}")
