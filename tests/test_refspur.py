@@ -203,3 +203,113 @@ def test_codes_follow_the_accumulator_after_each_falling_edge():
     expected = [edge - loop.T_REF / 2 + refspur.CODE_DELAY for edge, before, after
                 in zip(edges[1:], codes, codes[1:]) if (before ^ after) & 1]
     assert changes == pytest.approx(expected, abs=1e-15)
+
+
+# spur beside the loop's own settling
+
+LOCK_STOP = START + 8 / F_REF
+SETTLING_RAD_PER_PS = 2 * np.pi * F_VCO * 1e-12
+
+
+def settling_tank(beta, settled_ps, tau, harmonic=1):
+    """Tank modulated at a harmonic of the reference while its phase settles exponentially."""
+    return tank(lambda t: beta * np.cos(2 * np.pi * harmonic * F_REF * t + 0.4)
+                + settled_ps * SETTLING_RAD_PER_PS * np.exp(-(t - START) / tau))
+
+
+def locked(time, signal, harmonics=2, **options):
+    return refspur.locked_modulation(time, signal, F_REF, START, LOCK_STOP, harmonics=harmonics, **options)
+
+
+def test_known_tone_reads_its_level():
+    beta = 0.009
+    found, settling = locked(*settling_tank(beta, 0.0, 1.0))
+    assert found.largest() == (1, pytest.approx(20 * math.log10(beta / 2), abs=0.05))
+    assert settling * 1e12 < 0.01
+
+
+def test_tone_beside_a_settling_exponential():
+    beta = 0.009
+    time, signal = settling_tank(beta, 20.0, 20e-9)
+    found, settling = locked(time, signal)
+    assert found.largest()[1] == pytest.approx(20 * math.log10(beta / 2), abs=0.1)
+    assert settling * 1e12 > 2.0
+    # the line alone reads the same record about a decibel high
+    alone = measure.phase_modulation(time, signal, F_REF, START, LOCK_STOP, harmonics=2)
+    assert alone.largest()[1] - 20 * math.log10(beta / 2) > 0.5
+
+
+def test_slow_phase_does_not_take_up_a_tone():
+    beta = 0.004
+    time, signal = settling_tank(beta, 0.0, 1.0)
+    found, _ = locked(time, signal)
+    alone = measure.phase_modulation(time, signal, F_REF, START, LOCK_STOP, harmonics=2)
+    assert found.amplitudes == pytest.approx(alone.amplitudes, abs=2e-5)
+    doubled, _ = locked(*settling_tank(2 * beta, 0.0, 1.0))
+    assert doubled.largest()[1] - found.largest()[1] == pytest.approx(6.02, abs=0.05)
+
+
+def test_settling_excursion_of_a_known_bow():
+    # P2 runs from -0.5 to 1 over the window, so a bow of 4 ps in its shape spans 6 ps.
+    bow = lambda t: 4.0 * SETTLING_RAD_PER_PS * (1.5 * (2 * (t - START) / (LOCK_STOP - START) - 1) ** 2 - 0.5)
+    _, settling = locked(*tank(lambda t: -bow(t)))
+    assert settling * 1e12 == pytest.approx(6.0, rel=0.02)
+
+
+@pytest.mark.parametrize("first, second, largest", [(0.004, 0.010, 2), (0.010, 0.004, 1)])
+def test_locked_largest_harmonic_in_either_order(first, second, largest):
+    time, signal = tank(lambda t: first * np.cos(2 * np.pi * F_REF * t) + second * np.cos(4 * np.pi * F_REF * t)
+                        + 10.0 * SETTLING_RAD_PER_PS * np.exp(-(t - START) / 30e-9))
+    harmonic, dbc = locked(time, signal)[0].largest()
+    assert harmonic == largest
+    assert dbc == pytest.approx(20 * math.log10(max(first, second) / 2), abs=0.1)
+
+
+def test_locked_sign_of_the_deviation():
+    ahead = lambda t: 0.01 * np.cos(2 * np.pi * F_REF * t + 0.7)
+    assert locked(*tank(ahead))[0].phases[0] == pytest.approx(0.7, abs=0.02)
+    behind = locked(*tank(lambda t: -ahead(t)))[0]
+    assert abs(abs(behind.phases[0] - 0.7) - math.pi) < 0.02
+
+
+def test_locked_known_share_is_taken_out():
+    kick = lambda t: 0.004 * np.cos(2 * np.pi * F_REF * t)
+    ripple = lambda t: 0.006 * np.sin(2 * np.pi * F_REF * t)
+    time, signal = tank(lambda t: kick(t) + ripple(t))
+    assert locked(time, signal, known=ripple)[0].largest()[1] == pytest.approx(20 * math.log10(0.002), abs=0.1)
+
+
+def test_locked_record_shorter_than_the_window_fails():
+    time, signal = tank(lambda t: 0.01 * np.cos(2 * np.pi * F_REF * t), stop=50e-9)
+    with pytest.raises(MeasureError, match="not inside"):
+        locked(time, signal)
+
+
+def test_locked_missing_cycles_fail():
+    time, signal = tank(lambda t: 0.0 * t)
+    signal = np.where((time > 40e-9) & (time < 41e-9), 0.5, signal)
+    with pytest.raises(MeasureError, match="missing"):
+        locked(time, signal)
+
+
+def test_locked_garbled_or_empty_records_fail():
+    time, signal = tank(lambda t: 0.0 * t)
+    signal[100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        locked(time, signal)
+    with pytest.raises(MeasureError):
+        locked([], [])
+    with pytest.raises(MeasureError):
+        locked(time[:50], np.zeros(60))
+
+
+def test_locked_bad_window_or_terms_fail():
+    time, signal = tank(lambda t: 0.0 * t)
+    with pytest.raises(MeasureError, match="periods"):
+        refspur.locked_modulation(time, signal, F_REF, START, START + 1.5 / F_REF)
+    with pytest.raises(MeasureError, match="too few"):
+        locked(time, signal, harmonics=40)
+    with pytest.raises(MeasureError):
+        locked(time, signal, order=0)
+    with pytest.raises(MeasureError):
+        locked(time, signal, harmonics=0)
