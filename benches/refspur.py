@@ -17,9 +17,9 @@ from sspll import measure
 from sspll.raw import read_raw
 
 RATIO = 30.72
-LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
-CYCLES = 10                 # reference cycles in lock
-SKIPPED = 2                 # cycles before the window
+LOCK_EDGE = 2               # first sample in lock, after a period clear of the start-up
+CYCLES = 9                  # reference cycles in lock
+SKIPPED = 1                 # cycles before the window
 GM_LEAD = 1e-9              # Gm enable ahead of edge 0, in the trims and in the loop run
 SETTLING_ORDER = 3          # highest Legendre order of the slow phase fitted beside the harmonics
 TIME_STEP = 8e-12
@@ -174,17 +174,18 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
     """vtune and reference shift that put the oscillator of the spur deck on the channel with the
     lock edge's sample on a rising crossing.
 
-    The Gm is enabled before edge 0, as in the loop run. Enabling it moves the tank by about
-    0.5 MHz at fast even with the sample on the crossing, and a trim made with it off started the
-    loop that far from its own equilibrium, so the loop was still settling over the window. A
-    trim that ends with vtune outside vtmon's window returns after that run, so that the band
-    steps at once.
+    That period is the second of the run, because the tank runs 0.5 to 1.5 MHz faster from then on
+    than over the first, whose sample lies up to 6 ps off the crossing and whose vtune still takes
+    the varactors' onset step. Trimmed over the first period, the loop started that far from its
+    own equilibrium and was still settling over the window. The Gm is enabled before edge 0, as in
+    the loop run. A trim that ends with vtune outside vtmon's window returns after that run, so
+    that the band steps at once.
 
     A short run of the oscillator alone from its operating point gives the coupling nodes' start
-    and a first vtune. The frequency is then read over the reference period from edge 0's sample
-    to the lock sample, because the sampler's charge at reconnection moves the tank's phase by
-    about 0.1 MHz a picosecond of sampling phase, and the trim only holds once both samples lie
-    near the crossing. Each later run moves vtune along the secant of the last two, because the
+    and a first vtune. The frequency is then read over the reference period that ends at the lock
+    sample, because the sampler's charge at reconnection moves the tank's phase by about 0.1 MHz a
+    picosecond of sampling phase, and the trim only holds once both samples lie near the
+    crossing. Each later run moves vtune along the secant of the last two, because the
     oscillator bench's Kvco is taken on other loads, and that secant is returned with the band,
     vtune, start, shift, last frequency error and the number of runs. offset is the vtune that the
     spur deck needed beyond the free oscillator's estimate in an earlier trim, so that the band
@@ -210,7 +211,7 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
         data, _ = spur_deck(corner, f"refspur_trim{attempt}", vtune=vtune, edges=edges, t_stop=t_stop,
                             gm_on=edges[0] - GM_LEAD, start=start.at(vtune), step=step, **common)
         holds, instant, crossing = lock_sample(data, corner, edges)
-        measured = measure.phase_frequency(data.time, data["coil_p"], holds[0], holds[LOCK_EDGE],
+        measured = measure.phase_frequency(data.time, data["coil_p"], holds[LOCK_EDGE - 1], holds[LOCK_EDGE],
                                            negative=data["coil_n"])
         error = measured - channel.f_vco
         placed = instant is not None and abs(instant - crossing) < SAMPLE_TOLERANCE
