@@ -157,8 +157,8 @@ rusage all
 
 
 def lock_sample(data, corner, edges):
-    """Hold edges of edges 0 and the lock edge, and the lock sample's effective instant less its
-    nearest rising crossing, or None where the held voltage lies beyond the tank's swing."""
+    """Hold edges of every edge, and the lock sample's effective instant and its nearest rising
+    crossing, or None for both where the held voltage lies beyond the tank's swing."""
     holds = loop.sample_edges(data, corner, edges)
     zeros = measure.crossings(data.time, data["coil_p"], 0.0, "rising", negative=data["coil_n"], minimum=2)
     try:
