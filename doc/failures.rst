@@ -1242,6 +1242,46 @@ DTC deck short of one period
    the settle and burst runs at typical stopped at once because their DTC
    deck measured codes only up to 800. The deck's codes now run up to 960.
 
+Loop still settling over the spur window
+   In the 24-cycle runs of commit 3987c75 the sampling error rose from the
+   crossing to 9 ps at fast, 15.7 ps at typical and 8 ps at slow within 6
+   to 12 cycles and then fell slowly, and vtune still moved by -1.3, -5.7
+   and -4.0 mV over the 18-cycle window, so the figure was that of a loop
+   still settling. The trim had read the oscillator over the first
+   reference period, and the tank ran 0.5 to 1.5 MHz faster over every
+   later one (hold edge to hold edge at typical, 0.10 MHz over the first
+   period against 1.61 MHz over the second), with the first sample up to
+   6 ps off the crossing. Enabling the Gm before edge 0 in the trims as
+   well was a recorded attempt (commit 472ecb6): at fast the error still
+   rose to 6 ps and vtune fell by 2.2 mV over the window. Some of the
+   settling leaked into the fit: with Legendre terms of order 2 and 3 beside
+   the line, the same records read 0.35 dB lower at typical, 0.2 dB at slow
+   and 0.1 dB at fast over the bench's window. More of it came from where
+   the sample sits, because the kicks depend on it. On six-cycle windows of
+   those records the spur rose by 0.15 dB for each picosecond of mean error at
+   slow (-47.5 dBc on the first cycles, -46.4 dBc at 7.8 ps), fell by
+   0.06 dB a picosecond at typical and rose by 0.02 dB at fast. The trim
+   now reads the second period, which ends at the lock sample, and the
+   lock edge moves to edge 2. The error then stays within -0.6 to 1.5 ps
+   at fast and -0.5 to -1.8 ps at slow, vtune moves by -0.37 and 1.15 mV
+   over the window, and the spur reads -40.57 dBc at fast (-40.42 dBc
+   before) and -47.97 dBc at slow (-46.37 dBc before), the move at slow
+   being the 0.15 dB a picosecond above for samples 9 ps earlier (commit
+   b8d41a7, schematic).
+
+Cost of the refspur bench (open)
+   The bench took 705.1, 579.1 and 573.8 CPU seconds at fast, typical and
+   slow (commit 3987c75). Its main run of 24 cycles took 269 to 356 s, the
+   trims 74 to 101 s, and at fast a whole trim of three runs went to a
+   band whose vtune lay outside vtmon's window. The DTC servo's level
+   search, its 12-cycle settling run and the DTC deck took 160 to 190 s
+   more. The run now lasts 9 cycles in lock after a period of start-up
+   and reads an 8-cycle window, and a trim leaves a band after its first
+   run once vtune falls outside the window. The bench then took 422.7 s at
+   fast and 375.9 s at slow (commit b8d41a7), with its main run at 9 300
+   to 10 319 points against 20 749 to 22 974. The DTC servo and its deck
+   now take about half of it, so the 3.5 minutes a run are not reached.
+
 Settle run at fast with the servoed DTC (open)
    With the servoed DTC the settle run at fast (schematic, signoff sim of
    the integration tree) settled onto a sawtooth of about 3 ps that rises

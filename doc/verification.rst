@@ -191,21 +191,39 @@ output bits that are x or z during and after the synchroniser's cycles.
 Reference spur
 --------------
 
-The refspur bench runs the loop in tracking on transistors for 24 reference
-cycles at N = 30.72, with the FLL and the vtune monitor left out and their
-loads estimated, and the DTC's servo started as in the settle and burst runs.
-It trims the spur deck onto the channel over the period between its first
-two samples, with the lock sample within 2 ps of a crossing. The spur is
-read from the rising zero crossings over the last 18 cycles. A least-squares
-fit of a line and of each harmonic of the reference within f/Q gives the
-peak deviation beta, and the sideband is 20 log10(beta/2). The vtune tone at
-the reference, converted through Kvco, is printed as its own share. The
-largest step is 8 ps, because steps of 4, 5 and 8 ps gave figures within
-0.16 dB at typical (schematic, blocks before the servoed DTC). The DTC gain is
-the loop's own, the least-squares slope over one period from the DTC deck at
-the bench's step, as in the settle and burst runs. The slope between codes 0
-and 512 that it replaced lay about 3 % off. Signoff runs the bench at every
-corner and for five mismatch samples at typical.
+The refspur bench runs the loop in tracking on transistors at N = 30.72, with
+the FLL and the vtune monitor left out and their loads estimated, and the DTC's
+servo started as in the settle and burst runs. The Gm is enabled before the
+first reference edge, and the loop is judged in lock from edge 2 for 9
+reference cycles. The trim puts the spur deck on the channel over the second
+reference period, the one that ends at the lock sample, with that sample
+within 2 ps of a crossing. The first period is not used, because the tank runs
+0.5 to 1.5 MHz faster over every later period than over it, and a loop trimmed
+there was still settling 5 to 16 ps from the crossing over the window. A trim
+that puts vtune outside vtmon's window steps the band after that one run.
+
+The spur is read from the rising zero crossings over the 8 cycles after the
+lock edge's own. A least-squares fit of a line, Legendre terms of order 2 and
+3 in the window's time and each harmonic of the reference within f/Q gives
+the peak deviation beta, and the sideband is 20 log10(beta/2). The Legendre
+terms take up the loop's slow settling, which can otherwise leak into the
+first harmonic (a 20 ps exponential with a 20 ns time constant reads 1.2 dB
+high with the line alone, see the unit tests), and they cannot take up a tone
+at the reference because the fit is joint over whole periods. ``settling_ps``
+is the span of that fitted settling over the window, and the sampling errors,
+their spread and the vtune drift over the window show whether the loop stood
+still. The vtune tone at the reference, converted through Kvco, is printed as
+its own share.
+
+The window holds 8 cycles because on the 24-cycle records of commit 3987c75
+every 8-cycle window read within 0.25 dB of the 18-cycle window at fast, where
+the figure hardly depends on the sample's phase. The largest step is 8 ps,
+because steps of 4, 5 and 8 ps gave figures within 0.16 dB at typical
+(schematic, blocks before the servoed DTC). The DTC gain is the loop's own,
+the least-squares slope over one period from the DTC deck at the bench's
+step, as in the settle and burst runs. The slope between codes 0 and 512
+that it replaced lay about 3 % off. Signoff runs the bench at every corner
+and for five mismatch samples at typical.
 
 Cost of the loop benches
 ------------------------
