@@ -1282,24 +1282,38 @@ Loop still settling over the spur window
    0.06 dB a picosecond at typical and rose by 0.02 dB at fast. The trim
    now reads the second period, which ends at the lock sample, and the
    lock edge moves to edge 2. The error then stays within -0.6 to 1.5 ps
-   at fast and -0.5 to -1.8 ps at slow, vtune moves by -0.37 and 1.15 mV
-   over the window, and the spur reads -40.57 dBc at fast (-40.42 dBc
-   before) and -47.97 dBc at slow (-46.37 dBc before), the move at slow
-   being the 0.15 dB a picosecond above for samples 9 ps earlier (commit
-   b8d41a7, schematic).
+   at fast, -0.8 to 0.7 ps at typical and -0.5 to -1.8 ps at slow, vtune
+   moves by -0.37, 0.12 and 1.15 mV over the window, and the spur reads
+   -40.57, -44.15 and -47.97 dBc (-40.42, -44.24 and -46.37 dBc before).
+   The move at slow is the 0.15 dB a picosecond above for samples 9 ps
+   earlier (commits b8d41a7 and 7854b09, which differ in a comment,
+   schematic).
+
+Mismatch samples with a code-dependent DTC error (open)
+   On mismatch samples 3 to 5 at typical the sampling error steps by up to
+   8 ps from one cycle to the next (spread 7.3 to 12.5 ps), and its mean
+   still drifts to -2.5 to -6.5 ps while vtune rises by 1.1 to 3.7 mV over
+   the window (commit 7854b09, schematic). The trim reads a single period,
+   and with errors of that size the sampler's pull at that period's two
+   samples sets its reading. The DTC table's code-0 edges differ by 0.48 to
+   7.07 ps on those samples. The fitted settling spans 0.3 to 1.25 ps
+   there, and the spur reads -45.62, -47.01 and -44.37 dBc. Samples 1 and 2
+   stay within 2.7 ps of the crossing with vtune within 0.52 mV and read
+   -45.40 and -43.89 dBc.
 
 Cost of the refspur bench (open)
    The bench took 705.1, 579.1 and 573.8 CPU seconds at fast, typical and
-   slow (commit 3987c75). Its main run of 24 cycles took 269 to 356 s, the
-   trims 74 to 101 s, and at fast a whole trim of three runs went to a
-   band whose vtune lay outside vtmon's window. The DTC servo's level
-   search, its 12-cycle settling run and the DTC deck took 160 to 190 s
-   more. The run now lasts 9 cycles in lock after a period of start-up
+   slow (commit 3987c75). Its main run of 24 cycles took 269 to 356 s, and
+   at fast three trim runs went to a band whose vtune lay outside vtmon's
+   window. The run now lasts 9 cycles in lock after a period of start-up
    and reads an 8-cycle window, and a trim leaves a band after its first
-   run once vtune falls outside the window. The bench then took 422.7 s at
-   fast and 375.9 s at slow (commit b8d41a7), with its main run at 9 300
-   to 10 319 points against 20 749 to 22 974. The DTC servo and its deck
-   now take about half of it, so the 3.5 minutes a run are not reached.
+   run once vtune falls outside the window, but each trim run holds three
+   edges. The bench then took 422.7, 466.5 and 375.9 s (commits b8d41a7
+   and 7854b09) and 431.8 to 498.3 s on the five mismatch samples, with
+   its main run at 9 292 to 10 319 points against 20 749 to 22 974. That
+   misses the 3.5 minutes a run. The servo's level search, its settling
+   run and the DTC deck take 170 to 190 s of it and the trims 100 to
+   150 s.
 
 Settle run at fast with the servoed DTC (open)
    With the servoed DTC the settle run at fast (schematic, signoff sim of

@@ -207,8 +207,8 @@ lock edge's own. A least-squares fit of a line, Legendre terms of order 2 and
 3 in the window's time and each harmonic of the reference within f/Q gives
 the peak deviation beta, and the sideband is 20 log10(beta/2). The Legendre
 terms take up the loop's slow settling, which can otherwise leak into the
-first harmonic (a 20 ps exponential with a 20 ns time constant reads 1.2 dB
-high with the line alone, see the unit tests), and they cannot take up a tone
+first harmonic (in the bench's unit tests a tone beside a 20 ps exponential of
+20 ns reads 1.2 dB high with the line alone), and they cannot take up a tone
 at the reference because the fit is joint over whole periods. ``settling_ps``
 is the span of that fitted settling over the window, and the sampling errors,
 their spread and the vtune drift over the window show whether the loop stood
@@ -224,6 +224,34 @@ the least-squares slope over one period from the DTC deck at the bench's
 step, as in the settle and burst runs. The slope between codes 0 and 512
 that it replaced lay about 3 % off. Signoff runs the bench at every corner
 and for five mismatch samples at typical.
+
+The bench's cost by part is below, in seconds of ngspice's ``Total elapsed
+time`` summed over each part's logs, with ``cpu_s`` as the bench printed it.
+The runs are schematic runs through ``signoff sim`` on a machine loaded to
+6 or 7 on its 8 cores, the 24-cycle bench on commit 3987c75 and the
+9-cycle bench on commits b8d41a7 (fast, slow) and 7854b09 (typical). A trim
+run now holds three reference edges instead of two. The fast corner's
+24-cycle run spent about 160 s on six trim runs, three of them on a band
+that it then left, and only the last three runs' logs were kept.
+
+======================= ============== ============== ============== ==============
+part                    fast           fast           typical        typical
+                        (24 cycles)    (9 cycles)     (24 cycles)    (9 cycles)
+======================= ============== ============== ============== ==============
+servo level search      40             32             34             42
+servo settling run      63             58             65             70
+DTC deck                80             76             107            78
+free onset runs         20             21             7              6
+trim runs               about 160 (6)  about 110 (3)  88 (3)         128 (3)
+main run                356            109            269            133
+main run points         22 974         10 319         20 757         9 303
+cpu_s                   705.1          422.7          579.1          466.5
+======================= ============== ============== ============== ==============
+
+At slow the bench took 573.8 s (main run 298 s, four trim runs 101 s) and
+then 375.9 s (main run 114 s, three trim runs 104 s). The servo, its
+settling run and the DTC deck, about 170 to 190 s, are the same deck in
+every loop bench and are now 40 to 45 % of the run.
 
 Cost of the loop benches
 ------------------------
