@@ -1287,19 +1287,40 @@ Loop still settling over the spur window
    -40.57, -44.15 and -47.97 dBc (-40.42, -44.24 and -46.37 dBc before).
    The move at slow is the 0.15 dB a picosecond above for samples 9 ps
    earlier (commits b8d41a7 and 7854b09, which differ in a comment,
-   schematic).
+   schematic). On the five mismatch samples at typical the 24-cycle bench
+   left the loop 11 to 17 ps late on samples 1, 2, 4 and 5, with vtune
+   falling by 3.4 to 8.9 mV over the window, and on samples 2 and 4 the
+   spur fell by 0.22 dB for each picosecond later over six-cycle windows.
+   The samples read -45.40, -43.89, -45.62, -47.01 and -44.37 dBc against
+   -45.35, -44.71, -45.88, -49.24 and -44.90 dBc before.
 
 Mismatch samples with a code-dependent DTC error (open)
    On mismatch samples 3 to 5 at typical the sampling error steps by up to
-   8 ps from one cycle to the next (spread 7.3 to 12.5 ps), and its mean
+   11 ps from one cycle to the next (spread 7.3 to 12.5 ps), and its mean
    still drifts to -2.5 to -6.5 ps while vtune rises by 1.1 to 3.7 mV over
    the window (commit 7854b09, schematic). The trim reads a single period,
    and with errors of that size the sampler's pull at that period's two
    samples sets its reading. The DTC table's code-0 edges differ by 0.48 to
    7.07 ps on those samples. The fitted settling spans 0.3 to 1.25 ps
    there, and the spur reads -45.62, -47.01 and -44.37 dBc. Samples 1 and 2
-   stay within 2.7 ps of the crossing with vtune within 0.52 mV and read
+   stay within 2.9 ps of the crossing with vtune within 0.52 mV and read
    -45.40 and -43.89 dBc.
+
+Residual drift after the second-period trim (open)
+   With the DTC fix merged (commit 4a4326b) the error still drifts by 3 to
+   4 ps over the 9 cycles at fast and typical, from 0.44 to -2.95 ps at
+   fast and from 0.0 to -3.7 ps at typical, with vtune rising by 0.85 and
+   1.29 mV, while slow stays within 0.2 to 1.5 ps. The trims ended 0.158
+   and -0.203 MHz from the channel, of either sign, so the trim's 0.3 MHz
+   tolerance alone does not explain a drift of one sign. The loop's own
+   zero-charge point may lie that far from the crossing, and it has not
+   been measured on this deck. The fitted settling spans 0.15, 0.50 and
+   0.68 ps, and the spur reads -40.64, -43.79 and -46.84 dBc at fast,
+   typical and slow (cpu_s 504.0, 415.8 and 345.0). The DTC table's code-0
+   edges agree within 0.048 and 0.080 ps at fast and typical, but differ
+   by 0.76 ps at slow at the bench's 8 ps step, so the bench still fails
+   its own check there. The spur at slow moved from -47.97 to -46.84 dBc
+   with the DTC fix alone.
 
 Cost of the refspur bench (open)
    The bench took 705.1, 579.1 and 573.8 CPU seconds at fast, typical and
