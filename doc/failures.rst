@@ -1284,6 +1284,81 @@ DTC deck short of one period
    the settle and burst runs at typical stopped at once because their DTC
    deck measured codes only up to 800. The deck's codes now run up to 960.
 
+Loop still settling over the spur window
+   In the 24-cycle runs of commit 3987c75 the sampling error rose from the
+   crossing to 9 ps at fast, 15.7 ps at typical and 8 ps at slow within 6
+   to 12 cycles and then fell slowly, and vtune still moved by -1.3, -5.7
+   and -4.0 mV over the 18-cycle window, so the figure was that of a loop
+   still settling. The trim had read the oscillator over the first
+   reference period, and the tank ran 0.5 to 1.5 MHz faster over every
+   later one (hold edge to hold edge at typical, 0.10 MHz over the first
+   period against 1.61 MHz over the second), with the first sample up to
+   6 ps off the crossing. Enabling the Gm before edge 0 in the trims as
+   well was a recorded attempt (commit 472ecb6): at fast the error still
+   rose to 6 ps and vtune fell by 2.2 mV over the window. Some of the
+   settling leaked into the fit: with Legendre terms of order 2 and 3 beside
+   the line, the same records read 0.35 dB lower at typical, 0.2 dB at slow
+   and 0.1 dB at fast over the bench's window. More of it came from where
+   the sample sits, because the kicks depend on it. On six-cycle windows of
+   those records the spur rose by 0.15 dB for each picosecond of mean error at
+   slow (-47.5 dBc on the first cycles, -46.4 dBc at 7.8 ps), fell by
+   0.06 dB a picosecond at typical and rose by 0.02 dB at fast. The trim
+   now reads the second period, which ends at the lock sample, and the
+   lock edge moves to edge 2. The error then stays within -0.6 to 1.5 ps
+   at fast, -0.8 to 0.7 ps at typical and -0.5 to -1.8 ps at slow, vtune
+   moves by -0.37, 0.12 and 1.15 mV over the window, and the spur reads
+   -40.57, -44.15 and -47.97 dBc (-40.42, -44.24 and -46.37 dBc before).
+   The move at slow is the 0.15 dB a picosecond above for samples 9 ps
+   earlier (commits b8d41a7 and 7854b09, which differ in a comment,
+   schematic). On the five mismatch samples at typical the 24-cycle bench
+   left the loop 11 to 17 ps late on samples 1, 2, 4 and 5, with vtune
+   falling by 3.4 to 8.9 mV over the window, and on samples 2 and 4 the
+   spur fell by 0.22 dB for each picosecond later over six-cycle windows.
+   The samples read -45.40, -43.89, -45.62, -47.01 and -44.37 dBc against
+   -45.35, -44.71, -45.88, -49.24 and -44.90 dBc before.
+
+Mismatch samples with a code-dependent DTC error (open)
+   On mismatch samples 3 to 5 at typical the sampling error steps by up to
+   11 ps from one cycle to the next (spread 7.3 to 12.5 ps), and its mean
+   still drifts to -2.5 to -6.5 ps while vtune rises by 1.1 to 3.7 mV over
+   the window (commit 7854b09, schematic). The trim reads a single period,
+   and with errors of that size the sampler's pull at that period's two
+   samples sets its reading. The DTC table's code-0 edges differ by 0.48 to
+   7.07 ps on those samples. The fitted settling spans 0.3 to 1.25 ps
+   there, and the spur reads -45.62, -47.01 and -44.37 dBc. Samples 1 and 2
+   stay within 2.9 ps of the crossing with vtune within 0.52 mV and read
+   -45.40 and -43.89 dBc.
+
+Residual drift after the second-period trim (open)
+   With the DTC fix merged (commit 4a4326b) the error still drifts by 3 to
+   4 ps over the 9 cycles at fast and typical, from 0.44 to -2.95 ps at
+   fast and from 0.0 to -3.7 ps at typical, with vtune rising by 0.85 and
+   1.29 mV, while slow stays within 0.2 to 1.5 ps. The trims ended 0.158
+   and -0.203 MHz from the channel, of either sign, so the trim's 0.3 MHz
+   tolerance alone does not explain a drift of one sign. The loop's own
+   zero-charge point may lie that far from the crossing, and it has not
+   been measured on this deck. The fitted settling spans 0.15, 0.50 and
+   0.68 ps, and the spur reads -40.64, -43.79 and -46.84 dBc at fast,
+   typical and slow (cpu_s 504.0, 415.8 and 345.0). The DTC table's code-0
+   edges agree within 0.048 and 0.080 ps at fast and typical, but differ
+   by 0.76 ps at slow at the bench's 8 ps step, so the bench still fails
+   its own check there. The spur at slow moved from -47.97 to -46.84 dBc
+   with the DTC fix alone.
+
+Cost of the refspur bench (open)
+   The bench took 705.1, 579.1 and 573.8 CPU seconds at fast, typical and
+   slow (commit 3987c75). Its main run of 24 cycles took 269 to 356 s, and
+   at fast three trim runs went to a band whose vtune lay outside vtmon's
+   window. The run now lasts 9 cycles in lock after a period of start-up
+   and reads an 8-cycle window, and a trim leaves a band after its first
+   run once vtune falls outside the window, but each trim run holds three
+   edges. The bench then took 422.7, 466.5 and 375.9 s (commits b8d41a7
+   and 7854b09) and 431.8 to 498.3 s on the five mismatch samples, with
+   its main run at 9 292 to 10 319 points against 20 749 to 22 974. That
+   misses the 3.5 minutes a run. The servo's level search, its settling
+   run and the DTC deck take 170 to 190 s of it and the trims 100 to
+   150 s.
+
 Settle run at fast with the servoed DTC (open)
    With the servoed DTC the settle run at fast (schematic, signoff sim of
    the integration tree) settled onto a sawtooth of about 3 ps that rises
