@@ -278,3 +278,165 @@ def test_settling_from_the_widest_pair_in_both_orders():
     assert servo.settling(points[2:], -15e-9) == (None, None)
     with pytest.raises(servo.ServoError, match="gain"):
         servo.settling(points, 15e-9)
+
+
+# duty and supply conditions
+
+def test_square_at_half_duty_is_the_servo_reference_and_falls_at_its_duty():
+    edges = [dtc.FIRST_EDGE + k * dtc.T_REF for k in range(3)]
+    assert dtc.square_pwl(1.2, 2) == dtc.loop.reference_pwl(edges, edges[-1] + dtc.T_REF, 1.2)
+    points = [float(value) for value in dtc.square_pwl(1.2, 2, 0.4).split()]
+    times, levels = points[0::2], points[1::2]
+    ramp = dtc.loop.REF_EDGE / 0.8
+    rises = [t + ramp / 2 for t, t_next, v, v_next in zip(times, times[1:], levels, levels[1:]) if v == 0 and v_next == 1.2]
+    falls = [t + ramp / 2 for t, t_next, v, v_next in zip(times, times[1:], levels, levels[1:]) if v == 1.2 and v_next == 0]
+    assert rises[0] == pytest.approx(dtc.FIRST_EDGE)
+    assert falls[0] - rises[0] == pytest.approx(0.4 * dtc.T_REF)
+
+
+def test_receiver_starts_a_duty_below_the_pin_level():
+    text = dtc.reference("cmos", 1.2, 0.4)
+    common = servo.COMMON_SHARE * 1.2
+    assert f"v(xrefbuf.receive)={common - 0.48:.6f}" in text
+
+
+def conditions_of(transfer=None, duty=None):
+    transfer = transfer if transfer is not None else (CASES / "dtc_conditions.log").read_text()
+    duty = duty if duty is not None else (CASES / "dtc_duty.log").read_text()
+    return dtc.read_conditions(transfer, {40: duty}, 801)
+
+
+def test_conditions_are_read_from_the_case_logs():
+    conditions = conditions_of()
+    assert set(conditions) == {(50, -10), (50, 0), (50, 10), (40, 0)}
+    assert conditions[(50, 10)] == (pytest.approx(1640.0), pytest.approx(1848.3), pytest.approx(-32e-12))
+    assert conditions[(50, -10)][:2] == (pytest.approx(1645.0), pytest.approx(1853.3))
+    assert conditions[(40, 0)] == (pytest.approx(1642.7), pytest.approx(1850.8), pytest.approx(64e-12))
+
+
+def test_missing_or_garbled_conditions_fail():
+    text = (CASES / "dtc_conditions.log").read_text()
+    with pytest.raises(RuntimeError, match="high supply"):
+        conditions_of("\n".join(line for line in text.split("\n") if not line.startswith("trip cmos high")))
+    with pytest.raises(RuntimeError, match="0 lines"):
+        conditions_of(text.replace("supply cmos 0 nominal 1.642700e-09", "supply cmos 0 nominal nan"))
+    with pytest.raises(RuntimeError, match="not a number"):
+        conditions_of(text.replace("trip cmos low 2.000000e-12", "trip cmos low 1e999"))
+    with pytest.raises(RuntimeError, match="2 lines"):
+        conditions_of(text + "trip cmos low 3e-12\n")
+    with pytest.raises(RuntimeError, match="40 % duty"):
+        conditions_of(duty="\n".join(line for line in (CASES / "dtc_duty.log").read_text().split("\n")
+                                      if not line.startswith("duty 40 801")))
+    with pytest.raises(RuntimeError, match="failure"):
+        conditions_of(duty=(CASES / "dtc_duty.log").read_text() + "Error: measure trip failed\n")
+
+
+def test_settled_range_takes_out_the_trip_left():
+    # 208.1 ps over 801 codes is 265.76 ps of full scale held, and a replica 32 ps early of a
+    # 3.2 ns high phase settles 1 % slower
+    held = 208.1 * FULL / 801
+    assert dtc.settled_range((1642.7, 1850.8, 0.0), 0.5, 801) == pytest.approx(held)
+    early = dtc.settled_range((1642.7, 1850.8, -32e-12), 0.5, 801)
+    late = dtc.settled_range((1642.7, 1850.8, 32e-12), 0.5, 801)
+    assert early == pytest.approx(held * (1 + 32e-12 / (0.5 * dtc.T_REF)))
+    assert late < held < early
+    # the high phase of a 40 % square is the run
+    assert dtc.settled_range((1642.7, 1850.8, 32e-12), 0.4, 801) == pytest.approx(held * (1 - 32e-12 / (0.4 * dtc.T_REF)))
+    with pytest.raises(ValueError, match="not later"):
+        dtc.settled_range((1850.8, 1642.7, 0.0), 0.5, 801)
+
+
+def test_condition_errors_against_the_design_value():
+    errors = dtc.condition_errors(conditions_of(), 801)
+    held = 208.1 * FULL / 801
+    assert errors[(50, 0)] == pytest.approx(100 * (held / dtc.DESIGN_RANGE_PS - 1))
+    high = 208.3 * FULL / 801
+    assert errors[(50, 10)] == pytest.approx(100 * (high * (1 + 32e-12 / (0.5 * dtc.T_REF)) / dtc.DESIGN_RANGE_PS - 1))
+    assert errors[(40, 0)] == pytest.approx(100 * (held * (1 - 64e-12 / (0.4 * dtc.T_REF)) / dtc.DESIGN_RANGE_PS - 1))
+    assert dtc.worst_signed(errors.values()) == pytest.approx(errors[(40, 0)])
+
+
+def test_worst_signed_in_both_orders():
+    assert dtc.worst_signed([0.5, -1.2]) == -1.2
+    assert dtc.worst_signed([-1.2, 0.5]) == -1.2
+    assert dtc.worst_signed([1.2, -0.5]) == 1.2
+    with pytest.raises(ValueError):
+        dtc.worst_signed([])
+
+
+def test_duty_deck_measures_both_hold_edges_and_the_trip():
+    lines = dtc.duty_control(1.2, 0.6, 801, 3.6e-9).split("\n")
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(runs) == 2 and all(lines[index + 1] == dtc.USAGE for index in runs)
+    assert float(lines[runs[0]].split()[2]) == pytest.approx(3.6e-9)
+    assert float(lines[runs[1]].split()[2]) == pytest.approx(dtc.FIRST_EDGE + 0.6 * dtc.T_REF + dtc.TRIP_MARGIN, rel=1e-5)
+    assert sum("v(hold)" in line for line in lines) == 2 and sum("v(xdtc.trip)=0.6 " in line for line in lines) == 1
+    echoes = [line for line in lines if line.startswith("echo")]
+    assert echoes == ['echo "duty 60 0 $&delay"', 'echo "duty 60 801 $&delay"', 'echo "trip 60 $&trip_error"']
+
+
+def test_supply_steps_at_the_period_code_run_on_to_the_trip():
+    lines = dtc.transfer_control(dtc.bench_codes(), 1.2).split("\n")
+    trips = [line for line in lines if line.startswith('echo "trip cmos')]
+    assert trips == ['echo "trip cmos low $&trip_error"', 'echo "trip cmos high $&trip_error"',
+                     'echo "trip cmos nominal $&trip_error"']
+    sine = dtc.sine_control(1.2, 801, 1.8e-9)
+    assert "trip" not in sine and sine.count("tran 1p") == 4
+    assert "alter vdd_dut dc=1.2000" not in sine
+
+
+def test_every_delay_is_taken_at_the_hold_edge():
+    assert "v(hold)" in dtc.edge_measure("edge", 1.2, 1e-9) and "v(ref_d)" not in dtc.edge_measure("edge", 1.2, 1e-9)
+    assert "xsampler tank tank hold hold_b" in dtc.circuit("cmos", 1.2, 0.6)
+
+
+# servo map and its closes
+
+def linear_error(level):
+    """Trip error whose linearised scale is 3e3 (s^-1/2)/V * (level - 0.65), so a low level trips late."""
+    return (3e3 * (level - 0.65) + (servo.T_REF / 2) ** -0.5) ** -2 - servo.T_REF / 2
+
+
+def linear_map(levels, equilibrium=0.65, gain=0.03):
+    return [(level, linear_error(level), -gain * (level - equilibrium)) for level in levels]
+
+
+def test_level_for_a_share_of_full_scale_and_back():
+    points = linear_map([0.60, 0.64, 0.66])
+    target = 0.1 * dtc.T_REF / 2
+    level = dtc.level_for(points, target)
+    assert linear_error(level) == pytest.approx(target, rel=1e-6)
+    assert dtc.stop_share(points + [(level, linear_error(level), 0.0)], level) == pytest.approx(10.0, rel=1e-4)
+    assert dtc.level_for(points, 0.0) == pytest.approx(0.65, abs=1e-9)
+    assert dtc.level_for(points[::-1], -0.2 * dtc.T_REF) == pytest.approx(dtc.level_for(points, -0.2 * dtc.T_REF))
+    assert linear_error(dtc.level_for(points, -0.2 * dtc.T_REF)) == pytest.approx(-0.2 * dtc.T_REF, rel=1e-6)
+    with pytest.raises(ValueError, match="two runs"):
+        dtc.level_for(points[:1], 0.0)
+
+
+def test_a_straight_map_stops_at_its_equilibrium_from_both_sides():
+    points = linear_map([0.55, 0.62, 0.649, 0.70, 0.75])
+    for ordered in (points, points[::-1]):
+        assert dtc.servo_stop(ordered, 0.55) == pytest.approx(0.65, abs=1e-8)
+        assert dtc.servo_stop(ordered, 0.75) == pytest.approx(0.65, abs=1e-8)
+
+
+def test_a_dead_zone_stops_each_close_at_its_own_edge():
+    # no step at all between 0.64 and 0.66
+    points = [(0.55, linear_error(0.55), 2.7e-3), (0.64, linear_error(0.64), 0.0),
+              (0.66, linear_error(0.66), 0.0), (0.75, linear_error(0.75), -2.7e-3)]
+    low, high = dtc.servo_stop(points, 0.55), dtc.servo_stop(points[::-1], 0.75)
+    assert 0.639 < low <= 0.64 and 0.66 <= high < 0.661
+    assert dtc.stop_share(points, low) > 0 > dtc.stop_share(points, high)
+
+
+def test_a_map_that_runs_away_or_is_garbled_fails():
+    away = [(level, error, -step) for level, error, step in linear_map([0.55, 0.65, 0.75])]
+    with pytest.raises(ValueError, match="leaves"):
+        dtc.servo_stop(away, 0.56)
+    with pytest.raises(ValueError, match="three"):
+        dtc.servo_stop(linear_map([0.55, 0.75]), 0.6)
+    garbled = linear_map([0.55, 0.65, 0.75])
+    garbled[1] = (0.65, garbled[1][1], float("nan"))
+    with pytest.raises(ValueError, match="not numbers"):
+        dtc.servo_stop(garbled, 0.6)
