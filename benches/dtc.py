@@ -197,12 +197,13 @@ def transfer_control(codes, vdd):
     for code in (0, FULL_SCALE):
         lines += set_code(code, vdd)
         lines.append(f"let stop = {start:.6g} + $end_{code} + {stop_margin:.3g}")
-        lines.append(f"tran 1p $&stop 0 {MAX_STEP_PS}p")
+        lines.append("set settled_stop = $&stop")
+        lines.append(f"tran 1p $settled_stop 0 {MAX_STEP_PS}p")
         lines.append(USAGE)
         lines.append(edge_measure("settled", vdd, start - 0.3e-9))
         lines.append("let settled_delay = settled - settled_ref")
         lines.append(f"meas tran low_{code} min v(ref_d) from={start - 0.6e-9:.6g} to={start - 0.2e-9:.6g}")
-        lines.append(f"meas tran high_{code} max v(ref_d) from={start + 0.5e-9 + (0.3e-9 if code else 0):.6g} to=$&stop")
+        lines.append(f"meas tran high_{code} max v(ref_d) from={start + 0.5e-9 + (0.3e-9 if code else 0):.6g} to=$settled_stop")
         lines.append(f"meas tran supply_{code} avg i(vdd_dut) from={FIRST_EDGE - 0.2e-9:.6g} to={start - 0.2e-9:.6g}")
         lines.append(f'echo "settled {code} $&settled_delay $&low_{code} $&high_{code} $&supply_{code}"')
     lines += ["rusage all", ".endc", ".end"]
