@@ -165,21 +165,52 @@ Bias resistor on the bank's bottom plates
    up to 8 LSB at the carries. It was removed.
 
 Full scale against the receiver's duty cycle (open)
-   The servo takes the buffered reference's high phase as half a period.
-   The receiver's mirror stage falls slower than it rises, which stretches
-   the high phase by 22 to 182 ps over the corners and temperature ends,
-   and the main and replica comparators lag differently, so the full scale
-   spreads from 251.3 to 274.7 ps against 267 ps (+-4.4 % where the plan
-   asks for +-2 %, dtc bench at the three corners and both temperature
-   ends). A replica pair restarted by rising edges only, or a symmetric
-   conversion in the receiver, is the next step.
+   The servo takes the buffered reference's high phase as half a period, so
+   its full scale follows the reference's duty. With the servo settled at
+   each condition, the full scale at the hold edge lies -23.6 to -17.3 %
+   off its design value at 40 % duty and +15.9 to +24.6 % at 60 %, and at
+   50 % it spans -4.1 to +4.1 % over VDD -10 mV to +10 mV, against +-2 %.
+   These are dtc bench runs at the three corners at -40 and 125 C on commit
+   4873a81, schematic:
+
+   ======= ====== ========== ========== ========== =========== ===========
+   corner  temp   40 %       50 %       60 %       VDD -10 mV  VDD +10 mV
+   ======= ====== ========== ========== ========== =========== ===========
+   typical -40 C  -20.65 %   -1.79 %    +17.19 %   -1.99 %     -1.61 %
+   typical 125 C  -22.63 %   -2.70 %    +17.07 %   -3.03 %     -2.42 %
+   slow    -40 C  -18.23 %   +0.70 %    +19.46 %   +0.55 %     +0.77 %
+   slow    125 C  -23.57 %   -3.83 %    +15.92 %   -4.05 %     -3.56 %
+   fast    -40 C  -20.72 %   -1.38 %    +17.87 %   -1.55 %     -0.98 %
+   fast    125 C  -17.25 %   +3.74 %    +24.58 %   +3.30 %     +4.09 %
+   ======= ====== ========== ========== ========== =========== ===========
+
+   Each duty runs at the servo level that the search's runs give for the
+   shifted falling edge, and the trip error left there, at most 50 ps, is
+   taken out on the ramp current as its share of the high phase. A replica
+   timed from one rising edge to the next is the next step.
 
 Supply sensitivity of the timing logic (open)
-   With the servo held, the reference path moves by 0.51 to 1.67 ps per mV
-   of VDD with a CMOS reference and 0.76 to 1.82 ps per mV with the 0.4 V
-   sine, where the plan asks for 0.5. The gate stages in the start path and
-   the comparator's output stages get faster as VDD rises, worst at the
-   slow corner. Fewer gates in the timing path are the next step.
+   With the servo held, the path from the reference pin to the hold edge
+   moves by -0.79 to -2.62 ps per mV of VDD with a CMOS reference and -1.08
+   to -2.76 ps per mV with the 0.4 V sine, worst at slow and -40 C, where
+   the plan asks for 0.5 (same dtc bench runs, with the sampler on the hold
+   edge). Taken at ref_d before, the same path read 0.51 to 1.67 and 0.76
+   to 1.82 ps per mV, so the pulser adds a share of its own. The gate
+   stages in the start path and the comparator's output stages get faster
+   as VDD rises. Fewer gates in the timing path are the next step.
+
+Servo dead zone (open)
+   The servo's one-cycle map, measured at the search's levels and at 2 % of
+   full scale either side, pumps nothing inside +-2 % at every corner and
+   temperature end. Runs at 1 and 3 % at typical and -40 C put the late
+   edge between 2 and 3 % (0.41 mV a cycle at 3 %). Integrated from 10 %
+   either side, the map stops at +1.96 to +2.00 % from above and -2.05 to
+   -1.95 % from below at -40 C, and at 125 C both closes end at the same
+   edge, -1.95 % at typical, +1.99 % at slow and -2.29 % at fast, because a
+   leak of about 1 uV a cycle walks the servo across the zone (same dtc
+   bench runs). The full scale can therefore rest anywhere within about
+   +-2 % of its settled level, the whole of the plan's budget. Equal
+   minimum pulses on both sides of the detector are the next step.
 
 Whole-period servo, first build (open)
    A servo that times a replica of twice the capacitance from one rising
@@ -265,6 +296,19 @@ Late pulse at every rising edge
    build, an ideal source on the main comparator's load gate left 0.175 ps
    and one on the cascode gate 0.240 ps, so most of what is left at slow
    comes from those two gates.
+
+Steps at the carries after the bank and bias changes (open)
+   In the dtc bench's transfer deck at slow and -40 C, rerun by hand at
+   ref_d with the servo at the same level, the original DTC read 0.50 ps of
+   INL and 0.01 to 0.03 LSB of DNL at the carries, and the DTC with the
+   bottom-plate clear, the split load gates and the later phase reads
+   0.69 ps and 0.18 to 0.25 LSB, the same at every carry (schematic). A
+   dummy beside every clear switch, so that each unit carries the same
+   junction, gave 0.57 ps and 0.13 to 0.25 LSB, so the switches' ratio is
+   not the cause. A uniform 0.05 ps on every step of one code at a carry
+   looks like the time step's grid rather than the bank, which a run at a
+   smaller step would show. At the hold edge the six dtc bench runs read
+   0.63 to 0.78 ps of INL and 0.27 to 0.55 LSB of DNL.
 
 Quiet rail, first build (open)
    A regulator from the bandgap current (20 uA into 23.5 kOhm, a filtered
