@@ -292,7 +292,8 @@ Late pulse at every rising edge
    scale (dtc bench at typical and -40 C). Phase is now the OR of delay_6 and
    start, which is high over the reset, and the deck reads 0.152 ps at
    typical, 0.259 ps at slow and 0.130 ps at fast with the servo within
-   0.015 mV over the table (settle runs, schematic). In the three-input
+   0.015 mV over the table (settle runs, schematic). The same deck run by
+   hand at 4.9 ps reads 0.064, 0.266 and 0.061 ps. In the three-input
    build, an ideal source on the main comparator's load gate left 0.175 ps
    and one on the cascode gate 0.240 ps, so most of what is left at slow
    comes from those two gates.
