@@ -100,8 +100,14 @@ NOISE_FLICKER_HZ = (1e4, 1e5)
 # DTC: both sides of the carries into bits 7 to 9, full scale, and code 0 again last for the drift
 DTC_CODES = (0, 512, 128, 640, 256, 768, 384, 896, 127, 511, 255, 767, 1023, 0)
 DTC_STEP = settle.STEP      # the loop decks' own step, because the transfer moves with the step
+# Code-0 edges ahead of loop.dtc_deck's own four, so that the transfer deck runs 12 cycles at its own
+# step from the servo's equilibrium before its measured edges, in place of a separate settling run.
+TRANSFER_LEAD = 8
 DTC_ZERO_AGREEMENT = 0.5e-12
-SINE_CODES = (384, 384)
+SINE_CODES = (0, 0)         # the deck needs code 0 at two edges, and only the receiver is read
+# The sine run stops after its third edge and reads the second and third. Their slopes lay within
+# 0.3 % of the sixth and seventh at fast and typical, the first edge's within 1.5 %.
+SINE_EDGES = (1, 2)
 
 # detector
 TANK_HZ = 30 * loop.F_REF
@@ -230,15 +236,17 @@ def kick_pwl(starts, charge):
     return " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
 
 
-def impulse_sensitivity(corner, band, vtune):
-    """Phase step per kicked charge at each kick's place in the cycle, and the tank's amplitude and
-    common mode before the kicks."""
+def impulse_sensitivity(corner, band, vtune, kicks=KICKS):
+    """Phase step per kicked charge at each kick's place in the cycle, and the tank's amplitude,
+    common mode and period before the kicks. Without kicks the run ends where they would begin."""
     vdd = corner.vdd
     stdcell_path = loop.STDCELLS
-    starts = [KICK_START + k * KICK_SPACING for k in range(KICKS)]
-    stop = starts[-1] + KICK_AFTER[1] + 0.05e-9
+    starts = [KICK_START + k * KICK_SPACING for k in range(kicks)]
+    stop = (starts[-1] + KICK_AFTER[1] if starts else KICK_START) + 0.05e-9
     lines = osc.circuit(stdcell_path)
-    lines += ["* kicks of equal charge into tank_p", f"ikicks tank_n tank_p pwl({kick_pwl(starts, KICK_CHARGE)})", ""]
+    if starts:
+        lines += ["* kicks of equal charge into tank_p", f"ikicks tank_n tank_p pwl({kick_pwl(starts, KICK_CHARGE)})",
+                  ""]
     raw = corner.dir / "isf.raw"
     bits = "\n".join(f"alter vbit_{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5))
     control = f""".control
@@ -271,7 +279,12 @@ rusage all
         shift = float(np.mean(after - (intercept + cycles * period)))
         phases.append(2 * math.pi * ((centre - before[-1]) / period % 1.0))
         sensitivity.append(-2 * math.pi * shift / period / KICK_CHARGE)
-    window = (time > starts[0] - KICK_BEFORE) & (time < starts[0])
+    window = (time > KICK_START - KICK_BEFORE) & (time < KICK_START)
+    if not starts:
+        before = zeros[(zeros > KICK_START - KICK_BEFORE) & (zeros < KICK_START)]
+        if before.size < 2:
+            raise BenchError("too few tank crossings before the kicks' start")
+        period = np.polyfit(np.arange(before.size), before, 1)[0]
     differential = (tank_p - tank_n)[window]
     common = float(np.mean(((tank_p + tank_n) / 2)[window]))
     amplitude = float(differential.max() - differential.min()) / 2
@@ -359,11 +372,12 @@ def stage_nodes():
 
 
 def probed(text, nodes):
-    """The DTC deck with the stages' outputs and the ramp saved and written too."""
+    """The DTC deck with the stages' outputs, the ramp and the servo and receiver state saved and written too."""
     probes = "v(ref_in) v(ref_clk) v(ref_d) v(hold)"
     if text.count(probes) != 2:
         raise BenchError("the DTC deck does not save its probes where expected")
-    extra = " ".join(f"v({node})" for node in nodes + ["xdtc.ramp", "xdtc.servo"] if f"v({node})" not in probes)
+    extra = " ".join(f"v({node})" for node in nodes + ["xdtc.ramp", "xdtc.servo", "xrefbuf.receive", "xrefbuf.mean"]
+                     if f"v({node})" not in probes)
     return text.replace(probes, probes + " " + extra)
 
 
@@ -404,47 +418,43 @@ def edge_slopes(data, vdd, edges, nodes, levels=None):
     return levels, slopes
 
 
-def settled_deck(corner, deck, codes):
-    """loop's DTC deck at DTC_STEP, started where a run of that step leaves the servo and receiver."""
-    edges, sequence = loop.dtc_deck(corner, deck, codes, DTC_STEP)
-    start = dtc_servo.settled_start(corner, DTC_STEP, "xdtc", "xrefbuf")
-    text, count = re.subn(r"^\.ic v\(xdtc\.servo\)=\S+\n\.ic v\(xrefbuf\.receive\)=.*$", start, deck.read_text(),
-                          flags=re.M)
-    if count != 1:
-        raise BenchError("the DTC deck's start is not where the settled start expects it")
-    deck.write_text(text)
-    return edges, sequence
+def equilibrium_start(corner):
+    """Start every DTC deck of this bench from the servo's equilibrium and the receiver's square-wave start.
 
-
-def servo_level(corner):
-    """The settled start's servo level, for the decks that hold the servo at DC."""
-    found = re.findall(r"v\(xdtc\.servo\)=(\S+)", dtc_servo.settled_start(corner, DTC_STEP, "xdtc", "xrefbuf"))
-    if len(found) != 1:
-        raise BenchError("the settled start gives no servo level")
-    return float(found[0])
+    loop.dtc_deck takes its start from the corner's settled starts, which would cost a settling run
+    of its own. The transfer deck settles the servo over its own leading cycles instead, and the
+    later decks start from the state that it reaches.
+    """
+    common = dtc_servo.COMMON_SHARE * corner.vdd
+    state = {"servo": dtc_servo.equilibrium(corner), "receive": common - corner.vdd / 2, "mean": common}
+    corner.__dict__.setdefault("settled_starts", {})[DTC_STEP] = state
 
 
 def dtc_transfer(corner):
     """Hold-edge delay after the buffered reference edge at each code, the drift over the run, the
-    servo's drift per edge, and the stages' crossing levels and slopes on the measured edges."""
+    servo's drift per edge, the stages' crossing levels and slopes on the measured edges, and the
+    servo and receiver state where the measured edges begin."""
     deck = corner.dir / "dtc_transfer.sp"
-    edges, sequence = settled_deck(corner, deck, DTC_CODES)
-    nodes = stage_nodes()
-    log = run(deck, probed(deck.read_text(), nodes))
+    equilibrium_start(corner)
+    edges, sequence = loop.dtc_deck(corner, deck, (0,) * TRANSFER_LEAD + DTC_CODES, DTC_STEP)
+    first = loop.DTC_SETTLE_EDGES + TRANSFER_LEAD
+    log = run(deck, probed(deck.read_text(), stage_nodes()))
     data = read_raw(deck.with_suffix(".raw"))
-    delays = np.array(loop.dtc_delays(data, corner.vdd, edges)[loop.DTC_SETTLE_EDGES:])
-    codes = np.array(sequence[loop.DTC_SETTLE_EDGES:])
-    measured = edges[loop.DTC_SETTLE_EDGES:]
+    delays = np.array(loop.dtc_delays(data, corner.vdd, edges)[first:])
+    codes = np.array(sequence[first:])
+    measured = edges[first:]
     servo = dtc_servo.servo_drift(data.time, data["xdtc.servo"], measured)
     print(f"dtc_servo_drift_mv_per_edge = {servo * 1e3:.4f}")
     print(f"dtc_code0_change_ps = {(delays[-1] - delays[0]) * 1e12:.3f}")
     dtc_servo.check_drift(servo)
     table, drift, order = dtc_table(codes, delays)
+    waves = {"servo": data["xdtc.servo"], "receive": data["xrefbuf.receive"], "mean": data["xrefbuf.mean"]}
+    start = dtc_servo.settled_state(data.time, waves, measured[0] - dtc_servo.DECK_LEAD)
 
     outputs = list(dict.fromkeys(stage.node_out for stage in REFERENCE_STAGES)) + ["xdtc.ramp"]
     levels, slopes = edge_slopes(data, corner.vdd, measured, outputs)
     return dict(codes=order, table=table, drift=drift, servo_drift=servo, levels=levels, slopes=slopes,
-                edge_codes=codes, cost=cpu_seconds(log))
+                edge_codes=codes, start=start, cost=cpu_seconds(log))
 
 
 def dtc_table(codes, delays, agreement=DTC_ZERO_AGREEMENT):
@@ -469,24 +479,31 @@ def dtc_table(codes, delays, agreement=DTC_ZERO_AGREEMENT):
     return table, drift, order
 
 
-def sine_slopes(corner, levels):
-    """Slopes of the receiver's stages with the 0.4 V peak-to-peak sine through the source impedance."""
+def sine_slopes(corner, levels, state):
+    """Slopes of the receiver's stages with the 0.4 V peak-to-peak sine through the source impedance,
+    from the servo and receiver state that the transfer run settled at."""
     deck = corner.dir / "sine_edges.sp"
     edges, _ = loop.dtc_deck(corner, deck, SINE_CODES, DTC_STEP)
-    text = re.sub(r"^\.ic v\(xdtc\.servo\)=\S+$", f".ic v(xdtc.servo)={servo_level(corner):.6f}", deck.read_text(),
-                  flags=re.M)
     phase = -360.0 * (loop.F_REF * edges[0] % 1.0)
     sine = f"vsrc ref_src 0 sin({corner.vdd / 2:.4f} {SINE_PEAK} {loop.F_REF:.6e} 0 0 {phase:.4f})"
-    text, count = re.subn(r"^vsrc ref_src 0 pwl\(.*\)$", sine, text, flags=re.M)
-    square = dtc_servo.receiver_ic("xrefbuf", corner.vdd)
-    if count != 1 or square not in text:
-        raise BenchError("the DTC deck's reference source is not where the sine run expects it")
-    text = text.replace(square, dtc_servo.receiver_ic("xrefbuf", corner.vdd, 2 * SINE_PEAK))
+    text, count = re.subn(r"^vsrc ref_src 0 pwl\(.*\)$", sine, deck.read_text(), flags=re.M)
+
+    # The coupled node follows the input about its settled mean, so it starts where the sine starts.
+    receive = state["mean"] + SINE_PEAK * math.sin(math.radians(phase))
+    start = {**state, "receive": receive}
+    text, starts = re.subn(r"^\.ic v\(xdtc\.servo\)=\S+\n\.ic v\(xrefbuf\.receive\)=\S+ v\(xrefbuf\.mean\)=\S+$",
+                           lambda match: dtc_servo.state_ic("xdtc", "xrefbuf", start), text, flags=re.M)
+    if count != 1 or starts != 1:
+        raise BenchError("the DTC deck's reference source or start is not where the sine run expects it")
+    measured = [edges[k] for k in SINE_EDGES]
+    text, count = re.subn(r"^tran 1p \S+ 0 (\S+)$", rf"tran 1p {measured[-1] + loop.T_REF / 2:.6g} 0 \1", text,
+                          flags=re.M)
+    if count != 1:
+        raise BenchError("the DTC deck's transient is not where the sine run expects it")
     receiver = [stage for stage in REFERENCE_STAGES if stage.group == "receiver"]
     nodes = [stage.node_out for stage in receiver]
     log = run(deck, probed(text, stage_nodes()))
     data = read_raw(deck.with_suffix(".raw"))
-    measured = edges[loop.DTC_SETTLE_EDGES:]
     _, slopes = edge_slopes(data, corner.vdd, measured, nodes, levels)
     return slopes, cpu_seconds(log)
 
@@ -505,13 +522,14 @@ def reference_path_noise(transfer, noise, sine):
     inside = delays_above <= 1 / CHANNEL_SPAN_HZ[0]
     if np.count_nonzero(inside) < 4:
         raise BenchError("fewer than four measured DTC edges lie within one period")
-    groups = {kind: {group: [0.0, 0.0] for group in NOISE_GROUPS} for kind in model.REFERENCE_KINDS}
-    rail = {kind: [0.0, 0.0] for kind in model.REFERENCE_KINDS}
+    kinds = model.REFERENCE_KINDS if sine is not None else ("cmos",)
+    groups = {kind: {group: [0.0, 0.0] for group in NOISE_GROUPS} for kind in kinds}
+    rail = {kind: [0.0, 0.0] for kind in kinds}
     rows = []
     for stage in REFERENCE_STAGES:
         sections = noise[stage.name]["sections"]
         high, low, floor = sections["high"], sections[f"spot {SPOT_HZ[0]:.0f}"], sections[f"spot {SPOT_HZ[1]:.0f}"]
-        for kind in model.REFERENCE_KINDS:
+        for kind in kinds:
             if stage.kind == "ramp":
                 durations = noise["DTC comparator"]["trip"] / transfer["slopes"]["xdtc.ramp"][inside]
                 current = noise[stage.name]["current"]
@@ -530,22 +548,21 @@ def reference_path_noise(transfer, noise, sine):
             rail[kind][1] += math.sqrt(rail_flicker)
             rows.append(dict(stage=stage.name, kind=kind, white_fs=math.sqrt(own_white) * 1e15,
                              rail_fs=math.sqrt(rail_white) * 1e15))
-    for kind in model.REFERENCE_KINDS:
+    for kind in kinds:
         groups[kind]["quiet_rail"] = [rail[kind][0] ** 2, rail[kind][1] ** 2]
     return groups, rows
 
 
 # reference path noise by stage
 
-def path_circuit(corner, deck):
-    """The DTC deck's circuit at DC: the reference at its mean, code 0, the servo held at its level.
+def path_circuit(corner, deck, level):
+    """The DTC deck's circuit at DC: the reference at its mean, code 0, the servo held at level.
 
     The servo integrates onto a bare capacitor, which an operating point leaves anywhere, so it is
-    held at the settled start's level.
+    held at the level that the transfer run settled at.
     """
     loop.dtc_deck(corner, deck, (0, 0, 0, 0), DTC_STEP)
     text = deck.read_text()
-    level = servo_level(corner)
     text = re.sub(r"^vsrc ref_src 0 pwl\(.*\)$", f"vsrc ref_src 0 dc {corner.vdd / 2:.4f} ac 1", text, flags=re.M)
     text = re.sub(r"^(vcode_\d+ code_\d+ 0) pwl\(.*\)$", r"\1 0", text, flags=re.M)
     text = re.sub(r"^\.ic v\(xdtc\.servo\)=\S+$", f"vservo xdtc.servo 0 {level:.6f}", text, flags=re.M)
@@ -590,11 +607,11 @@ def noise_control(stage, vdd, level, guess, raw):
     return lines + ["rusage all"]
 
 
-def noise_deck(corner, stage, index, level, inputs, guess, nodes=None):
+def noise_deck(corner, stage, index, level, inputs, guess, servo, nodes=None):
     """Deck of one stage at its crossing; inputs holds the DC levels of a pair's inputs, and nodes
     the first deck's operating point, which starts the later ones."""
     deck = corner.dir / f"stage_noise_{index}.sp"
-    text = path_circuit(corner, deck)
+    text = path_circuit(corner, deck, servo)
     extra = ["* stage held at its crossing for its noise"]
     if nodes:
         # From the first deck's solution Newton converges in a few hundred iterations, where gmin
@@ -692,7 +709,7 @@ def noise_sections(data):
     return result
 
 
-def stage_noise(corner, levels):
+def stage_noise(corner, levels, servo):
     """Each stage's own and rail noise at its crossing: {stage name: figures}."""
     results, inputs, nodes = {}, {}, None
     if REFERENCE_STAGES[0].kind != "balanced":
@@ -700,7 +717,7 @@ def stage_noise(corner, levels):
     for index, stage in enumerate(REFERENCE_STAGES):
         level = 0.0 if isinstance(stage.node_out, tuple) else levels[stage.node_out]
         guess = inputs.get(stage.node_in[1]) if stage.kind == "pair" else levels.get(stage.node_in, corner.vdd / 2)
-        deck = noise_deck(corner, stage, index, level, inputs, guess, nodes)
+        deck = noise_deck(corner, stage, index, level, inputs, guess, servo, nodes)
         log = loop.ngspice(deck, deck.with_suffix(".log"))
         if nodes is None:
             nodes = operating_point(log)
@@ -1000,8 +1017,8 @@ def detector_cycles(data, vdd, edges):
     return errors, np.array(charges), np.array(signs), first - holds[0], width
 
 
-def detector(corner, tank, currents):
-    """Charge curve against the error from e0, e0 itself and the slicer's threshold."""
+def detector(corner, tank, currents, slicer=True):
+    """Charge curve against the error from e0, e0 itself and, where slicer is set, the slicer's threshold."""
     # The nominal edge's hold goes first HOLD_LAG after a rising crossing, where the held level is
     # small and its crossing unique, and a second run then reads the effective instant there.
     offset, cost = 0.0, 0.0
@@ -1062,7 +1079,7 @@ def detector(corner, tank, currents):
     # slicer threshold, bisected from the bracket of this run's decisions
     bracket = slicer_bracket(errors - e0, signs, (-math.inf, math.inf))
     runs = 0
-    while bracket[1] - bracket[0] > SLICER_RESOLUTION:
+    while slicer and bracket[1] - bracket[0] > SLICER_RESOLUTION:
         if runs == SLICER_RUNS:
             raise BenchError(f"the slicer's threshold is still {bracket} after {runs} runs")
         points = bracket[0] + (bracket[1] - bracket[0]) * np.arange(1, SLICER_POINTS + 1) / (SLICER_POINTS + 1)
@@ -1075,9 +1092,10 @@ def detector(corner, tank, currents):
         bracket = slicer_bracket(points, decisions[1:], bracket)
         runs += 1
     measured = [[float(e - e0), float(q)] for e, q in zip(errors, charges)]
-    return dict(e0=e0, slope=slope, grid=grid, curve=curve, saturation=saturation, threshold=float(np.mean(bracket)),
-                bracket=bracket, slicer_runs=runs, measured=measured, pulse_delay=pulse_delay, width=width,
-                cost=cost)
+    threshold = float(np.mean(bracket)) if slicer else None
+    return dict(e0=e0, slope=slope, grid=grid, curve=curve, saturation=saturation, threshold=threshold,
+                bracket=bracket if slicer else None, slicer_runs=runs, measured=measured, pulse_delay=pulse_delay,
+                width=width, cost=cost)
 
 
 def slicer_bracket(errors, late, bracket):
@@ -1207,23 +1225,30 @@ CAL_CYCLES = 15625
 
 
 def measure_blocks(corner, sample):
-    """Every block at this corner, as the parameter file's contents. A mismatch sample, which only
-    the fractional spur row reads, tunes the oscillator at the corner's own temperature and leaves
-    the divider out."""
+    """Every block at this corner, as the parameter file's contents.
+
+    A mismatch sample, which only the fractional spur row reads, tunes the oscillator at the corner's
+    own temperature and leaves out the divider, the oscillator's phase noise, the sine reference and
+    the slicer, none of which that row reads. It keeps the CMOS reference path's noise, which dithers
+    dtc_cal's decisions.
+    """
     temperatures = (corner.temp,) if sample else TEMPERATURES
     bands, measured, table, amplitudes, scouts = oscillator_table(corner, temperatures)
     band = lock_guess(bands, table, temperatures, corner.temp)
-    isf_phases, isf, amplitude, common, _, period = impulse_sensitivity(corner, band, SCOUT_VTUNE)
-    bias_phases, white, flicker = cycle_noise(corner, band, SCOUT_VTUNE, amplitude, common, 1 / period)
-    phase_noise, _, _ = oscillator_noise(isf_phases, isf, bias_phases, white, flicker, NOISE_OFFSETS)
+    isf_phases, isf, amplitude, common, _, period = impulse_sensitivity(corner, band, SCOUT_VTUNE,
+                                                                        0 if sample else KICKS)
+    phase_noise = None
+    if not sample:
+        bias_phases, white, flicker = cycle_noise(corner, band, SCOUT_VTUNE, amplitude, common, 1 / period)
+        phase_noise, _, _ = oscillator_noise(isf_phases, isf, bias_phases, white, flicker, NOISE_OFFSETS)
 
     points = bias_currents(corner, common)
     r1, c1, c2 = filter_values(points)
     transfer = dtc_transfer(corner)
-    noise = stage_noise(corner, transfer["levels"])
-    sine, _ = sine_slopes(corner, transfer["levels"])
+    noise = stage_noise(corner, transfer["levels"], transfer["start"]["servo"])
+    sine = None if sample else sine_slopes(corner, transfer["levels"], transfer["start"])[0]
     groups, stage_rows = reference_path_noise(transfer, noise, sine)
-    found = detector(corner, (amplitude, common), points)
+    found = detector(corner, (amplitude, common), points, slicer=not sample)
     divider = divider_delay(corner)[0] if not sample else None
 
     pump = (points["pump_up"] + points["pump_down"]) / 2
@@ -1251,7 +1276,7 @@ def measure_blocks(corner, sample):
             "charge_c": found["curve"].tolist(),
             "e0_s": found["e0"],
             "slicer_offset_s": found["threshold"],
-            "slicer_bracket_s": list(found["bracket"]),
+            "slicer_bracket_s": list(found["bracket"]) if found["bracket"] else None,
             "slicer_runs": found["slicer_runs"],
             "tank_hz": TANK_HZ,
             "pulse_delay_s": found["pulse_delay"],
@@ -1265,7 +1290,7 @@ def measure_blocks(corner, sample):
         "vtmon": {"accept_v": [0.45, 0.75], "tracking_v": [0.25, 0.95]},
         "noise": {
             "oscillator_offset_hz": NOISE_OFFSETS.tolist(),
-            "oscillator_dbc_hz": phase_noise.tolist(),
+            "oscillator_dbc_hz": None if phase_noise is None else phase_noise.tolist(),
             "isf_phase_rad": isf_phases.tolist(),
             "isf_rad_per_c": isf.tolist(),
             "reference_path": groups,
@@ -1276,8 +1301,9 @@ def measure_blocks(corner, sample):
         },
         "bias_a": {name[5:]: value for name, value in points.items() if name.startswith("bias_")},
     }
-    if divider is None:
+    if sample:
         data["divider_measured"] = False
+        data["sample"] = True
     return data
 
 

@@ -86,6 +86,9 @@ class Params:
         if not isinstance(corner, str) or not corner:
             raise ValueError(f"{where}: missing corner")
         self.corner = corner
+        # A mismatch sample's file serves the fractional spur alone and leaves out what that row does
+        # not read: the oscillator's phase noise, the slicer and the divider.
+        self.sample = data.get("sample") is True
         self.f_ref = _number(data, "f_ref_hz", where, positive=True)
         self.temp_c = _number(data, "temp_c", where)
 
@@ -125,7 +128,8 @@ class Params:
         if self.detector_error.size != self.detector_charge_table.size or self.detector_error.size < 3:
             raise ValueError(f"{where}: detector error_s and charge_c differ in length")
         self.e0 = _number(detector, "e0_s", where)
-        self.slicer_offset = _number(detector, "slicer_offset_s", where)
+        self.slicer_offset = (None if self.sample and detector.get("slicer_offset_s") is None
+                              else _number(detector, "slicer_offset_s", where))
         self.pulse_delay = _number(detector, "pulse_delay_s", where, positive=True)
         # files from before the key was written were all measured on the 30-period tank
         self.tank_hz = (_number(detector, "tank_hz", where, positive=True) if "tank_hz" in detector
@@ -148,11 +152,14 @@ class Params:
         self.vtmon_tracking = _pair(vtmon, "tracking_v", where)
 
         noise = _section(data, "noise", where)
-        self.noise_offset = _array(noise, "oscillator_offset_hz", where)
-        self.noise_oscillator_dbc = _array(noise, "oscillator_dbc_hz", where)
-        _rising(self.noise_offset, "oscillator_offset_hz", where)
-        if self.noise_offset.size != self.noise_oscillator_dbc.size or np.any(self.noise_offset <= 0):
-            raise ValueError(f"{where}: oscillator noise table is garbled")
+        if self.sample and noise.get("oscillator_dbc_hz") is None:
+            self.noise_offset = self.noise_oscillator_dbc = None
+        else:
+            self.noise_offset = _array(noise, "oscillator_offset_hz", where)
+            self.noise_oscillator_dbc = _array(noise, "oscillator_dbc_hz", where)
+            _rising(self.noise_offset, "oscillator_offset_hz", where)
+            if self.noise_offset.size != self.noise_oscillator_dbc.size or np.any(self.noise_offset <= 0):
+                raise ValueError(f"{where}: oscillator noise table is garbled")
         self._noise, self._where = noise, where
         self.noise_sampler = _number(noise, "sampler_kt_c_v2", where)
         self.noise_gm = _number(noise, "gm_current_a2_hz", where)
@@ -164,16 +171,19 @@ class Params:
     def oscillator_frequency(self, band, vtune, temp_c):
         """Oscillator frequency in Hz from the simulated tuning table."""
         temperatures = self.osc_temperature
+        # only the two bands and temperatures about the point enter the straight lines
+        b = _pair_index(self.osc_band, float(band))
+        t_range = range(1) if temperatures.size == 1 else range(*_pair_span(temperatures, float(temp_c)))
         per_temperature = []
-        for t in range(temperatures.size):
-            at_bands = np.array([_hermite(self.osc_vtune, self._inverse_square[t, b],
-                                          self._vtune_slopes[t, b], float(vtune))
-                                 for b in range(self.osc_band.size)])
-            per_temperature.append(_linear(self.osc_band, at_bands, float(band)))
+        for t in t_range:
+            at_bands = [_hermite(self.osc_vtune, self._inverse_square[t, k], self._vtune_slopes[t, k], float(vtune))
+                        for k in (b, b + 1)]
+            per_temperature.append(_straight(self.osc_band[b], self.osc_band[b + 1], at_bands, float(band)))
         if temperatures.size == 1:
             inverse_square = per_temperature[0]
         else:
-            inverse_square = _linear(temperatures, np.array(per_temperature), float(temp_c))
+            t = t_range.start
+            inverse_square = _straight(temperatures[t], temperatures[t + 1], per_temperature, float(temp_c))
         return 1.0 / math.sqrt(inverse_square)
 
     def kvco(self, band, vtune, temp_c, step=5e-3):
@@ -220,13 +230,26 @@ class Params:
         return figures
 
 
+def _pair_index(axis, point):
+    return min(max(int(np.searchsorted(axis, point)) - 1, 0), axis.size - 2)
+
+
+def _pair_span(axis, point):
+    i = _pair_index(axis, point)
+    return i, i + 2
+
+
+def _straight(x0, x1, values, point):
+    t = (point - x0) / (x1 - x0)
+    return float(values[0] + t * (values[1] - values[0]))
+
+
 def _linear(axis, values, point):
     # straight line beyond the ends, because band and temperature trends are smooth
     if axis.size == 1:
         return float(values[0])
-    i = min(max(int(np.searchsorted(axis, point)) - 1, 0), axis.size - 2)
-    t = (point - axis[i]) / (axis[i + 1] - axis[i])
-    return float(values[i] + t * (values[i + 1] - values[i]))
+    i = _pair_index(axis, point)
+    return _straight(axis[i], axis[i + 1], values[i:i + 2], point)
 
 
 def load_params(path):
@@ -575,14 +598,18 @@ def calibrated_gain(params, f_vco, kvco, start_gain, cycles=6000, seed=1):
     period = 1.0 / f_vco
     noise = (np.random.default_rng(seed).standard_normal(cycles + 1) * sample_jitter(params, f_vco)).tolist()
     cal = DtcCal(int(start_gain))
+    (a00, a01, a02), (a10, a11, a12), (a20, a21, a22) = a
+    b0, b1, b2 = b
+    share = period / 2**RESIDUE_BITS
     tune = integral = timing = 0.0
     for k in range(1, cycles + 1):
         r = residue[k]
         code = min((r * cal.gain + (1 << 25)) >> 26, CODE_TOP)
-        error = delay[code] - r / 2**RESIDUE_BITS * period + timing
+        error = delay[code] - r * share + timing
         cal.step(r, residue[k - 1], 1 if error + noise[k] > 0 else 0)
-        tune, integral, timing = (a[i][0] * tune + a[i][1] * integral + a[i][2] * timing + b[i] * error
-                                  for i in range(3))
+        tune, integral, timing = (a00 * tune + a01 * integral + a02 * timing + b0 * error,
+                                  a10 * tune + a11 * integral + a12 * timing + b1 * error,
+                                  a20 * tune + a21 * integral + a22 * timing + b2 * error)
         if cal.failed:
             break
     return cal.gain, cal.failed
@@ -626,6 +653,8 @@ def reference_phase_noise(f):
 def oscillator_phase_noise(params, f):
     """Free-running oscillator's phase noise (dBc/Hz), straight lines between the table's points on
     log axes, and on beyond its ends with the end slopes."""
+    if params.noise_offset is None:
+        raise ValueError(f"{params.corner}: a mismatch sample's parameters hold no oscillator phase noise")
     x = np.log10(params.noise_offset)
     y = params.noise_oscillator_dbc
     f = np.log10(np.asarray(f, dtype=float))

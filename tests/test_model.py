@@ -187,6 +187,33 @@ def test_example_loop_near_its_design():
 
 # band search and temperature hold
 
+def every_band_frequency(p, band, vtune, temp_c):
+    """The table read through every band and temperature, as the model read it before it took only
+    the two about the point."""
+    planes = []
+    for t in range(p.osc_temperature.size):
+        at_bands = np.array([model._hermite(p.osc_vtune, p._inverse_square[t, b], p._vtune_slopes[t, b], vtune)
+                             for b in range(p.osc_band.size)])
+        planes.append(model._linear(p.osc_band, at_bands, band))
+    inverse_square = planes[0] if len(planes) == 1 else model._linear(p.osc_temperature, np.array(planes), temp_c)
+    return 1.0 / math.sqrt(inverse_square)
+
+
+@pytest.mark.parametrize("band, vtune, temp_c", [(0, 0.2, -40), (31, 1.0, 125), (8, 0.55, 27), (23.5, 0.7, 130),
+                                                 (-1, 0.1, -50), (16, 0.6, 27), (24, 0.6, 27)])
+def test_two_band_reading_equals_the_whole_table(tmp_path, band, vtune, temp_c):
+    p = loaded(tmp_path, example())
+    assert p.oscillator_frequency(band, vtune, temp_c) == every_band_frequency(p, band, vtune, temp_c)
+
+
+def test_two_band_reading_of_a_one_temperature_table(tmp_path):
+    data = example()
+    data["oscillator"]["temperature_c"] = [27.0]
+    data["oscillator"]["frequency_hz"] = data["oscillator"]["frequency_hz"][:1]
+    p = loaded(tmp_path, data)
+    assert p.oscillator_frequency(12, 0.45, 125) == every_band_frequency(p, 12, 0.45, 125)
+
+
 def test_search_keeps_the_band_nearest_the_channel():
     p = model.load_params(EXAMPLE)
     band = model.search_band(p, 4.8e9, 27)
@@ -303,6 +330,60 @@ def test_dtc_cal_settles_near_the_fitted_gain(tmp_path):
     _, _, kvco = model.lock_point(p, f, 27)
     gain, failed = model.calibrated_gain(p, f, kvco, 3150, cycles=8000)
     assert not failed and gain == pytest.approx(3120, abs=4)
+
+
+def test_calibrated_gain_follows_the_loop_step_by_step(tmp_path):
+    from sspll.dtc_cal import DtcCal
+
+    f = 4.8e9 + 1e6
+    p = loaded(tmp_path, linear_dtc(example(), f, span=780, inl=0.4e-12))
+    _, _, kvco = model.lock_point(p, f, 27)
+    cycles = 3000
+    n_int, frac = model.channel_word(f, p.f_ref)
+    loop = model.SampledLoop(p, f, kvco)
+    b = -p.charge_slope(f) * loop.b
+    delay = np.interp(np.arange(1024), p.dtc_code, p.dtc_delay_table) - p.dtc_delay_table[0]
+    residue = model.residues(frac, cycles + 1).tolist()
+    noise = np.random.default_rng(1).standard_normal(cycles + 1) * model.sample_jitter(p, f)
+    cal, state = DtcCal(3150), np.zeros(3)
+    for k in range(1, cycles + 1):
+        code = min((residue[k] * cal.gain + (1 << 25)) >> 26, 1023)
+        error = delay[code] - residue[k] / 2**24 / f + state[2]
+        cal.step(residue[k], residue[k - 1], 1 if error + noise[k] > 0 else 0)
+        state = loop.a @ state + b * error
+    assert model.calibrated_gain(p, f, kvco, 3150, cycles=cycles) == (cal.gain, cal.failed)
+    assert cal.gain != 3150
+
+
+def sample_file(data):
+    data["sample"] = True
+    data["detector"]["slicer_offset_s"] = None
+    data["noise"]["oscillator_dbc_hz"] = None
+    data["divider_delay_s"] = None
+    data["divider_measured"] = False
+    return data
+
+
+def test_sample_parameters_serve_the_spur_and_refuse_the_phase_noise(tmp_path):
+    f = 4.8e9 + 1e6
+    p = loaded(tmp_path, sample_file(linear_dtc(example(), f, span=780)))
+    _, _, kvco = model.lock_point(p, f, 27)
+    assert model.calibrated_gain(p, f, kvco, 3150, cycles=8000) == model.calibrated_gain(
+        loaded(tmp_path, linear_dtc(example(), f, span=780), "full.json"), f, kvco, 3150, cycles=8000)
+    assert p.slicer_offset is None and p.divider_delay is None
+    with pytest.raises(ValueError, match="phase noise"):
+        model.oscillator_phase_noise(p, [1e6])
+
+
+@pytest.mark.parametrize("key", ["slicer", "phase_noise"])
+def test_a_nominal_file_without_slicer_or_phase_noise_fails(tmp_path, key):
+    data = example()
+    if key == "slicer":
+        data["detector"]["slicer_offset_s"] = None
+    else:
+        data["noise"]["oscillator_dbc_hz"] = None
+    with pytest.raises(ValueError):
+        loaded(tmp_path, data)
 
 
 def test_dtc_cal_out_of_range_fails(tmp_path):
