@@ -1311,7 +1311,7 @@ Temperature hold at the slow corner (open)
    flattens above about 0.7 V, so the hold margin is -435 mV (model on the
    oscillator's simulated tuning, CI run of commit 2ded7b7).
 
-Sampled-loop bandwidth and jitter by stage (open)
+Sampled-loop bandwidth and jitter by stage
    With the bandwidth and phase margin taken from the sampled loop's
    one-period map and the detector's slope scaled to each channel, and the
    reference path's noise read stage by stage at each crossing, the model
@@ -1324,4 +1324,50 @@ Sampled-loop bandwidth and jitter by stage (open)
    ramp current's noise counted as white gave 874 fs an edge, 399 fs once
    weighted by the ramp's window, and a +-0.3 V search of the receiver's
    second stage lost the bias block's operating point at slow.
+
+Sine run after the settled servo start
+   On the integration tree (commit 3987c75) the bench stopped at every
+   corner before its first figure, because the DTC deck now refuses a table
+   without two edges at code 0 and the sine run asked for codes 384 and 384.
+   Behind that, the sine run looked for the receiver's start line of the
+   earlier decks, which the settled start had replaced. The sine run now
+   holds code 0 and starts the receiver's coupled node at the settled mean
+   plus the sine's value at time zero.
+
+Code-0 edges of the transfer deck at slow (open)
+   With the servo settled in the transfer deck itself (0.0000 and -0.0001 mV
+   an edge at fast and typical), the two edges at code 0 still differed by
+   1.28, 1.25 and 0.97 ps at fast, typical and slow, so the bench failed
+   every corner (development runs of commit ddb070a, schematic). The second
+   of them follows code 1023. With the DTC's bottom plates cleared at the
+   ramp reset and its gates on stiffer diodes (the DTC entry "Bank and bias
+   gates that remembered the codes") the change is -0.298 ps at typical and
+   -0.134 ps at fast, but -1.426 ps at slow, where the servo still
+   drifts 0.0178 mV an edge (make params on commit 1971f5c, schematic). With
+   16 cycles ahead of the table in place of 12 the slow deck read -1.405 ps
+   and 0.0176 mV an edge (development run), so the longer start does not
+   settle it, and the bench fails at slow.
+
+Cost of the model bench (open)
+   The bench is to cost at most 3 CPU minutes a run, because the sign-off
+   runs it 11 times. On commit 3987c75 with the sine run repaired and the
+   code-0 agreement set to 2 ps in a copy, at fast and on a machine loaded
+   to about 6 of its 8 cores, it spent about 9 minutes: 40 s on the oscillator's tuning (40 points), 50 s on the servo's
+   equilibrium search (5 runs), 75 s on the servo's settling run, 82 s on
+   the DTC transfer, 107 s on the 14 stage-noise decks, 23 s on the sine
+   run, 72 s on the detector and the slicer's two bisection runs, 13 s on
+   the divider, 36 s in the Python model and 25 s in the six cold starts.
+   The settling run is now the transfer deck's first 12 cycles, the sine
+   run stops after its third edge, and the model reads its tuning table
+   from the two bands about each point and steps dtc_cal's loop without
+   rebuilding its state, with every figure equal to the last digit. This
+   attempt still misses: the run cost 7.0 CPU minutes at fast (commit
+   ddb070a), and 7.1 at typical and 8.1 at fast on commit 1971f5c with the
+   DTC fix, on a machine loaded to about 8 of its 8 cores. The transfer
+   deck, the slicer, the equilibrium search, the tuning table and the
+   stage-noise decks take about 40 to 120 s each. A stage's trip searched from the rail that the first
+   deck's operating point holds, with a 50 mV sweep and two finer ones, took
+   4 357 Newton iterations against the present 3 230, and a bisection by
+   repeated operating points took 6 754 for the search alone, because only a
+   DC sweep starts each point from the one before.
 

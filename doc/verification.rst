@@ -137,10 +137,14 @@ the sampling error and its equilibrium e0, the DTC transfer at 14 codes at
 the loop decks' 12 ps step, the divider's delay, the pump's currents, the
 filter from the kit's devices, and the noise sources at their operating
 points (.noise, and a transient of small charge kicks for the oscillator's
-impulse sensitivity). A DTC run whose two code-0 edges differ by more than
-0.5 ps fails, because its servo has not settled. The slicer's threshold is
-bisected against e0 to 0.2 ps, seven edges a run, in two runs from the
-detector run's 10 ps bracket.
+impulse sensitivity). The transfer deck starts the DTC's servo at the
+equilibrium that the servo search finds and runs 12 reference cycles at
+code 0 before its measured edges, in place of the separate settling run of
+the loop benches. The sine and noise decks then start from the servo and
+receiver state that it reached. A transfer run whose servo drifts by more
+than 0.05 mV an edge, or whose two code-0 edges differ by more than 0.5 ps,
+fails. The slicer's threshold is bisected against e0 to 0.2 ps, seven edges
+a run, in two runs from the detector run's 10 ps bracket.
 
 The reference path's jitter is taken stage by stage. Each stage of the
 table at the top of ``benches/model.py`` has its input held at the level
@@ -150,10 +154,12 @@ over the codes of one period. The receiver's pair stands at its crossing by
 its own mean and is read with its input network. The ramp's current noise
 moves the trip by its charge over the ramp, so its spectrum is weighted by
 the ramp's window, and the quiet rail's share of every stage, which ngspice
-lists by device, adds in amplitude over the stages. A
-short run with the 0.4 V peak-to-peak sine gives the receiver's slopes for
-the sine reference. The model prints the jitter with either reference and
-takes the worse as ``jitter_ps``.
+lists by device, adds in amplitude over the stages. A short run with the
+0.4 V peak-to-peak sine gives the receiver's slopes for the sine reference.
+It starts the receiver's coupled node at the settled mean plus the sine's
+value at time zero and reads its second and third edges, whose slopes lay
+within 0.3 % of the sixth and seventh at fast and typical. The model prints
+the jitter with either reference and takes the worse as ``jitter_ps``.
 
 The Python model (``sspll/model.py``) gives the bandwidth and phase margin
 over every channel of the 1 MHz raster from the sampled loop's one-period
@@ -168,6 +174,70 @@ one forced band retry. A channel still outside 1 ppm at the end of its 60 us
 run counts as 60 us, a lower bound that fails the row. ``make params``
 regenerates the committed parameter files of the three corners, which the
 logic bench reads at typical.
+
+A mismatch sample is judged on its fractional spur alone, so its run tunes
+the oscillator at its own temperature only and leaves out the divider, the
+oscillator's phase noise (a short run up to the first kick gives the tank's
+swing), the sine run and the slicer. It keeps the CMOS reference path's
+noise, because that noise dithers the decisions of the model's ``dtc_cal``.
+Its parameter file says ``"sample": true``, and the model refuses a file
+without those figures unless it says so.
+
+The typical run of ``make params`` on commit 1971f5c and the same command
+at fast (schematic, through ``signoff sim``, on a machine loaded to about 8
+of its 8 cores) gave the figures and costs below. At slow the transfer deck
+fails its code-0 check, so ``make params`` stops there and the committed
+slow parameter file is the earlier one. The time of a deck is ngspice's
+``Total elapsed time`` summed over its runs, and CPU is the bench's
+``cpu_s`` (ngspice and Icarus) plus its ``python_s``.
+
+=================================== ======= ========== ==========
+deck                                runs    typical    fast
+                                            (s)        (s)
+=================================== ======= ========== ==========
+oscillator tuning, 40 points        4       50.8       42.2
+impulse sensitivity, 20 kicks       1       16.1       13.2
+servo equilibrium search            5 or 6  49.6       55.2
+DTC transfer, 26 edges at 12 ps     1       123.6      113.9
+stage noise                         14      42.8       100.6
+sine edges, 3 edges                 1       11.8       19.8
+detector and alignment              3       20.3       29.7
+slicer bisection, 8 edges a run     2       55.1       60.3
+divider                             1       20.7       14.0
+all decks                                   390.7      448.9
+CPU, ngspice and Icarus                     394.2      453.6
+CPU, Python                                 29.8       32.1
+=================================== ======= ========== ==========
+
+================== ============ ============ ======================
+row                typical      fast         figure
+================== ============ ============ ======================
+jitter             0.877        0.740        ps rms, sine reference
+frac_spur_corners  -49.05       -48.61       dBc
+cold_start         30.605       30.221       us
+bandwidth_low      4.292        4.076        MHz
+bandwidth_high     5.367        4.903        MHz
+phase_margin       62.13        60.88        deg
+temperature_hold   75.01        159.57       mV
+================== ============ ============ ======================
+
+A run therefore costs 7.1 CPU minutes at typical and 8.1 at fast, against
+the aim of 3. A sample's run, started by hand with the seed set on nominal
+devices at typical, cost 4.2 CPU minutes (commit ddb070a, before the DTC
+fix, with the code-0 agreement set to 2 ps in a copy). With the same
+agreement in a copy of commit 1971f5c the slow corner read 3.413 to 5.304 MHz
+of bandwidth, 61.29 deg of phase margin, 1.073 ps of jitter, -47.54 dBc of
+fractional spur, 43.0 us of cold start and -434.84 mV of hold margin. These
+are not settled measurements and judge nothing.
+
+Every row is judged at the Gm's reset trim 1. The planted fault
+``tests/faults/lpf_r1_half.patch``, applied to a copy of commit 1971f5c,
+gave a phase margin of 45.61 deg at typical and 40.89 deg at fast through
+``signoff sim``, so the row fails at fast only. At slow, with the code-0
+agreement at 2 ps and that corner's decks reused with the filter's
+operating point run again, it read 45.24 deg. At trim 1 the fault is
+caught by a margin of 4 deg at one corner, and a loop that sits higher at
+slow or typical could leave it uncaught there too.
 
 Logic bench
 -----------
