@@ -236,8 +236,7 @@ gave a phase margin of 45.61 deg at typical and 40.89 deg at fast through
 ``signoff sim``, so the row fails at fast only. At slow, with the code-0
 agreement at 2 ps and that corner's decks reused with the filter's
 operating point run again, it read 45.24 deg. At trim 1 the fault is
-caught by a margin of 4 deg at one corner, and a loop that sits higher at
-slow or typical could leave it uncaught there too.
+therefore caught at one corner, by 4 deg.
 
 Logic bench
 -----------
