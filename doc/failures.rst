@@ -1342,8 +1342,9 @@ Code-0 edges of the transfer deck at slow (open)
    of them follows code 1023. With the DTC's bottom plates cleared at the
    ramp reset and its gates on stiffer diodes (the DTC entry "Bank and bias
    gates that remembered the codes") the change is -0.298 ps at typical and
-   -0.134 ps at fast, but -1.426 ps at slow, where the servo still
-   drifts 0.0178 mV an edge (make params on commit 1971f5c, schematic). With
+   -0.134 ps at fast, but -1.426 ps at slow, where the servo still drifts
+   0.0178 mV an edge (make params and its command at fast on commit
+   1971f5c, schematic). With
    16 cycles ahead of the table in place of 12 the slow deck read -1.405 ps
    and 0.0176 mV an edge (development run), so the longer start does not
    settle it, and the bench fails at slow.
@@ -1352,22 +1353,33 @@ Cost of the model bench (open)
    The bench is to cost at most 3 CPU minutes a run, because the sign-off
    runs it 11 times. On commit 3987c75 with the sine run repaired and the
    code-0 agreement set to 2 ps in a copy, at fast and on a machine loaded
-   to about 6 of its 8 cores, it spent about 9 minutes: 40 s on the oscillator's tuning (40 points), 50 s on the servo's
-   equilibrium search (5 runs), 75 s on the servo's settling run, 82 s on
-   the DTC transfer, 107 s on the 14 stage-noise decks, 23 s on the sine
-   run, 72 s on the detector and the slicer's two bisection runs, 13 s on
-   the divider, 36 s in the Python model and 25 s in the six cold starts.
-   The settling run is now the transfer deck's first 12 cycles, the sine
-   run stops after its third edge, and the model reads its tuning table
-   from the two bands about each point and steps dtc_cal's loop without
-   rebuilding its state, with every figure equal to the last digit. This
-   attempt still misses: the run cost 7.0 CPU minutes at fast (commit
-   ddb070a), and 7.1 at typical and 8.1 at fast on commit 1971f5c with the
-   DTC fix, on a machine loaded to about 8 of its 8 cores. The transfer
-   deck, the slicer, the equilibrium search, the tuning table and the
-   stage-noise decks take about 40 to 120 s each. A stage's trip searched from the rail that the first
-   deck's operating point holds, with a 50 mV sweep and two finer ones, took
-   4 357 Newton iterations against the present 3 230, and a bisection by
-   repeated operating points took 6 754 for the search alone, because only a
-   DC sweep starts each point from the one before.
+   to about 6 of its 8 cores, it spent about 9 minutes: 40 s on the
+   oscillator's tuning (40 points), 50 s on the servo's equilibrium search
+   (5 runs), 75 s on the servo's settling run, 82 s on the DTC transfer,
+   107 s on the 14 stage-noise decks, 23 s on the sine run, 72 s on the
+   detector and the slicer's two bisection runs, 13 s on the divider, 36 s
+   in the Python model and 25 s in the six cold starts.
 
+   The settling run is now the transfer deck's first 12 cycles, and the
+   sine run stops after its third edge. Against the run above, bandwidth,
+   phase margin and hold margin came out equal, jitter 0.7564 against
+   0.7557 ps and cold start 30.214 against 30.208 us, while the fractional
+   spur moved from -48.31 to -49.02 dBc with the code-0 change, which the
+   table's drift term takes out, from 0.53 to 1.28 ps (commit ddb070a, same
+   copy, before the DTC fix). The model reads its tuning table from the two
+   bands about each point and steps dtc_cal's loop without rebuilding its
+   state, which left every printed figure equal to the last digit. The
+   figures then took 18.3 to 18.9 s of Python on those runs' parameter
+   files, where the run above spent about 30 s between writing its
+   parameter file and its noise table.
+
+   This attempt still misses. The run cost 7.0 CPU minutes at fast on
+   commit ddb070a, and 7.1 at typical and 8.1 at fast on commit 1971f5c
+   with the DTC fix, on a machine loaded to about 8 of its 8 cores. The
+   transfer deck, the slicer, the equilibrium search, the tuning table and
+   the stage-noise decks take about 40 to 120 s each. A stage's trip
+   searched from the rail that the first deck's operating point holds, with
+   a 50 mV sweep and two finer ones, took 4 357 Newton iterations against
+   the present 3 230 for search and noise, and a bisection by repeated
+   operating points took 6 754 for the search alone, because only a DC
+   sweep starts each point from the one before.
