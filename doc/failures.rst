@@ -1347,7 +1347,9 @@ Code-0 edges of the transfer deck at slow (open)
    1971f5c, schematic). With
    16 cycles ahead of the table in place of 12 the slow deck read -1.405 ps
    and 0.0176 mV an edge (development run), so the longer start does not
-   settle it, and the bench fails at slow.
+   settle it, and the bench fails at slow. Of two mismatch samples at
+   typical the first read -0.627 ps with the servo at 0.0039 mV an edge and
+   failed, and the second -0.179 ps (signoff sim, commit 9d93ea1).
 
 Cost of the model bench (open)
    The bench is to cost at most 3 CPU minutes a run, because the sign-off

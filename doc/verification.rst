@@ -222,10 +222,11 @@ temperature_hold   75.01        159.57       mV
 ================== ============ ============ ======================
 
 A run therefore costs 7.1 CPU minutes at typical and 8.1 at fast, against
-the aim of 3. A sample's run, started by hand with the seed set on nominal
-devices at typical, cost 4.2 CPU minutes (commit ddb070a, before the DTC
-fix, with the code-0 agreement set to 2 ps in a copy). With the same
-agreement in a copy of commit 1971f5c the slow corner read 3.413 to 5.304 MHz
+the aim of 3. Of two mismatch samples at typical through ``signoff sim``
+on commit 9d93ea1, the second read -45.86 dBc of fractional spur for 3.7
+CPU minutes, and the first failed its code-0 check (see Design failures).
+With the code-0 agreement set to 2 ps in a copy of commit 1971f5c, the slow
+corner read 3.413 to 5.304 MHz
 of bandwidth, 61.29 deg of phase margin, 1.073 ps of jitter, -47.54 dBc of
 fractional spur, 43.0 us of cold start and -434.84 mV of hold margin. These
 are not settled measurements and judge nothing.
