@@ -1370,7 +1370,11 @@ Code-0 edges of the transfer deck at slow (open)
    1971f5c, schematic). With
    16 cycles ahead of the table in place of 12 the slow deck read -1.405 ps
    and 0.0176 mV an edge (development run), so the longer start does not
-   settle it, and the bench fails at slow. Of two mismatch samples at
+   settle it. With the servo detector's phase held high from the rising
+   edge (the DTC's second fix) slow reads -0.771 ps with the servo flat to
+   0.0000 mV an edge, typical -0.347 ps and fast -0.085 ps (make params and
+   its command at fast on commit 8cff9f0), so the bench still fails at
+   slow. Of two mismatch samples at
    typical the first read -0.627 ps with the servo at 0.0039 mV an edge and
    failed, and the second -0.179 ps (signoff sim, commit 9d93ea1).
 
@@ -1399,8 +1403,9 @@ Cost of the model bench (open)
    parameter file and its noise table.
 
    This attempt still misses. The run cost 7.0 CPU minutes at fast on
-   commit ddb070a, and 7.1 at typical and 8.1 at fast on commit 1971f5c
-   with the DTC fix, on a machine loaded to about 8 of its 8 cores. The
+   commit ddb070a, 7.1 at typical and 8.1 at fast on commit 1971f5c with
+   the DTC's first fix, on a machine loaded to about 8 of its 8 cores, and
+   5.5 and 7.4 on commit 8cff9f0 with its second. The
    transfer deck, the slicer, the equilibrium search, the tuning table and
    the stage-noise decks take about 40 to 120 s each. A stage's trip
    searched from the rail that the first deck's operating point holds, with

@@ -183,7 +183,7 @@ noise, because that noise dithers the decisions of the model's ``dtc_cal``.
 Its parameter file says ``"sample": true``, and the model refuses a file
 without those figures unless it says so.
 
-The typical run of ``make params`` on commit 1971f5c and the same command
+The typical run of ``make params`` on commit 8cff9f0 and the same command
 at fast (schematic, through ``signoff sim``, on a machine loaded to about 8
 of its 8 cores) gave the figures and costs below. At slow the transfer deck
 fails its code-0 check, so ``make params`` stops there and the committed
@@ -195,38 +195,38 @@ slow parameter file is the earlier one. The time of a deck is ngspice's
 deck                                runs    typical    fast
                                             (s)        (s)
 =================================== ======= ========== ==========
-oscillator tuning, 40 points        4       50.8       42.2
-impulse sensitivity, 20 kicks       1       16.1       13.2
-servo equilibrium search            5 or 6  49.6       55.2
-DTC transfer, 26 edges at 12 ps     1       123.6      113.9
-stage noise                         14      42.8       100.6
-sine edges, 3 edges                 1       11.8       19.8
-detector and alignment              3       20.3       29.7
-slicer bisection, 8 edges a run     2       55.1       60.3
-divider                             1       20.7       14.0
-all decks                                   390.7      448.9
-CPU, ngspice and Icarus                     394.2      453.6
-CPU, Python                                 29.8       32.1
+oscillator tuning, 40 points        4       37.8       38.8
+impulse sensitivity, 20 kicks       1       10.6       11.7
+servo equilibrium search            5 or 6  29.2       45.4
+DTC transfer, 26 edges at 12 ps     1       84.6       100.5
+stage noise                         14      37.6       110.0
+sine edges, 3 edges                 1       11.6       16.9
+detector and alignment              3       20.3       26.4
+slicer bisection, 8 edges a run     2       52.1       48.6
+divider                             1       15.1       11.5
+all decks                                   298.9      409.7
+CPU, ngspice and Icarus                     303.4      417.9
+CPU, Python                                 25.1       25.2
 =================================== ======= ========== ==========
 
 ================== ============ ============ ======================
 row                typical      fast         figure
 ================== ============ ============ ======================
-jitter             0.877        0.740        ps rms, sine reference
-frac_spur_corners  -49.05       -48.61       dBc
-cold_start         30.605       30.221       us
+jitter             0.884        0.740        ps rms, sine reference
+frac_spur_corners  -48.96       -48.46       dBc
+cold_start         33.12        30.195       us
 bandwidth_low      4.292        4.076        MHz
 bandwidth_high     5.367        4.903        MHz
 phase_margin       62.13        60.88        deg
 temperature_hold   75.01        159.57       mV
 ================== ============ ============ ======================
 
-A run therefore costs 7.1 CPU minutes at typical and 8.1 at fast, against
+A run therefore costs 5.5 CPU minutes at typical and 7.4 at fast, against
 the aim of 3. Of two mismatch samples at typical through ``signoff sim``
 on commit 9d93ea1, the second read -45.86 dBc of fractional spur for 3.7
 CPU minutes, and the first failed its code-0 check (see Design failures).
-With the code-0 agreement set to 2 ps in a copy of commit 1971f5c, the slow
-corner read 3.413 to 5.304 MHz
+With the code-0 agreement set to 2 ps in a copy of commit 1971f5c, before
+the DTC's second fix, the slow corner read 3.413 to 5.304 MHz
 of bandwidth, 61.29 deg of phase margin, 1.073 ps of jitter, -47.54 dBc of
 fractional spur, 43.0 us of cold start and -434.84 mV of hold margin. These
 are not settled measurements and judge nothing.
@@ -236,7 +236,8 @@ Every row is judged at the Gm's reset trim 1. The planted fault
 gave a phase margin of 45.61 deg at typical and 40.89 deg at fast through
 ``signoff sim``, so the row fails at fast only. At slow, with the code-0
 agreement at 2 ps and that corner's decks reused with the filter's
-operating point run again, it read 45.24 deg. At trim 1 the fault is
+operating point run again, it read 45.24 deg, and through ``signoff sim``
+on commit 8cff9f0 it stopped on the code-0 check. At trim 1 the fault is
 therefore caught at one corner, by 4 deg.
 
 Logic bench
