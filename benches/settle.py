@@ -49,14 +49,15 @@ FOLLOW = (0.3, 2.0)         # bounds on the instant's move per picosecond of edg
 # loop filter and detector of the design
 R1, C1, C2 = loop.FILTER
 GM = 96e-6
-# The model's error stays within two thirds of the limit from the end of the fast part of the
-# step, and the window begins at twice that cycle. The transistor loop lagged the model by up to
-# four cycles (3.44 ps at cycle 9 at slow, where the model read 1.0 ps), and the filter zero's
-# slow undershoot (1.5 to 2.1 ps) then lies inside the window. A bound of 1 ps waited out that
-# undershoot for some 30 more cycles, and the figure read only the quiet tail (1.18 ps at
-# typical, against 2.11 ps with the undershoot).
+# The window begins MODEL_LAG cycles after the model's error has come within two thirds of the
+# limit for good, because the transistor loop lagged the model by up to four cycles (3.44 ps at
+# cycle 9 at slow, where the model read 1.0 ps, with the servo started at its first cycle's
+# level). The filter zero's undershoot (1.5 to 2.1 ps) then lies inside the window. With the
+# settled servo start at fast the loop came within 2 ps at cycle 8, where the model did at cycle
+# 10, and the window of cycles 16 to 47 reads the undershoot's 1.773 ps at cycle 18, against
+# 1.575 ps over cycles 22 to 53 of the run at twice the model's settling (commit 3987c75).
 SETTLED = 2e-12
-MODEL_LAG = 2
+MODEL_LAG = 4
 
 
 # loop model for the run's length
@@ -96,12 +97,12 @@ def settled_cycle(errors, bound=SETTLED):
 
 
 def run_cycles(charge_per_second, kvco, f_vco):
-    """Reference cycles from the lock edge to the end, twice the model's settling and then the
-    window, and the model's settling."""
+    """Reference cycles from the lock edge to the end, the model's settling, its lag and the window,
+    and the model's settling."""
     longest = int(LONGEST / loop.T_REF)
     model = step_response(charge_per_second, kvco, f_vco, 4 * longest)
     settled = settled_cycle(model)
-    return min(MODEL_LAG * settled + WINDOW, longest), settled
+    return min(settled + MODEL_LAG + WINDOW, longest), settled
 
 
 # oscillator fit

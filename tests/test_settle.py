@@ -140,7 +140,7 @@ def test_settled_cycle():
 
 def test_run_length_adds_the_window_and_stops_at_the_longest():
     cycles, settled = settle.run_cycles(1.9e-3, 140e6, 4.8e9)
-    assert cycles == 2 * settled + settle.WINDOW
+    assert cycles == settled + settle.MODEL_LAG + settle.WINDOW
     assert 5 <= settled <= 15
     slow, _ = settle.run_cycles(0.2e-3, 20e6, 4.8e9)
     assert slow == int(settle.LONGEST / loop.T_REF)
