@@ -519,8 +519,11 @@ def main():
     # the timing run predict (typical), so one short run of the loop measures it. Its hold edge is
     # then moved to the crossing plus the hold lag that the timing run saw, which does not rest on
     # a held sample far from the crossing.
-    common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top,
-                  step=TIME_STEP, start=start.at(vtune), transistor_tolerance=True)
+    # The loop decks start from the DTC deck's servo run at its 12 ps step. The same 12 cycles at
+    # 5 ps left the servo 0.030 mV and the receiver's coupled node and mean within 3 uV of it at
+    # the fast corner (commit 3987c75), and saved a run of 95 s.
+    common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top, step=TIME_STEP,
+                  servo_step=DTC_STEP, start=start.at(vtune), transistor_tolerance=True)
     def loop_run(label, title, edges, t_stop, drift=True):
         deck = corner.dir / f"{label}.sp"
         raw = loop.loop_deck(corner, deck, title=title, edges=edges, t_stop=t_stop,

@@ -804,8 +804,12 @@ csat sat 0 {LOGIC_INPUT_LOAD:.3g}
 
 
 def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop, gm_on, top,
-              extra_includes=(), step=4e-12, trim=1, behavioural=False, start=None, transistor_tolerance=False):
+              extra_includes=(), step=4e-12, trim=1, behavioural=False, start=None, transistor_tolerance=False,
+              servo_step=None):
     """One closed-loop run: the pll top, its coil and loads, presets, the logic and the probes.
+
+    The DTC's servo and the receiver start where a run of the reference path at servo_step leaves
+    them, by default the deck's own step.
 
     ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, here only the logic and its
     bridges, and the transistors then cut the step below its maximum on many points. With
@@ -855,7 +859,7 @@ rreset rst_src rst_n 50
 * start: tuning voltage preset and the coupling nodes where the free oscillator left them
 .ic v(vtune)={vtune:.5f}
 {coupling_ic(start)}
-{reference_start(corner, step)}
+{reference_start(corner, servo_step or step)}
 * start-up kick
 * A short current pulse starts the tank from its own operating point. An .ic on the tank would
 * charge the varactor coupling capacitors unevenly, and their 30 ns recovery pulls the frequency.
