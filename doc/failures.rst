@@ -1176,6 +1176,55 @@ Loop benches on the settled servo start (open)
    the three loop benches cost about 1.5 CPU hours a corner on the grown
    decks, so they are not in the sign-off yet.
 
+Cost of the loop benches at fast on a machine of the fast kind
+   Unchanged (commit 3987c75), the settle bench took 1 097.8 CPU seconds and
+   the burst 1 807.3 at fast through signoff sim, with up to six other
+   simulations on the eight cores. The settle run's main deck made 29 668
+   points at 4.13 iterations a point in 710.7 s, 24 ms a point, of which
+   649 s went to device evaluation. Its preparation cost 387 s: 92 s for the
+   two fit points of the transistor oscillator, about 100 s for the probe and
+   three alignment runs of the loop deck, 106 s for the servo search, the servo
+   start and the DTC table, and 25 s for the band runs. The burst's stepped and
+   unstepped runs made 15 036 and 15 034 points in 498 and 462 s, its
+   equilibrium run 10 121 points in 351 s and its alignment 1 869 points in
+   70 s, 31 to 36 ms a point, and its preparation cost about 430 s, 96 s of it
+   a second servo start at 5 ps. ngspice's tolerances are no lever here: on
+   the settle deck's alignment run, abstol 1e-10, vntol 1e-4 or reltol 3e-3
+   changed the iterations by 3 % at most.
+
+   The settle run now ends four cycles after the model's settling plus the
+   window (46 cycles at fast, against 52). At fast it then read 1.773 ps, as
+   the record of the longer run gives for those cycles, and the bench took
+   1 022.1 CPU seconds, its main run 26 360 points and 108 810 iterations in
+   625.9 s (commit fed7890). The burst's loop decks share the DTC deck's servo
+   start, which saves the run of 96 s. The two loop runs of the burst alone cost about
+   960 s at 5 ps, so neither 14 CPU minutes for the burst nor 9 for the settle
+   bench can be had on these decks without fewer transistor cycles.
+
+Settle run at 14 ps (recorded attempt)
+   With its largest step at 14 ps, the settle run at fast made 26 123 points
+   for 46 cycles, about what 12 ps gives, because the truncation error then
+   sets the step. Its errors moved by up to 1.14 ps against the run at 12 ps,
+   the window read 1.949 against 1.773 ps, and the DTC table's edges at code 0
+   differed by 1.06 ps, which failed the run (development run of commit
+   fed7890 with the step at 14 ps, schematic). The step stays at 12 ps.
+
+Model against the burst at fast (open)
+   The unchanged burst at fast reads 31.21 % against the model, with no lock
+   fault (commit 3987c75, schematic). Its unstepped run walks from 0.17 to
+   -21.0 ps of e0 over the ten cycles, about 2.1 ps a cycle, into the
+   detector's flat part below -14 ps (3.35 mV of vtune a cycle), while the
+   start's frequency error over the track-only window reads -0.566 MHz, worth
+   0.75 ps a cycle. The model, run from that start, stays within 5.4 ps of e0
+   and answers the step linearly, while the stepped run's response stalls
+   near 6.3 ps. Recomputed from the same run's probes and records with a
+   frequency error of -2.07 MHz, the model's unstepped run ends at -21.2 ps
+   and the comparison reads 17.7 %. The loop in lock therefore runs about
+   1.5 MHz slower than the free and timing runs predict, the loop running
+   slower than the detector deck (above) seen now at fast. The bursts should
+   start from the loop's own frequency in lock, measured on the loop deck
+   before them.
+
 Logic
 -----
 

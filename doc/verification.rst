@@ -63,25 +63,33 @@ to 7 (``set xtrtol=7``) and use KLU, which gave the same points and errors at ab
 15 % less CPU. The settle run's largest step is 12 ps. Its first sampling error
 moved by 1.3 ps against an 8 ps run over 12 cycles of the CI run's typical deck of
 commit c516f1c, a shift of the hold edge that its alignment run takes out, and
-lock_error_ps by 0.18 ps in whole settle runs at typical on commit e2763fc. The burst
+lock_error_ps by 0.18 ps in whole settle runs at typical on commit e2763fc. A 14 ps
+step saved no points, because the truncation error then holds the step near 12 ps
+(26 123 points for 46 cycles at fast), and it moved the errors by up to 1.14 ps and
+the code-0 edges of the DTC table apart by 1.06 ps, which fails the run (development
+run at fast on commit fed7890). The burst
 runs at 5 ps. In runs at typical on commit e2763fc it moved every cycle's error by
 less than 0.6 ps against 4 ps, and in runs at slow and fast on commit 9492a0c it
 counted the same faults as at 4 ps. Both benches take the DTC gain from one deck at
 12 ps, whose slope at the fast corner lay within 0.05 % of a deck at 4.9 ps. All of
 these are schematic runs through ``signoff sim``.
 
-The settle run lasts twice the loop model's settling to 2 ps and then the 32 cycles
-of the window, 48 cycles at typical and 52 at fast. Its deck now holds 1 433
-transistors and takes 4.1 iterations a point, of which about 0.3 come from the
-XSPICE events of the behavioural divider's clock, and it cost 38 to 44 ms a point,
-7 us an evaluation, against the 11 us of the estimate.
+The settle run lasts the loop model's settling to 2 ps, four cycles for the
+transistor loop's lag behind the model, and then the 32 cycles of the window, 46
+cycles at fast. Its deck holds 1 433 transistors and takes 4.1 iterations a point,
+of which about 0.3 come from the XSPICE events of the behavioural divider's clock.
+At fast it costs 24 ms a point on a machine of the fast kind, nine tenths of it in the device
+evaluations.
 
 Settle and burst runs
 ---------------------
 
 Every loop deck starts the DTC's servo and the receiver's coupled node and mean
 where 12 reference cycles of the reference path at that deck's own largest step
-leave them, found once a step for the corner (``benches/dtc_servo.py``). Each deck
+leave them, found once a step for the corner (``benches/dtc_servo.py``). The burst's
+loop decks are the exception. They share the start of its DTC deck at 12 ps,
+because the same 12 cycles at 5 ps left the servo 0.030 mV and the receiver's nodes
+within 3 uV of it (fast, commit 3987c75). Each deck
 saves the servo node, and each bench prints ``servo_drift_mv``, the largest
 least-squares drift of the servo, read 1 ns before each edge, over the runs that
 measure three edges or more. A drift above 0.05 mV an edge fails the run. The

@@ -406,6 +406,24 @@ def test_dtc_deck_needs_code_0_at_two_edges(tmp_path):
         loop.dtc_deck(None, tmp_path / "dtc.sp", (0, 160, 880), 12e-12)
 
 
+class DeckCorner:
+    def __init__(self, folder):
+        self.vdd, self.header, self.netlist, self.dir = 1.2, folder / "header.spice", folder / "cells.spice", folder
+
+
+def test_loop_deck_starts_the_servo_from_its_own_or_the_given_step(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(loop, "reference_start", lambda corner, step: steps.append(step) or f"* start at {step:.3g}")
+    monkeypatch.setattr(loop, "cosim_lines", lambda channel, gain, divider=False: "")
+    settings = dict(title="t", channel=loop.Channel(30.72), band=5, vtune=0.6, gain=3300, edges=loop.reference_edges(3),
+                    t_stop=20e-9, gm_on=7e-9, top=tmp_path / "pll.spice")
+    loop.loop_deck(DeckCorner(tmp_path), tmp_path / "own.sp", step=6e-12, **settings)
+    loop.loop_deck(DeckCorner(tmp_path), tmp_path / "shared.sp", step=6e-12, servo_step=12e-12, **settings)
+    assert steps == [6e-12, 12e-12]
+    assert "tran 6e-12" in (tmp_path / "shared.sp").read_text()
+    assert "* start at 1.2e-11" in (tmp_path / "shared.sp").read_text()
+
+
 def servo_ramp(per_edge):
     edges = loop.reference_edges(6)
     time = numpy.linspace(0, edges[-1] + 1e-9, 2001)
