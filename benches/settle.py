@@ -50,12 +50,12 @@ FOLLOW = (0.3, 2.0)         # bounds on the instant's move per picosecond of edg
 R1, C1, C2 = loop.FILTER
 GM = 96e-6
 # The window begins MODEL_LAG cycles after the model's error has come within two thirds of the
-# limit for good, because the transistor loop lagged the model by up to four cycles (3.44 ps at
-# cycle 9 at slow, where the model read 1.0 ps, with the servo started at its first cycle's
-# level). The filter zero's undershoot (1.5 to 2.1 ps) then lies inside the window. With the
-# settled servo start at fast the loop came within 2 ps at cycle 8, where the model did at cycle
-# 10, and the window of cycles 16 to 47 reads the undershoot's 1.773 ps at cycle 18, against
-# 1.575 ps over cycles 22 to 53 of the run at twice the model's settling (commit 3987c75).
+# limit for good, because the transistor loop lags the model. From the settled servo start it came
+# within 2 ps for good two cycles before the model at fast (cycle 9 against 11), one after it at
+# typical (10 against 9) and six after it at slow (14 against 8), where the window's first cycle
+# then reads 2.077 ps (commits fed7890 and 4a74967). At fast the window of cycles 16 to 47
+# reads the filter zero's undershoot, 1.773 ps at cycle 18, against 1.575 ps over cycles 22 to 53
+# of the run at twice the model's settling (commit 3987c75).
 SETTLED = 2e-12
 MODEL_LAG = 4
 

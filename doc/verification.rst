@@ -218,43 +218,44 @@ corner and for five mismatch samples at typical.
 Cost of the loop benches
 ------------------------
 
-The blocks of the reference path and the detector have grown since the sign-off
-run below. The whole pll now holds 2 085 transistors, among them the divider's
-625, the pulser's 323 and the DTC's 289, and every loop deck prices at about
-45 ms (settle) to 60 ms (burst) a point. The runs below are schematic runs
-through ``signoff sim`` on this machine, loaded by other runs to a load of 5 to
-13 on its 8 cores. Each deck's seconds are its ngspice ``Total elapsed time``,
-and ``cpu_s`` is the bench's own count of its children's CPU time.
+The whole pll holds 2 085 transistors, among them the divider's 625, the
+pulser's 323 and the DTC's 289. The runs below are schematic runs at fast
+through ``signoff sim`` on a machine of the fast kind (the osc bench takes 56 s
+a run), shared with up to six other simulations on its 8 cores. The seconds are
+each deck's ngspice ``Total elapsed time``, and ``cpu_s`` is the bench's own
+count of its children's CPU time. CPU seconds on a shared machine move by up to
+20 % from run to run, so the points and iterations are the firmer measure. The
+servo and DTC rows are the settle bench's, and the burst runs them again.
 
-=============================== =========== =========== =========== ==================
-deck                            transistors time points runs        seconds
-=============================== =========== =========== =========== ==================
-servo level search              764         about 1 000 5           80 to 95
-servo start, 12 cycles at 12 ps 764         7 721       1           110 to 124
-servo start, 12 cycles at 5 ps  764         15 838      1           170 to 233
-DTC gain, 14 edges at 12 ps     852         7 603       1           137
-DTC gain, 19 edges at 12 ps     852         10 353      1           174 to 182
-settle free points, 52 ns       205         13 301      2           86 to 98
-settle alignment                1 433       about 1 000 2 to 4      43 to 53
-settle run, 52 cycles (fast)    1 433       29 676      1           1 133
-settle run, 48 cycles (typical) 1 433       27 389      1           1 195
-burst free runs                 205         1 273 to    6           about 190
-                                            15 399
-burst timing runs               782         about 2 320 3           32 to 42
-burst alignment                 2 085       1 873       1           112
-burst equilibrium, 7 samples    2 085       10 120      1           539 to 631
-burst, stepped or unstepped     2 085       15 099      2           862 each
-=============================== =========== =========== =========== ==================
+=============================== =========== =========== ========== ===== ==============
+deck                            transistors time points iterations runs  seconds
+                                                        a point          (all runs)
+=============================== =========== =========== ========== ===== ==============
+servo level search              764         about 1 000 3.0        5     40
+servo start, 12 cycles at 12 ps 764         8 798       3.26       1     51
+DTC gain, 14 edges at 12 ps     852         7 603       3.05       1     57
+settle band runs, 8.8 ns        205         2 236       3.35       3     27
+settle fit points, 52 ns        205         13 301      3.34       2     93
+settle probe and alignment      1 433       about 1 005 4.1        4     109
+settle run, 52 cycles           1 433       29 668      4.13       1     713
+burst free runs                 205         1 273 to    3.5        7     113
+                                            15 389
+burst timing runs               782         about 2 330 3.53       3     54
+servo start, 12 cycles at 5 ps  764         15 857      2.78       1     96
+burst alignment                 2 085       1 869       3.64       1     70
+burst equilibrium, 7 samples    2 085       10 121      3.66       1     351
+burst, stepped and unstepped    2 085       15 036      3.66       2     960
+=============================== =========== =========== ========== ===== ==============
 
-The settle run cost 1 925.5 CPU seconds and 32.7 minutes of wall time at fast
-(commit 94c8fdf), and 1 720.5 s and 36.9 minutes at typical (commit bf67d99),
-two thirds of it in the main run. The servo's start costs 190 to 330 s a step
-and a corner, and the burst needs two steps, 12 ps for its DTC deck and 5 ps
-for the loop. The burst at typical (commit 9aeb790) cost 3 227.1 CPU seconds and 57 minutes
-of wall time, its equilibrium, stepped and unstepped runs 40 000 points of the
-whole loop and some 40 minutes between them, so the
-three loop benches come to about 1.5 CPU hours a corner, against the 75
-minutes that they were to take over every corner and the spur's samples.
+Unchanged (commit 3987c75) the settle bench took 1 097.8 CPU seconds and the
+burst 1 807.3 at fast. Nine tenths of every loop deck's time is device
+evaluation, and ngspice's tolerances hardly move the iterations (3 % at most
+for abstol 1e-10, vntol 1e-4 or reltol 3e-3 on the settle alignment run), so
+the cost follows the points of the transistor cycles. The settle run now lasts
+six cycles less at fast (26 360 points), the bench took 1 022.1 CPU seconds
+there (commit fed7890) and 938.4 at typical, where its run of 44 cycles made
+25 194 points (commit 4a74967). The burst's loop decks no longer need the
+servo start at 5 ps.
 
 Cost of the sign-off
 --------------------
