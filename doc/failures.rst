@@ -1174,7 +1174,9 @@ Loop benches on the settled servo start (open)
    (settle run of commit 94c8fdf, burst run of commit 9aeb790). Every
    typical run fails its code-0 check (1.4 ps, see the reference path), and
    the three loop benches cost about 1.5 CPU hours a corner on the grown
-   decks, so they are not in the sign-off yet.
+   decks, so they are not in the sign-off yet. With the DTC fix (commit
+   4a74967) the typical runs pass the code-0 check and the slow settle run
+   fails it (below).
 
 Cost of the loop benches at fast on a machine of the fast kind
    Unchanged (commit 3987c75), the settle bench took 1 097.8 CPU seconds and
@@ -1194,12 +1196,34 @@ Cost of the loop benches at fast on a machine of the fast kind
 
    The settle run now ends four cycles after the model's settling plus the
    window (46 cycles at fast, against 52). At fast it then read 1.773 ps, as
-   the record of the longer run gives for those cycles, and the bench took
-   1 022.1 CPU seconds, its main run 26 360 points and 108 810 iterations in
+   the record of the longer run gives for those cycles, and the bench took 1
+   022.1 CPU seconds, its main run 26 360 points and 108 810 iterations in
    625.9 s (commit fed7890). The burst's loop decks share the DTC deck's servo
-   start, which saves the run of 96 s. The two loop runs of the burst alone cost about
-   960 s at 5 ps, so neither 14 CPU minutes for the burst nor 9 for the settle
-   bench can be had on these decks without fewer transistor cycles.
+   start, which saves the run of 96 s, and run at 6 ps (next entry). At fast
+   the burst then took 1 491.7 CPU seconds, with 311 991 iterations over all
+   its runs against 395 200 (commit f98bc2a with the step at 6 ps). With the
+   DTC fix merged the settle bench took 938.4 s at typical and 799.9 s at slow
+   (commit 4a74967), and the burst 1 511.1 s at typical (commit 90e1baa). The
+   two loop runs of the burst alone cost about 900 s, so neither 14 CPU
+   minutes for the burst nor 9 for the settle bench can be had on these decks
+   without fewer transistor cycles.
+
+Burst at 6 ps
+   At a 6 ps step the burst at fast made a fifth fewer iterations. Against the
+   run at 5 ps its e0 moved from 1.043 to 0.972 ps, the step's response by at
+   most 0.36 ps a cycle and model_error_pct from 31.21 to 33.01 %, with no lock
+   fault and 32.40 mW at both (commit 3987c75 at 5 ps, and commit f98bc2a,
+   which shares the servo start, at 6 ps, schematic). At typical it read
+   7.35 %, no lock fault and 29.25 mW (commit 90e1baa).
+
+Loop benches at typical and slow with the DTC fix
+   With the DTC fix merged (commit 4a74967) the DTC table's edges at code 0
+   differ by 0.105 ps at typical, and the settle run reads 1.437 ps there.
+   At slow they differ by 0.719 ps, above the 0.5 ps of the check, so the
+   settle run fails although its window reads 2.077 ps, the first cycle of
+   the window, because at slow the loop came within 2 ps six cycles after the
+   model. Cycles 16 to 44 of the same record read 1.636 ps at most. The
+   code-0 spread at slow is the DTC's to fix.
 
 Settle run at 14 ps (recorded attempt)
    With its largest step at 14 ps, the settle run at fast made 26 123 points

@@ -67,18 +67,19 @@ lock_error_ps by 0.18 ps in whole settle runs at typical on commit e2763fc. A 14
 step saved no points, because the truncation error then holds the step near 12 ps
 (26 123 points for 46 cycles at fast), and it moved the errors by up to 1.14 ps and
 the code-0 edges of the DTC table apart by 1.06 ps, which fails the run (development
-run at fast on commit fed7890). The burst
-runs at 5 ps. In runs at typical on commit e2763fc it moved every cycle's error by
-less than 0.6 ps against 4 ps, and in runs at slow and fast on commit 9492a0c it
-counted the same faults as at 4 ps. Both benches take the DTC gain from one deck at
-12 ps, whose slope at the fast corner lay within 0.05 % of a deck at 4.9 ps. All of
+run at fast on commit fed7890). The burst runs at 6 ps. At fast it moved the step's
+response by at most 0.36 ps a cycle against 5 ps and counted no fault at either
+(commits 3987c75 and f98bc2a). Both benches take the DTC gain from one deck at 12
+ps, whose slope at the fast corner lay within 0.05 % of a deck at 4.9 ps. All of
 these are schematic runs through ``signoff sim``.
 
 The settle run lasts the loop model's settling to 2 ps, four cycles for the
 transistor loop's lag behind the model, and then the 32 cycles of the window, 46
-cycles at fast. Its deck holds 1 433 transistors and takes 4.1 iterations a point,
-of which about 0.3 come from the XSPICE events of the behavioural divider's clock.
-At fast it costs 24 ms a point on a machine of the fast kind, nine tenths of it in the device
+cycles at fast. The loop came within 2 ps one cycle after the model at typical and
+six after it at slow, where the window's first cycle read 2.077 ps (commit 4a74967).
+Its deck holds 1 433 transistors and takes 4.1 iterations a point, of which about
+0.3 come from the XSPICE events of the behavioural divider's clock. At fast it costs
+24 ms a point on a machine of the fast kind, nine tenths of it in the device
 evaluations.
 
 Settle and burst runs
@@ -87,19 +88,18 @@ Settle and burst runs
 Every loop deck starts the DTC's servo and the receiver's coupled node and mean
 where 12 reference cycles of the reference path at that deck's own largest step
 leave them, found once a step for the corner (``benches/dtc_servo.py``). The burst's
-loop decks are the exception. They share the start of its DTC deck at 12 ps,
-because the same 12 cycles at 5 ps left the servo 0.030 mV and the receiver's nodes
-within 3 uV of it (fast, commit 3987c75). Each deck
-saves the servo node, and each bench prints ``servo_drift_mv``, the largest
-least-squares drift of the servo, read 1 ns before each edge, over the runs that
-measure three edges or more. A drift above 0.05 mV an edge fails the run. The
-short alignment runs end at the lock sample and give no drift. The DTC deck
-that gives the loop's gain holds code 0 at its first and last measured edges,
-and a table whose two edges at code 0 differ by more than 0.5 ps
-(``dtc_zero_spread_ps``) fails its run. Both are judged after the bench has
-printed its figures, so a failed run still shows them. The table has 10 codes
-up to 880. Its slope came within 0.02 % of the 17 codes up to 960 that it
-replaced, at typical and at fast.
+loop decks are the exception. They share the start of its DTC deck at 12 ps, because
+the same 12 cycles at 5 ps left the servo 0.030 mV and the receiver's nodes within 3
+uV of it (fast, commit 3987c75). Each deck saves the servo node, and each bench
+prints ``servo_drift_mv``, the largest least-squares drift of the servo, read 1 ns
+before each edge, over the runs that measure three edges or more. A drift above 0.05
+mV an edge fails the run. The short alignment runs end at the lock sample and give
+no drift. The DTC deck that gives the loop's gain holds code 0 at its first and last
+measured edges, and a table whose two edges at code 0 differ by more than 0.5 ps
+(``dtc_zero_spread_ps``) fails its run. Both are judged after the bench has printed
+its figures, so a failed run still shows them. The table has 10 codes up to 880. Its
+slope came within 0.02 % of the 17 codes up to 960 that it replaced, at typical and
+at fast.
 
 The burst finds its equilibrium e0 on its own deck, with the receiver, DTC,
 pulser and divider on transistors. One run up to the lock sample gives the
@@ -255,7 +255,11 @@ the cost follows the points of the transistor cycles. The settle run now lasts
 six cycles less at fast (26 360 points), the bench took 1 022.1 CPU seconds
 there (commit fed7890) and 938.4 at typical, where its run of 44 cycles made
 25 194 points (commit 4a74967). The burst's loop decks no longer need the
-servo start at 5 ps.
+servo start at 5 ps, and they run at 6 ps, which made a fifth fewer iterations
+at fast. The burst took 1 491.7 CPU seconds at fast (commit f98bc2a at 6 ps) and
+1 511.1 at typical (commit 90e1baa). Its two loop runs alone cost about 900 s,
+so a burst within 14 CPU minutes, or a settle bench within 9, needs fewer
+transistor cycles than these benches run.
 
 Cost of the sign-off
 --------------------
@@ -343,8 +347,9 @@ model bench with jitter by stage                (with above) 13.8 a corner at fa
                                                              d1f492b)
 =============================================== ============ ==================================
 
-With these the loop benches alone came to about 1.5 CPU hours a corner, so
-the settled start, the unstepped burst and the stage-by-stage noise cannot
-join the sign-off until the loop decks are cheaper: a settled start shared
-by every run of a bench, shorter preparation runs, and a larger step where
-a figure is shown not to move.
+With these the loop benches alone came to about 1.5 CPU hours a corner. On a
+machine of the fast kind the settle bench now takes 13 to 17 CPU minutes a
+corner and the burst about 25 (Cost of the loop benches), still some 40 over
+every corner of the sign-off, so the settled start, the unstepped burst and the
+stage-by-stage noise cannot all join it until the loop decks run fewer
+transistor cycles.
