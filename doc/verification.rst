@@ -349,7 +349,7 @@ model bench with jitter by stage                (with above) 13.8 a corner at fa
 
 With these the loop benches alone came to about 1.5 CPU hours a corner. On a
 machine of the fast kind the settle bench now takes 13 to 17 CPU minutes a
-corner and the burst about 25 (Cost of the loop benches), still some 40 over
-every corner of the sign-off, so the settled start, the unstepped burst and the
-stage-by-stage noise cannot all join it until the loop decks run fewer
-transistor cycles.
+corner and the burst about 25 (Cost of the loop benches), about twice the 9
+and 14 minutes that the sign-off can pay, so the settled start, the unstepped
+burst and the stage-by-stage noise cannot all join it until the loop decks run
+fewer transistor cycles.
