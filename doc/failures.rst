@@ -1214,7 +1214,9 @@ Burst at 6 ps
    most 0.36 ps a cycle and model_error_pct from 31.21 to 33.01 %, with no lock
    fault and 32.40 mW at both (commit 3987c75 at 5 ps, and commit f98bc2a,
    which shares the servo start, at 6 ps, schematic). At typical it read
-   7.35 %, no lock fault and 29.25 mW (commit 90e1baa).
+   7.35 % against 8.59 % at 5 ps, with the step's response within 0.12 ps a
+   cycle, no lock fault and 29.25 mW at both, and 1 511.1 against 1 563.3 CPU
+   seconds (commit 90e1baa, and commit 4a74967 at 5 ps).
 
 Loop benches at typical and slow with the DTC fix
    With the DTC fix merged (commit 4a74967) the DTC table's edges at code 0
@@ -1223,7 +1225,9 @@ Loop benches at typical and slow with the DTC fix
    settle run fails although its window reads 2.077 ps, the first cycle of
    the window, because at slow the loop came within 2 ps six cycles after the
    model. Cycles 16 to 44 of the same record read 1.636 ps at most. The
-   code-0 spread at slow is the DTC's to fix.
+   burst at slow fails the same check (0.719 ps) and reads 28.68 % against
+   the model with no lock fault and 25.82 mW, at 1 314.0 CPU seconds (commit
+   704522f). The code-0 spread at slow is the DTC's to fix.
 
 Settle run at 14 ps (recorded attempt)
    With its largest step at 14 ps, the settle run at fast made 26 123 points

@@ -69,7 +69,8 @@ step saved no points, because the truncation error then holds the step near 12 p
 the code-0 edges of the DTC table apart by 1.06 ps, which fails the run (development
 run at fast on commit fed7890). The burst runs at 6 ps. At fast it moved the step's
 response by at most 0.36 ps a cycle against 5 ps and counted no fault at either
-(commits 3987c75 and f98bc2a). Both benches take the DTC gain from one deck at 12
+(commits 3987c75 and f98bc2a), and at typical by 0.12 ps (commits 4a74967 and
+90e1baa). Both benches take the DTC gain from one deck at 12
 ps, whose slope at the fast corner lay within 0.05 % of a deck at 4.9 ps. All of
 these are schematic runs through ``signoff sim``.
 
