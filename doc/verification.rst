@@ -63,35 +63,44 @@ to 7 (``set xtrtol=7``) and use KLU, which gave the same points and errors at ab
 15 % less CPU. The settle run's largest step is 12 ps. Its first sampling error
 moved by 1.3 ps against an 8 ps run over 12 cycles of the CI run's typical deck of
 commit c516f1c, a shift of the hold edge that its alignment run takes out, and
-lock_error_ps by 0.18 ps in whole settle runs at typical on commit e2763fc. The burst
-runs at 5 ps. In runs at typical on commit e2763fc it moved every cycle's error by
-less than 0.6 ps against 4 ps, and in runs at slow and fast on commit 9492a0c it
-counted the same faults as at 4 ps. Both benches take the DTC gain from one deck at
-12 ps, whose slope at the fast corner lay within 0.05 % of a deck at 4.9 ps. All of
+lock_error_ps by 0.18 ps in whole settle runs at typical on commit e2763fc. A 14 ps
+step saved no points, because the truncation error then holds the step near 12 ps
+(26 123 points for 46 cycles at fast), and it moved the errors by up to 1.14 ps and
+the code-0 edges of the DTC table apart by 1.06 ps, which fails the run (development
+run at fast on commit fed7890). The burst runs at 6 ps. At fast it moved the step's
+response by at most 0.36 ps a cycle against 5 ps and counted no fault at either
+(commits 3987c75 and f98bc2a), and at typical by 0.12 ps (commits 4a74967 and
+90e1baa). Both benches take the DTC gain from one deck at 12
+ps, whose slope at the fast corner lay within 0.05 % of a deck at 4.9 ps. All of
 these are schematic runs through ``signoff sim``.
 
-The settle run lasts twice the loop model's settling to 2 ps and then the 32 cycles
-of the window, 48 cycles at typical and 52 at fast. Its deck now holds 1 433
-transistors and takes 4.1 iterations a point, of which about 0.3 come from the
-XSPICE events of the behavioural divider's clock, and it cost 38 to 44 ms a point,
-7 us an evaluation, against the 11 us of the estimate.
+The settle run lasts the loop model's settling to 2 ps, four cycles for the
+transistor loop's lag behind the model, and then the 32 cycles of the window, 46
+cycles at fast. The loop came within 2 ps one cycle after the model at typical and
+six after it at slow, where the window's first cycle read 2.077 ps (commit 4a74967).
+Its deck holds 1 433 transistors and takes 4.1 iterations a point, of which about
+0.3 come from the XSPICE events of the behavioural divider's clock. At fast it costs
+24 ms a point on a machine of the fast kind, nine tenths of it in the device
+evaluations.
 
 Settle and burst runs
 ---------------------
 
 Every loop deck starts the DTC's servo and the receiver's coupled node and mean
 where 12 reference cycles of the reference path at that deck's own largest step
-leave them, found once a step for the corner (``benches/dtc_servo.py``). Each deck
-saves the servo node, and each bench prints ``servo_drift_mv``, the largest
-least-squares drift of the servo, read 1 ns before each edge, over the runs that
-measure three edges or more. A drift above 0.05 mV an edge fails the run. The
-short alignment runs end at the lock sample and give no drift. The DTC deck
-that gives the loop's gain holds code 0 at its first and last measured edges,
-and a table whose two edges at code 0 differ by more than 0.5 ps
-(``dtc_zero_spread_ps``) fails its run. Both are judged after the bench has
-printed its figures, so a failed run still shows them. The table has 10 codes
-up to 880. Its slope came within 0.02 % of the 17 codes up to 960 that it
-replaced, at typical and at fast.
+leave them, found once a step for the corner (``benches/dtc_servo.py``). The burst's
+loop decks are the exception. They share the start of its DTC deck at 12 ps, because
+the same 12 cycles at 5 ps left the servo 0.030 mV and the receiver's nodes within 3
+uV of it (fast, commit 3987c75). Each deck saves the servo node, and each bench
+prints ``servo_drift_mv``, the largest least-squares drift of the servo, read 1 ns
+before each edge, over the runs that measure three edges or more. A drift above 0.05
+mV an edge fails the run. The short alignment runs end at the lock sample and give
+no drift. The DTC deck that gives the loop's gain holds code 0 at its first and last
+measured edges, and a table whose two edges at code 0 differ by more than 0.5 ps
+(``dtc_zero_spread_ps``) fails its run. Both are judged after the bench has printed
+its figures, so a failed run still shows them. The table has 10 codes up to 880. Its
+slope came within 0.02 % of the 17 codes up to 960 that it replaced, at typical and
+at fast.
 
 The burst finds its equilibrium e0 on its own deck, with the receiver, DTC,
 pulser and divider on transistors. One run up to the lock sample gives the
@@ -327,43 +336,48 @@ every loop bench and are now 40 to 45 % of the run.
 Cost of the loop benches
 ------------------------
 
-The blocks of the reference path and the detector have grown since the sign-off
-run below. The whole pll now holds 2 085 transistors, among them the divider's
-625, the pulser's 323 and the DTC's 289, and every loop deck prices at about
-45 ms (settle) to 60 ms (burst) a point. The runs below are schematic runs
-through ``signoff sim`` on this machine, loaded by other runs to a load of 5 to
-13 on its 8 cores. Each deck's seconds are its ngspice ``Total elapsed time``,
-and ``cpu_s`` is the bench's own count of its children's CPU time.
+The whole pll holds 2 085 transistors, among them the divider's 625, the
+pulser's 323 and the DTC's 289. The runs below are schematic runs at fast
+through ``signoff sim`` on a machine of the fast kind (the osc bench takes 56 s
+a run), shared with up to six other simulations on its 8 cores. The seconds are
+each deck's ngspice ``Total elapsed time``, and ``cpu_s`` is the bench's own
+count of its children's CPU time. CPU seconds on a shared machine move by up to
+20 % from run to run, so the points and iterations are the firmer measure. The
+servo and DTC rows are the settle bench's, and the burst runs them again.
 
-=============================== =========== =========== =========== ==================
-deck                            transistors time points runs        seconds
-=============================== =========== =========== =========== ==================
-servo level search              764         about 1 000 5           80 to 95
-servo start, 12 cycles at 12 ps 764         7 721       1           110 to 124
-servo start, 12 cycles at 5 ps  764         15 838      1           170 to 233
-DTC gain, 14 edges at 12 ps     852         7 603       1           137
-DTC gain, 19 edges at 12 ps     852         10 353      1           174 to 182
-settle free points, 52 ns       205         13 301      2           86 to 98
-settle alignment                1 433       about 1 000 2 to 4      43 to 53
-settle run, 52 cycles (fast)    1 433       29 676      1           1 133
-settle run, 48 cycles (typical) 1 433       27 389      1           1 195
-burst free runs                 205         1 273 to    6           about 190
-                                            15 399
-burst timing runs               782         about 2 320 3           32 to 42
-burst alignment                 2 085       1 873       1           112
-burst equilibrium, 7 samples    2 085       10 120      1           539 to 631
-burst, stepped or unstepped     2 085       15 099      2           862 each
-=============================== =========== =========== =========== ==================
+=============================== =========== =========== ========== ===== ==============
+deck                            transistors time points iterations runs  seconds
+                                                        a point          (all runs)
+=============================== =========== =========== ========== ===== ==============
+servo level search              764         about 1 000 3.0        5     40
+servo start, 12 cycles at 12 ps 764         8 798       3.26       1     51
+DTC gain, 14 edges at 12 ps     852         7 603       3.05       1     57
+settle band runs, 8.8 ns        205         2 236       3.35       3     27
+settle fit points, 52 ns        205         13 301      3.34       2     93
+settle probe and alignment      1 433       about 1 005 4.1        4     109
+settle run, 52 cycles           1 433       29 668      4.13       1     713
+burst free runs                 205         1 273 to    3.5        7     113
+                                            15 389
+burst timing runs               782         about 2 330 3.53       3     54
+servo start, 12 cycles at 5 ps  764         15 857      2.78       1     96
+burst alignment                 2 085       1 869       3.64       1     70
+burst equilibrium, 7 samples    2 085       10 121      3.66       1     351
+burst, stepped and unstepped    2 085       15 036      3.66       2     960
+=============================== =========== =========== ========== ===== ==============
 
-The settle run cost 1 925.5 CPU seconds and 32.7 minutes of wall time at fast
-(commit 94c8fdf), and 1 720.5 s and 36.9 minutes at typical (commit bf67d99),
-two thirds of it in the main run. The servo's start costs 190 to 330 s a step
-and a corner, and the burst needs two steps, 12 ps for its DTC deck and 5 ps
-for the loop. The burst at typical (commit 9aeb790) cost 3 227.1 CPU seconds and 57 minutes
-of wall time, its equilibrium, stepped and unstepped runs 40 000 points of the
-whole loop and some 40 minutes between them, so the
-three loop benches come to about 1.5 CPU hours a corner, against the 75
-minutes that they were to take over every corner and the spur's samples.
+Unchanged (commit 3987c75) the settle bench took 1 097.8 CPU seconds and the
+burst 1 807.3 at fast. Nine tenths of every loop deck's time is device
+evaluation, and ngspice's tolerances hardly move the iterations (3 % at most
+for abstol 1e-10, vntol 1e-4 or reltol 3e-3 on the settle alignment run), so
+the cost follows the points of the transistor cycles. The settle run now lasts
+six cycles less at fast (26 360 points), the bench took 1 022.1 CPU seconds
+there (commit fed7890) and 938.4 at typical, where its run of 44 cycles made
+25 194 points (commit 4a74967). The burst's loop decks no longer need the
+servo start at 5 ps, and they run at 6 ps, which made a fifth fewer iterations
+at fast. The burst took 1 491.7 CPU seconds at fast (commit f98bc2a at 6 ps) and
+1 511.1 at typical (commit 90e1baa). Its two loop runs alone cost about 900 s,
+so a burst within 14 CPU minutes, or a settle bench within 9, needs fewer
+transistor cycles than these benches run.
 
 Cost of the sign-off
 --------------------
@@ -451,8 +465,9 @@ model bench with jitter by stage                (with above) 13.8 a corner at fa
                                                              d1f492b)
 =============================================== ============ ==================================
 
-With these the loop benches alone came to about 1.5 CPU hours a corner, so
-the settled start, the unstepped burst and the stage-by-stage noise cannot
-join the sign-off until the loop decks are cheaper: a settled start shared
-by every run of a bench, shorter preparation runs, and a larger step where
-a figure is shown not to move.
+With these the loop benches alone came to about 1.5 CPU hours a corner. On a
+machine of the fast kind the settle bench now takes 13 to 17 CPU minutes a
+corner and the burst about 25 (Cost of the loop benches), about twice the 9
+and 14 minutes that the sign-off can pay, so the settled start, the unstepped
+burst and the stage-by-stage noise cannot all join it until the loop decks run
+fewer transistor cycles.
