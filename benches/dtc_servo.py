@@ -43,14 +43,31 @@ def receiver_ic(instance, vdd, swing=None):
     return f".ic v({instance}.receive)={common - half:.6f} v({instance}.mean)={common:.6f}"
 
 
+def reference_prefix(bias_block=True):
+    """The reference path's blocks in the order that blocks/pll.spice places them, ahead of every
+    other device of a deck.
+
+    The kit draws each device's mismatch in netlist order, so on a mismatch sample a deck measures
+    the loop's own reference path only when the same devices come first, in the same order.
+    """
+    lines = []
+    if bias_block:
+        lines.append("xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias")
+    lines += ["xrefreg ib_refreg vdd_ref vdd 0 refreg", "xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd 0 refbuf"]
+    lines += [f"xbuf_code_{bit} code_{bit}_a code_{bit} vdd 0 sg13g2_buf_2" for bit in reversed(range(BITS))]
+    lines.append("xdtc ref_clk " + " ".join(f"code_{bit}_a" for bit in reversed(range(BITS)))
+                 + " ref_d ib_dtc vdd_ref vdd 0 dtc")
+    lines.append("xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd 0 pulser")
+    return "\n".join(lines)
+
+
 def reference_path(corner, servo, bias_block, cycles, code=0):
     """Reference path as the loop has it, with the servo's integrator started at `servo`."""
     vdd = corner.vdd
     codes = "\n".join(f"vcode_{bit} code_{bit} 0 {vdd * (code >> bit & 1)}" for bit in range(BITS))
     if bias_block:
-        bias = ("xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias\n"
-                + "\n".join(f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u"
-                            for name in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon")))
+        bias = "\n".join(f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u"
+                         for name in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon"))
     else:
         bias = "iib_dtc vdd ib_dtc 20u\niib_pulser vdd ib_pulser 20u\niib_refreg vdd ib_refreg 20u"
     return f"""DTC servo start point
@@ -62,21 +79,20 @@ vdd vdd 0 {vdd}
 {receiver_ic("xrefbuf", vdd)}
 .option noopiter
 
-* reference through its source impedance
+* reference through its source impedance, and the DTC at a fixed code
 vsrc ref_src 0 pwl({reference_pwl(vdd, cycles)})
 rsrc ref_src ref_in {REF_IMPEDANCE}
-xrefreg ib_refreg vdd_ref vdd 0 refreg
-xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd 0 refbuf
+{codes}
+
+* reference path
+{reference_prefix(bias_block)}
+
+* loads
 cw_ref_clk ref_clk 0 5f
 cin_ref_clk ref_clk 0 5f
 cin_ref_clk_n ref_clk_n 0 5f
-
-* DTC at a fixed code and its loads
-{codes}
-xdtc ref_clk {" ".join(f"code_{bit}" for bit in reversed(range(BITS)))} ref_d ib_dtc vdd_ref vdd 0 dtc
 cw_ref_d ref_d 0 5f
 xpfd_clock up up_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
-xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd 0 pulser
 cw_hold hold 0 3f
 cw_hold_b hold_b 0 3f
 {bias}

@@ -497,7 +497,6 @@ def dtc_deck(corner, path, codes, step):
         events = [(0.0, sequence[0] >> bit & 1)]
         events += [(edge - T_REF / 2 + 300e-12, code >> bit & 1) for edge, code in zip(edges[1:], sequence[1:])]
         sources.append(f"vcode_{bit} code_{bit} 0 pwl({level_pwl(events, vdd)})")
-        sources.append(f"xbuf_{bit} code_{bit}_a code_{bit} vdd 0 sg13g2_buf_2")
     probes = f"v(ref_in) v(ref_clk) v(ref_d) v(hold) v({DTC_SERVO})"
     path.write_text(f"""DTC delay against code over one oscillator period
 .include {corner.header}
@@ -508,24 +507,21 @@ vdd vdd 0 {vdd}
 * gmin stepping.
 .option noopiter
 
-* reference through its source impedance
+* reference through its source impedance, and the codes
 vsrc ref_src 0 pwl({reference_pwl(edges, t_stop, vdd)})
 rsrc ref_src ref_in {REF_IMPEDANCE}
-xrefreg ib_refreg vdd_ref vdd 0 refreg
-xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd 0 refbuf
+{chr(10).join(sources)}
+
+* reference path, ahead of every other device as in the loop
+{reference_prefix()}
+{reference_start(corner, step, "xdtc", "xrefbuf")}
+
+* loads
 cw_ref_clk ref_clk 0 5f
 cin_ref_clk ref_clk 0 {LOGIC_INPUT_LOAD:.3g}
 cin_ref_clk_n ref_clk_n 0 {LOGIC_INPUT_LOAD:.3g}
-
-* codes
-{chr(10).join(sources)}
-
-* DTC and its loads
-xdtc ref_clk {" ".join(f"code_{bit}_a" for bit in reversed(range(DTC_BITS)))} ref_d ib_dtc vdd_ref vdd 0 dtc
-{reference_start(corner, step, "xdtc", "xrefbuf")}
 cw_ref_d ref_d 0 5f
 xpfd_clock up up_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
-xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd 0 pulser
 cw_hold hold 0 3f
 cw_hold_b hold_b 0 3f
 cw_pulse pulse 0 2f
@@ -535,8 +531,7 @@ xsampler tank tank hold hold_b vs_p vs_n vdd 0 sampler
 cw_vs_p vs_p 0 2f
 cw_vs_n vs_n 0 2f
 
-* bias, its unused outputs loaded by diodes
-xbias vdd ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias
+* bias outputs that the deck does not use, loaded by diodes
 {chr(10).join(f"xload_{n} ib_{n} ib_{n} 0 0 sg13_lv_nmos w=2u l=1u" for n in ("gm", "vco", "outbuf", "mmd", "cp", "vtmon"))}
 
 .control
@@ -549,6 +544,14 @@ rusage all
 .end
 """)
     return edges, sequence
+
+
+def reference_prefix():
+    """The reference path's blocks as blocks/pll.spice places them first (benches/dtc_servo.py)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dtc_servo
+
+    return dtc_servo.reference_prefix()
 
 
 def reference_start(corner, step, dtc="xpll.xdtc", refbuf="xpll.xrefbuf"):
