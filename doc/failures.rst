@@ -1321,6 +1321,20 @@ Model against the burst at fast (open)
    start from the loop's own frequency in lock, measured on the loop deck
    before them.
 
+Mismatch drawn anew in every deck
+   On the refspur bench's mismatch samples at typical the DTC table's edges
+   at code 0 differed by 3.16 ps on sample 1, and the servo drifted 0.40 and
+   0.19 mV an edge in the loop runs of samples 2 and 3, while every nominal
+   run held (signoff sim of commit 1da5827, schematic). The kit draws each
+   device's mismatch in netlist order from the run's seed, so the servo
+   search, its settling run, the DTC deck and the loop deck each held
+   another draw of the reference path, and a start or a gain taken on one
+   did not fit the next. The reference path's blocks (bias, quiet rail,
+   receiver, code buffers, DTC, pulser) now come first, in one order, in
+   the top level and in every deck that holds the DTC. The same samples then
+   read a code-0 spread of 0.047 to 0.108 ps and a servo drift of 0.0001 mV
+   an edge, and the spur -44.32 dBc at worst (commit 1442a09, schematic).
+
 Logic
 -----
 
