@@ -34,10 +34,11 @@ Port order
 ========== ==========================================================================
 block      ports
 ========== ==========================================================================
-bias       en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon vdd vss
-refbuf     ref_in ref_clk ref_clk_n vdd vss
-dtc        ref_clk code_9 .. code_0 ref_d ib vdd vss
-pulser     ref_d hold hold_b pulse pulse_b slk ib vdd vss
+bias       en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd vss
+refreg     ib vdd_ref vdd vss
+refbuf     ref_in ref_clk ref_clk_n vdd_ref vdd vss
+dtc        ref_clk code_9 .. code_0 ref_d ib vdd_ref vdd vss
+pulser     ref_d hold hold_b pulse pulse_b slk ib vdd_ref vdd vss
 sampler    tank_p tank_n hold hold_b vs_p vs_n vdd vss
 gm         vs_p vs_n pulse pulse_b en trim_1 trim_0 vtune ib vdd vss
 slicer     vs_p vs_n slk trim_5 .. trim_0 sign vdd vss
@@ -107,6 +108,16 @@ T_ref, and the logic computes the gain from the channel word. The servo
 integrates onto a bare capacitor, so every deck that holds the DTC starts
 it at the level that ``benches/dtc_servo.py`` finds for the corner, and
 starts its reference low.
+
+The gain at reset comes from the servo alone, with no foreground
+measurement before hand-over. It does not hold the plan's budgets yet. The
+one-period code reads 3080 to 3320 over the corners and temperature ends
+against the reset gain of 3304, and because the servo times the reference's
+high phase, 40 and 60 % duty move the full scale by about -20 and +20 %
+(dtc bench runs of commit 4873a81, schematic). The bang-bang detector
+leaves a dead zone of about 2 % of gain, so the servo stops near +2 % from
+above and -2 % from below. A servo over whole periods with equal minimum
+pulses on both sides is the fix that the failures document describes.
 
 The delay must depend on the present code alone. The bank's bottom plates
 are therefore cleared with the ramp reset, the replica comparator has a load
