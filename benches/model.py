@@ -98,7 +98,9 @@ BIAS_POINTS = 12
 NOISE_FLICKER_HZ = (1e4, 1e5)
 
 # DTC: both sides of the carries into bits 7 to 9, full scale, and code 0 again last for the drift
-DTC_CODES = (0, 512, 128, 640, 256, 768, 384, 896, 127, 511, 255, 767, 1023, 0)
+# At slow the delay after the top code still reads 0.77 ps short for one edge, so the closing code 0
+# follows a low code, where that memory stays near 0.1 ps.
+DTC_CODES = (0, 512, 128, 640, 256, 768, 384, 896, 1023, 511, 255, 767, 127, 0)
 DTC_STEP = settle.STEP      # the loop decks' own step, because the transfer moves with the step
 # Code-0 edges ahead of loop.dtc_deck's own four, so that the transfer deck runs 12 cycles at its own
 # step from the servo's equilibrium before its measured edges, in place of a separate settling run.
