@@ -1233,7 +1233,7 @@ Cost of the burst (DTC deck, cycles before the step, alignment)
    took 617.5, 596.8 and 631.4 CPU seconds at typical, slow and fast,
    against 691.2 s for the unchanged bench at typical on the same machine.
 
-Loop benches on the settled servo start (open)
+Loop benches on the settled servo start
    Started at the servo's settled level and fitted on a DTC table with code
    0 at both ends, the settle run at fast reads 1.585 ps where it read
    4.71 ps with the sawtooth, and the burst at typical, with e0 taken on its
@@ -1244,7 +1244,8 @@ Loop benches on the settled servo start (open)
    the three loop benches cost about 1.5 CPU hours a corner on the grown
    decks, so they are not in the sign-off yet. With the DTC fix (commit
    4a74967) the typical runs pass the code-0 check and the slow settle run
-   fails it (below).
+   fails it (below). With the DTC's second fix all three corners pass it, and these
+   benches are in the sign-off from commit bf57b31.
 
 Cost of the loop benches at fast on a machine of the fast kind
    Unchanged (commit 3987c75), the settle bench took 1 097.8 CPU seconds and
@@ -1453,7 +1454,7 @@ Loop still settling over the spur window
    The samples read -45.40, -43.89, -45.62, -47.01 and -44.37 dBc against
    -45.35, -44.71, -45.88, -49.24 and -44.90 dBc before.
 
-Mismatch samples with a code-dependent DTC error (open)
+Mismatch samples with a code-dependent DTC error
    On mismatch samples 3 to 5 at typical the sampling error steps by up to
    11 ps from one cycle to the next (spread 7.3 to 12.5 ps), and its mean
    still drifts to -2.5 to -6.5 ps while vtune rises by 1.1 to 3.7 mV over
@@ -1464,6 +1465,8 @@ Mismatch samples with a code-dependent DTC error (open)
    there, and the spur reads -45.62, -47.01 and -44.37 dBc. Samples 1 and 2
    stay within 2.9 ps of the crossing with vtune within 0.52 mV and read
    -45.40 and -43.89 dBc.
+   The cause was the mismatch that the kit drew anew in every deck (Mismatch
+   drawn anew in every deck).
 
 Residual drift after the second-period trim (open)
    With the DTC fix merged (commit 4a4326b) the error still drifts by 3 to
@@ -1495,7 +1498,7 @@ Cost of the refspur bench (open)
    run and the DTC deck take 170 to 190 s of it and the trims 100 to
    150 s.
 
-Settle run at fast with the servoed DTC (open)
+Settle run at fast with the servoed DTC
    With the servoed DTC the settle run at fast (schematic, signoff sim of
    the integration tree) settled onto a sawtooth of about 3 ps that rises
    over each wrap of the residue, and its last 32 cycles read 4.71 ps,
@@ -1505,9 +1508,10 @@ Settle run at fast with the servoed DTC (open)
    way. The servo starts at the level found on its own deck and has a loop
    gain of only 0.02 to 0.06 a cycle, so a start off the loop's own
    equilibrium would still drift over the run. Typical and slow read 1.67
-   and 0.96 ps.
+   and 0.96 ps. On the settled servo start the run at fast reads 1.70 ps,
+   typical 1.64 ps and slow 2.28 ps (clean-clone CI run of commit bf57b31).
 
-Cold start against the servoed DTC's spread (open)
+Cold start against the servoed DTC's spread
    The gain from the channel word first assumed a 267 ps full scale (reset
    G0 of 3192), while the servoed DTC gives 256.6 to 260.3 ps at typical, so
    the reset gain was about 3 % off. On near-integer channels the residue
@@ -1518,26 +1522,34 @@ Cold start against the servoed DTC's spread (open)
    the typical cold start takes 37.1 us. The one-period code still spreads
    -6 to +2 % about it over the corners and temperature ends, and at slow
    the near-integer channels and at fast every channel stay outside 1 ppm
-   (model, development runs).
+   (model, development runs). With the model measured on settled decks and the reset
+   Gm trim at 1, the cold start takes 31.4, 29.9 and 30.2 us at typical,
+   slow and fast (model, clean-clone CI run of commit bf57b31).
 
 Model
 -----
 
-Receiver noise read at the earlier receiver's node (open)
+Receiver noise read at the earlier receiver's node
    The jitter budget reads the receiver's noise by .noise at its first
    inverter with the input at its mean, as the self-biased receiver had it.
    The receiver that compares its input with its own mean sits balanced
    there, away from that inverter's trip point, and the refbuf and DTC share
    came out near 3 ps of the 3.13 ps at typical (CI run of commit 2ded7b7,
    model). The noise must be taken at the comparator's own output with its
-   slope, before the jitter row means anything.
+   slope, before the jitter row means anything. The jitter is now taken stage by stage
+   at each crossing (Sampled-loop bandwidth and jitter by stage) and reads
+   0.88, 1.07 and 0.73 ps at typical, slow and fast with the sine reference
+   (model, clean-clone CI run of commit bf57b31).
 
-Loop bandwidth above 6 MHz (open)
+Loop bandwidth above 6 MHz
    Kvco at the lock points reaches 180 MHz/V at typical and 189 MHz/V at
    slow, where the plan counted on 100 to 150 MHz/V, and with 2.13 and
    1.78 fC/ps of detector charge the model's bandwidth reaches 6.41 and
    6.27 MHz (CI run of commit 2ded7b7). The per-band Gm trim table or a
-   flatter varactor has to take it down.
+   flatter varactor has to take it down. The trim table now resets to trim 1 on
+   every band, 0.85 of the charge of trim 2, and the sampled loop's
+   bandwidth reads 4.29 to 5.37 MHz at typical, 3.41 to 5.30 at slow and
+   4.08 to 4.90 at fast (model, clean-clone CI run of commit bf57b31).
 
 Temperature hold at the slow corner (open)
    Locked at -40 C at 4685 MHz in band 16 at 0.674 V, the oscillator at
@@ -1589,6 +1601,12 @@ Code-0 edges of the transfer deck at slow (open)
    typical the first read -0.627 ps with the servo at 0.0039 mV an edge and
    failed, and the second -0.179 ps (signoff sim, commit 9d93ea1).
 
+   The first of those edges follows code 1023, and three more code-0 edges
+   after the table read -0.771, -0.038 and -0.008 ps at slow, so the DTC
+   keeps a memory of the top code for one edge. The table now closes on
+   code 127, after which the slow deck reads -0.099 ps, and the memory
+   stays open on the pending list (clean-clone CI run of commit bf57b31).
+
 Cost of the model bench (open)
    The bench is to cost at most 3 CPU minutes a run, because the sign-off
    runs it 11 times. On commit 3987c75 with the sine run repaired and the
@@ -1624,3 +1642,34 @@ Cost of the model bench (open)
    the present 3 230 for search and noise, and a bisection by repeated
    operating points took 6 754 for the search alone, because only a DC
    sweep starts each point from the one before.
+
+Rows still open
+---------------
+
+Each item below is on the pending list with its best figure from the
+clean-clone CI run of commit bf57b31 (schematic, the model rows from the
+model). The entries above that record the attempts on it are named.
+
+* ref_spur_corners, -40.57 dBc at fast: "Smaller sampler switches and a
+  lower detector gain (open)" is the one attempt on the kicks themselves.
+  "Loop still settling over the spur window" made the bench read a locked
+  loop, which moved the figure by 0.15 dB.
+* model_agreement, 34.40 % at fast and 28.29 % at slow: "Model against the
+  burst (open)", "Loop benches on the settled servo start (open)" and
+  "Model against the burst at fast (open)". The last one names the cause,
+  the loop's frequency in lock, which no attempt has taken out yet.
+* frac_spur, -32.69 dBc on the first mismatch sample: "Cold start against
+  the servoed DTC's spread (open)" and the model's entries. Why that
+  sample's table calibrates 1.28 % off is not yet found.
+* The DTC's gain at reset and its full scale over duty: "Whole-period
+  servo, first build (open)" and "Pump offset of the servo", whose three
+  runs took the pump's offset from -3.9 to +0.02 mV a run. The servo in
+  the product still times the high phase.
+* The reference path's supply sensitivity, -2.62 ps/mV at slow: "Supply
+  sensitivity of the timing logic (open)" and "Quiet rail, first build
+  (open)", with three attempts on the receiver with the sine reference.
+* The sign-off's cost, 289.0 CPU minutes: "Cost of the loop benches on the
+  development machine", "Cost of the settle run (run length)", "Cost of the
+  burst (DTC deck, cycles before the step, alignment)", "Settle run at 14 ps
+  (recorded attempt)", "Cost of the refspur bench (open)" and the model
+  bench's cost entry.

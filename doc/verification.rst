@@ -382,56 +382,43 @@ transistor cycles than these benches run.
 Cost of the sign-off
 --------------------
 
-The figures below are from the clean-clone CI run of commit 2ded7b7 on 8 cores
-(schematic, SIGNOFF OPEN), which took 31 minutes 40 seconds and 194.9 CPU
-minutes, user plus system of every process that ``.ci/run`` started. The ngspice
-time of a bench is the sum of the last ``Total elapsed time`` of each of its logs,
-as ``.ci/run`` prints it, and the rest of the 194.9 minutes went to the planted
-faults' reruns, the logic bench, the unit tests and Python. The CPU seconds a run
-are those that each command bench printed (``cpu_s``, its ngspice and Icarus
-runs). The osc and dtc rows hold at both temperature ends at each of the three
-corners, so they take six runs. The refspur and model benches run five mismatch
-samples at typical for their rows with samples, and the model bench runs again at
-every corner under the planted loop-filter fault, as the osc bench does under the
+The clean-clone CI run of commit bf57b31 on 8 cores of a machine of the fast
+kind (schematic, SIGNOFF OPEN) took 49 minutes 4 seconds and 289.0 CPU minutes,
+user plus system of every process that ``.ci/run`` started. The ngspice time of
+a bench is the sum of the last ``Total elapsed time`` of each of its logs, as
+``.ci/run`` printed it, and the rest of the 289 minutes went to the planted
+faults' reruns (433 s of wall time), the logic bench, the unit tests and Python.
+The CPU seconds a run are those that each command bench printed (``cpu_s``). The
+osc and dtc rows hold at both temperature ends at each of the three corners, so
+they take six runs. The refspur and model benches run five mismatch samples at
+typical for their rows with samples, and the model bench runs again at every
+corner under the planted loop-filter fault, as the osc bench does under the
 planted bank fault.
 
-=============== =========== ================== ======== ================= ==========
-bench           transistors time points         runs     CPU s a run       ngspice
-                            (main run)                                     min in CI
-=============== =========== ================== ======== ================= ==========
-osc             64          41 400             6        about 55          5.5
-dtc             about 120   about 15 000       6        about 145         14.5
-mmd             414         8 413              3        about 84          4.2
-settle          about 600   27 400 to 29 800   3        809 to 906        41.9
-burst           about 980   15 000 to 15 400   3        880 to 955        45.9
-refspur         about 400   about 21 000       5        402 to 450        35.1
-model           blocks      10 short decks     3 + 5    153 to 198        22.3
-logic           (RTL)       144 700 cycles     1        83 (Icarus)
-faults, logic,                                                            25.5
-tests, Python
-total                                                                     194.9
-=============== =========== ================== ======== ================= ==========
+=============== ================== ======== ================= ==========
+bench           time points         runs     CPU s a run       ngspice
+                (main run)                                     s in CI
+=============== ================== ======== ================= ==========
+osc             41 400             6        about 56          400
+dtc             about 15 000       6        about 165         991
+mmd             8 413              3        93 to 112         306
+settle          24 500 to 26 400   3        928 to 1 051      2 924
+burst           12 800 to 15 000   3        1 474 to 1 514    4 483
+refspur         9 300 to 10 300    8        404 to 605        3 648
+model           short decks        3 + 5    229 to 455        2 327
+logic           (RTL)              1        87 (Icarus)
+=============== ================== ======== ================= ==========
 
-The CPU seconds of a run depend on the machine's load and state. The CI run of
-commit 8659a77, whose benches differ from these only in the reset gain of the
-logic, took 137.0 CPU minutes on the same machine an hour earlier, with every
-figure of the loop, spur and block benches equal to the last digit (settle 562 to
-662 s a run, burst 631 to 652 s). The loop benches of commit 64a66ba took 761.5
-(settle) and 691.2 (burst) CPU seconds at typical on the development machine,
-against 1 551 and 1 372 s in the CI run of commit 7e0a2b9. At this run's rate the
-sign-off fits the 200 CPU minutes with only 5 to spare, so the ripple benches and
-the flow need a cheaper settle, burst or refspur run first. On two cores it would
-take about 100 minutes of its 120.
-
-The clean-clone CI run of commit 7af3909 on a second machine of the same kind,
-whose benches differ from those above only in the quiet rail's wiring, took 63
-minutes 9 seconds and 398.0 CPU minutes on 8 cores. Its ngspice time by bench,
-as ``.ci/run`` printed it, was 6 443 s for refspur (8 runs), 4 784 s for burst,
-4 695 s for settle, 2 044 s for model (8 runs), 1 446 s for dtc, 734 s for osc
-and 500 s for mmd. The figures came out equal to the run above, or within
-0.05 ps for settle, so that machine runs about twice as slow, and on it the
-sign-off is twice its budget of 200 CPU minutes. Cutting the loop benches comes
-before any new check.
+The settled servo start, the unstepped burst, the reference path's noise stage
+by stage and the dtc bench's duty, supply and servo-stop runs took the sign-off
+from the 195 CPU minutes of commit 2ded7b7 on a machine of the same kind to 289,
+although the refspur run was cut from 24 to 9 reference cycles in lock and the
+settle run to the model's settling and 36 cycles. The servo's level search, its
+12-cycle settling run and the DTC deck, about 150 to 190 s, are the same in
+every run of settle, burst, refspur and model, and the burst's two 10-cycle
+loop runs alone cost about 900 s a corner. On two cores the run would take
+about 145 minutes, past CI's 120, so the next checks cannot join until the loop
+benches run fewer transistor cycles.
 
 Checks still to come
 --------------------
@@ -447,27 +434,17 @@ check                                           estimate     measured so far
                                                 (CPU min)
 =============================================== ============ ==================================
 DRC, LVS and extraction of sampler, Gm, pulser  12
-OpenROAD flow of pll_ctrl and OpenSTA            10
+OpenROAD flow of pll_ctrl and OpenSTA           10
 ripple benches, oscillator and reference path   24
 pfd_cp and vtmon benches at every corner        6
 logic bench on three corners' parameters        3
 two more planted faults                         5
-dtc bench at three duties and both servo starts 12           about 30 a corner with the
-                                                             whole-period servo (commit
+whole-period DTC servo in the dtc bench         12           about 30 a corner (commit
                                                              dd8b52c)
 mmd bench at eight release phases               (with dtc)
-refspur at typical nominal (ref_spur_corners)   7            18 wall minutes at typical
-                                                             (commit 5fac01c)
-second, unstepped burst                         up to 46     57 wall minutes for both bursts
-                                                             at typical (commit 9aeb790)
-settled servo start in every deck               (with above) 3 to 6 a step and a corner
-model bench with jitter by stage                (with above) 13.8 a corner at fast (commit
-                                                             d1f492b)
 =============================================== ============ ==================================
 
-With these the loop benches alone came to about 1.5 CPU hours a corner. On a
-machine of the fast kind the settle bench now takes 13 to 17 CPU minutes a
-corner and the burst about 25 (Cost of the loop benches), about twice the 9
-and 14 minutes that the sign-off can pay, so the settled start, the unstepped
-burst and the stage-by-stage noise cannot all join it until the loop decks run
-fewer transistor cycles.
+The dtc bench's duty and supply runs, the refspur run at typical nominal, the
+unstepped burst, the settled servo start and the model's jitter by stage are
+in the sign-off now (Cost of the sign-off), which is already 89 CPU minutes over
+its budget before any of these.

@@ -32,7 +32,7 @@ and the benches and their CPU cost in `doc/verification.rst`.
 ## Results
 
 The figures below were printed by the named bench of `signoff run signoff/sspll.toml` in the
-clean-clone CI run of 2026-12-20 of commit 7af3909 (SIGNOFF OPEN, 63 minutes 9 seconds and 398.0
+clean-clone CI run of 2026-12-20 of commit bf57b31 (SIGNOFF OPEN, 49 minutes 4 seconds and 289.0
 CPU minutes on 8 cores), at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss,
 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). Bench figures come from the schematic (no block is
 drawn yet). The model rows come from the Python model on block simulations of the schematic at that
@@ -46,52 +46,49 @@ frac_spur_corners rows take the nominal devices at every corner.
 | osc_low, lowest frequency (GHz) | osc | at most 4.68 | 4.249 / 4.229 | 4.230 / 4.204 | 4.261 / 4.252 | met |
 | osc_high, highest frequency (GHz) | osc | at least 4.92 | 5.152 / 5.130 | 5.277 / 5.242 | 5.036 / 5.028 | met |
 | band_overlap (%) | osc | at least 20 | 66.8 / 68.4 | 56.6 / 60.6 | 73.0 / 71.8 | met |
-| dtc_range (ps) | dtc | at least 236 | 260.3 / 256.6 | 264.9 / 251.3 | 263.1 / 274.7 | met |
+| dtc_range, at the hold edge (ps) | dtc | at least 236 | 262.8 / 260.5 | 268.7 / 256.6 | 264.8 / 277.9 | met |
 | divider_counts, wrong output periods | mmd | 0 | 0 | 1 | 2 | unmet |
-| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.63 | | | met |
-| settle_corners (ps) | settle | at most 3 | 1.63 | 0.97 | 4.74 | unmet |
+| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.64 | | | met |
+| settle_corners (ps) | settle | at most 3 | 1.64 | 2.28 | 1.70 | met |
 | lock_typical, lock faults in the burst | burst | 0 | 0 | | | met |
 | lock_corners, lock faults in the burst | burst | 0 | 0 | 0 | 0 | met |
-| power, analog and logic supply in the burst (mW) | burst | at most 50 | 21.82 | | | met |
-| model_agreement, burst against the model (%) | burst | at most 20 | 77.9 | 113.3 | 345.0 | unmet |
-| ref_spur (dBc), worst of five samples | refspur | at most -42 | -44.48 | | | met |
-| ref_spur_corners (dBc), nominal | refspur | at most -42 | -44.06 | -46.07 | -40.94 | unmet |
-| bandwidth_low (MHz) | model | at least 2.5 | 5.32 | 4.17 | 4.97 | met |
-| bandwidth_high (MHz) | model | at most 6 | 6.41 | 6.27 | 5.82 | unmet |
-| phase_margin (deg) | model | at least 45 | 57.6 | 56.5 | 58.3 | met |
-| jitter, estimate (ps rms) | model | at most 2 | 3.13 | 2.79 | 3.19 | unmet |
-| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -31.6 | | | unmet |
-| frac_spur_corners (dBc), nominal | model | at most -35 | -41.4 | -35.7 | -24.8 | unmet |
-| cold_start (us) | model | at most 40 | 37.1 | 60, not reached | 60, not reached | unmet |
+| power, analog supply and logic estimate in the burst (mW) | burst | at most 50 | 29.22 | | | met |
+| model_agreement, burst against the model (%) | burst | at most 20 | 7.66 | 28.29 | 34.40 | unmet |
+| ref_spur (dBc), worst of five samples | refspur | at most -42 | -44.32 | | | met |
+| ref_spur_corners (dBc), nominal | refspur | at most -42 | -43.61 | -46.73 | -40.57 | unmet |
+| bandwidth_low (MHz) | model | at least 2.5 | 4.29 | 3.41 | 4.08 | met |
+| bandwidth_high (MHz) | model | at most 6 | 5.37 | 5.30 | 4.90 | met |
+| phase_margin (deg) | model | at least 45 | 62.1 | 61.3 | 60.9 | met |
+| jitter, estimate (ps rms) | model | at most 2 | 0.88 | 1.07 | 0.73 | met |
+| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -32.7 | | | unmet |
+| frac_spur_corners (dBc), nominal | model | at most -35 | -49.7 | -48.0 | -49.1 | met |
+| cold_start (us) | model | at most 40 | 31.4 | 29.9 | 30.2 | met |
 | temperature_hold, hold margin (mV) | model | at least 0 | 75.0 | -434.8 | 159.6 | unmet |
 | logic_bench, failed cases | logic | 0 | 1 | | | unmet |
 | logic_reset, unknown output bits | logic | 0 | 0 | | | met |
 | ripple_spur, ripple_reference, flow rows | | | not built | | | open |
 
-The servoed DTC holds its full scale within -5.9 to +2.9 % of 267 ps over the corners and
-temperature ends (the plan asks for +-2 %), its INL over the whole range is 0.45 to 0.61 ps, and
-the reference path moves by 0.51 to 1.67 ps per mV of VDD with a CMOS reference and 0.76 to 1.82 ps
-per mV with the 0.4 V sine (the plan asks for 0.5). The reset gain is the servoed DTC's one-period
-gain at typical, and the typical cold start takes 37.1 us over its worst channel. A cold start
-counted as 60 us did not reach 1 ppm by the end of its 60 us run, on the near-integer channels at
-slow and on every channel at fast, where the one-period code lies 2 to 6 % off the reset gain. In
-the logic bench at typical only cycle_slip of the 17 cases fails. The divider draws 4.0 mW at
-typical, 3.2 mW at slow and 4.5 mW at fast, and every period after the first is exact at every
-corner. The wrong periods at slow and fast are first periods after a release of its reset.
+The loop benches start the DTC's servo at the level that 12 reference cycles at their own step
+reach, fit the loop's DTC gain on a table with code 0 at both ends, and fail a run whose servo
+drifts more than 0.05 mV an edge or whose two code-0 edges differ by more than 0.5 ps. The burst
+takes the step's response as the stepped run less an unstepped one from the same start, which
+agrees with the model within 7.7 % at typical. At slow and fast the unstepped run walks about
+2 ps a cycle away from e0, because the loop in lock runs about 1.5 MHz off the frequency that the
+start assumes. The reset Gm trim is 1 on every band (0.85 of the detector charge of trim 2), which
+puts the bandwidth at 3.4 to 5.4 MHz over the corners. The jitter estimate takes each stage of the
+reference path over its own slope and is worse with the 0.4 V sine reference (0.88 ps at typical)
+than with a CMOS one.
 
-The settle run starts 9.8 to 10.0 ps from lock at every corner. At fast it settles onto a sawtooth
-of about 3 ps over each residue wrap, which the failures document traces to the DTC's servo started
-at its first cycle's level. The burst starts within 0.8 ps of the detector's equilibrium e0, which
-lies 0.22, 0.83 and 0.92 ps late of the crossing at typical, slow and fast, from an oscillator whose
-free-running drift over the burst stays within 0.04 MHz, and every cycle after the step corrects with
-the right sign. It draws 18.5 mW at slow and 25.5 mW at fast. The reason for every unmet row is in
-`signoff/pending`.
+The DTC's full scale is measured at the hold edge. Its one-period code reads 3080 to 3320 over the
+corners and temperature ends against the reset gain of 3304, 40 and 60 % reference duty move the
+full scale by about -20 and +20 %, because the servo still times the high phase, and the reference
+path moves by -0.79 to -2.62 ps per mV of VDD with a CMOS reference and -1.08 to -2.76 ps per mV
+with the sine. These miss the plan's budgets of +-0.5 %, +-2 % and 0.5 ps/mV and are listed in
+`signoff/pending` with the other unmet items and their reasons.
 
-The run's 398 CPU minutes are about twice the 152 to 195 that the same benches took on the machine
-of the last landing, while the osc, dtc, mmd, burst and nominal model figures came out equal to those
-runs to the last digit and the settle figures within 0.05 ps, so this machine is about twice as slow. On two cores the sign-off would not land within
-CI's 120 minutes, and the loop benches must become cheaper before the checks still to come can join
-(the verification document prices them).
+The run's 289 CPU minutes are over the sign-off's budget of 200. By bench, ngspice took 4 483 s for
+burst, 3 648 s for refspur (8 runs), 2 924 s for settle, 2 327 s for model (8 runs), 991 s for
+dtc, 400 s for osc and 306 s for mmd; the verification document gives the cost of each deck.
 
 ![Sampling-instant error of the settle run at typical](doc/figures/lock_transient.png)
 
@@ -100,7 +97,7 @@ CI's 120 minutes, and the loop benches must become cheaper before the checks sti
 ![Output phase noise by source at typical, model estimate](doc/figures/phase_noise.png)
 
 The figures are drawn by `make plots` (doc/plots.py) from the settle, burst and model runs at typical
-of the CI run of commit 2ded7b7, whose settle, burst and model figures at typical lie within 0.05 ps and 0.1 dB of this run's.
+of the CI run of commit bf57b31.
 
 ## Use
 
