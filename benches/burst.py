@@ -21,10 +21,8 @@ STEP = 10e-12
 LOCK_EDGE = 1               # first sample in lock; the kicked oscillator settles within 4 ns
 IN_LOCK = 1                 # cycles before the step
 CORRECTION = 10             # cycles after it, the last one's sample and Gm pulse ending the run
-# 35 points a tank period. Against 5 ps at fast, with the servo start shared as well, this moved
-# the step's response by at most 0.36 ps and model_error_pct from 31.21 to 33.01 %, with no lock
-# fault at either (commit f98bc2a against 3987c75), and saved a fifth of the iterations.
-TIME_STEP = 6e-12
+# 26 points a tank period, the refspur bench's step
+TIME_STEP = 8e-12
 # The DTC deck runs at the settle run's step. At the fast corner its slope came within 0.05 % of a
 # deck at 4.9 ps (gain 3024 against 3022), and a deck at 5 ps stopped on a time step too small.
 DTC_STEP = 12e-12

@@ -11,8 +11,11 @@ from loop import REF_IMPEDANCE, T_REF
 
 FIRST_EDGE = 1.6e-9
 BITS = 10
-START = (0.70, 0.74)
+START = (0.60, 0.63)
 TOLERANCE = 1e-12            # replica trip against the falling edge, 0.03 % of the half period
+# The loop benches' DTC deck settles the servo over its own lead edges, so their start takes 2 ps,
+# which left the level 0.09 mV from the 1 ps one at typical and saved a run.
+LOOP_TOLERANCE = 2e-12
 MAX_RUNS = 7
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NUMBER = r"([-+0-9.eE]+)"
@@ -186,7 +189,7 @@ def settling(points, slope):
     return gain, cycles * T_REF
 
 
-def find_servo(corner, folder, bias_block=True):
+def find_servo(corner, folder, bias_block=True, tolerance=TOLERANCE):
     points = []
     for index, servo in enumerate(START):
         error, step = run_point(corner, folder, servo, bias_block, index)
@@ -196,10 +199,10 @@ def find_servo(corner, folder, bias_block=True):
         servo, slope = next_guess([(s, e) for s, e, _ in points])
         error, step = run_point(corner, folder, servo, bias_block, index)
         points.append((servo, error, step))
-        if abs(error) < TOLERANCE:
+        if abs(error) < tolerance:
             gain, settle = settling(points, slope)
             return servo, error, gain, settle, points
-    raise ServoError(f"no servo level within {TOLERANCE * 1e12:.1f} ps of the edge after {MAX_RUNS} runs: {points}")
+    raise ServoError(f"no servo level within {tolerance * 1e12:.1f} ps of the edge after {MAX_RUNS} runs: {points}")
 
 
 # settled start
@@ -220,8 +223,14 @@ def state_ic(dtc, refbuf, state):
 def equilibrium(corner):
     """The servo level whose replica trips at its edge, found once for the corner."""
     if getattr(corner, "servo_level", None) is None:
-        corner.servo_level = find_servo(corner, corner.dir, True)[0]
+        corner.servo_level = find_servo(corner, corner.dir, True, LOOP_TOLERANCE)[0]
     return corner.servo_level
+
+
+def equilibrium_state(corner):
+    """The servo at its equilibrium and the receiver where a running square reference leaves it."""
+    common = COMMON_SHARE * corner.vdd
+    return {"servo": equilibrium(corner), "receive": common - corner.vdd / 2, "mean": common}
 
 
 def settle_deck(corner, path, servo, step, cycles=SETTLE_CYCLES):

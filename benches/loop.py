@@ -1,5 +1,6 @@
 """Shared steps of the loop benches: corner presets, deck assembly and the start in lock."""
 
+import json
 import math
 import os
 import re
@@ -76,21 +77,28 @@ def read_figures(text, names):
 
 # oscillator presets
 
-def oscillator_points(band, vtunes):
-    """Frequency and amplitude of the transistor oscillator at one band, from the oscillator bench."""
-    argv = [sys.executable, str(ROOT / "benches/osc.py"), "--band", str(band),
-            "--vtune", ",".join(f"{v:.4f}" for v in vtunes)]
+def oscillator_run(pairs):
+    """Frequency and amplitude of the transistor oscillator at each (band, vtune), in one run of the
+    oscillator bench."""
+    argv = [sys.executable, str(ROOT / "benches/osc.py"), "--points",
+            ",".join(f"{band}:{vtune:.4f}" for band, vtune in pairs)]
     result = subprocess.run(argv, capture_output=True, text=True, cwd=ROOT)
     if result.returncode != 0:
-        raise BenchError(f"oscillator bench failed at band {band}: {result.stderr.strip()[-400:]}")
+        raise BenchError(f"oscillator bench failed at {pairs}: {result.stderr.strip()[-400:]}")
     points = []
     for line in result.stdout.splitlines():
         match = re.match(r"point band=(\d+) vtune=([-0-9.eE]+) f_ghz=([-0-9.eE]+) amplitude_v=([-0-9.eE]+)", line)
         if match:
-            points.append((float(match[2]), float(match[3]) * 1e9, float(match[4])))
-    if len(points) != len(vtunes):
-        raise BenchError(f"oscillator bench gave {len(points)} of {len(vtunes)} points at band {band}")
+            points.append((int(match[1]), float(match[2]), float(match[3]) * 1e9, float(match[4])))
+    if [(band, round(vtune, 4)) for band, vtune, _, _ in points] != [(band, round(vtune, 4)) for band, vtune in pairs]:
+        raise BenchError(f"oscillator bench gave {len(points)} of {len(pairs)} points")
     return points
+
+
+def oscillator_points(band, vtunes):
+    """Frequency and amplitude of the transistor oscillator at one band, from the oscillator bench."""
+    return [(vtune, frequency, amplitude) for _, vtune, frequency, amplitude
+            in oscillator_run([(band, vtune) for vtune in vtunes])]
 
 
 def search_band(f_target, vtune=0.6):
@@ -104,26 +112,71 @@ def search_band(f_target, vtune=0.6):
     return band
 
 
-def tuning_fit(band, f_target, vtunes=(0.3, 0.45, 0.6, 0.75, 0.9)):
-    """Points of one band and the vtune that puts the oscillator on the channel."""
-    points = oscillator_points(band, list(vtunes))
+TUNING_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
+
+
+def fitted_points(band, points, f_target):
+    """The vtune that puts one band's points on the channel."""
     for (v0, f0, _), (v1, f1, _) in zip(points, points[1:]):
         if f1 <= f0:
             raise BenchError(f"band {band}: frequency does not rise with vtune between {v0} and {v1} V")
         if f0 <= f_target <= f1:
-            vtune = v0 + (f_target - f0) * (v1 - v0) / (f1 - f0)
-            return points, vtune
-    raise BenchError(f"band {band} does not reach {f_target / 1e9:.4f} GHz over vtune {vtunes[0]} to {vtunes[-1]} V")
+            return v0 + (f_target - f0) * (v1 - v0) / (f1 - f0)
+    raise BenchError(f"band {band} does not reach {f_target / 1e9:.4f} GHz over vtune {points[0][0]} to "
+                     f"{points[-1][0]} V")
+
+
+def tuning_fit(band, f_target, vtunes=TUNING_POINTS):
+    """Points of one band and the vtune that puts the oscillator on the channel."""
+    points = oscillator_points(band, list(vtunes))
+    return points, fitted_points(band, points, f_target)
+
+
+def guessed_band(corner, f_target, vtune=0.6):
+    """The band that the model's oscillator table for this corner puts the channel in, the last
+    band still above it at vtune, or None without a table."""
+    import numpy
+
+    path = ROOT / "sspll/params" / f"{corner.name}.json"
+    if not path.exists():
+        return None
+    table = json.loads(path.read_text())["oscillator"]
+    temps = numpy.asarray(table["temperature_c"], dtype=float)
+    frequencies = numpy.asarray(table["frequency_hz"], dtype=float)
+    weight = float(numpy.clip((corner.temp - temps[0]) / (temps[-1] - temps[0]), 0, 1)) if temps.size > 1 else 0.0
+    at_temp = frequencies[0] * (1 - weight) + frequencies[-1] * weight
+    at_vtune = numpy.array([numpy.interp(vtune, table["vtune_v"], row) for row in at_temp])
+    bands = numpy.interp(numpy.arange(32), table["band"], at_vtune)
+    above = numpy.nonzero(bands > f_target)[0]
+    return int(above[-1]) if above.size else None
 
 
 def presets(corner, channel):
-    """Band, lock vtune and the oscillator's points for the channel at this corner."""
-    band = search_band(channel.f_vco)
+    """Band, lock vtune and the oscillator's points for the channel at this corner.
+
+    The band is the one that search_band finds, the last band still above the channel at 0.6 V.
+    One run checks the model table's guess and its neighbours there, with the guess's tuning
+    points, and the binary search runs only when the guess misses.
+    """
+    band, points = None, None
+    guess = guessed_band(corner, channel.f_vco)
+    if guess is not None and 1 <= guess <= 30:
+        run = oscillator_run([(guess, v) for v in TUNING_POINTS] + [(guess - 1, 0.6), (guess + 1, 0.6)])
+        points = [(v, f, a) for _, v, f, a in run[:len(TUNING_POINTS)]]
+        at = {guess - 1: run[-2][2], guess: points[TUNING_POINTS.index(0.6)][1], guess + 1: run[-1][2]}
+        if at[guess] > channel.f_vco >= at[guess + 1]:
+            band = guess
+        elif at[guess - 1] > channel.f_vco >= at[guess]:
+            band = guess - 1
+    if band is None:
+        band = search_band(channel.f_vco)
     for candidate in (band, band + 1, band - 1):
         if 0 <= candidate <= 31:
             try:
-                points, vtune = tuning_fit(candidate, channel.f_vco)
-                return candidate, vtune, points
+                if points is not None and candidate == guess:
+                    return candidate, fitted_points(candidate, points, channel.f_vco), points
+                points_here, vtune = tuning_fit(candidate, channel.f_vco)
+                return candidate, vtune, points_here
             except BenchError as miss:
                 last = miss
     raise last
@@ -475,12 +528,15 @@ DTC_CODES = (0, 880, 320, 560, 80, 640, 240, 720, 400, 0)
 # 3.0 and 0.6 ps at fast and 0.6 and 0.35 ps at typical, so four edges at the first code go
 # unmeasured.
 DTC_SETTLE_EDGES = 4
+# The loop benches' DTC deck starts at the servo's equilibrium and settles over its own first
+# edges at code 0, as the separate settling run did, and the loop decks start where it ends.
+DTC_LEAD_EDGES = 12
 # Two edges at code 0 show whether the reference path held still over the run.
 ZERO_CODE_SPREAD = 0.5e-12
 DTC_SERVO = "xdtc.servo"
 
 
-def dtc_deck(corner, path, codes, step):
+def dtc_deck(corner, path, codes, step, state=False):
     """Reference path on transistors, one code an edge, loaded as in the loop.
 
     Each code reaches the DTC through the kit buffers 300 ps after the falling reference edge, as
@@ -498,6 +554,8 @@ def dtc_deck(corner, path, codes, step):
         events += [(edge - T_REF / 2 + 300e-12, code >> bit & 1) for edge, code in zip(edges[1:], sequence[1:])]
         sources.append(f"vcode_{bit} code_{bit} 0 pwl({level_pwl(events, vdd)})")
     probes = f"v(ref_in) v(ref_clk) v(ref_d) v(hold) v({DTC_SERVO})"
+    if state:
+        probes += " v(xrefbuf.receive) v(xrefbuf.mean)"
     path.write_text(f"""DTC delay against code over one oscillator period
 .include {corner.header}
 .include {corner.netlist}
@@ -703,28 +761,44 @@ def dtc_gain(corner, channel, step, drift=None):
 
 
 def dtc_transfer(corner, channel, step, drift=None):
-    """dtc_gain, and the delay from the reference input to ref_d at code 0 from the same deck."""
+    """dtc_gain, and the delay from the reference input to ref_d at code 0 from the same deck.
+
+    The deck starts from the servo's equilibrium and settles over DTC_LEAD_EDGES edges at code 0,
+    and the servo and receiver state that it ends with becomes the start of the corner's later
+    decks at this step (reference_start).
+    """
     from sspll.raw import read_raw
 
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dtc_servo
+
     deck = corner.dir / "dtc_gain.sp"
-    edges, sequence = dtc_deck(corner, deck, DTC_CODES, step)
+    starts = corner.__dict__.setdefault("settled_starts", {})
+    starts[step] = dtc_servo.equilibrium_state(corner)
+    lead = DTC_LEAD_EDGES - DTC_SETTLE_EDGES
+    edges, sequence = dtc_deck(corner, deck, (0,) * lead + DTC_CODES, step, state=True)
+    del starts[step]
     text = ngspice(deck, deck.with_suffix(".log"))
     raw = read_raw(deck.with_suffix(".raw"))
-    delays = dtc_delays(raw, corner.vdd, edges)[DTC_SETTLE_EDGES:]
-    spread = zero_code_spread(sequence[DTC_SETTLE_EDGES:], delays)
+    first = DTC_LEAD_EDGES
+    delays = dtc_delays(raw, corner.vdd, edges)[first:]
+    codes = sequence[first:]
+    spread = zero_code_spread(codes, delays)
     if drift is not None:
-        drift.add("dtc_gain", raw.time, raw[DTC_SERVO], edges[DTC_SETTLE_EDGES:])
+        drift.add("dtc_gain", raw.time, raw[DTC_SERVO], edges[first:])
         drift.zero_spread = spread
     elif spread > ZERO_CODE_SPREAD:
         raise BenchError(f"the edges at code 0 differ by {spread * 1e12:.2f} ps, more than "
                          f"{ZERO_CODE_SPREAD * 1e12:.1f} ps: the reference path moved over the DTC deck")
-    slope, span = period_slope(sequence[DTC_SETTLE_EDGES:], delays, channel.t_vco)
+    slope, span = period_slope(codes, delays, channel.t_vco)
     gain = round(4 * channel.t_vco / slope)
     if not 0 < gain < 1 << 12:
         raise BenchError(f"DTC gain {gain} does not fit the 12-bit register")
-    if 0 not in sequence[DTC_SETTLE_EDGES:]:
+    if 0 not in codes:
         raise BenchError("the DTC deck holds no edge at code 0")
-    return gain, slope, input_delay(raw, corner.vdd, edges[sequence.index(0, DTC_SETTLE_EDGES)]), text
+    waves = {"servo": raw[DTC_SERVO], "receive": raw["xrefbuf.receive"], "mean": raw["xrefbuf.mean"]}
+    starts[step] = dtc_servo.settled_state(raw.time, waves, edges[-1] - dtc_servo.DECK_LEAD)
+    return gain, slope, input_delay(raw, corner.vdd, edges[sequence.index(0, first)]), text
 
 
 def input_delay(raw, vdd, edge):

@@ -427,9 +427,7 @@ def equilibrium_start(corner):
     of its own. The transfer deck settles the servo over its own leading cycles instead, and the
     later decks start from the state that it reaches.
     """
-    common = dtc_servo.COMMON_SHARE * corner.vdd
-    state = {"servo": dtc_servo.equilibrium(corner), "receive": common - corner.vdd / 2, "mean": common}
-    corner.__dict__.setdefault("settled_starts", {})[DTC_STEP] = state
+    corner.__dict__.setdefault("settled_starts", {})[DTC_STEP] = dtc_servo.equilibrium_state(corner)
 
 
 def dtc_transfer(corner):

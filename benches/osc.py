@@ -251,12 +251,30 @@ def points(band, vtunes):
         print(f"point band={band} vtune={vtune} f_ghz={result['f_ghz']:.4f} amplitude_v={result['amplitude_v']:.3f}")
 
 
+def listed_points(text):
+    """(band, vtune) pairs from "band:vtune,band:vtune"."""
+    pairs = []
+    for item in text.split(","):
+        band, _, vtune = item.partition(":")
+        if not band.strip().isdigit() or not 0 <= int(band) < BANDS or not vtune:
+            raise BenchError(f"point {item!r} is not band:vtune with a band from 0 to {BANDS - 1}")
+        pairs.append((int(band), float(vtune)))
+    return pairs
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band", type=int, help="one band only, printing a point line for each vtune")
     parser.add_argument("--vtune", help="comma-separated tuning voltages for --band")
+    parser.add_argument("--points", help="band:vtune pairs with commas between them, in one run")
     options = parser.parse_args()
     try:
+        if options.points:
+            pairs = listed_points(options.points)
+            for (band, vtune), result in zip(pairs, simulate(pairs, "points")):
+                print(f"point band={band} vtune={vtune} f_ghz={result['f_ghz']:.4f} "
+                      f"amplitude_v={result['amplitude_v']:.3f}")
+            return 0
         if options.band is None:
             coverage()
             return 0

@@ -23,6 +23,8 @@ SKIPPED = 1                 # cycles before the window
 GM_LEAD = 1e-9              # Gm enable ahead of edge 0, in the trims and in the loop run
 SETTLING_ORDER = 3          # highest Legendre order of the slow phase fitted beside the harmonics
 TIME_STEP = 8e-12
+# The DTC deck and the servo's start run at the settle run's 12 ps, as for the burst at 6 ps.
+SERVO_STEP = 12e-12
 TRIM_TOLERANCE = 0.3e6      # about 4 ps of static error through the proportional path
 TRIM_RUNS = 5
 BAND_TRIES = 2
@@ -136,7 +138,7 @@ vgm_en gm_en 0 pwl({loop.level_pwl([(0, 0), (gm_on, 1)], vdd)})
 * start in lock
 .ic v(vtune)={vtune:.5f}
 {loop.coupling_ic(start)}
-{loop.reference_start(corner, step)}
+{loop.reference_start(corner, SERVO_STEP)}
 * start-up kick, as in the loop decks
 ikick coil_n coil_p pulse(0 8m 10p 20p 20p 60p 1)
 
@@ -356,7 +358,7 @@ def main():
     band, vtune, points = loop.presets(corner, channel)
     slope = loop.kvco(points, vtune)
     servo = loop.ServoDrift()
-    gain, _, delay_0, _ = loop.dtc_transfer(corner, channel, step, servo)
+    gain, _, delay_0, _ = loop.dtc_transfer(corner, channel, SERVO_STEP, servo)
     # the lock sample follows its edge by the reference path at up to one period's code and the pulser
     reach = delay_0 + channel.t_vco + 1.5e-9
 

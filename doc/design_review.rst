@@ -23,8 +23,9 @@ that will carry it where that part is not built yet.
      - serious
      - Keep the trial bit while the oscillator is still fast and clear it
        once it is slow.
-     - The presets of the settle and burst benches search the band this way
-       on the transistor oscillator at every corner. Logic bench cases at
+     - The presets of the settle, burst and refspur benches take the last
+       band still fast at 0.6 V on the transistor oscillator at every
+       corner, checked around the model table's guess. Logic bench cases at
        4.68 and 4.92 GHz come with the sequencer.
    * - 2
      - A 5-bit modulus cannot hold 32, which every channel above N = 31

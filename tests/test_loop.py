@@ -1,5 +1,6 @@
 """Helpers of the loop benches: channel word, reference edges, tuning points and figures."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -494,3 +495,48 @@ def test_controller_power_from_the_synthesis_log(tmp_path):
     (tmp_path / "cut.log").write_text(log.read_text().split("$_MUX_")[0])
     with pytest.raises(burst.measure.MeasureError):
         burst.controller_power(tmp_path / "cut.log")
+
+
+def test_guessed_band_is_the_last_band_above_the_channel(tmp_path, monkeypatch):
+    # bands fall by 10 MHz each from 5.0 GHz at -40 C, 20 MHz lower at 125 C, and rise 100 MHz a volt
+    table = {"temperature_c": [-40.0, 125.0], "band": [0, 31], "vtune_v": [0.0, 1.2],
+             "frequency_hz": [[[5.0e9 - b * 10e6 + v * 100e6 for v in (0.0, 1.2)] for b in (0, 31)]
+                              for shift in (0,)] + [[[4.98e9 - b * 10e6 + v * 100e6 for v in (0.0, 1.2)]
+                                                     for b in (0, 31)]]}
+    (tmp_path / "sspll/params").mkdir(parents=True)
+    (tmp_path / "sspll/params/typical.json").write_text(json.dumps({"oscillator": table}))
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+
+    class Corner:
+        name, temp = "typical", -40.0
+
+    # at -40 C and 0.6 V band b runs at 5.06 GHz - b * 10 MHz: 4.955 GHz lies below band 10, above 11
+    assert loop.guessed_band(Corner(), 4.955e9) == 10
+    Corner.temp = 125.0
+    assert loop.guessed_band(Corner(), 4.955e9) == 8
+    assert loop.guessed_band(Corner(), 6e9) is None
+    Corner.name = "unlisted"
+    assert loop.guessed_band(Corner(), 4.955e9) is None
+
+
+def fake_oscillator(monkeypatch, runs):
+    # band b runs at 5.0 GHz - b * 20 MHz + (vtune - 0.6) * 120 MHz
+    def run(pairs):
+        runs.append(list(pairs))
+        return [(b, v, 5.0e9 - b * 20e6 + (v - 0.6) * 120e6, 0.9) for b, v in pairs]
+
+    monkeypatch.setattr(loop, "oscillator_run", run)
+
+
+@pytest.mark.parametrize("guess", [9, 10, 11, 25, None])
+def test_presets_give_the_binary_search_band_with_or_without_a_guess(monkeypatch, guess):
+    runs = []
+    fake_oscillator(monkeypatch, runs)
+    monkeypatch.setattr(loop, "guessed_band", lambda corner, f: guess)
+    channel = loop.Channel(30.72)            # 4.80 GHz: band 9 runs at 4.82 GHz at 0.6 V, band 10 at 4.80
+    band, vtune, points = loop.presets(object(), channel)
+    assert band == 9
+    assert vtune == pytest.approx(0.6 - 20e6 / 120e6, abs=1e-6)
+    assert [p[0] for p in points] == list(loop.TUNING_POINTS)
+    # a right guess, or one band too slow, takes one or two runs, a miss the five-run search as well
+    assert len(runs) == {9: 1, 10: 2, 11: 7, 25: 7, None: 6}[guess]

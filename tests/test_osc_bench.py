@@ -73,3 +73,10 @@ def test_deck_prints_usage_after_the_last_point(tmp_path):
     last_run = max(index for index, line in enumerate(lines) if line.startswith("tran "))
     assert lines.count("rusage all") == 1
     assert last_run < lines.index("rusage all") < lines.index("quit")
+
+
+def test_listed_points_keep_their_order_and_reject_garbled_pairs():
+    assert osc.listed_points("9:0.3,10:0.6,8:0.6") == [(9, 0.3), (10, 0.6), (8, 0.6)]
+    for garbled in ("9-0.3", "32:0.6", "x:0.6", "9:"):
+        with pytest.raises(osc.BenchError):
+            osc.listed_points(garbled)
