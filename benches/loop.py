@@ -529,8 +529,10 @@ DTC_CODES = (0, 880, 320, 560, 80, 640, 240, 720, 400, 0)
 # unmeasured.
 DTC_SETTLE_EDGES = 4
 # The loop benches' DTC deck starts at the servo's equilibrium and settles over its own first
-# edges at code 0, as the separate settling run did, and the loop decks start where it ends.
-DTC_LEAD_EDGES = 12
+# edges at code 0, and the loop decks start where it ends. From the equilibrium the servo moved
+# 3 uV over the whole deck and the code-0 delay settled within 0.04 ps after three edges at
+# typical, so eight edges replace the 12-cycle settling run and the four edges after it.
+DTC_LEAD_EDGES = 8
 # Two edges at code 0 show whether the reference path held still over the run.
 ZERO_CODE_SPREAD = 0.5e-12
 DTC_SERVO = "xdtc.servo"

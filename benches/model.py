@@ -102,9 +102,9 @@ NOISE_FLICKER_HZ = (1e4, 1e5)
 # follows a low code, where that memory stays near 0.1 ps.
 DTC_CODES = (0, 512, 128, 640, 256, 768, 384, 896, 1023, 511, 255, 767, 127, 0)
 DTC_STEP = settle.STEP      # the loop decks' own step, because the transfer moves with the step
-# Code-0 edges ahead of loop.dtc_deck's own four, so that the transfer deck runs 12 cycles at its own
-# step from the servo's equilibrium before its measured edges, in place of a separate settling run.
-TRANSFER_LEAD = 8
+# Code-0 edges ahead of loop.dtc_deck's own four, so that the transfer deck runs as many edges from
+# the servo's equilibrium before its measured edges as the loop benches' DTC deck.
+TRANSFER_LEAD = loop.DTC_LEAD_EDGES - loop.DTC_SETTLE_EDGES
 DTC_ZERO_AGREEMENT = 0.5e-12
 SINE_CODES = (0, 0)         # the deck needs code 0 at two edges, and only the receiver is read
 # The sine run stops after its third edge and reads the second and third. Their slopes lay within
