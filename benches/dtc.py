@@ -546,7 +546,7 @@ def main():
                   "low": level_for(servo_map, servo_error - STOP_OFF * RUN)}
         for name, level in starts.items():
             if not min(point[0] for point in servo_map) <= level <= max(point[0] for point in servo_map):
-                servo_map.append((level, *dtc_servo.run_point(corner, folder, level, False, f"start_{name}")))
+                servo_map.append((level, *dtc_servo.run_point(corner, folder, level, False, f"start_{name}", dtc_servo.START_TAIL)))
         stops = {name: stop_share(servo_map, servo_stop(servo_map, start), servo_error) for name, start in starts.items()}
 
         # transfer and supply steps

@@ -18,12 +18,18 @@ TOLERANCE = 1e-12            # replica trip against the level where a run leaves
 START_TAIL = 2e-9            # after the edge that ends the run, past the pump pulse of a 1.8 ns error
 RUN_TAIL = 1e-9              # the same for the runs near the level, whose errors stay under 0.8 ns
 MAX_RUNS = 8
+START_RAISE = 0.03           # a start level that trips after its deck is raised by this, up to MAX_RAISES times
+MAX_RAISES = 4
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NUMBER = r"([-+0-9.eE]+)"
 
 
 class ServoError(RuntimeError):
     pass
+
+
+class LateTrip(ServoError):
+    """The replica did not trip before the run's deck ended."""
 
 
 def reference_pwl(vdd, cycles):
@@ -147,6 +153,9 @@ def parse_run(log, returncode=0):
     """(trip minus edge in s, servo change over the first cycle in V) from one run's log."""
     failed = [line for line in log.splitlines()
               if re.search(r"\berror\b|fatal|aborted|timestep too small|singular matrix|failed", line, re.I)]
+    late = re.search(rf"^servo_run\s+{NUMBER} {NUMBER} {NUMBER}\s*$", log, re.M)
+    if returncode == 0 and late and all(re.search(r"\btrip\b", line) for line in failed):
+        raise LateTrip("the replica did not trip before the deck's end")
     if returncode != 0 or failed:
         raise ServoError(f"servo run failed (exit {returncode}): " + "; ".join(failed[:3]))
     match = re.search(rf"^servo_run {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$", log, re.M)
@@ -225,8 +234,17 @@ def find_servo(corner, folder, bias_block=True):
     error and every run as (servo, error, step).
     """
     points = []
-    for index, servo in enumerate(START):
-        error, step = run_point(corner, folder, servo, bias_block, index, START_TAIL)
+    raise_by = 0.0
+    for index, start in enumerate(START):
+        for attempt in range(MAX_RAISES + 1):
+            servo = start + raise_by
+            try:
+                error, step = run_point(corner, folder, servo, bias_block, f"{index}_{attempt}" if attempt else index, START_TAIL)
+                break
+            except LateTrip:
+                if attempt == MAX_RAISES:
+                    raise
+                raise_by += START_RAISE
         points.append((servo, error, step))
     for index in range(len(START), MAX_RUNS):
         pump = pump_gain(points)
