@@ -105,8 +105,8 @@ xmp_replica_cascode replica_steer cascode_bias replica_drain vdd sg13_lv_pmos w=
 xmn_replica_steer replica vdd replica_steer vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.48u ps=3.48u ; always on, the ramp's gate at its current density, so both sources lose the same headroom near the trip
 xmp_replica_steer replica vss replica_steer vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.48u ps=3.48u
 xcap_replica replica vss cap_cmim w={replica_side} l={replica_side}
-xmn_replica_select replica run_b replica_clear vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; empties the replica within the 3 ns of the low phase, small so that its gate's fall at the start moves the replica little
-xmn_replica_reset replica_clear start_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_replica_select replica run_b replica_clear vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.04p pd=19.8u ps=19.8u ; the stack sinks the replica's own current while it resets, 2u devices left 0.1 V at slow
+xmn_replica_reset replica_clear start_b vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.04p pd=19.8u ps=19.8u
 cwire_replica replica vss 5f ; wire load
 cwire_clear replica_clear vss 2f ; wire load
 .param replica_side=16.4u
