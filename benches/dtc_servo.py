@@ -217,20 +217,6 @@ def settling(points, slope):
     return gain, runs * UPDATE
 
 
-def local_pump(points):
-    """Integrator step per second of trip error from the two runs nearest a still step.
-
-    At slow the pump's step is not proportional to the error over a nanosecond, so the widest pair
-    of runs reads the slope a third low near the level.
-    """
-    ordered = sorted(points, key=lambda point: abs(point[2]))
-    for index, (_, e0, d0) in enumerate(ordered):
-        for _, e1, d1 in ordered[index + 1:]:
-            if abs(e1 - e0) >= 5e-12 and (d1 - d0) / (e1 - e0) > 0:
-                return (d1 - d0) / (e1 - e0)
-    return pump_gain(points)
-
-
 def still_error(points, pump):
     """Trip error at which a run leaves the integrator still, from the latest run.
 
@@ -261,13 +247,14 @@ def find_servo(corner, folder, bias_block=True):
                 raise_by += START_RAISE
         points.append((servo, error, step))
     for index in range(len(START), MAX_RUNS):
-        if pump_gain(points) is None:
+        pump = pump_gain(points)
+        if pump is None:
             raise ServoError(f"the first runs lie too close together in trip error: {points}")
-        offset = still_error(points, local_pump(points))
+        offset = still_error(points, pump)
         servo, slope = next_guess([(s, e - offset) for s, e, _ in points])
         error, step = run_point(corner, folder, servo, bias_block, index)
         points.append((servo, error, step))
-        if abs(step / local_pump(points)) < TOLERANCE:
+        if abs(step / pump) < TOLERANCE:
             gain, settle = settling(points, slope)
             return servo, error, gain, settle, points
     raise ServoError(f"no servo level within {TOLERANCE * 1e12:.1f} ps of a still run after {MAX_RUNS} runs: {points}")

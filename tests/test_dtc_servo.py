@@ -152,10 +152,3 @@ def test_the_still_error_makes_up_for_the_pump_step():
     pump = servo.pump_gain(points)
     assert pump == pytest.approx(4.6e6)
     assert servo.still_error(points, pump) == pytest.approx(5e-12)
-
-
-def test_the_local_pump_slope_comes_from_the_runs_nearest_a_still_step():
-    # 3.3 uV/ps over the widest pair, 5 uV/ps between the two smallest steps
-    points = [(0.68, 1374e-12, 4.607e-3), (0.7237, -30e-12, 0.10e-3), (0.7243, -60e-12, -0.05e-3), (0.7264, -100e-12, -0.23e-3)]
-    assert servo.local_pump(points) == pytest.approx(5e6)
-    assert servo.pump_gain(points) == pytest.approx((4.607e-3 + 0.23e-3) / 1474e-12)
