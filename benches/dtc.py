@@ -29,12 +29,9 @@ STDCELLS = dtc_servo.STDCELLS
 END_WINDOW = 3e-9           # source edge to hold at full scale, under 2 ns at typical and more at slow
 DUTIES = (0.4, 0.5, 0.6)
 STOP_OFF = 0.10             # full-scale error that each close starts from
-MAP_SHARES = ()             # the detector's equal minimum pulses leave no dead zone to map
+MAP_SHARES = (0.02, -0.02)  # map runs beside the search's, where the smallest pulses stop pumping
 STOP_CYCLES = 20000
-RUN = dtc_servo.RUN
-TRIP_STOP = FIRST_EDGE + RUN + 1e-9     # past the edge that ends the replica's first run, which the receiver delays by 0.4 ns
-REST_AT = FIRST_EDGE + 2 * T_REF        # the source's third rising edge, before start_b releases the reset
-REST_LIMIT = 5e-3           # replica level left at the next run's start
+TRIP_MARGIN = 1.5e-9        # run past the source's fall, which phase follows by 0.9 to 1.2 ns
 
 # running totals of CPU time, time points and iterations after every tran
 USAGE = "rusage trantime tranpoints traniter"
@@ -117,7 +114,6 @@ xrefreg ib_refreg vdd_ref vdd_dut 0 refreg
 xrefbuf ref_in ref_clk ref_clk_n vdd_ref vdd_dut 0 refbuf
 xdtc ref_clk {" ".join(f"code_{bit}" for bit in reversed(range(BITS)))} ref_d ib vdd_ref vdd_dut 0 dtc
 .ic v(xdtc.servo)={servo:.6f}
-{dtc_servo.logic_ic("xdtc", vdd)}
 
 * receiver loads, the logic's clock inputs and wire
 cw_ref_clk ref_clk 0 5f
@@ -191,7 +187,8 @@ def transfer_control(codes, vdd):
 
     # supply steps at the period code and at code 0
     # The servo's integrator keeps its nominal level, as it would through a 50 MHz ripple.
-    lines += supply_steps(vdd, "cmos", ["period_code", "0"], "$period_stop", f"{TRIP_STOP:.6g}")
+    lines += supply_steps(vdd, "cmos", ["period_code", "0"], "$period_stop",
+                          f"{FIRST_EDGE + T_REF / 2 + TRIP_MARGIN:.6g}")
 
     # settled cycles at both ends
     # The second edge checks that ref_d returns low each cycle and that the single-edge delay is the
@@ -243,10 +240,10 @@ def supply_steps(vdd, kind, code_names, stop, trip_stop=None, edge=FIRST_EDGE, l
 
 
 def trip_measure(supply):
-    """The replica's trip against the rising edge that ends its first run."""
-    return [f"meas tran trip when v(xdtc.trip)={supply / 2:.6g} rise=1 td={FIRST_EDGE + RUN / 2:.6g}",
-            f"meas tran end when v(xdtc.period_end)={supply / 2:.6g} rise=1 td={FIRST_EDGE + RUN / 2:.6g}",
-            "let trip_error = trip - end"]
+    """The replica's trip against the falling edge that ends its run, in the first cycle."""
+    return [f"meas tran trip when v(xdtc.trip)={supply / 2:.6g} rise=1 td={FIRST_EDGE + T_REF / 4:.6g}",
+            f"meas tran fall when v(xdtc.phase)={supply / 2:.6g} fall=1 td={FIRST_EDGE + T_REF / 4:.6g}",
+            "let trip_error = trip - fall"]
 
 
 def sine_control(vdd, period_code, delay_period_s):
@@ -259,9 +256,9 @@ def sine_control(vdd, period_code, delay_period_s):
 
 def duty_control(vdd, duty, period_code, zero_stop):
     """Hold edges at code 0 and at the one-period code for a square of one duty, the second run
-    going on to the replica's trip and through the reset that follows its run."""
+    going on to the replica's trip."""
     lines = [".control", "set num_threads=1", "set noaskquit", "option method=trap reltol=1e-4 noopiter"]
-    for code, stop in ((0, zero_stop), (period_code, REST_AT + 0.05e-9)):
+    for code, stop in ((0, zero_stop), (period_code, FIRST_EDGE + duty * T_REF + TRIP_MARGIN)):
         lines += set_code(code, vdd)
         lines.append(f"tran 1p {stop:.6g} 0 {MAX_STEP_PS}p")
         lines.append(USAGE)
@@ -270,8 +267,6 @@ def duty_control(vdd, duty, period_code, zero_stop):
         lines.append(f'echo "duty {round(100 * duty)} {code} $&delay"')
     lines += trip_measure(vdd)
     lines.append(f'echo "trip {round(100 * duty)} $&trip_error"')
-    lines.append(f"meas tran rest find v(xdtc.replica) at={REST_AT:.6g}")
-    lines.append(f'echo "rest {round(100 * duty)} $&rest"')
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -372,21 +367,21 @@ def read_conditions(transfer_log, duty_logs, period_code):
     return conditions
 
 
-def settled_range(condition, period_code, still):
+def settled_range(condition, duty, period_code):
     """Full scale in ps with the servo settled, from the edges at code 0 and the one-period code.
 
-    The replica's trip error at the level the condition ran at, against the error that leaves the
-    servo still, would move the ramp current by its share of the replica's run.
+    The replica's trip error at the level the condition ran at would move the ramp current by its
+    share of the replica's run, which is the high phase.
     """
     zero, period, trip = condition
     if period <= zero:
         raise ValueError(f"the one-period edge at {period:.1f} ps is not later than code 0 at {zero:.1f} ps")
-    return (period - zero) * FULL_SCALE / period_code * (1 - (trip - still) / RUN)
+    return (period - zero) * FULL_SCALE / period_code * (1 - trip / (duty * T_REF))
 
 
-def condition_errors(conditions, period_code, still):
+def condition_errors(conditions, period_code):
     """Full-scale error in % of the design value at each condition."""
-    return {key: 100 * (settled_range(value, period_code, still) / DESIGN_RANGE_PS - 1)
+    return {key: 100 * (settled_range(value, key[0] / 100, period_code) / DESIGN_RANGE_PS - 1)
             for key, value in conditions.items()}
 
 
@@ -419,7 +414,7 @@ def map_error(points, level):
     levels = numpy.array([point[0] for point in ordered])
     scale = numpy.array([dtc_servo.linearised(point[1]) for point in ordered])
     value = float(numpy.interp(level, levels, scale))
-    return (value + RUN ** -0.5) ** -2 - RUN
+    return (value + (T_REF / 2) ** -0.5) ** -2 - T_REF / 2
 
 
 def servo_stop(points, start, cycles=STOP_CYCLES):
@@ -448,9 +443,9 @@ def servo_stop(points, start, cycles=STOP_CYCLES):
     return level
 
 
-def stop_share(points, level, still):
-    """Full-scale error in % at a servo level, against the settled level."""
-    return 100 * (map_error(points, level) - still) / RUN
+def stop_share(points, level):
+    """Full-scale error in % at a servo level, against the settled level at 50 % duty."""
+    return 100 * map_error(points, level) / (T_REF / 2)
 
 
 def worst_slope(slopes):
@@ -539,15 +534,14 @@ def main():
         servo, servo_error, gain, settle, points = dtc_servo.find_servo(corner, folder, bias_block=False)
         servo_map = list(points)
         for index, share in enumerate(MAP_SHARES):
-            level = level_for(points, servo_error + share * RUN)
+            level = level_for(points, share * T_REF / 2)
             servo_map.append((level, *dtc_servo.run_point(corner, folder, level, False, f"map_{index}")))
         # A start outside the search's runs gets a run of its own.
-        starts = {"high": level_for(servo_map, servo_error + STOP_OFF * RUN),
-                  "low": level_for(servo_map, servo_error - STOP_OFF * RUN)}
+        starts = {"high": level_for(servo_map, STOP_OFF * T_REF / 2), "low": level_for(servo_map, -STOP_OFF * T_REF / 2)}
         for name, level in starts.items():
             if not min(point[0] for point in servo_map) <= level <= max(point[0] for point in servo_map):
-                servo_map.append((level, *dtc_servo.run_point(corner, folder, level, False, f"start_{name}", dtc_servo.START_TAIL)))
-        stops = {name: stop_share(servo_map, servo_stop(servo_map, start), servo_error) for name, start in starts.items()}
+                servo_map.append((level, *dtc_servo.run_point(corner, folder, level, False, f"start_{name}")))
+        stops = {name: stop_share(servo_map, servo_stop(servo_map, start)) for name, start in starts.items()}
 
         # transfer and supply steps
         deck = write_deck(folder / "dtc.sp", corner, "cmos", servo, transfer_control(codes, vdd))
@@ -559,19 +553,18 @@ def main():
                                sine_control(vdd, period_code, delays[period_code] * 1e-12))
         sine = read_supply(run(sine_deck, folder / "dtc_sine.log"), "sine")
 
-        # other duties at the settled level, which a run over a whole period does not move
+        # other duties, each at the servo level that settles it
         duty_logs = {}
         zero_stop = FIRST_EDGE + delays[0] * 1e-12 + 0.4e-9
         for duty in DUTIES:
             if duty != 0.5:
                 name = f"dtc_duty_{round(100 * duty)}"
-                deck = write_deck(folder / f"{name}.sp", corner, "cmos", servo,
+                level = level_for(servo_map, (duty - 0.5) * T_REF)
+                deck = write_deck(folder / f"{name}.sp", corner, "cmos", level,
                                   duty_control(vdd, duty, period_code, zero_stop), duty)
                 duty_logs[round(100 * duty)] = run(deck, folder / f"{name}.log")
         conditions = read_conditions(log, duty_logs, period_code)
-        rests = {duty: read_line(text, f"rest {duty} NUMBER", f"replica level at the next run, {duty} % duty")[0]
-                 for duty, text in duty_logs.items()}
-        errors = condition_errors(conditions, period_code, servo_error)
+        errors = condition_errors(conditions, period_code)
     except (RuntimeError, ValueError, dtc_servo.ServoError) as error:
         print(f"dtc bench: {error}", file=sys.stderr)
         return 1
@@ -609,16 +602,12 @@ def main():
         figures[f"range_error_pct_{label}"] = errors[key]
     figures["range_error_worst_pct"] = worst_signed(errors.values())
     figures["condition_trip_ps"] = 1e12 * worst_signed(trip for _, _, trip in conditions.values())
-    figures["replica_rest_mv"] = 1e3 * worst_signed(rests.values())
-    if abs(figures["replica_rest_mv"]) > 1e3 * REST_LIMIT:
-        print(f"dtc bench: the reset leaves the replica at {figures['replica_rest_mv']:.1f} mV", file=sys.stderr)
-        status = 1
     if settle is not None:
         figures["servo_gain"] = gain
         figures["servo_settle_us"] = settle * 1e6
 
     for name in ("range_ps", "range_error_pct", *(f"range_error_pct_{label}" for label in labels.values()),
-                 "range_error_worst_pct", "condition_trip_ps", "replica_rest_mv", "lsb_ps", "inl_ps", "inl_period_ps", "period_code",
+                 "range_error_worst_pct", "condition_trip_ps", "lsb_ps", "inl_ps", "inl_period_ps", "period_code",
                  "gain_word", "dnl_max_lsb", "delay_zero_ps", "first_edge_range_ps", "first_edge_offset_ps",
                  "ps_per_mv_cmos", "ps_per_mv_sine", "supply_ma", "servo_level_v", "servo_error_ps",
                  "servo_stop_high_pct", "servo_stop_low_pct", "servo_gain", "servo_settle_us"):

@@ -11,25 +11,15 @@ from loop import REF_IMPEDANCE, T_REF
 
 FIRST_EDGE = 1.6e-9
 BITS = 10
-START = (0.62, 0.66)
-RUN = T_REF                  # the replica's run, rising edge to rising edge
-UPDATE = 2 * T_REF           # one run every second period
-TOLERANCE = 1e-12            # replica trip against the level where a run leaves the servo still, 0.016 % of the run
-START_TAIL = 2e-9            # after the edge that ends the run, past the pump pulse of a 1.8 ns error
-RUN_TAIL = 1e-9              # the same for the runs near the level, whose errors stay under 0.8 ns
-MAX_RUNS = 8
-START_RAISE = 0.03           # a start level that trips after its deck is raised by this, up to MAX_RAISES times
-MAX_RAISES = 4
+START = (0.70, 0.74)
+TOLERANCE = 1e-12            # replica trip against the falling edge, 0.03 % of the half period
+MAX_RUNS = 7
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NUMBER = r"([-+0-9.eE]+)"
 
 
 class ServoError(RuntimeError):
     pass
-
-
-class LateTrip(ServoError):
-    """The replica did not trip before the run's deck ended."""
 
 
 def reference_pwl(vdd, cycles):
@@ -109,30 +99,19 @@ cw_hold_b hold_b 0 3f
 """
 
 
-def logic_ic(dtc, vdd):
-    """The servo's flip-flops start with the replica in reset and both pump pulses off.
-
-    The operating point leaves the period select open, so the nodes that hold it are set: the
-    slave of the run flip-flop, whose clock is low, and the master of the window flip-flop, whose
-    clock is high. The phase detector's reset is held through the operating point.
-    """
-    return (f".ic v({dtc}.xrun.net5)=0 v({dtc}.xwindow.net6)={vdd:.4g} v({dtc}.xwindow.net5)=0 "
-            f"v({dtc}.pfd_reset_b)=0")
-
-
-def deck_text(corner, servo, bias_block, code=0, tail=RUN_TAIL):
-    """One run of the replica, with its trip against the edge that ends it and the servo's step."""
+def deck_text(corner, servo, bias_block, code=0):
+    """One cycle of the reference path, with the replica's trip against its edge and the servo's step."""
     vdd = corner.vdd
-    stop = FIRST_EDGE + RUN + tail
-    return reference_path(corner, servo, bias_block, 3, code) + logic_ic("xdtc", vdd) + f"""
+    stop = FIRST_EDGE + T_REF + 0.3e-9
+    return reference_path(corner, servo, bias_block, 3, code) + f"""
 .control
 set num_threads=1
 option method=trap reltol=1e-4
 tran 2p {stop:.6g} 0 10p
 meas tran trip when v(xdtc.trip)={vdd / 2} rise=1 td={FIRST_EDGE + 1e-9:.6g}
-meas tran edge when v(xdtc.period_end)={vdd / 2} rise=1 td={FIRST_EDGE + 1e-9:.6g}
+meas tran edge when v(xdtc.phase)={vdd / 2} fall=1 td={FIRST_EDGE + 1e-9:.6g}
 meas tran before find v(xdtc.servo) at={FIRST_EDGE - 0.2e-9:.6g}
-meas tran after find v(xdtc.servo) at={stop - 0.05e-9:.6g}
+meas tran after find v(xdtc.servo) at={FIRST_EDGE + T_REF - 0.2e-9:.6g}
 echo "servo_run $&trip $&edge $&before $&after"
 rusage all
 .endc
@@ -140,9 +119,9 @@ rusage all
 """
 
 
-def run_point(corner, folder, servo, bias_block, index, tail=RUN_TAIL):
+def run_point(corner, folder, servo, bias_block, index):
     deck = Path(folder) / f"servo_{index}.sp"
-    deck.write_text(deck_text(corner, servo, bias_block, tail=tail))
+    deck.write_text(deck_text(corner, servo, bias_block))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     log = result.stdout + result.stderr
     deck.with_suffix(".log").write_text(log)
@@ -153,9 +132,6 @@ def parse_run(log, returncode=0):
     """(trip minus edge in s, servo change over the first cycle in V) from one run's log."""
     failed = [line for line in log.splitlines()
               if re.search(r"\berror\b|fatal|aborted|timestep too small|singular matrix|failed", line, re.I)]
-    late = re.search(rf"^servo_run\s+{NUMBER} {NUMBER} {NUMBER}\s*$", log, re.M)
-    if returncode == 0 and late and all(re.search(r"\btrip\b", line) for line in failed):
-        raise LateTrip("the replica did not trip before the deck's end")
     if returncode != 0 or failed:
         raise ServoError(f"servo run failed (exit {returncode}): " + "; ".join(failed[:3]))
     match = re.search(rf"^servo_run {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$", log, re.M)
@@ -171,10 +147,10 @@ def linearised(error):
     The run time goes with the inverse of the ramp current, which goes with the square of the
     control device's overdrive, so the inverse square root of the run time is nearly linear.
     """
-    run = RUN + error
+    run = T_REF / 2 + error
     if run <= 0:
         raise ServoError(f"replica trip error {error * 1e12:.1f} ps leaves no run time")
-    return run ** -0.5 - RUN ** -0.5
+    return run ** -0.5 - (T_REF / 2) ** -0.5
 
 
 def next_guess(points):
@@ -192,72 +168,38 @@ def next_guess(points):
     return s1 - y1 * (s1 - s0) / (y1 - y0), slope
 
 
-def pump_gain(points):
-    """Integrator step per second of trip error, from the two runs farthest apart in error, so that
-    a small step's numerical noise does not set it."""
+def settling(points, slope):
+    """Per-cycle loop gain and the time that a 10 % current error takes to fall to 0.1 %.
+
+    The integrator's step per cycle against the trip error comes from the two runs farthest apart
+    in error, so a small step's numerical noise does not set the gain.
+    """
     ordered = sorted(points, key=lambda point: point[1])
     (e_low, d_low), (e_high, d_high) = ordered[0][1:], ordered[-1][1:]
     if e_high - e_low < 50e-12:
-        return None
-    pump = (d_high - d_low) / (e_high - e_low)
-    if not pump > 0:
-        raise ServoError(f"the integrator steps the wrong way with the trip error ({pump:.3g} V/s)")
-    return pump
-
-
-def settling(points, slope):
-    """Loop gain of one run and the time that a 10 % current error takes to fall to 0.1 %."""
-    pump = pump_gain(points)
-    if pump is None:
         return None, None
+    pump = (d_high - d_low) / (e_high - e_low)
     gain = -pump * slope
     if not 0 < gain < 1:
-        raise ServoError(f"servo loop gain {gain:.3g} a run lies outside 0 to 1")
-    runs = math.log(100) / -math.log(1 - gain)
-    return gain, runs * UPDATE
-
-
-def still_error(points, pump):
-    """Trip error at which a run leaves the integrator still, from the latest run.
-
-    Both pump pulses last at least the phase detector's reset path, so a mismatch of the two
-    currents leaves a step at zero error, and the servo settles where the error makes up for it.
-    """
-    _, error, step = points[-1]
-    return error - step / pump
+        raise ServoError(f"servo loop gain {gain:.3g} a cycle lies outside 0 to 1")
+    cycles = math.log(100) / -math.log(1 - gain)
+    return gain, cycles * T_REF
 
 
 def find_servo(corner, folder, bias_block=True):
-    """The servo level at which one run leaves the integrator where it started.
-
-    Returns the level, the trip error there, the loop gain of a run, the time to settle a 10 %
-    error and every run as (servo, error, step).
-    """
     points = []
-    raise_by = 0.0
-    for index, start in enumerate(START):
-        for attempt in range(MAX_RAISES + 1):
-            servo = start + raise_by
-            try:
-                error, step = run_point(corner, folder, servo, bias_block, f"{index}_{attempt}" if attempt else index, START_TAIL)
-                break
-            except LateTrip:
-                if attempt == MAX_RAISES:
-                    raise
-                raise_by += START_RAISE
-        points.append((servo, error, step))
-    for index in range(len(START), MAX_RUNS):
-        pump = pump_gain(points)
-        if pump is None:
-            raise ServoError(f"the first runs lie too close together in trip error: {points}")
-        offset = still_error(points, pump)
-        servo, slope = next_guess([(s, e - offset) for s, e, _ in points])
+    for index, servo in enumerate(START):
         error, step = run_point(corner, folder, servo, bias_block, index)
         points.append((servo, error, step))
-        if abs(step / pump) < TOLERANCE:
+    slope = None
+    for index in range(len(START), MAX_RUNS):
+        servo, slope = next_guess([(s, e) for s, e, _ in points])
+        error, step = run_point(corner, folder, servo, bias_block, index)
+        points.append((servo, error, step))
+        if abs(error) < TOLERANCE:
             gain, settle = settling(points, slope)
             return servo, error, gain, settle, points
-    raise ServoError(f"no servo level within {TOLERANCE * 1e12:.1f} ps of a still run after {MAX_RUNS} runs: {points}")
+    raise ServoError(f"no servo level within {TOLERANCE * 1e12:.1f} ps of the edge after {MAX_RUNS} runs: {points}")
 
 
 # settled start

@@ -92,75 +92,54 @@ xcompare ramp ref_d sense load_bias vdd vss dtc_comparator
 cwire_out ref_d vss 5f ; wire load
 
 * replica ramp
-* The replica runs over a whole reference period from the rising edge that starts the ramp, on
-* every second period, and is emptied over the low phase of the period between. Its reset is a
-* stack over the ramp's own start_b, so both start on the same node. The select device, whose gate
-* holds still over the run, sits on the replica. With start_b on top, each edge of start_b
-* within the run kicked the replica by 8 to 10 mV through the gate and the stack's inner node,
-* about 100 ps of trip. It ramps on after its trip and is not
-* halted, because a replica resting just above the threshold let its comparator fall back and
-* clock the phase detector a second time.
+* The replica runs from one reference edge to the next and is emptied by a short pulse after each
+* rising edge, so it never rests in a state that the operating point cannot solve.
 xmp_replica replica_drain control vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 ad=1.9p as=1.9p pd=13.8u ps=13.8u ; a 46th of the ramp current
 xmp_replica_cascode replica_steer cascode_bias replica_drain vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
 xmn_replica_steer replica vdd replica_steer vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.48u ps=3.48u ; always on, the ramp's gate at its current density, so both sources lose the same headroom near the trip
 xmp_replica_steer replica vss replica_steer vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.48u ps=3.48u
 xcap_replica replica vss cap_cmim w={replica_side} l={replica_side}
-xmn_replica_select replica run_b replica_clear vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.04p pd=19.8u ps=19.8u ; the stack sinks the replica's own current while it resets, 2u devices left 0.1 V at slow
-xmn_replica_reset replica_clear start_b vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.04p pd=19.8u ps=19.8u
+xmn_replica_reset replica replica_reset vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
 cwire_replica replica vss 5f ; wire load
-cwire_clear replica_clear vss 2f ; wire load
-.param replica_side=16.4u
-
-* replica comparator
+.param replica_side=11.1u
 xcompare_replica replica trip replica_sense replica_load_bias vdd vss dtc_comparator
-cwire_trip trip vss 5f ; wire load, as ref_d's
+cwire_trip trip vss 5f ; wire load, as the pulser input on ref_d
 
-* period select
-* run toggles just after each rising edge, so it is steady across the falling edges, and is high
-* over the replica's run. window is run taken at the falling edge, steady across the rising edge
-* that ends the run.
-xrun run run_b start run_b vdd vdd vss sg13g2_dfrbp_1
-xwindow window window_b start_b run vdd vdd vss sg13g2_dfrbp_1
-xend period_end start window vdd vss sg13g2_and2_1
+* replica timing
+* The reset pulse ends five stages after the rising edge, and the phase detector sees the falling
+* edge through six, so the replica's run is one stage longer than the high phase at every corner.
+xdelay_1 delay_1 start vdd vss sg13g2_inv_1
+xdelay_2 delay_2 delay_1 vdd vss sg13g2_inv_1
+xdelay_3 delay_3 delay_2 vdd vss sg13g2_inv_1
+xdelay_4 delay_4 delay_3 vdd vss sg13g2_inv_1
+xdelay_5 delay_5 delay_4 vdd vss sg13g2_inv_1
+xdelay_6 delay_6 delay_5 vdd vss sg13g2_inv_1
+xcap_delay_2 delay_2 vss cap_cmim w=3.6u l=3.6u ; 20 fF each, long enough a reset to empty the replica
+xcap_delay_4 delay_4 vss cap_cmim w=3.6u l=3.6u
+xreset replica_reset start delay_5 vdd vss sg13g2_and2_1
+* Phase also rises with start, because at slow the reset drops trip about 80 ps before delay_6
+* rises, and the late gate then pumped up at every rising edge.
+xphase phase delay_6 start vdd vss sg13g2_or2_1
+xmask_1 mask_1 delay_6 vdd vss sg13g2_inv_1
+xmask_2 mask_2 mask_1 vdd vss sg13g2_inv_1
+xcap_mask_1 mask_1 vss cap_cmim w=5u l=5u ; 40 fF each holds the early window shut while the replica comparator recovers
+xcap_mask_2 mask_2 vss cap_cmim w=5u l=5u
 
 * phase detector
-* Each side sets its flip-flop and the pair resets through a delay, so both pump pulses last at
-* least the reset path and the error reaches the integrator down to zero.
-xlate late late_b period_end vdd pfd_reset_b vdd vss sg13g2_dfrbp_1
-xearly early early_b trip vdd pfd_reset_b vdd vss sg13g2_dfrbp_1
-xboth pfd_reset_b late early vdd vss sg13g2_nand2_1 ; the reset path's delay is the gate's and the flip-flops' own
-cwire_late late vss 2f ; wire load
-cwire_early early vss 2f ; wire load
+* The replica should trip exactly at the falling edge. A trip before it pumps down until the edge,
+* and a trip after it pumps up from the edge.
+xearly early phase mask_2 trip vdd vss sg13g2_and3_1
+xlate late phase trip vdd vss sg13g2_nor2_1
+xlate_b late_b late vdd vss sg13g2_inv_1
 
 * charge pump and integrator
-* Each pump current is steered between the integrator and a parking node at its level, so the
-* sources stay in saturation. Switched off at their drains, the long sources fell into triode and
-* their channel charge moved the integrator by 4 mV at every pulse. The parking switches follow
-* the integrator's switches through an inverter, so a source finds its path to the integrator
-* before it leaves the parking node.
-xpark_up park_up late_b vdd vss sg13g2_inv_1
-xpark_down park_down early vdd vss sg13g2_inv_1
-xmn_pump_sink pump_bias ib vss vss sg13_lv_nmos w=4u l=5u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u ; about 16 uA
-xmp_pump_diode pump_bias pump_bias vdd vdd sg13_lv_pmos w=32u l=4u ng=16 ad=5.44p as=5.44p pd=42.7u ps=42.7u ; wide for a low saturation voltage, long against its drain's swing
-xmp_pump_up pump_up pump_bias vdd vdd sg13_lv_pmos w=32u l=4u ng=16 ad=5.44p as=5.44p pd=42.7u ps=42.7u ; stays saturated with the integrator at 0.75 V at slow
-xmp_up_switch servo late_b pump_up vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmp_up_park park park_up pump_up vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_down_switch servo early pump_down vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_down_park park park_down pump_down vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_pump_down pump_down ib vss vss sg13_lv_nmos w=4u l=5u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
-xcap_park park vss cap_cmim w=25.5u l=25.5u ; 1 pF holds it through a pulse of one side and sets the follower's pole
-cwire_park park vss 2f ; wire load
-cwire_pump pump_up vss 2f ; wire load
-
-* park follower
-* A follower holds the parking node at the integrator's level. Parked on a fixed level, each
-* source's drain swung by the difference at every pulse and left a step of -1.8 mV a run at slow.
-xmn_follow_tail follow_tail ib vss vss sg13_lv_nmos w=0.5u l=5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; about 2 uA
-xmn_follow_in follow_mirror servo follow_tail vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
-xmn_follow_out park park follow_tail vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=0.76p pd=5.52u ps=5.52u
-xmp_follow_mirror follow_mirror follow_mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmp_follow_out park follow_mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcap_servo servo vss cap_cmim w=51u l=51u ; 4 pF, a quarter of the first build's gain a run
+xmn_pump_sink pump_bias ib vss vss sg13_lv_nmos w=0.5u l=5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; about 2 uA
+xmp_pump_diode pump_bias pump_bias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp_pump_up pump_up pump_bias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp_up_switch servo late_b pump_up vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmn_down_switch servo early pump_down vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmn_pump_down pump_down ib vss vss sg13_lv_nmos w=0.5u l=5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcap_servo servo vss cap_cmim w=36u l=36u ; 2 pF, a loop gain of 0.02 to 0.05 a cycle
 .ends dtc
 
 * Current comparator: the ramp trips it where its NMOS sinks more than the fixed load current

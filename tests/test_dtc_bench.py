@@ -244,7 +244,7 @@ def test_servo_run_without_values_or_with_an_error_fails():
 def test_secant_step_lands_on_a_line_of_the_linearised_error():
     # errors built so that the linearised scale is 3e3 (s^-1/2)/V * (servo - 0.65)
     def error(level):
-        return (3e3 * (level - 0.65) + servo.RUN ** -0.5) ** -2 - servo.RUN
+        return (3e3 * (level - 0.65) + (servo.T_REF / 2) ** -0.5) ** -2 - servo.T_REF / 2
     points = [(0.70, error(0.70)), (0.74, error(0.74))]
     guess, slope = servo.next_guess(points)
     assert guess == pytest.approx(0.65, abs=1e-9)
@@ -269,12 +269,12 @@ def test_secant_refuses_a_flat_or_rising_error():
 
 
 def test_settling_from_the_widest_pair_in_both_orders():
-    # pump step 2 mV/ns of error and trip slope -15 ns/V give a gain of 0.03 a run
+    # pump step 2 mV/ns of error and trip slope -15 ns/V give a gain of 0.03 a cycle
     points = [(0.70, -0.5e-9, -1.0e-3), (0.60, 0.5e-9, 1.0e-3), (0.65, 0.01e-9, 0.05e-3)]
     for ordered in (points, points[::-1]):
         gain, settle = servo.settling(ordered, -15e-9)
         assert gain == pytest.approx(0.03)
-        assert settle == pytest.approx(math.log(100) / -math.log(0.97) * servo.UPDATE)
+        assert settle == pytest.approx(math.log(100) / -math.log(0.97) * servo.T_REF)
     assert servo.settling(points[2:], -15e-9) == (None, None)
     with pytest.raises(servo.ServoError, match="gain"):
         servo.settling(points, 15e-9)
@@ -332,27 +332,27 @@ def test_missing_or_garbled_conditions_fail():
 
 
 def test_settled_range_takes_out_the_trip_left():
-    # 208.1 ps over 801 codes is 265.76 ps of full scale held, and a replica 64 ps early of a
-    # 6.4 ns run settles 1 % slower
+    # 208.1 ps over 801 codes is 265.76 ps of full scale held, and a replica 32 ps early of a
+    # 3.2 ns high phase settles 1 % slower
     held = 208.1 * FULL / 801
-    assert dtc.settled_range((1642.7, 1850.8, 0.0), 801, 0.0) == pytest.approx(held)
-    early = dtc.settled_range((1642.7, 1850.8, -64e-12), 801, 0.0)
-    late = dtc.settled_range((1642.7, 1850.8, 64e-12), 801, 0.0)
-    assert early == pytest.approx(held * (1 + 64e-12 / dtc.RUN))
+    assert dtc.settled_range((1642.7, 1850.8, 0.0), 0.5, 801) == pytest.approx(held)
+    early = dtc.settled_range((1642.7, 1850.8, -32e-12), 0.5, 801)
+    late = dtc.settled_range((1642.7, 1850.8, 32e-12), 0.5, 801)
+    assert early == pytest.approx(held * (1 + 32e-12 / (0.5 * dtc.T_REF)))
     assert late < held < early
-    # the error that leaves the servo still is the reference
-    assert dtc.settled_range((1642.7, 1850.8, 5e-12), 801, 5e-12) == pytest.approx(held)
+    # the high phase of a 40 % square is the run
+    assert dtc.settled_range((1642.7, 1850.8, 32e-12), 0.4, 801) == pytest.approx(held * (1 - 32e-12 / (0.4 * dtc.T_REF)))
     with pytest.raises(ValueError, match="not later"):
-        dtc.settled_range((1850.8, 1642.7, 0.0), 801, 0.0)
+        dtc.settled_range((1850.8, 1642.7, 0.0), 0.5, 801)
 
 
 def test_condition_errors_against_the_design_value():
-    errors = dtc.condition_errors(conditions_of(), 801, 0.0)
+    errors = dtc.condition_errors(conditions_of(), 801)
     held = 208.1 * FULL / 801
     assert errors[(50, 0)] == pytest.approx(100 * (held / dtc.DESIGN_RANGE_PS - 1))
     high = 208.3 * FULL / 801
-    assert errors[(50, 10)] == pytest.approx(100 * (high * (1 + 32e-12 / dtc.RUN) / dtc.DESIGN_RANGE_PS - 1))
-    assert errors[(40, 0)] == pytest.approx(100 * (held * (1 - 64e-12 / dtc.RUN) / dtc.DESIGN_RANGE_PS - 1))
+    assert errors[(50, 10)] == pytest.approx(100 * (high * (1 + 32e-12 / (0.5 * dtc.T_REF)) / dtc.DESIGN_RANGE_PS - 1))
+    assert errors[(40, 0)] == pytest.approx(100 * (held * (1 - 64e-12 / (0.4 * dtc.T_REF)) / dtc.DESIGN_RANGE_PS - 1))
     assert dtc.worst_signed(errors.values()) == pytest.approx(errors[(40, 0)])
 
 
@@ -369,11 +369,10 @@ def test_duty_deck_measures_both_hold_edges_and_the_trip():
     runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     assert len(runs) == 2 and all(lines[index + 1] == dtc.USAGE for index in runs)
     assert float(lines[runs[0]].split()[2]) == pytest.approx(3.6e-9)
-    assert float(lines[runs[1]].split()[2]) == pytest.approx(dtc.REST_AT + 0.05e-9, rel=1e-5)
+    assert float(lines[runs[1]].split()[2]) == pytest.approx(dtc.FIRST_EDGE + 0.6 * dtc.T_REF + dtc.TRIP_MARGIN, rel=1e-5)
     assert sum("v(hold)" in line for line in lines) == 2 and sum("v(xdtc.trip)=0.6 " in line for line in lines) == 1
     echoes = [line for line in lines if line.startswith("echo")]
-    assert echoes == ['echo "duty 60 0 $&delay"', 'echo "duty 60 801 $&delay"', 'echo "trip 60 $&trip_error"',
-                      'echo "rest 60 $&rest"']
+    assert echoes == ['echo "duty 60 0 $&delay"', 'echo "duty 60 801 $&delay"', 'echo "trip 60 $&trip_error"']
 
 
 def test_supply_steps_at_the_period_code_run_on_to_the_trip():
@@ -395,7 +394,7 @@ def test_every_delay_is_taken_at_the_hold_edge():
 
 def linear_error(level):
     """Trip error whose linearised scale is 3e3 (s^-1/2)/V * (level - 0.65), so a low level trips late."""
-    return (3e3 * (level - 0.65) + servo.RUN ** -0.5) ** -2 - servo.RUN
+    return (3e3 * (level - 0.65) + (servo.T_REF / 2) ** -0.5) ** -2 - servo.T_REF / 2
 
 
 def linear_map(levels, equilibrium=0.65, gain=0.03):
@@ -404,11 +403,10 @@ def linear_map(levels, equilibrium=0.65, gain=0.03):
 
 def test_level_for_a_share_of_full_scale_and_back():
     points = linear_map([0.60, 0.64, 0.66])
-    target = 0.1 * dtc.RUN
+    target = 0.1 * dtc.T_REF / 2
     level = dtc.level_for(points, target)
     assert linear_error(level) == pytest.approx(target, rel=1e-6)
-    assert dtc.stop_share(points + [(level, linear_error(level), 0.0)], level, 0.0) == pytest.approx(10.0, rel=1e-4)
-    assert dtc.stop_share(points + [(level, linear_error(level), 0.0)], level, target) == pytest.approx(0.0, abs=1e-6)
+    assert dtc.stop_share(points + [(level, linear_error(level), 0.0)], level) == pytest.approx(10.0, rel=1e-4)
     assert dtc.level_for(points, 0.0) == pytest.approx(0.65, abs=1e-9)
     assert dtc.level_for(points[::-1], -0.2 * dtc.T_REF) == pytest.approx(dtc.level_for(points, -0.2 * dtc.T_REF))
     assert linear_error(dtc.level_for(points, -0.2 * dtc.T_REF)) == pytest.approx(-0.2 * dtc.T_REF, rel=1e-6)
@@ -429,7 +427,7 @@ def test_a_dead_zone_stops_each_close_at_its_own_edge():
               (0.66, linear_error(0.66), 0.0), (0.75, linear_error(0.75), -2.7e-3)]
     low, high = dtc.servo_stop(points, 0.55), dtc.servo_stop(points[::-1], 0.75)
     assert 0.639 < low <= 0.64 and 0.66 <= high < 0.661
-    assert dtc.stop_share(points, low, 0.0) > 0 > dtc.stop_share(points, high, 0.0)
+    assert dtc.stop_share(points, low) > 0 > dtc.stop_share(points, high)
 
 
 def test_a_map_that_runs_away_or_is_garbled_fails():

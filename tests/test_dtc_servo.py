@@ -130,25 +130,3 @@ def test_settling_deck_runs_at_the_deck_step_and_saves_the_state(tmp_path):
     assert ".ic v(xdtc.servo)=0.650000" in text
     assert "save v(xdtc.servo) v(xrefbuf.receive) v(xrefbuf.mean)" in text
     assert "rusage all" in text
-
-
-# search
-
-def test_a_run_without_a_trip_is_late_and_other_failures_are_not():
-    late = ("meas tran trip when v(xdtc.trip)=0.6 rise=1 td=2.6e-09 failed!\n"
-            "Error: measure  trip  when(WHEN) : out of interval\nError: &trip: no such variable.\n"
-            "servo_run  8.43E-09 0.62 0.6247\n")
-    with pytest.raises(servo.LateTrip):
-        servo.parse_run(late)
-    with pytest.raises(servo.ServoError) as failure:
-        servo.parse_run("Error: singular matrix\nservo_run 8.4E-09 8.43E-09 0.62 0.6247\n")
-    assert not isinstance(failure.value, servo.LateTrip)
-    assert servo.parse_run("servo_run 8.4E-09 8.43E-09 0.62 0.6247\n") == (pytest.approx(-0.03e-9), pytest.approx(0.0047))
-
-
-def test_the_still_error_makes_up_for_the_pump_step():
-    # 4.6 mV a ns of error, and the latest run steps 0.023 mV at 10 ps late
-    points = [(0.62, -0.7e-9, -3.243e-3), (0.66, -1.7e-9, -7.843e-3), (0.60, 10e-12, 0.023e-3)]
-    pump = servo.pump_gain(points)
-    assert pump == pytest.approx(4.6e6)
-    assert servo.still_error(points, pump) == pytest.approx(5e-12)
