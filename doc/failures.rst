@@ -246,6 +246,90 @@ Replica halted at its trip
    second time (-15 mV a run at zero error). The replica now ramps on until
    its reset.
 
+Whole-period servo, second build (open)
+   The second build times a replica of twice the capacitance over whole
+   periods, with a 4 pF integrator in place of 1 pF and a reset stack of 16 um
+   devices with its select device on the replica. At typical, with the servo
+   settled, the full scale moves by at most 0.12 % over 40 to 60 % duty and
+   0.14 % over VDD -10 to +10 mV, both closes from +-10 % stop within 0.006 %
+   of the settled level, the gain per run is 0.10 to 0.16, the replica rests at
+   3.7 to 4.2 mV at the next run and the hold edge moves -1.32 and -1.23 ps/mV,
+   as with the product's servo. The one-period code still moves from 900 at -40 C to 960 at
+   125 C (gain words 3600 and 3840 against a reset gain of 3304), 6.7 % where
+   the reset gain must hold within +-0.5 %, and the full scale lies -11.5 and
+   -17.0 % off its design value, so it is not in the product (dtc bench at
+   typical, commit e8671b7, schematic).
+
+Whole-period servo at the fast and slow corners (open)
+   At fast the same build reads a gain per run of 0.20 at -40 C and 0.13 at
+   125 C, where the first build reached 1.15, and a replica rest of 2.9 to
+   3.3 mV. Its full scale falls from 224.1 to 208.3 ps between -40 and 125 C
+   (-7.1 %), so at 125 C one oscillator period lies beyond code 1023. At slow
+   and 125 C it reads a gain of 0.061, a rest of 5.8 mV, a one-period code of
+   915 and -13.1 % of full scale. Duty and VDD move the full scale by at most
+   0.05 and 0.12 %, and the hold edge moves -0.91 and -0.74 ps/mV at fast and
+   -2.24 ps/mV at slow and 125 C. With the servo held, 10 mV of VDD moves the
+   trip by 0.3 to 1.3 ps/mV at typical and fast and 3.6 ps/mV at slow and 125 C
+   (dtc bench at fast on commit e8671b7 and at slow on f33609a, whose block is
+   the same, schematic). Slow at -40 C gave no level (Servo search at slow and -40 C).
+
+Main ramp that its replica does not follow (open)
+   With the servo at each end's settled level at typical, the main ramp's step
+   from code 0 to code 800 falls from 185.4 to 173.8 ps (-6.3 %) between -40
+   and 125 C, while the replica's run stays at 6.47 ns, so the error lies in
+   the main ramp's gain, which the replica does not see. Near its trip the main
+   ramp rises 16 to 20 % slower than between 0.1 and 0.2 V at -40 C and the
+   replica 3 to 6 %, and the main source's drain rises by 53 to 76 mV during
+   the 1 ns ramp. Yet a cascode of twice the length on both sources left
+   -6.2 %, and 8 pF on the control gate or 4 pF on the cascode gate took only
+   0.4 and 0.5 points with the 2 um stack. (Probe decks made from the dtc
+   bench's transfer deck at typical on commit e8671b7 and, for the gate
+   capacitors, between 719bbf3 and c6c0aec, schematic.) The cause is still
+   open; the bank's off units are next.
+
+Replica floor from its own current
+   The replica's source stays on through its reset, so the reset stack carries
+   its current. A stack of two 2 um devices left the replica at 106 to 109 mV
+   at slow and 20 to 23 mV at fast at the next run, and that floor hid about
+   four points of the temperature error: the one-period code then moved 761 to
+   786 at slow and 810 to 836 at fast (dtc bench on commit 0b91be0) and 758 to
+   780 at typical (with a 16.1 um replica, between commits 719bbf3 and
+   c6c0aec), all schematic. The 16 um stack empties it to 3 to 6 mV and
+   shortens the full scale by about 13 %, which the replica's side must make
+   up.
+
+Stretched replica comparator
+   A replica comparator with half the input and load width and the sense
+   capacitance restored, meant to bring its overshoot to the main ramp's share,
+   read a one-period code of 789 at -40 C and 814 at 125 C at typical with the
+   first build's reset stack, where the first build read 787 to 810 (dtc bench
+   between commits 719bbf3 and c6c0aec, schematic). The plain copy was kept.
+
+Reset kick within the run
+   With start_b on top of the replica's reset stack, each edge of start_b
+   within the run kicked the replica by 8 to 10 mV through its gate and the
+   stack's inner node, about 100 ps of trip (probe deck at typical between
+   commits 719bbf3 and c6c0aec). The select device, whose gate holds still over
+   the run, now sits on the replica. The temperature error did not change.
+
+Servo search at slow and -40 C
+   The replica at 0.62 and 0.65 V tripped after the deck's end at slow, so the
+   search now raises a start by 30 mV until it trips. It then stopped after
+   eight runs 3.6 ps short of a still run at -40 C and 1.4 ps short at 125 C
+   (commit e8671b7), because the step against the trip error is not monotonic
+   near it (0.36 mV a run at +13 ps, 0.15 mV at +50 ps) and the still point
+   lies at -49 ps. A slope from the two runs nearest a still step swung across
+   that bump and also failed (commit f33609a), and was reverted. The detector's
+   pulses near zero error at slow are still to be looked at.
+
+Bench cost of the whole-period servo
+   The dtc bench spent 421 and 445 CPU s at -40 and 125 C at typical on commit
+   e8671b7, and 431 and 363 s at fast, against 241 and 223 s at typical for the
+   half-period servo on commit 719bbf3, on this shared machine under different
+   loads. A single-edge deck of each run side by side took 5.5 and 4.0 s; the
+   rest is the four kit flip-flops, the pump and the trip runs that go on to
+   the second rising edge. The cost is above the present bench's.
+
 Bank and bias gates that remembered the codes
    In the loop benches' DTC deck at typical, the two edges at code 0, one
    at the start of the table and one at its end, differed by 1.40 to 1.42 ps
@@ -1306,6 +1390,36 @@ Settle run at 14 ps (recorded attempt)
    differed by 1.06 ps, which failed the run (development run of commit
    fed7890 with the step at 14 ps, schematic). The step stays at 12 ps.
 
+Cost of the loop benches' preparation (recorded attempt)
+   In every run of the settle, burst and refspur benches the servo's level
+   search (five one-cycle runs from 0.70 and 0.74 V, where the level at
+   typical is 0.608 V), its 12-cycle settling run and the DTC deck took 150
+   to 190 CPU s, and the presets six runs of the oscillator bench, five of
+   them for the band's binary search. The DTC deck now starts at the
+   search's level and settles over eight code-0 edges of its own, and the
+   loop decks start from the state that it ends with. From the search's
+   level the servo moved 3 uV over the whole deck and the code-0 delay
+   settled within 0.04 ps after three edges at typical. The search starts
+   at 0.60 and 0.63 V and stops at 2 ps for the loop benches, three or four
+   runs. The presets check the model table's band and its two neighbours
+   at 0.6 V in one run of the oscillator bench and fall back on the binary
+   search when the guess misses. The refspur bench's DTC deck and servo
+   start run at 12 ps like the burst's, and the burst runs at 8 ps, the
+   refspur bench's step. At typical, on a machine loaded to 5 to 7 of its 8
+   cores (signoff sim, schematic), the burst took 1 492 CPU s against
+   2 028 s at 6 ps with the old preparation (commit 719bbf3). It read
+   6.17 % against the model where it read 7.66 %, a step error of 9.67
+   against 9.47 ps, an end error of -5.82 against -5.65 ps and an unstepped
+   span of 8.75 against 8.17 ps, with no lock fault and 29.215 against
+   29.217 mW, and the DTC gain of 3270 at both. The refspur bench took 531
+   against 689 s and the model bench 479 against 537 s, and the settle run
+   read 1.621 ps at 1 131 s (commit a74ea26, with twelve lead edges). With
+   eight (commit 24326ee) the model bench at slow read a code-0 change of
+   -0.097 ps, 61.29 degrees and -46.49 dBc (61.3 degrees and -47.97 dBc in
+   the CI run of commit bf57b31), and the refspur bench at fast -40.45 dBc
+   against -40.57, with the table's code-0 edges within 0.072 ps and four
+   trim runs.
+
 Model against the burst at fast (open)
    The unchanged burst at fast reads 31.21 % against the model, with no lock
    fault (commit 3987c75, schematic). Its unstepped run walks from 0.17 to
@@ -1662,9 +1776,11 @@ model). The entries above that record the attempts on it are named.
   the servoed DTC's spread (open)" and the model's entries. Why that
   sample's table calibrates 1.28 % off is not yet found.
 * The DTC's gain at reset and its full scale over duty: "Whole-period
-  servo, first build (open)" and "Pump offset of the servo", whose three
-  runs took the pump's offset from -3.9 to +0.02 mV a run. The servo in
-  the product still times the high phase.
+  servo, first build (open)" with "Pump offset of the servo", and "Whole-period
+  servo, second build (open)", which took duty and supply out of the gain
+  but left its one-period code moving 6.7 % from -40 to 125 C at typical,
+  because the main ramp's gain moves with temperature where its replica's
+  does not. The servo in the product still times the high phase.
 * The reference path's supply sensitivity, -2.62 ps/mV at slow: "Supply
   sensitivity of the timing logic (open)" and "Quiet rail, first build
   (open)", with three attempts on the receiver with the sine reference.
