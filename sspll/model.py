@@ -571,6 +571,21 @@ def least_squares_gain(params, f_vco, points=4096):
     return int(round(gain))
 
 
+def dtc_linearity(params):
+    """Worst INL of the DTC table against its end-point line (s) and worst DNL of its neighbouring
+    codes (LSB), each with its sign."""
+    code, delay = params.dtc_code, params.dtc_delay_table
+    lsb = (delay[-1] - delay[0]) / (code[-1] - code[0])
+    if not lsb > 0:
+        raise ValueError(f"{params.corner}: the DTC table does not rise from its first code to its last")
+    neighbours = np.diff(code) == 1
+    if not neighbours.any():
+        raise ValueError(f"{params.corner}: the DTC table holds no neighbouring codes")
+    inl = delay - delay[0] - lsb * (code - code[0])
+    dnl = np.diff(delay)[neighbours] / lsb - 1
+    return float(inl[np.argmax(np.abs(inl))]), float(dnl[np.argmax(np.abs(dnl))])
+
+
 def sample_jitter(params, f_vco, kind="cmos"):
     """Random timing of one sample (s rms): the reference path's white jitter and the kT/C noise."""
     reference = sum(white for white, _ in params.reference_path(kind).values())

@@ -296,6 +296,35 @@ def test_least_squares_gain_of_a_linear_dtc(tmp_path):
     assert model.least_squares_gain(p, 4.688e9) == 3200
 
 
+def binary_dtc(data, codes, bit_errors, lsb=0.25e-12):
+    delays = [1.3e-9 + lsb * (code + sum(error for bit, error in bit_errors.items() if code >> bit & 1))
+              for code in codes]
+    data["dtc"] = {"code": list(codes), "delay_s": delays}
+    return data
+
+
+def test_dtc_linearity_finds_a_long_top_bit(tmp_path):
+    codes = (0, 127, 128, 255, 256, 384, 511, 512, 640, 767, 768, 896, 1023)
+    _, dnl = model.dtc_linearity(loaded(tmp_path, binary_dtc(example(), codes, {9: 4})))
+    assert dnl == pytest.approx(5 * 1023 / 1027 - 1, abs=1e-6)
+    _, dnl = model.dtc_linearity(loaded(tmp_path, binary_dtc(example(), codes, {9: -4})))
+    assert dnl == pytest.approx(-3 * 1023 / 1019 - 1, abs=1e-6)
+    # without code 511 the end-point line leaves its largest error at 512
+    inl, _ = model.dtc_linearity(loaded(tmp_path, binary_dtc(example(), (0, 255, 256, 512, 640, 1023), {9: 4})))
+    assert inl == pytest.approx(0.25e-12 * (4 - 4 * 512 / 1023), rel=1e-6)
+    inl, _ = model.dtc_linearity(loaded(tmp_path, binary_dtc(example(), (0, 255, 256, 512, 640, 1023), {9: -4})))
+    assert inl == pytest.approx(-0.25e-12 * (4 - 4 * 512 / 1023), rel=1e-6)
+
+
+def test_dtc_linearity_refuses_a_table_it_cannot_judge(tmp_path):
+    with pytest.raises(ValueError, match="neighbouring"):
+        model.dtc_linearity(loaded(tmp_path, binary_dtc(example(), (0, 256, 512, 1023), {9: 4})))
+    falling = binary_dtc(example(), (0, 1, 2, 1023), {})
+    falling["dtc"]["delay_s"][-1] = falling["dtc"]["delay_s"][0] - 1e-12
+    with pytest.raises(ValueError, match="does not rise"):
+        model.dtc_linearity(loaded(tmp_path, falling))
+
+
 def test_sine_inl_gives_its_spur(tmp_path):
     f = 4.688e9
     p = loaded(tmp_path, linear_dtc(example(), f, inl=1e-12))
