@@ -163,8 +163,13 @@ cwire_tripped_b tripped_b vss 1f ; wire load
 * ngspice ignores m on an instance of a subcircuit that is defined ahead of its caller, as the
 * sign-off netlist orders them.
 .subckt dtc_unit ramp bank gate clear vss count=1
-xcap ramp bank cap_cmim w=1.14u l=1.14u m={count} ; 2.1 fF, the smallest MIM
-xcap_bottom bank vss cap_cmim w=1.14u l=1.14u m={count}
+* The kit's MIM draws one mismatch value an instance and m copies it onto every unit, which gave
+* bit 9 some 23 times the spread of 512 separate units. Each plate of the bit is therefore one strip
+* of the units' area and perimeter, 0.57 um wide, whose own draw scales with that area as the units'
+* sum does. The 0.049 um less length takes out the strip's two extra ends, so every bit holds
+* count times the 2.1 fF of a 1.14 um unit, the smallest MIM, as the layout's units will.
+xcap ramp bank cap_cmim w=0.57u l={2.28u*count-0.0488u}
+xcap_bottom bank vss cap_cmim w=0.57u l={2.28u*count-0.0488u}
 xmn_switch bank gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m={count} ad=0.34p as=0.34p pd=2.68u ps=2.68u ; RC near 4 ps per unit
 xmn_clear bank clear vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={max(1, count/8)} ad=0.05p as=0.05p pd=0.98u ps=0.98u ; a plate switched off while the ramp still falls keeps down to -0.28 V, which its switch leaks back over many cycles
 cwire_bank bank vss {0.2f*count} ; wire load

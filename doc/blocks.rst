@@ -107,7 +107,8 @@ both ramp sources. The one-period code is then nearly a constant share of
 T_ref, and the logic computes the gain from the channel word. The servo
 integrates onto a bare capacitor, so every deck that holds the DTC starts
 it at the level that ``benches/dtc_servo.py`` finds for the corner, and
-starts its reference low.
+starts its reference low. The loop benches' DTC deck then settles it over
+eight edges at code 0, and their loop decks start where that deck ends.
 
 The gain at reset comes from the servo alone, with no foreground
 measurement before hand-over. It does not hold the plan's budgets yet. The
@@ -116,8 +117,17 @@ against the reset gain of 3304, and because the servo times the reference's
 high phase, 40 and 60 % duty move the full scale by about -20 and +20 %
 (dtc bench runs of commit 4873a81, schematic). The bang-bang detector
 leaves a dead zone of about 2 % of gain, so the servo stops near +2 % from
-above and -2 % from below. A servo over whole periods with equal minimum
-pulses on both sides is the fix that the failures document describes.
+above and -2 % from below. A servo over whole periods with a reset-delay
+detector took duty, supply and the dead zone out in its second build, but
+its one-period code still moved 6.7 % from -40 to 125 C at typical, so it is
+not in the product (the failures document, DTC).
+
+Each plate of a bank bit is written as one strip of the bit's units' area
+and perimeter rather than as a unit with ``m`` at its count. The kit's MIM
+draws one mismatch value for each instance and ``m`` copies it onto every
+unit, which gave bit 9 about 23 times the spread of 512 separate units and
+a 13 LSB step at the carry into it on a mismatch sample. The strip's own
+draw scales with its area as the sum of the units does.
 
 The delay must depend on the present code alone. The bank's bottom plates
 are therefore cleared with the ramp reset, the replica comparator has a load

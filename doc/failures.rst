@@ -1665,6 +1665,79 @@ Loop bandwidth above 6 MHz
    bandwidth reads 4.29 to 5.37 MHz at typical, 3.41 to 5.30 at slow and
    4.08 to 4.90 at fast (model, clean-clone CI run of commit bf57b31).
 
+Sample 1 reproduced offline
+   The model bench at typical with two mismatch samples (signoff sim of
+   commit 719bbf3, schematic) gave -32.69 dBc at 4845 MHz on sample 1 and
+   -36.79 dBc on sample 2, as in the clean-clone CI run of bf57b31. The
+   model run offline on sample 1's parameters gives the same -32.69 dBc,
+   with dtc_cal at 3205 against a fitted one-period gain of 3172, and still
+   -35.03 dBc at the fitted gain. From the reset gain of 3273 dtc_cal falls
+   to 3187 by 24 us and then wanders between 3192 and 3207 up to 100 us.
+
+Servo settling and the code-0 edges ruled out
+   On sample 1's DTC deck the lead edges at code 0 settle within 0.01 ps by
+   the eighth edge, and the table's two code-0 edges differ by 0.027 ps.
+   The drift term is 2.1 fs an edge and the servo drifts 0.0001 mV an edge,
+   each far below the table's error (model bench, commit 719bbf3, typical
+   sample 1, schematic).
+
+Slicer offset ruled out
+   A constant offset of -1, +1 and +2 ps in dtc_cal's decisions moves the
+   gain at 4845 MHz from 3205 to 3201, 3204 and 3216 (model, offline, sample
+   1's parameters). The residue change sums to zero over each wrap, so a
+   constant bias of the sign cancels to first order.
+
+dtc_cal settles on the wrap step, not on the fitted line
+   At 4845 MHz the loop tracks the slow residue ramp and dtc_cal learns
+   almost only at the wraps, so it settles where the delay step across a
+   wrap equals the residue step. On sample 1's table that end-point gain is
+   3195 against a fitted 3172, and dtc_cal lands at 3194 to 3205 over four
+   dither seeds (-32.69 to -33.58 dBc). On the three nominal tables the two
+   gains agree within 2 (model, offline). This costs about 2 dB on a table
+   with large INL and nothing on a straight one, so it is left as it is.
+
+Bank mismatch drawn once for each bit
+   Sample 1's table jumps by -1.51, +3.14 and -1.41 ps beyond one LSB at
+   codes 256, 512 and 768, an end-point INL of +2.43 ps with 12.2 LSB of DNL
+   at 512 (model bench, commit 719bbf3, typical sample 1, schematic). The
+   kit's cap_cmim draws its spread once for each instance, and m copies that
+   draw onto every unit, while its MOS models divide theirs by the square
+   root of m. Each DTC bit was one cap_cmim with m at its count, so bit 9
+   carried 23 times the spread of 512 separate units. The draws in the
+   deck's expanded netlist (bit 9 +0.92 and -0.81 %, bit 8 -0.71 and
+   +0.74 % on its two plates) predict jumps of -1.54, +2.71 and -1.54 ps.
+
+DTC units split into their own capacitors
+   With every unit its own pair of cap_cmim, sample 1's table keeps within 0.92
+   ps of its end-point line with 0.82 LSB of DNL. The model bench then gives
+   -49.60, -48.98, -49.18, -39.94 and -47.60 dBc on the five samples, and
+   -49.73 dBc nominal with the nominal table unchanged within 0.04 fs (signoff
+   sim of commit 719bbf3 with the units split, typical, schematic). A sample's
+   model run costs 446 s of ngspice analysis against 305 s, most of it in the
+   DTC deck (216 against 162 s) and the stage noise decks, so the product takes
+   the strips (DTC bank plates drawn as strips), at the present netlist's cost.
+
+Gear shifted before the gain arrived on 4844 MHz (open)
+   On sample 4 with split units the spur is -39.94 dBc at 4844 MHz, -45.39
+   dBc at the fitted gain. The reset gain lies 3 % above the fitted 3175,
+   and the residue wraps only every 625 edges, so many 512-edge gear blocks
+   hold no wrap and their trend follows the dither. The shift reaches 13 at
+   44 us with the gain still 1.7 % high, and dtc_cal ends at 3202. A gear
+   block that closes only once it holds a wrap ends at 3187 and -44.15 dBc,
+   and moves none of the ten parameter files the wrong way (model, offline).
+   The RTL's dtc_cal needs the change first, because the model follows it
+   bit for bit.
+
+DTC bank plates drawn as strips
+   Each plate of a bit is now one strip of the bit's units' area and
+   perimeter (0.57 um wide, 2.28 um a unit long, less the two extra ends),
+   whose mismatch draw scales with that area as the units' sum does, at the
+   cost of the present netlist. On sample 1's DTC deck the steps across the
+   carries into bits 8 and 9 fell from -4.88 and +13.20 to +0.89 and
+   +2.67 LSB and the end-point INL from 2.43 to 1.08 ps, while the nominal
+   deck at typical moved by -0.015 to -0.024 ps at every code (development
+   decks of the model and burst benches rerun with the strips, schematic).
+
 Temperature hold at the slow corner (open)
    Locked at -40 C at 4685 MHz in band 16 at 0.674 V, the oscillator at
    125 C and 1.14 V reaches only 4676 MHz in that band, because its tuning
