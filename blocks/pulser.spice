@@ -47,14 +47,12 @@ xk5 slk_m slk_4 vdd vss sg13g2_inv_2
 xk6 slk slk_m vdd vss sg13g2_inv_4
 
 * hold release
-* No capacitor stretches this chain, so that at typical and fast the hold ends near a falling
-* crossing of the tank, where the held nodes and the dummy's nodes sit close to the tank's own
-* voltage and share little charge with it on reconnection. A release near a trough kicked the
-* tank at the release and again at the next hold edge.
+* The slicer gets about 0.35 ns to resolve before the sampler tracks again.
 xr1 release_1 slk vdd vss sg13g2_inv_1
 xr2 release_2 release_1 vdd vss sg13g2_inv_1
 xr3 release_3 release_2 vdd vss sg13g2_inv_1
 xr4 release release_3 vdd vss sg13g2_inv_1
+xcr release_2 vss cap_cmim w=3.6u l=3.6u ; 20 fF stretches the release without more stages
 
 * sample edge
 xg gate ref_b release vdd vss sg13g2_nor2_2

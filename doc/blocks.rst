@@ -63,13 +63,7 @@ tank while ``hold`` is low and holds once it rises. ``pulse`` rises about 0.33 n
 settled on the held sample, and lasts Tp = 0.8 ns. ``slk`` rises after the pulse has ended and clocks the slicer,
 because the slicer's kickback would otherwise move the 20 fF samples
 while the Gm integrates them. ``hold`` falls after ``slk``, well before the
-next reference edge. In lock it falls 0.43 and 0.57 of a tank cycle after
-the sample's crossing at typical and fast, near the falling crossing, where
-the held nodes and the dummy's nodes carry nearly the tank's own voltage.
-The sampler then shares little charge with the tank as it reconnects, and
-the dummy little as it reconnects at the next hold edge. At slow the hold
-ends at 0.92 of a cycle, near the next rising crossing, and the spur there
-is the highest of the three corners.
+next reference edge.
 A sample taken after the rising zero crossing of ``tank_p - tank_n`` holds
 ``vs_p > vs_n``, so the oscillator is early. The Gm then sinks charge from
 ``vtune`` during the pulse, which slows the oscillator. ``sign`` is high
