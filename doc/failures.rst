@@ -1612,6 +1612,51 @@ Cost of the refspur bench (open)
    run and the DTC deck take 170 to 190 s of it and the trims 100 to
    150 s.
 
+Hold released near a falling crossing (not kept)
+   The sampler shares charge with the tank as its held nodes reconnect at
+   the release and as the dummy, which keeps the tank's voltage of the
+   release, reconnects at the next hold edge. Without the pulser's 20 fF on
+   release_2 the hold ends 0.43, 0.57 and 0.92 of a tank cycle after the
+   sample at typical, fast and slow, against 0.85 and 0.83 at typical and
+   fast. The refspur bench read -48.14, -51.22 and -43.69 dBc (cpu_s 648.5,
+   868.4, 749.7) against -43.61, -40.57 and -46.73, but the model's charge
+   slope went from 1.85 to 2.36 fC/ps at typical (bandwidth_high 6.89 MHz,
+   cold start 60 us) and from 1.55 to 1.29 at slow (commit 03cc4cc,
+   undone by 19ad2bc, schematic).
+
+Dummy's memory in the held sample (open)
+   At the same hold phase the model's detector deck at slow read -156 mV on
+   its -9 ps edge with the earlier release against -186 mV before. On the
+   low side of the tank the main switch conducts for some 50 ps past the
+   hold edge while the dummy has already closed, so the voltage that the
+   dummy kept from the last release reaches the held sample. The deck's
+   -9 ps edge follows one at -49 ps, so it weighs that memory about four
+   times as a locked loop would, and the memory's sign follows the tank's
+   slope at the release. The baseline's charge slopes carry it too (model
+   bench at slow and typical, commits 719bbf3 and 03cc4cc, schematic).
+
+Dummy equalized through the track phase (not kept)
+   With the release of commit 03cc4cc, an NMOS of 2 um on hold_b and a
+   PMOS of 4 um on hold short dummy_p to dummy_n while the main switches
+   track, so the dummy keeps no voltage from the release. The refspur bench
+   read -49.21, -45.55 and -46.55 dBc at fast, typical and slow (cpu_s
+   805.3, 609.2, 679.1). The model's charge slope came to 2.11 fC/ps at
+   typical against 1.85, with bandwidth_high at 6.15 MHz and the cold start
+   at 60 us (cpu_s 470.7), and to 1.39 against 1.55 at slow, whose rows held
+   (3.07 to 4.75 MHz, 61.8 deg, cpu_s 544.9). The Gm's charge would have to
+   be recentred with it (schematic, sampler not committed).
+
+Dummy closed two gate delays after the main switch (not kept)
+   With the earlier release, the dummy's gates were driven through an inv_4
+   and an inv_8 of the sampler's own, so that the dummy closes after the
+   main switch has opened and opens after it has closed again. On a
+   free-running oscillator with the detector on transistors and the Gm off
+   (typical, schematic), the step at the hold edge grew from 14.5 to
+   44 mrad while the one at the release fell from 26.5 to -6 mrad, and the
+   largest harmonic of the phase over a reference period rose from -52.1 to
+   -46.9 dBc: the tank misses the sampler's capacitance between the two
+   switches. Not taken to the refspur bench.
+
 Settle run at fast with the servoed DTC
    With the servoed DTC the settle run at fast (schematic, signoff sim of
    the integration tree) settled onto a sawtooth of about 3 ps that rises
@@ -1837,10 +1882,16 @@ Each item below is on the pending list with its best figure from the
 clean-clone CI run of commit bf57b31 (schematic, the model rows from the
 model). The entries above that record the attempts on it are named.
 
-* ref_spur_corners, -40.57 dBc at fast: "Smaller sampler switches and a
-  lower detector gain (open)" is the one attempt on the kicks themselves.
-  "Loop still settling over the spur window" made the bench read a locked
-  loop, which moved the figure by 0.15 dB.
+* ref_spur_corners, -40.45 to -40.57 dBc at fast: three recorded attempts
+  on the kicks, "Smaller sampler switches and a lower detector gain
+  (open)", "Hold released near a falling crossing (not kept)" and "Dummy
+  equalized through the track phase (not kept)". The last two reach -49.2
+  to -51.2 dBc at fast and -45.6 to -48.1 dBc at typical, but move the
+  detector's charge slope at typical by +14 and +28 %, which puts
+  bandwidth_high at 6.15 and 6.89 MHz and the cold start at 60 us, so the
+  Gm would have to be recentred with them. "Loop still settling over the
+  spur window" made the bench read a locked loop, which moved the figure by
+  0.15 dB.
 * model_agreement, 34.40 % at fast and 28.29 % at slow: "Model against the
   burst (open)", "Loop benches on the settled servo start (open)" and
   "Model against the burst at fast (open)". The last one names the cause,
