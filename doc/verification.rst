@@ -67,12 +67,14 @@ lock_error_ps by 0.18 ps in whole settle runs at typical on commit e2763fc. A 14
 step saved no points, because the truncation error then holds the step near 12 ps
 (26 123 points for 46 cycles at fast), and it moved the errors by up to 1.14 ps and
 the code-0 edges of the DTC table apart by 1.06 ps, which fails the run (development
-run at fast on commit fed7890). The burst runs at 6 ps. At fast it moved the step's
-response by at most 0.36 ps a cycle against 5 ps and counted no fault at either
-(commits 3987c75 and f98bc2a), and at typical by 0.12 ps (commits 4a74967 and
-90e1baa). Both benches take the DTC gain from one deck at 12
-ps, whose slope at the fast corner lay within 0.05 % of a deck at 4.9 ps. All of
-these are schematic runs through ``signoff sim``.
+run at fast on commit fed7890). The burst runs at 8 ps, the refspur bench's step.
+At typical it then read 6.17 % against the model where 6 ps read 7.66 %, the
+step's error 9.67 against 9.47 ps and the end error -5.82 against -5.65 ps, with
+no lock fault and the same power within 2 uW, at 1 492 against 2 028 CPU s on a
+loaded machine (commit a74ea26 against 719bbf3). At slow and fast it counted no
+fault either (commit 24326ee). All three loop benches take the DTC gain from one
+deck at 12 ps, whose slope at the fast corner lay within 0.05 % of a deck at
+4.9 ps. All of these are schematic runs through ``signoff sim``.
 
 The settle run lasts the loop model's settling to 2 ps, four cycles for the
 transistor loop's lag behind the model, and then the 32 cycles of the window, 46
@@ -86,13 +88,17 @@ evaluations.
 Settle and burst runs
 ---------------------
 
-Every loop deck starts the DTC's servo and the receiver's coupled node and mean
-where 12 reference cycles of the reference path at that deck's own largest step
-leave them, found once a step for the corner (``benches/dtc_servo.py``). The burst's
-loop decks are the exception. They share the start of its DTC deck at 12 ps, because
-the same 12 cycles at 5 ps left the servo 0.030 mV and the receiver's nodes within 3
-uV of it (fast, commit 3987c75). Each deck saves the servo node, and each bench
-prints ``servo_drift_mv``, the largest least-squares drift of the servo, read 1 ns
+Every loop bench finds the servo's level with the search of ``benches/dtc_servo.py``
+(from 0.60 and 0.63 V, to 2 ps of the replica's trip), and its DTC deck starts
+there, with the receiver's coupled node and mean where a running reference leaves
+them, and runs eight edges at code 0 before its measured codes. Its loop decks start
+from the servo and receiver state that the DTC deck ends with. From the search's
+level the servo moved 3 uV over the whole deck and the code-0 delay settled within
+0.04 ps after three edges at typical (commit a74ea26), so no separate settling run
+is needed. The burst's and the refspur bench's loop decks run at 8 ps and start from
+the end of the 12 ps DTC deck. A start made at 5 ps left the servo within 0.030 mV
+and the receiver's nodes within 3 uV of the 12 ps one (fast, commit 3987c75).
+Each deck saves the servo node, and each bench prints ``servo_drift_mv``, the largest least-squares drift of the servo, read 1 ns
 before each edge, over the runs that measure three edges or more. A drift above 0.05
 mV an edge fails the run. The short alignment runs end at the lock sample and give
 no drift. The DTC deck that gives the loop's gain holds code 0 at its first and last
@@ -147,9 +153,9 @@ the loop decks' 12 ps step, the divider's delay, the pump's currents, the
 filter from the kit's devices, and the noise sources at their operating
 points (.noise, and a transient of small charge kicks for the oscillator's
 impulse sensitivity). The transfer deck starts the DTC's servo at the
-equilibrium that the servo search finds and runs 12 reference cycles at
-code 0 before its measured edges, in place of the separate settling run of
-the loop benches. The sine and noise decks then start from the servo and
+equilibrium that the servo search finds and runs eight reference cycles at
+code 0 before its measured edges, as the loop benches' DTC deck does. The
+sine and noise decks then start from the servo and
 receiver state that it reached. A transfer run whose servo drifts by more
 than 0.05 mV an edge, or whose two code-0 edges differ by more than 0.5 ps,
 fails. The slicer's threshold is bisected against e0 to 0.2 ps, seven edges
