@@ -97,16 +97,16 @@ level the servo moved 3 uV over the whole deck and the code-0 delay settled with
 0.04 ps after three edges at typical (commit a74ea26), so no separate settling run
 is needed. The burst's and the refspur bench's loop decks run at 8 ps and start from
 the end of the 12 ps DTC deck. A start made at 5 ps left the servo within 0.030 mV
-and the receiver's nodes within 3 uV of the 12 ps one (fast, commit 3987c75).
-Each deck saves the servo node, and each bench prints ``servo_drift_mv``, the largest least-squares drift of the servo, read 1 ns
-before each edge, over the runs that measure three edges or more. A drift above 0.05
-mV an edge fails the run. The short alignment runs end at the lock sample and give
-no drift. The DTC deck that gives the loop's gain holds code 0 at its first and last
-measured edges, and a table whose two edges at code 0 differ by more than 0.5 ps
-(``dtc_zero_spread_ps``) fails its run. Both are judged after the bench has printed
-its figures, so a failed run still shows them. The table has 10 codes up to 880. Its
-slope came within 0.02 % of the 17 codes up to 960 that it replaced, at typical and
-at fast.
+and the receiver's nodes within 3 uV of the 12 ps one (fast, commit 3987c75). Each
+deck saves the servo node, and each bench prints ``servo_drift_mv``, the largest
+least-squares drift of the servo, read 1 ns before each edge, over the runs that
+measure three edges or more. A drift above 0.05 mV an edge fails the run. The short
+alignment runs end at the lock sample and give no drift. The DTC deck that gives the
+loop's gain holds code 0 at its first and last measured edges, and a table whose two
+edges at code 0 differ by more than 0.5 ps (``dtc_zero_spread_ps``) fails its run.
+Both are judged after the bench has printed its figures, so a failed run still shows
+them. The table has 10 codes up to 880. Its slope came within 0.02 % of the 17 codes
+up to 960 that it replaced, at typical and at fast.
 
 The burst finds its equilibrium e0 on its own deck, with the receiver, DTC,
 pulser and divider on transistors. One run up to the lock sample gives the
