@@ -30,6 +30,11 @@ TRIM_RUNS = 5
 BAND_TRIES = 2
 SAMPLE_TOLERANCE = 2e-12    # lock sample from its crossing in the last trim run
 HOLD_LAG = 15e-12           # hold edge after the instant that it holds, 14 to 17 ps in the loop at typical
+# The sampler's charge at reconnection slows the tank by about 0.04 MHz for every picosecond that the
+# lock sample lies after its crossing, fitted on the trims at typical and fast.
+SAMPLE_PULL = 0.04e6 / 1e-12
+NEAR_ERROR = 1e6            # a trim this close is in the linear range of vtune and shift
+STOP_MARGIN = 0.4e-9        # run beyond the lock sample's read, once its hold edge is known
 CODE_DELAY = 300e-12        # the logic's clock-to-output after the falling reference edge
 
 # Blocks of the pll top level that the spur does not see: the divider, PFD and pump of the FLL,
@@ -172,7 +177,7 @@ def lock_sample(data, corner, edges):
     return holds, instant, crossing
 
 
-def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
+def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, locked=None):
     """vtune and reference shift that put the oscillator of the spur deck on the channel with the
     lock edge's sample on a rising crossing.
 
@@ -185,13 +190,18 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
 
     A short run of the oscillator alone from its operating point gives the coupling nodes' start
     and a first vtune. The frequency is then read over the reference period that ends at the lock
-    sample, because the sampler's charge at reconnection moves the tank's phase by about 0.1 MHz a
-    picosecond of sampling phase, and the trim only holds once both samples lie near the
-    crossing. Each later run moves vtune along the secant of the last two, because the
-    oscillator bench's Kvco is taken on other loads, and that secant is returned with the band,
-    vtune, start, shift, last frequency error and the number of runs. offset is the vtune that the
-    spur deck needed beyond the free oscillator's estimate in an earlier trim, so that the band
-    steps on it.
+    sample, because the sampler's charge at reconnection moves the tank's frequency with the
+    sampling phase, and the trim only holds once both samples lie near the crossing. Each later
+    run moves vtune along the secant of the last two, because the oscillator bench's Kvco is taken
+    on other loads, and that secant is returned with the band, vtune, start, shift, last frequency
+    error, the number of runs and the loop run where it served as the last trim. offset is the
+    vtune that the spur deck needed beyond the free oscillator's estimate in an earlier trim, so
+    that the band steps on it.
+
+    Once a run lies in the linear range, locked(band, vtune, start, shift) runs the loop deck itself in
+    place of the next trim, since its first three edges are the trim deck's. Its lock sample is
+    judged as a trim's, and a miss turns it into one more trim run, after which only trim decks
+    follow.
     """
     vtune = common.pop("vtune")
 
@@ -207,31 +217,44 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
     estimate = vtune - offset
     start = burst.Start(loop.coupling_start(onset.initial, onset), onset.tune_step)
     history = []
+    near, lag = False, None
     for attempt in range(TRIM_RUNS):
         edges = loop.reference_edges(LOCK_EDGE + 1, shift)
-        t_stop = edges[-1] + reach
-        data, _ = spur_deck(corner, f"refspur_trim{attempt}", vtune=vtune, edges=edges, t_stop=t_stop,
-                            gm_on=edges[0] - GM_LEAD, start=start.at(vtune), step=step, **common)
+        loop_run = None
+        if near and locked is not None:
+            loop_run = locked(common["band"], vtune, start.at(vtune), shift)
+            data = loop_run[0]
+            locked = None
+        else:
+            # The first run finds the hold edge's lag, and the later runs stop soon after its read.
+            t_stop = edges[-1] + (reach if lag is None else lag + loop.READ_DELAY + STOP_MARGIN)
+            data, _ = spur_deck(corner, f"refspur_trim{attempt}", vtune=vtune, edges=edges, t_stop=t_stop,
+                                gm_on=edges[0] - GM_LEAD, start=start.at(vtune), step=step, **common)
         holds, instant, crossing = lock_sample(data, corner, edges)
+        lag = holds[LOCK_EDGE] - edges[LOCK_EDGE]
         measured = measure.phase_frequency(data.time, data["coil_p"], holds[LOCK_EDGE - 1], holds[LOCK_EDGE],
                                            negative=data["coil_n"])
         error = measured - channel.f_vco
         placed = instant is not None and abs(instant - crossing) < SAMPLE_TOLERANCE
         if placed and abs(error) <= TRIM_TOLERANCE:
             return (common["band"], vtune, start, shift + crossing - instant, error, attempt + 1, slope,
-                    vtune - estimate)
+                    vtune - estimate, loop_run)
         history.append((vtune, measured))
         if len(history) > 1:
             (v0, f0), (v1, f1) = history[-2:]
             secant = (f1 - f0) / (v1 - v0) if abs(v1 - v0) > 1e-4 else 0.0
             if slope / 3 < secant < 3 * slope:
                 slope = secant
+        # Near the crossing the next run's sample lands on it, which takes the sampler's pull away too.
+        lagging = instant is not None and abs(instant - crossing) < HOLD_LAG
+        pulled = error + (SAMPLE_PULL * (instant - crossing) if lagging else 0.0)
+        near = lagging and abs(pulled) < NEAR_ERROR
         target = measured
-        if abs(error) > TRIM_TOLERANCE:
-            vtune -= error / slope
+        if abs(error) > TRIM_TOLERANCE or abs(pulled) > TRIM_TOLERANCE:
+            vtune -= pulled / slope
             target = channel.f_vco
         if not loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
-            return common["band"], vtune, start, shift, error, attempt + 1, slope, vtune - estimate
+            return common["band"], vtune, start, shift, error, attempt + 1, slope, vtune - estimate, None
         # A sample near a peak gives no instant, so the hold edge goes onto the crossing first.
         # The kick starts every run alike, so the crossings move in proportion to their time from it.
         if instant is None or abs(instant - crossing) > HOLD_LAG:
@@ -366,10 +389,19 @@ def main():
     # The spur deck runs some megahertz off the free oscillator with estimated detector loads, so a
     # trim that ends outside vtmon's window is made again with the band stepped on that offset.
     common = dict(top=top, channel=channel, band=band, vtune=vtune, gain=gain)
+
+    def locked(band, tuned, start, shift):
+        edges = loop.reference_edges(LOCK_EDGE + CYCLES + 1, shift)
+        window = edges[LOCK_EDGE + SKIPPED], edges[LOCK_EDGE + CYCLES]
+        data, text = spur_deck(corner, "refspur", edges=edges[:LOCK_EDGE + CYCLES], t_stop=window[1] + 0.2e-9,
+                               gm_on=edges[0] - GM_LEAD, start=start, step=step,
+                               **{**common, "band": band, "vtune": tuned})
+        return data, text, edges, window
+
     offset = 0.0
     for _ in range(BAND_TRIES):
-        band, vtune, start, shift, trim_error, trim_runs, kvco, offset = trim(
-            corner, channel, {**common, "band": band}, slope, step, reach, offset)
+        band, vtune, start, shift, trim_error, trim_runs, kvco, offset, loop_run = trim(
+            corner, channel, {**common, "band": band}, slope, step, reach, offset, locked=locked)
         if loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
             break
     else:
@@ -378,12 +410,11 @@ def main():
     slope = kvco
 
     # the loop in lock
-    edges = loop.reference_edges(LOCK_EDGE + CYCLES + 1, shift)
-    window = edges[LOCK_EDGE + SKIPPED], edges[LOCK_EDGE + CYCLES]
-    t_stop = window[1] + 0.2e-9
-    common.update(band=band, vtune=vtune)
-    data, text = spur_deck(corner, "refspur", edges=edges[:LOCK_EDGE + CYCLES], t_stop=t_stop,
-                           gm_on=edges[0] - GM_LEAD, start=start.at(vtune), step=step, servo=servo, **common)
+    if loop_run is None:
+        loop_run = locked(band, vtune, start.at(vtune), shift)
+    data, text, edges, window = loop_run
+    servo.add("refspur", data.time, data[loop.SERVO], [edge for edge in edges[:LOCK_EDGE + CYCLES]
+                                                       if edge < window[1] + 0.2e-9])
     usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
 
     found = spur_figures(data, corner, channel, edges, window, slope)
