@@ -194,11 +194,11 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, loc
     sampling phase, and the trim only holds once both samples lie near the crossing. Each later
     run moves vtune along the secant of the last two, because the oscillator bench's Kvco is taken
     on other loads, and that secant is returned with the band, vtune, start, shift, last frequency
-    error, the number of runs and the loop run where it served as the last trim. offset is the
-    vtune that the spur deck needed beyond the free oscillator's estimate in an earlier trim, so
-    that the band steps on it.
+    error, the number of runs and the loop run where it served as the last trim. offset and shift
+    are the vtune that the spur deck needed beyond the free oscillator's estimate and the reference
+    shift from an earlier trim, so that the band steps on them.
 
-    Once a run lies in the linear range, locked(band, vtune, start, shift) runs the loop deck itself in
+    Once a run lies on the crossing and in the linear range of vtune, locked(band, vtune, start, shift) runs the loop deck itself in
     place of the next trim, since its first three edges are the trim deck's. Its lock sample is
     judged as a trim's, and a miss turns it into one more trim run, after which only trim decks
     follow.
@@ -248,13 +248,13 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, loc
         # Near the crossing the next run's sample lands on it, which takes the sampler's pull away too.
         lagging = instant is not None and abs(instant - crossing) < HOLD_LAG
         pulled = error + (SAMPLE_PULL * (instant - crossing) if lagging else 0.0)
-        near = lagging and abs(pulled) < NEAR_ERROR
+        # A loop run in place of the next trim misses when its sample is still settling onto the crossing.
+        near = placed and abs(pulled) < NEAR_ERROR
         target = measured
         if abs(error) > TRIM_TOLERANCE or abs(pulled) > TRIM_TOLERANCE:
             vtune -= pulled / slope
             target = channel.f_vco
-        if not loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
-            return common["band"], vtune, start, shift, error, attempt + 1, slope, vtune - estimate, None
+
         # A sample near a peak gives no instant, so the hold edge goes onto the crossing first.
         # The kick starts every run alike, so the crossings move in proportion to their time from it.
         if instant is None or abs(instant - crossing) > HOLD_LAG:
@@ -262,6 +262,9 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, loc
             zeros = measure.crossings(data.time, data["coil_p"], 0.0, "rising", negative=data["coil_n"])
             crossing = zeros[numpy.argmin(numpy.abs(zeros - instant))]
         shift += crossing * measured / target - instant
+        # The band's next trim starts from this shift, since its lock also lies on the channel.
+        if not loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
+            return common["band"], vtune, start, shift, error, attempt + 1, slope, vtune - estimate, None
     raise loop.BenchError(f"the oscillator is {error / 1e6:.2f} MHz off the channel, or its lock sample off the "
                           f"crossing, after {TRIM_RUNS} runs")
 
@@ -398,10 +401,10 @@ def main():
                                **{**common, "band": band, "vtune": tuned})
         return data, text, edges, window
 
-    offset = 0.0
+    offset, shift = 0.0, 0.0
     for _ in range(BAND_TRIES):
         band, vtune, start, shift, trim_error, trim_runs, kvco, offset, loop_run = trim(
-            corner, channel, {**common, "band": band}, slope, step, reach, offset, locked=locked)
+            corner, channel, {**common, "band": band}, slope, step, reach, offset, shift, locked=locked)
         if loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
             break
     else:
