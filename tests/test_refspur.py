@@ -390,3 +390,12 @@ def test_missed_loop_run_falls_back_to_trim_decks(monkeypatch):
     kinds = [kind for kind, _ in runs]
     assert kinds.count("loop") == 1 and kinds[-1] == "trim"
     assert loop_run is None
+
+
+def test_loop_run_waits_for_a_placed_sample(monkeypatch):
+    channel = loop.Channel(30.72)
+    runs, locked = tuned_oscillator(monkeypatch, lambda v, k: channel.f_vco + 160e6 * (v - 0.65), placed_from=2)
+    *_, loop_run = trimmed(channel, locked)
+    kinds = [kind for kind, _ in runs]
+    assert kinds[:3] == ["trim", "trim", "trim"]
+    assert "loop" not in kinds or kinds.index("loop") >= 3
