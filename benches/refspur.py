@@ -31,7 +31,7 @@ BAND_TRIES = 2
 SAMPLE_TOLERANCE = 2e-12    # lock sample from its crossing in the last trim run
 HOLD_LAG = 15e-12           # hold edge after the instant that it holds, 14 to 17 ps in the loop at typical
 # The sampler's charge at reconnection slows the tank by about 0.04 MHz for every picosecond that the
-# lock sample lies after its crossing, fitted on the trims at typical and fast.
+# lock sample lies after its crossing, as fitted on the trim runs at fast.
 SAMPLE_PULL = 0.04e6 / 1e-12
 NEAR_ERROR = 1e6            # a trim this close is in the linear range of vtune and shift
 STOP_MARGIN = 0.4e-9        # run beyond the lock sample's read, once its hold edge is known
@@ -198,10 +198,10 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, loc
     are the vtune that the spur deck needed beyond the free oscillator's estimate and the reference
     shift from an earlier trim, so that the band steps on them.
 
-    Once a run lies on the crossing and in the linear range of vtune, locked(band, vtune, start, shift) runs the loop deck itself in
-    place of the next trim, since its first three edges are the trim deck's. Its lock sample is
-    judged as a trim's, and a miss turns it into one more trim run, after which only trim decks
-    follow.
+    Once a run has its sample on the crossing and its frequency in the linear range of vtune,
+    locked(band, vtune, start, shift) runs the loop deck itself in place of the next trim, since
+    its first three edges are the trim deck's. Its lock sample is judged as a trim's, and a miss
+    turns it into one more trim run, after which only trim decks follow.
     """
     vtune = common.pop("vtune")
 
@@ -248,7 +248,7 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, loc
         # Near the crossing the next run's sample lands on it, which takes the sampler's pull away too.
         lagging = instant is not None and abs(instant - crossing) < HOLD_LAG
         pulled = error + (SAMPLE_PULL * (instant - crossing) if lagging else 0.0)
-        # A loop run in place of the next trim misses when its sample is still settling onto the crossing.
+        # A loop run after a trim 8 ps off the crossing missed its lock sample, so it waits for a placed one.
         near = placed and abs(pulled) < NEAR_ERROR
         target = measured
         if abs(error) > TRIM_TOLERANCE or abs(pulled) > TRIM_TOLERANCE:
