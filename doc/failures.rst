@@ -1657,6 +1657,63 @@ Dummy closed two gate delays after the main switch (not kept)
    -46.9 dBc: the tank misses the sampler's capacitance between the two
    switches. Not taken to the refspur bench.
 
+Cheaper refspur trims (not kept)
+   The trims of the refspur bench (commits 1bc9832 to 8ebc14f) added a
+   sampler-pull term to the vtune step, stopped the later trims 0.4 ns after
+   the lock sample, ran the loop deck in place of the last trim once a trim
+   came within 1 MHz with its sample within 2 ps, and passed a band's
+   reference shift on to the next band. The bench took 19.9 % less CPU at
+   fast and 11.9 % less at typical beside the unchanged bench under the same
+   load, with the spur within 0.08 dB, but 12 % more on the first mismatch
+   sample, where the pull cost a trim. It saves about 5 of the sign-off's
+   CPU minutes, so it is not in the product yet; the entries below give the
+   details (refspur bench, schematic).
+
+Sampler pull taken too far at typical
+   The trim's vtune step now adds 0.04 MHz for every picosecond that the
+   lock sample lies after its crossing, a slope fitted on three trim runs
+   at fast (commit 24326ee). At typical the first trim's sample lay 13 ps
+   late, and the second trim landed at -0.755 MHz against -0.395 MHz
+   without the pull (refspur bench, commit 1bc9832, typical, schematic).
+   It cost no run there, because the next run was near enough either way.
+   At fast the pull put the second trim of band 4 at 0.118 MHz and 0.2 ps,
+   so that run passed (commit fd74610). On mismatch sample 1 at typical a
+   sample 11.7 ps late sent the third trim to -0.353 MHz and 2.6 ps, where
+   the unchanged bench passed at 0.154 MHz, so that sample took one trim
+   more and 569.1 CPU s against 506.6 s. On sample 2 the pull let the
+   loop run follow the third trim and saved a trim, 499.8 s against
+   549.2 s (refspur bench, commit fd74610 against f95d03b, typical samples
+   1 and 2, schematic). The pull stays in the bench for now. Its slope is
+   not the same over the corners and samples, and a run with it set to
+   zero was stopped unfinished.
+
+Loop run after an unplaced trim
+   The loop deck ran in place of the next trim once a trim came within
+   1 MHz, since its first three edges are the trim deck's. At fast it
+   followed a trim whose sample lay 8.2 ps off the crossing, missed its
+   own lock sample although its frequency was 0.065 MHz off, and was run
+   again after one more trim. The bench took 857.7 CPU s against 833.5 s
+   (refspur bench, commit 1bc9832, fast, schematic). The cause of the miss
+   was not found, because the second loop run overwrote the first one's
+   record. The loop run now waits for a trim whose sample lies within 2 ps
+   of its crossing (commit fd74610).
+
+Band step restarted the reference shift
+   At fast the band-5 trims leave vtune's window, and the band-4 trims
+   used to start again from no reference shift. Their first sample lay
+   50 ps off the crossing and pulled vtune by 7 mV over the measured
+   period, so band 4 took four trims (commit 24326ee). The band-5 shift
+   is now passed on, the first band-4 sample lands 11 ps off, and band 4
+   needs two trims (refspur bench, commit fd74610, fast, schematic).
+
+Saving at typical measured side by side
+   Run alone after the reference runs, the bench at typical took 449.5 CPU
+   s against 531.0 s. Run beside the unchanged bench under the same load,
+   it took 518.4 s against 588.7 s, a saving of 11.9 %. The trims alone
+   therefore miss the 15 % aimed at for typical. The spur read -43.62
+   and -43.59 dBc (refspur bench, commits fd74610 and f95d03b, typical,
+   schematic).
+
 Settle run at fast with the servoed DTC
    With the servoed DTC the settle run at fast (schematic, signoff sim of
    the integration tree) settled onto a sawtooth of about 3 ps that rises
