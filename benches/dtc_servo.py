@@ -11,11 +11,14 @@ from loop import REF_IMPEDANCE, T_REF
 
 FIRST_EDGE = 1.6e-9
 BITS = 10
-START = (0.60, 0.63)
+START = (0.70, 0.74)
 TOLERANCE = 1e-12            # replica trip against the falling edge, 0.03 % of the half period
 # The loop benches' DTC deck settles the servo over its own lead edges, so their start takes 2 ps,
-# which left the level 0.09 mV from the 1 ps one at typical and saved a run.
+# which left the level 0.09 mV from the 1 ps one at typical and saved a run. Their search starts
+# near the level that the bias block gives, 0.608 V at typical. The dtc bench's ideal bias needs
+# more at slow and -40 C, where a replica at 0.60 V trips after its deck has ended.
 LOOP_TOLERANCE = 2e-12
+LOOP_START = (0.60, 0.63)
 MAX_RUNS = 7
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NUMBER = r"([-+0-9.eE]+)"
@@ -189,13 +192,13 @@ def settling(points, slope):
     return gain, cycles * T_REF
 
 
-def find_servo(corner, folder, bias_block=True, tolerance=TOLERANCE):
+def find_servo(corner, folder, bias_block=True, tolerance=TOLERANCE, start=START):
     points = []
-    for index, servo in enumerate(START):
+    for index, servo in enumerate(start):
         error, step = run_point(corner, folder, servo, bias_block, index)
         points.append((servo, error, step))
     slope = None
-    for index in range(len(START), MAX_RUNS):
+    for index in range(len(start), MAX_RUNS):
         servo, slope = next_guess([(s, e) for s, e, _ in points])
         error, step = run_point(corner, folder, servo, bias_block, index)
         points.append((servo, error, step))
@@ -223,7 +226,7 @@ def state_ic(dtc, refbuf, state):
 def equilibrium(corner):
     """The servo level whose replica trips at its edge, found once for the corner."""
     if getattr(corner, "servo_level", None) is None:
-        corner.servo_level = find_servo(corner, corner.dir, True, LOOP_TOLERANCE)[0]
+        corner.servo_level = find_servo(corner, corner.dir, True, LOOP_TOLERANCE, LOOP_START)[0]
     return corner.servo_level
 
 

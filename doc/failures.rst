@@ -1420,6 +1420,14 @@ Cost of the loop benches' preparation (recorded attempt)
    against -40.57, with the table's code-0 edges within 0.072 ps and four
    trim runs.
 
+Servo search from the loop benches' start on the dtc bench
+   With the search's start at 0.60 and 0.63 V for every bench, the dtc
+   bench at slow and -40 C stopped on its first run, because with its ideal
+   20 uA bias the replica at 0.60 V tripped after the deck had ended
+   (clean-clone CI run of commit e3b1c41, stopped). The dtc bench starts at
+   0.70 and 0.74 V again, and only the loop benches, whose bias block puts
+   the level near 0.61 V, start at 0.60 and 0.63 V.
+
 Model against the burst at fast (open)
    The unchanged burst at fast reads 31.21 % against the model, with no lock
    fault (commit 3987c75, schematic). Its unstepped run walks from 0.17 to
