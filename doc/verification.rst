@@ -388,43 +388,46 @@ transistor cycles than these benches run.
 Cost of the sign-off
 --------------------
 
-The clean-clone CI run of commit bf57b31 on 8 cores of a machine of the fast
-kind (schematic, SIGNOFF OPEN) took 49 minutes 4 seconds and 289.0 CPU minutes,
-user plus system of every process that ``.ci/run`` started. The ngspice time of
-a bench is the sum of the last ``Total elapsed time`` of each of its logs, as
-``.ci/run`` printed it, and the rest of the 289 minutes went to the planted
-faults' reruns (433 s of wall time), the logic bench, the unit tests and Python.
-The CPU seconds a run are those that each command bench printed (``cpu_s``). The
-osc and dtc rows hold at both temperature ends at each of the three corners, so
-they take six runs. The refspur and model benches run five mismatch samples at
-typical for their rows with samples, and the model bench runs again at every
-corner under the planted loop-filter fault, as the osc bench does under the
-planted bank fault.
+The clean-clone CI run of commit 2462835 on 8 cores (schematic) took 59 minutes
+53 seconds and 357.4 CPU minutes, user plus system of every process that
+``.ci/run`` started, on a machine slower than that of the run of commit bf57b31
+(289.0 CPU minutes, a machine of the fast kind). The osc, dtc and mmd benches,
+whose decks did not change between the two, took 1.8 times their ngspice time
+there, so the sign-off would take about 200 CPU minutes on the fast machine, at
+the limit and above the 150 aimed at. The ngspice time of a bench is the sum of
+the last ``Total elapsed time`` of each of its logs, as ``.ci/run`` printed it.
+The rest of the 357 minutes went to the planted faults' reruns (589 s of wall
+time), the logic bench, the unit tests and Python. The refspur and model
+benches run five mismatch samples at typical for their rows with samples, and
+the model bench runs again at every corner under the planted loop-filter fault,
+as the osc bench does under the planted bank fault.
 
-=============== ================== ======== ================= ==========
-bench           time points         runs     CPU s a run       ngspice
-                (main run)                                     s in CI
-=============== ================== ======== ================= ==========
-osc             41 400             6        about 56          400
-dtc             about 15 000       6        about 165         991
-mmd             8 413              3        93 to 112         306
-settle          24 500 to 26 400   3        928 to 1 051      2 924
-burst           12 800 to 15 000   3        1 474 to 1 514    4 483
-refspur         9 300 to 10 300    8        404 to 605        3 648
-model           short decks        3 + 5    229 to 455        2 327
-logic           (RTL)              1        87 (Icarus)
-=============== ================== ======== ================= ==========
+=============== ============ ============ ========= ============================
+bench           ngspice s,   ngspice s,   ratio     change between the two
+                bf57b31      2462835
+=============== ============ ============ ========= ============================
+osc             400          638          1.60      none
+dtc             991          2 066        2.08      bank plates as strips
+mmd             306          348          1.14      none
+settle          2 924        3 342        1.14      preparation
+burst           4 483        4 595        1.02      preparation, 8 ps step
+refspur         3 648        4 284        1.17      preparation, 12 ps DTC deck
+model           2 327        3 523        1.51      eight lead edges
+=============== ============ ============ ========= ============================
 
-The settled servo start, the unstepped burst, the reference path's noise stage
-by stage and the dtc bench's duty, supply and servo-stop runs took the sign-off
-from the 195 CPU minutes of commit 2ded7b7 on a machine of the same kind to 289,
-although the refspur run was cut from 24 to 9 reference cycles in lock and the
-settle run to the model's settling and 36 cycles. The servo's level search, its
-12-cycle settling run and the DTC deck, about 150 to 190 s, are the same in
-every run of settle, burst, refspur and model, and the burst's two 10-cycle
-loop runs alone cost about 900 s a corner. On two cores the run would take
-about 145 minutes, past CI's 120, so the next checks cannot join until the loop
-benches run fewer transistor cycles.
+The preparation of each loop bench, the servo's level search, its settling run
+and the DTC deck, once cost 150 to 190 s a run, and the presets six runs of the
+oscillator bench. The DTC deck now settles the servo over eight code-0 edges of
+its own and gives the loop decks their start, the search takes three or four
+runs, and the presets one or two (the failures document, Cost of the loop
+benches' preparation). Against the unchanged benches the loop benches came out
+35 to 43 % cheaper and the model bench about 16 %. What remains is the
+transistor cycles that the rows need: two bursts of eleven cycles and an
+equilibrium run of eight at every corner, the settle run's window of 32 cycles,
+eight refspur runs of eleven cycles and three or four trims, and eleven model
+runs, three of them for the planted loop-filter fault. Each bench's ``minutes``
+is at least three times its time in this run, the model bench's 40 against its
+10 minutes here.
 
 Checks still to come
 --------------------

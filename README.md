@@ -32,10 +32,11 @@ and the benches and their CPU cost in `doc/verification.rst`.
 ## Results
 
 The figures below were printed by the named bench of `signoff run signoff/sspll.toml` in the
-clean-clone CI run of 2026-12-20 of commit bf57b31 (SIGNOFF OPEN, 49 minutes 4 seconds and 289.0
-CPU minutes on 8 cores), at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss,
-1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). Bench figures come from the schematic (no block is
-drawn yet). The model rows come from the Python model on block simulations of the schematic at that
+clean-clone CI run of 2026-12-20 of commit 2462835 (59 minutes 53 seconds and 357.4 CPU minutes
+on 8 cores of a machine on which the unchanged osc, dtc and mmd benches took 1.8 times their time
+of the previous run; its one failed item, a pending row of a row now met, is removed since), at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
+125 C) and fast (ff, 1.26 V, -40 C). Bench figures come from the schematic (no block is drawn
+yet). The model rows come from the Python model on block simulations of the schematic at that
 corner, and jitter is an estimate. The osc and dtc benches also run each corner at -40 and 125 C,
 and where two values are given they are at those two ends. The ref_spur and frac_spur rows take
 five mismatch samples at typical, and their worst sample is given. The ref_spur_corners and
@@ -48,36 +49,41 @@ frac_spur_corners rows take the nominal devices at every corner.
 | band_overlap (%) | osc | at least 20 | 66.8 / 68.4 | 56.6 / 60.6 | 73.0 / 71.8 | met |
 | dtc_range, at the hold edge (ps) | dtc | at least 236 | 262.8 / 260.5 | 268.7 / 256.6 | 264.8 / 277.9 | met |
 | divider_counts, wrong output periods | mmd | 0 | 0 | 1 | 2 | unmet |
-| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.64 | | | met |
-| settle_corners (ps) | settle | at most 3 | 1.64 | 2.28 | 1.70 | met |
+| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.47 | | | met |
+| settle_corners (ps) | settle | at most 3 | 1.47 | 2.38 | 1.93 | met |
 | lock_typical, lock faults in the burst | burst | 0 | 0 | | | met |
 | lock_corners, lock faults in the burst | burst | 0 | 0 | 0 | 0 | met |
 | power, analog supply and logic estimate in the burst (mW) | burst | at most 50 | 29.22 | | | met |
-| model_agreement, burst against the model (%) | burst | at most 20 | 7.66 | 28.29 | 34.40 | unmet |
-| ref_spur (dBc), worst of five samples | refspur | at most -42 | -44.32 | | | met |
-| ref_spur_corners (dBc), nominal | refspur | at most -42 | -43.61 | -46.73 | -40.57 | unmet |
+| model_agreement, burst against the model (%) | burst | at most 20 | 5.48 | 28.14 | 13.85 | unmet |
+| ref_spur (dBc), worst of five samples | refspur | at most -42 | -44.29 | | | met |
+| ref_spur_corners (dBc), nominal | refspur | at most -42 | -43.59 | -46.75 | -40.48 | unmet |
 | bandwidth_low (MHz) | model | at least 2.5 | 4.29 | 3.41 | 4.08 | met |
 | bandwidth_high (MHz) | model | at most 6 | 5.37 | 5.30 | 4.90 | met |
 | phase_margin (deg) | model | at least 45 | 62.1 | 61.3 | 60.9 | met |
 | jitter, estimate (ps rms) | model | at most 2 | 0.88 | 1.07 | 0.73 | met |
-| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -32.7 | | | unmet |
-| frac_spur_corners (dBc), nominal | model | at most -35 | -49.7 | -48.0 | -49.1 | met |
-| cold_start (us) | model | at most 40 | 31.4 | 29.9 | 30.2 | met |
+| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -46.2 | | | met |
+| frac_spur_corners (dBc), nominal | model | at most -35 | -50.7 | -46.6 | -49.3 | met |
+| cold_start (us) | model | at most 40 | 30.8 | 29.9 | 30.2 | met |
 | temperature_hold, hold margin (mV) | model | at least 0 | 75.0 | -434.8 | 159.6 | unmet |
 | logic_bench, failed cases | logic | 0 | 1 | | | unmet |
 | logic_reset, unknown output bits | logic | 0 | 0 | | | met |
 | ripple_spur, ripple_reference, flow rows | | | not built | | | open |
 
-The loop benches start the DTC's servo at the level that 12 reference cycles at their own step
-reach, fit the loop's DTC gain on a table with code 0 at both ends, and fail a run whose servo
-drifts more than 0.05 mV an edge or whose two code-0 edges differ by more than 0.5 ps. The burst
+The loop benches start the DTC's servo at the level that its search finds, let their DTC deck
+settle it over eight code-0 edges, and start their loop decks where that deck ends. They fit the
+loop's DTC gain on a table with code 0 at both ends, and fail a run whose servo drifts more than
+0.05 mV an edge or whose two code-0 edges differ by more than 0.5 ps. The burst runs at 8 ps and
 takes the step's response as the stepped run less an unstepped one from the same start, which
-agrees with the model within 7.7 % at typical. At slow and fast the unstepped run walks about
-2 ps a cycle away from e0, because the loop in lock runs about 1.5 MHz off the frequency that the
-start assumes. The reset Gm trim is 1 on every band (0.85 of the detector charge of trim 2), which
-puts the bandwidth at 3.4 to 5.4 MHz over the corners. The jitter estimate takes each stage of the
-reference path over its own slope and is worse with the 0.4 V sine reference (0.88 ps at typical)
-than with a CMOS one.
+agrees with the model within 5.5 % at typical and 13.9 % at fast. At slow it reads 28.1 %. There the
+equilibrium run's probes reached only 5.6 ps above e0 while the step put the sample 6.2 ps from
+it, and the model holds the detector's curve flat beyond its last probe. Whether that sets the
+difference has not been checked. Each bank bit of the DTC is written as one strip per plate, so
+that the kit's MIM mismatch, drawn once an instance, scales with the bit's area, and the
+fractional spur on the five mismatch samples reads -46.2 to -49.8 dBc. The reset Gm trim is 1 on
+every band, which puts the bandwidth at 3.4 to 5.4 MHz over the corners (up to 6.3 MHz on the
+mismatch samples, which no row judges). The jitter estimate takes each stage of the reference path
+over its own slope and is worse with the 0.4 V sine reference (0.88 ps at typical) than with a
+CMOS one.
 
 The DTC's full scale is measured at the hold edge. Its one-period code reads 3080 to 3320 over the
 corners and temperature ends against the reset gain of 3304, 40 and 60 % reference duty move the
