@@ -1944,7 +1944,7 @@ Rows still open
 ---------------
 
 Each item below is on the pending list with its best figure from the
-clean-clone CI run of commit bf57b31 (schematic, the model rows from the
+clean-clone CI run of commit 2462835 (schematic, the model rows from the
 model). The entries above that record the attempts on it are named.
 
 * ref_spur_corners, -40.45 to -40.57 dBc at fast: three recorded attempts
@@ -1957,13 +1957,12 @@ model). The entries above that record the attempts on it are named.
   Gm would have to be recentred with them. "Loop still settling over the
   spur window" made the bench read a locked loop, which moved the figure by
   0.15 dB.
-* model_agreement, 34.40 % at fast and 28.29 % at slow: "Model against the
-  burst (open)", "Loop benches on the settled servo start (open)" and
-  "Model against the burst at fast (open)". The last one names the cause,
-  the loop's frequency in lock, which no attempt has taken out yet.
-* frac_spur, -32.69 dBc on the first mismatch sample: "Cold start against
-  the servoed DTC's spread (open)" and the model's entries. Why that
-  sample's table calibrates 1.28 % off is not yet found.
+* model_agreement, 28.14 % at slow (5.48 % at typical and 13.85 % at fast):
+  "Model against the burst (open)", "Loop benches on the settled servo start
+  (open)" and "Model against the burst at fast (open)". The last one names the
+  loop's frequency in lock as a cause. At slow the equilibrium run's probes
+  reach only 5.6 ps above e0 while the step puts the sample 6.2 ps from it, so
+  the model reads the step on a curve held flat beyond its last probe.
 * The DTC's gain at reset and its full scale over duty: "Whole-period
   servo, first build (open)" with "Pump offset of the servo", and "Whole-period
   servo, second build (open)", which took duty and supply out of the gain
@@ -1973,8 +1972,10 @@ model). The entries above that record the attempts on it are named.
 * The reference path's supply sensitivity, -2.62 ps/mV at slow: "Supply
   sensitivity of the timing logic (open)" and "Quiet rail, first build
   (open)", with three attempts on the receiver with the sine reference.
-* The sign-off's cost, 289.0 CPU minutes: "Cost of the loop benches on the
-  development machine", "Cost of the settle run (run length)", "Cost of the
-  burst (DTC deck, cycles before the step, alignment)", "Settle run at 14 ps
-  (recorded attempt)", "Cost of the refspur bench (open)" and the model
-  bench's cost entry.
+* The sign-off's cost, 357.4 CPU minutes on a machine where the unchanged
+  benches ran 1.8 times slower than on the fast one, about 200 there:
+  "Cost of the loop benches on the development machine", "Cost of the settle
+  run (run length)", "Cost of the burst (DTC deck, cycles before the step,
+  alignment)", "Settle run at 14 ps (recorded attempt)", "Cost of the refspur
+  bench (open)", "Cheaper refspur trims (not kept)", "Cost of the loop
+  benches' preparation (recorded attempt)" and the model bench's cost entry.
