@@ -32,6 +32,11 @@ STOP_OFF = 0.10             # full-scale error that each close starts from
 MAP_SHARES = (0.02, -0.02)  # map runs beside the search's, where the smallest pulses stop pumping
 STOP_CYCLES = 20000
 TRIP_MARGIN = 1.5e-9        # run past the source's fall, which phase follows by 0.9 to 1.2 ns
+# The runs stop this far past the hold edge that they measure. In the CI run of 4bbedb7 the edges
+# lay within 0.8 ps of the line through the ends and 27 ps late at the low supply, and the sine's
+# trailed the square's by up to 0.23 ns, at slow and 125 C.
+STOP_MARGIN = 0.1e-9
+SINE_MARGIN = 0.35e-9
 
 # running totals of CPU time, time points and iterations after every tran
 USAGE = "rusage trantime tranpoints traniter"
@@ -150,90 +155,98 @@ def transfer_control(codes, vdd):
     """Delay of each code on one edge, the one-period code, the supply steps and the settled cycles."""
     lines = [".control", "set num_threads=1", "set noaskquit", "option method=trap reltol=1e-4 noopiter"]
     edge_td = FIRST_EDGE - 0.3e-9
-    stop_margin = 0.4e-9
 
-    # single edge per code
-    # The operating point with the reference low is the state that the ramp and the bank return to
-    # every cycle, so one edge gives the settled delay at a fraction of the cost.
-    ends = [0, FULL_SCALE]
-    for code in ends + [code for code in codes if code not in ends]:
+    # settled cycles at both ends
+    # The first edge of each gives the end of the transfer that sets the other runs' stops, the
+    # second checks that ref_d returns low each cycle and that the single-edge delay is the settled
+    # one, and the first cycle gives the supply current. Full scale runs first, so that code 0 can
+    # stop at its delay.
+    start = FIRST_EDGE + T_REF
+    for code, stop in ((FULL_SCALE, f"{start + END_WINDOW:.6g}"), (0, f"{start:.6g} + $end_{FULL_SCALE} + {STOP_MARGIN:.3g}")):
         lines += set_code(code, vdd)
-        if code in ends:
-            lines.append(f"tran 1p {FIRST_EDGE + END_WINDOW:.6g} 0 {MAX_STEP_PS}p")
-        else:
-            lines.append(f"let stop = {FIRST_EDGE:.6g} + $end_0 + ($end_{FULL_SCALE} - $end_0) * {code / FULL_SCALE:.6f} + {stop_margin:.3g}")
-            lines.append(f"tran 1p $&stop 0 {MAX_STEP_PS}p")
+        lines.append(f"let stop = {stop}")
+        lines.append("set settled_stop = $&stop")
+        lines.append(f"tran 1p $settled_stop 0 {MAX_STEP_PS}p")
         lines.append(USAGE)
         lines.append(edge_measure("edge", vdd, edge_td))
         lines.append("let delay = edge - edge_ref")
         lines.append(f'echo "result {code} $&delay"')
-        if code in ends:
-            lines.append(f"set end_{code} = $&delay")
-
-    # one oscillator period at N = 30.72
-    lines.append(f"let lsb = ($end_{FULL_SCALE} - $end_0) / {FULL_SCALE}")
-    lines.append(f"let period_code = min(floor({OSCILLATOR_PERIOD_PS}e-12 / lsb + 0.5), {FULL_SCALE})")
-    for bit in range(BITS):
-        lines.append(f"let level = {vdd} * (floor(period_code / {1 << bit}) % 2)")
-        lines.append(f"alter vcode_{bit} dc = $&level")
-    lines.append(f"let stop = {FIRST_EDGE:.6g} + $end_0 + period_code * lsb + {stop_margin:.3g}")
-    lines.append("set period_stop = $&stop")
-    lines.append("set period_code = $&period_code")
-    lines.append(f"tran 1p $period_stop 0 {MAX_STEP_PS}p")
-    lines.append(USAGE)
-    lines.append(edge_measure("edge", vdd, edge_td))
-    lines.append("let delay = edge - edge_ref")
-    lines.append('echo "period $period_code $&delay"')
-
-    # supply steps at the period code and at code 0
-    # The servo's integrator keeps its nominal level, as it would through a 50 MHz ripple.
-    lines += supply_steps(vdd, "cmos", ["period_code", "0"], "$period_stop",
-                          f"{FIRST_EDGE + T_REF / 2 + TRIP_MARGIN:.6g}")
-
-    # settled cycles at both ends
-    # The second edge checks that ref_d returns low each cycle and that the single-edge delay is the
-    # settled one, and the first cycle gives the supply current.
-    start = FIRST_EDGE + T_REF
-    for code in (0, FULL_SCALE):
-        lines += set_code(code, vdd)
-        lines.append(f"let stop = {start:.6g} + $end_{code} + {stop_margin:.3g}")
-        lines.append("set settled_stop = $&stop")
-        lines.append(f"tran 1p $settled_stop 0 {MAX_STEP_PS}p")
-        lines.append(USAGE)
+        lines.append(f"set end_{code} = $&delay")
         lines.append(edge_measure("settled", vdd, start - 0.3e-9))
         lines.append("let settled_delay = settled - settled_ref")
         lines.append(f"meas tran low_{code} min v(ref_d) from={start - 0.6e-9:.6g} to={start - 0.2e-9:.6g}")
         lines.append(f"meas tran high_{code} max v(ref_d) from={start + 0.5e-9 + (0.3e-9 if code else 0):.6g} to=$settled_stop")
         lines.append(f"meas tran supply_{code} avg i(vdd_dut) from={FIRST_EDGE - 0.2e-9:.6g} to={start - 0.2e-9:.6g}")
         lines.append(f'echo "settled {code} $&settled_delay $&low_{code} $&high_{code} $&supply_{code}"')
+
+    # single edge per code
+    # The operating point with the reference low is the state that the ramp and the bank return to
+    # every cycle, so one edge gives the settled delay at a fraction of the cost.
+    for code in codes:
+        if code in (0, FULL_SCALE):
+            continue
+        lines += set_code(code, vdd)
+        lines.append(f"let stop = {FIRST_EDGE:.6g} + $end_0 + ($end_{FULL_SCALE} - $end_0) * {code / FULL_SCALE:.6f} + {STOP_MARGIN:.3g}")
+        lines.append(f"tran 1p $&stop 0 {MAX_STEP_PS}p")
+        lines.append(USAGE)
+        lines.append(edge_measure("edge", vdd, edge_td))
+        lines.append("let delay = edge - edge_ref")
+        lines.append(f'echo "result {code} $&delay"')
+
+    # one oscillator period at N = 30.72, run on to the replica's trip
+    trip_stop = f"{FIRST_EDGE + T_REF / 2 + TRIP_MARGIN:.6g}"
+    lines.append(f"let lsb = ($end_{FULL_SCALE} - $end_0) / {FULL_SCALE}")
+    lines.append(f"let period_code = min(floor({OSCILLATOR_PERIOD_PS}e-12 / lsb + 0.5), {FULL_SCALE})")
+    lines.append("set period_code = $&period_code")
+    lines += code_levels("period_code", vdd)
+    lines.append(f"tran 1p {trip_stop} 0 {MAX_STEP_PS}p")
+    lines.append(USAGE)
+    lines.append(edge_measure("edge", vdd, edge_td))
+    lines.append("let delay = edge - edge_ref")
+    lines.append('echo "period $period_code $&delay"')
+    lines += trip_measure(vdd)
+    lines.append('echo "trip cmos nominal $&trip_error"')
+
+    # supply steps at the period code and at code 0
+    # The servo's integrator keeps its nominal level, as it would through a 50 MHz ripple.
+    lines.append(f"let stop = {FIRST_EDGE:.6g} + $end_0 + {STOP_MARGIN:.3g}")
+    lines.append("set zero_stop = $&stop")
+    lines += supply_steps(vdd, "cmos", [("period_code", trip_stop), ("0", "$zero_stop")], tripped=True)
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines)
 
 
-def supply_steps(vdd, kind, code_names, stop, trip_stop=None, edge=FIRST_EDGE, labels=("low", "high", "nominal")):
-    """Edges at vdd - 10 mV, vdd + 10 mV and vdd for each code named (a control variable or a number).
+def code_levels(name, vdd):
+    """Code bits from a control variable or a number."""
+    value = name if name[0].isdigit() else f"${name}"
+    lines = []
+    for bit in range(BITS):
+        lines.append(f"let level = {vdd} * (floor({value} / {1 << bit}) % 2)")
+        lines.append(f"alter vcode_{bit} dc = $&level")
+    return lines
 
-    Only the source is altered. A reset between the steps made the operating point fail at -40 C,
-    and the initial conditions it would have moved sit on nodes that the step shifts equally. With
-    trip_stop, the first code's runs go on to the replica's trip against its falling edge.
+
+def supply_steps(vdd, kind, steps, tripped=False, edge=FIRST_EDGE):
+    """Edges at vdd - 10 mV and vdd + 10 mV for each (code, stop) step, the code a control variable
+    or a number.
+
+    The nominal edges come from the runs that give the transfer. Only the source is altered. A
+    reset between the steps made the operating point fail at -40 C, and the initial conditions it
+    would have moved sit on nodes that the step shifts equally. With tripped, the first code's runs
+    go on to the replica's trip against its falling edge.
     """
     lines = []
-    for index, name in enumerate(code_names):
+    for index, (name, stop) in enumerate(steps):
+        lines += code_levels(name, vdd)
         value = name if name[0].isdigit() else f"${name}"
-        for bit in range(BITS):
-            lines.append(f"let level = {vdd} * (floor({value} / {1 << bit}) % 2)")
-            lines.append(f"alter vcode_{bit} dc = $&level")
-        tripped = trip_stop is not None and index == 0
-        supplies = {"low": vdd - SUPPLY_STEP, "high": vdd + SUPPLY_STEP, "nominal": vdd}
-        for label in labels:
-            supply = supplies[label]
+        for label, supply in (("low", vdd - SUPPLY_STEP), ("high", vdd + SUPPLY_STEP)):
             lines.append(f"alter vdd_dut dc={supply:.4f}")
-            lines.append(f"tran 1p {trip_stop if tripped else stop} 0 {MAX_STEP_PS}p")
+            lines.append(f"tran 1p {stop} 0 {MAX_STEP_PS}p")
             lines.append(USAGE)
             lines.append(edge_measure("edge", supply, edge - 0.3e-9, kind, vdd))
             lines.append("let delay = edge - edge_ref")
             lines.append(f'echo "supply {kind} {value} {label} $&delay"')
-            if tripped:
+            if tripped and index == 0:
                 lines += trip_measure(supply)
                 lines.append(f'echo "trip {kind} {label} $&trip_error"')
     return lines
@@ -246,10 +259,11 @@ def trip_measure(supply):
             "let trip_error = trip - fall"]
 
 
-def sine_control(vdd, period_code, delay_period_s):
+def sine_control(vdd, period_code, delays):
+    """Supply steps with the sine at the one-period code and code 0, delays being the square's in s."""
     lines = [".control", "set num_threads=1", "set noaskquit", "option method=trap reltol=1e-4 noopiter"]
-    stop = SINE_EDGE + delay_period_s + 0.6e-9
-    lines += supply_steps(vdd, "sine", [str(period_code), "0"], f"{stop:.6g}", edge=SINE_EDGE, labels=("low", "high"))
+    steps = [(str(code), f"{SINE_EDGE + delays[code] + SINE_MARGIN:.6g}") for code in (period_code, 0)]
+    lines += supply_steps(vdd, "sine", steps, edge=SINE_EDGE)
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -318,13 +332,13 @@ def read_supply(log, kind):
     """Delay change per mV of vdd for each code stepped, from the low and high supply edges."""
     check_log(log)
     found = {}
-    for match in re.finditer(rf"^supply {kind} {NUMBER} (low|high|nominal) {NUMBER}\s*$", log, re.M):
+    for match in re.finditer(rf"^supply {kind} {NUMBER} (low|high) {NUMBER}\s*$", log, re.M):
         found.setdefault(round(float(match.group(1))), {})[match.group(2)] = float(match.group(3)) * 1e12
     if not found:
         raise RuntimeError(f"no supply steps measured with the {kind} reference")
     slopes = {}
     for code, edges in found.items():
-        if not {"low", "high"} <= set(edges) <= {"low", "high", "nominal"}:
+        if set(edges) != {"low", "high"}:
             raise RuntimeError(f"supply steps at code {code} with the {kind} reference are incomplete")
         slopes[code] = (edges["high"] - edges["low"]) / (2 * SUPPLY_STEP * 1e3)
     return slopes
@@ -347,15 +361,19 @@ def read_conditions(transfer_log, duty_logs, period_code):
     """Hold-edge delays in ps at code 0 and the one-period code and the replica's trip error in s,
     by duty in % and supply offset in mV.
 
-    The supply offsets come from the transfer deck's supply steps, the other duties from their
-    own decks.
+    The nominal edges are the transfer's own, the supply offsets come from the transfer deck's
+    supply steps, the other duties from their own decks.
     """
     check_log(transfer_log)
     conditions = {}
     for label, offset in (("low", -10), ("nominal", 0), ("high", 10)):
-        zero = read_line(transfer_log, f"supply cmos 0 {label} NUMBER", f"code-0 edge at the {label} supply")[0]
-        period = read_line(transfer_log, f"supply cmos {period_code} {label} NUMBER",
-                           f"one-period edge at the {label} supply")[0]
+        if label == "nominal":
+            zero = read_line(transfer_log, "result 0 NUMBER", "code-0 edge at the nominal supply")[0]
+            period = read_line(transfer_log, f"period {period_code} NUMBER", "one-period edge at the nominal supply")[0]
+        else:
+            zero = read_line(transfer_log, f"supply cmos 0 {label} NUMBER", f"code-0 edge at the {label} supply")[0]
+            period = read_line(transfer_log, f"supply cmos {period_code} {label} NUMBER",
+                               f"one-period edge at the {label} supply")[0]
         trip = read_line(transfer_log, f"trip cmos {label} NUMBER", f"replica trip at the {label} supply")[0]
         conditions[(50, offset)] = (zero * 1e12, period * 1e12, trip)
     for duty, log in duty_logs.items():
@@ -550,7 +568,7 @@ def main():
         figures, inl = transfer_figures(delays, period_code)
         cmos = read_supply(log, "cmos")
         sine_deck = write_deck(folder / "dtc_sine.sp", corner, "sine", servo,
-                               sine_control(vdd, period_code, delays[period_code] * 1e-12))
+                               sine_control(vdd, period_code, {code: delays[code] * 1e-12 for code in (0, period_code)}))
         sine = read_supply(run(sine_deck, folder / "dtc_sine.log"), "sine")
 
         # other duties, each at the servo level that settles it

@@ -206,11 +206,28 @@ def test_every_run_prints_its_usage_and_supply_steps_alter_only_the_source():
     lines = dtc.transfer_control(dtc.bench_codes(), 1.2).split("\n")
     runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     assert all(lines[index + 1] == dtc.USAGE for index in runs)
-    assert len(runs) == len(dtc.bench_codes()) + 1 + 6 + 2
+    # the end codes' single edges are the first of their settled runs, the period run gives the nominal supply
+    assert len(runs) == len(dtc.bench_codes()) + 1 + 4
     assert lines[-3] == "rusage all"
     assert "reset" not in lines and not any(line.startswith("alterparam") for line in lines)
     steps = [line for line in lines if line.startswith("alter vdd_dut")]
-    assert steps == ["alter vdd_dut dc=1.1900", "alter vdd_dut dc=1.2100", "alter vdd_dut dc=1.2000"] * 2
+    assert steps == ["alter vdd_dut dc=1.1900", "alter vdd_dut dc=1.2100"] * 2
+
+
+def test_runs_stop_just_past_the_edges_they_measure():
+    lines = dtc.transfer_control(dtc.bench_codes(), 1.2).split("\n")
+    stops = [line for line in lines if line.startswith("let stop")]
+    start = dtc.FIRST_EDGE + dtc.T_REF
+    assert float(stops[0].split("=")[1]) == pytest.approx(start + dtc.END_WINDOW)
+    assert stops[1] == f"let stop = {start:.6g} + $end_{FULL} + 1e-10"
+    assert stops[2] == f"let stop = {dtc.FIRST_EDGE:.6g} + $end_0 + ($end_{FULL} - $end_0) * {15 / FULL:.6f} + 1e-10"
+    assert stops[-1] == f"let stop = {dtc.FIRST_EDGE:.6g} + $end_0 + 1e-10"
+    # the first settled run is full scale's, whose delay bounds code 0's second edge
+    assert lines.index(f'echo "result {FULL} $&delay"') < lines.index('echo "result 0 $&delay"')
+    sine = dtc.sine_control(1.2, 801, {0: 1.6e-9, 801: 1.8e-9}).split("\n")
+    sine_stops = [float(line.split()[2]) for line in sine if line.startswith("tran ")]
+    assert sine_stops == pytest.approx([dtc.SINE_EDGE + 1.8e-9 + dtc.SINE_MARGIN] * 2
+                                       + [dtc.SINE_EDGE + 1.6e-9 + dtc.SINE_MARGIN] * 2, rel=1e-5)
 
 
 def test_reference_starts_low_and_rises_at_the_first_edge():
@@ -319,7 +336,7 @@ def test_missing_or_garbled_conditions_fail():
     with pytest.raises(RuntimeError, match="high supply"):
         conditions_of("\n".join(line for line in text.split("\n") if not line.startswith("trip cmos high")))
     with pytest.raises(RuntimeError, match="0 lines"):
-        conditions_of(text.replace("supply cmos 0 nominal 1.642700e-09", "supply cmos 0 nominal nan"))
+        conditions_of(text.replace("result 0 1.642700e-09", "result 0 nan"))
     with pytest.raises(RuntimeError, match="not a number"):
         conditions_of(text.replace("trip cmos low 2.000000e-12", "trip cmos low 1e999"))
     with pytest.raises(RuntimeError, match="2 lines"):
@@ -378,9 +395,11 @@ def test_duty_deck_measures_both_hold_edges_and_the_trip():
 def test_supply_steps_at_the_period_code_run_on_to_the_trip():
     lines = dtc.transfer_control(dtc.bench_codes(), 1.2).split("\n")
     trips = [line for line in lines if line.startswith('echo "trip cmos')]
-    assert trips == ['echo "trip cmos low $&trip_error"', 'echo "trip cmos high $&trip_error"',
-                     'echo "trip cmos nominal $&trip_error"']
-    sine = dtc.sine_control(1.2, 801, 1.8e-9)
+    assert trips == ['echo "trip cmos nominal $&trip_error"', 'echo "trip cmos low $&trip_error"',
+                     'echo "trip cmos high $&trip_error"']
+    period = lines.index('echo "period $period_code $&delay"')
+    assert lines[period + 1].startswith("meas tran trip when")
+    sine = dtc.sine_control(1.2, 801, {0: 1.6e-9, 801: 1.8e-9})
     assert "trip" not in sine and sine.count("tran 1p") == 4
     assert "alter vdd_dut dc=1.2000" not in sine
 
