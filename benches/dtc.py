@@ -32,9 +32,9 @@ STOP_OFF = 0.10             # full-scale error that each close starts from
 MAP_SHARES = (0.02, -0.02)  # map runs beside the search's, where the smallest pulses stop pumping
 STOP_CYCLES = 20000
 TRIP_MARGIN = 1.5e-9        # run past the source's fall, which phase follows by 0.9 to 1.2 ns
-# The runs stop this far past the hold edge that they measure. In the CI run of 4bbedb7 the edges
-# lay within 0.8 ps of the line through the ends and 27 ps late at the low supply, and the sine's
-# trailed the square's by up to 0.23 ns, at slow and 125 C.
+# The runs stop this far past the hold edge that they measure. In the CI run of 4bbedb7 the single
+# edges lay within 0.8 ps of the line through the ends, the low supply delayed an edge by up to
+# 27 ps, and the sine's edge trailed the square's by up to 0.23 ns, at slow 125 C.
 STOP_MARGIN = 0.1e-9
 SINE_MARGIN = 0.35e-9
 
@@ -159,8 +159,8 @@ def transfer_control(codes, vdd):
     # settled cycles at both ends
     # The first edge of each gives the end of the transfer that sets the other runs' stops, the
     # second checks that ref_d returns low each cycle and that the single-edge delay is the settled
-    # one, and the first cycle gives the supply current. Full scale runs first, so that code 0 can
-    # stop at its delay.
+    # one, and the first cycle gives the supply current. Full scale runs first, so that code 0's run
+    # can stop at full scale's delay.
     start = FIRST_EDGE + T_REF
     for code, stop in ((FULL_SCALE, f"{start + END_WINDOW:.6g}"), (0, f"{start:.6g} + $end_{FULL_SCALE} + {STOP_MARGIN:.3g}")):
         lines += set_code(code, vdd)
