@@ -14,11 +14,16 @@ BITS = 10
 START = (0.70, 0.74)
 TOLERANCE = 1e-12            # replica trip against the falling edge, 0.03 % of the half period
 # The loop benches' DTC deck settles the servo over its own lead edges, so their start takes 2 ps,
-# which left the level 0.09 mV from the 1 ps one at typical and saved a run. Their search starts
-# near the level that the bias block gives, 0.608 V at typical. The dtc bench's ideal bias needs
-# more at slow and -40 C, where a replica at 0.60 V trips after its deck has ended.
+# which left the level 0.09 mV from the 1 ps one at typical and saved a run. The dtc bench's ideal
+# bias needs its own starts at slow and -40 C, where a replica at 0.60 V trips after its deck has
+# ended.
 LOOP_TOLERANCE = 2e-12
-LOOP_START = (0.60, 0.63)
+# The loop benches' search starts at each corner's level and takes a Newton step along the slope of
+# the linearised error there, in s^-1/2 a volt. Both are the levels and slopes of the clean-clone CI
+# run of 4bbedb7 on the bias block (0.5143 V at fast, 0.7302 V at slow), where the nominal corners
+# then landed within 1 ps on the first run and the mismatch samples at typical lay within 5 mV.
+LOOP_STARTS = {"typical": (0.6083, 4.33e4), "slow": (0.7302, 2.94e4), "fast": (0.5143, 5.99e4)}
+LOOP_START = (0.60, 0.63)    # any other corner: two starts and secant steps
 MAX_RUNS = 7
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NUMBER = r"([-+0-9.eE]+)"
@@ -125,13 +130,18 @@ rusage all
 """
 
 
-def run_point(corner, folder, servo, bias_block, index):
+def run_log(corner, folder, servo, bias_block, index):
+    """The log of one search run, which is also written beside its deck, and ngspice's exit code."""
     deck = Path(folder) / f"servo_{index}.sp"
     deck.write_text(deck_text(corner, servo, bias_block))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     log = result.stdout + result.stderr
     deck.with_suffix(".log").write_text(log)
-    return parse_run(log, result.returncode)
+    return log, result.returncode
+
+
+def run_point(corner, folder, servo, bias_block, index):
+    return parse_run(*run_log(corner, folder, servo, bias_block, index))
 
 
 def parse_run(log, returncode=0):
@@ -172,6 +182,13 @@ def next_guess(points):
     if slope >= 0:
         raise ServoError(f"the replica trip moves the wrong way with the servo ({slope:.3g} s/V)")
     return s1 - y1 * (s1 - s0) / (y1 - y0), slope
+
+
+def newton_guess(servo, error, slope):
+    """Level where the linearised error, which rises by slope a volt, crosses zero."""
+    if not slope > 0:
+        raise ServoError(f"the linearised error's slope {slope:.3g} does not rise with the servo")
+    return servo - linearised(error) / slope
 
 
 def settling(points, slope):
@@ -223,10 +240,29 @@ def state_ic(dtc, refbuf, state):
             f".ic v({refbuf}.receive)={state['receive']:.6f} v({refbuf}.mean)={state['mean']:.6f}")
 
 
+def find_loop_servo(corner, run=None):
+    """Servo level whose replica trips within LOOP_TOLERANCE of its edge on the bias block."""
+    run = run or (lambda servo, index: run_log(corner, corner.dir, servo, True, index))
+    start, slope = LOOP_STARTS.get(corner.name, (LOOP_START[0], None))
+    points, servo = [], start
+    for index in range(MAX_RUNS):
+        error = parse_run(*run(servo, index))[0]
+        points.append((servo, error))
+        if abs(error) < LOOP_TOLERANCE:
+            return servo
+        if len(points) > 1:
+            servo = next_guess(points)[0]
+        elif slope is not None:
+            servo = newton_guess(servo, error, slope)
+        else:
+            servo = LOOP_START[1]
+    raise ServoError(f"no servo level within {LOOP_TOLERANCE * 1e12:.1f} ps of the edge after {MAX_RUNS} runs: {points}")
+
+
 def equilibrium(corner):
     """The servo level whose replica trips at its edge, found once for the corner."""
     if getattr(corner, "servo_level", None) is None:
-        corner.servo_level = find_servo(corner, corner.dir, True, LOOP_TOLERANCE, LOOP_START)[0]
+        corner.servo_level = find_loop_servo(corner)
     return corner.servo_level
 
 

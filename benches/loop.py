@@ -529,10 +529,16 @@ DTC_CODES = (0, 880, 320, 560, 80, 640, 240, 720, 400, 0)
 # unmeasured.
 DTC_SETTLE_EDGES = 4
 # The loop benches' DTC deck starts at the servo's equilibrium and settles over its own first
-# edges at code 0, and the loop decks start where it ends. From the equilibrium the servo moved
-# 3 uV over the whole deck and the code-0 delay settled within 0.04 ps after three edges at
-# typical, so eight edges replace the 12-cycle settling run and the four edges after it.
+# edges at code 0, and the loop decks start where it ends. In the clean-clone CI run of 4bbedb7 the
+# servo held within 3 uV of its equilibrium at typical, slow and the five samples, and the code-0
+# delay settled within 0.05 ps of its later value after three edges, so those corners lead with the
+# four edges of dtc_deck alone. At fast the replica's reset leaves it 17 mV higher after the
+# operating point than after a running cycle, so the first cycle's equilibrium lies 3.2 mV below
+# where the running servo stops. The servo then climbs 0.6 mV an edge and the code-0 delay settles
+# within 0.05 ps after eight edges, which any other corner gets as well. A lead that is too short
+# fails the code-0 gate.
 DTC_LEAD_EDGES = 8
+DTC_LEADS = {"typical": DTC_SETTLE_EDGES, "slow": DTC_SETTLE_EDGES}
 # Two edges at code 0 show whether the reference path held still over the run.
 ZERO_CODE_SPREAD = 0.5e-12
 DTC_SERVO = "xdtc.servo"
@@ -612,6 +618,11 @@ def reference_prefix():
     import dtc_servo
 
     return dtc_servo.reference_prefix()
+
+
+def lead_edges(corner):
+    """Edges at code 0 from the servo's equilibrium to the DTC table's first measured edge."""
+    return DTC_LEADS.get(corner.name, DTC_LEAD_EDGES)
 
 
 def reference_start(corner, step, dtc="xpll.xdtc", refbuf="xpll.xrefbuf"):
@@ -765,8 +776,8 @@ def dtc_gain(corner, channel, step, drift=None):
 def dtc_transfer(corner, channel, step, drift=None):
     """dtc_gain, and the delay from the reference input to ref_d at code 0 from the same deck.
 
-    The deck starts from the servo's equilibrium and settles over DTC_LEAD_EDGES edges at code 0,
-    and the servo and receiver state that it ends with becomes the start of the corner's later
+    The deck starts from the servo's equilibrium and settles over lead_edges edges at code 0, and
+    the servo and receiver state that it ends with becomes the start of the corner's later
     decks at this step (reference_start).
     """
     from sspll.raw import read_raw
@@ -777,12 +788,11 @@ def dtc_transfer(corner, channel, step, drift=None):
     deck = corner.dir / "dtc_gain.sp"
     starts = corner.__dict__.setdefault("settled_starts", {})
     starts[step] = dtc_servo.equilibrium_state(corner)
-    lead = DTC_LEAD_EDGES - DTC_SETTLE_EDGES
-    edges, sequence = dtc_deck(corner, deck, (0,) * lead + DTC_CODES, step, state=True)
+    first = lead_edges(corner)
+    edges, sequence = dtc_deck(corner, deck, (0,) * (first - DTC_SETTLE_EDGES) + DTC_CODES, step, state=True)
     del starts[step]
     text = ngspice(deck, deck.with_suffix(".log"))
     raw = read_raw(deck.with_suffix(".raw"))
-    first = DTC_LEAD_EDGES
     delays = dtc_delays(raw, corner.vdd, edges)[first:]
     codes = sequence[first:]
     spread = zero_code_spread(codes, delays)

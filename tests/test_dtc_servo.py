@@ -130,3 +130,66 @@ def test_settling_deck_runs_at_the_deck_step_and_saves_the_state(tmp_path):
     assert ".ic v(xdtc.servo)=0.650000" in text
     assert "save v(xdtc.servo) v(xrefbuf.receive) v(xrefbuf.mean)" in text
     assert "rusage all" in text
+
+
+
+# loop benches' search
+
+def trip_error(level, zero=0.61, slope=4.3e4):
+    """Replica trip error whose linearised scale is slope (s^-1/2)/V * (level - zero)."""
+    return (slope * (level - zero) + (T_REF / 2) ** -0.5) ** -2 - T_REF / 2
+
+
+def search_log(level, zero=0.61):
+    return f"servo_run {5.6e-9 + trip_error(level, zero):.9e} 5.6e-09 0.6 0.6\n"
+
+
+class SearchCorner:
+    def __init__(self, name):
+        self.name = name
+
+
+def test_newton_step_lands_on_the_zero_of_a_straight_linearised_error():
+    for start in (0.60, 0.62):
+        assert servo.newton_guess(start, trip_error(start), 4.3e4) == pytest.approx(0.61, abs=1e-9)
+    assert servo.newton_guess(0.60, trip_error(0.60), 8.6e4) == pytest.approx(0.605, abs=1e-9)
+    with pytest.raises(servo.ServoError, match="does not rise"):
+        servo.newton_guess(0.60, trip_error(0.60), -4.3e4)
+
+
+def test_loop_search_takes_one_run_at_the_level_and_two_beside_it():
+    levels = []
+
+    def run(level, index, zero=0.61):
+        levels.append(level)
+        return search_log(level, zero), 0
+
+    corner = SearchCorner("typical")
+    level = servo.find_loop_servo(corner, run)
+    assert len(levels) == 2 and levels[0] == servo.LOOP_STARTS["typical"][0]
+    assert abs(trip_error(level)) < servo.LOOP_TOLERANCE
+
+    levels.clear()
+    start = servo.LOOP_STARTS["typical"][0]
+    assert servo.find_loop_servo(corner, lambda value, index: run(value, index, zero=start)) == start
+    assert levels == [start]
+
+
+def test_loop_search_elsewhere_starts_from_two_levels():
+    levels = []
+
+    def run(level, index):
+        levels.append(level)
+        return search_log(level), 0
+
+    level = servo.find_loop_servo(SearchCorner("skewed"), run)
+    assert levels[:2] == list(servo.LOOP_START) and len(levels) == 3
+    assert level == pytest.approx(0.61, abs=1e-6)
+
+
+def test_loop_search_fails_on_a_failed_run_or_no_level():
+    with pytest.raises(servo.ServoError, match="exit 1"):
+        servo.find_loop_servo(SearchCorner("typical"), lambda level, index: (search_log(level), 1))
+    with pytest.raises(servo.ServoError, match="does not move"):
+        servo.find_loop_servo(SearchCorner("skewed"), lambda level, index: (search_log(0.61 + 1e-3), 0))
+

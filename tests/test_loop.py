@@ -540,3 +540,13 @@ def test_presets_give_the_binary_search_band_with_or_without_a_guess(monkeypatch
     assert [p[0] for p in points] == list(loop.TUNING_POINTS)
     # a right guess, or one band too slow, takes one or two runs, a miss the five-run search as well
     assert len(runs) == {9: 1, 10: 2, 11: 7, 25: 7, None: 6}[guess]
+
+
+
+def test_dtc_lead_is_four_edges_where_the_servo_holds_and_eight_elsewhere():
+    class Corner:
+        def __init__(self, name):
+            self.name = name
+
+    assert loop.lead_edges(Corner("typical")) == loop.lead_edges(Corner("slow")) == loop.DTC_SETTLE_EDGES == 4
+    assert loop.lead_edges(Corner("fast")) == loop.lead_edges(Corner("skewed")) == loop.DTC_LEAD_EDGES == 8
