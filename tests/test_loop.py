@@ -543,10 +543,10 @@ def test_presets_give_the_binary_search_band_with_or_without_a_guess(monkeypatch
 
 
 
-def test_dtc_lead_is_four_edges_where_the_servo_holds_and_eight_elsewhere():
+def test_dtc_lead_is_three_edges_where_the_servo_holds_and_eight_elsewhere():
     class Corner:
         def __init__(self, name):
             self.name = name
 
-    assert loop.lead_edges(Corner("typical")) == loop.lead_edges(Corner("slow")) == loop.DTC_SETTLE_EDGES == 4
+    assert loop.lead_edges(Corner("typical")) == loop.lead_edges(Corner("slow")) == loop.DTC_SETTLE_EDGES == 3
     assert loop.lead_edges(Corner("fast")) == loop.lead_edges(Corner("skewed")) == loop.DTC_LEAD_EDGES == 8
