@@ -19,9 +19,9 @@ TOLERANCE = 1e-12            # replica trip against the falling edge, 0.03 % of 
 # ended.
 LOOP_TOLERANCE = 2e-12
 # The loop benches' search starts at each corner's level and takes a Newton step along the slope of
-# the linearised error there, in s^-1/2 a volt. Both are the levels and slopes of the clean-clone CI
-# run of 4bbedb7 on the bias block (0.5143 V at fast, 0.7302 V at slow), where the nominal corners
-# then landed within 1 ps on the first run and the mismatch samples at typical lay within 5 mV.
+# the linearised error there, in s^-1/2 a volt, both from the clean-clone CI run of 4bbedb7. The
+# nominal corners then landed within 1 ps on the first run, and the five mismatch samples at
+# typical, which lie within 5 mV of the level, within 1.7 ps on the second.
 LOOP_STARTS = {"typical": (0.6083, 4.33e4), "slow": (0.7302, 2.94e4), "fast": (0.5143, 5.99e4)}
 LOOP_START = (0.60, 0.63)    # any other corner: two starts and secant steps
 MAX_RUNS = 7

@@ -524,14 +524,14 @@ DTC_BITS = 10
 # over the run. These 10 codes gave the slope of the 17 that ran from 0 to 960 within 0.02 % at
 # typical and fast.
 DTC_CODES = (0, 880, 320, 560, 80, 640, 240, 720, 400, 0)
-# From the servo's equilibrium the code-0 delay moved by 2.3 and 0.65 ps over the first two edges
-# at typical and settled within 0.05 ps of its later value from the fourth edge on at typical, slow
+# From the servo's equilibrium the code-0 delay read 2.3 and 0.65 ps short at the first two edges
+# at typical, and it lay within 0.05 ps of its later value from the fourth edge on at typical, slow
 # and the five samples in the clean-clone CI run of 4bbedb7, so three edges at the first code go
 # unmeasured.
 DTC_SETTLE_EDGES = 3
-# The loop benches' DTC deck starts at the servo's equilibrium and settles over its own first
-# edges at code 0, and the loop decks start where it ends. At typical and slow the servo held
-# within 3 uV of its equilibrium over the deck in that run, so those corners lead with the edges of
+# The loop benches' DTC deck starts at the servo's equilibrium and settles over its own first edges
+# at code 0, and the loop decks start where it ends. At typical and slow the servo held within 3 uV
+# of its equilibrium over the whole deck in the same run, so those corners lead with the edges of
 # dtc_deck alone. At fast the replica's reset leaves it 17 mV higher after the operating point than
 # after a running cycle, so the first cycle's equilibrium lies 3.2 mV below where the running servo
 # stops. The servo then climbs 0.6 mV an edge and the code-0 delay settles within 0.05 ps after
