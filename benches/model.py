@@ -102,6 +102,12 @@ NOISE_FLICKER_HZ = (1e4, 1e5)
 # follows a low code, where that memory stays near 0.1 ps.
 DTC_CODES = (0, 512, 128, 640, 256, 768, 384, 896, 1023, 511, 255, 767, 127, 0)
 DTC_STEP = settle.STEP      # the loop decks' own step, because the transfer moves with the step
+# Code-0 edges ahead of loop.dtc_deck's own, so that the transfer deck runs eight edges from the
+# servo's equilibrium before its measured edges at every corner. The loop benches' lead of three at
+# typical moved the table by 0.15 ps and its DNL from 1.43 to 1.54 LSB, and frac_spur_dbc from
+# -50.65 to -49.83 dB (transfer deck at typical, commit 2775da0, schematic, and the model on that
+# table).
+TRANSFER_LEAD = loop.DTC_LEAD_EDGES - loop.DTC_SETTLE_EDGES
 DTC_ZERO_AGREEMENT = 0.5e-12
 SINE_CODES = (0, 0)         # the deck needs code 0 at two edges, and only the receiver is read
 # The sine run stops after its third edge and reads the second and third. Their slopes lay within
@@ -433,9 +439,8 @@ def dtc_transfer(corner):
     servo and receiver state where the measured edges begin."""
     deck = corner.dir / "dtc_transfer.sp"
     equilibrium_start(corner)
-    # as many edges from the equilibrium ahead of the measured ones as the loop benches' DTC deck
-    first = loop.lead_edges(corner)
-    edges, sequence = loop.dtc_deck(corner, deck, (0,) * (first - loop.DTC_SETTLE_EDGES) + DTC_CODES, DTC_STEP)
+    edges, sequence = loop.dtc_deck(corner, deck, (0,) * TRANSFER_LEAD + DTC_CODES, DTC_STEP)
+    first = loop.DTC_SETTLE_EDGES + TRANSFER_LEAD
     log = run(deck, probed(deck.read_text(), stage_nodes()))
     data = read_raw(deck.with_suffix(".raw"))
     delays = np.array(loop.dtc_delays(data, corner.vdd, edges)[first:])
