@@ -103,10 +103,10 @@ NOISE_FLICKER_HZ = (1e4, 1e5)
 DTC_CODES = (0, 512, 128, 640, 256, 768, 384, 896, 1023, 511, 255, 767, 127, 0)
 DTC_STEP = settle.STEP      # the loop decks' own step, because the transfer moves with the step
 # Code-0 edges ahead of loop.dtc_deck's own, so that the transfer deck runs eight edges from the
-# servo's equilibrium before its measured edges at every corner. The loop benches' lead of three at
-# typical moved the table by 0.15 ps and its DNL from 1.43 to 1.54 LSB, and frac_spur_dbc from
-# -50.65 to -49.83 dB (transfer deck at typical, commit 2775da0, schematic, and the model on that
-# table).
+# servo's equilibrium before its measured edges at every corner. From the same servo level at
+# typical, the loop benches' lead of three read the table's DNL at 1.54 against 1.46 LSB and the
+# model's frac_spur_dbc at -49.83 against -51.24 dB (transfer decks at typical, commits 2775da0 and
+# e45d2fd, schematic, and the model on each table).
 TRANSFER_LEAD = loop.DTC_LEAD_EDGES - loop.DTC_SETTLE_EDGES
 DTC_ZERO_AGREEMENT = 0.5e-12
 SINE_CODES = (0, 0)         # the deck needs code 0 at two edges, and only the receiver is read
