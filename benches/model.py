@@ -102,8 +102,11 @@ NOISE_FLICKER_HZ = (1e4, 1e5)
 # follows a low code, where that memory stays near 0.1 ps.
 DTC_CODES = (0, 512, 128, 640, 256, 768, 384, 896, 1023, 511, 255, 767, 127, 0)
 DTC_STEP = settle.STEP      # the loop decks' own step, because the transfer moves with the step
-# Code-0 edges ahead of loop.dtc_deck's own four, so that the transfer deck runs as many edges from
-# the servo's equilibrium before its measured edges as the loop benches' DTC deck.
+# Code-0 edges ahead of loop.dtc_deck's own, so that the transfer deck runs eight edges from the
+# servo's equilibrium before its measured edges at every corner. From the same servo level at
+# typical, the loop benches' lead of three read the table's DNL at 1.54 against 1.46 LSB and the
+# model's frac_spur_dbc at -49.83 against -51.24 dB (transfer decks at typical, commits 2775da0 and
+# e45d2fd, schematic, and the model on each table).
 TRANSFER_LEAD = loop.DTC_LEAD_EDGES - loop.DTC_SETTLE_EDGES
 DTC_ZERO_AGREEMENT = 0.5e-12
 SINE_CODES = (0, 0)         # the deck needs code 0 at two edges, and only the receiver is read
