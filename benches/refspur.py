@@ -30,6 +30,11 @@ TRIM_RUNS = 5
 BAND_TRIES = 2
 SAMPLE_TOLERANCE = 2e-12    # lock sample from its crossing in the last trim run
 HOLD_LAG = 15e-12           # hold edge after the instant that it holds, 14 to 17 ps in the loop at typical
+# The loop run takes the next trim's place from 1 MHz, because each of the five placed trims within
+# 1.3 MHz in the refspur bench's record at 4bbedb7 (typical, fast, samples 3 to 5) was followed by a
+# passing run.
+NEAR_ERROR = 1e6
+STOP_MARGIN = 0.4e-9        # later trims stop this long after the lock sample's read
 CODE_DELAY = 300e-12        # the logic's clock-to-output after the falling reference edge
 
 # Blocks of the pll top level that the spur does not see: the divider, PFD and pump of the FLL,
@@ -172,7 +177,7 @@ def lock_sample(data, corner, edges):
     return holds, instant, crossing
 
 
-def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
+def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, locked=None):
     """vtune and reference shift that put the oscillator of the spur deck on the channel with the
     lock edge's sample on a rising crossing.
 
@@ -189,9 +194,14 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
     picosecond of sampling phase, and the trim only holds once both samples lie near the
     crossing. Each later run moves vtune along the secant of the last two, because the
     oscillator bench's Kvco is taken on other loads, and that secant is returned with the band,
-    vtune, start, shift, last frequency error and the number of runs. offset is the vtune that the
-    spur deck needed beyond the free oscillator's estimate in an earlier trim, so that the band
-    steps on it.
+    vtune, start, shift, last frequency error, the number of runs and the loop run where it served
+    as the last trim. offset and shift are the vtune beyond the free oscillator's estimate and the
+    reference shift that an earlier band's trim needed, so that the band steps on them.
+
+    Once a run has its sample on the crossing and lies within NEAR_ERROR of the channel,
+    locked(band, vtune, start, shift) runs the loop deck in place of the next trim, since its
+    first three edges are the trim deck's. Its lock sample is judged as a trim's, and a miss makes
+    it one more trim run, after which only trim decks follow.
     """
     vtune = common.pop("vtune")
 
@@ -207,38 +217,48 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0):
     estimate = vtune - offset
     start = burst.Start(loop.coupling_start(onset.initial, onset), onset.tune_step)
     history = []
+    near, lag = False, None
     for attempt in range(TRIM_RUNS):
         edges = loop.reference_edges(LOCK_EDGE + 1, shift)
-        t_stop = edges[-1] + reach
-        data, _ = spur_deck(corner, f"refspur_trim{attempt}", vtune=vtune, edges=edges, t_stop=t_stop,
-                            gm_on=edges[0] - GM_LEAD, start=start.at(vtune), step=step, **common)
+        loop_run = None
+        if near and locked is not None:
+            loop_run = locked(common["band"], vtune, start.at(vtune), shift)
+            data, locked = loop_run[0], None
+        else:
+            # The first run finds the hold edge's lag, and the later runs stop soon after its read.
+            t_stop = edges[-1] + (reach if lag is None else lag + loop.READ_DELAY + STOP_MARGIN)
+            data, _ = spur_deck(corner, f"refspur_trim{attempt}", vtune=vtune, edges=edges, t_stop=t_stop,
+                                gm_on=edges[0] - GM_LEAD, start=start.at(vtune), step=step, **common)
         holds, instant, crossing = lock_sample(data, corner, edges)
+        lag = holds[LOCK_EDGE] - edges[LOCK_EDGE]
         measured = measure.phase_frequency(data.time, data["coil_p"], holds[LOCK_EDGE - 1], holds[LOCK_EDGE],
                                            negative=data["coil_n"])
         error = measured - channel.f_vco
         placed = instant is not None and abs(instant - crossing) < SAMPLE_TOLERANCE
         if placed and abs(error) <= TRIM_TOLERANCE:
             return (common["band"], vtune, start, shift + crossing - instant, error, attempt + 1, slope,
-                    vtune - estimate)
+                    vtune - estimate, loop_run)
         history.append((vtune, measured))
         if len(history) > 1:
             (v0, f0), (v1, f1) = history[-2:]
             secant = (f1 - f0) / (v1 - v0) if abs(v1 - v0) > 1e-4 else 0.0
             if slope / 3 < secant < 3 * slope:
                 slope = secant
-        target = measured
-        if abs(error) > TRIM_TOLERANCE:
-            vtune -= error / slope
-            target = channel.f_vco
-        if not loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
-            return common["band"], vtune, start, shift, error, attempt + 1, slope, vtune - estimate
+        near = placed and abs(error) < NEAR_ERROR
+
+        # vtune goes onto the channel even from inside the tolerance, because the shift that places
+        # the sample also moves the frequency (0.14 MHz for 2 ps on mismatch sample 4 at 4bbedb7).
+        vtune -= error / slope
+
         # A sample near a peak gives no instant, so the hold edge goes onto the crossing first.
         # The kick starts every run alike, so the crossings move in proportion to their time from it.
         if instant is None or abs(instant - crossing) > HOLD_LAG:
             instant = holds[LOCK_EDGE] - HOLD_LAG
             zeros = measure.crossings(data.time, data["coil_p"], 0.0, "rising", negative=data["coil_n"])
             crossing = zeros[numpy.argmin(numpy.abs(zeros - instant))]
-        shift += crossing * measured / target - instant
+        shift += crossing * measured / channel.f_vco - instant
+        if not loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
+            return common["band"], vtune, start, shift, error, attempt + 1, slope, vtune - estimate, None
     raise loop.BenchError(f"the oscillator is {error / 1e6:.2f} MHz off the channel, or its lock sample off the "
                           f"crossing, after {TRIM_RUNS} runs")
 
@@ -366,10 +386,22 @@ def main():
     # The spur deck runs some megahertz off the free oscillator with estimated detector loads, so a
     # trim that ends outside vtmon's window is made again with the band stepped on that offset.
     common = dict(top=top, channel=channel, band=band, vtune=vtune, gain=gain)
-    offset = 0.0
+
+    def locked(band, tuned, start, shift):
+        # A loop run that missed its lock sample keeps its record beside the one that follows.
+        for old in corner.dir.glob("refspur.*"):
+            old.replace(old.with_name(f"refspur_missed{old.suffix}"))
+        edges = loop.reference_edges(LOCK_EDGE + CYCLES + 1, shift)
+        window = edges[LOCK_EDGE + SKIPPED], edges[LOCK_EDGE + CYCLES]
+        data, text = spur_deck(corner, "refspur", edges=edges[:LOCK_EDGE + CYCLES], t_stop=window[1] + 0.2e-9,
+                               gm_on=edges[0] - GM_LEAD, start=start, step=step,
+                               **{**common, "band": band, "vtune": tuned})
+        return data, text, edges, window
+
+    offset, shift = 0.0, 0.0
     for _ in range(BAND_TRIES):
-        band, vtune, start, shift, trim_error, trim_runs, kvco, offset = trim(
-            corner, channel, {**common, "band": band}, slope, step, reach, offset)
+        band, vtune, start, shift, trim_error, trim_runs, kvco, offset, loop_run = trim(
+            corner, channel, {**common, "band": band}, slope, step, reach, offset, shift, locked=locked)
         if loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
             break
     else:
@@ -378,12 +410,11 @@ def main():
     slope = kvco
 
     # the loop in lock
-    edges = loop.reference_edges(LOCK_EDGE + CYCLES + 1, shift)
-    window = edges[LOCK_EDGE + SKIPPED], edges[LOCK_EDGE + CYCLES]
+    if loop_run is None:
+        loop_run = locked(band, vtune, start.at(vtune), shift)
+    data, text, edges, window = loop_run
     t_stop = window[1] + 0.2e-9
-    common.update(band=band, vtune=vtune)
-    data, text = spur_deck(corner, "refspur", edges=edges[:LOCK_EDGE + CYCLES], t_stop=t_stop,
-                           gm_on=edges[0] - GM_LEAD, start=start.at(vtune), step=step, servo=servo, **common)
+    servo.add("refspur", data.time, data[loop.SERVO], [edge for edge in edges[:LOCK_EDGE + CYCLES] if edge < t_stop])
     usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
 
     found = spur_figures(data, corner, channel, edges, window, slope)

@@ -313,3 +313,107 @@ def test_locked_bad_window_or_terms_fail():
         locked(time, signal, order=0)
     with pytest.raises(MeasureError):
         locked(time, signal, harmonics=0)
+
+
+# trim sequence
+
+class Run:
+    """A run's record as the trim reads it: the lock period's frequency in place of the tank."""
+
+    time = None
+
+    def __init__(self, frequency):
+        self.frequency = frequency
+
+    def __getitem__(self, name):
+        return self.frequency
+
+
+class Onset:
+    initial = {}
+    tune_step = 0.0
+
+
+def tuned_oscillator(monkeypatch, frequency_at, placed_from=0):
+    """Trim decks and loop runs whose lock period runs at frequency_at(vtune, run), with the lock
+    sample on its crossing from run placed_from on."""
+    runs = []
+
+    def deck(corner, name, *, vtune, edges, t_stop, **_):
+        runs.append(("trim", vtune, t_stop - edges[-1]))
+        return Run(frequency_at(vtune, len(runs) - 1)), ""
+
+    def locked(band, vtune, start, shift):
+        runs.append(("loop", vtune, None))
+        return Run(frequency_at(vtune, len(runs) - 1)), "", [], (0.0, 1.0)
+
+    def sample(data, corner, edges):
+        lag = 0.0 if len(runs) - 1 >= placed_from else 5e-12
+        return [edge + 1.7e-9 for edge in edges], 10e-9 + lag, 10e-9
+
+    monkeypatch.setattr(refspur, "spur_deck", deck)
+    monkeypatch.setattr(refspur, "lock_sample", sample)
+    monkeypatch.setattr(refspur.measure, "phase_frequency", lambda time, signal, *_, **__: signal)
+    monkeypatch.setattr(loop, "free_band", lambda channel, band, vtune, slope, at: (band, vtune, Onset()))
+    monkeypatch.setattr(loop, "coupling_start", lambda initial, state: {})
+    return runs, locked
+
+
+def trimmed(channel, locked, vtune=0.6, slope=170e6):
+    common = dict(top=None, channel=channel, band=9, vtune=vtune, gain=3270)
+    return refspur.trim(None, channel, common, slope, 8e-12, 3e-9, locked=locked)
+
+
+def kinds(runs):
+    return [kind for kind, _, _ in runs]
+
+
+def test_near_trim_hands_over_to_the_loop_run(monkeypatch):
+    channel = loop.Channel(30.72)
+    runs, locked = tuned_oscillator(monkeypatch, lambda v, k: channel.f_vco + 160e6 * (v - 0.65))
+    band, vtune, *_, runs_used, _, _, loop_run = trimmed(channel, locked)
+    assert kinds(runs) == ["trim", "trim", "loop"]
+    assert loop_run is not None and runs_used == 3
+    assert abs(160e6 * (vtune - 0.65)) <= refspur.TRIM_TOLERANCE
+
+
+def test_far_first_trim_runs_no_loop_deck(monkeypatch):
+    channel = loop.Channel(30.72)
+    runs, locked = tuned_oscillator(monkeypatch, lambda v, k: channel.f_vco + 170e6 * (v - 0.65))
+    *_, runs_used, _, _, loop_run = trimmed(channel, locked)
+    assert kinds(runs) == ["trim", "trim"]
+    assert loop_run is None and runs_used == 2
+
+
+def test_missed_loop_run_falls_back_to_trim_decks(monkeypatch):
+    channel = loop.Channel(30.72)
+    # the loop run lands 0.5 MHz off the line that the trims follow
+    runs, locked = tuned_oscillator(
+        monkeypatch, lambda v, k: channel.f_vco + 160e6 * (v - 0.65) + (0.5e6 if k == 2 else 0.0))
+    *_, loop_run = trimmed(channel, locked)
+    assert kinds(runs) == ["trim", "trim", "loop", "trim"]
+    assert loop_run is None
+
+
+def test_loop_run_waits_for_a_placed_sample(monkeypatch):
+    channel = loop.Channel(30.72)
+    runs, locked = tuned_oscillator(monkeypatch, lambda v, k: channel.f_vco + 160e6 * (v - 0.65), placed_from=2)
+    *_, loop_run = trimmed(channel, locked)
+    assert kinds(runs) == ["trim", "trim", "trim"]
+    assert loop_run is None
+
+
+def test_vtune_steps_onto_the_channel_inside_the_tolerance(monkeypatch):
+    channel = loop.Channel(30.72)
+    runs, locked = tuned_oscillator(monkeypatch, lambda v, k: channel.f_vco + 170e6 * (v - 0.65), placed_from=1)
+    _, vtune, _, _, error, *_ = trimmed(channel, locked, vtune=0.65 + 0.2e6 / 170e6)
+    assert runs[1][1] == pytest.approx(0.65, abs=1e-6)
+    assert abs(error) < 1e3
+
+
+def test_later_trims_stop_after_the_lock_read(monkeypatch):
+    channel = loop.Channel(30.72)
+    runs, _ = tuned_oscillator(monkeypatch, lambda v, k: channel.f_vco + 160e6 * (v - 0.65))
+    trimmed(channel, None)
+    assert runs[0][2] == pytest.approx(3e-9)
+    assert runs[1][2] == pytest.approx(1.7e-9 + loop.READ_DELAY + refspur.STOP_MARGIN)
