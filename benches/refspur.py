@@ -177,7 +177,7 @@ def lock_sample(data, corner, edges):
     return holds, instant, crossing
 
 
-def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, locked=None):
+def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, locked=None, points=None):
     """vtune and reference shift that put the oscillator of the spur deck on the channel with the
     lock edge's sample on a rising crossing.
 
@@ -227,7 +227,8 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, loc
         else:
             # The first run finds the hold edge's lag, and the later runs stop soon after its read.
             t_stop = edges[-1] + (reach if lag is None else lag + loop.READ_DELAY + STOP_MARGIN)
-            data, _ = spur_deck(corner, f"refspur_trim{attempt}", vtune=vtune, edges=edges, t_stop=t_stop,
+            # Each band keeps its own records, since a band step starts the count again.
+            data, _ = spur_deck(corner, f"refspur_band{common['band']}_trim{attempt}", vtune=vtune, edges=edges, t_stop=t_stop,
                                 gm_on=edges[0] - GM_LEAD, start=start.at(vtune), step=step, **common)
         holds, instant, crossing = lock_sample(data, corner, edges)
         lag = holds[LOCK_EDGE] - edges[LOCK_EDGE]
@@ -242,6 +243,8 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, loc
         if len(history) > 1:
             (v0, f0), (v1, f1) = history[-2:]
             secant = (f1 - f0) / (v1 - v0) if abs(v1 - v0) > 1e-4 else 0.0
+            if points is not None and secant:
+                secant *= chord_ratio(points, v0, v1)
             if slope / 3 < secant < 3 * slope:
                 slope = secant
         near = placed and abs(error) < NEAR_ERROR
@@ -261,6 +264,23 @@ def trim(corner, channel, common, slope, step, reach, offset=0.0, shift=0.0, loc
             return common["band"], vtune, start, shift, error, attempt + 1, slope, vtune - estimate, None
     raise loop.BenchError(f"the oscillator is {error / 1e6:.2f} MHz off the channel, or its lock sample off the "
                           f"crossing, after {TRIM_RUNS} runs")
+
+
+def chord_ratio(points, start, end):
+    """The oscillator bench's tuning curve: its slope at end over its chord from start.
+
+    A secant over a long step of vtune takes the curve's mean slope, while the next step needs its
+    slope at end. The curve flattens above 0.75 V, where a secant from 0.61 to 0.81 V overshot the
+    next by 41 % on mismatch sample 2 at 4bbedb7, and that chord's ratio took it within 2 %.
+    """
+    if not abs(end - start) > 0:
+        raise loop.BenchError("a chord of the tuning curve needs two vtunes")
+    volts = numpy.array([v for v, _, _ in points], dtype=float)
+    frequencies = numpy.array([f for _, f, _ in points], dtype=float)
+    if not (numpy.all(numpy.diff(volts) > 0) and numpy.all(numpy.diff(frequencies) > 0)):
+        raise loop.BenchError("the tuning curve does not rise with vtune")
+    chord = (numpy.interp(end, volts, frequencies) - numpy.interp(start, volts, frequencies)) / (end - start)
+    return loop.kvco(points, end) / chord
 
 
 def locked_modulation(time, signal, f_mod, start, stop, harmonics=1, negative=None, known=None,
@@ -401,7 +421,8 @@ def main():
     offset, shift = 0.0, 0.0
     for _ in range(BAND_TRIES):
         band, vtune, start, shift, trim_error, trim_runs, kvco, offset, loop_run = trim(
-            corner, channel, {**common, "band": band}, slope, step, reach, offset, shift, locked=locked)
+            corner, channel, {**common, "band": band}, slope, step, reach, offset, shift, locked=locked,
+            points=points)
         if loop.VTUNE_WINDOW[0] <= vtune <= loop.VTUNE_WINDOW[1]:
             break
     else:

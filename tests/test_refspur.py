@@ -359,9 +359,9 @@ def tuned_oscillator(monkeypatch, frequency_at, placed_from=0):
     return runs, locked
 
 
-def trimmed(channel, locked, vtune=0.6, slope=170e6):
+def trimmed(channel, locked, vtune=0.6, slope=170e6, points=None):
     common = dict(top=None, channel=channel, band=9, vtune=vtune, gain=3270)
-    return refspur.trim(None, channel, common, slope, 8e-12, 3e-9, locked=locked)
+    return refspur.trim(None, channel, common, slope, 8e-12, 3e-9, locked=locked, points=points)
 
 
 def kinds(runs):
@@ -417,3 +417,38 @@ def test_later_trims_stop_after_the_lock_read(monkeypatch):
     trimmed(channel, None)
     assert runs[0][2] == pytest.approx(3e-9)
     assert runs[1][2] == pytest.approx(1.7e-9 + loop.READ_DELAY + refspur.STOP_MARGIN)
+
+
+# tuning curve's shape
+
+CURVE = [(0.45, 4.70e9, 0.8), (0.6, 4.724e9, 0.8), (0.75, 4.748e9, 0.8), (0.9, 4.763e9, 0.8)]
+
+
+def test_chord_ratio_across_the_flattening():
+    # 160 MHz/V up to 0.75 V and 100 MHz/V above: a chord of 145 MHz/V from 0.6 to 0.8 V
+    assert refspur.chord_ratio(CURVE, 0.6, 0.8) == pytest.approx(100 / 145, rel=1e-3)
+    assert refspur.chord_ratio(CURVE, 0.8, 0.6) == pytest.approx(160 / 145, rel=1e-3)
+
+
+def test_chord_ratio_inside_one_segment_is_one():
+    assert refspur.chord_ratio(CURVE, 0.62, 0.70) == pytest.approx(1.0)
+
+
+def test_chord_ratio_bad_curve_or_chord_fails():
+    with pytest.raises(loop.BenchError):
+        refspur.chord_ratio(CURVE, 0.7, 0.7)
+    with pytest.raises(loop.BenchError):
+        refspur.chord_ratio(list(reversed(CURVE)), 0.6, 0.8)
+    with pytest.raises(loop.BenchError):
+        refspur.chord_ratio(CURVE, 0.6, 0.95)
+
+
+def test_secant_over_the_flattening_takes_the_local_slope(monkeypatch):
+    channel = loop.Channel(30.72)
+    volts, frequencies = zip(*[(v, f) for v, f, _ in CURVE])
+    offset = channel.f_vco - np.interp(0.8, volts, frequencies)
+    runs, _ = tuned_oscillator(monkeypatch, lambda v, k: np.interp(v, volts, frequencies) + offset)
+    _, vtune, *_, slope, _, _ = trimmed(channel, None, slope=160e6, points=CURVE)
+    assert len(runs) == 3
+    assert vtune == pytest.approx(0.8, abs=1e-6)
+    assert slope == pytest.approx(100e6, rel=1e-3)
