@@ -34,9 +34,10 @@ class Stage:
     """One timing stage of the reference path: its source group, the instance it sits in, the node
     held at its crossing and the one that carries its edge, and how it is read."""
 
-    def __init__(self, name, group, instance, node_in, node_out, kind, held=()):
+    def __init__(self, name, group, instance, node_in, node_out, kind, held=(), input_start=False):
         self.name, self.group, self.instance = name, group, instance
         self.node_in, self.node_out, self.kind, self.held = node_in, node_out, kind, dict(held)
+        self.input_start = input_start
 
 
 # The reference held low keeps the DTC's ramp in reset, because a ramp charged to its trip and
@@ -47,7 +48,9 @@ RAMP_RESET = {"ref_clk": 0.0}
 # The kinds: "balanced" stands at its crossing by its own DC loop and is driven from the pin,
 # "held" has its input node held at the level that puts its output at its crossing, "pair" holds
 # both inputs and moves the first, and "ramp" reads the ramp's current with the ramp held halfway
-# up to the comparator's trip.
+# up to the comparator's trip. An input_start stage's input starts its operating points from its
+# hold and not from the first deck's level at the opposite rail: the pulser's sample gate and gate
+# driver took four minutes each from there, against two seconds.
 REFERENCE_STAGES = (
     Stage("receiver pair", "receiver", "xrefbuf", "ref_in", ("xrefbuf.first_p", "xrefbuf.first_n"), "balanced",
           held=RAMP_RESET),
@@ -66,8 +69,9 @@ REFERENCE_STAGES = (
     Stage("DTC output", "dtc_comparator", "xdtc", "xdtc.xcompare.tripped_b", "ref_d", "held", held=RAMP_RESET),
     Stage("pulser input", "pulser", "xpulser", "ref_d", "xpulser.ref_b", "held", held=RAMP_RESET),
     Stage("pulser sample gate", "pulser", "xpulser", "xpulser.ref_b", "xpulser.gate", "held",
-          held={**RAMP_RESET, "xpulser.release": 0.0}),
-    Stage("pulser gate driver", "pulser", "xpulser", "xpulser.gate", "xpulser.gate_b", "held", held=RAMP_RESET),
+          held={**RAMP_RESET, "xpulser.release": 0.0}, input_start=True),
+    Stage("pulser gate driver", "pulser", "xpulser", "xpulser.gate", "xpulser.gate_b", "held", held=RAMP_RESET,
+          input_start=True),
     Stage("pulser hold driver", "pulser", "xpulser", "xpulser.gate_b", "hold", "held", held=RAMP_RESET),
 )
 RAIL_INSTANCE = "xrefreg"
@@ -77,8 +81,17 @@ RAMP_SHARE = 0.5            # ramp held at half the comparator's trip for its cu
 HIGH_BAND = (loop.F_REF / 2, 1e11)
 SPOT_HZ = (1e4, 1e7)        # flicker, and the floor below half the reference
 NOISE_SWEEP = (1e4, 1e11)
-SEARCH = ((0.3, 0.02), (0.02, 0.001))      # half span and step of the two sweeps that find a trip
-PAIR_SEARCH = ((0.03, 0.002), (0.002, 0.0001))    # a pair crosses within millivolts of balance
+# Half span, step and first window in steps of the two sweeps that find a trip. Each sweep spans its
+# window first and its whole span where the window holds no crossing, on the whole span's grid, so
+# the trip comes out as before. The coarse crossing lay within 6 steps of the guess and the fine one
+# within 1.3 steps of the coarse on every corner and sample of the clean-clone CI run of 2462835,
+# but for the comparator, which shares its nodes with the ramp stage and spans PRIOR_WINDOW coarse
+# steps about the ramp's trip first.
+SEARCH = ((0.3, 0.02, 8), (0.02, 0.001, 5))
+PAIR_SEARCH = ((0.03, 0.002, 15), (0.002, 0.0001, 5))    # a pair crosses within millivolts of balance
+RAMP_SEARCH = ((0.4, 0.025, 8),) + SEARCH[1:]
+PRIOR_WINDOW = 2
+HOLD_SIEMENS = 1e6          # a held node moves by under 10 nV for the milliampere of a gate driving it
 
 # oscillator tuning
 SCOUT_VTUNE = 0.6
@@ -108,8 +121,11 @@ TRANSFER_LEAD = loop.DTC_LEAD_EDGES - loop.DTC_SETTLE_EDGES
 DTC_ZERO_AGREEMENT = 0.5e-12
 SINE_CODES = (0, 0)         # the deck needs code 0 at two edges, and only the receiver is read
 # The sine run stops after its third edge and reads the second and third. Their slopes lay within
-# 0.3 % of the sixth and seventh at fast and typical, the first edge's within 1.5 %.
+# 0.3 % of the sixth and seventh at fast and typical, the first edge's within 1.5 %. The receiver's
+# outputs crossed within 0.52 ns of the reference edge over the corners, so the run ends SINE_REACH
+# after its last edge and its crossings are looked for up to there.
 SINE_EDGES = (1, 2)
+SINE_REACH = 1e-9
 
 # detector
 TANK_HZ = 30 * loop.F_REF
@@ -124,8 +140,15 @@ HOLD_LAG = 20e-12           # hold edge after the crossing whose level it holds
 ANCHOR_TOLERANCE = 5e-12
 GM_TRIM = 1                 # 17 of the Gm's 23 output units, so the loop's bandwidth sits near 4 MHz
 SLICER_RESOLUTION = 0.2e-12
-SLICER_POINTS = 7           # a run of seven edges takes the bracket down eightfold
-SLICER_RUNS = 3
+# A run of three edges takes the bracket down fourfold, so three runs reach the same 1/64 of the
+# detector's 10 ps bracket, on the same points, as two runs of seven edges, with 12 edges against 16.
+SLICER_POINTS = 3
+SLICER_RUNS = 5
+SIGN_READ = 5e-9            # slicer decision read after the hold edge
+# The hold edge follows the reference edge by 0.37 ns at typical in the detector decks, so those
+# runs end a margin after the last hold edge they read.
+ALIGN_TAIL = 1e-9
+SLICER_TAIL = 1e-9 + SIGN_READ
 
 # divider
 DIVIDER_MODULUS = 30
@@ -133,6 +156,9 @@ DIVIDER_RELEASE = 0.5e-9
 DIVIDER_POINTS = 30
 DIVIDER_SOURCE_OHM = 200
 DIVIDER_TANK_PEAK = 0.8
+# div_out rises 0.21 ns before to 0.11 ns after the end of the first count over the corners, so
+# three more input periods hold its edge.
+DIVIDER_TAIL = 3
 
 # raster channels of the cold start
 COLD_START_MHZ = (4680, 4687, 4688, 4844, 4920)
@@ -383,15 +409,19 @@ def probed(text, nodes):
     return text.replace(probes, probes + " " + extra)
 
 
-def edge_slopes(data, vdd, edges, nodes, levels=None):
+def edge_slopes(data, vdd, edges, nodes, levels=None, reach=None):
     """Each node's crossing level (the middle of its swing) and its slope (V/s) at its first crossing
-    after each reference edge and before the hold edge that the edge makes."""
+    after each reference edge and before the hold edge that the edge makes, or within reach of the
+    reference edge where reach is given."""
     time = data.time
     inputs = measure.crossings(time, data["ref_in"], vdd / 2, "rising", minimum=len(edges))
-    holds = measure.crossings(time, data["hold"], vdd / 2, "rising", minimum=len(edges))
+    holds = None if reach else measure.crossings(time, data["hold"], vdd / 2, "rising", minimum=len(edges))
     windows = []
     for edge in edges:
         start = inputs[np.argmin(np.abs(inputs - edge))]
+        if reach:
+            windows.append((start - 0.2e-9, start + reach))
+            continue
         after = holds[holds > start]
         if after.size == 0:
             raise BenchError(f"no hold edge after the reference edge at {edge * 1e9:.3f} ns")
@@ -496,7 +526,7 @@ def sine_slopes(corner, levels, state):
     if count != 1 or starts != 1:
         raise BenchError("the DTC deck's reference source or start is not where the sine run expects it")
     measured = [edges[k] for k in SINE_EDGES]
-    text, count = re.subn(r"^tran 1p \S+ 0 (\S+)$", rf"tran 1p {measured[-1] + loop.T_REF / 2:.6g} 0 \1", text,
+    text, count = re.subn(r"^tran 1p \S+ 0 (\S+)$", rf"tran 1p {measured[-1] + SINE_REACH:.6g} 0 \1", text,
                           flags=re.M)
     if count != 1:
         raise BenchError("the DTC deck's transient is not where the sine run expects it")
@@ -504,7 +534,7 @@ def sine_slopes(corner, levels, state):
     nodes = [stage.node_out for stage in receiver]
     log = run(deck, probed(text, stage_nodes()))
     data = read_raw(deck.with_suffix(".raw"))
-    _, slopes = edge_slopes(data, corner.vdd, measured, nodes, levels)
+    _, slopes = edge_slopes(data, corner.vdd, measured, nodes, levels, SINE_REACH)
     return slopes, cpu_seconds(log)
 
 
@@ -573,63 +603,118 @@ def path_circuit(corner, deck, level):
     return text
 
 
-def noise_control(stage, vdd, level, guess, raw):
-    """Control lines that put the stage at its crossing and write its noise spectrum, each device's
-    share included, to raw. guess is the input level that the search spans."""
-    lines = ["set num_threads=1"]
-    if stage.kind == "balanced":
-        source, output = "vsrc", f"v({stage.node_out[0]},{stage.node_out[1]})"
-        lines += ["op", *(f"let stage_level = v({node})" + chr(10) + f'echo "op {node} = $&stage_level"'
-                          for node in stage.node_out), 'echo "section nodes"', "print all", 'echo "section end"']
-    else:
-        source = "vforce"
-        probe = f"v({stage.node_out})"
-        spans = {"ramp": ((0.4, 0.025),) + SEARCH[1:], "pair": PAIR_SEARCH}.get(stage.kind, SEARCH)
-        centre = vdd / 2 if stage.kind == "ramp" else guess
-        lines += [f"let stage_centre = {centre:.6f}"]
-        for attempt, (half, step) in enumerate(spans):
-            name = "stage_coarse" if attempt == 0 else "stage_trip"
-            lines += [f"let stage_low = stage_centre - {half}", f"let stage_high = stage_centre + {half}",
-                      f"dc vforce $&stage_low $&stage_high {step}", f"let stage_probe = {probe}",
-                      f"meas dc {name} when stage_probe={level:.6f} cross=1", f'echo "{name} = $&{name}"',
-                      f"let stage_centre = {name}"]
-        if stage.kind == "ramp":
-            lines += [f"let stage_hold = stage_trip * {RAMP_SHARE}", "alter vforce $&stage_hold", "op",
-                      "let stage_current = abs(i(vforce))", 'echo "stage_current = $&stage_current"']
-            output = "v(ramp_current)"
-        else:
-            lines += ["alter vforce $&stage_trip"]
-            output = probe
+def spectrum_lines(output, source, raw):
+    """Noise of output against source, its spectrum with each device's share written to raw."""
     # the analysis leaves its integrated plot current, and its spectrum, with a vector for each
     # device, just before it
-    lines += [f"noise {output} {source} dec 10 {NOISE_SWEEP[0]:.6e} {NOISE_SWEEP[1]:.6e} 1", "setplot previous",
-              "set filetype=ascii", f"write {raw}"]
-    return lines + ["rusage all"]
+    return [f"noise {output} {source} dec 10 {NOISE_SWEEP[0]:.6e} {NOISE_SWEEP[1]:.6e} 1", "setplot previous",
+            f"write {raw}"]
 
 
-def noise_deck(corner, stage, index, level, inputs, guess, servo, nodes=None):
-    """Deck of one stage at its crossing; inputs holds the DC levels of a pair's inputs, and nodes
-    the first deck's operating point, which starts the later ones."""
-    deck = corner.dir / f"stage_noise_{index}.sp"
+def balanced_deck(corner, stage, servo):
+    """Deck of the first stage, which stands at its crossing by its own loop, with the operating point
+    printed for the start of the later stages."""
+    deck = corner.dir / "stage_noise_0.sp"
     text = path_circuit(corner, deck, servo)
-    extra = ["* stage held at its crossing for its noise"]
-    if nodes:
-        # From the first deck's solution Newton converges in a few hundred iterations, where gmin
-        # and source stepping from nothing took thousands, 20 s a deck.
-        held = set(stage.held) | set(stage.node_in if isinstance(stage.node_in, tuple) else (stage.node_in,))
-        text = text.replace(".option noopiter\n", "* started from the first deck's operating point\n")
-        extra += [f".nodeset v({node})={value:.9g}" for node, value in nodes.items() if node not in held]
-    if stage.kind == "pair":
-        extra += [f"vforce {stage.node_in[0]} 0 dc {inputs[stage.node_in[0]]:.6f} ac 1",
-                  f"vpair {stage.node_in[1]} 0 dc {inputs[stage.node_in[1]]:.6f}"]
-    elif stage.kind != "balanced":
-        extra += [f"vforce {stage.node_in} 0 dc {corner.vdd / 2:.4f} ac 1"]
-    if stage.kind == "ramp":
-        extra += ["hramp ramp_current 0 vforce 1"]
+    extra = ["* nodes held for the stage"]
     extra += [f"vheld_{k} {node} 0 dc {corner.vdd if value is None else value:.4f}"
               for k, (node, value) in enumerate(stage.held.items())]
-    control = noise_control(stage, corner.vdd, level, guess, deck.with_suffix(".raw"))
-    deck.write_text(text + "\n".join(extra) + "\n\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    control = ["set num_threads=1", "set filetype=ascii", "op"]
+    for node in stage.node_out:
+        control += [f"let stage_level = v({node})", f'echo "op {node} = $&stage_level"']
+    control += ['echo "section nodes"', "print all", 'echo "section end"']
+    control += spectrum_lines(f"v({stage.node_out[0]},{stage.node_out[1]})", "vsrc", deck.with_suffix(".raw"))
+    deck.write_text(text + "\n".join(extra) + "\n\n.control\n" + "\n".join(control + ["rusage all"])
+                    + "\n.endc\n.end\n")
+    return deck
+
+
+def forced_nodes(stage):
+    """Nodes that a stage holds: its inputs first, then its held nodes, as {node: level or None}."""
+    inputs = stage.node_in if isinstance(stage.node_in, tuple) else (stage.node_in,)
+    return {**{node: None for node in inputs}, **stage.held}
+
+
+def sweep_lines(source, centre, half, step, probe):
+    return [f"let stage_low = {centre} - {half:.6g}", f"let stage_high = {centre} + {half:.6g}",
+            f"dc {source} $&stage_low $&stage_high {step}", f"let stage_probe = {probe}"]
+
+
+def search_lines(stage, index, vdd, level, guess, source, prior=None):
+    """Sweeps of source that find the level putting the stage's output at its crossing, left in
+    stage_trip and printed with the stage's index. prior names the variable of an earlier stage's
+    trip on the same nodes."""
+    spans = {"ramp": RAMP_SEARCH, "pair": PAIR_SEARCH}.get(stage.kind, SEARCH)
+    probe = f"v({stage.node_out})"
+    centre = f"{vdd / 2 if stage.kind == 'ramp' else guess:.6f}"
+    lines = []
+    for attempt, (half, step, window) in enumerate(spans):
+        name = "stage_coarse" if attempt == 0 else "stage_trip"
+        if attempt == 0 and prior:
+            # the window keeps to the whole span's grid, so that the fine sweep lands on its points
+            lines += [f"let stage_shift = floor(((${prior}) - {centre}) / {step} + 0.5) * {step}"]
+            lines += sweep_lines(source, f"{centre} + stage_shift", PRIOR_WINDOW * step, step, probe)
+        else:
+            lines += sweep_lines(source, centre, window * step, step, probe)
+        lines += [f"let stage_span = (vecmax(stage_probe) - {level:.6f}) * (vecmin(stage_probe) - {level:.6f})",
+                  "if stage_span >= 0", *sweep_lines(source, centre, half, step, probe), "end",
+                  f"meas dc {name} when stage_probe={level:.6f} cross=1", f'echo "{name}_{index} = $&{name}"']
+        centre = name
+    return lines + [f'set stage_trip_{index} = "$&stage_trip"']
+
+
+def chain_deck(corner, stages, levels, inputs, servo, nodes):
+    """One deck for the stages after the first, each at its crossing in turn with its spectrum in a raw
+    file of its own.
+
+    Every node that some stage holds gets a transconductance to a level source, through a meter. A
+    stage turns on the holds of its own nodes and leaves the others at zero gain, where they neither
+    load nor add noise, so one circuit serves every stage and the kit is loaded once.
+    """
+    deck = corner.dir / "stage_noise_chain.sp"
+    text = path_circuit(corner, deck, servo)
+    held = list(dict.fromkeys(node for stage in stages for node in forced_nodes(stage)))
+    # From the first deck's solution Newton converges in a few hundred iterations, where gmin and
+    # source stepping from nothing took thousands, 20 s a deck. Every sweep and noise analysis starts
+    # again from these nodesets, held nodes included: without them on the held nodes the typical
+    # stages took 7732 iterations against 6776.
+    text = text.replace(".option noopiter\n", "* started from the first deck's operating point\n")
+    free = {stage.node_in for stage in stages if stage.input_start}
+    extra = [f".nodeset v({node})={value:.9g}" for node, value in nodes.items() if node not in free]
+    extra += ["", "* holds on the stages' nodes, open at zero gain"]
+    for k, node in enumerate(held):
+        extra += [f"vlevel_{k} level_{k} 0 dc 0 ac 1", f"gforce_{k} 0 force_{k} level_{k} force_{k} 0",
+                  f"vmeter_{k} force_{k} {node} 0"]
+    ramps = [stage for stage in stages if stage.kind == "ramp"]
+    if ramps:
+        extra += [f"hramp ramp_current 0 vmeter_{held.index(ramps[0].node_in)} 1"]
+
+    control = ["set num_threads=1", "set filetype=ascii"]
+    for index, stage in enumerate(stages, 1):
+        own = forced_nodes(stage)
+        source = f"vlevel_{held.index(next(iter(own)))}"
+        control += ["", f"* {stage.name}"]
+        control += [f"alter gforce_{k} gain={HOLD_SIEMENS if node in own else 0:g}" for k, node in enumerate(held)]
+        if stage.kind == "pair":
+            control += [f"alter vlevel_{held.index(node)} dc={inputs[node]:.6f}" for node in stage.node_in]
+        control += [f"alter vlevel_{held.index(node)} dc={corner.vdd if value is None else value:.4f}"
+                    for node, value in stage.held.items()]
+        guess = inputs.get(stage.node_in[1]) if stage.kind == "pair" else levels.get(stage.node_in, corner.vdd / 2)
+        earlier = [k for k, other in enumerate(stages[:index - 1], 1)
+                   if (other.node_in, other.node_out) == (stage.node_in, stage.node_out)]
+        prior = f"stage_trip_{earlier[-1]}" if earlier else None
+        control += search_lines(stage, index, corner.vdd, levels[stage.node_out], guess, source, prior)
+        if stage.kind == "ramp":
+            control += [f"let stage_hold = stage_trip * {RAMP_SHARE}", f"alter {source} $&stage_hold", "op",
+                        f"let stage_current = abs(i(vmeter_{held.index(stage.node_in)}))",
+                        f'echo "stage_current_{index} = $&stage_current"']
+            output = "v(ramp_current)"
+        else:
+            control += [f"alter {source} $&stage_trip"]
+            output = f"v({stage.node_out})"
+        control += spectrum_lines(output, source, corner.dir / f"stage_noise_{index}.raw") + ["destroy all"]
+    deck.write_text(text + "\n".join(extra) + "\n\n.control\n" + "\n".join(control + ["", "rusage all"])
+                    + "\n.endc\n.end\n")
     return deck
 
 
@@ -711,25 +796,28 @@ def noise_sections(data):
 
 def stage_noise(corner, levels, servo):
     """Each stage's own and rail noise at its crossing: {stage name: figures}."""
-    results, inputs, nodes = {}, {}, None
-    if REFERENCE_STAGES[0].kind != "balanced":
-        raise BenchError("the first stage must stand at its crossing by itself, to give the later decks their start")
-    for index, stage in enumerate(REFERENCE_STAGES):
-        level = 0.0 if isinstance(stage.node_out, tuple) else levels[stage.node_out]
-        guess = inputs.get(stage.node_in[1]) if stage.kind == "pair" else levels.get(stage.node_in, corner.vdd / 2)
-        deck = noise_deck(corner, stage, index, level, inputs, guess, servo, nodes)
-        log = loop.ngspice(deck, deck.with_suffix(".log"))
-        if nodes is None:
-            nodes = operating_point(log)
-        spectrum = Spectrum(deck.with_suffix(".raw").read_text(), deck.with_suffix(".raw"))
-        figures = {"sections": noise_sections(spectrum), "cost": cpu_seconds(log)}
-        if stage.kind == "balanced":
-            values = loop.read_figures(log, [f"op {node}" for node in stage.node_out])
-            inputs.update({node: values[f"op {node}"] for node in stage.node_out})
-        else:
-            figures["trip"] = loop.read_figures(log, ["stage_trip"])["stage_trip"]
+    first, later = REFERENCE_STAGES[0], REFERENCE_STAGES[1:]
+    if first.kind != "balanced" or any(stage.kind == "balanced" for stage in later):
+        raise BenchError("only the first stage may stand at its crossing by itself, to give the later ones their start")
+    deck = balanced_deck(corner, first, servo)
+    log = loop.ngspice(deck, deck.with_suffix(".log"))
+    values = loop.read_figures(log, [f"op {node}" for node in first.node_out])
+    inputs = {node: values[f"op {node}"] for node in first.node_out}
+    results = {first.name: {"sections": noise_sections(Spectrum(deck.with_suffix(".raw").read_text(),
+                                                                 deck.with_suffix(".raw")))}}
+
+    deck = chain_deck(corner, later, levels, inputs, servo, operating_point(log))
+    for index in range(1, len(REFERENCE_STAGES)):
+        (corner.dir / f"stage_noise_{index}.raw").unlink(missing_ok=True)
+    log = loop.ngspice(deck, deck.with_suffix(".log"))
+    for index, stage in enumerate(later, 1):
+        raw = corner.dir / f"stage_noise_{index}.raw"
+        if not raw.exists():
+            raise BenchError(f"the stage deck wrote no spectrum for the {stage.name.lower()}")
+        figures = {"sections": noise_sections(Spectrum(raw.read_text(), raw)),
+                   "trip": loop.read_figures(log, [f"stage_trip_{index}"])[f"stage_trip_{index}"]}
         if stage.kind == "ramp":
-            figures["current"] = loop.read_figures(log, ["stage_current"])["stage_current"]
+            figures["current"] = loop.read_figures(log, [f"stage_current_{index}"])[f"stage_current_{index}"]
             if not figures["current"] > 0:
                 raise BenchError("the DTC's ramp current at half its trip is not positive")
         results[stage.name] = figures
@@ -987,9 +1075,8 @@ rusage all
     return path.with_suffix(".raw")
 
 
-def detector_cycles(data, vdd, edges):
-    """Per edge: sampling error against the nearest rising tank crossing, net Gm charge over the
-    reference period from 1 ns before the hold edge, slicer decision, pulse delay and width."""
+def hold_edges(data, vdd, edges):
+    """The first rising hold edge within half a reference period after each reference edge."""
     holds = []
     rises = measure.crossings(data.time, data["hold"], vdd / 2, "rising", minimum=len(edges))
     for edge in edges:
@@ -997,24 +1084,37 @@ def detector_cycles(data, vdd, edges):
         if after.size == 0:
             raise BenchError(f"no hold edge after the reference edge at {edge * 1e9:.3f} ns")
         holds.append(after[0])
-    holds = np.array(holds)
+    return np.array(holds)
+
+
+def slicer_decisions(data, vdd, holds):
+    """Slicer decision SIGN_READ after each hold edge, True where the sample was late."""
+    if data.time[-1] < holds[-1] + SIGN_READ:
+        raise BenchError("the detector run ends before the last slicer decision")
+    return np.interp(holds + SIGN_READ, data.time, data["sign"]) > vdd / 2
+
+
+def detector_cycles(data, vdd, edges):
+    """Per edge: sampling error against the nearest rising tank crossing, net Gm charge over the
+    reference period from 1 ns before the hold edge, slicer decision, pulse delay and width."""
+    holds = hold_edges(data, vdd, edges)
     instants = measure.effective_instants(data.time, data["tank_p"], data["tank_n"], data["vs_p"], data["vs_n"],
                                           holds, loop.READ_DELAY)
     zeros = measure.crossings(data.time, data["tank_p"], 0.0, "rising", negative=data["tank_n"], minimum=2)
     errors = np.array([t - zeros[np.argmin(np.abs(zeros - t))] for t in instants])
     current = data["i(vq)"]
-    charges, signs = [], []
+    charges = []
     for hold in holds:
         window = (data.time >= hold - 1e-9) & (data.time <= hold - 1e-9 + loop.T_REF)
         if data.time[-1] < hold - 1e-9 + loop.T_REF:
             raise BenchError("the detector run ends before the last cycle's window")
         charges.append(float(np.trapezoid(current[window], data.time[window])))
-        signs.append(float(np.interp(hold + 5e-9, data.time, data["sign"])) > vdd / 2)
+    signs = slicer_decisions(data, vdd, holds)
     pulse_rises = measure.crossings(data.time, data["pulse"], vdd / 2, "rising", minimum=len(edges))
     pulse_falls = measure.crossings(data.time, data["pulse"], vdd / 2, "falling", minimum=len(edges))
     first = pulse_rises[pulse_rises > holds[0]][0]
     width = pulse_falls[pulse_falls > first][0] - first
-    return errors, np.array(charges), np.array(signs), first - holds[0], width
+    return errors, np.array(charges), signs, first - holds[0], width
 
 
 def detector(corner, tank, currents, slicer=True):
@@ -1025,10 +1125,12 @@ def detector(corner, tank, currents, slicer=True):
     for attempt in range(2):
         edges = [loop.reference_edges(1)[0] - offset]
         deck = corner.dir / f"detector_align{attempt}.sp"
-        raw = detector_deck(corner, deck, edges, edges[0] + 2.5e-9, tank, currents)
+        raw = detector_deck(corner, deck, edges, edges[0] + ALIGN_TAIL, tank, currents)
         cost += cpu_seconds(loop.ngspice(deck, deck.with_suffix(".log")))
         data = read_raw(raw)
         hold = measure.crossings(data.time, data["hold"], corner.vdd / 2, "rising", minimum=1)[0]
+        if data.time[-1] < hold + loop.READ_DELAY + 1 / TANK_HZ:
+            raise BenchError("the alignment run ends before the tank crossings about its hold edge")
         zeros = measure.crossings(data.time, data["tank_p"], 0.0, "rising", negative=data["tank_n"], minimum=2)
         if attempt == 0:
             offset += hold - (zeros[np.argmin(np.abs(zeros - (hold - HOLD_LAG)))] + HOLD_LAG)
@@ -1040,7 +1142,7 @@ def detector(corner, tank, currents, slicer=True):
     # each later edge moved to its own error
     nominal = loop.reference_edges(len(DETECTOR_ERRORS))
     edges = [edge + error - offset for edge, error in zip(nominal, DETECTOR_ERRORS)]
-    stop = edges[-1] + loop.T_REF + 1e-9
+    stop = edges[-1] + loop.T_REF
     deck = corner.dir / "detector.sp"
     raw = detector_deck(corner, deck, edges, stop, tank, currents)
     log = loop.ngspice(deck, deck.with_suffix(".log"))
@@ -1086,9 +1188,10 @@ def detector(corner, tank, currents, slicer=True):
         planned = np.concatenate([[np.mean(bracket)], points]) + e0 - shift
         edges = [edge + error - offset for edge, error in zip(loop.reference_edges(planned.size), planned)]
         deck = corner.dir / f"slicer_{runs}.sp"
-        raw = detector_deck(corner, deck, edges, edges[-1] + loop.T_REF + 1e-9, tank, currents)
+        raw = detector_deck(corner, deck, edges, edges[-1] + SLICER_TAIL, tank, currents)
         cost += cpu_seconds(loop.ngspice(deck, deck.with_suffix(".log")))
-        decisions = detector_cycles(read_raw(raw), corner.vdd, edges)[2]
+        data = read_raw(raw)
+        decisions = slicer_decisions(data, corner.vdd, hold_edges(data, corner.vdd, edges))
         bracket = slicer_bracket(points, decisions[1:], bracket)
         runs += 1
     measured = [[float(e - e0), float(q)] for e, q in zip(errors, charges)]
@@ -1139,7 +1242,7 @@ def divider_delay(corner, f_in=LOCK_HZ):
     negative where the first count after the release ends early."""
     vdd = corner.vdd
     period = 1 / f_in
-    stop = DIVIDER_RELEASE + (DIVIDER_MODULUS + 6) * period
+    stop = DIVIDER_RELEASE + (DIVIDER_MODULUS + DIVIDER_TAIL) * period
     step = period / DIVIDER_POINTS
     bits = "\n".join(f"vmod_{bit} mod_src_{bit} 0 {vdd if DIVIDER_MODULUS >> bit & 1 else 0}\n"
                      f"xmod_{bit} mod_{bit} mod_src_{bit} vdd 0 sg13g2_buf_2" for bit in range(6))

@@ -670,6 +670,12 @@ def test_edge_slopes_of_a_known_ramp():
     np.testing.assert_allclose(slopes["ramp"], 2e9, rtol=1e-6)
     with pytest.raises(module.BenchError, match="does not cross"):
         module.edge_slopes(data, 1.2, edges, ["ramp"], {"ramp": 1.1})
+    # within a reach of the reference edge the hold edges are not needed
+    data.waves["hold"] = np.zeros_like(data.time)
+    np.testing.assert_allclose(module.edge_slopes(data, 1.2, edges, ["ramp"], {"ramp": 0.2}, 1e-9)[1]["ramp"], 2e9,
+                               rtol=1e-6)
+    with pytest.raises(module.BenchError, match="does not cross"):
+        module.edge_slopes(data, 1.2, edges, ["ramp"], {"ramp": 0.8}, 0.3e-9)
 
 
 def test_dtc_table_takes_out_the_drift_and_checks_code_0():
@@ -706,6 +712,51 @@ def test_slicer_bracket_closes_on_the_threshold_in_both_orders():
         module.slicer_bracket(errors, np.ones(3, bool), (-5e-12, 5e-12))
     with pytest.raises(module.BenchError, match="no threshold"):
         module.slicer_bracket(errors, np.ones(4, bool), (-math.inf, math.inf))
+
+
+def slicer_waves(late):
+    """Hold edges 0.4 ns after reference edges 6.4 ns apart, and the slicer's sign settled high 1 ns
+    after each late sample."""
+    time = np.arange(0, 22e-9, 10e-12)
+    edges = [2e-9 + k * 6.4e-9 for k in range(len(late))]
+    hold = np.zeros_like(time)
+    sign = np.zeros_like(time)
+    for edge, is_late in zip(edges, late):
+        hold[(time > edge + 0.4e-9) & (time < edge + 1.4e-9)] = 1.2
+        sign[(time > edge + 1.4e-9) & (time < edge + 6.0e-9)] = 1.2 * is_late
+    return Waves(time, hold=hold, sign=sign), edges
+
+
+def test_slicer_decisions_read_each_hold_edge():
+    module = bench()
+    data, edges = slicer_waves([False, True, False])
+    holds = module.hold_edges(data, 1.2, edges)
+    np.testing.assert_allclose(holds, np.array(edges) + 0.405e-9, atol=6e-12)
+    assert module.slicer_decisions(data, 1.2, holds).tolist() == [False, True, False]
+    with pytest.raises(module.BenchError, match="ends before the last slicer decision"):
+        module.slicer_decisions(data, 1.2, holds + 2e-9)
+    with pytest.raises(module.BenchError, match="no hold edge"):
+        module.hold_edges(data, 1.2, [edges[0], edges[1], edges[1] + 1e-9])
+
+
+def test_trip_search_keeps_to_the_grid_of_its_whole_span():
+    module = bench()
+    stage = module.REFERENCE_STAGES[2]
+    lines = module.search_lines(stage, 2, 1.2, 0.61, 0.604832, "vlevel_3")
+    sweeps = [line.split() for line in lines if line.startswith("dc ")]
+    lows = [line for line in lines if line.startswith("let stage_low")]
+    (half, step, window), (fine_half, fine_step, fine_window) = module.SEARCH
+    # window first, whole span where it holds no crossing, for the coarse and then the fine sweep
+    assert [float(sweep[-1]) for sweep in sweeps] == [step, step, fine_step, fine_step]
+    assert lows[0] == f"let stage_low = 0.604832 - {window * step:.6g}"
+    assert lows[1] == f"let stage_low = 0.604832 - {half:.6g}"
+    assert lows[2] == f"let stage_low = stage_coarse - {fine_window * fine_step:.6g}"
+    assert (half / step) % 1 == 0 and (fine_half / fine_step) % 1 == 0
+    assert sum(line == "if stage_span >= 0" for line in lines) == 2
+    assert 'echo "stage_trip_2 = $&stage_trip"' in lines
+    prior = module.search_lines(module.REFERENCE_STAGES[6], 6, 1.2, 0.6, 0.361108, "vlevel_6", "stage_trip_5")
+    assert prior[0] == f"let stage_shift = floor((($stage_trip_5) - 0.361108) / {step} + 0.5) * {step}"
+    assert prior[1] == f"let stage_low = 0.361108 + stage_shift - {module.PRIOR_WINDOW * step:.6g}"
 
 
 def synthetic_path(module, rail=0.0):
