@@ -48,9 +48,10 @@ RAMP_RESET = {"ref_clk": 0.0}
 # The kinds: "balanced" stands at its crossing by its own DC loop and is driven from the pin,
 # "held" has its input node held at the level that puts its output at its crossing, "pair" holds
 # both inputs and moves the first, and "ramp" reads the ramp's current with the ramp held halfway
-# up to the comparator's trip. An input_start stage's input starts its operating points from its
-# hold and not from the first deck's level at the opposite rail: the pulser's sample gate and gate
-# driver took four minutes each from there, against two seconds.
+# up to the comparator's trip. An input_start stage's input has no nodeset, so its operating points
+# start from its hold. Started from the first deck's level at the opposite rail, the pulser's sample
+# gate and gate driver took four minutes each against two seconds, and from the ramp's level in
+# reset the ramp stage's current came out 0.05 % high at slow.
 REFERENCE_STAGES = (
     Stage("receiver pair", "receiver", "xrefbuf", "ref_in", ("xrefbuf.first_p", "xrefbuf.first_n"), "balanced",
           held=RAMP_RESET),
@@ -60,7 +61,7 @@ REFERENCE_STAGES = (
     Stage("receiver clock driver", "receiver", "xrefbuf", "xrefbuf.stage_1", "ref_clk", "held",
           held={"xdtc.start_b": None}),
     Stage("DTC start", "dtc_start", "xdtc", "ref_clk", "xdtc.start_b", "held"),
-    Stage("DTC ramp current", "dtc_ramp", "xdtc", "xdtc.ramp", "xdtc.sense", "ramp"),
+    Stage("DTC ramp current", "dtc_ramp", "xdtc", "xdtc.ramp", "xdtc.sense", "ramp", input_start=True),
     Stage("DTC comparator", "dtc_comparator", "xdtc", "xdtc.ramp", "xdtc.sense", "held", held=RAMP_RESET),
     Stage("DTC comparator first inverter", "dtc_comparator", "xdtc", "xdtc.sense", "xdtc.xcompare.tripped", "held",
           held=RAMP_RESET),
@@ -91,7 +92,7 @@ SEARCH = ((0.3, 0.02, 8), (0.02, 0.001, 5))
 PAIR_SEARCH = ((0.03, 0.002, 15), (0.002, 0.0001, 5))    # a pair crosses within millivolts of balance
 RAMP_SEARCH = ((0.4, 0.025, 8),) + SEARCH[1:]
 PRIOR_WINDOW = 2
-HOLD_SIEMENS = 1e6          # a held node moves by under 10 nV for the milliampere of a gate driving it
+HOLD_SIEMENS = 1e6          # a held node moves by 1 nV for each milliampere that drives it
 
 # oscillator tuning
 SCOUT_VTUNE = 0.6
@@ -145,8 +146,8 @@ SLICER_RESOLUTION = 0.2e-12
 SLICER_POINTS = 3
 SLICER_RUNS = 5
 SIGN_READ = 5e-9            # slicer decision read after the hold edge
-# The hold edge follows the reference edge by 0.37 ns at typical in the detector decks, so those
-# runs end a margin after the last hold edge they read.
+# The hold edge follows the reference edge by 0.3 to 0.5 ns over the corners in the detector decks,
+# so those runs end a margin after the last hold edge they read.
 ALIGN_TAIL = 1e-9
 SLICER_TAIL = 1e-9 + SIGN_READ
 
