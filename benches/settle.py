@@ -40,11 +40,18 @@ MIRROR_SPAN = 0.2
 BAND_TRIES = 4
 # The hold edge follows the instant that it holds by 12 ps at fast, 17.5 at typical and 27 to 29
 # at slow in this deck, and the held voltage gives the instant within 45 degrees of a crossing.
-HOLD_LAG = 20e-12
+# The first run takes the typical lag, so that it lands within about a picosecond there.
+HOLD_LAG = 17.5e-12
 NEAR_CROSSING = 0.7
 ALIGN_RUNS = 3
 ALIGN_TOLERANCE = 1e-12
 FOLLOW = (0.3, 2.0)         # bounds on the instant's move per picosecond of edge
+# The lock sample's two neighbours in one run lay 5.2 ps apart at typical and 7.4 ps at fast, where
+# their instants gave the move per picosecond to 3 %, and 1.5 ps apart at slow, where they did not.
+GAIN_SPREAD = 3e-12
+# The lock sample is read READ_DELAY after its hold edge. The DTC deck put that edge within 3 ps of
+# the loop's (schematic, CI record of commit 4bbedb7), so the alignment runs end 0.4 ns later.
+ALIGN_TAIL = 0.4e-9
 
 # loop filter and detector of the design
 R1, C1, C2 = loop.FILTER
@@ -130,18 +137,44 @@ def band_frequency(corner, band, vtune):
     return measure.phase_frequency(data.time, data["coil_p"], *BAND_WINDOW, negative=data["coil_n"])
 
 
+def short_point(corner, label, band, vtune, start):
+    """(vtune, frequency, amplitude, common mode) of the transistor oscillator over the track-only
+    window of a short run whose coupling nodes start at start."""
+    data, _ = loop.free_run(corner, f"settle_{label}", band=band, vtune=vtune, stop=BAND_STOP, step=FREE_STEP,
+                            start=start)
+    time, differential = data.time, data["coil_p"] - data["coil_n"]
+    inside = differential[(time >= BAND_WINDOW[0]) & (time <= BAND_WINDOW[1])]
+    if inside.size < 2:
+        raise loop.BenchError(f"the {label} run holds no track-only window")
+    frequency = measure.phase_frequency(time, data["coil_p"], *BAND_WINDOW, negative=data["coil_n"])
+    common = measure.window_mean(time, (data["coil_p"] + data["coil_n"]) / 2, *BAND_WINDOW, "tank common mode")
+    return vtune, frequency, float(inside.max() - inside.min()) / 2, common
+
+
+def shifted_point(settled, here, there):
+    """The settled point moved by the difference between two short runs from the same start."""
+    return (there[0], *(value + far - near for value, near, far in zip(settled[1:], here[1:], there[1:])))
+
+
 def free_runs(corner, channel, band, vtune, kvco):
     """Band and the transistor oscillator's points about the channel, on the loop's tank loads.
 
-    The band steps on short runs, and two long runs at the band that they chose are the fit
-    points, the second on the far side of the vtune that the first asks for.
+    The band steps on short runs, and one long run at the band that they chose is the first fit
+    point. The second, on the far side of the vtune that the first asks for, is the first moved by
+    the difference between two short runs at both vtunes, started where the long run settled.
+    Started there, the short runs read 2.0 to 2.4 MHz below the long runs and that offset changed
+    by 0.04 MHz over 0.22 V at typical and by 0.09 MHz over 0.30 V at fast, against 0.6 and 0.13 MHz
+    for short runs from the operating point and 0.24 to 1.75 MHz of drift in the long runs
+    (schematic, runs of the CI record of commit 4bbedb7).
     """
     band, _, _ = loop.free_band(channel, band, vtune, kvco, lambda trial: (band_frequency(corner, trial, vtune), None),
                                 tries=BAND_TRIES)
-    first, first_state = free_point(corner, f"band{band}", band, vtune)
+    first, state = free_point(corner, f"band{band}", band, vtune)
     target = vtune + (channel.f_vco - first[1]) / kvco
-    second, second_state = free_point(corner, "fit", band, mirrored_vtune(vtune, target))
-    return band, [first, second], [first_state, second_state]
+    start = loop.coupling_start(state.nodes, state)
+    here = short_point(corner, f"fit_band{band}", band, vtune, start)
+    there = short_point(corner, "fit", band, mirrored_vtune(vtune, target), start)
+    return band, [first, shifted_point(first, here, there)], [state]
 
 
 def start_file(corner, states):
@@ -189,66 +222,129 @@ def hold_lag_shift(hold, zeros, lag=HOLD_LAG, target=START_ERROR):
     return crossing + lag + target - hold
 
 
+def dtc_code(channel, gain, edge):
+    """DTC code at reference edge edge, as the accumulator sets it: the residue after edge
+    accumulations of the fraction times the gain over 4, rounded, and at edge 0 residue one."""
+    one = 1 << loop.FRAC_BITS
+    residue = one - channel.frac * edge % one if edge > 0 else one
+    return min((residue * gain + (one << 1)) >> (loop.FRAC_BITS + 2), 1023)
+
+
+def hold_delay(raw, vdd, codes, code):
+    """Delay from the reference source's edge to the hold edge at code, from the line through the
+    DTC deck's edges at codes (the last len(codes) of its edges)."""
+    edges = loop.reference_edges(int((raw.time[-1] - loop.FIRST_EDGE) / loop.T_REF) + 1)
+    holds = measure.crossings(raw.time, raw["hold"], vdd / 2, "rising", minimum=len(codes))
+    delays = []
+    for k, edge in enumerate(edges):
+        after = holds[(holds > edge) & (holds < edge + loop.T_REF / 2)]
+        if after.size == 0:
+            raise loop.BenchError(f"no hold edge follows edge {k} of the DTC deck")
+        delays.append(after[0] - edge)
+    if len(delays) < len(codes):
+        raise loop.BenchError(f"{len(delays)} hold edges in the DTC deck for {len(codes)} codes")
+    slope, offset = numpy.polyfit(numpy.asarray(codes, dtype=float), delays[-len(codes):], 1)
+    return float(offset + slope * code)
+
+
+def first_shift(delay, f_vco, lag=HOLD_LAG):
+    """Shift that puts the lock edge's hold lag plus the start error after a rising crossing of
+    the behavioural tank, whose crossings fall on whole periods of the channel from time zero
+    while the Gm is off, with the hold delay of the DTC deck."""
+    hold = loop.reference_edges(LOCK_EDGE + 1)[LOCK_EDGE] + delay
+    zeros = numpy.arange(math.floor(hold * f_vco) - 2, math.ceil(hold * f_vco) + 3) / f_vco
+    return hold_lag_shift(hold, zeros, lag)
+
+
 class Sample:
-    """The lock edge's hold edge, its held voltage as a share of the amplitude, the tank's rising
+    """One sample's hold edge, its held voltage as a share of the amplitude, the tank's rising
     crossings and, near a crossing, the sample's phase against it."""
 
     def __init__(self, hold, share, zeros, phase=None):
         self.hold, self.share, self.zeros, self.phase = hold, share, numpy.asarray(zeros, dtype=float), phase
 
+    def offset(self):
+        """Hold edge after the nearest rising crossing."""
+        return self.hold - self.zeros[numpy.argmin(numpy.abs(self.zeros - self.hold))]
 
-def probe_run(corner, common, step, label, shift):
-    """The loop deck with the Gm off up to just after the lock edge: its sample and the Gm pulse width."""
+
+def probe_run(corner, common, step, label, shift, delay=None):
+    """The loop deck with the Gm off up to just after the lock edge: the samples of its edges and
+    the Gm pulse width.
+
+    With the hold delay known, the run ends ALIGN_TAIL after the lock sample's read, where the
+    lock edge's pulse has only begun and the first edge's gives the width."""
     edges = loop.reference_edges(LOCK_EDGE + 1, shift)
-    t_stop = edges[-1] + 3e-9
+    t_stop = edges[-1] + (3e-9 if delay is None else delay + loop.READ_DELAY + ALIGN_TAIL)
     deck = corner.dir / f"settle_{label}.sp"
     raw = settle_deck(corner, deck, title=f"settle: free oscillator, {label}", edges=edges, t_stop=t_stop,
                       gm_on=2 * t_stop, step=step, **common)
     loop.ngspice(deck, deck.with_suffix(".log"))
     data = read_raw(raw)
     time, tank = data.time, data["coil_p"] - data["coil_n"]
-    hold = loop.sample_edges(data, corner, edges)[LOCK_EDGE]
-    held = float(numpy.interp(hold + loop.READ_DELAY, time, data["xpll.vs_p"] - data["xpll.vs_n"]))
-    recent = tank[time > hold - 2e-9]
-    share = held / ((recent.max() - recent.min()) / 2)
-    phase = held_phase(time, tank, held, hold) if abs(share) < NEAR_CROSSING else None
     zeros = measure.crossings(time, tank, 0.0, "rising", minimum=1)
+    samples = []
+    for hold in loop.sample_edges(data, corner, edges):
+        held = float(numpy.interp(hold + loop.READ_DELAY, time, data["xpll.vs_p"] - data["xpll.vs_n"]))
+        recent = tank[(time > hold - 2e-9) & (time <= hold)]
+        share = held / ((recent.max() - recent.min()) / 2)
+        phase = held_phase(time, tank, held, hold) if abs(share) < NEAR_CROSSING else None
+        samples.append(Sample(hold, share, zeros, phase))
     rises = measure.crossings(time, data["xpll.pulse"], corner.vdd / 2, "rising", minimum=1)
     falls = measure.crossings(time, data["xpll.pulse"], corner.vdd / 2, "falling", minimum=1)
     widths = [falls[falls > rise][0] - rise for rise in rises if numpy.any(falls > rise)]
     if not widths:
         raise loop.BenchError(f"no whole Gm pulse in the {label} run")
-    return Sample(hold, share, zeros, phase), float(numpy.median(widths))
+    return samples, float(numpy.median(widths))
 
 
-def align(corner, common, step, runs=ALIGN_RUNS, tolerance=ALIGN_TOLERANCE):
-    """Shift of the reference for the start error, from short runs of the loop deck with the Gm off.
+def sample_gain(samples, spread=GAIN_SPREAD):
+    """The instant's move per picosecond of edge between two samples of one run, each near a rising
+    crossing, or 1 when they lie within spread of each other."""
+    near = [s for s in samples if s.phase is not None and abs(s.phase) < numpy.median(numpy.diff(s.zeros)) / 4]
+    if len(near) < 2 or abs(near[-1].offset() - near[0].offset()) < spread:
+        return 1.0
+    gain = (near[-1].phase - near[0].phase) / (near[-1].offset() - near[0].offset())
+    return float(numpy.clip(gain, *FOLLOW))
+
+
+def align(corner, common, step, shift, delay=None, runs=ALIGN_RUNS, tolerance=ALIGN_TOLERANCE):
+    """Shift of the reference for the start error, from short runs of the loop deck with the Gm off,
+    and the Gm pulse width.
 
     The held voltage fixes the sampling instant only near a crossing. Near a trough it follows
     the hold edge at about a fifth of the tank's slope, and at the slow corner even against it,
-    so a secant through it misses. The first run therefore only places the hold edge at the
-    sampler's lag plus the start error after a crossing. Each later run starts as the settling
-    run will, because each sample kicks the tank by a few picoseconds that depend on its phase,
-    and corrects by its own sample's error. From the second of them on the correction is divided
-    by the instant's move per picosecond of edge between the last two, which was 0.67 at the slow
-    corner.
+    so a secant through it misses. The first run therefore places the hold edge at the sampler's
+    lag plus the start error after a crossing, from the DTC deck's hold delay, and if its lock
+    sample still lies far from a crossing, the run serves as a probe for the same step from its
+    own hold edge. Each run starts as the settling run will, because each sample kicks the tank
+    by a few picoseconds that depend on its phase, and corrects by its own lock sample's error.
+    The first correction is divided by the instant's move per picosecond of edge between the
+    run's two samples where they lie apart, and each later one by that move between the last two
+    runs, which was 0.67 at the slow corner.
     """
-    sample, pulse = probe_run(corner, common, step, "probe", 0.0)
-    shift = hold_lag_shift(sample.hold, sample.zeros)
-    previous = None
-    for run in range(runs):
-        sample, _ = probe_run(corner, common, step, f"align{run}", shift)
+    previous, pulse, measured = None, None, 0
+    for run in range(runs + 1):
+        samples, width = probe_run(corner, common, step, f"align{run}", shift, delay)
+        pulse = pulse or width
+        sample = samples[LOCK_EDGE]
         if sample.phase is None:
-            raise loop.BenchError(f"the lock sample holds {sample.share:.2f} of the amplitude after the "
-                                  f"hold-lag step, too far from a crossing to align on")
+            if run > 0:
+                raise loop.BenchError(f"the lock sample holds {sample.share:.2f} of the amplitude after the "
+                                      f"hold-lag step, too far from a crossing to align on")
+            shift += hold_lag_shift(sample.hold, sample.zeros)
+            continue
         error = START_ERROR - sample.phase
         gain = 1.0
-        if previous is not None and abs(shift - previous[0]) > 0.1e-12:
+        if previous is None:
+            gain = sample_gain(samples)
+        elif abs(shift - previous[0]) > 0.1e-12:
             gain = float(numpy.clip((sample.phase - previous[1]) / (shift - previous[0]), *FOLLOW))
         previous = (shift, sample.phase)
         shift += error / gain
+        measured += 1
         # a correction within the tolerance is taken without a run to check it
-        if abs(error) <= tolerance:
+        if abs(error) <= tolerance or measured == runs:
             break
     return shift, pulse
 
@@ -286,7 +382,9 @@ def main():
     top = loop.settle_top(corner, fit)
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top, behavioural=True,
                   extra_includes=[loop.BEHAVIOURAL / "vco_phase.spice", start_file(corner, states)])
-    shift, pulse = align(corner, common, STEP)
+    delay = hold_delay(read_raw(corner.dir / "dtc_gain.raw"), corner.vdd, loop.DTC_CODES,
+                       dtc_code(channel, gain, LOCK_EDGE))
+    shift, pulse = align(corner, common, STEP, first_shift(delay, channel.f_vco), delay)
 
     # length from the loop model, with the detector charge of the measured amplitude and pulse
     charge_per_second = GM * pulse * fit["amplitude"] * 2 * math.pi * channel.f_vco
