@@ -188,51 +188,118 @@ def test_hold_lag_step_lands_the_hold_on_lag_and_target_after_the_nearest_crossi
         settle.hold_lag_shift(hold, [])
 
 
+def test_dtc_code_follows_the_accumulator():
+    channel = loop.Channel(30.72)
+    # residue one at edge 0, then 1 - 0.72 of it, times gain / 4
+    assert settle.dtc_code(channel, 3271, 0) == 818
+    assert settle.dtc_code(channel, 3271, 1) == 229
+    assert settle.dtc_code(channel, 3271, 2) == round((1 - (2 * 0.72 - 1)) * 3271 / 4)
+    assert settle.dtc_code(channel, 4095, 0) == 1023
+
+
+def test_hold_delay_from_the_line_through_the_dtc_deck():
+    codes = list(loop.DTC_CODES)
+    lead = [0] * 8
+    edges = loop.reference_edges(len(lead) + len(codes))
+    time = numpy.arange(0, edges[-1] + loop.T_REF / 2, 1e-12)
+    delay = lambda code: 1.61e-9 + 0.25e-12 * code
+    holds = [edge + delay(code) for edge, code in zip(edges, lead + codes)]
+    waves = Waves(time, hold=square(time, holds, 1.5e-9))
+    assert settle.hold_delay(waves, 1.2, codes, 229) == pytest.approx(delay(229), abs=1.5e-12)
+    assert settle.hold_delay(waves, 1.2, codes, 818) == pytest.approx(delay(818), abs=1.5e-12)
+    waves = Waves(time, hold=square(time, holds[:-1], 1.5e-9))
+    with pytest.raises(loop.BenchError, match="no hold edge follows edge 17"):
+        settle.hold_delay(waves, 1.2, codes, 229)
+
+
+def test_first_shift_lands_the_hold_on_lag_and_target_after_a_whole_period():
+    f_vco = loop.Channel(30.72).f_vco
+    for delay in (1.5353e-9, 1.6715e-9, 1.8776e-9):
+        shift = settle.first_shift(delay, f_vco)
+        hold = loop.reference_edges(settle.LOCK_EDGE + 1, shift)[settle.LOCK_EDGE] + delay
+        instant = (hold - settle.HOLD_LAG - settle.START_ERROR) * f_vco
+        assert instant == pytest.approx(round(instant), abs=1e-6)
+        assert abs(shift) <= 0.5 / f_vco + 1e-15
+
+
 class Tank:
     """probe_run stand-in: rising crossings every period and a sampler whose hold edge follows the
-    instant that it holds by lag at zero shift, the instant moving by follow per second of edge."""
+    instant that it holds by lag at zero shift, the instant moving by follow per second of edge.
+    The first of the two samples lies spread ahead of the lock sample."""
 
-    def __init__(self, hold_at, lag, follow=1.0):
-        self.hold_at, self.lag, self.follow, self.labels = hold_at, lag, follow, []
+    def __init__(self, hold_at, lag, follow=1.0, spread=0.0):
+        self.hold_at, self.lag, self.follow, self.spread, self.labels = hold_at, lag, follow, spread, []
         self.zeros = 20e-9 + T_VCO * numpy.arange(-10, 10)
 
     def phase(self, shift):
         instant = self.hold_at - self.lag + self.follow * shift
         return instant - self.zeros[numpy.argmin(numpy.abs(self.zeros - instant))]
 
-    def __call__(self, corner, common, step, label, shift):
-        self.labels.append(label)
+    def sample(self, shift):
         phase = self.phase(shift)
         share = math.sin(2 * math.pi * phase / T_VCO)
         return settle.Sample(self.hold_at + shift, share, self.zeros,
-                             phase if abs(share) < settle.NEAR_CROSSING else None), 0.84e-9
+                             phase if abs(share) < settle.NEAR_CROSSING else None)
+
+    def __call__(self, corner, common, step, label, shift, delay=None):
+        self.labels.append(label)
+        return [self.sample(shift - self.spread / self.follow), self.sample(shift)], 0.84e-9
 
 
 def test_align_lands_the_start_error_for_a_lag_either_side_of_the_guess(monkeypatch):
-    for hold_at, lag in ((20e-9 + 37e-12, 27e-12), (20e-9 - 61e-12, 12e-12), (20e-9 + 0.5 * T_VCO, 20e-12)):
-        tank = Tank(hold_at, lag)
+    for lag in (27e-12, 12e-12, settle.HOLD_LAG):
+        tank = Tank(20e-9 + lag + settle.START_ERROR, lag)
         monkeypatch.setattr(settle, "probe_run", tank)
-        shift, pulse = settle.align(None, {}, 12e-12)
+        shift, pulse = settle.align(None, {}, 12e-12, -lag + settle.HOLD_LAG)
         assert tank.phase(shift) == pytest.approx(settle.START_ERROR, abs=1e-15)
         assert pulse == pytest.approx(0.84e-9)
         # a guess that is right needs no second correction
-        assert tank.labels == (["probe", "align0"] if lag == settle.HOLD_LAG else ["probe", "align0", "align1"])
+        assert tank.labels == (["align0"] if lag == settle.HOLD_LAG else ["align0", "align1"])
+
+
+def test_align_steps_by_the_hold_lag_when_the_first_sample_misses_the_crossing(monkeypatch):
+    tank = Tank(20e-9 + 0.3 * T_VCO, settle.HOLD_LAG)
+    monkeypatch.setattr(settle, "probe_run", tank)
+    shift, _ = settle.align(None, {}, 12e-12, 0.0)
+    assert tank.phase(shift) == pytest.approx(settle.START_ERROR, abs=1e-15)
+    assert tank.labels == ["align0", "align1"]
 
 
 def test_align_follows_an_instant_that_moves_less_or_more_than_the_edge(monkeypatch):
     for follow, lag in ((0.67, 28e-12), (1.36, 12e-12)):
         tank = Tank(20e-9 + 0.3 * T_VCO, lag, follow)
         monkeypatch.setattr(settle, "probe_run", tank)
-        shift, _ = settle.align(None, {}, 12e-12)
+        shift, _ = settle.align(None, {}, 12e-12, 0.0)
         assert tank.phase(shift) == pytest.approx(settle.START_ERROR, abs=1e-15)
-        assert tank.labels[:3] == ["probe", "align0", "align1"]
+        assert tank.labels[:3] == ["align0", "align1", "align2"]
+
+
+def test_first_correction_takes_the_move_between_the_two_samples_of_the_run(monkeypatch):
+    # 8 ps off at a move of 1.36 per picosecond: one run checks the correction
+    tank = Tank(20e-9 + settle.HOLD_LAG + settle.START_ERROR, settle.HOLD_LAG - 8e-12 / 1.36, 1.36, 7e-12)
+    monkeypatch.setattr(settle, "probe_run", tank)
+    shift, _ = settle.align(None, {}, 12e-12, 0.0)
+    assert tank.phase(shift) == pytest.approx(settle.START_ERROR, abs=1e-15)
+    assert tank.labels == ["align0", "align1"]
+
+
+def test_sample_gain_needs_two_samples_apart_near_a_crossing():
+    zeros = T_VCO * numpy.arange(10)
+    near = lambda offset, phase: settle.Sample(zeros[5] + offset, 0.2, zeros, phase)
+    assert settle.sample_gain([near(20e-12, 3e-12), near(27e-12, 12e-12)]) == pytest.approx(9 / 7)
+    assert settle.sample_gain([near(20e-12, 3e-12), near(21e-12, 4.4e-12)]) == 1.0
+    assert settle.sample_gain([near(20e-12, None), near(27e-12, 12e-12)]) == 1.0
+    # a move beyond the bounds is clipped
+    assert settle.sample_gain([near(20e-12, 0.0), near(25e-12, -5e-12)]) == settle.FOLLOW[0]
 
 
 def test_align_fails_when_the_sample_lies_far_from_a_crossing(monkeypatch):
-    # a lag 70 ps off the guess leaves the sample near a peak after the hold-lag step
-    monkeypatch.setattr(settle, "probe_run", Tank(20e-9, settle.HOLD_LAG + 70e-12))
+    # a first sample at a peak, and a lag 70 ps off the guess that leaves it near a trough after
+    # the hold-lag step
+    lag = settle.HOLD_LAG + 70e-12
+    monkeypatch.setattr(settle, "probe_run", Tank(20e-9 + T_VCO / 4 + lag, lag))
     with pytest.raises(loop.BenchError, match="too far from a crossing"):
-        settle.align(None, {}, 12e-12)
+        settle.align(None, {}, 12e-12, 0.0)
 
 
 # figures
@@ -359,18 +426,35 @@ def test_free_runs_step_the_band_on_short_runs_and_fit_at_the_last(monkeypatch):
 
     def fake_point(corner, label, band, vtune):
         calls.append((label, band, round(vtune, 4)))
-        frequency = frequencies[band] if label.startswith("band") else channel.f_vco
-        return (vtune, frequency, 1.0, 0.45), f"state {label}"
+        return (vtune, frequencies[band], 1.0, 0.45), State({label: 1.0})
+
+    def fake_short(corner, label, band, vtune, start):
+        calls.append((label, band, round(vtune, 4), start))
+        # started short runs read 2 MHz low and 1 mV small, along the same curve
+        return vtune, frequencies[band] - 2e6 + 150e6 * (vtune - 0.6), 0.999, 0.46
 
     monkeypatch.setattr(settle, "band_frequency", fake_band)
     monkeypatch.setattr(settle, "free_point", fake_point)
+    monkeypatch.setattr(settle, "short_point", fake_short)
+    monkeypatch.setattr(loop, "coupling_start", lambda bias, state: f"start of {next(iter(bias))}")
     band, points, states = settle.free_runs(None, channel, 9, 0.6, 150e6)
     assert band == 8
-    assert [call[:2] for call in calls] == [("short", 9), ("short", 8), ("band8", 8), ("fit", 8)]
+    assert [call[:2] for call in calls] == [("short", 9), ("short", 8), ("band8", 8), ("fit_band8", 8), ("fit", 8)]
+    assert calls[-1][3] == calls[-2][3] == "start of band8"
     # the second point mirrors the long run's vtune for the channel, not the short run's
-    assert calls[-1][2] == pytest.approx(settle.mirrored_vtune(0.6, 0.6 + 20e6 / 150e6), abs=1e-4)
+    second = settle.mirrored_vtune(0.6, 0.6 + 20e6 / 150e6)
+    assert calls[-1][2] == pytest.approx(second, abs=1e-4)
     assert points[0][1] == pytest.approx(channel.f_vco - 20e6)
-    assert states == ["state band8", "state fit"]
+    assert points[1][0] == pytest.approx(second)
+    assert points[1][1] == pytest.approx(channel.f_vco - 20e6 + 150e6 * (second - 0.6), rel=1e-12)
+    assert points[1][2:] == pytest.approx((1.0, 0.45))
+    assert [state.nodes for state in states] == [{"band8": 1.0}]
+
+
+def test_shifted_point_moves_every_figure_by_the_short_runs_difference():
+    settled = (0.5, 4.80e9, 0.98, 0.456)
+    moved = settle.shifted_point(settled, (0.5, 4.79e9, 0.97, 0.457), (0.7, 4.82e9, 0.975, 0.458))
+    assert moved == pytest.approx((0.7, 4.83e9, 0.985, 0.457))
 
 
 def test_free_runs_fail_when_no_band_reaches_the_channel(monkeypatch):
