@@ -30,10 +30,15 @@ FREE_STEP = 4e-12
 # The run holds two windows, the second for the drift.
 FREE_WINDOW = 4 * loop.T_REF
 FREE_STOP = 52e-9
-# The band steps on runs that end after the lock edge's reference edge and are read while the
-# sampler only tracks. They start from the operating point and read a few megahertz above the long
-# runs (some 40 mV of vtune), which serves to choose the band, at a sixth of the cost.
-BAND_WINDOW = (4e-9, loop.FIRST_EDGE + loop.T_REF - 0.1e-9)
+# The short runs are read while the sampler only tracks, between the first edge's hold and the
+# lock edge's. The band steps on runs from the operating point, which read up to 2 MHz off the
+# long runs (some 13 mV of vtune) and serve to choose the band. Their window ends at 6.4 ns, where
+# the band runs of the CI record of commit 4bbedb7 read within 1 MHz of their whole window. The
+# second fit point takes the whole window, because the difference between two vtunes moved by
+# 0.2 to 0.4 MHz in the shorter one.
+SHORT_WINDOW = (4e-9, loop.FIRST_EDGE + loop.T_REF - 0.1e-9)
+SHORT_STOP = SHORT_WINDOW[1] + 0.5e-9
+BAND_WINDOW = (4e-9, 6.4e-9)
 BAND_STOP = BAND_WINDOW[1] + 0.5e-9
 FIT_SPAN = 0.04             # least and most vtune between the channel's and the second fit point
 MIRROR_SPAN = 0.2
@@ -49,8 +54,9 @@ FOLLOW = (0.3, 2.0)         # bounds on the instant's move per picosecond of edg
 # The lock sample's two neighbours in one run lay 5.2 ps apart at typical and 7.4 ps at fast, where
 # their instants gave the move per picosecond to 3 %, and 1.5 ps apart at slow, where they did not.
 GAIN_SPREAD = 3e-12
-# The lock sample is read READ_DELAY after its hold edge. The DTC deck put that edge within 3 ps of
-# the loop's (schematic, CI record of commit 4bbedb7), so the alignment runs end 0.4 ns later.
+# A sample is read READ_DELAY after its hold edge. The DTC deck put the lock edge's hold within
+# 3 ps of the loop's (schematic, CI record of commit 4bbedb7), so the alignment runs and the
+# settling run end 0.4 ns after the last read.
 ALIGN_TAIL = 0.4e-9
 
 # loop filter and detector of the design
@@ -140,14 +146,14 @@ def band_frequency(corner, band, vtune):
 def short_point(corner, label, band, vtune, start):
     """(vtune, frequency, amplitude, common mode) of the transistor oscillator over the track-only
     window of a short run whose coupling nodes start at start."""
-    data, _ = loop.free_run(corner, f"settle_{label}", band=band, vtune=vtune, stop=BAND_STOP, step=FREE_STEP,
+    data, _ = loop.free_run(corner, f"settle_{label}", band=band, vtune=vtune, stop=SHORT_STOP, step=FREE_STEP,
                             start=start)
     time, differential = data.time, data["coil_p"] - data["coil_n"]
-    inside = differential[(time >= BAND_WINDOW[0]) & (time <= BAND_WINDOW[1])]
+    inside = differential[(time >= SHORT_WINDOW[0]) & (time <= SHORT_WINDOW[1])]
     if inside.size < 2:
         raise loop.BenchError(f"the {label} run holds no track-only window")
-    frequency = measure.phase_frequency(time, data["coil_p"], *BAND_WINDOW, negative=data["coil_n"])
-    common = measure.window_mean(time, (data["coil_p"] + data["coil_n"]) / 2, *BAND_WINDOW, "tank common mode")
+    frequency = measure.phase_frequency(time, data["coil_p"], *SHORT_WINDOW, negative=data["coil_n"])
+    common = measure.window_mean(time, (data["coil_p"] + data["coil_n"]) / 2, *SHORT_WINDOW, "tank common mode")
     return vtune, frequency, float(inside.max() - inside.min()) / 2, common
 
 
@@ -230,9 +236,9 @@ def dtc_code(channel, gain, edge):
     return min((residue * gain + (one << 1)) >> (loop.FRAC_BITS + 2), 1023)
 
 
-def hold_delay(raw, vdd, codes, code):
-    """Delay from the reference source's edge to the hold edge at code, from the line through the
-    DTC deck's edges at codes (the last len(codes) of its edges)."""
+def hold_delays(raw, vdd, codes):
+    """Line of the delay from the reference source's edge to the hold edge against the code, through
+    the DTC deck's edges at codes (the last len(codes) of its edges)."""
     edges = loop.reference_edges(int((raw.time[-1] - loop.FIRST_EDGE) / loop.T_REF) + 1)
     holds = measure.crossings(raw.time, raw["hold"], vdd / 2, "rising", minimum=len(codes))
     delays = []
@@ -243,8 +249,7 @@ def hold_delay(raw, vdd, codes, code):
         delays.append(after[0] - edge)
     if len(delays) < len(codes):
         raise loop.BenchError(f"{len(delays)} hold edges in the DTC deck for {len(codes)} codes")
-    slope, offset = numpy.polyfit(numpy.asarray(codes, dtype=float), delays[-len(codes):], 1)
-    return float(offset + slope * code)
+    return numpy.poly1d(numpy.polyfit(numpy.asarray(codes, dtype=float), delays[-len(codes):], 1))
 
 
 def first_shift(delay, f_vco, lag=HOLD_LAG):
@@ -382,8 +387,8 @@ def main():
     top = loop.settle_top(corner, fit)
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top, behavioural=True,
                   extra_includes=[loop.BEHAVIOURAL / "vco_phase.spice", start_file(corner, states)])
-    delay = hold_delay(read_raw(corner.dir / "dtc_gain.raw"), corner.vdd, loop.DTC_CODES,
-                       dtc_code(channel, gain, LOCK_EDGE))
+    delays = hold_delays(read_raw(corner.dir / "dtc_gain.raw"), corner.vdd, loop.DTC_CODES)
+    delay = float(delays(dtc_code(channel, gain, LOCK_EDGE)))
     shift, pulse = align(corner, common, STEP, first_shift(delay, channel.f_vco), delay)
 
     # length from the loop model, with the detector charge of the measured amplitude and pulse
@@ -395,7 +400,8 @@ def main():
     edges = loop.reference_edges(last + 1, shift)
     deck = corner.dir / "settle.sp"
     raw = settle_deck(corner, deck, title="Loop settling from a 10 ps phase step", edges=edges,
-                      t_stop=edges[-1] + 3e-9, gm_on=edges[LOCK_EDGE] - 1e-9, step=STEP, **common)
+                      t_stop=edges[-1] + float(delays(dtc_code(channel, gain, last))) + loop.READ_DELAY + ALIGN_TAIL,
+                      gm_on=edges[LOCK_EDGE] - 1e-9, step=STEP, **common)
     statistics = run_statistics(loop.ngspice(deck, deck.with_suffix(".log")))
     data = read_raw(raw)
     servo.add("settle", data.time, data[loop.SERVO], edges)

@@ -197,19 +197,22 @@ def test_dtc_code_follows_the_accumulator():
     assert settle.dtc_code(channel, 4095, 0) == 1023
 
 
-def test_hold_delay_from_the_line_through_the_dtc_deck():
+def test_hold_delays_from_the_line_through_the_dtc_deck():
     codes = list(loop.DTC_CODES)
     lead = [0] * 8
     edges = loop.reference_edges(len(lead) + len(codes))
     time = numpy.arange(0, edges[-1] + loop.T_REF / 2, 1e-12)
     delay = lambda code: 1.61e-9 + 0.25e-12 * code
     holds = [edge + delay(code) for edge, code in zip(edges, lead + codes)]
-    waves = Waves(time, hold=square(time, holds, 1.5e-9))
-    assert settle.hold_delay(waves, 1.2, codes, 229) == pytest.approx(delay(229), abs=1.5e-12)
-    assert settle.hold_delay(waves, 1.2, codes, 818) == pytest.approx(delay(818), abs=1.5e-12)
-    waves = Waves(time, hold=square(time, holds[:-1], 1.5e-9))
+    line = settle.hold_delays(Waves(time, hold=square(time, holds, 1.5e-9)), 1.2, codes)
+    assert line(229) == pytest.approx(delay(229), abs=1.5e-12)
+    assert line(818) == pytest.approx(delay(818), abs=1.5e-12)
+    # the lead edges at a longer delay are left out
+    holds[:len(lead)] = [edge + delay(0) + 40e-12 for edge in edges[:len(lead)]]
+    line = settle.hold_delays(Waves(time, hold=square(time, holds, 1.5e-9)), 1.2, codes)
+    assert line(0) == pytest.approx(delay(0), abs=1.5e-12)
     with pytest.raises(loop.BenchError, match="no hold edge follows edge 17"):
-        settle.hold_delay(waves, 1.2, codes, 229)
+        settle.hold_delays(Waves(time, hold=square(time, holds[:-1], 1.5e-9)), 1.2, codes)
 
 
 def test_first_shift_lands_the_hold_on_lag_and_target_after_a_whole_period():
