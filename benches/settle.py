@@ -45,14 +45,19 @@ MIRROR_SPAN = 0.2
 BAND_TRIES = 4
 # The hold edge follows the instant that it holds by 12 ps at fast, 17.5 at typical and 27 to 29
 # at slow in this deck, and the held voltage gives the instant within 45 degrees of a crossing.
-# The first run takes the typical lag, so that it lands within about a picosecond there.
 HOLD_LAG = 17.5e-12
+# The first run places the hold edge from the DTC deck's, which the loop's followed by 1.3 ps at
+# typical and 1.8 ps at fast, where a start error of 10 ps then needed 16.6 ps at typical, 12.0 at
+# fast and 28.4 at slow (runs a1 of commit 71bb7cc, slow from the CI record of commit 4bbedb7).
+# The typical lag lets that corner align in one run, and fast and slow in two and three.
+FIRST_LAG = 16.6e-12
 NEAR_CROSSING = 0.7
 ALIGN_RUNS = 3
 ALIGN_TOLERANCE = 1e-12
 FOLLOW = (0.3, 2.0)         # bounds on the instant's move per picosecond of edge
-# The lock sample's two neighbours in one run lay 5.2 ps apart at typical and 7.4 ps at fast, where
-# their instants gave the move per picosecond to 3 %, and 1.5 ps apart at slow, where they did not.
+# The two samples of one run lay 5.2 ps apart at typical and 7.4 ps at fast, where the move between
+# them took the first correction to within 0.2 and 0.45 ps of the start error (runs a1 of commit
+# 71bb7cc), and 1.5 ps apart at slow, too close for a slope.
 GAIN_SPREAD = 3e-12
 # A sample is read READ_DELAY after its hold edge. The DTC deck put the lock edge's hold within
 # 3 ps of the loop's (schematic, CI record of commit 4bbedb7), so the alignment runs and the
@@ -252,7 +257,7 @@ def hold_delays(raw, vdd, codes):
     return numpy.poly1d(numpy.polyfit(numpy.asarray(codes, dtype=float), delays[-len(codes):], 1))
 
 
-def first_shift(delay, f_vco, lag=HOLD_LAG):
+def first_shift(delay, f_vco, lag=FIRST_LAG):
     """Shift that puts the lock edge's hold lag plus the start error after a rising crossing of
     the behavioural tank, whose crossings fall on whole periods of the channel from time zero
     while the Gm is off, with the hold delay of the DTC deck."""

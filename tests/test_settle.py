@@ -220,7 +220,7 @@ def test_first_shift_lands_the_hold_on_lag_and_target_after_a_whole_period():
     for delay in (1.5353e-9, 1.6715e-9, 1.8776e-9):
         shift = settle.first_shift(delay, f_vco)
         hold = loop.reference_edges(settle.LOCK_EDGE + 1, shift)[settle.LOCK_EDGE] + delay
-        instant = (hold - settle.HOLD_LAG - settle.START_ERROR) * f_vco
+        instant = (hold - settle.FIRST_LAG - settle.START_ERROR) * f_vco
         assert instant == pytest.approx(round(instant), abs=1e-6)
         assert abs(shift) <= 0.5 / f_vco + 1e-15
 
