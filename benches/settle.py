@@ -46,17 +46,18 @@ BAND_TRIES = 4
 # The hold edge follows the instant that it holds by 12 ps at fast, 17.5 at typical and 27 to 29
 # at slow in this deck, and the held voltage gives the instant within 45 degrees of a crossing.
 HOLD_LAG = 17.5e-12
-# The first run places the hold edge from the DTC deck's, which the loop's followed by 1.3 ps at
-# typical and 1.8 ps at fast, where a start error of 10 ps then needed 16.6 ps at typical, 12.0 at
-# fast and 28.4 at slow (runs a1 of commit 71bb7cc, slow from the CI record of commit 4bbedb7).
-# The typical lag lets that corner align in one run, and fast and slow in two and three.
+# The first run places the hold edge by the DTC deck's delay, which the loop's hold edge followed
+# by 1.3 ps at typical and 1.8 ps at fast. Counted from the DTC deck's edge, the start error of
+# 10 ps needed a lag of 16.6 ps at typical, 12.0 at fast and 28.4 at slow (settle bench, commit
+# 71bb7cc, slow from the CI record of commit 4bbedb7). With the typical lag that corner aligns in
+# one run, fast in two and slow in three.
 FIRST_LAG = 16.6e-12
 NEAR_CROSSING = 0.7
 ALIGN_RUNS = 3
 ALIGN_TOLERANCE = 1e-12
 FOLLOW = (0.3, 2.0)         # bounds on the instant's move per picosecond of edge
 # The two samples of one run lay 5.2 ps apart at typical and 7.4 ps at fast, where the move between
-# them took the first correction to within 0.2 and 0.45 ps of the start error (runs a1 of commit
+# them took the first correction to within 0.2 and 0.45 ps of the start error (settle bench, commit
 # 71bb7cc), and 1.5 ps apart at slow, too close for a slope.
 GAIN_SPREAD = 3e-12
 # A sample is read READ_DELAY after its hold edge. The DTC deck put the lock edge's hold within
@@ -234,8 +235,9 @@ def hold_lag_shift(hold, zeros, lag=HOLD_LAG, target=START_ERROR):
 
 
 def dtc_code(channel, gain, edge):
-    """DTC code at reference edge edge, as the accumulator sets it: the residue after edge
-    accumulations of the fraction times the gain over 4, rounded, and at edge 0 residue one."""
+    """DTC code that the accumulator sets for a reference edge: the residue left after the fraction
+    has been added once for each earlier edge, times the gain over 4 and rounded, with residue one
+    at edge 0."""
     one = 1 << loop.FRAC_BITS
     residue = one - channel.frac * edge % one if edge > 0 else one
     return min((residue * gain + (one << 1)) >> (loop.FRAC_BITS + 2), 1023)
@@ -392,6 +394,8 @@ def main():
     top = loop.settle_top(corner, fit)
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top, behavioural=True,
                   extra_includes=[loop.BEHAVIOURAL / "vco_phase.spice", start_file(corner, states)])
+
+    # first shift from the DTC deck's hold edges
     delays = hold_delays(read_raw(corner.dir / "dtc_gain.raw"), corner.vdd, loop.DTC_CODES)
     delay = float(delays(dtc_code(channel, gain, LOCK_EDGE)))
     shift, pulse = align(corner, common, STEP, first_shift(delay, channel.f_vco), delay)
