@@ -30,14 +30,10 @@ FREE_STEP = 4e-12
 # The run holds two windows, the second for the drift.
 FREE_WINDOW = 4 * loop.T_REF
 FREE_STOP = 52e-9
-# The short runs are read while the sampler only tracks, between the first edge's hold and the
-# lock edge's. The band steps on runs from the operating point, which read up to 2 MHz off the
-# long runs (some 13 mV of vtune) and serve to choose the band. Their window ends at 6.4 ns, where
-# the band runs of the CI record of commit 4bbedb7 read within 1 MHz of their whole window. The
-# second fit point takes the whole window, because the difference between two vtunes moved by
-# 0.2 to 0.4 MHz in the shorter one.
-SHORT_WINDOW = (4e-9, loop.FIRST_EDGE + loop.T_REF - 0.1e-9)
-SHORT_STOP = SHORT_WINDOW[1] + 0.5e-9
+# The band steps on runs that are read while the sampler only tracks, between the first edge's
+# hold and the lock edge's. They start from the operating point and read up to 2 MHz off the long
+# runs (some 13 mV of vtune), which serves to choose the band. Their window ends at 6.4 ns, where
+# the band runs of the CI record of commit 4bbedb7 read within 1 MHz of a window to 8.3 ns.
 BAND_WINDOW = (4e-9, 6.4e-9)
 BAND_STOP = BAND_WINDOW[1] + 0.5e-9
 FIT_SPAN = 0.04             # least and most vtune between the channel's and the second fit point
@@ -149,44 +145,18 @@ def band_frequency(corner, band, vtune):
     return measure.phase_frequency(data.time, data["coil_p"], *BAND_WINDOW, negative=data["coil_n"])
 
 
-def short_point(corner, label, band, vtune, start):
-    """(vtune, frequency, amplitude, common mode) of the transistor oscillator over the track-only
-    window of a short run whose coupling nodes start at start."""
-    data, _ = loop.free_run(corner, f"settle_{label}", band=band, vtune=vtune, stop=SHORT_STOP, step=FREE_STEP,
-                            start=start)
-    time, differential = data.time, data["coil_p"] - data["coil_n"]
-    inside = differential[(time >= SHORT_WINDOW[0]) & (time <= SHORT_WINDOW[1])]
-    if inside.size < 2:
-        raise loop.BenchError(f"the {label} run holds no track-only window")
-    frequency = measure.phase_frequency(time, data["coil_p"], *SHORT_WINDOW, negative=data["coil_n"])
-    common = measure.window_mean(time, (data["coil_p"] + data["coil_n"]) / 2, *SHORT_WINDOW, "tank common mode")
-    return vtune, frequency, float(inside.max() - inside.min()) / 2, common
-
-
-def shifted_point(settled, here, there):
-    """The settled point moved by the difference between two short runs from the same start."""
-    return (there[0], *(value + far - near for value, near, far in zip(settled[1:], here[1:], there[1:])))
-
-
 def free_runs(corner, channel, band, vtune, kvco):
     """Band and the transistor oscillator's points about the channel, on the loop's tank loads.
 
-    The band steps on short runs, and one long run at the band that they chose is the first fit
-    point. The second, on the far side of the vtune that the first asks for, is the first moved by
-    the difference between two short runs at both vtunes, started where the long run settled.
-    Started there, the short runs read 2.0 to 2.4 MHz below the long runs and that offset changed
-    by 0.04 MHz over 0.22 V at typical and by 0.09 MHz over 0.30 V at fast, against 0.6 and 0.13 MHz
-    for short runs from the operating point and 0.24 to 1.75 MHz of drift in the long runs
-    (schematic, runs of the CI record of commit 4bbedb7).
+    The band steps on short runs, and two long runs at the band that they chose are the fit
+    points, the second on the far side of the vtune that the first asks for.
     """
     band, _, _ = loop.free_band(channel, band, vtune, kvco, lambda trial: (band_frequency(corner, trial, vtune), None),
                                 tries=BAND_TRIES)
-    first, state = free_point(corner, f"band{band}", band, vtune)
+    first, first_state = free_point(corner, f"band{band}", band, vtune)
     target = vtune + (channel.f_vco - first[1]) / kvco
-    start = loop.coupling_start(state.nodes, state)
-    here = short_point(corner, f"fit_band{band}", band, vtune, start)
-    there = short_point(corner, "fit", band, mirrored_vtune(vtune, target), start)
-    return band, [first, shifted_point(first, here, there)], [state]
+    second, second_state = free_point(corner, "fit", band, mirrored_vtune(vtune, target))
+    return band, [first, second], [first_state, second_state]
 
 
 def start_file(corner, states):

@@ -429,35 +429,18 @@ def test_free_runs_step_the_band_on_short_runs_and_fit_at_the_last(monkeypatch):
 
     def fake_point(corner, label, band, vtune):
         calls.append((label, band, round(vtune, 4)))
-        return (vtune, frequencies[band], 1.0, 0.45), State({label: 1.0})
-
-    def fake_short(corner, label, band, vtune, start):
-        calls.append((label, band, round(vtune, 4), start))
-        # started short runs read 2 MHz low and 1 mV small, along the same curve
-        return vtune, frequencies[band] - 2e6 + 150e6 * (vtune - 0.6), 0.999, 0.46
+        frequency = frequencies[band] if label.startswith("band") else channel.f_vco
+        return (vtune, frequency, 1.0, 0.45), f"state {label}"
 
     monkeypatch.setattr(settle, "band_frequency", fake_band)
     monkeypatch.setattr(settle, "free_point", fake_point)
-    monkeypatch.setattr(settle, "short_point", fake_short)
-    monkeypatch.setattr(loop, "coupling_start", lambda bias, state: f"start of {next(iter(bias))}")
     band, points, states = settle.free_runs(None, channel, 9, 0.6, 150e6)
     assert band == 8
-    assert [call[:2] for call in calls] == [("short", 9), ("short", 8), ("band8", 8), ("fit_band8", 8), ("fit", 8)]
-    assert calls[-1][3] == calls[-2][3] == "start of band8"
+    assert [call[:2] for call in calls] == [("short", 9), ("short", 8), ("band8", 8), ("fit", 8)]
     # the second point mirrors the long run's vtune for the channel, not the short run's
-    second = settle.mirrored_vtune(0.6, 0.6 + 20e6 / 150e6)
-    assert calls[-1][2] == pytest.approx(second, abs=1e-4)
+    assert calls[-1][2] == pytest.approx(settle.mirrored_vtune(0.6, 0.6 + 20e6 / 150e6), abs=1e-4)
     assert points[0][1] == pytest.approx(channel.f_vco - 20e6)
-    assert points[1][0] == pytest.approx(second)
-    assert points[1][1] == pytest.approx(channel.f_vco - 20e6 + 150e6 * (second - 0.6), rel=1e-12)
-    assert points[1][2:] == pytest.approx((1.0, 0.45))
-    assert [state.nodes for state in states] == [{"band8": 1.0}]
-
-
-def test_shifted_point_moves_every_figure_by_the_short_runs_difference():
-    settled = (0.5, 4.80e9, 0.98, 0.456)
-    moved = settle.shifted_point(settled, (0.5, 4.79e9, 0.97, 0.457), (0.7, 4.82e9, 0.975, 0.458))
-    assert moved == pytest.approx((0.7, 4.83e9, 0.985, 0.457))
+    assert states == ["state band8", "state fit"]
 
 
 def test_free_runs_fail_when_no_band_reaches_the_channel(monkeypatch):
