@@ -108,7 +108,8 @@ T_ref, and the logic computes the gain from the channel word. The servo
 integrates onto a bare capacitor, so every deck that holds the DTC starts
 it at the level that ``benches/dtc_servo.py`` finds for the corner, and
 starts its reference low. The loop benches' DTC deck then settles it over
-eight edges at code 0, and their loop decks start where that deck ends.
+three edges at code 0 at typical and slow and eight at fast, and their loop
+decks start where that deck ends.
 
 The gain at reset comes from the servo alone, with no foreground
 measurement before hand-over. It does not hold the plan's budgets yet. The

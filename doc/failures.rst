@@ -1940,6 +1940,154 @@ Cost of the model bench (open)
    operating points took 6 754 for the search alone, because only a DC
    sweep starts each point from the one before.
 
+Sign-off cost, second round
+---------------------------
+
+The entries below were measured against the clean-clone CI run of commit
+4bbedb7 (332.4 CPU minutes on a machine of the slower kind), on a machine
+loaded by five other benches, so CPU seconds carry about 10 % of load noise
+and the transient iterations are the firmer measure. Every figure is from
+the schematic.
+
+Loop benches' servo search from each corner's level (kept)
+   The search started at 0.60 and 0.63 V at every corner and took 3 runs at
+   typical and 5 at slow and fast, 97 runs and 1142 s over the sign-off. It
+   now starts at each corner's level with a Newton step along that corner's
+   slope of the linearised error. Typical, slow and fast stop on the first
+   run at -0.80, -0.50 and -0.99 ps and the five samples on the second,
+   which makes 35 runs (search alone, commit 0ce172f). The dtc bench's own
+   search keeps its starts and its 1 ps tolerance.
+
+Loop benches' DTC deck with three lead edges at typical and slow (kept)
+   In the 25 DTC decks of the CI run the code-0 delay came within 0.05 ps
+   of its later value from the fourth edge at typical, slow and the five
+   samples, and from the ninth at fast. The deck now leads with three edges
+   at typical and slow and keeps eight at fast. With the search above, the
+   refspur bench's search and DTC deck took 24 576 iterations against
+   38 429 (90.0 s against 144.0 s of ngspice) and printed dtc_gain 3271,
+   dtc_zero_spread_ps 0.135 (0.164) and spur_dbc -43.60 (-43.59). The
+   settle bench read 1.457 ps (1.472) and the burst 5.52 % (5.48) at
+   typical (commits 84297fd and 3860ad3).
+
+Model's transfer deck with the short lead (not kept)
+   Three lead edges read the model's table with DNL 1.54 against 1.46 LSB,
+   and the model printed frac_spur_dbc -49.83 against -51.24 dB from the
+   same servo level at typical (commit e45d2fd). The model's deck keeps
+   eight lead edges, which leaves about 290 s of the sign-off unsaved.
+
+Fewer codes in the DTC decks (not kept)
+   Offline on the 25 records, only two 9-code subsets and one 8-code subset
+   of the loop benches' 10 codes kept dtc_gain within one count at every
+   corner and sample. Dropping 384 and 896 from the model's 14 codes kept
+   the INL within 0.022 ps but moved frac_spur_dbc from -50.65 to -52.76 dB
+   at typical. Both code sets stay.
+
+The gain register follows where the search stops (open)
+   The servo barely pumps for a one-cycle error between about -66 and
+   +47 ps at fast, and at typical and slow it stays within 3 uV of the
+   search's level over the DTC deck. The register therefore moves by about
+   one count for every picosecond of the search's final error, two counts
+   either way within its 2 ps. Sample 2 read 3337 where the old search's
+   stop gave 3339 (DTC deck, commit 84297fd). The servo's band of no
+   correction belongs with the whole-period servo.
+
+Replica reset at fast (open)
+   At fast the replica's reset leaves 35.6 mV on it after the operating
+   point and 18.9 mV after a running cycle, so the first cycle trips about
+   118 ps early and the search's level lies 3.2 mV below where the running
+   servo stops. The DTC deck then climbs 0.6 mV an edge for six edges,
+   which is why fast keeps eight lead edges (servo deck of four cycles,
+   commit aff2576). The reset is too short to empty the replica at fast.
+
+Refspur trims (kept in part)
+   Once a trim has its sample within 2 ps of its crossing and lies within
+   1 MHz, the loop deck runs in place of the next trim. Later trims stop
+   0.4 ns after the lock read, vtune always steps onto the channel, and a
+   band step keeps the reference shift (commit a204e33). The secant is
+   scaled by the oscillator bench's slope at its end over its chord, which
+   saved the fourth trim on sample 2, where the second trim crossed the
+   curve's flattening above 0.75 V (commit 1f39931). With both, the bench
+   took 403.3 s at typical, 567.0 s at fast and 456.7 and 446.1 s on
+   samples 1 and 2 against 451.2, 720.3, 486.5 and 526.2 s in the CI run,
+   with the spur within 0.04 dB. A third rule, a loop run after a steady
+   secant within 3 MHz (commit d5c7954), rests on two cases and is not
+   taken. The settled error and ripple_dbc, which no row reads, moved by up
+   to 0.44 ps and 2.3 dB, because the loop run starts from another point
+   inside the same trim tolerances.
+
+Mismatch draws differ between decks of one sample (open)
+   The kit draws its mismatch per instance with agauss in netlist order
+   under the sample's seed, so the free oscillator run, the oscillator
+   bench and the DTC deck, whose decks hold other instances, see another
+   mismatch than the loop deck of the same sample. On samples 1 and 2 the
+   free estimate put the first refspur trim 9.3 and -32.7 MHz off, against
+   -8.0 MHz at typical (refspur bench, CI run of 4bbedb7). The trims close
+   on the loop deck itself, so the spur is read on one consistent draw,
+   but a gain or a start measured on another deck of a sample is that of a
+   different draw.
+
+Model bench's own decks (kept)
+   The receiver's pair keeps its stage-noise deck, and the thirteen later
+   stages share one deck that loads the kit once, with a switched hold on
+   each held node. The slicer is bisected in three runs of three edges in
+   place of two of seven, to the same bracket, and the alignment, slicer,
+   detector, sine and divider runs end after the last edge that they read.
+   Beside the unchanged bench the own decks took 217.7 s against 274.5 s at
+   typical and 88.4 and 86.2 s against 125.7 and 111.5 s on samples 1 and
+   2 (commit 76221db), and every printed figure at typical and fast equals
+   the CI run's (commit 359b814). Starting every stage input from its hold,
+   dropping the nodesets on the held nodes, or dropping the slicer's
+   lead-in edge cost more iterations or changed what the first edge holds,
+   and were not kept. The tuning decks stay as they are, because their
+   last crossing still moves the frequency by up to 0.39 MHz.
+
+Dtc bench's repeated runs (kept)
+   The end codes' single edges come from the first edge of their two-cycle
+   runs, the one-period run gives the nominal supply step, and each run
+   stops 0.1 ns past its edge (the sine's 0.35 ns). Every printed figure
+   and the transfer table stayed the same at all six corners, and the
+   bench took 9.3 to 10.3 % fewer iterations, 371.6 CPU s against 416.7 s
+   beside the unchanged bench at typical (commit 4931165). A sine started
+   at -45 degrees saved 15 % of its deck but moved ps_per_mv_sine from
+   -1.436 to -1.413, and was not kept.
+
+Oscillator coverage deck (not changed)
+   On the lock band the period still shortens by 0.12 to 0.19 ps a cycle
+   across the 1.25 to 2.5 ns window, so a shorter run would move the band
+   edges by megahertz, and gmin stepping alone for the operating points
+   saved only 4.4 % of the deck.
+
+Burst's preparation (not changed)
+   Ending the timing, drift and equilibrium runs after their last measured
+   instant saved 1.1 to 1.2 % with every figure the same (commit 1963c46),
+   too little to carry. Probes closer than a reference period let the
+   servo climb 0.26 to 0.49 mV an edge and moved the hold edge 2.5 to 3.9 ps
+   early. The detector curve taken on the free oscillator's cheaper deck
+   put e0 at -0.02 ps against 0.806 ps on the loop deck at typical. The
+   stepped and unstepped runs, which define model_agreement, take 860 of
+   the bench's 1550 s a corner, and the equilibrium's six probes need a
+   reference cycle each.
+
+Settle bench's alignment (kept)
+   The probe run is gone. The first alignment run takes the hold delay at
+   the lock edge's code from the line through the DTC deck's edges and aims
+   at the typical lag of 16.6 ps behind it, against the behavioural tank's
+   crossings, which fall on whole periods of the channel while the Gm is
+   off. The first correction takes the slope between the run's two
+   samples where they lie 3 ps apart or more, the alignment runs end 0.4 ns
+   after the lock sample's read, and the band steps read over 4 to 6.4 ns.
+   Typical now aligns in one run, fast in two and slow in three, against
+   three, four and four with the probe. At typical and slow every figure
+   but the cost ones matches the CI run's, and the bench took 6.8 and 3.7 %
+   fewer iterations at their cost there (commit ed9e5c8).
+
+Settle bench's second fit point from two short runs (not kept)
+   Two short runs at both vtunes, started where the long run at the band
+   settled, gave the second fit point's frequency within 0.04 MHz of the
+   long runs' at typical and 0.09 MHz at fast, but 0.69 MHz off at slow,
+   where kvco_mhz_per_v read 177.7 against 174.3 and lock_error_ps 2.198
+   against 2.378 (commits 71bb7cc and 9bdb194). The two long runs stay.
+
 Rows still open
 ---------------
 
@@ -1978,4 +2126,5 @@ model). The entries above that record the attempts on it are named.
   run (run length)", "Cost of the burst (DTC deck, cycles before the step,
   alignment)", "Settle run at 14 ps (recorded attempt)", "Cost of the refspur
   bench (open)", "Cheaper refspur trims (not kept)", "Cost of the loop
-  benches' preparation (recorded attempt)" and the model bench's cost entry.
+  benches' preparation (recorded attempt)", the model bench's cost entry and
+  "Sign-off cost, second round".

@@ -89,9 +89,16 @@ Settle and burst runs
 ---------------------
 
 Every loop bench finds the servo's level with the search of ``benches/dtc_servo.py``
-(from 0.60 and 0.63 V, to 2 ps of the replica's trip), and its DTC deck starts
-there, with the receiver's coupled node and mean where a running reference leaves
-them, and runs eight edges at code 0 before its measured codes. Its loop decks start
+(to 2 ps of the replica's trip). The search starts at the corner's level, 0.608,
+0.730 and 0.514 V at typical, slow and fast, and takes a Newton step along that
+corner's slope, so the corners stop on the first run and a mismatch sample on the
+second. The DTC deck starts there, with the receiver's coupled node and mean where
+a running reference leaves them, and runs three edges at code 0 at typical and slow
+before its measured codes and eight at fast. From the search's level the code-0
+delay came within 0.05 ps of its later value from the fourth edge at typical, slow
+and the five samples, and from the ninth at fast, where the replica's reset leaves
+it 17 mV fuller after the operating point than after a running cycle (the 25 DTC
+decks of the clean-clone CI run of commit 4bbedb7). Its loop decks start
 from the servo and receiver state that the DTC deck ends with. From the search's
 level the servo moved 3 uV over the whole deck and the code-0 delay settled within
 0.04 ps after three edges at typical (commit a74ea26), so no separate settling run
@@ -158,14 +165,18 @@ code 0 before its measured edges, as the loop benches' DTC deck does. The
 sine and noise decks then start from the servo and
 receiver state that it reached. A transfer run whose servo drifts by more
 than 0.05 mV an edge, or whose two code-0 edges differ by more than 0.5 ps,
-fails. The slicer's threshold is bisected against e0 to 0.2 ps, seven edges
-a run, in two runs from the detector run's 10 ps bracket.
+fails. The slicer's threshold is bisected against e0 to 0.2 ps, in three runs
+of a lead-in edge and three decisions from the detector run's 10 ps bracket.
 
 The reference path's jitter is taken stage by stage. Each stage of the
 table at the top of ``benches/model.py`` has its input held at the level
 that puts its output at its crossing, and its own output noise there is read
 over its output's slope at the crossing in the DTC transfer run, averaged
-over the codes of one period. The receiver's pair stands at its crossing by
+over the codes of one period. The receiver's pair has a deck of its own, and the
+thirteen later stages share one deck, in which every held node has a
+transconductance to its level source and each stage's analysis turns on
+the holds of its own nodes and leaves the others open at zero gain, so
+that the kit is loaded once. The receiver's pair stands at its crossing by
 its own mean and is read with its input network. The ramp's current noise
 moves the trip by its charge over the ramp, so its spectrum is weighted by
 the ramp's window, and the quiet rail's share of every stage, which ngspice

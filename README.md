@@ -70,7 +70,8 @@ frac_spur_corners rows take the nominal devices at every corner.
 | ripple_spur, ripple_reference, flow rows | | | not built | | | open |
 
 The loop benches start the DTC's servo at the level that its search finds, let their DTC deck
-settle it over eight code-0 edges, and start their loop decks where that deck ends. They fit the
+settle it over three code-0 edges at typical and slow and eight at fast, and start their loop decks
+where that deck ends. They fit the
 loop's DTC gain on a table with code 0 at both ends, and fail a run whose servo drifts more than
 0.05 mV an edge or whose two code-0 edges differ by more than 0.5 ps. The burst runs at 8 ps and
 takes the step's response as the stepped run less an unstepped one from the same start, which
