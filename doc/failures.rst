@@ -2092,10 +2092,10 @@ Rows still open
 ---------------
 
 Each item below is on the pending list with its best figure from the
-clean-clone CI run of commit 2462835 (schematic, the model rows from the
+clean-clone CI run of commit d886050 (schematic, the model rows from the
 model). The entries above that record the attempts on it are named.
 
-* ref_spur_corners, -40.45 to -40.57 dBc at fast: three recorded attempts
+* ref_spur_corners, -40.43 to -40.57 dBc at fast: three recorded attempts
   on the kicks, "Smaller sampler switches and a lower detector gain
   (open)", "Hold released near a falling crossing (not kept)" and "Dummy
   equalized through the track phase (not kept)". The last two reach -49.2
@@ -2105,7 +2105,7 @@ model). The entries above that record the attempts on it are named.
   Gm would have to be recentred with them. "Loop still settling over the
   spur window" made the bench read a locked loop, which moved the figure by
   0.15 dB.
-* model_agreement, 28.14 % at slow (5.48 % at typical and 13.85 % at fast):
+* model_agreement, 28.15 % at slow (5.52 % at typical and 13.82 % at fast):
   "Model against the burst (open)", "Loop benches on the settled servo start
   (open)" and "Model against the burst at fast (open)". The last one names the
   loop's frequency in lock as a cause. At slow the equilibrium run's probes
@@ -2120,8 +2120,9 @@ model). The entries above that record the attempts on it are named.
 * The reference path's supply sensitivity, -2.62 ps/mV at slow: "Supply
   sensitivity of the timing logic (open)" and "Quiet rail, first build
   (open)", with three attempts on the receiver with the sine reference.
-* The sign-off's cost, 357.4 CPU minutes on a machine where the unchanged
-  benches ran 1.8 times slower than on the fast one, about 200 there:
+* The sign-off's cost, 302.0 CPU minutes in the clean-clone CI run of
+  commit d886050, about 247 scaled to the machine of the run of commit
+  bf57b31 by the unchanged osc and mmd benches:
   "Cost of the loop benches on the development machine", "Cost of the settle
   run (run length)", "Cost of the burst (DTC deck, cycles before the step,
   alignment)", "Settle run at 14 ps (recorded attempt)", "Cost of the refspur

@@ -399,46 +399,48 @@ transistor cycles than these benches run.
 Cost of the sign-off
 --------------------
 
-The clean-clone CI run of commit 2462835 on 8 cores (schematic) took 59 minutes
-53 seconds and 357.4 CPU minutes, user plus system of every process that
-``.ci/run`` started, on a machine slower than that of the run of commit bf57b31
-(289.0 CPU minutes, a machine of the fast kind). The osc, dtc and mmd benches,
-whose decks did not change between the two, took 1.8 times their ngspice time
-there, so the sign-off would take about 200 CPU minutes on the fast machine, at
-the limit and above the 150 aimed at. The ngspice time of a bench is the sum of
-the last ``Total elapsed time`` of each of its logs, as ``.ci/run`` printed it.
-The rest of the 357 minutes went to the planted faults' reruns (589 s of wall
-time), the logic bench, the unit tests and Python. The refspur and model
-benches run five mismatch samples at typical for their rows with samples, and
-the model bench runs again at every corner under the planted loop-filter fault,
-as the osc bench does under the planted bank fault.
+The clean-clone CI run of commit d886050 on 8 cores (schematic) took 51 minutes
+25 seconds and 302.0 CPU minutes, user plus system of every process that
+``.ci/run`` started, against 55 minutes 20 seconds and 332.4 CPU minutes for
+commit 4bbedb7 on the same machine. The run of commit bf57b31 took 289.0 CPU
+minutes on a faster machine, where the osc and mmd benches, whose decks have not
+changed since, took 0.82 of their time here, so the sign-off would take about
+247 CPU minutes there, above the 200 allowed and the 150 aimed at. The ngspice
+time of a bench is the sum of the last ``Total elapsed time`` of each of its
+logs, as ``.ci/run`` printed it. The planted faults' reruns took 1 496 s of
+ngspice more, and the rest went to the logic bench, the unit tests and Python.
+The refspur and model benches run five mismatch samples at typical for their
+rows with samples, and the model bench runs again at every corner under the
+planted loop-filter fault, as the osc bench does under the planted bank fault.
 
-=============== ============ ============ ========= ============================
-bench           ngspice s,   ngspice s,   ratio     change between the two
-                bf57b31      2462835
-=============== ============ ============ ========= ============================
-osc             400          638          1.60      none
-dtc             991          2 066        2.08      bank plates as strips
-mmd             306          348          1.14      none
-settle          2 924        3 342        1.14      preparation
-burst           4 483        4 595        1.02      preparation, 8 ps step
-refspur         3 648        4 284        1.17      preparation, 12 ps DTC deck
-model           2 327        3 523        1.51      eight lead edges
-=============== ============ ============ ========= ============================
+=============== ============ ============ ============ ===============================
+bench           ngspice s,   ngspice s,   ngspice s,   change from 4bbedb7
+                bf57b31      4bbedb7      d886050
+=============== ============ ============ ============ ===============================
+osc             400          495          491          none
+dtc             991          1 359        1 206        repeated runs merged
+mmd             306          345          373          none
+settle          2 924        3 431        3 233        search, DTC lead, alignment
+burst           4 483        4 657        4 478        search, DTC lead
+refspur         3 648        4 065        3 616        search, DTC lead, trims
+model           2 327        2 996        2 443        search, stage noise, slicer
+=============== ============ ============ ============ ===============================
 
-The preparation of each loop bench, the servo's level search, its settling run
-and the DTC deck, once cost 150 to 190 s a run, and the presets six runs of the
-oscillator bench. The DTC deck now settles the servo over eight code-0 edges of
-its own and gives the loop decks their start, the search takes three or four
-runs, and the presets one or two (the failures document, Cost of the loop
-benches' preparation). Against the unchanged benches the loop benches came out
-35 to 43 % cheaper and the model bench about 16 %. What remains is the
-transistor cycles that the rows need: two bursts of eleven cycles and an
-equilibrium run of eight at every corner, the settle run's window of 32 cycles,
-eight refspur runs of eleven cycles and three or four trims, and eleven model
-runs, three of them for the planted loop-filter fault. Each bench's ``minutes``
-is at least three times its time in this run, the model bench's 40 against its
-10 minutes here.
+The loop benches' servo search now starts at each corner's level and stops on
+its first run at the corners and its second on a mismatch sample, and their DTC
+deck leads with three code-0 edges at typical and slow. The refspur bench runs
+its loop deck in place of the last trim, the model bench takes its later stages'
+noise in one deck and bisects the slicer in shorter runs, and the settle bench
+aims its first alignment run from its DTC deck (the failures document, Sign-off
+cost, second round). Of the 289 ngspice minutes of the run, the row-defining
+transistor runs take 122: the stepped and unstepped bursts and the equilibrium
+run at every corner (3 495 s), the settle run's 46 to 48 cycles at every corner
+(2 293 s) and the eight refspur runs of eleven cycles (1 559 s). The rest is
+preparation, of which the DTC decks take 2 667 s, the refspur trims 1 160 s and
+the servo searches 667 s, and the planted faults' reruns. The budget therefore
+needs the preparation halved, or fewer transistor cycles than these rows are
+defined on. Each bench's ``minutes`` is at least three times its time in the
+run of commit 4bbedb7.
 
 Checks still to come
 --------------------
@@ -466,5 +468,5 @@ mmd bench at eight release phases               (with dtc)
 
 The dtc bench's duty and supply runs, the refspur run at typical nominal, the
 unstepped burst, the settled servo start and the model's jitter by stage are
-in the sign-off now (Cost of the sign-off), which is already 89 CPU minutes over
-its budget before any of these.
+in the sign-off now (Cost of the sign-off), which is already about 100 CPU
+minutes over its budget on this machine before any of these.

@@ -32,9 +32,8 @@ and the benches and their CPU cost in `doc/verification.rst`.
 ## Results
 
 The figures below were printed by the named bench of `signoff run signoff/sspll.toml` in the
-clean-clone CI run of 2026-12-20 of commit 2462835 (59 minutes 53 seconds and 357.4 CPU minutes
-on 8 cores of a machine on which the unchanged osc, dtc and mmd benches took 1.8 times their time
-of the previous run; its one failed item, a pending row of a row now met, is removed since), at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
+clean-clone CI run of 2026-12-20 of commit d886050 (51 minutes 25 seconds and 302.0 CPU minutes
+on 8 cores), at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
 125 C) and fast (ff, 1.26 V, -40 C). Bench figures come from the schematic (no block is drawn
 yet). The model rows come from the Python model on block simulations of the schematic at that
 corner, and jitter is an estimate. The osc and dtc benches also run each corner at -40 and 125 C,
@@ -49,21 +48,21 @@ frac_spur_corners rows take the nominal devices at every corner.
 | band_overlap (%) | osc | at least 20 | 66.8 / 68.4 | 56.6 / 60.6 | 73.0 / 71.8 | met |
 | dtc_range, at the hold edge (ps) | dtc | at least 236 | 262.8 / 260.5 | 268.7 / 256.6 | 264.8 / 277.9 | met |
 | divider_counts, wrong output periods | mmd | 0 | 0 | 1 | 2 | unmet |
-| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.47 | | | met |
-| settle_corners (ps) | settle | at most 3 | 1.47 | 2.38 | 1.93 | met |
+| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.45 | | | met |
+| settle_corners (ps) | settle | at most 3 | 1.45 | 2.27 | 1.91 | met |
 | lock_typical, lock faults in the burst | burst | 0 | 0 | | | met |
 | lock_corners, lock faults in the burst | burst | 0 | 0 | 0 | 0 | met |
 | power, analog supply and logic estimate in the burst (mW) | burst | at most 50 | 29.22 | | | met |
-| model_agreement, burst against the model (%) | burst | at most 20 | 5.48 | 28.14 | 13.85 | unmet |
-| ref_spur (dBc), worst of five samples | refspur | at most -42 | -44.29 | | | met |
-| ref_spur_corners (dBc), nominal | refspur | at most -42 | -43.59 | -46.75 | -40.48 | unmet |
+| model_agreement, burst against the model (%) | burst | at most 20 | 5.52 | 28.15 | 13.82 | unmet |
+| ref_spur (dBc), worst of five samples | refspur | at most -42 | -44.28 | | | met |
+| ref_spur_corners (dBc), nominal | refspur | at most -42 | -43.60 | -46.80 | -40.43 | unmet |
 | bandwidth_low (MHz) | model | at least 2.5 | 4.29 | 3.41 | 4.08 | met |
 | bandwidth_high (MHz) | model | at most 6 | 5.37 | 5.30 | 4.90 | met |
 | phase_margin (deg) | model | at least 45 | 62.1 | 61.3 | 60.9 | met |
 | jitter, estimate (ps rms) | model | at most 2 | 0.88 | 1.07 | 0.73 | met |
-| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -46.2 | | | met |
-| frac_spur_corners (dBc), nominal | model | at most -35 | -50.7 | -46.6 | -49.3 | met |
-| cold_start (us) | model | at most 40 | 30.8 | 29.9 | 30.2 | met |
+| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -46.0 | | | met |
+| frac_spur_corners (dBc), nominal | model | at most -35 | -50.5 | -47.4 | -49.6 | met |
+| cold_start (us) | model | at most 40 | 30.9 | 29.9 | 30.2 | met |
 | temperature_hold, hold margin (mV) | model | at least 0 | 75.0 | -434.8 | 159.6 | unmet |
 | logic_bench, failed cases | logic | 0 | 1 | | | unmet |
 | logic_reset, unknown output bits | logic | 0 | 0 | | | met |
@@ -75,12 +74,12 @@ where that deck ends. They fit the
 loop's DTC gain on a table with code 0 at both ends, and fail a run whose servo drifts more than
 0.05 mV an edge or whose two code-0 edges differ by more than 0.5 ps. The burst runs at 8 ps and
 takes the step's response as the stepped run less an unstepped one from the same start, which
-agrees with the model within 5.5 % at typical and 13.9 % at fast. At slow it reads 28.1 %. There the
+agrees with the model within 5.5 % at typical and 13.8 % at fast. At slow it reads 28.2 %. There the
 equilibrium run's probes reached only 5.6 ps above e0 while the step put the sample 6.2 ps from
 it, and the model holds the detector's curve flat beyond its last probe. Whether that sets the
 difference has not been checked. Each bank bit of the DTC is written as one strip per plate, so
 that the kit's MIM mismatch, drawn once an instance, scales with the bit's area, and the
-fractional spur on the five mismatch samples reads -46.2 to -49.8 dBc. The reset Gm trim is 1 on
+fractional spur on the five mismatch samples reads -46.0 to -49.4 dBc. The reset Gm trim is 1 on
 every band, which puts the bandwidth at 3.4 to 5.4 MHz over the corners (up to 6.3 MHz on the
 mismatch samples, which no row judges). The jitter estimate takes each stage of the reference path
 over its own slope and is worse with the 0.4 V sine reference (0.88 ps at typical) than with a
@@ -93,9 +92,10 @@ path moves by -0.79 to -2.62 ps per mV of VDD with a CMOS reference and -1.08 to
 with the sine. These miss the plan's budgets of +-0.5 %, +-2 % and 0.5 ps/mV and are listed in
 `signoff/pending` with the other unmet items and their reasons.
 
-The run's 289 CPU minutes are over the sign-off's budget of 200. By bench, ngspice took 4 483 s for
-burst, 3 648 s for refspur (8 runs), 2 924 s for settle, 2 327 s for model (8 runs), 991 s for
-dtc, 400 s for osc and 306 s for mmd; the verification document gives the cost of each deck.
+The run's 302 CPU minutes are over the sign-off's budget of 200. By bench, ngspice took 4 478 s
+for burst, 3 616 s for refspur (8 runs), 3 233 s for settle, 2 443 s for model (8 runs), 1 206 s
+for dtc, 491 s for osc and 373 s for mmd, and the planted faults' reruns took about 25 CPU
+minutes more. The verification document gives the cost of each deck.
 
 ![Sampling-instant error of the settle run at typical](doc/figures/lock_transient.png)
 
