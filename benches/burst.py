@@ -2,7 +2,6 @@
 step of the reference edge after the first."""
 
 import math
-import resource
 import shutil
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy
 
 import loop
-from sspll import measure
+from sspll import cost, measure
 from sspll.raw import read_raw
 
 RATIO = 30.72
@@ -593,7 +592,8 @@ def main():
 
     # the model's sampled loop on this corner's detector curve, Kvco and filter, from the same start
     # Both sides compare the step's response alone, the stepped run less the unstepped one cycle by
-    # cycle, so that a disturbance common to both runs is not counted against the model. Kvco is
+    # cycle, so that a disturbance common to both transistor runs drops out. The model's two runs
+    # start from the preparation's error and frequency, not from the unstepped run's trajectory. Kvco is
     # the oscillator bench's slope at the preset band, held inside its tuning points. A comparison
     # that can't be made leaves model_error_pct out, so that its row fails while the lock figures
     # still print.
@@ -614,7 +614,6 @@ def main():
     analog = measure.supply_power(data.time, data["i(vdd)"], corner.vdd, gm_on, data.time[-1])
     logic = measure.supply_power(data.time, data["i(vddd)"], corner.vdd, gm_on, data.time[-1])
     controller = controller_power()
-    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     (corner.dir / "burst_cycles.txt").write_text(
         "".join(f"{k + LOCK_EDGE} {e * 1e12:.3f} {(e - e0) * 1e12:.3f}\n" for k, e in enumerate(result.errors))
@@ -648,11 +647,11 @@ def main():
     print(f"power_mw = {(analog + logic + controller.power) * 1e3:.3f}")
     print(f"main_points = {usage['Transient timepoints']:.0f}")
     print(f"main_equations = {usage['Circuit Equations']:.0f}")
-    print(f"cpu_s = {usage_children.ru_utime + usage_children.ru_stime:.1f}")
     servo.check()
 
 
 if __name__ == "__main__":
+    cost.report_at_exit()
     try:
         main()
     except (loop.BenchError, measure.MeasureError, ValueError, KeyError, IndexError) as failure:

@@ -10,6 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dtc_servo  # noqa: E402
 import loop  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from sspll import cost  # noqa: E402
+
 BITS = 10
 FULL_SCALE = (1 << BITS) - 1
 T_REF = dtc_servo.T_REF
@@ -635,4 +638,5 @@ def main():
 
 
 if __name__ == "__main__":
+    cost.report_at_exit()
     sys.exit(main())

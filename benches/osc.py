@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from sspll import cost  # noqa: E402
+
 BANDS = 32
 BITS = 5
 VTUNE_LOW = 0.25
@@ -288,4 +291,5 @@ def main():
 
 
 if __name__ == "__main__":
+    cost.report_at_exit()
     sys.exit(main())

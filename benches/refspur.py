@@ -1,7 +1,6 @@
 """Reference spur of the locked loop, read from the transistor oscillator's own phase."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from numpy.polynomial import legendre
 
 import burst
 import loop
-from sspll import measure
+from sspll import cost, measure
 from sspll.raw import read_raw
 
 RATIO = 30.72
@@ -439,7 +438,6 @@ def main():
     usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
 
     found = spur_figures(data, corner, channel, edges, window, slope)
-    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     errors, settled, total, kicks = found["errors"], found["settled"], found["total"], found["kicks"]
     ripple, deviation, harmonic, spur = found["ripple"], found["deviation"], found["harmonic"], found["spur"]
@@ -467,7 +465,6 @@ def main():
     print(f"ripple_dbc = {20 * numpy.log10(deviation / 2):.2f}")
     print(f"main_points = {usage['Transient timepoints']:.0f}")
     print(f"main_equations = {usage['Circuit Equations']:.0f}")
-    print(f"cpu_s = {usage_children.ru_utime + usage_children.ru_stime:.1f}")
     servo.check()
 
 
@@ -479,6 +476,7 @@ def corner_parameter(name):
 
 
 if __name__ == "__main__":
+    cost.report_at_exit()
     try:
         main()
     except (loop.BenchError, measure.MeasureError, ValueError, KeyError, IndexError) as failure:

@@ -1,7 +1,6 @@
 """Settling of the loop from a 10 ps phase error, behavioural oscillator and divider fitted at the corner."""
 
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy
 
 import loop
-from sspll import measure
+from sspll import cost, measure
 from sspll.raw import read_raw
 
 START_ERROR = 10e-12
@@ -390,7 +389,6 @@ def main():
     (corner.dir / "settle_errors.txt").write_text(
         "".join(f"{k + LOCK_EDGE} {count} {e * 1e12:.3f}\n"
                 for k, (count, e) in enumerate(zip([0, *result.counts], result.errors))))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ratio = {channel.ratio:.6f}")
     print(f"band = {band}")
     print(f"vtune_preset_v = {vtune:.4f}")
@@ -411,11 +409,11 @@ def main():
     print(f"count_faults = {measure.count_faults(result.counts, result.expected).size}")
     print(f"vtune_drift_mv = {drift * 1e3:.3f}")
     print(f"lock_error_ps = {measure.largest_error(result.errors, last=WINDOW) * 1e12:.3f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     servo.check()
 
 
 if __name__ == "__main__":
+    cost.report_at_exit()
     try:
         main()
     except (loop.BenchError, measure.MeasureError, ValueError, KeyError, IndexError) as failure:

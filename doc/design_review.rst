@@ -351,7 +351,10 @@ pending list until they are met.
        pulser's sample path on a regulated rail (refreg) with local
        decoupling, measured at the hold edge.
      - The dtc bench's ps_per_mv_cmos and ps_per_mv_sine at hold, and
-       ripple_reference when the ripple bench comes.
+       ripple_reference when the ripple bench comes. The rail is not built
+       yet. refreg is a placeholder whose pass device is fully on, and no
+       stage sits on vdd_ref (finding 62), so the fix comes with the
+       reference-path work.
    * - 38
      - The jitter estimate read the receiver's noise at its first inverter,
        which sits at its own trip point at full gain (about 3 ps of the
@@ -488,3 +491,163 @@ pending list until they are met.
      - minor
      - Show the centre in the bandwidth rows at every corner.
      - bandwidth_low and bandwidth_high.
+
+Review of the DTC and model repairs
+-----------------------------------
+
+The landing with the DTC's bit-weighted bank, the settled servo start and the
+unstepped burst was read on a clean clone of its main, where CI ran green in
+53 minutes and 273 CPU minutes on 8 cores. Four readers took the reference
+path, the model and loop benches, the sign-off's cost, and a set of cases that
+no bench ran. A fresh reader of the specification and the changed plan then
+gave findings 68 to 72. Where the last column says that a finding comes with
+a later part of the work, the part is named as in the plan's order of the
+remaining work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 56
+     - At slow, 1.14 V and -40 °C a 10 µs supply ramp left the bandgap core
+       at 0.167 V and every output at 5.0 µA, still so after 100 µs, where
+       the operating point gives 0.595 V and 16.9 µA.
+     - critical
+     - A start-up that stays on until the core current is established and
+       is off in operation.
+     - bias_startup, from the bias bench's supply ramps of 1, 10 and 100 µs
+       at every corner and both temperature ends.
+   * - 57
+     - The cold start was met on a plant with 150 fs of reference-path
+       noise an edge, where the parameter files give 0.85 ps (CMOS) and
+       2.09 ps (sine) at typical, and the slow and fast runs were made at
+       27 °C.
+     - serious
+     - The plant takes the worse reference kind's noise from the parameter
+       file, and the cold start runs at the corner's own temperature.
+     - cold_start at every corner.
+   * - 58
+     - The DTC's range follows the reference's duty. At 40 % duty one period
+       needs a gain word of 4226, above the calibration's ceiling of 4000.
+     - serious
+     - A time base that does not see the duty, or more range with a lower
+       gain floor.
+     - dtc_range_duty at 45 and 55 % duty. Comes with the reference-path
+       work, and stays on the pending list until then.
+   * - 59
+     - model_agreement held the burst against a model with the nominal
+       filter (7.2 % at slow from that alone) and a detector curve held
+       flat beyond its last probe.
+     - serious
+     - The filter from an AC run at the corner, the probed curve extended
+       by the model bench's fit, the model run on the burst's unstepped
+       trajectory.
+     - model_agreement. Comes with the model work.
+   * - 60
+     - The model's DTC table of 13 codes interpolates straight over most
+       carries, where a binary bank's mismatch shows.
+     - serious
+     - Both sides of every bit's carry in the transfer deck.
+     - frac_spur and frac_spur_corners. Comes with the model work.
+   * - 61
+     - The sampler's dummy returns the charge that it held at release at
+       the next sampling crossing, a net kick of 14 to 18 mrad at typical.
+     - serious
+     - Release on a tank crossing or a dummy equalised through the track
+       phase, with the Gm recentred.
+     - ref_spur_corners and the bandwidth rows. Comes with the
+       reference-path work.
+   * - 62
+     - The quiet rail feeds nothing. Its pass device is fully on, no stage
+       sits on vdd_ref, and this document named the rail as the fix in
+       place.
+     - serious
+     - The first build of the rail, with the pulser's sample path, the
+       comparator's output and halt stages and the receiver's drivers on
+       it.
+     - ripple_reference. Finding 37's entry above now says that the rail
+       is not built. Comes with the reference-path work.
+   * - 63
+     - The DTC's bottom-plate clears are sized max(1, count/8), so bits 0
+       to 2 inject about 0.19 LSB at every carry.
+     - moderate
+     - Clears in proportion to the weight.
+     - The dtc bench's INL and DNL. Comes with the reference-path work.
+   * - 64
+     - The oscillator's modelled phase noise lies 11 dB above Leeson's
+       figure for the tank, and the output buffer, the Gm's flicker and
+       the tail's bias noise are not counted.
+     - moderate
+     - Check the oscillator's held-bias average and count the missing
+       sources.
+     - jitter. Comes with the model work.
+   * - 65
+     - The 200 CPU-minute budget is out of reach under the sign-off's
+       rules, and ngspice's Total elapsed time, which the cost table used,
+       is wall clock.
+     - moderate
+     - CI lands within 75 minutes on 8 cores, and each check is priced
+       from its bench's own CPU count.
+     - Every bench prints cpu_s as it ends, and CI adds them up by bench.
+       signoff-cost stays on the pending list with the analysis.
+   * - 66
+     - The plant's detector was not scaled to the channel's frequency and
+       was flat beyond ±53 ps, its pump was symmetric, and its PFD had no
+       reset delay.
+     - minor
+     - A periodic detector scaled to the channel, the pump's measured up
+       and down currents, the PFD's reset delay.
+     - cold_start, and the plant's unit tests.
+   * - 67
+     - Documents claimed what no run showed, among them the 150 fs of the
+       plant and cold starts at 125 and -40 °C that ran at 27 °C.
+     - minor
+     - The texts follow the runs.
+     - The verification document and the README, read again against the
+       clean-clone run that they name.
+   * - 68
+     - A 1024-cycle window stamped at its end adds 6.55 µs to the cold
+       start, and a retry's 8 µs time-out takes the retry case to 41.8 µs.
+     - serious
+     - Stamp the window at its centre, and size the retry's time-out to
+       the FLL's settling plus the lock count, about 4.5 µs.
+     - cold_start, with the forced retry kept in the row.
+   * - 69
+     - A fixed release delay lands on a tank crossing at one channel only,
+       and near a crossing the kick depends on the phase error.
+     - serious
+     - Retime the release from the tank a whole number of periods after
+       the sample, or equalise the dummy, and set the Gm only after runs at
+       four channels.
+     - ref_spur_corners, bandwidth_low and a recorded make target over
+       four channels. Comes with the reference-path work.
+   * - 70
+     - Codes 2^k - 1 and 2^k measure only 9 of the 511 carries, and a table
+       interpolated over code smooths a bit's weight error away.
+     - serious
+     - Compose all 1024 codes from the measured bit weights, and check two
+       unused carries in the same deck.
+     - frac_spur and frac_spur_corners. Comes with the model work.
+   * - 71
+     - The order of the work reopened closed rows. The quiet rail came
+       after the pulser was drawn, and the cold start was closed before
+       the DTC's reset gain and the band search changed.
+     - moderate
+     - The quiet rail moves into the reference-path step before layout,
+       with the hold drivers kept on VDD, and every met row stays met
+       because CI fails it when missed.
+     - The order of the work. Met rows are judged in every CI run.
+   * - 72
+     - One power-up trajectory per ramp cannot show that the stuck state is
+       gone, and an operating point used as the reference can converge to
+       the same stuck state.
+     - moderate
+     - At slow, 1.14 V and -40 °C the bias bench also starts with the core
+       held at the stuck level, releases en at full supply, and sweeps the
+       start-up loop at DC for a single crossing, against design values.
+     - bias_startup.

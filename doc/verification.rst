@@ -126,8 +126,11 @@ sample's phase in the same run places the start at e0. The stepped and the
 unstepped burst both start from that one preparation. ``model_error_pct``
 compares the step's response alone, the stepped run's error less the
 unstepped run's cycle by cycle, with the model's sampled loop run from the
-same start with the step and without it. A disturbance common to both runs,
-such as the start's frequency error, then counts against neither side.
+same start with the step and without it. The difference takes out of the
+transistor side a disturbance common to both of its runs. The model's two runs
+start from the burst's preparation, not from the unstepped burst's own
+trajectory, so a start frequency error that the transistor loop carries and
+the model does not still counts against the model.
 
 ``power_mw`` is the burst's analog and logic supplies from the Gm's enable to
 the end, plus ``logic_power_mw``, an estimate for ``pll_ctrl`` until the flow
