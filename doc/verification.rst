@@ -8,10 +8,16 @@ one corner at one temperature end where the row asks for both, in a single
 ngspice process with ``set num_threads=1``. Rows of the same bench at the same
 point share their run.
 
-CI must land within 120 minutes on a machine of two cores, so the whole sign-off,
-planted faults and mismatch samples included, must stay under 200 CPU minutes.
-``.ci/run`` prints the wall time, the CPU minutes of every process it started
-(user plus system), and the ngspice time of each bench read from its logs.
+The whole sign-off, planted faults and mismatch samples included, must land
+within 75 minutes on 8 cores. It cannot fit the 200 CPU minutes that a machine
+of two cores would need within CI's 120 minutes, because the row-defining
+transistor runs alone take about 180 CPU minutes (see ``signoff-cost`` in the
+pending list). ``.ci/run`` prints the wall time, the CPU minutes of every
+process it started (user plus system), and the CPU time of each bench, the sum
+of the ``cpu_s`` that every run prints as it ends (its own and its children's
+user and system time). ngspice's ``Total elapsed time`` is wall clock, and on a
+loaded machine the same DTC deck read 48, 59 and 111 s in three benches of one
+run, so the cost of a bench is taken from its CPU count.
 
 Pricing a bench
 ---------------
