@@ -33,16 +33,25 @@ xml2 vg nl vdd vdd sg13_lv_pmos w=4u l=4u ng=2 ad=0.8p as=0.8p pd=5.6u ps=5.6u
 xcc vdd vg cap_cmim w=30u l=30u
 
 * bandgap start-up
-xmsp nsense vg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsn nsense nm1 vss vss sg13_lv_nmos w=0.25u l=1u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u ; 1.25 uA from the constant-gm core, released at half the core current where the amplifier has left its dead zone
-xmsu1 nkick nsense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsu2 nstart enb nkick vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsu3 nstart nsense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmsu4 nstart enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmkick vg nstart vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+* The sense is a copy of xq1, so it carries the core's PTAT share and nothing while the core sits
+* in its dead state, where xq1 and xq2 are off and na equals nb. Its reference comes from en alone.
+* The shortfall of the sense against the reference is mirrored into the kick in proportion, not
+* through an inverter, because a switched kick below 0.95 V at slow and -40 C, where the amplifier's
+* output cannot reach low enough, relaxed at a few MHz.
+xqs nqs na vss vss npn13G2 ; 1.4 to 4 uA in operation, base current 1/beta of that from na
+xmsd nqs nqs vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u ; weak inversion, so the collector sits a threshold below vdd and xqs stays out of saturation
+xmsp nsense nqs vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+xmsn nsense en nsn vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u ; two long devices in series sink about 0.2 uA, a tenth of the smallest PTAT share
+xmsn2 nsn en vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xmsk1 nsense nsense vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; takes the shortfall, off once the sense exceeds the reference
+xmsk2 nkg nsense vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmsk3 nkg nkg vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long, like the kick, for leakage at 125 C
+xmsk4 nkg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmkick vg nkg nks vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 16 times the shortfall, about 3 uA in the dead state
+xmkick2 nks nkg vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; stacked for leakage, which still moves vbg by 2 mV at fast and 125 C
 
 * cascode bias
-xmcb vcas vcas vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; low W/L puts the mirror 0.2 to 0.3 V above its saturation edge
+xmcb vcas vcas vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; long, so the output mirrors keep about 0.3 V at slow and -40 C, where l=2u left 0.14 V and 11 % of current
 xmcn vcas nm1 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * constant-gm core
