@@ -38,7 +38,7 @@ xcc vdd vg cap_cmim w=30u l=30u
 * The shortfall of the sense against the reference is mirrored into the kick in proportion, not
 * through an inverter, because a switched kick below 0.95 V at slow and -40 C, where the amplifier's
 * output cannot reach low enough, relaxed at a few MHz.
-xqs nqs na vss vss npn13G2 ; 1.4 to 4 uA in operation, base current 1/beta of that from na
+xqs nqs na vss vss npn13G2 ; VT ln 8 over R1 in operation, 2.3 uA at slow and -40 C to 4.7 uA at fast and 125 C
 xmsd nqs nqs vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u ; weak inversion, so the collector sits a threshold below vdd and xqs stays out of saturation
 xmsp nsense nqs vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 xmsn nsense en nsn vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u ; two long devices in series sink about 0.2 uA, a tenth of the smallest PTAT share
@@ -51,7 +51,7 @@ xmkick vg nkg nks vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 xmkick2 nks nkg vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; stacked for leakage, which still moves vbg by 2 mV at fast and 125 C
 
 * cascode bias
-xmcb vcas vcas vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; long, so the output mirrors keep about 0.3 V at slow and -40 C, where l=2u left 0.14 V and 11 % of current
+xmcb vcas vcas vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; long, so the output mirrors keep 0.37 V at slow and -40 C, where l=2u left 0.14 V and lost 11 % of current
 xmcn vcas nm1 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * constant-gm core
