@@ -3,10 +3,12 @@
 
 import math
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from sspll import cost  # noqa: E402
 
 RAMPS_US = (1, 10, 100)
 SETTLE = 2e-6
@@ -412,11 +414,9 @@ def main():
             if index == reported:
                 vbg = bandgap
 
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"startup_error_pct = {worst_design:.3f}")
         print(f"startup_state_error_pct = {worst_state:.3f}")
         print(f"vbg_v = {vbg:.4f}")
-        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
         return 0
     except BenchError as error:
         print(f"bias bench failed: {error}", file=sys.stderr)
@@ -424,4 +424,5 @@ def main():
 
 
 if __name__ == "__main__":
+    cost.report_at_exit()
     sys.exit(main())

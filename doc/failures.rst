@@ -30,6 +30,28 @@ Bandgap drift
    The reference rose by about 0.6 mV/K with R2/R1 = 11.6, too much PTAT.
    With R2/R1 = 6.1 it holds within 0.5 % over corners and temperature.
 
+Bandgap held in its dead state
+   After a 10 us supply ramp at slow and -40 C the core stayed at 0.167 V with every output at
+   5.0 uA. The start-up sensed the core's total current against a constant-gm reference and
+   regulated the core at its release level, inside the amplifier's dead zone. The opened loop of
+   that block crosses three times (0.514, 0.602 and 0.620 V, bias bench on commit 123a4d6). The
+   start-up now senses the PTAT share through a copy of xq1 against a reference taken from en
+   alone, and kicks in proportion to the shortfall (bias bench, commit 6f2a073, schematic).
+
+Output mirrors out of saturation at -40 C
+   With the cascode diode at l=2u the output mirrors kept 0.14 V at slow and -40 C and lost 11 %
+   of their current against design (7.4 % at typical and -40 C). At l=8u they keep 0.37 V and
+   every output lies within -2.0 to +0.4 % of design. The currents at typical and 27 C rose by
+   2.8 % (bandgap outputs) and 3.2 % (ib_gm), so the loop benches moved with it (bias bench,
+   commit 6f2a073, schematic).
+
+Switched kick that relaxed during the ramp
+   A sense diode of 2u by 2u with a switched kick stopped the 10 us ramp at slow and -40 C on a
+   time step too small, and a wider sense mirror moved the failure to 79 us of the 100 us ramp.
+   Near 0.8 to 0.95 V of supply the amplifier's output cannot go below its tail, so the switched
+   kick relaxed at a few MHz. The kick is now proportional, with long stacked devices that keep
+   its leakage low at 125 C (bias bench development runs, schematic).
+
 Vtune monitor
 -------------
 
