@@ -81,8 +81,9 @@ def run_cases(folder, params):
     return outcome, recorded
 
 
-def cold_start_us(params_path, channel_mhz, retry=False, folder=None):
-    """Time from reset release to within 1 ppm of the channel (held), in us, from the RTL and plant."""
+def cold_start_us(params_path, channel_mhz, temperature, retry=False, folder=None):
+    """Time from reset release to within 1 ppm of the channel (held), in us, from the RTL and the
+    plant at temperature (C)."""
     params_path = Path(params_path).resolve()
     if not params_path.exists():
         raise FileNotFoundError(params_path)
@@ -99,6 +100,7 @@ def cold_start_us(params_path, channel_mhz, retry=False, folder=None):
     outcome = simulate(runner, folder, ["cold_start_probe"], {
         "LOGIC_PARAMS": str(params_path), "LOGIC_RESULTS": str(result),
         "LOGIC_CHANNEL_HZ": repr(channel_mhz * 1e6), "LOGIC_RETRY": "1" if retry else "0",
+        "LOGIC_TEMP_C": repr(float(temperature)),
         "LOGIC_LIMIT_S": repr(COLD_START_CYCLE_LIMIT)})
     if outcome.get("cold_start_probe") != "ran" or not result.exists():
         raise BenchError(f"cold start at {channel_mhz} MHz crashed (see {folder / 'sim.log'})")

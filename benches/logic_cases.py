@@ -11,6 +11,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
+from sspll.measure import MeasureError, settled_window
 from sspll.model import load_params
 from sspll.plant import DIVIDER_HIGH, FLAG_DELAY, SLICER_TRIM_STEP, Controls, Plant
 
@@ -18,7 +19,7 @@ PERIOD_PS = 6400
 APB_SETUP_PS = 100
 SYNCHRONISER_CYCLES = 2
 FRAC_BITS = 24
-PPM_WINDOW = 256                # reference cycles averaged for the 1 ppm test
+PPM_WINDOW = 1024               # reference cycles averaged for the 1 ppm test, 6.55 us
 HOLD_CYCLES = 512               # cycles the channel must be held after it is reached
 COLD_START_LIMIT = 40e-6        # the specification's cold start
 COUNT_RESOLUTION = 7.5e6        # one count of the final 4 us band decision
@@ -82,6 +83,7 @@ class Harness:
         self.ratio = None
         self.release_cycle = None
         self.reached = None
+        self.last_preset = -1
         self.trace = [] if os.environ.get("LOGIC_TRACE") else None
 
     # time
@@ -273,21 +275,36 @@ class Harness:
         return (cycles / (window * self.ratio) - 1) * 1e6
 
     def _follow_channel(self):
-        # A preset vtune can sit on the channel by chance during the search, which is not a start.
+        # A preset vtune can sit on the channel by chance during the search, which is not a start,
+        # so a window that holds a preset cycle does not count.
         k = len(self.history) - 1
-        error = self.ppm(k)
-        if abs(error) < 1.0 and not self.history[k].cp_preset:
+        if self.history[k].cp_preset:
+            self.last_preset = k
+        if k - PPM_WINDOW > self.last_preset and abs(self.ppm(k)) < 1.0:
             if self.reached is None:
                 self.reached = k
         else:
             self.reached = None
 
     def held_for(self):
+        """Cycles since the end of the first 1 ppm window that held."""
         return 0 if self.reached is None else len(self.history) - 1 - self.reached
 
+    def reached_centre(self):
+        """Edge at the centre of the first 1 ppm window that held to the end of the run."""
+        try:
+            centre = settled_window([entry.phase for entry in self.history], self.ratio,
+                                    [not entry.cp_preset for entry in self.history], PPM_WINDOW)
+        except MeasureError as error:
+            raise CaseFailed(f"no 1 ppm test: {error}") from error
+        if centre is None:
+            raise CaseFailed(f"the last {PPM_WINDOW} cycles are not within 1 ppm ({self.summary()})")
+        return centre
+
     def reached_time(self):
-        """Time from reset release to the end of the first 1 ppm window that held."""
-        return (self.reached - self.release_cycle) * self.plant.t_ref
+        """Time from reset release to the centre of the first 1 ppm window that held, the instant
+        whose frequency that window's mean describes."""
+        return (self.reached_centre() - self.release_cycle) * self.plant.t_ref
 
     # expectations
 
@@ -376,7 +393,8 @@ async def cold_start(dut, channel_hz, temperature=27.0, limit=COLD_START_LIMIT, 
     await h.start()
     if abs(channel_hz - h.channel_hz) > 1.0:
         await h.write_channel(channel_hz)
-    cycles = int(limit / h.plant.t_ref) + HOLD_CYCLES
+    # a start stamped at the limit has its window's second half and the hold still to run
+    cycles = int(limit / h.plant.t_ref) + PPM_WINDOW // 2 + HOLD_CYCLES
     reached = await reach_channel(h, cycles)
     return h, reached
 
@@ -592,16 +610,20 @@ async def band_misread(dut, figures):
 
 def misread_setup(h):
     # While the search counts, the oscillator reads fast by the distance from the channel to the
-    # band below the nearest one, so the search ends exactly one band too slow and the FLL must
-    # step back once the offset is gone.
+    # first slower band that cannot reach it with vtune inside the accept window, so the search
+    # ends there and the FLL must step back once the offset is gone. The band next to the nearest
+    # one can often still lock inside the window, and then no retry would happen.
     h.search_band = None
     offsets = {}
 
     def offset(h, k, controls):
         if controls.cp_preset:
             if h.channel_hz not in offsets:
-                slower = h.nearest_bands()[0] + 1
-                offsets[h.channel_hz] = h.channel_hz - h.plant.tuning.frequency(slower, 0.6, h.plant.temperature)
+                temperature = h.plant.temperature
+                high = h.p.vtmon_accept[1]
+                slower = next(b for b in range(h.nearest_bands()[0] + 1, 32)
+                              if h.plant.tuning.frequency(b, high, temperature) < h.channel_hz)
+                offsets[h.channel_hz] = h.channel_hz - h.plant.tuning.frequency(slower, 0.6, temperature)
             h.plant.frequency_offset = offsets[h.channel_hz]
         elif h.plant.frequency_offset:
             h.plant.frequency_offset = 0.0
@@ -650,7 +672,7 @@ async def channel_write(dut, figures):
     reached = await reach_channel(h, int(COLD_START_LIMIT / h.plant.t_ref))
     if not reached or not h.locked():
         return f"no lock at 4900 MHz after the write ({h.summary()})"
-    figures["relock_us"] = round((h.reached - start) * h.plant.t_ref * 1e6, 3)
+    figures["relock_us"] = round((h.reached_centre() - start) * h.plant.t_ref * 1e6, 3)
     return check_band(h, figures)
 
 
@@ -702,7 +724,7 @@ async def cycle_slip(dut, figures):
         return "no slip flag"
     if not reached or not h.locked():
         return f"no relock within 20 us of the slip ({h.summary()})"
-    figures["relock_us"] = round((h.reached - since) * h.plant.t_ref * 1e6, 3)
+    figures["relock_us"] = round((h.reached_centre() - since) * h.plant.t_ref * 1e6, 3)
     return ""
 
 
@@ -775,7 +797,7 @@ async def dtc_short(dut, figures):
 RESET_VALUES = {CONTROL: 0x000f, CHANNEL_INT: 30, FRAC_LOW: 0x51ec, FRAC_HIGH: 0x00b8, FLAGS: 0,
                 GAIN: 3304, G0: 3304, GAIN_MIN: 2400, GAIN_MAX: 4000, GM_TRIM[0]: 0x5555,
                 GM_TRIM[1]: 0x5555, GM_TRIM[2]: 0x5555, GM_TRIM[3]: 0x5555, BLANKING: 266,
-                TIMEOUT: 1250, SLICER_TRIM: 0}
+                TIMEOUT: 900, SLICER_TRIM: 0}
 
 
 @case
@@ -827,11 +849,14 @@ async def cold_start_probe(dut):
     channel_hz = float(os.environ["LOGIC_CHANNEL_HZ"])
     retry = os.environ.get("LOGIC_RETRY") == "1"
     limit = float(os.environ["LOGIC_LIMIT_S"])
-    h, reached = await cold_start(dut, channel_hz, limit=limit,
+    temperature = float(os.environ["LOGIC_TEMP_C"])
+    h, reached = await cold_start(dut, channel_hz, temperature=temperature, limit=limit,
                                   setup=misread_setup if retry else None)
-    result = {"reached": bool(reached), "summary": h.summary(), "band": h.band()}
+    result = {"reached": bool(reached), "summary": h.summary(), "band": h.band(), "temp_c": temperature,
+              "jitter_s": h.plant.reference_jitter, "reference": h.plant.reference_kind}
     if reached:
         result["time_s"] = h.reached_time()
     if retry:
         result["search_band"] = h.search_band
+    write_trace("cold_start_probe")
     Path(os.environ["LOGIC_RESULTS"]).write_text(json.dumps(result))

@@ -1502,8 +1502,9 @@ def label(name):
     return SOURCE_LABELS.get(name, name)
 
 
-def cold_start(params_path):
-    """Worst cold start of the logic bench over its channels, and with one band retry.
+def cold_start(params_path, temperature):
+    """Worst cold start of the logic bench over its channels, each without and with a forced band
+    retry, at the corner's temperature.
 
     A channel that is still outside 1 ppm at the end of its run counts as the run's length, a lower
     bound that fails the row, and is named. A crash of the bench still raises.
@@ -1511,14 +1512,18 @@ def cold_start(params_path):
     import logic
 
     times = []
-    for mhz, retry in [(mhz, False) for mhz in COLD_START_MHZ] + [(4844, True)]:
+    for mhz, retry in [(mhz, retry) for mhz in COLD_START_MHZ for retry in (False, True)]:
         try:
-            times.append(logic.cold_start_us(str(params_path), mhz, retry))
+            times.append((logic.cold_start_us(str(params_path), mhz, temperature, retry), mhz))
         except logic.NotReached as error:
             print(f"cold start: {error}; counted as the run's {logic.COLD_START_CYCLE_LIMIT * 1e6:.0f} us")
             print(f"cold_start_unreached_mhz = {mhz}")
-            times.append(logic.COLD_START_CYCLE_LIMIT * 1e6)
-    return max(times)
+            times.append((logic.COLD_START_CYCLE_LIMIT * 1e6, mhz))
+        print(f"cold start at {mhz} MHz{' with a band retry' if retry else ''}, {temperature:g} C: "
+              f"{times[-1][0]:.3f} us")
+    worst, channel = max(times)
+    print(f"cold_start_channel_mhz = {channel}")
+    return worst
 
 
 def main(argv=None):
@@ -1551,7 +1556,7 @@ def main(argv=None):
 
     # the logic bench's cold start comes last, so every other figure is out if it cannot be made
     try:
-        print(f"cold_start_us = {cold_start(path):.3f}")
+        print(f"cold_start_us = {cold_start(path, corner.temp):.3f}")
     except Exception as error:  # noqa: BLE001, any failure of another bench's code is a missing figure
         print(f"model: no cold start figure: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

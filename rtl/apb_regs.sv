@@ -109,7 +109,11 @@ module apb_regs (
             gain_max      <= 12'd4000;
             gm_table      <= {32{2'b01}};
             blanking      <= 12'd266;
-            timeout       <= 12'd1250;
+            // FLL time-out: 5 cycles of pump delay, 383 for the FLL to settle and the 512-cycle lock
+            // count. A retry after vtmon starts from a vtune rail, and the FLL then settled in up to
+            // 279 cycles at slow and 125 C (model, cold start probe of the logic bench), 294 with two
+            // more periods of divider delay. 703 cycles cut those attempts off a band too far on.
+            timeout       <= 12'd900;
             flags         <= '0;
         end else begin
             restart       <= write && paddr == AddrControl && pwdata[4];

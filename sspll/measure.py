@@ -87,6 +87,41 @@ def phase_frequency(time, signal, start, stop, negative=None, level=0.0):
     return float((cycles[1] - cycles[0]) / (stop - start))
 
 
+def settled_window(phases, ratio, counted=None, window=1024, tolerance_ppm=1.0):
+    """Centre edge of the first window of `window` reference cycles whose mean frequency lies within
+    tolerance_ppm of `ratio` reference frequencies, as does every window after it to the record's
+    end, or None when the last window lies outside.
+
+    phases is the oscillator's phase in cycles at successive reference edges. A window that holds
+    an edge not marked in counted does not count.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if not (isinstance(window, int) and window >= 2 and window % 2 == 0):
+        raise MeasureError(f"window must be an even number of cycles, not {window!r}")
+    if phases.ndim != 1 or phases.size < window + 1:
+        raise MeasureError(f"{phases.size} edges, at least {window + 1} needed for a {window}-cycle window")
+    if not np.all(np.isfinite(phases)):
+        raise MeasureError("the phase record holds NaN or infinite values")
+    if np.any(np.diff(phases) < 0):
+        raise MeasureError("the oscillator's phase runs backward")
+    if not ratio > 0:
+        raise MeasureError(f"ratio {ratio} is not positive")
+    counted = np.ones(phases.size, dtype=bool) if counted is None else np.asarray(counted, dtype=bool)
+    if counted.shape != phases.shape:
+        raise MeasureError(f"{counted.size} counted marks against {phases.size} edges")
+
+    # window j runs from edge j to edge j + window
+    errors = ((phases[window:] - phases[:-window]) / (window * ratio) - 1) * 1e6
+    skipped = np.concatenate([[0], np.cumsum(~counted)])
+    skipped = skipped[window + 1:] - skipped[:phases.size - window]
+    inside = (np.abs(errors) < tolerance_ppm) & (skipped == 0)
+    if not inside[-1]:
+        return None
+    outside = np.nonzero(~inside)[0]
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    return first + window // 2
+
+
 def expected_counts(n_int, frac, first_edge, edges):
     """Oscillator cycles from sample k - 1 to sample k, from the accumulator's carry."""
     if not 0 <= frac < ACCUMULATOR_SIZE:

@@ -140,8 +140,15 @@ class Params:
             self.divider_delay = None
         else:
             self.divider_delay = _number(data, "divider_delay_s", where)
+        # the PFD's reset delay has no default, because the plant's pump overlap comes from it
+        if data.get("pfd_reset_delay_s", 0) is None and self.sample:
+            self.pfd_reset_delay = None
+        else:
+            self.pfd_reset_delay = _number(data, "pfd_reset_delay_s", where, positive=True)
         pump = _section(data, "pump", where)
         self.pump_current = _number(pump, "current_a", where, positive=True)
+        self.pump_up = _number(pump, "up_a", where, positive=True)
+        self.pump_down = _number(pump, "down_a", where, positive=True)
         self.pump_preset = _number(pump, "preset_v", where, positive=True)
         lpf = _section(data, "filter", where)
         self.filter_r1 = _number(lpf, "r1_ohm", where, positive=True)

@@ -5,6 +5,8 @@ import math
 import random
 from dataclasses import dataclass, field
 
+from sspll.model import REFERENCE_KINDS
+
 VDD = 1.2
 BIAS_SETTLE = 2e-6              # bias block settling, from its budget
 GM_PULSE_DELAY = 0.33e-9        # hold to pulse
@@ -13,7 +15,6 @@ FLAG_DELAY = 2.6e-9             # PFD flags, slicer and vtmon read, after the re
 DIVIDER_HIGH = 1.6e-9           # width of the divider's output pulse
 SLICER_TRIM_RANGE = 1.5e-12     # +-32 steps of the 6-bit trim
 SLICER_TRIM_STEP = SLICER_TRIM_RANGE / 32
-REFERENCE_JITTER = 150e-15      # refbuf and DTC share of the jitter budget, rms
 SLICER_NOISE = 0.17e-12         # 4 mV of comparator noise on a 24 mV/ps crossing, rms
 SUBSTEP = 0.4e-9
 TUNING_STEP = 0.01              # V, grid of the tuning table taken from the model
@@ -86,6 +87,38 @@ class TuningTable:
         return 1.0 / math.sqrt(inverse_square)
 
 
+def reference_jitter(params):
+    """White timing noise of one reference edge (s rms) and the reference kind that gives it, the
+    worse of the CMOS and the sine reference, as the port takes either."""
+    spread = {kind: math.sqrt(sum(white for white, _ in params.reference_path(kind).values()))
+              for kind in REFERENCE_KINDS}
+    kind = max(REFERENCE_KINDS, key=lambda name: spread[name])
+    return spread[kind], kind
+
+
+def detector_charge(params, error, f_vco):
+    """Charge of one sample taken `error` (s) after e0 on an oscillator at f_vco.
+
+    The held level is the same function of phase as on the tank that measured the curve, so the
+    error is taken in oscillator periods. The sampled sine repeats every period and mirrors about
+    each quarter period, so a phase beyond the table's quarter period is folded back into it.
+    """
+    phase = error * f_vco
+    phase -= math.floor(phase + 0.5)
+    if phase > 0.25:
+        phase = 0.5 - phase
+    elif phase < -0.25:
+        phase = -0.5 - phase
+    return float(params.detector_charge(phase / params.tank_hz))
+
+
+def check_detector_reach(params):
+    quarter = 0.25 / params.tank_hz
+    if params.detector_error[0] > -quarter * (1 - 1e-6) or params.detector_error[-1] < quarter * (1 - 1e-6):
+        raise ValueError(f"{params.corner}: the detector curve spans {params.detector_error[0] * 1e12:.1f} to "
+                         f"{params.detector_error[-1] * 1e12:.1f} ps, short of a quarter period of its tank")
+
+
 class Plant:
     """Oscillator, filter, DTC, divider, PFD and pump, detector, slicer and vtmon of one corner.
 
@@ -97,6 +130,9 @@ class Plant:
     def __init__(self, params, temperature=27.0, seed=1):
         if params.divider_delay is None:
             raise ValueError(f"{params.corner}: the parameters carry no divider delay")
+        if params.pfd_reset_delay is None:
+            raise ValueError(f"{params.corner}: the parameters carry no PFD reset delay")
+        check_detector_reach(params)
         self.p = params
         self.t_ref = 1.0 / params.f_ref
         self.tuning = TuningTable(params)
@@ -110,7 +146,7 @@ class Plant:
         self.frequency_offset = 0.0
         self.vtune_hold = None
         self.release_offset = 0
-        self.reference_jitter = REFERENCE_JITTER
+        self.reference_jitter, self.reference_kind = reference_jitter(params)
         self.slicer_noise = SLICER_NOISE
 
         # state
@@ -126,8 +162,11 @@ class Plant:
         self.modulus = 30
         self.events = []                # (time, serial, kind), kept across windows
         self._serial = 0
-        self.pfd_state = 0
+        self.pfd_up = False
+        self.pfd_down = False
+        self.pfd_held = True
         self.pfd_since = 0.0
+        self.pfd_clear_at = None
         self.pair = None
         self.gm_current = 0.0
         self.gm_charge = 0.0
@@ -219,11 +258,13 @@ class Plant:
         if c.cp_preset and self.vtune_hold is None:
             self.v1 = self.v2 = p.pump_preset
 
-        # divider reset, released on the DTC edge after div_rst falls
+        # divider and PFD reset, both let go on the DTC edge after div_rst falls
         if c.div_rst:
             self.held = True
             self.release_pending = False
             self.boundary = None
+            self.pfd_held = True
+            self.pfd_up = self.pfd_down = False
         elif self.held:
             self.held = False
             self.release_pending = True
@@ -239,7 +280,7 @@ class Plant:
         self._push(edge + FLAG_DELAY, "flags")
         self.pair = None
         while True:
-            current = self.gm_current + (p.pump_current * self.pfd_state if c.cp_en else 0.0)
+            current = self.gm_current + self._pump(c)
             upcoming = self.events[0][0] if self.events else end
             if upcoming >= end:
                 if self._advance(end, c.band, current):
@@ -249,7 +290,7 @@ class Plant:
             if self._advance(max(upcoming, self.time), c.band, current):
                 self._boundary(c)
                 continue
-            _, _, kind = heapq.heappop(self.events)
+            when, _, kind = heapq.heappop(self.events)
             if kind == "edge":
                 period.phase = self.phase
             elif kind == "ref":
@@ -268,6 +309,8 @@ class Plant:
                 self.gm_current = self.gm_charge / GM_PULSE_WIDTH
             elif kind == "gm_off":
                 self.gm_current = 0.0
+            elif kind == "pfd_clear" and when == self.pfd_clear_at:
+                self.pfd_up = self.pfd_down = False
             elif kind == "flags":
                 self._flags(period, c)
         return period
@@ -285,15 +328,18 @@ class Plant:
         return (self.p.divider_delay + self.divider_delay_extra) * self.frequency(c.band, self.v2)
 
     def _release(self, c):
-        # with no oscillator yet the divider has no clock, so the release waits for the next edge
+        # With no oscillator yet the divider has no clock, so the release waits for the next edge.
+        # The first count starts on the first rising oscillator edge after the releasing DTC edge,
+        # where the block's divider delay is measured from, and the PFD is let go after that edge.
         self.release_pending = False
         if self.frequency(c.band, self.v2) <= 0:
             self.held = True
             return
         self.modulus = self._modulus(c)
-        self.boundary = math.floor(self.phase) + self.modulus + self.release_offset
+        self.boundary = math.floor(self.phase) + 1 + self.modulus + self.release_offset
         self.output_lag = self._lag(c)
         self.release_offset = 0
+        self.pfd_held = False
 
     @staticmethod
     def _modulus(c):
@@ -301,22 +347,43 @@ class Plant:
             raise ValueError(f"divider modulus {c.mod} is outside 29 to 32, where it is defined")
         return c.mod
 
+    # phase detector and pump
+
+    @property
+    def pfd_state(self):
+        """Net PFD output: 1 up, -1 down, 0 idle or both during the reset delay."""
+        return int(self.pfd_up) - int(self.pfd_down)
+
+    def _pump(self, c):
+        if not c.cp_en:
+            return 0.0
+        return (self.p.pump_up if self.pfd_up else 0.0) - (self.p.pump_down if self.pfd_down else 0.0)
+
     def _reference_edge(self, when):
-        # tri-state PFD: a divider edge that came first is paired, otherwise up until it comes
-        if self.pfd_state < 0:
+        # Tri-state PFD. The second edge of a pair sets its flip-flop too, and both clear after the
+        # reset delay, so the up and down currents overlap for that long in every cycle.
+        if self.pfd_held or self.pfd_up:
+            return
+        self.pfd_up = True
+        if self.pfd_down:
             self.pair = -(when - self.pfd_since)
-            self.pfd_state = 0
-        elif self.pfd_state == 0:
-            self.pfd_state = 1
+            self._clear_after(when)
+        else:
             self.pfd_since = when
 
     def _divider_edge(self, when):
-        if self.pfd_state > 0:
+        if self.pfd_held or self.pfd_down:
+            return
+        self.pfd_down = True
+        if self.pfd_up:
             self.pair = when - self.pfd_since
-            self.pfd_state = 0
-        elif self.pfd_state == 0:
-            self.pfd_state = -1
+            self._clear_after(when)
+        else:
             self.pfd_since = when
+
+    def _clear_after(self, when):
+        self.pfd_clear_at = when + self.p.pfd_reset_delay
+        self._push(self.pfd_clear_at, "pfd_clear")
 
     def _detector(self, c):
         """Error against e0, slicer decision and Gm charge of one sample."""
@@ -328,7 +395,7 @@ class Plant:
         trim = c.slicer_trim - 64 if c.slicer_trim >= 32 else c.slicer_trim
         threshold = self.slicer_offset + trim * SLICER_TRIM_STEP
         sign = int(error + self.random.gauss(0.0, self.slicer_noise) > threshold)
-        return error, sign, self.p.detector_charge(error)
+        return error, sign, detector_charge(self.p, error, f)
 
     def _flags(self, period, c):
         f = self.frequency(c.band, self.v2)
@@ -336,7 +403,7 @@ class Plant:
         if self.pair is not None:
             period.early = int(self.pair < -width)
             period.late = int(self.pair > width)
-        if self.pfd_state > 0 and self.time - self.pfd_since > width:
+        if self.pfd_up and not self.pfd_down and self.time - self.pfd_since > width:
             period.late = 1
         low, high = self.p.vtmon_tracking if c.vt_mode else self.p.vtmon_accept
         ready = self.bias_ready is not None and self.time >= self.bias_ready

@@ -44,6 +44,8 @@ def test_example_loads_with_the_agreed_api():
     assert (p.filter_r1, p.filter_c1, p.filter_c2) == (2100.0, 100e-12, 6e-12)
     assert p.vtmon_accept == (0.45, 0.75) and p.vtmon_tracking == (0.25, 0.95)
     assert p.pump_preset == 0.6 and p.pump_current == 0.5e-3
+    assert (p.pump_up, p.pump_down) == (0.505e-3, 0.495e-3)
+    assert p.pfd_reset_delay == 150e-12
 
 
 def test_missing_file_fails(tmp_path):
@@ -66,6 +68,11 @@ def test_garbled_file_fails():
     lambda d: d["filter"].update(r1_ohm=-1.0),
     lambda d: d["vtmon"].update(tracking_v=[0.95, 0.25]),
     lambda d: d.pop("corner"),
+    lambda d: d.pop("pfd_reset_delay_s"),
+    lambda d: d.update(pfd_reset_delay_s=None),
+    lambda d: d.update(pfd_reset_delay_s=0.0),
+    lambda d: d["pump"].pop("up_a"),
+    lambda d: d["pump"].update(down_a="half"),
 ])
 def test_incomplete_parameters_fail(tmp_path, change):
     data = example()
@@ -390,6 +397,7 @@ def sample_file(data):
     data["noise"]["oscillator_dbc_hz"] = None
     data["divider_delay_s"] = None
     data["divider_measured"] = False
+    data["pfd_reset_delay_s"] = None
     return data
 
 
@@ -399,7 +407,7 @@ def test_sample_parameters_serve_the_spur_and_refuse_the_phase_noise(tmp_path):
     _, _, kvco = model.lock_point(p, f, 27)
     assert model.calibrated_gain(p, f, kvco, 3150, cycles=8000) == model.calibrated_gain(
         loaded(tmp_path, linear_dtc(example(), f, span=780), "full.json"), f, kvco, 3150, cycles=8000)
-    assert p.slicer_offset is None and p.divider_delay is None
+    assert p.slicer_offset is None and p.divider_delay is None and p.pfd_reset_delay is None
     with pytest.raises(ValueError, match="phase noise"):
         model.oscillator_phase_noise(p, [1e6])
 

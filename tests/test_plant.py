@@ -1,9 +1,13 @@
+import copy
+import json
 import math
 
 import pytest
 
-from sspll.model import load_params
-from sspll.plant import BIAS_SETTLE, GM_PULSE_WIDTH, SLICER_TRIM_STEP, Controls, Plant
+from sspll.measure import MeasureError, settled_window
+from sspll.model import Params, load_params
+from sspll.plant import (BIAS_SETTLE, GM_PULSE_WIDTH, SLICER_TRIM_STEP, Controls, Plant, detector_charge,
+                         reference_jitter)
 
 PARAMS = "tests/cases/params_example.json"
 
@@ -77,23 +81,42 @@ def test_filter_step_from_a_charge_on_c2(params):
     assert c1 * plant.v1 + c2 * plant.v2 == pytest.approx(charge, rel=1e-9)
 
 
-def test_pump_charge_while_the_divider_is_held(params):
-    # a held divider leaves the PFD up from the first DTC edge, so the pump sources throughout
-    params.pump_current = 5e-6
+def charge_on(plant):
+    return plant.p.filter_c1 * plant.v1 + plant.p.filter_c2 * plant.v2
+
+
+def test_pfd_is_held_in_reset_with_the_divider(params):
+    # with the divider held the DTC edges set no up state, so the enabled pump moves no charge
     plant = quiet_plant(params)
     controls = Controls(band=16, bias_en=1, cp_preset=1)
     powered(plant, controls)
     controls.cp_preset = 0
     controls.cp_en = 1
-    periods = run(plant, controls, 20)
-    charge = params.filter_c1 * plant.v1 + params.filter_c2 * plant.v2
-    charge_before = (params.filter_c1 + params.filter_c2) * params.pump_preset
-    assert plant.pfd_state == 1
-    sourced = charge - charge_before
-    assert sourced > 0
-    # up starts at the first DTC edge if the PFD was idle, or earlier if it was already up
-    assert sourced >= params.pump_current * (plant.time - periods[0].sample) * (1 - 1e-9)
-    assert sourced <= params.pump_current * (plant.time - periods[0].edge + plant.t_ref)
+    run(plant, controls, 20)
+    assert plant.pfd_state == 0 and not plant.pfd_up
+    assert charge_on(plant) == pytest.approx((params.filter_c1 + params.filter_c2) * params.pump_preset, rel=1e-12)
+
+
+@pytest.mark.parametrize("band, modulus, first", [(16, 30, "up"), (0, 29, "down")])
+@pytest.mark.parametrize("up, down", [(600e-6, 400e-6), (400e-6, 600e-6)])
+def test_pump_takes_the_up_and_down_currents_and_the_reset_overlap(params, band, modulus, first, up, down):
+    # Band 16 at 0.6 V counts 30 late of the next DTC edge and band 0 counts 29 early of it. The
+    # second edge of the pair sets its side too, and both currents flow for the reset delay.
+    params.pump_up, params.pump_down = up, down
+    plant, controls = released(params, modulus, band=band)
+    plant.vtune_hold = None
+    plant.step(controls)
+    assert not plant.pfd_up and not plant.pfd_down
+    controls.cp_en = 1
+    before = charge_on(plant)
+    period = plant.step(controls)
+    assert len(period.divider_edges) == 1
+    gap = period.divider_edges[0] - period.sample
+    assert (gap > 0) == (first == "up")
+    single = up * gap if gap > 0 else down * gap
+    expected = single + (up - down) * params.pfd_reset_delay
+    assert charge_on(plant) - before == pytest.approx(expected, rel=1e-6)
+    assert plant.pfd_state == 0 and not plant.pfd_up and not plant.pfd_down
 
 
 # divider and PFD
@@ -117,13 +140,27 @@ def test_divider_edges_one_modulus_apart(params):
 
 
 def test_divider_first_edge_one_modulus_after_the_dtc_edge(params):
+    # the delay runs from the first rising oscillator edge after the releasing DTC edge plus a count
     plant, controls = released(params, 29)
     periods = run(plant, controls, 3)
     f = params.oscillator_frequency(16, 0.6, 27.0)
     release = periods[0].sample
     first = (periods[0].divider_edges + periods[1].divider_edges)[0]
     start = first - params.divider_delay - 29 / f
-    assert release - 1 / f < start <= release
+    assert release < start <= release + 1 / f
+    # and on an oscillator edge
+    assert (start - release) * f + periods[0].phase + (release - periods[0].edge) * f == pytest.approx(
+        math.ceil(periods[0].phase + (release - periods[0].edge) * f), abs=1e-6)
+
+
+def test_pfd_let_go_after_the_releasing_dtc_edge(params):
+    # the releasing DTC edge leaves the PFD idle, and the next one pairs with the first divider edge
+    plant, controls = released(params, 30)
+    plant.step(controls)
+    assert not plant.pfd_held and not plant.pfd_up and not plant.pfd_down
+    period = plant.step(controls)
+    assert plant.pair == pytest.approx(period.divider_edges[0] - period.sample, abs=1e-15)
+    assert period.late == 1 and period.early == 0
 
 
 def test_divider_modulus_taken_at_the_start_of_its_count(params):
@@ -196,6 +233,32 @@ def sample_at(params, error, trim=0, gm_en=1):
     return plant._detector(controls)
 
 
+def test_detector_scales_with_the_oscillator_and_repeats_every_period(params):
+    tank = params.tank_hz
+    quarter = 0.25 / tank
+    for error in (-40e-12, -5e-12, 3e-12, 50e-12):
+        assert detector_charge(params, error, tank) == pytest.approx(params.detector_charge(error), rel=1e-9)
+        # twice the frequency reaches the same phase at half the error
+        assert detector_charge(params, error / 2, 2 * tank) == pytest.approx(params.detector_charge(error), rel=1e-9)
+        # one period on, the same charge
+        assert detector_charge(params, error + 1 / tank, tank) == pytest.approx(
+            detector_charge(params, error, tank), rel=1e-9, abs=1e-30)
+    # mirrored about the quarter period, not flat beyond it
+    inside, outside = quarter - 12e-12, quarter + 12e-12
+    assert detector_charge(params, outside, tank) == pytest.approx(detector_charge(params, inside, tank), rel=1e-9)
+    assert detector_charge(params, outside, tank) > detector_charge(params, quarter, tank)
+    assert detector_charge(params, -outside, tank) < detector_charge(params, -quarter, tank)
+    # past the falling crossing at half a period the charge turns
+    assert detector_charge(params, 0.5 / tank - 5e-12, tank) < 0 < detector_charge(params, 0.5 / tank + 5e-12, tank)
+    assert detector_charge(params, 0.5 / tank, tank) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_detector_curve_short_of_a_quarter_period_fails(params):
+    params.detector_error = params.detector_error * 0.5
+    with pytest.raises(ValueError, match="quarter period"):
+        Plant(params)
+
+
 def test_detector_late_sample_removes_charge(params):
     error, sign, charge = sample_at(params, 5e-12)
     assert error == pytest.approx(5e-12, abs=1e-16)
@@ -244,6 +307,53 @@ def test_vtmon_thresholds_by_mode(params, mode, vtune, low, high):
     assert (period.vt_low, period.vt_high) == (low, high)
 
 
+# reference path noise
+
+def noise_params(cmos_receiver, sine_receiver):
+    data = json.loads(open(PARAMS).read())
+    reference = copy.deepcopy(data["noise"]["reference_path"])
+    reference["cmos"]["receiver"][0] = cmos_receiver
+    reference["sine"]["receiver"][0] = sine_receiver
+    data["noise"]["reference_path"] = reference
+    return Params(data), reference
+
+
+def white_sum(reference, kind):
+    return math.sqrt(sum(value[0] for value in reference[kind].values()))
+
+
+@pytest.mark.parametrize("cmos, sine, worse", [(4e-24, 1e-26, "cmos"), (1e-26, 4e-24, "sine")])
+def test_reference_jitter_is_the_worse_reference(cmos, sine, worse):
+    params, reference = noise_params(cmos, sine)
+    sigma, kind = reference_jitter(params)
+    assert kind == worse
+    assert sigma == pytest.approx(white_sum(reference, worse), rel=1e-12)
+    assert sigma > 1.5e-12
+
+
+def test_reference_jitter_without_a_kind_fails():
+    data = json.loads(open(PARAMS).read())
+    del data["noise"]["reference_path"]["sine"]
+    with pytest.raises(ValueError):
+        reference_jitter(Params(data))
+
+
+def test_dtc_edges_carry_the_seeded_reference_jitter(params):
+    def samples(seed):
+        plant = Plant(params, seed=seed)
+        plant.slicer_noise = 0.0
+        return [period.sample - period.edge for period in run(plant, Controls(code=0), 4000)]
+
+    first = samples(3)
+    assert samples(3) == first
+    assert samples(4) != first
+    mean = sum(first) / len(first)
+    spread = math.sqrt(sum((x - mean) ** 2 for x in first) / (len(first) - 1))
+    sigma, _ = reference_jitter(params)
+    assert spread == pytest.approx(sigma, rel=0.05)
+    assert mean == pytest.approx(params.dtc_delay(0), abs=4 * sigma / math.sqrt(len(first)))
+
+
 def test_garbled_parameters_fail():
     with pytest.raises(ValueError):
         load_params("tests/cases/plant_missing.json")
@@ -279,25 +389,79 @@ def harness_with_phases(params, ratio, errors_ppm, preset=()):
 
 
 def test_ppm_of_a_known_frequency_error(params):
-    assert harness_with_phases(params, 30.72, [2.0] * 300).ppm() == pytest.approx(2.0, rel=1e-6)
-    assert harness_with_phases(params, 29.952, [-0.5] * 300).ppm() == pytest.approx(-0.5, rel=1e-6)
-    assert harness_with_phases(params, 30.72, [0.0] * 100).ppm() == math.inf
+    assert harness_with_phases(params, 30.72, [2.0] * 1100).ppm() == pytest.approx(2.0, rel=1e-6)
+    assert harness_with_phases(params, 29.952, [-0.5] * 1100).ppm() == pytest.approx(-0.5, rel=1e-6)
+    assert harness_with_phases(params, 30.72, [0.0] * 1000).ppm() == math.inf
+
+
+def phase_record(ratio, errors_ppm):
+    phases, phase = [0.0], 0.0
+    for error in errors_ppm:
+        phase += ratio * (1 + error * 1e-6)
+        phases.append(phase)
+    return phases
+
+
+def test_settled_window_stamps_the_centre_of_the_first_window_that_holds():
+    # 40 ppm for 2000 cycles, then 0.1 ppm: a 1024-cycle window ending at edge k is under 1 ppm once
+    # at most 23 of its cycles lie in the 40 ppm stretch (23 x 40 / 1024 = 0.90 ppm, 24 gives 0.94,
+    # 25 gives 0.98 with the 0.1 ppm of the rest), so the first good window starts at edge 1975
+    ratio = 30.72
+    errors = [40.0] * 2000 + [0.1] * 3000
+    centre = settled_window(phase_record(ratio, errors), ratio)
+    inside = [j for j in range(0, len(errors) - 1024 + 1)
+              if abs(sum(errors[j:j + 1024]) / 1024) < 1.0]
+    assert centre == inside[0] + 512
+    assert 1970 <= inside[0] <= 1980
+    # a negative error of the same size gives the same stamp
+    assert settled_window(phase_record(ratio, [-e for e in errors]), ratio) == centre
+
+
+def test_settled_window_only_counts_a_window_that_stays():
+    ratio = 29.952
+    # An excursion of 300 cycles at 5 ppm spoils every window that holds 205 of them or more, the
+    # last being the one from edge 3095, so the first that stays starts at 3096.
+    record = phase_record(ratio, [0.0] * 3000 + [5.0] * 300 + [0.0] * 3000)
+    assert settled_window(record, ratio) == 3096 + 512
+    assert settled_window(phase_record(ratio, [0.0] * 3000 + [5.0] * 600), ratio) is None
+    # the windows that hold a marked edge do not count
+    marks = [k > 1500 for k in range(3001)]
+    assert settled_window(phase_record(ratio, [0.0] * 3000), ratio, marks) == 1501 + 512
+
+
+def test_settled_window_refuses_a_short_or_garbled_record():
+    ratio = 30.72
+    with pytest.raises(MeasureError):
+        settled_window(phase_record(ratio, [0.0] * 1023), ratio)
+    record = phase_record(ratio, [0.0] * 2000)
+    with pytest.raises(MeasureError):
+        settled_window(record[:1000] + [math.nan] + record[1001:], ratio)
+    with pytest.raises(MeasureError):
+        settled_window(record[:1000] + [record[999] - 1.0] + record[1001:], ratio)
+    with pytest.raises(MeasureError):
+        settled_window(record, ratio, [True] * 100)
+    with pytest.raises(MeasureError):
+        settled_window(record, 0.0)
+    with pytest.raises(MeasureError):
+        settled_window(record, ratio, window=1023)
 
 
 def test_channel_reached_only_once_the_average_holds(params):
-    errors = [50.0] * 400 + [0.2] * 600
+    errors = [50.0] * 1500 + [0.2] * 2000
     h = harness_with_phases(params, 30.72, errors)
-    # the 256-cycle average falls under 1 ppm once at most 4 of its cycles lie in the 50 ppm stretch
-    assert h.reached == 400 + 255 - 4
+    # the 1024-cycle average falls under 1 ppm once at most 16 of its cycles lie in the 50 ppm stretch
+    assert h.reached == 1500 + 1023 - 16
     assert h.held_for() == len(errors) - 1 - h.reached
-    assert h.reached_time() == pytest.approx(h.reached * h.plant.t_ref)
+    assert h.reached_centre() == h.reached - 512
+    assert h.reached_time() == pytest.approx((h.reached - 512) * h.plant.t_ref)
 
-    h = harness_with_phases(params, 30.72, [0.2] * 600 + [30.0] * 20)
+    h = harness_with_phases(params, 30.72, [0.2] * 2000 + [30.0] * 40)
     assert h.reached is None and h.held_for() == 0
 
     # on the channel while vtune is still preset does not count
-    h = harness_with_phases(params, 30.72, [0.0] * 800, preset=range(700))
-    assert h.reached == 700
+    h = harness_with_phases(params, 30.72, [0.0] * 2500, preset=range(700))
+    assert h.reached == 699 + 1025
+    assert h.reached_centre() == h.reached - 512
 
 
 def test_nearest_bands_by_distance_at_the_preset(params):

@@ -171,7 +171,7 @@ def test_early_pfd_steps_slower(image, tmp_path):
 def test_mixed_flags_reach_the_time_out(image, tmp_path):
     trace, _, _ = run(image, tmp_path, 6500, fll_flags=3)
     entries = fll_entries(trace)
-    assert entries[1][0] - entries[0][0] == 1250 + 1 + 2
+    assert entries[1][0] - entries[0][0] == 900 + 1 + 2
 
 
 def test_vtune_high_after_blanking_steps_faster(image, tmp_path):
@@ -277,7 +277,7 @@ def test_modulus_leads_the_code_by_one_edge(image, tmp_path, mhz):
 # registers
 
 RESET_VALUES = {0: 15, 1: 30, 2: 0x51ec, 3: 0xb8, 5: 0, 6: 16, 7: 3304, 8: 3304, 9: 2400, 10: 4000,
-                12: 0x5555, 13: 0x5555, 14: 0x5555, 15: 0x5555, 16: 266, 17: 1250, 18: 0}
+                12: 0x5555, 13: 0x5555, 14: 0x5555, 15: 0x5555, 16: 266, 17: 900, 18: 0}
 
 
 def test_register_reset_values(image, tmp_path):
