@@ -739,8 +739,10 @@ async def temperature_drift(dut, figures):
     def heat(h, k, controls):
         h.plant.temperature = -40.0 + 165.0 * min(k - since, ramp) / ramp
 
+    # The loop lags the ramp by up to 15 ps at slow and takes that back once the ramp stops, so the
+    # last frequency window begins a hold's length after it.
     h.hooks.append(heat)
-    await h.run(ramp + HOLD_CYCLES)
+    await h.run(ramp + HOLD_CYCLES + PPM_WINDOW)
     lost = lock_held(h, since)
     figures.update(vtune_start=round(h.history[since].vtune, 3), vtune_end=round(h.history[-1].vtune, 3))
     if lost is not None:

@@ -111,8 +111,9 @@ module apb_regs (
             blanking      <= 12'd266;
             // FLL time-out: 5 cycles of pump delay, 383 for the FLL to settle and the 512-cycle lock
             // count. A retry after vtmon starts from a vtune rail, and the FLL then settled in up to
-            // 279 cycles at slow and 125 C (model, cold start probe of the logic bench), 294 with two
-            // more periods of divider delay. 703 cycles cut those attempts off a band too far on.
+            // 279 cycles at slow and 125 C, 298 with the divider two periods later (model, cold start
+            // of the model bench on the plant of commit 3985ff0). 703 cycles cut those attempts off,
+            // and the next band's lock then sat at the accept window's edge.
             timeout       <= 12'd900;
             flags         <= '0;
         end else begin
