@@ -109,7 +109,12 @@ module apb_regs (
             gain_max      <= 12'd4000;
             gm_table      <= {32{2'b01}};
             blanking      <= 12'd266;
-            timeout       <= 12'd1250;
+            // FLL time-out: 5 cycles of pump delay, 383 for the FLL to settle and the 512-cycle lock
+            // count. A retry after vtmon starts from a vtune rail, and the FLL then settled in up to
+            // 279 cycles at slow and 125 C, 298 with the divider two periods later (model, cold start
+            // of the model bench on the plant of commit 3985ff0). 703 cycles cut those attempts off,
+            // and the next band's lock then sat at the accept window's edge.
+            timeout       <= 12'd900;
             flags         <= '0;
         end else begin
             restart       <= write && paddr == AddrControl && pwdata[4];
