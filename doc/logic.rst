@@ -103,7 +103,8 @@ rises and the FLL is left in one of four ways:
 * lock, after 512 consecutive cycles with both window flags low at
   +-0.4 T_vco and vtune inside the accept thresholds, counted from the first
   cycle after the pump closes (hand-over below),
-* the time-out (register, 1250 cycles or 8 us from the release),
+* the time-out (register, 900 cycles or 5.76 us from the release, the FLL's
+  worst settling from a vtune rail with margin plus the 512-cycle count),
 * a one-sided PFD, which is 256 cycles with the flag of one side set and
   none of the other in between (cycles with no flag are not counted),
 * vtune outside the accept thresholds once the blanking time has passed
@@ -284,7 +285,7 @@ address field            bits   reset      access meaning
 0x0e    gm_trim          15:0   0x5555     rw     bands 16 to 23
 0x0f    gm_trim          15:0   0x5555     rw     bands 24 to 31
 0x10    blanking         11:0   266        rw     vtmon blanking after the FLL closes, cycles
-0x11    timeout          11:0   1250       rw     FLL time-out, cycles
+0x11    timeout          11:0   900        rw     FLL time-out, cycles
 0x12    slicer_trim      5:0    0          r      slicer offset trim
 ======= ================ ====== ========== ====== ===========================================
 

@@ -204,8 +204,11 @@ worst fractional channel, the fractional spur of every channel with the
 simulated DTC transfer and the gain that the bit-exact copy of ``dtc_cal``
 reaches in 100 us, and the hold margin after a lock made at one temperature
 end. The cold start runs the RTL in Icarus around the plant on that
-parameter file, at 4680, 4687, 4688, 4844 and 4920 MHz and at 4844 MHz with
-one forced band retry. A channel still outside 1 ppm at the end of its 60 us
+parameter file at the corner's own temperature (27, 125 and -40 C), at 4680,
+4687, 4688, 4844 and 4920 MHz, each once as it comes and once with a forced
+band retry, and the worst of the ten is the figure. The retry is forced by a
+misread of the search to the first slower band that cannot reach the channel
+inside the accept window. A channel still outside 1 ppm at the end of its 60 us
 run counts as 60 us, a lower bound that fails the row. ``make params``
 regenerates the committed parameter files of the three corners, which the
 logic bench reads at typical.
@@ -285,12 +288,21 @@ integrates the oscillator phase from the model's tuning, charges R1, C1 and
 C2 with the Gm charge of each sample and with the pump current while the
 tri-state PFD is up or down, and delays the reference edge by the corner's
 DTC transfer. The divider takes its modulus as each count starts and is
-released on a DTC edge. The sampling instant carries 150 fs rms of
-reference-path jitter and the slicer 0.17 ps rms of noise, both seeded,
-because a noiseless slicer gives the offset loop nothing to average. Each of
-the 17 cases passes or fails on its own, and a failed case is counted in
+released on a DTC edge, its first count starting on the first oscillator
+edge after that DTC edge, and the PFD is held in reset with it until that
+edge has passed. The detector's charge is scaled to the channel's frequency
+and repeats every oscillator period, the pump takes the block's measured up
+and down currents, and both overlap for the PFD's reset delay on every
+cycle. The sampling instant carries the reference path's noise from the
+parameter file, the worse of the CMOS and sine figures (2.09 ps rms an edge
+with the sine at typical), and the slicer 0.17 ps rms, both seeded, because
+a noiseless slicer gives the offset loop nothing to average. Each of the 17
+cases passes or fails on its own, and a failed case is counted in
 ``failures`` rather than stopping the bench. The cold start ends at the
-first 256-cycle average within 1 ppm of the channel that stays there. The
+first window of 1024 reference cycles (6.55 us) within 1 ppm of the channel
+that stays there to the end of the run, and is stamped at the window's
+centre, the instant its mean frequency describes. By arithmetic a 256-cycle
+window scatters by 0.76 ppm rms from the sine's noise alone. The
 reset test holds ``rst_n`` low with every input driven and counts the
 output bits that are x or z during and after the synchroniser's cycles.
 
