@@ -615,7 +615,9 @@ remaining work.
        start, and a retry's 8 µs time-out takes the retry case to 41.8 µs.
      - serious
      - Stamp the window at its centre, and size the retry's time-out to
-       the FLL's settling plus the lock count, about 4.5 µs.
+       the FLL's settling plus the lock count. The estimate of 4.5 µs cut
+       off a retry that starts from a vtune rail, whose FLL settled in up
+       to 298 cycles, so the time-out is 900 cycles (5.76 µs).
      - cold_start, with the forced retry kept in the row.
    * - 69
      - A fixed release delay lands on a tank crossing at one channel only,

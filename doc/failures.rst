@@ -1013,6 +1013,27 @@ Cycle slip not reported (open)
    after 35 cycles. The five-zone test in the lock detector has to be checked against an edge that
    sits near the +-0.4 T boundary after each release.
 
+Cold start on a plant quieter than the model
+   The cold start was met at 29.9 to 30.9 us on a plant with 150 fs of reference noise an edge,
+   judged by a 256-cycle window stamped at its end, at 27 C at every corner. The parameter files
+   give 0.85 ps (CMOS) and 2.09 ps (sine) at typical. The plant now takes the worse of the two, the
+   window is 1024 cycles stamped at its centre, and the run is at the corner's temperature. The
+   worst channel then reads 31.55, 32.35 and 30.50 us at typical, slow and fast, each with a band
+   retry (model, cold start of the model bench on commit 3985ff0, provisional PFD reset delay).
+
+FLL time-out shorter than a retry's settling
+   With the time-out at 703 cycles (4.5 us) the retry at 4688 MHz at slow was cut off in band 15
+   at 704 cycles, locked in band 14 at 0.48 V near the accept window's edge, and took 35.64 us
+   against 32.35 us. A retry after vtmon starts from a vtune rail, and the FLL then settled in up
+   to 279 cycles (298 with the divider two periods later) before its 512-cycle count. The
+   time-out is 900 cycles, 5.76 us (model, uncommitted trial on commit 3985ff0).
+
+Forced retry that did not happen
+   The cold start's forced retry misread the search by one band. At fast and -40 C that band still
+   reached the channel inside the accept window, so the loop locked without a retry and the run
+   stopped with no figure. The misread now goes to the first slower band that cannot reach the
+   channel inside the accept window (model, logic bench on commit 3985ff0).
+
 Reference spur
 --------------
 
