@@ -26,7 +26,10 @@ TIME_STEP = 8e-12
 # deck at 4.9 ps (gain 3024 against 3022), and a deck at 5 ps stopped on a time step too small.
 DTC_STEP = 12e-12
 TRIM_TOLERANCE = 0.1e6
-TIMING_RUNS = 3
+# The trim steps along the oscillator bench's Kvco at the start. Near 0.8 V the band tunes at about
+# 120 MHz/V against 180 from the table, and three runs left 0.175 MHz (typical, bias of commit
+# 6f2a073), so a fourth run is allowed. A trim that converges earlier stops there.
+TIMING_RUNS = 4
 EARLIEST_EDGE = 0.3e-9      # after the reference source's ramp from its mean
 HOLD_LAG = 20e-12           # hold edge after the crossing whose voltage the sampler holds, 14 to 24 ps
 TAIL = 2.5e-9               # after the last probe edge: its sample, Gm pulse and the averaging window
