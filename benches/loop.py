@@ -529,6 +529,9 @@ DTC_CODES = (0, 880, 320, 560, 80, 640, 240, 720, 400, 0)
 # and the five samples in the clean-clone CI run of 4bbedb7, so three edges at the first code go
 # unmeasured.
 DTC_SETTLE_EDGES = 3
+# The table's codes run once unmeasured after the lead, because on a mismatch sample the servo moved
+# with the first high codes, 0.22 mV over the table and 0.86 ps between its code-0 edges (refspur,
+# sample 5 at typical, commit 83e16af). After one pass it held within 1.3 uV an edge, 0.08 ps.
 # The loop benches' DTC deck starts at the servo's equilibrium and settles over its own first edges
 # at code 0, and the loop decks start where it ends. At typical and slow the servo held within 3 uV
 # of its equilibrium over the whole deck in the same run, so those corners lead with the edges of
@@ -787,8 +790,9 @@ def dtc_transfer(corner, channel, step, drift=None):
     deck = corner.dir / "dtc_gain.sp"
     starts = corner.__dict__.setdefault("settled_starts", {})
     starts[step] = dtc_servo.equilibrium_state(corner)
-    first = lead_edges(corner)
-    edges, sequence = dtc_deck(corner, deck, (0,) * (first - DTC_SETTLE_EDGES) + DTC_CODES, step, state=True)
+    first = lead_edges(corner) + len(DTC_CODES) - 1
+    lead = (0,) * (lead_edges(corner) - DTC_SETTLE_EDGES) + DTC_CODES[:-1]
+    edges, sequence = dtc_deck(corner, deck, lead + DTC_CODES, step, state=True)
     del starts[step]
     text = ngspice(deck, deck.with_suffix(".log"))
     raw = read_raw(deck.with_suffix(".raw"))
