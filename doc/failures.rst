@@ -601,6 +601,27 @@ Ideal source in the bandgap core
 Loop benches
 ------------
 
+Burst trim out of runs after the bias fix
+   With the bias's output mirrors in saturation the burst's lock point at typical moved from 0.72
+   to 0.80 V, where band 9 tunes at about 120 MHz/V against the 180 MHz/V that the trim steps by,
+   and three timing runs left the tank 0.175 MHz off the channel, so the bench stopped (burst,
+   typical, commit 5c722a4, schematic). A fourth run is allowed, and a trim that converges earlier
+   stops where it did. With it the burst read no lock fault, 29.59 mW and 6.34 % (commit 83e16af).
+
+Servo moved by the table's first high codes
+   The bias block's new devices changed every later mismatch draw. On the new sample 5 at typical
+   the DTC servo rose by 0.22 mV over the table after its first high code, the code-0 edges
+   differed by 0.86 ps and the refspur run failed, where samples 1 to 4 held within 0.15 ps.
+   Restoring the bias currents of the earlier block left it at 0.96 ps. The table's codes now run
+   once unmeasured first, and sample 5 then read 0.08 ps and -45.43 dBc (refspur, schematic).
+
+Loop settling after the bias fix
+   The accurate bias currents, up to 11 % higher at -40 C than the earlier block gave, moved the
+   settle run's lock_error from 1.45, 2.27 and 1.91 ps to 2.17, 2.39 and 2.65 ps at typical, slow
+   and fast, and the typical lock points from about 0.60 to 0.68 V (settle, commit 5c722a4,
+   schematic). Every figure stays inside its 3 ps row, with 0.35 ps left at fast, and the pulse at
+   fast is 0.66 ns against the pulser's 0.8 ns +-15 %.
+
 Burst stopped short of its last Gm window
    Once the Gm pulse was held off 0.33 ns after the hold edge, the burst run
    at typical (schematic, commit ade8a24) ended before the averaging window

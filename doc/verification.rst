@@ -119,7 +119,13 @@ loop's gain holds code 0 at its first and last measured edges, and a table whose
 edges at code 0 differ by more than 0.5 ps (``dtc_zero_spread_ps``) fails its run.
 Both are judged after the bench has printed its figures, so a failed run still shows
 them. The table has 10 codes up to 880. Its slope came within 0.02 % of the 17 codes
-up to 960 that it replaced, at typical and at fast.
+up to 960 that it replaced, at typical and at fast. The deck runs the table's codes
+once before the measured pass. On mismatch sample 5 at typical of the bias block of
+commit 6f2a073 the servo rose by 0.22 mV over a single pass, after the first high
+code, and the code-0 edges differed by 0.86 ps. With the unmeasured pass ahead they
+differed by 0.08 ps and the servo drifted 1.3 uV an edge (refspur, commit 83e16af and
+a copy with the pass, schematic). The pass adds nine edges to each loop bench's DTC
+deck, about 200 CPU seconds a run.
 
 The burst finds its equilibrium e0 on its own deck, with the receiver, DTC,
 pulser and divider on transistors. One run up to the lock sample gives the
