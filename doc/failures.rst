@@ -618,9 +618,9 @@ Servo moved by the table's first high codes
 Loop settling after the bias fix
    The accurate bias currents, up to 11 % higher at -40 C than the earlier block gave, moved the
    settle run's lock_error from 1.45, 2.27 and 1.91 ps to 2.17, 2.39 and 2.65 ps at typical, slow
-   and fast, and the typical lock points from about 0.60 to 0.68 V (settle, commit 5c722a4,
-   schematic). Every figure stays inside its 3 ps row, with 0.35 ps left at fast, and the pulse at
-   fast is 0.66 ns against the pulser's 0.8 ns +-15 %.
+   and fast, and the typical lock point from 0.60 to 0.68 V (settle on commits fcceb6c and
+   83e16af, schematic). Every figure stays inside its 3 ps row, 0.35 ps inside at fast, and the
+   pulse at fast is 0.66 ns against the pulser's 0.8 ns +-15 %. Both are left to the later work.
 
 Burst stopped short of its last Gm window
    Once the Gm pulse was held off 0.33 ns after the hold edge, the burst run
