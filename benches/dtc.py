@@ -125,9 +125,10 @@ cw_ref_clk ref_clk 0 5f
 cin_ref_clk ref_clk 0 5f
 cin_ref_clk_n ref_clk_n 0 5f
 
-* the DTC's loads: pulser, the PFD's clock flip-flop and wire
+* the DTC's loads: pulser, the clock flip-flops of the PFD and the divider's release, and wire
 cw_ref_d ref_d 0 5f
 xpfd_clock up up_n ref_d vdd_dut vdd_dut vdd_dut 0 sg13g2_dfrbp_1
+xdivider_clock run run_n ref_d vdd_dut vdd_dut vdd_dut 0 sg13g2_dfrbp_1
 xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd_dut 0 pulser
 cw_hold hold 0 3f
 cw_hold_b hold_b 0 3f

@@ -104,6 +104,7 @@ cin_ref_clk ref_clk 0 5f
 cin_ref_clk_n ref_clk_n 0 5f
 cw_ref_d ref_d 0 5f
 xpfd_clock up up_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
+xdivider_clock run run_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
 cw_hold hold 0 3f
 cw_hold_b hold_b 0 3f
 {bias}

@@ -587,6 +587,7 @@ cin_ref_clk ref_clk 0 {LOGIC_INPUT_LOAD:.3g}
 cin_ref_clk_n ref_clk_n 0 {LOGIC_INPUT_LOAD:.3g}
 cw_ref_d ref_d 0 5f
 xpfd_clock up up_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
+xdivider_clock run run_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
 cw_hold hold 0 3f
 cw_hold_b hold_b 0 3f
 cw_pulse pulse 0 2f
@@ -831,7 +832,7 @@ def input_delay(raw, vdd, edge):
 
 DIGITAL_INPUTS = (["bias_en"] + [f"band_{i}" for i in reversed(range(5))]
                   + [f"code_{i}" for i in reversed(range(10))] + [f"mod_{i}" for i in reversed(range(6))]
-                  + ["trim_1", "trim_0", "gm_en", "cp_en", "cp_preset", "wsel", "vt_mode"]
+                  + ["div_rst", "trim_1", "trim_0", "gm_en", "cp_en", "cp_preset", "wsel", "vt_mode"]
                   + [f"slicer_trim_{i}" for i in reversed(range(6))])
 LOGIC_OUTPUTS = ["ref_clk", "ref_clk_n", "sign", "early", "late", "vt_low", "vt_high"]
 SERVO = "xpll.xdtc.servo"
@@ -908,7 +909,7 @@ def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop,
     solver = ".option klu\n" if transistor_tolerance else ""
     tolerance = "set xtrtol=7\n" if transistor_tolerance else ""
     levels = {f"band_{i}": band >> i & 1 for i in range(5)}
-    levels.update(bias_en=1, trim_1=trim >> 1 & 1, trim_0=trim & 1, cp_en=0, cp_preset=0, wsel=1, vt_mode=1)
+    levels.update(bias_en=1, div_rst=0, trim_1=trim >> 1 & 1, trim_0=trim & 1, cp_en=0, cp_preset=0, wsel=1, vt_mode=1)
     levels.update({f"slicer_trim_{i}": 0 for i in range(6)})
     presets = "\n".join(f"v{name} {name} 0 {level * vdd}" for name, level in levels.items())
     includes = "\n".join(f".include {p}" for p in [corner.header, corner.netlist, STDCELLS, *extra_includes, top])
@@ -1042,7 +1043,10 @@ def settle_top(corner, fit):
                     "* follows cheaply, and leaves each edge at the tap's crossing.\n"
                     "bdivider_sense beh_clk vss v = {vdd}*(0.5 + 0.5*tanh(10*(v(div_p) - v(div_n))))\n"
                     "rdivider_out beh_div div_out 100\n"
-                    "rdivider_ib ib_mmd vss 30k\n" + "\n".join(divider_input()))
+                    "rdivider_ib ib_mmd vss 30k\n"
+                    "* the PFD released, as the divider's release leaves it, and that release's clock load\n"
+                    "xdivider_hold div_hold vddd vss sg13g2_tielo\n"
+                    "xdivider_release run run_n ref_d vdd vdd vdd vss sg13g2_dfrbp_1\n" + "\n".join(divider_input()))
             swapped += 1
         lines.append(line)
     if swapped != 2:

@@ -19,6 +19,7 @@ sys.path.insert(0, str(BENCHES.parent))
 
 import dtc_servo  # noqa: E402
 import loop  # noqa: E402
+import mmd  # noqa: E402
 import osc  # noqa: E402
 import settle  # noqa: E402
 from sspll import measure, model  # noqa: E402
@@ -154,15 +155,11 @@ SIGN_READ = 5e-9            # slicer decision read after the hold edge
 ALIGN_TAIL = 1e-9
 SLICER_TAIL = 1e-9 + SIGN_READ
 
-# divider
+# divider and PFD
 DIVIDER_MODULUS = 30
-DIVIDER_RELEASE = 0.5e-9
-DIVIDER_POINTS = 30
-DIVIDER_SOURCE_OHM = 200
-DIVIDER_TANK_PEAK = 0.8
-# div_out rises 0.21 ns before to 0.11 ns after the end of the first count over the corners, so
-# three more input periods hold its edge.
-DIVIDER_TAIL = 3
+PFD_EDGES = (1.0e-9, 7.4e-9)      # aligned edge pairs, the second one read
+PFD_RELEASE = 0.5e-9
+PFD_STEP = 2e-12
 
 # raster channels of the cold start
 COLD_START_MHZ = (4680, 4687, 4688, 4844, 4920)
@@ -1033,6 +1030,7 @@ rref ref_src ref_in {loop.REF_IMPEDANCE}
 xdrive ref_d ref_in vdd 0 sg13g2_buf_4
 cwref ref_d 0 5f ; wire load
 cpfd ref_d 0 3f ; PFD clock input estimate
+xdivider_clock run run_n ref_d vdd vdd vdd 0 sg13g2_dfrbp_1
 
 * bias currents of this corner's bias block, from its operating point
 ipulser 0 ib_pulser {currents['bias_pulser']:.6e}
@@ -1241,71 +1239,93 @@ def compression(outer, linear, gain):
 # divider
 
 def divider_delay(corner, f_in=LOCK_HZ):
-    """Time from the end of the first count to div_out's rising edge, the count taken from the last
-    input edge before rst falls at the divider, as the logic bench's plant counts it. It is
-    negative where the first count after the release ends early."""
-    vdd = corner.vdd
+    """Time from the first input edge after the releasing DTC edge plus the first count's modulus to
+    div_out's rising edge, the DTC edge at the loop's own phase of the tank, with any whole input
+    periods of synchroniser latency inside it. It is negative where the divider's output path is
+    shorter than its synchroniser."""
+    deck = corner.dir / "divider_hold.sp"
+    edge = mmd.hold_deck(deck, corner.vdd, corner.header, corner.netlist)
+    _, cost = mmd.ngspice(corner.dir, deck)
+    buffer_delay, hold_delay = mmd.read_hold(deck.with_suffix(".raw"), corner.vdd, edge)
     period = 1 / f_in
-    stop = DIVIDER_RELEASE + (DIVIDER_MODULUS + DIVIDER_TAIL) * period
-    step = period / DIVIDER_POINTS
-    bits = "\n".join(f"vmod_{bit} mod_src_{bit} 0 {vdd if DIVIDER_MODULUS >> bit & 1 else 0}\n"
-                     f"xmod_{bit} mod_{bit} mod_src_{bit} vdd 0 sg13g2_buf_2" for bit in range(6))
-    amplitude = DIVIDER_TANK_PEAK / 2
-    text = f"""Divider delay after its release, driven from the buffer tap
+    phase = mmd.loop_phase(hold_delay, period)
+    deck = corner.dir / "divider.sp"
+    sequences = [[DIVIDER_MODULUS, DIVIDER_MODULUS]]
+    mmd.write_deck(deck, corner.vdd, [phase], buffer_delay, sequences, f_in, corner.header, corner.netlist)
+    log, own = mmd.ngspice(corner.dir, deck)
+    mmd.read_log(log)
+    errors, results = mmd.release_figures(deck, corner.vdd, sequences, period)
+    if errors:
+        raise BenchError(f"the divider counts {results[0][1]} after its release, not {sequences[0]}")
+    return results[0][4], cost + own
+
+
+def pfd_reset_delay(corner):
+    """Width of the overlap of up and dn when the DTC and divider edges arrive together, the PFD
+    loaded by the pump and released from its reset input first."""
+    vdd = corner.vdd
+    stop = PFD_EDGES[-1] + 3e-9
+    pulses = " ".join(f"{at - 20e-12:.5e} 0 {at + 20e-12:.5e} {vdd} {at + 2e-9:.5e} {vdd} {at + 2.04e-9:.5e} 0"
+                      for at in PFD_EDGES)
+    text = f"""PFD reset delay with aligned edges, loaded by the pump
 {includes(corner)}
 vdd vdd 0 {vdd}
-.option noopiter
 
-* tank signal through its source impedance
-vtank_p tank_src_p 0 sin({vdd / 2} {amplitude} {f_in:.6e} 0 0 0)
-vtank_n tank_src_n 0 sin({vdd / 2} {-amplitude} {f_in:.6e} 0 0 0)
-rtank_p tank_src_p tank_p {DIVIDER_SOURCE_OHM}
-rtank_n tank_src_n tank_n {DIVIDER_SOURCE_OHM}
-ctank_p tank_p 0 15f
-ctank_n tank_n 0 15f
+* edges and reset through kit buffers
+vref ref_src 0 pwl(0 0 {pulses})
+vdiv div_src 0 pwl(0 0 {pulses})
+vrst rst_src 0 pwl(0 {vdd} {PFD_RELEASE:.5e} {vdd} {PFD_RELEASE + 50e-12:.5e} 0)
+xbr ref_d ref_src vdd 0 sg13g2_buf_2
+xbd div_out div_src vdd 0 sg13g2_buf_2
+xbrst rst rst_src vdd 0 sg13g2_buf_2
+vwsel wsel 0 {vdd}
 
-* output buffer with its converter load
-ibuffer vdd ib_buffer 20u
-xbuffer tank_p tank_n out_p out_n div_p div_n ib_buffer vdd 0 outbuf
-cout_p out_p 0 200f
-cout_n out_n 0 200f
-cwire_p div_p 0 5f
-cwire_n div_n 0 5f
-
-* modulus and reset through kit buffers
-{bits}
-vrst rst_src 0 pwl(0 {vdd} {DIVIDER_RELEASE:.6e} {vdd} {DIVIDER_RELEASE + 50e-12:.6e} 0)
-xrst rst rst_src vdd 0 sg13g2_buf_2
-
-* divider and the PFD clock pin
-immd vdd ib_mmd 20u
-xdut div_p div_n mod_5 mod_4 mod_3 mod_2 mod_1 mod_0 rst div_out ib_mmd vdd 0 mmd
-xpfd pfd_q pfd_q_n div_out vdd vdd vdd 0 sg13g2_dfrbp_1
-cwire_out div_out 0 5f
+* PFD and its pump on a stiff vtune
+ibias vdd ib 20u
+ven en 0 {vdd}
+vpreset preset 0 0
+vtune vtune 0 0.6
+xpfd ref_d div_out rst wsel up dn early late vdd 0 pfd
+xcp up dn en preset vtune ib vdd 0 cp
+cwu up 0 5f ; wire load
+cwd dn 0 5f ; wire load
+cle early 0 5f ; logic input and wire estimate
+cll late 0 5f ; logic input and wire estimate
 
 .control
 set num_threads=1
 option method=trap
-save v(div_out) v(rst) v(div_p) v(div_n)
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-write {corner.dir / 'divider.raw'} v(div_out) v(rst) v(div_p) v(div_n)
+save v(up) v(dn)
+tran {PFD_STEP} {stop:.5e} 0 {PFD_STEP}
+write {corner.dir / 'pfd_reset.raw'} v(up) v(dn)
 rusage all
 .endc
 .end
 """
-    deck = corner.dir / "divider.sp"
+    deck = corner.dir / "pfd_reset.sp"
     log = run(deck, text)
-    data = read_raw(corner.dir / "divider.raw")
-    release = measure.crossings(data.time, data["rst"], vdd / 2, "falling", minimum=1)[0]
-    inputs = measure.crossings(data.time, data["div_p"], 0.0, "rising", negative=data["div_n"], minimum=2)
-    before = inputs[inputs < release]
-    if before.size == 0:
-        raise BenchError("no divider input edge before the release")
-    outputs = measure.crossings(data.time, data["div_out"], vdd / 2, "rising", minimum=1)
-    outputs = outputs[outputs > release]
-    if outputs.size == 0:
-        raise BenchError("div_out never rises after the release")
-    return float(outputs[0] - before[-1] - DIVIDER_MODULUS * period), cpu_seconds(log)
+    data = read_raw(corner.dir / "pfd_reset.raw")
+    return overlap_width(data.time, data["up"], data["dn"], vdd, PFD_EDGES[-1]), cpu_seconds(log)
+
+
+def overlap_width(time, up, dn, vdd, after):
+    """Time that up and dn are both high in their first pulses after after."""
+    rises, falls = [], []
+    for wave in (up, dn):
+        rise = measure.crossings(time, wave, vdd / 2, "rising")
+        rise = rise[rise > after]
+        if rise.size == 0:
+            raise BenchError("up or dn does not rise after the aligned edges")
+        fall = measure.crossings(time, wave, vdd / 2, "falling", minimum=0)
+        fall = fall[fall > rise[0]]
+        if fall.size == 0:
+            raise BenchError("up or dn does not fall after the aligned edges")
+        rises.append(rise[0])
+        falls.append(fall[0])
+    width = min(falls) - max(rises)
+    if width <= 0:
+        raise BenchError(f"up and dn do not overlap after the aligned edges ({width * 1e12:.1f} ps)")
+    return float(width)
 
 
 # parameter file and figures
@@ -1357,6 +1377,7 @@ def measure_blocks(corner, sample):
     groups, stage_rows = reference_path_noise(transfer, noise, sine)
     found = detector(corner, (amplitude, common), points, slicer=not sample)
     divider = divider_delay(corner)[0] if not sample else None
+    pfd_reset = pfd_reset_delay(corner)[0] if not sample else None
 
     pump = (points["pump_up"] + points["pump_down"]) / 2
     if not (points["pump_up"] > 0 and points["pump_down"] > 0):
@@ -1391,6 +1412,7 @@ def measure_blocks(corner, sample):
             "measured": found["measured"],
         },
         "divider_delay_s": divider,
+        "pfd_reset_delay_s": pfd_reset,
         "pump": {"current_a": pump, "up_a": points["pump_up"], "down_a": points["pump_down"],
                  "off_a": points["pump_off"], "preset_v": 0.6},
         "filter": {"r1_ohm": r1, "c1_f": c1, "c2_f": c2},
@@ -1561,7 +1583,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, loop.BenchError, dtc_servo.ServoError, measure.MeasureError, osc.BenchError, ValueError,
-            KeyError) as failure:
+    except (BenchError, loop.BenchError, mmd.BenchError, dtc_servo.ServoError, measure.MeasureError, osc.BenchError,
+            ValueError, KeyError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         sys.exit(1)

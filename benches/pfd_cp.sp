@@ -27,7 +27,7 @@ ibias vdd_bias ib 20u
 
 * blocks under test
 vsup vdd_blk 0 {vdd}
-xpfd ref_d div_out wsel up dn early late vdd_blk 0 pfd
+xpfd ref_d div_out 0 wsel up dn early late vdd_blk 0 pfd
 xcp up dn en preset vtune ib vdd_blk 0 cp
 
 * loop filter capacitor and logic inputs on the flags

@@ -39,7 +39,7 @@ CODE_DELAY = 300e-12        # the logic's clock-to-output after the falling refe
 
 # Blocks of the pll top level that the spur does not see: the divider, PFD and pump of the FLL,
 # which is off in tracking, and the vtune monitor, with the kit cells that drive them.
-LEFT_OUT = {"xmmd", "xpfd", "xcp", "xvtmon", "xtie_mmd_rst", "xbuf_cp_en", "xbuf_cp_preset", "xbuf_wsel",
+LEFT_OUT = {"xmmd", "xpfd", "xcp", "xvtmon", "xbuf_div_rst", "xbuf_cp_en", "xbuf_cp_preset", "xbuf_wsel",
             "xbuf_vt_mode"} \
     | {f"xbuf_mod_{i}" for i in range(6)}
 PORTS = (["ref_in", "coil_p", "coil_n", "out_p", "out_n", "bias_en"] + [f"band_{i}" for i in reversed(range(5))]
@@ -51,6 +51,7 @@ PORTS = (["ref_in", "coil_p", "coil_n", "out_p", "out_n", "bias_en"] + [f"band_{
 STAGE_LOADS = [
     "* next stages of the blocks left out",
     "cpfd_clock ref_d vss 2f ; PFD clock gates on ref_d, estimated",
+    "xdivider_clock run run_n ref_d vdd vdd vdd vss sg13g2_dfrbp_1 ; the divider's release flip-flop",
     *(f"xload_{n} ib_{n} ib_{n} vss vss sg13_lv_nmos w=2u l=1u" for n in ("mmd", "cp", "vtmon")),
     "",
 ]
@@ -71,7 +72,7 @@ def spur_top(corner):
         elif name in LEFT_OUT:
             dropped.add(name)
             continue
-        elif name == "cw_div_out":
+        elif name in ("cw_div_out", "cw_div_hold"):
             continue
         lines.append(line)
     if dropped != LEFT_OUT:

@@ -89,7 +89,16 @@ xtp   out_p nb vss vss sg13_lv_nmos w={wt} l=0.5u ng=2 ad={wt*0.17u} as={wt*0.17
 xtn   out_n nb vss vss sg13_lv_nmos w={wt} l=0.5u ng=2 ad={wt*0.17u} as={wt*0.17u} pd={wt+0.68u} ps={wt+0.68u}
 .ends
 
-.subckt mmd div_p div_n mod_5 mod_4 mod_3 mod_2 mod_1 mod_0 rst div_out ib vdd vss
+.subckt mmd div_p div_n mod_5 mod_4 mod_3 mod_2 mod_1 mod_0 rst ref_d div_out rst_ref ib vdd vss
+
+* release on the DTC edge
+* rst sets every stage at once. Its release waits for the next DTC edge in xrel, which also lets the
+* PFD go, and then for the input clock in the synchroniser, which alone holds the first
+* divide-by-2. The later stages are let go on the DTC edge, while the held first divide-by-2 keeps
+* their clocks still, so the count starts on an input edge at any release phase.
+xrn   rst_n rst vdd vss sg13g2_inv_1
+xrel  run_ref rst_ref ref_d vdd rst_n vdd vss sg13g2_dfrbp_1 ; D high, so Q rises on the first DTC edge after rst falls
+xrh   rst_later rst_ref vdd vss sg13g2_buf_2 ; set gates of the later stages and the counter reset
 
 * bias
 xdiode ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 20 uA reference, every tail mirrors it at 10 uA per um
@@ -103,24 +112,42 @@ xncb   vcbd vcbd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 xccb   vcb vss cap_cmim w=10u l=10u ; filters the bias against the input coupling
 
 * input coupling from the buffer tap
-xcin_p div_p clk_p cap_cmim w=9u l=9u ; 120 fF, four times the clock-pair gates
-xcin_n div_n clk_n cap_cmim w=9u l=9u
+xcin_p div_p clk_p cap_cmim w=11u l=11u ; 180 fF, four times the clock-pair gates of the divider and the synchroniser
+xcin_n div_n clk_n cap_cmim w=11u l=11u
 xrin_p vcb clk_p vss rppd w=0.5u l=40u ; 20 kohm, 2.4 ns with the coupling
 xrin_n vcb clk_n vss rppd w=0.5u l=40u
 
+* synchroniser on the input clock
+* Two flip-flops of CML latches, set by the DTC-retimed reset. The second one takes the first's
+* output only after it has had half an input period to resolve, so the release leaves the last
+* latch at one phase of the input, as clk_p rises. Its converter and a single inverter then let
+* the first divide-by-2's master go in its hold phase, which starts as clk_p falls, at every
+* corner. Kit inverters on this path spread too far over the corners to stay in that phase.
+xsa   vss vdd clk_n clk_p sa_p sa_n vdd ib rst_ref vss mmd_latch_set wt=24u wc=4u wd=4u lr=5.5u ; 240 uA and 1.4 kohm as the first divide-by-2, each latch settles in about a quarter input period
+xsb   sa_p sa_n clk_p clk_n sb_p sb_n vdd ib rst_ref vss mmd_latch_set wt=24u wc=4u wd=4u lr=5.5u
+xsc   sb_p sb_n clk_n clk_p sc_p sc_n vdd ib rst_ref vss mmd_latch_set wt=24u wc=4u wd=4u lr=5.5u
+xsd   sc_p sc_n clk_p clk_n sd_p sd_n vdd ib rst_ref vss mmd_latch_set wt=24u wc=4u wd=4u lr=5.5u
+xls   sd_p sd_n sdl_p sdl_n ib vss mmd_shift wc=12u ; 210 fF, twenty times the converter gates, so a step after a long reset passes whole
+xst   ts ib vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=5.44p as=5.44p pd=34.72u ps=34.72u ; 320 uA, twice the output converter's, for a short delay
+xs1   scm sdl_n ts vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+xs2   so sdl_p ts vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+xspm  scm scm vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+xspo  so scm vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+xsi   rst_first so vdd vss sg13g2_inv_2 ; one set gate and its wire
+
 * first divide-by-2 at the input rate, 240 uA tails for the slow corner
-xd1m s1_n s1_p clk_p clk_n m1_p m1_n vdd ib rst vss mmd_latch_set wt=24u wc=8u wd=4u lr=5.5u ; 1.4 kohm loads for 5.3 GHz
+xd1m s1_n s1_p clk_p clk_n m1_p m1_n vdd ib rst_first vss mmd_latch_set wt=24u wc=8u wd=4u lr=5.5u ; 1.4 kohm loads for 5.3 GHz
 xd1s m1_p m1_n clk_n clk_p s1_p s1_n vdd ib vss mmd_latch wt=24u wc=8u wd=4u lr=5.5u
 xl1  m1_p m1_n c2_p c2_n ib vss mmd_shift ; clock common mode 0.63 to 0.79 V over the corners
 
 * second divide-by-2: four phases one input period apart (i, q, -i, -q)
-xd2m q_n q_p c2_p c2_n i_p i_n vdd ib rst vss mmd_latch_set ; 120 uA, 2.8 kohm: 1.3 GHz needs no more
-xd2s i_n i_p c2_n c2_p q_n q_p vdd ib rst vss mmd_latch_set
+xd2m q_n q_p c2_p c2_n i_p i_n vdd ib rst_later vss mmd_latch_set ; 120 uA, 2.8 kohm: 1.3 GHz needs no more
+xd2s i_n i_p c2_n c2_p q_n q_p vdd ib rst_later vss mmd_latch_set
 
 * polarity of the deselected side
 * After each step the side just left is inverted, so it presents the phase after next.
-xpi pq_p pq_n xl_p xl_n pi_n pi_p vdd ib rst vss mmd_latch_set
-xpq pi_n pi_p xl_n xl_p pq_n pq_p vdd ib rst vss mmd_latch_set
+xpi pq_p pq_n xl_p xl_n pi_n pi_p vdd ib rst_later vss mmd_latch_set
+xpq pi_n pi_p xl_n xl_p pq_n pq_p vdd ib rst_later vss mmd_latch_set
 xlpi pi_p pi_n pil_p pil_n ib vss mmd_shift wc=5u ; 40 fF against 10 fF of select gates
 xlpq pq_p pq_n pql_p pql_n ib vss mmd_shift wc=5u
 xsi i_p i_n i_n i_p pil_p pil_n si_p si_n vdd ib vss mmd_mux ; i or -i
@@ -134,7 +161,7 @@ xbq sq_p sq_n sqb_p sqb_n vdd ib vss mmd_buf wt=6u lr=21.6u
 xmo sib_p sib_n sqb_p sqb_n xl_p xl_n o_p o_n vdd ib rst_late vss mmd_mux_clear
 * The output is held low a buffer longer than the rest, so its first rise, on phase i, follows the
 * release at once and comes after the counter's reset has let go.
-xrl  rst_late rst vdd vss sg13g2_buf_1
+xrl  rst_late rst_later vdd vss sg13g2_buf_1
 xmn sq_p sq_n si_p si_n xl_p xl_n n_p n_n vdd ib vss mmd_mux wt=24u lr=5.4u ; fast, it starts the step
 xlo o_p o_n ol_p ol_n ib vss mmd_shift
 xln n_p n_n nl_p nl_n ib vss mmd_shift wc=8u ; 100 fF against two latch clocks
@@ -142,9 +169,9 @@ xln n_p n_n nl_p nl_n ib vss mmd_shift wc=8u ; 100 fF against two latch clocks
 * step command
 * The request is taken while the output is low and moved to the select on the next phase's
 * rising edge, which starts the input period in which both phases are high.
-xa   t_n t ol_n ol_p a_n a_p vdd ib rst vss mmd_latch_set wt=6u wc=4u wd=2u lr=21.6u ; 60 uA, it has a whole selector period
+xa   t_n t ol_n ol_p a_n a_p vdd ib rst_later vss mmd_latch_set wt=6u wc=4u wd=2u lr=21.6u ; 60 uA, it has a whole selector period
 xxm  a_p a_n nl_n nl_p xm_p xm_n vdd ib vss mmd_latch wt=24u wc=8u wd=4u lr=5.4u ; 240 uA, the step must land within one input period
-xxs  xm_n xm_p nl_p nl_n x_n x_p vdd ib rst vss mmd_latch_set wt=24u wc=8u wd=4u lr=5.4u
+xxs  xm_n xm_p nl_p nl_n x_n x_p vdd ib rst_later vss mmd_latch_set wt=24u wc=8u wd=4u lr=5.4u
 xlx  x_p x_n xl_p xl_n ib vss mmd_shift wc=10u ; 150 fF against two selects and two latch clocks
 
 * output to CMOS
@@ -158,7 +185,7 @@ xic2 clk co_n vdd vss sg13g2_inv_2 ; four flip-flop clocks
 
 * counter: states 1 to 7 for P = 7, 0 to 7 for P = 8, the load at state 7
 * After reset the count starts in state 0, which stands for state 1 when P = 7 and is left for state 2.
-xir  rst_b rst vdd vss sg13g2_inv_1
+xir  rst_b rst_later vdd vss sg13g2_inv_1
 xl0  lo mod_5 k1 k2 vdd vss sg13g2_nand3b_1
 xz   z k2 k1 mod_5 vdd vss sg13g2_nor3_1
 xn0  e0 k0 lo z vdd vss sg13g2_a21oi_1
@@ -188,4 +215,6 @@ cwck clk vss 8f
 cwt  t vss 3f
 cwtn t_n vss 3f
 cwd  div_out vss 10f
+cwr  rst_ref vss 5f
+cwf  rst_first vss 3f
 .ends

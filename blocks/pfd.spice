@@ -1,9 +1,9 @@
-* Tri-state phase-frequency detector with lock-window flags, on static gates and latches of its own rather than sg13g2_dfrbp_1, because four kit flip-flops made it 228 transistors and it now has 98
-.subckt pfd ref_d div_out wsel up dn early late vdd vss
+* Tri-state phase-frequency detector with lock-window flags, on static gates and latches of its own rather than sg13g2_dfrbp_1, because four kit flip-flops made it 228 transistors and it now has 102
+.subckt pfd ref_d div_out rst wsel up dn early late vdd vss
 
 * reference side
 * arm_u rises while ref_d is low and falls once up_x does, so up is set by a rising edge only,
-* and an edge that comes while rst is high is lost, as in a flip-flop held in reset.
+* and an edge that comes while clear is high is lost, as in a flip-flop held in reset.
 xuap arm_u ref_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; arm latch, minimum width because it settles within half a reference period
 xuaq arm_u arm_un vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, arm latch
 xuan arm_u ref_d ua_s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, arm latch
@@ -12,17 +12,17 @@ xubp arm_un arm_u vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p p
 xubq arm_un up_x vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, clears the arm once up_x falls
 xubn arm_un arm_u ub_s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, arm latch
 xubm ub_s up_x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, arm latch
-* up_x = not(ref_d and arm_u or up), up = not(rst or up_x)
+* up_x = not(ref_d and arm_u or up), up = not(clear or up_x)
 xuxc up_x ref_d ux_s vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u ; set stack at the kit nand width, sets the clock-to-output delay
 xuxa ux_s arm_u vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u ; as the clock device
 xuxh up_x up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, holds up_x low until the reset
 xuph ux_p up vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; pull-up pair of two, 0.5 um to release up_x within the reset pulse
 xupc up_x ref_d ux_p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as the hold device above it
 xupa up_x arm_u ux_p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as the hold device above it
-xuor up rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clears up, as wide as the set device
+xuor up clear vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clears up, as wide as the set device
 xuox up up_x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the pump gates, the chain and 5 fF of wire
 xuqx uo_p up_x vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; two in series, three times the NMOS
-xuqr up rst uo_p vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; as the other series device
+xuqr up clear uo_p vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; as the other series device
 
 * divider side
 xdap arm_d div_out vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as xuap
@@ -39,16 +39,20 @@ xdxh dn_x dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.2
 xdph dx_p dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as xuph
 xdpc dn_x div_out dx_p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as the hold device above it
 xdpa dn_x arm_d dx_p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as the hold device above it
-xdor dn rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xuor
+xdor dn clear vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xuor
 xdox dn dn_x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xuox
 xdqx do_p dn_x vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; as xuqx
-xdqr dn rst do_p vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; as the other series device
+xdqr dn clear do_p vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; as the other series device
 
-* reset once both delayed outputs are high
+* reset once both delayed outputs are high, or while rst holds it
 xrpa r_p up_l vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; two in series, 1 um to drive the four output gates
-xrpb rst dn_l r_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as the other series device
-xrna rst up_l vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, releases rst
-xrnb rst dn_l vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, releases rst
+xrpb clear dn_l r_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as the other series device
+xrna clear up_l r_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, releases clear
+xrnb clear dn_l r_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, releases clear
+xrne r_n rst_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three times the pair, so the release keeps its pace
+xrpe clear rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, a static hold that leaves the reset delay to the pair above
+xrin rst_n rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, a static input
+xrip rst_n rst vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; minimum, 1.5 times the NMOS
 
 * window chains
 * up_c clocks the early flag. up_n1 and up_l, the short and long taps for the late flag, are inverted.
@@ -124,5 +128,5 @@ xeh4 e_h2 e_sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 * estimated wire loads
 cwu up vss 5f
 cwd dn vss 5f
-cwr rst vss 3f
+cwr clear vss 3f
 .ends

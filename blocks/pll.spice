@@ -1,5 +1,5 @@
 * Synthesizer top level: analog blocks and the digital input buffers
-.subckt pll ref_in coil_p coil_n out_p out_n bias_en band_4 band_3 band_2 band_1 band_0 code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 mod_5 mod_4 mod_3 mod_2 mod_1 mod_0 trim_1 trim_0 gm_en cp_en cp_preset wsel vt_mode slicer_trim_5 slicer_trim_4 slicer_trim_3 slicer_trim_2 slicer_trim_1 slicer_trim_0 ref_clk ref_clk_n sign early late vt_low vt_high vtune vdd vddd vss
+.subckt pll ref_in coil_p coil_n out_p out_n bias_en band_4 band_3 band_2 band_1 band_0 code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 mod_5 mod_4 mod_3 mod_2 mod_1 mod_0 div_rst trim_1 trim_0 gm_en cp_en cp_preset wsel vt_mode slicer_trim_5 slicer_trim_4 slicer_trim_3 slicer_trim_2 slicer_trim_1 slicer_trim_0 ref_clk ref_clk_n sign early late vt_low vt_high vtune vdd vddd vss
 
 * reference path first, in the order that every deck holding the DTC repeats
 * The kit draws each device's mismatch in netlist order, so a deck that measures the reference
@@ -33,6 +33,7 @@ xbuf_mod_3 mod_3_a mod_3 vddd vss sg13g2_buf_2
 xbuf_mod_2 mod_2_a mod_2 vddd vss sg13g2_buf_2
 xbuf_mod_1 mod_1_a mod_1 vddd vss sg13g2_buf_2
 xbuf_mod_0 mod_0_a mod_0 vddd vss sg13g2_buf_2
+xbuf_div_rst div_rst_a div_rst vddd vss sg13g2_buf_2
 xbuf_trim_1 trim_1_a trim_1 vddd vss sg13g2_buf_2
 xbuf_trim_0 trim_0_a trim_0 vddd vss sg13g2_buf_2
 xbuf_gm_en gm_en_a gm_en vddd vss sg13g2_buf_2
@@ -61,16 +62,15 @@ xvco coil_p coil_n vtune band_4_a band_3_a band_2_a band_1_a band_0_a ib_vco vdd
 xoutbuf coil_p coil_n out_p out_n div_p div_n ib_outbuf vdd vss outbuf
 
 * frequency-locked loop
-xtie_mmd_rst mmd_rst vddd vss sg13g2_tielo
-xmmd div_p div_n mod_5_a mod_4_a mod_3_a mod_2_a mod_1_a mod_0_a mmd_rst div_out ib_mmd vdd vss mmd
-xpfd ref_d div_out wsel_a up dn early late vdd vss pfd
+xmmd div_p div_n mod_5_a mod_4_a mod_3_a mod_2_a mod_1_a mod_0_a div_rst_a ref_d div_out div_hold ib_mmd vdd vss mmd
+xpfd ref_d div_out div_hold wsel_a up dn early late vdd vss pfd
 xcp up dn cp_en_a cp_preset_a vtune ib_cp vdd vss cp
 
 * wire loads, estimated before layout
 cw_coil_p coil_p vss 15f ; wire load, tank to sampler and buffer
 cw_coil_n coil_n vss 15f ; wire load, tank to sampler and buffer
 cw_vtune vtune vss 10f ; wire load, filter to oscillator, Gm and pump
-cw_ref_d ref_d vss 5f ; wire load, DTC to pulser and PFD
+cw_ref_d ref_d vss 5f ; wire load, DTC to pulser, PFD and divider release
 cw_ref_clk ref_clk vss 5f ; wire load, receiver to DTC and logic
 cw_vs_p vs_p vss 2f ; wire load, sampler to Gm and slicer
 cw_vs_n vs_n vss 2f ; wire load, sampler to Gm and slicer
@@ -81,4 +81,5 @@ cw_pulse_b pulse_b vss 2f ; wire load, pulser to Gm
 cw_div_p div_p vss 5f ; wire load, buffer tap to divider
 cw_div_n div_n vss 5f ; wire load, buffer tap to divider
 cw_div_out div_out vss 5f ; wire load, divider to PFD
+cw_div_hold div_hold vss 3f ; wire load, divider release to PFD
 .ends pll

@@ -140,6 +140,11 @@ class Params:
             self.divider_delay = None
         else:
             self.divider_delay = _number(data, "divider_delay_s", where)
+        # files from before the key was written carry no PFD reset delay, and a sample's leaves it out
+        if "pfd_reset_delay_s" not in data or (self.sample and data["pfd_reset_delay_s"] is None):
+            self.pfd_reset_delay = None
+        else:
+            self.pfd_reset_delay = _number(data, "pfd_reset_delay_s", where, positive=True)
         pump = _section(data, "pump", where)
         self.pump_current = _number(pump, "current_a", where, positive=True)
         self.pump_preset = _number(pump, "preset_v", where, positive=True)

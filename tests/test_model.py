@@ -404,6 +404,21 @@ def test_sample_parameters_serve_the_spur_and_refuse_the_phase_noise(tmp_path):
         model.oscillator_phase_noise(p, [1e6])
 
 
+def test_pfd_reset_delay_is_read_where_measured(tmp_path):
+    data = example()
+    data["pfd_reset_delay_s"] = 425e-12
+    assert loaded(tmp_path, data).pfd_reset_delay == pytest.approx(425e-12)
+    data.pop("pfd_reset_delay_s")
+    assert loaded(tmp_path, data, "older.json").pfd_reset_delay is None
+    sample = sample_file(example())
+    sample["pfd_reset_delay_s"] = None
+    assert loaded(tmp_path, sample, "sample.json").pfd_reset_delay is None
+    for bad in (None, -425e-12, 0.0, "425 ps"):
+        data["pfd_reset_delay_s"] = bad
+        with pytest.raises(ValueError, match="pfd_reset_delay_s"):
+            loaded(tmp_path, data, "bad.json")
+
+
 @pytest.mark.parametrize("key", ["slicer", "phase_noise"])
 def test_a_nominal_file_without_slicer_or_phase_noise_fails(tmp_path, key):
     data = example()
