@@ -2,7 +2,6 @@
 
 import json
 import os
-import resource
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -12,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from cocotb_tools.runner import get_runner  # noqa: E402
 
+from sspll import cost  # noqa: E402
 from sspll.model import load_params  # noqa: E402
 
 CASES = ["registers", "cold_start_4680", "cold_start_4800", "cold_start_4920", "dtc_cal_4687",
@@ -160,12 +160,9 @@ def main():
         return 1
     print(f"reset_unknowns = {unknowns}")
 
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
-    print(f"cpu_s = {cpu:.1f}")
     return 1 if crashed else 0
 
 
 if __name__ == "__main__":
+    cost.report_at_exit()
     sys.exit(main())

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from sspll import cost  # noqa: E402
 from sspll.measure import MeasureError, crossings  # noqa: E402
 from sspll.raw import RawFileError, read_raw  # noqa: E402
 
@@ -483,12 +484,12 @@ def main():
     try:
         deck = folder / "mmd_hold.sp"
         edge = hold_deck(deck, vdd)
-        _, cpu_hold = ngspice(folder, deck)
+        ngspice(folder, deck)
         buffer_delay, hold_delay = read_hold(deck.with_suffix(".raw"), vdd, edge)
         phases = release_phases(loop_phase(hold_delay))
         deck = folder / "mmd.sp"
         write_deck(deck, vdd, phases, buffer_delay)
-        log, cpu = ngspice(folder, deck)
+        log, _ = ngspice(folder, deck)
         supply, points = read_log(log)
         errors, results = release_figures(deck, vdd, SEQUENCES)
     except (BenchError, MeasureError) as error:
@@ -512,10 +513,10 @@ def main():
     print(f"divider_delay_ps = {results[0][4] * 1e12:.1f}")
     print(f"power_mw = {-supply * vdd * 1e3:.3f}")
     print(f"supply_ma = {-supply * 1e3:.3f}")
-    print(f"cpu_s = {cpu + cpu_hold:.1f}")
     print(f"time_points = {points}")
     return 0
 
 
 if __name__ == "__main__":
+    cost.report_at_exit()
     sys.exit(main())

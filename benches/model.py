@@ -22,7 +22,7 @@ import loop  # noqa: E402
 import mmd  # noqa: E402
 import osc  # noqa: E402
 import settle  # noqa: E402
-from sspll import measure, model  # noqa: E402
+from sspll import cost, measure, model  # noqa: E402
 from sspll.dtc_cal import G0_RESET, gain_from_n  # noqa: E402
 from sspll.raw import read_raw  # noqa: E402
 
@@ -1568,10 +1568,8 @@ def main(argv=None):
 
     logs = sorted(corner.dir.glob("*.log"))
     analysis = sum(cpu_seconds(log.read_text(errors="replace")) for log in logs if log.name != "command.log")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"ngspice_analysis_s = {analysis:.1f}")
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     print(f"python_s = {own.ru_utime + own.ru_stime:.1f}")
     if sample:
         return 0
@@ -1586,6 +1584,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    cost.report_at_exit()
     try:
         sys.exit(main())
     except (BenchError, loop.BenchError, mmd.BenchError, dtc_servo.ServoError, measure.MeasureError, osc.BenchError,
