@@ -47,8 +47,8 @@ vtmon      vtune mode low high ib vdd vss
 vco        tank_p tank_n vtune band_4 .. band_0 ib vdd vss
 coil       tank_p tank_n vss
 outbuf     tank_p tank_n out_p out_n div_p div_n ib vdd vss
-mmd        div_p div_n mod_5 .. mod_0 rst div_out ib vdd vss
-pfd        ref_d div_out wsel up dn early late vdd vss
+mmd        div_p div_n mod_5 .. mod_0 rst ref_d div_out rst_ref ib vdd vss
+pfd        ref_d div_out rst wsel up dn early late vdd vss
 cp         up dn en preset vtune ib vdd vss
 ========== ==========================================================================
 
@@ -89,9 +89,19 @@ connects ``vtune`` to about mid-rail (0.58 to 0.64 V over the corners).
 The divider counts N = 4P + S input cycles (P is 7 or 8 from ``mod_5``, S
 from ``mod_1`` and ``mod_0``), so only the moduli 29 to 32 are defined. It
 takes the modulus bits at the start of its cycle, before the logic changes
-them. While ``rst`` is high the divider is held, and its first output edge
-comes one modulus after ``rst`` falls. Until the sequencer drives it, the
-top level holds ``rst`` low with a kit tie cell.
+them. The logic's ``div_rst`` holds the divider in reset. A kit flip-flop
+clocked by ``ref_d`` lets it go on the DTC edge after ``div_rst`` falls,
+and four CML latches on the input clock then release the first
+divide-by-2 in its master's hold phase, while every later stage, the
+counter in its load state included, is let go while its clock is still.
+The first count is therefore an ordinary one at any release phase. The
+flip-flop's inverted output (``rst_ref``) holds the PFD in reset with the
+divider, so the first DTC edge that the PFD sees is paired with the
+divider's first edge. From the first oscillator edge after the releasing
+DTC edge to ``div_out`` takes one modulus plus the divider's delay, 387 ps
+at typical, 781 ps at slow and 269 ps at fast (mmd bench, commit 1ed80c8,
+schematic), which the model and the logic bench's plant take from the
+model bench's own divider deck.
 
 The logic updates the DTC code and the modulus on the falling edge of the
 buffered reference, half a period before the rising edge that uses them.

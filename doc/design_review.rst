@@ -397,17 +397,21 @@ pending list until they are met.
      - serious
      - Hold the PFD in reset with the divider and let it go after the
        releasing DTC edge.
-     - The logic bench's cycle_slip cases in both directions at three
-       corners' parameters; comes with the divider release.
+     - The PFD's rst is driven from the divider's release flip-flop on the
+       DTC edge, and the plant of the logic bench holds its PFD the same
+       way. The cycle_slip case passes on the typical parameters. Both
+       slip directions at three corners' parameters come with the logic
+       work.
    * - 43
      - The divider's reset was tied low in the top level and released
        asynchronously in the block, so its first period was off at some
        phases.
      - serious
      - Release retimed by a kit flip-flop on the DTC edge and a two-latch
-       synchroniser on the divider's input clock.
-     - divider_counts at eight release phases; comes with the divider
-       release.
+       synchroniser on the divider's input clock. Two latches did not
+       settle in time at slow, so the synchroniser has four.
+     - divider_counts at eight release phases from the loop's own, every
+       corner (mmd bench, commit 1ed80c8, schematic).
    * - 44
      - The logic missed 156.25 MHz at slow by 2.8 to 8 ns.
      - serious
@@ -452,16 +456,16 @@ pending list until they are met.
        ±0.4 T.
      - serious
      - Windows from a delay that tracks the oscillator period or the bias.
-     - The pfd_cp bench's window widths at every corner; comes with the
-       divider release.
+     - The pfd_cp bench's window widths at every corner. The windows are
+       still bare gate delays, and the budget stays on the pending list.
    * - 51
      - Re-releasing the divider on every drift past ±0.4 T never settles,
        because a release moves the edge only by whole periods.
      - serious
      - One release after hand-over with a one-period step if needed, and
        in tracking one count of mod ∓ 1 when the edge passes ±0.75 T.
-     - The logic bench's divider-delay ramp in both directions; comes with
-       the divider release.
+     - The logic bench's divider-delay ramp in both directions. Comes with
+       the logic work.
    * - 52
      - On 4687 and 4688 MHz a DTC gain error ε leaves ε·F/N of frequency
        between the wraps (1 % is 1.07 ppm), and the band search takes
