@@ -506,13 +506,29 @@ First period against the release phase (open)
    input periods at slow and 1.68 at fast, and it must spread by less than one. A wider set device,
    a PMOS across the second divide-by-2 and a start on -q were tried and dropped.
 
-First period at three release phases (open)
+First period at three release phases (replaced)
    The divider bench now releases rst at three phases a quarter of an input period apart, and with
    the divider of commit 99a7dfe (mmd bench, schematic) the first period less its modulus reads
    +0.60, -0.66 and -0.91 at typical, +1.52, +0.28 and +0.05 at slow and +0.09, -1.17 and -1.42 at
    fast, so divider_counts is 0, 1 and 2. A divider with every stage started on the input grid
    still shifted by about 1.1 input periods between slow and fast and was not kept. A faster CML to
    CMOS converter, or a first edge timed without the kit cells, is needed.
+
+Release synchroniser of two latches
+   A release retimed on the DTC edge and then by two CML latches on the input clock missed at slow,
+   because its output followed the first latch's late resolution. A converter behind kit inverters
+   spread 0.35 to 0.8 input periods between slow and fast and released outside the first
+   divide-by-2's hold phase, and a 25 fF coupled level shift moved its delay with the reset's
+   length. Four latches, a 210 fF shift and a converter with one inverter release it in that phase,
+   and divider_counts reads 0 at every corner and eight phases (mmd bench, commit 1ed80c8).
+
+Release read from the divider's first move
+   In the first build of the eight-phase bench the release at 0.742 of an input period at slow read
+   +0.316 where its neighbours read -0.307, so divider_counts was 1. The bench took the release from
+   the first divide-by-2's first move, which comes early when the release lands just inside the
+   master's transparent phase, while the output edge stayed on the grid (4.21 periods after the
+   first tank edge, against 4.18 and 4.19). The release is now read from the settled grid of the
+   4th to 11th rises, and every phase then agrees within 0.05 input periods (mmd bench, slow).
 
 Dynamic flip-flops in the PFD
    A PFD of 86 transistors, with its own single-phase flip-flops in place of the kit's, matched the
