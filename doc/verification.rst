@@ -55,12 +55,21 @@ and both sides of every carry between the DTC's segments. The INL of the earlier
 78-code runs came out the same when read again at every 16th, 32nd or 64th code,
 so the plan's 128 codes are not run.
 
-The mmd bench drives the divider (414 devices, 226 of them in its kit counter)
-from the output buffer's tap at 5.3 GHz, at 30 points an input period, which counts
-every period within 0.01 of an input period of a run at 50 points. It releases the
-divider's reset three times, a quarter input period apart, and each release is
-followed by its own moduli, so that every one of 29 to 32 and every order of 31 and
-32 is counted (8 413 points).
+The mmd bench drives the divider from the output buffer's tap at 5.3 GHz, at 30
+points an input period, which counts every period within 0.01 of an input period of
+a run at 50 points. A short first deck measures the delay from ref_d to the hold
+edge through the pulser and sampler, which gives the DTC edge's phase against the
+tank in lock. The bench then releases the divider eight times on real ref_d edges
+from a kit buffer, starting at that phase and stepping by an eighth of an input
+period, and each release is followed by its own moduli (30/29, 32/31, 31/32, 29/30,
+31/31, 32/31, 30/32, 29/31), so that every one of 29 to 32 and every order of 31
+and 32 is counted. Every period after a release must equal its modulus, the first
+counted from the synchronised release, which is read from the settled grid of the
+first divide-by-2's 4th to 11th rises. The bench prints the delay from each
+releasing DTC edge to div_out and the divider delay that the model uses. It takes
+491 to 571 CPU seconds a corner on about 18 760 points (commit 1ed80c8, schematic,
+through ``signoff sim``), against 124 seconds a corner for the three releases
+before.
 
 When a deck holds XSPICE devices, as every loop deck does for the accumulator's
 d_cosim, ngspice lowers trtol from 7 to 1. That held the step below its maximum on a
