@@ -144,15 +144,22 @@ Its figures go to `build/channels/results.txt`. It has not been run yet.
 
 ## Status
 
-Every analog block exists as a transistor subcircuit. The DTC's ramp current is servoed to the
-reference period, the receiver compares its input with its own mean, the pump sources and sinks
-about 0.5 mA, the slicer is a double-tail comparator with a 6-bit offset trim, and vtmon switches its
-thresholds between acceptance and tracking. The settle run closes the loop with a phase-domain
-behavioural oscillator and the behavioural divider, fitted at its corner to the transistor
-oscillator on the loop's own tank loads, and the burst run has every block on transistors. The
-logic, its cocotb bench and reset test, the model and the refspur bench are built; in the loop decks
-the accumulator still stands for the logic. The ripple benches, the OpenROAD flow of the logic and
-the layout are not built yet. The quiet rail of the reference path (refreg) is wired into the top
-level and every deck, but its rail still follows VDD through a fully-on pass device and no stage is
-on it yet. Every item that is not met or not built is listed with its reason in
-`signoff/pending`, which CI prints.
+Every analog block exists as a transistor subcircuit. The bias block's start-up senses the
+bandgap core's PTAT current against a reference taken from its enable alone and leaves every
+other state, which the bias bench shows from supply ramps, a held stuck core and an enable release
+at every corner and both temperature ends. The divider is held by the logic's div_rst and let go
+on the DTC edge through a kit flip-flop and a four-latch synchroniser on its input clock, so its
+first count is an ordinary one at any release phase, and the PFD is held in reset with it. The
+DTC's ramp current is servoed to the reference period, the receiver compares its input with its
+own mean, the pump sources and sinks about 0.5 mA, the slicer is a double-tail comparator with a
+6-bit offset trim, and vtmon switches its thresholds between acceptance and tracking. The settle
+run closes the loop with a phase-domain behavioural oscillator and the behavioural divider, fitted
+at its corner to the transistor oscillator on the loop's own tank loads, and the burst run has
+every block on transistors. The logic, its cocotb bench and reset test, the model and the refspur
+bench are built. The cold start runs the RTL around a plant that carries the reference path's
+noise, the measured pump currents and the PFD's reset delay, at the corner's own temperature. In
+the loop decks the accumulator still stands for the logic. The ripple benches, the OpenROAD flow
+of the logic and the layout are not built yet. The quiet rail of the reference path (refreg) is
+wired into the top level and every deck, but its rail still follows VDD through a fully-on pass
+device and no stage is on it yet. Every item that is not met or not built is listed with its
+reason in `signoff/pending`, which CI prints.
