@@ -638,6 +638,14 @@ Loop settling after the bias fix
    83e16af, schematic). Every figure stays inside its 3 ps row, 0.35 ps inside at fast, and the
    pulse at fast is 0.66 ns against the pulser's 0.8 ns +-15 %. Both are left to the later work.
 
+Burst at fast started off its equilibrium (open)
+   After the bias fix and the divider's synchroniser the burst at fast read 110.43 % against the
+   model, where it read 13.82 %. Its unstepped run moved from 0.29 to -28.0 ps from e0 at 2.3 to
+   4 ps a cycle, about 2 MHz below the channel where the start's trim gave -0.32 MHz, so both runs
+   sat beyond the detector's linear range and the step's response did not decay. Lock faults stayed
+   at 0. The tank's swing is 1.12 V at fast now. The cause is not found yet (burst at fast on
+   commit cd30007, schematic), and model_agreement stays on the pending list.
+
 Burst stopped short of its last Gm window
    Once the Gm pulse was held off 0.33 ns after the hold edge, the burst run
    at typical (schematic, commit ade8a24) ended before the averaging window
