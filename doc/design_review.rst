@@ -657,3 +657,77 @@ remaining work.
        held at the stuck level, releases en at full supply, and sweeps the
        start-up loop at DC for a single crossing, against design values.
      - bias_startup.
+
+Review of the bias, divider and cold-start changes
+--------------------------------------------------
+
+The changes made with the bias start-up, the divider's release and the cold
+start on the realistic plant depart from the plan in four points: the FLL
+time-out of 900 cycles instead of about 4.5 µs, a synchroniser of four CML
+latches instead of two, bias currents 3 to 11 % higher than the earlier block
+delivered, and an unmeasured pass of the codes in the loop benches' DTC deck.
+A fresh reader of the specification and the plan, given a description of
+those changes, worked cases through them by reading and arithmetic. One of
+its five findings is refuted by the netlist and kept here with the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 73
+     - A release held through a series capacitor decays within about
+       160 cycles, before the FLL settles.
+     - refuted
+     - None needed. The synchroniser's level shift (mmd_shift) has an
+       11 kΩ rppd from input to output with the capacitor across it, so
+       the released level has a DC path and the capacitor only speeds the
+       step.
+     - Reading of blocks/mmd.spice. A release held for a whole FLL attempt
+       is run by the logic bench's plant, not on transistors.
+   * - 74
+     - The Gm pulse at fast is 0.66 ns against 0.8 ns ±15 % (0.68 to
+       0.92 ns), because the pulser's timing current rose with the bias,
+       which lowers the detector's gain there.
+     - moderate
+     - Re-centre the pulser's timing capacitor, checking slow and 125 °C.
+     - bandwidth_low at fast reads 3.93 MHz on the regenerated
+       parameters (model bench at fast, schematic). The pulse width stays
+       on the pending list as pulser-width.
+   * - 75
+     - With the codes run once before the measured pass, a servo shift
+       driven by the codes that lasts less than one pass appears at both
+       code-0 edges alike, so the check no longer sees it, and the pass was
+       measured after it was built rather than priced before.
+     - moderate
+     - Find the path from the main ramp into the servo and remove it, or
+       model it.
+     - The model bench's own transfer deck has no such pass and keeps its
+       code-0 check, which held on the five samples with frac_spur at
+       -39.41 dBc worst (model bench at typical, schematic). The path stays
+       on the pending list under dtc-memory and comes with the
+       reference-path work.
+   * - 76
+     - The cold start's forced retry fires on the one-sided PFD or on
+       vtmon, never on the time-out. A retry by the time-out adds about
+       4.1 µs (35.1 to 36.4 µs), and two of them about 41 µs.
+     - minor
+     - A cold-start case with the retry forced by the time-out, and one
+       with two.
+     - Not covered yet. Comes with the logic work, and stays on the
+       pending list as cold-start-timeout.
+   * - 77
+     - Released at an arbitrary phase, as in acquisition, the synchroniser
+       catches the first or the second oscillator edge after the DTC edge,
+       so the divider's delay takes two values a period apart, while the
+       model carries one, taken at the loop's own phase.
+     - minor
+     - Carry the delay at each release phase in the parameter file.
+     - The mmd bench prints the delay from each releasing DTC edge. In
+       tracking the DTC edge stands at one phase of the tank, where the
+       model's figure is taken. The two-valued delay comes with the logic
+       work.
