@@ -32,70 +32,69 @@ and the benches and their CPU cost in `doc/verification.rst`.
 ## Results
 
 The figures below were printed by the named bench of `signoff run signoff/sspll.toml` in the
-clean-clone CI run of 2026-12-20 of commit d886050 (51 minutes 25 seconds and 302.0 CPU minutes
-on 8 cores), at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
-125 C) and fast (ff, 1.26 V, -40 C). Bench figures come from the schematic (no block is drawn
-yet). The model rows come from the Python model on block simulations of the schematic at that
-corner, and jitter is an estimate. The osc and dtc benches also run each corner at -40 and 125 C,
-and where two values are given they are at those two ends. The ref_spur and frac_spur rows take
-five mismatch samples at typical, and their worst sample is given. The ref_spur_corners and
-frac_spur_corners rows take the nominal devices at every corner.
+clean-clone CI run of 2026-12-21 of commit 8a08d06 (79 minutes 50 seconds and 452.8 CPU minutes on 8 cores),
+at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast
+(ff, 1.26 V, -40 C). Bench figures come from the schematic (no block is drawn yet). The model rows
+come from the Python model on block simulations of the schematic at that corner, and jitter is an
+estimate. The osc, dtc and bias benches also run each corner at -40 and 125 C, and where two
+values are given they are at those two ends. The ref_spur and frac_spur rows take five mismatch
+samples at typical, and their worst sample is given. The ref_spur_corners and frac_spur_corners
+rows take the nominal devices at every corner.
 
 | row | bench | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|---|
 | osc_low, lowest frequency (GHz) | osc | at most 4.68 | 4.249 / 4.229 | 4.230 / 4.204 | 4.261 / 4.252 | met |
 | osc_high, highest frequency (GHz) | osc | at least 4.92 | 5.152 / 5.130 | 5.277 / 5.242 | 5.036 / 5.028 | met |
 | band_overlap (%) | osc | at least 20 | 66.8 / 68.4 | 56.6 / 60.6 | 73.0 / 71.8 | met |
-| dtc_range, at the hold edge (ps) | dtc | at least 236 | 262.8 / 260.5 | 268.7 / 256.6 | 264.8 / 277.9 | met |
-| divider_counts, wrong output periods | mmd | 0 | 0 | 1 | 2 | unmet |
-| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.45 | | | met |
-| settle_corners (ps) | settle | at most 3 | 1.45 | 2.27 | 1.91 | met |
+| dtc_range, at the hold edge (ps) | dtc | at least 236 | 262.8 / 260.4 | 268.7 / 256.6 | 264.8 / 278.0 | met |
+| dtc_range_duty, at 45 and 55 % duty (ps) | dtc | at least 236 | not measured | | | open |
+| bias_startup, worst output 2 us after a start (%) | bias | at most 5 | 1.70 / 0.19 | 2.59 / 0.50 | 1.31 / 0.44 | met |
+| divider_counts, wrong output periods | mmd | 0 | 0 | 0 | 0 | met |
+| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 2.10 | | | met |
+| settle_corners (ps) | settle | at most 3 | 2.10 | 2.52 | 2.51 | met |
 | lock_typical, lock faults in the burst | burst | 0 | 0 | | | met |
 | lock_corners, lock faults in the burst | burst | 0 | 0 | 0 | 0 | met |
-| power, analog supply and logic estimate in the burst (mW) | burst | at most 50 | 29.22 | | | met |
-| model_agreement, burst against the model (%) | burst | at most 20 | 5.52 | 28.15 | 13.82 | unmet |
-| ref_spur (dBc), worst of five samples | refspur | at most -42 | -44.28 | | | met |
-| ref_spur_corners (dBc), nominal | refspur | at most -42 | -43.60 | -46.80 | -40.43 | unmet |
-| bandwidth_low (MHz) | model | at least 2.5 | 4.29 | 3.41 | 4.08 | met |
-| bandwidth_high (MHz) | model | at most 6 | 5.37 | 5.30 | 4.90 | met |
-| phase_margin (deg) | model | at least 45 | 62.1 | 61.3 | 60.9 | met |
-| jitter, estimate (ps rms) | model | at most 2 | 0.88 | 1.07 | 0.73 | met |
-| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -46.0 | | | met |
-| frac_spur_corners (dBc), nominal | model | at most -35 | -50.5 | -47.4 | -49.6 | met |
-| cold_start (us) | model | at most 40 | 30.9 | 29.9 | 30.2 | met |
+| power, analog supply and logic estimate in the burst (mW) | burst | at most 50 | 31.42 | | | met |
+| model_agreement, burst against the model (%) | burst | at most 20 | 7.31 | 29.23 | 110.43 | unmet |
+| ref_spur (dBc), worst of five samples | refspur | at most -42 | -43.40 | | | met |
+| ref_spur_corners (dBc), nominal | refspur | at most -42 | -43.34 | -46.84 | -39.90 | unmet |
+| bandwidth_low (MHz) | model | at least 2.5 | 4.16 | 3.27 | 3.93 | met |
+| bandwidth_high (MHz) | model | at most 6 | 5.19 | 5.07 | 4.72 | met |
+| phase_margin (deg) | model | at least 45 | 62.1 | 61.6 | 60.6 | met |
+| jitter, estimate (ps rms) | model | at most 2 | 0.87 | 1.06 | 0.73 | met |
+| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -39.4 | | | met |
+| frac_spur_corners (dBc), nominal | model | at most -35 | -50.6 | -47.6 | -49.6 | met |
+| cold_start (us) | model | at most 40 | 31.6 | 32.3 | 31.0 | met |
 | temperature_hold, hold margin (mV) | model | at least 0 | 75.0 | -434.8 | 159.6 | unmet |
 | logic_bench, failed cases | logic | 0 | 1 | | | unmet |
 | logic_reset, unknown output bits | logic | 0 | 0 | | | met |
 | ripple_spur, ripple_reference, flow rows | | | not built | | | open |
 
-The loop benches start the DTC's servo at the level that its search finds, let their DTC deck
-settle it over three code-0 edges at typical and slow and eight at fast, and start their loop decks
-where that deck ends. They fit the
-loop's DTC gain on a table with code 0 at both ends, and fail a run whose servo drifts more than
-0.05 mV an edge or whose two code-0 edges differ by more than 0.5 ps. The burst runs at 8 ps and
-takes the step's response as the stepped run less an unstepped one from the same start, which
-agrees with the model within 5.5 % at typical and 13.8 % at fast. At slow it reads 28.2 %. There the
-equilibrium run's probes reached only 5.6 ps above e0 while the step put the sample 6.2 ps from
-it, and the model holds the detector's curve flat beyond its last probe. Whether that sets the
-difference has not been checked. Each bank bit of the DTC is written as one strip per plate, so
-that the kit's MIM mismatch, drawn once an instance, scales with the bit's area, and the
-fractional spur on the five mismatch samples reads -46.0 to -49.4 dBc. The reset Gm trim is 1 on
-every band, which puts the bandwidth at 3.4 to 5.4 MHz over the corners (up to 6.3 MHz on the
-mismatch samples, which no row judges). The jitter estimate takes each stage of the reference path
-over its own slope and is worse with the 0.4 V sine reference (0.88 ps at typical) than with a
-CMOS one.
+The bias block now starts from every state that the bias bench gives it: supply ramps from 0 V
+of 1, 10 and 100 us at every corner and both temperature ends, and at slow, 1.14 V and -40 C a
+core held at its stuck level and an enable released at full supply, with both opened loops
+crossing once at every corner. Its output mirrors keep their current at -40 C, which raised every
+block's bias by about 3 % at typical and up to 11 % at -40 C. The loop figures moved with it: the
+settle run's lock error reads 2.10 to 2.52 ps, where it read 1.45 to 2.27 ps, and at fast the
+burst no longer starts in equilibrium, so its agreement with the model reads 110 % where it read
+13.8 %. Its unstepped run moves 28 ps over the burst, and the cause has not been found. The
+divider counts every period right at eight release phases at every corner, and its release
+synchroniser costs about 1.3 mA. The cold start runs on a plant with the reference path's own
+noise (2.09 ps an edge with the sine at typical), judged by a centred 1024-cycle window, and
+reads 31.0 to 32.3 us for the worst channel with a band retry.
 
-The DTC's full scale is measured at the hold edge. Its one-period code reads 3080 to 3320 over the
-corners and temperature ends against the reset gain of 3304, 40 and 60 % reference duty move the
-full scale by about -20 and +20 %, because the servo still times the high phase, and the reference
-path moves by -0.79 to -2.62 ps per mV of VDD with a CMOS reference and -1.08 to -2.76 ps per mV
-with the sine. These miss the plan's budgets of +-0.5 %, +-2 % and 0.5 ps/mV and are listed in
-`signoff/pending` with the other unmet items and their reasons.
+The mismatch draws of every sample changed with the bias block's new devices, so the sample
+figures are new draws: the worst fractional spur reads -39.4 dBc (sample 2), where the earlier
+draws gave -46.0 dBc, and the worst reference spur -43.40 dBc. The loop benches' DTC deck runs its
+codes once before the measured pass, because on the new sample 5 the servo moved with the first
+high codes.
 
-The run's 302 CPU minutes are over the sign-off's budget of 200. By bench, ngspice took 4 478 s
-for burst, 3 616 s for refspur (8 runs), 3 233 s for settle, 2 443 s for model (8 runs), 1 206 s
-for dtc, 491 s for osc and 373 s for mmd, and the planted faults' reruns took about 25 CPU
-minutes more. The verification document gives the cost of each deck.
+The run took 79 minutes 50 seconds, over the 75 minutes that CI must land within on 8 cores,
+and 452.8 CPU minutes. By bench, from the cpu_s that each run prints, it spent 6 128 s in burst,
+5 109 s in refspur (8 runs), 4 486 s in settle, 4 180 s in model (8 runs), 1 664 s in dtc,
+1 341 s in mmd, 602 s in osc, 159 s in logic, 133 s in bias and 3 282 s in the planted faults'
+reruns. The burst and settle runs start only after about 60 shorter runs, so the wall time is set
+by their order as much as by their cost. The verification document gives the cost of each deck.
 
 ![Sampling-instant error of the settle run at typical](doc/figures/lock_transient.png)
 
