@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy
 
 import loop
-from sspll import cost, measure
+from sspll import cost, measure, parallel
 from sspll.raw import read_raw
 
 RATIO = 30.72
@@ -492,15 +492,18 @@ def main():
     # The gain is the one that dtc_cal reaches, the DTC's least-squares slope over one period. The
     # slope between codes 0 and 512 was about 3 % off it, and the error stepped by 3.5 to 5.8 ps
     # at each wrap of the residue.
+    # The DTC deck and the free oscillator's band and start runs share no node or file, so they run
+    # side by side.
     servo = loop.ServoDrift()
-    gain, lsb, delay_0, _ = loop.dtc_transfer(corner, channel, DTC_STEP, servo)
+    (gain, lsb, delay_0, _), (band, start, vtune, guide) = parallel.run(
+        lambda: loop.dtc_transfer(corner, channel, DTC_STEP, servo),
+        lambda: free_start(corner, channel, band, vtune, slope))
     last = LOCK_EDGE + IN_LOCK + CORRECTION - 1
     # the last sample follows its edge by the reference path's delay at up to one period's code
     reach = delay_0 + channel.t_vco + 0.5e-9
     t_stop = loop.reference_edges(last + 1, step_at=LOCK_EDGE + IN_LOCK, step=STEP)[-1] + reach + TAIL
 
-    # free oscillator: band, start and drift over the burst's length
-    band, start, vtune, guide = free_start(corner, channel, band, vtune, slope)
+    # free oscillator: drift over the burst's length
     free = Drift(corner, band, vtune, start, guide, last + 1, t_stop)
 
     # detector's tank load and lock sample at this corner
@@ -571,16 +574,17 @@ def main():
         shift += 1 / f_free
 
     # burst with the step and without it, from the same start, up to the end of the last Gm
-    # pulse's window
+    # pulse's window; the two runs are independent and run side by side
     stepped = loop.reference_edges(last + 1, shift, step_at=LOCK_EDGE + IN_LOCK, step=STEP)
     unstepped = loop.reference_edges(last + 1, shift)
     t_stop = (stepped[-1] + hold_delay + code_delay(last) + equilibrium.pulse_after_hold + channel.t_vco
               + END_MARGIN)
     gm_on = stepped[LOCK_EDGE] - 1e-9
-    data, text = loop_run("burst", "Transistor burst with a 10 ps reference step", stepped, t_stop)
+    (data, text), (quiet, _) = parallel.run(
+        lambda: loop_run("burst", "Transistor burst with a 10 ps reference step", stepped, t_stop),
+        lambda: loop_run("burst_unstepped", "Transistor burst without the step", unstepped, t_stop - STEP))
     usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
     result = loop.sampling(data, corner, channel, stepped, LOCK_EDGE, last)
-    quiet, _ = loop_run("burst_unstepped", "Transistor burst without the step", unstepped, t_stop - STEP)
     reference = loop.sampling(quiet, corner, channel, unstepped, LOCK_EDGE, last)
 
     # the loop's own start frequency against the timing run's over the same window

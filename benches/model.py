@@ -22,7 +22,7 @@ import loop  # noqa: E402
 import mmd  # noqa: E402
 import osc  # noqa: E402
 import settle  # noqa: E402
-from sspll import cost, measure, model  # noqa: E402
+from sspll import cost, measure, model, parallel  # noqa: E402
 from sspll.dtc_cal import G0_RESET, gain_from_n  # noqa: E402
 from sspll.raw import read_raw  # noqa: E402
 
@@ -200,14 +200,10 @@ def cpu_seconds(log):
 
 def tuning_points(corner, temp, points, name):
     """Frequency and amplitude at (band, vtune) points from the oscillator bench's own deck."""
-    saved = os.environ["SIGNOFF_HEADER"]
-    os.environ["SIGNOFF_HEADER"] = str(header_at(corner, temp))
     try:
-        results = osc.simulate(points, name)
+        results = osc.simulate(points, name, header_at(corner, temp))
     except osc.BenchError as error:
         raise BenchError(f"oscillator at {temp:g} C: {error}") from None
-    finally:
-        os.environ["SIGNOFF_HEADER"] = saved
     return [(r["f_ghz"] * 1e9, r["amplitude_v"]) for r in results]
 
 
@@ -1360,24 +1356,40 @@ def measure_blocks(corner, sample):
     dtc_cal's decisions.
     """
     temperatures = (corner.temp,) if sample else TEMPERATURES
-    bands, measured, table, amplitudes, scouts = oscillator_table(corner, temperatures)
-    band = lock_guess(bands, table, temperatures, corner.temp)
-    isf_phases, isf, amplitude, common, _, period = impulse_sensitivity(corner, band, SCOUT_VTUNE,
-                                                                        0 if sample else KICKS)
-    phase_noise = None
-    if not sample:
-        bias_phases, white, flicker = cycle_noise(corner, band, SCOUT_VTUNE, amplitude, common, 1 / period)
-        phase_noise, _, _ = oscillator_noise(isf_phases, isf, bias_phases, white, flicker, NOISE_OFFSETS)
 
-    points = bias_currents(corner, common)
+    # Three chains of decks that share no node, file or setting run side by side: the oscillator,
+    # its bias points and the detector; the reference path's transfer and noise; the divider and
+    # the PFD. The reference path's chain is the longest.
+    def oscillator_chain():
+        bands, measured, table, _, scouts = oscillator_table(corner, temperatures)
+        band = lock_guess(bands, table, temperatures, corner.temp)
+        isf_phases, isf, amplitude, common, _, period = impulse_sensitivity(corner, band, SCOUT_VTUNE,
+                                                                            0 if sample else KICKS)
+        phase_noise = None
+        if not sample:
+            bias_phases, white, flicker = cycle_noise(corner, band, SCOUT_VTUNE, amplitude, common, 1 / period)
+            phase_noise, _, _ = oscillator_noise(isf_phases, isf, bias_phases, white, flicker, NOISE_OFFSETS)
+        points = bias_currents(corner, common)
+        found = detector(corner, (amplitude, common), points, slicer=not sample)
+        return bands, measured, table, scouts, isf_phases, isf, amplitude, phase_noise, points, found
+
+    def reference_chain():
+        transfer = dtc_transfer(corner)
+        # The stage decks and the sine deck both start from the transfer run's state.
+        noise, sine = parallel.run(
+            lambda: stage_noise(corner, transfer["levels"], transfer["start"]["servo"]),
+            lambda: None if sample else sine_slopes(corner, transfer["levels"], transfer["start"])[0])
+        return transfer, noise, sine
+
+    def divider_chain():
+        if sample:
+            return None, None
+        return divider_delay(corner)[0], pfd_reset_delay(corner)[0]
+
+    ((bands, measured, table, scouts, isf_phases, isf, amplitude, phase_noise, points, found),
+     (transfer, noise, sine), (divider, pfd_reset)) = parallel.run(oscillator_chain, reference_chain, divider_chain)
     r1, c1, c2 = filter_values(points)
-    transfer = dtc_transfer(corner)
-    noise = stage_noise(corner, transfer["levels"], transfer["start"]["servo"])
-    sine = None if sample else sine_slopes(corner, transfer["levels"], transfer["start"])[0]
     groups, stage_rows = reference_path_noise(transfer, noise, sine)
-    found = detector(corner, (amplitude, common), points, slicer=not sample)
-    divider = divider_delay(corner)[0] if not sample else None
-    pfd_reset = pfd_reset_delay(corner)[0] if not sample else None
 
     pump = (points["pump_up"] + points["pump_down"]) / 2
     if not (points["pump_up"] > 0 and points["pump_down"] > 0):
@@ -1533,16 +1545,22 @@ def cold_start(params_path, temperature):
     """
     import logic
 
-    times = []
-    for mhz, retry in [(mhz, retry) for mhz in COLD_START_MHZ for retry in (False, True)]:
+    def one(mhz, retry):
         try:
-            times.append((logic.cold_start_us(str(params_path), mhz, temperature, retry), mhz))
+            return logic.cold_start_us(str(params_path), mhz, temperature, retry), None
         except logic.NotReached as error:
+            return logic.COLD_START_CYCLE_LIMIT * 1e6, error
+
+    # Every channel's run has its own folder and Icarus process, so they run side by side.
+    cases = [(mhz, retry) for mhz in COLD_START_MHZ for retry in (False, True)]
+    outcomes = parallel.run(*[lambda mhz=mhz, retry=retry: one(mhz, retry) for mhz, retry in cases])
+    times = []
+    for (mhz, retry), (time, error) in zip(cases, outcomes):
+        if error is not None:
             print(f"cold start: {error}; counted as the run's {logic.COLD_START_CYCLE_LIMIT * 1e6:.0f} us")
             print(f"cold_start_unreached_mhz = {mhz}")
-            times.append((logic.COLD_START_CYCLE_LIMIT * 1e6, mhz))
-        print(f"cold start at {mhz} MHz{' with a band retry' if retry else ''}, {temperature:g} C: "
-              f"{times[-1][0]:.3f} us")
+        times.append((time, mhz))
+        print(f"cold start at {mhz} MHz{' with a band retry' if retry else ''}, {temperature:g} C: {time:.3f} us")
     worst, channel = max(times)
     print(f"cold_start_channel_mhz = {channel}")
     return worst

@@ -39,10 +39,11 @@ def setting(name):
     return os.environ[name]
 
 
-def circuit(stdcell_path):
+def circuit(stdcell_path, header=None):
+    """The oscillator deck's circuit, on the corner's header or on header (another temperature)."""
     lines = [
         "Oscillator with coil, output buffer and estimated loads",
-        f".include {setting('SIGNOFF_HEADER')}",
+        f".include {header or setting('SIGNOFF_HEADER')}",
         f".include {setting('SIGNOFF_NETLIST')}",
         f".include {stdcell_path}",
         "",
@@ -186,7 +187,7 @@ def measure(path):
     }
 
 
-def simulate(points, name):
+def simulate(points, name, header=None):
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
     stdcell_path = Path(setting("PDK_ROOT"), STDCELLS)
@@ -195,7 +196,7 @@ def simulate(points, name):
     for old in folder.glob("point_*.txt"):
         old.unlink()
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(circuit(stdcell_path) + control(points, folder, vdd)) + "\n")
+    deck.write_text("\n".join(circuit(stdcell_path, header) + control(points, folder, vdd)) + "\n")
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT)

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy
 
 import loop
-from sspll import cost, measure
+from sspll import cost, measure, parallel
 from sspll.raw import read_raw
 
 START_ERROR = 10e-12
@@ -350,9 +350,11 @@ def main():
 
     # presets and fits at this corner
     band, preset, points = loop.presets(corner, channel)
+    # The DTC deck and the free oscillator's runs share no node or file, so they run side by side.
     servo = loop.ServoDrift()
-    gain, lsb, _ = loop.dtc_gain(corner, channel, STEP, servo)
-    band, runs, states = free_runs(corner, channel, band, preset, loop.kvco(points, preset))
+    (gain, lsb, _), (band, runs, states) = parallel.run(
+        lambda: loop.dtc_gain(corner, channel, STEP, servo),
+        lambda: free_runs(corner, channel, band, preset, loop.kvco(points, preset)))
     fit = loop.oscillator_fit(runs, channel.f_vco)
     low, high = min(run[0] for run in runs) - FIT_SPAN, max(run[0] for run in runs) + FIT_SPAN
     vtune = loop.fitted_vtune(fit, channel.f_vco, low, high)

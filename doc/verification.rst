@@ -19,6 +19,21 @@ user and system time). ngspice's ``Total elapsed time`` is wall clock, and on a
 loaded machine the same DTC deck read 48, 59 and 111 s in three benches of one
 run, so the cost of a bench is taken from its CPU count.
 
+A run of the burst, settle or model bench starts the decks that wait on no
+other deck side by side, each a single-threaded ngspice or Icarus process with
+its own deck and log (``sspll/parallel.py``): the DTC deck beside the free
+oscillator's band and start runs, the burst with its step beside the one
+without, and in the model bench the oscillator's chain, the reference path's
+chain and the divider's beside one another, with the ten cold starts at once.
+The decks and their figures are those of the runs one after the other (the
+model at fast, the settle run at typical and the burst at fast gave the figures
+of the clean-clone CI run of commit 8a08d06 to the last printed digit, in
+development runs of the schematic), and the CPU count does not change; the
+wall time of a run falls to its longest chain. It matters where the other
+benches leave cores free: after the last short runs of the sign-off, when only
+the bursts and settle runs are left, and under the planted loop-filter fault,
+where the three model runs are the only ones.
+
 Pricing a bench
 ---------------
 

@@ -1,0 +1,84 @@
+"""Checks of the helper that runs a bench's independent steps side by side."""
+
+import io
+import sys
+import threading
+import time
+
+import pytest
+
+from sspll import parallel
+
+
+def test_results_come_back_in_the_order_of_the_steps():
+    # the first step ends last, so an order by completion would swap them
+    slow = lambda: (time.sleep(0.2), "first")[1]
+    fast = lambda: "second"
+    assert parallel.run(slow, fast) == ["first", "second"]
+
+
+def test_steps_overlap():
+    # each step waits for the other at a barrier: run one after the other, the barrier breaks
+    barrier = threading.Barrier(2, timeout=5)
+    assert parallel.run(barrier.wait, barrier.wait) is not None
+
+
+def test_first_failure_in_order_is_raised_after_every_step_has_ended():
+    ended = []
+
+    def late_failure():
+        time.sleep(0.2)
+        ended.append("late")
+        raise ValueError("late")
+
+    def early_failure():
+        raise KeyError("early")
+
+    def slow_success():
+        time.sleep(0.3)
+        ended.append("slow")
+        return 1
+
+    with pytest.raises(ValueError, match="late"):
+        parallel.run(late_failure, early_failure, slow_success)
+    assert sorted(ended) == ["late", "slow"]
+    with pytest.raises(KeyError, match="early"):
+        parallel.run(early_failure, late_failure)
+
+
+def test_printed_lines_stay_whole(monkeypatch):
+    out = io.StringIO()
+    monkeypatch.setattr(sys, "stdout", out)
+    barrier = threading.Barrier(2, timeout=5)
+
+    def step(name, value):
+        def write():
+            print(f"{name} = ", end="")
+            barrier.wait()          # the other step writes while this line is open
+            print(value)
+            print("tail without end", end="")
+        return write
+
+    parallel.run(step("alpha", 1), step("beta", 2))
+    lines = out.getvalue().splitlines()
+    assert sorted(lines) == ["alpha = 1", "beta = 2", "tail without end", "tail without end"]
+    assert sys.stdout is out
+
+
+def test_stream_is_restored_after_a_failure(monkeypatch):
+    out = io.StringIO()
+    monkeypatch.setattr(sys, "stdout", out)
+    with pytest.raises(RuntimeError):
+        parallel.run(lambda: (_ for _ in ()).throw(RuntimeError("x")))
+    assert sys.stdout is out
+
+
+def test_nested_runs():
+    inner = lambda: parallel.run(lambda: 1, lambda: 2)
+    assert parallel.run(inner, lambda: 3) == [[1, 2], 3]
+
+
+def test_no_steps_and_garbled_steps():
+    assert parallel.run() == []
+    with pytest.raises(TypeError):
+        parallel.run(lambda: 1, "not a step")
