@@ -1357,9 +1357,9 @@ def measure_blocks(corner, sample):
     """
     temperatures = (corner.temp,) if sample else TEMPERATURES
 
-    # Three chains of decks that share no node, file or setting run side by side: the oscillator,
-    # its bias points and the detector; the reference path's transfer and noise; the divider and
-    # the PFD. The reference path's chain is the longest.
+    # Three chains of decks that share no node, file or setting run side by side: the reference
+    # path's transfer and noise, the longest, first; the oscillator, its bias points and the
+    # detector; the divider and the PFD.
     def oscillator_chain():
         bands, measured, table, _, scouts = oscillator_table(corner, temperatures)
         band = lock_guess(bands, table, temperatures, corner.temp)
@@ -1386,8 +1386,8 @@ def measure_blocks(corner, sample):
             return None, None
         return divider_delay(corner)[0], pfd_reset_delay(corner)[0]
 
-    ((bands, measured, table, scouts, isf_phases, isf, amplitude, phase_noise, points, found),
-     (transfer, noise, sine), (divider, pfd_reset)) = parallel.run(oscillator_chain, reference_chain, divider_chain)
+    ((transfer, noise, sine), (bands, measured, table, scouts, isf_phases, isf, amplitude, phase_noise, points, found),
+     (divider, pfd_reset)) = parallel.run(reference_chain, oscillator_chain, divider_chain)
     r1, c1, c2 = filter_values(points)
     groups, stage_rows = reference_path_noise(transfer, noise, sine)
 

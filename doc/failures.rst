@@ -1358,13 +1358,12 @@ loaded by five other benches, so CPU seconds carry about 10 % of load noise
 and the transient iterations are the firmer measure. Every figure is from
 the schematic.
 
-Sign-off past 75 minutes (open)
-   The clean-clone CI run of commit 8a08d06 took 79 minutes 50 seconds and 452.8 CPU minutes on 8
-   cores, against 51 minutes and 302.0 for commit d886050. The loop benches' unmeasured DTC pass
-   adds about 200 s a run, the divider bench's eight releases about 320 s a corner, and the burst
-   and settle runs start only after about 60 shorter runs, so the last burst ended at 63 minutes and
-   the planted faults' model reruns added 16. Cheaper decks ahead of the bursts are the next step,
-   and signoff-cost stays on the pending list.
+Sign-off past 75 minutes (fixed)
+   The clean-clone CI run of commit 8a08d06 took 79 minutes 50 seconds on 8 cores: the bursts and
+   settle runs, dispatched after about 60 shorter runs, ran their decks one after another on cores
+   left idle, and the planted fault's three model runs took 16 minutes on three cores. Their
+   independent decks now run side by side (sspll/parallel.py) with unchanged figures, and the run
+   of commit 11e77af took 66 minutes 33 seconds and 457.6 CPU minutes (faults 10 minutes).
 
 Loop benches' servo search from each corner's level (kept)
    The search started at 0.60 and 0.63 V at every corner and took 3 runs at typical and 5 at slow

@@ -25,7 +25,10 @@ its own deck and log (``sspll/parallel.py``): the DTC deck beside the free
 oscillator's band and start runs, the burst with its step beside the one
 without, and in the model bench the oscillator's chain, the reference path's
 chain and the divider's beside one another, with the ten cold starts at once.
-The decks and their figures are those of the runs one after the other (the
+A later deck starts when the kernel counts fewer runnable threads than cores,
+or when an earlier deck of the same call has ended, so that on a full machine
+the decks run one after another as before and the sign-off's other runs are
+not slowed. The decks and their figures are those of the runs one after the other (the
 model at fast, the settle run at typical and the burst at fast gave the figures
 of the clean-clone CI run of commit 8a08d06 to the last printed digit, in
 development runs of the schematic), and the CPU count does not change; the
@@ -450,6 +453,21 @@ transistor cycles than these benches run.
 Cost of the sign-off
 --------------------
 
+The clean-clone CI run of commit 11e77af on 8 cores (schematic) took 66 minutes
+33 seconds and 457.6 CPU minutes, against 79 minutes 50 seconds and 452.8 CPU
+minutes for commit 8a08d06, with the same figures: its burst, settle and model
+benches ran their independent decks side by side. The specification's runs took
+56 minutes (63 before), the last of them the settle run at fast, and the planted
+faults' reruns 10 minutes (16 before), where the model bench at fast under the
+loop-filter fault is the longest, its reference path's transfer and stage noise
+decks in turn. By bench, from the ``cpu_s`` of every run: burst 6 265 s,
+refspur 5 322 s, model 4 714 s, settle 4 322 s, faults 2 932 s, mmd 1 534 s,
+dtc 1 504 s, osc 509 s, bias 145 s and logic 143 s. The model bench's
+mismatch samples and the mmd runs took 10 to 22 % more CPU time than before,
+on a machine that the side-by-side decks kept busier than its 8 cores. Each bench's ``minutes`` is about three
+times the longest wall time of one of its runs on a loaded machine (the
+configuration gives the times it rests on).
+
 The clean-clone CI run of commit d886050 on 8 cores (schematic) took 51 minutes
 25 seconds and 302.0 CPU minutes, user plus system of every process that
 ``.ci/run`` started, against 55 minutes 20 seconds and 332.4 CPU minutes for
@@ -490,8 +508,7 @@ run at every corner (3 495 s), the settle run's 46 to 48 cycles at every corner
 preparation, of which the DTC decks take 2 667 s, the refspur trims 1 160 s and
 the servo searches 667 s, and the planted faults' reruns. The budget therefore
 needs the preparation halved, or fewer transistor cycles than these rows are
-defined on. Each bench's ``minutes`` is at least three times its time in the
-run of commit 4bbedb7.
+defined on.
 
 Checks still to come
 --------------------

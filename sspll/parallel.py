@@ -1,18 +1,25 @@
-"""Independent steps of one bench run side by side.
+"""Independent steps of one bench run side by side, on cores that nothing else is using.
 
 A bench's steps are mostly ngspice or Icarus processes, each single-threaded, that wait on no other
 step, so threads that start them overlap their runs. Each step keeps its own deck and log names in
-the run's folder. Results come back in the order of the steps, and a failed step raises once every
-step has ended, the first failure in that order, so that no process is left behind and the error
-does not depend on which run ended first.
+the run's folder. The first step starts at once. Each later one starts when the machine has a core
+that no runnable thread holds, or when an earlier step of the same call has ended, whichever comes
+first, so that a bench never runs slower than its steps one after another and does not crowd the
+other runs of the sign-off off a loaded machine. List the longest step first.
+
+Results come back in the order of the steps, and a failed step raises once every step has ended,
+the first failure in that order, so that no process is left behind and the error does not depend
+on which run ended first.
 
 Lines that the steps print reach the bench's output whole: each thread's text is held until its
 line ends, so that a figure's name and value are never split by another step's line.
 """
 
+import os
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+
+POLL_S = 2.0        # how often a waiting step looks for a free core
 
 
 class _Lines:
@@ -47,8 +54,25 @@ class _Lines:
         return getattr(self.stream, name)
 
 
-def run(*steps):
-    """Call every step (a function of no arguments) at once; their results, in order."""
+def busy_threads(path="/proc/loadavg"):
+    """Runnable threads on the machine other than the caller, from the kernel's count, or None
+    where the count can't be read (the later steps then start at once)."""
+    try:
+        running = open(path).read().split()[3].split("/")[0]
+        return int(running) - 1
+    except (OSError, IndexError, ValueError):
+        return None
+
+
+def free_core(busy=busy_threads, cores=None):
+    """Whether some core holds no runnable thread."""
+    count = busy()
+    return count is None or count < (cores or os.cpu_count() or 1)
+
+
+def run(*steps, busy=busy_threads, cores=None, poll=POLL_S):
+    """Call every step (a function of no arguments), the later ones as cores come free; their
+    results, in order."""
     if not steps:
         return []
     if not all(callable(step) for step in steps):
@@ -60,21 +84,37 @@ def run(*steps):
             streams[name] = stream
             setattr(sys, name, _Lines(stream))
 
-    def call(step):
+    results, failures = [None] * len(steps), [None] * len(steps)
+    ended = threading.Event()
+
+    def call(index):
         try:
-            return step()
+            results[index] = steps[index]()
+        except BaseException as failure:  # noqa: BLE001, raised again in the caller's thread
+            failures[index] = failure
         finally:
             sys.stdout.close_thread()
             sys.stderr.close_thread()
+            ended.set()
 
+    threads = []
     try:
-        with ThreadPoolExecutor(max_workers=len(steps)) as pool:
-            futures = [pool.submit(call, step) for step in steps]
-        failures = [future.exception() for future in futures]
-        for failure in failures:
-            if failure is not None:
-                raise failure
-        return [future.result() for future in futures]
+        for index in range(len(steps)):
+            if index:
+                # wait for a free core, or for an earlier step to end
+                while not free_core(busy, cores):
+                    if ended.wait(poll):
+                        break
+                ended.clear()
+            thread = threading.Thread(target=call, args=(index,), daemon=True)
+            thread.start()
+            threads.append(thread)
+        for thread in threads:
+            thread.join()
     finally:
         for name, stream in streams.items():
             setattr(sys, name, stream)
+    for failure in failures:
+        if failure is not None:
+            raise failure
+    return results

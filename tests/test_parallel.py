@@ -17,10 +17,53 @@ def test_results_come_back_in_the_order_of_the_steps():
     assert parallel.run(slow, fast) == ["first", "second"]
 
 
-def test_steps_overlap():
+IDLE = lambda: 0            # no other runnable thread on the machine
+FULL = lambda: 64           # every core taken
+
+
+def test_steps_overlap_on_an_idle_machine():
     # each step waits for the other at a barrier: run one after the other, the barrier breaks
     barrier = threading.Barrier(2, timeout=5)
-    assert parallel.run(barrier.wait, barrier.wait) is not None
+    assert parallel.run(barrier.wait, barrier.wait, busy=IDLE, cores=8) is not None
+
+
+def test_steps_follow_one_another_on_a_full_machine():
+    spans = {}
+
+    def step(name):
+        def timed():
+            start = time.monotonic()
+            time.sleep(0.2)
+            spans[name] = (start, time.monotonic())
+        return timed
+
+    parallel.run(step("a"), step("b"), step("c"), busy=FULL, cores=8, poll=0.05)
+    assert spans["a"][1] <= spans["b"][0] and spans["b"][1] <= spans["c"][0]
+
+
+def test_a_step_starts_once_a_core_comes_free():
+    counts = iter([64, 64, 64, 7] + [64] * 1000)
+    barrier = threading.Barrier(2, timeout=5)
+    # the first step waits for the second, which can only start on the fourth look at the machine
+    assert parallel.run(barrier.wait, barrier.wait, busy=lambda: next(counts), cores=8, poll=0.01) is not None
+
+
+def test_free_core_reads_the_kernel_count(tmp_path):
+    loadavg = tmp_path / "loadavg"
+    loadavg.write_text("7.90 7.50 6.00 9/812 4242\n")
+    assert parallel.busy_threads(loadavg) == 8
+    assert not parallel.free_core(lambda: parallel.busy_threads(loadavg), cores=8)
+    assert parallel.free_core(lambda: parallel.busy_threads(loadavg), cores=9)
+    loadavg.write_text("7.90 7.50 6.00 2/812 4242\n")
+    assert parallel.free_core(lambda: parallel.busy_threads(loadavg), cores=8)
+
+
+def test_an_unreadable_count_starts_every_step(tmp_path):
+    assert parallel.busy_threads(tmp_path / "missing") is None
+    garbled = tmp_path / "garbled"
+    garbled.write_text("7.90 7.50\n")
+    assert parallel.busy_threads(garbled) is None
+    assert parallel.free_core(lambda: None, cores=1)
 
 
 def test_first_failure_in_order_is_raised_after_every_step_has_ended():
@@ -59,7 +102,7 @@ def test_printed_lines_stay_whole(monkeypatch):
             print("tail without end", end="")
         return write
 
-    parallel.run(step("alpha", 1), step("beta", 2))
+    parallel.run(step("alpha", 1), step("beta", 2), busy=IDLE, cores=8)
     lines = out.getvalue().splitlines()
     assert sorted(lines) == ["alpha = 1", "beta = 2", "tail without end", "tail without end"]
     assert sys.stdout is out
