@@ -25,7 +25,8 @@ its own deck and log (``sspll/parallel.py``): the DTC deck beside the free
 oscillator's band and start runs, the burst with its step beside the one
 without, and in the model bench the oscillator's chain, the reference path's
 chain and the divider's beside one another, with the ten cold starts at once.
-A later deck starts when the kernel counts fewer runnable threads than cores,
+A later deck starts when fewer threads are runnable than the run may use cores
+(threads counted from their states under /proc, which a container keeps to its own),
 or when an earlier deck of the same call has ended, so that on a full machine
 the decks run one after another as before and the sign-off's other runs are
 not slowed. The decks and their figures are those of the runs one after the other (the

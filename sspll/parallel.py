@@ -18,8 +18,9 @@ line ends, so that a figure's name and value are never split by another step's l
 import os
 import sys
 import threading
+from pathlib import Path
 
-POLL_S = 2.0        # how often a waiting step looks for a free core
+POLL_S = 5.0        # how often a waiting step looks for a free core (a look reads /proc, about 50 ms)
 
 
 class _Lines:
@@ -54,20 +55,45 @@ class _Lines:
         return getattr(self.stream, name)
 
 
-def busy_threads(path="/proc/loadavg"):
-    """Runnable threads on the machine other than the caller, from the kernel's count, or None
-    where the count can't be read (the later steps then start at once)."""
+def busy_threads(proc="/proc"):
+    """Runnable threads other than the caller among the processes that this one can see, or None
+    where they can't be read (the later steps then start at once).
+
+    The threads are counted from each one's state in PROC/PID/task/TID/stat, not from the kernel's
+    load line, which in a container may count the host's other work.
+    """
+    root = Path(proc)
     try:
-        running = open(path).read().split()[3].split("/")[0]
-        return int(running) - 1
-    except (OSError, IndexError, ValueError):
+        stats = list(root.glob("[0-9]*/task/[0-9]*/stat"))
+    except OSError:
         return None
+    if not stats:
+        return None
+    running = 0
+    for stat in stats:
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue        # the thread ended while the others were read
+        end = text.rfind(")")
+        if end < 0 or len(text) < end + 3:
+            return None
+        running += text[end + 2] == "R"
+    return max(running - 1, 0)
+
+
+def usable_cores(affinity=None):
+    """Cores that this process may run on."""
+    try:
+        return len(affinity if affinity is not None else os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
 
 
 def free_core(busy=busy_threads, cores=None):
     """Whether some core holds no runnable thread."""
     count = busy()
-    return count is None or count < (cores or os.cpu_count() or 1)
+    return count is None or count < (cores or usable_cores())
 
 
 def run(*steps, busy=busy_threads, cores=None, poll=POLL_S):

@@ -48,22 +48,44 @@ def test_a_step_starts_once_a_core_comes_free():
     assert parallel.run(barrier.wait, barrier.wait, busy=lambda: next(counts), cores=8, poll=0.01) is not None
 
 
-def test_free_core_reads_the_kernel_count(tmp_path):
-    loadavg = tmp_path / "loadavg"
-    loadavg.write_text("7.90 7.50 6.00 9/812 4242\n")
-    assert parallel.busy_threads(loadavg) == 8
-    assert not parallel.free_core(lambda: parallel.busy_threads(loadavg), cores=8)
-    assert parallel.free_core(lambda: parallel.busy_threads(loadavg), cores=9)
-    loadavg.write_text("7.90 7.50 6.00 2/812 4242\n")
-    assert parallel.free_core(lambda: parallel.busy_threads(loadavg), cores=8)
+def fake_proc(root, states):
+    """A /proc of one process whose threads are in the given states (R runnable, S sleeping)."""
+    for tid, state in enumerate(states, 100):
+        task = root / "42" / "task" / str(tid)
+        task.mkdir(parents=True)
+        (task / "stat").write_text(f"{tid} (ng spice) {state} 1 42 42 0 -1 4194560\n")
+    (root / "loadavg").write_text("90.00 90.00 90.00 95/812 4242\n")    # a host's count, not read
+    return root
+
+
+def test_busy_threads_counts_runnable_threads_but_the_caller(tmp_path):
+    proc = fake_proc(tmp_path, "RRRSRSR")
+    assert parallel.busy_threads(proc) == 4
+    assert not parallel.free_core(lambda: parallel.busy_threads(proc), cores=4)
+    assert parallel.free_core(lambda: parallel.busy_threads(proc), cores=5)
+
+
+def test_busy_threads_reads_the_state_after_a_name_with_brackets(tmp_path):
+    task = tmp_path / "7" / "task" / "7"
+    task.mkdir(parents=True)
+    (task / "stat").write_text("7 (a) R (b)) S 1 7 7\n")
+    assert parallel.busy_threads(tmp_path) == 0      # the caller's own S, not the R in the name
+    (task / "stat").write_text("7 (a) R (b)) R 1 7 7\n")
+    assert parallel.busy_threads(tmp_path) == 0      # the caller itself
 
 
 def test_an_unreadable_count_starts_every_step(tmp_path):
     assert parallel.busy_threads(tmp_path / "missing") is None
-    garbled = tmp_path / "garbled"
-    garbled.write_text("7.90 7.50\n")
-    assert parallel.busy_threads(garbled) is None
+    garbled = tmp_path / "garbled" / "9" / "task" / "9"
+    garbled.mkdir(parents=True)
+    (garbled / "stat").write_text("9 (no end")
+    assert parallel.busy_threads(tmp_path / "garbled") is None
     assert parallel.free_core(lambda: None, cores=1)
+
+
+def test_usable_cores():
+    assert parallel.usable_cores({0, 3, 5}) == 3
+    assert parallel.usable_cores() >= 1
 
 
 def test_first_failure_in_order_is_raised_after_every_step_has_ended():
