@@ -1362,8 +1362,8 @@ Sign-off past 75 minutes (fixed)
    The clean-clone CI run of commit 8a08d06 took 79 minutes 50 seconds on 8 cores: the bursts and
    settle runs, dispatched after about 60 shorter runs, ran their decks one after another on cores
    left idle, and the planted fault's three model runs took 16 minutes on three cores. Their
-   independent decks now run side by side (sspll/parallel.py) with unchanged figures, and the run
-   of commit 11e77af took 66 minutes 33 seconds and 457.6 CPU minutes (faults 10 minutes).
+   independent decks now run side by side (sspll/parallel.py) with unchanged figures: 66 minutes
+   33 seconds for commit 11e77af, and 72 minutes 0 seconds for e2b2693 on a slower machine.
 
 Loop benches' servo search from each corner's level (kept)
    The search started at 0.60 and 0.63 V at every corner and took 3 runs at typical and 5 at slow

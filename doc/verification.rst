@@ -454,10 +454,20 @@ transistor cycles than these benches run.
 Cost of the sign-off
 --------------------
 
+The clean-clone CI run of commit e2b2693 on 8 cores (schematic) took 72 minutes
+0 seconds and 498.7 CPU minutes, with the specification's runs in 61 minutes
+and the planted faults' reruns in 10, on a machine that ran the unchanged osc,
+dtc and mmd benches 37, 24 and 17 % slower in CPU time than in the run of
+commit 11e77af. By bench: burst 6 571 s, refspur 5 899 s, model 4 679 s, settle
+4 627 s, faults 3 394 s, dtc 1 864 s, mmd 1 797 s, osc 696 s, logic 162 s and
+bias 147 s. Its side-by-side decks start only on a free core, so the model
+bench ran its chains one after another while the sign-off held every core, and
+took no more CPU time than before on the slower machine.
+
 The clean-clone CI run of commit 11e77af on 8 cores (schematic) took 66 minutes
 33 seconds and 457.6 CPU minutes, against 79 minutes 50 seconds and 452.8 CPU
 minutes for commit 8a08d06, with the same figures: its burst, settle and model
-benches ran their independent decks side by side. The specification's runs took
+benches ran their independent decks side by side, every deck at once. The specification's runs took
 56 minutes (63 before), the last of them the settle run at fast, and the planted
 faults' reruns 10 minutes (16 before), where the model bench at fast under the
 loop-filter fault is the longest, its reference path's transfer and stage noise
