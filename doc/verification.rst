@@ -475,7 +475,7 @@ decks in turn. By bench, from the ``cpu_s`` of every run: burst 6 265 s,
 refspur 5 322 s, model 4 714 s, settle 4 322 s, faults 2 932 s, mmd 1 534 s,
 dtc 1 504 s, osc 509 s, bias 145 s and logic 143 s. The model bench's
 mismatch samples and the mmd runs took 10 to 22 % more CPU time than before,
-on a machine that the side-by-side decks kept busier than its 8 cores. Each bench's ``minutes`` is about three
+on a machine that the side-by-side decks kept busier than its 8 cores. Each bench's ``minutes`` is at least three
 times the longest wall time of one of its runs on a loaded machine (the
 configuration gives the times it rests on).
 
