@@ -1365,6 +1365,13 @@ Sign-off past 75 minutes (fixed)
    independent decks now run side by side (sspll/parallel.py) with unchanged figures: 66 minutes
    33 seconds for commit 11e77af, and 72 minutes 0 seconds for e2b2693 on a slower machine.
 
+Bench time-outs under three times their run (fixed)
+   The time-outs set from the run of commit 8a08d06 and from development runs fell below three
+   times the runs of commit e2b2693, on a slower machine: mmd 24 minutes against 11.6, model 45
+   against 17.1 with its decks one after another on a full machine, refspur 35 against 14.0. None
+   timed out there. Each is now at least three times that run's longest (commit ca08e17), taken
+   from the slowest clean-clone run rather than from the fastest.
+
 Loop benches' servo search from each corner's level (kept)
    The search started at 0.60 and 0.63 V at every corner and took 3 runs at typical and 5 at slow
    and fast, 97 runs and 1142 s over the sign-off. It now starts at each corner's level with a

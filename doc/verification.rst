@@ -454,6 +454,13 @@ transistor cycles than these benches run.
 Cost of the sign-off
 --------------------
 
+The clean-clone CI run of commit ca08e17 on 8 cores (schematic), which raised
+the time-outs alone, took 72 minutes 38 seconds and 506.8 CPU minutes, with the
+specification's runs in 62 minutes and the planted faults' reruns in 10, and
+printed the same figures. By bench: burst 6 548 s, refspur 6 020 s, model
+5 055 s, settle 4 605 s, faults 3 447 s, dtc 1 816 s, mmd 1 708 s, osc 808 s,
+bias 164 s and logic 151 s.
+
 The clean-clone CI run of commit e2b2693 on 8 cores (schematic) took 72 minutes
 0 seconds and 498.7 CPU minutes, with the specification's runs in 61 minutes
 and the planted faults' reruns in 10, on a machine that ran the unchanged osc,

@@ -32,7 +32,7 @@ and the benches and their CPU cost in `doc/verification.rst`.
 ## Results
 
 The figures below were printed by the named bench of `signoff run signoff/sspll.toml` in the
-clean-clone CI run of 2026-12-21 of commit e2b2693 (72 minutes 0 seconds and 498.7 CPU minutes on 8 cores),
+clean-clone CI run of 2026-12-21 of commit ca08e17 (72 minutes 38 seconds and 506.8 CPU minutes on 8 cores),
 at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast
 (ff, 1.26 V, -40 C). Bench figures come from the schematic (no block is drawn yet). The model rows
 come from the Python model on block simulations of the schematic at that corner, and jitter is an
@@ -89,17 +89,18 @@ draws gave -46.0 dBc, and the worst reference spur -43.40 dBc. The loop benches'
 codes once before the measured pass, because on the new sample 5 the servo moved with the first
 high codes.
 
-The run took 72 minutes 0 seconds of the 75 minutes that CI must land within on 8 cores, and
-498.7 CPU minutes. Every figure is the one that the runs of commits 8a08d06 and 11e77af printed,
+The run took 72 minutes 38 seconds of the 75 minutes that CI must land within on 8 cores, and
+506.8 CPU minutes; the run of commit e2b2693, with the same benches and shorter time-outs, took
+72 minutes 0 seconds. Every figure is the one that the runs of commits 8a08d06 and 11e77af printed,
 which took 79 minutes 50 seconds and 66 minutes 33 seconds: the burst, settle and model benches
 now start the decks that wait on no other deck side by side, each later one once a core is free,
 so that their runs use the cores that the sign-off leaves idle once the short runs are done and
-while the planted loop-filter fault reruns the model bench. The machine ran slower in this run
-than in that of 11e77af (the unchanged osc, dtc and mmd benches took 37, 24 and 17 % more CPU
-time). By bench, from the cpu_s that each run prints, it spent 6 571 s in burst, 5 899 s in
-refspur (8 runs), 4 679 s in model (8 runs), 4 627 s in settle, 1 864 s in dtc, 1 797 s in mmd,
-696 s in osc, 162 s in logic, 147 s in bias and 3 394 s in the planted faults' reruns. The
-verification document gives the cost of each deck.
+while the planted loop-filter fault reruns the model bench. The machine ran slower in the later
+runs than in that of 11e77af (the unchanged osc, dtc and mmd benches took 59, 21 and 11 % more CPU
+time in the run of ca08e17). By bench, from the cpu_s that each run prints, it spent 6 548 s in
+burst, 6 020 s in refspur (8 runs), 5 055 s in model (8 runs), 4 605 s in settle, 1 816 s in dtc,
+1 708 s in mmd, 808 s in osc, 164 s in bias, 151 s in logic and 3 447 s in the planted faults'
+reruns. The verification document gives the cost of each deck.
 
 ![Sampling-instant error of the settle run at typical](doc/figures/lock_transient.png)
 
