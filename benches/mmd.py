@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sspll import cost  # noqa: E402
+from sspll import cost, parallel  # noqa: E402
 from sspll.measure import MeasureError, crossings  # noqa: E402
 from sspll.raw import RawFileError, read_raw  # noqa: E402
 
@@ -58,6 +58,9 @@ SEQUENCES = [
     [30, 32],
     [29, 31],
 ]
+
+
+DECK_RELEASES = 4          # releases of the first of the two decks
 
 
 class BenchError(RuntimeError):
@@ -227,7 +230,7 @@ def grid_start(rises, period=INPUT_PERIOD, first=SETTLED_RISE, count=GRID_RISES)
 
 
 def count_runs(outputs, falls, asserts, references, synchronised, tank, sequences, period=INPUT_PERIOD,
-               tolerance=FIRST_TOLERANCE):
+               tolerance=FIRST_TOLERANCE, reference=None):
     """Wrong periods over all releases and each release's figures.
 
     Each release's edges are taken between the fall of its rst and the next assert. Its DTC edge is
@@ -235,7 +238,8 @@ def count_runs(outputs, falls, asserts, references, synchronised, tank, sequence
     first divide-by-2's rises, synchronised, after the DTC edge. A first
     period whose latency differs from the first release's, at the loop's own phase, by more than
     tolerance input periods is wrong, because past the synchroniser nothing may depend on the
-    phase of the release.
+    phase of the release. A deck that does not start at the loop's phase takes that latency as
+    reference.
     """
     falls, asserts = np.asarray(falls, dtype=float), np.asarray(asserts, dtype=float)
     if falls.size != len(sequences):
@@ -258,7 +262,10 @@ def count_runs(outputs, falls, asserts, references, synchronised, tank, sequence
         own = np.asarray(outputs, dtype=float)
         own = own[(own > fall) & (own < end)]
         results.append(count_release(own, edge, release, tank, sequence, period))
-    reference = results[0][2]
+    if reference is None:
+        reference = results[0][2]
+    if not np.isfinite(reference):
+        raise MeasureError("the reference latency is not a number")
     total = 0
     for errors, _, latency, _, _ in results:
         total += errors + (abs(latency - reference) > tolerance)
@@ -459,11 +466,19 @@ def read_hold(path, vdd, edge):
     return hold_delays(*waves, vdd, edge)
 
 
-def release_figures(deck, vdd, sequences, period=INPUT_PERIOD):
+def release_figures(deck, vdd, sequences, period=INPUT_PERIOD, reference=None):
     """count_runs on a finished run of write_deck's deck."""
     found = read_edges(deck.with_suffix(".raw"), vdd)
     return count_runs(found["outputs"], found["falls"], found["asserts"], found["references"],
-                      found["synchronised"], found["tank"], sequences, period)
+                      found["synchronised"], found["tank"], sequences, period, reference=reference)
+
+
+def mean_supply(parts):
+    """Supply current over decks [(current, start, stop), ...], weighted by their measured spans."""
+    spans = [stop - start for _, start, stop in parts]
+    if not parts or min(spans) <= 0:
+        raise BenchError("a deck has no measured span of supply current")
+    return sum(current * span for (current, _, _), span in zip(parts, spans)) / sum(spans)
 
 
 def ngspice(folder, deck):
@@ -487,11 +502,22 @@ def main():
         ngspice(folder, deck)
         buffer_delay, hold_delay = read_hold(deck.with_suffix(".raw"), vdd, edge)
         phases = release_phases(loop_phase(hold_delay))
-        deck = folder / "mmd.sp"
-        write_deck(deck, vdd, phases, buffer_delay)
-        log, _ = ngspice(folder, deck)
-        supply, points = read_log(log)
-        errors, results = release_figures(deck, vdd, SEQUENCES)
+
+        # The releases are split over two decks that run side by side, the first starting at the
+        # loop's own phase, whose latency the second deck's releases are held to.
+        halves = [slice(0, DECK_RELEASES), slice(DECK_RELEASES, None)]
+        decks, spans = [folder / "mmd_first.sp", folder / "mmd_second.sp"], []
+        for deck, half in zip(decks, halves):
+            runs, stop = schedule(phases[half], SEQUENCES[half])
+            write_deck(deck, vdd, phases[half], buffer_delay, SEQUENCES[half])
+            spans.append((runs[0][2], stop))
+        logs = parallel.run(*(lambda deck=deck: ngspice(folder, deck)[0] for deck in decks))
+        read = [read_log(log) for log in logs]
+        supply = mean_supply([(current, *span) for (current, _), span in zip(read, spans)])
+        points = sum(count for _, count in read)
+        errors, results = release_figures(decks[0], vdd, SEQUENCES[halves[0]])
+        more, later = release_figures(decks[1], vdd, SEQUENCES[halves[1]], reference=results[0][2])
+        errors, results = errors + more, results + later
     except (BenchError, MeasureError) as error:
         print(f"mmd bench: {error}", file=sys.stderr)
         return 1

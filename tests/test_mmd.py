@@ -314,3 +314,21 @@ def test_missing_raw_files_fail(tmp_path):
         mmd.read_edges(tmp_path / "absent.raw", 1.2)
     with pytest.raises(mmd.BenchError):
         mmd.read_hold(tmp_path / "absent.raw", 1.2, 1e-9)
+
+
+def test_a_second_deck_is_held_to_the_first_decks_latency():
+    waves = run_waves([3.3, 3.3, 3.3])
+    assert mmd.count_runs(*waves, SEQUENCES)[0] == 0
+    assert mmd.count_runs(*waves, SEQUENCES, reference=2.3)[0] == 3
+    assert mmd.count_runs(*waves, SEQUENCES, reference=3.3)[0] == 0
+    with pytest.raises(mmd.MeasureError):
+        mmd.count_runs(*waves, SEQUENCES, reference=float("nan"))
+
+
+def test_supply_of_two_decks_weighted_by_their_spans():
+    assert mmd.mean_supply([(-4e-3, 0.0, 30e-9), (-6e-3, 0.0, 10e-9)]) == pytest.approx(-4.5e-3)
+    assert mmd.mean_supply([(-6e-3, 0.0, 10e-9), (-4e-3, 0.0, 30e-9)]) == pytest.approx(-4.5e-3)
+    assert mmd.mean_supply([(-5e-3, 2e-9, 12e-9)]) == pytest.approx(-5e-3)
+    for garbled in ([], [(-5e-3, 12e-9, 2e-9)], [(-5e-3, 1e-9, 30e-9), (-4e-3, 3e-9, 3e-9)]):
+        with pytest.raises(mmd.BenchError):
+            mmd.mean_supply(garbled)
