@@ -2,8 +2,8 @@
 //
 // Every register is 16 bits at its own word address. The channel takes effect when its upper
 // fraction register is written, so the integer and lower fraction writes before it are staged and
-// the three fields change together. Flags are sticky and cleared by writing ones. An access to an
-// address outside the map completes with pslverr.
+// the three fields change together. Flags are sticky and cleared by writing ones. Read data and
+// pslverr are registered on every selected edge, so they stand from the setup phase on.
 `timescale 1ns / 1ps
 
 module apb_regs (
@@ -49,7 +49,8 @@ module apb_regs (
     input  logic [5:0]  slicer_trim,
     input  logic        search_repeated,
     input  logic        slip_seen,
-    input  logic        code_saturated
+    input  logic        code_saturated,
+    input  logic        trim_railed
 );
 
     // addresses
@@ -79,17 +80,16 @@ module apb_regs (
     assign access  = psel && penable;
     assign write   = access && pwrite && mapped;
     assign pready  = 1'b1;
-    assign pslverr = access && !mapped;
 
     // staged channel fields
     logic [5:0]  staged_int;
     logic [15:0] staged_low;
 
     // flags
-    logic [2:0] flags;
-    logic [2:0] flag_set;
+    logic [3:0] flags;
+    logic [3:0] flag_set;
 
-    assign flag_set = {code_saturated, slip_seen, search_repeated};
+    assign flag_set = {trim_railed, code_saturated, slip_seen, search_repeated};
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -135,7 +135,7 @@ module apb_regs (
                         n_int <= staged_int;
                         frac  <= {pwdata[7:0], staged_low};
                     end
-                    AddrFlags:      flags <= (flags & ~pwdata[2:0]) | flag_set;
+                    AddrFlags:      flags <= (flags & ~pwdata[3:0]) | flag_set;
                     AddrG0:         g0 <= pwdata[11:0];
                     AddrGainMin:    gain_min <= pwdata[11:0];
                     AddrGainMax:    gain_max <= pwdata[11:0];
@@ -158,7 +158,7 @@ module apb_regs (
     assign words[2]  = frac[15:0];
     assign words[3]  = {8'd0, frac[23:16]};
     assign words[4]  = {9'd0, retries, lock, state};
-    assign words[5]  = {13'd0, flags};
+    assign words[5]  = {12'd0, flags};
     assign words[6]  = {11'd0, band};
     assign words[7]  = {4'd0, gain};
     assign words[8]  = {4'd0, g0};
@@ -173,6 +173,14 @@ module apb_regs (
     assign words[17] = {4'd0, timeout};
     assign words[18] = {10'd0, slicer_trim};
 
-    assign prdata = mapped ? words[paddr[4:0]] : 16'd0;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            prdata  <= '0;
+            pslverr <= 1'b0;
+        end else begin
+            prdata  <= psel && mapped ? words[paddr[4:0]] : 16'd0;
+            pslverr <= psel && !mapped;
+        end
+    end
 
 endmodule

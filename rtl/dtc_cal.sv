@@ -1,11 +1,11 @@
 // DTC gain calibration by sign-error LMS on the residue change
 //
-// On every enabled falling edge the gain accumulator moves by the residue change d = r(k) - r(k-1),
-// negated when the slicer reports a late sample, and shifted down by the current gear. The updates
-// of each 512-edge block are summed, and every fourth reversal of that sum's sign slows the gear by
-// one step. A block is longer than the slowest residue wrap of the 1 MHz raster (312 edges), so
-// each block holds the large update of at least one wrap. A gain that reaches the minimum or
-// maximum register sets failed and holds from then on.
+// The residues of an edge arrive two edges ahead of its slicer sign. The residue change is
+// registered on the first edge, its magnitude shifted down by the gear and its sign on the second,
+// and on the third the gain accumulator moves by that magnitude, negated when the sign and the
+// change disagree. The updates of each 512-edge block are summed, and every fourth reversal of that
+// sum's sign slows the gear by one step. A gain that reaches the minimum or maximum register sets
+// failed and holds from then on.
 `timescale 1ns / 1ps
 
 module dtc_cal #(
@@ -32,6 +32,8 @@ module dtc_cal #(
 );
 
     localparam int AccBits = 12 + Frac;
+    // the change is at most 2^24, so a shift of 12 or more leaves 13 bits
+    localparam int StepBits = 13;
 
     logic [AccBits-1:0] gacc;
     logic signed [23:0] trend;
@@ -40,24 +42,39 @@ module dtc_cal #(
     logic               trend_negative;
     logic [2:0]         alternations;
 
+    // change, then shifted magnitude and its sign
+    // The magnitude is shifted and the sign put back, so a small update truncates to zero from
+    // either side.
+    logic signed [25:0]  change;
+    logic [24:0]         change_size;
+    logic [StepBits-1:0] magnitude;
+    logic                change_negative;
+
+    assign change_size = change[25] ? 25'(-change) : 25'(change);
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            change          <= '0;
+            magnitude       <= '0;
+            change_negative <= 1'b0;
+        end else begin
+            change          <= $signed({1'b0, residue_now}) - $signed({1'b0, residue_before});
+            magnitude       <= StepBits'(change_size >> shift);
+            change_negative <= change[25];
+        end
+    end
+
     // update
-    logic signed [25:0]      change;
-    logic signed [25:0]      step;
-    logic        [25:0]      magnitude;
-    logic signed [25:0]      update;
+    logic                      negative;
+    logic signed [StepBits:0]  update;
     logic signed [AccBits+1:0] total;
     logic signed [AccBits+1:0] low;
     logic signed [AccBits+1:0] high;
-    logic                    clamp_low;
-    logic                    clamp_high;
+    logic                      clamp_low;
+    logic                      clamp_high;
 
-    assign change     = $signed({1'b0, residue_now}) - $signed({1'b0, residue_before});
-    // The magnitude is shifted and the sign put back, so a small update truncates to zero from
-    // either side. An arithmetic shift gave -1 for every small negative step and 0 for a positive
-    // one, and the gain crept down on near-integer channels.
-    assign step       = sign ? -change : change;
-    assign magnitude  = step[25] ? 26'(-step) : 26'(step);
-    assign update     = step[25] ? -$signed(magnitude >> shift) : $signed(magnitude >> shift);
+    assign negative   = change_negative ^ sign;
+    assign update     = negative ? -$signed({1'b0, magnitude}) : $signed({1'b0, magnitude});
     assign total      = $signed({2'b00, gacc}) + (AccBits+2)'(update);
     assign low        = $signed({2'b00, gain_min, Frac'(0)});
     assign high       = $signed({2'b00, gain_max, Frac'(0)});

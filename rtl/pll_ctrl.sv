@@ -3,7 +3,8 @@
 // The sequencer takes the loop from reset through the band search and the FLL to tracking, the
 // fractional accumulator sets the DTC code and the divider modulus for every edge, and once
 // tracking has settled the offset loop and dtc_cal trim the slicer and the DTC gain. Registers are
-// reached over APB in the same clock domain.
+// reached over APB in the same clock domain. Every output is a register, and the flags from the
+// analog side are registered before any use.
 `timescale 1ns / 1ps
 
 module pll_ctrl (
@@ -56,6 +57,25 @@ module pll_ctrl (
         .sync_out ({vt_high_sync, vt_low_sync})
     );
 
+    // flags of the PFD and the slicer
+    // The blocks latch them soon after the reference edge, and a register here takes the block's
+    // delay off every path that uses them.
+    logic early_seen;
+    logic late_seen;
+    logic sign_seen;
+
+    always_ff @(negedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            early_seen <= 1'b0;
+            late_seen  <= 1'b0;
+            sign_seen  <= 1'b0;
+        end else begin
+            early_seen <= early;
+            late_seen  <= late;
+            sign_seen  <= sign;
+        end
+    end
+
     // registers
     logic        frac_enable;
     logic        cal_enable;
@@ -80,6 +100,12 @@ module pll_ctrl (
     logic        search_repeated;
     logic        slip_seen;
     logic        code_saturated;
+    logic        trim_railed;
+    logic        offset_run;
+    logic        offset_fast;
+    logic        step_request;
+    logic        step_down;
+    logic        step_taken;
 
     apb_regs registers (
         .clk             (clk),
@@ -114,11 +140,12 @@ module pll_ctrl (
         .gain            (gain),
         .shift           (shift),
         .cal_failed      (cal_failed),
-        .cal_running     (cal_run && cal_enable && !cal_failed),
+        .cal_running     (cal_run && cal_enable && !cal_failed && !trim_railed),
         .slicer_trim     (slicer_trim),
         .search_repeated (search_repeated),
         .slip_seen       (slip_seen),
-        .code_saturated  (code_saturated)
+        .code_saturated  (code_saturated),
+        .trim_railed     (trim_railed && offset_run)
     );
 
     // divider edge count
@@ -132,8 +159,6 @@ module pll_ctrl (
     );
 
     // sequencer
-    logic offset_run;
-    logic offset_fast;
 
     sequencer control (
         .clk             (clk),
@@ -143,10 +168,11 @@ module pll_ctrl (
         .blanking        (blanking),
         .timeout         (timeout),
         .div_count       (div_count),
-        .early           (early),
-        .late            (late),
+        .early           (early_seen),
+        .late            (late_seen),
         .vt_low          (vt_low_sync),
         .vt_high         (vt_high_sync),
+        .step_taken      (step_taken),
         .state           (state),
         .band            (band),
         .div_rst         (div_rst),
@@ -156,6 +182,8 @@ module pll_ctrl (
         .vt_mode         (vt_mode),
         .gm_en           (gm_en),
         .lock            (lock),
+        .step_request    (step_request),
+        .step_down       (step_down),
         .offset_run      (offset_run),
         .offset_fast     (offset_fast),
         .cal_run         (cal_run),
@@ -164,7 +192,11 @@ module pll_ctrl (
         .slip_seen       (slip_seen)
     );
 
-    assign gm_trim = gm_table[2*band +: 2];
+    // The trim follows the band one edge later, long before the Gm is enabled on it.
+    always_ff @(negedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) gm_trim <= 2'd1;
+        else gm_trim <= gm_table[2*band +: 2];
+    end
 
     // slicer offset
     offset_loop slicer_offset (
@@ -172,9 +204,16 @@ module pll_ctrl (
         .rst_n  (rst_sync_n),
         .enable (offset_run && offset_enable),
         .fast   (offset_fast),
-        .sign   (sign),
+        .sign   (sign_seen),
         .trim   (slicer_trim)
     );
+
+    // A trim at either end of its range can no longer null the slicer, and dtc_cal would learn
+    // from a biased sign, so it holds while the trim stays there.
+    always_ff @(negedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) trim_railed <= 1'b0;
+        else trim_railed <= slicer_trim == 6'b011111 || slicer_trim == 6'b100000;
+    end
 
     // DTC gain from the channel word
     // A write of the channel or of G0 reloads dtc_cal once the serial calculation is done, about
@@ -194,58 +233,45 @@ module pll_ctrl (
     );
 
     // fractional accumulator and calibration
-    // The accumulator phase is copied here for dtc_cal and the modulus, because frac_acc keeps the
-    // ports that the loop decks co-simulate.
-    logic [23:0] phase;
-    logic [24:0] residue;
-    logic [24:0] residue_before;
-    logic        sat;
+    logic [23:0]       phase;
+    logic [24:0]       residue_now;
+    logic [24:0]       residue_before;
+    logic signed [1:0] mod_step;
+    logic              sat;
 
-    frac_acc accumulator (
-        .clk     (clk),
-        .rst_n   (rst_sync_n),
-        .n_int   (n_int),
-        .frac    (frac),
-        .gain    (gain),
-        .en      (frac_enable),
-        .code    (code),
-        .mod     (),
-        .sat     (sat)
+    code_path accumulator (
+        .clk            (clk),
+        .rst_n          (rst_sync_n),
+        .n_int          (n_int),
+        .frac           (frac),
+        .gain           (gain),
+        .en             (frac_enable),
+        .step_enable    (lock),
+        .step_request   (step_request),
+        .step_down      (step_down),
+        .step_taken     (step_taken),
+        .code           (code),
+        .mod            (mod),
+        .mod_step       (mod_step),
+        .sat            (sat),
+        .phase          (phase),
+        .residue_now    (residue_now),
+        .residue_before (residue_before)
     );
-
-    assign residue = (25'd1 << 24) - {1'b0, phase};
-
-    // The divider takes its modulus as its count starts, at the reference edge before the one it
-    // ends on, so the modulus goes out one edge ahead of the accumulator's own, as the carry of the
-    // next addition.
-    logic [24:0] phase_ahead;
-
-    assign phase_ahead = {1'b0, phase} + {1'b0, frac};
-    assign mod         = n_int + {5'd0, frac_enable & phase_ahead[24]};
-
-    always_ff @(negedge clk or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            phase          <= '0;
-            residue_before <= 25'd1 << 24;
-        end else begin
-            phase          <= frac_enable ? phase + frac : 24'd0;
-            residue_before <= residue;
-        end
-    end
 
     assign code_saturated = sat && lock;
 
     dtc_cal calibration (
         .clk            (clk),
         .rst_n          (rst_sync_n),
-        .enable         (cal_run && cal_enable),
+        .enable         (cal_run && cal_enable && !trim_railed),
         .load           (reload),
         .load_gain      (channel_gain),
         .gain_min       (gain_min),
         .gain_max       (gain_max),
-        .residue_now    (residue),
+        .residue_now    (residue_now),
         .residue_before (residue_before),
-        .sign           (sign),
+        .sign           (sign_seen),
         .gain           (gain),
         .shift          (shift),
         .failed         (cal_failed)

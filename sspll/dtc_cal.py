@@ -41,14 +41,20 @@ def gain_from_n(g0, n_int, frac):
 
 
 class DtcCal:
-    """Sign-error LMS of the DTC gain on the residue change, with a gear-shifted step and a clamp."""
+    """Sign-error LMS of the DTC gain on the residue change, with a gear-shifted step and a clamp.
+
+    The RTL shifts each change down one edge before its update, so an update uses the gear that
+    held before the previous edge. ``step`` is an enabled edge and ``hold`` a disabled one.
+    """
 
     def __init__(self, gain=G0_RESET, gain_min=GAIN_MIN, gain_max=GAIN_MAX):
         self.gain_min = _unsigned(gain_min, GAIN_BITS, "gain_min")
         self.gain_max = _unsigned(gain_max, GAIN_BITS, "gain_max")
+        self.shift = SHIFT_FAST
         self.reset(gain)
 
     def reset(self, gain):
+        self.staged_shift = self.shift
         self.gacc = _unsigned(gain, GAIN_BITS, "gain") << FRAC
         self.shift = SHIFT_FAST
         self.failed = False
@@ -61,19 +67,25 @@ class DtcCal:
     def gain(self):
         return self.gacc >> FRAC
 
+    def hold(self):
+        """One reference edge with the calibration disabled."""
+        self.staged_shift = self.shift
+        return self.gain
+
     def step(self, residue_now, residue_before, sign):
         """One reference edge: residues of this edge and the one before (2^24 is one period), slicer sign."""
         _unsigned(residue_now, 25, "residue_now")
         _unsigned(residue_before, 25, "residue_before")
         if sign not in (0, 1, False, True):
             raise ValueError(f"sign must be 0 or 1, got {sign!r}")
+        shift, self.staged_shift = self.staged_shift, self.shift
         if self.failed:
             return self.gain
 
         # update and clamp
         change = residue_now - residue_before
         step = -change if sign else change
-        update = (abs(step) >> self.shift) * (1 if step >= 0 else -1)
+        update = (abs(step) >> shift) * (1 if step >= 0 else -1)
         total = self.gacc + update
         low, high = self.gain_min << FRAC, self.gain_max << FRAC
         if total <= low or total >= high:

@@ -61,6 +61,8 @@ def model_run(rows, gain_min=dtc_cal.GAIN_MIN, gain_max=dtc_cal.GAIN_MAX):
             model.reset(gain)
         elif enable:
             model.step(now, before, sign)
+        else:
+            model.hold()
         outputs.append((model.gain, model.shift, int(model.failed)))
     return outputs
 
@@ -260,5 +262,5 @@ def test_rtl_gain_from_n_matches_model(gain_bench, tmp_path):
     lines = result.stdout.splitlines()
     assert lines[0] == f"reset {dtc_cal.G0_RESET}"
     gains = [int(line.split()[1]) for line in lines if line.startswith("gain ")]
-    assert all(line.split()[3] == "28" for line in lines if line.startswith("gain "))
+    assert all(line.split()[3] == "30" for line in lines if line.startswith("gain "))
     assert gains == [gain_from_n(*channel) for channel in channels]

@@ -1,5 +1,6 @@
 """pll_ctrl in Icarus around a behavioural plant: search, FLL exits, hand-over, tracking, offset loop, registers."""
 
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -36,7 +37,7 @@ def run(image, tmp_path, cycles, apb=(), **plant):
     result = subprocess.run(arguments, capture_output=True, text=True, timeout=120)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise RuntimeError(result.stdout + result.stderr)
-    trace, reads, end, words = [], [], None, []
+    trace, reads, end, words, steps = [], [], None, [], []
     for line in result.stdout.splitlines():
         fields = line.split()
         if fields[:1] == ["at"]:
@@ -46,6 +47,8 @@ def run(image, tmp_path, cycles, apb=(), **plant):
             trace.append((int(fields[1]), {name: int(value) for name, value in values.items()}))
         elif fields[:1] in (["read"], ["write"]):
             reads.append((fields[0], *map(int, fields[1:])))
+        elif fields[:1] == ["step"]:
+            steps.append((int(fields[1]), int(fields[2])))
         elif fields[:1] == ["word"]:
             words.append({name: int(value) for name, value in zip(fields[2::2], fields[3::2])})
         elif fields[:1] == ["end"]:
@@ -54,6 +57,7 @@ def run(image, tmp_path, cycles, apb=(), **plant):
         raise RuntimeError("the testbench printed no end line")
     if words:
         end["words"] = words
+    end["steps"] = steps
     return trace, reads, end
 
 
@@ -141,18 +145,18 @@ def test_clean_fll_hands_over_after_512_cycles(image, tmp_path):
     assert values["div_rst"] == 1 and fll == release + 2
     (closing, _), = pump_closings(trace)
     _, values = first(trace, cp_en=1)
-    assert closing == fll + 5 and values["cp_preset"] == 0 and values["div_rst"] == 0
+    assert closing == fll + 6 and values["cp_preset"] == 0 and values["div_rst"] == 0
     track, values = first(trace, state=TRACK)
     assert track - closing == 514
     assert (values["cp_en"], values["gm_en"], values["vt_mode"], values["lock"]) == (0, 1, 1, 1)
 
 
 def test_pfd_paired_a_period_apart_is_released_again(image, tmp_path):
-    # late at both reads: three more releases of seven cycles each, then the pump closes anyway
+    # late at both reads: three more releases of eight cycles each, then the pump closes anyway
     trace, _, _ = run(image, tmp_path, 3700, fll_flags=1)
     entries = fll_entries(trace)
-    assert [cycle - entries[0][0] for cycle, _ in entries[:4]] == [0, 7, 14, 21]
-    assert pump_closings(trace)[0][0] == entries[3][0] + 5
+    assert [cycle - entries[0][0] for cycle, _ in entries[:4]] == [0, 8, 16, 24]
+    assert pump_closings(trace)[0][0] == entries[3][0] + 6
 
 
 def test_late_pfd_steps_faster_twice_then_searches(image, tmp_path):
@@ -197,49 +201,156 @@ def releases_in_track(trace):
     return [cycle for cycle, values in trace if values["state"] == TRACK and values["div_rst"] == 1]
 
 
-def test_divider_released_64_cycles_after_hand_over(image, tmp_path):
-    trace, _, _ = run(image, tmp_path, 4500)
-    track = first(trace, state=TRACK)[0]
-    assert releases_in_track(trace) == [track + 65]
-
-
 def slip_cycles(trace, after):
     """Cycles from after to the first return to the FLL, or None."""
     back = [cycle for cycle, values in trace if values["state"] == FLL_RELEASE and cycle > after]
     return back[0] - after if back else None
 
 
-@pytest.mark.parametrize("landing, drift", [(0.0, 0.0035), (0.72, -0.0035)])
-def test_slow_drift_releases_again_and_keeps_lock(image, tmp_path, landing, drift):
-    # the divider delay moves by 0.7 T_vco in 200 cycles, through three or four zones
-    trace, _, end = run(image, tmp_path, 6000, drift=drift, landing=landing)
-    assert len(releases_in_track(trace)) >= 3
-    assert states(trace)[-1] == TRACK and end["flags"] & 2 == 0
+def still_locked(trace, end):
+    return states(trace)[-1] == TRACK and end["flags"] & 2 == 0 and end["mod_outside"] == 0
 
 
-@pytest.mark.parametrize("landing, jump", [(0.0, 1.0), (0.0, -1.0), (0.72, 1.0), (0.72, -1.0), (0.3, -1.0)])
+@pytest.mark.parametrize("landing, steps", [(0.0, []), (0.3, []), (0.72, [-1]), (0.55, [-1]), (-0.6, [1]),
+                                            (0.9, [-1])])
+def test_divider_released_once_and_stepped_toward_the_dtc_edge(image, tmp_path, landing, steps):
+    trace, _, end = run(image, tmp_path, 5000, landing=landing)
+    track = first(trace, state=TRACK)[0]
+    assert releases_in_track(trace) == [track + 65]
+    assert [step for _, step in end["steps"]] == steps
+    assert all(track + 65 < cycle < track + 100 for cycle, _ in end["steps"])
+    assert still_locked(trace, end)
+
+
+@pytest.mark.parametrize("mhz, landing", [(4913.0, -0.6), (4680.0, 0.72)])
+def test_hand_over_step_keeps_the_modulus_in_range(image, tmp_path, mhz, landing):
+    # 4913 MHz counts 31 and 32, so a step up waits for a count of 31; 4680 MHz counts 29 and 30
+    writes, _, _ = channel_writes(mhz, 320)
+    trace, _, end = run(image, tmp_path, 5000, apb=writes, channel=mhz, landing=landing)
+    assert len(end["steps"]) == 1 and still_locked(trace, end)
+
+
+def test_drift_past_the_wide_window_is_stepped_back(image, tmp_path):
+    # 0.8 T from the centre: a check of the narrow window's edge at 0.4 T, stepped there and back,
+    # then the step that keeps the edge, from 0.75 T to -0.25 T
+    trace, _, end = run(image, tmp_path, 4600, drift=0.004, drift_start=3920, drift_cycles=200)
+    assert [step for _, step in end["steps"]] == [-1, 1, -1]
+    probe, back, keep = (cycle for cycle, _ in end["steps"])
+    assert back - probe < 16 and 0.7 < (keep - 3920) * 0.004 < 0.8
+    assert still_locked(trace, end)
+
+
+@pytest.mark.parametrize("drift, cycles", [(0.0035, 200), (-0.0035, 200), (0.0005, 1400), (-0.0005, 1400)])
+@pytest.mark.parametrize("landing", [0.0, 0.3, -0.3])
+def test_ramp_of_the_divider_delay_keeps_lock(image, tmp_path, drift, cycles, landing):
+    trace, _, end = run(image, tmp_path, 3920 + cycles + 300, drift=drift, drift_start=3920, drift_cycles=cycles,
+                        landing=landing)
+    assert end["steps"] and still_locked(trace, end)
+
+
+def test_continuous_drift_keeps_lock(image, tmp_path):
+    # seven periods of delay drift, far more than temperature gives
+    trace, _, end = run(image, tmp_path, 6000, drift=-0.0035)
+    assert len(end["steps"]) > 15 and still_locked(trace, end)
+
+
+# start positions after the hand-over step from -0.6 to 0.6 T, reached by the landing
+SLIP_LANDINGS = [-0.95, -0.75, -0.6, -0.5, -0.4, -0.3, -0.2, 0.0, 0.2, 0.3, 0.4, 0.5, 0.6, 0.75, 0.95]
+
+
+@pytest.mark.parametrize("jump", [1.0, -1.0])
+@pytest.mark.parametrize("landing", SLIP_LANDINGS)
 def test_cycle_slip_hands_back_to_the_fll(image, tmp_path, landing, jump):
-    trace, _, end = run(image, tmp_path, 5000, jump=jump, jump_cycle=4100, landing=landing)
-    assert slip_cycles(trace, 4100) < 50
-    assert end["flags"] & 2
+    trace, _, end = run(image, tmp_path, 4200, jump=jump, jump_cycle=4100, landing=landing)
+    assert slip_cycles(trace, 4100) <= 16
+    assert end["flags"] & 2 and first(trace, state=TRACK)[0] < 4100
+
+
+@pytest.mark.parametrize("jump", [1.0, -1.0])
+@pytest.mark.parametrize("drift", [0.0035, -0.0035])
+def test_cycle_slip_after_a_drift_is_caught(image, tmp_path, drift, jump):
+    # the edge has passed the narrow window's edge and the wide window's edge by then
+    trace, _, end = run(image, tmp_path, 4300, drift=drift, drift_start=3920, drift_cycles=230, jump=jump,
+                        jump_cycle=4200)
+    assert len(end["steps"]) == 3 and slip_cycles(trace, 4200) <= 16 and end["flags"] & 2
 
 
 @pytest.mark.parametrize("jump", [-0.8, 0.8])
 def test_jump_past_the_wide_window_is_a_slip(image, tmp_path, jump):
-    trace, _, end = run(image, tmp_path, 4500, jump=jump, jump_cycle=4100)
-    assert end["flags"] & 2
+    trace, _, end = run(image, tmp_path, 4200, jump=jump, jump_cycle=4100)
+    assert slip_cycles(trace, 4100) <= 16 and end["flags"] & 2
 
 
 def test_jump_inside_the_window_is_ignored(image, tmp_path):
     trace, _, end = run(image, tmp_path, 4500, jump=0.3, jump_cycle=4100)
-    assert end["flags"] & 2 == 0 and states(trace)[-1] == TRACK
+    assert not end["steps"] and still_locked(trace, end)
 
 
-def test_release_landing_outside_the_window_is_left_alone(image, tmp_path):
-    # a divider delay of 0.72 T_vco puts every release between the windows, which is no slip
-    trace, _, end = run(image, tmp_path, 6000, landing=0.72)
-    assert len(releases_in_track(trace)) == 1
-    assert states(trace)[-1] == TRACK and end["flags"] & 2 == 0
+# registered outputs
+
+def test_outputs_change_only_on_falling_edges(image, tmp_path):
+    writes, _, _ = channel_writes(4680.0, 320)
+    writes += [(4000, 0, 4, 0), (4010, 1, 5, 15), (4020, 0, 19, 0), (4030, 0, 7, 0)]
+    trace, reads, end = run(image, tmp_path, 4600, apb=writes, channel=4680.0, landing=0.72, jump=1.0,
+                            jump_cycle=4300)
+    assert end["off_edge"] == 0 and end["flags"] & 2 and len(reads) == 7
+
+
+def output_drivers(folder, rtl=ROOT / "rtl"):
+    """Cell type driving each output bit of the generic netlist of pll_ctrl, or the constant."""
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not installed")
+    netlist = folder / "pll_ctrl.json"
+    sources = " ".join(str(path) for path in sorted(Path(rtl).glob("*.sv")))
+    subprocess.run(["yosys", "-q", "-p", f"read_slang {sources}; synth -top pll_ctrl -flatten; write_json {netlist}"],
+                   check=True, capture_output=True, text=True, timeout=300)
+    module = json.loads(netlist.read_text())["modules"]["pll_ctrl"]
+    driven = {}
+    for cell in module["cells"].values():
+        for port, bits in cell["connections"].items():
+            if cell["port_directions"][port] == "output":
+                driven.update({bit: cell["type"] for bit in bits})
+    drivers = {}
+    for name, port in module["ports"].items():
+        if port["direction"] == "output":
+            for index, bit in enumerate(port["bits"]):
+                drivers[f"{name}[{index}]"] = bit if isinstance(bit, str) else driven.get(bit, "port")
+    return drivers
+
+
+def test_every_output_is_a_register(tmp_path):
+    drivers = output_drivers(tmp_path)
+    assert len(drivers) == 55
+    decoded = {name: kind for name, kind in drivers.items() if not (kind.startswith("$_DFF") or kind in "01")}
+    assert decoded == {}
+    assert drivers["pready[0]"] == "1" and drivers["lock[0]"].startswith("$_DFF")
+
+
+def test_decoded_output_is_found(tmp_path):
+    folder = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", folder)
+    sequencer = folder / "sequencer.sv"
+    text = sequencer.read_text()
+    for line in ["            lock            <= 1'b0;\n", "            lock      <= state_next == Track;\n"]:
+        assert text.count(line) == 1
+        text = text.replace(line, "")
+    sequencer.write_text(text.replace("    assign offset_run", "    assign lock = state == Track;\n    assign offset_run"))
+    drivers = output_drivers(tmp_path, folder)
+    assert not drivers["lock[0]"].startswith("$_DFF")
+
+
+# slicer trim at its rail
+
+@pytest.mark.parametrize("offset, rail", [(60.0, 31), (-60.0, -32)])
+def test_railed_trim_flags_and_holds_dtc_cal(image, tmp_path, offset, rail):
+    _, _, end = run(image, tmp_path, 4800, offset=offset, seed=3)
+    assert end["trim"] == rail and end["flags"] & 8
+    assert end["cal"] == 0 and end["gain"] == 3304
+
+
+def test_trim_inside_its_range_leaves_dtc_cal_running(image, tmp_path):
+    _, _, end = run(image, tmp_path, 4800, offset=9.0, seed=3)
+    assert end["flags"] & 8 == 0 and end["cal"] == 1 and end["gain"] != 3304
 
 
 # slicer offset loop and gain

@@ -26,8 +26,9 @@ def test_unreset_band_is_counted(tmp_path):
     text = sequencer.read_text()
     assert text.count("band            <= 5'd16;") == 1
     sequencer.write_text(text.replace("band            <= 5'd16;", "band            <= 'x;"))
-    # five band bits and the two trim bits it selects, in every one of the 14 samples
-    assert reset_unknowns(rtl=folder) == 14 * 7
+    # five band bits in every one of the 14 samples, and the two trim bits that the band selects from
+    # the first edge after the reset synchroniser lets go, in the last six
+    assert reset_unknowns(rtl=folder) == 14 * 5 + 6 * 2
 
 
 def test_compile_failure_raises(tmp_path):

@@ -40,7 +40,7 @@ module rtl_pll_ctrl_tb;
     // plant settings
     real    channel_mhz, band_zero_mhz, band_step_mhz;
     real    phase, delay, kick, drift, jump, vtune, fll_vtune, offset, landing;
-    integer cycles, jump_cycle, fll_flags, seed, cycle, words;
+    integer cycles, jump_cycle, fll_flags, seed, cycle, words, drift_start, drift_cycles;
     string  path;
     integer operations;
 
@@ -50,6 +50,8 @@ module rtl_pll_ctrl_tb;
         if (!$value$plusargs("band_zero=%f", band_zero_mhz)) band_zero_mhz = 5300.0;
         if (!$value$plusargs("band_step=%f", band_step_mhz)) band_step_mhz = 31.25;
         if (!$value$plusargs("drift=%f", drift)) drift = 0.0;
+        if (!$value$plusargs("drift_start=%d", drift_start)) drift_start = 0;
+        if (!$value$plusargs("drift_cycles=%d", drift_cycles)) drift_cycles = 1 << 30;
         if (!$value$plusargs("jump=%f", jump)) jump = 0.0;
         if (!$value$plusargs("jump_cycle=%d", jump_cycle)) jump_cycle = -1;
         if (!$value$plusargs("fll_flags=%d", fll_flags)) fll_flags = 0;
@@ -77,24 +79,32 @@ module rtl_pll_ctrl_tb;
     // flags, vtmon and slicer for each reference edge
     // In the FLL fll_flags picks the pattern: 0 clean, 1 late, 2 early, 3 alternating, 4 random.
     // In tracking the divider edge (in oscillator periods) lies at its delay, which starts at
-    // landing and drifts, plus a kick. The FLL leaves the edge aligned, a jump adds to the kick, and
-    // a release clears it.
+    // landing and drifts for drift_cycles from drift_start, plus a kick. The FLL leaves the edge
+    // aligned, a jump adds to the kick, and a release clears it. A modulus step set at a falling
+    // edge shortens or lengthens the count that starts at the next reference edge, so it moves the
+    // edge of the reference edge after that.
     real window, probability;
+    real step_latest, step_aged;
     logic div_rst_before = 1'b1;
     logic gm_en_before = 1'b0;
     initial begin
         delay = 0.0;
         kick = 0.0;
+        step_latest = 0.0;
+        step_aged = 0.0;
     end
+    always @(negedge clk) #0.05 step_latest = $signed(dut.mod_step);
     always @(posedge clk) begin
         window = wsel ? 0.75 : 0.4;
         if (!gm_en) delay = landing;
         if (gm_en && !gm_en_before) kick = -delay;
         gm_en_before = gm_en;
+        kick = kick + step_aged;
+        step_aged = step_latest;
         if (div_rst_before && !div_rst) kick = 0.0;
         div_rst_before = div_rst;
         if (cycle == jump_cycle) kick = kick + jump;
-        if (gm_en) delay = delay + drift;
+        if (gm_en && cycle >= drift_start && cycle < drift_start + drift_cycles) delay = delay + drift;
         phase = delay + kick;
         vtune = gm_en ? 0.6 : cp_en ? fll_vtune : 0.6;
         vt_low <= vt_mode ? vtune < 0.25 : vtune < 0.45;
@@ -149,6 +159,19 @@ module rtl_pll_ctrl_tb;
         end
     end
 
+    // outputs may change only on a falling clock edge
+    logic [54:0] outputs;
+    realtime     falling_at = 0.0;
+    integer      off_edge = 0;
+    assign outputs = {prdata, pready, pslverr, bias_en, band, code, mod, div_rst, cp_en, cp_preset, wsel,
+                      vt_mode, gm_en, gm_trim, slicer_trim, lock};
+    always @(negedge clk) falling_at = $realtime;
+    always @(outputs) if ($realtime != falling_at && rst_n) off_edge = off_edge + 1;
+    integer      mod_outside = 0;
+    always @(negedge clk) #0.05 begin
+        if (!div_rst && (mod < 6'd29 || mod > 6'd32)) mod_outside = mod_outside + 1;
+    end
+
     // trace, one line whenever an output other than the code, modulus and trim changes
     logic [20:0] watched, watched_before;
     assign watched = {bias_en, band, div_rst, cp_en, cp_preset, vt_mode, gm_en, lock, gm_trim, dut.state,
@@ -165,11 +188,13 @@ module rtl_pll_ctrl_tb;
                          cycle, dut.state, band, div_rst, cp_en, cp_preset, vt_mode, gm_en, lock, gm_trim,
                          dut.retries);
             watched_before = watched;
+            if ($signed(dut.mod_step) != 0) $display("step %0d %0d", cycle, $signed(dut.mod_step));
             if (cycle <= words)
                 $display("word %0d phase %0d code %0d mod %0d gain %0d", cycle, dut.phase, code, mod, dut.gain);
         end
-        $display("end %0d trim %0d gain %0d code %0d mod %0d flags %0d", cycle, $signed(slicer_trim), dut.gain,
-                 code, mod, dut.registers.flags);
+        $display("end %0d trim %0d gain %0d code %0d mod %0d flags %0d off_edge %0d mod_outside %0d cal %0d",
+                 cycle, $signed(slicer_trim), dut.gain, code, mod, dut.registers.flags, off_edge, mod_outside,
+                 dut.calibration.enable);
         $finish;
     end
 
