@@ -44,6 +44,8 @@ module code_path #(
     assign acc_next = en ? sum[23:0] : 24'd0;
 
     // product one edge ahead, then rounding and clamp
+    // The gain is taken from a register of its own, so a change reaches the code one edge later.
+    logic [11:0] gain_held;
     logic [36:0] product;
     logic [10:0] code_wide;
 
@@ -67,6 +69,7 @@ module code_path #(
             residue_lead      <= ResidueOne;
             residue_now       <= ResidueOne;
             residue_before    <= ResidueOne;
+            gain_held         <= 12'(ResetGain);
             product           <= 37'(ResetGain) << 24;
             code              <= ResetCode[9:0];
             sat               <= ResetCode[10];
@@ -83,7 +86,8 @@ module code_path #(
             phase          <= acc_next_edge;
             residue_now    <= residue_lead;
             residue_before <= residue_now;
-            product        <= residue_lead * gain;
+            gain_held      <= gain;
+            product        <= residue_lead * gain_held;
             code           <= code_wide[10] ? 10'd1023 : code_wide[9:0];
             sat            <= code_wide[10];
 

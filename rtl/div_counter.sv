@@ -2,7 +2,7 @@
 //
 // A binary counter runs on every rising edge of div_clk and its Gray image is registered there, so
 // only one bit changes per edge. The reference side synchronises the Gray word on two falling edges
-// and converts it back to binary. The reset is released while the divider is held, so div_clk is
+// and registers it back in binary. The reset is released while the divider is held, so div_clk is
 // quiet at that moment.
 `timescale 1ns / 1ps
 
@@ -42,8 +42,15 @@ module div_counter #(
         .sync_out (gray_sync)
     );
 
+    logic [Width-1:0] binary_sync;
+
     for (genvar i = 0; i < Width; i++) begin : gray_to_binary
-        assign count[i] = ^gray_sync[Width-1:i];
+        assign binary_sync[i] = ^gray_sync[Width-1:i];
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) count <= '0;
+        else count <= binary_sync;
     end
 
 endmodule

@@ -1,6 +1,6 @@
 // DTC gain from the channel word, G0 * (2 - N / 30.72), by serial shift and add
 //
-// A start pulse runs two multiplies on one adder, most significant bit first: N (24 fraction bits)
+// A start pulse runs two multiplies on one adder, least significant bit first: N (24 fraction bits)
 // times 1/30.72 for 16 edges, then G0 times the ratio 2 - N / 30.72 for 12 edges. The ratio and the
 // final rounding and clamp to 12 bits each take an edge of their own after their multiply, and done
 // pulses with the gain 30 edges after the edge that takes start. A start during a calculation
@@ -31,54 +31,59 @@ module gain_from_n #(
 
     logic [2:0]  phase;
     logic [3:0]  bit_index;
-    logic [45:0] sum;
-    logic [17:0] ratio;
+    logic [29:0] sum;
+    logic [15:0] low;
+    logic [15:0] multiplier;
+    logic [29:0] operand;
 
-    // one adder for both multiplies
-    logic [29:0] addend;
-    logic [45:0] sum_next;
+    // one adder for both multiplies, the bits below the sum shifted out into low
+    logic [30:0] sum_next;
+    logic [45:0] product_n;
+    logic [29:0] product_gain;
     logic [17:0] scaled;
     logic [29:0] rounded;
     logic [13:0] gain_wide;
 
-    assign addend    = phase == Scale ? (InverseN0[bit_index] ? {n_int, frac} : 30'd0)
-                                      : (g0[bit_index] ? {12'd0, ratio} : 30'd0);
-    assign sum_next  = {sum[44:0], 1'b0} + {16'd0, addend};
-    assign scaled    = 18'((sum + (46'd1 << 27)) >> 28);
-    assign rounded   = sum[29:0] + (30'd1 << 15);
-    assign gain_wide = rounded[29:16];
+    assign sum_next     = {1'b0, sum} + {1'b0, multiplier[0] ? operand : 30'd0};
+    assign product_n    = {sum, low};
+    assign product_gain = {sum[17:0], low[15:4]};
+    assign scaled       = 18'((product_n + (46'd1 << 27)) >> 28);
+    assign rounded      = product_gain + (30'd1 << 15);
+    assign gain_wide    = rounded[29:16];
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase     <= Idle;
-            bit_index <= '0;
-            sum       <= '0;
-            ratio     <= '0;
-            gain      <= 12'(ResetGain);
-            done      <= 1'b0;
+            phase      <= Idle;
+            bit_index  <= '0;
+            sum        <= '0;
+            low        <= '0;
+            multiplier <= '0;
+            operand    <= '0;
+            gain       <= 12'(ResetGain);
+            done       <= 1'b0;
         end else begin
             done <= 1'b0;
             if (start) begin
-                phase     <= Scale;
-                bit_index <= 4'd15;
-                sum       <= '0;
+                phase      <= Scale;
+                bit_index  <= 4'd15;
+                sum        <= '0;
+                multiplier <= InverseN0;
+                operand    <= {n_int, frac};
             end else begin
                 case (phase)
-                    Scale: begin
-                        sum       <= sum_next;
-                        bit_index <= bit_index - 4'd1;
-                        if (bit_index == 4'd0) phase <= Ratio;
+                    Scale, Multiply: begin
+                        sum        <= sum_next[30:1];
+                        low        <= {sum_next[0], low[15:1]};
+                        multiplier <= multiplier >> 1;
+                        bit_index  <= bit_index - 4'd1;
+                        if (bit_index == 4'd0) phase <= phase == Scale ? Ratio : Round;
                     end
                     Ratio: begin
-                        phase     <= Multiply;
-                        bit_index <= 4'd11;
-                        sum       <= '0;
-                        ratio     <= scaled > 18'd131072 ? 18'd0 : 18'd131072 - scaled;
-                    end
-                    Multiply: begin
-                        sum       <= sum_next;
-                        bit_index <= bit_index - 4'd1;
-                        if (bit_index == 4'd0) phase <= Round;
+                        phase      <= Multiply;
+                        bit_index  <= 4'd11;
+                        sum        <= '0;
+                        multiplier <= {4'd0, g0};
+                        operand    <= {12'd0, scaled > 18'd131072 ? 18'd0 : 18'd131072 - scaled};
                     end
                     Round: begin
                         phase <= Idle;

@@ -91,10 +91,10 @@ class DtcCal:
         if total <= low or total >= high:
             self.gacc = low if total <= low else high
             self.failed = True
-            return self.gain
-        self.gacc = total
+        else:
+            self.gacc = total
 
-        # gear shift on alternating block trends
+        # gear shift on alternating block trends, on a clamping edge too
         self.trend += update
         self.block_count += 1
         if self.block_count == GEAR_BLOCK:
