@@ -23,9 +23,9 @@ $(RTL_BUILD)/pll_ctrl_synth.log: $(RTL_SOURCES) | $(RTL_BUILD)
 		|| { rm -f $@.part; exit 1; }
 	mv $@.part $@
 
-# Timing of pll_ctrl: mapped to the kit's slow library, buffered to the library's electrical limits,
-# setup at the slow library with the 5 % derate and hold at the fast one. The log holds both
-# worst slacks.
+# Timing of pll_ctrl, mapped to the kit's slow library and buffered to its electrical limits, with
+# setup at the slow library and the 5 % derate and hold at the fast one. Each run writes both reports
+# and no netlist is kept in the tree.
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SLOW_LIB := $(STDCELL)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 FAST_LIB := $(STDCELL)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib

@@ -27,7 +27,8 @@ module lock_detect (
 
     localparam int LockCycles = 512;
     localparam int HeldLooks = 3;
-    localparam int CheckLimit = 48;
+    localparam int CheckLimit = 96;
+    localparam int LandingSteps = 6;
 
     localparam logic [2:0] Inside = 3'd0;
     localparam logic [2:0] LateNear = 3'd1;
@@ -115,14 +116,17 @@ module lock_detect (
     logic [1:0] purpose;
     logic [2:0] reference;
     logic       side_late;
-    logic [5:0] check_timer;
+    logic [2:0] landing_steps;
+    logic [6:0] check_timer;
 
     // zones one period earlier and later than the zone near the edge of the window on one side
     logic [2:0] across;
     logic [2:0] near_side;
+    logic [2:0] far_side;
 
     assign across    = side_late ? EarlyNear : LateNear;
     assign near_side = side_late ? LateNear : EarlyNear;
+    assign far_side  = side_late ? LateFar : EarlyFar;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -140,6 +144,7 @@ module lock_detect (
             purpose      <= AfterRelease;
             reference    <= Inside;
             side_late    <= 1'b0;
+            landing_steps <= '0;
             check_timer  <= '0;
             slip         <= 1'b0;
             step_request <= 1'b0;
@@ -177,11 +182,12 @@ module lock_detect (
             end
 
             // checks
-            check_timer <= mode == Watch || check_timer == 6'h3f ? '0 : check_timer + 6'd1;
+            check_timer <= mode == Watch || check_timer == 7'h7f ? '0 : check_timer + 7'd1;
             if (!armed) begin
-                mode        <= Landing;
-                purpose     <= AfterRelease;
-                check_timer <= '0;
+                mode          <= Landing;
+                purpose       <= AfterRelease;
+                landing_steps <= '0;
+                check_timer   <= '0;
             end else begin
                 case (mode)
                     Landing: if (taken) begin
@@ -189,11 +195,12 @@ module lock_detect (
                             reference <= Inside;
                             mode      <= Watch;
                         end else begin
-                            side_late    <= zone == LateNear || zone == LateFar;
-                            step_request <= 1'b1;
-                            step_down    <= zone == LateNear || zone == LateFar;
-                            purpose      <= AfterRelease;
-                            mode         <= Stepping;
+                            side_late     <= zone == LateNear || zone == LateFar;
+                            step_request  <= 1'b1;
+                            step_down     <= zone == LateNear || zone == LateFar;
+                            purpose       <= AfterRelease;
+                            landing_steps <= 3'd1;
+                            mode          <= Stepping;
                         end
                     end
 
@@ -221,9 +228,17 @@ module lock_detect (
 
                     Reading: if (taken) begin
                         case (purpose)
+                            // The divider's delay can exceed a period, so the landing may take
+                            // several steps, all in one direction.
                             AfterRelease: if (zone == Inside || zone == across) begin
                                 reference <= zone;
                                 mode      <= Watch;
+                            end else if ((zone == near_side || zone == far_side)
+                                         && landing_steps != 3'(LandingSteps)) begin
+                                step_request  <= 1'b1;
+                                step_down     <= side_late;
+                                landing_steps <= landing_steps + 3'd1;
+                                mode          <= Stepping;
                             end else begin
                                 slip <= 1'b1;
                             end
@@ -253,7 +268,7 @@ module lock_detect (
                     default: mode <= Landing;
                 endcase
 
-                if (mode != Watch && check_timer == 6'(CheckLimit)) slip <= 1'b1;
+                if (mode != Watch && check_timer == 7'(CheckLimit)) slip <= 1'b1;
             end
         end
     end

@@ -3,11 +3,12 @@ yosys -import
 
 set library $::env(SLOW_LIB)
 read_slang {*}$::env(RTL_SOURCES)
+# Parallel-prefix adders, and abc only once at the library, because abc keeps the ripple carry of
+# yosys's default adders.
 synth -top pll_ctrl -flatten -noabc -extra-map +/choices/han-carlson.v
 dfflibmap -liberty $library
 abc -D 6400 -liberty $library
 opt_clean
-yosys rename -wire t:sg13g2_dfrbpq_*
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 setundef -zero
 stat -liberty $library

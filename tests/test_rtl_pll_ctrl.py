@@ -211,14 +211,17 @@ def still_locked(trace, end):
     return states(trace)[-1] == TRACK and end["flags"] & 2 == 0 and end["mod_outside"] == 0
 
 
+# A divider delay beyond a period lands the release several periods late, one step each.
 @pytest.mark.parametrize("landing, steps", [(0.0, []), (0.3, []), (0.72, [-1]), (0.55, [-1]), (-0.6, [1]),
-                                            (0.9, [-1])])
+                                            (0.9, [-1]), (1.7, [-1, -1]), (2.6, [-1, -1, -1]), (-1.6, [1, 1])])
 def test_divider_released_once_and_stepped_toward_the_dtc_edge(image, tmp_path, landing, steps):
     trace, _, end = run(image, tmp_path, 5000, landing=landing)
     track = first(trace, state=TRACK)[0]
     assert releases_in_track(trace) == [track + 65]
     assert [step for _, step in end["steps"]] == steps
-    assert all(track + 65 < cycle < track + 100 for cycle, _ in end["steps"])
+    cycles = [track + 65] + [cycle for cycle, _ in end["steps"]]
+    assert cycles[1:2] == [] or cycles[1] < track + 100
+    assert all(0 < later - earlier < 12 for earlier, later in zip(cycles[1:], cycles[2:]))
     assert still_locked(trace, end)
 
 
