@@ -35,9 +35,10 @@ STA ?= sta
 .PHONY: timing
 timing: $(RTL_BUILD)/timing.log
 
-$(RTL_BUILD)/timing.log: $(RTL_SOURCES) rtl/timing_synth.tcl rtl/timing_repair.tcl rtl/timing.tcl | $(RTL_BUILD)
-	SLOW_LIB=$(SLOW_LIB) RTL_SOURCES="$(filter-out rtl/frac_acc.sv,$(RTL_SOURCES))" \
+$(RTL_BUILD)/timing.log: $(RTL_SOURCES) rtl/timing_synth.tcl rtl/timing_abc.constr rtl/timing_repair.tcl rtl/timing.tcl | $(RTL_BUILD)
+	SLOW_LIB=$(SLOW_LIB) ABC_CONSTR=rtl/timing_abc.constr RTL_SOURCES="$(filter-out rtl/frac_acc.sv,$(RTL_SOURCES))" \
 		NETLIST=$(RTL_BUILD)/pll_ctrl_slow.v $(YOSYS) -q -l $(RTL_BUILD)/timing_synth.log -c rtl/timing_synth.tcl
+	! grep -q "sg13g2_dl[hl]" $(RTL_BUILD)/pll_ctrl_slow.v
 	TECH_LEF=$(STDCELL)/lef/sg13g2_tech.lef CELL_LEF=$(STDCELL)/lef/sg13g2_stdcell.lef SLOW_LIB=$(SLOW_LIB) \
 		NETLIST=$(RTL_BUILD)/pll_ctrl_slow.v REPAIRED=$(RTL_BUILD)/pll_ctrl_buffered.v \
 		$(OPENROAD) -no_init -exit rtl/timing_repair.tcl > $(RTL_BUILD)/timing_repair.log

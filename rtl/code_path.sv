@@ -1,8 +1,7 @@
 // Fractional accumulator of pll_ctrl: DTC code, divider modulus and the residues for dtc_cal
 //
-// The accumulator runs three edges ahead of the code it serves, so that the residue, the two halves
-// of its product with the gain and their sum each get an edge of their own and every output is a
-// register. The modulus carries
+// The accumulator runs three edges ahead of the code it serves, so that the residue, its product
+// with the gain and the rounding each get an edge of their own and every output is a register. The modulus carries
 // the accumulator's carry one edge ahead of the code, because the divider takes it as the count
 // starts, and a requested step adds or removes one oscillator period in a single count.
 `timescale 1ns / 1ps
@@ -46,15 +45,14 @@ module code_path #(
     assign sum      = {1'b0, acc_lead} + {1'b0, frac};
     assign acc_next = en ? sum[23:0] : 24'd0;
 
-    // product in two halves of the gain, their sum, then rounding and clamp, an edge each
+    // product, its rounding and the code with its clamp, an edge each
     // The gain is taken from a register of its own, so a change reaches the code one edge later.
     logic [11:0] gain_held;
-    logic [30:0] product_low;
-    logic [30:0] product_high;
     logic [36:0] product;
+    logic [36:0] product_rounded;
     logic [10:0] code_wide;
 
-    assign code_wide = 11'((product + (37'd1 << 25)) >> 26);
+    assign code_wide = 11'(product_rounded >> 26);
 
     // modulus with a single-count step
     logic [5:0] mod_base;
@@ -77,9 +75,8 @@ module code_path #(
             residue_now       <= ResidueOne;
             residue_before    <= ResidueOne;
             gain_held         <= 12'(ResetGain);
-            product_low       <= 31'(ResetGain % 64) << 24;
-            product_high      <= 31'(ResetGain / 64) << 24;
             product           <= 37'(ResetGain) << 24;
+            product_rounded   <= (37'(ResetGain) << 24) + (37'd1 << 25);
             code              <= ResetCode[9:0];
             sat               <= ResetCode[10];
             mod               <= 6'(ResetModulus);
@@ -99,9 +96,8 @@ module code_path #(
             residue_now     <= residue_delayed;
             residue_before  <= residue_now;
             gain_held       <= gain;
-            product_low     <= residue_lead * gain_held[5:0];
-            product_high    <= residue_lead * gain_held[11:6];
-            product         <= {product_high, 6'd0} + 37'(product_low);
+            product         <= residue_lead * gain_held;
+            product_rounded <= product + (37'd1 << 25);
             code            <= code_wide[10] ? 10'd1023 : code_wide[9:0];
             sat             <= code_wide[10];
 

@@ -3,11 +3,11 @@ yosys -import
 
 set library $::env(SLOW_LIB)
 read_slang {*}$::env(RTL_SOURCES)
-# Parallel-prefix adders, and abc only once at the library, because abc keeps the ripple carry of
-# yosys's default adders.
+# Parallel-prefix adders, and abc only once, at the library and with a drive and load at the edges of
+# each cone, because without them abc keeps the ripple carry of yosys's default adders.
 synth -top pll_ctrl -flatten -noabc -extra-map +/choices/han-carlson.v
 dfflibmap -liberty $library
-abc -D 6400 -liberty $library
+abc -D 5000 -constr $::env(ABC_CONSTR) -liberty $library
 opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 setundef -zero
