@@ -16,7 +16,7 @@ registered at the next falling edge, and the logic uses only these registers.
 ========================= ==================================================================
 module                    contents
 ========================= ==================================================================
-``pll_ctrl``              top level, synchronisers, gain reload, accumulator phase and modulus
+``pll_ctrl``              top level, synchronisers, flag registers, gain reload, trim rail
 ``sequencer``             bias wait, preset, band search, FLL control, hand-over, tracking
 ``lock_detect``           acquisition count, drift and cycle-slip tests
 ``div_counter``           divider edge counter in the ``div_clk`` domain, Gray-coded crossing
@@ -74,10 +74,12 @@ modulus following the channel from the accumulator.
 The divider takes its modulus as each count starts, at the reference edge
 before the one where the count ends. The modulus output therefore carries
 the carry of the next addition, one edge ahead of the code. ``code_path``
-runs its accumulator two edges ahead of the code it serves, so that the
-residue and its product with the gain each have an edge of their own and
-the code, the modulus and the residues for dtc_cal all come from registers.
-A change of the gain reaches the code two edges after dtc_cal makes it.
+runs its accumulator three edges ahead of the code it serves, so that the
+residue, its product with the gain and the rounding each have an edge of
+their own, and the code, the modulus and the residues for dtc_cal all come
+from registers. The gain is registered once more on its way to the product,
+so a change of the gain reaches the code four edges after dtc_cal makes
+it.
 ``frac_acc`` keeps its own modulus output, one edge later, for the loop
 decks that co-simulate it alone.
 
@@ -229,9 +231,9 @@ a period and fails it.
 Some slips are still missed. A slip within about 75 cycles of the
 hand-over, before the detector is armed, is not seen, and the release then
 lands the edge again. A slip during the landing steps is taken as part of
-the landing, which then ends wherever the edge lies. A slip that starts within the window flags' noise of
-the inside edge of +-0.4 T_vco lands the check step on that window edge,
-where it can read as the landing a drift gives. Jumps that are not whole
+the landing, which then ends wherever the edge lies. A slip that starts
+within the window flags' noise just inside +-0.4 T_vco lands the check step
+on that window edge, where it can read as the landing a drift gives. Jumps that are not whole
 periods are judged by the same rules, so a jump that leaves the edge in its
 zone is not seen (inside +-0.4 T_vco that can be up to 0.8 T_vco), and a
 jump of about T_vco/2 to T_vco that ends next to a window edge can pass the
@@ -383,7 +385,8 @@ Timing
 
 ``make timing`` maps ``pll_ctrl`` to the kit's slow library
 (``sg13g2_stdcell_slow_1p08V_125C``) with yosys, with parallel-prefix adders
-(Han-Carlson), because abc keeps the ripple carry of yosys's default adders.
+(Han-Carlson) and abc given a drive and a load at the edges of each cone,
+because without them abc keeps the ripple carry of yosys's default adders.
 OpenROAD then buffers the nets that exceed the library's fanout, slew or
 capacitance limits over a rough placement, which the reset net and the
 other wide nets need, and resizes nothing for timing. OpenSTA times the
@@ -393,30 +396,32 @@ the slow library and no derate at the fast library
 own, asynchronous to the reference. The log ``build/rtl/timing.log`` holds
 both reports and no netlist is kept.
 
-============================================== ========= ===============================
-check                                          slack     where
-============================================== ========= ===============================
-setup, register to register, slow, derate 1.05 SETUP_NS  dtc_cal update
-hold, register to register, fast               HOLD_NS   synchroniser stages
-flag inputs from the rising reference edge     FLAG_NS   early, late, sign into a register
-============================================== ========= ===============================
+============================================== ========= ==================================
+check                                          slack     worst path
+============================================== ========= ==================================
+setup, register to register, slow, derate 1.05 0.328 ns  residue times gain in code_path
+hold, register to register, fast               0.123 ns  register copies with no gate between
+flag inputs from the rising reference edge     3.013 ns  early, late, sign into a register
+============================================== ========= ==================================
 
-These figures are from commit TIMING_COMMIT (yosys 0.69, OpenSTA 3.1.0). The
-flag row is the time a block may take from the rising reference edge to its
-flag. The paths that failed before (dtc_cal's update, the code product,
+These figures are from commit 0ac822a (``make timing``, yosys 0.69,
+OpenROAD's repair, OpenSTA 3.1.0, netlist without wires). dtc_cal's update
+follows at 0.330 ns. The flag row is the time a block may take from the
+rising reference edge to its flag. The mapped netlist has 911 flip-flops and
+no latch, which ``make timing`` checks. The paths that failed before (dtc_cal's update, the code product,
 gain_from_n and the slicer sign into dtc_cal) are split as described above:
 the residue change, its shifted magnitude and the moved clamp limits each
 have an edge, the sign only selects among totals formed for both
-directions, the product has its own edge, gain_from_n adds on a 30-bit
-adder with its ratio and rounding on edges of their own, and the divider
-count is registered after its Gray decode.
+directions, the product and its rounding have edges of their own,
+gain_from_n adds on a 30-bit adder with its ratio and rounding on edges of
+their own, and the divider count is registered after its Gray decode.
 
 Verification
 ------------
 
 ``make rtl`` compiles the RTL with Icarus and synthesises ``pll_ctrl`` with
 yosys, and fails on any error, failed check or latch. The generic synthesis
-gives about 6650 cells.
+gives about 6700 cells.
 
 ``tests/test_rtl_pll_ctrl.py`` runs the RTL in Icarus around a behavioural
 plant of its own (a banded oscillator at a preset vtune, a divider edge at
@@ -439,4 +444,17 @@ random and closed-loop sequences that reach both clamps and the slow gear.
 ``benches/logic_reset.py`` counts the output bits that are x or z from the
 third falling edge in reset to the eighth after its release.
 
-LOGIC_BENCH_RESULTS
+In the logic bench with the generated typical parameters (the behavioural
+phase-domain plant, not a transistor run, commit 0ac822a, 164 CPU seconds),
+every one of its 17 cases passes and the reset test counts no unknown bit.
+The cold start from reset takes 29.2 us at 4800 MHz, 29.0 us at 4680 MHz and
+29.2 us at 4920 MHz, and 31.6 us with a misread band. The band search alone
+takes 2929 cycles (18.7 us), against 14 us in the plan's budget, because the
+last band and its neighbour get a 4 us count each. The plant's divider delay
+of 352 ps lands the release in tracking 1.7 or 2.7 T_vco late, so the landing
+takes two or three steps. In the two dtc_cal cases near an integer ratio the
+slicer trim ends at its rail (31), because the slicer's threshold at typical
+needs more than the trim's range. dtc_cal then holds for as long as the trim
+stays there, and the gain's distance from its target depends on that time.
+At commit 7d90f4c the same cases ended 0.53 % and 0.61 % from the target
+and failed, so their verdict rests on the slicer, not on the logic.
