@@ -1,9 +1,9 @@
 // Fractional accumulator of pll_ctrl: DTC code, divider modulus and the residues for dtc_cal
 //
 // The accumulator runs three edges ahead of the code it serves, so that the residue, its product
-// with the gain and the rounding each get an edge of their own and every output is a register. The modulus carries
-// the accumulator's carry one edge ahead of the code, because the divider takes it as the count
-// starts, and a requested step adds or removes one oscillator period in a single count.
+// with the gain and the rounding each get an edge of their own and every output is a register. The
+// modulus carries the accumulator's carry one edge ahead of the code, because the divider takes it
+// as the count starts, and a requested step adds or removes one oscillator period in a single count.
 `timescale 1ns / 1ps
 
 module code_path #(
@@ -46,7 +46,7 @@ module code_path #(
     assign acc_next = en ? sum[23:0] : 24'd0;
 
     // product, its rounding and the code with its clamp, an edge each
-    // The gain is taken from a register of its own, so a change reaches the code one edge later.
+    // The gain is taken from a register of its own, which adds an edge between a new gain and the code.
     logic [11:0] gain_held;
     logic [36:0] product;
     logic [36:0] product_rounded;
