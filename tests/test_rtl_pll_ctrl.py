@@ -337,7 +337,8 @@ def test_decoded_output_is_found(tmp_path):
     for line in ["            lock            <= 1'b0;\n", "            lock      <= state_next == Track;\n"]:
         assert text.count(line) == 1
         text = text.replace(line, "")
-    sequencer.write_text(text.replace("    assign offset_run", "    assign lock = state == Track;\n    assign offset_run"))
+    decoded = "    assign lock = state == Track;\n    assign offset_run"
+    sequencer.write_text(text.replace("    assign offset_run", decoded))
     drivers = output_drivers(tmp_path, folder)
     assert not drivers["lock[0]"].startswith("$_DFF")
 
