@@ -1,8 +1,9 @@
-"""Logic bench: every case of pll_ctrl around the plant in Icarus, then the reset test."""
+"""Logic bench: every case of pll_ctrl around the plant of each corner in Icarus, then the reset test."""
 
 import json
 import os
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -11,15 +12,14 @@ sys.path.insert(0, str(ROOT))
 
 from cocotb_tools.runner import get_runner  # noqa: E402
 
-from sspll import cost  # noqa: E402
+from sspll import cost, parallel  # noqa: E402
 from sspll.model import load_params  # noqa: E402
 
 CASES = ["registers", "cold_start_4680", "cold_start_4800", "cold_start_4920", "dtc_cal_4687",
          "dtc_cal_4688", "dtc_cal_integer", "detector_offset", "band_edge", "fll_15_periods",
-         "channel_write", "vtune_rail", "band_misread", "dtc_short", "divider_drift", "cycle_slip",
-         "temperature_drift"]
-GENERATED = ROOT / "sspll/params/typical.json"
-EXAMPLE = ROOT / "tests/cases/params_example.json"
+         "channel_write", "vtune_rail", "band_misread", "dtc_short", "slicer_trim_rail", "divider_drift",
+         "divider_ramp_late", "divider_ramp_early", "cycle_slip", "cycle_slip_late", "temperature_drift"]
+CORNERS = ("typical", "slow", "fast")
 COLD_START_CYCLE_LIMIT = 60e-6
 
 
@@ -31,9 +31,8 @@ class NotReached(BenchError):
     """A cold start that ran to its cycle limit without settling within 1 ppm."""
 
 
-def params_path():
-    """The generated typical parameters, or the hand-written example until they exist."""
-    return GENERATED if GENERATED.exists() else EXAMPLE
+def params_path(corner):
+    return ROOT / f"sspll/params/{corner}.json"
 
 
 def build(folder, root=ROOT):
@@ -113,43 +112,51 @@ def cold_start_us(params_path, channel_mhz, temperature, retry=False, folder=Non
     return entry["time_s"] * 1e6
 
 
-def summarise(outcome, recorded, log):
-    """One line per case; a case without its own record did not run to its end."""
+def summarise(corner, outcome, recorded, log):
+    """One line per case at the corner; a case without its own record did not run to its end."""
     lines, failures, crashed = [], 0, []
     for name in CASES:
         entry = recorded.get(name)
         if outcome.get(name) != "ran" or entry is None:
             crashed.append(name)
             failures += 1
-            lines.append(f"case {name}: FAIL did not run to its end (see {log})")
+            lines.append(f"case {name}, {corner}: FAIL did not run to its end (see {log})")
             continue
         figures = ", ".join(f"{k} {v}" for k, v in entry["figures"].items())
         figures = f" ({figures})" if figures else ""
         if entry["verdict"] == "pass":
-            lines.append(f"case {name}: pass{figures}")
+            lines.append(f"case {name}, {corner}: pass{figures}")
         else:
             failures += 1
-            lines.append(f"case {name}: FAIL {entry['reason']}{figures}")
+            lines.append(f"case {name}, {corner}: FAIL {entry['reason']}{figures}")
     return lines, failures, crashed
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve() / "logic"
-    params = params_path()
-    source = "generated typical parameters" if params == GENERATED else "hand-written example parameters"
-    print(f"parameters: {params.relative_to(ROOT)} ({source})")
+    started = time.monotonic()
 
+    # every corner in its own folder and Icarus process, side by side
     try:
-        load_params(params)
-        outcome, recorded = run_cases(folder, params)
+        for corner in CORNERS:
+            params = load_params(params_path(corner))
+            print(f"parameters: {params_path(corner).relative_to(ROOT)} ({params.corner}, {params.temp_c:g} C)")
+        runs = parallel.run(*[lambda corner=corner: run_cases(folder / corner, params_path(corner))
+                              for corner in CORNERS])
     except Exception as error:  # a bench that cannot build or start fails as a whole
         print(f"logic bench could not run: {error}")
         return 1
 
-    lines, failures, crashed = summarise(outcome, recorded, folder / "sim.log")
-    for line in lines:
-        print(line)
+    failures, crashed = 0, []
+    for corner, (outcome, recorded) in zip(CORNERS, runs):
+        lines, missed, broken = summarise(corner, outcome, recorded, folder / corner / "sim.log")
+        for line in lines:
+            print(line)
+        print(f"{corner}: {missed} of {len(CASES)} cases failed")
+        failures += missed
+        crashed += broken
     print(f"failures = {failures}")
+    print(f"cases_wall_s = {time.monotonic() - started:.1f}")
 
     # reset test of the RTL
     try:
@@ -159,6 +166,7 @@ def main():
         print(f"reset test could not run: {error}")
         return 1
     print(f"reset_unknowns = {unknowns}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
 
     return 1 if crashed else 0
 

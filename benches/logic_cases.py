@@ -13,7 +13,7 @@ from cocotb.utils import get_sim_time
 
 from sspll.measure import MeasureError, settled_window
 from sspll.model import load_params
-from sspll.plant import DIVIDER_HIGH, FLAG_DELAY, SLICER_TRIM_STEP, Controls, Plant
+from sspll.plant import DIVIDER_HIGH, FLAG_DELAY, SLICER_TRIM_RANGE, SLICER_TRIM_STEP, Controls, Plant
 
 PERIOD_PS = 6400
 APB_SETUP_PS = 100
@@ -39,10 +39,22 @@ CONTROL, CHANNEL_INT, FRAC_LOW, FRAC_HIGH, STATUS, FLAGS, BAND, GAIN = range(8)
 G0, GAIN_MIN, GAIN_MAX, CAL_STATUS = 8, 9, 10, 11
 GM_TRIM = (12, 13, 14, 15)
 BLANKING, TIMEOUT, SLICER_TRIM = 16, 17, 18
-FLAG_SEARCH_REPEATED, FLAG_SLIP = 1, 2
+FLAG_SEARCH_REPEATED, FLAG_SLIP, FLAG_TRIM_RAILED = 1, 2, 8
+CAL_RUNNING = 2
+
+# divider disturbances in lock
+RAMP = 0.7                      # divider delay ramp, oscillator periods
+RAMP_CYCLES = 2000
+RAMP_START = 0.25               # divider edge at the ramp's start, periods toward its direction
+MOD_STEP_WINDOW = 0.75          # the divider edge is stepped back a period beyond this, periods
+OFFSET_AVERAGE = 64
+TRIM_BEYOND = 3e-12             # slicer threshold past the end of the trim's reach
+GAIN_WATCH = 1024               # cycles the gain must hold once the trim has railed
+GAIN_READ_EVERY = 16
 
 
-Edge = namedtuple("Edge", "phase band lock error vtune gm_en cp_en cp_preset sign")
+Edge = namedtuple("Edge", "phase band lock error vtune gm_en cp_en cp_preset sign div_rst mod offset",
+                  defaults=(0, 30, None))
 
 
 class CaseFailed(Exception):
@@ -67,10 +79,11 @@ class Harness:
 
     last = None
 
-    def __init__(self, dut, params, temperature=27.0, seed=1):
+    def __init__(self, dut, params, temperature=None, seed=1):
         Harness.last = self
         self.dut = dut
         self.p = params
+        temperature = params.temp_c if temperature is None else temperature
         self.plant = Plant(params, temperature=temperature, seed=seed)
         self.hooks = []
         self.actions = []
@@ -84,6 +97,7 @@ class Harness:
         self.release_cycle = None
         self.reached = None
         self.last_preset = -1
+        self.outputs = None
         self.trace = [] if os.environ.get("LOGIC_TRACE") else None
 
     # time
@@ -139,9 +153,11 @@ class Harness:
     # one reference period
 
     def read_controls(self):
+        if self.outputs is None:
+            self.outputs = [(name, getattr(self.dut, name)) for name in OUTPUTS]
         values = {}
-        for name in OUTPUTS:
-            value = getattr(self.dut, name).value
+        for name, handle in self.outputs:
+            value = handle.value
             if not value.is_resolvable:
                 raise CaseFailed(f"{name} is {value} at cycle {len(self.history)}")
             values[name] = int(value)
@@ -181,7 +197,8 @@ class Harness:
             writes.append((edge, self._divider_high))
             writes.append((edge + DIVIDER_HIGH, self._divider_low))
         self.history.append(Edge(period.phase, controls.band, lock, period.error, period.vtune,
-                                 controls.gm_en, controls.cp_en, controls.cp_preset, period.sign))
+                                 controls.gm_en, controls.cp_en, controls.cp_preset, period.sign,
+                                 controls.div_rst, controls.mod, period.divider_offset))
         if self.trace is not None:
             state = self.dut.state.value
             self.trace.append((len(self.history) - 1, int(state) if state.is_resolvable else -1,
@@ -386,7 +403,7 @@ async def reach_channel(h, limit_cycles, hold=HOLD_CYCLES):
     return await h.run(limit_cycles, until=lambda h: h.held_for() >= hold)
 
 
-async def cold_start(dut, channel_hz, temperature=27.0, limit=COLD_START_LIMIT, seed=1, setup=None):
+async def cold_start(dut, channel_hz, temperature=None, limit=COLD_START_LIMIT, seed=1, setup=None):
     h = Harness(dut, case_params(), temperature=temperature, seed=seed)
     if setup:
         setup(h)
@@ -442,7 +459,7 @@ async def hold_lock(h):
     return await h.run(int(COLD_START_LIMIT / h.plant.t_ref) + HOLD_CYCLES, until=settled)
 
 
-async def locked_at(dut, channel_hz, figures, temperature=27.0, setup=None, seed=1, within_ppm=True):
+async def locked_at(dut, channel_hz, figures, temperature=None, setup=None, seed=1, within_ppm=True):
     """Cold start to a held lock; raises CaseFailed when the loop never gets there.
 
     Without within_ppm only LOCK must have held, because a DTC gain that is still off leaves a
@@ -554,21 +571,22 @@ async def dtc_cal_integer(dut, figures):
 
 @case
 async def detector_offset(dut, figures):
-    # the slicer threshold 1 ps further from e0: the offset loop must null it first
-    return await _calibration(dut, figures, 4688e6, slicer_shift=1e-12)
+    # the slicer threshold 1 ps further from e0 than the corner's own: the offset loop must null it first
+    return await _calibration(dut, figures, 4688e6, slicer_shift=math.copysign(1e-12, case_params().slicer_offset))
 
 
 # band search and FLL
 
 @case
 async def band_edge(dut, figures):
-    # a channel 2 MHz to the fast side of the midpoint between two bands at 0.6 V
+    # A channel 2 MHz above the midpoint, at 0.6 V, between the first band under 4.8 GHz and its
+    # faster neighbour, so that the faster band lies nearer.
     params = case_params()
-    probe = Plant(params)
-    frequencies = [probe.tuning.frequency(b, 0.6, 27.0) for b in range(32)]
+    probe = Plant(params, temperature=params.temp_c)
+    frequencies = [probe.tuning.frequency(b, 0.6, params.temp_c) for b in range(32)]
     band = next(b for b in range(32) if frequencies[b] < 4.80e9)
     middle = (frequencies[band - 1] + frequencies[band]) / 2
-    channel = middle - 2e6
+    channel = middle + 2e6
     figures["channel_mhz"] = round(channel / 1e6, 3)
     h, reached = await cold_start(dut, channel)
     reason = check_cold_start(h, reached, figures)
@@ -683,23 +701,117 @@ def lock_held(h, since):
     return lost[0] if lost else None
 
 
+def handover(history):
+    """First edge of the last stretch with the Gm on."""
+    k = len(history)
+    while k > 0 and history[k - 1].gm_en:
+        k -= 1
+    if k == len(history):
+        raise CaseFailed("the loop is not tracking")
+    return k
+
+
+def tracking_releases(history, since=0):
+    """Edges from `since` on where the divider reset rises while the Gm is on."""
+    return [k for k in range(max(since, 1), len(history))
+            if history[k].div_rst and not history[k - 1].div_rst and history[k].gm_en]
+
+
+def divider_steps(offsets, t_vco):
+    """Whole-period jumps of the divider edge against the DTC edge between paired neighbours, as
+    (index, periods), positive when the edge moved later. None marks a period with no pair, and no
+    jump is taken across it."""
+    if not t_vco > 0:
+        raise ValueError(f"oscillator period {t_vco!r} is not positive")
+    if not any(offset is not None for offset in offsets):
+        raise ValueError("no divider edge was paired with a DTC edge")
+    steps = []
+    for k in range(1, len(offsets)):
+        before, after = offsets[k - 1], offsets[k]
+        if before is None or after is None:
+            continue
+        if not (math.isfinite(before) and math.isfinite(after)):
+            raise ValueError(f"divider offset {before!r} or {after!r} at {k} is not a time")
+        jump = (after - before) / t_vco
+        if abs(jump) > 0.5:
+            steps.append((k, round(jump)))
+    return steps
+
+
+def mean_offset(history, t_vco, count=OFFSET_AVERAGE):
+    """Mean divider edge against the DTC edge over the last `count` paired edges, in periods."""
+    offsets = [entry.offset for entry in history if entry.offset is not None][-count:]
+    if len(offsets) < count:
+        raise CaseFailed(f"only {len(offsets)} paired divider edges to place the edge")
+    return sum(offsets) / len(offsets) / t_vco
+
+
+def ramp_start_delay(params, channel_hz, start):
+    """Extra divider delay that puts the tracked divider edge `start` periods from the DTC edge.
+
+    In tracking the sample sits at e0 on a rising oscillator edge, and the released divider counts
+    from the next one, so its edge lies at its delay less e0, modulo a period."""
+    t_vco = 1 / channel_hz
+    shift = start * t_vco - (params.divider_delay - params.e0)
+    return shift - t_vco * math.floor(shift / t_vco + 0.5)
+
+
 @case
 async def divider_drift(dut, figures):
     h = await locked_at(dut, 4800e6, figures)
     band = h.band()
     t_vco = 1 / h.channel_hz
-    ramp = 2000
     since = len(h.history)
-
-    def drift(h, k, controls):
-        h.plant.divider_delay_extra = 0.7 * t_vco * min(k - since, ramp) / ramp
-
-    h.hooks.append(drift)
-    await h.run(ramp + HOLD_CYCLES)
+    start = handover(h.history)
+    h.plant.ramp_divider_delay(RAMP * t_vco, RAMP_CYCLES)
+    await h.run(RAMP_CYCLES + HOLD_CYCLES)
     lost = lock_held(h, since)
+    releases = tracking_releases(h.history, start)
     figures["drift_ps"] = round(h.plant.divider_delay_extra * 1e12, 1)
+    figures["releases_after_handover"] = [k - start for k in releases]
     if lost is not None:
         return f"LOCK fell {lost - since} cycles into the 0.7 T ramp"
+    if not releases:
+        return "the divider was never released after the hand-over"
+    if h.band() != band:
+        return f"band changed from {band} to {h.band()}"
+    if abs(h.ppm()) > 1:
+        return f"{h.ppm():+.2f} ppm at the end of the ramp"
+    return ""
+
+
+async def _divider_ramp(dut, figures, direction):
+    # The ramp starts 0.25 T from the DTC edge on its own side, so it must pass 0.75 T, where one
+    # count of the modulus steps the edge back by a period.
+    def setup(h):
+        h.plant.divider_delay_extra = ramp_start_delay(h.p, 4800e6, direction * RAMP_START)
+
+    h = await locked_at(dut, 4800e6, figures, setup=setup)
+    band = h.band()
+    t_vco = 1 / h.channel_hz
+    since = len(h.history)
+    figures["start_t"] = round(mean_offset(h.history, t_vco), 3)
+    h.plant.ramp_divider_delay(direction * RAMP * t_vco, RAMP_CYCLES)
+    await h.run(RAMP_CYCLES + HOLD_CYCLES)
+    flags = await h.read(FLAGS)
+    lost = lock_held(h, since)
+    try:
+        steps = divider_steps([entry.offset for entry in h.history[since:]], t_vco)
+    except ValueError as error:
+        raise CaseFailed(str(error)) from error
+    end = mean_offset(h.history, t_vco)
+    figures.update(end_t=round(end, 3), steps=[periods for _, periods in steps],
+                   releases=len(tracking_releases(h.history, since)), flags=flags)
+    if lost is not None:
+        return f"LOCK fell {lost - since} cycles into the ramp"
+    if flags & FLAG_SLIP:
+        return "slip flag set by a slow drift"
+    if not any(periods == -direction for _, periods in steps):
+        return f"no modulus step back by a period (steps {[periods for _, periods in steps]})"
+    if any(periods == direction for _, periods in steps):
+        return f"the divider edge stepped a period with the ramp (steps {[periods for _, periods in steps]})"
+    if abs(end) > MOD_STEP_WINDOW:
+        return f"the divider edge ends {end:+.2f} T from the DTC edge"
     if h.band() != band:
         return f"band changed from {band} to {h.band()}"
     if abs(h.ppm()) > 1:
@@ -708,17 +820,26 @@ async def divider_drift(dut, figures):
 
 
 @case
-async def cycle_slip(dut, figures):
+async def divider_ramp_late(dut, figures):
+    return await _divider_ramp(dut, figures, 1)
+
+
+@case
+async def divider_ramp_early(dut, figures):
+    return await _divider_ramp(dut, figures, -1)
+
+
+async def _cycle_slip(dut, figures, periods):
     h = await locked_at(dut, 4800e6, figures)
     since = len(h.history)
-    h.plant.kick_phase(1.0)
+    h.plant.slip(periods)
     h.reached = None
     reached = await reach_channel(h, int(20e-6 / h.plant.t_ref))
     lost = lock_held(h, since)
     flags = await h.read(FLAGS)
     figures.update(flags=flags)
     if lost is None:
-        return "LOCK never fell after a slip of one oscillator period"
+        return f"LOCK never fell after a slip of {periods:+d} oscillator period"
     figures["lost_after_cycles"] = lost - since
     if not flags & FLAG_SLIP:
         return "no slip flag"
@@ -726,6 +847,17 @@ async def cycle_slip(dut, figures):
         return f"no relock within 20 us of the slip ({h.summary()})"
     figures["relock_us"] = round((h.reached_centre() - since) * h.plant.t_ref * 1e6, 3)
     return ""
+
+
+@case
+async def cycle_slip(dut, figures):
+    # the oscillator gains a cycle, so the divider edge comes a period early
+    return await _cycle_slip(dut, figures, -1)
+
+
+@case
+async def cycle_slip_late(dut, figures):
+    return await _cycle_slip(dut, figures, 1)
 
 
 @case
@@ -791,6 +923,38 @@ async def dtc_short(dut, figures):
         return f"gain moved from {frozen} to {later} after the flag"
     if frozen != limit:
         return f"flag set with the gain at {frozen}, not at the upper clamp {limit} that a short DTC needs"
+    return ""
+
+
+@case
+async def slicer_trim_rail(dut, figures):
+    # The slicer threshold lies 3 ps beyond the trim's reach on the late side, so the trim rails at
+    # its bottom while the offset loop runs fast, before dtc_cal starts. Held at a rail, dtc_cal
+    # would still move the gain by a few steps between the residue wraps of 4688 MHz.
+    def setup(h):
+        h.plant.dtc_scale = DTC_ERROR
+        h.plant.slicer_offset = SLICER_TRIM_RANGE + TRIM_BEYOND
+
+    h = await locked_at(dut, 4688e6, figures, setup=setup, within_ppm=False)
+    railed_at = None
+    for _ in range(CAL_CYCLES // 256):
+        if await h.read(FLAGS) & FLAG_TRIM_RAILED:
+            railed_at = len(h.history)
+            break
+        await h.run(256)
+    trim = await h.read(SLICER_TRIM)
+    figures["trim"] = trim - 64 if trim >= 32 else trim
+    if railed_at is None:
+        return f"no trim flag within {CAL_CYCLES} cycles with the trim at {figures['trim']}"
+    figures["flag_after_handover_cycles"] = railed_at - handover(h.history)
+    gains = []
+    while len(h.history) < railed_at + GAIN_WATCH:
+        gains.append(await h.read(GAIN))
+        await h.run(GAIN_READ_EVERY)
+    status = await h.read(CAL_STATUS)
+    figures.update(gain=gains[0], gain_low=min(gains), gain_high=max(gains), cal_running=(status >> 1) & 1)
+    if min(gains) != max(gains):
+        return f"the gain moved between {min(gains)} and {max(gains)} after the trim flag"
     return ""
 
 

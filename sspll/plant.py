@@ -54,6 +54,7 @@ class Period:
     vt_low: int = 0
     vt_high: int = 0
     divider_edges: list = field(default_factory=list)   # rising div_out edges, s
+    divider_offset: float = None     # divider edge against the DTC edge it pairs with, s (positive: late)
 
 
 class TuningTable:
@@ -62,7 +63,9 @@ class TuningTable:
     def __init__(self, params):
         self.params = params
         self.grids = {}
+        self.pairs = {}
         self.points = int(round(VDD / TUNING_STEP)) + 1
+        self.last = None
 
     def _grid(self, band, temperature_key):
         key = (band, temperature_key)
@@ -73,18 +76,24 @@ class TuningTable:
         return self.grids[key]
 
     def frequency(self, band, vtune, temp_c):
+        # a substep's end is the next one's start, so the last lookup is kept
+        key = (band, vtune, temp_c)
+        if key == self.last:
+            return self.value
+        pair = self.pairs.get((band, temp_c))
+        if pair is None:
+            low_key = math.floor(temp_c / TEMPERATURE_STEP)
+            weight = temp_c / TEMPERATURE_STEP - low_key
+            pair = self.pairs[band, temp_c] = (self._grid(band, low_key), self._grid(band, low_key + 1), weight)
+        low, high, weight = pair
         position = min(max(vtune, 0.0), VDD) / TUNING_STEP
         i = min(int(position), self.points - 2)
         t = position - i
-        low_key = math.floor(temp_c / TEMPERATURE_STEP)
-        weight = temp_c / TEMPERATURE_STEP - low_key
-        values = []
-        for key in (low_key, low_key + 1):
-            grid = self._grid(band, key)
-            values.append(grid[i] + t * (grid[i + 1] - grid[i]))
+        values = [grid[i] + t * (grid[i + 1] - grid[i]) for grid in (low, high)]
         # temperature is interpolated in 1/f^2, as the bank capacitance moves
         inverse_square = (1 - weight) / values[0]**2 + weight / values[1]**2
-        return 1.0 / math.sqrt(inverse_square)
+        self.last, self.value = key, 1.0 / math.sqrt(inverse_square)
+        return self.value
 
 
 def reference_jitter(params):
@@ -136,6 +145,7 @@ class Plant:
         self.p = params
         self.t_ref = 1.0 / params.f_ref
         self.tuning = TuningTable(params)
+        self.dtc_zero = params.dtc_delay(0)
         self.random = random.Random(seed)
         self.temperature = temperature
 
@@ -146,6 +156,7 @@ class Plant:
         self.frequency_offset = 0.0
         self.vtune_hold = None
         self.release_offset = 0
+        self.ramp = None
         self.reference_jitter, self.reference_kind = reference_jitter(params)
         self.slicer_noise = SLICER_NOISE
 
@@ -178,9 +189,23 @@ class Plant:
             return 0.0
         return self.tuning.frequency(band, vtune, self.temperature) + self.frequency_offset
 
-    def kick_phase(self, cycles):
-        """Move the oscillator phase at once, as a slip of the main loop does."""
-        self.phase += cycles
+    def slip(self, periods):
+        """A cycle slip of the main loop: the oscillator loses `periods` cycles against the
+        reference at once, so the divider edge moves that many oscillator periods later against
+        the DTC edge (earlier for a negative count), while the sampled phase stays where it was."""
+        if isinstance(periods, bool) or not isinstance(periods, int) or periods == 0:
+            raise ValueError(f"a slip is a nonzero whole number of periods, not {periods!r}")
+        self.phase -= periods
+
+    def ramp_divider_delay(self, change, periods):
+        """Move the divider's delay by `change` (s) in equal steps over the next `periods`
+        windows, from where it stands, and hold it there; the oscillator and the DTC edges do not
+        see it."""
+        if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
+            raise ValueError(f"a ramp takes a whole number of periods of at least 1, not {periods!r}")
+        if not isinstance(change, (int, float)) or not math.isfinite(change):
+            raise ValueError(f"a ramp's change must be a finite time, not {change!r}")
+        self.ramp = (self.divider_delay_extra, float(change), periods, 0)
 
     def _filter(self, current, dt):
         # R1 in series with C1, C2 across. The total charge rises with the current, and the
@@ -248,6 +273,13 @@ class Plant:
         edge = start + self.t_ref / 2
         end = start + self.t_ref
 
+        # divider delay ramp
+        if self.ramp is not None:
+            origin, change, periods, done = self.ramp
+            done += 1
+            self.divider_delay_extra = origin + change * done / periods
+            self.ramp = None if done == periods else (origin, change, periods, done)
+
         # bias
         if c.bias_en and self.bias_ready is None:
             self.bias_ready = start + BIAS_SETTLE
@@ -270,8 +302,8 @@ class Plant:
             self.release_pending = True
 
         # DTC edge with the reference path's jitter
-        span = p.dtc_delay(c.code) - p.dtc_delay(0)
-        sample = edge + p.dtc_delay(0) + self.dtc_scale * span
+        span = p.dtc_delay(c.code) - self.dtc_zero
+        sample = edge + self.dtc_zero + self.dtc_scale * span
         sample += self.random.gauss(0.0, self.reference_jitter)
 
         period = Period(edge=edge, sample=sample, phase=0.0, error=0.0, vtune=self.v2)
@@ -313,6 +345,7 @@ class Plant:
                 self.pfd_up = self.pfd_down = False
             elif kind == "flags":
                 self._flags(period, c)
+        period.divider_offset = self.pair
         return period
 
     def _boundary(self, c):

@@ -221,6 +221,104 @@ def test_pump_direction_follows_the_divider(params):
     assert plant.v1 * params.filter_c1 + plant.v2 * params.filter_c2 > before
 
 
+# slips and divider delay ramps
+
+def edges_after(periods):
+    return [t for period in periods for t in period.divider_edges]
+
+
+def twin_plants(params, modulus=30):
+    # two released plants on the same seed, one to be disturbed
+    plants = []
+    for _ in range(2):
+        plant, controls = released(params, modulus)
+        run(plant, controls, 4)
+        plants.append(plant)
+    return plants, controls
+
+
+@pytest.mark.parametrize("periods", [1, -1, 2])
+def test_slip_moves_the_divider_edge_by_whole_periods_and_the_sample_not_at_all(params, periods):
+    (steady, slipped), controls = twin_plants(params)
+    slipped.slip(periods)
+    before, after = run(steady, controls, 12), run(slipped, controls, 12)
+    f = params.oscillator_frequency(16, 0.6, 27.0)
+    edges, moved = edges_after(before), edges_after(after)
+    assert len(edges) == len(moved) >= 10
+    assert all(b - a == pytest.approx(periods / f, abs=1e-15) for a, b in zip(edges, moved))
+    # the PFD sees the same jump, and the detector and the DTC edge see nothing
+    pairs = [(a.divider_offset, b.divider_offset) for a, b in zip(before, after)
+             if a.divider_offset is not None and b.divider_offset is not None]
+    assert len(pairs) >= 8
+    assert all(b - a == pytest.approx(periods / f, abs=1e-15) for a, b in pairs)
+    for a, b in zip(before, after):
+        assert b.sample == a.sample
+        assert b.error == pytest.approx(a.error, abs=1e-17)
+        assert b.phase == pytest.approx(a.phase - periods, abs=1e-9)
+
+
+@pytest.mark.parametrize("periods", [0, 0.5, 1.0, True, "1", None])
+def test_garbled_slip_fails(params, periods):
+    with pytest.raises(ValueError):
+        quiet_plant(params).slip(periods)
+
+
+@pytest.mark.parametrize("share", [0.7, -0.7])
+def test_divider_delay_ramp_ends_its_change_away_and_moves_the_divider_edge_only(params, share):
+    (steady, ramped), controls = twin_plants(params)
+    f = params.oscillator_frequency(16, 0.6, 27.0)
+    ramped.ramp_divider_delay(share / f, 40)
+    before, after = run(steady, controls, 50), run(ramped, controls, 50)
+    assert ramped.divider_delay_extra == pytest.approx(share / f, abs=1e-18)
+    assert ramped.ramp is None
+    shifts = [(b - a) * f for a, b in zip(edges_after(before), edges_after(after))]
+    assert len(shifts) >= 45
+    assert shifts[-1] == pytest.approx(share, abs=1e-6)
+    # halfway, halfway there, and never past the end
+    assert shifts[20] == pytest.approx(share * 21 / 40, abs=0.03)
+    assert all(abs(shift) <= abs(share) + 1e-6 for shift in shifts)
+    offsets = [(b.divider_offset - a.divider_offset) * f for a, b in zip(before, after)
+               if a.divider_offset is not None and b.divider_offset is not None]
+    assert offsets[-1] == pytest.approx(share, abs=1e-6)
+    # the divider edges split the integration steps differently, so only rounding may differ
+    for a, b in zip(before, after):
+        assert b.sample == a.sample
+        assert b.phase == pytest.approx(a.phase, abs=1e-9)
+        assert b.error == pytest.approx(a.error, abs=1e-17)
+
+
+def test_divider_delay_ramp_starts_from_where_the_delay_stands(params):
+    plant = quiet_plant(params)
+    plant.divider_delay_extra = 30e-12
+    plant.ramp_divider_delay(-40e-12, 4)
+    extras = []
+    for _ in range(6):
+        plant.step(Controls())
+        extras.append(plant.divider_delay_extra)
+    assert extras == pytest.approx([20e-12, 10e-12, 0.0, -10e-12, -10e-12, -10e-12], abs=1e-24)
+
+
+@pytest.mark.parametrize("change, periods", [(math.nan, 10), (math.inf, 10), ("1e-12", 10), (None, 10),
+                                             (1e-12, 0), (1e-12, -5), (1e-12, 2.5), (1e-12, True)])
+def test_garbled_divider_delay_ramp_fails(params, change, periods):
+    with pytest.raises(ValueError):
+        quiet_plant(params).ramp_divider_delay(change, periods)
+
+
+def test_divider_offset_is_the_paired_divider_edge_against_the_dtc_edge(params):
+    plant, controls = released(params, 30)
+    periods = run(plant, controls, 6)
+    paired = [period for period in periods[1:] if period.divider_offset is not None]
+    assert len(paired) >= 4
+    for period in paired:
+        assert len(period.divider_edges) == 1
+        assert period.divider_offset == pytest.approx(period.divider_edges[0] - period.sample, abs=1e-15)
+    # the edge counts 30 at N = 29.5 and falls later by half a period each cycle
+    f = params.oscillator_frequency(16, 0.6, 27.0)
+    gaps = [(b.divider_offset - a.divider_offset) * f for a, b in zip(paired, paired[1:])]
+    assert gaps == pytest.approx([30 - 29.4978 * 1.0] * len(gaps), abs=2e-3)
+
+
 # detector and slicer
 
 def sample_at(params, error, trim=0, gm_en=1):
@@ -364,7 +462,8 @@ def test_garbled_parameters_fail():
 # measurements of the logic bench
 
 from benches.logic import CASES, summarise  # noqa: E402
-from benches.logic_cases import FRAC_BITS, Edge, Harness, channel_word, ideal_gain  # noqa: E402
+from benches.logic_cases import (FRAC_BITS, CaseFailed, Edge, Harness, channel_word, divider_steps,  # noqa: E402
+                                 handover, ideal_gain, mean_offset, ramp_start_delay, tracking_releases)
 
 
 def test_channel_word_of_the_reset_channel_and_an_integer_ratio():
@@ -490,8 +589,81 @@ def test_summary_counts_misses_and_cases_that_never_ran():
                 CASES[1]: {"case": CASES[1], "verdict": "fail", "reason": "late", "figures": {"band": 3}}}
     outcome = {name: "ran" for name in CASES[:2]}
     outcome[CASES[2]] = "crash"
-    lines, failures, crashed = summarise(outcome, recorded, "sim.log")
-    assert lines[0] == f"case {CASES[0]}: pass"
-    assert lines[1] == f"case {CASES[1]}: FAIL late (band 3)"
+    lines, failures, crashed = summarise("slow", outcome, recorded, "sim.log")
+    assert lines[0] == f"case {CASES[0]}, slow: pass"
+    assert lines[1] == f"case {CASES[1]}, slow: FAIL late (band 3)"
+    assert lines[2].startswith(f"case {CASES[2]}, slow: FAIL did not run")
     assert failures == len(CASES) - 1
     assert crashed == CASES[2:]
+
+
+def test_the_new_cases_are_listed():
+    for name in ("cycle_slip", "cycle_slip_late", "divider_ramp_late", "divider_ramp_early",
+                 "slicer_trim_rail", "divider_drift", "detector_offset", "band_edge"):
+        assert name in CASES
+    assert len(set(CASES)) == len(CASES)
+
+
+# divider edge measurements of the logic bench
+
+T_VCO = 1 / 4.8e9
+
+
+def test_divider_steps_find_whole_period_jumps_with_their_sign():
+    offsets = [0.70 * T_VCO, 0.72 * T_VCO, -0.26 * T_VCO, -0.25 * T_VCO, None, 0.9 * T_VCO,
+               0.3 * T_VCO, 1.31 * T_VCO, 1.30 * T_VCO]
+    assert divider_steps(offsets, T_VCO) == [(2, -1), (6, -1), (7, 1)]
+    # the same walk backwards turns every sign
+    backwards = offsets[::-1]
+    assert divider_steps(backwards, T_VCO) == [(2, -1), (3, 1), (7, 1)]
+    # a drift of 0.4 T a period is no step, two periods are
+    assert divider_steps([0.0, 0.4 * T_VCO, 0.8 * T_VCO], T_VCO) == []
+    assert divider_steps([0.0, 2.1 * T_VCO], T_VCO) == [(1, 2)]
+
+
+@pytest.mark.parametrize("offsets, t_vco", [([None, None], T_VCO), ([], T_VCO), ([0.0, math.nan, 0.0], T_VCO),
+                                            ([0.0, 1e-12], 0.0), ([0.0, 1e-12], -T_VCO)])
+def test_divider_steps_refuse_a_garbled_record(offsets, t_vco):
+    with pytest.raises(ValueError):
+        divider_steps(offsets, t_vco)
+
+
+def tracked(gm_en, div_rst, offsets=None):
+    offsets = offsets or [None] * len(gm_en)
+    return [Edge(0.0, 10, g, 0.0, 0.6, g, 0, 0, 0, r, 30, o) for g, r, o in zip(gm_en, div_rst, offsets)]
+
+
+def test_tracking_releases_count_rising_resets_with_the_gm_on():
+    gm_en = [0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0]
+    div_rst = [1, 0, 0, 0, 1, 1, 0, 0, 1, 0, 0, 1, 0]
+    history = tracked(gm_en, div_rst)
+    assert tracking_releases(history) == [4, 8]
+    assert tracking_releases(history, since=6) == [8]
+    assert tracking_releases(history, since=9) == []
+    assert handover(tracked([0, 1, 1, 0, 0, 1, 1, 1], [0] * 8)) == 5
+    with pytest.raises(CaseFailed):
+        handover(tracked([1, 1, 0], [0] * 3))
+
+
+def test_mean_offset_of_the_last_paired_edges():
+    offsets = [0.9 * T_VCO] * 10 + [None] * 3 + [-0.2 * T_VCO, -0.4 * T_VCO] * 32
+    history = tracked([1] * len(offsets), [0] * len(offsets), offsets)
+    assert mean_offset(history, T_VCO) == pytest.approx(-0.3, abs=1e-9)
+    assert mean_offset(history, T_VCO, count=66) == pytest.approx((2 * 0.9 - 0.3 * 64) / 66, abs=1e-9)
+    with pytest.raises(CaseFailed):
+        mean_offset(history, T_VCO, count=100)
+
+
+@pytest.mark.parametrize("start", [0.25, -0.25, 0.45])
+def test_ramp_start_delay_places_the_released_divider_edge(params, start):
+    # A divider released on a DTC edge that samples at e0 plus `error` counts its first edge at
+    # its delay less that sample's place, modulo a period, so the delay found here lands it at start.
+    f = params.oscillator_frequency(16, 0.6, 27.0)
+    extra = ramp_start_delay(params, f, start)
+    assert abs(extra) <= 0.5 / f
+    plant, controls = released(params, 30)
+    plant.divider_delay_extra = extra
+    periods = run(plant, controls, 3)
+    first = (periods[0].divider_edges + periods[1].divider_edges)[0]
+    place = (first - periods[0].sample - 30 / f + periods[0].error) * f
+    assert place - math.floor(place + 0.5) == pytest.approx(start, abs=1e-6)
