@@ -47,6 +47,7 @@ RAMP = 0.7                      # divider delay ramp, oscillator periods
 RAMP_CYCLES = 2000
 RAMP_START = 0.25               # divider edge at the ramp's start, periods toward its direction
 MOD_STEP_WINDOW = 0.75          # the divider edge is stepped back a period beyond this, periods
+HANDOVER_WINDOW = 0.6           # the divider edge after the hand-over release and its step, periods
 OFFSET_AVERAGE = 64
 TRIM_BEYOND = 3e-12             # slicer threshold past the end of the trim's reach
 GAIN_WATCH = 1024               # cycles the gain must hold once the trim has railed
@@ -416,8 +417,8 @@ async def cold_start(dut, channel_hz, temperature=None, limit=COLD_START_LIMIT, 
     return h, reached
 
 
-def check_band(h, figures, temperature=None):
-    expected = h.nearest_bands(temperature)
+def check_band(h, figures, temperature=None, expected=None):
+    expected = h.nearest_bands(temperature) if expected is None else expected
     figures["band"] = h.band()
     figures["expected_bands"] = expected
     if h.band() not in expected:
@@ -425,7 +426,7 @@ def check_band(h, figures, temperature=None):
     return ""
 
 
-def check_cold_start(h, reached, figures, limit=COLD_START_LIMIT):
+def check_cold_start(h, reached, figures, limit=COLD_START_LIMIT, expected=None):
     if not reached:
         return f"not within 1 ppm and held by {limit * 1e6:.0f} us ({h.summary()})"
     figures["cold_start_us"] = round(h.reached_time() * 1e6, 3)
@@ -433,7 +434,7 @@ def check_cold_start(h, reached, figures, limit=COLD_START_LIMIT):
         return f"within 1 ppm only after {h.reached_time() * 1e6:.1f} us"
     if not h.locked():
         return f"within 1 ppm but LOCK is low ({h.summary()})"
-    return check_band(h, figures)
+    return check_band(h, figures, expected=expected)
 
 
 def ideal_gain(h):
@@ -620,10 +621,23 @@ async def fll_15_periods(dut, figures):
 async def band_misread(dut, figures):
     h, reached = await cold_start(dut, 4800e6, setup=misread_setup)
     figures["search_band"] = h.search_band
-    reason = check_cold_start(h, reached, figures, limit=COLD_START_LIMIT)
+    if h.search_band is None:
+        return "the search never ended"
+    reason = check_cold_start(h, reached, figures, limit=COLD_START_LIMIT, expected=retry_bands(h, h.search_band))
     if not reason and h.search_band == h.band():
         reason = f"the search was not misread (band {h.search_band})"
     return reason
+
+
+def retry_bands(h, search_band):
+    """The first band, stepping faster from the misread one, that holds the channel with vtune
+    inside the accept window, where the FLL locks. It need not be the band nearest at 0.6 V."""
+    low, high = h.p.vtmon_accept
+    temperature = h.plant.temperature
+    for band in range(search_band - 1, -1, -1):
+        if h.plant.tuning.frequency(band, low, temperature) <= h.channel_hz <= h.plant.tuning.frequency(band, high, temperature):
+            return [band]
+    return []
 
 
 def misread_setup(h):
@@ -763,10 +777,12 @@ async def divider_drift(dut, figures):
     t_vco = 1 / h.channel_hz
     since = len(h.history)
     start = handover(h.history)
+    figures["start_t"] = round(mean_offset(h.history, t_vco), 3)
     h.plant.ramp_divider_delay(RAMP * t_vco, RAMP_CYCLES)
     await h.run(RAMP_CYCLES + HOLD_CYCLES)
     lost = lock_held(h, since)
     releases = tracking_releases(h.history, start)
+    figures["end_t"] = round(mean_offset(h.history, t_vco), 3)
     figures["drift_ps"] = round(h.plant.divider_delay_extra * 1e12, 1)
     figures["releases_after_handover"] = [k - start for k in releases]
     if lost is not None:
@@ -781,8 +797,9 @@ async def divider_drift(dut, figures):
 
 
 async def _divider_ramp(dut, figures, direction):
-    # The ramp starts 0.25 T from the DTC edge on its own side, so it must pass 0.75 T, where one
-    # count of the modulus steps the edge back by a period.
+    # The ramp starts 0.25 T from the DTC edge on its own side, so it must pass 0.75 T, and the
+    # modulus steps must leave the edge one period back in all. The logic may step and return in
+    # between, and only the net count is judged.
     def setup(h):
         h.plant.divider_delay_extra = ramp_start_delay(h.p, 4800e6, direction * RAMP_START)
 
@@ -804,12 +821,14 @@ async def _divider_ramp(dut, figures, direction):
                    releases=len(tracking_releases(h.history, since)), flags=flags)
     if lost is not None:
         return f"LOCK fell {lost - since} cycles into the ramp"
+    if abs(figures["start_t"]) > HANDOVER_WINDOW:
+        return f"the divider edge starts {figures['start_t']:+.2f} T from the DTC edge after the hand-over"
     if flags & FLAG_SLIP:
         return "slip flag set by a slow drift"
     if not any(periods == -direction for _, periods in steps):
         return f"no modulus step back by a period (steps {[periods for _, periods in steps]})"
-    if any(periods == direction for _, periods in steps):
-        return f"the divider edge stepped a period with the ramp (steps {[periods for _, periods in steps]})"
+    if sum(periods for _, periods in steps) != -direction:
+        return f"the divider edge was stepped by {sum(periods for _, periods in steps):+d} periods in all, not {-direction:+d}"
     if abs(end) > MOD_STEP_WINDOW:
         return f"the divider edge ends {end:+.2f} T from the DTC edge"
     if h.band() != band:

@@ -463,7 +463,8 @@ def test_garbled_parameters_fail():
 
 from benches.logic import CASES, summarise  # noqa: E402
 from benches.logic_cases import (FRAC_BITS, CaseFailed, Edge, Harness, channel_word, divider_steps,  # noqa: E402
-                                 handover, ideal_gain, mean_offset, ramp_start_delay, tracking_releases)
+                                 handover, ideal_gain, mean_offset, ramp_start_delay, retry_bands,
+                                 tracking_releases)
 
 
 def test_channel_word_of_the_reset_channel_and_an_integer_ratio():
@@ -573,6 +574,22 @@ def test_nearest_bands_by_distance_at_the_preset(params):
     assert h.nearest_bands() == [10, 11]
     h.channel_hz = middle - 1e6
     assert h.nearest_bands() == [11, 10]
+
+
+def test_retry_lands_on_the_first_band_that_holds_the_channel_inside_the_accept_window(params):
+    h = Harness(None, params)
+    low, high = params.vtmon_accept
+    top = h.plant.tuning.frequency(11, high, 27.0)
+    assert h.plant.tuning.frequency(10, low, 27.0) < top - 1e6
+    # just inside band 11's reach from band 13 it stops there, just outside it goes on to band 10
+    h.channel_hz = top - 1e6
+    assert retry_bands(h, 13) == [11]
+    h.channel_hz = top + 1e6
+    assert retry_bands(h, 13) == [10]
+    assert retry_bands(h, 11) == [10]
+    # no band faster than band 0
+    h.channel_hz = h.plant.tuning.frequency(0, high, 27.0) + 50e6
+    assert retry_bands(h, 3) == []
 
 
 def test_ideal_gain_from_the_dtc_slope(params):
