@@ -761,13 +761,11 @@ def mean_offset(history, t_vco, count=OFFSET_AVERAGE):
 
 
 def ramp_start_delay(params, channel_hz, start):
-    """Extra divider delay that puts the tracked divider edge `start` periods from the DTC edge.
+    """Extra divider delay that lands the released divider edge `start` periods from the DTC edge.
 
     In tracking the sample sits at e0 on a rising oscillator edge, and the released divider counts
-    from the next one, so its edge lies at its delay less e0, modulo a period."""
-    t_vco = 1 / channel_hz
-    shift = start * t_vco - (params.divider_delay - params.e0)
-    return shift - t_vco * math.floor(shift / t_vco + 0.5)
+    from the next one, so its edge lies at its delay less e0."""
+    return start / channel_hz - (params.divider_delay - params.e0)
 
 
 @case
@@ -799,7 +797,9 @@ async def divider_drift(dut, figures):
 async def _divider_ramp(dut, figures, direction):
     # The ramp starts 0.25 T from the DTC edge on its own side, so it must pass 0.75 T, and the
     # modulus steps must leave the edge one period back in all. The logic may step and return in
-    # between, and only the net count is judged.
+    # between, and only the net count is judged. The divider's delay is set so that its release
+    # lands the edge at the start itself, because a landing a period or more away (the corners'
+    # own delays are 1.1 to 2.6 T) would leave the ramp's start to the hand-over steps.
     def setup(h):
         h.plant.divider_delay_extra = ramp_start_delay(h.p, 4800e6, direction * RAMP_START)
 

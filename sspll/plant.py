@@ -362,14 +362,17 @@ class Plant:
 
     def _release(self, c):
         # With no oscillator yet the divider has no clock, so the release waits for the next edge.
-        # The first count starts on the first rising oscillator edge after the releasing DTC edge,
-        # where the block's divider delay is measured from, and the PFD is let go after that edge.
+        # The first count starts on the first rising oscillator edge more than half a period after
+        # the releasing DTC edge, and the PFD is let go after that edge. In lock the DTC edge samples
+        # the rising crossing itself, and the edge after it, where the block's divider delay is
+        # measured from, must not change with the jitter of that one sample. The circuit retimes
+        # the release by a flip-flop on the DTC edge before its synchroniser takes it.
         self.release_pending = False
         if self.frequency(c.band, self.v2) <= 0:
             self.held = True
             return
         self.modulus = self._modulus(c)
-        self.boundary = math.floor(self.phase) + 1 + self.modulus + self.release_offset
+        self.boundary = math.floor(self.phase + 0.5) + 1 + self.modulus + self.release_offset
         self.output_lag = self._lag(c)
         self.release_offset = 0
         self.pfd_held = False

@@ -139,18 +139,23 @@ def test_divider_edges_one_modulus_apart(params):
     assert all(gap == pytest.approx(30 / f, rel=1e-9) for gap in gaps)
 
 
-def test_divider_first_edge_one_modulus_after_the_dtc_edge(params):
-    # the delay runs from the first rising oscillator edge after the releasing DTC edge plus a count
+@pytest.mark.parametrize("place", [0.003, -0.003, 0.3, 0.7])
+def test_divider_first_edge_one_modulus_after_the_dtc_edge(params, place):
+    # The delay runs from the first rising oscillator edge more than half a period after the
+    # releasing DTC edge, plus a count. A sample just before or just after a crossing counts from
+    # the same edge.
     plant, controls = released(params, 29)
-    periods = run(plant, controls, 3)
     f = params.oscillator_frequency(16, 0.6, 27.0)
+    release_at = plant.time + plant.t_ref / 2 + params.dtc_delay(0)
+    plant.phase += place - ((plant.phase + (release_at - plant.time) * f) % 1.0)
+    periods = run(plant, controls, 3)
     release = periods[0].sample
+    assert (periods[0].error + params.e0) * f == pytest.approx(place if place < 0.5 else place - 1, abs=1e-6)
     first = (periods[0].divider_edges + periods[1].divider_edges)[0]
     start = first - params.divider_delay - 29 / f
-    assert release < start <= release + 1 / f
-    # and on an oscillator edge
-    assert (start - release) * f + periods[0].phase + (release - periods[0].edge) * f == pytest.approx(
-        math.ceil(periods[0].phase + (release - periods[0].edge) * f), abs=1e-6)
+    assert release + 0.5 / f < start <= release + 1.5 / f
+    expected = {0.003: 1 - 0.003, -0.003: 1 + 0.003, 0.3: 0.7, 0.7: 1.3}[place]
+    assert (start - release) * f == pytest.approx(expected, abs=1e-6)
 
 
 def test_pfd_let_go_after_the_releasing_dtc_edge(params):
@@ -677,10 +682,12 @@ def test_ramp_start_delay_places_the_released_divider_edge(params, start):
     # its delay less that sample's place, modulo a period, so the delay found here lands it at start.
     f = params.oscillator_frequency(16, 0.6, 27.0)
     extra = ramp_start_delay(params, f, start)
-    assert abs(extra) <= 0.5 / f
+    assert params.divider_delay + extra == pytest.approx(start / f + params.e0, abs=1e-18)
     plant, controls = released(params, 30)
     plant.divider_delay_extra = extra
     periods = run(plant, controls, 3)
     first = (periods[0].divider_edges + periods[1].divider_edges)[0]
-    place = (first - periods[0].sample - 30 / f + periods[0].error) * f
-    assert place - math.floor(place + 0.5) == pytest.approx(start, abs=1e-6)
+    # the first count starts on the oscillator edge after the releasing sample, a period after it
+    # less the sample's own place
+    place = (first - periods[0].sample - 31 / f + periods[0].error) * f
+    assert place == pytest.approx(start, abs=1e-6)
