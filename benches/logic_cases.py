@@ -209,7 +209,8 @@ class Harness:
                                period.vt_low, period.vt_high, len(period.divider_edges),
                                round(period.error * 1e12, 3), round(period.vtune, 5),
                                round(self.ppm(), 3) if len(self.history) > PPM_WINDOW else "",
-                               int(self.dut.gain.value) if self.dut.gain.value.is_resolvable else -1))
+                               int(self.dut.gain.value) if self.dut.gain.value.is_resolvable else -1,
+                               "" if period.divider_offset is None else round(period.divider_offset * 1e12, 2)))
         self._follow_channel()
 
         # drive everything that falls in this period
@@ -368,7 +369,7 @@ def write_trace(name):
     h = Harness.last
     if folder and h is not None and h.trace:
         columns = ("cycle state band code mod div_rst cp_en cp_preset wsel gm_en trim early late "
-                   "sign vt_low vt_high div_edges error_ps vtune ppm gain")
+                   "sign vt_low vt_high div_edges error_ps vtune ppm gain offset_ps")
         lines = [columns.replace(" ", ",")] + [",".join(str(v) for v in row) for row in h.trace]
         Path(folder, f"{name}.csv").write_text("\n".join(lines) + "\n")
 
@@ -763,9 +764,10 @@ def mean_offset(history, t_vco, count=OFFSET_AVERAGE):
 def ramp_start_delay(params, channel_hz, start):
     """Extra divider delay that lands the released divider edge `start` periods from the DTC edge.
 
-    In tracking the sample sits at e0 on a rising oscillator edge, and the released divider counts
-    from the next one, so its edge lies at its delay less e0."""
-    return start / channel_hz - (params.divider_delay - params.e0)
+    In tracking the sample sits e0 after a rising crossing, and the released divider counts from
+    the next one, so its edge lies a period and its delay, less e0, after the DTC edge."""
+    t_vco = 1 / channel_hz
+    return start * t_vco - (t_vco + params.divider_delay - params.e0)
 
 
 @case
@@ -798,8 +800,8 @@ async def _divider_ramp(dut, figures, direction):
     # The ramp starts 0.25 T from the DTC edge on its own side, so it must pass 0.75 T, and the
     # modulus steps must leave the edge one period back in all. The logic may step and return in
     # between, and only the net count is judged. The divider's delay is set so that its release
-    # lands the edge at the start itself, because a landing a period or more away (the corners'
-    # own delays are 1.1 to 2.6 T) would leave the ramp's start to the hand-over steps.
+    # lands the edge at the start itself, because with the corners' own delays the release lands
+    # it 2.1 to 3.6 T late and the ramp's start would be left to the hand-over steps.
     def setup(h):
         h.plant.divider_delay_extra = ramp_start_delay(h.p, 4800e6, direction * RAMP_START)
 

@@ -678,16 +678,15 @@ def test_mean_offset_of_the_last_paired_edges():
 
 @pytest.mark.parametrize("start", [0.25, -0.25, 0.45])
 def test_ramp_start_delay_places_the_released_divider_edge(params, start):
-    # A divider released on a DTC edge that samples at e0 plus `error` counts its first edge at
-    # its delay less that sample's place, modulo a period, so the delay found here lands it at start.
+    # A divider released on a DTC edge that samples `error` after e0 counts from the next rising
+    # crossing, a period less e0 and the error later, so the delay found here lands it at start.
     f = params.oscillator_frequency(16, 0.6, 27.0)
     extra = ramp_start_delay(params, f, start)
-    assert params.divider_delay + extra == pytest.approx(start / f + params.e0, abs=1e-18)
+    assert 1 / f + params.divider_delay + extra == pytest.approx(start / f + params.e0, abs=1e-18)
     plant, controls = released(params, 30)
     plant.divider_delay_extra = extra
     periods = run(plant, controls, 3)
     first = (periods[0].divider_edges + periods[1].divider_edges)[0]
-    # the first count starts on the oscillator edge after the releasing sample, a period after it
-    # less the sample's own place
-    place = (first - periods[0].sample - 31 / f + periods[0].error) * f
+    # In lock the count of 30 ends on the paired DTC edge, so the edge lies `start` from it.
+    place = (first - periods[0].sample - 30 / f + periods[0].error) * f
     assert place == pytest.approx(start, abs=1e-6)
