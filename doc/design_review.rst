@@ -399,9 +399,12 @@ pending list until they are met.
        releasing DTC edge.
      - The PFD's rst is driven from the divider's release flip-flop on the
        DTC edge, and the plant of the logic bench holds its PFD the same
-       way. The cycle_slip case passes on the typical parameters. Both
-       slip directions at three corners' parameters come with the logic
-       work.
+       way. In tracking the divider is released once and then moved only by
+       single counts of mod ± 1 (doc/logic.rst, Tracking and loss of lock).
+       The logic bench's cycle_slip and cycle_slip_late cases (slips of -1
+       and +1 period) pass on the typical, slow and fast parameters, and
+       tests/test_rtl_pll_ctrl.py catches slips of either sign from 15
+       landings between -0.95 and +0.95 T_vco (logic bench, model).
    * - 43
      - The divider's reset was tied low in the top level and released
        asynchronously in the block, so its first period was off at some
@@ -417,7 +420,10 @@ pending list until they are met.
      - serious
      - Register the flags on the falling edge and split the arithmetic
        over edges.
-     - flow_setup; comes with the flow.
+     - ``make timing`` (yosys mapped to the kit's slow library, OpenSTA
+       without wires): worst register-to-register setup slack +0.328 ns
+       with the 5 % derate, hold +0.123 ns at the fast library (commit
+       0ac822a). flow_setup and flow_hold come with the flow.
    * - 45
      - The slicer's threshold stood 1.5, 3.7 and 3.7 ps from e0, which
        needs 31, 78 and 80 steps of a 31-step trim.
@@ -431,7 +437,10 @@ pending list until they are met.
        glitch.
      - serious
      - Register every output.
-     - logic_reset and logic_bench; comes with the logic's timing work.
+     - Every output of ``pll_ctrl`` is a flip-flop, which
+       tests/test_rtl_pll_ctrl.py checks on the generic netlist (a planted
+       decoded ``lock`` fails it), and no output changes off a falling
+       clock edge in its runs. logic_reset and logic_bench.
    * - 47
      - pll_ctrl was not in the loop decks.
      - minor
@@ -464,8 +473,11 @@ pending list until they are met.
      - serious
      - One release after hand-over with a one-period step if needed, and
        in tracking one count of mod ∓ 1 when the edge passes ±0.75 T.
-     - The logic bench's divider-delay ramp in both directions. Comes with
-       the logic work.
+     - The logic bench's divider_ramp_late and divider_ramp_early cases
+       (0.7 T_vco over 2000 cycles) hold lock without a slip on the
+       typical, slow and fast parameters (logic bench, model). The divider
+       delay of the parameter files puts the released edge 2.1 to 3.6 T_vco
+       late, so the landing takes up to four single-count steps, not one.
    * - 52
      - On 4687 and 4688 MHz a DTC gain error ε leaves ε·F/N of frequency
        between the wraps (1 % is 1.07 ppm), and the band search takes

@@ -1051,12 +1051,26 @@ Gain creeping down on near-integer channels
    4844 MHz at the fast corner. The magnitude is now shifted and the sign put back, in the RTL and
    its Python copy together, so a small step truncates to zero from either side.
 
-Cycle slip not reported (open)
-   On the generated typical parameters, whose divider delay is -90 ps, the logic bench's cycle_slip
-   case never saw LOCK fall after the oscillator's phase jumped by one period (CI run of commit
-   2ded7b7). On the hand-written example parameters, with a delay of +150 ps, the slip was caught
-   after 35 cycles. The five-zone test in the lock detector has to be checked against an edge that
-   sits near the +-0.4 T boundary after each release.
+Cycle slip not reported (fixed)
+   On the generated typical parameters the cycle_slip case never saw LOCK fall after a jump of one
+   period (CI run of commit 2ded7b7), because each release landed the edge in the same zone before
+   and after. Tracking now releases the divider once and moves its edge only by single counts of
+   mod +- 1, and a zone change that the steps do not explain is a slip. Slips of -1 and +1 period
+   are caught on the typical, slow and fast parameters (logic bench, model, commit 45c52aa).
+
+One landing step for a delay beyond a period
+   With a single landing step after the release in tracking, every case of the logic bench lost
+   lock about 24 cycles after the hand-over (commit f6c12de). The parameter files put the released
+   edge 2.1 to 3.6 T_vco late (the divider delay plus its synchroniser), so one step left it late
+   and the next look read as a slip. The landing now steps up to six times while the edge stays
+   beyond +-0.4 T_vco on the same side (commit 7d90f4c).
+
+Released edge moved by one sample's jitter
+   The plant counted a release from the first oscillator edge after the DTC edge, so the jitter of
+   that one sample (1.8 to 2.5 ps against an e0 of 0.02 to 1.9 ps) moved the landing by a whole
+   period in 22 to 50 % of releases, and the landing cases read a different edge from run to run.
+   A release now counts from the first oscillator edge more than half a period after the DTC edge,
+   as the divider's synchroniser does (logic bench, model, commit 7c6e243).
 
 Cold start on a plant quieter than the model
    The cold start was met at 29.9 to 30.9 us on a plant with 150 fs of reference noise an edge,
