@@ -1070,7 +1070,7 @@ Released edge moved by one sample's jitter
    that one sample (1.8 to 2.5 ps against an e0 of 0.02 to 1.9 ps) moved the landing by a whole
    period in 22 to 50 % of releases, and the landing cases read a different edge from run to run.
    A release now counts from the first oscillator edge more than half a period after the DTC edge,
-   as the divider's synchroniser does (logic bench, model, commit 7c6e243).
+   so the sample's jitter no longer picks the edge (logic bench, model, commit 7c6e243).
 
 Cold start on a plant quieter than the model
    The cold start was met at 29.9 to 30.9 us on a plant with 150 fs of reference noise an edge,
