@@ -150,6 +150,13 @@ SLICER_RESOLUTION = 0.2e-12
 SLICER_POINTS = 3
 SLICER_RUNS = 5
 SIGN_READ = 5e-9            # slicer decision read after the hold edge
+# The trim's step comes from a second threshold at the code that the offset loop reaches last on the
+# positive side. Its search opens TRIM_WINDOW either side of the trim-0 threshold moved by the
+# estimated step, so two runs close it, and a threshold at either end of that window fails.
+TRIM_CODE = 31
+TRIM_CODES = (-32, 31)
+TRIM_STEP_ESTIMATE = 0.071e-12  # 3.4 mV an LSB on the trim gates, half of it at the input, 24 mV/ps
+TRIM_WINDOW = 1.5e-12
 # The hold edge follows the reference edge by 0.3 to 0.5 ns over the corners in the detector decks,
 # so those runs end a margin after the last hold edge they read.
 ALIGN_TAIL = 1e-9
@@ -995,7 +1002,14 @@ def filter_values(figures):
     return tuple(float(v) for v in np.exp(x))
 
 
-def detector_deck(corner, path, edges, stop, tank, currents):
+def trim_bits(code):
+    """The slicer trim's six bits, trim_5 first, of a two's complement code."""
+    if not isinstance(code, int) or not TRIM_CODES[0] <= code <= TRIM_CODES[1]:
+        raise BenchError(f"slicer trim code {code!r} is not a 6-bit two's complement code")
+    return [(code & 63) >> bit & 1 for bit in reversed(range(6))]
+
+
+def detector_deck(corner, path, edges, stop, tank, currents, trim=0):
     vdd = corner.vdd
     amplitude, common = tank
     inductance = 1 / ((2 * math.pi * TANK_HZ) ** 2 * (TANK_CAPACITANCE + TANK_LOAD))
@@ -1041,7 +1055,7 @@ cwib_g ib_gm 0 100f ; wire load
 xpulser ref_d hold hold_b pulse pulse_b slk ib_pulser vdd_ref vdd 0 pulser
 xsampler tank_p tank_n hold hold_b vs_p vs_n vdd 0 sampler
 xgm vs_p vs_n pulse pulse_b en trim_1 trim_0 vtune_gm ib_gm vdd 0 gm
-xslicer vs_p vs_n slk 0 0 0 0 0 0 sign vdd 0 slicer
+xslicer vs_p vs_n slk strim_5 strim_4 strim_3 strim_2 strim_1 strim_0 sign vdd 0 slicer
 cwvsp vs_p 0 2f ; wire load
 cwvsn vs_n 0 2f ; wire load
 cwh hold 0 3f ; wire load
@@ -1053,6 +1067,11 @@ vt1 trim_1_src 0 {vdd if GM_TRIM >> 1 & 1 else 0}
 xbt1 trim_1 trim_1_src vdd 0 sg13g2_buf_2
 vt0 trim_0_src 0 {vdd if GM_TRIM & 1 else 0}
 xbt0 trim_0 trim_0_src vdd 0 sg13g2_buf_2
+
+* slicer trim code {trim}
+{chr(10).join(f'vst{bit} strim_{bit}_src 0 {vdd if level else 0}' + chr(10)
+              + f'xbst{bit} strim_{bit} strim_{bit}_src vdd 0 sg13g2_buf_2'
+              for bit, level in zip(reversed(range(6)), trim_bits(trim)))}
 
 * filter estimate, C2 with R1 to the C1 voltage
 vq vtune_gm vtune 0
@@ -1176,27 +1195,62 @@ def detector(corner, tank, currents, slicer=True):
     grid = np.linspace(-0.25, 0.25, 41) / TANK_HZ
     curve = -saturation * np.tanh(slope / omega / saturation * np.sin(omega * grid))
 
-    # slicer threshold, bisected from the bracket of this run's decisions
+    # slicer thresholds, bisected from the bracket of this run's decisions, at trim 0 and TRIM_CODE
+    def decider(trim, name):
+        def decide(points, run):
+            nonlocal cost
+            planned = np.concatenate([[np.mean(points)], points]) + e0 - shift
+            edges = [edge + error - offset for edge, error in zip(loop.reference_edges(planned.size), planned)]
+            deck = corner.dir / f"{name}_{run}.sp"
+            raw = detector_deck(corner, deck, edges, edges[-1] + SLICER_TAIL, tank, currents, trim)
+            cost += cpu_seconds(loop.ngspice(deck, deck.with_suffix(".log")))
+            data = read_raw(raw)
+            return slicer_decisions(data, corner.vdd, hold_edges(data, corner.vdd, edges))[1:]
+        return decide
+
     bracket = slicer_bracket(errors - e0, signs, (-math.inf, math.inf))
-    runs = 0
-    while slicer and bracket[1] - bracket[0] > SLICER_RESOLUTION:
+    runs, threshold, trimmed = 0, None, dict(threshold=None, bracket=None, runs=0, step=None, range=None)
+    if slicer:
+        bracket, runs = bisect_threshold(bracket, decider(0, "slicer"))
+        threshold = float(np.mean(bracket))
+        estimate = threshold + TRIM_CODE * TRIM_STEP_ESTIMATE
+        window, trimmed["runs"] = bisect_threshold((estimate - TRIM_WINDOW, estimate + TRIM_WINDOW),
+                                                   decider(TRIM_CODE, "slicer_trim"), closed=False)
+        trimmed.update(threshold=float(np.mean(window)), bracket=window)
+        trimmed["step"], trimmed["range"] = trim_span(threshold, trimmed["threshold"], TRIM_CODE)
+    measured = [[float(e - e0), float(q)] for e, q in zip(errors, charges)]
+    return dict(e0=e0, slope=slope, grid=grid, curve=curve, saturation=saturation, threshold=threshold,
+                bracket=bracket if slicer else None, slicer_runs=runs, trim=trimmed, measured=measured,
+                pulse_delay=pulse_delay, width=width, cost=cost)
+
+
+def bisect_threshold(bracket, decide, closed=True):
+    """Slicer threshold bracketed to SLICER_RESOLUTION and the runs it took, decide(points, run)
+    giving the late decisions at those errors. An open bracket's ends are an estimate that no run
+    has tried, so a threshold still against one of them lies outside it."""
+    start, runs = bracket, 0
+    while bracket[1] - bracket[0] > SLICER_RESOLUTION:
         if runs == SLICER_RUNS:
             raise BenchError(f"the slicer's threshold is still {bracket} after {runs} runs")
         points = bracket[0] + (bracket[1] - bracket[0]) * np.arange(1, SLICER_POINTS + 1) / (SLICER_POINTS + 1)
-        planned = np.concatenate([[np.mean(bracket)], points]) + e0 - shift
-        edges = [edge + error - offset for edge, error in zip(loop.reference_edges(planned.size), planned)]
-        deck = corner.dir / f"slicer_{runs}.sp"
-        raw = detector_deck(corner, deck, edges, edges[-1] + SLICER_TAIL, tank, currents)
-        cost += cpu_seconds(loop.ngspice(deck, deck.with_suffix(".log")))
-        data = read_raw(raw)
-        decisions = slicer_decisions(data, corner.vdd, hold_edges(data, corner.vdd, edges))
-        bracket = slicer_bracket(points, decisions[1:], bracket)
+        bracket = slicer_bracket(points, decide(points, runs), bracket)
         runs += 1
-    measured = [[float(e - e0), float(q)] for e, q in zip(errors, charges)]
-    threshold = float(np.mean(bracket)) if slicer else None
-    return dict(e0=e0, slope=slope, grid=grid, curve=curve, saturation=saturation, threshold=threshold,
-                bracket=bracket if slicer else None, slicer_runs=runs, measured=measured, pulse_delay=pulse_delay,
-                width=width, cost=cost)
+    if not closed and (bracket[0] <= start[0] or bracket[1] >= start[1]):
+        raise BenchError(f"the slicer's threshold lies outside its estimate, {start[0] * 1e12:+.2f} to "
+                         f"{start[1] * 1e12:+.2f} ps")
+    return bracket, runs
+
+
+def trim_span(threshold, trimmed, code):
+    """Trim step and the thresholds at the ends of the trim's codes, from the thresholds at code 0 and
+    at code. A positive code must raise the threshold, so that a late decision grows rarer."""
+    if not (isinstance(code, int) and code != 0 and math.isfinite(threshold) and math.isfinite(trimmed)):
+        raise BenchError(f"no trim step from thresholds {threshold!r} and {trimmed!r} at code {code!r}")
+    step = (trimmed - threshold) / code
+    if step <= 0:
+        raise BenchError(f"trim code {code:+d} moves the slicer's threshold by {(trimmed - threshold) * 1e12:+.3f} ps, "
+                         "the wrong way")
+    return step, (threshold + TRIM_CODES[0] * step, threshold + TRIM_CODES[1] * step)
 
 
 def slicer_bracket(errors, late, bracket):
@@ -1418,6 +1472,12 @@ def measure_blocks(corner, sample):
             "slicer_offset_s": found["threshold"],
             "slicer_bracket_s": list(found["bracket"]) if found["bracket"] else None,
             "slicer_runs": found["slicer_runs"],
+            "slicer_trim_code": TRIM_CODE if found["trim"]["step"] else None,
+            "slicer_trim_offset_s": found["trim"]["threshold"],
+            "slicer_trim_bracket_s": list(found["trim"]["bracket"]) if found["trim"]["bracket"] else None,
+            "slicer_trim_runs": found["trim"]["runs"],
+            "slicer_trim_step_s": found["trim"]["step"],
+            "slicer_trim_range_s": list(found["trim"]["range"]) if found["trim"]["range"] else None,
             "tank_hz": TANK_HZ,
             "pulse_delay_s": found["pulse_delay"],
             "saturation_c": found["saturation"],
@@ -1486,6 +1546,10 @@ def figures(params, sample, noise_path=None):
     print(f"e0_ps = {params.e0 * 1e12:.3f}")
     if sample:
         return None
+    print(f"slicer_offset_ps = {params.slicer_offset * 1e12:.3f}")
+    print(f"slicer_trim_step_ps = {params.slicer_trim_step * 1e12:.4f}")
+    print(f"slicer_trim_low_ps = {params.slicer_trim_range[0] * 1e12:.3f}")
+    print(f"slicer_trim_high_ps = {params.slicer_trim_range[1] * 1e12:.3f}")
 
     # the port takes either reference, so the worse one counts
     worst = {}

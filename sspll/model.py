@@ -130,6 +130,12 @@ class Params:
         self.e0 = _number(detector, "e0_s", where)
         self.slicer_offset = (None if self.sample and detector.get("slicer_offset_s") is None
                               else _number(detector, "slicer_offset_s", where))
+        self.slicer_trim_step, self.slicer_trim_range = None, None
+        if self.slicer_offset is not None:
+            self.slicer_trim_step = _number(detector, "slicer_trim_step_s", where, positive=True)
+            self.slicer_trim_range = _pair(detector, "slicer_trim_range_s", where)
+            if not self.slicer_trim_range[0] < self.slicer_offset < self.slicer_trim_range[1]:
+                raise ValueError(f"{where}: slicer_trim_range_s does not hold slicer_offset_s")
         self.pulse_delay = _number(detector, "pulse_delay_s", where, positive=True)
         # files from before the key was written were all measured on the 30-period tank
         self.tank_hz = (_number(detector, "tank_hz", where, positive=True) if "tank_hz" in detector

@@ -439,6 +439,26 @@ def test_a_nominal_file_without_slicer_or_phase_noise_fails(tmp_path, key):
         loaded(tmp_path, data)
 
 
+def test_slicer_trim_is_read_and_a_garbled_trim_fails(tmp_path):
+    p = loaded(tmp_path, example())
+    assert p.slicer_trim_step == pytest.approx(0.12e-12)
+    assert p.slicer_trim_range == (pytest.approx(-3.54e-12), pytest.approx(4.02e-12))
+    for key, bad in (("slicer_trim_step_s", None), ("slicer_trim_step_s", -0.12e-12), ("slicer_trim_step_s", 0.0),
+                     ("slicer_trim_step_s", "0.12 ps"), ("slicer_trim_range_s", [4.02e-12, -3.54e-12]),
+                     ("slicer_trim_range_s", [-3.54e-12]), ("slicer_trim_range_s", None),
+                     ("slicer_trim_range_s", [0.4e-12, 4.02e-12]), ("slicer_trim_range_s", [-3.54e-12, 0.2e-12])):
+        data = example()
+        data["detector"][key] = bad
+        with pytest.raises(ValueError, match="slicer_trim"):
+            loaded(tmp_path, data, "bad.json")
+    for key in ("slicer_trim_step_s", "slicer_trim_range_s"):
+        data = example()
+        data["detector"].pop(key)
+        with pytest.raises(ValueError, match=key):
+            loaded(tmp_path, data, "older.json")
+    assert loaded(tmp_path, sample_file(example()), "sample.json").slicer_trim_step is None
+
+
 def test_dtc_cal_out_of_range_fails(tmp_path):
     f = 4.8e9 + 1e6
     p = loaded(tmp_path, linear_dtc(example(), f, span=450))
@@ -736,6 +756,63 @@ def test_slicer_bracket_closes_on_the_threshold_in_both_orders():
         module.slicer_bracket(errors, np.ones(3, bool), (-5e-12, 5e-12))
     with pytest.raises(module.BenchError, match="no threshold"):
         module.slicer_bracket(errors, np.ones(4, bool), (-math.inf, math.inf))
+
+
+def test_trim_bits_are_twos_complement():
+    module = bench()
+    assert module.trim_bits(31) == [0, 1, 1, 1, 1, 1]
+    assert module.trim_bits(-32) == [1, 0, 0, 0, 0, 0]
+    assert module.trim_bits(-1) == [1] * 6
+    assert module.trim_bits(6) == [0, 0, 0, 1, 1, 0]
+    for bad in (32, -33, 1.0, "3"):
+        with pytest.raises(module.BenchError, match="trim code"):
+            module.trim_bits(bad)
+
+
+def fake_slicer(threshold, calls):
+    def decide(points, run):
+        calls.append(run)
+        return np.asarray(points) > threshold
+    return decide
+
+
+def test_threshold_bisection_closes_on_a_known_threshold():
+    module = bench()
+    calls = []
+    bracket, runs = module.bisect_threshold((-5e-12, 5e-12), fake_slicer(1.37e-12, calls))
+    assert bracket[0] < 1.37e-12 < bracket[1] and bracket[1] - bracket[0] <= module.SLICER_RESOLUTION
+    assert runs == 3 and calls == [0, 1, 2]
+    bracket, runs = module.bisect_threshold((1.0e-12, 4.0e-12), fake_slicer(3.1e-12, []), closed=False)
+    assert bracket[0] < 3.1e-12 < bracket[1] and runs == 2
+
+
+@pytest.mark.parametrize("threshold", [0.9e-12, 4.2e-12, 1.05e-12])
+def test_threshold_outside_an_open_bracket_fails(threshold):
+    module = bench()
+    with pytest.raises(module.BenchError, match="outside"):
+        module.bisect_threshold((1.0e-12, 4.0e-12), fake_slicer(threshold, []), closed=False)
+
+
+def test_threshold_bisection_fails_on_decisions_that_do_not_split():
+    module = bench()
+    with pytest.raises(module.BenchError, match="one threshold"):
+        module.bisect_threshold((-5e-12, 5e-12), lambda points, run: np.array([True, False, True]))
+
+
+def test_trim_span_from_two_thresholds():
+    module = bench()
+    step, (low, high) = module.trim_span(-2.56e-12, 1.16e-12, 31)
+    assert step == pytest.approx(0.12e-12)
+    assert (low, high) == (pytest.approx(-2.56e-12 - 32 * 0.12e-12), pytest.approx(1.16e-12))
+    assert module.trim_span(-2.56e-12, -2.56e-12 - 24 * 0.12e-12, -24)[0] == pytest.approx(0.12e-12)
+    # a trim that makes a late decision more likely
+    with pytest.raises(module.BenchError, match="wrong way"):
+        module.trim_span(1.16e-12, -2.56e-12, 31)
+    with pytest.raises(module.BenchError, match="wrong way"):
+        module.trim_span(-2.56e-12, -2.56e-12 + 24 * 0.12e-12, -24)
+    for bad in ((math.nan, 1e-12, 31), (-2e-12, math.inf, 31), (-2e-12, 1e-12, 0), (-2e-12, 1e-12, 31.0)):
+        with pytest.raises(module.BenchError, match="no trim step"):
+            module.trim_span(*bad)
 
 
 def slicer_waves(late):
