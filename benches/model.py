@@ -155,7 +155,7 @@ SIGN_READ = 5e-9            # slicer decision read after the hold edge
 # estimated step, so two runs close it, and a threshold at either end of that window fails.
 TRIM_CODE = 31
 TRIM_CODES = (-32, 31)
-TRIM_STEP_ESTIMATE = 0.071e-12  # 3.4 mV an LSB on the trim gates, half of it at the input, 24 mV/ps
+TRIM_STEP_ESTIMATE = 0.11e-12   # 3.4 mV an LSB on the trim gates and at the input, about 31 mV/ps
 TRIM_WINDOW = 1.5e-12
 # The hold edge follows the reference edge by 0.3 to 0.5 ns over the corners in the detector decks,
 # so those runs end a margin after the last hold edge they read.

@@ -13,10 +13,12 @@ xrdp di_p slk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.
 xrdn di_n slk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * offset trim pair
-* Half-width copies of the input devices steer current into di_p and di_n, so a trim gate step
-* moves the threshold by about the same share at every corner (about 0.5 mV per mV).
-xtp di_p trim_p tail vdd sg13_lv_pmos w=1u l=0.8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xtn di_n trim_n tail vdd sg13_lv_pmos w=1u l=0.8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Copies of the input devices steer current into di_p and di_n. They are full width, because
+* half-width copies took the threshold only 1.73 ps up from code 0 to code 31 at fast, where it
+* stood 2.56 ps below e0 (model bench, schematic, fast, commit d587655). A larger DAC share would
+* swing the trim gates further, where the pair compresses.
+xtp di_p trim_p tail vdd sg13_lv_pmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xtn di_n trim_n tail vdd sg13_lv_pmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * trim gate bias and DAC
 * Both gates rest at 0.31 vdd (0.37 V) through 18 kohm, like the held samples. Bits 4 to 0 raise
