@@ -15,8 +15,9 @@ xrdn di_n slk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.
 * offset trim pair
 * Copies of the input devices steer current into di_p and di_n. They are full width, because
 * half-width copies took the threshold only 1.73 ps up from code 0 to code 31 at fast, where it
-* stood 2.56 ps below e0 (model bench, schematic, fast, commit d587655). A larger DAC share would
-* swing the trim gates further, where the pair compresses.
+* stood 2.56 ps below e0 (model bench, schematic, fast, commit d587655). Full width gives 0.083 to
+* 0.143 ps a code over the corners and reaches 1.08 ps above e0 at fast (model bench, schematic,
+* commit 5509591). A larger DAC share would swing the trim gates further, where the pair compresses.
 xtp di_p trim_p tail vdd sg13_lv_pmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xtn di_n trim_n tail vdd sg13_lv_pmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
