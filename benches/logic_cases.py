@@ -13,7 +13,7 @@ from cocotb.utils import get_sim_time
 
 from sspll.measure import MeasureError, settled_window
 from sspll.model import load_params
-from sspll.plant import DIVIDER_HIGH, FLAG_DELAY, SLICER_TRIM_RANGE, SLICER_TRIM_STEP, Controls, Plant
+from sspll.plant import DIVIDER_HIGH, FLAG_DELAY, Controls, Plant
 
 PERIOD_PS = 6400
 APB_SETUP_PS = 100
@@ -520,7 +520,7 @@ async def _calibration(dut, figures, channel_hz, slicer_shift=0.0):
     status = await h.read(CAL_STATUS)
     trim = await h.read(SLICER_TRIM)
     trim = trim - 64 if trim >= 32 else trim
-    threshold = h.plant.slicer_offset + trim * SLICER_TRIM_STEP
+    threshold = h.plant.slicer_offset + trim * h.plant.slicer_trim_step
     signs = [entry.sign for entry in h.history[-SIGN_WINDOW:]]
     sign_mean = sum(signs) / len(signs)
     figures.update(gain_start=start, gain=gain, gain_target=round(target, 1),
@@ -949,12 +949,12 @@ async def dtc_short(dut, figures):
 
 @case
 async def slicer_trim_rail(dut, figures):
-    # The slicer threshold lies 3 ps beyond the trim's reach on the late side, so the trim rails at
-    # its bottom while the offset loop runs fast, before dtc_cal starts. Held at a rail, dtc_cal
+    # The slicer threshold lies 3 ps beyond the trim's reach on the late side (32 measured steps), so
+    # the trim rails at its bottom while the offset loop runs fast, before dtc_cal starts. Held at a rail, dtc_cal
     # would still move the gain by a few steps between the residue wraps of 4688 MHz.
     def setup(h):
         h.plant.dtc_scale = DTC_ERROR
-        h.plant.slicer_offset = SLICER_TRIM_RANGE + TRIM_BEYOND
+        h.plant.slicer_offset = 32 * h.plant.slicer_trim_step + TRIM_BEYOND
 
     h = await locked_at(dut, 4688e6, figures, setup=setup, within_ppm=False)
     railed_at = None

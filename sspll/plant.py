@@ -13,8 +13,6 @@ GM_PULSE_DELAY = 0.33e-9        # hold to pulse
 GM_PULSE_WIDTH = 0.8e-9         # Tp
 FLAG_DELAY = 2.6e-9             # PFD flags, slicer and vtmon read, after the reference edge
 DIVIDER_HIGH = 1.6e-9           # width of the divider's output pulse
-SLICER_TRIM_RANGE = 1.5e-12     # +-32 steps of the 6-bit trim
-SLICER_TRIM_STEP = SLICER_TRIM_RANGE / 32
 SLICER_NOISE = 0.17e-12         # 4 mV of comparator noise on a 24 mV/ps crossing, rms
 SUBSTEP = 0.4e-9
 TUNING_STEP = 0.01              # V, grid of the tuning table taken from the model
@@ -152,6 +150,9 @@ class Plant:
         # disturbances that a testbench may set
         self.dtc_scale = 1.0
         self.slicer_offset = params.slicer_offset
+        if not params.slicer_trim_step or params.slicer_trim_step <= 0:
+            raise ValueError("the parameters hold no measured slicer trim step")
+        self.slicer_trim_step = params.slicer_trim_step
         self.divider_delay_extra = 0.0
         self.frequency_offset = 0.0
         self.vtune_hold = None
@@ -429,7 +430,7 @@ class Plant:
         offset = self.phase - math.floor(self.phase + 0.5)
         error = offset / f - self.p.e0
         trim = c.slicer_trim - 64 if c.slicer_trim >= 32 else c.slicer_trim
-        threshold = self.slicer_offset + trim * SLICER_TRIM_STEP
+        threshold = self.slicer_offset + trim * self.slicer_trim_step
         sign = int(error + self.random.gauss(0.0, self.slicer_noise) > threshold)
         return error, sign, detector_charge(self.p, error, f)
 

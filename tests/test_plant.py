@@ -6,7 +6,7 @@ import pytest
 
 from sspll.measure import MeasureError, settled_window
 from sspll.model import Params, load_params
-from sspll.plant import (BIAS_SETTLE, GM_PULSE_WIDTH, SLICER_TRIM_STEP, Controls, Plant, detector_charge,
+from sspll.plant import (BIAS_SETTLE, GM_PULSE_WIDTH, Controls, Plant, detector_charge,
                          reference_jitter)
 
 PARAMS = "tests/cases/params_example.json"
@@ -378,7 +378,14 @@ def test_slicer_threshold_moves_late_with_a_positive_trim(params):
     assert sample_at(params, threshold + 0.2e-12, trim=10)[1] == 0
     assert sample_at(params, threshold - 0.2e-12, trim=-10)[1] == 1
     assert sample_at(params, threshold - 0.2e-12)[1] == 0
-    assert 31 * SLICER_TRIM_STEP == pytest.approx(1.45e-12, rel=0.01)
+    assert Plant(params).slicer_trim_step == pytest.approx(0.12e-12)
+
+
+def test_a_plant_without_a_measured_trim_step_fails(params):
+    unmeasured = copy.copy(params)
+    unmeasured.slicer_trim_step = None
+    with pytest.raises(ValueError):
+        Plant(unmeasured)
 
 
 def test_gm_charge_reaches_vtune_once_a_sample(params):
