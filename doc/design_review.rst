@@ -430,8 +430,13 @@ pending list until they are met.
      - serious
      - Bisect the threshold to 0.2 ps, and make the slicer and the Gm agree
        by design within the trim's range.
-     - The model bench's slicer threshold against e0 at every corner, and
-       the logic bench at three corners' parameters.
+     - The model bench bisects the slicer's threshold at trim 0 and 31 at
+       every corner. With the full-width trim pair the trim reaches 2.94,
+       4.44 and 2.57 ps toward e0 against thresholds of -0.59, -1.50 and
+       -1.48 ps at typical, slow and fast (schematic, commit 5509591). A
+       railed trim sets a flag and holds dtc_cal, and the logic bench
+       passes every case on the three corners' parameters, the offset case
+       1 ps further from e0 (model, commit d814bcd).
    * - 46
      - Outputs of the logic were decoded from the state register and could
        glitch.

@@ -1072,6 +1072,13 @@ Released edge moved by one sample's jitter
    A release now counts from the first oscillator edge more than half a period after the DTC edge,
    so the sample's jitter no longer picks the edge (logic bench, model, commit 7c6e243).
 
+Slicer trim short of its offset
+   On the three corners' parameters the logic bench's offset and calibration cases failed at fast
+   with the trim railed at 31 (logic bench, commit 45c52aa), because the half-width trim pair moved
+   the threshold only 0.056 ps a code, and code 31 reached -0.83 ps against a threshold of -2.56 ps.
+   A DAC share 1.9 times larger gave only 1.55 times the step. The trim pair is now full width, and
+   code 31 reaches +1.08 ps at fast (model bench, schematic, commit 5509591).
+
 Cold start on a plant quieter than the model
    The cold start was met at 29.9 to 30.9 us on a plant with 150 fs of reference noise an edge,
    judged by a 256-cycle window stamped at its end, at 27 C at every corner. The parameter files

@@ -258,6 +258,23 @@ A trim at either end of its range (31 or -32) can no longer null the
 slicer, and the sign it leaves is biased. While the trim stays there,
 dtc_cal holds its gain, and in tracking the trim-railed flag is set.
 
+The model bench measures the slicer's threshold against e0 at trim 0 and at
+trim 31 at each corner, and the plant of the logic bench takes the step per
+code from the parameter files. With the full-width trim pair of the slicer
+the trim reaches these thresholds (model bench, schematic, commit 5509591):
+
+======== ================ ============== ======================= ==================
+corner   threshold at 0   step a code    threshold at -32 / +31  reach toward e0
+======== ================ ============== ======================= ==================
+typical  -0.59 ps         0.095 ps       -3.63 / +2.35 ps        2.94 ps
+slow     -1.50 ps         0.143 ps       -6.08 / +2.95 ps        4.44 ps
+fast     -1.48 ps         0.083 ps       -4.13 / +1.08 ps        2.57 ps
+======== ================ ============== ======================= ==================
+
+The reach is what 31 codes cover on the side that the threshold needs, so
+at fast 1.09 ps are left for mismatch of the input pair (about 0.6 ps at
+three sigma) and the detector_offset case's extra 1 ps.
+
 DTC gain
 --------
 
@@ -444,17 +461,21 @@ random and closed-loop sequences that reach both clamps and the slow gear.
 ``benches/logic_reset.py`` counts the output bits that are x or z from the
 third falling edge in reset to the eighth after its release.
 
-In the logic bench with the generated typical parameters (the behavioural
-phase-domain plant, not a transistor run, commit 0ac822a, 164 CPU seconds),
-every one of its 17 cases passes and the reset test counts no unknown bit.
-The cold start from reset takes 29.2 us at 4800 MHz, 29.0 us at 4680 MHz and
-29.2 us at 4920 MHz, and 31.6 us with a misread band. The band search alone
-takes 2929 cycles (18.7 us), against 14 us in the plan's budget, because the
-last band and its neighbour get a 4 us count each. The plant's divider delay
-of 352 ps lands the release in tracking 1.7 or 2.7 T_vco late, so the landing
-takes two or three steps. In the two dtc_cal cases near an integer ratio the
-slicer trim ends at its rail (31), because the slicer's threshold at typical
-needs more than the trim's range. dtc_cal then holds for as long as the trim
-stays there, and the gain's distance from its target depends on that time.
-At commit 7d90f4c the same cases ended 0.53 % and 0.61 % from the target
-and failed, so their verdict rests on the slicer, not on the logic.
+The logic bench, ``benches/logic.py``, runs 21 cases of ``pll_ctrl`` in
+Icarus through cocotb, each closed around the phase-domain plant of
+``sspll/plant.py``, on the typical, slow and fast parameter files at their
+own temperatures (27, 125 and -40 C), one Icarus process a corner side by
+side. Besides the cold starts, calibration, search, FLL and register cases,
+it slips the oscillator by one period either way, ramps the divider delay by
+0.7 T_vco either way across the +-0.75 T_vco window, and puts the slicer
+threshold 3 ps beyond the trim's reach. In the run of commit d814bcd (model,
+not a transistor run, 471 CPU seconds and 174 s of wall time) every one of
+the 63 case runs passes and the reset test counts no unknown bit. The band
+search alone takes 2929 cycles (18.7 us), against 14 us in the plan's
+budget, because the last band and its neighbour get a 4 us count each. The
+divider delay of the parameter files lands the release in tracking 2.1 to
+3.6 T_vco late, so the landing takes up to four steps. With the planted
+dtc_cal sign fault (tests/faults/dtc_cal_sign.patch) the same bench fails
+19 case runs, among them dtc_cal at 4687 and 4688 MHz at every corner
+(gain 7 to 9 % off its target), dtc_short and the cold starts at 4680 and
+4920 MHz.
