@@ -70,8 +70,11 @@ plots:
 clean:
 	rm -rf build
 
-# accumulator and behavioural divider of the settling run
-rtl: build/rtl/settle_logic.vvp
+# pll_ctrl of the loop decks, and with the behavioural divider of the settling run
+rtl: build/rtl/pll_ctrl_cosim.vvp build/rtl/settle_logic.vvp
 
-build/rtl/settle_logic.vvp: rtl/frac_acc.sv benches/frac_acc_cosim.sv benches/behavioural/mmd_beh.sv benches/behavioural/settle_logic.sv | build/rtl
+build/rtl/pll_ctrl_cosim.vvp: $(RTL_SOURCES) benches/pll_ctrl_cosim.sv | build/rtl
+	iverilog -g2012 -Wall -s pll_ctrl_cosim -o $@ $^
+
+build/rtl/settle_logic.vvp: $(RTL_SOURCES) benches/pll_ctrl_cosim.sv benches/behavioural/mmd_beh.sv benches/behavioural/settle_logic.sv | build/rtl
 	iverilog -g2012 -Wall -s settle_logic -o $@ $^

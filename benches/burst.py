@@ -530,12 +530,15 @@ def main():
     # the fast corner (commit 3987c75), and saved a run of 95 s.
     common = dict(channel=channel, band=band, vtune=vtune, gain=gain, top=top, step=TIME_STEP,
                   servo_step=DTC_STEP, start=start.at(vtune), transistor_tolerance=True)
+    flags = {}
+
     def loop_run(label, title, edges, t_stop, drift=True):
         deck = corner.dir / f"{label}.sp"
         raw = loop.loop_deck(corner, deck, title=title, edges=edges, t_stop=t_stop,
                              gm_on=edges[LOCK_EDGE] - 1e-9, **common)
         text = loop.ngspice(deck, deck.with_suffix(".log"))
         data = read_raw(raw)
+        flags[label] = loop.logic_flags(text)
         if drift:
             servo.add(label, data.time, data[loop.SERVO], [edge for edge in edges if edge < t_stop])
         return data, text
@@ -586,6 +589,11 @@ def main():
     usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
     result = loop.sampling(data, corner, channel, stepped, LOCK_EDGE, last)
     reference = loop.sampling(quiet, corner, channel, unstepped, LOCK_EDGE, last)
+    loop.print_flags(flags["burst"])
+    for label, found in flags.items():
+        counts = {"burst": result, "burst_unstepped": reference}.get(label)
+        slipped = counts is not None and measure.count_faults(counts.counts, counts.expected).size > 0
+        loop.check_lock(found, label, slipped)
 
     # the loop's own start frequency against the timing run's over the same window
     start_error = early_frequency(data) - timing.early + f_free - channel.f_vco

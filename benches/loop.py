@@ -868,38 +868,147 @@ def level_pwl(events, vdd):
     return " ".join(f"{t:.15g} {v:.6g}" for t, v in points)
 
 
-def cosim_lines(channel, gain, divider=False):
-    """The fractional accumulator in Icarus, clocked by the buffered reference.
+# pll_ctrl co-simulated
 
-    With divider, the same image also holds the behavioural divider of the settling run, fed by the
-    oscillator comparator on beh_clk and driving beh_div, because one ngspice process runs one Icarus.
+# Inputs of the logic, in the order of the wrapper's control vector, and its outputs after the
+# drive bits: LOCK, the slip flag and the count of modulus steps.
+LOGIC_INPUTS = ["ref_clk", "div_clk", "early", "late", "sign", "vt_low", "vt_high"]
+MONITORS = ["logic_lock", "logic_slip"] + [f"logic_steps_{i}" for i in reversed(range(4))]
+LOGIC_DELAY = 300e-12       # a kit flip-flop's clock-to-output at typical
+GM_TRIM = 1                 # the Gm trim of every band at the logic's reset
+
+
+def start_levels(band):
+    """Drive bits of the logic as its start in tracking sets them, the code and modulus aside."""
+    levels = {name: 0 for name in DIGITAL_INPUTS}
+    levels.update({f"band_{i}": band >> i & 1 for i in range(5)})
+    levels.update(bias_en=1, trim_1=GM_TRIM >> 1 & 1, trim_0=GM_TRIM & 1, vt_mode=1)
+    return levels
+
+
+def cosim_lines(channel, gain, band, gm_on, vdd, divider=False, inputs=None, driven=DIGITAL_INPUTS):
+    """pll_ctrl in Icarus, started in tracking and clocked by the buffered reference.
+
+    inputs maps the logic's inputs onto deck nodes (by default the nodes of the same name, the
+    divider output on div_out). Only the drive bits in driven reach the deck. d_cosim holds its
+    outputs low at the operating point, so each bit that starts high leaves the image inverted
+    and a kit inverter restores it. The code and the modulus still start from zero at the
+    operating point, as with the accumulator alone. With divider, the same image also holds the
+    behavioural divider of the settling run, fed by the oscillator comparator on beh_clk and
+    driving beh_div, because one ngspice process runs one Icarus.
     """
-    image = ROOT / "build/rtl" / ("settle_logic.vvp" if divider else "frac_acc_cosim.vvp")
+    image = ROOT / "build/rtl" / ("settle_logic.vvp" if divider else "pll_ctrl_cosim.vvp")
     if not image.exists():
         raise BenchError(f"{image} is missing: run `make rtl` first")
-    inputs = ["ref_clk", "rst_n"] + (["beh_clk"] if divider else [])
-    digital = ["sat_d"] + [f"mod_{i}_d" for i in reversed(range(6))] + [f"code_{i}_d" for i in reversed(range(10))]
-    analog = ["sat"] + [f"mod_{i}" for i in reversed(range(6))] + [f"code_{i}" for i in reversed(range(10))]
-    if divider:
-        digital, analog = digital + ["beh_div_d"], analog + ["beh_div"]
+    if gm_on < LOGIC_DELAY:
+        raise BenchError(f"the Gm enable at {gm_on * 1e12:.0f} ps comes before the logic's first output")
+    nodes = {name: name for name in LOGIC_INPUTS}
+    nodes["div_clk"] = "beh_clk" if divider else "div_out"
+    nodes.update(inputs or {})
+    high = {name for name, level in start_levels(band).items() if level}
+    invert = sum(1 << (len(DIGITAL_INPUTS) - 1 - index) for index, name in enumerate(DIGITAL_INPUTS) if name in high)
+    digital = [f"{name}_d" for name in DIGITAL_INPUTS] + MONITORS + (["beh_div_d"] if divider else [])
+    bridged = [name for name in DIGITAL_INPUTS if name in driven]
+    analog = [f"{name}_n" if name in high else name for name in bridged]
+    inverters = "\n".join(f"xinvert_{name} {name} {name}_n vddd 0 sg13g2_inv_1" for name in bridged if name in high)
+    divider_bridge = "aout_divider [beh_div_d] [beh_div] output_bridge\n" if divider else ""
     return f"""
-* fractional accumulator{" and behavioural divider" if divider else ""}
-aclock [{" ".join(inputs)}] [{" ".join(n + "_d" for n in inputs)}] clock_bridge
-.model clock_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
-aaccumulator [{" ".join(n + "_d" for n in inputs)}] [{" ".join(digital)}] accumulator
-* The output delay is a kit flip-flop's clock-to-output at typical.
-.model accumulator d_cosim simulation="ivlng" delay=300p
-+ sim_args=["{image}" "+n_int={channel.n_int}" "+frac={channel.frac}" "+gain={gain}" "+en=1"]
-aout [{" ".join(digital)}] [{" ".join(analog)}] output_bridge
-.model output_bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
-csat sat 0 {LOGIC_INPUT_LOAD:.3g}
+* pll_ctrl{" and the behavioural divider" if divider else ""}, started in tracking
+ainputs [{" ".join(nodes[name] for name in LOGIC_INPUTS)}] [{" ".join(name + "_d" for name in LOGIC_INPUTS)}] input_bridge
+.model input_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
+alogic [{" ".join(name + "_d" for name in LOGIC_INPUTS)}] [{" ".join(digital)}] logic
+.model logic d_cosim simulation="ivlng" delay={LOGIC_DELAY * 1e12:.0f}p
++ sim_args=["{image}" "+n_int={channel.n_int}" "+frac={channel.frac}" "+gain={gain}" "+band={band}"
++ "+gm_on_ps={max(1, round((gm_on - LOGIC_DELAY) * 1e12))}" "+invert={invert:x}"]
+aout [{" ".join(f"{name}_d" for name in bridged)}] [{" ".join(analog)}] output_bridge
+{divider_bridge}.model output_bridge dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=50p t_fall=50p)
+* bits that start high, restored
+{inverters}
 """
 
 
+LOGIC_VALUE = re.compile(r"^([01])[srzu]$")
+
+
+def logic_flags(text, names=MONITORS):
+    """LOCK, the slip flag and the modulus steps at the end of a deck, from its eprint table.
+
+    Each row of the table holds a time and one value for each node, and the last row holds the
+    values at the end. A missing table or node, a garbled row or an unknown value fails.
+    """
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.strip() != "Time or Step":
+            continue
+        header = []
+        for below in lines[index + 1:]:
+            if not below.strip():
+                break
+            header.append(below.strip())
+        if header != list(names):
+            continue
+        rows = []
+        for below in lines[index + 1 + len(header):]:
+            if not below.strip():
+                if rows:
+                    break
+                continue
+            words = below.split()
+            if len(words) != len(names) + 1:
+                raise BenchError(f"a row of the logic's table has {len(words) - 1} values for {len(names)} nodes: "
+                                 f"{below.strip()!r}")
+            try:
+                float(words[0])
+            except ValueError:
+                raise BenchError(f"a row of the logic's table has no time: {below.strip()!r}") from None
+            values = [LOGIC_VALUE.match(word) for word in words[1:]]
+            if not all(values):
+                raise BenchError(f"the logic's table holds an unknown value: {below.strip()!r}")
+            rows.append([int(value[1]) for value in values])
+        if not rows:
+            raise BenchError("the logic's table has no rows")
+        last = dict(zip(names, rows[-1]))
+        steps = sum(last[f"logic_steps_{i}"] << i for i in range(4))
+        return {"lock": last["logic_lock"], "slip": last["logic_slip"], "mod_steps": steps,
+                "lock_fell": any(row[0] == 0 for row in rows[1:])}
+    raise BenchError("the deck printed no table of the logic's LOCK, slip flag and modulus steps")
+
+
+def check_lock(flags, label, slipped=False):
+    """Fail a deck where pll_ctrl's LOCK fell without a slip of the loop itself."""
+    if (flags["lock_fell"] or not flags["lock"]) and not slipped:
+        raise BenchError(f"pll_ctrl dropped LOCK in the {label} run while the loop held its counts")
+
+
+def print_flags(flags):
+    print(f"logic_lock = {flags['lock']}")
+    print(f"logic_slip = {flags['slip']}")
+    print(f"logic_mod_steps = {flags['mod_steps']}")
+
+
+def cosim_top(top):
+    """A copy of a pll top level whose subcircuit also brings out div_out, the divider's output that
+    the logic counts."""
+    lines, found = [], False
+    for line in Path(top).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "pll"]:
+            if words[-3:] != ["vdd", "vddd", "vss"]:
+                raise BenchError(f"{top}: the pll ports must end with vdd vddd vss")
+            line = " ".join(words[:-3] + ["div_out"] + words[-3:])
+            found = True
+        lines.append(line)
+    if not found:
+        raise BenchError(f"{top} holds no pll subcircuit")
+    path = Path(top).with_name(Path(top).stem + "_cosim.spice")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop, gm_on, top,
-              extra_includes=(), step=4e-12, trim=1, behavioural=False, start=None, transistor_tolerance=False,
+              extra_includes=(), step=4e-12, behavioural=False, start=None, transistor_tolerance=False,
               servo_step=None):
-    """One closed-loop run: the pll top, its coil and loads, presets, the logic and the probes.
+    """One closed-loop run: the pll top, its coil and loads, pll_ctrl in tracking and the probes.
 
     The DTC's servo and the receiver start where a run of the reference path at servo_step leaves
     them, by default the deck's own step.
@@ -912,14 +1021,13 @@ def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop,
     vdd = corner.vdd
     solver = ".option klu\n" if transistor_tolerance else ""
     tolerance = "set xtrtol=7\n" if transistor_tolerance else ""
-    levels = {f"band_{i}": band >> i & 1 for i in range(5)}
-    levels.update(bias_en=1, div_rst=0, trim_1=trim >> 1 & 1, trim_0=trim & 1, cp_en=0, cp_preset=0, wsel=1, vt_mode=1)
-    levels.update({f"slicer_trim_{i}": 0 for i in range(6)})
-    presets = "\n".join(f"v{name} {name} 0 {level * vdd}" for name, level in levels.items())
+    if not behavioural:
+        top = cosim_top(top)
     includes = "\n".join(f".include {p}" for p in [corner.header, corner.netlist, STDCELLS, *extra_includes, top])
     pll_ports = ("ref_in coil_p coil_n out_p out_n " + " ".join(DIGITAL_INPUTS) + " "
-                 + " ".join(LOGIC_OUTPUTS) + " vtune" + (" beh_clk beh_div" if behavioural else "") + " vdd vddd 0")
-    loads = "\n".join(f"cin_{n} {n} 0 {LOGIC_INPUT_LOAD:.3g}" for n in LOGIC_OUTPUTS)
+                 + " ".join(LOGIC_OUTPUTS) + " vtune" + (" beh_clk beh_div" if behavioural else " div_out")
+                 + " vdd vddd 0")
+    loads = "\n".join(f"cin_{n} {n} 0 {LOGIC_INPUT_LOAD:.3g}" for n in LOGIC_OUTPUTS + ([] if behavioural else ["div_out"]))
     probes = " ".join(f"v({p})" for p in PROBES)
     path.write_text(f"""{title}
 {includes}
@@ -942,13 +1050,7 @@ xcoil coil_p coil_n 0 coil
 cout_p out_p 0 {OUT_LOAD:.3g}
 cout_n out_n 0 {OUT_LOAD:.3g}
 {loads}
-
-* preset codes and mode
-{presets}
-vgm_en gm_en 0 pwl({level_pwl([(0, 0), (gm_on, 1)], vdd)})
-vreset rst_src 0 pwl({level_pwl([(0, 0), (0.5e-9, 1)], vdd)})
-rreset rst_src rst_n 50
-{cosim_lines(channel, gain, divider=behavioural)}
+{cosim_lines(channel, gain, band, gm_on, vdd, divider=behavioural)}
 * start: tuning voltage preset and the coupling nodes where the free oscillator left them
 .ic v(vtune)={vtune:.5f}
 {coupling_ic(start)}
@@ -963,6 +1065,7 @@ set num_threads=1
 {tolerance}save {probes} i(vdd) i(vddd)
 tran {step:.3g} {t_stop:.6g} 0 {step:.3g}
 write {path.with_suffix(".raw")} {probes} i(vdd) i(vddd)
+eprint {" ".join(MONITORS)}
 rusage all
 .endc
 .end

@@ -34,7 +34,6 @@ HOLD_LAG = 15e-12           # hold edge after the instant that it holds, 14 to 1
 # passing run.
 NEAR_ERROR = 1e6
 STOP_MARGIN = 0.4e-9        # later trims stop this long after the lock sample's read
-CODE_DELAY = 300e-12        # the logic's clock-to-output after the falling reference edge
 
 # Blocks of the pll top level that the spur does not see: the divider, PFD and pump of the FLL,
 # which is off in tracking, and the vtune monitor, with the kit cells that drive them.
@@ -81,33 +80,24 @@ def spur_top(corner):
     return path
 
 
-def code_sources(channel, gain, edges, vdd):
-    """Code bits as the accumulator sets them, each after the falling edge before its reference edge."""
-    codes = [burst.dtc_code(channel, gain, k) for k in range(len(edges))]
-    sources = []
-    for bit in range(loop.DTC_BITS):
-        events = [(0.0, codes[0] >> bit & 1)]
-        events += [(edge - loop.T_REF / 2 + CODE_DELAY, code >> bit & 1) for edge, code in zip(edges[1:], codes[1:])]
-        sources.append(f"vcode_{bit} code_{bit} 0 pwl({loop.level_pwl(events, vdd)})")
-    return "\n".join(sources), codes
+# The logic's inputs from the FLL's blocks, which the deck leaves out, are tied low: no divider
+# edge, no window flag and vtune inside the monitor's thresholds.
+TIED_INPUTS = {name: "0" for name in ("div_clk", "early", "late", "vt_low", "vt_high")}
+DRIVEN = [name for name in loop.DIGITAL_INPUTS if name in PORTS]
 
 
 def spur_deck(corner, name, *, top, channel, band, vtune, gain, edges, t_stop, gm_on, start, step, servo=None):
-    """The loop in tracking with the FLL off: reference through 50 ohm, codes at the logic's
-    timing, and the coupling nodes and filter at the start that the free oscillator gives."""
+    """The loop in tracking with the FLL off: reference through 50 ohm, pll_ctrl in tracking, and
+    the coupling nodes and filter at the start that the free oscillator gives."""
     vdd = corner.vdd
     if not 0 < gm_on:
         raise loop.BenchError(f"the Gm enable at {gm_on * 1e9:.3f} ns lies before the run")
-    levels = {f"band_{i}": band >> i & 1 for i in range(5)}
-    levels.update(bias_en=1, trim_1=0, trim_0=1)
-    levels.update({f"slicer_trim_{i}": 0 for i in range(6)})
-    presets = "\n".join(f"v{port} {port} 0 {level * vdd}" for port, level in levels.items())
-    codes, _ = code_sources(channel, gain, edges, vdd)
     ports = " ".join(p if p != "vss" else "0" for p in PORTS)
     probes = " ".join(f"v({p})" for p in PROBES)
     deck = corner.dir / f"{name}.sp"
     raw = deck.with_suffix(".raw")
     includes = "\n".join(f".include {p}" for p in [corner.header, corner.netlist, loop.STDCELLS, top])
+    logic = loop.cosim_lines(channel, gain, band, gm_on, vdd, inputs=TIED_INPUTS, driven=DRIVEN)
     deck.write_text(f"""Reference spur of the locked loop
 {includes}
 
@@ -132,14 +122,7 @@ cout_n out_n 0 {loop.OUT_LOAD:.3g}
 cin_ref_clk ref_clk 0 {loop.LOGIC_INPUT_LOAD:.3g}
 cin_ref_clk_n ref_clk_n 0 {loop.LOGIC_INPUT_LOAD:.3g}
 cin_sign sign 0 {loop.LOGIC_INPUT_LOAD:.3g}
-
-* presets and the Gm enable
-{presets}
-vgm_en gm_en 0 pwl({loop.level_pwl([(0, 0), (gm_on, 1)], vdd)})
-
-* DTC codes
-{codes}
-
+{logic}
 * start in lock
 .ic v(vtune)={vtune:.5f}
 {loop.coupling_ic(start)}
@@ -152,11 +135,13 @@ set num_threads=1
 save {probes}
 tran {step:.3g} {t_stop:.6g} 0 {step:.3g}
 write {raw} {probes}
+eprint {" ".join(loop.MONITORS)}
 rusage all
 .endc
 .end
 """)
     text = loop.ngspice(deck, deck.with_suffix(".log"))
+    loop.check_lock(loop.logic_flags(text), name)
     data = read_raw(raw)
     if servo is not None:
         servo.add(name, data.time, data[loop.SERVO], [edge for edge in edges if edge < t_stop])
@@ -437,6 +422,7 @@ def main():
     t_stop = window[1] + 0.2e-9
     servo.add("refspur", data.time, data[loop.SERVO], [edge for edge in edges[:LOCK_EDGE + CYCLES] if edge < t_stop])
     usage = loop.read_figures(text, ["Transient timepoints", "Circuit Equations"])
+    flags = loop.logic_flags(text)
 
     found = spur_figures(data, corner, channel, edges, window, slope)
 
@@ -466,6 +452,7 @@ def main():
     print(f"ripple_dbc = {20 * numpy.log10(deviation / 2):.2f}")
     print(f"main_points = {usage['Transient timepoints']:.0f}")
     print(f"main_equations = {usage['Circuit Equations']:.0f}")
+    loop.print_flags(flags)
     servo.check()
 
 

@@ -260,7 +260,7 @@ def probe_run(corner, common, step, label, shift, delay=None):
     deck = corner.dir / f"settle_{label}.sp"
     raw = settle_deck(corner, deck, title=f"settle: free oscillator, {label}", edges=edges, t_stop=t_stop,
                       gm_on=2 * t_stop, step=step, **common)
-    loop.ngspice(deck, deck.with_suffix(".log"))
+    loop.check_lock(loop.logic_flags(loop.ngspice(deck, deck.with_suffix(".log"))), label)
     data = read_raw(raw)
     time, tank = data.time, data["coil_p"] - data["coil_n"]
     zeros = measure.crossings(time, tank, 0.0, "rising", minimum=1)
@@ -382,11 +382,15 @@ def main():
     raw = settle_deck(corner, deck, title="Loop settling from a 10 ps phase step", edges=edges,
                       t_stop=edges[-1] + float(delays(dtc_code(channel, gain, last))) + loop.READ_DELAY + ALIGN_TAIL,
                       gm_on=edges[LOCK_EDGE] - 1e-9, step=STEP, **common)
-    statistics = run_statistics(loop.ngspice(deck, deck.with_suffix(".log")))
+    text = loop.ngspice(deck, deck.with_suffix(".log"))
+    statistics = run_statistics(text)
+    flags = loop.logic_flags(text)
     data = read_raw(raw)
     servo.add("settle", data.time, data[loop.SERVO], edges)
     result = loop.sampling(data, corner, channel, edges, LOCK_EDGE, last)
     drift = tune_change(data.time, data["vtune"], edges[last - WINDOW + 1], edges[last])
+    loop.print_flags(flags)
+    loop.check_lock(flags, "settle", measure.count_faults(result.counts, result.expected).size > 0)
 
     (corner.dir / "settle_errors.txt").write_text(
         "".join(f"{k + LOCK_EDGE} {count} {e * 1e12:.3f}\n"

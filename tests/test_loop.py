@@ -415,7 +415,8 @@ class DeckCorner:
 def test_loop_deck_starts_the_servo_from_its_own_or_the_given_step(tmp_path, monkeypatch):
     steps = []
     monkeypatch.setattr(loop, "reference_start", lambda corner, step: steps.append(step) or f"* start at {step:.3g}")
-    monkeypatch.setattr(loop, "cosim_lines", lambda channel, gain, divider=False: "")
+    monkeypatch.setattr(loop, "cosim_lines", lambda *args, **settings: "")
+    (tmp_path / "pll.spice").write_text(".subckt pll ref_in vdd vddd vss\n.ends pll\n")
     settings = dict(title="t", channel=loop.Channel(30.72), band=5, vtune=0.6, gain=3300, edges=loop.reference_edges(3),
                     t_stop=20e-9, gm_on=7e-9, top=tmp_path / "pll.spice")
     loop.loop_deck(DeckCorner(tmp_path), tmp_path / "own.sp", step=6e-12, **settings)
@@ -550,3 +551,77 @@ def test_dtc_lead_is_three_edges_where_the_servo_holds_and_eight_elsewhere():
 
     assert loop.lead_edges(Corner("typical")) == loop.lead_edges(Corner("slow")) == loop.DTC_SETTLE_EDGES == 3
     assert loop.lead_edges(Corner("fast")) == loop.lead_edges(Corner("skewed")) == loop.DTC_LEAD_EDGES == 8
+
+
+# pll_ctrl in the loop decks
+
+def logic_table(rows, names=loop.MONITORS):
+    header = "\n".join(["**** Results Data ****", "", "Time or Step", *names, "", ""])
+    return header + "\n" + "\n".join(f"{time:.9e}    " + "    ".join(values) for time, values in rows) + "\n\n\n"
+
+
+HELD = [(0.0, ["0s"] * 6), (3.01e-10, ["1s", "0s", "0s", "0s", "0s", "0s"])]
+
+
+def test_logic_flags_read_the_last_row():
+    text = logic_table(HELD + [(40e-9, ["1s", "0s", "0s", "0s", "1s", "1s"])])
+    assert loop.logic_flags("Circuit: loop\n" + text + "rusage") == dict(lock=1, slip=0, mod_steps=3, lock_fell=False)
+
+
+def test_logic_flags_see_a_lock_that_fell_and_came_back():
+    rows = HELD + [(20e-9, ["0s", "1s", "0s", "0s", "0s", "0s"]), (90e-9, ["1s", "1s", "1s", "0s", "0s", "0s"])]
+    flags = loop.logic_flags(logic_table(rows))
+    assert flags == dict(lock=1, slip=1, mod_steps=8, lock_fell=True)
+    with pytest.raises(loop.BenchError, match="dropped LOCK in the burst run"):
+        loop.check_lock(flags, "burst")
+    loop.check_lock(flags, "burst", slipped=True)
+
+
+def test_logic_flags_pass_a_held_lock_only():
+    loop.check_lock(loop.logic_flags(logic_table(HELD)), "settle")
+    with pytest.raises(loop.BenchError, match="dropped LOCK"):
+        loop.check_lock(loop.logic_flags(logic_table(HELD[:1])), "settle")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Circuit: loop\nrusage all\n", "no table"),
+    (logic_table(HELD, names=loop.MONITORS[:-1]), "no table"),
+    (logic_table([(0.0, ["0s"] * 5)]), "5 values for 6 nodes"),
+    (logic_table([(0.0, ["0s"] * 5 + ["Uu"])]), "unknown value"),
+    (logic_table([(0.0, ["0s"] * 5 + ["2s"])]), "unknown value"),
+    (logic_table(HELD).replace("3.010000000e-10", "late"), "no time"),
+    (logic_table([]), "no rows"),
+])
+def test_logic_flags_fail_on_a_missing_or_garbled_table(text, message):
+    with pytest.raises(loop.BenchError, match=message):
+        loop.logic_flags(text)
+
+
+def test_bits_that_start_high_leave_inverted_and_are_restored(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(loop.BenchError, match="run `make rtl` first"):
+        loop.cosim_lines(loop.Channel(30.72), 3304, 5, 7e-9, 1.2)
+    (tmp_path / "build/rtl").mkdir(parents=True)
+    (tmp_path / "build/rtl/pll_ctrl_cosim.vvp").write_text("")
+    text = loop.cosim_lines(loop.Channel(30.72), 3304, 5, 7e-9, 1.2)
+    # band 5 sets band_2 and band_0, and bias_en, trim_0 and vt_mode start high
+    expected = {"bias_en", "band_2", "band_0", "trim_0", "vt_mode"}
+    inverted = {line.split()[0].removeprefix("xinvert_") for line in text.splitlines() if line.startswith("xinvert_")}
+    assert inverted == expected
+    mask = int(text.split("+invert=")[1].split('"')[0], 16)
+    assert [name for index, name in enumerate(loop.DIGITAL_INPUTS)
+            if mask >> (len(loop.DIGITAL_INPUTS) - 1 - index) & 1] == ["bias_en", "band_2", "band_0", "trim_0", "vt_mode"]
+    assert "+gm_on_ps=6700" in text
+    with pytest.raises(loop.BenchError, match="before the logic's first output"):
+        loop.cosim_lines(loop.Channel(30.72), 3304, 5, 0.2e-9, 1.2)
+
+
+def test_cosim_top_brings_out_the_divider_output(tmp_path):
+    top = tmp_path / "pll_top.spice"
+    top.write_text("* top\n.subckt pll ref_in vtune vdd vddd vss\nxmmd a b div_out mmd\n.ends pll\n")
+    lines = loop.cosim_top(top).read_text().splitlines()
+    assert lines[1] == ".subckt pll ref_in vtune div_out vdd vddd vss"
+    assert lines[2] == "xmmd a b div_out mmd"
+    top.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(loop.BenchError, match="no pll subcircuit"):
+        loop.cosim_top(top)

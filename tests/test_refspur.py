@@ -190,19 +190,10 @@ def test_harmonics_inside_the_tank_bandwidth():
     assert refspur.harmonics_in_tank(channel, 40) == 1
 
 
-def test_codes_follow_the_accumulator_after_each_falling_edge():
-    channel = loop.Channel(30.72)
-    edges = loop.reference_edges(4)
-    text, codes = refspur.code_sources(channel, 1870, edges, 1.2)
-    assert codes[0] == (1870 + 2) >> 2
-    assert codes[1] == round(0.28 * 1870 / 4)
-    bit_0 = next(line for line in text.splitlines() if line.startswith("vcode_0 "))
-    values = [float(x) for x in bit_0[bit_0.index("(") + 1:-1].split()]
-    times, levels = values[0::2], values[1::2]
-    changes = [times[i] for i in range(len(times) - 1) if levels[i] != levels[i + 1]]
-    expected = [edge - loop.T_REF / 2 + refspur.CODE_DELAY for edge, before, after
-                in zip(edges[1:], codes, codes[1:]) if (before ^ after) & 1]
-    assert changes == pytest.approx(expected, abs=1e-15)
+def test_spur_deck_ties_the_fll_inputs_and_drives_only_its_own_ports():
+    assert set(refspur.DRIVEN) == {name for name in loop.DIGITAL_INPUTS if name in refspur.PORTS}
+    assert not {"mod_0", "div_rst", "cp_en", "wsel", "vt_mode"} & set(refspur.DRIVEN)
+    assert refspur.TIED_INPUTS == {name: "0" for name in ("div_clk", "early", "late", "vt_low", "vt_high")}
 
 
 # spur beside the loop's own settling

@@ -1,25 +1,28 @@
-// Accumulator and behavioural divider of the settling run, in one Icarus image
+// pll_ctrl and the behavioural divider of the settling run, in one Icarus image
 `timescale 1ns / 1ps
 
 module settle_logic (
-    input  logic [2:0]  control,
-    output logic [17:0] result
+    input  logic [6:0]  control,
+    output logic [29:0] drive,
+    output logic [12:0] status
 );
 
-    logic [16:0] accumulator_out;
+    logic [11:0] controller_status;
     logic [0:0]  divider_out;
 
-    // One Icarus run serves a whole ngspice process, so the divider shares the accumulator's image.
-    frac_acc_cosim accumulator (
-        .control (control[2:1]),
-        .result  (accumulator_out)
+    // One Icarus run serves a whole ngspice process, so the divider shares the controller's image
+    // and its output is counted by the controller directly.
+    pll_ctrl_cosim controller (
+        .control ({control[6], divider_out[0], control[4:0]}),
+        .drive   (drive),
+        .status  (controller_status)
     );
 
     mmd_beh divider (
-        .control ({control[0], accumulator_out[15:10]}),
+        .control ({control[5], drive[19:14]}),
         .result  (divider_out)
     );
 
-    assign result = {accumulator_out, divider_out};
+    assign status = {controller_status, divider_out};
 
 endmodule
