@@ -895,7 +895,8 @@ def cosim_lines(channel, gain, band, gm_on, vdd, divider=False, inputs=None, dri
     and a kit inverter restores it. The code and the modulus still start from zero at the
     operating point, as with the accumulator alone. With divider, the same image also holds the
     behavioural divider of the settling run, fed by the oscillator comparator on beh_clk and
-    driving beh_div, because one ngspice process runs one Icarus.
+    driving beh_div, because one ngspice process runs one Icarus. That divider is released on the
+    first DTC edge, beh_ref, and holds the PFD through beh_hold until then.
     """
     image = ROOT / "build/rtl" / ("settle_logic.vvp" if divider else "pll_ctrl_cosim.vvp")
     if not image.exists():
@@ -903,27 +904,37 @@ def cosim_lines(channel, gain, band, gm_on, vdd, divider=False, inputs=None, dri
     if gm_on < LOGIC_DELAY:
         raise BenchError(f"the Gm enable at {gm_on * 1e12:.0f} ps comes before the logic's first output")
     nodes = {name: name for name in LOGIC_INPUTS}
-    nodes["div_clk"] = "beh_clk" if divider else "div_out"
+    nodes["div_clk"] = "div_out"
     nodes.update(inputs or {})
+    sources = [nodes[name] for name in LOGIC_INPUTS]
+    if divider:
+        sources[1:2] = ["beh_clk", "beh_ref"]
     high = {name for name, level in start_levels(band).items() if level}
     invert = sum(1 << (len(DIGITAL_INPUTS) - 1 - index) for index, name in enumerate(DIGITAL_INPUTS) if name in high)
-    digital = [f"{name}_d" for name in DIGITAL_INPUTS] + MONITORS + (["beh_div_d"] if divider else [])
+    digital = [f"{name}_d" for name in DIGITAL_INPUTS] + MONITORS + (["beh_div_d", "beh_released_d"] if divider else [])
     bridged = [name for name in DIGITAL_INPUTS if name in driven]
     analog = [f"{name}_n" if name in high else name for name in bridged]
-    inverters = "\n".join(f"xinvert_{name} {name} {name}_n vddd 0 sg13g2_inv_1" for name in bridged if name in high)
-    divider_bridge = "aout_divider [beh_div_d] [beh_div] output_bridge\n" if divider else ""
+    inverters = [f"xinvert_{name} {name} {name}_n vddd 0 sg13g2_inv_1" for name in bridged if name in high]
+    divider_lines = ""
+    if divider:
+        # The PFD is held with the divider until its release, as in the transistor divider.
+        inverters.append("xinvert_beh_hold beh_hold beh_released vddd 0 sg13g2_inv_1")
+        divider_lines = "aout_divider [beh_div_d beh_released_d] [beh_div beh_released] output_bridge\n"
+    inputs_digital = [f"{name}_d" for name in LOGIC_INPUTS] if not divider else \
+        ["ref_clk_d", "beh_clk_d", "beh_ref_d"] + [f"{name}_d" for name in LOGIC_INPUTS[2:]]
+    inverted = "\n".join(inverters)
     return f"""
 * pll_ctrl{" and the behavioural divider" if divider else ""}, started in tracking
-ainputs [{" ".join(nodes[name] for name in LOGIC_INPUTS)}] [{" ".join(name + "_d" for name in LOGIC_INPUTS)}] input_bridge
+ainputs [{" ".join(sources)}] [{" ".join(inputs_digital)}] input_bridge
 .model input_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
-alogic [{" ".join(name + "_d" for name in LOGIC_INPUTS)}] [{" ".join(digital)}] logic
+alogic [{" ".join(inputs_digital)}] [{" ".join(digital)}] logic
 .model logic d_cosim simulation="ivlng" delay={LOGIC_DELAY * 1e12:.0f}p
 + sim_args=["{image}" "+n_int={channel.n_int}" "+frac={channel.frac}" "+gain={gain}" "+band={band}"
 + "+gm_on_ps={max(1, round((gm_on - LOGIC_DELAY) * 1e12))}" "+invert={invert:x}"]
 aout [{" ".join(f"{name}_d" for name in bridged)}] [{" ".join(analog)}] output_bridge
-{divider_bridge}.model output_bridge dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=50p t_fall=50p)
+{divider_lines}.model output_bridge dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=50p t_fall=50p)
 * bits that start high, restored
-{inverters}
+{inverted}
 """
 
 
@@ -1025,7 +1036,7 @@ def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop,
         top = cosim_top(top)
     includes = "\n".join(f".include {p}" for p in [corner.header, corner.netlist, STDCELLS, *extra_includes, top])
     pll_ports = ("ref_in coil_p coil_n out_p out_n " + " ".join(DIGITAL_INPUTS) + " "
-                 + " ".join(LOGIC_OUTPUTS) + " vtune" + (" beh_clk beh_div" if behavioural else " div_out")
+                 + " ".join(LOGIC_OUTPUTS) + " vtune" + (" beh_clk beh_div beh_ref beh_hold" if behavioural else " div_out")
                  + " vdd vddd 0")
     loads = "\n".join(f"cin_{n} {n} 0 {LOGIC_INPUT_LOAD:.3g}" for n in LOGIC_OUTPUTS + ([] if behavioural else ["div_out"]))
     probes = " ".join(f"v({p})" for p in PROBES)
@@ -1129,8 +1140,9 @@ def divider_input():
 def settle_top(corner, fit):
     """blocks/pll.spice with the oscillator core and the divider swapped for their behavioural fits.
 
-    The behavioural divider counts in the accumulator's Icarus image, so the top level gains two
-    ports: beh_clk, the oscillator through a comparator on the divider tap, and beh_div, its output.
+    The behavioural divider counts in the logic's Icarus image, so the top level gains four ports:
+    beh_clk, the oscillator through a comparator on the divider tap, beh_div, its output, the DTC
+    edge that releases it, and the PFD's hold, which follows that release.
     """
     text = (ROOT / "blocks/pll.spice").read_text()
     params = " ".join(f"{k}={v:.6g}" for k, v in fit.items())
@@ -1140,7 +1152,7 @@ def settle_top(corner, fit):
         if words[:2] == [".subckt", "pll"]:
             if words[-3:] != ["vdd", "vddd", "vss"]:
                 raise BenchError("blocks/pll.spice: the pll ports must end with vdd vddd vss")
-            line = " ".join(words[:-3] + ["beh_clk", "beh_div"] + words[-3:])
+            line = " ".join(words[:-3] + ["beh_clk", "beh_div", "ref_d", "div_hold"] + words[-3:])
         elif words and words[0].lower() == "xvco" and words[-1] == "vco":
             line = " ".join(words[:-1] + ["vco_phase", params])
             swapped += 1
@@ -1151,8 +1163,7 @@ def settle_top(corner, fit):
                     "bdivider_sense beh_clk vss v = {vdd}*(0.5 + 0.5*tanh(10*(v(div_p) - v(div_n))))\n"
                     "rdivider_out beh_div div_out 100\n"
                     "rdivider_ib ib_mmd vss 30k\n"
-                    "* the PFD released, as the divider's release leaves it, and that release's clock load\n"
-                    "xdivider_hold div_hold vddd vss sg13g2_tielo\n"
+                    "* the release's clock load\n"
                     "xdivider_release run run_n ref_d vdd vdd vdd vss sg13g2_dfrbp_1\n" + "\n".join(divider_input()))
             swapped += 1
         lines.append(line)

@@ -2,24 +2,24 @@
 `timescale 1ns / 1ps
 
 module settle_logic (
-    input  logic [6:0]  control,
+    input  logic [7:0]  control,
     output logic [29:0] drive,
-    output logic [12:0] status
+    output logic [13:0] status
 );
 
     logic [11:0] controller_status;
-    logic [0:0]  divider_out;
+    logic [1:0]  divider_out;
 
     // One Icarus run serves a whole ngspice process, so the divider shares the controller's image
     // and its output is counted by the controller directly.
     pll_ctrl_cosim controller (
-        .control ({control[6], divider_out[0], control[4:0]}),
+        .control ({control[7], divider_out[1], control[4:0]}),
         .drive   (drive),
         .status  (controller_status)
     );
 
     mmd_beh divider (
-        .control ({control[5], drive[19:14]}),
+        .control ({control[6:5], drive[13:8]}),
         .result  (divider_out)
     );
 
