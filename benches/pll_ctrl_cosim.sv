@@ -79,15 +79,30 @@ module pll_ctrl_cosim (
     );
 
     // start in tracking
-    logic started = 1'b0;
-
     // The reset at time 0 clears every register, and 1 ps later the state of a long lock is
     // written over it: the sequencer in tracking with its timer run out, so that the offset loop
-    // and dtc_cal are in their slow phases and the release after the hand-over lies in the past.
-    // The lock detector keeps its reset state and takes its reference zone from the deck's own
-    // divider. The gain and the slicer integrator start half a step from their next change, so
-    // that a few updates do not move them. No clock edge comes before the deck's first reference
-    // edge at 2 ns, so nothing overwrites these values before then.
+    // and dtc_cal are in their slow phases and the release after the hand-over lies in the past,
+    // and the code path's pipeline as a run from residue one at the first edge leaves it. The
+    // lock detector keeps its reset state, and its quiet count starts at zero, so that it takes
+    // its first zone from the deck's own divider 13 edges in. The gain and the slicer integrator
+    // start half a step from their next change, so that a few updates do not move them. No clock
+    // edge comes before the deck's first reference edge at 2 ns, so nothing overwrites these
+    // values before then.
+    localparam logic [24:0] ResidueOne = 25'd1 << 24;
+
+    logic        started = 1'b0;
+    logic [24:0] twice;
+    logic [24:0] residue_0;
+    logic [24:0] residue_1;
+    logic [24:0] residue_2;
+    logic [10:0] code_0;
+
+    assign twice     = {frac, 1'b0};
+    assign residue_0 = ResidueOne;
+    assign residue_1 = ResidueOne - {1'b0, frac};
+    assign residue_2 = ResidueOne - {1'b0, twice[23:0]};
+    assign code_0    = 11'(({gain, 24'd0} + (37'd1 << 25)) >> 26);
+
     initial begin
         if (!$value$plusargs("n_int=%d", n_int)) $fatal(1, "pll_ctrl_cosim: +n_int missing");
         if (!$value$plusargs("frac=%d", frac)) $fatal(1, "pll_ctrl_cosim: +frac missing");
@@ -99,10 +114,20 @@ module pll_ctrl_cosim (
         #1ps;
         dut.reset_synchroniser.stage = 1'b1;
         dut.reset_synchroniser.rst_sync_n = 1'b1;
+
+        // sequencer and its registered outputs
         dut.control.state = dut.control.Track;
         dut.control.timer = 13'h1fff;
         dut.control.band = band;
-        dut.control.quiet = 4'hf;
+        dut.control.quiet = 4'd0;
+        dut.control.div_rst = 1'b0;
+        dut.control.cp_en = 1'b0;
+        dut.control.cp_preset = 1'b0;
+        dut.control.vt_mode = 1'b1;
+        dut.control.gm_en = 1'b1;
+        dut.control.lock = 1'b1;
+
+        // channel, gain and slicer trim
         dut.registers.staged_int = n_int;
         dut.registers.staged_low = frac[15:0];
         dut.registers.n_int = n_int;
@@ -110,6 +135,19 @@ module pll_ctrl_cosim (
         dut.calibration.gacc = {gain, 1'b1, 9'd0};
         dut.calibration.shift = 5'(dut.calibration.ShiftSlow);
         dut.slicer_offset.integrator = 13'sd64;
+
+        // code path two edges ahead of the code
+        dut.accumulator.acc_lead = twice[23:0];
+        dut.accumulator.carry_lead = twice[24];
+        dut.accumulator.residue_lead = residue_2;
+        dut.accumulator.acc_next_edge = frac;
+        dut.accumulator.phase = '0;
+        dut.accumulator.residue_now = residue_1;
+        dut.accumulator.residue_before = residue_0;
+        dut.accumulator.product = 37'(residue_1) * 37'(gain);
+        dut.accumulator.code = code_0[10] ? 10'd1023 : code_0[9:0];
+        dut.accumulator.sat = code_0[10];
+        dut.accumulator.mod = n_int;
         reset_n = 1'b1;
         started = 1'b1;
     end
@@ -125,18 +163,10 @@ module pll_ctrl_cosim (
         gm_gate = 1'b1;
     end
 
-    // modulus steps
-    // Every modulus that differs from the channel's own sequence counts as one step.
-    logic [23:0] shadow = '0;
-    logic [24:0] shadow_ahead;
-    logic [3:0]  steps = '0;
+    // modulus steps taken by the lock detector
+    logic [3:0] steps = '0;
 
-    assign shadow_ahead = {1'b0, shadow} + {1'b0, frac};
-
-    always @(negedge clk) if (started) begin
-        if (mod != n_int + {5'd0, shadow_ahead[24]} && steps != 4'hf) steps <= steps + 4'd1;
-        shadow <= shadow_ahead[23:0];
-    end
+    always @(negedge clk) if (started && dut.accumulator.mod_step != 2'sd0 && steps != 4'hf) steps <= steps + 4'd1;
 
     // outputs
     // Bits that start high leave inverted, and a kit inverter in the deck restores them, because
