@@ -930,7 +930,7 @@ ainputs [{" ".join(sources)}] [{" ".join(inputs_digital)}] input_bridge
 alogic [{" ".join(inputs_digital)}] [{" ".join(digital)}] logic
 .model logic d_cosim simulation="ivlng" delay={LOGIC_DELAY * 1e12:.0f}p
 + sim_args=["{image}" "+n_int={channel.n_int}" "+frac={channel.frac}" "+gain={gain}" "+band={band}"
-+ "+gm_on_ps={max(1, round((gm_on - LOGIC_DELAY) * 1e12))}" "+invert={invert:x}"]
++ "+gm_on_ps={max(1, round((gm_on - LOGIC_DELAY) * 1e12))}" "+invert={invert}"]
 aout [{" ".join(f"{name}_d" for name in bridged)}] [{" ".join(analog)}] output_bridge
 {divider_lines}.model output_bridge dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=50p t_fall=50p)
 * bits that start high, restored

@@ -109,7 +109,7 @@ module pll_ctrl_cosim (
         if (!$value$plusargs("gain=%d", gain)) $fatal(1, "pll_ctrl_cosim: +gain missing");
         if (!$value$plusargs("band=%d", band)) $fatal(1, "pll_ctrl_cosim: +band missing");
         if (!$value$plusargs("gm_on_ps=%d", gm_on_ps)) $fatal(1, "pll_ctrl_cosim: +gm_on_ps missing");
-        if (!$value$plusargs("invert=%h", invert)) $fatal(1, "pll_ctrl_cosim: +invert missing");
+        if (!$value$plusargs("invert=%d", invert)) $fatal(1, "pll_ctrl_cosim: +invert missing");
         reset_n = 1'b0;
         #1ps;
         dut.reset_synchroniser.stage = 1'b1;

@@ -608,7 +608,7 @@ def test_bits_that_start_high_leave_inverted_and_are_restored(tmp_path, monkeypa
     expected = {"bias_en", "band_2", "band_0", "trim_0", "vt_mode"}
     inverted = {line.split()[0].removeprefix("xinvert_") for line in text.splitlines() if line.startswith("xinvert_")}
     assert inverted == expected
-    mask = int(text.split("+invert=")[1].split('"')[0], 16)
+    mask = int(text.split("+invert=")[1].split('"')[0])
     assert [name for index, name in enumerate(loop.DIGITAL_INPUTS)
             if mask >> (len(loop.DIGITAL_INPUTS) - 1 - index) & 1] == ["bias_en", "band_2", "band_0", "trim_0", "vt_mode"]
     assert "+gm_on_ps=6700" in text
