@@ -17,8 +17,7 @@ module pll_ctrl_cosim (
 
     assign {clk, div_clk, early, late, sign, vt_low, vt_high} = control;
 
-    // channel and start from the plusargs of sim_args
-    // A plusarg that is missing stops the run, so a deck can never run on a default channel.
+    // channel and start, from the plusargs of sim_args
     logic [5:0]  n_int;
     logic [23:0] frac;
     logic [11:0] gain;
@@ -82,7 +81,7 @@ module pll_ctrl_cosim (
     // The reset at time 0 clears every register, and 1 ps later the state of a long lock is
     // written over it: the sequencer in tracking with its timer run out, so that the offset loop
     // and dtc_cal are in their slow phases and the release after the hand-over lies in the past,
-    // and the code path's pipeline as a run from residue one at the first edge leaves it. The
+    // and the code path's pipeline where a run that gave residue one to the first edge leaves it. The
     // lock detector keeps its reset state, and its quiet count starts at zero, so that it takes
     // its first zone from the deck's own divider 13 edges in. The gain and the slicer integrator
     // start half a step from their next change, so that a few updates do not move them. No clock
@@ -103,6 +102,7 @@ module pll_ctrl_cosim (
     assign residue_2 = ResidueOne - {1'b0, twice[23:0]};
     assign code_0    = 11'(({gain, 24'd0} + (37'd1 << 25)) >> 26);
 
+    // A plusarg that is missing stops the run, so a deck can never run on a default channel.
     initial begin
         if (!$value$plusargs("n_int=%d", n_int)) $fatal(1, "pll_ctrl_cosim: +n_int missing");
         if (!$value$plusargs("frac=%d", frac)) $fatal(1, "pll_ctrl_cosim: +frac missing");
@@ -166,7 +166,9 @@ module pll_ctrl_cosim (
     // modulus steps taken by the lock detector
     logic [3:0] steps = '0;
 
-    always @(negedge clk) if (started && dut.accumulator.mod_step != 2'sd0 && steps != 4'hf) steps <= steps + 4'd1;
+    always @(negedge clk) begin
+        if (started && dut.accumulator.mod_step != 2'sd0 && steps != 4'hf) steps <= steps + 4'd1;
+    end
 
     // outputs
     // Bits that start high leave inverted, and a kit inverter in the deck restores them, because
