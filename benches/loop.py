@@ -1152,7 +1152,7 @@ def settle_top(corner, fit):
         if words[:2] == [".subckt", "pll"]:
             if words[-3:] != ["vdd", "vddd", "vss"]:
                 raise BenchError("blocks/pll.spice: the pll ports must end with vdd vddd vss")
-            line = " ".join(words[:-3] + ["beh_clk", "beh_div", "ref_d", "div_hold"] + words[-3:])
+            line = " ".join(words[:-3] + ["beh_clk", "beh_div", "beh_ref", "beh_hold"] + words[-3:])
         elif words and words[0].lower() == "xvco" and words[-1] == "vco":
             line = " ".join(words[:-1] + ["vco_phase", params])
             swapped += 1
@@ -1163,6 +1163,10 @@ def settle_top(corner, fit):
                     "bdivider_sense beh_clk vss v = {vdd}*(0.5 + 0.5*tanh(10*(v(div_p) - v(div_n))))\n"
                     "rdivider_out beh_div div_out 100\n"
                     "rdivider_ib ib_mmd vss 30k\n"
+                    "* the DTC edge out to the release, and the PFD's hold in, through ammeters that keep\n"
+                    "* the nodes' own names for the probes\n"
+                    "vdivider_release ref_d beh_ref 0\n"
+                    "vdivider_hold beh_hold div_hold 0\n"
                     "* the release's clock load\n"
                     "xdivider_release run run_n ref_d vdd vdd vdd vss sg13g2_dfrbp_1\n" + "\n".join(divider_input()))
             swapped += 1
