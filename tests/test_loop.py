@@ -625,3 +625,12 @@ def test_cosim_top_brings_out_the_divider_output(tmp_path):
     top.write_text(".subckt other a b\n.ends\n")
     with pytest.raises(loop.BenchError, match="no pll subcircuit"):
         loop.cosim_top(top)
+
+
+def test_settle_top_brings_the_release_and_the_pfd_hold_out_and_keeps_ref_d(tmp_path):
+    lines = loop.settle_top(DeckCorner(tmp_path), dict(fc=4.8e9, f0=4.8e9)).read_text().splitlines()
+    header = next(line for line in lines if line.startswith(".subckt pll "))
+    assert header.split()[-7:] == ["beh_clk", "beh_div", "beh_ref", "beh_hold", "vdd", "vddd", "vss"]
+    assert "vdivider_release ref_d beh_ref 0" in lines
+    assert "vdivider_hold beh_hold div_hold 0" in lines
+    assert not any("tielo" in line for line in lines)
