@@ -132,6 +132,9 @@ ikick coil_n coil_p pulse(0 8m 10p 20p 20p 60p 1)
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 in a deck with XSPICE devices, here only the logic and its bridges,
+* which doubled the time points, so the transistor decks' 7 is set back.
+set xtrtol=7
 save {probes}
 tran {step:.3g} {t_stop:.6g} 0 {step:.3g}
 write {raw} {probes}
