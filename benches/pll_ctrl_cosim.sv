@@ -90,16 +90,22 @@ module pll_ctrl_cosim (
     localparam logic [24:0] ResidueOne = 25'd1 << 24;
 
     logic        started = 1'b0;
-    logic [24:0] twice;
+    logic [25:0] twice;
+    logic [25:0] thrice;
     logic [24:0] residue_0;
     logic [24:0] residue_1;
     logic [24:0] residue_2;
+    logic [24:0] residue_3;
+    logic [36:0] product_1;
     logic [10:0] code_0;
 
-    assign twice     = {frac, 1'b0};
+    assign twice     = 26'(frac) << 1;
+    assign thrice    = twice + 26'(frac);
     assign residue_0 = ResidueOne;
     assign residue_1 = ResidueOne - {1'b0, frac};
     assign residue_2 = ResidueOne - {1'b0, twice[23:0]};
+    assign residue_3 = ResidueOne - {1'b0, thrice[23:0]};
+    assign product_1 = 37'(residue_1) * 37'(gain);
     assign code_0    = 11'(({gain, 24'd0} + (37'd1 << 25)) >> 26);
 
     // A plusarg that is missing stops the run, so a deck can never run on a default channel.
@@ -134,17 +140,30 @@ module pll_ctrl_cosim (
         dut.registers.frac = frac;
         dut.calibration.gacc = {gain, 1'b1, 9'd0};
         dut.calibration.shift = 5'(dut.calibration.ShiftSlow);
+        // The clamp limits that dtc_cal moves by each magnitude are registers, which reset at 0, and
+        // in the product they fill long before dtc_cal is enabled.
+        dut.calibration.low_up = dut.calibration.low;
+        dut.calibration.low_down = dut.calibration.low;
+        dut.calibration.high_up = dut.calibration.high;
+        dut.calibration.high_down = dut.calibration.high;
         dut.slicer_offset.integrator = 13'sd64;
 
-        // code path two edges ahead of the code
-        dut.accumulator.acc_lead = twice[23:0];
-        dut.accumulator.carry_lead = twice[24];
-        dut.accumulator.residue_lead = residue_2;
-        dut.accumulator.acc_next_edge = frac;
-        dut.accumulator.phase = '0;
+        // code path three edges ahead of the code
+        // Edge k gets the residue 1 - kF, the code's accumulator runs three edges ahead of it, and
+        // the modulus of each edge carries the carry of the next edge's addition.
+        dut.accumulator.acc_lead = thrice[23:0];
+        dut.accumulator.carry_lead = thrice[24] ^ twice[24];
+        dut.accumulator.carry_next_edge = twice[24];
+        dut.accumulator.residue_lead = residue_3;
+        dut.accumulator.residue_delayed = residue_2;
         dut.accumulator.residue_now = residue_1;
         dut.accumulator.residue_before = residue_0;
-        dut.accumulator.product = 37'(residue_1) * 37'(gain);
+        dut.accumulator.acc_delayed[0] = twice[23:0];
+        dut.accumulator.acc_delayed[1] = frac;
+        dut.accumulator.phase = '0;
+        dut.accumulator.gain_held = gain;
+        dut.accumulator.product = 37'(residue_2) * 37'(gain);
+        dut.accumulator.product_rounded = product_1 + (37'd1 << 25);
         dut.accumulator.code = code_0[10] ? 10'd1023 : code_0[9:0];
         dut.accumulator.sat = code_0[10];
         dut.accumulator.mod = n_int;
