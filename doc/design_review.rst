@@ -450,7 +450,12 @@ pending list until they are met.
      - pll_ctrl was not in the loop decks.
      - minor
      - Co-simulate pll_ctrl, started in tracking.
-     - The settle and burst decks; comes with the logic's timing work.
+     - The settle, burst and refspur decks co-simulate ``pll_ctrl``,
+       started in tracking by ``benches/pll_ctrl_cosim.sv``, its code,
+       modulus, band, trims, Gm enable and mode bits driving the blocks and
+       the slicer's sign fed back (the PFD's flags and vtmon's too in the
+       settle and burst decks). Each deck fails where LOCK fell without a
+       slip (doc/verification.rst, The logic in the loop decks).
    * - 48
      - The burst's e0 came from a deck with stand-ins for the reference
        path, and its power did not count pll_ctrl.

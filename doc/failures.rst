@@ -1100,6 +1100,20 @@ Forced retry that did not happen
    stopped with no figure. The misread now goes to the first slower band that cannot reach the
    channel inside the accept window (model, logic bench on commit 3985ff0).
 
+Logic in the loop decks
+   Three things stopped the first co-simulations of ``pll_ctrl`` in the loop decks (commit 218c623).
+   ngspice read the wrapper's start mask, a hexadecimal word that began with a letter, as an
+   expression, so it is passed in decimal. The settle top had turned ``ref_d`` into a port, so its
+   probe is now an ammeter tap. The logic's XSPICE devices lowered trtol to 1 and doubled the
+   refspur deck's points (19 025 against 9 295), so it sets trtol back to 7 as the other loop decks do.
+
+Logic started with empty clamp limits
+   The wrapper that starts ``pll_ctrl`` in tracking wrote dtc_cal's gain but not the clamp limits
+   that the pipelined dtc_cal keeps in registers, which reset at 0, so its first enabled edge
+   clamped and the gain jumped to 4000 (Icarus run of the wrapper, commit 7f8adc5). The wrapper now
+   writes those limits and the code path's three-edge pipeline, and a test compares its first 24
+   codes and moduli with the accumulator's arithmetic.
+
 Reference spur
 --------------
 
