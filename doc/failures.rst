@@ -1110,7 +1110,7 @@ Logic in the loop decks
 Logic started with empty clamp limits
    The wrapper that starts ``pll_ctrl`` in tracking wrote dtc_cal's gain but not the clamp limits
    that the pipelined dtc_cal keeps in registers, which reset at 0, so its first enabled edge
-   clamped and the gain jumped to 4000 (Icarus run of the wrapper, commit 7f8adc5). The wrapper now
+   clamped and the gain jumped to 4000 (Icarus run of the wrapper, commit a06b55e). The wrapper now
    writes those limits and the code path's three-edge pipeline, and a test compares its first 24
    codes and moduli with the accumulator's arithmetic.
 
