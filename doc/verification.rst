@@ -88,7 +88,12 @@ first divide-by-2's 4th to 11th rises. The bench prints the delay from each
 releasing DTC edge to div_out and the divider delay that the model uses. It takes
 491 to 571 CPU seconds a corner on about 18 760 points (commit 1ed80c8, schematic,
 through ``signoff sim``), against 124 seconds a corner for the three releases
-before.
+before. The eight releases run in two decks of four side by side, the second
+deck's latency held to that of the first release at the loop's own phase. At fast
+the run then took 4.8 minutes and 557 CPU seconds where the single deck took 11.0
+minutes and 608 seconds in the clean-clone CI run of commit ca08e17, with no count
+error either way and the same delays within 5 ps (development run of commit
+868238f, schematic).
 
 When a deck holds XSPICE devices, as every loop deck does for the accumulator's
 d_cosim, ngspice lowers trtol from 7 to 1. That held the step below its maximum on a
