@@ -740,8 +740,8 @@ its five findings is refuted by the netlist and kept here with the reason.
      - minor
      - A cold-start case with the retry forced by the time-out, and one
        with two.
-     - Not covered yet. Comes with the logic work, and stays on the
-       pending list as cold-start-timeout.
+     - Not covered yet. The logic step added no such case, and it stays
+       on the pending list as cold-start-timeout.
    * - 77
      - Released at an arbitrary phase, as in acquisition, the synchroniser
        catches the first or the second oscillator edge after the DTC edge,
@@ -751,5 +751,78 @@ its five findings is refuted by the netlist and kept here with the reason.
      - Carry the delay at each release phase in the parameter file.
      - The mmd bench prints the delay from each releasing DTC edge. In
        tracking the DTC edge stands at one phase of the tank, where the
-       model's figure is taken. The two-valued delay comes with the logic
-       work.
+       model's figure is taken. The two-valued delay is not carried yet.
+
+Review of the logic changes
+---------------------------
+
+The logic departs from the plan in three points: the landing after the one
+release in tracking repeats its one-count step up to six times and every
+crossing of ±0.4 T_vco is checked by a step and a step back, every output
+and the arithmetic are pipelined (a new gain reaches the code four edges
+after dtc_cal makes it), and the slicer's trim pair is full width with a
+railed trim holding dtc_cal. A fresh reader of the specification and the
+plan, given the logic document's sections on tracking and on the offset
+loop, worked cases through them by reading and arithmetic. It found no
+fault in the landing's reach (at most four steps from 2.1 to 3.6 T_vco),
+the modulus limits at 29.952 and 31.488, the slip table at nominal windows,
+the pump's six-edge wait, or the stability of dtc_cal with its added
+latency, for which the gear's steps would need a case of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 78
+     - At fast 31 codes of trim reach 2.57 ps toward e0 from a threshold
+       of -1.48 ps. A part whose input pair adds more than 0.09 ps to the
+       detector_offset case's extra 1 ps (0.55 sigma) rails the trim, and
+       since the trim is kept over a loss of lock, dtc_cal would then stay
+       held at its reset gain. The -32 side is never used.
+     - serious
+     - Build an offset of about +1 ps into the slicer so that the trim
+       reaches at least 2 ps either way at every corner, and hold dtc_cal
+       only while the integrator pushes well past the rail.
+     - Not covered yet. The nominal parts leave 0.48 ps beyond 0.6 ps of
+       mismatch at fast (model bench, schematic, commit 5509591), and a
+       fixed-seed mismatch run of the offset loop at fast comes with the
+       reference-path work. Pending as slicer-trim.
+   * - 79
+     - The tracking rules hold only for windows near ±0.4 and ±0.75 T_vco
+       (narrow under 0.5 T, the two adding to more than 1 T). At slow the
+       narrow window is a gate delay of 0.67 T, so a drift's check step
+       lands at -0.33 T, inside the window, and reads as a slip on every
+       crossing.
+     - serious
+     - PFD windows of 0.35 to 0.45 T and 0.70 to 0.80 T at every corner,
+       both temperature ends and over 4.68 to 4.92 GHz, or windows timed
+       from oscillator periods.
+     - The logic bench's plant has windows of exactly ±0.4 and
+       ±0.75 T_vco. The windows stay on the pending list as pfd-windows,
+       and cases at the windows' tolerance ends come with them.
+   * - 80
+     - An edge that rests on ±0.4 T_vco flips its zone every 4 to 8 edges
+       on the flags' noise and is checked about every 10 edges for as long
+       as the temperature holds. While it sits there a slip of -1 from
+       inside, or of +1 from the late near zone, is missed about half the
+       time (starts at +0.405 and +0.415 T_vco, which the logic document's
+       list of misses did not name).
+     - moderate
+     - Leave the edge where the check step puts it (near ∓0.6 T_vco),
+       so that each crossing costs one step and no edge rests on a window.
+     - Not covered yet. Pending as tracking-window-edge. The logic
+       document names the misses.
+   * - 81
+     - The release in tracking moves the edge by two to four whole
+       periods, which the landing steps then take back, and arms the
+       detector at 110 to 125 cycles instead of about 75.
+     - minor
+     - Land from the edge's place at hand-over, without the release.
+     - Kept as the plan has it. The logic bench's hand-over cases land in
+       up to four steps on the three corners' parameters (model, commit
+       d814bcd).

@@ -232,8 +232,9 @@ Some slips are still missed. A slip within about 75 cycles of the
 hand-over, before the detector is armed, is not seen, and the release then
 lands the edge again. A slip during the landing steps is taken as part of
 the landing, which then ends wherever the edge lies. A slip that starts
-within the window flags' noise just inside +-0.4 T_vco lands the check step
-on that window edge, where it can read as the landing a drift gives. Jumps that are not whole
+within the window flags' noise of +-0.4 T_vco, on either side of it, lands
+the check step on that window edge, where it can read as the landing a drift
+gives. Jumps that are not whole
 periods are judged by the same rules, so a jump that leaves the edge in its
 zone is not seen (inside +-0.4 T_vco that can be up to 0.8 T_vco), and a
 jump of about T_vco/2 to T_vco that ends next to a window edge can pass the
@@ -272,8 +273,10 @@ fast     -1.48 ps         0.083 ps       -4.13 / +1.08 ps        2.57 ps
 ======== ================ ============== ======================= ==================
 
 The reach is what 31 codes cover on the side that the threshold needs, so
-at fast 1.09 ps are left for mismatch of the input pair (about 0.6 ps at
-three sigma) and the detector_offset case's extra 1 ps.
+at fast 1.09 ps are left for mismatch of the input pair (about 0.5 ps at
+three sigma). The detector_offset case adds 1 ps, which the nominal part at
+fast nulls at code 30, so a part with more than about 0.1 ps of mismatch in
+the same direction rails the trim there.
 
 DTC gain
 --------
