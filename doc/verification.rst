@@ -124,6 +124,61 @@ Its deck holds 1 433 transistors and takes 4.1 iterations a point, of which abou
 24 ms a point on a machine of the fast kind, nine tenths of it in the device
 evaluations.
 
+The logic in the loop decks
+---------------------------
+
+The settle, burst and refspur decks co-simulate ``pll_ctrl`` itself in Icarus
+through d_cosim. ``benches/pll_ctrl_cosim.sv`` resets it and then writes the
+state that a long lock leaves: the sequencer in tracking with its timer run
+out, so the offset loop and dtc_cal run in their slow phases, the deck's gain
+in dtc_cal with its clamp limits, and the code path's three-edge pipeline, so
+that edge k gets the residue 1 - kF. The lock detector starts from its reset
+and takes its first zone from the deck's own divider about 13 edges in. The
+Gm enable is gated until the deck closes the loop, and bits that start high
+leave inverted and are restored by a kit inverter, because d_cosim holds
+every output low at the operating point. The code, modulus, band, trims, Gm
+enable and mode bits drive the blocks, the slicer's sign is fed back, and in
+the settle and burst decks the PFD's flags, vtmon's comparators and the
+divider too (the refspur deck leaves the FLL's blocks out and ties their
+inputs low). Each deck prints the logic's LOCK, slip flag and modulus steps
+and fails where LOCK fell without a slip. ``tests/test_pll_ctrl_cosim.py``
+checks the first 24 codes, moduli and the gain of the started logic against
+the accumulator's arithmetic on three channels.
+
+At typical the decks gained about 30 equations and at most 1.1 % of time
+points (development runs through ``signoff sim``, schematic). The figures
+against the clean-clone CI run of commit ca08e17:
+
+=========================== ================ ================ =====================================
+figure                      commit ca08e17   with pll_ctrl    run
+=========================== ================ ================ =====================================
+settle lock error, typical  2.097 ps         2.505 ps         settle bench, commit a06b55e + wrapper
+settle lock error, slow     2.521 ps         2.573 ps         same
+settle lock error, fast     2.505 ps         2.530 ps         same
+lock_faults, typical        0                0                burst bench, same commit
+model_agreement, typical    7.31 %           7.56 %           same
+power, typical              31.42 mW         34.11 mW         same
+ref_spur_corners, typical   -43.34 dBc       -43.58 dBc       refspur bench, commit b43048a
+ref_spur, worst sample      -43.40 dBc       -43.71 dBc       same
+=========================== ================ ================ =====================================
+
+The power rose with the logic's estimate alone, 6.94 mW from 5913 cells to
+9.63 mW from 6724, because every output and the pipelined arithmetic are
+registers now. The analog supplies are unchanged. The settle run's error
+follows the earlier run cycle by cycle within about 0.4 ps and its worst
+cycle is the same one (cycle 25), but the largest error at typical rose by
+0.41 ps. The decks differ from the earlier ones in ``wsel``, which now
+alternates from edge 10, in a modulus one edge earlier (the pll_ctrl timing
+that the divider needs, where ``frac_acc`` gave it one edge late), and in one
+landing step of the modulus near edge 17, since the lock detector lands the
+deck's divider edge as after a release. Each changes the events of the time
+step, and the run notes a hold edge that wanders by 0.3 ps a cycle at the
+run's 12 ps step, but the share of each has not been isolated. The refspur
+figures come from a wrapper written for an earlier pipeline of the logic,
+with the same residue sequence. The code bits now leave 300 ps after the
+falling reference edge, which moved the settled error from -2.27 to
+-1.97 ps.
+
 Settle and burst runs
 ---------------------
 
