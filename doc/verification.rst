@@ -152,7 +152,7 @@ against the clean-clone CI run of commit ca08e17:
 =========================== ================ ================ =====================================
 figure                      commit ca08e17   with pll_ctrl    run
 =========================== ================ ================ =====================================
-settle lock error, typical  2.097 ps         2.505 ps         settle bench, commit a06b55e + wrapper
+settle lock error, typical  2.097 ps         2.505 ps         settle bench, commit cc4dd5b
 settle lock error, slow     2.521 ps         2.573 ps         same
 settle lock error, fast     2.505 ps         2.530 ps         same
 lock_faults, typical        0                0                burst bench, same commit
