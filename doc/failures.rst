@@ -1400,6 +1400,13 @@ Sign-off past 75 minutes (fixed)
    independent decks now run side by side (sspll/parallel.py) with unchanged figures: 66 minutes
    33 seconds for commit 11e77af, and 72 minutes 0 seconds for e2b2693 on a slower machine.
 
+Sign-off past 75 minutes with a third fault (open)
+   The clean-clone CI run of commit ecbf3b7 took 78 minutes 6 seconds on 8 cores. Its spec checks
+   took 3622 s, 80 s less than for ca08e17, but the planted faults took about 16.5 minutes where two
+   took 10. With the logic fault the sign-off gives each fault two of the eight slots, so the
+   loop-filter fault's model run at fast (9.7 minutes on its own) started only when its slow run
+   ended. The model bench's reference chain, the longest, is where a repair has to shorten it.
+
 Bench time-outs under three times their run (fixed)
    The time-outs set from the run of commit 8a08d06 and from development runs fell below three
    times the runs of commit e2b2693, on a slower machine: mmd 24 minutes against 11.6, model 45

@@ -22,8 +22,8 @@ frequency-locked helper loop (divider, PFD, charge pump) acquires the channel an
 Every analog block is a hand-written SPICE subcircuit on the kit's devices in `blocks/`, and
 `blocks/pll.spice` wires them. The control logic (`pll_ctrl`: sequencer, lock detector, registers,
 fractional accumulator, gain from the channel word, slicer offset loop and `dtc_cal`) is
-SystemVerilog in `rtl/`; the loop decks co-simulate its accumulator with ngspice through d_cosim and
-Icarus. `sspll/model.py` is the behavioural model of the loop, built on block measurements at each
+SystemVerilog in `rtl/`; the loop decks co-simulate `pll_ctrl` itself with ngspice through d_cosim and
+Icarus, started in tracking. `sspll/model.py` is the behavioural model of the loop, built on block measurements at each
 corner, and `sspll/plant.py` the phase-domain plant around which the logic bench closes the RTL's
 loops. The design and its interfaces are described in `doc/blocks.rst` and `doc/logic.rst`, the
 review of the plan in `doc/design_review.rst`, the failures met on the way in `doc/failures.rst`,
@@ -32,7 +32,7 @@ and the benches and their CPU cost in `doc/verification.rst`.
 ## Results
 
 The figures below were printed by the named bench of `signoff run signoff/sspll.toml` in the
-clean-clone CI run of 2026-12-21 of commit ca08e17 (72 minutes 38 seconds and 506.8 CPU minutes on 8 cores),
+clean-clone CI run of 2026-12-21 of commit ecbf3b7 (78 minutes 6 seconds and 516.9 CPU minutes on 8 cores),
 at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast
 (ff, 1.26 V, -40 C). Bench figures come from the schematic (no block is drawn yet). The model rows
 come from the Python model on block simulations of the schematic at that corner, and jitter is an
@@ -50,57 +50,45 @@ rows take the nominal devices at every corner.
 | dtc_range_duty, at 45 and 55 % duty (ps) | dtc | at least 236 | not measured | | | open |
 | bias_startup, worst output 2 us after a start (%) | bias | at most 5 | 1.70 / 0.19 | 2.59 / 0.50 | 1.31 / 0.44 | met |
 | divider_counts, wrong output periods | mmd | 0 | 0 | 0 | 0 | met |
-| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 2.10 | | | met |
-| settle_corners (ps) | settle | at most 3 | 2.10 | 2.52 | 2.51 | met |
+| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 2.51 | | | met |
+| settle_corners (ps) | settle | at most 3 | 2.51 | 2.57 | 2.53 | met |
 | lock_typical, lock faults in the burst | burst | 0 | 0 | | | met |
 | lock_corners, lock faults in the burst | burst | 0 | 0 | 0 | 0 | met |
-| power, analog supply and logic estimate in the burst (mW) | burst | at most 50 | 31.42 | | | met |
-| model_agreement, burst against the model (%) | burst | at most 20 | 7.31 | 29.23 | 110.43 | unmet |
-| ref_spur (dBc), worst of five samples | refspur | at most -42 | -43.40 | | | met |
-| ref_spur_corners (dBc), nominal | refspur | at most -42 | -43.34 | -46.84 | -39.90 | unmet |
+| power, analog supply and logic estimate in the burst (mW) | burst | at most 50 | 34.11 | | | met |
+| model_agreement, burst against the model (%) | burst | at most 20 | 7.56 | 29.38 | 116.09 | unmet |
+| ref_spur (dBc), worst of five samples | refspur | at most -42 | -43.63 | | | met |
+| ref_spur_corners (dBc), nominal | refspur | at most -42 | -43.51 | -46.84 | -39.71 | unmet |
 | bandwidth_low (MHz) | model | at least 2.5 | 4.16 | 3.27 | 3.93 | met |
 | bandwidth_high (MHz) | model | at most 6 | 5.19 | 5.07 | 4.72 | met |
 | phase_margin (deg) | model | at least 45 | 62.1 | 61.6 | 60.6 | met |
 | jitter, estimate (ps rms) | model | at most 2 | 0.87 | 1.06 | 0.73 | met |
 | frac_spur (dBc), worst of five samples at typical | model | at most -35 | -39.4 | | | met |
-| frac_spur_corners (dBc), nominal | model | at most -35 | -50.6 | -47.6 | -49.6 | met |
-| cold_start (us) | model | at most 40 | 31.6 | 32.3 | 31.0 | met |
+| frac_spur_corners (dBc), nominal | model | at most -35 | -50.6 | -47.6 | -49.2 | met |
+| cold_start (us) | model | at most 40 | 31.7 | 32.4 | 31.0 | met |
 | temperature_hold, hold margin (mV) | model | at least 0 | 75.0 | -434.8 | 159.6 | unmet |
-| logic_bench, failed cases | logic | 0 | 1 | | | unmet |
+| logic_bench, failed cases at the three corners' parameters | logic | 0 | 0 | | | met |
 | logic_reset, unknown output bits | logic | 0 | 0 | | | met |
 | ripple_spur, ripple_reference, flow rows | | | not built | | | open |
 
-The bias block now starts from every state that the bias bench gives it: supply ramps from 0 V
-of 1, 10 and 100 us at every corner and both temperature ends, and at slow, 1.14 V and -40 C a
-core held at its stuck level and an enable released at full supply, with both opened loops
-crossing once at every corner. Its output mirrors keep their current at -40 C, which raised every
-block's bias by about 3 % at typical and up to 11 % at -40 C. The loop figures moved with it: the
-settle run's lock error reads 2.10 to 2.52 ps, where it read 1.45 to 2.27 ps, and at fast the
-burst no longer starts in equilibrium, so its agreement with the model reads 110 % where it read
-13.8 %. Its unstepped run moves 28 ps over the burst, and the cause has not been found. The
-divider counts every period right at eight release phases at every corner, and its release
-synchroniser costs about 1.3 mA. The cold start runs on a plant with the reference path's own
-noise (2.09 ps an edge with the sine at typical), judged by a centred 1024-cycle window, and
-reads 31.0 to 32.3 us for the worst channel with a band retry.
+The logic now follows the divider in tracking by single counts of the modulus after one release,
+so a slip of one period either way drops LOCK, and every output and its arithmetic are registered,
+closing at the kit's slow library with 0.328 ns of setup slack (`make timing`, no wires). The logic
+bench runs its 21 cases on the typical, slow and fast parameter files and passes all 63 runs, and
+the planted dtc_cal sign fault fails 19 of them. The slicer's trim pair is full width, and its step
+is measured by the model bench at every corner, because the half-width pair could not reach the
+slicer's threshold at fast. The settle, burst and refspur decks run `pll_ctrl` itself. The settle
+run's lock error rose from 2.10 to 2.51 ps at typical with it, and the power from 31.42 to
+34.11 mW, all of it in the logic's estimate from its larger cell count (doc/verification.rst, The
+logic in the loop decks).
 
-The mismatch draws of every sample changed with the bias block's new devices, so the sample
-figures are new draws: the worst fractional spur reads -39.4 dBc (sample 2), where the earlier
-draws gave -46.0 dBc, and the worst reference spur -43.40 dBc. The loop benches' DTC deck runs its
-codes once before the measured pass, because on the new sample 5 the servo moved with the first
-high codes.
-
-The run took 72 minutes 38 seconds of the 75 minutes that CI must land within on 8 cores, and
-506.8 CPU minutes; the run of commit e2b2693, with the same benches and shorter time-outs, took
-72 minutes 0 seconds. Every figure is the one that the runs of commits 8a08d06 and 11e77af printed,
-which took 79 minutes 50 seconds and 66 minutes 33 seconds: the burst, settle and model benches
-now start the decks that wait on no other deck side by side, each later one once a core is free,
-so that their runs use the cores that the sign-off leaves idle once the short runs are done and
-while the planted loop-filter fault reruns the model bench. The machine ran slower in the later
-runs than in that of 11e77af (the unchanged osc, dtc and mmd benches took 59, 21 and 11 % more CPU
-time in the run of ca08e17). By bench, from the cpu_s that each run prints, it spent 6 548 s in
-burst, 6 020 s in refspur (8 runs), 5 055 s in model (8 runs), 4 605 s in settle, 1 816 s in dtc,
-1 708 s in mmd, 808 s in osc, 164 s in bias, 151 s in logic and 3 447 s in the planted faults'
-reruns. The verification document gives the cost of each deck.
+The run took 78 minutes 6 seconds, past the 75 minutes that CI must land within on 8 cores, and
+516.9 CPU minutes. The spec checks took 3622 s, 80 s less than in the run of commit ca08e17, and the
+planted faults 16 minutes where they took 10: with a third fault the sign-off gives each fault two
+of the eight slots, so the loop-filter fault's model runs at fast waited for its slow run. By
+bench, from the cpu_s that each run prints, it spent 6 403 s in burst, 6 025 s in refspur (8 runs),
+4 900 s in model (8 runs), 4 558 s in settle, 1 853 s in dtc, 1 671 s in mmd, 706 s in osc, 480 s
+in logic, 156 s in bias and 4 123 s in the planted faults' reruns. The verification document gives
+the cost of each deck.
 
 ![Sampling-instant error of the settle run at typical](doc/figures/lock_transient.png)
 
