@@ -72,13 +72,15 @@ rows take the nominal devices at every corner.
 
 The logic now follows the divider in tracking by single counts of the modulus after one release,
 so a slip of one period either way drops LOCK, and every output and its arithmetic are registered,
-closing at the kit's slow library with 0.328 ns of setup slack (`make timing`, no wires). The logic
-bench runs its 21 cases on the typical, slow and fast parameter files and passes all 63 runs, and
-the planted dtc_cal sign fault fails 19 of them. The slicer's trim pair is full width, and its step
+closing at the kit's slow library with 0.328 ns of setup slack (`make timing` on commit 0ac822a,
+mapped netlist without wires). The logic bench (model plant, not transistors) runs its 21 cases on
+the typical, slow and fast parameter files and passes all 63 runs in the CI run above, and the
+planted dtc_cal sign fault fails 19 of them (development run of commit 322ac0e). The slicer's trim pair is full width, and its step
 is measured by the model bench at every corner, because the half-width pair could not reach the
 slicer's threshold at fast. The settle, burst and refspur decks run `pll_ctrl` itself. The settle
 run's lock error rose from 2.10 to 2.51 ps at typical with it, and the power from 31.42 to
-34.11 mW, all of it in the logic's estimate from its larger cell count (doc/verification.rst, The
+34.11 mW (clean-clone CI runs of commits ca08e17 and ecbf3b7, schematic), all of the power in the
+logic's estimate from its larger cell count (doc/verification.rst, The
 logic in the loop decks).
 
 The run took 78 minutes 6 seconds, past the 75 minutes that CI must land within on 8 cores, and
