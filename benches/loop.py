@@ -349,6 +349,13 @@ def coupling_ic(nodes):
     return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(nodes.items())) + "\n"
 
 
+def with_ports(words, ports, where, name="pll"):
+    """The .subckt line of the pll top, as subcircuit name, with ports added before its supplies."""
+    if words[-3:] != ["vdd", "vddd", "vss"]:
+        raise BenchError(f"{where}: the pll ports must end with vdd vddd vss")
+    return " ".join([".subckt", name] + words[2:-3] + list(ports) + words[-3:])
+
+
 def free_top(corner, core="vco", detector=False):
     """blocks/pll.spice cut down to the oscillator and the blocks that load its tank.
 
@@ -366,10 +373,7 @@ def free_top(corner, core="vco", detector=False):
             continue
         name = words[0].lower()
         if words[:2] == [".subckt", "pll"]:
-            if words[-3:] != ["vdd", "vddd", "vss"]:
-                raise BenchError("blocks/pll.spice: the pll ports must end with vdd vddd vss")
-            line = " ".join([".subckt", "free_pll"] + words[2:-3] + ["ref_d" if detector else "gate_in", "tune_ref"]
-                            + words[-3:])
+            line = with_ports(words, ["ref_d" if detector else "gate_in", "tune_ref"], "blocks/pll.spice", "free_pll")
         elif name.startswith(".ends"):
             lines += FREE_LOADS + ([] if detector else HOLD_DRIVERS)
             line = ".ends free_pll"
@@ -1004,9 +1008,7 @@ def cosim_top(top):
     for line in Path(top).read_text().splitlines():
         words = line.split()
         if words[:2] == [".subckt", "pll"]:
-            if words[-3:] != ["vdd", "vddd", "vss"]:
-                raise BenchError(f"{top}: the pll ports must end with vdd vddd vss")
-            line = " ".join(words[:-3] + ["div_out"] + words[-3:])
+            line = with_ports(words, ["div_out"], top)
             found = True
         lines.append(line)
     if not found:
@@ -1150,9 +1152,7 @@ def settle_top(corner, fit):
     for line in text.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "pll"]:
-            if words[-3:] != ["vdd", "vddd", "vss"]:
-                raise BenchError("blocks/pll.spice: the pll ports must end with vdd vddd vss")
-            line = " ".join(words[:-3] + ["beh_clk", "beh_div", "beh_ref", "beh_hold"] + words[-3:])
+            line = with_ports(words, ["beh_clk", "beh_div", "beh_ref", "beh_hold"], "blocks/pll.spice")
         elif words and words[0].lower() == "xvco" and words[-1] == "vco":
             line = " ".join(words[:-1] + ["vco_phase", params])
             swapped += 1
