@@ -19,10 +19,14 @@ KVCO_HIGH = 0.85
 VTUNE_CENTRE = 0.6
 LOCK_GHZ = 4.8
 
-# A step of 4 ps gives about 50 points a cycle at 5 GHz.
-STEP = 4e-12
-STOP = 2.5e-9
-SETTLE = 1.25e-9
+# Undamped trap at 2 ps reads within 0.02 % of the same point at 1 ps. After the kick the frequency
+# falls by about 0.7 % over 4 ns as the amplitude grows to its limit, so the window opens at 4.5 ns,
+# where four points read within 0.03 % of the last 10 ns of 50 ns runs. A larger kick, which lets
+# the amplitude settle from above, read band 31 at slow 0.15 % low at 2.5 ns.
+STEP = 2e-12
+STOP = 6e-9
+SETTLE = 4.5e-9
+KICK = 8e-3
 MIN_CROSSINGS = 5
 MIN_AMPLITUDE = 0.1
 
@@ -39,7 +43,10 @@ def setting(name):
     return os.environ[name]
 
 
-def circuit(stdcell_path, header=None):
+UNUSED_BIAS = ("dtc", "pulser", "gm", "mmd", "cp", "vtmon", "refreg")
+
+
+def circuit(stdcell_path, header=None, kick=KICK):
     """The oscillator deck's circuit, on the corner's header or on header (another temperature)."""
     lines = [
         "Oscillator with coil, output buffer and estimated loads",
@@ -47,11 +54,17 @@ def circuit(stdcell_path, header=None):
         f".include {setting('SIGNOFF_NETLIST')}",
         f".include {stdcell_path}",
         "",
-        "* supplies and bias",
+        "* supplies",
         "vsup vdd 0 {vdd}",
         "vdig vddd 0 {vdd}",
-        "ivco vdd ib_vco 20u",
-        "iout vdd ib_outbuf 20u",
+        "",
+        "* bias block, each output that this deck does not use into a diode load",
+        "vbias_en bias_level 0 {vdd}",
+        "xbuf_bias_en bias_en bias_level vddd 0 sg13g2_buf_1",
+        "xbias bias_en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias",
+    ]
+    lines += [f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u" for name in UNUSED_BIAS]
+    lines += [
         "",
         "* band bits through kit buffers",
     ]
@@ -93,15 +106,14 @@ def circuit(stdcell_path, header=None):
         "* A short current pulse starts the tank from its natural operating point. An .ic on the tank",
         "* would charge the varactor coupling capacitors unevenly, and their 30 ns recovery pulls the",
         "* frequency during the measurement.",
-        "ikick tank_n tank_p pulse(0 8m 10p 20p 20p 60p 1)",
+        f"ikick tank_n tank_p pulse(0 {kick:g} 10p 20p 20p 60p 1)",
         "",
     ]
     return lines
 
 
-def control(points, folder, vdd):
-    # Trap with xmu 0.45 damps the ringing that stalled the step after the start of some points.
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap xmu=0.45 noinit"]
+def control(points, folder, vdd, step=STEP):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap noinit"]
     for index, (band, vtune) in enumerate(points):
         lines.append("")
         lines.append(f"* point {index}, band {band}, vtune {vtune}")
@@ -109,7 +121,7 @@ def control(points, folder, vdd):
             level = vdd if (band >> bit) & 1 else 0.0
             lines.append(f"alter vbit_{bit} dc={level}")
         lines.append(f"alter vtune_source dc={vtune}")
-        lines.append(f"tran {STEP} {STOP} 0 {STEP}")
+        lines.append(f"tran {step} {STOP} 0 {step}")
         lines.append(f"wrdata {folder / f'point_{index}.txt'} v(tank_p)-v(tank_n) v(out_p) v(out_n) v(div_p) v(div_n) i(vsup)")
         lines.append("destroy all")
     lines += ["", "rusage all", "quit", ".endc", ".end"]
@@ -187,7 +199,7 @@ def measure(path):
     }
 
 
-def simulate(points, name, header=None):
+def simulate(points, name, header=None, step=STEP):
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
     stdcell_path = Path(setting("PDK_ROOT"), STDCELLS)
@@ -196,8 +208,13 @@ def simulate(points, name, header=None):
     for old in folder.glob("point_*.txt"):
         old.unlink()
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(circuit(stdcell_path, header) + control(points, folder, vdd)) + "\n")
-    log = folder / f"{name}.log"
+    deck.write_text("\n".join(circuit(stdcell_path, header) + control(points, folder, vdd, step)) + "\n")
+    run_deck(deck, folder / f"{name}.log")
+    return [measure(folder / f"point_{index}.txt") for index in range(len(points))]
+
+
+def run_deck(deck, log):
+    """ngspice on deck, failing on a non-zero exit, an error line or a stalled step."""
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
@@ -205,7 +222,6 @@ def simulate(points, name, header=None):
            if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
-    return [measure(folder / f"point_{index}.txt") for index in range(len(points))]
 
 
 def overlap(low, high):

@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Ends of the tuning range at vtmon's own accept thresholds."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import osc  # noqa: E402
+from sspll import cost  # noqa: E402
+
+FASTEST_BAND = 0
+SLOWEST_BAND = 31
+
+# vtune ramp for the thresholds
+# The comparators run on 2 uA tails, so the ramp is slow: halving its rate moved the thresholds by
+# under 1 mV at fast and 125 C.
+RAMP_START = 0.6
+RAMP_TOP = 1.0
+RAMP_BOTTOM = 0.2
+RAMP_RATE = 0.05e6          # V/s, 50 mV a microsecond
+HOLD = 2e-6                 # at the start, for the bias and the comparators
+RAMP_STEP = 2e-9
+
+# The check point runs again at half the step, and the two must agree this closely.
+STEP_AGREEMENT_PCT = 0.05
+
+
+class BenchError(Exception):
+    pass
+
+
+def ramp_times():
+    """Corners of the vtune ramp: hold, up to the top, down to the bottom."""
+    up = HOLD + (RAMP_TOP - RAMP_START) / RAMP_RATE
+    down = up + (RAMP_TOP - RAMP_BOTTOM) / RAMP_RATE
+    return [(0.0, RAMP_START), (HOLD, RAMP_START), (up, RAMP_TOP), (down, RAMP_BOTTOM)]
+
+
+def monitor_deck(folder, stdcell_path):
+    corners = ramp_times()
+    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in corners)
+    stop = corners[-1][0]
+    return "\n".join([
+        "vtmon accept thresholds on a slow vtune ramp",
+        f".include {osc.setting('SIGNOFF_HEADER')}",
+        f".include {osc.setting('SIGNOFF_NETLIST')}",
+        f".include {stdcell_path}",
+        "",
+        "* supplies",
+        "vsup vdd 0 {vdd}",
+        "vdig vddd 0 {vdd}",
+        "",
+        "* bias block, the outputs that vtmon does not use into diode loads",
+        "vbias_en bias_level 0 {vdd}",
+        "xbuf_bias_en bias_en bias_level vddd 0 sg13g2_buf_1",
+        "xbias bias_en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias",
+        *[f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u"
+          for name in ("dtc", "pulser", "gm", "vco", "outbuf", "mmd", "cp", "refreg")],
+        "",
+        "* accept mode through a kit buffer",
+        "vmode mode_level 0 0",
+        "xbuf_mode mode mode_level vddd 0 sg13g2_buf_1",
+        "",
+        "* vtune through the filter's R1",
+        f"vramp ramp 0 pwl({pwl})",
+        "rfilter ramp vtune 2.1k",
+        "cfilter vtune 0 6p",
+        "xvtmon vtune mode low high ib_vtmon vdd 0 vtmon",
+        "",
+        "* the logic's input buffers as the flags' load",
+        "xload_low low_in low vddd 0 sg13g2_buf_1",
+        "xload_high high_in high vddd 0 sg13g2_buf_1",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {RAMP_STEP} {stop:.6e} 0 {RAMP_STEP}",
+        f"wrdata {folder / 'monitor.txt'} v(vtune) v(low) v(high)",
+        "rusage all",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_monitor(path):
+    """Time, vtune, low and high from the monitor run's table."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    rows = [line.split() for line in path.read_text().split("\n")[1:] if line.strip()]
+    if len(rows) < 100:
+        raise BenchError(f"{path.name} holds {len(rows)} rows")
+    if any(len(row) != 4 for row in rows):
+        raise BenchError(f"{path.name} has rows without 4 columns")
+    try:
+        return [[float(value) for value in column] for column in zip(*rows)]
+    except ValueError as error:
+        raise BenchError(f"{path.name} is garbled: {error}") from None
+
+
+def first_rise(time, signal, level, start, stop):
+    """First time in [start, stop] at which signal rises through level, interpolated."""
+    for i in range(1, len(time)):
+        if time[i - 1] < start or time[i] > stop:
+            continue
+        if signal[i - 1] < level <= signal[i]:
+            return time[i - 1] + (level - signal[i - 1]) / (signal[i] - signal[i - 1]) * (time[i] - time[i - 1])
+    return None
+
+
+def value_at(time, signal, instant):
+    for i in range(1, len(time)):
+        if time[i - 1] <= instant <= time[i]:
+            return signal[i - 1] + (instant - time[i - 1]) / (time[i] - time[i - 1]) * (signal[i] - signal[i - 1])
+    raise BenchError(f"{instant:.4g} s is outside the run")
+
+
+def thresholds(time, vtune, low, high, vdd):
+    """vtune at which high rises on the upward ramp and low rises on the downward ramp.
+
+    Each flag must start the ramp released, so that a flag stuck high or a comparator that never
+    trips fails the run rather than reading the ramp's first point.
+    """
+    (_, _), (hold, _), (top, _), (bottom, _) = ramp_times()
+    half = vdd / 2
+    for name, flag, start, stop in (("high", high, hold, top), ("low", low, top, bottom)):
+        if value_at(time, flag, start) >= half:
+            raise BenchError(f"{name} is already asserted at the start of its ramp")
+    rise_high = first_rise(time, high, half, hold, top)
+    rise_low = first_rise(time, low, half, top, bottom)
+    if rise_high is None:
+        raise BenchError(f"high never rose on the ramp up to {RAMP_TOP} V")
+    if rise_low is None:
+        raise BenchError(f"low never rose on the ramp down to {RAMP_BOTTOM} V")
+    return value_at(time, vtune, rise_low), value_at(time, vtune, rise_high)
+
+
+def measure_thresholds(folder, vdd):
+    stdcell_path = Path(osc.setting("PDK_ROOT"), osc.STDCELLS)
+    deck = folder / "monitor.sp"
+    deck.write_text(monitor_deck(folder, stdcell_path))
+    log = folder / "monitor.log"
+    osc.run_deck(deck, log)
+    time, vtune, low, high = read_monitor(folder / "monitor.txt")
+    return thresholds(time, vtune, low, high, vdd)
+
+
+def step_change_pct(coarse, fine):
+    """Change of a frequency when the step is halved, in percent of the finer figure."""
+    if not (coarse > 0 and fine > 0):
+        raise BenchError(f"no step comparison from {coarse!r} and {fine!r}")
+    return 100 * abs(coarse - fine) / fine
+
+
+def main():
+    folder = Path(osc.setting("SIGNOFF_DIR"))
+    vdd = float(osc.setting("SIGNOFF_VDD"))
+    try:
+        low, high = measure_thresholds(folder, vdd)
+        print(f"vtmon_low_v = {low:.4f}")
+        print(f"vtmon_high_v = {high:.4f}")
+        ends = osc.simulate([(FASTEST_BAND, high), (SLOWEST_BAND, low)], "ends")
+        fine, = osc.simulate([(FASTEST_BAND, high)], "half_step", step=osc.STEP / 2)
+        change = step_change_pct(ends[0]["f_ghz"], fine["f_ghz"])
+        print(f"step_change_pct = {change:.4f}")
+        if change > STEP_AGREEMENT_PCT:
+            raise BenchError(f"band {FASTEST_BAND} moved {change:.3f} % when the step was halved, "
+                             f"more than {STEP_AGREEMENT_PCT} %")
+        print(f"fastest_at_high_ghz = {ends[0]['f_ghz']:.4f}")
+        print(f"slowest_at_low_ghz = {ends[1]['f_ghz']:.4f}")
+        return 0
+    except (BenchError, osc.BenchError, ValueError) as error:
+        print(f"accept bench failed: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    cost.report_at_exit()
+    sys.exit(main())
