@@ -152,11 +152,11 @@ SLICER_RUNS = 5
 SIGN_READ = 5e-9            # slicer decision read after the hold edge
 # The trim's step comes from a second threshold at the code that the offset loop reaches last on the
 # positive side. Its search opens TRIM_WINDOW either side of the trim-0 threshold moved by the
-# estimated step, so two runs close it, and a threshold at either end of that window fails.
+# estimated step, so three runs close it, and a threshold at either end of that window fails.
 TRIM_CODE = 31
 TRIM_CODES = (-32, 31)
-TRIM_STEP_ESTIMATE = 0.11e-12   # 3.4 mV an LSB on the trim gates and at the input, about 31 mV/ps
-TRIM_WINDOW = 1.5e-12
+TRIM_STEP_ESTIMATE = 0.125e-12  # 3.4 mV an LSB on the trim gates and at the input, 22 to 44 mV/ps over the corners
+TRIM_WINDOW = 2.0e-12
 # The hold edge follows the reference edge by 0.3 to 0.5 ns over the corners in the detector decks,
 # so those runs end a margin after the last hold edge they read.
 ALIGN_TAIL = 1e-9

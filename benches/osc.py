@@ -19,11 +19,10 @@ KVCO_HIGH = 0.85
 VTUNE_CENTRE = 0.6
 LOCK_GHZ = 4.8
 
-# Undamped trap at 2 ps reads within 0.02 % of the same point at 1 ps. After the kick the frequency
-# falls by about 0.7 % over 4 ns as the amplitude grows to its limit, so the window opens at 4.5 ns,
-# where four points read within 0.03 % of the last 10 ns of 50 ns runs. A larger kick, which lets
-# the amplitude settle from above, read band 31 at slow 0.15 % low at 2.5 ns.
-STEP = 2e-12
+# Undamped trap at 2.5 ps reads within 0.03 % of the same point at 1.5 ps. After the kick the
+# frequency falls by about 0.7 % over 4 ns as the amplitude grows to its limit, so the window opens
+# at 4.5 ns, where four points read within 0.03 % of the last 10 ns of 50 ns runs.
+STEP = 2.5e-12
 STOP = 6e-9
 SETTLE = 4.5e-9
 KICK = 8e-3

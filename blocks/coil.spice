@@ -2,8 +2,8 @@
 .subckt coil tank_p tank_n vss
 
 * series branch
-lcoil tank_p mid {1.1n*coil_l_scale}
-rcoil mid tank_n {6.2832*4.8g*1.1n*coil_l_scale/coil_q} ; sets Q = coil_q at 4.8 GHz
+lcoil tank_p mid {1.07n*coil_l_scale} ; band 0 clears 4.92 GHz at vtmon's high accept threshold at fast, 1.26 V and 125 C
+rcoil mid tank_n {6.2832*4.8g*1.07n*coil_l_scale/coil_q} ; sets Q = coil_q at 4.8 GHz
 
 * oxide and substrate, tank_p end
 cox_p tank_p sub_p 30f ; estimated oxide capacitance of half the spiral

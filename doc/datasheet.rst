@@ -17,7 +17,7 @@ pin                             direction description
 VDD, VSS                        supply    1.2 V +-5 %, shared with the digital neighbours
 REF_IN                          input     156.25 MHz, CMOS or AC-coupled sine of 0.4 V p-p or more
 OUT_P, OUT_N                    output    CML clock, 200 fF load per side
-COIL_P, COIL_N                  analog    to the coil outside the block (about 1.1 nH, Q 10 to 12)
+COIL_P, COIL_N                  analog    to the coil outside the block (about 1.07 nH, Q 10 to 12)
 RESET_N                         input     asynchronous reset, synchronised inside
 PSEL PENABLE PWRITE PADDR[5:0]  APB       register port in the reference clock domain
 PWDATA[15:0] PRDATA[15:0]

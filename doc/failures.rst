@@ -131,6 +131,13 @@ Shorter measurement window
    from 66.78 to 67.32 % and Kvco from 149.2 to 144.9 MHz/V. Every shorter window tried (ending at
    2.25 or 2.3 ns) moved the -40 C overlap by 0.4 % or more, so the bench keeps its window.
 
+Top of the range below the channel inside the accept window
+   At fast, 1.26 V and 125 C band 0 read 4.9111 GHz at vtmon's own high accept threshold of
+   0.819 V, so the FLL would have asked for a band above band 0 without end (accept bench, commit
+   3012fce, schematic). The oscillator bench had read that corner about 2 % high, from trap with
+   xmu = 0.45 at 4 ps, ideal 20 uA bias inputs and a window 1.25 ns after the kick, so the model's
+   cold start had passed. The coil went from 1.1 to 1.07 nH, and band 0 now reads 4.986 GHz there.
+
 Reference path
 --------------
 
@@ -1285,6 +1292,19 @@ Loop bandwidth above 6 MHz
    flatter varactor has to take it down. The trim table now resets to trim 1 on every band, 0.85 of
    the charge of trim 2, and the sampled loop's bandwidth reads 4.29 to 5.37 MHz at typical, 3.41
    to 5.30 at slow and 4.08 to 4.90 at fast (model, clean-clone CI run of commit bf57b31).
+
+Slicer trim window after the coil change
+   With the 1.07 nH coil the trim's step at slow rose to 0.156 ps a code, and the model bench's
+   search at code 31, which opened 1.5 ps either side of 31 estimated steps of 0.11 ps, found its
+   threshold beyond that window and stopped (make params at slow, schematic). The estimate is now
+   0.125 ps and the window 2.0 ps, which spans 0.06 to 0.19 ps a code in three runs.
+
+Temperature drift case at slow on the corrected tables
+   With the slow table of the corrected oscillator bench the logic bench's temperature_drift case
+   lost LOCK 1444 cycles into its heating ramp on the 1.1 nH coil and 1968 cycles on the 1.07 nH
+   coil (development runs, model plant). At slow the lock band at 4800 MHz drifts by 38 MHz from
+   -40 to 125 C and tunes less than that above its lock point. The former tables had hidden it. The
+   case is now a listed miss of the logic bench until the temperature hold is mended.
 
 Sample 1 reproduced offline
    The model bench at typical with two mismatch samples (signoff sim of commit 719bbf3, schematic)

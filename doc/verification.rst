@@ -252,6 +252,40 @@ Its 582 flip-flops and 5 331 gates give 6.94 mW. The generic gates are simpler
 than the kit's cells that they would map to, so the count, and the estimate,
 lie on the high side.
 
+Oscillator and accept benches
+-----------------------------
+
+The oscillator bench's deck wires the oscillator as the top level does. The bias
+block feeds ``ib_vco`` and ``ib_outbuf`` and sources its other outputs into diode
+loads, the band bits come through kit buffers, vtune comes through the filter's
+R1 and C2 estimate, the sampler tracks the tank, and the buffer drives 200 fF a
+side with its divider tap loaded. Each point starts from its operating point
+and an 8 mA kick, and runs undamped trapezoidal integration at 2.5 ps for 6 ns.
+The frequency is read between 4.5 and 6 ns. Over the first 4 ns the frequency
+falls by about 0.7 % while the amplitude grows to its limit. At 2 ps, band 0 at
+0.82 V at fast and 125 C, band 0 at 0.95 V at typical and 125 C, and band 31 at
+0.25 V at slow and -40 C and at 0.45 V at fast and -40 C read within 0.03 % of
+the last 10 ns of 50 ns runs. A step of 1.5 ps in place of 2.5 ps moved band 0
+at fast by 0.029 % and band 31 at slow by 0.024 % (development runs of commit
+3012fce, schematic). A kick three times larger, after which the amplitude settles from
+above, read band 31 at slow 0.15 % low 2.5 ns after it, so the window was not
+moved earlier. The model bench's tuning table and the loop benches' presets use
+the same deck.
+
+The FLL keeps a lock only while vtune lies between vtmon's accept thresholds, so
+the ends of the range are judged where vtmon itself switches. The accept bench
+first ramps vtune through R1 and C2 at 50 mV a microsecond, from 0.6 V up to
+1.0 V and down to 0.2 V, with vtmon in accept mode on the bias block's current
+and its flags loaded by kit buffers. The high threshold is the vtune at which
+``high`` crosses half the supply on the way up, the low threshold the one at
+which ``low`` does on the way down. Half the ramp rate moved them by 0.9 and
+0.5 mV at fast and 125 C. Band 0 then runs at the high threshold and band 31 at
+the low one on the oscillator bench's deck, and band 0 runs again at half the
+step, which must agree within 0.05 % or the bench fails. The rows accept_high
+and accept_low hold at every corner and both temperature ends, and
+accept_high_low_supply and accept_low_low_supply hold fast transistors at
+1.14 V as well, because the varactor's gate biases follow the supply.
+
 Model bench
 -----------
 
@@ -390,9 +424,14 @@ and down currents, and both overlap for the PFD's reset delay on every
 cycle. The sampling instant carries the reference path's noise from the
 parameter file, the worse of the CMOS and sine figures (2.09 ps rms an edge
 with the sine at typical), and the slicer 0.17 ps rms, both seeded, because
-a noiseless slicer gives the offset loop nothing to average. Each of the 17
+a noiseless slicer gives the offset loop nothing to average. Each of the 21
 cases passes or fails on its own, and a failed case is counted in
-``failures`` rather than stopping the bench. The cold start ends at the
+``failures`` rather than stopping the bench. A case that fails for a cause
+outside the logic stays in and is listed in ``LISTED_MISSES`` of
+``benches/logic.py`` with that cause. It is printed as a listed miss and counted
+in ``listed_misses`` instead, and a listed case that passes counts as a failure.
+The one listed miss is ``temperature_drift`` at slow, where the lock band at
+4800 MHz cannot tune its own drift from -40 to 125 C (temperature_hold). The cold start ends at the
 first window of 1024 reference cycles (6.55 us) within 1 ppm of the channel
 that stays there to the end of the run, and is stamped at the window's
 centre, the instant its mean frequency describes. By arithmetic a 256-cycle

@@ -618,12 +618,40 @@ def test_summary_counts_misses_and_cases_that_never_ran():
                 CASES[1]: {"case": CASES[1], "verdict": "fail", "reason": "late", "figures": {"band": 3}}}
     outcome = {name: "ran" for name in CASES[:2]}
     outcome[CASES[2]] = "crash"
-    lines, failures, crashed = summarise("slow", outcome, recorded, "sim.log")
+    lines, failures, crashed, listed = summarise("slow", outcome, recorded, "sim.log", listed={})
     assert lines[0] == f"case {CASES[0]}, slow: pass"
     assert lines[1] == f"case {CASES[1]}, slow: FAIL late (band 3)"
     assert lines[2].startswith(f"case {CASES[2]}, slow: FAIL did not run")
     assert failures == len(CASES) - 1
     assert crashed == CASES[2:]
+    assert listed == 0
+
+
+def ran_all(verdicts):
+    recorded = {name: {"case": name, "verdict": verdicts.get(name, "pass"), "reason": "late", "figures": {}}
+                for name in CASES}
+    return {name: "ran" for name in CASES}, recorded
+
+
+def test_a_listed_miss_is_counted_apart_at_its_own_corner_only():
+    listed = {(CASES[1], "slow"): "the plant cannot"}
+    outcome, recorded = ran_all({CASES[1]: "fail"})
+    lines, failures, crashed, misses = summarise("slow", outcome, recorded, "sim.log", listed=listed)
+    assert (failures, crashed, misses) == (0, [], 1)
+    assert lines[1] == f"case {CASES[1]}, slow: listed miss, late, because the plant cannot"
+    lines, failures, crashed, misses = summarise("fast", outcome, recorded, "sim.log", listed=listed)
+    assert (failures, misses) == (1, 0)
+
+
+def test_a_listed_case_that_passes_or_never_ends_is_a_failure():
+    listed = {(CASES[1], "slow"): "the plant cannot"}
+    outcome, recorded = ran_all({})
+    lines, failures, crashed, misses = summarise("slow", outcome, recorded, "sim.log", listed=listed)
+    assert (failures, misses) == (1, 0)
+    assert "listed as a miss" in lines[1]
+    outcome[CASES[1]] = "crash"
+    lines, failures, crashed, misses = summarise("slow", outcome, recorded, "sim.log", listed=listed)
+    assert (failures, crashed, misses) == (1, [CASES[1]], 0)
 
 
 def test_the_new_cases_are_listed():
