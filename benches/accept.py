@@ -6,8 +6,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import numpy as np  # noqa: E402
 import osc  # noqa: E402
-from sspll import cost  # noqa: E402
+from sspll import cost, measure  # noqa: E402
 
 FASTEST_BAND = 0
 SLOWEST_BAND = 31
@@ -26,8 +27,7 @@ RAMP_STEP = 2e-9
 STEP_AGREEMENT_PCT = 0.05
 
 
-class BenchError(Exception):
-    pass
+BenchError = osc.BenchError
 
 
 def ramp_times():
@@ -52,11 +52,7 @@ def monitor_deck(folder, stdcell_path):
         "vdig vddd 0 {vdd}",
         "",
         "* bias block, the outputs that vtmon does not use into diode loads",
-        "vbias_en bias_level 0 {vdd}",
-        "xbuf_bias_en bias_en bias_level vddd 0 sg13g2_buf_1",
-        "xbias bias_en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias",
-        *[f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u"
-          for name in ("dtc", "pulser", "gm", "vco", "outbuf", "mmd", "cp", "refreg")],
+        *osc.bias_block(("dtc", "pulser", "gm", "vco", "outbuf", "mmd", "cp", "refreg")),
         "",
         "* accept mode through a kit buffer",
         "vmode mode_level 0 0",
@@ -87,34 +83,19 @@ def monitor_deck(folder, stdcell_path):
 
 def read_monitor(path):
     """Time, vtune, low and high from the monitor run's table."""
-    if not path.exists():
-        raise BenchError(f"{path.name} was not written")
-    rows = [line.split() for line in path.read_text().split("\n")[1:] if line.strip()]
-    if len(rows) < 100:
-        raise BenchError(f"{path.name} holds {len(rows)} rows")
-    if any(len(row) != 4 for row in rows):
-        raise BenchError(f"{path.name} has rows without 4 columns")
-    try:
-        return [[float(value) for value in column] for column in zip(*rows)]
-    except ValueError as error:
-        raise BenchError(f"{path.name} is garbled: {error}") from None
+    return osc.read_table(path, width=4, stop=ramp_times()[-1][0])
 
 
 def first_rise(time, signal, level, start, stop):
-    """First time in [start, stop] at which signal rises through level, interpolated."""
-    for i in range(1, len(time)):
-        if time[i - 1] < start or time[i] > stop:
-            continue
-        if signal[i - 1] < level <= signal[i]:
-            return time[i - 1] + (level - signal[i - 1]) / (signal[i] - signal[i - 1]) * (time[i] - time[i - 1])
-    return None
+    """First time in [start, stop] at which signal rises through level, interpolated, or None."""
+    found = [t for t in measure.crossings(time, signal, level, "rising", minimum=0) if start <= t <= stop]
+    return found[0] if found else None
 
 
 def value_at(time, signal, instant):
-    for i in range(1, len(time)):
-        if time[i - 1] <= instant <= time[i]:
-            return signal[i - 1] + (instant - time[i - 1]) / (time[i] - time[i - 1]) * (signal[i] - signal[i - 1])
-    raise BenchError(f"{instant:.4g} s is outside the run")
+    if not time[0] <= instant <= time[-1]:
+        raise BenchError(f"{instant:.4g} s is outside the run")
+    return float(np.interp(instant, time, signal))
 
 
 def thresholds(time, vtune, low, high, vdd):
@@ -171,7 +152,7 @@ def main():
         print(f"fastest_at_high_ghz = {ends[0]['f_ghz']:.4f}")
         print(f"slowest_at_low_ghz = {ends[1]['f_ghz']:.4f}")
         return 0
-    except (BenchError, osc.BenchError, ValueError) as error:
+    except (BenchError, ValueError) as error:
         print(f"accept bench failed: {error}", file=sys.stderr)
         return 1
 

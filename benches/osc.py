@@ -45,6 +45,14 @@ def setting(name):
 UNUSED_BIAS = ("dtc", "pulser", "gm", "mmd", "cp", "vtmon", "refreg")
 
 
+def bias_block(unused):
+    """The bias block enabled through a kit buffer, each of the unused outputs into a diode load."""
+    return ["vbias_en bias_level 0 {vdd}",
+            "xbuf_bias_en bias_en bias_level vddd 0 sg13g2_buf_1",
+            "xbias bias_en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias",
+            *[f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u" for name in unused]]
+
+
 def circuit(stdcell_path, header=None, kick=KICK):
     """The oscillator deck's circuit, on the corner's header or on header (another temperature)."""
     lines = [
@@ -58,12 +66,7 @@ def circuit(stdcell_path, header=None, kick=KICK):
         "vdig vddd 0 {vdd}",
         "",
         "* bias block, each output that this deck does not use into a diode load",
-        "vbias_en bias_level 0 {vdd}",
-        "xbuf_bias_en bias_en bias_level vddd 0 sg13g2_buf_1",
-        "xbias bias_en ib_dtc ib_pulser ib_gm ib_vco ib_outbuf ib_mmd ib_cp ib_vtmon ib_refreg vdd 0 bias",
-    ]
-    lines += [f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u" for name in UNUSED_BIAS]
-    lines += [
+        *bias_block(UNUSED_BIAS),
         "",
         "* band bits through kit buffers",
     ]
@@ -127,7 +130,7 @@ def control(points, folder, vdd, step=STEP):
     return lines
 
 
-def read_table(path):
+def read_table(path, width=7, stop=STOP):
     """Columns of a wrdata file written with a single time scale and vector names."""
     if not path.exists():
         raise BenchError(f"{path.name} was not written")
@@ -135,13 +138,13 @@ def read_table(path):
     rows = [line.split() for line in text[1:] if line.strip()]
     if len(rows) < 100:
         raise BenchError(f"{path.name} holds {len(rows)} rows")
-    if any(len(row) != 7 for row in rows):
-        raise BenchError(f"{path.name} has rows without 7 columns")
+    if any(len(row) != width for row in rows):
+        raise BenchError(f"{path.name} has rows without {width} columns")
     try:
         columns = [[float(value) for value in column] for column in zip(*rows)]
     except ValueError as error:
         raise BenchError(f"{path.name} is garbled: {error}") from None
-    if columns[0][-1] < STOP * (1 - 1e-6):
+    if columns[0][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{path.name} ends at {columns[0][-1] * 1e9:.3f} ns")
     return columns
 

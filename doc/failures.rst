@@ -136,7 +136,8 @@ Top of the range below the channel inside the accept window
    0.819 V, so the FLL would have asked for a band above band 0 without end (accept bench, commit
    3012fce, schematic). The oscillator bench had read that corner about 2 % high, from trap with
    xmu = 0.45 at 4 ps, ideal 20 uA bias inputs and a window 1.25 ns after the kick, so the model's
-   cold start had passed. The coil went from 1.1 to 1.07 nH, and band 0 now reads 4.986 GHz there.
+   cold start had passed. The coil went from 1.1 to 1.07 nH, and band 0 reads 4.9851 GHz there (CI
+   run of commit 55b0f86).
 
 Reference path
 --------------

@@ -1,5 +1,6 @@
 """Figures of the datasheet, drawn from the sign-off run's folders: `python3 doc/plots.py [RUN]`."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +19,45 @@ def table(path, columns):
     if not rows or any(len(row) != columns for row in rows):
         raise SystemExit(f"{path}: expected rows of {columns} numbers")
     return [[float(value) for value in row] for row in rows]
+
+
+def band_ranges(path):
+    """(band, lowest, highest) in GHz from the band lines that the osc bench prints."""
+    found = re.findall(r"^# band +(\d+): ([0-9.]+) to ([0-9.]+) GHz$", path.read_text(), re.M)
+    if len(found) != 32:
+        raise SystemExit(f"{path}: {len(found)} band lines, 32 expected")
+    return [(int(band), float(low), float(high)) for band, low, high in found]
+
+
+def figure_of(path, name):
+    values = re.findall(rf"^{name} = ([-0-9.eE+]+)$", path.read_text(), re.M)
+    if not values:
+        raise SystemExit(f"{path}: no {name}")
+    return float(values[-1])
+
+
+def tuning_ranges(run):
+    """Each band's range over vtune 0.25 to 0.95 V, and the ends at vtmon's accept thresholds."""
+    figure, panels = plt.subplots(1, 3, figsize=(9, 3.4), dpi=100, sharey=True)
+    for axes, corner in zip(panels, ("typical", "slow", "fast")):
+        for temp, shift, colour in (("-40", -0.18, "tab:blue"), ("125", 0.18, "tab:red")):
+            folder = f"{corner}_temp_{temp}"
+            ranges = band_ranges(run / "spec/osc" / folder / "command.log")
+            axes.vlines([band + shift for band, _, _ in ranges], [low for _, low, _ in ranges],
+                        [high for _, _, high in ranges], color=colour, linewidth=1.2, label=f"{temp} C")
+            accept = run / "spec/accept" / folder / "command.log"
+            axes.plot([shift, 31 + shift], [figure_of(accept, "fastest_at_high_ghz"),
+                                            figure_of(accept, "slowest_at_low_ghz")],
+                      "o", color=colour, markersize=4, markerfacecolor="none")
+        axes.axhspan(4.68, 4.92, color="0.9", zorder=0)
+        axes.set_title(corner, fontsize=9)
+        axes.set_xlabel("band")
+    panels[0].set_ylabel("frequency (GHz)")
+    panels[0].legend(fontsize=7, loc="upper right")
+    figure.suptitle("Band ranges over vtune 0.25 to 0.95 V; circles at vtmon's accept thresholds (schematic)",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "tuning.png")
 
 
 def lock_transient(run):
@@ -85,6 +125,7 @@ def phase_noise(run):
 if __name__ == "__main__":
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/sspll"
     FIGURES.mkdir(exist_ok=True)
+    tuning_ranges(run)
     lock_transient(run)
     burst(run)
     phase_noise(run)

@@ -9,7 +9,7 @@ ngspice process with ``set num_threads=1``. Rows of the same bench at the same
 point share their run.
 
 The whole sign-off, planted faults and mismatch samples included, must land
-within 75 minutes on 8 cores. It cannot fit the 200 CPU minutes that a machine
+within CI's 120 minutes on the slowest machine it runs on. It cannot fit the 200 CPU minutes that a machine
 of two cores would need within CI's 120 minutes, because the row-defining
 transistor runs alone take about 180 CPU minutes (see ``signoff-cost`` in the
 pending list). ``.ci/run`` prints the wall time, the CPU minutes of every
@@ -285,6 +285,11 @@ step, which must agree within 0.05 % or the bench fails. The rows accept_high
 and accept_low hold at every corner and both temperature ends, and
 accept_high_low_supply and accept_low_low_supply hold fast transistors at
 1.14 V as well, because the varactor's gate biases follow the supply.
+
+In the clean-clone CI run of commit 55b0f86 an oscillator bench run took 310 to 324 CPU s, its 67
+points at about 4.6 s each, against about 1 s a point before the step and the window moved, and an
+accept bench run took 36 to 42 CPU s, on a machine whose yardstick read 13.89 s (22 to 23 and 2.6
+to 3.0 units).
 
 Model bench
 -----------

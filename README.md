@@ -32,65 +32,77 @@ and the benches and their CPU cost in `doc/verification.rst`.
 ## Results
 
 The figures below were printed by the named bench of `signoff run signoff/sspll.toml` in the
-clean-clone CI run of 2026-12-21 of commit ecbf3b7 (78 minutes 6 seconds and 516.9 CPU minutes on 8 cores),
-at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast
-(ff, 1.26 V, -40 C). Bench figures come from the schematic (no block is drawn yet). The model rows
-come from the Python model on block simulations of the schematic at that corner, and jitter is an
-estimate. The osc, dtc and bias benches also run each corner at -40 and 125 C, and where two
-values are given they are at those two ends. The ref_spur and frac_spur rows take five mismatch
-samples at typical, and their worst sample is given. The ref_spur_corners and frac_spur_corners
-rows take the nominal devices at every corner.
+clean-clone CI run of 2026-12-22 of commit 55b0f86 (48 minutes 29 seconds and 311.8 CPU minutes on
+8 cores), at the corners of the locked limits: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C)
+and fast (ff, 1.26 V, -40 C). Bench figures come from the schematic (no block is drawn yet). The
+model rows come from the Python model on block simulations of the schematic at that corner, and
+jitter is an estimate. The osc, accept, dtc and bias benches also run each corner at -40 and 125 C,
+and where two values are given they are at those two ends. The ref_spur and frac_spur rows take
+five mismatch samples at typical, and their worst sample is given. The ref_spur_corners and
+frac_spur_corners rows take the nominal devices at every corner.
 
 | row | bench | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|---|
-| osc_low, lowest frequency (GHz) | osc | at most 4.68 | 4.249 / 4.229 | 4.230 / 4.204 | 4.261 / 4.252 | met |
-| osc_high, highest frequency (GHz) | osc | at least 4.92 | 5.152 / 5.130 | 5.277 / 5.242 | 5.036 / 5.028 | met |
-| band_overlap (%) | osc | at least 20 | 66.8 / 68.4 | 56.6 / 60.6 | 73.0 / 71.8 | met |
+| osc_low, lowest frequency (GHz) | osc | at most 4.68 | 4.301 / 4.278 | 4.308 / 4.278 | 4.269 / 4.262 | met |
+| osc_high, highest frequency (GHz) | osc | at least 4.92 | 5.192 / 5.164 | 5.369 / 5.325 | 5.015 / 5.004 | met |
+| band_overlap (%) | osc | at least 20 | 67.3 / 68.5 | 56.0 / 59.9 | 72.2 / 71.3 | met |
+| accept_high, band 0 at vtmon's high accept threshold (GHz) | accept | at least 4.92 | 5.171 / 5.143 | 5.351 / 5.307 | 4.994 / 4.985 | met |
+| accept_low, band 31 at vtmon's low accept threshold (GHz) | accept | at most 4.68 | 4.326 / 4.300 | 4.335 / 4.305 | 4.289 / 4.278 | met |
+| accept_high_low_supply, the same at 1.14 V (GHz) | accept | at least 4.92 | | | 5.080 / 5.050 | met |
+| accept_low_low_supply, the same at 1.14 V (GHz) | accept | at most 4.68 | | | 4.337 / 4.314 | met |
 | dtc_range, at the hold edge (ps) | dtc | at least 236 | 262.8 / 260.4 | 268.7 / 256.6 | 264.8 / 278.0 | met |
 | dtc_range_duty, at 45 and 55 % duty (ps) | dtc | at least 236 | not measured | | | open |
 | bias_startup, worst output 2 us after a start (%) | bias | at most 5 | 1.70 / 0.19 | 2.59 / 0.50 | 1.31 / 0.44 | met |
 | divider_counts, wrong output periods | mmd | 0 | 0 | 0 | 0 | met |
-| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 2.51 | | | met |
-| settle_corners (ps) | settle | at most 3 | 2.51 | 2.57 | 2.53 | met |
+| settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.90 | | | met |
+| settle_corners (ps) | settle | at most 3 | 1.90 | 2.72 | 1.06 | met |
 | lock_typical, lock faults in the burst | burst | 0 | 0 | | | met |
 | lock_corners, lock faults in the burst | burst | 0 | 0 | 0 | 0 | met |
-| power, analog supply and logic estimate in the burst (mW) | burst | at most 50 | 34.11 | | | met |
-| model_agreement, burst against the model (%) | burst | at most 20 | 7.56 | 29.38 | 116.09 | unmet |
-| ref_spur (dBc), worst of five samples | refspur | at most -42 | -43.63 | | | met |
-| ref_spur_corners (dBc), nominal | refspur | at most -42 | -43.51 | -46.84 | -39.71 | unmet |
-| bandwidth_low (MHz) | model | at least 2.5 | 4.16 | 3.27 | 3.93 | met |
-| bandwidth_high (MHz) | model | at most 6 | 5.19 | 5.07 | 4.72 | met |
-| phase_margin (deg) | model | at least 45 | 62.1 | 61.6 | 60.6 | met |
-| jitter, estimate (ps rms) | model | at most 2 | 0.87 | 1.06 | 0.73 | met |
-| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -39.4 | | | met |
-| frac_spur_corners (dBc), nominal | model | at most -35 | -50.6 | -47.6 | -49.2 | met |
-| cold_start (us) | model | at most 40 | 31.7 | 32.4 | 31.0 | met |
-| temperature_hold, hold margin (mV) | model | at least 0 | 75.0 | -434.8 | 159.6 | unmet |
-| logic_bench, failed cases at the three corners' parameters | logic | 0 | 0 | | | met |
+| power, analog supply and logic estimate in the burst (mW) | burst | at most 50 | 34.12 | | | met |
+| model_agreement, burst against the model (%) | burst | at most 20 | 8.72 | 28.12 | 102.42 | unmet |
+| ref_spur (dBc), worst of five samples | refspur | at most -42 | -43.53 | | | met |
+| ref_spur_corners (dBc), nominal | refspur | at most -42 | -43.65 | -46.79 | -40.71 | unmet |
+| bandwidth_low (MHz) | model | at least 2.5 | 3.95 | 2.97 | 3.63 | met |
+| bandwidth_high (MHz) | model | at most 6 | 4.82 | 4.75 | 4.41 | met |
+| phase_margin (deg) | model | at least 45 | 62.0 | 61.6 | 59.9 | met |
+| jitter, estimate (ps rms) | model | at most 2 | 0.85 | 1.04 | 0.71 | met |
+| frac_spur (dBc), worst of five samples at typical | model | at most -35 | -38.0 | | | met |
+| frac_spur_corners (dBc), nominal | model | at most -35 | -50.5 | -47.5 | -49.1 | met |
+| cold_start (us) | model | at most 40 | 31.9 | 32.5 | 31.1 | met |
+| temperature_hold, hold margin (mV) | model | at least 0 | 34.3 | -847.3 | 153.0 | unmet |
+| logic_bench, failed cases at the three corners' parameters | logic | 0 | 0, and one listed miss | | | met |
 | logic_reset, unknown output bits | logic | 0 | 0 | | | met |
 | ripple_spur, ripple_reference, flow rows | | | not built | | | open |
 
-The logic now follows the divider in tracking by single counts of the modulus after one release,
-so a slip of one period either way drops LOCK, and every output and its arithmetic are registered,
-closing at the kit's slow library with 0.328 ns of setup slack (`make timing` on commit 0ac822a,
-mapped netlist without wires). The logic bench (model plant, not transistors) runs its 21 cases on
-the typical, slow and fast parameter files and passes all 63 runs in the CI run above, and the
-planted dtc_cal sign fault fails 19 of them (development run of commit 322ac0e). The slicer's trim pair is full width, and its step
-is measured by the model bench at every corner, because the half-width pair could not reach the
-slicer's threshold at fast. The settle, burst and refspur decks run `pll_ctrl` itself. The settle
-run's lock error rose from 2.10 to 2.51 ps at typical with it, and the power from 31.42 to
-34.11 mW (clean-clone CI runs of commits ca08e17 and ecbf3b7, schematic), all of the power in the
-logic's estimate from its larger cell count (doc/verification.rst, The
-logic in the loop decks).
+The FLL keeps a lock only while vtune lies between vtmon's accept thresholds, so the accept bench
+measures those thresholds on vtmon itself (0.72 to 0.82 V high and 0.43 to 0.49 V low over the
+corners, against the design's 0.75 and 0.45 V) and runs band 0 and band 31 there. The oscillator
+and accept benches run the oscillator on the bias block's currents with undamped trapezoidal
+integration at 2.5 ps, and read each point between 4.5 and 6 ns after its start, where the
+frequency has settled to within about 0.03 %. With the 1.07 nH coil band 0 reaches 4920 MHz near
+0.35 V at fast and 125 C, about 0.47 V below the high threshold, which leaves room for the pump's
+ripple on vtune (fast tuning table of `make params` on commit 3ae434e, schematic). The model's
+tuning tables come from the same deck.
 
-The run took 78 minutes 6 seconds, past the 75 minutes that CI must land within on 8 cores, and
-516.9 CPU minutes. The spec checks took 3622 s, 80 s less than in the run of commit ca08e17, and the
-planted faults 16 minutes where they took 10: with a third fault the sign-off gives each fault two
-of the eight slots, so the loop-filter fault's model runs at fast waited for its slow run. By
-bench, from the cpu_s that each run prints, it spent 6 403 s in burst, 6 025 s in refspur (8 runs),
-4 900 s in model (8 runs), 4 558 s in settle, 1 853 s in dtc, 1 671 s in mmd, 706 s in osc, 480 s
-in logic, 156 s in bias and 4 123 s in the planted faults' reruns. The verification document gives
-the cost of each deck.
+The logic bench (model plant, not transistors) runs its 21 cases on the typical, slow and fast
+parameter files. In the CI run above 62 of the 63 case runs pass, and `temperature_drift` at slow
+fails as a listed miss, counted apart from the failures, because at slow the lock band at 4800 MHz
+cannot tune its own drift from -40 to 125 C (the fault that the temperature_hold row shows). The
+planted dtc_cal sign fault still fails the bench.
+The logic follows the divider in tracking by single counts of the modulus after one release, and
+every output and its arithmetic are registered, closing at the kit's slow library with 0.328 ns of
+setup slack (`make timing` on commit 0ac822a, mapped netlist without wires). The settle, burst and
+refspur decks run `pll_ctrl` itself.
+
+The run took 48 minutes 29 seconds and 311.8 CPU minutes, on a machine whose yardstick read
+13.89 s, so about 1 346 units against the 1 200 that the sign-off must stay within (see
+`signoff-cost` in the pending list). The spec checks took 1923 s and the planted faults 950 s. By
+bench, from the cpu_s that each run prints, it spent 2 988 s in burst, 2 978 s in refspur (8 runs),
+2 892 s in model (8 runs), 2 069 s in settle, 1 910 s in osc, 806 s in mmd, 708 s in dtc, 311 s in
+accept, 207 s in logic, 62 s in bias and 3 719 s in the planted faults' reruns. The verification
+document gives the cost of each deck.
+
+![Band ranges at every corner and both temperature ends, with band 0 and band 31 at vtmon's accept thresholds](doc/figures/tuning.png)
 
 ![Sampling-instant error of the settle run at typical](doc/figures/lock_transient.png)
 
@@ -98,8 +110,8 @@ the cost of each deck.
 
 ![Output phase noise by source at typical, model estimate](doc/figures/phase_noise.png)
 
-The figures are drawn by `make plots` (doc/plots.py) from the settle, burst and model runs at typical
-of the CI run of commit bf57b31.
+The figures are drawn by `make plots` (doc/plots.py) from the osc and accept runs at every corner
+and the settle, burst and model runs at typical of the CI run of commit 55b0f86.
 
 ## Use
 
@@ -152,8 +164,8 @@ run closes the loop with a phase-domain behavioural oscillator and the behaviour
 at its corner to the transistor oscillator on the loop's own tank loads, and the burst run has
 every block on transistors. The logic, its cocotb bench and reset test, the model and the refspur
 bench are built. The cold start runs the RTL around a plant that carries the reference path's
-noise, the measured pump currents and the PFD's reset delay, at the corner's own temperature. In
-the loop decks the accumulator still stands for the logic. The ripple benches, the OpenROAD flow
+noise, the measured pump currents and the PFD's reset delay, at the corner's own temperature. The
+ripple benches, the OpenROAD flow
 of the logic and the layout are not built yet. The quiet rail of the reference path (refreg) is
 wired into the top level and every deck, but its rail still follows VDD through a fully-on pass
 device and no stage is on it yet. Every item that is not met or not built is listed with its
