@@ -14,7 +14,7 @@ FASTEST_BAND = 0
 SLOWEST_BAND = 31
 
 # vtune ramp for the thresholds
-# The comparators run on 2 uA tails, so the ramp is slow: halving its rate moved the thresholds by
+# The comparators run on 2 uA tails, so the ramp is slow. Half the rate moved the thresholds by
 # under 1 mV at fast and 125 C.
 RAMP_START = 0.6
 RAMP_TOP = 1.0
@@ -136,9 +136,9 @@ def step_change_pct(coarse, fine):
 
 
 def main():
-    folder = Path(osc.setting("SIGNOFF_DIR"))
-    vdd = float(osc.setting("SIGNOFF_VDD"))
     try:
+        folder = Path(osc.setting("SIGNOFF_DIR"))
+        vdd = float(osc.setting("SIGNOFF_VDD"))
         low, high = measure_thresholds(folder, vdd)
         print(f"vtmon_low_v = {low:.4f}")
         print(f"vtmon_high_v = {high:.4f}")

@@ -53,7 +53,7 @@ def bias_block(unused):
             *[f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u" for name in unused]]
 
 
-def circuit(stdcell_path, header=None, kick=KICK):
+def circuit(stdcell_path, header=None):
     """The oscillator deck's circuit, on the corner's header or on header (another temperature)."""
     lines = [
         "Oscillator with coil, output buffer and estimated loads",
@@ -108,7 +108,7 @@ def circuit(stdcell_path, header=None, kick=KICK):
         "* A short current pulse starts the tank from its natural operating point. An .ic on the tank",
         "* would charge the varactor coupling capacitors unevenly, and their 30 ns recovery pulls the",
         "* frequency during the measurement.",
-        f"ikick tank_n tank_p pulse(0 {kick:g} 10p 20p 20p 60p 1)",
+        f"ikick tank_n tank_p pulse(0 {KICK:g} 10p 20p 20p 60p 1)",
         "",
     ]
     return lines

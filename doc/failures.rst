@@ -139,6 +139,13 @@ Top of the range below the channel inside the accept window
    cold start had passed. The coil went from 1.1 to 1.07 nH, and band 0 reads 4.9851 GHz there (CI
    run of commit 55b0f86).
 
+Oscillator points that would not settle sooner
+   The settled points cost about five times the former ones, so three shortcuts were tried on band
+   0 at fast and 125 C. Starting the varactor gates, off bank plates, buffer gates and tail at their
+   running means by .ic still left a fall of 0.4 to 0.7 % from 1 to 5 ns, and a PWL that forced 2 ps
+   steps only after 4.5 ns added time points. A kick three times larger read band 31 at slow 0.15 %
+   low at 2.5 ns (development runs, schematic). The window stays at 4.5 to 6 ns.
+
 Reference path
 --------------
 
