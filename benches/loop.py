@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,6 +63,21 @@ def ngspice(deck, log):
         raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): "
                          + ("; ".join(fatal[:3]) or "see " + str(log)))
     return text
+
+
+def write_shared(path, lines):
+    """Write a netlist that decks running side by side include, and return its path.
+
+    The file is written only when its text changes, and then renamed into place, because a deck
+    that reads it while another rewrites it finds it empty and stops on an unknown subcircuit.
+    """
+    text = "\n".join(lines) + "\n"
+    if path.exists() and path.read_text() == text:
+        return path
+    partial = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
+    return path
 
 
 def read_figures(text, names):
@@ -392,9 +408,7 @@ def free_top(corner, core="vco", detector=False):
         lines.append(line)
     if kept != keep:
         raise BenchError(f"blocks/pll.spice has no {', '.join(sorted(keep - kept))}")
-    path = corner.dir / f"pll_free_{core.split()[0]}{'_detector' if detector else ''}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_shared(corner.dir / f"pll_free_{core.split()[0]}{'_detector' if detector else ''}.spice", lines)
 
 
 def free_run(corner, name, *, band, vtune, stop, core="vco", includes=(), step=4e-12, start=None, edges=None,
@@ -1013,9 +1027,7 @@ def cosim_top(top):
         lines.append(line)
     if not found:
         raise BenchError(f"{top} holds no pll subcircuit")
-    path = Path(top).with_name(Path(top).stem + "_cosim.spice")
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_shared(Path(top).with_name(Path(top).stem + "_cosim.spice"), lines)
 
 
 def loop_deck(corner, path, *, title, channel, band, vtune, gain, edges, t_stop, gm_on, top,
@@ -1173,9 +1185,7 @@ def settle_top(corner, fit):
         lines.append(line)
     if swapped != 2:
         raise BenchError("blocks/pll.spice has no single xvco and xmmd instance to swap")
-    path = corner.dir / "pll_settle.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_shared(corner.dir / "pll_settle.spice", lines)
 
 
 

@@ -1524,6 +1524,12 @@ Oscillator coverage deck (not changed)
    edges by megahertz, and gmin stepping alone for the operating points
    saved only 4.4 % of the deck.
 
+Shared top level rewritten under a running deck
+   In one clean-clone CI run the burst at slow stopped on an unknown subcircuit xpll, because its
+   stepped and unstepped decks run side by side and each rewrote pll_top_cosim.spice as the other's
+   ngspice read it (commit 455d945). The decks' shared netlists are now written only when their
+   text changes, and then renamed into place.
+
 Burst's preparation (not changed)
    Ending the timing, drift and equilibrium runs after their last measured instant saved 1.1 to
    1.2 % with every figure the same (commit 1963c46), too little to carry. Probes closer than a

@@ -616,6 +616,19 @@ def test_bits_that_start_high_leave_inverted_and_are_restored(tmp_path, monkeypa
         loop.cosim_lines(loop.Channel(30.72), 3304, 5, 0.2e-9, 1.2)
 
 
+def test_shared_netlist_is_left_alone_when_unchanged_and_replaced_whole(tmp_path):
+    path = tmp_path / "top.spice"
+    assert loop.write_shared(path, ["* top", ".subckt pll a b"]) == path
+    assert path.read_text() == "* top\n.subckt pll a b\n"
+    inode = path.stat().st_ino
+    loop.write_shared(path, ["* top", ".subckt pll a b"])
+    assert path.stat().st_ino == inode
+    loop.write_shared(path, ["* top", ".subckt pll a b div_out"])
+    assert path.read_text() == "* top\n.subckt pll a b div_out\n"
+    assert path.stat().st_ino != inode
+    assert [entry.name for entry in tmp_path.iterdir()] == ["top.spice"]
+
+
 def test_cosim_top_brings_out_the_divider_output(tmp_path):
     top = tmp_path / "pll_top.spice"
     top.write_text("* top\n.subckt pll ref_in vtune vdd vddd vss\nxmmd a b div_out mmd\n.ends pll\n")
