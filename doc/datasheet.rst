@@ -15,7 +15,9 @@ Pins
 pin                             direction description
 =============================== ========= ==============================================
 VDD, VSS                        supply    1.2 V +-5 %, shared with the digital neighbours
-REF_IN                          input     156.25 MHz, CMOS or AC-coupled sine of 0.4 V p-p or more
+REF_IN                          input     156.25 MHz, CMOS square of 50 % duty or AC-coupled
+                                          sine of 0.4 V p-p or more; the DTC's range follows
+                                          the duty and fails dtc_range_duty at 45 %
 OUT_P, OUT_N                    output    CML clock, 200 fF load per side
 COIL_P, COIL_N                  analog    to the coil outside the block (about 1.07 nH, Q 10 to 12)
 RESET_N                         input     asynchronous reset, synchronised inside

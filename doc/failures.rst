@@ -622,6 +622,14 @@ Up current at the top of the range
    0.36 V and pushed the cascode into triode (74 uA). An 8 um by 0.13 um
    switch gives 107 uA.
 
+Pump's cascode bias at zero current (open)
+   The pump's cascode gates come from its own loop (xnmpc, xpcn, xncb), which has a state of no
+   current. Powered up from 0 V with the bias block, ib_cp read 0.021 uA at typical and 0.003 uA
+   at slow 2 us after a 10 us ramp at -40 C, against about 20 uA; it started about 9 us after the
+   ramp at typical and not within 32 us at slow (the bias bench's ramp deck with blocks/cp.spice on
+   ib_cp, development runs on commit 719325d, schematic). The bias bench loads ib_cp with a diode,
+   so bias_startup does not see it. A start-up for that loop is the next step.
+
 Bias
 ----
 

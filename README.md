@@ -51,8 +51,8 @@ frac_spur_corners rows take the nominal devices at every corner.
 | accept_high_low_supply, the same at 1.14 V (GHz) | accept | at least 4.92 | | | 5.080 / 5.050 | met |
 | accept_low_low_supply, the same at 1.14 V (GHz) | accept | at most 4.68 | | | 4.337 / 4.314 | met |
 | dtc_range, at the hold edge (ps) | dtc | at least 236 | 262.8 / 260.4 | 268.7 / 256.6 | 264.8 / 278.0 | met |
-| dtc_range_duty, at 45 and 55 % duty (ps) | dtc | at least 236 | not measured | | | open |
-| bias_startup, worst output 2 us after a start (%) | bias | at most 5 | 1.70 / 0.19 | 2.59 / 0.50 | 1.31 / 0.44 | met |
+| dtc_range_duty, at 45 and 55 % duty (ps) | dtc | at least 236 | not measured by the bench | | | failing at slow and typical with a 45 % duty reference, because the servo times the reference's high phase |
+| bias_startup, worst output 2 us after a start, ib_cp on a diode (%) | bias | at most 5 | 1.70 / 0.19 | 2.59 / 0.50 | 1.31 / 0.44 | failing at typical and slow at -40 C with the pump on ib_cp; the figures hold only for the diode |
 | divider_counts, wrong output periods | mmd | 0 | 0 | 0 | 0 | met |
 | settle_typical, lock error over the last 32 cycles (ps) | settle | at most 3 | 1.90 | | | met |
 | settle_corners (ps) | settle | at most 3 | 1.90 | 2.72 | 1.06 | met |
